@@ -1,0 +1,135 @@
+=========================================
+egwave-datasheet design review findings
+=========================================
+
+This table carries the findings R1 to R8 of the design review of the
+architecture, section 1, each with the test or run that covers it in
+egwave-datasheet. The state given is that of the first landing, which
+characterises clkinv_8 and nand3_1 at tt_025C_1v80.
+
+1. Findings of the design review
+================================
+
+Table 1 gives each finding with its failing case, its severity, the fix or the
+reason there is none yet, and what covers it. A row of ``signoff/pending`` is
+named where the covering test arrives with a later part.
+
+.. list-table:: Table 1. Findings R1 to R8
+   :header-rows: 1
+   :widths: 5 27 8 35 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - ebufn_4 with A high and TE_B rising. Z stays near 1.8 V, so the
+       disable arc has no 50% crossing, and the missing crossing stopped the
+       whole run.
+     - high
+     - Built in part. A failed point now fails only its cell, which is left
+       out and written to ``build/reports/left_out.txt`` while the run goes on
+       (``src/flow.rs``, ``characterise`` and ``run_points``). An ngspice
+       error is charged to the point that raised it (``src/spice.rs``). The
+       disable measure of the architecture of egwave-datasheet, section 3.4,
+       is not built yet.
+     - Unit tests ``unlisted_left_out_cell_is_returned`` (``src/report.rs``)
+       and ``error_is_blamed_on_its_point`` (``src/spice.rs``). The disable
+       measure waits on
+       ``egwave:liberty:sky130_fd_sc_hd__ebufn_4/tt_025C_1v80/present``.
+   * - R2
+     - ebufn_4's rising sidecar table with its voltage order reversed. The
+       model side finds no crossing and the job aborts, where the arc itself
+       should fail.
+     - high
+     - Not built. The playback check is to record a missing model-side
+       crossing, or a start voltage or swing that disagrees, as a failure of
+       that arc and go on (architecture, section 3.8).
+     - ``part:ecsm_playback`` and ``fault:ebufn_4_reversed_rise_points``
+   * - R3
+     - OpenSTA adds Z's own 5.2 fF to the net, so 0.5 fF of external load is
+       looked up at 5.7 fF. The delay comes out about 29 ps late at 0.01 ns
+       slew.
+     - high
+     - Not built, because ebufn_4 is not characterised yet. The rule stands
+       for its landing. A three-state output's tables are indexed by total
+       net capacitance, and the deck's load is the index less the pin
+       capacitance (architecture, section 3.5).
+     - ``egwave:liberty:sky130_fd_sc_hd__ebufn_4/tt_025C_1v80/present``
+   * - R4
+     - clkinv_8 at 0.01 ns slew. The 0.5 fF and 1.38 pF waveforms cross near
+       66 ps, so the solver's current interpolated in V is two-valued.
+     - high
+     - Not built. Where trajectories meet, the samples are to be ordered by
+       load, and past the tables the current follows the heaviest load's
+       static I(V) (architecture, section 3.7).
+     - ``part:transient_solver``
+   * - R5
+     - A square-law driver with 12 fF of its own into a pi net. Leaving out
+       that capacitance put the solver's far-end delay 9.4% off ngspice.
+     - high
+     - Not built. The cell's own output capacitance is to be placed on the
+       driven node and added to the load in each table's current
+       (architecture, section 3.7).
+     - ``part:transient_solver``
+   * - R6
+     - nand3_1 rising into 0.5 fF at the unseen slew 0.01653 ns. A time axis
+       stretched by slew predicted 44.0 ps against 37.77 ps from ngspice.
+     - high
+     - Not built. Playback interpolates each voltage point's time linearly in
+       slew and load through the ``table`` module. The solver plays back the
+       three nearest table slews and interpolates in the logarithm of slew
+       (architecture, sections 3.6 and 3.7).
+     - ``part:transient_solver``, with ``part:ecsm_playback`` for the
+       playback half
+   * - R7
+     - Full tables for 98 to 110 side states at a fixed 1 ps step came to
+       about 141 CPU minutes, against a CI limit of 60 minutes on two cores.
+     - high
+     - Built in part. Both output edges come from one transient. Each
+       point's maximum step and stop time are set from probe runs at the
+       first and the last slew. The models load once a job of 28 points, and
+       the jobs run on a pool with one worker a core. Side-state screening is
+       not built, because every arc of clkinv_8 and nand3_1 has a single side
+       state and there is nothing to screen yet.
+     - Timed characterisation of clkinv_8 and nand3_1 at tt, recorded in the
+       measured results of egwave-datasheet
+   * - R8
+     - clkinv_8 at 0.5 fF and the midpoint slew 0.01653 ns. The interpolated
+       lowest voltage missed ngspice by 25.4 mV while the delay missed by only
+       0.13 ps.
+     - high
+     - Not built. Start, final, lowest and highest voltage and swing are
+       already measured at every point and written to ``build/results/``.
+       The midpoint rule on those voltages waits for ``egwave refine``, which
+       is not built.
+     - ``part:ecsm_playback``
+
+2. Second review of the plan
+============================
+
+The second review of the plan raised one case. It was worked out on paper and
+not simulated. With a true output capacitance O and a pin capacitance P, a
+C_o fitted from tables indexed by total net capacitance comes out as O less P,
+so the solver's driven node misses P.
+
+Table 2 gives the case and where its rule is kept.
+
+.. list-table:: Table 2. Case of the second review
+   :header-rows: 1
+   :widths: 5 27 8 35 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - ebufn_4 with O = P = 6 fF into a 10 fF net. The solver drives 10 fF
+       where the cell drives 16 fF.
+     - high
+     - Not built, because the solver is not built. For a three-state output
+       the solver must add the driver's own pin capacitance to the driven
+       node besides the fitted output capacitance.
+     - ``part:transient_solver``, whose reason states the rule

@@ -1,0 +1,381 @@
+// ---------------------------------------------------------------------------
+// arcs.rs  timing arcs and side states from the function
+// ---------------------------------------------------------------------------
+
+use crate::config::Cell;
+use anyhow::{bail, Context, Result};
+use serde::{Deserialize, Serialize};
+use std::collections::BTreeMap;
+
+// ---------------------------------------------------------------------------
+// Boolean expressions in Liberty syntax
+// ---------------------------------------------------------------------------
+
+#[derive(Clone, Debug, PartialEq)]
+pub enum Expr {
+    Pin(String),
+    Const(bool),
+    Not(Box<Expr>),
+    And(Box<Expr>, Box<Expr>),
+    Or(Box<Expr>, Box<Expr>),
+    Xor(Box<Expr>, Box<Expr>),
+}
+
+impl Expr {
+    pub fn eval(&self, levels: &BTreeMap<String, bool>) -> Result<bool> {
+        Ok(match self {
+            Expr::Pin(name) => *levels.get(name).with_context(|| format!("pin {} has no level", name))?,
+            Expr::Const(v) => *v,
+            Expr::Not(a) => !a.eval(levels)?,
+            Expr::And(a, b) => a.eval(levels)? & b.eval(levels)?,
+            Expr::Or(a, b) => a.eval(levels)? | b.eval(levels)?,
+            Expr::Xor(a, b) => a.eval(levels)? ^ b.eval(levels)?,
+        })
+    }
+
+    pub fn pins(&self, out: &mut Vec<String>) {
+        match self {
+            Expr::Pin(name) => {
+                if !out.contains(name) {
+                    out.push(name.clone())
+                }
+            }
+            Expr::Const(_) => {}
+            Expr::Not(a) => a.pins(out),
+            Expr::And(a, b) | Expr::Or(a, b) | Expr::Xor(a, b) => {
+                a.pins(out);
+                b.pins(out)
+            }
+        }
+    }
+}
+
+#[derive(Clone, Debug, PartialEq)]
+enum Token {
+    Name(String),
+    Not,
+    Postfix,
+    And,
+    Or,
+    Xor,
+    Open,
+    Close,
+}
+
+fn tokens(text: &str) -> Result<Vec<Token>> {
+    let mut out = Vec::new();
+    let chars: Vec<char> = text.chars().collect();
+    let mut i = 0;
+    while i < chars.len() {
+        let c = chars[i];
+        match c {
+            ' ' | '\t' => {}
+            '!' => out.push(Token::Not),
+            '\'' => out.push(Token::Postfix),
+            '&' | '*' => out.push(Token::And),
+            '|' | '+' => out.push(Token::Or),
+            '^' => out.push(Token::Xor),
+            '(' => out.push(Token::Open),
+            ')' => out.push(Token::Close),
+            c if c.is_ascii_alphanumeric() || c == '_' => {
+                let start = i;
+                while i + 1 < chars.len() && (chars[i + 1].is_ascii_alphanumeric() || chars[i + 1] == '_') {
+                    i += 1;
+                }
+                out.push(Token::Name(chars[start..=i].iter().collect()));
+            }
+            other => bail!("unexpected {:?} in function {:?}", other, text),
+        }
+        i += 1;
+    }
+    Ok(out)
+}
+
+struct Parser {
+    tokens: Vec<Token>,
+    at: usize,
+}
+
+// Precedence, lowest first: | then ^ then & (or juxtaposition) then ! and '
+impl Parser {
+    fn peek(&self) -> Option<&Token> {
+        self.tokens.get(self.at)
+    }
+
+    fn or(&mut self) -> Result<Expr> {
+        let mut left = self.xor()?;
+        while self.peek() == Some(&Token::Or) {
+            self.at += 1;
+            left = Expr::Or(Box::new(left), Box::new(self.xor()?));
+        }
+        Ok(left)
+    }
+
+    fn xor(&mut self) -> Result<Expr> {
+        let mut left = self.and()?;
+        while self.peek() == Some(&Token::Xor) {
+            self.at += 1;
+            left = Expr::Xor(Box::new(left), Box::new(self.and()?));
+        }
+        Ok(left)
+    }
+
+    fn and(&mut self) -> Result<Expr> {
+        let mut left = self.unary()?;
+        loop {
+            match self.peek() {
+                Some(Token::And) => {
+                    self.at += 1;
+                    left = Expr::And(Box::new(left), Box::new(self.unary()?));
+                }
+                Some(Token::Name(_)) | Some(Token::Not) | Some(Token::Open) => {
+                    left = Expr::And(Box::new(left), Box::new(self.unary()?));
+                }
+                _ => return Ok(left),
+            }
+        }
+    }
+
+    fn unary(&mut self) -> Result<Expr> {
+        let mut expr = match self.tokens.get(self.at).cloned() {
+            Some(Token::Not) => {
+                self.at += 1;
+                Expr::Not(Box::new(self.unary()?))
+            }
+            Some(Token::Open) => {
+                self.at += 1;
+                let inner = self.or()?;
+                if self.peek() != Some(&Token::Close) {
+                    bail!("missing )");
+                }
+                self.at += 1;
+                inner
+            }
+            Some(Token::Name(name)) => {
+                self.at += 1;
+                match name.as_str() {
+                    "0" => Expr::Const(false),
+                    "1" => Expr::Const(true),
+                    _ => Expr::Pin(name),
+                }
+            }
+            other => bail!("unexpected {:?}", other),
+        };
+        while self.peek() == Some(&Token::Postfix) {
+            self.at += 1;
+            expr = Expr::Not(Box::new(expr));
+        }
+        Ok(expr)
+    }
+}
+
+pub fn parse(text: &str) -> Result<Expr> {
+    let mut parser = Parser { tokens: tokens(text)?, at: 0 };
+    let expr = parser.or().with_context(|| format!("cannot parse function {:?}", text))?;
+    if parser.at != parser.tokens.len() {
+        bail!("trailing text in function {:?}", text);
+    }
+    Ok(expr)
+}
+
+// ---------------------------------------------------------------------------
+// Arcs
+// ---------------------------------------------------------------------------
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Serialize, Deserialize)]
+#[serde(rename_all = "snake_case")]
+pub enum Sense {
+    PositiveUnate,
+    NegativeUnate,
+}
+
+impl Sense {
+    pub fn liberty(&self) -> &'static str {
+        match self {
+            Sense::PositiveUnate => "positive_unate",
+            Sense::NegativeUnate => "negative_unate",
+        }
+    }
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Serialize, Deserialize)]
+#[serde(rename_all = "snake_case")]
+pub enum TimingType {
+    Combinational,
+}
+
+impl TimingType {
+    pub fn liberty(&self) -> &'static str {
+        match self {
+            TimingType::Combinational => "combinational",
+        }
+    }
+}
+
+/// Levels of the other inputs while the related pin switches
+#[derive(Clone, Debug, PartialEq, Eq, PartialOrd, Ord, Serialize, Deserialize)]
+pub struct SideState {
+    pub levels: BTreeMap<String, bool>,
+}
+
+impl SideState {
+    pub fn label(&self) -> String {
+        if self.levels.is_empty() {
+            return "none".into();
+        }
+        self.levels
+            .iter()
+            .map(|(pin, level)| format!("{}={}", pin, *level as u8))
+            .collect::<Vec<_>>()
+            .join(",")
+    }
+
+    /// Liberty `when` text, e.g. "B&C"
+    pub fn when(&self) -> String {
+        self.levels
+            .iter()
+            .map(|(pin, level)| if *level { pin.clone() } else { format!("!{}", pin) })
+            .collect::<Vec<_>>()
+            .join("&")
+    }
+}
+
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Arc {
+    pub related_pin: String,
+    pub output: String,
+    pub sense: Sense,
+    pub timing_type: TimingType,
+    pub states: Vec<SideState>,
+}
+
+impl Arc {
+    pub fn key(&self) -> String {
+        format!("{}-{}-{}", self.related_pin, self.output, self.sense.liberty())
+    }
+}
+
+/// One arc for each related pin, output and sense, with every side state under which the output follows the pin
+pub fn enumerate(cell: &Cell) -> Result<Vec<Arc>> {
+    let mut arcs = Vec::new();
+    for output in &cell.outputs {
+        if output.three_state.is_some() {
+            bail!("{}: three-state output {} is not characterised yet", cell.name, output.name);
+        }
+        let function = parse(&output.function)?;
+        let mut used = Vec::new();
+        function.pins(&mut used);
+        for pin in &used {
+            if !cell.inputs.contains(pin) {
+                bail!("{}: function of {} names {}, which is not an input", cell.name, output.name, pin);
+            }
+        }
+        for related in &cell.inputs {
+            let others: Vec<&String> = cell.inputs.iter().filter(|p| *p != related).collect();
+            let mut by_sense: BTreeMap<Sense, Vec<SideState>> = BTreeMap::new();
+            for code in 0..(1u32 << others.len()) {
+                let mut levels: BTreeMap<String, bool> = BTreeMap::new();
+                for (k, pin) in others.iter().enumerate() {
+                    levels.insert((*pin).clone(), code >> (others.len() - 1 - k) & 1 == 1);
+                }
+                let side = SideState { levels: levels.clone() };
+                levels.insert(related.clone(), false);
+                let low = function.eval(&levels)?;
+                levels.insert(related.clone(), true);
+                let high = function.eval(&levels)?;
+                if low != high {
+                    let sense = if high { Sense::PositiveUnate } else { Sense::NegativeUnate };
+                    by_sense.entry(sense).or_default().push(side);
+                }
+            }
+            for (sense, states) in by_sense {
+                arcs.push(Arc {
+                    related_pin: related.clone(),
+                    output: output.name.clone(),
+                    sense,
+                    timing_type: TimingType::Combinational,
+                    states,
+                });
+            }
+        }
+    }
+    Ok(arcs)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::config::{Cell, OutputPin};
+
+    fn cell(inputs: &[&str], outputs: &[(&str, &str)]) -> Cell {
+        Cell {
+            name: "sky130_fd_sc_hd__test".into(),
+            inputs: inputs.iter().map(|s| s.to_string()).collect(),
+            outputs: outputs
+                .iter()
+                .map(|(n, f)| OutputPin { name: n.to_string(), function: f.to_string(), three_state: None })
+                .collect(),
+        }
+    }
+
+    fn levels(pairs: &[(&str, bool)]) -> BTreeMap<String, bool> {
+        pairs.iter().map(|(p, l)| (p.to_string(), *l)).collect()
+    }
+
+    #[test]
+    fn parse_and_evaluate() {
+        let f = parse("!((A1&A2)|(B1&B2)|C1)").unwrap();
+        let all_low = levels(&[("A1", false), ("A2", false), ("B1", false), ("B2", false), ("C1", false)]);
+        assert!(f.eval(&all_low).unwrap());
+        let mut one = all_low.clone();
+        one.insert("C1".into(), true);
+        assert!(!f.eval(&one).unwrap());
+        let g = parse("A B' + C").unwrap();
+        assert!(g.eval(&levels(&[("A", true), ("B", false), ("C", false)])).unwrap());
+        assert!(!g.eval(&levels(&[("A", true), ("B", true), ("C", false)])).unwrap());
+        let x = parse("A^B^CIN").unwrap();
+        assert!(x.eval(&levels(&[("A", true), ("B", true), ("CIN", true)])).unwrap());
+    }
+
+    #[test]
+    fn garbled_function_fails() {
+        assert!(parse("!(A&B").is_err());
+        assert!(parse("A & & B").is_err());
+        assert!(parse("A $ B").is_err());
+        assert!(parse("A B)").is_err());
+    }
+
+    #[test]
+    fn nand3_has_one_state_an_input() {
+        let arcs = enumerate(&cell(&["A", "B", "C"], &[("Y", "!(A&B&C)")])).unwrap();
+        assert_eq!(arcs.len(), 3);
+        for arc in &arcs {
+            assert_eq!(arc.sense, Sense::NegativeUnate);
+            assert_eq!(arc.states.len(), 1);
+            assert!(arc.states[0].levels.values().all(|l| *l));
+        }
+        assert_eq!(arcs[1].states[0].when(), "A&C");
+    }
+
+    #[test]
+    fn xor_splits_by_sense() {
+        let arcs = enumerate(&cell(&["A", "B", "CIN"], &[("SUM", "A^B^CIN")])).unwrap();
+        assert_eq!(arcs.len(), 6);
+        assert!(arcs.iter().all(|a| a.states.len() == 2));
+        let a_pos = arcs.iter().find(|a| a.related_pin == "A" && a.sense == Sense::PositiveUnate).unwrap();
+        assert_eq!(a_pos.states[0].label(), "B=0,CIN=0");
+        assert_eq!(a_pos.states[1].label(), "B=1,CIN=1");
+    }
+
+    #[test]
+    fn a221oi_c1_has_nine_states() {
+        let arcs = enumerate(&cell(&["A1", "A2", "B1", "B2", "C1"], &[("Y", "!((A1&A2)|(B1&B2)|C1)")])).unwrap();
+        let c1 = arcs.iter().find(|a| a.related_pin == "C1").unwrap();
+        assert_eq!(c1.states.len(), 9);
+    }
+
+    #[test]
+    fn pin_not_in_inputs_fails() {
+        assert!(enumerate(&cell(&["A"], &[("Y", "!(A&D)")])).is_err());
+    }
+}

@@ -1,0 +1,195 @@
+// ---------------------------------------------------------------------------
+// config.rs  cells, corners and grid settings from config/
+// ---------------------------------------------------------------------------
+
+use anyhow::{bail, Context, Result};
+use serde::Deserialize;
+use std::collections::BTreeMap;
+use std::path::Path;
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct OutputPin {
+    pub name: String,
+    pub function: String,
+    #[serde(default)]
+    pub three_state: Option<String>,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Cell {
+    pub name: String,
+    pub inputs: Vec<String>,
+    pub outputs: Vec<OutputPin>,
+}
+
+impl Cell {
+    pub fn short_name(&self) -> &str {
+        self.name.rsplit("__").next().unwrap_or(&self.name)
+    }
+
+    pub fn output(&self, name: &str) -> Result<&OutputPin> {
+        self.outputs
+            .iter()
+            .find(|o| o.name == name)
+            .with_context(|| format!("{} has no output {}", self.name, name))
+    }
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct CellFile {
+    pub characterise: Vec<String>,
+    pub supplies: BTreeMap<String, String>,
+    #[serde(rename = "cell")]
+    pub cells: Vec<Cell>,
+}
+
+impl CellFile {
+    pub fn cell(&self, name: &str) -> Result<&Cell> {
+        self.cells
+            .iter()
+            .find(|c| c.name == name || c.short_name() == name)
+            .with_context(|| format!("cell {} is not in config/cells.toml", name))
+    }
+
+    fn check(&self) -> Result<()> {
+        for name in &self.characterise {
+            self.cell(name)?;
+        }
+        for (pin, level) in &self.supplies {
+            if level != "vdd" && level != "0" {
+                bail!("supply {} must be \"vdd\" or \"0\", not {:?}", pin, level);
+            }
+        }
+        for cell in &self.cells {
+            if cell.inputs.is_empty() || cell.outputs.is_empty() {
+                bail!("{} needs at least one input and one output", cell.name);
+            }
+            for output in &cell.outputs {
+                if cell.inputs.contains(&output.name) {
+                    bail!("{}: pin {} is both input and output", cell.name, output.name);
+                }
+            }
+        }
+        Ok(())
+    }
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Corner {
+    pub name: String,
+    pub process: String,
+    pub vdd: f64,
+    pub temp: f64,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct CornerFile {
+    corner: Vec<Corner>,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Grid {
+    pub slew_first_ns: f64,
+    pub slew_last_ns: f64,
+    pub slew_points: usize,
+    pub load_first_pf: f64,
+    pub load_points: usize,
+    pub points_per_job: usize,
+    pub max_load_rounds: usize,
+    pub max_load_tolerance: f64,
+    pub max_load_probes_pf: Vec<f64>,
+    pub settle_tolerance: f64,
+    pub capacitance_slew_point: usize,
+    pub capacitance_load_point: usize,
+}
+
+impl Grid {
+    fn check(&self) -> Result<()> {
+        if !(self.slew_first_ns > 0.0 && self.slew_last_ns > self.slew_first_ns) {
+            bail!("grid.toml: slew index must rise from a positive first value");
+        }
+        if self.slew_points < 2 || self.load_points < 2 {
+            bail!("grid.toml: an index needs at least two points");
+        }
+        if self.load_first_pf <= 0.0 || self.points_per_job == 0 || self.max_load_rounds == 0 {
+            bail!("grid.toml: load_first_pf, points_per_job and max_load_rounds must be positive");
+        }
+        if self.max_load_probes_pf.len() != 2 || self.max_load_probes_pf[0] >= self.max_load_probes_pf[1] {
+            bail!("grid.toml: max_load_probes_pf must hold two rising loads");
+        }
+        if self.capacitance_slew_point >= self.slew_points || self.capacitance_load_point >= self.load_points {
+            bail!("grid.toml: capacitance point lies outside the index");
+        }
+        Ok(())
+    }
+}
+
+pub struct Config {
+    pub cells: CellFile,
+    pub corners: Vec<Corner>,
+    pub grid: Grid,
+}
+
+fn read_toml<T: for<'de> Deserialize<'de>>(path: &Path) -> Result<T> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
+    toml::from_str(&text).with_context(|| format!("cannot parse {}", path.display()))
+}
+
+impl Config {
+    pub fn load(root: &Path) -> Result<Self> {
+        let dir = root.join("config");
+        let cells: CellFile = read_toml(&dir.join("cells.toml"))?;
+        cells.check()?;
+        let corners: CornerFile = read_toml(&dir.join("corners.toml"))?;
+        let grid: Grid = read_toml(&dir.join("grid.toml"))?;
+        grid.check()?;
+        Ok(Config { cells, corners: corners.corner, grid })
+    }
+
+    pub fn corner(&self, name: &str) -> Result<&Corner> {
+        self.corners
+            .iter()
+            .find(|c| c.name == name)
+            .with_context(|| format!("corner {} is not in config/corners.toml", name))
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn project_config_loads() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let config = Config::load(root).unwrap();
+        assert_eq!(config.cells.cells.len(), 8);
+        assert!(config.cell_names_resolve());
+        assert_eq!(config.corner("tt_025C_1v80").unwrap().vdd, 1.8);
+        assert!(config.corner("nokit_corner").is_err());
+    }
+
+    #[test]
+    fn unknown_key_fails() {
+        let text = "characterise = []\nsupplies = {}\n[[cell]]\nname = \"x\"\ninputs = [\"A\"]\noutputs = []\ncolour = 1\n";
+        assert!(toml::from_str::<CellFile>(text).is_err());
+    }
+
+    #[test]
+    fn unlisted_characterised_cell_fails() {
+        let text = "characterise = [\"sky130_fd_sc_hd__nor9_1\"]\nsupplies = {}\n[[cell]]\nname = \"sky130_fd_sc_hd__buf_1\"\ninputs = [\"A\"]\noutputs = [{ name = \"X\", function = \"A\" }]\n";
+        let file: CellFile = toml::from_str(text).unwrap();
+        assert!(file.check().is_err());
+    }
+
+    impl Config {
+        fn cell_names_resolve(&self) -> bool {
+            self.cells.characterise.iter().all(|n| self.cells.cell(n).is_ok())
+        }
+    }
+}

@@ -1,0 +1,16 @@
+// ---------------------------------------------------------------------------
+// lib.rs  egwave characteriser modules
+// ---------------------------------------------------------------------------
+
+pub mod arcs;
+pub mod config;
+pub mod deck;
+pub mod extract;
+pub mod flow;
+pub mod grid;
+pub mod kit;
+pub mod liberty;
+pub mod measure;
+pub mod report;
+pub mod spice;
+pub mod table;

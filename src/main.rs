@@ -1,0 +1,185 @@
+// ---------------------------------------------------------------------------
+// main.rs  egwave command line
+// ---------------------------------------------------------------------------
+
+use anyhow::{bail, Context, Result};
+use clap::{Parser, Subcommand};
+use egwave::config::Config;
+use egwave::extract::{self, Extraction};
+use egwave::flow::{self, Settings};
+use egwave::{liberty, report};
+use rayon::prelude::*;
+use std::path::{Path, PathBuf};
+use std::time::Instant;
+
+#[derive(Parser)]
+#[command(name = "egwave", about = "Characterises sky130_fd_sc_hd cells from ngspice runs of their extracted layouts")]
+struct Cli {
+    #[command(subcommand)]
+    command: Command,
+}
+
+#[derive(Subcommand)]
+enum Command {
+    /// Extract cells from the kit's layouts with Magic
+    Extract {
+        #[arg(long, value_enum, default_value = "c")]
+        mode: Mode,
+        #[arg(long)]
+        jobs: Option<usize>,
+        /// cells by full or short name; default every cell of config/cells.toml
+        cells: Vec<String>,
+    },
+    /// Characterise cells at one corner and write the Liberty
+    Characterise {
+        #[arg(long, default_value = "tt_025C_1v80")]
+        corner: String,
+        #[arg(long, value_enum, default_value = "c")]
+        extraction: Mode,
+        #[arg(long)]
+        jobs: Option<usize>,
+        /// cells by full or short name; default the characterise list of config/cells.toml
+        cells: Vec<String>,
+    },
+    /// Extract every cell, then characterise the listed ones and write the Liberty
+    Run {
+        #[arg(long, default_value = "tt_025C_1v80")]
+        corner: String,
+        #[arg(long)]
+        jobs: Option<usize>,
+    },
+}
+
+#[derive(Clone, Copy, clap::ValueEnum)]
+enum Mode {
+    C,
+    Rc,
+}
+
+impl From<Mode> for Extraction {
+    fn from(m: Mode) -> Self {
+        match m {
+            Mode::C => Extraction::C,
+            Mode::Rc => Extraction::Rc,
+        }
+    }
+}
+
+fn root() -> Result<PathBuf> {
+    let dir = std::env::current_dir()?;
+    if !dir.join("config/cells.toml").exists() {
+        bail!("run egwave from the project's root, where config/cells.toml lies");
+    }
+    Ok(dir)
+}
+
+fn pdk_root() -> Result<PathBuf> {
+    let pdk = std::env::var("PDK_ROOT").context("PDK_ROOT is not set")?;
+    Ok(PathBuf::from(pdk))
+}
+
+fn workers(jobs: Option<usize>) -> usize {
+    jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1))
+}
+
+fn full_names(config: &Config, names: &[String], default: &[String]) -> Result<Vec<String>> {
+    let names = if names.is_empty() { default } else { names };
+    names.iter().map(|n| config.cells.cell(n).map(|c| c.name.clone())).collect()
+}
+
+fn extract_cells(root: &Path, config: &Config, cells: &[String], mode: Extraction, workers: usize) -> Result<()> {
+    let pdk = pdk_root()?;
+    let out = match mode {
+        Extraction::C => root.join("build/extracted"),
+        Extraction::Rc => root.join("build/extracted/rc"),
+    };
+    let _ = config;
+    let pool = rayon::ThreadPoolBuilder::new().num_threads(workers.max(1)).build()?;
+    let results: Vec<(String, Result<PathBuf>)> = pool.install(|| {
+        cells
+            .par_iter()
+            .map(|cell| (cell.clone(), extract::extract_cell(cell, mode, &pdk, root, &out)))
+            .collect()
+    });
+    let mut failed = Vec::new();
+    for (cell, result) in results {
+        match result {
+            Ok(path) => eprintln!("extracted {}", path.display()),
+            Err(e) => {
+                eprintln!("extraction of {} failed: {:#}", cell, e);
+                failed.push(cell);
+            }
+        }
+    }
+    if !failed.is_empty() {
+        bail!("extraction failed for {}", failed.join(", "));
+    }
+    Ok(())
+}
+
+fn characterise(root: &Path, config: &Config, corner: &str, cells: Vec<String>, extraction: Extraction, workers: usize) -> Result<()> {
+    let start = Instant::now();
+    let settings = Settings { root: root.to_path_buf(), pdk_root: pdk_root()?, corner: corner.to_string(), cells, workers, extraction };
+    let (header, outcomes) = flow::characterise(&settings, config)?;
+    let build = settings.build();
+    let suffix = match extraction {
+        Extraction::C => "",
+        Extraction::Rc => "_rc",
+    };
+    let results_dir = build.join(format!("results{}", suffix)).join(corner);
+    std::fs::create_dir_all(&results_dir)?;
+
+    let mut models = Vec::new();
+    let mut left_out = Vec::new();
+    for outcome in outcomes {
+        match outcome.result {
+            Ok(record) => {
+                let path = results_dir.join(format!("{}.json", outcome.name));
+                std::fs::write(&path, serde_json::to_string(&record)?)?;
+                models.push(record.model);
+            }
+            Err(reason) => {
+                eprintln!("left out {}: {}", outcome.name, reason);
+                left_out.push((outcome.name, reason));
+            }
+        }
+    }
+
+    let name = format!("egwave_{}", corner);
+    let lib_dir = build.join(format!("lib{}", suffix)).join(corner);
+    std::fs::create_dir_all(&lib_dir)?;
+    let lib_path = lib_dir.join(format!("{}.lib", name));
+    std::fs::write(&lib_path, liberty::write_library(&name, &header, &models))?;
+    eprintln!("wrote {} with {} cells in {:.0} s", lib_path.display(), models.len(), start.elapsed().as_secs_f64());
+
+    let pending_text = std::fs::read_to_string(root.join("signoff/pending")).context("cannot read signoff/pending")?;
+    let pending = report::parse_pending(&pending_text)?;
+    let unlisted = report::write_left_out(&build.join(format!("reports{}", suffix)).join("left_out.txt"), corner, &left_out, &pending)?;
+    if !unlisted.is_empty() {
+        bail!("left out but not listed in signoff/pending: {}", unlisted.join(", "));
+    }
+    Ok(())
+}
+
+fn main() -> Result<()> {
+    let cli = Cli::parse();
+    let root = root()?;
+    let config = Config::load(&root)?;
+    match cli.command {
+        Command::Extract { mode, jobs, cells } => {
+            let all: Vec<String> = config.cells.cells.iter().map(|c| c.name.clone()).collect();
+            let cells = full_names(&config, &cells, &all)?;
+            extract_cells(&root, &config, &cells, mode.into(), workers(jobs))
+        }
+        Command::Characterise { corner, extraction, jobs, cells } => {
+            let cells = full_names(&config, &cells, &config.cells.characterise)?;
+            characterise(&root, &config, &corner, cells, extraction.into(), workers(jobs))
+        }
+        Command::Run { corner, jobs } => {
+            let all: Vec<String> = config.cells.cells.iter().map(|c| c.name.clone()).collect();
+            extract_cells(&root, &config, &all, Extraction::C, workers(jobs))?;
+            let cells = config.cells.characterise.clone();
+            characterise(&root, &config, &corner, cells, Extraction::C, workers(jobs))
+        }
+    }
+}

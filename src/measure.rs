@@ -1,0 +1,794 @@
+// ---------------------------------------------------------------------------
+// measure.rs  wrdata waveforms, crossings, extremes and charge
+// ---------------------------------------------------------------------------
+
+use std::fmt;
+use std::path::Path;
+
+use anyhow::{anyhow, bail, ensure, Context, Result};
+
+// ---- Waveform file ----------------------------------------------------------
+
+/// Transient vectors written by `wrdata` with `wr_singlescale` and
+/// `wr_vecnames` set. `names` holds the vectors after time, in column order.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Waveform {
+    pub names: Vec<String>,
+    pub time: Vec<f64>,
+    pub columns: Vec<Vec<f64>>,
+}
+
+impl Waveform {
+    /// Equal time points are accepted because ngspice can repeat a
+    /// breakpoint. A last line without a line end is taken as a cut file.
+    pub fn parse_wrdata(text: &str) -> Result<Self> {
+        ensure!(!text.trim().is_empty(), "wrdata output is empty");
+        let mut lines = text.lines().enumerate();
+
+        // header
+        let (_, header) = lines
+            .next()
+            .ok_or_else(|| anyhow!("wrdata output is empty"))?;
+        let fields: Vec<&str> = header.split_whitespace().collect();
+        let Some((&scale, vectors)) = fields.split_first() else {
+            bail!("line 1 is blank, expected vector names (set wr_vecnames)");
+        };
+        if scale.parse::<f64>().is_ok() {
+            bail!("line 1 holds numbers, not vector names (set wr_vecnames)");
+        }
+        ensure!(
+            scale.eq_ignore_ascii_case("time"),
+            "first column is `{scale}`, expected time from a transient"
+        );
+        ensure!(!vectors.is_empty(), "header names no vector after time");
+        for (k, name) in vectors.iter().enumerate() {
+            if name.eq_ignore_ascii_case("time") {
+                bail!("header repeats `time`, so the file holds time/value pairs (set wr_singlescale)");
+            }
+            if vectors[..k]
+                .iter()
+                .any(|earlier| earlier.eq_ignore_ascii_case(name))
+            {
+                bail!("header names vector `{name}` twice");
+            }
+        }
+        let names: Vec<String> = vectors.iter().map(|name| name.to_string()).collect();
+        let width = names.len() + 1;
+
+        // rows
+        let mut time = Vec::new();
+        let mut columns = vec![Vec::new(); names.len()];
+        let mut blank_line = None;
+        for (index, line) in lines {
+            let number = index + 1;
+            if line.trim().is_empty() {
+                blank_line.get_or_insert(number);
+                continue;
+            }
+            if let Some(blank) = blank_line {
+                bail!("blank line {blank} inside the data (only one sweep is read)");
+            }
+
+            let fields: Vec<&str> = line.split_whitespace().collect();
+            ensure!(
+                fields.len() == width,
+                "line {number} has {} fields, expected {width} (truncated row?)",
+                fields.len()
+            );
+            let mut row = Vec::with_capacity(width);
+            for (column, field) in fields.iter().enumerate() {
+                let name = if column == 0 {
+                    scale
+                } else {
+                    vectors[column - 1]
+                };
+                let value: f64 = field
+                    .parse()
+                    .ok()
+                    .filter(|value: &f64| value.is_finite())
+                    .ok_or_else(|| {
+                        anyhow!("line {number}: {name} is not a finite number: `{field}`")
+                    })?;
+                row.push(value);
+            }
+
+            if let Some(&previous) = time.last() {
+                ensure!(
+                    row[0] >= previous,
+                    "time decreases at line {number} ({previous:e} then {:e})",
+                    row[0]
+                );
+            }
+            time.push(row[0]);
+            for (column, value) in columns.iter_mut().zip(&row[1..]) {
+                column.push(*value);
+            }
+        }
+        ensure!(!time.is_empty(), "no data rows after the header");
+
+        let tail = &text[text.trim_end().len()..];
+        ensure!(
+            tail.contains('\n'),
+            "last line has no line end, so the file is cut short"
+        );
+
+        Ok(Self {
+            names,
+            time,
+            columns,
+        })
+    }
+
+    pub fn read(path: &Path) -> Result<Self> {
+        let text = std::fs::read_to_string(path)
+            .with_context(|| format!("cannot read waveform {}", path.display()))?;
+        Self::parse_wrdata(&text).with_context(|| format!("in waveform {}", path.display()))
+    }
+
+    /// Names match without regard to case, as ngspice vector names do.
+    pub fn column(&self, name: &str) -> Result<&[f64]> {
+        if name.eq_ignore_ascii_case("time") {
+            return Ok(&self.time);
+        }
+        self.names
+            .iter()
+            .position(|candidate| candidate.eq_ignore_ascii_case(name))
+            .map(|k| self.columns[k].as_slice())
+            .ok_or_else(|| {
+                anyhow!(
+                    "vector `{name}` is not in the waveform (it holds time, {})",
+                    self.names.join(", ")
+                )
+            })
+    }
+}
+
+// ---- Crossings --------------------------------------------------------------
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Edge {
+    Rise,
+    Fall,
+}
+
+impl fmt::Display for Edge {
+    fn fmt(&self, formatter: &mut fmt::Formatter<'_>) -> fmt::Result {
+        formatter.write_str(match self {
+            Edge::Rise => "rising",
+            Edge::Fall => "falling",
+        })
+    }
+}
+
+// Every crossing of level in the direction of edge, in time order. A sample
+// that lands on the level ends the crossing, so a plateau at the level counts
+// once.
+fn crossings<'a>(
+    time: &'a [f64],
+    v: &'a [f64],
+    level: f64,
+    edge: Edge,
+) -> impl Iterator<Item = f64> + 'a {
+    assert_eq!(
+        time.len(),
+        v.len(),
+        "time and value vectors differ in length"
+    );
+    (1..v.len()).filter_map(move |k| {
+        let (v0, v1) = (v[k - 1], v[k]);
+        let crossed = match edge {
+            Edge::Rise => v0 < level && v1 >= level,
+            Edge::Fall => v0 > level && v1 <= level,
+        };
+        crossed.then(|| time[k - 1] + (level - v0) / (v1 - v0) * (time[k] - time[k - 1]))
+    })
+}
+
+/// First time strictly after `after` where v crosses `level` in the
+/// direction `edge`, interpolated between samples. None if the waveform ends
+/// first.
+pub fn crossing(time: &[f64], v: &[f64], level: f64, edge: Edge, after: f64) -> Option<f64> {
+    crossings(time, v, level, edge).find(|&t| t > after)
+}
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Transition {
+    pub t50: f64,
+    pub slew: f64,
+}
+
+/// Middle crossing and slew of one edge, with thresholds given as fractions
+/// of the swing from v_low to v_high. The first slew threshold is the last
+/// crossing before the middle one, so an earlier glitch is passed over.
+#[allow(clippy::too_many_arguments)]
+pub fn transition(
+    time: &[f64],
+    v: &[f64],
+    edge: Edge,
+    v_low: f64,
+    v_high: f64,
+    mid: f64,
+    lower: f64,
+    upper: f64,
+    derate: f64,
+    after: f64,
+) -> Result<Transition> {
+    ensure!(
+        time.len() == v.len(),
+        "time has {} samples, values {}",
+        time.len(),
+        v.len()
+    );
+    ensure!(
+        v_high > v_low,
+        "high level {v_high} V is not above low level {v_low} V"
+    );
+    ensure!(
+        0.0 <= lower && lower <= mid && mid <= upper && upper <= 1.0 && lower < upper,
+        "thresholds {lower}, {mid}, {upper} are not ordered within 0 to 1"
+    );
+    ensure!(
+        derate.is_finite() && derate > 0.0,
+        "slew derate {derate} is not positive"
+    );
+
+    let level = |fraction: f64| v_low + fraction * (v_high - v_low);
+    let missing = |fraction: f64, from: &str| {
+        anyhow!(
+            "no {edge} {}% crossing ({:.4} V) {from}",
+            fraction * 100.0,
+            level(fraction)
+        )
+    };
+    let (first, second) = match edge {
+        Edge::Rise => (lower, upper),
+        Edge::Fall => (upper, lower),
+    };
+
+    let t50 = crossing(time, v, level(mid), edge, after)
+        .ok_or_else(|| missing(mid, &format!("after {after:e} s")))?;
+    let t_first = crossings(time, v, level(first), edge)
+        .take_while(|&t| t <= t50)
+        .filter(|&t| t > after)
+        .last()
+        .ok_or_else(|| missing(first, &format!("between {after:e} s and {t50:e} s")))?;
+    let t_second = crossings(time, v, level(second), edge)
+        .find(|&t| t >= t50)
+        .ok_or_else(|| missing(second, &format!("after {t50:e} s")))?;
+
+    Ok(Transition {
+        t50,
+        slew: (t_second - t_first) / derate,
+    })
+}
+
+// ---- Levels and charge ------------------------------------------------------
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Extremes {
+    pub start: f64,
+    pub final_value: f64,
+    pub lowest: f64,
+    pub lowest_time: f64,
+    pub highest: f64,
+    pub highest_time: f64,
+    pub swing: f64,
+}
+
+// Window checked against the waveform and clamped to it. wrdata prints nine
+// significant digits, so a window end taken from the stop time can sit a
+// rounding step past the last sample and is let through.
+fn window(time: &[f64], v: &[f64], from: f64, to: f64) -> Result<(f64, f64)> {
+    ensure!(
+        time.len() == v.len(),
+        "time has {} samples, values {}",
+        time.len(),
+        v.len()
+    );
+    ensure!(!time.is_empty(), "waveform has no samples");
+    ensure!(
+        from.is_finite() && to.is_finite() && from <= to,
+        "window {from:e} s to {to:e} s is not an interval"
+    );
+    let (first, last) = (time[0], time[time.len() - 1]);
+    let slack = 1e-8 * first.abs().max(last.abs());
+    ensure!(
+        from >= first - slack && to <= last + slack,
+        "window {from:e} s to {to:e} s is outside the waveform ({first:e} s to {last:e} s)"
+    );
+    Ok((from.max(first).min(last), to.max(first).min(last)))
+}
+
+fn interpolate(time: &[f64], v: &[f64], t: f64) -> f64 {
+    let above = time.partition_point(|&sample| sample <= t).max(1);
+    if above >= time.len() {
+        return v[time.len() - 1];
+    }
+    let below = above - 1;
+    let fraction = (t - time[below]) / (time[above] - time[below]);
+    (1.0 - fraction) * v[below] + fraction * v[above]
+}
+
+/// Value at time t, interpolated linearly between samples.
+pub fn value_at(time: &[f64], v: &[f64], t: f64) -> Result<f64> {
+    let (t, _) = window(time, v, t, t)?;
+    Ok(interpolate(time, v, t))
+}
+
+// Samples strictly inside the window
+fn inside(time: &[f64], from: f64, to: f64) -> std::ops::Range<usize> {
+    let begin = time.partition_point(|&sample| sample <= from);
+    let end = time.partition_point(|&sample| sample < to).max(begin);
+    begin..end
+}
+
+/// Levels over [from, to] in absolute volts, with the end values
+/// interpolated. Ties keep the earlier time.
+pub fn extremes(time: &[f64], v: &[f64], from: f64, to: f64) -> Result<Extremes> {
+    let (from, to) = window(time, v, from, to)?;
+    let start = interpolate(time, v, from);
+    let final_value = interpolate(time, v, to);
+
+    let mut result = Extremes {
+        start,
+        final_value,
+        lowest: start,
+        lowest_time: from,
+        highest: start,
+        highest_time: from,
+        swing: 0.0,
+    };
+    let samples = inside(time, from, to).map(|k| (time[k], v[k]));
+    for (t, value) in samples.chain(std::iter::once((to, final_value))) {
+        if value < result.lowest {
+            result.lowest = value;
+            result.lowest_time = t;
+        }
+        if value > result.highest {
+            result.highest = value;
+            result.highest_time = t;
+        }
+    }
+    result.swing = result.highest - result.lowest;
+    Ok(result)
+}
+
+/// Trapezoidal integral of i over [from, to], with the end samples
+/// interpolated.
+pub fn integrate(time: &[f64], i: &[f64], from: f64, to: f64) -> Result<f64> {
+    let (from, to) = window(time, i, from, to)?;
+    let mut previous = (from, interpolate(time, i, from));
+    let mut sum = 0.0;
+    let samples = inside(time, from, to).map(|k| (time[k], i[k]));
+    for (t, value) in samples.chain(std::iter::once((to, interpolate(time, i, to)))) {
+        sum += 0.5 * (value + previous.1) * (t - previous.0);
+        previous = (t, value);
+    }
+    Ok(sum)
+}
+
+/// True when the end value lies within tol of the swing from the target.
+pub fn settled(v_end: f64, target: f64, swing: f64, tol: f64) -> bool {
+    (v_end - target).abs() <= tol * swing.abs()
+}
+
+// ---- Tests ------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use std::path::PathBuf;
+
+    const PS: f64 = 1e-12;
+
+    fn case(name: &str) -> PathBuf {
+        Path::new(env!("CARGO_MANIFEST_DIR"))
+            .join("tests/cases/measure")
+            .join(name)
+    }
+
+    fn error_text(result: Result<impl fmt::Debug>) -> String {
+        format!("{:#}", result.expect_err("expected an error"))
+    }
+
+    // 0 V until 50 ps, straight to 1.8 V at 150 ps, then flat to 300 ps
+    fn ramp(edge: Edge) -> (Vec<f64>, Vec<f64>) {
+        let mut time: Vec<f64> = (0..=300).step_by(7).map(|t| t as f64 * PS).collect();
+        time.extend([50.0 * PS, 150.0 * PS, 300.0 * PS]);
+        time.sort_by(f64::total_cmp);
+        time.dedup();
+        let rising: Vec<f64> = time
+            .iter()
+            .map(|&t| (1.8 * (t - 50.0 * PS) / (100.0 * PS)).clamp(0.0, 1.8))
+            .collect();
+        let v = match edge {
+            Edge::Rise => rising,
+            Edge::Fall => rising.iter().map(|value| 1.8 - value).collect(),
+        };
+        (time, v)
+    }
+
+    fn near(actual: f64, expected: f64, tolerance: f64) {
+        assert!(
+            (actual - expected).abs() <= tolerance,
+            "got {actual:e}, expected {expected:e}"
+        );
+    }
+
+    // ---- wrdata parsing ----
+
+    #[test]
+    fn reads_ngspice_singlescale_output() {
+        let wave = Waveform::read(&case("wrdata_rc.txt")).unwrap();
+        assert_eq!(wave.names, ["v(1)", "v(2)", "i(v1)"]);
+        assert_eq!(wave.time.len(), 66);
+        assert_eq!(wave.time[0], 0.0);
+        assert_eq!(wave.time[65], 3e-10);
+        assert_eq!(wave.column("v(1)").unwrap()[30], 1.8);
+        assert_eq!(wave.column("V(2)").unwrap().len(), 66);
+        assert_eq!(wave.column("time").unwrap(), wave.time.as_slice());
+
+        let error = error_text(wave.column("v(9)"));
+        assert!(error.contains("`v(9)`"), "{error}");
+    }
+
+    #[test]
+    fn measures_ngspice_rc_step() {
+        let wave = Waveform::read(&case("wrdata_rc.txt")).unwrap();
+        let time = &wave.time;
+
+        // source ramp runs 10 ps to 110 ps
+        let input = wave.column("v(1)").unwrap();
+        let edge = transition(time, input, Edge::Rise, 0.0, 1.8, 0.5, 0.2, 0.8, 1.0, 0.0).unwrap();
+        near(edge.t50, 60.0 * PS, 1e-6 * PS);
+        near(edge.slew, 60.0 * PS, 1e-6 * PS);
+
+        // capacitor charge 10 fF * 1.8 V leaves through the source
+        let output = wave.column("v(2)").unwrap();
+        let current = wave.column("i(v1)").unwrap();
+        let charge = integrate(time, current, 0.0, 3e-10).unwrap();
+        let stored = 10e-15 * output[65];
+        assert!(
+            (charge + stored).abs() <= 1e-5 * stored,
+            "charge {charge:e}, stored {stored:e}"
+        );
+
+        let levels = extremes(time, output, 0.0, 3e-10).unwrap();
+        assert_eq!(levels.start, 0.0);
+        assert_eq!(levels.lowest, 0.0);
+        assert_eq!(levels.lowest_time, 0.0);
+        assert_eq!(levels.highest, 1.8);
+        assert_eq!(levels.highest_time, 2.81e-10);
+        assert_eq!(levels.final_value, 1.8);
+    }
+
+    #[test]
+    fn rejects_garbled_and_cut_files() {
+        let error = error_text(Waveform::read(&case("wrdata_garbled.txt")));
+        assert!(
+            error.contains("line 14") && error.contains("v(2)"),
+            "{error}"
+        );
+
+        let error = error_text(Waveform::read(&case("wrdata_truncated.txt")));
+        assert!(error.contains("line 14 has 3 fields"), "{error}");
+
+        let error = error_text(Waveform::read(&case("wrdata_pairs.txt")));
+        assert!(error.contains("wr_singlescale"), "{error}");
+
+        let error = error_text(Waveform::read(&case("wrdata_absent.txt")));
+        assert!(error.contains("wrdata_absent.txt"), "{error}");
+    }
+
+    #[test]
+    fn rejects_malformed_text() {
+        let parse = |text: &str| error_text(Waveform::parse_wrdata(text));
+
+        assert!(parse("").contains("empty"));
+        assert!(parse(" \n\n").contains("empty"));
+        assert!(parse(" time v(y)\n").contains("no data rows"));
+        assert!(parse(" 0.0 1.0\n 1.0 1.0\n").contains("wr_vecnames"));
+        assert!(parse(" frequency v(y)\n 1.0 2.0\n").contains("frequency"));
+        assert!(parse(" time\n 0.0\n").contains("no vector"));
+        assert!(parse(" time v(y) V(Y)\n 0 1 1\n").contains("twice"));
+        assert!(parse(" time v(y)\n 0 1.0\n 1e-12 nan\n").contains("line 3"));
+        assert!(parse(" time v(y)\n 0 1.0\n 1e-12 inf\n").contains("finite"));
+        assert!(parse(" time v(y)\n 0 1.0\n 1e-12 1.0 2.0\n").contains("3 fields"));
+        assert!(parse(" time v(y)\n 2e-12 1.0\n 1e-12 1.0\n").contains("time decreases"));
+        assert!(parse(" time v(y)\n 0 1.0\n\n 1e-12 1.0\n").contains("blank line 3"));
+
+        // right field count but no line end, as when the writer was stopped
+        assert!(parse(" time v(y)\n 0 1.0\n 1e-12 1.7").contains("cut short"));
+    }
+
+    #[test]
+    fn accepts_repeated_time_and_trailing_blank() {
+        let wave =
+            Waveform::parse_wrdata(" time v(y)\n 0 0\n 1e-12 0.5\n 1e-12 0.7\n 2e-12 1.0\n\n")
+                .unwrap();
+        assert_eq!(wave.time, [0.0, 1e-12, 1e-12, 2e-12]);
+        near(
+            crossing(
+                &wave.time,
+                wave.column("v(y)").unwrap(),
+                0.6,
+                Edge::Rise,
+                0.0,
+            )
+            .unwrap(),
+            1e-12,
+            0.0,
+        );
+        near(
+            crossing(
+                &wave.time,
+                wave.column("v(y)").unwrap(),
+                0.85,
+                Edge::Rise,
+                0.0,
+            )
+            .unwrap(),
+            1.5e-12,
+            1e-24,
+        );
+    }
+
+    // ---- crossings ----
+
+    #[test]
+    fn crossing_at_the_end_of_the_waveform() {
+        let time = [0.0, 1.0, 2.0, 3.0];
+        let v = [0.0, 1.0, 2.0, 3.0];
+        near(
+            crossing(&time, &v, 2.999, Edge::Rise, 0.0).unwrap(),
+            2.999,
+            1e-12,
+        );
+        assert_eq!(crossing(&time, &v, 3.0, Edge::Rise, 0.0), Some(3.0));
+        assert_eq!(crossing(&time, &v, 3.001, Edge::Rise, 0.0), None);
+        assert_eq!(crossing(&time, &v, 1.5, Edge::Fall, 0.0), None);
+
+        // crossing must lie strictly after the start time
+        near(
+            crossing(&time, &v, 1.5, Edge::Rise, 1.499).unwrap(),
+            1.5,
+            1e-12,
+        );
+        assert_eq!(crossing(&time, &v, 1.5, Edge::Rise, 1.5), None);
+    }
+
+    #[test]
+    fn crossing_picks_the_first_after_start() {
+        let time = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0];
+        let v = [0.0, 1.0, 0.0, 1.0, 0.5, 0.0];
+        assert_eq!(crossing(&time, &v, 0.5, Edge::Rise, -1.0), Some(0.5));
+        assert_eq!(crossing(&time, &v, 0.5, Edge::Rise, 0.5), Some(2.5));
+        assert_eq!(crossing(&time, &v, 0.5, Edge::Fall, 0.0), Some(1.5));
+        assert_eq!(crossing(&time, &v, 0.5, Edge::Fall, 1.5), Some(4.0));
+    }
+
+    #[test]
+    fn transition_of_linear_ramps() {
+        for edge in [Edge::Rise, Edge::Fall] {
+            let (time, v) = ramp(edge);
+            let measured = transition(&time, &v, edge, 0.0, 1.8, 0.5, 0.2, 0.8, 1.0, 0.0).unwrap();
+            near(measured.t50, 100.0 * PS, 1e-6 * PS);
+            near(measured.slew, 60.0 * PS, 1e-6 * PS);
+
+            // derate 0.6 gives the full ramp
+            let derated = transition(&time, &v, edge, 0.0, 1.8, 0.5, 0.2, 0.8, 0.6, 0.0).unwrap();
+            near(derated.slew, 100.0 * PS, 1e-6 * PS);
+        }
+    }
+
+    #[test]
+    fn transition_fails_on_wrong_or_partial_edge() {
+        let (time, falling) = ramp(Edge::Fall);
+        let error = error_text(transition(
+            &time,
+            &falling,
+            Edge::Rise,
+            0.0,
+            1.8,
+            0.5,
+            0.2,
+            0.8,
+            1.0,
+            0.0,
+        ));
+        assert!(error.contains("rising 50%"), "{error}");
+
+        // stops at 70% of the swing
+        let (time, rising) = ramp(Edge::Rise);
+        let stalled: Vec<f64> = rising.iter().map(|value| value.min(1.26)).collect();
+        let error = error_text(transition(
+            &time,
+            &stalled,
+            Edge::Rise,
+            0.0,
+            1.8,
+            0.5,
+            0.2,
+            0.8,
+            1.0,
+            0.0,
+        ));
+        assert!(error.contains("rising 80%"), "{error}");
+
+        // edge already past its lower threshold at the start time
+        let error = error_text(transition(
+            &time,
+            &rising,
+            Edge::Rise,
+            0.0,
+            1.8,
+            0.5,
+            0.2,
+            0.8,
+            1.0,
+            70.0 * PS,
+        ));
+        assert!(error.contains("rising 20%"), "{error}");
+
+        assert!(transition(
+            &time,
+            &rising,
+            Edge::Rise,
+            1.8,
+            0.0,
+            0.5,
+            0.2,
+            0.8,
+            1.0,
+            0.0
+        )
+        .is_err());
+        assert!(transition(
+            &time,
+            &rising,
+            Edge::Rise,
+            0.0,
+            1.8,
+            0.5,
+            0.8,
+            0.2,
+            1.0,
+            0.0
+        )
+        .is_err());
+        assert!(transition(
+            &time,
+            &rising,
+            Edge::Rise,
+            0.0,
+            1.8,
+            0.5,
+            0.2,
+            0.8,
+            0.0,
+            0.0
+        )
+        .is_err());
+    }
+
+    #[test]
+    fn transition_passes_over_an_early_glitch() {
+        let time: Vec<f64> = [0.0, 10.0, 20.0, 30.0, 50.0, 150.0, 200.0]
+            .iter()
+            .map(|t| t * PS)
+            .collect();
+        let v = [0.0, 0.54, 0.0, 0.0, 0.0, 1.8, 1.8];
+        let measured =
+            transition(&time, &v, Edge::Rise, 0.0, 1.8, 0.5, 0.2, 0.8, 1.0, 0.0).unwrap();
+        near(measured.t50, 100.0 * PS, 1e-6 * PS);
+        near(measured.slew, 60.0 * PS, 1e-6 * PS);
+    }
+
+    // ---- extremes ----
+
+    #[test]
+    fn extremes_with_dip_and_bump_in_both_orders() {
+        let time = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0];
+
+        let dip_first = [1.8, 1.8, -0.12, 0.9, 1.95, 1.8, 1.8];
+        let levels = extremes(&time, &dip_first, 0.0, 6.0).unwrap();
+        assert_eq!((levels.lowest, levels.lowest_time), (-0.12, 2.0));
+        assert_eq!((levels.highest, levels.highest_time), (1.95, 4.0));
+        near(levels.swing, 2.07, 1e-12);
+        assert_eq!((levels.start, levels.final_value), (1.8, 1.8));
+
+        let bump_first = [0.0, 0.0, 1.95, 0.9, -0.12, 0.0, 0.0];
+        let levels = extremes(&time, &bump_first, 0.0, 6.0).unwrap();
+        assert_eq!((levels.lowest, levels.lowest_time), (-0.12, 4.0));
+        assert_eq!((levels.highest, levels.highest_time), (1.95, 2.0));
+        near(levels.swing, 2.07, 1e-12);
+        assert_eq!((levels.start, levels.final_value), (0.0, 0.0));
+    }
+
+    #[test]
+    fn extremes_pick_the_deeper_of_two_in_both_orders() {
+        let time = [0.0, 1.0, 2.0, 3.0, 4.0];
+        for (v, lowest_time, highest_time) in [
+            ([0.0, -0.1, 0.5, -0.2, 0.7], 3.0, 4.0),
+            ([0.0, -0.2, 0.7, -0.1, 0.5], 1.0, 2.0),
+        ] {
+            let levels = extremes(&time, &v, 0.0, 4.0).unwrap();
+            assert_eq!((levels.lowest, levels.lowest_time), (-0.2, lowest_time));
+            assert_eq!((levels.highest, levels.highest_time), (0.7, highest_time));
+        }
+    }
+
+    #[test]
+    fn extremes_interpolate_window_ends() {
+        let time = [0.0, 1.0, 2.0, 3.0, 4.0];
+        let v = [0.0, 1.0, 3.0, 2.0, 0.0];
+        let levels = extremes(&time, &v, 0.5, 3.5).unwrap();
+        assert_eq!((levels.start, levels.final_value), (0.5, 1.0));
+        assert_eq!((levels.lowest, levels.lowest_time), (0.5, 0.5));
+        assert_eq!((levels.highest, levels.highest_time), (3.0, 2.0));
+        assert_eq!(levels.swing, 2.5);
+
+        // window inside one interval
+        let levels = extremes(&time, &v, 1.25, 1.75).unwrap();
+        assert_eq!((levels.lowest, levels.highest), (1.5, 2.5));
+        assert_eq!((levels.lowest_time, levels.highest_time), (1.25, 1.75));
+
+        assert!(extremes(&time, &v, -0.1, 3.0).is_err());
+        assert!(extremes(&time, &v, 1.0, 4.1).is_err());
+        assert!(extremes(&time, &v, 3.0, 1.0).is_err());
+        assert!(extremes(&[], &[], 0.0, 0.0).is_err());
+    }
+
+    // ---- charge ----
+
+    #[test]
+    fn integrate_constant_current() {
+        let time = [
+            0.0, 0.13e-9, 0.4e-9, 0.41e-9, 0.77e-9, 0.9e-9, 1.2e-9, 1.3e-9,
+        ];
+        let current = [1e-3; 8];
+        let charge = integrate(&time, &current, 0.05e-9, 1.05e-9).unwrap();
+        assert!((charge - 1e-12).abs() <= 1e-12 * 1e-12, "charge {charge:e}");
+    }
+
+    #[test]
+    fn integrate_piecewise_linear_current() {
+        let time = [0.0, 1.0, 2.0, 4.0];
+        let current = [0.0, 2.0, -2.0, 0.0];
+
+        // 0.5..1 : 0.75, 1..2 : 0, 2..3 : -1.5
+        near(integrate(&time, &current, 0.5, 3.0).unwrap(), -0.75, 1e-12);
+        near(integrate(&time, &current, 0.0, 4.0).unwrap(), -1.0, 1e-12);
+        assert_eq!(integrate(&time, &current, 1.5, 1.5).unwrap(), 0.0);
+
+        assert!(integrate(&time, &current, -0.5, 1.0).is_err());
+        assert!(integrate(&time, &current, 1.0, 4.5).is_err());
+        assert!(integrate(&time, &current, 2.0, 1.0).is_err());
+        assert!(integrate(&time, &current[..3], 0.0, 1.0).is_err());
+    }
+
+    #[test]
+    fn window_end_rounded_past_the_last_sample() {
+        let time = [0.0, 1e-10, 2.99999999e-10];
+        let current = [1e-3; 3];
+        near(
+            integrate(&time, &current, 0.0, 3e-10).unwrap(),
+            2.99999999e-13,
+            1e-25,
+        );
+        near(value_at(&time, &current, 3e-10).unwrap(), 1e-3, 0.0);
+        assert!(integrate(&time, &current, 0.0, 3.0001e-10).is_err());
+        assert!(value_at(&time, &current, -1e-14).is_err());
+    }
+
+    // ---- settling ----
+
+    #[test]
+    fn settled_limit() {
+        assert!(settled(1.781, 1.8, 2.0, 0.01));
+        assert!(!settled(1.779, 1.8, 2.0, 0.01));
+        assert!(settled(0.019, 0.0, -2.0, 0.01));
+        assert!(!settled(-0.021, 0.0, 2.0, 0.01));
+        assert!(!settled(f64::NAN, 0.0, 2.0, 0.01));
+    }
+}

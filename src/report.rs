@@ -1,0 +1,128 @@
+// ---------------------------------------------------------------------------
+// report.rs  left-out parts and the pending list
+// ---------------------------------------------------------------------------
+
+use anyhow::{bail, Context, Result};
+use std::path::Path;
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct PendingRow {
+    pub key: String,
+    pub reason: String,
+}
+
+/// Rows of signoff/pending: a key, white space, then the reason; '#' starts a comment line
+pub fn parse_pending(text: &str) -> Result<Vec<PendingRow>> {
+    let mut rows = Vec::new();
+    for (n, line) in text.lines().enumerate() {
+        let trimmed = line.trim();
+        if trimmed.is_empty() || trimmed.starts_with('#') {
+            continue;
+        }
+        let mut parts = trimmed.splitn(2, char::is_whitespace);
+        let key = parts.next().unwrap().to_string();
+        let reason = parts.next().unwrap_or("").trim().to_string();
+        if reason.is_empty() {
+            bail!("pending line {} has no reason: {:?}", n + 1, line);
+        }
+        if key.split(':').count() < 2 {
+            bail!("pending line {} has no NAME:CHECK key: {:?}", n + 1, line);
+        }
+        rows.push(PendingRow { key, reason });
+    }
+    Ok(rows)
+}
+
+/// Glob match where '*' stands for any run of characters
+pub fn key_matches(pattern: &str, key: &str) -> bool {
+    let parts: Vec<&str> = pattern.split('*').collect();
+    if parts.len() == 1 {
+        return pattern == key;
+    }
+    let mut rest = key;
+    for (k, part) in parts.iter().enumerate() {
+        if k == 0 {
+            match rest.strip_prefix(part) {
+                Some(r) => rest = r,
+                None => return false,
+            }
+        } else if k == parts.len() - 1 {
+            return rest.ends_with(part);
+        } else {
+            match rest.find(part) {
+                Some(at) => rest = &rest[at + part.len()..],
+                None => return false,
+            }
+        }
+    }
+    true
+}
+
+pub fn cell_key(cell: &str, corner: &str) -> String {
+    format!("egwave:liberty:{}/{}/present", cell, corner)
+}
+
+pub fn is_listed(rows: &[PendingRow], key: &str) -> bool {
+    rows.iter().any(|r| key_matches(&r.key, key))
+}
+
+/// Writes build/reports/left_out.txt and returns the left-out cells that the pending list lacks
+pub fn write_left_out(path: &Path, corner: &str, left_out: &[(String, String)], pending: &[PendingRow]) -> Result<Vec<String>> {
+    if let Some(dir) = path.parent() {
+        std::fs::create_dir_all(dir)?;
+    }
+    let mut text = format!("# cells left out of the library at {}, with the reason\n", corner);
+    let mut unlisted = Vec::new();
+    for (cell, reason) in left_out {
+        let key = cell_key(cell, corner);
+        text.push_str(&format!("{}  {}\n", key, reason.replace('\n', " ")));
+        if !is_listed(pending, &key) {
+            unlisted.push(key);
+        }
+    }
+    std::fs::write(path, text).with_context(|| format!("cannot write {}", path.display()))?;
+    Ok(unlisted)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn pending_rows_parse() {
+        let rows = parse_pending("# head\n\negwave:liberty:x/tt/present   not yet\narc:*  left out\n").unwrap();
+        assert_eq!(rows.len(), 2);
+        assert_eq!(rows[0].reason, "not yet");
+    }
+
+    #[test]
+    fn garbled_pending_fails() {
+        assert!(parse_pending("egwave:liberty:x/tt/present\n").is_err());
+        assert!(parse_pending("nocolon   a reason\n").is_err());
+    }
+
+    #[test]
+    fn glob_keys() {
+        assert!(key_matches("arc:*", "arc:clkinv_8/A-Y"));
+        assert!(key_matches("egwave:liberty:*/tt/present", "egwave:liberty:buf_1/tt/present"));
+        assert!(!key_matches("egwave:liberty:*/tt/present", "egwave:liberty:buf_1/ss/present"));
+        assert!(!key_matches("egwave:liberty:a", "egwave:liberty:ab"));
+        assert!(key_matches("a*b*c", "aXXbYYc"));
+        assert!(!key_matches("a*b*c", "aXXcYYb"));
+    }
+
+    #[test]
+    fn unlisted_left_out_cell_is_returned() {
+        let dir = tempfile::tempdir().unwrap();
+        let path = dir.path().join("left_out.txt");
+        let pending = parse_pending("egwave:liberty:sky130_fd_sc_hd__fa_2/tt/present  not yet\n").unwrap();
+        let left = vec![
+            ("sky130_fd_sc_hd__fa_2".to_string(), "no crossing".to_string()),
+            ("sky130_fd_sc_hd__buf_1".to_string(), "ngspice error".to_string()),
+        ];
+        let unlisted = write_left_out(&path, "tt", &left, &pending).unwrap();
+        assert_eq!(unlisted, vec!["egwave:liberty:sky130_fd_sc_hd__buf_1/tt/present".to_string()]);
+        let text = std::fs::read_to_string(&path).unwrap();
+        assert!(text.contains("sky130_fd_sc_hd__fa_2/tt/present  no crossing"));
+    }
+}

@@ -1,0 +1,49 @@
+# egwave-datasheet
+
+egwave characterises sky130_fd_sc_hd cells from ngspice runs of netlists that Magic extracts from the kit's layouts, and writes an NLDM Liberty with pin capacitance. One Rust program, `egwave`, runs every step: extraction, arc enumeration, deck rendering, simulation on a pool of workers, measurement, tables and the Liberty writer. The library header (units, thresholds, nominal conditions, driver waveform) is read from the kit's own Liberty at the same corner. No cell group or table of the kit's file is read into a product.
+
+## 1. Commands
+
+The main job extracts all eight cells and characterises the cells listed in `config/cells.toml` at tt_025C_1v80:
+
+    cargo build --release && ./target/release/egwave run --corner tt_025C_1v80
+
+The test command builds, runs the unit tests, characterises afresh and runs the sign-off:
+
+    tests/run_all
+
+`--jobs N` sets the number of ngspice workers (default: one a core). `egwave extract --mode rc` and `egwave characterise --extraction rc` run the same flow on netlists with wire resistance, into `build/extracted/rc/`, `build/runs_rc/` and `build/lib_rc/`.
+
+## 2. Tools
+
+The flow needs ngspice, Magic, the sky130A kit in `$PDK_ROOT`, OpenSTA (`sta`), Yosys and the machine's sign-off command, `signoff`. `signoff run signoff/egwave.toml` judges the written library against fresh ngspice runs of the same extracted netlists. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which `tests/run_all` prints at its end.
+
+## 3. Products
+
+The following table lists what a run writes. Everything lands in `build/`, which is not committed.
+
+| Path | Contents |
+|---|---|
+| `build/extracted/CELL.spice` | Magic netlist, capacitance only, kit port order |
+| `build/runs/CORNER/CELL/JOB/` | one ngspice job: deck, netlist copy, log, waveforms |
+| `build/results/CORNER/CELL.json` | every point's measures and the cell's tables |
+| `build/lib/CORNER/egwave_CORNER.lib` | the Liberty |
+| `build/reports/left_out.txt` | cells left out of the Liberty, with the reason |
+
+A cell whose point fails (an ngspice error, a missing crossing, an output that has not settled) is left out of the Liberty and written to `left_out.txt`, and the run goes on with the other cells. The run exits non-zero when a left-out cell is not listed in `signoff/pending`.
+
+## 4. Liberty writer
+
+The Liberty is written by a small writer of our own (`src/liberty.rs`) rather than through liberty-db, which reads the kit header. The reason is given in `doc/results.md`, section 5.
+
+## 5. Repository
+
+| Path | Holds |
+|---|---|
+| `src/` | the `egwave` crate, one module a step |
+| `decks/` | SPICE deck templates (minijinja) |
+| `tcl/` | Magic extraction script |
+| `config/` | cells, corners, grid settings |
+| `signoff/` | sign-off configuration, locked limits, pending list |
+| `tests/cases/` | inputs the project writes for its tests |
+| `doc/` | design review table and measured results |
