@@ -120,12 +120,40 @@ pub fn extract_cell(
         .with_context(|| format!("extract {cell}: {}", raw_path.display()))?;
     check_netlist(&netlist, cell, mode, &kit)
         .with_context(|| format!("extract {cell}: {}", raw_path.display()))?;
+    let netlist = sort_capacitors(&netlist);
 
     // Written under a temporary name and renamed, so a reader never sees half a file.
     let partial = out_dir.join(format!("{cell}.spice.partial"));
     fs::write(&partial, &netlist).with_context(|| format!("writing {}", partial.display()))?;
     fs::rename(&partial, &result).with_context(|| format!("writing {}", result.display()))?;
     Ok(result)
+}
+
+/// Magic writes capacitors in a new order each run, which would defeat the job cache:
+/// sort them by their nodes and value and number them afresh.
+pub fn sort_capacitors(netlist: &str) -> String {
+    let lines: Vec<&str> = netlist.lines().collect();
+    let is_capacitor = |k: usize| {
+        let line = lines[k];
+        line.starts_with(['C', 'c']) && !lines.get(k + 1).is_some_and(|next| next.starts_with('+'))
+    };
+    let mut bodies: Vec<String> = (0..lines.len())
+        .filter(|&k| is_capacitor(k))
+        .map(|k| lines[k].split_once(char::is_whitespace).map(|(_, rest)| rest.trim().to_string()).unwrap_or_default())
+        .collect();
+    bodies.sort();
+    let mut sorted = bodies.into_iter().enumerate();
+    let mut out = String::new();
+    for k in 0..lines.len() {
+        if is_capacitor(k) {
+            let (n, body) = sorted.next().unwrap();
+            out.push_str(&format!("C{n} {body}\n"));
+        } else {
+            out.push_str(lines[k]);
+            out.push('\n');
+        }
+    }
+    out
 }
 
 fn run_magic(
@@ -1205,4 +1233,13 @@ C4 VGND A 0
         .is_err());
         assert!(extract_cell("../clkinv_8", Extraction::C, &pdk_root(), repo, out.path()).is_err());
     }
+
+    #[test]
+    fn capacitors_sort_the_same_whatever_the_order() {
+        let a = ".subckt x A Y\nX0 Y A VGND VNB nfet w=1 l=1\nC0 Y A 0.2f\nC1 A VGND 0.1f\n.ends\n";
+        let b = ".subckt x A Y\nX0 Y A VGND VNB nfet w=1 l=1\nC7 A VGND 0.1f\nC3 Y A 0.2f\n.ends\n";
+        assert_eq!(sort_capacitors(a), sort_capacitors(b));
+        assert!(sort_capacitors(a).contains("C0 A VGND 0.1f\nC1 Y A 0.2f\n"));
+    }
+
 }

@@ -146,3 +146,88 @@ pub fn write_library(name: &str, header: &KitHeader, cells: &[CellModel]) -> Str
     let _ = writeln!(out, "}}");
     out
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::arcs::{Sense, TimingType};
+    use crate::flow::{InputModel, OutputModel};
+    use std::path::Path;
+
+    fn table(base: f64) -> Table2 {
+        // corners all differ, and rows differ from columns
+        Table2::new(vec![1e-11, 1e-10], vec![5e-16, 2e-14], vec![vec![base, base + 3e-12], vec![base + 7e-12, base + 20e-12]]).unwrap()
+    }
+
+    fn cell() -> CellModel {
+        CellModel {
+            name: "sky130_fd_sc_hd__nand2_1".into(),
+            area: 3.7536,
+            inputs: vec![InputModel { name: "A".into(), rise_capacitance: 2.0e-15, fall_capacitance: 2.4e-15 }],
+            outputs: vec![OutputModel { name: "Y".into(), function: "!(A&B)".into(), max_capacitance: 2e-14, max_capacitance_arc: "A".into() }],
+            slew_index: vec![1e-11, 1e-10],
+            load_index: vec![5e-16, 2e-14],
+            arcs: vec![ArcModel {
+                related_pin: "A".into(),
+                output: "Y".into(),
+                sense: Sense::NegativeUnate,
+                timing_type: TimingType::Combinational,
+                states: vec!["B=1".into()],
+                when: None,
+                cell_rise: table(1e-11),
+                cell_fall: table(2e-11),
+                rise_transition: table(3e-11),
+                fall_transition: table(4e-11),
+                slowest_rise: vec![vec![0; 2]; 2],
+                slowest_fall: vec![vec![0; 2]; 2],
+            }],
+        }
+    }
+
+    fn header() -> KitHeader {
+        crate::kit::read_header(&Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/kit/header.lib")).unwrap()
+    }
+
+    fn group<'a>(text: &'a str, name: &str) -> &'a str {
+        let start = text.find(&format!("{} (", name)).unwrap_or_else(|| panic!("no {} group", name));
+        let end = start + text[start..].find('}').unwrap();
+        &text[start..end]
+    }
+
+    #[test]
+    fn tables_are_written_in_library_units_under_their_own_names() {
+        let text = write_library("egwave_tt_025C_1v80", &header(), &[cell()]);
+        let rise = group(&text, "cell_rise");
+        assert!(rise.contains("index_1 (\"0.0100000000, 0.1000000000\")"));
+        assert!(rise.contains("index_2 (\"0.0005000000, 0.0200000000\")"));
+        assert!(rise.contains("values (\"0.0100000000, 0.0130000000\", \\\n"));
+        assert!(rise.contains("\"0.0170000000, 0.0300000000\""));
+        assert!(group(&text, "cell_fall").contains("\"0.0200000000, 0.0230000000\""));
+        assert!(group(&text, "rise_transition").contains("\"0.0300000000, 0.0330000000\""));
+        assert!(group(&text, "fall_transition").contains("\"0.0400000000, 0.0430000000\""));
+        assert!(text.contains("timing_sense : \"negative_unate\";"));
+    }
+
+    #[test]
+    fn pins_carry_capacitance_from_charge_and_max_capacitance() {
+        let text = write_library("egwave_tt_025C_1v80", &header(), &[cell()]);
+        assert!(text.contains("rise_capacitance : 0.0020000000;"));
+        assert!(text.contains("fall_capacitance : 0.0024000000;"));
+        assert!(text.contains("            capacitance : 0.0022000000;"));
+        assert!(text.contains("max_capacitance : 0.0200000000;"));
+        assert!(text.contains("area : 3.7536000000;"));
+        assert!(text.contains("function : \"!(A&B)\";"));
+    }
+
+    #[test]
+    fn header_is_copied_as_read() {
+        let h = header();
+        let text = write_library("egwave_tt_025C_1v80", &h, &[]);
+        assert!(text.contains(&format!("time_unit : \"{}\";", h.time_unit)));
+        assert!(text.contains("slew_lower_threshold_pct_rise : 20.0000000000;"));
+        assert!(text.contains("slew_upper_threshold_pct_fall : 80.0000000000;"));
+        assert!(text.contains("input_threshold_pct_rise : 50.0000000000;"));
+        assert!(text.contains(&format!("operating_conditions (\"{}\")", h.operating_conditions.name)));
+        assert_eq!(text.matches('{').count(), text.matches('}').count());
+    }
+}

@@ -1,0 +1,189 @@
+// ---------------------------------------------------------------------------
+// one_point.rs  one flow point against .meas and a linear capacitor
+// ---------------------------------------------------------------------------
+
+use egwave::config::Config;
+use egwave::extract::{self, Extraction};
+use egwave::flow::{self, CellSetup, PointMeasure, PointSpec, Settings};
+use egwave::{arcs, grid, kit, spice};
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+const CELL: &str = "sky130_fd_sc_hd__clkinv_8";
+const CORNER: &str = "tt_025C_1v80";
+
+// Same spinit as the flow writes for its own runs
+const SPINIT: &str = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n";
+
+fn root() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+}
+
+fn case(name: &str) -> PathBuf {
+    root().join("tests/cases/one_point").join(name)
+}
+
+fn pdk_root() -> PathBuf {
+    PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT must name the folder that holds sky130A"))
+}
+
+fn read(path: &Path) -> String {
+    std::fs::read_to_string(path).unwrap_or_else(|e| panic!("cannot read {}: {}", path.display(), e))
+}
+
+fn fresh_folder(name: &str) -> PathBuf {
+    let dir = Path::new(env!("CARGO_TARGET_TMPDIR")).join("one_point").join(name);
+    let _ = std::fs::remove_dir_all(&dir);
+    std::fs::create_dir_all(&dir).unwrap();
+    dir
+}
+
+/// Runs one point of the inverter's single arc through render_job, run_job and measure_point
+fn flow_point(netlist: String, folder: &str, point: &PointSpec) -> PointMeasure {
+    let pdk_root = pdk_root();
+    let config = Config::load(&root()).unwrap();
+    let corner = config.corner(CORNER).unwrap();
+    let header = kit::read_header(&kit::kit_liberty_path(&pdk_root, flow::KIT_LIBRARY, CORNER).unwrap()).unwrap();
+    let settings = Settings {
+        root: root(),
+        pdk_root: pdk_root.clone(),
+        corner: CORNER.into(),
+        cells: vec![CELL.into()],
+        workers: 1,
+        extraction: Extraction::C,
+    };
+
+    let cell = config.cells.cell(CELL).unwrap().clone();
+    let arcs = arcs::enumerate(&cell).unwrap();
+    assert_eq!(arcs.len(), 1, "an inverter has one arc");
+    assert_eq!(arcs[0].states.len(), 1, "an inverter arc has one side state");
+    let ports = extract::kit_ports(&pdk_root, CELL).unwrap();
+    let setup = CellSetup { cell, arcs, netlist, ports, dir: fresh_folder(folder) };
+
+    let light_load = config.grid.load_first_pf * 1e-12;
+    let job = flow::render_job(&settings, corner, &config, &setup, &header, "point", std::slice::from_ref(point), light_load).unwrap();
+    let result = spice::run_job(&job).unwrap_or_else(|e| panic!("{:#}", e));
+    if let Err(reason) = &result.points[&point.id] {
+        panic!("point failed in {}: {}", job.dir.display(), reason);
+    }
+    let wave = job.dir.join(flow::point_file(point.id));
+    flow::measure_point(&wave, &header, corner.vdd, &setup.arcs[0], point, config.grid.settle_tolerance)
+        .unwrap_or_else(|e| panic!("{:#}", e))
+}
+
+// ---------------------------------------------------------------------------
+// Delay and slew against .meas
+// ---------------------------------------------------------------------------
+
+/// The value ngspice printed for one .meas line, as `name = value targ= ... trig= ...`
+fn meas_value(log: &str, name: &str) -> f64 {
+    let found: Vec<&str> = log
+        .lines()
+        .filter_map(|line| line.split_once('='))
+        .filter(|(left, _)| left.trim().eq_ignore_ascii_case(name))
+        .map(|(_, right)| right.split_whitespace().next().unwrap_or(""))
+        .collect();
+    assert_eq!(found.len(), 1, "ngspice printed {} results for {}", found.len(), name);
+    found[0].parse().unwrap_or_else(|_| panic!("{} = {:?} is not a number", name, found[0]))
+}
+
+fn close(ours: f64, reference: f64) -> bool {
+    (ours - reference).abs() <= (0.005 * reference.abs()).max(0.2e-12)
+}
+
+#[test]
+fn clkinv_8_delay_and_slew_match_ngspice_meas() {
+    let netlist_path = root().join("build/extracted").join(format!("{}.spice", CELL));
+    let netlist = std::fs::read_to_string(&netlist_path)
+        .unwrap_or_else(|e| panic!("no extracted netlist {} ({}); run `egwave extract` first", netlist_path.display(), e));
+    let point = PointSpec { id: 0, arc: 0, state: 0, slew: 0.05e-9, load: 20e-15, hold: 1e-9, step: 0.5e-12, entry: None };
+
+    // Flow
+    let measured = flow_point(netlist, "clkinv_8_flow", &point);
+    let (rise, fall) = measured.by_output();
+    let ours = [("delay_fall", fall.delay), ("slew_fall", fall.slew), ("delay_rise", rise.delay), ("slew_rise", rise.slew)];
+
+    // Second run with .meas
+    let dir = fresh_folder("clkinv_8_meas");
+    let deck = read(&case("meas.sp"))
+        .replace("{{ pdk_root }}", &pdk_root().to_string_lossy())
+        .replace("{{ netlist }}", &netlist_path.to_string_lossy())
+        .replace("{{ cell }}", CELL)
+        .replace("{{ slew }}", &format!("{:e}", point.slew))
+        .replace("{{ hold }}", &format!("{:e}", point.hold))
+        .replace("{{ load }}", &format!("{:e}", point.load))
+        .replace("{{ step }}", &format!("{:e}", point.step));
+    assert!(!deck.contains("{{"), "meas.sp holds a placeholder the test does not fill");
+    std::fs::write(dir.join("meas.sp"), deck).unwrap();
+    std::fs::write(dir.join(".spiceinit"), SPINIT).unwrap();
+    let output = Command::new("ngspice")
+        .args(["-b", "meas.sp"])
+        .current_dir(&dir)
+        .env("OMP_NUM_THREADS", "1")
+        .output()
+        .expect("cannot start ngspice; is it on PATH?");
+    let log = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
+    std::fs::write(dir.join("ngspice.log"), &log).unwrap();
+    assert!(output.status.success(), "ngspice exited with {} in {}", output.status, dir.display());
+    if let Some(line) = log.lines().find(|line| spice::is_error_line(line)) {
+        panic!("ngspice reported {:?} in {}", line, dir.display());
+    }
+
+    // Comparison
+    for (name, value) in ours {
+        let reference = meas_value(&log, name);
+        println!("{:<10}  ours {:.4} ps  .meas {:.4} ps", name, value * 1e12, reference * 1e12);
+        assert!(close(value, reference), "{}: ours {:.4e} s, .meas {:.4e} s", name, value, reference);
+    }
+
+    // A swapped edge must fall outside the tolerance at this point
+    let (meas_rise, meas_fall) = (meas_value(&log, "delay_rise"), meas_value(&log, "delay_fall"));
+    assert!(!close(rise.delay, meas_fall) && !close(fall.delay, meas_rise), "rise and fall delays are too close to catch a swap");
+}
+
+// ---------------------------------------------------------------------------
+// Pin capacitance of a linear capacitor
+// ---------------------------------------------------------------------------
+
+/// Rise and fall capacitance by charge, as build_model takes them
+fn linear_pin_capacitance(value: &str) -> (f64, f64) {
+    let text = read(&case("linear_cap.spice"));
+    let line = "C1 A VGND 10f";
+    assert!(text.contains(line), "linear_cap.spice lacks the line {:?}", line);
+    let netlist = text.replace(line, &format!("C1 A VGND {}", value));
+
+    let config = Config::load(&root()).unwrap();
+    let grid = &config.grid;
+    let slews = grid::geometric(grid.slew_first_ns, grid.slew_last_ns, grid.slew_points).unwrap();
+    let point = PointSpec {
+        id: 0,
+        arc: 0,
+        state: 0,
+        slew: slews[grid.capacitance_slew_point] * 1e-9,
+        load: grid.load_first_pf * 1e-12,
+        hold: 1e-9,
+        step: 0.5e-12,
+        entry: None,
+    };
+    let measured = flow_point(netlist, &format!("linear_cap_{}", value), &point);
+    let vdd = config.corner(CORNER).unwrap().vdd;
+    (measured.input_rise.input_charge / vdd, measured.input_fall.input_charge / -vdd)
+}
+
+#[test]
+fn linear_capacitor_gives_its_own_value() {
+    for (value, farads) in [("10f", 10e-15), ("20f", 20e-15)] {
+        let (rise, fall) = linear_pin_capacitance(value);
+        println!("C1 {:<4}  C_rise {:.4} fF  C_fall {:.4} fF", value, rise * 1e15, fall * 1e15);
+        for (edge, measured) in [("rise", rise), ("fall", fall)] {
+            assert!(
+                (measured - farads).abs() <= 0.01 * farads,
+                "C1 {}: {} capacitance {:.4e} F, expected {:.4e} F",
+                value,
+                edge,
+                measured,
+                farads
+            );
+        }
+    }
+}
