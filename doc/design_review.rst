@@ -93,8 +93,8 @@ named where the covering test arrives with a later part.
        the jobs run on a pool with one worker a core. Side-state screening is
        not built, because every arc of clkinv_8 and nand3_1 has a single side
        state and there is nothing to screen yet.
-     - Timed characterisation of clkinv_8 and nand3_1 at tt, recorded in the
-       measured results of egwave-datasheet
+     - Timed characterisation of clkinv_8 and nand3_1 at tt, recorded in
+       egwave-datasheet measured results, section 2 (runs T8, T2 and CI2)
    * - R8
      - clkinv_8 at 0.5 fF and the midpoint slew 0.01653 ns. The interpolated
        lowest voltage missed ngspice by 25.4 mV while the delay missed by only

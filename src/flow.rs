@@ -586,24 +586,22 @@ fn search_max_load(
 // Grid
 // ---------------------------------------------------------------------------
 
-fn grid_points(setup: &CellSetup, header: &KitHeader, search: &LoadSearch, slews: &[f64], loads: &[f64]) -> Vec<PointSpec> {
+fn grid_points(setup: &CellSetup, header: &KitHeader, search: &LoadSearch, slews: &[f64], loads: &[f64]) -> Result<Vec<PointSpec>> {
     let mut points = Vec::new();
     let (first, last) = (slews[0], slews[slews.len() - 1]);
     for (a, s) in all_states(setup) {
         let keys = [edge_key(&setup.arcs[a], s, "rise"), edge_key(&setup.arcs[a], s, "fall")];
-        let probe = |set: &Vec<(String, SlewLine)>, key: &String, load: f64| set.iter().find(|(n, _)| n == key).map(|(_, l)| l.at(load)).unwrap_or(f64::NAN);
+        let lines = |set: &Vec<(String, SlewLine)>, key: &String| set.iter().find(|(n, _)| n == key).map(|(_, l)| *l);
+        let pairs = keys
+            .iter()
+            .map(|key| match (lines(&search.fast_probe, key), lines(&search.slow_probe, key)) {
+                (Some(fast), Some(slow)) => Ok((fast, slow)),
+                _ => Err(anyhow::anyhow!("no probe line for {}", key)),
+            })
+            .collect::<Result<Vec<(SlewLine, SlewLine)>>>()?;
         for (i, slew) in slews.iter().enumerate() {
             for (j, load) in loads.iter().enumerate() {
-                // Expected output slews, linear in input slew between the two probe lines
-                let share = (slew - first) / (last - first);
-                let expected: Vec<f64> = keys
-                    .iter()
-                    .map(|key| {
-                        let fast = probe(&search.fast_probe, key, *load);
-                        let slow = probe(&search.slow_probe, key, *load);
-                        (fast + share * (slow - fast)).max(3e-12)
-                    })
-                    .collect();
+                let expected: Vec<f64> = pairs.iter().map(|(fast, slow)| grid::expected_slew(fast, slow, first, last, *slew, *load, 3e-12)).collect();
                 let longest = expected.iter().cloned().fold(3e-12, f64::max);
                 let shortest = expected.iter().cloned().fold(f64::INFINITY, f64::min);
                 let full = full_swing(header, *slew);
@@ -620,7 +618,7 @@ fn grid_points(setup: &CellSetup, header: &KitHeader, search: &LoadSearch, slews
             }
         }
     }
-    points
+    Ok(points)
 }
 
 fn build_model(
@@ -747,7 +745,7 @@ pub fn characterise(settings: &Settings, config: &Config) -> Result<(KitHeader, 
         let search = searches[c].as_ref().unwrap();
         let first = grid.load_first_pf * 1e-12;
         let loads = grid::geometric(first, search.load, grid.load_points)?;
-        let points = grid_points(setup, &header, search, &slews, &loads);
+        let points = grid_points(setup, &header, search, &slews, &loads)?;
         for (k, chunk) in points.chunks(grid.points_per_job).enumerate() {
             jobs.push((c, render_job(settings, corner, config, setup, &header, &format!("grid_{:03}", k), chunk, first)?, chunk.to_vec()));
         }

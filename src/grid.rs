@@ -65,6 +65,14 @@ impl SlewLine {
     }
 }
 
+/// Output slew expected at an input slew and load: each probe line gives the slew at its own
+/// input slew, and the two are joined linearly in input slew, with a floor
+pub fn expected_slew(fast: &SlewLine, slow: &SlewLine, first: f64, last: f64, slew: f64, load: f64, floor: f64) -> f64 {
+    let share = (slew - first) / (last - first);
+    let at_fast = fast.at(load);
+    (at_fast + share * (slow.at(load) - at_fast)).max(floor)
+}
+
 /// The least of the loads at which each line reaches the target; the arc-edge that binds comes first
 pub fn binding_load(lines: &[(String, SlewLine)], target: f64) -> Result<(f64, String)> {
     if lines.is_empty() {
@@ -116,6 +124,21 @@ mod tests {
         assert!(flat.load_for(10.0).is_err());
         let falling = SlewLine { load_a: 1.0, slew_a: 3.0, load_b: 3.0, slew_b: 2.0 };
         assert!(falling.load_for(10.0).is_err());
+    }
+
+    #[test]
+    fn expected_slew_between_and_past_the_probes() {
+        let fast = SlewLine { load_a: 1.0, slew_a: 2.0, load_b: 3.0, slew_b: 6.0 };
+        let slow = SlewLine { load_a: 1.0, slew_a: 10.0, load_b: 3.0, slew_b: 20.0 };
+        // off both probes in slew and load: fast line 5.0, slow line 17.5 at load 2.5
+        assert!((expected_slew(&fast, &slow, 0.0, 4.0, 1.0, 2.5, 0.0) - 8.125).abs() < 1e-12);
+        // at each probe slew, that line alone
+        assert_eq!(expected_slew(&fast, &slow, 0.0, 4.0, 0.0, 2.5, 0.0), 5.0);
+        assert_eq!(expected_slew(&fast, &slow, 0.0, 4.0, 4.0, 2.5, 0.0), 17.5);
+        // past the last probe load, the lines extend
+        assert!((expected_slew(&fast, &slow, 0.0, 4.0, 3.0, 5.0, 0.0) - 22.5).abs() < 1e-12);
+        // the floor holds below a line that reaches zero
+        assert_eq!(expected_slew(&fast, &slow, 0.0, 4.0, 0.0, 0.0, 0.5), 0.5);
     }
 
     #[test]

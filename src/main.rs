@@ -41,6 +41,8 @@ enum Command {
         /// cells by full or short name; default the characterise list of config/cells.toml
         cells: Vec<String>,
     },
+    /// Fail when an accuracy gate stands on signoff/pending
+    Pending,
     /// Extract every cell, then characterise the listed ones and write the Liberty
     Run {
         #[arg(long, default_value = "tt_025C_1v80")]
@@ -174,6 +176,16 @@ fn main() -> Result<()> {
         Command::Characterise { corner, extraction, jobs, cells } => {
             let cells = full_names(&config, &cells, &config.cells.characterise)?;
             characterise(&root, &config, &corner, cells, extraction.into(), workers(jobs))
+        }
+        Command::Pending => {
+            let text = std::fs::read_to_string(root.join("signoff/pending")).context("cannot read signoff/pending")?;
+            let rows = report::parse_pending(&text)?;
+            let gates = report::accuracy_gates(&rows);
+            if !gates.is_empty() {
+                bail!("accuracy gates may not stand on signoff/pending: {}", gates.join(", "));
+            }
+            println!("signoff/pending: {} rows, no accuracy gate", rows.len());
+            Ok(())
         }
         Command::Run { corner, jobs } => {
             let all: Vec<String> = config.cells.cells.iter().map(|c| c.name.clone()).collect();

@@ -84,6 +84,21 @@ pub fn write_left_out(path: &Path, corner: &str, left_out: &[(String, String)], 
     Ok(unlisted)
 }
 
+// Checks whose miss must fail CI: the sign-off's accuracy checks, and the project's own gates
+const ACCURACY_CHECKS: [&str; 3] = ["arcs", "reference", "goals"];
+const OWN_GATES: [&str; 3] = ["gate", "solver", "paths"];
+
+/// Rows of the pending list that stand for an accuracy gate, which may never be pending
+pub fn accuracy_gates(rows: &[PendingRow]) -> Vec<String> {
+    rows.iter()
+        .filter(|row| {
+            let fields: Vec<&str> = row.key.split(':').collect();
+            OWN_GATES.contains(&fields[0]) || ACCURACY_CHECKS.contains(&fields[1])
+        })
+        .map(|row| row.key.clone())
+        .collect()
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -99,6 +114,22 @@ mod tests {
     fn garbled_pending_fails() {
         assert!(parse_pending("egwave:liberty:x/tt/present\n").is_err());
         assert!(parse_pending("nocolon   a reason\n").is_err());
+    }
+
+    #[test]
+    fn accuracy_gates_may_not_stand() {
+        let rows = parse_pending(
+            "egwave:arcs:sky130_fd_sc_hd__nand3_1/tt/delay   missed\n\
+             egwave:reference   9% median\n\
+             gate:kit_median   missed\n\
+             arc:sky130_fd_sc_hd__fa_2/SUM   left out, 7% off\n\
+             part:timed_paths   not built yet\n\
+             egwave:liberty:sky130_fd_sc_hd__fa_2/tt/present   not yet\n",
+        )
+        .unwrap();
+        assert_eq!(accuracy_gates(&rows), vec!["egwave:arcs:sky130_fd_sc_hd__nand3_1/tt/delay", "egwave:reference", "gate:kit_median"]);
+        let project = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/pending")).unwrap();
+        assert!(accuracy_gates(&parse_pending(&project).unwrap()).is_empty());
     }
 
     #[test]

@@ -91,28 +91,17 @@ fn close(ours: f64, reference: f64) -> bool {
     (ours - reference).abs() <= (0.005 * reference.abs()).max(0.2e-12)
 }
 
-#[test]
-fn clkinv_8_delay_and_slew_match_ngspice_meas() {
-    let netlist_path = root().join("build/extracted").join(format!("{}.spice", CELL));
-    let netlist = std::fs::read_to_string(&netlist_path)
-        .unwrap_or_else(|e| panic!("no extracted netlist {} ({}); run `egwave extract` first", netlist_path.display(), e));
-    let point = PointSpec { id: 0, arc: 0, state: 0, slew: 0.05e-9, load: 20e-15, hold: 1e-9, step: 0.5e-12, entry: None };
-
-    // Flow
-    let measured = flow_point(netlist, "clkinv_8_flow", &point);
-    let (rise, fall) = measured.by_output();
-    let ours = [("delay_fall", fall.delay), ("slew_fall", fall.slew), ("delay_rise", rise.delay), ("slew_rise", rise.slew)];
-
-    // Second run with .meas
-    let dir = fresh_folder("clkinv_8_meas");
+/// Runs meas.sp on the inverter at one point and returns ngspice's output
+fn meas_run(folder: &str, netlist_path: &Path, slew: f64, hold: f64, load: f64, step: f64) -> String {
+    let dir = fresh_folder(folder);
     let deck = read(&case("meas.sp"))
         .replace("{{ pdk_root }}", &pdk_root().to_string_lossy())
         .replace("{{ netlist }}", &netlist_path.to_string_lossy())
         .replace("{{ cell }}", CELL)
-        .replace("{{ slew }}", &format!("{:e}", point.slew))
-        .replace("{{ hold }}", &format!("{:e}", point.hold))
-        .replace("{{ load }}", &format!("{:e}", point.load))
-        .replace("{{ step }}", &format!("{:e}", point.step));
+        .replace("{{ slew }}", &format!("{:e}", slew))
+        .replace("{{ hold }}", &format!("{:e}", hold))
+        .replace("{{ load }}", &format!("{:e}", load))
+        .replace("{{ step }}", &format!("{:e}", step));
     assert!(!deck.contains("{{"), "meas.sp holds a placeholder the test does not fill");
     std::fs::write(dir.join("meas.sp"), deck).unwrap();
     std::fs::write(dir.join(".spiceinit"), SPINIT).unwrap();
@@ -128,6 +117,23 @@ fn clkinv_8_delay_and_slew_match_ngspice_meas() {
     if let Some(line) = log.lines().find(|line| spice::is_error_line(line)) {
         panic!("ngspice reported {:?} in {}", line, dir.display());
     }
+    log
+}
+
+#[test]
+fn clkinv_8_delay_and_slew_match_ngspice_meas() {
+    let netlist_path = root().join("build/extracted").join(format!("{}.spice", CELL));
+    let netlist = std::fs::read_to_string(&netlist_path)
+        .unwrap_or_else(|e| panic!("no extracted netlist {} ({}); run `egwave extract` first", netlist_path.display(), e));
+    let point = PointSpec { id: 0, arc: 0, state: 0, slew: 0.05e-9, load: 20e-15, hold: 1e-9, step: 0.5e-12, entry: None };
+
+    // Flow
+    let measured = flow_point(netlist, "clkinv_8_flow", &point);
+    let (rise, fall) = measured.by_output();
+    let ours = [("delay_fall", fall.delay), ("slew_fall", fall.slew), ("delay_rise", rise.delay), ("slew_rise", rise.slew)];
+
+    // Second run with .meas
+    let log = meas_run("clkinv_8_meas", &netlist_path, point.slew, point.hold, point.load, point.step);
 
     // Comparison
     for (name, value) in ours {
@@ -186,4 +192,28 @@ fn linear_capacitor_gives_its_own_value() {
             );
         }
     }
+}
+
+// ---------------------------------------------------------------------------
+// max_capacitance against a second simulation
+// ---------------------------------------------------------------------------
+
+#[test]
+fn clkinv_8_max_capacitance_gives_the_default_max_transition() {
+    let results = root().join("build/results").join(CORNER).join(format!("{}.json", CELL));
+    let record: serde_json::Value = serde_json::from_str(&read(&results)).expect("results do not parse; run `egwave characterise` first");
+    let output = &record["model"]["outputs"][0];
+    let load = output["max_capacitance"].as_f64().expect("no max_capacitance in the results");
+    let binding = output["max_capacitance_arc"].as_str().expect("no binding arc in the results");
+    let header = kit::read_header(&kit::kit_liberty_path(&pdk_root(), flow::KIT_LIBRARY, CORNER).unwrap()).unwrap();
+    let target = header.default_max_transition * header.time_unit_seconds;
+
+    // Slowest slew into max_capacitance, long enough for a 1.5 ns edge to settle
+    let netlist_path = root().join("build/extracted").join(format!("{}.spice", CELL));
+    let log = meas_run("clkinv_8_max_capacitance", &netlist_path, target, 12e-9, load, 5e-12);
+    let (rise, fall) = (meas_value(&log, "slew_rise"), meas_value(&log, "slew_fall"));
+    let (worst, edge) = if rise >= fall { (rise, "rise") } else { (fall, "fall") };
+    println!("max_capacitance {:.4} pF: slew_rise {:.1} ps, slew_fall {:.1} ps", load * 1e12, rise * 1e12, fall * 1e12);
+    assert!((worst - target).abs() <= 0.01 * target, "worst output slew {:.4e} s at max_capacitance, not {:.4e} s", worst, target);
+    assert!(binding.ends_with(edge), "the search named {} but the slower edge is {}", binding, edge);
 }
