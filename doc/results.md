@@ -9,8 +9,8 @@ Table 1 gives the runs.
 | T8 | 1b85d02 | `egwave characterise --jobs 8` after `egwave extract`, with a cleared `build/runs/` |
 | T2 | 1b85d02 | the same under `taskset -c 0,1` with `--jobs 2` |
 | S | 1b85d02 | `signoff run signoff/egwave.toml` on the library of run T2 |
-| RC | RC_COMMIT | `egwave extract --mode rc`, `egwave characterise --extraction rc --jobs 6`, then `signoff run signoff/egwave.toml -D libdir=lib_rc -D netlists=extracted/rc --only reference,arcs,logic,liberty` |
-| CI2 | CI2_COMMIT | `.ci/run` in a fresh clone under `taskset -c 0,1` with `EGWAVE_JOBS=2` and an empty HOME |
+| RC | 5bcb54a | `egwave extract --mode rc`, `egwave characterise --extraction rc --jobs 6`, then `signoff run signoff/egwave.toml -D libdir=lib_rc -D netlists=extracted/rc --only reference,arcs,logic,liberty` |
+| CI2 | 1b85d02 | `.ci/run` in a fresh clone under `taskset -c 0,1` with `EGWAVE_JOBS=2` and an empty HOME |
 | L | 1b85d02 | ngspice loading the kit's combined models and one extracted netlist, then quitting, three times a cell |
 
 ## 1. Extraction
@@ -43,8 +43,9 @@ Table 3 gives the time of each step. Per-point figures are the grid jobs' times 
 | max_capacitance search | 2 rounds (nand3_1), 3 rounds (clkinv_8), 46 s wall | T2 |
 | Characterisation, all 8 cores | 69 s | T8 |
 | Characterisation, 2 cores | 115 s | T2 |
-| `signoff run`, whole | S_SECONDS | S |
-| `.ci/run`, 2 cores, cold crate build included | CI2_MINUTES | CI2 |
+| Characterisation with resistance, 6 workers | 90 s | RC |
+| `signoff run`, whole | 4.6 s | S |
+| `.ci/run`, 2 cores, cold crate build included | 10 min 43 s, of which about 8 min compile the crate and its tests | CI2 |
 
 The max_capacitance search runs its rounds one after another, so on 8 cores it takes 40 s of the 69 s.
 
@@ -58,9 +59,9 @@ Signoff's reference check compares every delay and slew of the written tables wi
 
 | Cell | Capacitance only | With resistance |
 |---|---|---|
-| clkinv_8 | 6.9% (288 entries, faster than the kit) | RC_CLKINV |
-| nand3_1 | 9.8% (972 entries, slower than the kit) | RC_NAND3 |
-| Library median | 9.56% (run S, bound 10%) | RC_ALL (run RC) |
+| clkinv_8 | 6.9% (288 entries, faster than the kit) | 2.5% (324 entries, within 0.2% of the kit at the median) |
+| nand3_1 | 9.8% (972 entries, slower than the kit) | 17.0% (972 entries, slower than the kit) |
+| Library median | 9.56% (run S, bound 10%) | 14.64%, fails (run RC) |
 
 The capacitance-only netlists are kept. With resistance, clkinv_8 comes close to the kit's tables but nand3_1 moves further from them, and the library median fails the 10% bound. Signoff's own documentation also names capacitance-only extraction as its default. Note that the capacitance-only median of 9.56% lies close to the bound, and nand3_1 alone sits at 9.8%.
 
