@@ -602,23 +602,47 @@ fn grid_points(setup: &CellSetup, header: &KitHeader, search: &LoadSearch, slews
         for (i, slew) in slews.iter().enumerate() {
             for (j, load) in loads.iter().enumerate() {
                 let expected: Vec<f64> = pairs.iter().map(|(fast, slow)| grid::expected_slew(fast, slow, first, last, *slew, *load, 3e-12)).collect();
-                let longest = expected.iter().cloned().fold(3e-12, f64::max);
-                let shortest = expected.iter().cloned().fold(f64::INFINITY, f64::min);
                 let full = full_swing(header, *slew);
+                let (hold, step) = hold_and_step(full, &expected)?;
                 points.push(PointSpec {
                     id: points.len(),
                     arc: a,
                     state: s,
                     slew: *slew,
                     load: *load,
-                    hold: full + 6.0 * longest + 3e-11,
-                    step: (shortest / 20.0).clamp(1e-13, 5e-11),
+                    hold,
+                    step,
                     entry: Some((i, j)),
                 });
             }
         }
     }
     Ok(points)
+}
+
+/// The side state whose delay is greatest, with its own slew; a tie keeps the first
+pub fn slowest_state(candidates: &[(usize, f64, f64)]) -> Result<(usize, f64, f64)> {
+    let mut best: Option<(usize, f64, f64)> = None;
+    for &(state, delay, slew) in candidates {
+        if !delay.is_finite() || !slew.is_finite() {
+            bail!("state {} has no finite delay and slew", state);
+        }
+        if best.map_or(true, |(_, d, _)| delay > d) {
+            best = Some((state, delay, slew));
+        }
+    }
+    best.context("no side state was measured")
+}
+
+/// Hold and maximum step of a point from its input ramp and the output slews expected for its edges
+pub fn hold_and_step(full: f64, expected: &[f64]) -> Result<(f64, f64)> {
+    if expected.is_empty() || expected.iter().any(|e| !(*e > 0.0)) {
+        bail!("expected output slews must be positive, got {:?}", expected);
+    }
+    let longest = expected.iter().cloned().fold(0.0, f64::max);
+    let shortest = expected.iter().cloned().fold(f64::INFINITY, f64::min);
+    // Six expected slews settle an exponential tail to well under 1%
+    Ok((full + 6.0 * longest + 3e-11, (shortest / 20.0).clamp(1e-13, 5e-11)))
 }
 
 fn build_model(
@@ -635,20 +659,27 @@ fn build_model(
     let (n1, n2) = (slews.len(), loads.len());
     let mut arcs_out = Vec::new();
     for (a, arc) in setup.arcs.iter().enumerate() {
-        let mut tables = [vec![vec![f64::NAN; n2]; n1], vec![vec![f64::NAN; n2]; n1], vec![vec![f64::NAN; n2]; n1], vec![vec![f64::NAN; n2]; n1]];
-        let mut slowest = [vec![vec![0usize; n2]; n1], vec![vec![0usize; n2]; n1]];
+        // (state, delay, slew) of every side state at each entry, by output edge
+        let mut candidates = [vec![vec![Vec::new(); n2]; n1], vec![vec![Vec::new(); n2]; n1]];
         for (p, m) in points.iter().zip(measures) {
             if p.arc != a {
                 continue;
             }
             let (i, j) = p.entry.context("grid point without an entry")?;
             let (rise, fall) = m.by_output();
-            // slowest side state by delay, with its own slew
-            for (k, edge) in [rise, fall].iter().enumerate() {
-                if tables[2 * k][i][j].is_nan() || edge.delay > tables[2 * k][i][j] {
-                    tables[2 * k][i][j] = edge.delay;
-                    tables[2 * k + 1][i][j] = edge.slew;
-                    slowest[k][i][j] = p.state;
+            candidates[0][i][j].push((p.state, rise.delay, rise.slew));
+            candidates[1][i][j].push((p.state, fall.delay, fall.slew));
+        }
+        let mut tables = [vec![vec![0.0; n2]; n1], vec![vec![0.0; n2]; n1], vec![vec![0.0; n2]; n1], vec![vec![0.0; n2]; n1]];
+        let mut slowest = [vec![vec![0usize; n2]; n1], vec![vec![0usize; n2]; n1]];
+        for k in 0..2 {
+            for i in 0..n1 {
+                for j in 0..n2 {
+                    let (state, delay, slew) = slowest_state(&candidates[k][i][j])
+                        .with_context(|| format!("arc {} entry ({}, {})", arc.key(), i, j))?;
+                    tables[2 * k][i][j] = delay;
+                    tables[2 * k + 1][i][j] = slew;
+                    slowest[k][i][j] = state;
                 }
             }
         }
@@ -794,6 +825,32 @@ pub fn characterise(settings: &Settings, config: &Config) -> Result<(KitHeader, 
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn slowest_state_in_both_orders() {
+        let a = (3, 2e-11, 5e-11);
+        let b = (7, 3e-11, 4e-11);
+        assert_eq!(slowest_state(&[a, b]).unwrap(), b);
+        assert_eq!(slowest_state(&[b, a]).unwrap(), b);
+        let tie = (9, 3e-11, 9e-11);
+        assert_eq!(slowest_state(&[b, tie]).unwrap(), b);
+        assert!(slowest_state(&[]).is_err());
+        assert!(slowest_state(&[a, (1, f64::NAN, 1e-11)]).is_err());
+    }
+
+    #[test]
+    fn hold_and_step_follow_the_longest_and_shortest_edges() {
+        let (hold, step) = hold_and_step(1e-10, &[2e-11, 8e-11]).unwrap();
+        assert!((hold - (1e-10 + 4.8e-10 + 3e-11)).abs() < 1e-18);
+        assert!((step - 1e-12).abs() < 1e-24);
+        let (hold_swapped, step_swapped) = hold_and_step(1e-10, &[8e-11, 2e-11]).unwrap();
+        assert_eq!((hold, step), (hold_swapped, step_swapped));
+        // clamped at both ends
+        assert_eq!(hold_and_step(1e-10, &[1e-15]).unwrap().1, 1e-13);
+        assert_eq!(hold_and_step(1e-10, &[1e-8]).unwrap().1, 5e-11);
+        assert!(hold_and_step(1e-10, &[]).is_err());
+        assert!(hold_and_step(1e-10, &[2e-11, 0.0]).is_err());
+    }
 
     #[test]
     fn clkinv_8_area_from_layout() {

@@ -135,8 +135,8 @@ mod tests {
         // at each probe slew, that line alone
         assert_eq!(expected_slew(&fast, &slow, 0.0, 4.0, 0.0, 2.5, 0.0), 5.0);
         assert_eq!(expected_slew(&fast, &slow, 0.0, 4.0, 4.0, 2.5, 0.0), 17.5);
-        // past the last probe load, the lines extend
-        assert!((expected_slew(&fast, &slow, 0.0, 4.0, 3.0, 5.0, 0.0) - 22.5).abs() < 1e-12);
+        // past the last probe load the lines extend: 10 and 30 at load 5
+        assert!((expected_slew(&fast, &slow, 0.0, 4.0, 3.0, 5.0, 0.0) - 25.0).abs() < 1e-12);
         // the floor holds below a line that reaches zero
         assert_eq!(expected_slew(&fast, &slow, 0.0, 4.0, 0.0, 0.0, 0.5), 0.5);
     }

@@ -34,7 +34,7 @@ A cell whose point fails (an ngspice error, a missing crossing, an output that h
 
 ## 4. Liberty writer
 
-The Liberty is written by a small writer of our own (`src/liberty.rs`) rather than through liberty-db, which reads the kit header. The reason is given in `doc/results.md`, section 5.
+The Liberty is written by a small writer of our own (`src/liberty.rs`) rather than through liberty-db, which reads the kit header. The reason is given in egwave-datasheet measured results, section 5.
 
 ## 5. Repository
 
