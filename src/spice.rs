@@ -11,7 +11,7 @@ use std::sync::atomic::{AtomicUsize, Ordering};
 use std::time::Instant;
 
 // Kit's combined spinit, with one thread a process
-const SPINIT: &str = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n";
+pub const SPINIT: &str = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n";
 
 #[derive(Clone, Debug)]
 pub struct Job {

@@ -12,9 +12,6 @@ use std::process::Command;
 const CELL: &str = "sky130_fd_sc_hd__clkinv_8";
 const CORNER: &str = "tt_025C_1v80";
 
-// Same spinit as the flow writes for its own runs
-const SPINIT: &str = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n";
-
 fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
 }
@@ -104,7 +101,7 @@ fn meas_run(folder: &str, netlist_path: &Path, slew: f64, hold: f64, load: f64, 
         .replace("{{ step }}", &format!("{:e}", step));
     assert!(!deck.contains("{{"), "meas.sp holds a placeholder the test does not fill");
     std::fs::write(dir.join("meas.sp"), deck).unwrap();
-    std::fs::write(dir.join(".spiceinit"), SPINIT).unwrap();
+    std::fs::write(dir.join(".spiceinit"), spice::SPINIT).unwrap();
     let output = Command::new("ngspice")
         .args(["-b", "meas.sp"])
         .current_dir(&dir)
