@@ -10,9 +10,9 @@ use crate::grid::{self, SlewLine};
 use crate::kit::{self, KitHeader};
 use crate::measure::{self, Edge, Waveform};
 use crate::spice::{self, Job};
+use crate::model::{ArcModel, CellModel, EdgeMeasure, InputModel, OutputModel, PointMeasure, PointRecord, PointSpec, Quantity, TableGroup, TableModel, Variable};
 use crate::table::Table2;
 use anyhow::{bail, Context, Result};
-use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
@@ -52,54 +52,8 @@ impl Settings {
 }
 
 // ---------------------------------------------------------------------------
-// Points and their measures
+// Point measures
 // ---------------------------------------------------------------------------
-
-#[derive(Clone, Debug, Serialize, Deserialize)]
-pub struct PointSpec {
-    pub id: usize,
-    pub arc: usize,
-    pub state: usize,
-    pub slew: f64,
-    pub load: f64,
-    pub hold: f64,
-    pub step: f64,
-    /// (slew entry, load entry) for grid points
-    pub entry: Option<(usize, usize)>,
-}
-
-#[derive(Clone, Debug, Serialize, Deserialize)]
-pub struct EdgeMeasure {
-    pub output_edge: String,
-    pub delay: f64,
-    pub slew: f64,
-    pub start_voltage: f64,
-    pub final_voltage: f64,
-    pub min_voltage: f64,
-    pub min_time: f64,
-    pub max_voltage: f64,
-    pub max_time: f64,
-    pub swing: f64,
-    pub input_charge: f64,
-    pub supply_charge: f64,
-}
-
-#[derive(Clone, Debug, Serialize, Deserialize)]
-pub struct PointMeasure {
-    pub input_rise: EdgeMeasure,
-    pub input_fall: EdgeMeasure,
-}
-
-impl PointMeasure {
-    /// The edge whose output rises, then the one whose output falls
-    pub fn by_output(&self) -> (&EdgeMeasure, &EdgeMeasure) {
-        if self.input_rise.output_edge == "rise" {
-            (&self.input_rise, &self.input_fall)
-        } else {
-            (&self.input_fall, &self.input_rise)
-        }
-    }
-}
 
 pub struct CellSetup {
     pub cell: Cell,
@@ -323,60 +277,10 @@ fn run_points(
 // Results
 // ---------------------------------------------------------------------------
 
-#[derive(Clone, Debug, Serialize, Deserialize)]
-pub struct ArcModel {
-    pub related_pin: String,
-    pub output: String,
-    pub sense: Sense,
-    pub timing_type: arcs::TimingType,
-    pub states: Vec<String>,
-    pub when: Option<String>,
-    pub cell_rise: Table2,
-    pub cell_fall: Table2,
-    pub rise_transition: Table2,
-    pub fall_transition: Table2,
-    /// slowest side state at each entry, by output edge
-    pub slowest_rise: Vec<Vec<usize>>,
-    pub slowest_fall: Vec<Vec<usize>>,
-}
-
-#[derive(Clone, Debug, Serialize, Deserialize)]
-pub struct InputModel {
-    pub name: String,
-    pub rise_capacitance: f64,
-    pub fall_capacitance: f64,
-}
-
-#[derive(Clone, Debug, Serialize, Deserialize)]
-pub struct OutputModel {
-    pub name: String,
-    pub function: String,
-    pub max_capacitance: f64,
-    pub max_capacitance_arc: String,
-}
-
-#[derive(Clone, Debug, Serialize, Deserialize)]
-pub struct CellModel {
-    pub name: String,
-    pub area: f64,
-    pub inputs: Vec<InputModel>,
-    pub outputs: Vec<OutputModel>,
-    pub slew_index: Vec<f64>,
-    pub load_index: Vec<f64>,
-    pub arcs: Vec<ArcModel>,
-}
-
-#[derive(Clone, Debug, Serialize, Deserialize)]
-pub struct CellRecord {
-    pub model: CellModel,
-    pub points: Vec<PointSpec>,
-    pub measures: Vec<PointMeasure>,
-}
-
 #[derive(Debug)]
 pub struct CellOutcome {
     pub name: String,
-    pub result: std::result::Result<CellRecord, String>,
+    pub result: std::result::Result<CellModel, String>,
 }
 
 /// Cell area from the layout's FIXED_BBOX, in square micrometres
@@ -645,6 +549,7 @@ pub fn hold_and_step(full: f64, expected: &[f64]) -> Result<(f64, f64)> {
     Ok((full + 6.0 * longest + 3e-11, (shortest / 20.0).clamp(1e-13, 5e-11)))
 }
 
+#[allow(clippy::too_many_arguments)]
 fn build_model(
     setup: &CellSetup,
     pdk_root: &Path,
@@ -655,6 +560,7 @@ fn build_model(
     loads: &[f64],
     points: &[PointSpec],
     measures: &[PointMeasure],
+    jobs: &[String],
 ) -> Result<CellModel> {
     let (n1, n2) = (slews.len(), loads.len());
     let mut arcs_out = Vec::new();
@@ -683,7 +589,14 @@ fn build_model(
                 }
             }
         }
-        let table = |values: &Vec<Vec<f64>>| Table2::new(slews.to_vec(), loads.to_vec(), values.clone());
+        let table = |values: &Vec<Vec<f64>>| -> Result<TableModel> {
+            Ok(TableModel {
+                variable_1: Variable::InputNetTransition,
+                variable_2: Variable::TotalOutputNetCapacitance,
+                unit: Quantity::Time,
+                table: Table2::new(slews.to_vec(), loads.to_vec(), values.clone())?,
+            })
+        };
         arcs_out.push(ArcModel {
             related_pin: arc.related_pin.clone(),
             output: arc.output.clone(),
@@ -691,10 +604,12 @@ fn build_model(
             timing_type: arc.timing_type,
             states: arc.states.iter().map(|s| s.label()).collect(),
             when: None,
-            cell_rise: table(&tables[0])?,
-            rise_transition: table(&tables[1])?,
-            cell_fall: table(&tables[2])?,
-            fall_transition: table(&tables[3])?,
+            tables: vec![
+                (TableGroup::CellRise, table(&tables[0])?),
+                (TableGroup::RiseTransition, table(&tables[1])?),
+                (TableGroup::CellFall, table(&tables[2])?),
+                (TableGroup::FallTransition, table(&tables[3])?),
+            ],
             slowest_rise: slowest[0].clone(),
             slowest_fall: slowest[1].clone(),
         });
@@ -728,14 +643,19 @@ fn build_model(
         .iter()
         .map(|o| OutputModel { name: o.name.clone(), function: o.function.clone(), max_capacitance: search.load, max_capacitance_arc: search.binding.clone() })
         .collect();
+    let records = points
+        .iter()
+        .zip(measures)
+        .zip(jobs)
+        .map(|((spec, measure), job)| PointRecord { spec: spec.clone(), job: job.clone(), measure: measure.clone() })
+        .collect();
     Ok(CellModel {
         name: setup.cell.name.clone(),
         area: layout_area(pdk_root, &setup.cell.name)?,
         inputs,
         outputs,
-        slew_index: slews.to_vec(),
-        load_index: loads.to_vec(),
         arcs: arcs_out,
+        points: records,
     })
 }
 
@@ -767,20 +687,23 @@ pub fn characterise(settings: &Settings, config: &Config) -> Result<(KitHeader, 
     let slews: Vec<f64> = grid::geometric(grid.slew_first_ns, grid.slew_last_ns, grid.slew_points)?.iter().map(|s| s * 1e-9).collect();
 
     let mut jobs = Vec::new();
-    let mut cell_points: Vec<(Vec<f64>, Vec<PointSpec>)> = Vec::new();
+    let mut cell_points: Vec<(Vec<f64>, Vec<PointSpec>, Vec<String>)> = Vec::new();
     for (c, setup) in setups.iter().enumerate() {
         if alive[c].is_some() {
-            cell_points.push((Vec::new(), Vec::new()));
+            cell_points.push((Vec::new(), Vec::new(), Vec::new()));
             continue;
         }
         let search = searches[c].as_ref().unwrap();
         let first = grid.load_first_pf * 1e-12;
         let loads = grid::geometric(first, search.load, grid.load_points)?;
         let points = grid_points(setup, &header, search, &slews, &loads)?;
+        let mut labels = Vec::new();
         for (k, chunk) in points.chunks(grid.points_per_job).enumerate() {
-            jobs.push((c, render_job(settings, corner, config, setup, &header, &format!("grid_{:03}", k), chunk, first)?, chunk.to_vec()));
+            let label = format!("grid_{:03}", k);
+            labels.extend(chunk.iter().map(|_| label.clone()));
+            jobs.push((c, render_job(settings, corner, config, setup, &header, &label, chunk, first)?, chunk.to_vec()));
         }
-        cell_points.push((loads, points));
+        cell_points.push((loads, points, labels));
     }
     let measured = run_points(jobs, &setups, &header, corner, grid, settings.workers)?;
 
@@ -791,7 +714,7 @@ pub fn characterise(settings: &Settings, config: &Config) -> Result<(KitHeader, 
             outcomes.push(CellOutcome { name, result: Err(reason.clone()) });
             continue;
         }
-        let (loads, points) = &cell_points[c];
+        let (loads, points, labels) = &cell_points[c];
         let mut measures = Vec::new();
         let mut failure = None;
         for p in points {
@@ -813,8 +736,7 @@ pub fn characterise(settings: &Settings, config: &Config) -> Result<(KitHeader, 
         }
         let result = match failure {
             Some(reason) => Err(reason),
-            None => build_model(setup, &settings.pdk_root, corner.vdd, grid, searches[c].as_ref().unwrap(), &slews, loads, points, &measures)
-                .map(|model| CellRecord { model, points: points.clone(), measures })
+            None => build_model(setup, &settings.pdk_root, corner.vdd, grid, searches[c].as_ref().unwrap(), &slews, loads, points, &measures, labels)
                 .map_err(|e| format!("{:#}", e)),
         };
         outcomes.push(CellOutcome { name, result });

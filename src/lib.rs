@@ -11,6 +11,7 @@ pub mod grid;
 pub mod kit;
 pub mod liberty;
 pub mod measure;
+pub mod model;
 pub mod report;
 pub mod spice;
 pub mod table;

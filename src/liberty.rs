@@ -2,9 +2,9 @@
 // liberty.rs  NLDM Liberty writer
 // ---------------------------------------------------------------------------
 
-use crate::flow::{ArcModel, CellModel};
 use crate::kit::KitHeader;
-use crate::table::Table2;
+use crate::model::{ArcModel, CellModel, TableGroup, TableModel, Variable};
+use anyhow::{bail, Result};
 use std::fmt::Write;
 
 // Supply pins of every sky130_fd_sc_hd cell, with their pg_type
@@ -18,22 +18,46 @@ fn number(value: f64) -> String {
     format!("{:.10}", value)
 }
 
-fn template_name(cell: &CellModel) -> String {
-    format!("egwave_{}", cell.name.rsplit("__").next().unwrap_or(&cell.name))
+// Templates of a cell, one for each pair of index variables in order of first use
+struct Template {
+    name: String,
+    variables: (Variable, Variable),
+    index_1: Vec<f64>,
+    index_2: Vec<f64>,
 }
 
-fn write_table(out: &mut String, group: &str, template: &str, table: &Table2, header: &KitHeader) {
-    let time = header.time_unit_seconds;
-    let cap = header.capacitive_load_unit_farads;
-    let _ = writeln!(out, "                {} (\"{}\") {{", group, template);
-    let _ = writeln!(out, "                    index_1 (\"{}\");", list(&table.index_1, time));
-    let _ = writeln!(out, "                    index_2 (\"{}\");", list(&table.index_2, cap));
-    let rows: Vec<String> = table.values.iter().map(|row| format!("\"{}\"", list(row, time))).collect();
+fn templates(cell: &CellModel) -> Vec<Template> {
+    let mut out: Vec<Template> = Vec::new();
+    for arc in &cell.arcs {
+        for (_, table) in &arc.tables {
+            let variables = (table.variable_1, table.variable_2);
+            if out.iter().any(|t| t.variables == variables) {
+                continue;
+            }
+            let name = match out.len() {
+                0 => format!("egwave_{}", cell.short_name()),
+                n => format!("egwave_{}_{}", cell.short_name(), n + 1),
+            };
+            out.push(Template { name, variables, index_1: table.table.index_1.clone(), index_2: table.table.index_2.clone() });
+        }
+    }
+    out
+}
+
+fn write_table(out: &mut String, group: TableGroup, template: &str, table: &TableModel, header: &KitHeader) -> Result<()> {
+    let scale_1 = table.variable_1.quantity().library_unit(header)?;
+    let scale_2 = table.variable_2.quantity().library_unit(header)?;
+    let scale = table.unit.library_unit(header)?;
+    let _ = writeln!(out, "                {} (\"{}\") {{", group.liberty(), template);
+    let _ = writeln!(out, "                    index_1 (\"{}\");", list(&table.table.index_1, scale_1));
+    let _ = writeln!(out, "                    index_2 (\"{}\");", list(&table.table.index_2, scale_2));
+    let rows: Vec<String> = table.table.values.iter().map(|row| format!("\"{}\"", list(row, scale))).collect();
     let _ = writeln!(out, "                    values ({});", rows.join(", \\\n                        "));
     let _ = writeln!(out, "                }}");
+    Ok(())
 }
 
-fn write_arc(out: &mut String, arc: &ArcModel, template: &str, header: &KitHeader) {
+fn write_arc(out: &mut String, arc: &ArcModel, templates: &[Template], header: &KitHeader) -> Result<()> {
     let _ = writeln!(out, "            timing () {{");
     let _ = writeln!(out, "                related_pin : \"{}\";", arc.related_pin);
     let _ = writeln!(out, "                timing_sense : \"{}\";", arc.sense.liberty());
@@ -42,16 +66,22 @@ fn write_arc(out: &mut String, arc: &ArcModel, template: &str, header: &KitHeade
         let _ = writeln!(out, "                when : \"{}\";", when);
         let _ = writeln!(out, "                sdf_cond : \"{}\";", when);
     }
-    write_table(out, "cell_fall", template, &arc.cell_fall, header);
-    write_table(out, "cell_rise", template, &arc.cell_rise, header);
-    write_table(out, "fall_transition", template, &arc.fall_transition, header);
-    write_table(out, "rise_transition", template, &arc.rise_transition, header);
+    for group in TableGroup::ALL {
+        if let Some(table) = arc.table(group) {
+            let variables = (table.variable_1, table.variable_2);
+            let Some(template) = templates.iter().find(|t| t.variables == variables) else {
+                bail!("no template for the {} table of arc {}", group.liberty(), arc.related_pin);
+            };
+            let template = template.name.as_str();
+            write_table(out, group, template, table, header)?;
+        }
+    }
     let _ = writeln!(out, "            }}");
+    Ok(())
 }
 
 /// The whole library text: the kit header's units, thresholds and conditions, then one group a cell
-pub fn write_library(name: &str, header: &KitHeader, cells: &[CellModel]) -> String {
-    let time = header.time_unit_seconds;
+pub fn write_library(name: &str, header: &KitHeader, cells: &[CellModel]) -> Result<String> {
     let cap = header.capacitive_load_unit_farads;
     let mut out = String::new();
     let _ = writeln!(out, "/* {}: written by egwave from ngspice runs of Magic-extracted netlists; do not edit */", name);
@@ -91,24 +121,27 @@ pub fn write_library(name: &str, header: &KitHeader, cells: &[CellModel]) -> Str
     let _ = writeln!(out, "    }}");
     let _ = writeln!(out, "    default_operating_conditions : \"{}\";", header.default_operating_conditions);
     for (pin, _) in PG_PINS {
-        if let Some((_, volts)) = header.voltage_map.iter().find(|(n, _)| n == pin) {
-            let _ = writeln!(out, "    voltage_map (\"{}\", {});", pin, number(*volts));
+        match header.supply(pin) {
+            Some(volts) => {
+                let _ = writeln!(out, "    voltage_map (\"{}\", {});", pin, number(volts));
+            }
+            None => bail!("the kit header has no voltage_map for {}, which every cell's pg_pin names", pin),
         }
     }
 
-    // Templates, one a cell
-    for cell in cells {
-        let _ = writeln!(out, "    lu_table_template (\"{}\") {{", template_name(cell));
-        let _ = writeln!(out, "        variable_1 : \"input_net_transition\";");
-        let _ = writeln!(out, "        variable_2 : \"total_output_net_capacitance\";");
-        let _ = writeln!(out, "        index_1 (\"{}\");", list(&cell.slew_index, time));
-        let _ = writeln!(out, "        index_2 (\"{}\");", list(&cell.load_index, cap));
+    // Templates
+    let cell_templates: Vec<Vec<Template>> = cells.iter().map(templates).collect();
+    for template in cell_templates.iter().flatten() {
+        let _ = writeln!(out, "    lu_table_template (\"{}\") {{", template.name);
+        let _ = writeln!(out, "        variable_1 : \"{}\";", template.variables.0.liberty());
+        let _ = writeln!(out, "        variable_2 : \"{}\";", template.variables.1.liberty());
+        let _ = writeln!(out, "        index_1 (\"{}\");", list(&template.index_1, template.variables.0.quantity().library_unit(header)?));
+        let _ = writeln!(out, "        index_2 (\"{}\");", list(&template.index_2, template.variables.1.quantity().library_unit(header)?));
         let _ = writeln!(out, "    }}");
     }
 
     // Cells
-    for cell in cells {
-        let template = template_name(cell);
+    for (cell, templates) in cells.iter().zip(&cell_templates) {
         let _ = writeln!(out, "    cell (\"{}\") {{", cell.name);
         let _ = writeln!(out, "        area : {};", number(cell.area));
         for (pin, kind) in PG_PINS {
@@ -137,26 +170,32 @@ pub fn write_library(name: &str, header: &KitHeader, cells: &[CellModel]) -> Str
             let _ = writeln!(out, "            related_ground_pin : \"VGND\";");
             let _ = writeln!(out, "            related_power_pin : \"VPWR\";");
             for arc in cell.arcs.iter().filter(|a| a.output == output.name) {
-                write_arc(&mut out, arc, &template, header);
+                write_arc(&mut out, arc, templates, header)?;
             }
             let _ = writeln!(out, "        }}");
         }
         let _ = writeln!(out, "    }}");
     }
     let _ = writeln!(out, "}}");
-    out
+    Ok(out)
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
     use crate::arcs::{Sense, TimingType};
-    use crate::flow::{InputModel, OutputModel};
+    use crate::model::{InputModel, OutputModel};
+    use crate::table::Table2;
     use std::path::Path;
 
-    fn table(base: f64) -> Table2 {
+    fn table(base: f64) -> TableModel {
         // corners all differ, and rows differ from columns
-        Table2::new(vec![1e-11, 1e-10], vec![5e-16, 2e-14], vec![vec![base, base + 3e-12], vec![base + 7e-12, base + 20e-12]]).unwrap()
+        TableModel {
+            variable_1: Variable::InputNetTransition,
+            variable_2: Variable::TotalOutputNetCapacitance,
+            unit: crate::model::Quantity::Time,
+            table: Table2::new(vec![1e-11, 1e-10], vec![5e-16, 2e-14], vec![vec![base, base + 3e-12], vec![base + 7e-12, base + 20e-12]]).unwrap(),
+        }
     }
 
     fn cell() -> CellModel {
@@ -165,8 +204,6 @@ mod tests {
             area: 3.7536,
             inputs: vec![InputModel { name: "A".into(), rise_capacitance: 2.0e-15, fall_capacitance: 2.4e-15 }],
             outputs: vec![OutputModel { name: "Y".into(), function: "!(A&B)".into(), max_capacitance: 2e-14, max_capacitance_arc: "A".into() }],
-            slew_index: vec![1e-11, 1e-10],
-            load_index: vec![5e-16, 2e-14],
             arcs: vec![ArcModel {
                 related_pin: "A".into(),
                 output: "Y".into(),
@@ -174,13 +211,16 @@ mod tests {
                 timing_type: TimingType::Combinational,
                 states: vec!["B=1".into()],
                 when: None,
-                cell_rise: table(1e-11),
-                cell_fall: table(2e-11),
-                rise_transition: table(3e-11),
-                fall_transition: table(4e-11),
+                tables: vec![
+                    (TableGroup::CellRise, table(1e-11)),
+                    (TableGroup::CellFall, table(2e-11)),
+                    (TableGroup::RiseTransition, table(3e-11)),
+                    (TableGroup::FallTransition, table(4e-11)),
+                ],
                 slowest_rise: vec![vec![0; 2]; 2],
                 slowest_fall: vec![vec![0; 2]; 2],
             }],
+            points: Vec::new(),
         }
     }
 
@@ -196,7 +236,7 @@ mod tests {
 
     #[test]
     fn tables_are_written_in_library_units_under_their_own_names() {
-        let text = write_library("egwave_tt_025C_1v80", &header(), &[cell()]);
+        let text = write_library("egwave_tt_025C_1v80", &header(), &[cell()]).unwrap();
         let rise = group(&text, "cell_rise");
         assert!(rise.contains("index_1 (\"0.0100000000, 0.1000000000\")"));
         assert!(rise.contains("index_2 (\"0.0005000000, 0.0200000000\")"));
@@ -210,7 +250,7 @@ mod tests {
 
     #[test]
     fn pins_carry_capacitance_from_charge_and_max_capacitance() {
-        let text = write_library("egwave_tt_025C_1v80", &header(), &[cell()]);
+        let text = write_library("egwave_tt_025C_1v80", &header(), &[cell()]).unwrap();
         assert!(text.contains("rise_capacitance : 0.0020000000;"));
         assert!(text.contains("fall_capacitance : 0.0024000000;"));
         assert!(text.contains("            capacitance : 0.0022000000;"));
@@ -222,7 +262,7 @@ mod tests {
     #[test]
     fn header_is_copied_as_read() {
         let h = header();
-        let text = write_library("egwave_tt_025C_1v80", &h, &[]);
+        let text = write_library("egwave_tt_025C_1v80", &h, &[]).unwrap();
         assert!(text.contains(&format!("time_unit : \"{}\";", h.time_unit)));
         assert!(text.contains("slew_lower_threshold_pct_rise : 20.0000000000;"));
         assert!(text.contains("slew_upper_threshold_pct_fall : 80.0000000000;"));

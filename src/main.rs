@@ -135,10 +135,10 @@ fn characterise(root: &Path, config: &Config, corner: &str, cells: Vec<String>, 
     let mut left_out = Vec::new();
     for outcome in outcomes {
         match outcome.result {
-            Ok(record) => {
+            Ok(model) => {
                 let path = results_dir.join(format!("{}.json", outcome.name));
-                std::fs::write(&path, serde_json::to_string(&record)?)?;
-                models.push(record.model);
+                std::fs::write(&path, serde_json::to_string(&model)?)?;
+                models.push(model);
             }
             Err(reason) => {
                 eprintln!("left out {}: {}", outcome.name, reason);
@@ -151,7 +151,7 @@ fn characterise(root: &Path, config: &Config, corner: &str, cells: Vec<String>, 
     let lib_dir = build.join(format!("lib{}", suffix)).join(corner);
     std::fs::create_dir_all(&lib_dir)?;
     let lib_path = lib_dir.join(format!("{}.lib", name));
-    std::fs::write(&lib_path, liberty::write_library(&name, &header, &models))?;
+    std::fs::write(&lib_path, liberty::write_library(&name, &header, &models)?)?;
     eprintln!("wrote {} with {} cells in {:.0} s", lib_path.display(), models.len(), start.elapsed().as_secs_f64());
 
     let pending_text = std::fs::read_to_string(root.join("signoff/pending")).context("cannot read signoff/pending")?;

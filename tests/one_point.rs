@@ -4,7 +4,8 @@
 
 use egwave::config::Config;
 use egwave::extract::{self, Extraction};
-use egwave::flow::{self, CellSetup, PointMeasure, PointSpec, Settings};
+use egwave::flow::{self, CellSetup, Settings};
+use egwave::model::{PointMeasure, PointSpec};
 use egwave::{arcs, grid, kit, spice};
 use std::path::{Path, PathBuf};
 use std::process::Command;
@@ -199,15 +200,17 @@ fn linear_capacitor_gives_its_own_value() {
 fn clkinv_8_max_capacitance_gives_the_default_max_transition() {
     let results = root().join("build/results").join(CORNER).join(format!("{}.json", CELL));
     let record: serde_json::Value = serde_json::from_str(&read(&results)).expect("results do not parse; run `egwave characterise` first");
-    let output = &record["model"]["outputs"][0];
+    let output = &record["outputs"][0];
     let load = output["max_capacitance"].as_f64().expect("no max_capacitance in the results");
     let binding = output["max_capacitance_arc"].as_str().expect("no binding arc in the results");
     let header = kit::read_header(&kit::kit_liberty_path(&pdk_root(), flow::KIT_LIBRARY, CORNER).unwrap()).unwrap();
     let target = header.default_max_transition * header.time_unit_seconds;
 
-    // Slowest slew into max_capacitance, long enough for a 1.5 ns edge to settle
+    // Slowest slew of the grid into max_capacitance, long enough for a 1.5 ns edge to settle
+    let config = Config::load(&root()).unwrap();
+    let slowest = config.grid.slew_last_ns * 1e-9;
     let netlist_path = root().join("build/extracted").join(format!("{}.spice", CELL));
-    let log = meas_run("clkinv_8_max_capacitance", &netlist_path, target, 12e-9, load, 5e-12);
+    let log = meas_run("clkinv_8_max_capacitance", &netlist_path, slowest, 12e-9, load, 5e-12);
     let (rise, fall) = (meas_value(&log, "slew_rise"), meas_value(&log, "slew_fall"));
     let (worst, edge) = if rise >= fall { (rise, "rise") } else { (fall, "fall") };
     println!("max_capacitance {:.4} pF: slew_rise {:.1} ps, slew_fall {:.1} ps", load * 1e12, rise * 1e12, fall * 1e12);

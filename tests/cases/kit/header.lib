@@ -32,6 +32,8 @@ library ("test_kit__tt_025C_1v80") {
     }
     voltage_map ("VPWR", 1.8);
     voltage_map ("VGND", 0.0);
+    voltage_map ("VNB", 0.0);
+    voltage_map ("VPB", 1.8);
     driver_model : "ramp";
     input_threshold_pct_rise : 50.0;
     input_threshold_pct_fall : 50.0;

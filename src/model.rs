@@ -1,0 +1,243 @@
+// ---------------------------------------------------------------------------
+// model.rs  product model that every writer reads
+// ---------------------------------------------------------------------------
+
+use crate::arcs::{Sense, TimingType};
+use crate::kit::KitHeader;
+use crate::table::Table2;
+use anyhow::{bail, Result};
+use serde::{Deserialize, Serialize};
+
+// ---------------------------------------------------------------------------
+// Quantities and table variables
+// ---------------------------------------------------------------------------
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Serialize, Deserialize)]
+#[serde(rename_all = "snake_case")]
+pub enum Quantity {
+    Time,
+    Capacitance,
+    Voltage,
+}
+
+impl Quantity {
+    /// Size of the library's unit of this quantity in SI units
+    pub fn library_unit(&self, header: &KitHeader) -> Result<f64> {
+        let unit = match self {
+            Quantity::Time => header.time_unit_seconds,
+            Quantity::Capacitance => header.capacitive_load_unit_farads,
+            Quantity::Voltage => header.voltage_unit_volts,
+        };
+        if !(unit.is_finite() && unit > 0.0) {
+            bail!("library unit of {:?} is not a positive number: {}", self, unit);
+        }
+        Ok(unit)
+    }
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Serialize, Deserialize)]
+#[serde(rename_all = "snake_case")]
+pub enum Variable {
+    InputNetTransition,
+    TotalOutputNetCapacitance,
+}
+
+impl Variable {
+    pub fn liberty(&self) -> &'static str {
+        match self {
+            Variable::InputNetTransition => "input_net_transition",
+            Variable::TotalOutputNetCapacitance => "total_output_net_capacitance",
+        }
+    }
+
+    pub fn quantity(&self) -> Quantity {
+        match self {
+            Variable::InputNetTransition => Quantity::Time,
+            Variable::TotalOutputNetCapacitance => Quantity::Capacitance,
+        }
+    }
+}
+
+/// A table in SI units, with the variables of its two indices and the quantity of its values
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct TableModel {
+    pub variable_1: Variable,
+    pub variable_2: Variable,
+    pub unit: Quantity,
+    pub table: Table2,
+}
+
+// ---------------------------------------------------------------------------
+// Arcs and pins
+// ---------------------------------------------------------------------------
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Serialize, Deserialize)]
+#[serde(rename_all = "snake_case")]
+pub enum TableGroup {
+    CellFall,
+    CellRise,
+    FallTransition,
+    RiseTransition,
+}
+
+impl TableGroup {
+    /// Every group in the order the Liberty writer emits them
+    pub const ALL: [TableGroup; 4] = [TableGroup::CellFall, TableGroup::CellRise, TableGroup::FallTransition, TableGroup::RiseTransition];
+
+    pub fn liberty(&self) -> &'static str {
+        match self {
+            TableGroup::CellFall => "cell_fall",
+            TableGroup::CellRise => "cell_rise",
+            TableGroup::FallTransition => "fall_transition",
+            TableGroup::RiseTransition => "rise_transition",
+        }
+    }
+}
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct ArcModel {
+    pub related_pin: String,
+    pub output: String,
+    pub sense: Sense,
+    pub timing_type: TimingType,
+    /// side-state labels, in the order of the points' state numbers
+    pub states: Vec<String>,
+    /// Liberty condition, when the arc is split by side state
+    pub when: Option<String>,
+    pub tables: Vec<(TableGroup, TableModel)>,
+    /// slowest side state at each grid entry, by output edge
+    pub slowest_rise: Vec<Vec<usize>>,
+    pub slowest_fall: Vec<Vec<usize>>,
+}
+
+impl ArcModel {
+    pub fn table(&self, group: TableGroup) -> Option<&TableModel> {
+        self.tables.iter().find(|(g, _)| *g == group).map(|(_, t)| t)
+    }
+}
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct InputModel {
+    pub name: String,
+    pub rise_capacitance: f64,
+    pub fall_capacitance: f64,
+}
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct OutputModel {
+    pub name: String,
+    pub function: String,
+    pub max_capacitance: f64,
+    /// the arc, state and edge whose slew reached the limit first
+    pub max_capacitance_arc: String,
+}
+
+// ---------------------------------------------------------------------------
+// Points
+// ---------------------------------------------------------------------------
+
+/// One simulated point: arc and side state by number, input slew, external load and transient settings
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct PointSpec {
+    pub id: usize,
+    pub arc: usize,
+    pub state: usize,
+    pub slew: f64,
+    pub load: f64,
+    pub hold: f64,
+    pub step: f64,
+    /// (slew entry, load entry) for grid points
+    pub entry: Option<(usize, usize)>,
+}
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct EdgeMeasure {
+    pub output_edge: String,
+    pub delay: f64,
+    pub slew: f64,
+    pub start_voltage: f64,
+    pub final_voltage: f64,
+    pub min_voltage: f64,
+    pub min_time: f64,
+    pub max_voltage: f64,
+    pub max_time: f64,
+    pub swing: f64,
+    pub input_charge: f64,
+    pub supply_charge: f64,
+}
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct PointMeasure {
+    pub input_rise: EdgeMeasure,
+    pub input_fall: EdgeMeasure,
+}
+
+impl PointMeasure {
+    /// The edge whose output rises, then the one whose output falls
+    pub fn by_output(&self) -> (&EdgeMeasure, &EdgeMeasure) {
+        if self.input_rise.output_edge == "rise" {
+            (&self.input_rise, &self.input_fall)
+        } else {
+            (&self.input_fall, &self.input_rise)
+        }
+    }
+}
+
+/// A grid point as run: its conditions, the run folder of its waveform file and its measures
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct PointRecord {
+    pub spec: PointSpec,
+    pub job: String,
+    pub measure: PointMeasure,
+}
+
+// ---------------------------------------------------------------------------
+// Cells
+// ---------------------------------------------------------------------------
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct CellModel {
+    pub name: String,
+    pub area: f64,
+    pub inputs: Vec<InputModel>,
+    pub outputs: Vec<OutputModel>,
+    pub arcs: Vec<ArcModel>,
+    pub points: Vec<PointRecord>,
+}
+
+impl CellModel {
+    pub fn short_name(&self) -> &str {
+        self.name.rsplit("__").next().unwrap_or(&self.name)
+    }
+
+    pub fn read(path: &std::path::Path) -> Result<Self> {
+        use anyhow::Context;
+        let text = std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
+        serde_json::from_str(&text).with_context(|| format!("cannot parse {}", path.display()))
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use std::path::Path;
+
+    fn header() -> KitHeader {
+        crate::kit::read_header(&Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/kit/header.lib")).unwrap()
+    }
+
+    #[test]
+    fn library_units_of_each_quantity() {
+        let mut h = header();
+        h.time_unit_seconds = 1e-9;
+        h.capacitive_load_unit_farads = 1e-12;
+        h.voltage_unit_volts = 1e-3;
+        assert_eq!(Quantity::Time.library_unit(&h).unwrap(), 1e-9);
+        assert_eq!(Quantity::Capacitance.library_unit(&h).unwrap(), 1e-12);
+        assert_eq!(Quantity::Voltage.library_unit(&h).unwrap(), 1e-3);
+        h.time_unit_seconds = 0.0;
+        assert!(Quantity::Time.library_unit(&h).is_err());
+        h.voltage_unit_volts = f64::NAN;
+        assert!(Quantity::Voltage.library_unit(&h).is_err());
+    }
+}
