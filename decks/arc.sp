@@ -37,17 +37,12 @@ cload_{{ pin }} {{ pin }} 0 {cl_{{ pin }}}
 set wr_singlescale
 set wr_vecnames
 {%- for point in points %}
-
-echo "egwave point {{ point.id }}"
-{%- for name, value in point.params %}
-alterparam {{ name }}={{ value }}
-{%- endfor %}
-reset
-tran {{ point.step }} {{ point.stop }} 0 {{ point.step }}
-wrdata {{ point.file }} {{ point.vectors | join(" ") }}
+{% include "point.sp" %}
 {%- endfor %}
 
 echo "egwave done"
+{%- if not session %}
 quit
+{%- endif %}
 .endc
 .end

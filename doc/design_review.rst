@@ -89,8 +89,11 @@ named where the covering test arrives with a later part.
      - high
      - Built in part. Both output edges come from one transient. Each
        point's maximum step and stop time are set from probe runs at the
-       first and the last slew. The models load once a job of 28 points, and
-       the jobs run on a pool with one worker a core. Side-state screening is
+       first and the last slew. A cell's max_capacitance search runs in one
+       ngspice session, which loads the models once, and the cells search
+       side by side. Grid jobs are sized by the pool: the workers are shared
+       out by each cell's estimated cost, and each cell's points are cut
+       into jobs of near-equal cost. Side-state screening is
        not built, because every arc of clkinv_8 and nand3_1 has a single side
        state and there is nothing to screen yet.
      - Timed characterisation of clkinv_8 and nand3_1 at tt, recorded in
@@ -109,14 +112,17 @@ named where the covering test arrives with a later part.
 2. Second review of the plan
 ============================
 
-The second review of the plan raised one case. It was worked out on paper and
-not simulated. With a true output capacitance O and a pin capacitance P, a
-C_o fitted from tables indexed by total net capacitance comes out as O less P,
-so the solver's driven node misses P.
+The second review of the plan raised two cases about ebufn_4's three-state
+output, whose tables are indexed by total net capacitance. Both were worked
+out on paper and not simulated. With a true output capacitance O and a pin
+capacitance P, a C_o fitted from such tables comes out as O less P, so the
+solver's driven node misses P. A load index built on the total from 0.5 fF
+would ask the deck for an external load of the index less P, which is
+negative at its first points.
 
-Table 2 gives the case and where its rule is kept.
+Table 2 gives the cases and where their rules are kept.
 
-.. list-table:: Table 2. Case of the second review
+.. list-table:: Table 2. Cases of the second review
    :header-rows: 1
    :widths: 5 27 8 35 25
 
@@ -133,3 +139,15 @@ Table 2 gives the case and where its rule is kept.
        the solver must add the driver's own pin capacitance to the driven
        node besides the fitted output capacitance.
      - ``part:transient_solver``, whose reason states the rule
+   * - 2
+     - ebufn_4 with a 6 fF Z pin on a nine-point grid from 0.5 fF. Built on
+       the index, the first four points (0.5 to 3.7 fF) lie below 6 fF, so
+       their external loads would be negative.
+     - high
+     - Fixed in the index function. ``grid::three_state_index`` builds the
+       geometric grid on the external load from the first grid load and adds
+       the pin capacitance to each point to form the index. Its unit test
+       checks that no external load falls below the first grid load and
+       that the grid built on the index would put four points below zero.
+       ebufn_4 is not characterised yet.
+     - ``egwave:liberty:sky130_fd_sc_hd__ebufn_4/tt_025C_1v80/present``

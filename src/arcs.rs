@@ -179,6 +179,67 @@ pub fn parse(text: &str) -> Result<Expr> {
 }
 
 // ---------------------------------------------------------------------------
+// SDF conditions
+// ---------------------------------------------------------------------------
+
+/// Verilog form of a Liberty `when` that is a product of pins and inverted pins,
+/// e.g. "B&!C" gives "B == 1'b1 && C == 1'b0", with the pins in the order given
+pub fn sdf_cond(when: &str) -> Result<String> {
+    if when.trim().is_empty() {
+        bail!("when condition is empty, so it has no sdf_cond");
+    }
+    let expr = parse(when).with_context(|| format!("cannot form sdf_cond from when {:?}", when))?;
+    let mut found: Vec<(String, bool)> = Vec::new();
+    literals(&expr, &mut found).with_context(|| format!("when {:?} is not a product of pins and inverted pins", when))?;
+
+    let mut terms: Vec<(String, bool)> = Vec::new();
+    for (pin, level) in found {
+        match terms.iter().find(|(seen, _)| *seen == pin) {
+            Some((_, earlier)) if *earlier != level => bail!("when {:?} asks for {} both high and low", when, pin),
+            Some(_) => {}
+            None => terms.push((pin, level)),
+        }
+    }
+
+    Ok(terms
+        .iter()
+        .map(|(pin, level)| format!("{} == 1'b{}", pin, *level as u8))
+        .collect::<Vec<_>>()
+        .join(" && "))
+}
+
+fn literals(expr: &Expr, out: &mut Vec<(String, bool)>) -> Result<()> {
+    match expr {
+        Expr::And(a, b) => {
+            literals(a, out)?;
+            literals(b, out)
+        }
+        Expr::Pin(name) => {
+            out.push((name.clone(), true));
+            Ok(())
+        }
+        Expr::Not(inner) => {
+            let mut level = false;
+            let mut term = inner.as_ref();
+            while let Expr::Not(deeper) = term {
+                level = !level;
+                term = deeper.as_ref();
+            }
+            match term {
+                Expr::Pin(name) => {
+                    out.push((name.clone(), level));
+                    Ok(())
+                }
+                _ => bail!("it inverts a term that is not a single pin"),
+            }
+        }
+        Expr::Const(_) => bail!("it holds a constant"),
+        Expr::Or(..) => bail!("it holds an OR"),
+        Expr::Xor(..) => bail!("it holds an XOR"),
+    }
+}
+
+// ---------------------------------------------------------------------------
 // Arcs
 // ---------------------------------------------------------------------------
 
@@ -343,6 +404,44 @@ mod tests {
         assert!(parse("A & & B").is_err());
         assert!(parse("A $ B").is_err());
         assert!(parse("A B)").is_err());
+    }
+
+    #[test]
+    fn sdf_cond_of_products() {
+        assert_eq!(sdf_cond("A1&!B1&C1").unwrap(), "A1 == 1'b1 && B1 == 1'b0 && C1 == 1'b1");
+        assert_eq!(sdf_cond("C1&!B1&A1").unwrap(), "C1 == 1'b1 && B1 == 1'b0 && A1 == 1'b1");
+        assert_eq!(sdf_cond("!B").unwrap(), "B == 1'b0");
+        assert_eq!(sdf_cond("B'").unwrap(), "B == 1'b0");
+        assert_eq!(sdf_cond("B*C").unwrap(), "B == 1'b1 && C == 1'b1");
+        assert_eq!(sdf_cond("B C'").unwrap(), "B == 1'b1 && C == 1'b0");
+        assert_eq!(sdf_cond("(A) & !(B)").unwrap(), "A == 1'b1 && B == 1'b0");
+        assert_eq!(sdf_cond("!!A").unwrap(), "A == 1'b1");
+        assert_eq!(sdf_cond("A&A").unwrap(), "A == 1'b1");
+    }
+
+    #[test]
+    fn sdf_cond_of_side_states() {
+        let arcs = enumerate(&cell(&["A", "B", "C"], &[("Y", "!(A&B&!C)")])).unwrap();
+        let b = arcs.iter().find(|a| a.related_pin == "B").unwrap();
+        assert_eq!(b.states[0].when(), "A&!C");
+        assert_eq!(sdf_cond(&b.states[0].when()).unwrap(), "A == 1'b1 && C == 1'b0");
+    }
+
+    #[test]
+    fn sdf_cond_refuses_other_forms() {
+        let message = |when: &str| format!("{:#}", sdf_cond(when).expect_err(when));
+        assert!(message("A|B").contains("OR"));
+        assert!(message("A+B").contains("OR"));
+        assert!(message("A^B").contains("XOR"));
+        assert!(message("1").contains("constant"));
+        assert!(message("A&0").contains("constant"));
+        assert!(message("!(A&B)").contains("single pin"));
+        assert!(message("A&!A").contains("both high and low"));
+        assert!(message("A B&A'").contains("both high and low"));
+        assert!(message("").contains("empty"));
+        assert!(message("  ").contains("empty"));
+        assert!(message("A&(").contains("cannot form sdf_cond"));
+        assert!(message("A&$B").contains("cannot form sdf_cond"));
     }
 
     #[test]

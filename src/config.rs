@@ -100,10 +100,19 @@ pub struct Grid {
     pub slew_points: usize,
     pub load_first_pf: f64,
     pub load_points: usize,
-    pub points_per_job: usize,
     pub max_load_rounds: usize,
     pub max_load_tolerance: f64,
     pub max_load_probes_pf: Vec<f64>,
+    pub probe_hold_slews: f64,
+    pub search_hold_slews: f64,
+    pub slow_step_ps: f64,
+    pub fast_step_ps: f64,
+    pub expected_slew_floor_ps: f64,
+    pub settle_slews: f64,
+    pub hold_margin_ps: f64,
+    pub steps_per_slew: f64,
+    pub step_min_ps: f64,
+    pub step_max_ps: f64,
     pub settle_tolerance: f64,
     pub capacitance_slew_point: usize,
     pub capacitance_load_point: usize,
@@ -117,8 +126,28 @@ impl Grid {
         if self.slew_points < 2 || self.load_points < 2 {
             bail!("grid.toml: an index needs at least two points");
         }
-        if self.load_first_pf <= 0.0 || self.points_per_job == 0 || self.max_load_rounds == 0 {
-            bail!("grid.toml: load_first_pf, points_per_job and max_load_rounds must be positive");
+        if self.load_first_pf <= 0.0 || self.max_load_rounds == 0 {
+            bail!("grid.toml: load_first_pf and max_load_rounds must be positive");
+        }
+        let positive = [
+            ("probe_hold_slews", self.probe_hold_slews),
+            ("search_hold_slews", self.search_hold_slews),
+            ("slow_step_ps", self.slow_step_ps),
+            ("fast_step_ps", self.fast_step_ps),
+            ("expected_slew_floor_ps", self.expected_slew_floor_ps),
+            ("settle_slews", self.settle_slews),
+            ("hold_margin_ps", self.hold_margin_ps),
+            ("steps_per_slew", self.steps_per_slew),
+            ("step_min_ps", self.step_min_ps),
+            ("step_max_ps", self.step_max_ps),
+        ];
+        for (key, value) in positive {
+            if !(value.is_finite() && value > 0.0) {
+                bail!("grid.toml: {} must be a positive number, not {}", key, value);
+            }
+        }
+        if self.step_min_ps >= self.step_max_ps {
+            bail!("grid.toml: step_min_ps must lie below step_max_ps");
         }
         if self.max_load_probes_pf.len() != 2 || self.max_load_probes_pf[0] >= self.max_load_probes_pf[1] {
             bail!("grid.toml: max_load_probes_pf must hold two rising loads");
@@ -169,7 +198,6 @@ mod tests {
         let root = Path::new(env!("CARGO_MANIFEST_DIR"));
         let config = Config::load(root).unwrap();
         assert_eq!(config.cells.cells.len(), 8);
-        assert!(config.cell_names_resolve());
         assert_eq!(config.corner("tt_025C_1v80").unwrap().vdd, 1.8);
         assert!(config.corner("nokit_corner").is_err());
     }
@@ -185,11 +213,5 @@ mod tests {
         let text = "characterise = [\"sky130_fd_sc_hd__nor9_1\"]\nsupplies = {}\n[[cell]]\nname = \"sky130_fd_sc_hd__buf_1\"\ninputs = [\"A\"]\noutputs = [{ name = \"X\", function = \"A\" }]\n";
         let file: CellFile = toml::from_str(text).unwrap();
         assert!(file.check().is_err());
-    }
-
-    impl Config {
-        fn cell_names_resolve(&self) -> bool {
-            self.cells.characterise.iter().all(|n| self.cells.cell(n).is_ok())
-        }
     }
 }

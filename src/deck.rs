@@ -38,6 +38,13 @@ pub struct ArcDeck {
     pub supplies: Vec<Supply>,
     pub ports: Vec<String>,
     pub points: Vec<DeckPoint>,
+    /// keep ngspice open after the points, for commands on its input
+    pub session: bool,
+}
+
+#[derive(Clone, Debug, Serialize)]
+pub struct PointCommands<'a> {
+    pub point: &'a DeckPoint,
 }
 
 /// Engineering form that ngspice reads back exactly enough (12 significant digits)
@@ -45,17 +52,31 @@ pub fn number(value: f64) -> String {
     format!("{:.12e}", value)
 }
 
+/// Renders one template of the folder; the others of the folder can be included
+/// Renders one template of the folder; the others of the folder can be included
 pub fn render(template_dir: &Path, template: &str, context: &impl Serialize) -> Result<String> {
-    let path = template_dir.join(template);
-    let source = std::fs::read_to_string(&path).with_context(|| format!("cannot read deck template {}", path.display()))?;
+    let entries = std::fs::read_dir(template_dir).with_context(|| format!("cannot read deck templates in {}", template_dir.display()))?;
+    let mut sources = Vec::new();
+    for entry in entries {
+        let path = entry?.path();
+        if path.extension().and_then(|e| e.to_str()) == Some("sp") {
+            let name = path.file_name().and_then(|n| n.to_str()).context("deck template name is not UTF-8")?.to_string();
+            let source = std::fs::read_to_string(&path).with_context(|| format!("cannot read deck template {}", path.display()))?;
+            sources.push((name, source));
+        }
+    }
+
     let mut env = minijinja::Environment::new();
     env.set_undefined_behavior(minijinja::UndefinedBehavior::Strict);
-    env.add_template(template, &source)
-        .with_context(|| format!("deck template {} does not parse", path.display()))?;
+    for (name, source) in &sources {
+        env.add_template(name, source)
+            .with_context(|| format!("deck template {} does not parse", template_dir.join(name).display()))?;
+    }
     let text = env
-        .get_template(template)?
+        .get_template(template)
+        .with_context(|| format!("no deck template {} in {}", template, template_dir.display()))?
         .render(context)
-        .with_context(|| format!("cannot render deck template {}", path.display()))?;
+        .with_context(|| format!("cannot render deck template {}", template_dir.join(template).display()))?;
     Ok(text + "\n")
 }
 
@@ -86,6 +107,7 @@ mod tests {
                 file: "point_0007.txt".into(),
                 vectors: vec!["v(A)".into(), "v(Y)".into()],
             }],
+            session: false,
         }
     }
 
@@ -96,9 +118,25 @@ mod tests {
         assert!(text.starts_with("* egwave arc deck sky130_fd_sc_hd__nand2_1"));
         assert!(text.contains("vpin_B B 0 pwl(0 {lo_B} {t0} {lo_B}"));
         assert!(text.contains("xdut A B VGND VNB VPB VPWR Y sky130_fd_sc_hd__nand2_1"));
-        assert!(text.contains("alterparam hi_A=1.8\nreset\ntran 3.000000000000e-13 2.000000000000e-9 0 3.000000000000e-13"));
+        assert!(text.contains("alterparam hi_a=1.8\nreset\ntran 3.000000000000e-13 2.000000000000e-9 0 3.000000000000e-13"));
         assert!(text.contains("wrdata point_0007.txt v(A) v(Y)"));
         assert!(text.trim_end().ends_with(".end"));
+        assert!(text.contains("echo \"egwave done\"\nquit\n.endc"));
+    }
+
+    #[test]
+    fn session_deck_stays_open_and_point_commands_match_the_batch_deck() {
+        let dir = Path::new(env!("CARGO_MANIFEST_DIR")).join("decks");
+        let batch = render(&dir, "arc.sp", &deck()).unwrap();
+        let mut open = deck();
+        open.session = true;
+        let points = std::mem::take(&mut open.points);
+        let session = render(&dir, "arc.sp", &open).unwrap();
+        assert!(!session.contains("quit"));
+        assert!(session.contains("echo \"egwave done\"\n.endc"));
+        let commands = render(&dir, "point.sp", &PointCommands { point: &points[0] }).unwrap();
+        assert!(commands.contains("echo \"egwave point 7\""));
+        assert!(batch.contains(commands.trim_end()));
     }
 
     #[test]

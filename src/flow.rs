@@ -4,17 +4,21 @@
 
 use crate::arcs::{self, Arc, Sense};
 use crate::config::{Cell, Config, Corner, Grid};
-use crate::deck::{self, ArcDeck, DeckPoint, Supply};
+use crate::deck::{self, ArcDeck, DeckPoint, PointCommands, Supply};
 use crate::extract::{self, Extraction};
 use crate::grid::{self, SlewLine};
 use crate::kit::{self, KitHeader};
 use crate::measure::{self, Edge, Waveform};
+use crate::session::Session;
 use crate::spice::{self, Job};
 use crate::model::{ArcModel, CellModel, EdgeMeasure, InputModel, OutputModel, PointMeasure, PointRecord, PointSpec, Quantity, TableGroup, TableModel, Variable};
 use crate::table::Table2;
 use anyhow::{bail, Context, Result};
+use rayon::prelude::*;
 use std::collections::BTreeMap;
+use std::ops::Range;
 use std::path::{Path, PathBuf};
+use std::time::Instant;
 
 // Input ramps start this long after time zero, from the operating point
 const T0: f64 = 1e-11;
@@ -161,17 +165,7 @@ pub fn point_file(id: usize) -> String {
     format!("point_{:04}.txt", id)
 }
 
-pub fn render_job(
-    settings: &Settings,
-    corner: &Corner,
-    config: &Config,
-    setup: &CellSetup,
-    header: &KitHeader,
-    label: &str,
-    points: &[PointSpec],
-    light_load: f64,
-) -> Result<Job> {
-    let dir = setup.dir.join(label);
+fn deck_points(corner: &Corner, setup: &CellSetup, header: &KitHeader, points: &[PointSpec], light_load: f64) -> Result<Vec<DeckPoint>> {
     let mut deck_points = Vec::new();
     for point in points {
         let arc = &setup.arcs[point.arc];
@@ -208,6 +202,10 @@ pub fn render_job(
             ],
         });
     }
+    Ok(deck_points)
+}
+
+fn arc_deck(settings: &Settings, corner: &Corner, config: &Config, setup: &CellSetup, label: &str, points: Vec<DeckPoint>, session: bool) -> Result<String> {
     let supplies = config
         .cells
         .supplies
@@ -232,13 +230,63 @@ pub fn render_job(
         outputs: setup.cell.outputs.iter().map(|o| o.name.clone()).collect(),
         supplies,
         ports: setup.ports.clone(),
-        points: deck_points,
+        points,
+        session,
     };
-    let text = deck::render(&settings.root.join("decks"), "arc.sp", &context)?;
-    Ok(Job { dir, label: format!("{} {}", setup.cell.short_name(), label), deck: text, netlist: setup.netlist.clone(), points: points.iter().map(|p| p.id).collect() })
+    deck::render(&settings.root.join("decks"), "arc.sp", &context)
+}
+
+#[allow(clippy::too_many_arguments)]
+pub fn render_job(
+    settings: &Settings,
+    corner: &Corner,
+    config: &Config,
+    setup: &CellSetup,
+    header: &KitHeader,
+    label: &str,
+    points: &[PointSpec],
+    light_load: f64,
+) -> Result<Job> {
+    let deck_points = deck_points(corner, setup, header, points, light_load)?;
+    let text = arc_deck(settings, corner, config, setup, label, deck_points, false)?;
+    Ok(Job {
+        dir: setup.dir.join(label),
+        label: format!("{} {}", setup.cell.short_name(), label),
+        deck: text,
+        netlist: setup.netlist.clone(),
+        points: points.iter().map(|p| p.id).collect(),
+    })
+}
+
+/// Simulates points in an open session and measures each; a failed point keeps its reason
+fn session_points(
+    session: &mut Session,
+    settings: &Settings,
+    corner: &Corner,
+    setup: &CellSetup,
+    header: &KitHeader,
+    grid: &Grid,
+    points: &[PointSpec],
+) -> Result<Vec<std::result::Result<PointMeasure, String>>> {
+    let light = grid.load_first_pf * 1e-12;
+    let mut commands = String::new();
+    for point in deck_points(corner, setup, header, points, light)? {
+        commands.push_str(&deck::render(&settings.root.join("decks"), "point.sp", &PointCommands { point: &point })?);
+    }
+    let ids: Vec<usize> = points.iter().map(|p| p.id).collect();
+    let verdict = session.run(&commands, &ids)?;
+    Ok(points
+        .iter()
+        .map(|p| match &verdict[&p.id] {
+            Err(reason) => Err(reason.clone()),
+            Ok(()) => measure_point(&session.dir.join(point_file(p.id)), header, corner.vdd, &setup.arcs[p.arc], p, grid.settle_tolerance)
+                .map_err(|e| format!("{:#}", e)),
+        })
+        .collect())
 }
 
 /// Runs the jobs and measures every point; a failed point keeps its reason
+#[allow(clippy::type_complexity)]
 fn run_points(
     jobs: Vec<(usize, Job, Vec<PointSpec>)>,
     setups: &[CellSetup],
@@ -246,12 +294,14 @@ fn run_points(
     corner: &Corner,
     grid: &Grid,
     workers: usize,
-) -> Result<Vec<BTreeMap<usize, std::result::Result<PointMeasure, String>>>> {
+) -> Result<(Vec<BTreeMap<usize, std::result::Result<PointMeasure, String>>>, Vec<(usize, Option<f64>)>)> {
     let plain: Vec<Job> = jobs.iter().map(|(_, j, _)| j.clone()).collect();
     let results = spice::run_all(&plain, workers)?;
     let mut out: Vec<BTreeMap<usize, std::result::Result<PointMeasure, String>>> = setups.iter().map(|_| BTreeMap::new()).collect();
+    let mut times = Vec::new();
     for ((cell_index, job, points), result) in jobs.into_iter().zip(results) {
         let setup = &setups[cell_index];
+        times.push((cell_index, result.as_ref().ok().filter(|r| !r.cached).map(|r| r.seconds)));
         match result {
             Err(e) => {
                 for p in &points {
@@ -270,7 +320,7 @@ fn run_points(
             }
         }
     }
-    Ok(out)
+    Ok((out, times))
 }
 
 // ---------------------------------------------------------------------------
@@ -320,6 +370,13 @@ struct LoadSearch {
     slow_probe: Vec<(String, SlewLine)>,
 }
 
+/// Seconds an ngspice session spent loading its deck and running its points
+#[derive(Clone, Copy, Debug)]
+struct SessionTimes {
+    load: f64,
+    points: f64,
+}
+
 fn edge_key(arc: &Arc, state: usize, edge: &str) -> String {
     format!("{}/{}/{}", arc.key(), arc.states[state].label(), edge)
 }
@@ -334,7 +391,106 @@ fn all_states(setup: &CellSetup) -> Vec<(usize, usize)> {
     out
 }
 
-#[allow(clippy::too_many_arguments)]
+/// Probes and secant rounds of one cell, all in one ngspice session
+fn search_cell(settings: &Settings, config: &Config, corner: &Corner, header: &KitHeader, setup: &CellSetup) -> Result<(LoadSearch, Session)> {
+    let grid = &config.grid;
+    let target = header.default_max_transition * header.time_unit_seconds;
+    let slow = grid.slew_last_ns * 1e-9;
+    let fast = grid.slew_first_ns * 1e-9;
+    let full = full_swing(header, slow);
+    let deck = arc_deck(settings, corner, config, setup, "max_load", Vec::new(), true)?;
+    let mut session = Session::start(&setup.dir.join("max_load"), &deck, &setup.netlist)?;
+    let mut next_id = 0;
+    let mut point = |arc: usize, state: usize, slew: f64, load: f64, hold: f64, step: f64| {
+        next_id += 1;
+        PointSpec { id: next_id - 1, arc, state, slew, load, hold, step, entry: None }
+    };
+
+    // Two probe loads at the slowest slew, held long enough for the weakest cell
+    let probe_hold = full + grid.probe_hold_slews * target;
+    let (l0, l1) = (grid.max_load_probes_pf[0] * 1e-12, grid.max_load_probes_pf[1] * 1e-12);
+    let states = all_states(setup);
+    let mut slow_probes = Vec::new();
+    for &(a, s) in &states {
+        for load in [l0, l1] {
+            slow_probes.push(point(a, s, slow, load, probe_hold, grid.slow_step_ps * 1e-12));
+        }
+    }
+    let slow_measured = session_points(&mut session, settings, corner, setup, header, grid, &slow_probes)?;
+    let slow_measured = slow_probes
+        .iter()
+        .zip(slow_measured)
+        .map(|(p, m)| m.map_err(|e| anyhow::anyhow!("max_capacitance probe of {}: {}", setup.arcs[p.arc].key(), e)))
+        .collect::<Result<Vec<PointMeasure>>>()?;
+
+    // The same loads at the fastest slew, held for the slow probe's delay and slower edge at that load
+    let full_fast = full_swing(header, fast);
+    let mut fast_probes = Vec::new();
+    for (k, p) in slow_probes.iter().enumerate() {
+        let (rise, fall) = slow_measured[k].by_output();
+        let (hold, _) = hold_and_step(full_fast, &[rise.slew, fall.slew], grid)?;
+        let delay = rise.delay.max(fall.delay).max(0.0);
+        fast_probes.push(point(p.arc, p.state, fast, p.load, hold + delay, grid.fast_step_ps * 1e-12));
+    }
+    let fast_measured = session_points(&mut session, settings, corner, setup, header, grid, &fast_probes)?;
+    let fast_measured = fast_probes
+        .iter()
+        .zip(fast_measured)
+        .map(|(p, m)| m.map_err(|e| anyhow::anyhow!("max_capacitance probe of {}: {}", setup.arcs[p.arc].key(), e)))
+        .collect::<Result<Vec<PointMeasure>>>()?;
+
+    let mut lines = Vec::new();
+    let mut fast_lines = Vec::new();
+    for (k, &(a, s)) in states.iter().enumerate() {
+        for (set, pair) in [(&mut lines, &slow_measured[2 * k..2 * k + 2]), (&mut fast_lines, &fast_measured[2 * k..2 * k + 2])] {
+            let (r0, f0) = pair[0].by_output();
+            let (r1, f1) = pair[1].by_output();
+            set.push((edge_key(&setup.arcs[a], s, "rise"), SlewLine { load_a: l0, slew_a: r0.slew, load_b: l1, slew_b: r1.slew }));
+            set.push((edge_key(&setup.arcs[a], s, "fall"), SlewLine { load_a: l0, slew_a: f0.slew, load_b: l1, slew_b: f1.slew }));
+        }
+    }
+    let (load, binding) = grid::binding_load(&lines, target).context("max_capacitance")?;
+    let mut search = LoadSearch { slow_probe: lines.clone(), fast_probe: fast_lines, lines, load, binding };
+
+    // Secant rounds at the candidate load
+    for round in 1..=grid.max_load_rounds {
+        let points: Vec<PointSpec> = all_states(setup)
+            .into_iter()
+            .map(|(a, s)| point(a, s, slow, search.load, full + grid.search_hold_slews * target, grid.slow_step_ps * 1e-12))
+            .collect();
+        let measured = session_points(&mut session, settings, corner, setup, header, grid, &points)?;
+        let mut slews = Vec::new();
+        let mut lines = Vec::new();
+        for (p, m) in points.iter().zip(measured) {
+            let arc = &setup.arcs[p.arc];
+            let m = m.map_err(|e| anyhow::anyhow!("max_capacitance round {} of {}: {}", round, arc.key(), e))?;
+            let (r, f) = m.by_output();
+            slews.push(r.slew);
+            slews.push(f.slew);
+            for (edge, value) in [("rise", r.slew), ("fall", f.slew)] {
+                let key = edge_key(arc, p.state, edge);
+                let old = search.lines.iter().find(|(n, _)| *n == key).with_context(|| format!("no slew line for {}", key))?.1;
+                lines.push((key, old.update(search.load, value, target)));
+            }
+        }
+        if grid::converged(&slews, target, grid.max_load_tolerance)? {
+            eprintln!("{}: max_capacitance {:.4} pF after {} rounds, set by {}", setup.cell.short_name(), search.load * 1e12, round, search.binding);
+            return Ok((search, session));
+        }
+        search.lines = lines;
+        let (load, binding) = grid::binding_load(&search.lines, target).context("max_capacitance")?;
+        search.load = load;
+        search.binding = binding;
+    }
+    bail!(
+        "max_capacitance search of {} did not reach {:.0} ps within {} rounds",
+        setup.cell.short_name(),
+        target * 1e12,
+        grid.max_load_rounds
+    )
+}
+
+/// The search of every live cell, the cells side by side on the pool
 fn search_max_load(
     settings: &Settings,
     config: &Config,
@@ -342,145 +498,33 @@ fn search_max_load(
     header: &KitHeader,
     setups: &[CellSetup],
     alive: &mut [Option<String>],
-) -> Result<Vec<Option<LoadSearch>>> {
-    let grid = &config.grid;
-    let target = header.default_max_transition * header.time_unit_seconds;
-    let slow = grid.slew_last_ns * 1e-9;
-    let fast = grid.slew_first_ns * 1e-9;
-    let full = full_swing(header, slow);
-    let light = grid.load_first_pf * 1e-12;
-    let mut searches: Vec<Option<LoadSearch>> = setups.iter().map(|_| None).collect();
-
-    // Two probe loads, held long enough for the weakest cell
-    let probe_hold = full + 12.0 * target;
-    let mut jobs = Vec::new();
-    for (c, setup) in setups.iter().enumerate() {
-        if alive[c].is_some() {
-            continue;
-        }
-        let mut points = Vec::new();
-        for (a, s) in all_states(setup) {
-            for (slew, step) in [(slow, 1e-11), (fast, 2e-12)] {
-                for load_pf in &grid.max_load_probes_pf {
-                    points.push(PointSpec { id: points.len(), arc: a, state: s, slew, load: load_pf * 1e-12, hold: probe_hold, step, entry: None });
+) -> Result<Vec<Option<(LoadSearch, SessionTimes)>>> {
+    let pool = rayon::ThreadPoolBuilder::new().num_threads(settings.workers.max(1)).build()?;
+    let outcomes: Vec<Option<Result<(LoadSearch, SessionTimes)>>> = pool.install(|| {
+        setups
+            .par_iter()
+            .zip(alive.par_iter())
+            .map(|(setup, failed)| {
+                if failed.is_some() {
+                    return None;
                 }
+                Some(search_cell(settings, config, corner, header, setup).and_then(|(search, session)| {
+                    let times = SessionTimes { load: session.load_seconds, points: session.point_seconds };
+                    session.finish()?;
+                    Ok((search, times))
+                }))
+            })
+            .collect()
+    });
+    let mut searches = Vec::new();
+    for (c, outcome) in outcomes.into_iter().enumerate() {
+        match outcome {
+            None => searches.push(None),
+            Some(Ok(found)) => searches.push(Some(found)),
+            Some(Err(e)) => {
+                alive[c] = Some(format!("{:#}", e));
+                searches.push(None);
             }
-        }
-        jobs.push((c, render_job(settings, corner, config, setup, header, "max_load_0", &points, light)?, points));
-    }
-    let measured = run_points(jobs, setups, header, corner, grid, settings.workers)?;
-    for (c, setup) in setups.iter().enumerate() {
-        if alive[c].is_some() {
-            continue;
-        }
-        let mut lines = Vec::new();
-        let mut fast_lines = Vec::new();
-        let mut failed = None;
-        let (l0, l1) = (grid.max_load_probes_pf[0] * 1e-12, grid.max_load_probes_pf[1] * 1e-12);
-        for (k, (a, s)) in all_states(setup).into_iter().enumerate() {
-            let mut got = Vec::new();
-            for id in 4 * k..4 * k + 4 {
-                match &measured[c][&id] {
-                    Ok(m) => got.push(m.clone()),
-                    Err(e) => {
-                        failed = Some(format!("max_capacitance probe of {}: {}", setup.arcs[a].key(), e));
-                        break;
-                    }
-                }
-            }
-            if failed.is_some() {
-                break;
-            }
-            for (set, pair) in [(&mut lines, &got[0..2]), (&mut fast_lines, &got[2..4])] {
-                let (r0, f0) = pair[0].by_output();
-                let (r1, f1) = pair[1].by_output();
-                set.push((edge_key(&setup.arcs[a], s, "rise"), SlewLine { load_a: l0, slew_a: r0.slew, load_b: l1, slew_b: r1.slew }));
-                set.push((edge_key(&setup.arcs[a], s, "fall"), SlewLine { load_a: l0, slew_a: f0.slew, load_b: l1, slew_b: f1.slew }));
-            }
-        }
-        if let Some(reason) = failed {
-            alive[c] = Some(reason);
-            continue;
-        }
-        match grid::binding_load(&lines, target) {
-            Ok((load, binding)) => {
-                searches[c] = Some(LoadSearch { slow_probe: lines.clone(), fast_probe: fast_lines, lines, load, binding })
-            }
-            Err(e) => alive[c] = Some(format!("max_capacitance: {:#}", e)),
-        }
-    }
-
-    // Secant rounds at the candidate load
-    let mut done: Vec<bool> = setups.iter().map(|_| false).collect();
-    for round in 1..=grid.max_load_rounds {
-        let mut jobs = Vec::new();
-        for (c, setup) in setups.iter().enumerate() {
-            if alive[c].is_some() || done[c] {
-                continue;
-            }
-            let search = searches[c].as_ref().unwrap();
-            let points: Vec<PointSpec> = all_states(setup)
-                .into_iter()
-                .enumerate()
-                .map(|(k, (a, s))| PointSpec { id: k, arc: a, state: s, slew: slow, load: search.load, hold: full + 8.0 * target, step: 1e-11, entry: None })
-                .collect();
-            jobs.push((c, render_job(settings, corner, config, setup, header, &format!("max_load_{}", round), &points, light)?, points));
-        }
-        if jobs.is_empty() {
-            break;
-        }
-        let measured = run_points(jobs, setups, header, corner, grid, settings.workers)?;
-        for (c, setup) in setups.iter().enumerate() {
-            if alive[c].is_some() || done[c] {
-                continue;
-            }
-            let search = searches[c].as_mut().unwrap();
-            let mut slews = Vec::new();
-            let mut lines = Vec::new();
-            for (k, (a, s)) in all_states(setup).into_iter().enumerate() {
-                match &measured[c][&k] {
-                    Err(e) => {
-                        alive[c] = Some(format!("max_capacitance round {} of {}: {}", round, setup.arcs[a].key(), e));
-                        break;
-                    }
-                    Ok(m) => {
-                        let (r, f) = m.by_output();
-                        slews.push(r.slew);
-                        slews.push(f.slew);
-                        for (edge, value) in [("rise", r.slew), ("fall", f.slew)] {
-                            let key = edge_key(&setup.arcs[a], s, edge);
-                            let old = search.lines.iter().find(|(n, _)| *n == key).unwrap().1;
-                            lines.push((key, old.update(search.load, value, target)));
-                        }
-                    }
-                }
-            }
-            if alive[c].is_some() {
-                continue;
-            }
-            if grid::converged(&slews, target, grid.max_load_tolerance)? {
-                done[c] = true;
-                eprintln!("{}: max_capacitance {:.4} pF after {} rounds, set by {}", setup.cell.short_name(), search.load * 1e12, round, search.binding);
-                continue;
-            }
-            search.lines = lines;
-            match grid::binding_load(&search.lines, target) {
-                Ok((load, binding)) => {
-                    search.load = load;
-                    search.binding = binding;
-                }
-                Err(e) => alive[c] = Some(format!("max_capacitance: {:#}", e)),
-            }
-        }
-    }
-    for (c, setup) in setups.iter().enumerate() {
-        if alive[c].is_none() && !done[c] {
-            alive[c] = Some(format!(
-                "max_capacitance search of {} did not reach {:.0} ps within {} rounds",
-                setup.cell.short_name(),
-                target * 1e12,
-                grid.max_load_rounds
-            ));
         }
     }
     Ok(searches)
@@ -490,7 +534,7 @@ fn search_max_load(
 // Grid
 // ---------------------------------------------------------------------------
 
-fn grid_points(setup: &CellSetup, header: &KitHeader, search: &LoadSearch, slews: &[f64], loads: &[f64]) -> Result<Vec<PointSpec>> {
+fn grid_points(setup: &CellSetup, header: &KitHeader, grid: &Grid, search: &LoadSearch, slews: &[f64], loads: &[f64]) -> Result<Vec<PointSpec>> {
     let mut points = Vec::new();
     let (first, last) = (slews[0], slews[slews.len() - 1]);
     for (a, s) in all_states(setup) {
@@ -505,9 +549,9 @@ fn grid_points(setup: &CellSetup, header: &KitHeader, search: &LoadSearch, slews
             .collect::<Result<Vec<(SlewLine, SlewLine)>>>()?;
         for (i, slew) in slews.iter().enumerate() {
             for (j, load) in loads.iter().enumerate() {
-                let expected: Vec<f64> = pairs.iter().map(|(fast, slow)| grid::expected_slew(fast, slow, first, last, *slew, *load, 3e-12)).collect();
+                let expected: Vec<f64> = pairs.iter().map(|(fast, slow)| grid::expected_slew(fast, slow, first, last, *slew, *load, grid.expected_slew_floor_ps * 1e-12)).collect();
                 let full = full_swing(header, *slew);
-                let (hold, step) = hold_and_step(full, &expected)?;
+                let (hold, step) = hold_and_step(full, &expected, grid)?;
                 points.push(PointSpec {
                     id: points.len(),
                     arc: a,
@@ -539,14 +583,124 @@ pub fn slowest_state(candidates: &[(usize, f64, f64)]) -> Result<(usize, f64, f6
 }
 
 /// Hold and maximum step of a point from its input ramp and the output slews expected for its edges
-pub fn hold_and_step(full: f64, expected: &[f64]) -> Result<(f64, f64)> {
+pub fn hold_and_step(full: f64, expected: &[f64], grid: &Grid) -> Result<(f64, f64)> {
     if expected.is_empty() || expected.iter().any(|e| !(*e > 0.0)) {
         bail!("expected output slews must be positive, got {:?}", expected);
     }
     let longest = expected.iter().cloned().fold(0.0, f64::max);
     let shortest = expected.iter().cloned().fold(f64::INFINITY, f64::min);
-    // Six expected slews settle an exponential tail to well under 1%
-    Ok((full + 6.0 * longest + 3e-11, (shortest / 20.0).clamp(1e-13, 5e-11)))
+    let hold = full + grid.settle_slews * longest + grid.hold_margin_ps * 1e-12;
+    let step = (shortest / grid.steps_per_slew).clamp(grid.step_min_ps * 1e-12, grid.step_max_ps * 1e-12);
+    Ok((hold, step))
+}
+
+// ---------------------------------------------------------------------------
+// Job sizing and run time
+// ---------------------------------------------------------------------------
+
+/// Transistors and subcircuit instances of a netlist, the weight of a point's time step
+pub fn device_count(netlist: &str) -> Result<usize> {
+    let count = netlist
+        .lines()
+        .filter(|line| matches!(line.trim_start().chars().next(), Some('x' | 'X' | 'm' | 'M')))
+        .count();
+    if count == 0 {
+        bail!("netlist holds no transistor or subcircuit instance");
+    }
+    Ok(count)
+}
+
+/// Jobs a cell: the workers shared out by each cell's cost, at least one for a cell with points
+pub fn job_counts(totals: &[f64], workers: usize) -> Result<Vec<usize>> {
+    if workers == 0 {
+        bail!("no worker to run jobs on");
+    }
+    if totals.iter().any(|t| !(t.is_finite() && *t >= 0.0)) {
+        bail!("point costs must be finite and not negative, got {:?}", totals);
+    }
+    let sum: f64 = totals.iter().sum();
+    Ok(totals
+        .iter()
+        .map(|t| if *t > 0.0 { ((workers as f64 * t / sum).round() as usize).max(1) } else { 0 })
+        .collect())
+}
+
+/// Cuts a run of points into `parts` consecutive pieces of near-equal cost, none empty
+pub fn split_by_cost(costs: &[f64], parts: usize) -> Result<Vec<Range<usize>>> {
+    if parts == 0 || costs.is_empty() {
+        bail!("cannot cut {} points into {} jobs", costs.len(), parts);
+    }
+    let parts = parts.min(costs.len());
+    let total: f64 = costs.iter().sum();
+    let mut pieces = Vec::new();
+    let mut begin = 0;
+    let mut sum = 0.0;
+    for (k, cost) in costs.iter().enumerate() {
+        sum += cost;
+        let left = costs.len() - k - 1;
+        let pieces_left = parts - pieces.len() - 1;
+        let boundary = total * (pieces.len() + 1) as f64 / parts as f64;
+        if pieces_left > 0 && (sum >= boundary || left == pieces_left) {
+            pieces.push(begin..k + 1);
+            begin = k + 1;
+        }
+    }
+    pieces.push(begin..costs.len());
+    Ok(pieces)
+}
+
+/// Where a run's time went, from its sessions and jobs
+#[derive(Clone, Debug)]
+pub struct RunTimes {
+    pub workers: usize,
+    pub wall: f64,
+    pub search_wall: f64,
+    pub processes: usize,
+    pub process_seconds: f64,
+    pub load_seconds: f64,
+    pub point_seconds: f64,
+    pub largest_load: f64,
+}
+
+impl RunTimes {
+    /// Points' own time shared by the workers, plus one model load
+    pub fn floor(&self) -> f64 {
+        self.point_seconds / self.workers as f64 + self.largest_load
+    }
+
+    pub fn summary(&self) -> String {
+        format!(
+            "wall {:.1} s (search {:.1} s) on {} workers; {} ngspice processes took {:.1} s, of which model loads {:.1} s ({:.0}%); floor {:.1} s, wall/floor {:.2}",
+            self.wall,
+            self.search_wall,
+            self.workers,
+            self.processes,
+            self.process_seconds,
+            self.load_seconds,
+            100.0 * self.load_seconds / self.process_seconds,
+            self.floor(),
+            self.wall / self.floor()
+        )
+    }
+}
+
+// A job's model load is taken as its cell's session load; a reused job leaves the run untimed
+fn run_times(workers: usize, wall: f64, search_wall: f64, searches: &[Option<(LoadSearch, SessionTimes)>], jobs: &[(usize, Option<f64>)]) -> Option<RunTimes> {
+    let mut times = RunTimes { workers, wall, search_wall, processes: 0, process_seconds: 0.0, load_seconds: 0.0, point_seconds: 0.0, largest_load: 0.0 };
+    for (_, session) in searches.iter().flatten() {
+        times.processes += 1;
+        times.process_seconds += session.load + session.points;
+        times.load_seconds += session.load;
+        times.largest_load = times.largest_load.max(session.load);
+    }
+    for (cell, seconds) in jobs {
+        let load = searches[*cell].as_ref()?.1.load;
+        times.processes += 1;
+        times.process_seconds += (*seconds)?;
+        times.load_seconds += load;
+    }
+    times.point_seconds = times.process_seconds - times.load_seconds;
+    (times.processes > 0).then_some(times)
 }
 
 #[allow(clippy::too_many_arguments)]
@@ -554,13 +708,13 @@ fn build_model(
     setup: &CellSetup,
     pdk_root: &Path,
     vdd: f64,
-    grid: &Grid,
     search: &LoadSearch,
     slews: &[f64],
     loads: &[f64],
     points: &[PointSpec],
     measures: &[PointMeasure],
     jobs: &[String],
+    grid: &Grid,
 ) -> Result<CellModel> {
     let (n1, n2) = (slews.len(), loads.len());
     let mut arcs_out = Vec::new();
@@ -660,10 +814,11 @@ fn build_model(
 }
 
 /// Characterises the cells; a cell whose point fails is returned with its reason, and the others go on
-pub fn characterise(settings: &Settings, config: &Config) -> Result<(KitHeader, Vec<CellOutcome>)> {
+pub fn characterise(settings: &Settings, config: &Config) -> Result<(KitHeader, Vec<CellOutcome>, Option<RunTimes>)> {
     let corner = config.corner(&settings.corner)?;
     let header = kit::read_header(&kit::kit_liberty_path(&settings.pdk_root, KIT_LIBRARY, &corner.name)?)?;
     header.check_corner(&corner.name, corner.vdd, corner.temp)?;
+    header.check_slew_spans()?;
     let grid = &config.grid;
 
     let mut setups = Vec::new();
@@ -683,29 +838,47 @@ pub fn characterise(settings: &Settings, config: &Config) -> Result<(KitHeader, 
         alive.push(failure);
     }
 
+    let start = Instant::now();
     let searches = search_max_load(settings, config, corner, &header, &setups, &mut alive)?;
+    let search_seconds = start.elapsed().as_secs_f64();
+    eprintln!("max_capacitance search of {} cells: {:.1} s", searches.iter().flatten().count(), search_seconds);
     let slews: Vec<f64> = grid::geometric(grid.slew_first_ns, grid.slew_last_ns, grid.slew_points)?.iter().map(|s| s * 1e-9).collect();
 
-    let mut jobs = Vec::new();
+    // Grid points of every cell and their estimated cost
+    let first = grid.load_first_pf * 1e-12;
     let mut cell_points: Vec<(Vec<f64>, Vec<PointSpec>, Vec<String>)> = Vec::new();
+    let mut costs: Vec<Vec<f64>> = Vec::new();
     for (c, setup) in setups.iter().enumerate() {
-        if alive[c].is_some() {
+        let Some((search, _)) = searches[c].as_ref().filter(|_| alive[c].is_none()) else {
             cell_points.push((Vec::new(), Vec::new(), Vec::new()));
+            costs.push(Vec::new());
+            continue;
+        };
+        let loads = grid::geometric(first, search.load, grid.load_points)?;
+        let points = grid_points(setup, &header, grid, search, &slews, &loads)?;
+        let devices = device_count(&setup.netlist).with_context(|| format!("netlist of {}", setup.cell.name))? as f64;
+        costs.push(points.iter().map(|p| devices * stop_time(&header, p) / p.step).collect());
+        cell_points.push((loads, points, Vec::new()));
+    }
+
+    // Jobs sized by the pool and each cell's share of the cost
+    let totals: Vec<f64> = costs.iter().map(|c| c.iter().sum()).collect();
+    let counts = job_counts(&totals, settings.workers)?;
+    let mut jobs = Vec::new();
+    for (c, setup) in setups.iter().enumerate() {
+        if counts[c] == 0 {
             continue;
         }
-        let search = searches[c].as_ref().unwrap();
-        let first = grid.load_first_pf * 1e-12;
-        let loads = grid::geometric(first, search.load, grid.load_points)?;
-        let points = grid_points(setup, &header, search, &slews, &loads)?;
-        let mut labels = Vec::new();
-        for (k, chunk) in points.chunks(grid.points_per_job).enumerate() {
+        let (_, points, labels) = &mut cell_points[c];
+        for (k, range) in split_by_cost(&costs[c], counts[c])?.into_iter().enumerate() {
             let label = format!("grid_{:03}", k);
-            labels.extend(chunk.iter().map(|_| label.clone()));
+            labels.extend(range.clone().map(|_| label.clone()));
+            let chunk = &points[range];
             jobs.push((c, render_job(settings, corner, config, setup, &header, &label, chunk, first)?, chunk.to_vec()));
         }
-        cell_points.push((loads, points, labels));
     }
-    let measured = run_points(jobs, &setups, &header, corner, grid, settings.workers)?;
+    let (measured, job_times) = run_points(jobs, &setups, &header, corner, grid, settings.workers)?;
+    let times = run_times(settings.workers, start.elapsed().as_secs_f64(), search_seconds, &searches, &job_times);
 
     let mut outcomes = Vec::new();
     for (c, setup) in setups.iter().enumerate() {
@@ -736,12 +909,12 @@ pub fn characterise(settings: &Settings, config: &Config) -> Result<(KitHeader, 
         }
         let result = match failure {
             Some(reason) => Err(reason),
-            None => build_model(setup, &settings.pdk_root, corner.vdd, grid, searches[c].as_ref().unwrap(), &slews, loads, points, &measures, labels)
+            None => build_model(setup, &settings.pdk_root, corner.vdd, &searches[c].as_ref().unwrap().0, &slews, loads, points, &measures, labels, grid)
                 .map_err(|e| format!("{:#}", e)),
         };
         outcomes.push(CellOutcome { name, result });
     }
-    Ok((header, outcomes))
+    Ok((header, outcomes, times))
 }
 
 #[cfg(test)]
@@ -760,18 +933,57 @@ mod tests {
         assert!(slowest_state(&[a, (1, f64::NAN, 1e-11)]).is_err());
     }
 
+    fn grid() -> Grid {
+        Config::load(Path::new(env!("CARGO_MANIFEST_DIR"))).unwrap().grid
+    }
+
     #[test]
     fn hold_and_step_follow_the_longest_and_shortest_edges() {
-        let (hold, step) = hold_and_step(1e-10, &[2e-11, 8e-11]).unwrap();
+        let mut grid = grid();
+        (grid.settle_slews, grid.hold_margin_ps, grid.steps_per_slew, grid.step_min_ps, grid.step_max_ps) = (6.0, 30.0, 20.0, 0.1, 50.0);
+        let (hold, step) = hold_and_step(1e-10, &[2e-11, 8e-11], &grid).unwrap();
         assert!((hold - (1e-10 + 4.8e-10 + 3e-11)).abs() < 1e-18);
         assert!((step - 1e-12).abs() < 1e-24);
-        let (hold_swapped, step_swapped) = hold_and_step(1e-10, &[8e-11, 2e-11]).unwrap();
+        let (hold_swapped, step_swapped) = hold_and_step(1e-10, &[8e-11, 2e-11], &grid).unwrap();
         assert_eq!((hold, step), (hold_swapped, step_swapped));
         // clamped at both ends
-        assert_eq!(hold_and_step(1e-10, &[1e-15]).unwrap().1, 1e-13);
-        assert_eq!(hold_and_step(1e-10, &[1e-8]).unwrap().1, 5e-11);
-        assert!(hold_and_step(1e-10, &[]).is_err());
-        assert!(hold_and_step(1e-10, &[2e-11, 0.0]).is_err());
+        assert_eq!(hold_and_step(1e-10, &[1e-15], &grid).unwrap().1, 1e-13);
+        assert_eq!(hold_and_step(1e-10, &[1e-8], &grid).unwrap().1, 5e-11);
+        assert!(hold_and_step(1e-10, &[], &grid).is_err());
+        assert!(hold_and_step(1e-10, &[2e-11, 0.0], &grid).is_err());
+    }
+
+    #[test]
+    fn jobs_follow_each_cells_share_of_the_cost() {
+        assert_eq!(job_counts(&[30.0, 10.0], 8).unwrap(), vec![6, 2]);
+        assert_eq!(job_counts(&[10.0, 30.0], 8).unwrap(), vec![2, 6]);
+        // a cheap cell still gets a job, and a cell without points none
+        assert_eq!(job_counts(&[1000.0, 1.0, 0.0], 2).unwrap(), vec![2, 1, 0]);
+        assert!(job_counts(&[1.0], 0).is_err());
+        assert!(job_counts(&[1.0, f64::NAN], 2).is_err());
+        assert!(job_counts(&[1.0, -1.0], 2).is_err());
+    }
+
+    #[test]
+    fn points_are_cut_into_pieces_of_near_equal_cost() {
+        let costs = [1.0, 1.0, 1.0, 1.0, 4.0, 4.0];
+        assert_eq!(split_by_cost(&costs, 3).unwrap(), vec![0..4, 4..5, 5..6]);
+        let reversed: Vec<f64> = costs.iter().rev().cloned().collect();
+        assert_eq!(split_by_cost(&reversed, 3).unwrap(), vec![0..1, 1..2, 2..6]);
+        // more pieces than points gives one point a piece, and one piece keeps them all
+        assert_eq!(split_by_cost(&[5.0, 1.0], 4).unwrap(), vec![0..1, 1..2]);
+        assert_eq!(split_by_cost(&costs, 1).unwrap(), vec![0..6]);
+        // a heavy first point leaves a point for every later piece
+        assert_eq!(split_by_cost(&[100.0, 1.0, 1.0], 3).unwrap(), vec![0..1, 1..2, 2..3]);
+        assert!(split_by_cost(&costs, 0).is_err());
+        assert!(split_by_cost(&[], 2).is_err());
+    }
+
+    #[test]
+    fn devices_are_counted_from_instance_lines() {
+        let netlist = ".subckt inv A Y VPWR VGND\nX0 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\nx1 Y A VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\nC0 Y VGND 1f\n.ends\n";
+        assert_eq!(device_count(netlist).unwrap(), 2);
+        assert!(device_count(".subckt empty A\nC0 A 0 1f\n.ends\n").is_err());
     }
 
     #[test]

@@ -16,6 +16,22 @@ pub fn geometric(first: f64, last: f64, points: usize) -> Result<Vec<f64>> {
     Ok(index)
 }
 
+/// A three-state output's load index: geometric on the external load, each point raised by the
+/// output's own capacitance (driver off), so that the deck's external load never falls below `first`
+pub struct NetIndex {
+    pub external: Vec<f64>,
+    pub index: Vec<f64>,
+}
+
+pub fn three_state_index(first: f64, last_external: f64, points: usize, pin_capacitance: f64) -> Result<NetIndex> {
+    if !(pin_capacitance.is_finite() && pin_capacitance > 0.0) {
+        bail!("three-state output capacitance must be positive, got {:e} F", pin_capacitance);
+    }
+    let external = geometric(first, last_external, points)?;
+    let index = external.iter().map(|load| load + pin_capacitance).collect();
+    Ok(NetIndex { external, index })
+}
+
 /// Output slew against load at one input slew, as the straight line through two measured points
 #[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
 pub struct SlewLine {
@@ -112,6 +128,25 @@ mod tests {
         assert!(geometric(0.0, 1.5, 9).is_err());
         assert!(geometric(1.5, 0.01, 9).is_err());
         assert!(geometric(0.01, 1.5, 1).is_err());
+    }
+
+    #[test]
+    fn three_state_index_never_asks_for_a_load_below_the_first() {
+        // a 6 fF output on the 0.5 fF to 0.1 pF grid of nine points
+        let (first, last, pin) = (0.5e-15, 1e-13, 6e-15);
+        let net = three_state_index(first, last, 9, pin).unwrap();
+        assert_eq!(net.external.len(), 9);
+        assert!(net.external.iter().all(|load| *load >= first));
+        assert_eq!(net.external[0], first);
+        for (load, index) in net.external.iter().zip(&net.index) {
+            assert!((index - load - pin).abs() < 1e-27);
+        }
+        // building the same grid on the index instead puts its first four points below the pin
+        let on_index = geometric(first, last + pin, 9).unwrap();
+        assert_eq!(on_index.iter().filter(|total| **total - pin < 0.0).count(), 4);
+        assert!(three_state_index(first, last, 9, 0.0).is_err());
+        assert!(three_state_index(first, last, 9, f64::NAN).is_err());
+        assert!(three_state_index(last, first, 9, pin).is_err());
     }
 
     #[test]

@@ -90,6 +90,16 @@ impl KitHeader {
         slew * self.slew_derate_from_library / span
     }
 
+    /// The decks drive both input edges with one ramp length, taken from the rise thresholds
+    pub fn check_slew_spans(&self) -> Result<()> {
+        let rise = self.slew_upper_threshold_pct_rise - self.slew_lower_threshold_pct_rise;
+        let fall = self.slew_upper_threshold_pct_fall - self.slew_lower_threshold_pct_fall;
+        if (rise - fall).abs() > 1e-9 {
+            bail!("rise slew thresholds span {}% and fall {}%; the input ramps need one span for both edges", rise, fall);
+        }
+        Ok(())
+    }
+
     pub fn supply(&self, name: &str) -> Option<f64> {
         self.voltage_map.iter().find(|(supply, _)| supply == name).map(|(_, volts)| *volts)
     }
@@ -770,6 +780,17 @@ mod tests {
         let header = parse_header(&case("header.lib")).unwrap();
         assert!((header.ramp_full_swing(0.01) - 0.016_666_666_667).abs() < 1e-9);
         fails(&edited("slew_derate_from_library : 1.0;", "slew_derate_from_library : 0.5;"), "straight ramp");
+    }
+
+    #[test]
+    fn unequal_slew_spans_are_refused() {
+        let mut header = parse_header(&case("header.lib")).unwrap();
+        header.check_slew_spans().unwrap();
+        header.slew_lower_threshold_pct_fall = 25.0;
+        header.slew_upper_threshold_pct_fall = 85.0;
+        header.check_slew_spans().unwrap();
+        header.slew_upper_threshold_pct_fall = 75.0;
+        assert!(header.check_slew_spans().is_err());
     }
 
     // refused headers

@@ -13,5 +13,6 @@ pub mod liberty;
 pub mod measure;
 pub mod model;
 pub mod report;
+pub mod session;
 pub mod spice;
 pub mod table;

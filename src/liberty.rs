@@ -64,7 +64,7 @@ fn write_arc(out: &mut String, arc: &ArcModel, templates: &[Template], header: &
     let _ = writeln!(out, "                timing_type : \"{}\";", arc.timing_type.liberty());
     if let Some(when) = &arc.when {
         let _ = writeln!(out, "                when : \"{}\";", when);
-        let _ = writeln!(out, "                sdf_cond : \"{}\";", when);
+        let _ = writeln!(out, "                sdf_cond : \"{}\";", crate::arcs::sdf_cond(when)?);
     }
     for group in TableGroup::ALL {
         if let Some(table) = arc.table(group) {
@@ -184,41 +184,47 @@ pub fn write_library(name: &str, header: &KitHeader, cells: &[CellModel]) -> Res
 mod tests {
     use super::*;
     use crate::arcs::{Sense, TimingType};
-    use crate::model::{InputModel, OutputModel};
+    use crate::model::{InputModel, OutputModel, Quantity};
     use crate::table::Table2;
+    use liberty_db::{DefaultCtx, Library};
     use std::path::Path;
+    use std::process::Command;
 
-    fn table(base: f64) -> TableModel {
-        // corners all differ, and rows differ from columns
+    const SLEWS: [f64; 2] = [1e-11, 1e-10];
+    const LOADS: [f64; 3] = [5e-16, 2e-15, 2e-14];
+
+    // corners all differ, and rows differ from columns
+    fn table(base: f64, unit: Quantity) -> TableModel {
+        let values = vec![vec![base, base + 3e-12, base + 8e-12], vec![base + 7e-12, base + 20e-12, base + 45e-12]];
         TableModel {
             variable_1: Variable::InputNetTransition,
             variable_2: Variable::TotalOutputNetCapacitance,
-            unit: crate::model::Quantity::Time,
-            table: Table2::new(vec![1e-11, 1e-10], vec![5e-16, 2e-14], vec![vec![base, base + 3e-12], vec![base + 7e-12, base + 20e-12]]).unwrap(),
+            unit,
+            table: Table2::new(SLEWS.to_vec(), LOADS.to_vec(), values).unwrap(),
         }
     }
 
-    fn cell() -> CellModel {
+    fn cell(fall_transition_unit: Quantity) -> CellModel {
         CellModel {
-            name: "sky130_fd_sc_hd__nand2_1".into(),
+            name: "sky130_fd_sc_hd__inv_1".into(),
             area: 3.7536,
             inputs: vec![InputModel { name: "A".into(), rise_capacitance: 2.0e-15, fall_capacitance: 2.4e-15 }],
-            outputs: vec![OutputModel { name: "Y".into(), function: "!(A&B)".into(), max_capacitance: 2e-14, max_capacitance_arc: "A".into() }],
+            outputs: vec![OutputModel { name: "Y".into(), function: "!A".into(), max_capacitance: 2e-14, max_capacitance_arc: "A".into() }],
             arcs: vec![ArcModel {
                 related_pin: "A".into(),
                 output: "Y".into(),
                 sense: Sense::NegativeUnate,
                 timing_type: TimingType::Combinational,
-                states: vec!["B=1".into()],
+                states: Vec::new(),
                 when: None,
                 tables: vec![
-                    (TableGroup::CellRise, table(1e-11)),
-                    (TableGroup::CellFall, table(2e-11)),
-                    (TableGroup::RiseTransition, table(3e-11)),
-                    (TableGroup::FallTransition, table(4e-11)),
+                    (TableGroup::CellRise, table(1e-11, Quantity::Time)),
+                    (TableGroup::CellFall, table(2e-11, Quantity::Time)),
+                    (TableGroup::RiseTransition, table(3e-11, Quantity::Time)),
+                    (TableGroup::FallTransition, table(4e-11, fall_transition_unit)),
                 ],
-                slowest_rise: vec![vec![0; 2]; 2],
-                slowest_fall: vec![vec![0; 2]; 2],
+                slowest_rise: vec![vec![0; 3]; 2],
+                slowest_fall: vec![vec![0; 3]; 2],
             }],
             points: Vec::new(),
         }
@@ -228,46 +234,137 @@ mod tests {
         crate::kit::read_header(&Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/kit/header.lib")).unwrap()
     }
 
-    fn group<'a>(text: &'a str, name: &str) -> &'a str {
-        let start = text.find(&format!("{} (", name)).unwrap_or_else(|| panic!("no {} group", name));
-        let end = start + text[start..].find('}').unwrap();
-        &text[start..end]
+    fn close(read: f64, expected: f64) -> bool {
+        (read - expected).abs() < 1e-9
     }
 
     #[test]
-    fn tables_are_written_in_library_units_under_their_own_names() {
-        let text = write_library("egwave_tt_025C_1v80", &header(), &[cell()]).unwrap();
-        let rise = group(&text, "cell_rise");
-        assert!(rise.contains("index_1 (\"0.0100000000, 0.1000000000\")"));
-        assert!(rise.contains("index_2 (\"0.0005000000, 0.0200000000\")"));
-        assert!(rise.contains("values (\"0.0100000000, 0.0130000000\", \\\n"));
-        assert!(rise.contains("\"0.0170000000, 0.0300000000\""));
-        assert!(group(&text, "cell_fall").contains("\"0.0200000000, 0.0230000000\""));
-        assert!(group(&text, "rise_transition").contains("\"0.0300000000, 0.0330000000\""));
-        assert!(group(&text, "fall_transition").contains("\"0.0400000000, 0.0430000000\""));
-        assert!(text.contains("timing_sense : \"negative_unate\";"));
+    fn liberty_db_reads_every_table_and_pin_in_library_units() {
+        let header = header();
+
+        // units of different size, so a capacitance table scaled by the time unit shows
+        assert_eq!((header.time_unit_seconds, header.capacitive_load_unit_farads), (1e-9, 1e-12));
+
+        let model = cell(Quantity::Capacitance);
+        let text = write_library("egwave_tt_025C_1v80", &header, &[model.clone()]).unwrap();
+        let library = Library::<DefaultCtx>::parse_lib(&text, None).unwrap();
+        let cell = library.cell.iter().find(|c| c.name == model.name).expect("no cell");
+        let pin = |name: &str| cell.pin.iter().find(|p| p.name == name).unwrap_or_else(|| panic!("no pin {name}"));
+
+        // pins
+        let input = &model.inputs[0];
+        let pins = [
+            (pin("A").capacitance, 0.5 * (input.rise_capacitance + input.fall_capacitance)),
+            (pin("A").rise_capacitance, input.rise_capacitance),
+            (pin("A").fall_capacitance, input.fall_capacitance),
+            (pin("Y").max_capacitance, model.outputs[0].max_capacitance),
+        ];
+        for (read, expected) in pins {
+            assert!(read.is_some_and(|read| close(read, expected / 1e-12)), "read {read:?}, expected {expected} F");
+        }
+
+        // tables
+        assert_eq!(pin("Y").timing.len(), 1);
+        let timing = pin("Y").timing.iter().next().unwrap();
+        for (group, table) in &model.arcs[0].tables {
+            let read = match group {
+                TableGroup::CellRise => &timing.cell_rise,
+                TableGroup::CellFall => &timing.cell_fall,
+                TableGroup::RiseTransition => &timing.rise_transition,
+                TableGroup::FallTransition => &timing.fall_transition,
+            };
+            let read = read.as_ref().unwrap_or_else(|| panic!("no {} table", group.liberty()));
+            let scale = if table.unit == Quantity::Time { 1e-9 } else { 1e-12 };
+            assert_eq!((read.index_1.len(), read.index_2.len(), read.values.len()), (2, 3, 6), "{}", group.liberty());
+            let values = [
+                (read.index_1[1], SLEWS[1] / 1e-9),
+                (read.index_2[1], LOADS[1] / 1e-12),
+                (read.values[1], table.table.values[0][1] / scale),
+                (read.values[3], table.table.values[1][0] / scale),
+            ];
+            for (read, expected) in values {
+                assert!(close(read, expected), "{}: read {read}, expected {expected}", group.liberty());
+            }
+        }
+    }
+
+    // Delay of one edge pair (`A ^ -> Y v`) in a report_dcalc text
+    fn delay(report: &str, edges: &str) -> f64 {
+        let sections: Vec<&str> = report.split(&format!("\n{edges}\n")).collect();
+        assert_eq!(sections.len(), 2, "no single {edges} section in:\n{report}");
+        let section = sections[1].split("\n....").next().unwrap();
+        let delays: Vec<&str> = section.lines().filter_map(|line| line.strip_prefix("Delay = ")).collect();
+        assert_eq!(delays.len(), 1, "no single delay for {edges} in:\n{report}");
+        delays[0].parse().unwrap_or_else(|_| panic!("unparsed delay `{}` for {edges}", delays[0]))
     }
 
     #[test]
-    fn pins_carry_capacitance_from_charge_and_max_capacitance() {
-        let text = write_library("egwave_tt_025C_1v80", &header(), &[cell()]).unwrap();
-        assert!(text.contains("rise_capacitance : 0.0020000000;"));
-        assert!(text.contains("fall_capacitance : 0.0024000000;"));
-        assert!(text.contains("            capacitance : 0.0022000000;"));
-        assert!(text.contains("max_capacitance : 0.0200000000;"));
-        assert!(text.contains("area : 3.7536000000;"));
-        assert!(text.contains("function : \"!(A&B)\";"));
+    fn opensta_reads_the_library_and_looks_up_the_written_delays() {
+        let model = cell(Quantity::Time);
+        let directory = tempfile::tempdir().unwrap();
+        let text = write_library("egwave_tt_025C_1v80", &header(), &[model.clone()]).unwrap();
+        std::fs::write(directory.path().join("cell.lib"), text).unwrap();
+        let netlist = format!("module top (a, y);\n  input a;\n  output y;\n  {} u1 (.A(a), .Y(y));\nendmodule\n", model.name);
+        std::fs::write(directory.path().join("top.v"), netlist).unwrap();
+
+        // Y has no pin capacitance, so the port load is the whole net load
+        let entries = [(0, 1), (1, 2)];
+        let mut script = String::from("read_liberty cell.lib\nread_verilog top.v\nlink_design top\n");
+        for (i, j) in entries {
+            script += &format!("set_input_transition {} [get_ports a]\n", number(SLEWS[i] / 1e-9));
+            script += &format!("set_load {} [get_ports y]\n", number(LOADS[j] / 1e-12));
+            script += "puts \"== entry\"\nreport_dcalc -from u1/A -to u1/Y -digits 6\n";
+        }
+        script += "puts \"== end\"\n";
+        std::fs::write(directory.path().join("check.tcl"), script).unwrap();
+
+        let output = Command::new("sta")
+            .args(["-no_init", "-no_splash", "-exit", "check.tcl"])
+            .current_dir(directory.path())
+            .output()
+            .expect("cannot run sta");
+        let report = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
+        assert!(output.status.success(), "sta failed:\n{report}");
+        assert!(!report.lines().any(|line| line.contains("Warning") || line.contains("Error")), "{report}");
+
+        // one report an entry, then the end mark
+        let reports: Vec<&str> = report.split("== entry\n").skip(1).collect();
+        assert_eq!(reports.len(), entries.len(), "{report}");
+        assert!(reports[1].ends_with("== end\n"), "{report}");
+        let arc = &model.arcs[0];
+        let fall = &arc.table(TableGroup::CellFall).unwrap().table.values;
+        let rise = &arc.table(TableGroup::CellRise).unwrap().table.values;
+        for (report, (i, j)) in reports.iter().zip(entries) {
+            assert!((delay(report, "A ^ -> Y v") - fall[i][j] / 1e-9).abs() < 2e-6, "{report}");
+            assert!((delay(report, "A v -> Y ^") - rise[i][j] / 1e-9).abs() < 2e-6, "{report}");
+        }
     }
 
     #[test]
-    fn header_is_copied_as_read() {
-        let h = header();
-        let text = write_library("egwave_tt_025C_1v80", &h, &[]).unwrap();
-        assert!(text.contains(&format!("time_unit : \"{}\";", h.time_unit)));
-        assert!(text.contains("slew_lower_threshold_pct_rise : 20.0000000000;"));
-        assert!(text.contains("slew_upper_threshold_pct_fall : 80.0000000000;"));
-        assert!(text.contains("input_threshold_pct_rise : 50.0000000000;"));
-        assert!(text.contains(&format!("operating_conditions (\"{}\")", h.operating_conditions.name)));
-        assert_eq!(text.matches('{').count(), text.matches('}').count());
+    fn a_supply_missing_from_the_header_fails_the_write() {
+        let mut header = header();
+        header.voltage_map.retain(|(supply, _)| supply != "VPB");
+        let error = write_library("egwave_tt_025C_1v80", &header, &[cell(Quantity::Time)]).unwrap_err().to_string();
+        assert!(error.contains("voltage_map for VPB"), "{error}");
+    }
+
+    #[test]
+    fn arcs_use_liberty_names() {
+        let text = write_library("egwave_tt_025C_1v80", &header(), &[cell(Quantity::Time)]).unwrap();
+        let timing = text.split("timing () {\n").nth(1).expect("no timing group");
+        for line in ["related_pin : \"A\";", "timing_sense : \"negative_unate\";", "timing_type : \"combinational\";"] {
+            assert!(timing.lines().any(|l| l.trim() == line), "no `{line}` in:\n{timing}");
+        }
+        assert!(!timing.contains("when"));
+
+        // a conditional arc keeps when in Liberty syntax and gives sdf_cond in SDF syntax
+        let mut conditional = cell(Quantity::Time);
+        conditional.arcs[0].when = Some("B1&!C1&D1".into());
+        let text = write_library("egwave_tt_025C_1v80", &header(), &[conditional]).unwrap();
+        assert!(text.contains("when : \"B1&!C1&D1\";"));
+        assert!(text.contains("sdf_cond : \"B1 == 1'b1 && C1 == 1'b0 && D1 == 1'b1\";"));
+        let mut garbled = cell(Quantity::Time);
+        garbled.arcs[0].when = Some("B1|C1".into());
+        assert!(write_library("egwave_tt_025C_1v80", &header(), &[garbled]).is_err());
     }
 }

@@ -121,8 +121,9 @@ fn extract_cells(root: &Path, config: &Config, cells: &[String], mode: Extractio
 
 fn characterise(root: &Path, config: &Config, corner: &str, cells: Vec<String>, extraction: Extraction, workers: usize) -> Result<()> {
     let start = Instant::now();
+    let cell_list = cells.iter().map(|c| c.rsplit("__").next().unwrap_or(c)).collect::<Vec<_>>().join(" ");
     let settings = Settings { root: root.to_path_buf(), pdk_root: pdk_root()?, corner: corner.to_string(), cells, workers, extraction };
-    let (header, outcomes) = flow::characterise(&settings, config)?;
+    let (header, outcomes, times) = flow::characterise(&settings, config)?;
     let build = settings.build();
     let suffix = match extraction {
         Extraction::C => "",
@@ -154,9 +155,18 @@ fn characterise(root: &Path, config: &Config, corner: &str, cells: Vec<String>, 
     std::fs::write(&lib_path, liberty::write_library(&name, &header, &models)?)?;
     eprintln!("wrote {} with {} cells in {:.0} s", lib_path.display(), models.len(), start.elapsed().as_secs_f64());
 
+    let reports = build.join(format!("reports{}", suffix));
+    std::fs::create_dir_all(&reports)?;
+    let timing = match times {
+        Some(t) => t.summary(),
+        None => "some jobs were reused from an earlier run, so this run is not timed".to_string(),
+    };
+    eprintln!("{}", timing);
+    std::fs::write(reports.join("run_time.txt"), format!("{} {}: {}\n", corner, cell_list, timing))?;
+
     let pending_text = std::fs::read_to_string(root.join("signoff/pending")).context("cannot read signoff/pending")?;
     let pending = report::parse_pending(&pending_text)?;
-    let unlisted = report::write_left_out(&build.join(format!("reports{}", suffix)).join("left_out.txt"), corner, &left_out, &pending)?;
+    let unlisted = report::write_left_out(&reports.join("left_out.txt"), corner, &left_out, &pending)?;
     if !unlisted.is_empty() {
         bail!("left out but not listed in signoff/pending: {}", unlisted.join(", "));
     }

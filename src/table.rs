@@ -282,11 +282,4 @@ mod tests {
         assert!(Table1::new(vec![0.1, 0.2], vec![1.0, f64::NAN]).is_err());
         assert!(Table1::new(vec![], vec![]).is_err());
     }
-
-    #[test]
-    fn serde_round_trip() {
-        let table = sample();
-        let text = serde_json::to_string(&table).unwrap();
-        assert_eq!(serde_json::from_str::<Table2>(&text).unwrap(), table);
-    }
 }

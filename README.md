@@ -20,15 +20,25 @@ The flow needs ngspice, Magic, the sky130A kit in `$PDK_ROOT`, OpenSTA (`sta`), 
 
 ## 3. Products
 
-The following table lists what a run writes. Everything lands in `build/`, which is not committed.
+The following table lists what a run writes. Everything lands in `build/`, which is not committed. A run on netlists with wire resistance writes the same folders with the suffix `_rc`.
 
 | Path | Contents |
 |---|---|
 | `build/extracted/CELL.spice` | Magic netlist, capacitance only, kit port order |
-| `build/runs/CORNER/CELL/JOB/` | one ngspice job: deck, netlist copy, log, waveforms |
-| `build/results/CORNER/CELL.json` | every point's measures and the cell's tables |
+| `build/extracted/rc/CELL.spice` | Magic netlist with wire resistance |
+| `build/runs/CORNER/CELL/max_load/` | the ngspice session of the max_capacitance search: deck, netlist copy, log, waveforms |
+| `build/runs/CORNER/CELL/JOB/` | one ngspice grid job: deck, netlist copy, log, waveforms, and the `done` marker that holds the job's cache key |
+| `build/runs_rc/CORNER/CELL/` | the same for the resistive netlists |
+| `build/results/CORNER/CELL.json` | the cell's product model: pins, arcs, tables, and every grid point's conditions and measures |
+| `build/results_rc/CORNER/CELL.json` | the same for the resistive netlists |
 | `build/lib/CORNER/egwave_CORNER.lib` | the Liberty |
+| `build/lib_rc/CORNER/egwave_CORNER.lib` | the Liberty from the resistive netlists |
 | `build/reports/left_out.txt` | cells left out of the Liberty, with the reason |
+| `build/reports/run_time.txt` | the run's wall time, model-load share and ratio to its floor |
+| `build/reports/cargo_test.txt` | the output of the unit and integration tests, written by `tests/run_all` |
+| `build/reports_rc/` | `left_out.txt` and `run_time.txt` of the resistive run |
+
+A grid job is reused from an earlier run only when its cache key matches. The key covers the deck and netlist text, the spinit text, the ngspice version line and the content of every model file that the deck's `.lib` line reaches.
 
 A cell whose point fails (an ngspice error, a missing crossing, an output that has not settled) is left out of the Liberty and written to `left_out.txt`, and the run goes on with the other cells. The run exits non-zero when a left-out cell is not listed in `signoff/pending`.
 
