@@ -4,7 +4,7 @@ egwave-datasheet design review findings
 
 This table carries the findings R1 to R8 of the design review of the
 architecture, section 1, each with the test or run that covers it in
-egwave-datasheet. The state given is that of the first landing, which
+egwave-datasheet. The state given is that of commit c13ae60, which
 characterises clkinv_8 and nand3_1 at tt_025C_1v80.
 
 1. Findings of the design review
@@ -55,7 +55,8 @@ named where the covering test arrives with a later part.
      - Not built, because ebufn_4 is not characterised yet. The rule stands
        for its landing. A three-state output's tables are indexed by total
        net capacitance, and the deck's load is the index less the pin
-       capacitance (architecture, section 3.5).
+       capacitance (architecture, section 3.5). The index function,
+       ``grid::three_state_index``, is built and tested (Table 2, case 2).
      - ``egwave:liberty:sky130_fd_sc_hd__ebufn_4/tt_025C_1v80/present``
    * - R4
      - clkinv_8 at 0.01 ns slew. The 0.5 fF and 1.38 pF waveforms cross near
@@ -96,8 +97,9 @@ named where the covering test arrives with a later part.
        into jobs of near-equal cost. Side-state screening is
        not built, because every arc of clkinv_8 and nand3_1 has a single side
        state and there is nothing to screen yet.
-     - Timed characterisation of clkinv_8 and nand3_1 at tt, recorded in
-       egwave-datasheet measured results, section 2 (runs T8, T2 and CI2)
+     - Timed characterisation of clkinv_8 and nand3_1 at tt, and the timed
+       search of seven cells, recorded in egwave-datasheet measured results,
+       section 2 (runs A8, A2, SA8 and SA2 against B8, B2, SB8 and SB2)
    * - R8
      - clkinv_8 at 0.5 fF and the midpoint slew 0.01653 ns. The interpolated
        lowest voltage missed ngspice by 25.4 mV while the delay missed by only

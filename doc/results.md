@@ -1,6 +1,6 @@
 # egwave-datasheet measured results
 
-These are the figures measured on the first landing, which characterises sky130_fd_sc_hd__clkinv_8 and sky130_fd_sc_hd__nand3_1 at tt_025C_1v80 on netlists that Magic extracts from the kit's layouts. Every figure names the run that made it. The runs were made on 2026-12-20 on an 8-core machine of this workplace, and Table 1 lists them.
+These are the figures measured on the landings that characterise sky130_fd_sc_hd__clkinv_8 and sky130_fd_sc_hd__nand3_1 at tt_025C_1v80 on netlists that Magic extracts from the kit's layouts. Every figure names the run that made it. The runs were made on 2026-12-20 on an 8-core machine of this workplace, and Table 1 lists them. The machine loaded the models faster during the later runs (3.6 s to 3.8 s a process in runs A8 and A2, against 6.1 s to 7.7 s in run L), so times should be compared only within one group of runs.
 
 Table 1 gives the runs.
 
@@ -12,10 +12,21 @@ Table 1 gives the runs.
 | RC | 5bcb54a | `egwave extract --mode rc`, `egwave characterise --extraction rc --jobs 6`, then `signoff run signoff/egwave.toml -D libdir=lib_rc -D netlists=extracted/rc --only reference,arcs,logic,liberty` |
 | CI2 | 1b85d02 | `.ci/run` in a fresh clone under `taskset -c 0,1` with `EGWAVE_JOBS=2` and an empty HOME |
 | L | 1b85d02 | ngspice loading the kit's combined models and one extracted netlist, then quitting, three times a cell |
+| B8 | b46e226 | `egwave characterise --jobs 8` with a cleared `build/runs/` |
+| B2 | b46e226 | the same under `taskset -c 0,1` with `--jobs 2` |
+| A8 | c13ae60 | `egwave characterise --jobs 8` with a cleared `build/runs/` |
+| A2 | c13ae60 | the same under `taskset -c 0,1` with `--jobs 2` |
+| SB8 | b46e226 | `egwave characterise --jobs 8` naming all eight cells, stopped when the first grid job finished, so that only the max_capacitance search is timed |
+| SB2 | b46e226 | the same under `taskset -c 0,1` with `--jobs 2` |
+| SA8 | c13ae60 | as SB8, stopped at the line that ends the search |
+| SA2 | c13ae60 | the same under `taskset -c 0,1` with `--jobs 2` |
+| E | c13ae60 | `egwave extract --jobs 1` |
+| U | c13ae60 | `cargo test --release --test one_point -- --nocapture` on the results of run A2 |
+| CI3 | c13ae60 | `.ci/run` in a fresh clone on all 8 cores with an empty HOME |
 
 ## 1. Extraction
 
-Magic extracts each cell in 0.7 s to 0.9 s. The capacitance-only netlists hold the same devices, ports and total capacitance as the ones that `signoff extract` writes. Table 2 gives the total capacitance of each netlist.
+Magic extracts the eight cells one after another in 3.8 s (run E). The capacitance-only netlists hold the same devices, ports and total capacitance as the ones that `signoff extract` writes. Table 2 gives the total capacitance of each netlist, summed over its capacitors (capacitance only from run E, with resistance from run RC).
 
 | Cell | Capacitance only (fF) | With resistance (fF, resistors) |
 |---|---|---|
@@ -28,11 +39,37 @@ Magic extracts each cell in 0.7 s to 0.9 s. The capacitance-only netlists hold t
 | nand2_1 | 1.974 | |
 | buf_1 | 2.034 | |
 
-Magic's resistance extraction counts every coupling capacitor twice (15.671 fF for clkinv_8 and 5.302 fF for nand3_1). The extraction step therefore keeps Magic's resistors and spreads the capacitance-only capacitors over each net's pieces, so both netlists carry the same capacitance.
+Magic's resistance extraction counts every coupling capacitor twice (15.671 fF for clkinv_8 and 5.302 fF for nand3_1, run RC). The extraction step therefore keeps Magic's resistors and spreads the capacitance-only capacitors over each net's pieces, so both netlists carry the same capacitance.
 
 ## 2. Run time
 
-Table 3 gives the time of each step. Per-point figures are the grid jobs' times less one model load a job, divided by the points.
+A cell's max_capacitance search runs in one ngspice session, which loads the models once and takes its probes and secant rounds as commands on its input. The cells search side by side on the pool. Grid jobs are then sized by the pool: the workers are shared out by each cell's estimated cost (the netlist's device count times each point's transient steps), and each cell's points are cut into jobs of near-equal cost. Before commit c13ae60 every search round of every cell was an ngspice job of its own, each round waited for the slowest cell, and grid jobs held 28 points each.
+
+Table 3 gives the time of each step for clkinv_8 and nand3_1. The floor of a run is its points' own time divided by the workers, plus one model load. A job's model load is taken as its cell's session load.
+
+| Figure | Before (b46e226) | After (c13ae60) |
+|---|---|---|
+| Characterisation, 8 workers | 29.8 s wall, 92.7 s CPU (B8) | 14.4 s wall, 58.6 s CPU (A8) |
+| Characterisation, 2 workers | 51.5 s wall, 90.6 s CPU (B2) | 20.5 s wall, 37.0 s CPU (A2) |
+| max_capacitance search, 8 workers | 20.5 s, the sum of its four rounds' job times (B8) | 7.6 s (A8) |
+| max_capacitance search, 2 workers | 19.4 s, the same sum (B2) | 7.1 s (A2) |
+| ngspice processes, 8 workers | 19 jobs | 2 sessions and 8 grid jobs (A8) |
+| Model loads as a share of process time | | 64% of 60.0 s, 8 workers (A8); 38% of 37.7 s, 2 workers (A2) |
+| Floor and wall/floor, 8 workers | | 6.7 s, 2.14 (A8) |
+| Floor and wall/floor, 2 workers | | 15.3 s, 1.34 (A2) |
+
+On 8 workers the search takes half of the wall time, because a cell's grid cannot start before its max_capacitance sets the load index, and the search itself is a chain of rounds. The floor does not allow for that chain, so the ratio on 8 workers stays near 2.
+
+Table 4 gives the search of all eight cells. ebufn_4 is left out before its search, because its three-state arcs are not enumerated yet, so seven cells search.
+
+| Workers | Before (b46e226) | After (c13ae60) |
+|---|---|---|
+| 8 | 204.6 s (SB8) | 95.4 s (SA8) |
+| 2 | 218.1 s (SB2) | 120.2 s (SA2) |
+
+In both runs a221oi_2 and fa_2 take most of the time, with 21 and 18 side states. Before c13ae60 their probe jobs took 142 s and 183 s (SB8). The fastest-slew probes are now held for the delay and the slower edge that the slowest-slew probe measured at the same load, not for twelve default_max_transition, which cut fa_2's search to 84 s (SA8). Every max_capacitance of SA8 and SA2 equals that of SB8 to the four printed digits.
+
+Table 5 gives the remaining figures.
 
 | Figure | Value | Run |
 |---|---|---|
@@ -40,28 +77,29 @@ Table 3 gives the time of each step. Per-point figures are the grid jobs' times 
 | Model load, nand3_1 netlist | 6.1 s to 7.2 s a process | L |
 | ngspice time a grid point, clkinv_8 | 0.29 s (81 points, 3 jobs) | T2 |
 | ngspice time a grid point, nand3_1 | 0.06 s (243 points, 9 jobs) | T2 |
-| max_capacitance search | 2 rounds (nand3_1), 3 rounds (clkinv_8), 46 s wall | T2 |
 | Characterisation, all 8 cores | 69 s | T8 |
 | Characterisation, 2 cores | 115 s | T2 |
 | Characterisation with resistance, 6 workers | 90 s | RC |
 | `signoff run`, whole | 4.6 s | S |
 | `.ci/run`, 2 cores, cold crate build included | 10 min 43 s, of which about 8 min compile the crate and its tests | CI2 |
-
-The max_capacitance search runs its rounds one after another, so on 8 cores it takes 40 s of the 69 s.
+| `.ci/run`, 8 cores, cold crate build included | 2 min 14 s, 133 tests | CI3 |
+| Characterisation inside `.ci/run`, 8 workers | 16.3 s wall, model loads 57% of process time, wall/floor 2.03 | CI3 |
 
 ## 3. Accuracy against ngspice
 
-Signoff's arcs check passed all 36 items of the two cells in run S. Each grid point lies within 0.6% of signoff's own ngspice run, and each point between grid points within 2.7% (nand3_1, C to Y falling, 1.151 ns and 12.5 fF). The pin capacitance of clkinv_8's A by charge is 22.1 fF, and nand3_1's A 2.50 fF. At max_capacitance (1.684 pF for clkinv_8, set by the rising output) a second ngspice run gives an output slew of 1494 ps against the 1500 ps default_max_transition.
+Signoff's arcs check passed all 36 items of the two cells in run S. Each grid point lies within 0.6% of signoff's own ngspice run, and each point between grid points within 2.7% (nand3_1, C to Y falling, 1.151 ns and 12.5 fF). In run CI3 the same check passed again, with the worst grid point at 0.52% (nand3_1, A to Y rising, 18.71 ps and 16.72 fF) and the worst point between grid points at 2.66% (the same nand3_1 point as in run S). The pin capacitance of clkinv_8's A by charge is 22.15 fF for both edges, and nand3_1's A 2.50 fF (run A2). At max_capacitance (1.684 pF for clkinv_8, set by the rising output, run A2) a second ngspice run at the grid's last slew gives an output slew of 1494.1 ps against the 1500 ps default_max_transition (run U).
+
+The Liberty of commit 17838f4, which moved the product types into their own module, is byte-identical to that of b46e226, each from a fresh run. The Liberty of run A8 differs from that of B8 in 373 of its 1657 numbers, by at most 1.9e-7 of the value (the tenth decimal), because the grid points' stop times follow the new fastest-slew probes. Every max_capacitance is unchanged. The Liberty of runs A8 and A2 is byte-identical, although their grid jobs are cut differently.
 
 ## 4. Kit comparison and the choice of extraction
 
-Signoff's reference check compares every delay and slew of the written tables with the kit's shipped tables of the same corner. Table 4 gives the median error of each cell under both extractions.
+Signoff's reference check compares every delay and slew of the written tables with the kit's shipped tables of the same corner. Table 6 gives the median error of each cell under both extractions.
 
 | Cell | Capacitance only | With resistance |
 |---|---|---|
 | clkinv_8 | 6.9% (288 entries, faster than the kit) | 2.5% (324 entries, within 0.2% of the kit at the median) |
 | nand3_1 | 9.8% (972 entries, slower than the kit) | 17.0% (972 entries, slower than the kit) |
-| Library median | 9.56% (run S, bound 10%) | 14.64%, fails (run RC) |
+| Library median | 9.56% (runs S and CI3, bound 10%) | 14.64%, fails (run RC) |
 
 The capacitance-only netlists are kept. With resistance, clkinv_8 comes close to the kit's tables but nand3_1 moves further from them, and the library median fails the 10% bound. Signoff's own documentation also names capacitance-only extraction as its default. Note that the capacitance-only median of 9.56% lies close to the bound, and nand3_1 alone sits at 9.8%.
 
