@@ -474,6 +474,49 @@ mod tests {
     }
 
     #[test]
+    fn every_cell_of_the_library_has_its_expected_states() {
+        let config = crate::config::Config::load(std::path::Path::new(env!("CARGO_MANIFEST_DIR"))).unwrap();
+
+        // (related pin, output, sense, side states), worked out by hand from each function
+        use Sense::{NegativeUnate as N, PositiveUnate as P};
+        let expected: [(&str, Vec<(&str, &str, Sense, usize)>); 7] = [
+            ("clkinv_8", vec![("A", "Y", N, 1)]),
+            ("buf_1", vec![("A", "X", P, 1)]),
+            ("nand2_1", vec![("A", "Y", N, 1), ("B", "Y", N, 1)]),
+            ("nand3_1", vec![("A", "Y", N, 1), ("B", "Y", N, 1), ("C", "Y", N, 1)]),
+            ("a221oi_2", vec![("A1", "Y", N, 3), ("A2", "Y", N, 3), ("B1", "Y", N, 3), ("B2", "Y", N, 3), ("C1", "Y", N, 9)]),
+            ("mux2i_1", vec![("A0", "Y", N, 2), ("A1", "Y", N, 2), ("S", "Y", P, 1), ("S", "Y", N, 1)]),
+            (
+                "fa_2",
+                vec![
+                    ("A", "COUT", P, 2),
+                    ("B", "COUT", P, 2),
+                    ("CIN", "COUT", P, 2),
+                    ("A", "SUM", P, 2),
+                    ("A", "SUM", N, 2),
+                    ("B", "SUM", P, 2),
+                    ("B", "SUM", N, 2),
+                    ("CIN", "SUM", P, 2),
+                    ("CIN", "SUM", N, 2),
+                ],
+            ),
+        ];
+        for (name, arcs) in expected {
+            let got = enumerate(config.cells.cell(name).unwrap()).unwrap();
+            let mut got: Vec<(String, String, &str, usize)> =
+                got.iter().map(|a| (a.related_pin.clone(), a.output.clone(), a.sense.liberty(), a.states.len())).collect();
+            let mut want: Vec<(String, String, &str, usize)> = arcs.iter().map(|(r, o, s, n)| (r.to_string(), o.to_string(), s.liberty(), *n)).collect();
+            got.sort();
+            want.sort();
+            assert_eq!(got, want, "{}", name);
+        }
+
+        // three-state outputs are refused until their arcs are built
+        let error = enumerate(config.cells.cell("ebufn_4").unwrap()).unwrap_err();
+        assert!(format!("{:#}", error).contains("three"), "{:#}", error);
+    }
+
+    #[test]
     fn pin_not_in_inputs_fails() {
         assert!(enumerate(&cell(&["A"], &[("Y", "!(A&D)")])).is_err());
     }

@@ -114,6 +114,7 @@ pub struct Grid {
     pub step_min_ps: f64,
     pub step_max_ps: f64,
     pub settle_tolerance: f64,
+    pub screening_share: f64,
     pub capacitance_slew_point: usize,
     pub capacitance_load_point: usize,
 }
@@ -140,6 +141,7 @@ impl Grid {
             ("steps_per_slew", self.steps_per_slew),
             ("step_min_ps", self.step_min_ps),
             ("step_max_ps", self.step_max_ps),
+            ("screening_share", self.screening_share),
         ];
         for (key, value) in positive {
             if !(value.is_finite() && value > 0.0) {

@@ -361,13 +361,29 @@ pub fn layout_area(pdk_root: &Path, cell: &str) -> Result<f64> {
 // max_capacitance search
 // ---------------------------------------------------------------------------
 
-struct LoadSearch {
-    lines: Vec<(String, SlewLine)>,
+/// max_capacitance of one output and the arc, state and edge that set it
+struct OutputSearch {
+    name: String,
     load: f64,
     binding: String,
-    /// probe lines at the first and the last slew, kept to size each grid point's step and hold
+    lines: Vec<(String, SlewLine)>,
+    done: bool,
+}
+
+struct LoadSearch {
+    outputs: Vec<OutputSearch>,
+    /// probe lines of output slew and of delay at the first and the last slew, kept to size each
+    /// grid point's step and hold
     fast_probe: Vec<(String, SlewLine)>,
     slow_probe: Vec<(String, SlewLine)>,
+    fast_delay: Vec<(String, SlewLine)>,
+    slow_delay: Vec<(String, SlewLine)>,
+}
+
+impl LoadSearch {
+    fn output(&self, name: &str) -> Result<&OutputSearch> {
+        self.outputs.iter().find(|o| o.name == name).with_context(|| format!("no max_capacitance for output {}", name))
+    }
 }
 
 /// Seconds an ngspice session spent loading its deck and running its points
@@ -376,6 +392,26 @@ struct SessionTimes {
     load: f64,
     points: f64,
 }
+
+/// What a cell's session settles before its grid jobs run
+struct Prepared {
+    search: LoadSearch,
+    /// load index of each output
+    loads: BTreeMap<String, Vec<f64>>,
+    /// every grid point of every side state
+    points: Vec<PointSpec>,
+    /// screening points, run in the session, by point id
+    screened: BTreeMap<usize, PointMeasure>,
+    /// side states given the full grid, for each arc
+    full: Vec<Vec<usize>>,
+    times: SessionTimes,
+}
+
+// Search points share the session's folder with the screening points, so they are numbered apart
+const SEARCH_IDS: usize = 1_000_000;
+
+// Folder of a cell's session
+const SESSION: &str = "session";
 
 fn edge_key(arc: &Arc, state: usize, edge: &str) -> String {
     format!("{}/{}/{}", arc.key(), arc.states[state].label(), edge)
@@ -391,16 +427,25 @@ fn all_states(setup: &CellSetup) -> Vec<(usize, usize)> {
     out
 }
 
-/// Probes and secant rounds of one cell, all in one ngspice session
-fn search_cell(settings: &Settings, config: &Config, corner: &Corner, header: &KitHeader, setup: &CellSetup) -> Result<(LoadSearch, Session)> {
+fn measured_or_fail(points: &[PointSpec], measured: Vec<std::result::Result<PointMeasure, String>>, setup: &CellSetup, what: &str) -> Result<Vec<PointMeasure>> {
+    points
+        .iter()
+        .zip(measured)
+        .map(|(p, m)| {
+            let arc = &setup.arcs[p.arc];
+            m.map_err(|e| anyhow::anyhow!("{} of {} state {}: {}", what, arc.key(), arc.states[p.state].label(), e))
+        })
+        .collect()
+}
+
+/// Probes and secant rounds of one cell's outputs, in its session
+fn search_loads(session: &mut Session, settings: &Settings, config: &Config, corner: &Corner, header: &KitHeader, setup: &CellSetup) -> Result<LoadSearch> {
     let grid = &config.grid;
     let target = header.default_max_transition * header.time_unit_seconds;
     let slow = grid.slew_last_ns * 1e-9;
     let fast = grid.slew_first_ns * 1e-9;
     let full = full_swing(header, slow);
-    let deck = arc_deck(settings, corner, config, setup, "max_load", Vec::new(), true)?;
-    let mut session = Session::start(&setup.dir.join("max_load"), &deck, &setup.netlist)?;
-    let mut next_id = 0;
+    let mut next_id = SEARCH_IDS;
     let mut point = |arc: usize, state: usize, slew: f64, load: f64, hold: f64, step: f64| {
         next_id += 1;
         PointSpec { id: next_id - 1, arc, state, slew, load, hold, step, entry: None }
@@ -416,12 +461,8 @@ fn search_cell(settings: &Settings, config: &Config, corner: &Corner, header: &K
             slow_probes.push(point(a, s, slow, load, probe_hold, grid.slow_step_ps * 1e-12));
         }
     }
-    let slow_measured = session_points(&mut session, settings, corner, setup, header, grid, &slow_probes)?;
-    let slow_measured = slow_probes
-        .iter()
-        .zip(slow_measured)
-        .map(|(p, m)| m.map_err(|e| anyhow::anyhow!("max_capacitance probe of {}: {}", setup.arcs[p.arc].key(), e)))
-        .collect::<Result<Vec<PointMeasure>>>()?;
+    let measured = session_points(session, settings, corner, setup, header, grid, &slow_probes)?;
+    let slow_measured = measured_or_fail(&slow_probes, measured, setup, "max_capacitance probe")?;
 
     // The same loads at the fastest slew, held for the slow probe's delay and slower edge at that load
     let full_fast = full_swing(header, fast);
@@ -432,126 +473,255 @@ fn search_cell(settings: &Settings, config: &Config, corner: &Corner, header: &K
         let delay = rise.delay.max(fall.delay).max(0.0);
         fast_probes.push(point(p.arc, p.state, fast, p.load, hold + delay, grid.fast_step_ps * 1e-12));
     }
-    let fast_measured = session_points(&mut session, settings, corner, setup, header, grid, &fast_probes)?;
-    let fast_measured = fast_probes
-        .iter()
-        .zip(fast_measured)
-        .map(|(p, m)| m.map_err(|e| anyhow::anyhow!("max_capacitance probe of {}: {}", setup.arcs[p.arc].key(), e)))
-        .collect::<Result<Vec<PointMeasure>>>()?;
+    let measured = session_points(session, settings, corner, setup, header, grid, &fast_probes)?;
+    let fast_measured = measured_or_fail(&fast_probes, measured, setup, "max_capacitance probe")?;
 
-    let mut lines = Vec::new();
+    let mut slow_lines = Vec::new();
     let mut fast_lines = Vec::new();
+    let mut slow_delay = Vec::new();
+    let mut fast_delay = Vec::new();
     for (k, &(a, s)) in states.iter().enumerate() {
-        for (set, pair) in [(&mut lines, &slow_measured[2 * k..2 * k + 2]), (&mut fast_lines, &fast_measured[2 * k..2 * k + 2])] {
+        let sets = [
+            (&mut slow_lines, &mut slow_delay, &slow_measured[2 * k..2 * k + 2]),
+            (&mut fast_lines, &mut fast_delay, &fast_measured[2 * k..2 * k + 2]),
+        ];
+        for (slews, delays, pair) in sets {
             let (r0, f0) = pair[0].by_output();
             let (r1, f1) = pair[1].by_output();
-            set.push((edge_key(&setup.arcs[a], s, "rise"), SlewLine { load_a: l0, slew_a: r0.slew, load_b: l1, slew_b: r1.slew }));
-            set.push((edge_key(&setup.arcs[a], s, "fall"), SlewLine { load_a: l0, slew_a: f0.slew, load_b: l1, slew_b: f1.slew }));
-        }
-    }
-    let (load, binding) = grid::binding_load(&lines, target).context("max_capacitance")?;
-    let mut search = LoadSearch { slow_probe: lines.clone(), fast_probe: fast_lines, lines, load, binding };
-
-    // Secant rounds at the candidate load
-    for round in 1..=grid.max_load_rounds {
-        let points: Vec<PointSpec> = all_states(setup)
-            .into_iter()
-            .map(|(a, s)| point(a, s, slow, search.load, full + grid.search_hold_slews * target, grid.slow_step_ps * 1e-12))
-            .collect();
-        let measured = session_points(&mut session, settings, corner, setup, header, grid, &points)?;
-        let mut slews = Vec::new();
-        let mut lines = Vec::new();
-        for (p, m) in points.iter().zip(measured) {
-            let arc = &setup.arcs[p.arc];
-            let m = m.map_err(|e| anyhow::anyhow!("max_capacitance round {} of {}: {}", round, arc.key(), e))?;
-            let (r, f) = m.by_output();
-            slews.push(r.slew);
-            slews.push(f.slew);
-            for (edge, value) in [("rise", r.slew), ("fall", f.slew)] {
-                let key = edge_key(arc, p.state, edge);
-                let old = search.lines.iter().find(|(n, _)| *n == key).with_context(|| format!("no slew line for {}", key))?.1;
-                lines.push((key, old.update(search.load, value, target)));
+            for (edge, m0, m1) in [("rise", r0, r1), ("fall", f0, f1)] {
+                let key = edge_key(&setup.arcs[a], s, edge);
+                slews.push((a, key.clone(), SlewLine { load_a: l0, slew_a: m0.slew, load_b: l1, slew_b: m1.slew }));
+                delays.push((a, key, SlewLine { load_a: l0, slew_a: m0.delay, load_b: l1, slew_b: m1.delay }));
             }
         }
-        if grid::converged(&slews, target, grid.max_load_tolerance)? {
-            eprintln!("{}: max_capacitance {:.4} pF after {} rounds, set by {}", setup.cell.short_name(), search.load * 1e12, round, search.binding);
-            return Ok((search, session));
-        }
-        search.lines = lines;
-        let (load, binding) = grid::binding_load(&search.lines, target).context("max_capacitance")?;
-        search.load = load;
-        search.binding = binding;
     }
-    bail!(
-        "max_capacitance search of {} did not reach {:.0} ps within {} rounds",
-        setup.cell.short_name(),
-        target * 1e12,
-        grid.max_load_rounds
-    )
+    let mut outputs = Vec::new();
+    for output in &setup.cell.outputs {
+        let lines: Vec<(String, SlewLine)> =
+            slow_lines.iter().filter(|(a, _, _)| setup.arcs[*a].output == output.name).map(|(_, k, l)| (k.clone(), *l)).collect();
+        let (load, binding) = grid::binding_load(&lines, target).with_context(|| format!("max_capacitance of {}", output.name))?;
+        outputs.push(OutputSearch { name: output.name.clone(), load, binding, lines, done: false });
+    }
+    let strip = |set: Vec<(usize, String, SlewLine)>| set.into_iter().map(|(_, k, l)| (k, l)).collect();
+    let mut search = LoadSearch {
+        outputs,
+        fast_probe: strip(fast_lines),
+        slow_probe: strip(slow_lines),
+        fast_delay: strip(fast_delay),
+        slow_delay: strip(slow_delay),
+    };
+
+    // Secant rounds at each output's candidate load, all outputs in one batch
+    for round in 1..=grid.max_load_rounds {
+        let mut points = Vec::new();
+        for &(a, s) in &states {
+            let output = search.output(&setup.arcs[a].output)?;
+            if !output.done {
+                points.push(point(a, s, slow, output.load, full + grid.search_hold_slews * target, grid.slow_step_ps * 1e-12));
+            }
+        }
+        if points.is_empty() {
+            break;
+        }
+        let measured = session_points(session, settings, corner, setup, header, grid, &points)?;
+        let measured = measured_or_fail(&points, measured, setup, &format!("max_capacitance round {}", round))?;
+        for output in search.outputs.iter_mut().filter(|o| !o.done) {
+            let mut slews = Vec::new();
+            let mut lines = Vec::new();
+            for (p, m) in points.iter().zip(&measured) {
+                let arc = &setup.arcs[p.arc];
+                if arc.output != output.name {
+                    continue;
+                }
+                let (r, f) = m.by_output();
+                slews.push(r.slew);
+                slews.push(f.slew);
+                for (edge, value) in [("rise", r.slew), ("fall", f.slew)] {
+                    let key = edge_key(arc, p.state, edge);
+                    let old = output.lines.iter().find(|(n, _)| *n == key).with_context(|| format!("no slew line for {}", key))?.1;
+                    lines.push((key, old.update(output.load, value, target)));
+                }
+            }
+            if grid::converged(&slews, target, grid.max_load_tolerance)? {
+                output.done = true;
+                eprintln!(
+                    "{}: max_capacitance of {} {:.4} pF after {} rounds, set by {}",
+                    setup.cell.short_name(),
+                    output.name,
+                    output.load * 1e12,
+                    round,
+                    output.binding
+                );
+                continue;
+            }
+            output.lines = lines;
+            let (load, binding) = grid::binding_load(&output.lines, target).with_context(|| format!("max_capacitance of {}", output.name))?;
+            output.load = load;
+            output.binding = binding;
+        }
+    }
+    if let Some(output) = search.outputs.iter().find(|o| !o.done) {
+        bail!(
+            "max_capacitance search of {} output {} did not reach {:.0} ps within {} rounds",
+            setup.cell.short_name(),
+            output.name,
+            target * 1e12,
+            grid.max_load_rounds
+        );
+    }
+    Ok(search)
 }
 
-/// The search of every live cell, the cells side by side on the pool
-fn search_max_load(
+/// Grid entries of the screening: the four corners of the table and its centre
+pub fn screening_entries(slews: usize, loads: usize) -> Vec<(usize, usize)> {
+    vec![(0, 0), (0, loads - 1), (slews - 1, 0), (slews - 1, loads - 1), (slews / 2, loads / 2)]
+}
+
+/// States that are slowest, or within `share` of the slowest, at any screening position; a state's
+/// delays are given position by position, every state at the same positions
+pub fn screened_states(delays: &[(usize, Vec<f64>)], share: f64) -> Result<Vec<usize>> {
+    let positions = delays.first().map(|(_, d)| d.len()).context("no side state to screen")?;
+    if positions == 0 {
+        bail!("no screening position");
+    }
+    for (state, values) in delays {
+        if values.len() != positions {
+            bail!("state {} has {} screening delays, the first state {}", state, values.len(), positions);
+        }
+        if values.iter().any(|d| !d.is_finite()) {
+            bail!("state {} has a delay that is not finite", state);
+        }
+    }
+    let mut kept = Vec::new();
+    for (state, values) in delays {
+        let near = (0..positions).any(|k| {
+            let slowest = delays.iter().map(|(_, d)| d[k]).fold(f64::NEG_INFINITY, f64::max);
+            slowest - values[k] <= share * slowest.abs()
+        });
+        if near {
+            kept.push(*state);
+        }
+    }
+    Ok(kept)
+}
+
+/// The session of one cell: max_capacitance of each output, the grid's points and the screening of side states
+fn prepare_cell(settings: &Settings, config: &Config, corner: &Corner, header: &KitHeader, setup: &CellSetup, slews: &[f64]) -> Result<Prepared> {
+    let grid = &config.grid;
+    let deck = arc_deck(settings, corner, config, setup, SESSION, Vec::new(), true)?;
+    let mut session = Session::start(&setup.dir.join(SESSION), &deck, &setup.netlist)?;
+    let search = search_loads(&mut session, settings, config, corner, header, setup)?;
+
+    let first = grid.load_first_pf * 1e-12;
+    let mut loads = BTreeMap::new();
+    for output in &search.outputs {
+        loads.insert(output.name.clone(), grid::geometric(first, output.load, grid.load_points)?);
+    }
+    let points = grid_points(setup, header, grid, &search, slews, &loads)?;
+
+    // Screening of arcs with more than one side state
+    let entries = screening_entries(slews.len(), grid.load_points);
+    let screen: Vec<PointSpec> = points
+        .iter()
+        .filter(|p| setup.arcs[p.arc].states.len() > 1 && p.entry.is_some_and(|e| entries.contains(&e)))
+        .cloned()
+        .collect();
+    let mut screened = BTreeMap::new();
+    if !screen.is_empty() {
+        let measured = session_points(&mut session, settings, corner, setup, header, grid, &screen)?;
+        for (p, m) in screen.iter().zip(measured_or_fail(&screen, measured, setup, "screening")?) {
+            screened.insert(p.id, m);
+        }
+    }
+    let mut full = Vec::new();
+    for (a, arc) in setup.arcs.iter().enumerate() {
+        if arc.states.len() == 1 {
+            full.push(vec![0]);
+            continue;
+        }
+        let mut delays = Vec::new();
+        for s in 0..arc.states.len() {
+            let mut values = Vec::new();
+            for p in screen.iter().filter(|p| p.arc == a && p.state == s) {
+                let (rise, fall) = screened[&p.id].by_output();
+                values.push(rise.delay);
+                values.push(fall.delay);
+            }
+            delays.push((s, values));
+        }
+        let kept = screened_states(&delays, grid.screening_share).with_context(|| format!("screening of {}", arc.key()))?;
+        eprintln!("{}: {} keeps {} of {} side states after screening", setup.cell.short_name(), arc.key(), kept.len(), arc.states.len());
+        full.push(kept);
+    }
+
+    let times = SessionTimes { load: session.load_seconds, points: session.point_seconds };
+    session.finish()?;
+    Ok(Prepared { search, loads, points, screened, full, times })
+}
+
+/// The session of every live cell, the cells side by side on the pool
+fn prepare_cells(
     settings: &Settings,
     config: &Config,
     corner: &Corner,
     header: &KitHeader,
     setups: &[CellSetup],
+    slews: &[f64],
     alive: &mut [Option<String>],
-) -> Result<Vec<Option<(LoadSearch, SessionTimes)>>> {
+) -> Result<Vec<Option<Prepared>>> {
     let pool = rayon::ThreadPoolBuilder::new().num_threads(settings.workers.max(1)).build()?;
-    let outcomes: Vec<Option<Result<(LoadSearch, SessionTimes)>>> = pool.install(|| {
+    let outcomes: Vec<Option<Result<Prepared>>> = pool.install(|| {
         setups
             .par_iter()
             .zip(alive.par_iter())
-            .map(|(setup, failed)| {
-                if failed.is_some() {
-                    return None;
-                }
-                Some(search_cell(settings, config, corner, header, setup).and_then(|(search, session)| {
-                    let times = SessionTimes { load: session.load_seconds, points: session.point_seconds };
-                    session.finish()?;
-                    Ok((search, times))
-                }))
-            })
+            .map(|(setup, failed)| if failed.is_some() { None } else { Some(prepare_cell(settings, config, corner, header, setup, slews)) })
             .collect()
     });
-    let mut searches = Vec::new();
+    let mut prepared = Vec::new();
     for (c, outcome) in outcomes.into_iter().enumerate() {
         match outcome {
-            None => searches.push(None),
-            Some(Ok(found)) => searches.push(Some(found)),
+            None => prepared.push(None),
+            Some(Ok(cell)) => prepared.push(Some(cell)),
             Some(Err(e)) => {
                 alive[c] = Some(format!("{:#}", e));
-                searches.push(None);
+                prepared.push(None);
             }
         }
     }
-    Ok(searches)
+    Ok(prepared)
 }
 
 // ---------------------------------------------------------------------------
 // Grid
 // ---------------------------------------------------------------------------
 
-fn grid_points(setup: &CellSetup, header: &KitHeader, grid: &Grid, search: &LoadSearch, slews: &[f64], loads: &[f64]) -> Result<Vec<PointSpec>> {
+fn grid_points(setup: &CellSetup, header: &KitHeader, grid: &Grid, search: &LoadSearch, slews: &[f64], output_loads: &BTreeMap<String, Vec<f64>>) -> Result<Vec<PointSpec>> {
     let mut points = Vec::new();
     let (first, last) = (slews[0], slews[slews.len() - 1]);
     for (a, s) in all_states(setup) {
+        let loads = output_loads.get(&setup.arcs[a].output).with_context(|| format!("no load index for {}", setup.arcs[a].output))?;
         let keys = [edge_key(&setup.arcs[a], s, "rise"), edge_key(&setup.arcs[a], s, "fall")];
         let lines = |set: &Vec<(String, SlewLine)>, key: &String| set.iter().find(|(n, _)| n == key).map(|(_, l)| *l);
-        let pairs = keys
-            .iter()
-            .map(|key| match (lines(&search.fast_probe, key), lines(&search.slow_probe, key)) {
-                (Some(fast), Some(slow)) => Ok((fast, slow)),
-                _ => Err(anyhow::anyhow!("no probe line for {}", key)),
-            })
-            .collect::<Result<Vec<(SlewLine, SlewLine)>>>()?;
+        let pair = |fast_set, slow_set| {
+            keys.iter()
+                .map(|key| match (lines(fast_set, key), lines(slow_set, key)) {
+                    (Some(fast), Some(slow)) => Ok((fast, slow)),
+                    _ => Err(anyhow::anyhow!("no probe line for {}", key)),
+                })
+                .collect::<Result<Vec<(SlewLine, SlewLine)>>>()
+        };
+        let slew_pairs = pair(&search.fast_probe, &search.slow_probe)?;
+        let delay_pairs = pair(&search.fast_delay, &search.slow_delay)?;
         for (i, slew) in slews.iter().enumerate() {
             for (j, load) in loads.iter().enumerate() {
-                let expected: Vec<f64> = pairs.iter().map(|(fast, slow)| grid::expected_slew(fast, slow, first, last, *slew, *load, grid.expected_slew_floor_ps * 1e-12)).collect();
+                let floor = grid.expected_slew_floor_ps * 1e-12;
+                let expected: Vec<f64> = slew_pairs.iter().map(|(fast, slow)| grid::expected_slew(fast, slow, first, last, *slew, *load, floor)).collect();
+                let delay = delay_pairs.iter().map(|(fast, slow)| grid::expected_slew(fast, slow, first, last, *slew, *load, 0.0)).fold(0.0, f64::max);
                 let full = full_swing(header, *slew);
+
+                // A two-stage output (fa_2's SUM) starts its edge a delay after the input, so the hold covers it
                 let (hold, step) = hold_and_step(full, &expected, grid)?;
+                let hold = hold + delay;
                 points.push(PointSpec {
                     id: points.len(),
                     arc: a,
@@ -670,7 +840,7 @@ impl RunTimes {
 
     pub fn summary(&self) -> String {
         format!(
-            "wall {:.1} s (search {:.1} s) on {} workers; {} ngspice processes took {:.1} s, of which model loads {:.1} s ({:.0}%); floor {:.1} s, wall/floor {:.2}",
+            "wall {:.1} s (sessions {:.1} s) on {} workers; {} ngspice processes took {:.1} s, of which model loads {:.1} s ({:.0}%); floor {:.1} s, wall/floor {:.2}",
             self.wall,
             self.search_wall,
             self.workers,
@@ -685,16 +855,16 @@ impl RunTimes {
 }
 
 // A job's model load is taken as its cell's session load; a reused job leaves the run untimed
-fn run_times(workers: usize, wall: f64, search_wall: f64, searches: &[Option<(LoadSearch, SessionTimes)>], jobs: &[(usize, Option<f64>)]) -> Option<RunTimes> {
+fn run_times(workers: usize, wall: f64, search_wall: f64, prepared: &[Option<Prepared>], jobs: &[(usize, Option<f64>)]) -> Option<RunTimes> {
     let mut times = RunTimes { workers, wall, search_wall, processes: 0, process_seconds: 0.0, load_seconds: 0.0, point_seconds: 0.0, largest_load: 0.0 };
-    for (_, session) in searches.iter().flatten() {
+    for session in prepared.iter().flatten().map(|p| &p.times) {
         times.processes += 1;
         times.process_seconds += session.load + session.points;
         times.load_seconds += session.load;
         times.largest_load = times.largest_load.max(session.load);
     }
     for (cell, seconds) in jobs {
-        let load = searches[*cell].as_ref()?.1.load;
+        let load = prepared[*cell].as_ref()?.times.load;
         times.processes += 1;
         times.process_seconds += (*seconds)?;
         times.load_seconds += load;
@@ -703,32 +873,19 @@ fn run_times(workers: usize, wall: f64, search_wall: f64, searches: &[Option<(Lo
     (times.processes > 0).then_some(times)
 }
 
-#[allow(clippy::too_many_arguments)]
-fn build_model(
-    setup: &CellSetup,
-    pdk_root: &Path,
-    vdd: f64,
-    search: &LoadSearch,
-    slews: &[f64],
-    loads: &[f64],
-    points: &[PointSpec],
-    measures: &[PointMeasure],
-    jobs: &[String],
-    grid: &Grid,
-) -> Result<CellModel> {
-    let (n1, n2) = (slews.len(), loads.len());
+fn build_model(setup: &CellSetup, pdk_root: &Path, vdd: f64, prepared: &Prepared, slews: &[f64], records: Vec<PointRecord>, grid: &Grid) -> Result<CellModel> {
     let mut arcs_out = Vec::new();
     for (a, arc) in setup.arcs.iter().enumerate() {
+        let loads = prepared.loads.get(&arc.output).with_context(|| format!("no load index for {}", arc.output))?;
+        let (n1, n2) = (slews.len(), loads.len());
+
         // (state, delay, slew) of every side state at each entry, by output edge
         let mut candidates = [vec![vec![Vec::new(); n2]; n1], vec![vec![Vec::new(); n2]; n1]];
-        for (p, m) in points.iter().zip(measures) {
-            if p.arc != a {
-                continue;
-            }
-            let (i, j) = p.entry.context("grid point without an entry")?;
-            let (rise, fall) = m.by_output();
-            candidates[0][i][j].push((p.state, rise.delay, rise.slew));
-            candidates[1][i][j].push((p.state, fall.delay, fall.slew));
+        for record in records.iter().filter(|r| r.spec.arc == a) {
+            let (i, j) = record.spec.entry.context("grid point without an entry")?;
+            let (rise, fall) = record.measure.by_output();
+            candidates[0][i][j].push((record.spec.state, rise.delay, rise.slew));
+            candidates[1][i][j].push((record.spec.state, fall.delay, fall.slew));
         }
         let mut tables = [vec![vec![0.0; n2]; n1], vec![vec![0.0; n2]; n1], vec![vec![0.0; n2]; n1], vec![vec![0.0; n2]; n1]];
         let mut slowest = [vec![vec![0usize; n2]; n1], vec![vec![0usize; n2]; n1]];
@@ -766,6 +923,7 @@ fn build_model(
             ],
             slowest_rise: slowest[0].clone(),
             slowest_fall: slowest[1].clone(),
+            full_grid_states: prepared.full[a].clone(),
         });
     }
 
@@ -775,10 +933,10 @@ fn build_model(
     for pin in &setup.cell.inputs {
         let mut rise = Vec::new();
         let mut fall = Vec::new();
-        for (p, m) in points.iter().zip(measures) {
-            if setup.arcs[p.arc].related_pin == *pin && p.entry == Some(entry) {
-                rise.push(m.input_rise.input_charge / vdd);
-                fall.push(m.input_fall.input_charge / -vdd);
+        for record in &records {
+            if setup.arcs[record.spec.arc].related_pin == *pin && record.spec.entry == Some(entry) {
+                rise.push(record.measure.input_rise.input_charge / vdd);
+                fall.push(record.measure.input_fall.input_charge / -vdd);
             }
         }
         if rise.is_empty() {
@@ -791,18 +949,16 @@ fn build_model(
         }
         inputs.push(InputModel { name: pin.clone(), rise_capacitance: cr, fall_capacitance: cf });
     }
-    let outputs = setup
-        .cell
-        .outputs
-        .iter()
-        .map(|o| OutputModel { name: o.name.clone(), function: o.function.clone(), max_capacitance: search.load, max_capacitance_arc: search.binding.clone() })
-        .collect();
-    let records = points
-        .iter()
-        .zip(measures)
-        .zip(jobs)
-        .map(|((spec, measure), job)| PointRecord { spec: spec.clone(), job: job.clone(), measure: measure.clone() })
-        .collect();
+    let mut outputs = Vec::new();
+    for output in &setup.cell.outputs {
+        let search = prepared.search.output(&output.name)?;
+        outputs.push(OutputModel {
+            name: output.name.clone(),
+            function: output.function.clone(),
+            max_capacitance: search.load,
+            max_capacitance_arc: search.binding.clone(),
+        });
+    }
     Ok(CellModel {
         name: setup.cell.name.clone(),
         area: layout_area(pdk_root, &setup.cell.name)?,
@@ -839,46 +995,46 @@ pub fn characterise(settings: &Settings, config: &Config) -> Result<(KitHeader, 
     }
 
     let start = Instant::now();
-    let searches = search_max_load(settings, config, corner, &header, &setups, &mut alive)?;
-    let search_seconds = start.elapsed().as_secs_f64();
-    eprintln!("max_capacitance search of {} cells: {:.1} s", searches.iter().flatten().count(), search_seconds);
     let slews: Vec<f64> = grid::geometric(grid.slew_first_ns, grid.slew_last_ns, grid.slew_points)?.iter().map(|s| s * 1e-9).collect();
+    let prepared = prepare_cells(settings, config, corner, &header, &setups, &slews, &mut alive)?;
+    let session_seconds = start.elapsed().as_secs_f64();
+    eprintln!("sessions of {} cells (max_capacitance and screening): {:.1} s", prepared.iter().flatten().count(), session_seconds);
 
-    // Grid points of every cell and their estimated cost
+    // Grid points of the kept side states that the screening did not run, with their estimated cost
     let first = grid.load_first_pf * 1e-12;
-    let mut cell_points: Vec<(Vec<f64>, Vec<PointSpec>, Vec<String>)> = Vec::new();
+    let mut to_run: Vec<Vec<PointSpec>> = Vec::new();
     let mut costs: Vec<Vec<f64>> = Vec::new();
     for (c, setup) in setups.iter().enumerate() {
-        let Some((search, _)) = searches[c].as_ref().filter(|_| alive[c].is_none()) else {
-            cell_points.push((Vec::new(), Vec::new(), Vec::new()));
+        let Some(cell) = prepared[c].as_ref().filter(|_| alive[c].is_none()) else {
+            to_run.push(Vec::new());
             costs.push(Vec::new());
             continue;
         };
-        let loads = grid::geometric(first, search.load, grid.load_points)?;
-        let points = grid_points(setup, &header, grid, search, &slews, &loads)?;
+        let points: Vec<PointSpec> =
+            cell.points.iter().filter(|p| cell.full[p.arc].contains(&p.state) && !cell.screened.contains_key(&p.id)).cloned().collect();
         let devices = device_count(&setup.netlist).with_context(|| format!("netlist of {}", setup.cell.name))? as f64;
         costs.push(points.iter().map(|p| devices * stop_time(&header, p) / p.step).collect());
-        cell_points.push((loads, points, Vec::new()));
+        to_run.push(points);
     }
 
     // Jobs sized by the pool and each cell's share of the cost
     let totals: Vec<f64> = costs.iter().map(|c| c.iter().sum()).collect();
     let counts = job_counts(&totals, settings.workers)?;
     let mut jobs = Vec::new();
+    let mut labels: Vec<BTreeMap<usize, String>> = setups.iter().map(|_| BTreeMap::new()).collect();
     for (c, setup) in setups.iter().enumerate() {
         if counts[c] == 0 {
             continue;
         }
-        let (_, points, labels) = &mut cell_points[c];
         for (k, range) in split_by_cost(&costs[c], counts[c])?.into_iter().enumerate() {
             let label = format!("grid_{:03}", k);
-            labels.extend(range.clone().map(|_| label.clone()));
-            let chunk = &points[range];
+            let chunk = &to_run[c][range];
+            labels[c].extend(chunk.iter().map(|p| (p.id, label.clone())));
             jobs.push((c, render_job(settings, corner, config, setup, &header, &label, chunk, first)?, chunk.to_vec()));
         }
     }
     let (measured, job_times) = run_points(jobs, &setups, &header, corner, grid, settings.workers)?;
-    let times = run_times(settings.workers, start.elapsed().as_secs_f64(), search_seconds, &searches, &job_times);
+    let times = run_times(settings.workers, start.elapsed().as_secs_f64(), session_seconds, &prepared, &job_times);
 
     let mut outcomes = Vec::new();
     for (c, setup) in setups.iter().enumerate() {
@@ -887,12 +1043,19 @@ pub fn characterise(settings: &Settings, config: &Config) -> Result<(KitHeader, 
             outcomes.push(CellOutcome { name, result: Err(reason.clone()) });
             continue;
         }
-        let (loads, points, labels) = &cell_points[c];
-        let mut measures = Vec::new();
+        let cell = prepared[c].as_ref().context("a live cell has no session result")?;
+        let mut records = Vec::new();
         let mut failure = None;
-        for p in points {
+        for p in &cell.points {
+            if let Some(m) = cell.screened.get(&p.id) {
+                records.push(PointRecord { spec: p.clone(), job: SESSION.to_string(), measure: m.clone() });
+                continue;
+            }
+            let Some(label) = labels[c].get(&p.id) else {
+                continue;
+            };
             match &measured[c][&p.id] {
-                Ok(m) => measures.push(m.clone()),
+                Ok(m) => records.push(PointRecord { spec: p.clone(), job: label.clone(), measure: m.clone() }),
                 Err(e) => {
                     let arc = &setup.arcs[p.arc];
                     failure = Some(format!(
@@ -909,8 +1072,7 @@ pub fn characterise(settings: &Settings, config: &Config) -> Result<(KitHeader, 
         }
         let result = match failure {
             Some(reason) => Err(reason),
-            None => build_model(setup, &settings.pdk_root, corner.vdd, &searches[c].as_ref().unwrap().0, &slews, loads, points, &measures, labels, grid)
-                .map_err(|e| format!("{:#}", e)),
+            None => build_model(setup, &settings.pdk_root, corner.vdd, cell, &slews, records, grid).map_err(|e| format!("{:#}", e)),
         };
         outcomes.push(CellOutcome { name, result });
     }
@@ -951,6 +1113,36 @@ mod tests {
         assert_eq!(hold_and_step(1e-10, &[1e-8], &grid).unwrap().1, 5e-11);
         assert!(hold_and_step(1e-10, &[], &grid).is_err());
         assert!(hold_and_step(1e-10, &[2e-11, 0.0], &grid).is_err());
+    }
+
+    #[test]
+    fn screening_keeps_states_near_the_slowest_at_any_point() {
+        // state 4 is slowest at the first point only, state 2 everywhere else
+        let a = (2, vec![100.0, 200.0, 300.0]);
+        let b = (4, vec![110.0, 150.0, 250.0]);
+        let c = (6, vec![107.7, 195.0, 299.0]);
+        assert_eq!(screened_states(&[a.clone(), b.clone(), c.clone()], 0.02).unwrap(), vec![2, 4, 6]);
+        assert_eq!(screened_states(&[c.clone(), b.clone(), a.clone()], 0.02).unwrap(), vec![6, 4, 2]);
+
+        // just inside and just past 2% of the slowest
+        let slowest = (0, vec![100.0]);
+        assert_eq!(screened_states(&[slowest.clone(), (1, vec![98.01])], 0.02).unwrap(), vec![0, 1]);
+        assert_eq!(screened_states(&[slowest.clone(), (1, vec![97.99])], 0.02).unwrap(), vec![0]);
+        assert_eq!(screened_states(&[(1, vec![97.99]), slowest.clone()], 0.02).unwrap(), vec![0]);
+
+        // a negative slowest delay keeps its distance rule
+        assert_eq!(screened_states(&[(0, vec![-10.0]), (1, vec![-10.3])], 0.02).unwrap(), vec![0]);
+
+        assert!(screened_states(&[], 0.02).is_err());
+        assert!(screened_states(&[(0, vec![])], 0.02).is_err());
+        assert!(screened_states(&[(0, vec![1.0, 2.0]), (1, vec![1.0])], 0.02).is_err());
+        assert!(screened_states(&[(0, vec![1.0]), (1, vec![f64::NAN])], 0.02).is_err());
+    }
+
+    #[test]
+    fn screening_takes_the_corners_and_the_centre() {
+        assert_eq!(screening_entries(9, 9), vec![(0, 0), (0, 8), (8, 0), (8, 8), (4, 4)]);
+        assert_eq!(screening_entries(9, 5), vec![(0, 0), (0, 4), (8, 0), (8, 4), (4, 2)]);
     }
 
     #[test]

@@ -225,6 +225,7 @@ mod tests {
                 ],
                 slowest_rise: vec![vec![0; 3]; 2],
                 slowest_fall: vec![vec![0; 3]; 2],
+                full_grid_states: vec![0],
             }],
             points: Vec::new(),
         }

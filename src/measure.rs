@@ -372,6 +372,148 @@ pub fn settled(v_end: f64, target: f64, swing: f64, tol: f64) -> bool {
     (v_end - target).abs() <= tol * swing.abs()
 }
 
+// ---- Three-state disable ----------------------------------------------------
+
+/// Smallest enabled current that defines a disable delay. A disabled driver
+/// at mid-supply still leaks tens of nA, so the 10% level of a smaller
+/// current would sit in its leakage.
+pub const ENABLED_CURRENT_FLOOR: f64 = 1e-6;
+
+// Input at rest on its start rail, as a fraction of vdd
+const INPUT_AT_REST: f64 = 0.01;
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct DisableMeasure {
+    pub delay: f64,
+    pub enabled_current: f64,
+    pub input_crossing: f64,
+}
+
+// First fall of |i| to level on the segment, with i itself interpolated, so
+// a current that changes sign within one step is timed where it passes
+// through the level and not through zero
+fn falls_to(t0: f64, i0: f64, t1: f64, i1: f64, level: f64) -> Option<f64> {
+    let target = level.copysign(i0);
+    let reached = if i0 > level {
+        i1 <= target
+    } else if i0 < -level {
+        i1 >= target
+    } else {
+        false
+    };
+    reached.then(|| t0 + (target - i0) / (i1 - i0) * (t1 - t0))
+}
+
+/// Delay from the input's threshold crossing until the current that the
+/// cell drives into a mid-supply source has fallen to `fraction` of its
+/// enabled value, with thresholds as fractions of vdd.
+///
+/// The enabled value is the current at `from`, where the input must still
+/// rest on its start rail. The deck holds the driver at its operating point
+/// until the ramp starts, so that single value is the settled one. Only
+/// magnitudes are compared, so a driver that sinks current is measured as one
+/// that sources it. When the current has already fallen at the crossing, as
+/// with a slow input, the end is its last fall before the crossing and the
+/// delay is negative.
+#[allow(clippy::too_many_arguments)]
+pub fn disable_delay(
+    time: &[f64],
+    input: &[f64],
+    current: &[f64],
+    input_edge: Edge,
+    vdd: f64,
+    input_threshold: f64,
+    fraction: f64,
+    from: f64,
+    to: f64,
+) -> Result<DisableMeasure> {
+    ensure!(
+        time.len() == input.len() && time.len() == current.len(),
+        "time has {} samples, input {}, current {}",
+        time.len(),
+        input.len(),
+        current.len()
+    );
+    for (name, values) in [("time", time), ("input", input), ("current", current)] {
+        if let Some(k) = values.iter().position(|value| !value.is_finite()) {
+            bail!("{name} sample {k} is not a finite number ({})", values[k]);
+        }
+    }
+    ensure!(
+        vdd.is_finite() && vdd > 0.0,
+        "supply {vdd} V is not positive"
+    );
+    ensure!(
+        0.0 < input_threshold && input_threshold < 1.0,
+        "input threshold {input_threshold} is not between 0 and 1"
+    );
+    ensure!(
+        0.0 < fraction && fraction < 1.0,
+        "current fraction {fraction} is not between 0 and 1"
+    );
+    let (from, to) = window(time, input, from, to)?;
+
+    // enabled current
+    let rail = match input_edge {
+        Edge::Rise => 0.0,
+        Edge::Fall => vdd,
+    };
+    let start = interpolate(time, input, from);
+    ensure!(
+        (start - rail).abs() <= INPUT_AT_REST * vdd,
+        "input is at {start:.4} V at {from:e} s, not at rest on {rail} V before its {input_edge} edge"
+    );
+    let enabled = interpolate(time, current, from);
+    ensure!(
+        enabled.abs() >= ENABLED_CURRENT_FLOOR,
+        "enabled current {enabled:e} A at {from:e} s is below the {ENABLED_CURRENT_FLOOR:e} A floor"
+    );
+
+    // input crossing
+    let input_crossing = crossing(time, input, input_threshold * vdd, input_edge, from)
+        .filter(|&t| t <= to)
+        .ok_or_else(|| {
+            anyhow!(
+                "no {input_edge} {}% input crossing ({:.4} V) between {from:e} s and {to:e} s",
+                input_threshold * 100.0,
+                input_threshold * vdd
+            )
+        })?;
+
+    // end of the fall
+    let level = fraction * enabled.abs();
+    let points: Vec<(f64, f64)> = std::iter::once((from, enabled))
+        .chain(inside(time, from, to).map(|k| (time[k], current[k])))
+        .chain(std::iter::once((to, interpolate(time, current, to))))
+        .collect();
+    let mut falls = points
+        .windows(2)
+        .filter_map(|pair| falls_to(pair[0].0, pair[0].1, pair[1].0, pair[1].1, level));
+    let end = if interpolate(time, current, input_crossing).abs() > level {
+        falls.find(|&t| t > input_crossing)
+    } else {
+        falls.take_while(|&t| t <= input_crossing).last()
+    };
+    let end = end.ok_or_else(|| {
+        let lowest = points
+            .iter()
+            .filter(|point| point.0 >= input_crossing)
+            .map(|point| point.1.abs())
+            .fold(f64::INFINITY, f64::min);
+        anyhow!(
+            "current never falls to {}% of its enabled {enabled:e} A between the input crossing at {input_crossing:e} s and {to:e} s (lowest {:.2}%)",
+            fraction * 100.0,
+            100.0 * lowest / enabled.abs()
+        )
+    })?;
+
+    Ok(DisableMeasure {
+        delay: end - input_crossing,
+        enabled_current: enabled,
+        input_crossing,
+    })
+}
+
 // ---- Tests ------------------------------------------------------------------
 
 #[cfg(test)]
@@ -779,6 +921,246 @@ mod tests {
         near(value_at(&time, &current, 3e-10).unwrap(), 1e-3, 0.0);
         assert!(integrate(&time, &current, 0.0, 3.0001e-10).is_err());
         assert!(value_at(&time, &current, -1e-14).is_err());
+    }
+
+    // ---- three-state disable ----
+
+    const TAU: f64 = 40.0 * PS;
+
+    // Input ramp 50 ps to 150 ps (crossing at 100 ps) on a 1 ps grid, with a
+    // current held at enabled until start, then decaying towards floor times
+    // enabled
+    fn decay(edge: Edge, enabled: f64, start: f64, floor: f64) -> (Vec<f64>, Vec<f64>, Vec<f64>) {
+        let time: Vec<f64> = (0..=600).map(|t| t as f64 * PS).collect();
+        let input = time
+            .iter()
+            .map(|&t| {
+                let rising = (1.8 * (t - 50.0 * PS) / (100.0 * PS)).clamp(0.0, 1.8);
+                match edge {
+                    Edge::Rise => rising,
+                    Edge::Fall => 1.8 - rising,
+                }
+            })
+            .collect();
+        let current = time
+            .iter()
+            .map(|&t| {
+                let tail = (-(t - start).max(0.0) / TAU).exp();
+                enabled * (floor + (1.0 - floor) * tail)
+            })
+            .collect();
+        (time, input, current)
+    }
+
+    fn disable(time: &[f64], input: &[f64], current: &[f64], edge: Edge) -> Result<DisableMeasure> {
+        disable_delay(time, input, current, edge, 1.8, 0.5, 0.1, 0.0, 600.0 * PS)
+    }
+
+    #[test]
+    fn disable_delay_of_recorded_ebufn_4() {
+        let path =
+            Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/disable/ebufn_4_te_b_rise.txt");
+        let wave = Waveform::read(&path).unwrap();
+        let time = &wave.time;
+        let input = wave.column("v(te_b)").unwrap();
+        let last = time[time.len() - 1];
+
+        // A high sources current into the 0.9 V source, A low sinks it
+        for (name, sense) in [("i(vz_high)", 1.0), ("i(vz_low)", -1.0)] {
+            let current = wave.column(name).unwrap();
+            let measured =
+                disable_delay(time, input, current, Edge::Rise, 1.8, 0.5, 0.1, 0.0, last).unwrap();
+            println!(
+                "{name}: enabled {:.2} uA, delay {:.3} ps",
+                measured.enabled_current * 1e6,
+                measured.delay / PS
+            );
+            assert_eq!(measured.enabled_current, current[0]);
+            assert_eq!(measured.enabled_current.signum(), sense);
+
+            // ramp from 50 ps over 100 ps / 0.6
+            near(measured.input_crossing, (50.0 + 50.0 / 0.6) * PS, 1e-3 * PS);
+
+            // raw samples, first at or past each level
+            let crossed = time.iter().zip(input).position(|(_, &v)| v >= 0.9).unwrap();
+            let fallen = (crossed..time.len())
+                .find(|&k| current[k].abs() <= 0.1 * current[0].abs())
+                .unwrap();
+            let end = measured.input_crossing + measured.delay;
+            assert!(measured.delay > 0.0, "delay {:e} s", measured.delay);
+            assert!(
+                time[fallen - 1] < end && end <= time[fallen],
+                "end {end:e} s, samples {:e} s and {:e} s",
+                time[fallen - 1],
+                time[fallen]
+            );
+            near(measured.delay, time[fallen] - time[crossed], 3.0 * PS);
+        }
+    }
+
+    #[test]
+    fn disable_delay_of_exponential_decay() {
+        let expected = TAU * 10f64.ln();
+        for edge in [Edge::Rise, Edge::Fall] {
+            for enabled in [213.7e-6, -636.9e-6] {
+                let (time, input, current) = decay(edge, enabled, 100.0 * PS, 0.0);
+                let measured = disable(&time, &input, &current, edge).unwrap();
+                near(measured.input_crossing, 100.0 * PS, 1e-6 * PS);
+                near(measured.delay, expected, 0.1 * PS);
+                assert_eq!(measured.enabled_current, enabled);
+            }
+        }
+    }
+
+    #[test]
+    fn disable_delay_before_the_crossing_is_negative() {
+        // decay from 60 ps reaches 10% at 60 ps + tau ln 10, before the crossing
+        let (time, input, current) = decay(Edge::Rise, 213.7e-6, 60.0 * PS, 0.0);
+        let measured = disable(&time, &input, &current, Edge::Rise).unwrap();
+        near(
+            measured.delay,
+            60.0 * PS + TAU * 10f64.ln() - 100.0 * PS,
+            0.1 * PS,
+        );
+    }
+
+    #[test]
+    fn disable_delay_through_zero_in_one_step() {
+        let time = [0.0, 1.0, 2.0, 3.0, 4.0];
+        let input = [0.0, 0.0, 1.8, 1.8, 1.8];
+        let current = [1e-3, 1e-3, 1e-3, -1e-3, -1e-3];
+        let measured =
+            disable_delay(&time, &input, &current, Edge::Rise, 1.8, 0.5, 0.1, 0.0, 4.0).unwrap();
+
+        // input crosses at 1.5, current passes +10% at 2.45
+        near(measured.delay, 2.45 - 1.5, 1e-12);
+    }
+
+    #[test]
+    fn disable_delay_at_the_fraction_limit() {
+        for enabled in [213.7e-6, -636.9e-6] {
+            let (time, input, current) = decay(Edge::Rise, enabled, 100.0 * PS, 0.095);
+            let measured = disable(&time, &input, &current, Edge::Rise).unwrap();
+            near(measured.delay, TAU * (0.905f64 / 0.005).ln(), 0.1 * PS);
+
+            let (time, input, current) = decay(Edge::Rise, enabled, 100.0 * PS, 0.105);
+            let error = error_text(disable(&time, &input, &current, Edge::Rise));
+            assert!(
+                error.contains("never falls to 10%") && error.contains("10.50%"),
+                "{error}"
+            );
+        }
+
+        let (time, input, current) = decay(Edge::Rise, 213.7e-6, 100.0 * PS, 1.0);
+        let error = error_text(disable(&time, &input, &current, Edge::Rise));
+        assert!(error.contains("never falls"), "{error}");
+    }
+
+    #[test]
+    fn disable_delay_at_the_current_floor() {
+        for enabled in [1.01e-6, -1.01e-6] {
+            let (time, input, current) = decay(Edge::Rise, enabled, 100.0 * PS, 0.0);
+            assert!(disable(&time, &input, &current, Edge::Rise).is_ok());
+        }
+        for enabled in [0.99e-6, -0.99e-6, 0.0] {
+            let (time, input, current) = decay(Edge::Rise, enabled, 100.0 * PS, 0.0);
+            let error = error_text(disable(&time, &input, &current, Edge::Rise));
+            assert!(error.contains("floor"), "{error}");
+        }
+    }
+
+    #[test]
+    fn disable_delay_needs_the_input_at_rest_and_crossing() {
+        let (time, input, current) = decay(Edge::Rise, 213.7e-6, 100.0 * PS, 0.0);
+        let measure = |input: &[f64], edge: Edge, from: f64, to: f64| {
+            disable_delay(&time, input, &current, edge, 1.8, 0.5, 0.1, from, to)
+        };
+
+        // 1% of vdd is reached 1 ps into the ramp
+        assert!(measure(&input, Edge::Rise, 50.9 * PS, 600.0 * PS).is_ok());
+        let error = error_text(measure(&input, Edge::Rise, 51.1 * PS, 600.0 * PS));
+        assert!(error.contains("not at rest"), "{error}");
+        let error = error_text(measure(&input, Edge::Fall, 0.0, 600.0 * PS));
+        assert!(error.contains("not at rest"), "{error}");
+
+        // stalls at 49% of vdd, or crosses after the window
+        let stalled: Vec<f64> = input.iter().map(|value| value.min(0.882)).collect();
+        let error = error_text(measure(&stalled, Edge::Rise, 0.0, 600.0 * PS));
+        assert!(error.contains("no rising 50% input crossing"), "{error}");
+        let error = error_text(measure(&input, Edge::Rise, 0.0, 99.0 * PS));
+        assert!(error.contains("no rising 50% input crossing"), "{error}");
+    }
+
+    #[test]
+    fn disable_delay_rejects_garbled_input() {
+        let (time, input, current) = decay(Edge::Rise, 213.7e-6, 100.0 * PS, 0.0);
+        let n = time.len();
+
+        let error = error_text(disable(&[], &[], &[], Edge::Rise));
+        assert!(error.contains("no samples"), "{error}");
+        for (a, b, c) in [(n - 1, n, n), (n, n - 1, n), (n, n, n - 1)] {
+            let error = error_text(disable(&time[..a], &input[..b], &current[..c], Edge::Rise));
+            assert!(error.contains("samples"), "{error}");
+        }
+
+        for column in 0..3 {
+            let mut vectors = [time.clone(), input.clone(), current.clone()];
+            vectors[column][120] = f64::NAN;
+            let error = error_text(disable(&vectors[0], &vectors[1], &vectors[2], Edge::Rise));
+            assert!(
+                error.contains("sample 120 is not a finite number"),
+                "{error}"
+            );
+        }
+
+        assert!(disable_delay(
+            &time,
+            &input,
+            &current,
+            Edge::Rise,
+            1.8,
+            0.5,
+            1.0,
+            0.0,
+            600.0 * PS
+        )
+        .is_err());
+        assert!(disable_delay(
+            &time,
+            &input,
+            &current,
+            Edge::Rise,
+            1.8,
+            0.0,
+            0.1,
+            0.0,
+            600.0 * PS
+        )
+        .is_err());
+        assert!(disable_delay(
+            &time,
+            &input,
+            &current,
+            Edge::Rise,
+            0.0,
+            0.5,
+            0.1,
+            0.0,
+            600.0 * PS
+        )
+        .is_err());
+        assert!(disable_delay(
+            &time,
+            &input,
+            &current,
+            Edge::Rise,
+            1.8,
+            0.5,
+            0.1,
+            0.0,
+            601.0 * PS
+        )
+        .is_err());
     }
 
     // ---- settling ----

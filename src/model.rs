@@ -108,6 +108,8 @@ pub struct ArcModel {
     /// slowest side state at each grid entry, by output edge
     pub slowest_rise: Vec<Vec<usize>>,
     pub slowest_fall: Vec<Vec<usize>>,
+    /// side states run on the full grid; the others have their screening points only
+    pub full_grid_states: Vec<usize>,
 }
 
 impl ArcModel {
