@@ -263,12 +263,16 @@ impl Sense {
 #[serde(rename_all = "snake_case")]
 pub enum TimingType {
     Combinational,
+    ThreeStateEnable,
+    ThreeStateDisable,
 }
 
 impl TimingType {
     pub fn liberty(&self) -> &'static str {
         match self {
             TimingType::Combinational => "combinational",
+            TimingType::ThreeStateEnable => "three_state_enable",
+            TimingType::ThreeStateDisable => "three_state_disable",
         }
     }
 }
@@ -277,6 +281,9 @@ impl TimingType {
 #[derive(Clone, Debug, PartialEq, Eq, PartialOrd, Ord, Serialize, Deserialize)]
 pub struct SideState {
     pub levels: BTreeMap<String, bool>,
+    /// the level a three-state output is driven to while enabled, for enable and disable arcs
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub driven: Option<bool>,
 }
 
 impl SideState {
@@ -312,7 +319,10 @@ pub struct Arc {
 
 impl Arc {
     pub fn key(&self) -> String {
-        format!("{}-{}-{}", self.related_pin, self.output, self.sense.liberty())
+        match self.timing_type {
+            TimingType::Combinational => format!("{}-{}-{}", self.related_pin, self.output, self.sense.liberty()),
+            other => format!("{}-{}-{}-{}", self.related_pin, self.output, self.sense.liberty(), other.liberty()),
+        }
     }
 }
 
@@ -320,12 +330,13 @@ impl Arc {
 pub fn enumerate(cell: &Cell) -> Result<Vec<Arc>> {
     let mut arcs = Vec::new();
     for output in &cell.outputs {
-        if output.three_state.is_some() {
-            bail!("{}: three-state output {} is not characterised yet", cell.name, output.name);
-        }
         let function = parse(&output.function)?;
+        let three_state = output.three_state.as_deref().map(parse).transpose()?;
         let mut used = Vec::new();
         function.pins(&mut used);
+        if let Some(t) = &three_state {
+            t.pins(&mut used);
+        }
         for pin in &used {
             if !cell.inputs.contains(pin) {
                 bail!("{}: function of {} names {}, which is not an input", cell.name, output.name, pin);
@@ -333,30 +344,38 @@ pub fn enumerate(cell: &Cell) -> Result<Vec<Arc>> {
         }
         for related in &cell.inputs {
             let others: Vec<&String> = cell.inputs.iter().filter(|p| *p != related).collect();
-            let mut by_sense: BTreeMap<Sense, Vec<SideState>> = BTreeMap::new();
+            let mut by_kind: BTreeMap<(TimingType, Sense), Vec<SideState>> = BTreeMap::new();
             for code in 0..(1u32 << others.len()) {
                 let mut levels: BTreeMap<String, bool> = BTreeMap::new();
                 for (k, pin) in others.iter().enumerate() {
                     levels.insert((*pin).clone(), code >> (others.len() - 1 - k) & 1 == 1);
                 }
-                let side = SideState { levels: levels.clone() };
+                let side = SideState { levels: levels.clone(), driven: None };
                 levels.insert(related.clone(), false);
                 let low = function.eval(&levels)?;
+                let off_low = three_state.as_ref().map(|t| t.eval(&levels)).transpose()?.unwrap_or(false);
                 levels.insert(related.clone(), true);
                 let high = function.eval(&levels)?;
-                if low != high {
-                    let sense = if high { Sense::PositiveUnate } else { Sense::NegativeUnate };
-                    by_sense.entry(sense).or_default().push(side);
+                let off_high = three_state.as_ref().map(|t| t.eval(&levels)).transpose()?.unwrap_or(false);
+
+                // A pin that switches the driver on and off gives an enable and a disable arc
+                if off_low != off_high {
+                    let driven = if off_high { low } else { high };
+                    let enable = if off_high { Sense::NegativeUnate } else { Sense::PositiveUnate };
+                    let disable = if off_high { Sense::PositiveUnate } else { Sense::NegativeUnate };
+                    let state = SideState { levels: side.levels.clone(), driven: Some(driven) };
+                    by_kind.entry((TimingType::ThreeStateEnable, enable)).or_default().push(state.clone());
+                    by_kind.entry((TimingType::ThreeStateDisable, disable)).or_default().push(state);
+                    continue;
                 }
+                if off_low || low == high {
+                    continue;
+                }
+                let sense = if high { Sense::PositiveUnate } else { Sense::NegativeUnate };
+                by_kind.entry((TimingType::Combinational, sense)).or_default().push(side);
             }
-            for (sense, states) in by_sense {
-                arcs.push(Arc {
-                    related_pin: related.clone(),
-                    output: output.name.clone(),
-                    sense,
-                    timing_type: TimingType::Combinational,
-                    states,
-                });
+            for ((timing_type, sense), states) in by_kind {
+                arcs.push(Arc { related_pin: related.clone(), output: output.name.clone(), sense, timing_type, states });
             }
         }
     }
@@ -511,9 +530,26 @@ mod tests {
             assert_eq!(got, want, "{}", name);
         }
 
-        // three-state outputs are refused until their arcs are built
-        let error = enumerate(config.cells.cell("ebufn_4").unwrap()).unwrap_err();
-        assert!(format!("{:#}", error).contains("three"), "{:#}", error);
+        // ebufn_4: A passes with TE_B low; TE_B enables on its fall and disables on its rise, with Z at A
+        let arcs = enumerate(config.cells.cell("ebufn_4").unwrap()).unwrap();
+        let mut got: Vec<(String, &str, &str, Vec<String>, Vec<Option<bool>>)> = arcs
+            .iter()
+            .map(|a| {
+                let labels = a.states.iter().map(|s| s.label()).collect();
+                let driven = a.states.iter().map(|s| s.driven).collect();
+                (a.related_pin.clone(), a.sense.liberty(), a.timing_type.liberty(), labels, driven)
+            })
+            .collect();
+        got.sort();
+        let both = vec!["A=0".to_string(), "A=1".to_string()];
+        assert_eq!(
+            got,
+            vec![
+                ("A".to_string(), "positive_unate", "combinational", vec!["TE_B=0".to_string()], vec![None]),
+                ("TE_B".to_string(), "negative_unate", "three_state_enable", both.clone(), vec![Some(false), Some(true)]),
+                ("TE_B".to_string(), "positive_unate", "three_state_disable", both, vec![Some(false), Some(true)]),
+            ]
+        );
     }
 
     #[test]

@@ -115,6 +115,7 @@ pub struct Grid {
     pub step_max_ps: f64,
     pub settle_tolerance: f64,
     pub screening_share: f64,
+    pub disable_share: f64,
     pub capacitance_slew_point: usize,
     pub capacitance_load_point: usize,
 }
@@ -142,6 +143,7 @@ impl Grid {
             ("step_min_ps", self.step_min_ps),
             ("step_max_ps", self.step_max_ps),
             ("screening_share", self.screening_share),
+            ("disable_share", self.disable_share),
         ];
         for (key, value) in positive {
             if !(value.is_finite() && value > 0.0) {

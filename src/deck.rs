@@ -35,6 +35,7 @@ pub struct ArcDeck {
     pub t0: String,
     pub inputs: Vec<String>,
     pub outputs: Vec<String>,
+    pub three_state: Vec<String>,
     pub supplies: Vec<Supply>,
     pub ports: Vec<String>,
     pub points: Vec<DeckPoint>,
@@ -97,6 +98,7 @@ mod tests {
             t0: number(2e-11),
             inputs: vec!["A".into(), "B".into()],
             outputs: vec!["Y".into()],
+            three_state: Vec::new(),
             supplies: vec![Supply { pin: "VPWR".into(), level: "{vdd}".into() }],
             ports: vec!["A".into(), "B".into(), "VGND".into(), "VNB".into(), "VPB".into(), "VPWR".into(), "Y".into()],
             points: vec![DeckPoint {

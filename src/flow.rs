@@ -2,7 +2,7 @@
 // flow.rs  characterisation of a set of cells at one corner
 // ---------------------------------------------------------------------------
 
-use crate::arcs::{self, Arc, Sense};
+use crate::arcs::{self, Arc, Sense, TimingType};
 use crate::config::{Cell, Config, Corner, Grid};
 use crate::deck::{self, ArcDeck, DeckPoint, PointCommands, Supply};
 use crate::extract::{self, Extraction};
@@ -11,7 +11,10 @@ use crate::kit::{self, KitHeader};
 use crate::measure::{self, Edge, Waveform};
 use crate::session::Session;
 use crate::spice::{self, Job};
-use crate::model::{ArcModel, CellModel, EdgeMeasure, InputModel, OutputModel, PointMeasure, PointRecord, PointSpec, Quantity, TableGroup, TableModel, Variable};
+use crate::model::{
+    ArcModel, CellModel, DisableRecord, EdgeMeasure, InputModel, Measure, OutputModel, PointKind, PointMeasure, PointRecord, PointSpec, Quantity, TableGroup,
+    TableModel, Variable,
+};
 use crate::table::Table2;
 use anyhow::{bail, Context, Result};
 use rayon::prelude::*;
@@ -79,82 +82,160 @@ fn fraction(pct: f64) -> f64 {
     pct / 100.0
 }
 
-/// Measures one point's waveform file: both input edges, each with its output edge
-pub fn measure_point(
-    path: &Path,
+struct Columns<'a> {
+    time: &'a [f64],
+    input: &'a [f64],
+    output: &'a [f64],
+    input_current: &'a [f64],
+    supply_current: &'a [f64],
+}
+
+// One output edge in a window, with its shape and the charges of the window
+#[allow(clippy::too_many_arguments)]
+fn edge_in_window(
+    columns: &Columns,
     header: &KitHeader,
     vdd: f64,
-    arc: &Arc,
-    point: &PointSpec,
+    input_edge: Edge,
+    output_edge: Edge,
+    from: f64,
+    to: f64,
     settle_tolerance: f64,
-) -> Result<PointMeasure> {
+) -> Result<EdgeMeasure> {
+    let time = columns.time;
+    let (in_mid, in_low, in_high) = match input_edge {
+        Edge::Rise => (header.input_threshold_pct_rise, header.slew_lower_threshold_pct_rise, header.slew_upper_threshold_pct_rise),
+        Edge::Fall => (header.input_threshold_pct_fall, header.slew_lower_threshold_pct_fall, header.slew_upper_threshold_pct_fall),
+    };
+    let (out_mid, out_low, out_high) = match output_edge {
+        Edge::Rise => (header.output_threshold_pct_rise, header.slew_lower_threshold_pct_rise, header.slew_upper_threshold_pct_rise),
+        Edge::Fall => (header.output_threshold_pct_fall, header.slew_lower_threshold_pct_fall, header.slew_upper_threshold_pct_fall),
+    };
+    let derate = header.slew_derate_from_library;
+    let input = measure::transition(time, columns.input, input_edge, 0.0, vdd, fraction(in_mid), fraction(in_low), fraction(in_high), derate, from)
+        .context("input edge")?;
+    let output = measure::transition(time, columns.output, output_edge, 0.0, vdd, fraction(out_mid), fraction(out_low), fraction(out_high), derate, from)
+        .with_context(|| format!("output {:?} edge after the input {:?} edge", output_edge, input_edge))?;
+    if output.t50 > to {
+        bail!("output {:?} edge crosses its threshold after the window ends", output_edge);
+    }
+    let shape = measure::extremes(time, columns.output, from, to)?;
+    let target = if output_edge == Edge::Rise { vdd } else { 0.0 };
+    if !measure::settled(shape.final_value, target, vdd, settle_tolerance) {
+        bail!("output has not settled by {:.4e} s: {:.4} V against {:.4} V", to, shape.final_value, target);
+    }
+    Ok(EdgeMeasure {
+        output_edge: if output_edge == Edge::Rise { "rise".into() } else { "fall".into() },
+        delay: output.t50 - input.t50,
+        slew: output.slew,
+        start_voltage: shape.start,
+        final_voltage: shape.final_value,
+        min_voltage: shape.lowest,
+        min_time: shape.lowest_time,
+        max_voltage: shape.highest,
+        max_time: shape.highest_time,
+        swing: shape.swing,
+        input_charge: -measure::integrate(time, columns.input_current, from, to)?,
+        supply_charge: -measure::integrate(time, columns.supply_current, from, to)?,
+    })
+}
+
+// The waveform and its two windows, one for each edge of the related pin
+fn read_point(path: &Path, header: &KitHeader, point: &PointSpec) -> Result<(Waveform, [(f64, f64); 2])> {
     let wave = Waveform::read(path)?;
-    let time = &wave.time;
-    let vin = wave.column(&format!("v({})", arc.related_pin.to_ascii_lowercase()))?;
-    let vout = wave.column(&format!("v({})", arc.output.to_ascii_lowercase()))?;
-    let isupply = wave.column("i(vsup_vpwr)")?;
-    let ipin = wave.column(&format!("i(vpin_{})", arc.related_pin.to_ascii_lowercase()))?;
     let full = full_swing(header, point.slew);
     let stop = stop_time(header, point);
-    let end = *time.last().context("empty waveform")?;
+    let end = *wave.time.last().context("empty waveform")?;
     if end < stop * (1.0 - 1e-6) {
         bail!("transient ended at {:.4e} s, before its stop time {:.4e} s", end, stop);
     }
     let middle = T0 + full + point.hold;
-    let windows = [(Edge::Rise, T0, middle), (Edge::Fall, middle, stop)];
+    Ok((wave, [(T0, middle), (middle, stop)]))
+}
+
+/// Measures one point's waveform file: both input edges, each with its output edge
+pub fn measure_point(path: &Path, header: &KitHeader, vdd: f64, arc: &Arc, point: &PointSpec, settle_tolerance: f64) -> Result<PointMeasure> {
+    let (wave, windows) = read_point(path, header, point)?;
+    let columns = Columns {
+        time: &wave.time,
+        input: wave.column(&format!("v({})", arc.related_pin.to_ascii_lowercase()))?,
+        output: wave.column(&format!("v({})", arc.output.to_ascii_lowercase()))?,
+        input_current: wave.column(&format!("i(vpin_{})", arc.related_pin.to_ascii_lowercase()))?,
+        supply_current: wave.column("i(vsup_vpwr)")?,
+    };
     let mut edges = Vec::new();
-    for (input_edge, from, to) in windows {
+    for (input_edge, (from, to)) in [Edge::Rise, Edge::Fall].into_iter().zip(windows) {
         let output_edge = match (input_edge, arc.sense) {
             (e, Sense::PositiveUnate) => e,
             (Edge::Rise, Sense::NegativeUnate) => Edge::Fall,
             (Edge::Fall, Sense::NegativeUnate) => Edge::Rise,
         };
-        let (in_mid, in_low, in_high) = match input_edge {
-            Edge::Rise => (header.input_threshold_pct_rise, header.slew_lower_threshold_pct_rise, header.slew_upper_threshold_pct_rise),
-            Edge::Fall => (header.input_threshold_pct_fall, header.slew_lower_threshold_pct_fall, header.slew_upper_threshold_pct_fall),
-        };
-        let (out_mid, out_low, out_high) = match output_edge {
-            Edge::Rise => (header.output_threshold_pct_rise, header.slew_lower_threshold_pct_rise, header.slew_upper_threshold_pct_rise),
-            Edge::Fall => (header.output_threshold_pct_fall, header.slew_lower_threshold_pct_fall, header.slew_upper_threshold_pct_fall),
-        };
-        let derate = header.slew_derate_from_library;
-        let input = measure::transition(time, vin, input_edge, 0.0, vdd, fraction(in_mid), fraction(in_low), fraction(in_high), derate, from)
-            .context("input edge")?;
-        let output = measure::transition(time, vout, output_edge, 0.0, vdd, fraction(out_mid), fraction(out_low), fraction(out_high), derate, from)
-            .with_context(|| format!("output {:?} edge after the input {:?} edge", output_edge, input_edge))?;
-        if output.t50 > to {
-            bail!("output {:?} edge crosses its threshold after the window ends", output_edge);
-        }
-        let shape = measure::extremes(time, vout, from, to)?;
-        let target = if output_edge == Edge::Rise { vdd } else { 0.0 };
-        if !measure::settled(shape.final_value, target, vdd, settle_tolerance) {
-            bail!(
-                "output has not settled by {:.4e} s: {:.4} V against {:.4} V",
-                to,
-                shape.final_value,
-                target
-            );
-        }
-        let input_charge = -measure::integrate(time, ipin, from, to)?;
-        let supply_charge = -measure::integrate(time, isupply, from, to)?;
-        edges.push(EdgeMeasure {
-            output_edge: if output_edge == Edge::Rise { "rise".into() } else { "fall".into() },
-            delay: output.t50 - input.t50,
-            slew: output.slew,
-            start_voltage: shape.start,
-            final_voltage: shape.final_value,
-            min_voltage: shape.lowest,
-            min_time: shape.lowest_time,
-            max_voltage: shape.highest,
-            max_time: shape.highest_time,
-            swing: shape.swing,
-            input_charge,
-            supply_charge,
-        });
+        edges.push(edge_in_window(&columns, header, vdd, input_edge, output_edge, from, to, settle_tolerance)?);
     }
     let input_fall = edges.pop().unwrap();
     let input_rise = edges.pop().unwrap();
     Ok(PointMeasure { input_rise, input_fall })
+}
+
+// The related pin's first edge turns a three-state driver off when it moves to this level
+fn disabling_level(arc: &Arc) -> Result<bool> {
+    match arc.timing_type {
+        TimingType::ThreeStateEnable => Ok(arc.sense == Sense::NegativeUnate),
+        TimingType::ThreeStateDisable => Ok(arc.sense == Sense::PositiveUnate),
+        TimingType::Combinational => bail!("arc {} does not switch a three-state driver", arc.key()),
+    }
+}
+
+/// Measures a point of any kind; enable, disable and capacitance points are read in the first window only
+pub fn measure_any(path: &Path, header: &KitHeader, vdd: f64, arc: &Arc, point: &PointSpec, grid: &Grid) -> Result<Measure> {
+    if point.kind == PointKind::Edges {
+        return Ok(Measure::Edges(measure_point(path, header, vdd, arc, point, grid.settle_tolerance)?));
+    }
+    let (wave, windows) = read_point(path, header, point)?;
+    let output = arc.output.to_ascii_lowercase();
+    let related = arc.related_pin.to_ascii_lowercase();
+    let input_current = wave.column(&format!("i(vpin_{})", related))?;
+    let (from, to) = windows[0];
+    match point.kind {
+        PointKind::Enable => {
+            let columns = Columns {
+                time: &wave.time,
+                input: wave.column(&format!("v({})", related))?,
+                output: wave.column(&format!("v({})", output))?,
+                input_current,
+                supply_current: wave.column("i(vsup_vpwr)")?,
+            };
+            let input_edge = if disabling_level(arc)? { Edge::Fall } else { Edge::Rise };
+            let driven = arc.states[point.state].driven.context("enable state without a driven level")?;
+            let output_edge = if driven { Edge::Rise } else { Edge::Fall };
+            Ok(Measure::Enable(edge_in_window(&columns, header, vdd, input_edge, output_edge, from, to, grid.settle_tolerance)?))
+        }
+        PointKind::Disable => {
+            let input_edge = if disabling_level(arc)? { Edge::Rise } else { Edge::Fall };
+            let threshold = match input_edge {
+                Edge::Rise => header.input_threshold_pct_rise,
+                Edge::Fall => header.input_threshold_pct_fall,
+            };
+            let input = wave.column(&format!("v({})", related))?;
+            let current = wave.column(&format!("i(vhold_{})", output))?;
+            let found = measure::disable_delay(&wave.time, input, current, input_edge, vdd, fraction(threshold), grid.disable_share, from, to)?;
+            Ok(Measure::Disable(DisableRecord {
+                delay: found.delay,
+                enabled_current: found.enabled_current,
+                input_charge: -measure::integrate(&wave.time, input_current, from, to)?,
+            }))
+        }
+        PointKind::Capacitance => {
+            let current = wave.column(&format!("i(vhold_{})", output))?;
+            let rise = -measure::integrate(&wave.time, current, windows[0].0, windows[0].1)? / vdd;
+            let fall = -measure::integrate(&wave.time, current, windows[1].0, windows[1].1)? / -vdd;
+            if !(rise > 0.0 && fall > 0.0) {
+                bail!("three-state output capacitance by charge is not positive: rise {:.4e} F, fall {:.4e} F", rise, fall);
+            }
+            Ok(Measure::Capacitance { rise, fall })
+        }
+        PointKind::Edges => unreachable!(),
+    }
 }
 
 // ---------------------------------------------------------------------------
@@ -166,6 +247,8 @@ pub fn point_file(id: usize) -> String {
 }
 
 fn deck_points(corner: &Corner, setup: &CellSetup, header: &KitHeader, points: &[PointSpec], light_load: f64) -> Result<Vec<DeckPoint>> {
+    let vdd = corner.vdd;
+    let level = |high: bool| if high { vdd } else { 0.0 };
     let mut deck_points = Vec::new();
     for point in points {
         let arc = &setup.arcs[point.arc];
@@ -174,19 +257,58 @@ fn deck_points(corner: &Corner, setup: &CellSetup, header: &KitHeader, points: &
             ("full".to_string(), deck::number(full_swing(header, point.slew))),
             ("hold".to_string(), deck::number(point.hold)),
         ];
+
+        // The related pin's first edge: up for both edges of an arc, to the driver's off level for a
+        // disable, away from it for an enable, and held off while the output's charge is measured
+        let (first, second) = match point.kind {
+            PointKind::Edges => (false, true),
+            PointKind::Enable => (disabling_level(arc)?, !disabling_level(arc)?),
+            PointKind::Disable => (!disabling_level(arc)?, disabling_level(arc)?),
+            PointKind::Capacitance => (disabling_level(arc)?, disabling_level(arc)?),
+        };
         for pin in &setup.cell.inputs {
             let (lo, hi) = if *pin == arc.related_pin {
-                (0.0, corner.vdd)
+                (level(first), level(second))
             } else {
-                let level = if *state.levels.get(pin).with_context(|| format!("state lacks {}", pin))? { corner.vdd } else { 0.0 };
-                (level, level)
+                let high = *state.levels.get(pin).with_context(|| format!("state lacks {}", pin))?;
+                (level(high), level(high))
             };
             params.push((format!("lo_{}", pin), deck::number(lo)));
             params.push((format!("hi_{}", pin), deck::number(hi)));
         }
         for output in &setup.cell.outputs {
-            let load = if output.name == arc.output { point.load } else { light_load };
+            let own = output.name == arc.output;
+            let load = match point.kind {
+                _ if !own => light_load,
+                PointKind::Capacitance => 0.0,
+                _ => point.load,
+            };
             params.push((format!("cl_{}", output.name), deck::number(load)));
+            if output.three_state.is_none() {
+                continue;
+            }
+
+            // Three-state pin: its level at the operating point, and the holding source
+            let (initial, resistance, hold_lo, hold_hi) = match point.kind {
+                _ if !own => bail!("{}: a point of output {} would leave three-state output {} unset", setup.cell.name, arc.output, output.name),
+                PointKind::Edges => (level(arc.sense == Sense::NegativeUnate), 1e12, 0.0, 0.0),
+                PointKind::Enable => (level(!state.driven.context("enable state without a driven level")?), 1e12, 0.0, 0.0),
+                PointKind::Disable => (0.5 * vdd, 1e-3, 0.5 * vdd, 0.5 * vdd),
+                PointKind::Capacitance => (0.0, 1e-3, 0.0, vdd),
+            };
+            params.push((format!("ic_{}", output.name), deck::number(initial)));
+            params.push((format!("rhold_{}", output.name), deck::number(resistance)));
+            params.push((format!("hlo_{}", output.name), deck::number(hold_lo)));
+            params.push((format!("hhi_{}", output.name), deck::number(hold_hi)));
+        }
+        let mut vectors = vec![
+            format!("v({})", arc.related_pin),
+            format!("v({})", arc.output),
+            "i(vsup_VPWR)".into(),
+            format!("i(vpin_{})", arc.related_pin),
+        ];
+        if matches!(point.kind, PointKind::Disable | PointKind::Capacitance) {
+            vectors.push(format!("i(vhold_{})", arc.output));
         }
         deck_points.push(DeckPoint {
             id: point.id,
@@ -194,12 +316,7 @@ fn deck_points(corner: &Corner, setup: &CellSetup, header: &KitHeader, points: &
             step: deck::number(point.step),
             stop: deck::number(stop_time(header, point)),
             file: point_file(point.id),
-            vectors: vec![
-                format!("v({})", arc.related_pin),
-                format!("v({})", arc.output),
-                "i(vsup_VPWR)".into(),
-                format!("i(vpin_{})", arc.related_pin),
-            ],
+            vectors,
         });
     }
     Ok(deck_points)
@@ -228,6 +345,7 @@ fn arc_deck(settings: &Settings, corner: &Corner, config: &Config, setup: &CellS
         t0: deck::number(T0),
         inputs: setup.cell.inputs.clone(),
         outputs: setup.cell.outputs.iter().map(|o| o.name.clone()).collect(),
+        three_state: setup.cell.outputs.iter().filter(|o| o.three_state.is_some()).map(|o| o.name.clone()).collect(),
         supplies,
         ports: setup.ports.clone(),
         points,
@@ -267,7 +385,7 @@ fn session_points(
     header: &KitHeader,
     grid: &Grid,
     points: &[PointSpec],
-) -> Result<Vec<std::result::Result<PointMeasure, String>>> {
+) -> Result<Vec<std::result::Result<Measure, String>>> {
     let light = grid.load_first_pf * 1e-12;
     let mut commands = String::new();
     for point in deck_points(corner, setup, header, points, light)? {
@@ -279,8 +397,7 @@ fn session_points(
         .iter()
         .map(|p| match &verdict[&p.id] {
             Err(reason) => Err(reason.clone()),
-            Ok(()) => measure_point(&session.dir.join(point_file(p.id)), header, corner.vdd, &setup.arcs[p.arc], p, grid.settle_tolerance)
-                .map_err(|e| format!("{:#}", e)),
+            Ok(()) => measure_any(&session.dir.join(point_file(p.id)), header, corner.vdd, &setup.arcs[p.arc], p, grid).map_err(|e| format!("{:#}", e)),
         })
         .collect())
 }
@@ -294,10 +411,10 @@ fn run_points(
     corner: &Corner,
     grid: &Grid,
     workers: usize,
-) -> Result<(Vec<BTreeMap<usize, std::result::Result<PointMeasure, String>>>, Vec<(usize, Option<f64>)>)> {
+) -> Result<(Vec<BTreeMap<usize, std::result::Result<Measure, String>>>, Vec<(usize, Option<f64>)>)> {
     let plain: Vec<Job> = jobs.iter().map(|(_, j, _)| j.clone()).collect();
     let results = spice::run_all(&plain, workers)?;
-    let mut out: Vec<BTreeMap<usize, std::result::Result<PointMeasure, String>>> = setups.iter().map(|_| BTreeMap::new()).collect();
+    let mut out: Vec<BTreeMap<usize, std::result::Result<Measure, String>>> = setups.iter().map(|_| BTreeMap::new()).collect();
     let mut times = Vec::new();
     for ((cell_index, job, points), result) in jobs.into_iter().zip(results) {
         let setup = &setups[cell_index];
@@ -312,8 +429,7 @@ fn run_points(
                 for p in &points {
                     let measured = match &r.points[&p.id] {
                         Err(reason) => Err(reason.clone()),
-                        Ok(()) => measure_point(&job.dir.join(point_file(p.id)), header, corner.vdd, &setup.arcs[p.arc], p, grid.settle_tolerance)
-                            .map_err(|e| format!("{:#}", e)),
+                        Ok(()) => measure_any(&job.dir.join(point_file(p.id)), header, corner.vdd, &setup.arcs[p.arc], p, grid).map_err(|e| format!("{:#}", e)),
                     };
                     out[cell_index].insert(p.id, measured);
                 }
@@ -397,18 +513,27 @@ struct SessionTimes {
 struct Prepared {
     search: LoadSearch,
     /// load index of each output
-    loads: BTreeMap<String, Vec<f64>>,
+    loads: BTreeMap<String, NetLoads>,
+    /// (rise, fall) capacitance of each three-state output with its driver off
+    own: BTreeMap<String, (f64, f64)>,
     /// every grid point of every side state
     points: Vec<PointSpec>,
     /// screening points, run in the session, by point id
-    screened: BTreeMap<usize, PointMeasure>,
+    screened: BTreeMap<usize, Measure>,
     /// side states given the full grid, for each arc
     full: Vec<Vec<usize>>,
     times: SessionTimes,
 }
 
-// Search points share the session's folder with the screening points, so they are numbered apart
+// Search and capacitance points share the session's folder with the screening points, so they are numbered apart
 const SEARCH_IDS: usize = 1_000_000;
+const CAPACITANCE_IDS: usize = 2_000_000;
+
+/// External loads that the deck applies and the table index, which differ for a three-state output
+struct NetLoads {
+    external: Vec<f64>,
+    index: Vec<f64>,
+}
 
 // Folder of a cell's session
 const SESSION: &str = "session";
@@ -427,13 +552,24 @@ fn all_states(setup: &CellSetup) -> Vec<(usize, usize)> {
     out
 }
 
-fn measured_or_fail(points: &[PointSpec], measured: Vec<std::result::Result<PointMeasure, String>>, setup: &CellSetup, what: &str) -> Result<Vec<PointMeasure>> {
+fn measured_or_fail(points: &[PointSpec], measured: Vec<std::result::Result<Measure, String>>, setup: &CellSetup, what: &str) -> Result<Vec<Measure>> {
     points
         .iter()
         .zip(measured)
         .map(|(p, m)| {
             let arc = &setup.arcs[p.arc];
             m.map_err(|e| anyhow::anyhow!("{} of {} state {}: {}", what, arc.key(), arc.states[p.state].label(), e))
+        })
+        .collect()
+}
+
+// Both edges of each measure, for the search's points
+fn both_edges(measures: Vec<Measure>) -> Result<Vec<PointMeasure>> {
+    measures
+        .into_iter()
+        .map(|m| match m {
+            Measure::Edges(edges) => Ok(edges),
+            other => bail!("a search point gave {:?}", other),
         })
         .collect()
 }
@@ -448,13 +584,14 @@ fn search_loads(session: &mut Session, settings: &Settings, config: &Config, cor
     let mut next_id = SEARCH_IDS;
     let mut point = |arc: usize, state: usize, slew: f64, load: f64, hold: f64, step: f64| {
         next_id += 1;
-        PointSpec { id: next_id - 1, arc, state, slew, load, hold, step, entry: None }
+        PointSpec { kind: PointKind::Edges, id: next_id - 1, arc, state, slew, load, hold, step, entry: None }
     };
 
     // Two probe loads at the slowest slew, held long enough for the weakest cell
     let probe_hold = full + grid.probe_hold_slews * target;
     let (l0, l1) = (grid.max_load_probes_pf[0] * 1e-12, grid.max_load_probes_pf[1] * 1e-12);
-    let states = all_states(setup);
+    // Three-state outputs are searched on their combinational arcs
+    let states: Vec<(usize, usize)> = all_states(setup).into_iter().filter(|(a, _)| setup.arcs[*a].timing_type == TimingType::Combinational).collect();
     let mut slow_probes = Vec::new();
     for &(a, s) in &states {
         for load in [l0, l1] {
@@ -462,7 +599,7 @@ fn search_loads(session: &mut Session, settings: &Settings, config: &Config, cor
         }
     }
     let measured = session_points(session, settings, corner, setup, header, grid, &slow_probes)?;
-    let slow_measured = measured_or_fail(&slow_probes, measured, setup, "max_capacitance probe")?;
+    let slow_measured = both_edges(measured_or_fail(&slow_probes, measured, setup, "max_capacitance probe")?)?;
 
     // The same loads at the fastest slew, held for the slow probe's delay and slower edge at that load
     let full_fast = full_swing(header, fast);
@@ -474,7 +611,7 @@ fn search_loads(session: &mut Session, settings: &Settings, config: &Config, cor
         fast_probes.push(point(p.arc, p.state, fast, p.load, hold + delay, grid.fast_step_ps * 1e-12));
     }
     let measured = session_points(session, settings, corner, setup, header, grid, &fast_probes)?;
-    let fast_measured = measured_or_fail(&fast_probes, measured, setup, "max_capacitance probe")?;
+    let fast_measured = both_edges(measured_or_fail(&fast_probes, measured, setup, "max_capacitance probe")?)?;
 
     let mut slow_lines = Vec::new();
     let mut fast_lines = Vec::new();
@@ -524,7 +661,7 @@ fn search_loads(session: &mut Session, settings: &Settings, config: &Config, cor
             break;
         }
         let measured = session_points(session, settings, corner, setup, header, grid, &points)?;
-        let measured = measured_or_fail(&points, measured, setup, &format!("max_capacitance round {}", round))?;
+        let measured = both_edges(measured_or_fail(&points, measured, setup, &format!("max_capacitance round {}", round))?)?;
         for output in search.outputs.iter_mut().filter(|o| !o.done) {
             let mut slews = Vec::new();
             let mut lines = Vec::new();
@@ -612,20 +749,44 @@ fn prepare_cell(settings: &Settings, config: &Config, corner: &Corner, header: &
     let mut session = Session::start(&setup.dir.join(SESSION), &deck, &setup.netlist)?;
     let search = search_loads(&mut session, settings, config, corner, header, setup)?;
 
+    // A three-state output's own capacitance, driver off, at the capacitance slew
+    let capacitance_slew = slews[grid.capacitance_slew_point];
+    let mut own = BTreeMap::new();
+    for output in setup.cell.outputs.iter().filter(|o| o.three_state.is_some()) {
+        let a = setup
+            .arcs
+            .iter()
+            .position(|arc| arc.output == output.name && arc.timing_type == TimingType::ThreeStateDisable)
+            .with_context(|| format!("three-state output {} has no disable arc", output.name))?;
+        let full = full_swing(header, capacitance_slew);
+        let (hold, step) = hold_and_step(full, &[capacitance_slew], grid)?;
+        let point = PointSpec { kind: PointKind::Capacitance, id: CAPACITANCE_IDS + a, arc: a, state: 0, slew: capacitance_slew, load: 0.0, hold, step, entry: None };
+        let measured = session_points(&mut session, settings, corner, setup, header, grid, std::slice::from_ref(&point))?;
+        match measured_or_fail(std::slice::from_ref(&point), measured, setup, "output capacitance")?.pop() {
+            Some(Measure::Capacitance { rise, fall }) => {
+                own.insert(output.name.clone(), (rise, fall));
+            }
+            other => bail!("output capacitance of {} gave {:?}", output.name, other),
+        }
+    }
+
+    // Load index of each output; a three-state output's is the external load plus its own capacitance
     let first = grid.load_first_pf * 1e-12;
     let mut loads = BTreeMap::new();
     for output in &search.outputs {
-        loads.insert(output.name.clone(), grid::geometric(first, output.load, grid.load_points)?);
+        let external = grid::geometric(first, output.load, grid.load_points)?;
+        let index = match own.get(&output.name) {
+            Some((rise, fall)) => grid::three_state_index(first, output.load, grid.load_points, 0.5 * (rise + fall))?.index,
+            None => external.clone(),
+        };
+        loads.insert(output.name.clone(), NetLoads { external, index });
     }
     let points = grid_points(setup, header, grid, &search, slews, &loads)?;
 
-    // Screening of arcs with more than one side state
+    // Screening of combinational arcs with more than one side state
     let entries = screening_entries(slews.len(), grid.load_points);
-    let screen: Vec<PointSpec> = points
-        .iter()
-        .filter(|p| setup.arcs[p.arc].states.len() > 1 && p.entry.is_some_and(|e| entries.contains(&e)))
-        .cloned()
-        .collect();
+    let screened_arc = |a: usize| setup.arcs[a].states.len() > 1 && setup.arcs[a].timing_type == TimingType::Combinational;
+    let screen: Vec<PointSpec> = points.iter().filter(|p| screened_arc(p.arc) && p.entry.is_some_and(|e| entries.contains(&e))).cloned().collect();
     let mut screened = BTreeMap::new();
     if !screen.is_empty() {
         let measured = session_points(&mut session, settings, corner, setup, header, grid, &screen)?;
@@ -635,15 +796,15 @@ fn prepare_cell(settings: &Settings, config: &Config, corner: &Corner, header: &
     }
     let mut full = Vec::new();
     for (a, arc) in setup.arcs.iter().enumerate() {
-        if arc.states.len() == 1 {
-            full.push(vec![0]);
+        if !screened_arc(a) {
+            full.push((0..arc.states.len()).collect());
             continue;
         }
         let mut delays = Vec::new();
         for s in 0..arc.states.len() {
             let mut values = Vec::new();
             for p in screen.iter().filter(|p| p.arc == a && p.state == s) {
-                let (rise, fall) = screened[&p.id].by_output();
+                let (rise, fall) = screened[&p.id].edges()?.by_output();
                 values.push(rise.delay);
                 values.push(fall.delay);
             }
@@ -656,7 +817,7 @@ fn prepare_cell(settings: &Settings, config: &Config, corner: &Corner, header: &
 
     let times = SessionTimes { load: session.load_seconds, points: session.point_seconds };
     session.finish()?;
-    Ok(Prepared { search, loads, points, screened, full, times })
+    Ok(Prepared { search, loads, own, points, screened, full, times })
 }
 
 /// The session of every live cell, the cells side by side on the pool
@@ -695,23 +856,55 @@ fn prepare_cells(
 // Grid
 // ---------------------------------------------------------------------------
 
-fn grid_points(setup: &CellSetup, header: &KitHeader, grid: &Grid, search: &LoadSearch, slews: &[f64], output_loads: &BTreeMap<String, Vec<f64>>) -> Result<Vec<PointSpec>> {
+// Probe lines (fast, slow) of output slew and of delay for one arc and state; an enable or disable
+// arc borrows those of its output's combinational arcs
+#[allow(clippy::type_complexity)]
+fn probe_lines(setup: &CellSetup, search: &LoadSearch, a: usize, s: usize) -> Result<(Vec<(SlewLine, SlewLine)>, Vec<(SlewLine, SlewLine)>)> {
+    let arc = &setup.arcs[a];
+    let mut keys = Vec::new();
+    if arc.timing_type == TimingType::Combinational {
+        keys.push(edge_key(arc, s, "rise"));
+        keys.push(edge_key(arc, s, "fall"));
+    } else {
+        for (b, other) in setup.arcs.iter().enumerate() {
+            if other.output == arc.output && other.timing_type == TimingType::Combinational {
+                for t in 0..other.states.len() {
+                    keys.push(edge_key(&setup.arcs[b], t, "rise"));
+                    keys.push(edge_key(&setup.arcs[b], t, "fall"));
+                }
+            }
+        }
+    }
+    let lines = |set: &Vec<(String, SlewLine)>, key: &String| set.iter().find(|(n, _)| n == key).map(|(_, l)| *l);
+    let pair = |fast_set, slow_set| {
+        keys.iter()
+            .map(|key| match (lines(fast_set, key), lines(slow_set, key)) {
+                (Some(fast), Some(slow)) => Ok((fast, slow)),
+                _ => Err(anyhow::anyhow!("no probe line for {}", key)),
+            })
+            .collect::<Result<Vec<(SlewLine, SlewLine)>>>()
+    };
+    if keys.is_empty() {
+        bail!("arc {} has no combinational arc of its output to take probe lines from", arc.key());
+    }
+    Ok((pair(&search.fast_probe, &search.slow_probe)?, pair(&search.fast_delay, &search.slow_delay)?))
+}
+
+fn grid_points(setup: &CellSetup, header: &KitHeader, grid: &Grid, search: &LoadSearch, slews: &[f64], output_loads: &BTreeMap<String, NetLoads>) -> Result<Vec<PointSpec>> {
     let mut points = Vec::new();
     let (first, last) = (slews[0], slews[slews.len() - 1]);
+    let light = grid.load_first_pf * 1e-12;
     for (a, s) in all_states(setup) {
-        let loads = output_loads.get(&setup.arcs[a].output).with_context(|| format!("no load index for {}", setup.arcs[a].output))?;
-        let keys = [edge_key(&setup.arcs[a], s, "rise"), edge_key(&setup.arcs[a], s, "fall")];
-        let lines = |set: &Vec<(String, SlewLine)>, key: &String| set.iter().find(|(n, _)| n == key).map(|(_, l)| *l);
-        let pair = |fast_set, slow_set| {
-            keys.iter()
-                .map(|key| match (lines(fast_set, key), lines(slow_set, key)) {
-                    (Some(fast), Some(slow)) => Ok((fast, slow)),
-                    _ => Err(anyhow::anyhow!("no probe line for {}", key)),
-                })
-                .collect::<Result<Vec<(SlewLine, SlewLine)>>>()
+        let arc = &setup.arcs[a];
+        let loads = &output_loads.get(&arc.output).with_context(|| format!("no load index for {}", arc.output))?.external;
+        let (slew_pairs, delay_pairs) = probe_lines(setup, search, a, s)?;
+
+        // A disable point's output is held, so it has one load
+        let (kind, loads) = match arc.timing_type {
+            TimingType::Combinational => (PointKind::Edges, loads.clone()),
+            TimingType::ThreeStateEnable => (PointKind::Enable, loads.clone()),
+            TimingType::ThreeStateDisable => (PointKind::Disable, vec![light]),
         };
-        let slew_pairs = pair(&search.fast_probe, &search.slow_probe)?;
-        let delay_pairs = pair(&search.fast_delay, &search.slow_delay)?;
         for (i, slew) in slews.iter().enumerate() {
             for (j, load) in loads.iter().enumerate() {
                 let floor = grid.expected_slew_floor_ps * 1e-12;
@@ -722,16 +915,7 @@ fn grid_points(setup: &CellSetup, header: &KitHeader, grid: &Grid, search: &Load
                 // A two-stage output (fa_2's SUM) starts its edge a delay after the input, so the hold covers it
                 let (hold, step) = hold_and_step(full, &expected, grid)?;
                 let hold = hold + delay;
-                points.push(PointSpec {
-                    id: points.len(),
-                    arc: a,
-                    state: s,
-                    slew: *slew,
-                    load: *load,
-                    hold,
-                    step,
-                    entry: Some((i, j)),
-                });
+                points.push(PointSpec { kind, id: points.len(), arc: a, state: s, slew: *slew, load: *load, hold, step, entry: Some((i, j)) });
             }
         }
     }
@@ -874,18 +1058,37 @@ fn run_times(workers: usize, wall: f64, search_wall: f64, prepared: &[Option<Pre
 }
 
 fn build_model(setup: &CellSetup, pdk_root: &Path, vdd: f64, prepared: &Prepared, slews: &[f64], records: Vec<PointRecord>, grid: &Grid) -> Result<CellModel> {
+    let light = grid.load_first_pf * 1e-12;
     let mut arcs_out = Vec::new();
     for (a, arc) in setup.arcs.iter().enumerate() {
-        let loads = prepared.loads.get(&arc.output).with_context(|| format!("no load index for {}", arc.output))?;
-        let (n1, n2) = (slews.len(), loads.len());
+        let net = prepared.loads.get(&arc.output).with_context(|| format!("no load index for {}", arc.output))?;
+        let disable = arc.timing_type == TimingType::ThreeStateDisable;
+        let index: Vec<f64> = if disable { vec![light] } else { net.index.clone() };
+        let (n1, n2) = (slews.len(), index.len());
 
-        // (state, delay, slew) of every side state at each entry, by output edge
+        // (state, delay, slew) of every side state at each entry, by output edge; a disable's rise is
+        // the output leaving the low rail
         let mut candidates = [vec![vec![Vec::new(); n2]; n1], vec![vec![Vec::new(); n2]; n1]];
         for record in records.iter().filter(|r| r.spec.arc == a) {
             let (i, j) = record.spec.entry.context("grid point without an entry")?;
-            let (rise, fall) = record.measure.by_output();
-            candidates[0][i][j].push((record.spec.state, rise.delay, rise.slew));
-            candidates[1][i][j].push((record.spec.state, fall.delay, fall.slew));
+            let state = record.spec.state;
+            let driven = arc.states[state].driven;
+            match &record.measure {
+                Measure::Edges(m) => {
+                    let (rise, fall) = m.by_output();
+                    candidates[0][i][j].push((state, rise.delay, rise.slew));
+                    candidates[1][i][j].push((state, fall.delay, fall.slew));
+                }
+                Measure::Enable(edge) => {
+                    let k = if driven.context("enable state without a driven level")? { 0 } else { 1 };
+                    candidates[k][i][j].push((state, edge.delay, edge.slew));
+                }
+                Measure::Disable(d) => {
+                    let k = if driven.context("disable state without a driven level")? { 1 } else { 0 };
+                    candidates[k][i][j].push((state, d.delay, 0.0));
+                }
+                Measure::Capacitance { .. } => bail!("a capacitance point stands among the grid points of {}", arc.key()),
+            }
         }
         let mut tables = [vec![vec![0.0; n2]; n1], vec![vec![0.0; n2]; n1], vec![vec![0.0; n2]; n1], vec![vec![0.0; n2]; n1]];
         let mut slowest = [vec![vec![0usize; n2]; n1], vec![vec![0usize; n2]; n1]];
@@ -903,11 +1106,21 @@ fn build_model(setup: &CellSetup, pdk_root: &Path, vdd: f64, prepared: &Prepared
         let table = |values: &Vec<Vec<f64>>| -> Result<TableModel> {
             Ok(TableModel {
                 variable_1: Variable::InputNetTransition,
-                variable_2: Variable::TotalOutputNetCapacitance,
+                variable_2: if disable { None } else { Some(Variable::TotalOutputNetCapacitance) },
                 unit: Quantity::Time,
-                table: Table2::new(slews.to_vec(), loads.to_vec(), values.clone())?,
+                table: Table2::new(slews.to_vec(), index.clone(), values.clone())?,
             })
         };
+
+        // A disable arc carries delay tables only
+        let mut groups = vec![(TableGroup::CellRise, table(&tables[0])?)];
+        if !disable {
+            groups.push((TableGroup::RiseTransition, table(&tables[1])?));
+        }
+        groups.push((TableGroup::CellFall, table(&tables[2])?));
+        if !disable {
+            groups.push((TableGroup::FallTransition, table(&tables[3])?));
+        }
         arcs_out.push(ArcModel {
             related_pin: arc.related_pin.clone(),
             output: arc.output.clone(),
@@ -915,12 +1128,7 @@ fn build_model(setup: &CellSetup, pdk_root: &Path, vdd: f64, prepared: &Prepared
             timing_type: arc.timing_type,
             states: arc.states.iter().map(|s| s.label()).collect(),
             when: None,
-            tables: vec![
-                (TableGroup::CellRise, table(&tables[0])?),
-                (TableGroup::RiseTransition, table(&tables[1])?),
-                (TableGroup::CellFall, table(&tables[2])?),
-                (TableGroup::FallTransition, table(&tables[3])?),
-            ],
+            tables: groups,
             slowest_rise: slowest[0].clone(),
             slowest_fall: slowest[1].clone(),
             full_grid_states: prepared.full[a].clone(),
@@ -934,10 +1142,26 @@ fn build_model(setup: &CellSetup, pdk_root: &Path, vdd: f64, prepared: &Prepared
         let mut rise = Vec::new();
         let mut fall = Vec::new();
         for record in &records {
-            if setup.arcs[record.spec.arc].related_pin == *pin && record.spec.entry == Some(entry) {
-                rise.push(record.measure.input_rise.input_charge / vdd);
-                fall.push(record.measure.input_fall.input_charge / -vdd);
+            let arc = &setup.arcs[record.spec.arc];
+            if arc.related_pin != *pin || record.spec.entry != Some(entry) {
+                continue;
             }
+
+            // An enable or disable point moves its pin one way only
+            match &record.measure {
+                Measure::Edges(m) => {
+                    rise.push(m.input_rise.input_charge / vdd);
+                    fall.push(m.input_fall.input_charge / -vdd);
+                }
+                Measure::Enable(edge) if disabling_level(arc)? => fall.push(edge.input_charge / -vdd),
+                Measure::Enable(edge) => rise.push(edge.input_charge / vdd),
+                Measure::Disable(d) if disabling_level(arc)? => rise.push(d.input_charge / vdd),
+                Measure::Disable(d) => fall.push(d.input_charge / -vdd),
+                Measure::Capacitance { .. } => {}
+            }
+        }
+        if rise.is_empty() != fall.is_empty() {
+            bail!("input {} has a capacitance for one edge only", pin);
         }
         if rise.is_empty() {
             bail!("input {} has no arc, so no capacitance was measured", pin);
@@ -952,10 +1176,16 @@ fn build_model(setup: &CellSetup, pdk_root: &Path, vdd: f64, prepared: &Prepared
     let mut outputs = Vec::new();
     for output in &setup.cell.outputs {
         let search = prepared.search.output(&output.name)?;
+        let own = prepared.own.get(&output.name).copied();
+
+        // A three-state output's max_capacitance counts its own capacitance, as its index does
+        let max_capacitance = search.load + own.map(|(rise, fall)| 0.5 * (rise + fall)).unwrap_or(0.0);
         outputs.push(OutputModel {
             name: output.name.clone(),
             function: output.function.clone(),
-            max_capacitance: search.load,
+            three_state: output.three_state.clone(),
+            capacitance: own,
+            max_capacitance,
             max_capacitance_arc: search.binding.clone(),
         });
     }
@@ -1143,6 +1373,46 @@ mod tests {
     fn screening_takes_the_corners_and_the_centre() {
         assert_eq!(screening_entries(9, 9), vec![(0, 0), (0, 8), (8, 0), (8, 8), (4, 4)]);
         assert_eq!(screening_entries(9, 5), vec![(0, 0), (0, 4), (8, 0), (8, 4), (4, 2)]);
+    }
+
+    #[test]
+    fn three_state_points_set_the_pin_and_the_holding_source() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let config = Config::load(root).unwrap();
+        let corner = config.corner("tt_025C_1v80").unwrap();
+        let header = crate::kit::read_header(&root.join("tests/cases/kit/header.lib")).unwrap();
+        let cell = config.cells.cell("ebufn_4").unwrap().clone();
+        let arcs = arcs::enumerate(&cell).unwrap();
+        let find = |t: TimingType| arcs.iter().position(|a| a.timing_type == t).unwrap();
+        let (comb, enable, disable) = (find(TimingType::Combinational), find(TimingType::ThreeStateEnable), find(TimingType::ThreeStateDisable));
+        let a_high = |a: usize| arcs[a].states.iter().position(|s| s.levels["A"]).unwrap();
+        let setup = CellSetup { cell, arcs: arcs.clone(), netlist: String::new(), ports: Vec::new(), dir: PathBuf::new() };
+        let point = |kind, id, arc, state| PointSpec { kind, id, arc, state, slew: 1e-10, load: 2e-15, hold: 1e-9, step: 1e-12, entry: None };
+        let points = [
+            point(PointKind::Edges, 0, comb, 0),
+            point(PointKind::Enable, 1, enable, a_high(enable)),
+            point(PointKind::Disable, 2, disable, a_high(disable)),
+            point(PointKind::Capacitance, 3, disable, 0),
+        ];
+        let decks = deck_points(corner, &setup, &header, &points, 5e-16).unwrap();
+        let param = |k: usize, name: &str| -> f64 { decks[k].params.iter().find(|(n, _)| n == name).unwrap_or_else(|| panic!("no {}", name)).1.parse().unwrap() };
+
+        // A to Z with TE_B low: Z starts low with A and is not held
+        assert_eq!((param(0, "lo_A"), param(0, "hi_A"), param(0, "lo_TE_B"), param(0, "hi_TE_B")), (0.0, 1.8, 0.0, 0.0));
+        assert_eq!((param(0, "ic_Z"), param(0, "rhold_Z"), param(0, "cl_Z")), (0.0, 1e12, 2e-15));
+
+        // enable: TE_B falls first, and Z starts at the rail opposite to A's
+        assert_eq!((param(1, "lo_TE_B"), param(1, "hi_TE_B"), param(1, "lo_A")), (1.8, 0.0, 1.8));
+        assert_eq!((param(1, "ic_Z"), param(1, "rhold_Z")), (0.0, 1e12));
+
+        // disable: TE_B rises first, and Z is held at mid-supply through 1 mOhm
+        assert_eq!((param(2, "lo_TE_B"), param(2, "hi_TE_B")), (0.0, 1.8));
+        assert_eq!((param(2, "ic_Z"), param(2, "rhold_Z"), param(2, "hlo_Z"), param(2, "hhi_Z")), (0.9, 1e-3, 0.9, 0.9));
+        assert!(decks[2].vectors.contains(&"i(vhold_Z)".to_string()));
+
+        // capacitance: TE_B held high, Z ramped by the source with no load
+        assert_eq!((param(3, "lo_TE_B"), param(3, "hi_TE_B")), (1.8, 1.8));
+        assert_eq!((param(3, "hlo_Z"), param(3, "hhi_Z"), param(3, "cl_Z"), param(3, "rhold_Z")), (0.0, 1.8, 0.0, 1e-3));
     }
 
     #[test]

@@ -2,9 +2,10 @@
 // liberty.rs  NLDM Liberty writer
 // ---------------------------------------------------------------------------
 
+use crate::arcs::TimingType;
 use crate::kit::KitHeader;
 use crate::model::{ArcModel, CellModel, TableGroup, TableModel, Variable};
-use anyhow::{bail, Result};
+use anyhow::{bail, Context, Result};
 use std::fmt::Write;
 
 // Supply pins of every sky130_fd_sc_hd cell, with their pg_type
@@ -21,7 +22,7 @@ fn number(value: f64) -> String {
 // Templates of a cell, one for each pair of index variables in order of first use
 struct Template {
     name: String,
-    variables: (Variable, Variable),
+    variables: (Variable, Option<Variable>),
     index_1: Vec<f64>,
     index_2: Vec<f64>,
 }
@@ -46,13 +47,24 @@ fn templates(cell: &CellModel) -> Vec<Template> {
 
 fn write_table(out: &mut String, group: TableGroup, template: &str, table: &TableModel, header: &KitHeader) -> Result<()> {
     let scale_1 = table.variable_1.quantity().library_unit(header)?;
-    let scale_2 = table.variable_2.quantity().library_unit(header)?;
     let scale = table.unit.library_unit(header)?;
     let _ = writeln!(out, "                {} (\"{}\") {{", group.liberty(), template);
     let _ = writeln!(out, "                    index_1 (\"{}\");", list(&table.table.index_1, scale_1));
-    let _ = writeln!(out, "                    index_2 (\"{}\");", list(&table.table.index_2, scale_2));
-    let rows: Vec<String> = table.table.values.iter().map(|row| format!("\"{}\"", list(row, scale))).collect();
-    let _ = writeln!(out, "                    values ({});", rows.join(", \\\n                        "));
+    match table.variable_2 {
+        Some(variable) => {
+            let _ = writeln!(out, "                    index_2 (\"{}\");", list(&table.table.index_2, variable.quantity().library_unit(header)?));
+            let rows: Vec<String> = table.table.values.iter().map(|row| format!("\"{}\"", list(row, scale))).collect();
+            let _ = writeln!(out, "                    values ({});", rows.join(", \\\n                        "));
+        }
+        None => {
+            // One variable: the table's single column is written as Liberty's one row
+            let column: Vec<f64> = table.table.values.iter().map(|row| row.first().copied()).collect::<Option<_>>().context("a table row is empty")?;
+            if table.table.index_2.len() != 1 {
+                bail!("a {} table of one variable has {} load points", group.liberty(), table.table.index_2.len());
+            }
+            let _ = writeln!(out, "                    values (\"{}\");", list(&column, scale));
+        }
+    }
     let _ = writeln!(out, "                }}");
     Ok(())
 }
@@ -74,6 +86,15 @@ fn write_arc(out: &mut String, arc: &ArcModel, templates: &[Template], header: &
             };
             let template = template.name.as_str();
             write_table(out, group, template, table, header)?;
+        }
+    }
+
+    // A disabled output makes no transition, and OpenSTA warns on a disable arc without one
+    if arc.timing_type == TimingType::ThreeStateDisable {
+        for group in ["rise_transition", "fall_transition"] {
+            let _ = writeln!(out, "                {} (\"scalar\") {{", group);
+            let _ = writeln!(out, "                    values (\"{}\");", number(0.0));
+            let _ = writeln!(out, "                }}");
         }
     }
     let _ = writeln!(out, "            }}");
@@ -134,9 +155,13 @@ pub fn write_library(name: &str, header: &KitHeader, cells: &[CellModel]) -> Res
     for template in cell_templates.iter().flatten() {
         let _ = writeln!(out, "    lu_table_template (\"{}\") {{", template.name);
         let _ = writeln!(out, "        variable_1 : \"{}\";", template.variables.0.liberty());
-        let _ = writeln!(out, "        variable_2 : \"{}\";", template.variables.1.liberty());
+        if let Some(variable) = template.variables.1 {
+            let _ = writeln!(out, "        variable_2 : \"{}\";", variable.liberty());
+        }
         let _ = writeln!(out, "        index_1 (\"{}\");", list(&template.index_1, template.variables.0.quantity().library_unit(header)?));
-        let _ = writeln!(out, "        index_2 (\"{}\");", list(&template.index_2, template.variables.1.quantity().library_unit(header)?));
+        if let Some(variable) = template.variables.1 {
+            let _ = writeln!(out, "        index_2 (\"{}\");", list(&template.index_2, variable.quantity().library_unit(header)?));
+        }
         let _ = writeln!(out, "    }}");
     }
 
@@ -165,7 +190,15 @@ pub fn write_library(name: &str, header: &KitHeader, cells: &[CellModel]) -> Res
         for output in &cell.outputs {
             let _ = writeln!(out, "        pin (\"{}\") {{", output.name);
             let _ = writeln!(out, "            direction : \"output\";");
+            if let Some((rise, fall)) = output.capacitance {
+                let _ = writeln!(out, "            capacitance : {};", number(0.5 * (rise + fall) / cap));
+                let _ = writeln!(out, "            rise_capacitance : {};", number(rise / cap));
+                let _ = writeln!(out, "            fall_capacitance : {};", number(fall / cap));
+            }
             let _ = writeln!(out, "            function : \"{}\";", output.function);
+            if let Some(condition) = &output.three_state {
+                let _ = writeln!(out, "            three_state : \"{}\";", condition);
+            }
             let _ = writeln!(out, "            max_capacitance : {};", number(output.max_capacitance / cap));
             let _ = writeln!(out, "            related_ground_pin : \"VGND\";");
             let _ = writeln!(out, "            related_power_pin : \"VPWR\";");
@@ -198,7 +231,7 @@ mod tests {
         let values = vec![vec![base, base + 3e-12, base + 8e-12], vec![base + 7e-12, base + 20e-12, base + 45e-12]];
         TableModel {
             variable_1: Variable::InputNetTransition,
-            variable_2: Variable::TotalOutputNetCapacitance,
+            variable_2: Some(Variable::TotalOutputNetCapacitance),
             unit,
             table: Table2::new(SLEWS.to_vec(), LOADS.to_vec(), values).unwrap(),
         }
@@ -209,7 +242,7 @@ mod tests {
             name: "sky130_fd_sc_hd__inv_1".into(),
             area: 3.7536,
             inputs: vec![InputModel { name: "A".into(), rise_capacitance: 2.0e-15, fall_capacitance: 2.4e-15 }],
-            outputs: vec![OutputModel { name: "Y".into(), function: "!A".into(), max_capacitance: 2e-14, max_capacitance_arc: "A".into() }],
+            outputs: vec![OutputModel { name: "Y".into(), function: "!A".into(), three_state: None, capacitance: None, max_capacitance: 2e-14, max_capacitance_arc: "A".into() }],
             arcs: vec![ArcModel {
                 related_pin: "A".into(),
                 output: "Y".into(),

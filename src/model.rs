@@ -58,11 +58,12 @@ impl Variable {
     }
 }
 
-/// A table in SI units, with the variables of its two indices and the quantity of its values
+/// A table in SI units, with the variables of its indices and the quantity of its values; a table
+/// of one variable holds a single column
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct TableModel {
     pub variable_1: Variable,
-    pub variable_2: Variable,
+    pub variable_2: Option<Variable>,
     pub unit: Quantity,
     pub table: Table2,
 }
@@ -129,6 +130,11 @@ pub struct InputModel {
 pub struct OutputModel {
     pub name: String,
     pub function: String,
+    /// Liberty three_state condition and the pin's (rise, fall) capacitance with the driver off
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub three_state: Option<String>,
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub capacitance: Option<(f64, f64)>,
     pub max_capacitance: f64,
     /// the arc, state and edge whose slew reached the limit first
     pub max_capacitance_arc: String,
@@ -138,9 +144,23 @@ pub struct OutputModel {
 // Points
 // ---------------------------------------------------------------------------
 
+/// What a point simulates: both edges of an arc, a three-state output driven from the other rail
+/// or released from mid-supply, or the charge into a three-state output with its driver off
+#[derive(Clone, Copy, Debug, Default, PartialEq, Eq, Serialize, Deserialize)]
+#[serde(rename_all = "snake_case")]
+pub enum PointKind {
+    #[default]
+    Edges,
+    Enable,
+    Disable,
+    Capacitance,
+}
+
 /// One simulated point: arc and side state by number, input slew, external load and transient settings
 #[derive(Clone, Debug, Serialize, Deserialize)]
 pub struct PointSpec {
+    #[serde(default)]
+    pub kind: PointKind,
     pub id: usize,
     pub arc: usize,
     pub state: usize,
@@ -185,12 +205,40 @@ impl PointMeasure {
     }
 }
 
+/// Time from the input's threshold crossing until the current into the mid-supply source falls to
+/// its share of the enabled current
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct DisableRecord {
+    pub delay: f64,
+    pub enabled_current: f64,
+    pub input_charge: f64,
+}
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
+#[serde(rename_all = "snake_case")]
+pub enum Measure {
+    Edges(PointMeasure),
+    Enable(EdgeMeasure),
+    Disable(DisableRecord),
+    /// charge over swing into the output, rising and falling
+    Capacitance { rise: f64, fall: f64 },
+}
+
+impl Measure {
+    pub fn edges(&self) -> Result<&PointMeasure> {
+        match self {
+            Measure::Edges(m) => Ok(m),
+            other => bail!("a point of both edges was expected, not {:?}", other),
+        }
+    }
+}
+
 /// A grid point as run: its conditions, the run folder of its waveform file and its measures
 #[derive(Clone, Debug, Serialize, Deserialize)]
 pub struct PointRecord {
     pub spec: PointSpec,
     pub job: String,
-    pub measure: PointMeasure,
+    pub measure: Measure,
 }
 
 // ---------------------------------------------------------------------------

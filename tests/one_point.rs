@@ -5,7 +5,7 @@
 use egwave::config::Config;
 use egwave::extract::{self, Extraction};
 use egwave::flow::{self, CellSetup, Settings};
-use egwave::model::{PointMeasure, PointSpec};
+use egwave::model::{PointKind, PointMeasure, PointSpec};
 use egwave::{arcs, grid, kit, spice};
 use std::path::{Path, PathBuf};
 use std::process::Command;
@@ -123,7 +123,7 @@ fn clkinv_8_delay_and_slew_match_ngspice_meas() {
     let netlist_path = root().join("build/extracted").join(format!("{}.spice", CELL));
     let netlist = std::fs::read_to_string(&netlist_path)
         .unwrap_or_else(|e| panic!("no extracted netlist {} ({}); run `egwave extract` first", netlist_path.display(), e));
-    let point = PointSpec { id: 0, arc: 0, state: 0, slew: 0.05e-9, load: 20e-15, hold: 1e-9, step: 0.5e-12, entry: None };
+    let point = PointSpec { kind: PointKind::Edges, id: 0, arc: 0, state: 0, slew: 0.05e-9, load: 20e-15, hold: 1e-9, step: 0.5e-12, entry: None };
 
     // Flow
     let measured = flow_point(netlist, "clkinv_8_flow", &point);
@@ -160,6 +160,7 @@ fn linear_pin_capacitance(value: &str) -> (f64, f64) {
     let grid = &config.grid;
     let slews = grid::geometric(grid.slew_first_ns, grid.slew_last_ns, grid.slew_points).unwrap();
     let point = PointSpec {
+        kind: PointKind::Edges,
         id: 0,
         arc: 0,
         state: 0,

@@ -6,7 +6,7 @@ use egwave::arcs::{self, Arc, Sense};
 use egwave::config::{Cell, OutputPin};
 use egwave::flow;
 use egwave::kit::{self, KitHeader};
-use egwave::model::PointSpec;
+use egwave::model::{PointKind, PointSpec};
 use std::path::{Path, PathBuf};
 
 const PS: f64 = 1e-12;
@@ -50,7 +50,7 @@ fn single_arc(output: &str, function: &str, sense: Sense) -> Arc {
 }
 
 fn point() -> PointSpec {
-    PointSpec { id: 0, arc: 0, state: 0, slew: 100.0 * PS, load: 1e-15, hold: 500.0 * PS, step: PS, entry: None }
+    PointSpec { kind: PointKind::Edges, id: 0, arc: 0, state: 0, slew: 100.0 * PS, load: 1e-15, hold: 500.0 * PS, step: PS, entry: None }
 }
 
 // ---------------------------------------------------------------------------
