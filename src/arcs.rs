@@ -496,7 +496,7 @@ mod tests {
     fn every_cell_of_the_library_has_its_expected_states() {
         let config = crate::config::Config::load(std::path::Path::new(env!("CARGO_MANIFEST_DIR"))).unwrap();
 
-        // (related pin, output, sense, side states), worked out by hand from each function
+        // (related pin, output, sense, side states), from the truth table of each function
         use Sense::{NegativeUnate as N, PositiveUnate as P};
         let expected: [(&str, Vec<(&str, &str, Sense, usize)>); 7] = [
             ("clkinv_8", vec![("A", "Y", N, 1)]),

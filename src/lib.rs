@@ -15,4 +15,5 @@ pub mod model;
 pub mod report;
 pub mod session;
 pub mod spice;
+pub mod sta;
 pub mod table;

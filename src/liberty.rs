@@ -221,7 +221,6 @@ mod tests {
     use crate::table::Table2;
     use liberty_db::{DefaultCtx, Library};
     use std::path::Path;
-    use std::process::Command;
 
     const SLEWS: [f64; 2] = [1e-11, 1e-10];
     const LOADS: [f64; 3] = [5e-16, 2e-15, 2e-14];
@@ -322,16 +321,6 @@ mod tests {
         }
     }
 
-    // Delay of one edge pair (`A ^ -> Y v`) in a report_dcalc text
-    fn delay(report: &str, edges: &str) -> f64 {
-        let sections: Vec<&str> = report.split(&format!("\n{edges}\n")).collect();
-        assert_eq!(sections.len(), 2, "no single {edges} section in:\n{report}");
-        let section = sections[1].split("\n....").next().unwrap();
-        let delays: Vec<&str> = section.lines().filter_map(|line| line.strip_prefix("Delay = ")).collect();
-        assert_eq!(delays.len(), 1, "no single delay for {edges} in:\n{report}");
-        delays[0].parse().unwrap_or_else(|_| panic!("unparsed delay `{}` for {edges}", delays[0]))
-    }
-
     #[test]
     fn opensta_reads_the_library_and_looks_up_the_written_delays() {
         let model = cell(Quantity::Time);
@@ -349,28 +338,18 @@ mod tests {
             script += &format!("set_load {} [get_ports y]\n", number(LOADS[j] / 1e-12));
             script += "puts \"== entry\"\nreport_dcalc -from u1/A -to u1/Y -digits 6\n";
         }
-        script += "puts \"== end\"\n";
-        std::fs::write(directory.path().join("check.tcl"), script).unwrap();
+        let report = crate::sta::run_script(directory.path(), &script).unwrap_or_else(|e| panic!("{:#}", e));
 
-        let output = Command::new("sta")
-            .args(["-no_init", "-no_splash", "-exit", "check.tcl"])
-            .current_dir(directory.path())
-            .output()
-            .expect("cannot run sta");
-        let report = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
-        assert!(output.status.success(), "sta failed:\n{report}");
-        assert!(!report.lines().any(|line| line.contains("Warning") || line.contains("Error")), "{report}");
-
-        // one report an entry, then the end mark
+        // one report an entry
         let reports: Vec<&str> = report.split("== entry\n").skip(1).collect();
         assert_eq!(reports.len(), entries.len(), "{report}");
-        assert!(reports[1].ends_with("== end\n"), "{report}");
         let arc = &model.arcs[0];
         let fall = &arc.table(TableGroup::CellFall).unwrap().table.values;
         let rise = &arc.table(TableGroup::CellRise).unwrap().table.values;
         for (report, (i, j)) in reports.iter().zip(entries) {
-            assert!((delay(report, "A ^ -> Y v") - fall[i][j] / 1e-9).abs() < 2e-6, "{report}");
-            assert!((delay(report, "A v -> Y ^") - rise[i][j] / 1e-9).abs() < 2e-6, "{report}");
+            let delay = |edges| crate::sta::dcalc_delay(report, edges).unwrap();
+            assert!((delay("A ^ -> Y v") - fall[i][j] / 1e-9).abs() < 2e-6, "{report}");
+            assert!((delay("A v -> Y ^") - rise[i][j] / 1e-9).abs() < 2e-6, "{report}");
         }
     }
 

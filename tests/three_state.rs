@@ -7,9 +7,8 @@ use egwave::config::Config;
 use egwave::extract::{self, Extraction};
 use egwave::flow::{self, CellSetup, Settings};
 use egwave::model::{CellModel, Measure, PointKind, PointSpec, TableGroup};
-use egwave::{kit, spice};
+use egwave::{kit, spice, sta};
 use std::path::{Path, PathBuf};
-use std::process::Command;
 
 const CELL: &str = "sky130_fd_sc_hd__ebufn_4";
 const CORNER: &str = "tt_025C_1v80";
@@ -158,16 +157,6 @@ fn tables_at_index_less_pin_capacitance_match_ngspice() {
 // OpenSTA at 3 fF against ngspice
 // ---------------------------------------------------------------------------
 
-// Delay of one edge pair (`A ^ -> Z ^`) in a report_dcalc text
-fn report_delay(report: &str, edges: &str) -> f64 {
-    let sections: Vec<&str> = report.split(&format!("\n{edges}\n")).collect();
-    assert_eq!(sections.len(), 2, "no single {edges} section in:\n{report}");
-    let section = sections[1].split("\n....").next().unwrap();
-    let delays: Vec<&str> = section.lines().filter_map(|line| line.strip_prefix("Delay = ")).collect();
-    assert_eq!(delays.len(), 1, "no single delay for {edges} in:\n{report}");
-    delays[0].parse().unwrap_or_else(|_| panic!("unparsed delay `{}` for {edges}", delays[0]))
-}
-
 #[test]
 fn opensta_at_three_femtofarads_matches_ngspice() {
     let model = model();
@@ -181,23 +170,14 @@ fn opensta_at_three_femtofarads_matches_ngspice() {
     let netlist = format!("module top (a, te_b, z);\n  input a, te_b;\n  output z;\n  {} u1 (.A(a), .TE_B(te_b), .Z(z));\nendmodule\n", CELL);
     std::fs::write(directory.path().join("top.v"), netlist).unwrap();
     let script = format!(
-        "read_liberty {}\nread_verilog top.v\nlink_design top\nset_input_transition {} [get_ports a]\nset_load {} [get_ports z]\nreport_dcalc -from u1/A -to u1/Z -digits 6\nputs \"== end\"\n",
+        "read_liberty {}\nread_verilog top.v\nlink_design top\nset_input_transition {} [get_ports a]\nset_load {} [get_ports z]\nreport_dcalc -from u1/A -to u1/Z -digits 6\n",
         library.display(),
         slew / 1e-9,
         external / 1e-12
     );
-    std::fs::write(directory.path().join("check.tcl"), script).unwrap();
-    let output = Command::new("sta")
-        .args(["-no_init", "-no_splash", "-exit", "check.tcl"])
-        .current_dir(directory.path())
-        .output()
-        .expect("cannot run sta");
-    let report = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
-    assert!(output.status.success(), "sta failed:\n{report}");
-    assert!(!report.lines().any(|line| line.contains("Warning") || line.contains("Error")), "{report}");
-    assert!(report.trim_end().ends_with("== end"), "{report}");
-    let sta_rise = report_delay(&report, "A ^ -> Z ^") * 1e-9;
-    let sta_fall = report_delay(&report, "A v -> Z v") * 1e-9;
+    let report = sta::run_script(directory.path(), &script).unwrap_or_else(|e| panic!("{:#}", e));
+    let sta_rise = sta::dcalc_delay(&report, "A ^ -> Z ^").unwrap() * 1e-9;
+    let sta_fall = sta::dcalc_delay(&report, "A v -> Z v").unwrap() * 1e-9;
 
     // ngspice at the same external load
     let a = model.arcs.iter().position(|arc| arc.timing_type == TimingType::Combinational).unwrap();
