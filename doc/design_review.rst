@@ -4,8 +4,8 @@ egwave-datasheet design review findings
 
 This table carries the findings R1 to R8 of the design review of the
 architecture, section 1, each with the test or run that covers it in
-egwave-datasheet. The state given is that of commit c13ae60, which
-characterises clkinv_8 and nand3_1 at tt_025C_1v80.
+egwave-datasheet. The state given is that of commit 853fb9e, which
+characterises all eight cells at tt_025C_1v80.
 
 1. Findings of the design review
 ================================
@@ -28,16 +28,16 @@ named where the covering test arrives with a later part.
        disable arc has no 50% crossing, and the missing crossing stopped the
        whole run.
      - high
-     - Built in part. A failed point now fails only its cell, which is left
-       out and written to ``build/reports/left_out.txt`` while the run goes on
-       (``src/flow.rs``, ``characterise`` and ``run_points``). An ngspice
-       error is charged to the point that raised it (``src/spice.rs``). The
-       disable measure of the architecture of egwave-datasheet, section 3.4,
-       is not built yet.
-     - Unit tests ``unlisted_left_out_cell_is_returned`` (``src/report.rs``)
-       and ``error_is_blamed_on_its_point`` (``src/spice.rs``). The disable
-       measure waits on
-       ``egwave:liberty:sky130_fd_sc_hd__ebufn_4/tt_025C_1v80/present``.
+     - Fixed. A failed point fails only its cell, which is left out and
+       written to ``build/reports/left_out.txt`` while the run goes on. An
+       ngspice error is charged to the point that raised it. The disable arc
+       holds Z at mid-supply through 1 mOhm and ends when the current into
+       that source falls to 10% of its enabled value, so it completes at
+       every point (architecture, section 3.4).
+     - Unit tests ``unlisted_left_out_cell_is_returned`` (``src/report.rs``),
+       ``error_is_blamed_on_its_point`` (``src/spice.rs``) and the disable
+       measure's tests (``src/measure.rs``), and the integration test
+       ``disable_points_match_the_recorded_deck``
    * - R2
      - ebufn_4's rising sidecar table with its voltage order reversed. The
        model side finds no crossing and the job aborts, where the arc itself
@@ -52,12 +52,14 @@ named where the covering test arrives with a later part.
        looked up at 5.7 fF. The delay comes out about 29 ps late at 0.01 ns
        slew.
      - high
-     - Not built, because ebufn_4 is not characterised yet. The rule stands
-       for its landing. A three-state output's tables are indexed by total
-       net capacitance, and the deck's load is the index less the pin
-       capacitance (architecture, section 3.5). The index function,
-       ``grid::three_state_index``, is built and tested (Table 2, case 2).
-     - ``egwave:liberty:sky130_fd_sc_hd__ebufn_4/tt_025C_1v80/present``
+     - Fixed. Z's tables are indexed by total net capacitance, Z's own
+       8.22 fF with the driver off included, and the deck's load is the
+       index less that capacitance. OpenSTA at 3 fF gives 97.06 ps and
+       133.75 ps against ngspice's 97.12 ps and 133.88 ps. signoff's arcs
+       check reads the index as external load, so its ebufn_4 items stand
+       under a ``tool:`` row (measured results, section 6).
+     - Integration tests ``opensta_at_three_femtofarads_matches_ngspice`` and
+       ``tables_at_index_less_pin_capacitance_match_ngspice``
    * - R4
      - clkinv_8 at 0.01 ns slew. The 0.5 fF and 1.38 pF waveforms cross near
        66 ps, so the solver's current interpolated in V is two-valued.
@@ -94,12 +96,15 @@ named where the covering test arrives with a later part.
        ngspice session, which loads the models once, and the cells search
        side by side. Grid jobs are sized by the pool: the workers are shared
        out by each cell's estimated cost, and each cell's points are cut
-       into jobs of near-equal cost. Side-state screening is
-       not built, because every arc of clkinv_8 and nand3_1 has a single side
-       state and there is nothing to screen yet.
+       into jobs of near-equal cost. Side states are screened at the
+       table's corners and centre, but on these cells every state stays
+       within 2% of the slowest at one position at least, so none is
+       dropped. All eight cells take 290 s on 8 cores and 898.5 s on two,
+       inside a CI run of 19 minutes.
      - Timed characterisation of clkinv_8 and nand3_1 at tt, and the timed
        search of seven cells, recorded in egwave-datasheet measured results,
-       section 2 (runs A8, A2, SA8 and SA2 against B8, B2, SB8 and SB2)
+       sections 2 and 6 (runs A8, A2, SA8 and SA2 against B8, B2, SB8 and
+       SB2, and runs P8 and CI6)
    * - R8
      - clkinv_8 at 0.5 fF and the midpoint slew 0.01653 ns. The interpolated
        lowest voltage missed ngspice by 25.4 mV while the delay missed by only
@@ -151,5 +156,5 @@ Table 2 gives the cases and where their rules are kept.
        the pin capacitance to each point to form the index. Its unit test
        checks that no external load falls below the first grid load and
        that the grid built on the index would put four points below zero.
-       ebufn_4 is not characterised yet.
-     - ``egwave:liberty:sky130_fd_sc_hd__ebufn_4/tt_025C_1v80/present``
+       ebufn_4's grid is built with it.
+     - Unit test ``three_state_index_never_asks_for_a_load_below_the_first``

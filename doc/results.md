@@ -1,6 +1,6 @@
 # egwave-datasheet measured results
 
-These are the figures measured on the landings that characterise sky130_fd_sc_hd__clkinv_8 and sky130_fd_sc_hd__nand3_1 at tt_025C_1v80 on netlists that Magic extracts from the kit's layouts. Every figure names the run that made it. The runs were made on 2026-12-20 on an 8-core machine of this workplace, and Table 1 lists them. The machine loaded the models faster during the later runs (3.6 s to 3.8 s a process in runs A8 and A2, against 6.1 s to 7.7 s in run L), so times should be compared only within one group of runs.
+These are the figures measured on the landings that characterise the library's cells at tt_025C_1v80 on netlists that Magic extracts from the kit's layouts: first sky130_fd_sc_hd__clkinv_8 and sky130_fd_sc_hd__nand3_1, then all eight cells (section 6). Every figure names the run that made it. The runs were made on 2026-12-20 on an 8-core machine of this workplace, and Table 1 lists them. The machine loaded the models faster during the later runs (3.6 s to 3.8 s a process in runs A8 and A2, against 6.1 s to 7.7 s in run L), so times should be compared only within one group of runs.
 
 Table 1 gives the runs.
 
@@ -23,6 +23,13 @@ Table 1 gives the runs.
 | E | c13ae60 | `egwave extract --jobs 1` |
 | U | c13ae60 | `cargo test --release --test one_point -- --nocapture` on the results of run A2 |
 | CI3 | c13ae60 | `.ci/run` in a fresh clone on all 8 cores with an empty HOME |
+| CI4 | a19d1a6 | `.ci/run` in a fresh clone under `taskset -c 0,1` with `EGWAVE_JOBS=2` and an empty HOME |
+| CI5 | d174156 | the same, with seven cells characterised (all but ebufn_4) |
+| CI6 | 853fb9e | the same, with all eight cells characterised |
+| P8 | 853fb9e | `egwave characterise --jobs 8` of all eight cells with a cleared `build/runs/` |
+| SO8 | 853fb9e | `signoff run signoff/egwave.toml` on the library of run P8 |
+| U3 | 853fb9e | `cargo test --release --test three_state -- --nocapture` on the results of run P8 |
+| X | 853fb9e | fa_2's grid point CIN to SUM (A=0, B=1) at 10 ps and 127.7 fF rerun from its job's deck with a 1 ps step and with a 15 ns hold |
 
 ## 1. Extraction
 
@@ -83,6 +90,7 @@ Table 5 gives the remaining figures.
 | `signoff run`, whole | 4.6 s | S |
 | `.ci/run`, 2 cores, cold crate build included | 10 min 43 s, of which about 8 min compile the crate and its tests | CI2 |
 | `.ci/run`, 8 cores, cold crate build included | 2 min 14 s, 133 tests | CI3 |
+| `.ci/run`, 2 cores, cold crate build included | 6 min 4 s, 133 tests | CI4 |
 | Characterisation inside `.ci/run`, 8 workers | 16.3 s wall, model loads 57% of process time, wall/floor 2.03 | CI3 |
 
 ## 3. Accuracy against ngspice
@@ -106,3 +114,69 @@ The capacitance-only netlists are kept. With resistance, clkinv_8 comes close to
 ## 5. Liberty writer
 
 The Liberty is written by the project's own writer. liberty-db 0.17 parses the kit header and is used for that. As a writer it puts a first line that is not a Liberty comment (OpenSTA and Yosys both refuse the file), writes a default for every header attribute it is not given, cannot build a `function` on a cell made in code, and builds complex attributes of user groups only from text. The ECSM sidecar to come needs such groups.
+
+## 6. Eight cells at tt
+
+All eight cells are characterised from commit 853fb9e on. Each output has its own max_capacitance search (fa_2's COUT and SUM), and the side states of every combinational arc are screened at the four corners and the centre of the table before the full grid. ebufn_4's Z is indexed by total net capacitance: the grid is built on the external load from 0.5 fF, and Z's own capacitance with the driver off is added to each point.
+
+### 6.1 Sign-off
+
+Table 7 gives signoff's checks on the library of run P8 (run SO8).
+
+| Check | Result |
+|---|---|
+| lock | pass, 3 of 3 items |
+| liberty | pass, 28 of 28 items |
+| logic | pass, 9 of 9 items |
+| reference | pass, library median 5.20% over 8640 entries, bound 10%; ebufn_4 is furthest at 17.4% |
+| arcs | open, 223 of 236 items pass; the 13 that fail are ebufn_4's and stand under a pending row whose reason starts with `tool:` |
+
+signoff's arcs check applies a three-state table's index as the deck's external load, but the index is the total net capacitance and holds Z's own 8.22 fF. Its ngspice runs therefore carry 8.22 fF more than the table means. For A to Z falling at 10 ps and an index of 10.64 fF, the table and our run at 2.42 fF give 132.1 ps, and signoff's run gives 152.9 ps (run SO8). The disable arcs are not simulated by signoff at all.
+
+Table 8 gives the worst item of each of the other cells in signoff's arcs check, at a grid point and between grid points (run SO8). A side-state arc is compared with the range of its states in signoff's runs, and the figure is the distance outside that range.
+
+| Cell | Worst grid point | Worst point between grid points |
+|---|---|---|
+| a221oi_2 | 0.12% (B2 to Y delay, fall) | 1.33% (C1 to Y slew, fall) |
+| buf_1 | 0.62% (slew, rise) | 0.65% (delay, fall) |
+| clkinv_8 | 0.39% (slew, rise) | 0.35% (delay, rise) |
+| fa_2 | 2.70% (CIN to SUM negative-unate delay, rise) | 1.74% (A to SUM negative-unate delay, rise) |
+| mux2i_1 | 2.70% (S to Y negative-unate delay, rise) | 2.64% (S to Y negative-unate delay, fall) |
+| nand2_1 | 0.61% (slew, rise) | 0.44% (slew, rise) |
+| nand3_1 | 0.52% (A to Y delay, rise) | 2.66% (C to Y delay, fall) |
+
+The two worst grid points belong to the negative-unate halves of the split arcs, and both are edges of the second window of the transient (the related pin falling). fa_2's point gives 996.5 ps in the table and 968.8 ps to 970.3 ps in signoff's runs. Rerunning that point from its own deck with a 1 ps step gave 996.6 ps, and with a 15 ns hold 996.5 ps (run X), so neither the step nor the settling of the first edge explains it. The cause is not found.
+
+### 6.2 Three-state checks of our own
+
+Table 9 gives the checks that stand in for signoff's ebufn_4 items (run U3). Each is run with the flow's own decks and measurement.
+
+| Check | Result |
+|---|---|
+| Tables at (index less Z's capacitance) against ngspice, A to Z and TE_B enable, both edges, at the grid entry (10 ps, 10.64 fF) and between entries (93.97 ps, 16.73 fF) | every delay and slew within 5% or 2 ps; the worst is the TE_B enable rise slew, 76.91 ps against 76.39 ps (0.7%) |
+| OpenSTA `report_dcalc` of A to Z at 10 ps into a 3 fF port load, against ngspice at 3 fF external | rise 97.06 ps against 97.12 ps, fall 133.75 ps against 133.88 ps |
+| Disable delay at 100 ps from the flow's deck against a second deck that holds Z with a bare source | A low: 76.343 ps against 76.339 ps; A high: 28.140 ps against 28.167 ps |
+
+OpenSTA reports the total net capacitance of that net as 11.214 fF, the 3 fF port load plus Z's own capacitance, so the R3 case of the design review is met by the index. Z's capacitance with the driver off is 8.216 fF by charge (run U3); the kit's Liberty gives 5.204 fF.
+
+### 6.3 Screening
+
+Screening kept every side state of every arc in run P8: all 21 of a221oi_2's, 18 of fa_2's and 4 of mux2i_1's. Each of the ten positions (five points, two output edges) counts on its own. Every state was the slowest at one position at least, or within 2% of the slowest; a221oi_2's falling delays at the heaviest load, for example, lie within 2% of each other in every state. No state is dropped, so screening saves no point on these cells.
+
+### 6.4 Run time
+
+Table 10 gives the time of the eight-cell run.
+
+| Figure | Value | Run |
+|---|---|---|
+| Characterisation, 8 workers | 290 s wall, 1164 s CPU; sessions (search and screening) 114 s | P8 |
+| Model loads | 80.6 s of 1175.6 s process time (7%), 21 processes | P8 |
+| Floor and wall/floor, 8 workers | 141.0 s, 2.06 | P8 |
+| ngspice time a grid point, a221oi_2 | 0.19 s (1596 points in 3 jobs, one model load a job taken off) | P8 |
+| ngspice time a grid point, fa_2 | 0.31 s (1368 points in 4 jobs) | P8 |
+| Characterisation of seven cells, 2 workers | 1018 s wall, wall/floor 1.15 | CI5 |
+| `.ci/run`, 2 cores, seven cells | 21 min 7 s, 144 tests | CI5 |
+| Characterisation of eight cells, 2 workers | 898.5 s wall, 1720.5 s process time, model loads 3%, wall/floor 1.08 | CI6 |
+| `.ci/run`, 2 cores, eight cells | 19 min 0 s, 148 tests, SIGNOFF OPEN with arcs open only under the `tool:` row | CI6 |
+
+CI stays within its 60 minutes on two cores with every cell characterised, so CI characterises all eight cells. a221oi_2 and fa_2 take 601 s and 718 s of the 898.5 s in one job each (CI6).
