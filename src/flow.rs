@@ -9,6 +9,7 @@ use crate::extract::{self, Extraction};
 use crate::grid::{self, SlewLine};
 use crate::kit::{self, KitHeader};
 use crate::measure::{self, Edge, Waveform};
+use crate::refine;
 use crate::session::Session;
 use crate::spice::{self, Job};
 use crate::model::{
@@ -49,12 +50,23 @@ impl Settings {
         }
     }
 
+    fn suffix(&self) -> &'static str {
+        match self.extraction {
+            Extraction::C => "",
+            Extraction::Rc => "_rc",
+        }
+    }
+
     pub fn runs(&self) -> PathBuf {
-        let folder = match self.extraction {
-            Extraction::C => "runs",
-            Extraction::Rc => "runs_rc",
-        };
-        self.build().join(folder).join(&self.corner)
+        self.build().join(format!("runs{}", self.suffix())).join(&self.corner)
+    }
+
+    pub fn results(&self) -> PathBuf {
+        self.build().join(format!("results{}", self.suffix())).join(&self.corner)
+    }
+
+    pub fn reports(&self) -> PathBuf {
+        self.build().join(format!("reports{}", self.suffix()))
     }
 }
 
@@ -1199,14 +1211,8 @@ fn build_model(setup: &CellSetup, pdk_root: &Path, vdd: f64, prepared: &Prepared
     })
 }
 
-/// Characterises the cells; a cell whose point fails is returned with its reason, and the others go on
-pub fn characterise(settings: &Settings, config: &Config) -> Result<(KitHeader, Vec<CellOutcome>, Option<RunTimes>)> {
-    let corner = config.corner(&settings.corner)?;
-    let header = kit::read_header(&kit::kit_liberty_path(&settings.pdk_root, KIT_LIBRARY, &corner.name)?)?;
-    header.check_corner(&corner.name, corner.vdd, corner.temp)?;
-    header.check_slew_spans()?;
-    let grid = &config.grid;
-
+// Arcs, netlist and ports of each cell; a cell whose arcs cannot be enumerated keeps its reason
+fn cell_setups(settings: &Settings, config: &Config) -> Result<(Vec<CellSetup>, Vec<Option<String>>)> {
     let mut setups = Vec::new();
     let mut alive: Vec<Option<String>> = Vec::new();
     for name in &settings.cells {
@@ -1223,31 +1229,30 @@ pub fn characterise(settings: &Settings, config: &Config) -> Result<(KitHeader, 
         setups.push(CellSetup { cell, arcs, netlist, ports, dir });
         alive.push(failure);
     }
+    Ok((setups, alive))
+}
 
-    let start = Instant::now();
-    let slews: Vec<f64> = grid::geometric(grid.slew_first_ns, grid.slew_last_ns, grid.slew_points)?.iter().map(|s| s * 1e-9).collect();
-    let prepared = prepare_cells(settings, config, corner, &header, &setups, &slews, &mut alive)?;
-    let session_seconds = start.elapsed().as_secs_f64();
-    eprintln!("sessions of {} cells (max_capacitance and screening): {:.1} s", prepared.iter().flatten().count(), session_seconds);
-
-    // Grid points of the kept side states that the screening did not run, with their estimated cost
-    let first = grid.load_first_pf * 1e-12;
-    let mut to_run: Vec<Vec<PointSpec>> = Vec::new();
+// Jobs for each cell's points, sized by the pool and each cell's share of the cost, labelled from `prefix`
+#[allow(clippy::type_complexity)]
+fn sized_jobs(
+    settings: &Settings,
+    config: &Config,
+    corner: &Corner,
+    header: &KitHeader,
+    setups: &[CellSetup],
+    points: &[Vec<PointSpec>],
+    prefix: &str,
+) -> Result<(Vec<(usize, Job, Vec<PointSpec>)>, Vec<BTreeMap<usize, String>>)> {
+    let light = config.grid.load_first_pf * 1e-12;
     let mut costs: Vec<Vec<f64>> = Vec::new();
-    for (c, setup) in setups.iter().enumerate() {
-        let Some(cell) = prepared[c].as_ref().filter(|_| alive[c].is_none()) else {
-            to_run.push(Vec::new());
+    for (setup, cell_points) in setups.iter().zip(points) {
+        if cell_points.is_empty() {
             costs.push(Vec::new());
             continue;
-        };
-        let points: Vec<PointSpec> =
-            cell.points.iter().filter(|p| cell.full[p.arc].contains(&p.state) && !cell.screened.contains_key(&p.id)).cloned().collect();
+        }
         let devices = device_count(&setup.netlist).with_context(|| format!("netlist of {}", setup.cell.name))? as f64;
-        costs.push(points.iter().map(|p| devices * stop_time(&header, p) / p.step).collect());
-        to_run.push(points);
+        costs.push(cell_points.iter().map(|p| devices * stop_time(header, p) / p.step).collect());
     }
-
-    // Jobs sized by the pool and each cell's share of the cost
     let totals: Vec<f64> = costs.iter().map(|c| c.iter().sum()).collect();
     let counts = job_counts(&totals, settings.workers)?;
     let mut jobs = Vec::new();
@@ -1257,12 +1262,40 @@ pub fn characterise(settings: &Settings, config: &Config) -> Result<(KitHeader, 
             continue;
         }
         for (k, range) in split_by_cost(&costs[c], counts[c])?.into_iter().enumerate() {
-            let label = format!("grid_{:03}", k);
-            let chunk = &to_run[c][range];
+            let label = format!("{}_{:03}", prefix, k);
+            let chunk = &points[c][range];
             labels[c].extend(chunk.iter().map(|p| (p.id, label.clone())));
-            jobs.push((c, render_job(settings, corner, config, setup, &header, &label, chunk, first)?, chunk.to_vec()));
+            jobs.push((c, render_job(settings, corner, config, setup, header, &label, chunk, light)?, chunk.to_vec()));
         }
     }
+    Ok((jobs, labels))
+}
+
+/// Characterises the cells; a cell whose point fails is returned with its reason, and the others go on
+pub fn characterise(settings: &Settings, config: &Config) -> Result<(KitHeader, Vec<CellOutcome>, Option<RunTimes>)> {
+    let corner = config.corner(&settings.corner)?;
+    let header = kit::read_header(&kit::kit_liberty_path(&settings.pdk_root, KIT_LIBRARY, &corner.name)?)?;
+    header.check_corner(&corner.name, corner.vdd, corner.temp)?;
+    header.check_slew_spans()?;
+    let grid = &config.grid;
+
+    let (setups, mut alive) = cell_setups(settings, config)?;
+
+    let start = Instant::now();
+    let slews: Vec<f64> = grid::geometric(grid.slew_first_ns, grid.slew_last_ns, grid.slew_points)?.iter().map(|s| s * 1e-9).collect();
+    let prepared = prepare_cells(settings, config, corner, &header, &setups, &slews, &mut alive)?;
+    let session_seconds = start.elapsed().as_secs_f64();
+    eprintln!("sessions of {} cells (max_capacitance and screening): {:.1} s", prepared.iter().flatten().count(), session_seconds);
+
+    // Grid points of the kept side states that the screening did not run
+    let mut to_run: Vec<Vec<PointSpec>> = Vec::new();
+    for (c, cell) in prepared.iter().enumerate() {
+        match cell.as_ref().filter(|_| alive[c].is_none()) {
+            Some(cell) => to_run.push(cell.points.iter().filter(|p| cell.full[p.arc].contains(&p.state) && !cell.screened.contains_key(&p.id)).cloned().collect()),
+            None => to_run.push(Vec::new()),
+        }
+    }
+    let (jobs, labels) = sized_jobs(settings, config, corner, &header, &setups, &to_run, "grid")?;
     let (measured, job_times) = run_points(jobs, &setups, &header, corner, grid, settings.workers)?;
     let times = run_times(settings.workers, start.elapsed().as_secs_f64(), session_seconds, &prepared, &job_times);
 
@@ -1307,6 +1340,239 @@ pub fn characterise(settings: &Settings, config: &Config) -> Result<(KitHeader, 
         outcomes.push(CellOutcome { name, result });
     }
     Ok((header, outcomes, times))
+}
+
+// ---------------------------------------------------------------------------
+// Refinement
+// ---------------------------------------------------------------------------
+
+/// One refinement step of a cell: the tables' misses at the interval midpoints and the index they ask for
+pub struct CellRefinement {
+    pub cell: String,
+    pub midpoints: usize,
+    pub tables: usize,
+    /// misses by table name
+    pub misses: BTreeMap<String, Vec<refine::Miss>>,
+    pub slew_index: Vec<f64>,
+    /// planned load index of each output, as its tables index it
+    pub load_index: BTreeMap<String, Vec<f64>>,
+    pub unresolved: Vec<refine::Unresolved>,
+    /// points of the planned grids over every full-grid state; the outputs are planned apart, so this
+    /// can pass the cell's cap when a cell has two outputs
+    pub planned_points: usize,
+}
+
+// Where a midpoint of an arc's table lies, and the state simulated there
+struct Midpoint {
+    arc: usize,
+    state: usize,
+    slew: f64,
+    index: f64,
+}
+
+// Grid records of one arc and state around a point, for its hold and step
+fn point_between(model: &CellModel, arc: usize, state: usize, kind: PointKind, id: usize, slew: f64, index: f64, external: f64) -> Result<PointSpec> {
+    let table = &model.arcs[arc].tables.first().context("arc without a table")?.1.table;
+    let (i, j) = (crate::table::interval(&table.index_1, slew), crate::table::interval(&table.index_2, index));
+    let around: Vec<&PointSpec> = model
+        .points
+        .iter()
+        .map(|r| &r.spec)
+        .filter(|p| p.arc == arc && p.state == state && p.entry.is_some_and(|(a, b)| (a == i || a == i + 1) && (b == j || b == j + 1)))
+        .collect();
+    if around.is_empty() {
+        bail!("no grid point of {} around {:e} s, {:e} F", model.arcs[arc].related_pin, slew, index);
+    }
+    let hold = around.iter().map(|p| p.hold).fold(0.0, f64::max);
+    let step = around.iter().map(|p| p.step).fold(f64::INFINITY, f64::min);
+    Ok(PointSpec { kind, id, arc, state, slew, load: external, hold, step, entry: None })
+}
+
+// The slowest state's (delay, slew, start, lowest, highest) at one place, by output edge, from its candidates
+type Figures = [f64; 5];
+
+fn slowest_figures(candidates: &[(usize, &EdgeMeasure)]) -> Result<Figures> {
+    let plain: Vec<(usize, f64, f64)> = candidates.iter().map(|(s, e)| (*s, e.delay, e.slew)).collect();
+    let (state, _, _) = slowest_state(&plain)?;
+    let edge = candidates.iter().find(|(s, _)| *s == state).context("slowest state lost")?.1;
+    Ok([edge.delay, edge.slew, edge.start_voltage, edge.min_voltage, edge.max_voltage])
+}
+
+// Each output edge's measures in a record
+fn record_edges<'a>(arc: &Arc, state: usize, measure: &'a Measure) -> Result<Vec<(Edge, &'a EdgeMeasure)>> {
+    let edge = |m: &EdgeMeasure| if m.output_edge == "rise" { Edge::Rise } else { Edge::Fall };
+    Ok(match measure {
+        Measure::Edges(m) => vec![(edge(&m.input_rise), &m.input_rise), (edge(&m.input_fall), &m.input_fall)],
+        Measure::Enable(m) => vec![(edge(m), m)],
+        other => bail!("arc {} state {} has no output edge in {:?}", arc.key(), state, other),
+    })
+}
+
+/// Simulates the midpoint of every interval of every table and plans the index that the misses ask for
+pub fn refine_step(settings: &Settings, config: &Config) -> Result<Vec<std::result::Result<CellRefinement, String>>> {
+    let corner = config.corner(&settings.corner)?;
+    let header = kit::read_header(&kit::kit_liberty_path(&settings.pdk_root, KIT_LIBRARY, &corner.name)?)?;
+    let (setups, alive) = cell_setups(settings, config)?;
+    let limits = refine::Limits::default();
+
+    // Midpoints of every arc and full-grid state; disable tables have one variable and are not refined
+    let mut models = Vec::new();
+    let mut points: Vec<Vec<PointSpec>> = Vec::new();
+    let mut places: Vec<BTreeMap<usize, Midpoint>> = Vec::new();
+    for (c, setup) in setups.iter().enumerate() {
+        let path = settings.results().join(format!("{}.json", setup.cell.name));
+        let model = match alive[c].as_ref() {
+            Some(reason) => Err(reason.clone()),
+            None => CellModel::read(&path).map_err(|e| format!("{:#}; run `egwave characterise` first", e)),
+        };
+        let mut cell_points = Vec::new();
+        let mut cell_places = BTreeMap::new();
+        if let Ok(model) = &model {
+            for (a, arc) in setup.arcs.iter().enumerate() {
+                let kind = match arc.timing_type {
+                    TimingType::Combinational => PointKind::Edges,
+                    TimingType::ThreeStateEnable => PointKind::Enable,
+                    TimingType::ThreeStateDisable => continue,
+                };
+                let table = &model.arcs[a].table(TableGroup::CellRise).context("arc without cell_rise")?.table;
+                let own = model.outputs.iter().find(|o| o.name == arc.output).and_then(|o| o.capacitance).map(|(r, f)| 0.5 * (r + f)).unwrap_or(0.0);
+                for &state in &model.arcs[a].full_grid_states {
+                    for (slew, index) in refine::midpoints(&table.index_1, &table.index_2)? {
+                        let id = cell_points.len();
+                        cell_points.push(point_between(model, a, state, kind, id, slew, index, index - own)?);
+                        cell_places.insert(id, Midpoint { arc: a, state, slew, index });
+                    }
+                }
+            }
+        }
+        models.push(model);
+        points.push(cell_points);
+        places.push(cell_places);
+    }
+    let (jobs, _) = sized_jobs(settings, config, corner, &header, &setups, &points, "refine")?;
+    let (measured, _) = run_points(jobs, &setups, &header, corner, &config.grid, settings.workers)?;
+
+    let mut out = Vec::new();
+    for (c, setup) in setups.iter().enumerate() {
+        let model = match &models[c] {
+            Ok(model) => model,
+            Err(reason) => {
+                out.push(Err(reason.clone()));
+                continue;
+            }
+        };
+        let result = plan_cell(setup, model, &places[c], &measured[c], corner.vdd, &limits).map_err(|e| format!("{:#}", e));
+        out.push(result);
+    }
+    Ok(out)
+}
+
+// Misses of one cell's tables and the index they ask for
+fn plan_cell(
+    setup: &CellSetup,
+    model: &CellModel,
+    places: &BTreeMap<usize, Midpoint>,
+    measured: &BTreeMap<usize, std::result::Result<Measure, String>>,
+    vdd: f64,
+    limits: &refine::Limits,
+) -> Result<CellRefinement> {
+    let names = ["delay", "slew", "start_voltage", "min_voltage", "max_voltage"];
+    let mut misses: BTreeMap<String, Vec<refine::Miss>> = BTreeMap::new();
+    let mut tables = 0;
+    let mut by_output: BTreeMap<String, Vec<String>> = BTreeMap::new();
+    for (a, arc) in setup.arcs.iter().enumerate() {
+        if arc.timing_type == TimingType::ThreeStateDisable {
+            continue;
+        }
+        let grid_table = &model.arcs[a].table(TableGroup::CellRise).context("arc without cell_rise")?.table;
+        let (slews, index) = (&grid_table.index_1, &grid_table.index_2);
+
+        // Figures of the slowest state at every grid entry and every midpoint, by output edge
+        for output_edge in [Edge::Rise, Edge::Fall] {
+            let mut at_grid = vec![vec![Vec::new(); index.len()]; slews.len()];
+            for record in model.points.iter().filter(|r| r.spec.arc == a) {
+                let (i, j) = record.spec.entry.context("grid point without an entry")?;
+                for (edge, m) in record_edges(arc, record.spec.state, &record.measure)? {
+                    if edge == output_edge {
+                        at_grid[i][j].push((record.spec.state, m));
+                    }
+                }
+            }
+            let mut at_mid: BTreeMap<(u64, u64), Vec<(usize, &EdgeMeasure)>> = BTreeMap::new();
+            for (id, place) in places.iter().filter(|(_, p)| p.arc == a) {
+                let measure = measured
+                    .get(id)
+                    .context("a midpoint was not simulated")?
+                    .as_ref()
+                    .map_err(|e| anyhow::anyhow!("midpoint of {} at {:e} s, {:e} F: {}", arc.key(), place.slew, place.index, e))?;
+                for (edge, m) in record_edges(arc, place.state, measure)? {
+                    if edge == output_edge {
+                        at_mid.entry((place.slew.to_bits(), place.index.to_bits())).or_default().push((place.state, m));
+                    }
+                }
+            }
+            let mut grid_values = [vec![vec![0.0; index.len()]; slews.len()], vec![vec![0.0; index.len()]; slews.len()], vec![vec![0.0; index.len()]; slews.len()], vec![vec![0.0; index.len()]; slews.len()], vec![vec![0.0; index.len()]; slews.len()]];
+            for i in 0..slews.len() {
+                for j in 0..index.len() {
+                    let figures = slowest_figures(&at_grid[i][j]).with_context(|| format!("{} entry ({}, {})", arc.key(), i, j))?;
+                    for k in 0..5 {
+                        grid_values[k][i][j] = figures[k];
+                    }
+                }
+            }
+            let mut mid_values: [Vec<(f64, f64, f64)>; 5] = Default::default();
+            for ((slew, place), candidates) in &at_mid {
+                let figures = slowest_figures(candidates)?;
+                for k in 0..5 {
+                    mid_values[k].push((f64::from_bits(*slew), f64::from_bits(*place), figures[k]));
+                }
+            }
+            let edge_name = if output_edge == Edge::Rise { "rise" } else { "fall" };
+            let figures = [
+                refine::Figure::Time,
+                refine::Figure::Time,
+                refine::Figure::start(output_edge, 0.0, vdd),
+                refine::Figure::lowest(0.0),
+                refine::Figure::highest(vdd),
+            ];
+            for k in 0..5 {
+                let table = Table2::new(slews.clone(), index.clone(), grid_values[k].clone())?;
+                let name = format!("{}/{}_{}", arc.key(), names[k], edge_name);
+                let found = refine::misses(&table, &mid_values[k], figures[k], limits).with_context(|| format!("table {}", name))?;
+                tables += 1;
+                by_output.entry(arc.output.clone()).or_default().push(name.clone());
+                if !found.is_empty() {
+                    misses.insert(name, found);
+                }
+            }
+        }
+    }
+
+    // One plan an output, each on its own load index; the slew index takes every output's insertions
+    let mut slew_index: Vec<f64> = Vec::new();
+    let mut load_index = BTreeMap::new();
+    let mut unresolved = Vec::new();
+    for (output, names) in &by_output {
+        let a = setup.arcs.iter().position(|arc| arc.output == *output && arc.timing_type != TimingType::ThreeStateDisable).context("output without an arc")?;
+        let table = &model.arcs[a].table(TableGroup::CellRise).context("arc without cell_rise")?.table;
+        let own: BTreeMap<String, Vec<refine::Miss>> = misses.iter().filter(|(n, _)| names.contains(n)).map(|(n, m)| (n.clone(), m.clone())).collect();
+        let grids: usize = model.arcs.iter().filter(|arc| arc.output == *output).map(|arc| arc.full_grid_states.len()).sum();
+        let plan = refine::insertions(&table.index_1, &table.index_2, &own, grids, limits)?;
+        for slew in plan.slew_index {
+            if !slew_index.iter().any(|s| *s == slew) {
+                slew_index.push(slew);
+            }
+        }
+        load_index.insert(output.clone(), plan.load_index);
+        unresolved.extend(plan.unresolved);
+    }
+    slew_index.sort_by(f64::total_cmp);
+    let mut planned_points = 0;
+    for (output, index) in &load_index {
+        let grids: usize = model.arcs.iter().filter(|arc| arc.output == *output && arc.timing_type != TimingType::ThreeStateDisable).map(|arc| arc.full_grid_states.len()).sum();
+        planned_points += slew_index.len() * index.len() * grids;
+    }
+    Ok(CellRefinement { cell: setup.cell.name.clone(), midpoints: places.len(), tables, misses, slew_index, load_index, unresolved, planned_points })
 }
 
 #[cfg(test)]
@@ -1413,6 +1679,62 @@ mod tests {
         // capacitance: TE_B held high, Z ramped by the source with no load
         assert_eq!((param(3, "lo_TE_B"), param(3, "hi_TE_B")), (1.8, 1.8));
         assert_eq!((param(3, "hlo_Z"), param(3, "hhi_Z"), param(3, "cl_Z"), param(3, "rhold_Z")), (0.0, 1.8, 0.0, 1e-3));
+    }
+
+    #[test]
+    fn midpoints_take_the_longest_hold_and_shortest_step_around_them() {
+        let table = TableModel {
+            variable_1: Variable::InputNetTransition,
+            variable_2: Some(Variable::TotalOutputNetCapacitance),
+            unit: Quantity::Time,
+            table: Table2::new(vec![1e-11, 2e-11, 4e-11], vec![1e-15, 2e-15, 4e-15], vec![vec![0.0; 3]; 3]).unwrap(),
+        };
+        let edge = EdgeMeasure {
+            output_edge: "rise".into(),
+            delay: 0.0,
+            slew: 0.0,
+            start_voltage: 0.0,
+            final_voltage: 0.0,
+            min_voltage: 0.0,
+            min_time: 0.0,
+            max_voltage: 0.0,
+            max_time: 0.0,
+            swing: 0.0,
+            input_charge: 0.0,
+            supply_charge: 0.0,
+        };
+        let record = |i: usize, j: usize, hold: f64, step: f64| PointRecord {
+            spec: PointSpec { kind: PointKind::Edges, id: 3 * i + j, arc: 0, state: 0, slew: 0.0, load: 0.0, hold, step, entry: Some((i, j)) },
+            job: "grid_000".into(),
+            measure: Measure::Edges(PointMeasure { input_rise: edge.clone(), input_fall: edge.clone() }),
+        };
+        let arc = ArcModel {
+            related_pin: "A".into(),
+            output: "Y".into(),
+            sense: Sense::NegativeUnate,
+            timing_type: TimingType::Combinational,
+            states: vec!["none".into()],
+            when: None,
+            tables: vec![(TableGroup::CellRise, table)],
+            slowest_rise: Vec::new(),
+            slowest_fall: Vec::new(),
+            full_grid_states: vec![0],
+        };
+        // the interval (1, 1) holds the longest hold at (2, 1) and the shortest step at (1, 2); (0, 0) lies outside it
+        let points = vec![
+            record(0, 0, 9e-9, 1e-14),
+            record(1, 1, 1e-9, 2e-12),
+            record(2, 1, 3e-9, 2e-12),
+            record(1, 2, 1e-9, 5e-13),
+            record(2, 2, 2e-9, 1e-12),
+        ];
+        let mut model = CellModel { name: "x".into(), area: 1.0, inputs: Vec::new(), outputs: Vec::new(), arcs: vec![arc], points };
+        let point = point_between(&model, 0, 0, PointKind::Edges, 7, 3e-11, 3e-15, 2e-15).unwrap();
+        assert_eq!((point.hold, point.step, point.load, point.id), (3e-9, 5e-13, 2e-15, 7));
+        model.points.reverse();
+        let point = point_between(&model, 0, 0, PointKind::Edges, 7, 3e-11, 3e-15, 2e-15).unwrap();
+        assert_eq!((point.hold, point.step), (3e-9, 5e-13));
+        assert!(point_between(&model, 0, 1, PointKind::Edges, 7, 3e-11, 3e-15, 2e-15).is_err());
     }
 
     #[test]

@@ -12,6 +12,7 @@ pub mod kit;
 pub mod liberty;
 pub mod measure;
 pub mod model;
+pub mod refine;
 pub mod report;
 pub mod session;
 pub mod spice;

@@ -41,6 +41,15 @@ enum Command {
         /// cells by full or short name; default the characterise list of config/cells.toml
         cells: Vec<String>,
     },
+    /// Simulate the midpoint of every table interval and report the misses and the index they ask for
+    Refine {
+        #[arg(long, default_value = "tt_025C_1v80")]
+        corner: String,
+        #[arg(long)]
+        jobs: Option<usize>,
+        /// cells by full or short name; default the characterise list of config/cells.toml
+        cells: Vec<String>,
+    },
     /// Fail when an accuracy gate stands on signoff/pending
     Pending,
     /// Extract every cell, then characterise the listed ones and write the Liberty
@@ -173,6 +182,74 @@ fn characterise(root: &Path, config: &Config, corner: &str, cells: Vec<String>, 
     Ok(())
 }
 
+fn list(values: &[f64], scale: f64) -> String {
+    values.iter().map(|v| format!("{:.7}", v / scale)).collect::<Vec<_>>().join(", ")
+}
+
+fn refine(root: &Path, config: &Config, corner: &str, cells: Vec<String>, workers: usize) -> Result<()> {
+    let settings = Settings { root: root.to_path_buf(), pdk_root: pdk_root()?, corner: corner.to_string(), cells, workers, extraction: Extraction::C };
+    let steps = flow::refine_step(&settings, config)?;
+    let limits = egwave::refine::Limits::default();
+    let mut text = format!(
+        "egwave refine {}: one step over the midpoints of every table interval (disable tables excepted)\n\
+         limits: delay and slew {}% or {} ps, voltages {} mV or {}% of the excursion beyond the rail; {} points an axis, {} a cell\n",
+        corner,
+        100.0 * limits.relative,
+        limits.time_floor * 1e12,
+        limits.voltage_floor * 1e3,
+        100.0 * limits.excursion_share,
+        limits.axis_points,
+        limits.cell_points
+    );
+    let mut failed = Vec::new();
+    for (name, step) in settings.cells.iter().zip(steps) {
+        let step = match step {
+            Ok(step) => step,
+            Err(reason) => {
+                text += &format!("\ncell {}: not refined: {}\n", name, reason);
+                failed.push(name.clone());
+                continue;
+            }
+        };
+        let missing: usize = step.misses.values().map(|m| m.len()).sum();
+        text += &format!("\ncell {}: {} midpoints, {} tables, {} with misses, {} misses in all\n", step.cell, step.midpoints, step.tables, step.misses.len(), missing);
+        for (table, misses) in &step.misses {
+            let worst = misses.iter().max_by(|a, b| a.excess().total_cmp(&b.excess())).context("a table with misses has none")?;
+            let (scale, unit) = if table.contains("voltage") { (1e-3, "mV") } else { (1e-12, "ps") };
+            text += &format!(
+                "  {:<48} {:>3} misses, worst at {:.5} ns, {:.5} pF: table {:.2} {u}, ngspice {:.2} {u}, error {:.2} {u} against {:.2} {u}\n",
+                table,
+                misses.len(),
+                worst.slew * 1e9,
+                worst.load * 1e12,
+                worst.interpolated / scale,
+                worst.simulated / scale,
+                worst.error / scale,
+                worst.limit / scale,
+                u = unit
+            );
+        }
+        text += &format!("  slew index asked for (ns): {}\n", list(&step.slew_index, 1e-9));
+        for (output, index) in &step.load_index {
+            text += &format!("  load index of {} asked for (pF): {}\n", output, list(index, 1e-12));
+        }
+        text += &format!("  points of the planned grids: {} (cap {} a cell)\n", step.planned_points, limits.cell_points);
+        for unresolved in &step.unresolved {
+            text += &format!("  still missing at a cap: {}, worst error {:.3e} against {:.3e}\n", unresolved.table, unresolved.worst.error, unresolved.worst.limit);
+        }
+    }
+    let reports = settings.reports();
+    std::fs::create_dir_all(&reports)?;
+    let path = reports.join("refine.txt");
+    std::fs::write(&path, &text)?;
+    print!("{}", text);
+    eprintln!("wrote {}", path.display());
+    if !failed.is_empty() {
+        bail!("refinement failed for {}", failed.join(", "));
+    }
+    Ok(())
+}
+
 fn main() -> Result<()> {
     let cli = Cli::parse();
     let root = root()?;
@@ -186,6 +263,10 @@ fn main() -> Result<()> {
         Command::Characterise { corner, extraction, jobs, cells } => {
             let cells = full_names(&config, &cells, &config.cells.characterise)?;
             characterise(&root, &config, &corner, cells, extraction.into(), workers(jobs))
+        }
+        Command::Refine { corner, jobs, cells } => {
+            let cells = full_names(&config, &cells, &config.cells.characterise)?;
+            refine(&root, &config, &corner, cells, workers(jobs))
         }
         Command::Pending => {
             let text = std::fs::read_to_string(root.join("signoff/pending")).context("cannot read signoff/pending")?;

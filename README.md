@@ -12,6 +12,8 @@ The test command builds, runs the unit tests, characterises afresh and runs the 
 
     tests/run_all
 
+`egwave refine` simulates the midpoint of every interval of every table of the characterised cells (their results must exist) and writes the misses against the midpoint limits, with the index that they ask for, to `build/reports/refine.txt`. It runs one step and changes no configuration, so runs and CI still simulate the nine-point grid of `config/grid.toml`.
+
 `--jobs N` sets the number of ngspice workers (default: one a core). `egwave extract --mode rc` and `egwave characterise --extraction rc` run the same flow on netlists with wire resistance, into `build/extracted/rc/`, `build/runs_rc/` and `build/lib_rc/`.
 
 ## 2. Tools
@@ -35,6 +37,8 @@ The following table lists what a run writes. Everything lands in `build/`, which
 | `build/lib_rc/CORNER/egwave_CORNER.lib` | the Liberty from the resistive netlists |
 | `build/reports/left_out.txt` | cells left out of the Liberty, with the reason |
 | `build/reports/run_time.txt` | the run's wall time, model-load share and ratio to its floor |
+| `build/reports/refine.txt` | the misses of `egwave refine` at the interval midpoints and the index they ask for |
+| `build/runs/CORNER/CELL/refine_NNN/` | the midpoint jobs of `egwave refine` |
 | `build/reports/cargo_test.txt` | the output of the unit and integration tests, written by `tests/run_all` |
 | `build/reports_rc/` | `left_out.txt` and `run_time.txt` of the resistive run |
 
