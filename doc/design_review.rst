@@ -110,11 +110,14 @@ named where the covering test arrives with a later part.
        lowest voltage missed ngspice by 25.4 mV while the delay missed by only
        0.13 ps.
      - high
-     - Not built. Start, final, lowest and highest voltage and swing are
-       already measured at every point and written to ``build/results/``.
-       The midpoint rule on those voltages waits for ``egwave refine``, which
-       is not built.
-     - ``part:ecsm_playback``
+     - Built in part. Start, final, lowest and highest voltage and swing are
+       measured at every point and written to ``build/results/``.
+       ``egwave refine`` applies the midpoint rule to the start, lowest and
+       highest voltage as well as to delay and slew, and finds clkinv_8's
+       lowest voltage 13.6 mV off at 10 ps (measured results, section 7).
+       The index it asks for is not committed yet, so the runs still use
+       the nine-point grid.
+     - ``part:ecsm_playback``; the report ``build/reports/refine.txt``
 
 2. Second review of the plan
 ============================

@@ -29,6 +29,7 @@ Table 1 gives the runs.
 | P8 | 853fb9e | `egwave characterise --jobs 8` of all eight cells with a cleared `build/runs/` |
 | SO8 | 853fb9e | `signoff run signoff/egwave.toml` on the library of run P8 |
 | U3 | 853fb9e | `cargo test --release --test three_state -- --nocapture` on the results of run P8 |
+| R | 4722de7 | `egwave refine --jobs 8` on the results of run P8; its midpoint jobs were simulated by a first run of the same decks and reused from `build/runs/` |
 | X | 853fb9e | fa_2's grid point CIN to SUM (A=0, B=1) at 10 ps and 127.7 fF rerun from its job's deck with a 1 ps step and with a 15 ns hold |
 
 ## 1. Extraction
@@ -180,3 +181,24 @@ Table 10 gives the time of the eight-cell run.
 | `.ci/run`, 2 cores, eight cells | 19 min 0 s, 148 tests, SIGNOFF OPEN with arcs open only under the `tool:` row | CI6 |
 
 CI stays within its 60 minutes on two cores with every cell characterised, so CI characterises all eight cells. a221oi_2 and fa_2 take 601 s and 718 s of the 898.5 s in one job each (CI6).
+
+## 7. Refinement step
+
+`egwave refine` simulates the midpoint of every interval of every table (208 points for each state of a nine-by-nine grid, 11,440 points in all) and compares each with bilinear interpolation of the grid. The limits are the specification's: 2.5% or 1 ps in delay and slew, and 5 mV or 5% of the excursion beyond the rail in the start, lowest and highest voltage. Disable tables, which have one variable, are not refined. The step reports the misses and the index that they ask for, and changes nothing in `config/`. Its midpoint jobs took 15 min 15 s on 8 cores (run R).
+
+Table 11 gives the misses of each cell (run R), each as the table value by interpolation against ngspice at the midpoint.
+
+| Cell | Tables | Tables that miss | Largest miss against its limit | Planned grid points |
+|---|---|---|---|---|
+| buf_1 | 10 | 0 | | 81 |
+| ebufn_4 | 20 | 0 | | 243 |
+| clkinv_8 | 10 | 6 | lowest voltage of the rising output at 10 ps, 54.6 fF: -113.15 mV against -99.54 mV (limit 5 mV) | 169 |
+| nand2_1 | 20 | 4 | A fall delay at 1.151 ns, 0.76 fF: 43.75 ps against 46.06 ps (limit 1.15 ps) | 338 |
+| nand3_1 | 30 | 6 | A highest voltage of the falling output at 14.35 ps, 25.2 fF: 1830.74 mV against 1822.72 mV (limit 5 mV) | 507 |
+| a221oi_2 | 50 | 4 | C1 fall delay at 1.151 ns, 2.63 fF: 41.94 ps against 44.51 ps (limit 1.11 ps) | 1890 |
+| mux2i_1 | 40 | 4 | A0 fall delay at 1.151 ns, 0.5 fF: 89.92 ps against 92.85 ps (limit 2.32 ps) | 858 |
+| fa_2 | 90 | 4 | CIN to COUT fall slew at 0.615 ns, 0.5 fF: 52.30 ps against 49.98 ps (limit 1.25 ps) | 2244 |
+
+Most misses lie in the last slew interval (0.80 ns to 1.5 ns), where the falling delay bends, so every cell but buf_1, ebufn_4 and fa_2 asks for a slew point at 1.151 ns. The lowest and highest voltages miss at the fastest slews by up to 13.6 mV (clkinv_8's lowest voltage on a rising output at 10 ps). clkinv_8, nand2_1, nand3_1 and mux2i_1 reach the 13-point cap on an axis within this one step, and a221oi_2, whose 21 side states all take the full grid, reaches the cap of 2,000 points a cell after one slew point. The outputs of fa_2 are planned apart, each under the whole cap, so its planned grids come to 2,244 points, past the cap.
+
+The refined index is not committed and runs and CI still simulate the nine-point grid. The midpoint rule of the specification therefore does not hold yet for the tables above, and tables that would still miss at a cap are not left out of the Liberty.
