@@ -1113,54 +1113,11 @@ mod tests {
             );
         }
 
-        assert!(disable_delay(
-            &time,
-            &input,
-            &current,
-            Edge::Rise,
-            1.8,
-            0.5,
-            1.0,
-            0.0,
-            600.0 * PS
-        )
-        .is_err());
-        assert!(disable_delay(
-            &time,
-            &input,
-            &current,
-            Edge::Rise,
-            1.8,
-            0.0,
-            0.1,
-            0.0,
-            600.0 * PS
-        )
-        .is_err());
-        assert!(disable_delay(
-            &time,
-            &input,
-            &current,
-            Edge::Rise,
-            0.0,
-            0.5,
-            0.1,
-            0.0,
-            600.0 * PS
-        )
-        .is_err());
-        assert!(disable_delay(
-            &time,
-            &input,
-            &current,
-            Edge::Rise,
-            1.8,
-            0.5,
-            0.1,
-            0.0,
-            601.0 * PS
-        )
-        .is_err());
+        // (vdd, threshold, fraction, window end) out of range, one at a time
+        let call = |vdd: f64, threshold: f64, fraction: f64, to: f64| disable_delay(&time, &input, &current, Edge::Rise, vdd, threshold, fraction, 0.0, to);
+        for (vdd, threshold, fraction, to) in [(1.8, 0.5, 1.0, 600.0 * PS), (1.8, 0.0, 0.1, 600.0 * PS), (0.0, 0.5, 0.1, 600.0 * PS), (1.8, 0.5, 0.1, 601.0 * PS)] {
+            assert!(call(vdd, threshold, fraction, to).is_err(), "{} {} {} {:e} was accepted", vdd, threshold, fraction, to);
+        }
     }
 
     // ---- settling ----
