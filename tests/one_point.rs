@@ -200,7 +200,8 @@ fn linear_capacitor_gives_its_own_value() {
 #[test]
 fn clkinv_8_max_capacitance_gives_the_default_max_transition() {
     let results = root().join("build/results").join(CORNER).join(format!("{}.json", CELL));
-    let record: serde_json::Value = serde_json::from_str(&read(&results)).expect("results do not parse; run `egwave characterise` first");
+    let text = std::fs::read_to_string(&results).unwrap_or_else(|e| panic!("cannot read {}: {}; run `egwave characterise` first", results.display(), e));
+    let record: serde_json::Value = serde_json::from_str(&text).expect("results do not parse");
     let output = &record["outputs"][0];
     let load = output["max_capacitance"].as_f64().expect("no max_capacitance in the results");
     let binding = output["max_capacitance_arc"].as_str().expect("no binding arc in the results");
