@@ -1370,8 +1370,10 @@ struct Midpoint {
     index: f64,
 }
 
-// Grid records of one arc and state around a point, for its hold and step
-fn point_between(model: &CellModel, arc: usize, state: usize, kind: PointKind, id: usize, slew: f64, index: f64, external: f64) -> Result<PointSpec> {
+/// A point off the grid at (slew, index) with the longest hold and shortest step of the grid points of its
+/// arc and state around it; `external` is the deck's load, the index less a three-state output's own capacitance
+#[allow(clippy::too_many_arguments)]
+pub fn point_between(model: &CellModel, arc: usize, state: usize, kind: PointKind, id: usize, slew: f64, index: f64, external: f64) -> Result<PointSpec> {
     let table = &model.arcs[arc].tables.first().context("arc without a table")?.1.table;
     let (i, j) = (crate::table::interval(&table.index_1, slew), crate::table::interval(&table.index_2, index));
     let around: Vec<&PointSpec> = model

@@ -62,18 +62,9 @@ fn run(folder: &str, points: &[PointSpec]) -> Vec<Measure> {
         .collect()
 }
 
-/// A point at (slew, external load) with the longest hold and shortest step of the grid points around it
-fn point_near(model: &CellModel, arc: usize, state: usize, kind: PointKind, id: usize, slew: f64, load: f64) -> PointSpec {
-    let around: Vec<&PointSpec> = model
-        .points
-        .iter()
-        .map(|r| &r.spec)
-        .filter(|p| p.arc == arc && p.state == state && p.slew >= slew * 0.5 && p.slew <= slew * 2.0 && p.load >= load * 0.5 && p.load <= load * 2.0)
-        .collect();
-    assert!(!around.is_empty(), "no grid point of arc {} near {:e} s, {:e} F", arc, slew, load);
-    let hold = around.iter().map(|p| p.hold).fold(0.0, f64::max);
-    let step = around.iter().map(|p| p.step).fold(f64::INFINITY, f64::min);
-    PointSpec { kind, id, arc, state, slew, load, hold, step, entry: None }
+/// A point of the flow off the grid, at a table index and the deck's external load
+fn point_at(model: &CellModel, arc: usize, state: usize, kind: PointKind, id: usize, slew: f64, index: f64, external: f64) -> PointSpec {
+    flow::point_between(model, arc, state, kind, id, slew, index, external).unwrap_or_else(|e| panic!("{:#}", e))
 }
 
 fn within(table: f64, ngspice: f64) -> bool {
@@ -105,7 +96,7 @@ fn tables_at_index_less_pin_capacitance_match_ngspice() {
         for (slew, total) in positions {
             for state in 0..arc.states.len() {
                 let id = points.len();
-                points.push(point_near(&model, a, state, kind, id, slew, total - own));
+                points.push(point_at(&model, a, state, kind, id, slew, total, total - own));
                 expected.push((a, state, slew, total));
             }
         }
@@ -181,7 +172,7 @@ fn opensta_at_three_femtofarads_matches_ngspice() {
 
     // ngspice at the same external load
     let a = model.arcs.iter().position(|arc| arc.timing_type == TimingType::Combinational).unwrap();
-    let point = point_near(&model, a, 0, PointKind::Edges, 0, slew, external);
+    let point = point_at(&model, a, 0, PointKind::Edges, 0, slew, external + own_capacitance(&model), external);
     let measured = run("opensta_three_ff", std::slice::from_ref(&point));
     let (rise, fall) = match &measured[0] {
         Measure::Edges(both) => both.by_output(),
@@ -221,7 +212,8 @@ fn disable_points_match_the_recorded_deck() {
     // The flow's deck holds Z through its 1 mOhm resistor, one point for each level of A
     let a = model.arcs.iter().position(|arc| arc.timing_type == TimingType::ThreeStateDisable).unwrap();
     let states = &model.arcs[a].states;
-    let points: Vec<PointSpec> = (0..states.len()).map(|s| point_near(&model, a, s, PointKind::Disable, s, slew, 0.5e-15)).collect();
+    let light = Config::load(&root()).unwrap().grid.load_first_pf * 1e-12;
+    let points: Vec<PointSpec> = (0..states.len()).map(|s| point_at(&model, a, s, PointKind::Disable, s, slew, light, light)).collect();
     let measured = run("disable_second_deck", &points);
     for (s, m) in measured.iter().enumerate() {
         let Measure::Disable(flow) = m else { panic!("unexpected measure {:?}", m) };
