@@ -118,6 +118,7 @@ pub struct Grid {
     pub disable_share: f64,
     pub capacitance_slew_point: usize,
     pub capacitance_load_point: usize,
+    pub index_load_tolerance: f64,
 }
 
 impl Grid {
@@ -144,6 +145,7 @@ impl Grid {
             ("step_max_ps", self.step_max_ps),
             ("screening_share", self.screening_share),
             ("disable_share", self.disable_share),
+            ("index_load_tolerance", self.index_load_tolerance),
         ];
         for (key, value) in positive {
             if !(value.is_finite() && value > 0.0) {
@@ -160,6 +162,16 @@ impl Grid {
             bail!("grid.toml: capacitance point lies outside the index");
         }
         Ok(())
+    }
+
+    /// The seed slew index in seconds, from which refinement starts
+    pub fn seed_slews(&self) -> Result<Vec<f64>> {
+        Ok(crate::grid::geometric(self.slew_first_ns, self.slew_last_ns, self.slew_points)?.iter().map(|s| s * 1e-9).collect())
+    }
+
+    /// The slew of the capacitance point, a point of the seed index that every refined index keeps
+    pub fn capacitance_slew(&self) -> Result<f64> {
+        Ok(self.seed_slews()?[self.capacitance_slew_point])
     }
 }
 

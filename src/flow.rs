@@ -7,6 +7,7 @@ use crate::config::{Cell, Config, Corner, Grid};
 use crate::deck::{self, ArcDeck, DeckPoint, PointCommands, Supply};
 use crate::extract::{self, Extraction};
 use crate::grid::{self, SlewLine};
+use crate::index::{self, CellIndex, CornerIndex};
 use crate::kit::{self, KitHeader};
 use crate::measure::{self, Edge, Waveform};
 use crate::refine;
@@ -17,7 +18,7 @@ use crate::model::{
     TableModel, Variable,
 };
 use crate::table::Table2;
-use anyhow::{bail, Context, Result};
+use anyhow::{bail, ensure, Context, Result};
 use rayon::prelude::*;
 use std::collections::BTreeMap;
 use std::ops::Range;
@@ -755,14 +756,14 @@ pub fn screened_states(delays: &[(usize, Vec<f64>)], share: f64) -> Result<Vec<u
 }
 
 /// The session of one cell: max_capacitance of each output, the grid's points and the screening of side states
-fn prepare_cell(settings: &Settings, config: &Config, corner: &Corner, header: &KitHeader, setup: &CellSetup, slews: &[f64]) -> Result<Prepared> {
+fn prepare_cell(settings: &Settings, config: &Config, corner: &Corner, header: &KitHeader, setup: &CellSetup, slews: &[f64], committed: Option<&CellIndex>) -> Result<Prepared> {
     let grid = &config.grid;
     let deck = arc_deck(settings, corner, config, setup, SESSION, Vec::new(), true)?;
     let mut session = Session::start(&setup.dir.join(SESSION), &deck, &setup.netlist)?;
     let search = search_loads(&mut session, settings, config, corner, header, setup)?;
 
     // A three-state output's own capacitance, driver off, at the capacitance slew
-    let capacitance_slew = slews[grid.capacitance_slew_point];
+    let capacitance_slew = grid.capacitance_slew()?;
     let mut own = BTreeMap::new();
     for output in setup.cell.outputs.iter().filter(|o| o.three_state.is_some()) {
         let a = setup
@@ -782,23 +783,49 @@ fn prepare_cell(settings: &Settings, config: &Config, corner: &Corner, header: &
         }
     }
 
-    // Load index of each output; a three-state output's is the external load plus its own capacitance
+    // Load index of each output; a three-state output's is the external load plus its own capacitance.
+    // A committed index is simulated as it stands, once its last load agrees with this run's search.
     let first = grid.load_first_pf * 1e-12;
     let mut loads = BTreeMap::new();
     for output in &search.outputs {
-        let external = grid::geometric(first, output.load, grid.load_points)?;
-        let index = match own.get(&output.name) {
-            Some((rise, fall)) => grid::three_state_index(first, output.load, grid.load_points, 0.5 * (rise + fall))?.index,
-            None => external.clone(),
+        let own_mean = own.get(&output.name).map(|(rise, fall)| 0.5 * (rise + fall));
+        let net = match committed {
+            Some(entry) => {
+                let index = entry.loads(&output.name)?;
+                let external: Vec<f64> = index.iter().map(|c| c - own_mean.unwrap_or(0.0)).collect();
+                ensure!(
+                    external[0] > 0.0,
+                    "{} {}: the committed index starts at {:.5} pF, below the output's own {:.5} pF",
+                    setup.cell.name,
+                    output.name,
+                    index[0] * 1e12,
+                    own_mean.unwrap_or(0.0) * 1e12
+                );
+                index::check_last_load(&setup.cell.name, &output.name, external[external.len() - 1], output.load, grid.index_load_tolerance)?;
+                NetLoads { external, index }
+            }
+            None => {
+                let external = grid::geometric(first, output.load, grid.load_points)?;
+                let index = match own_mean {
+                    Some(own_mean) => grid::three_state_index(first, output.load, grid.load_points, own_mean)?.index,
+                    None => external.clone(),
+                };
+                NetLoads { external, index }
+            }
         };
-        loads.insert(output.name.clone(), NetLoads { external, index });
+        loads.insert(output.name.clone(), net);
     }
     let points = grid_points(setup, header, grid, &search, slews, &loads)?;
 
-    // Screening of combinational arcs with more than one side state
-    let entries = screening_entries(slews.len(), grid.load_points);
+    // Screening of combinational arcs with more than one side state, at the corners and centre of each output's grid
     let screened_arc = |a: usize| setup.arcs[a].states.len() > 1 && setup.arcs[a].timing_type == TimingType::Combinational;
-    let screen: Vec<PointSpec> = points.iter().filter(|p| screened_arc(p.arc) && p.entry.is_some_and(|e| entries.contains(&e))).cloned().collect();
+    let mut screen = Vec::new();
+    for p in points.iter().filter(|p| screened_arc(p.arc)) {
+        let net = &loads[&setup.arcs[p.arc].output];
+        if p.entry.is_some_and(|e| screening_entries(slews.len(), net.index.len()).contains(&e)) {
+            screen.push(p.clone());
+        }
+    }
     let mut screened = BTreeMap::new();
     if !screen.is_empty() {
         let measured = session_points(&mut session, settings, corner, setup, header, grid, &screen)?;
@@ -839,7 +866,8 @@ fn prepare_cells(
     corner: &Corner,
     header: &KitHeader,
     setups: &[CellSetup],
-    slews: &[f64],
+    slews: &[Vec<f64>],
+    committed: &CornerIndex,
     alive: &mut [Option<String>],
 ) -> Result<Vec<Option<Prepared>>> {
     let pool = rayon::ThreadPoolBuilder::new().num_threads(settings.workers.max(1)).build()?;
@@ -847,7 +875,8 @@ fn prepare_cells(
         setups
             .par_iter()
             .zip(alive.par_iter())
-            .map(|(setup, failed)| if failed.is_some() { None } else { Some(prepare_cell(settings, config, corner, header, setup, slews)) })
+            .zip(slews.par_iter())
+            .map(|((setup, failed), slews)| if failed.is_some() { None } else { Some(prepare_cell(settings, config, corner, header, setup, slews, committed.cell(&setup.cell.name))) })
             .collect()
     });
     let mut prepared = Vec::new();
@@ -1147,8 +1176,14 @@ fn build_model(setup: &CellSetup, pdk_root: &Path, vdd: f64, prepared: &Prepared
         });
     }
 
-    // Pin capacitance by charge over the full swing, at one grid entry of every arc and state
-    let entry = (grid.capacitance_slew_point, grid.capacitance_load_point);
+    // Pin capacitance by charge over the full swing, at one grid entry of every arc and state; the entry's
+    // slew is a point of the seed index, which a refined index keeps
+    let capacitance_slew = grid.capacitance_slew()?;
+    let slew_entry = slews
+        .iter()
+        .position(|s| index::same_index(&[*s], &[capacitance_slew]))
+        .with_context(|| format!("the slew index of {} lacks the capacitance slew {:.5} ns", setup.cell.name, capacitance_slew * 1e9))?;
+    let entry = (slew_entry, grid.capacitance_load_point);
     let mut inputs = Vec::new();
     for pin in &setup.cell.inputs {
         let mut rise = Vec::new();
@@ -1271,6 +1306,21 @@ fn sized_jobs(
     Ok((jobs, labels))
 }
 
+/// Each cell's slew index: its committed one, or the seed index of `grid.toml` for a cell that has none yet
+fn cell_slews(setups: &[CellSetup], committed: &CornerIndex, grid: &Grid) -> Result<Vec<Vec<f64>>> {
+    let seed = grid.seed_slews()?;
+    Ok(setups
+        .iter()
+        .map(|setup| match committed.cell(&setup.cell.name) {
+            Some(entry) => entry.slews(),
+            None => {
+                eprintln!("{}: no committed index in config/index/, so the seed index of grid.toml is simulated", setup.cell.short_name());
+                seed.clone()
+            }
+        })
+        .collect())
+}
+
 /// Characterises the cells; a cell whose point fails is returned with its reason, and the others go on
 pub fn characterise(settings: &Settings, config: &Config) -> Result<(KitHeader, Vec<CellOutcome>, Option<RunTimes>)> {
     let corner = config.corner(&settings.corner)?;
@@ -1282,8 +1332,9 @@ pub fn characterise(settings: &Settings, config: &Config) -> Result<(KitHeader, 
     let (setups, mut alive) = cell_setups(settings, config)?;
 
     let start = Instant::now();
-    let slews: Vec<f64> = grid::geometric(grid.slew_first_ns, grid.slew_last_ns, grid.slew_points)?.iter().map(|s| s * 1e-9).collect();
-    let prepared = prepare_cells(settings, config, corner, &header, &setups, &slews, &mut alive)?;
+    let committed = CornerIndex::read(&settings.root, &corner.name)?;
+    let slews = cell_slews(&setups, &committed, grid)?;
+    let prepared = prepare_cells(settings, config, corner, &header, &setups, &slews, &committed, &mut alive)?;
     let session_seconds = start.elapsed().as_secs_f64();
     eprintln!("sessions of {} cells (max_capacitance and screening): {:.1} s", prepared.iter().flatten().count(), session_seconds);
 
@@ -1335,7 +1386,7 @@ pub fn characterise(settings: &Settings, config: &Config) -> Result<(KitHeader, 
         }
         let result = match failure {
             Some(reason) => Err(reason),
-            None => build_model(setup, &settings.pdk_root, corner.vdd, cell, &slews, records, grid).map_err(|e| format!("{:#}", e)),
+            None => build_model(setup, &settings.pdk_root, corner.vdd, cell, &slews[c], records, grid).map_err(|e| format!("{:#}", e)),
         };
         outcomes.push(CellOutcome { name, result });
     }
@@ -1346,20 +1397,20 @@ pub fn characterise(settings: &Settings, config: &Config) -> Result<(KitHeader, 
 // Refinement
 // ---------------------------------------------------------------------------
 
-/// One refinement step of a cell: the tables' misses at the interval midpoints and the index they ask for
+/// One refinement step of a cell: the tables' misses at the interval midpoints, the index they ask for
+/// and the cell's new entry of the committed index
 pub struct CellRefinement {
     pub cell: String,
     pub midpoints: usize,
     pub tables: usize,
     /// misses by table name
     pub misses: BTreeMap<String, Vec<refine::Miss>>,
-    pub slew_index: Vec<f64>,
-    /// planned load index of each output, as its tables index it
-    pub load_index: BTreeMap<String, Vec<f64>>,
+    /// index points added, with the output of a load point
+    pub inserted: Vec<(Option<String>, refine::Insertion)>,
     pub unresolved: Vec<refine::Unresolved>,
-    /// points of the planned grids over every full-grid state; the outputs are planned apart, so this
-    /// can pass the cell's cap when a cell has two outputs
+    /// points of the planned grids over every full-grid state of every output
     pub planned_points: usize,
+    pub entry: CellIndex,
 }
 
 // Where a midpoint of an arc's table lies, and the state simulated there
@@ -1411,11 +1462,13 @@ fn record_edges<'a>(arc: &Arc, state: usize, measure: &'a Measure) -> Result<Vec
 }
 
 /// Simulates the midpoint of every interval of every table and plans the index that the misses ask for
-pub fn refine_step(settings: &Settings, config: &Config) -> Result<Vec<std::result::Result<CellRefinement, String>>> {
+pub fn refine_step(settings: &Settings, config: &Config, run: &str) -> Result<Vec<std::result::Result<CellRefinement, String>>> {
     let corner = config.corner(&settings.corner)?;
     let header = kit::read_header(&kit::kit_liberty_path(&settings.pdk_root, KIT_LIBRARY, &corner.name)?)?;
     let (setups, alive) = cell_setups(settings, config)?;
     let limits = refine::Limits::default();
+    let committed = CornerIndex::read(&settings.root, &corner.name)?;
+    let seed = config.grid.seed_slews()?;
 
     // Midpoints of every arc and full-grid state; disable tables have one variable and are not refined
     let mut models = Vec::new();
@@ -1425,7 +1478,9 @@ pub fn refine_step(settings: &Settings, config: &Config) -> Result<Vec<std::resu
         let path = settings.results().join(format!("{}.json", setup.cell.name));
         let model = match alive[c].as_ref() {
             Some(reason) => Err(reason.clone()),
-            None => CellModel::read(&path).map_err(|e| format!("{:#}; run `egwave characterise` first", e)),
+            None => CellModel::read(&path)
+                .map_err(|e| format!("{:#}; run `egwave characterise` first", e))
+                .and_then(|model| on_committed_index(&model, committed.cell(&setup.cell.name), &seed).map(|_| model).map_err(|e| format!("{:#}", e))),
         };
         let mut cell_points = Vec::new();
         let mut cell_places = BTreeMap::new();
@@ -1434,12 +1489,20 @@ pub fn refine_step(settings: &Settings, config: &Config) -> Result<Vec<std::resu
                 let kind = match arc.timing_type {
                     TimingType::Combinational => PointKind::Edges,
                     TimingType::ThreeStateEnable => PointKind::Enable,
-                    TimingType::ThreeStateDisable => continue,
+                    TimingType::ThreeStateDisable => PointKind::Disable,
                 };
                 let table = &model.arcs[a].table(TableGroup::CellRise).context("arc without cell_rise")?.table;
                 let own = model.outputs.iter().find(|o| o.name == arc.output).and_then(|o| o.capacitance).map(|(r, f)| 0.5 * (r + f)).unwrap_or(0.0);
+
+                // A disable table has one variable: the middle of each slew interval at its one light load
+                let mids = if kind == PointKind::Disable {
+                    ensure!(table.index_2.len() == 1, "disable table of {} has {} loads, not one", arc.key(), table.index_2.len());
+                    table.index_1.windows(2).map(|w| (0.5 * (w[0] + w[1]), table.index_2[0] + own)).collect()
+                } else {
+                    refine::midpoints(&table.index_1, &table.index_2)?
+                };
                 for &state in &model.arcs[a].full_grid_states {
-                    for (slew, index) in refine::midpoints(&table.index_1, &table.index_2)? {
+                    for &(slew, index) in &mids {
                         let id = cell_points.len();
                         cell_points.push(point_between(model, a, state, kind, id, slew, index, index - own)?);
                         cell_places.insert(id, Midpoint { arc: a, state, slew, index });
@@ -1463,8 +1526,140 @@ pub fn refine_step(settings: &Settings, config: &Config) -> Result<Vec<std::resu
                 continue;
             }
         };
-        let result = plan_cell(setup, model, &places[c], &measured[c], corner.vdd, &limits).map_err(|e| format!("{:#}", e));
+        let steps = committed.cell(&setup.cell.name).map_or(0, |entry| entry.steps);
+        let result = plan_cell(setup, model, &places[c], &measured[c], corner.vdd, &limits)
+            .and_then(|mut step| {
+                step.entry = step_entry(&step, steps, run)?;
+                Ok(step)
+            })
+            .map_err(|e| format!("{:#}", e));
         out.push(result);
+    }
+    Ok(out)
+}
+
+// The index of a model's tables: the slew index and each output's load index, disable tables aside
+fn model_index(model: &CellModel) -> Result<(Vec<f64>, BTreeMap<String, Vec<f64>>)> {
+    let mut slews: Option<Vec<f64>> = None;
+    let mut loads = BTreeMap::new();
+    for arc in model.arcs.iter().filter(|arc| arc.timing_type != TimingType::ThreeStateDisable) {
+        let table = &arc.table(TableGroup::CellRise).with_context(|| format!("arc {} without cell_rise", arc.related_pin))?.table;
+        if let Some(slews) = &slews {
+            ensure!(slews == &table.index_1, "arcs of {} disagree on the slew index", model.name);
+        }
+        slews = Some(table.index_1.clone());
+        loads.insert(arc.output.clone(), table.index_2.clone());
+    }
+    Ok((slews.with_context(|| format!("{} has no two-variable table", model.name))?, loads))
+}
+
+// Fails when a model was characterised on another index than the committed one (or the seed, for a cell
+// without an entry), since its midpoints would then check tables that no run makes
+pub fn on_committed_index(model: &CellModel, entry: Option<&CellIndex>, seed: &[f64]) -> Result<()> {
+    let (slews, loads) = model_index(model)?;
+    let stale = || format!("the results of {} were characterised on another index than config/index/ holds; run `egwave characterise` first", model.name);
+    match entry {
+        Some(entry) => {
+            ensure!(index::same_index(&slews, &entry.slews()), "{}", stale());
+            for (output, index) in &loads {
+                ensure!(index::same_index(index, &entry.loads(output)?), "{}", stale());
+            }
+        }
+        None => ensure!(index::same_index(&slews, seed), "{}", stale()),
+    }
+    Ok(())
+}
+
+// The cell's new committed entry after a step: settled when the step added no point, and then with the
+// worst miss of every table that still misses
+fn step_entry(step: &CellRefinement, steps_before: usize, run: &str) -> Result<CellIndex> {
+    let settled = step.inserted.is_empty();
+    let mut left_out = Vec::new();
+    if settled {
+        for (table, misses) in &step.misses {
+            let worst = misses.iter().max_by(|a, b| a.excess().total_cmp(&b.excess())).context("a table with misses has none")?;
+            let (scale, unit) = if table.contains("voltage") { (1e-3, "mV") } else { (1e-12, "ps") };
+            left_out.push(index::TableMiss {
+                table: table.clone(),
+                slew_ns: worst.slew * 1e9,
+                index_pf: worst.load * 1e12,
+                unit: unit.to_string(),
+                table_value: worst.interpolated / scale,
+                ngspice: worst.simulated / scale,
+                limit: worst.limit / scale,
+            });
+        }
+    }
+    let entry = CellIndex {
+        name: step.cell.clone(),
+        steps: steps_before + usize::from(!settled),
+        settled,
+        run: run.to_string(),
+        slew_ns: step.entry.slew_ns.clone(),
+        outputs: step.entry.outputs.clone(),
+        left_out,
+    };
+    entry.check()?;
+    Ok(entry)
+}
+
+// Misses of a three_state_disable arc's two delay tables, which have one variable, slew, at one light load.
+// The output edge of a disable state follows its driven level: a driven high output falls to mid-supply.
+fn disable_misses(
+    arc: &Arc,
+    a: usize,
+    model: &CellModel,
+    places: &BTreeMap<usize, Midpoint>,
+    measured: &BTreeMap<usize, std::result::Result<Measure, String>>,
+    limits: &refine::Limits,
+) -> Result<Vec<(String, Vec<refine::Miss>)>> {
+    let grid_table = &model.arcs[a].table(TableGroup::CellRise).context("disable arc without cell_rise")?.table;
+    let (slews, load) = (&grid_table.index_1, *grid_table.index_2.first().context("disable table without a load")?);
+    let edge_of = |state: usize| -> Result<Edge> {
+        let driven = arc.states.get(state).and_then(|s| s.driven).with_context(|| format!("disable state {} of {} without a driven level", state, arc.key()))?;
+        Ok(if driven { Edge::Fall } else { Edge::Rise })
+    };
+    let delay_of = |measure: &Measure| -> Result<f64> {
+        match measure {
+            Measure::Disable(d) => Ok(d.delay),
+            other => bail!("disable arc {} holds {:?}", arc.key(), other),
+        }
+    };
+    let mut out = Vec::new();
+    for output_edge in [Edge::Rise, Edge::Fall] {
+        let mut at_grid: Vec<Vec<(usize, f64, f64)>> = vec![Vec::new(); slews.len()];
+        for record in model.points.iter().filter(|r| r.spec.arc == a) {
+            let (i, _) = record.spec.entry.context("grid point without an entry")?;
+            if edge_of(record.spec.state)? == output_edge {
+                at_grid[i].push((record.spec.state, delay_of(&record.measure)?, 0.0));
+            }
+        }
+        if at_grid.iter().all(|c| c.is_empty()) {
+            continue;
+        }
+        let mut values = Vec::with_capacity(slews.len());
+        for (i, candidates) in at_grid.iter().enumerate() {
+            values.push(slowest_state(candidates).with_context(|| format!("{} entry {}", arc.key(), i))?.1);
+        }
+        let mut at_mid: BTreeMap<u64, Vec<(usize, f64, f64)>> = BTreeMap::new();
+        for (id, place) in places.iter().filter(|(_, p)| p.arc == a) {
+            let measure = measured
+                .get(id)
+                .context("a midpoint was not simulated")?
+                .as_ref()
+                .map_err(|e| anyhow::anyhow!("midpoint of {} at {:e} s: {}", arc.key(), place.slew, e))?;
+            if edge_of(place.state)? == output_edge {
+                at_mid.entry(place.slew.to_bits()).or_default().push((place.state, delay_of(measure)?, 0.0));
+            }
+        }
+        let mut simulated = Vec::new();
+        for (slew, candidates) in &at_mid {
+            simulated.push((f64::from_bits(*slew), slowest_state(candidates)?.1));
+        }
+        let name = format!("{}/delay_{}", arc.key(), if output_edge == Edge::Rise { "rise" } else { "fall" });
+        let table = crate::table::Table1::new(slews.clone(), values)?;
+        let found = refine::misses_by_slew(&table, &simulated, load, refine::Figure::Time, limits).with_context(|| format!("table {}", name))?;
+        out.push((name, found));
     }
     Ok(out)
 }
@@ -1482,8 +1677,16 @@ fn plan_cell(
     let mut misses: BTreeMap<String, Vec<refine::Miss>> = BTreeMap::new();
     let mut tables = 0;
     let mut by_output: BTreeMap<String, Vec<String>> = BTreeMap::new();
+    let mut slew_only: BTreeMap<String, Vec<refine::Miss>> = BTreeMap::new();
     for (a, arc) in setup.arcs.iter().enumerate() {
         if arc.timing_type == TimingType::ThreeStateDisable {
+            for (name, found) in disable_misses(arc, a, model, places, measured, limits)? {
+                tables += 1;
+                if !found.is_empty() {
+                    misses.insert(name.clone(), found.clone());
+                    slew_only.insert(name, found);
+                }
+            }
             continue;
         }
         let grid_table = &model.arcs[a].table(TableGroup::CellRise).context("arc without cell_rise")?.table;
@@ -1550,31 +1753,32 @@ fn plan_cell(
         }
     }
 
-    // One plan an output, each on its own load index; the slew index takes every output's insertions
-    let mut slew_index: Vec<f64> = Vec::new();
-    let mut load_index = BTreeMap::new();
-    let mut unresolved = Vec::new();
+    // One plan for the cell: its outputs share the slew index and the cap, each on its own load index
+    let mut outputs = Vec::new();
+    let mut slew_index: Option<Vec<f64>> = None;
     for (output, names) in &by_output {
         let a = setup.arcs.iter().position(|arc| arc.output == *output && arc.timing_type != TimingType::ThreeStateDisable).context("output without an arc")?;
         let table = &model.arcs[a].table(TableGroup::CellRise).context("arc without cell_rise")?.table;
+        slew_index.get_or_insert_with(|| table.index_1.clone());
         let own: BTreeMap<String, Vec<refine::Miss>> = misses.iter().filter(|(n, _)| names.contains(n)).map(|(n, m)| (n.clone(), m.clone())).collect();
-        let grids: usize = model.arcs.iter().filter(|arc| arc.output == *output).map(|arc| arc.full_grid_states.len()).sum();
-        let plan = refine::insertions(&table.index_1, &table.index_2, &own, grids, limits)?;
-        for slew in plan.slew_index {
-            if !slew_index.iter().any(|s| *s == slew) {
-                slew_index.push(slew);
-            }
-        }
-        load_index.insert(output.clone(), plan.load_index);
-        unresolved.extend(plan.unresolved);
-    }
-    slew_index.sort_by(f64::total_cmp);
-    let mut planned_points = 0;
-    for (output, index) in &load_index {
         let grids: usize = model.arcs.iter().filter(|arc| arc.output == *output && arc.timing_type != TimingType::ThreeStateDisable).map(|arc| arc.full_grid_states.len()).sum();
-        planned_points += slew_index.len() * index.len() * grids;
+        outputs.push(refine::OutputMisses { load_index: table.index_2.clone(), grids, misses: own });
     }
-    Ok(CellRefinement { cell: setup.cell.name.clone(), midpoints: places.len(), tables, misses, slew_index, load_index, unresolved, planned_points })
+    let slew_index = slew_index.context("a cell without a table to refine")?;
+    let plan = refine::cell_insertions(&slew_index, &outputs, &slew_only, limits)?;
+    let names: Vec<&String> = by_output.keys().collect();
+    let planned_points = plan.load_indices.iter().zip(&outputs).map(|(loads, o)| plan.slew_index.len() * loads.len() * o.grids).sum();
+    let entry = CellIndex {
+        name: setup.cell.name.clone(),
+        steps: 0,
+        settled: false,
+        run: String::new(),
+        slew_ns: plan.slew_index.iter().map(|s| s * 1e9).collect(),
+        outputs: names.iter().zip(&plan.load_indices).map(|(name, loads)| index::OutputIndex { name: name.to_string(), index_pf: loads.iter().map(|c| c * 1e12).collect() }).collect(),
+        left_out: Vec::new(),
+    };
+    let inserted = plan.inserted.into_iter().map(|(o, insertion)| (o.map(|o| names[o].clone()), insertion)).collect();
+    Ok(CellRefinement { cell: setup.cell.name.clone(), midpoints: places.len(), tables, misses, inserted, unresolved: plan.unresolved, planned_points, entry })
 }
 
 #[cfg(test)]
@@ -1737,6 +1941,161 @@ mod tests {
         let point = point_between(&model, 0, 0, PointKind::Edges, 7, 3e-11, 3e-15, 2e-15).unwrap();
         assert_eq!((point.hold, point.step), (3e-9, 5e-13));
         assert!(point_between(&model, 0, 1, PointKind::Edges, 7, 3e-11, 3e-15, 2e-15).is_err());
+    }
+
+    fn one_arc_model(slews: Vec<f64>, loads: Vec<f64>) -> CellModel {
+        let (n1, n2) = (slews.len(), loads.len());
+        let table = TableModel {
+            variable_1: Variable::InputNetTransition,
+            variable_2: Some(Variable::TotalOutputNetCapacitance),
+            unit: Quantity::Time,
+            table: Table2::new(slews, loads, vec![vec![1e-11; n2]; n1]).unwrap(),
+        };
+        let arc = ArcModel {
+            related_pin: "A".into(),
+            output: "Y".into(),
+            sense: Sense::NegativeUnate,
+            timing_type: TimingType::Combinational,
+            states: vec!["none".into()],
+            when: None,
+            tables: vec![(TableGroup::CellRise, table)],
+            slowest_rise: Vec::new(),
+            slowest_fall: Vec::new(),
+            full_grid_states: vec![0],
+        };
+        CellModel { name: "x".into(), area: 1.0, inputs: Vec::new(), outputs: Vec::new(), arcs: vec![arc], points: Vec::new() }
+    }
+
+    fn committed_entry() -> CellIndex {
+        CellIndex {
+            name: "x".into(),
+            steps: 1,
+            settled: false,
+            run: "R1".into(),
+            slew_ns: vec![0.01, 0.1, 1.5],
+            outputs: vec![index::OutputIndex { name: "Y".into(), index_pf: vec![0.0005, 0.01, 0.2] }],
+            left_out: Vec::new(),
+        }
+    }
+
+    #[test]
+    fn refinement_needs_results_on_the_committed_index() {
+        let entry = committed_entry();
+        let seed = vec![1e-11, 1e-10, 1.5e-9];
+        let on_it = one_arc_model(entry.slews(), entry.loads("Y").unwrap());
+        assert!(on_committed_index(&on_it, Some(&entry), &seed).is_ok());
+        assert!(on_committed_index(&on_it, None, &seed).is_ok());
+
+        let other_slews = one_arc_model(vec![1e-11, 2e-10, 1.5e-9], entry.loads("Y").unwrap());
+        assert!(on_committed_index(&other_slews, Some(&entry), &seed).is_err());
+        assert!(on_committed_index(&other_slews, None, &seed).is_err());
+        let other_loads = one_arc_model(entry.slews(), vec![5e-16, 1e-14, 2e-13, 3e-13]);
+        assert!(on_committed_index(&other_loads, Some(&entry), &seed).is_err());
+        let mut no_output = entry.clone();
+        no_output.outputs[0].name = "Z".into();
+        assert!(on_committed_index(&on_it, Some(&no_output), &seed).is_err());
+    }
+
+    #[test]
+    fn a_step_settles_only_when_it_adds_nothing() {
+        let miss = |error: f64| refine::Miss { slew: 1.151e-9, load: 7.6e-16, interpolated: 4.375e-11, simulated: 4.375e-11 + error, error, limit: 1.15e-12 };
+        let mut step = CellRefinement {
+            cell: "x".into(),
+            midpoints: 16,
+            tables: 2,
+            misses: [
+                ("A-Y-negative_unate/delay_fall".to_string(), vec![miss(1.2e-12), miss(2.31e-12), miss(1.5e-12)]),
+                ("A-Y-negative_unate/min_voltage_rise".to_string(), vec![refine::Miss { slew: 1e-11, load: 5e-16, interpolated: -0.11315, simulated: -0.09954, error: 0.01361, limit: 0.005 }]),
+            ]
+            .into_iter()
+            .collect(),
+            inserted: vec![(None, refine::Insertion { axis: refine::Axis::Slew, value: 1.151e-9 })],
+            unresolved: Vec::new(),
+            planned_points: 12,
+            entry: committed_entry(),
+        };
+        let refined = step_entry(&step, 1, "R2").unwrap();
+        assert_eq!((refined.steps, refined.settled, refined.left_out.len(), refined.run.as_str()), (2, false, 0, "R2"));
+
+        step.inserted.clear();
+        let settled = step_entry(&step, 2, "R3").unwrap();
+        assert_eq!((settled.steps, settled.settled), (2, true));
+        assert_eq!(settled.left_out.len(), 2);
+        let delay = &settled.left_out[0];
+        assert_eq!((delay.table.as_str(), delay.unit.as_str()), ("A-Y-negative_unate/delay_fall", "ps"));
+        assert!((delay.ngspice - delay.table_value - 2.31).abs() < 1e-9, "the worst of the three misses, in ps");
+        assert!((delay.slew_ns - 1.151).abs() < 1e-12 && (delay.index_pf - 0.00076).abs() < 1e-12);
+        let voltage = &settled.left_out[1];
+        assert_eq!(voltage.unit, "mV");
+        assert!((voltage.table_value + 113.15).abs() < 1e-9 && (voltage.limit - 5.0).abs() < 1e-12);
+        assert_eq!(settled.left_out_arcs(), vec!["A-Y-negative_unate".to_string()]);
+    }
+
+    #[test]
+    fn cells_without_an_entry_take_the_seed_index() {
+        let grid = grid();
+        let seed = grid.seed_slews().unwrap();
+        assert_eq!(seed.len(), grid.slew_points);
+        assert!(seed.iter().any(|s| *s == grid.capacitance_slew().unwrap()));
+        let index = CornerIndex { corner: "tt".into(), cells: vec![committed_entry()] };
+        let setup = |name: &str| CellSetup {
+            cell: Cell { name: name.into(), inputs: vec!["A".into()], outputs: Vec::new() },
+            arcs: Vec::new(),
+            netlist: String::new(),
+            ports: Vec::new(),
+            dir: PathBuf::new(),
+        };
+        let slews = cell_slews(&[setup("x"), setup("y")], &index, &grid).unwrap();
+        assert_eq!(slews[0], committed_entry().slews());
+        assert_eq!(slews[1], seed);
+    }
+
+    #[test]
+    fn disable_tables_are_refined_along_slew_by_driven_level() {
+        use crate::arcs::SideState;
+        let state = |driven: bool| SideState { levels: [("A".to_string(), driven)].into_iter().collect(), driven: Some(driven) };
+        let arc = Arc { related_pin: "TE_B".into(), output: "Z".into(), sense: Sense::PositiveUnate, timing_type: TimingType::ThreeStateDisable, states: vec![state(false), state(true)] };
+        let (slews, light) = (vec![1e-11, 1e-10, 1e-9], 5e-16);
+        // the low-driven state (rise) is a straight line in slew; the high-driven one (fall) bends at the last interval
+        let rise = [100e-12, 120e-12, 300e-12];
+        let fall = [200e-12, 220e-12, 400e-12];
+        let mut model = one_arc_model(slews.clone(), vec![light, 2.0 * light]);
+        model.arcs[0].timing_type = TimingType::ThreeStateDisable;
+        model.arcs[0].tables[0].1.table = Table2::new(slews.clone(), vec![light], vec![vec![0.0]; 3]).unwrap();
+        let disable = |delay: f64| Measure::Disable(DisableRecord { delay, enabled_current: 1e-4, input_charge: 0.0 });
+        let spec = |id: usize, state: usize, i: usize| PointSpec { kind: PointKind::Disable, id, arc: 0, state, slew: slews[i], load: light, hold: 1e-9, step: 1e-12, entry: Some((i, 0)) };
+        for i in 0..3 {
+            model.points.push(PointRecord { spec: spec(2 * i, 0, i), job: "grid_000".into(), measure: disable(rise[i]) });
+            model.points.push(PointRecord { spec: spec(2 * i + 1, 1, i), job: "grid_000".into(), measure: disable(fall[i]) });
+        }
+        // midpoints: rise on its line; fall 10% above the line in the last interval (310 ps against 341 ps)
+        let mids = [(0.5 * (slews[0] + slews[1]), 110e-12, 210e-12), (0.5 * (slews[1] + slews[2]), 210e-12, 341e-12)];
+        let mut places = BTreeMap::new();
+        let mut measured = BTreeMap::new();
+        for (k, (slew, r, f)) in mids.iter().enumerate() {
+            places.insert(2 * k, Midpoint { arc: 0, state: 0, slew: *slew, index: light });
+            places.insert(2 * k + 1, Midpoint { arc: 0, state: 1, slew: *slew, index: light });
+            measured.insert(2 * k, Ok(disable(*r)));
+            measured.insert(2 * k + 1, Ok(disable(*f)));
+        }
+        let found = disable_misses(&arc, 0, &model, &places, &measured, &refine::Limits::default()).unwrap();
+        let names: Vec<&str> = found.iter().map(|(n, _)| n.as_str()).collect();
+        assert_eq!(names, ["TE_B-Z-positive_unate-three_state_disable/delay_rise", "TE_B-Z-positive_unate-three_state_disable/delay_fall"]);
+        assert!(found[0].1.is_empty());
+        assert_eq!(found[1].1.len(), 1);
+        let miss = &found[1].1[0];
+        assert_eq!((miss.slew, miss.load), (mids[1].0, light));
+        assert!((miss.interpolated - 310e-12).abs() < 1e-18 && (miss.simulated - 341e-12).abs() < 1e-18);
+
+        // the states swapped: the bend follows the driven level into the rise table
+        let mut swapped = arc.clone();
+        swapped.states.reverse();
+        let found = disable_misses(&swapped, 0, &model, &places, &measured, &refine::Limits::default()).unwrap();
+        assert_eq!((found[0].1.len(), found[1].1.len()), (1, 0));
+
+        // a midpoint that was not simulated fails
+        measured.remove(&3);
+        assert!(disable_misses(&arc, 0, &model, &places, &measured, &refine::Limits::default()).is_err());
     }
 
     #[test]

@@ -8,6 +8,7 @@ pub mod deck;
 pub mod extract;
 pub mod flow;
 pub mod grid;
+pub mod index;
 pub mod kit;
 pub mod liberty;
 pub mod measure;

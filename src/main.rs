@@ -7,6 +7,8 @@ use clap::{Parser, Subcommand};
 use egwave::config::Config;
 use egwave::extract::{self, Extraction};
 use egwave::flow::{self, Settings};
+use egwave::index::CornerIndex;
+use egwave::refine::Axis;
 use egwave::{liberty, report};
 use rayon::prelude::*;
 use std::path::{Path, PathBuf};
@@ -41,12 +43,16 @@ enum Command {
         /// cells by full or short name; default the characterise list of config/cells.toml
         cells: Vec<String>,
     },
-    /// Simulate the midpoint of every table interval and report the misses and the index they ask for
+    /// One refinement step: simulate the midpoint of every table interval of the characterised results,
+    /// report the misses, and write the index they ask for to config/index/CORNER.toml
     Refine {
         #[arg(long, default_value = "tt_025C_1v80")]
         corner: String,
         #[arg(long)]
         jobs: Option<usize>,
+        /// name of this run, kept in the committed index and named in doc/results.md
+        #[arg(long)]
+        run: String,
         /// cells by full or short name; default the characterise list of config/cells.toml
         cells: Vec<String>,
     },
@@ -157,6 +163,32 @@ fn characterise(root: &Path, config: &Config, corner: &str, cells: Vec<String>, 
         }
     }
 
+    // Arcs whose delay or slew table still missed a midpoint when the committed index settled stay out of the
+    // Liberty; every left-out table, voltage tables for the sidecar too, must be listed by name
+    let committed = CornerIndex::read(root, corner)?;
+    let mut left_tables = Vec::new();
+    for model in &mut models {
+        let Some(entry) = committed.cell(&model.name) else {
+            eprintln!("{}: no committed index, so no midpoint check stands behind its tables", model.name);
+            continue;
+        };
+        if !entry.settled {
+            eprintln!("{}: the committed index was refined in run {} and its new midpoints are not checked yet", model.name, entry.run);
+        }
+        for miss in &entry.left_out {
+            left_tables.push((report::table_key(&model.name, corner, &miss.table), miss.describe()));
+        }
+        let arcs = entry.left_out_arcs();
+        let before = model.arcs.len();
+        model.arcs.retain(|arc| !arcs.contains(&arc.key()));
+        if model.arcs.len() + arcs.len() != before {
+            bail!("{}: the committed index leaves out arcs {:?}, which the model does not hold once each", model.name, arcs);
+        }
+        for arc in &arcs {
+            eprintln!("left out {} {} after a midpoint miss", model.name, arc);
+        }
+    }
+
     let name = format!("egwave_{}", corner);
     let lib_dir = build.join(format!("lib{}", suffix)).join(corner);
     std::fs::create_dir_all(&lib_dir)?;
@@ -175,7 +207,11 @@ fn characterise(root: &Path, config: &Config, corner: &str, cells: Vec<String>, 
 
     let pending_text = std::fs::read_to_string(root.join("signoff/pending")).context("cannot read signoff/pending")?;
     let pending = report::parse_pending(&pending_text)?;
-    let unlisted = report::write_left_out(&reports.join("left_out.txt"), corner, &left_out, &pending)?;
+    let mut unlisted = report::write_left_out(&reports.join("left_out.txt"), corner, &left_out, &pending)?;
+    let keys: Vec<String> = left_tables.iter().map(|(key, _)| key.clone()).collect();
+    unlisted.extend(report::unlisted_by_name(&pending, &keys));
+    let tables_text: String = left_tables.iter().map(|(key, reason)| format!("{}  {}\n", key, reason)).collect();
+    std::fs::write(reports.join("left_out_tables.txt"), format!("# tables left out at {} after a midpoint miss (config/index/)\n{}", corner, tables_text))?;
     if !unlisted.is_empty() {
         bail!("left out but not listed in signoff/pending: {}", unlisted.join(", "));
     }
@@ -186,14 +222,15 @@ fn list(values: &[f64], scale: f64) -> String {
     values.iter().map(|v| format!("{:.7}", v / scale)).collect::<Vec<_>>().join(", ")
 }
 
-fn refine(root: &Path, config: &Config, corner: &str, cells: Vec<String>, workers: usize) -> Result<()> {
+fn refine(root: &Path, config: &Config, corner: &str, cells: Vec<String>, workers: usize, run: &str) -> Result<()> {
     let settings = Settings { root: root.to_path_buf(), pdk_root: pdk_root()?, corner: corner.to_string(), cells, workers, extraction: Extraction::C };
-    let steps = flow::refine_step(&settings, config)?;
+    let steps = flow::refine_step(&settings, config, run)?;
     let limits = egwave::refine::Limits::default();
     let mut text = format!(
-        "egwave refine {}: one step over the midpoints of every table interval (disable tables excepted)\n\
+        "egwave refine {} (run {}): one step over the midpoints of every table interval, the slew intervals of three_state_disable tables included\n\
          limits: delay and slew {}% or {} ps, voltages {} mV or {}% of the excursion beyond the rail; {} points an axis, {} a cell\n",
         corner,
+        run,
         100.0 * limits.relative,
         limits.time_floor * 1e12,
         limits.voltage_floor * 1e3,
@@ -201,6 +238,8 @@ fn refine(root: &Path, config: &Config, corner: &str, cells: Vec<String>, worker
         limits.axis_points,
         limits.cell_points
     );
+    let mut committed = CornerIndex::read(root, corner)?;
+    let order: Vec<String> = config.cells.characterise.clone();
     let mut failed = Vec::new();
     for (name, step) in settings.cells.iter().zip(steps) {
         let step = match step {
@@ -229,21 +268,35 @@ fn refine(root: &Path, config: &Config, corner: &str, cells: Vec<String>, worker
                 u = unit
             );
         }
-        text += &format!("  slew index asked for (ns): {}\n", list(&step.slew_index, 1e-9));
-        for (output, index) in &step.load_index {
-            text += &format!("  load index of {} asked for (pF): {}\n", output, list(index, 1e-12));
+        for (output, insertion) in &step.inserted {
+            let (value, unit) = match insertion.axis {
+                Axis::Slew => (insertion.value * 1e9, "ns"),
+                Axis::Load => (insertion.value * 1e12, "pF"),
+            };
+            text += &format!("  adds {:?} point {:.7} {} {}\n", insertion.axis, value, unit, output.as_deref().map(|o| format!("of {}", o)).unwrap_or_default());
         }
-        text += &format!("  points of the planned grids: {} (cap {} a cell)\n", step.planned_points, limits.cell_points);
+        text += &format!("  slew index (ns): {}\n", list(&step.entry.slew_ns, 1.0));
+        for output in &step.entry.outputs {
+            text += &format!("  load index of {} (pF): {}\n", output.name, list(&output.index_pf, 1.0));
+        }
+        text += &format!("  points of the grids: {} (cap {} a cell)\n", step.planned_points, limits.cell_points);
         for unresolved in &step.unresolved {
             text += &format!("  still missing at a cap: {}, worst error {:.3e} against {:.3e}\n", unresolved.table, unresolved.worst.error, unresolved.worst.limit);
         }
+        if step.entry.settled {
+            text += &format!("  settled after {} steps; {} tables left out\n", step.entry.steps, step.entry.left_out.len());
+        } else {
+            text += &format!("  refined (step {}); characterise and refine again to check the new midpoints\n", step.entry.steps);
+        }
+        committed.replace(step.entry, &order)?;
     }
+    let index_path = committed.write(root)?;
     let reports = settings.reports();
     std::fs::create_dir_all(&reports)?;
     let path = reports.join("refine.txt");
     std::fs::write(&path, &text)?;
     print!("{}", text);
-    eprintln!("wrote {}", path.display());
+    eprintln!("wrote {} and {}", path.display(), index_path.display());
     if !failed.is_empty() {
         bail!("refinement failed for {}", failed.join(", "));
     }
@@ -264,9 +317,9 @@ fn main() -> Result<()> {
             let cells = full_names(&config, &cells, &config.cells.characterise)?;
             characterise(&root, &config, &corner, cells, extraction.into(), workers(jobs))
         }
-        Command::Refine { corner, jobs, cells } => {
+        Command::Refine { corner, jobs, run, cells } => {
             let cells = full_names(&config, &cells, &config.cells.characterise)?;
-            refine(&root, &config, &corner, cells, workers(jobs))
+            refine(&root, &config, &corner, cells, workers(jobs), &run)
         }
         Command::Pending => {
             let text = std::fs::read_to_string(root.join("signoff/pending")).context("cannot read signoff/pending")?;

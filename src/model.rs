@@ -117,6 +117,14 @@ impl ArcModel {
     pub fn table(&self, group: TableGroup) -> Option<&TableModel> {
         self.tables.iter().find(|(g, _)| *g == group).map(|(_, t)| t)
     }
+
+    /// The arc's name in results, refinement and pending rows, as `arcs::Arc::key` gives it
+    pub fn key(&self) -> String {
+        match self.timing_type {
+            TimingType::Combinational => format!("{}-{}-{}", self.related_pin, self.output, self.sense.liberty()),
+            other => format!("{}-{}-{}-{}", self.related_pin, self.output, self.sense.liberty(), other.liberty()),
+        }
+    }
 }
 
 #[derive(Clone, Debug, Serialize, Deserialize)]

@@ -8,7 +8,7 @@ use anyhow::{bail, ensure, Context, Result};
 use serde::{Deserialize, Serialize};
 
 use crate::measure::Edge;
-use crate::table::{interval, Table2};
+use crate::table::{interval, Table1, Table2};
 
 // ---- Limits -----------------------------------------------------------------
 
@@ -303,6 +303,45 @@ pub fn misses(
     Ok(found)
 }
 
+/// Misses of a one-variable table (a three_state_disable delay, indexed by slew alone, at one
+/// `load`) at its simulated slew midpoints, given as (slew, simulated value). The list must hold the
+/// middle of every interval once, in any order; a miss carries `load` as its load.
+pub fn misses_by_slew(
+    table: &Table1,
+    simulated: &[(f64, f64)],
+    load: f64,
+    figure: Figure,
+    limits: &Limits,
+) -> Result<Vec<Miss>> {
+    limits.check()?;
+    let table = Table1::new(table.index_1.clone(), table.values.clone()).context("table to refine")?;
+    check_axis("slew index", &table.index_1)?;
+    ensure!(load.is_finite(), "load of a one-variable table is not finite ({load})");
+    ensure!(
+        simulated.len() == table.index_1.len() - 1,
+        "{} midpoints given, the table has {}",
+        simulated.len(),
+        table.index_1.len() - 1
+    );
+    let mut seen = BTreeSet::new();
+    for &(slew, _) in simulated {
+        let place = place("slew", &table.index_1, slew)?;
+        ensure!(place % 2 == 1, "slew {slew:e} s is a point of the index, not a midpoint");
+        ensure!(seen.insert(place), "midpoint at slew {slew:e} s is given twice");
+    }
+    let mut found = Vec::new();
+    for &(slew, value) in simulated {
+        ensure!(value.is_finite(), "simulated value at slew {slew:e} s is not finite ({value})");
+        let interpolated = table.lookup(slew);
+        let error = (interpolated - value).abs();
+        let limit = figure.limit(value, limits);
+        if error > limit {
+            found.push(Miss { slew, load, interpolated, simulated: value, error, limit });
+        }
+    }
+    Ok(found)
+}
+
 // ---- Insertions -------------------------------------------------------------
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Serialize, Deserialize)]
@@ -363,99 +402,164 @@ fn check_miss(table: &str, miss: &Miss) -> Result<()> {
     Ok(())
 }
 
+/// One output of a cell: its load index, the number of full grids it simulates
+/// (arcs times side states on the full grid) and its tables' misses by name
+#[derive(Clone, Debug, PartialEq)]
+pub struct OutputMisses {
+    pub load_index: Vec<f64>,
+    pub grids: usize,
+    pub misses: BTreeMap<String, Vec<Miss>>,
+}
+
+/// One refinement step of a cell whose outputs share the slew index: the new
+/// indices (load indices in the order of the outputs), the points added in
+/// the order they were taken with the output of a load point, and the tables
+/// that a cap left unrefined, in output and name order
+#[derive(Clone, Debug, PartialEq)]
+pub struct CellPlan {
+    pub slew_index: Vec<f64>,
+    pub load_indices: Vec<Vec<f64>>,
+    pub inserted: Vec<(Option<usize>, Insertion)>,
+    pub unresolved: Vec<Unresolved>,
+}
+
+// An interval asked for: its axis, the output of a load interval (0 for slew) and the interval
+type Key = (Axis, usize, usize);
+
 /// Index points to add for the misses of a cell's tables.
 ///
 /// A miss adds the middle of the interval it lies in on each axis where it
 /// lies between points, so a cell centre refines both axes and an edge
-/// midpoint its own. The points of a cell are slew points times load points
-/// times `grids`, the number of full grids it simulates (arcs times side
-/// states on the full grid).
+/// midpoint its own. The outputs share the slew index and each has its own
+/// load index. The points of a cell are its slew points times the sum over
+/// its outputs of load points times grids.
 ///
 /// Intervals are taken by the largest excess among their misses, then slew
-/// before load, then lower interval first. One that would take its axis past
-/// `axis_points` or the cell past `cell_points` is skipped and later ones are
-/// still tried. A table with a miss whose interval was skipped is listed as
-/// unresolved. The caller simulates the new midpoints and calls again, and
-/// the unresolved tables of a step that adds nothing are the ones to leave
-/// out.
-pub fn insertions(
+/// before load, then output and lower interval first. One that would take its
+/// axis past `axis_points` or the cell past `cell_points` is skipped and later
+/// ones are still tried. A table with a miss whose interval was skipped is
+/// listed as unresolved. The caller simulates the new midpoints and calls
+/// again, and the unresolved tables of a step that adds nothing are the ones
+/// to leave out.
+///
+/// `slew_only` holds the misses of one-variable tables by name (from
+/// `misses_by_slew`); each asks for its slew interval alone.
+pub fn cell_insertions(
     slew_index: &[f64],
-    load_index: &[f64],
-    misses_by_table: &BTreeMap<String, Vec<Miss>>,
-    grids: usize,
+    outputs: &[OutputMisses],
+    slew_only: &BTreeMap<String, Vec<Miss>>,
     limits: &Limits,
-) -> Result<Plan> {
+) -> Result<CellPlan> {
     limits.check()?;
     check_axis("slew index", slew_index)?;
-    check_axis("load index", load_index)?;
-    ensure!(grids >= 1, "a cell simulates one full grid or more, got {grids}");
+    ensure!(!outputs.is_empty(), "a cell to refine needs an output");
+    for (o, output) in outputs.iter().enumerate() {
+        check_axis(&format!("load index of output {o}"), &output.load_index)?;
+        ensure!(output.grids >= 1, "an output simulates one full grid or more, got {}", output.grids);
+    }
 
     // intervals asked for, with the largest excess each
-    let mut asked: BTreeMap<(Axis, usize), f64> = BTreeMap::new();
-    let mut wants: BTreeMap<&str, Vec<Vec<(Axis, usize)>>> = BTreeMap::new();
-    for (table, misses) in misses_by_table {
+    let mut asked: BTreeMap<Key, f64> = BTreeMap::new();
+    let mut wants: BTreeMap<(usize, &str), Vec<Vec<Key>>> = BTreeMap::new();
+    for (o, output) in outputs.iter().enumerate() {
+        for (table, misses) in &output.misses {
+            let mut table_wants = Vec::with_capacity(misses.len());
+            for miss in misses {
+                check_miss(table, miss)?;
+                let (slew_place, load_place) = place_both(slew_index, &output.load_index, miss.slew, miss.load)
+                    .with_context(|| format!("{table}: miss"))?;
+                let mut miss_wants = Vec::new();
+                if slew_place % 2 == 1 {
+                    miss_wants.push((Axis::Slew, 0, slew_place / 2));
+                }
+                if load_place % 2 == 1 {
+                    miss_wants.push((Axis::Load, o, load_place / 2));
+                }
+                for key in &miss_wants {
+                    let excess = asked.entry(*key).or_insert(0.0);
+                    *excess = excess.max(miss.excess());
+                }
+                table_wants.push(miss_wants);
+            }
+            wants.insert((o, table.as_str()), table_wants);
+        }
+    }
+    for (table, misses) in slew_only {
         let mut table_wants = Vec::with_capacity(misses.len());
         for miss in misses {
             check_miss(table, miss)?;
-            let (slew_place, load_place) = place_both(slew_index, load_index, miss.slew, miss.load)
-                .with_context(|| format!("{table}: miss"))?;
-            let mut miss_wants = Vec::new();
-            if slew_place % 2 == 1 {
-                miss_wants.push((Axis::Slew, slew_place / 2));
-            }
-            if load_place % 2 == 1 {
-                miss_wants.push((Axis::Load, load_place / 2));
-            }
-            for key in &miss_wants {
-                let excess = asked.entry(*key).or_insert(0.0);
-                *excess = excess.max(miss.excess());
-            }
-            table_wants.push(miss_wants);
+            let slew_place = place("slew", slew_index, miss.slew).with_context(|| format!("{table}: miss"))?;
+            ensure!(slew_place % 2 == 1, "{table}: miss at slew {:e} s lies on a point of the index", miss.slew);
+            let key = (Axis::Slew, 0, slew_place / 2);
+            let excess = asked.entry(key).or_insert(0.0);
+            *excess = excess.max(miss.excess());
+            table_wants.push(vec![key]);
         }
-        wants.insert(table, table_wants);
+        wants.insert((usize::MAX, table.as_str()), table_wants);
     }
 
     // take in order while the caps allow
-    let mut order: Vec<((Axis, usize), f64)> = asked.into_iter().collect();
+    let mut order: Vec<(Key, f64)> = asked.into_iter().collect();
     order.sort_by(|a, b| b.1.total_cmp(&a.1).then(a.0.cmp(&b.0)));
-    let (mut slew_points, mut load_points) = (slew_index.len(), load_index.len());
+    let mut slew_points = slew_index.len();
+    let mut load_points: Vec<usize> = outputs.iter().map(|o| o.load_index.len()).collect();
+    let count = |slews: usize, loads: &[usize]| -> Option<usize> {
+        loads.iter().zip(outputs).try_fold(0usize, |sum, (points, output)| {
+            slews.checked_mul(*points)?.checked_mul(output.grids)?.checked_add(sum)
+        })
+    };
     let mut taken = BTreeSet::new();
     let mut inserted = Vec::new();
-    for ((axis, k), _) in order {
-        let (next_slew, next_load, grown) = match axis {
-            Axis::Slew => (slew_points + 1, load_points, slew_points + 1),
-            Axis::Load => (slew_points, load_points + 1, load_points + 1),
+    for ((axis, o, k), _) in order {
+        let mut next_loads = load_points.clone();
+        let (next_slews, grown) = match axis {
+            Axis::Slew => (slew_points + 1, slew_points + 1),
+            Axis::Load => {
+                next_loads[o] += 1;
+                (slew_points, next_loads[o])
+            }
         };
         let axis_fits = grown <= limits.axis_points;
-        let cell_fits = next_slew
-            .checked_mul(next_load)
-            .and_then(|points| points.checked_mul(grids))
-            .is_some_and(|points| points <= limits.cell_points);
+        let cell_fits = count(next_slews, &next_loads).is_some_and(|points| points <= limits.cell_points);
         if axis_fits && cell_fits {
-            (slew_points, load_points) = (next_slew, next_load);
-            let index = if axis == Axis::Slew { slew_index } else { load_index };
-            inserted.push(Insertion { axis, value: middle(index[k], index[k + 1]) });
-            taken.insert((axis, k));
+            (slew_points, load_points) = (next_slews, next_loads);
+            let (index, output) = match axis {
+                Axis::Slew => (slew_index, None),
+                Axis::Load => (outputs[o].load_index.as_slice(), Some(o)),
+            };
+            inserted.push((output, Insertion { axis, value: middle(index[k], index[k + 1]) }));
+            taken.insert((axis, o, k));
         }
     }
 
     // tables left with a skipped interval
     let mut unresolved = Vec::new();
-    for (table, misses) in misses_by_table {
-        let skipped = wants[table.as_str()].iter().any(|keys| keys.iter().any(|key| !taken.contains(key)));
-        if !skipped {
-            continue;
+    for (o, output) in outputs.iter().enumerate() {
+        for (table, misses) in &output.misses {
+            let skipped = wants[&(o, table.as_str())].iter().any(|keys| keys.iter().any(|key| !taken.contains(key)));
+            if !skipped {
+                continue;
+            }
+            if let Some(miss) = worst(misses) {
+                unresolved.push(Unresolved { table: table.clone(), worst: miss.clone() });
+            }
         }
-        if let Some(miss) = worst(misses) {
-            unresolved.push(Unresolved { table: table.clone(), worst: miss.clone() });
+    }
+
+    for (table, misses) in slew_only {
+        let skipped = wants[&(usize::MAX, table.as_str())].iter().any(|keys| keys.iter().any(|key| !taken.contains(key)));
+        if skipped {
+            if let Some(miss) = worst(misses) {
+                unresolved.push(Unresolved { table: table.clone(), worst: miss.clone() });
+            }
         }
     }
 
     // new indices
-    let refined = |axis: Axis, index: &[f64]| -> Result<Vec<f64>> {
+    let refined = |axis: Axis, o: usize, index: &[f64]| -> Result<Vec<f64>> {
         let mut points = vec![index[0]];
         for k in 0..index.len() - 1 {
-            if taken.contains(&(axis, k)) {
+            if taken.contains(&(axis, o, k)) {
                 points.push(middle(index[k], index[k + 1]));
             }
             points.push(index[k + 1]);
@@ -463,11 +567,28 @@ pub fn insertions(
         check_axis("refined index", &points)?;
         Ok(points)
     };
+    let mut load_indices = Vec::with_capacity(outputs.len());
+    for (o, output) in outputs.iter().enumerate() {
+        load_indices.push(refined(Axis::Load, o, &output.load_index)?);
+    }
+    Ok(CellPlan { slew_index: refined(Axis::Slew, 0, slew_index)?, load_indices, inserted, unresolved })
+}
+
+/// `cell_insertions` for a cell with one output
+pub fn insertions(
+    slew_index: &[f64],
+    load_index: &[f64],
+    misses_by_table: &BTreeMap<String, Vec<Miss>>,
+    grids: usize,
+    limits: &Limits,
+) -> Result<Plan> {
+    let output = OutputMisses { load_index: load_index.to_vec(), grids, misses: misses_by_table.clone() };
+    let plan = cell_insertions(slew_index, std::slice::from_ref(&output), &BTreeMap::new(), limits)?;
     Ok(Plan {
-        slew_index: refined(Axis::Slew, slew_index)?,
-        load_index: refined(Axis::Load, load_index)?,
-        inserted,
-        unresolved,
+        slew_index: plan.slew_index,
+        load_index: plan.load_indices.into_iter().next().context("one output planned")?,
+        inserted: plan.inserted.into_iter().map(|(_, insertion)| insertion).collect(),
+        unresolved: plan.unresolved,
     })
 }
 
@@ -750,5 +871,86 @@ mod tests {
         let mut not_a_number = miss(1.5, 15.0, 2.0);
         not_a_number.simulated = f64::NAN;
         assert!(insertions(&slews, &loads, &cell(&[("a", vec![not_a_number])]), 1, &limits).is_err());
+    }
+
+    #[test]
+    fn outputs_share_the_slew_axis_and_the_cell_cap() {
+        // two outputs of 9 slews by 10 loads, 10 grids each: 1800 points, and a slew point adds 200
+        let output = |misses| OutputMisses { load_index: steps(10), grids: 10, misses };
+        let first = output(cell(&[("a", vec![miss(1.5, 1.0, 3.0)])]));
+        let second = output(cell(&[("b", vec![miss(1.5, 1.0, 2.0), miss(2.0, 1.5, 4.0)])]));
+        let plan = cell_insertions(&steps(9), &[first.clone(), second.clone()], &BTreeMap::new(), &Limits::default()).unwrap();
+        // the second output's load point (excess 4) comes first and costs 90; the slew point would then pass 2000
+        assert_eq!(plan.inserted, [(Some(1), Insertion { axis: Axis::Load, value: 1.5 })]);
+        assert_eq!(plan.slew_index, steps(9));
+        assert_eq!((plan.load_indices[0].len(), plan.load_indices[1].len()), (10, 11));
+        let names: Vec<&str> = plan.unresolved.iter().map(|u| u.table.as_str()).collect();
+        assert_eq!(names, ["a", "b"]);
+
+        // in the other order of excess the slew point fits first and the load point no longer does
+        let second = output(cell(&[("b", vec![miss(1.5, 1.0, 4.0), miss(2.0, 1.5, 2.0)])]));
+        let plan = cell_insertions(&steps(9), &[first, second], &BTreeMap::new(), &Limits::default()).unwrap();
+        assert_eq!(plan.inserted, [(None, Insertion { axis: Axis::Slew, value: 1.5 })]);
+        assert_eq!((plan.load_indices[0].len(), plan.load_indices[1].len()), (10, 10));
+        assert_eq!(plan.slew_index.len() * 20 * 10, 2000);
+        let names: Vec<&str> = plan.unresolved.iter().map(|u| u.table.as_str()).collect();
+        assert_eq!(names, ["b"]);
+    }
+
+    #[test]
+    fn garbled_outputs_fail() {
+        let limits = Limits::default();
+        assert!(cell_insertions(&[1.0, 2.0], &[], &BTreeMap::new(), &limits).is_err());
+        let bad = OutputMisses { load_index: vec![1.0], grids: 1, misses: BTreeMap::new() };
+        assert!(cell_insertions(&[1.0, 2.0], &[bad], &BTreeMap::new(), &limits).is_err());
+        let none = OutputMisses { load_index: vec![1.0, 2.0], grids: 0, misses: BTreeMap::new() };
+        assert!(cell_insertions(&[1.0, 2.0], &[none], &BTreeMap::new(), &limits).is_err());
+    }
+
+    #[test]
+    fn one_variable_table_just_past_and_just_inside() {
+        // a bend at 3: the middle of [2, 4] interpolates to 300 ps and the middle of [1, 2] lies on the line
+        let table = Table1::new(vec![1.0, 2.0, 4.0], vec![100.0 * PS, 200.0 * PS, 400.0 * PS]).unwrap();
+        let limits = Limits::default();
+        let run = |value: f64| misses_by_slew(&table, &[(1.5, 150.0 * PS), (3.0, value)], 0.5 * FF, Figure::Time, &limits).unwrap();
+        // the limit is a share of the simulated value
+        assert_eq!(run(300.0 * PS / 1.0251).len(), 1);
+        assert_eq!(run(300.0 * PS / 1.0249).len(), 0);
+        assert_eq!(run(300.0 * PS / 0.9749).len(), 1);
+        assert_eq!(run(300.0 * PS / 0.9751).len(), 0);
+        let found = run(320.0 * PS);
+        assert_eq!((found[0].slew, found[0].load, found[0].interpolated), (3.0, 0.5 * FF, 300.0 * PS));
+
+        // the 1 ps floor on a short delay
+        let short = Table1::new(vec![1.0, 2.0], vec![10.0 * PS, 20.0 * PS]).unwrap();
+        let one = |value: f64| misses_by_slew(&short, &[(1.5, value)], 0.5 * FF, Figure::Time, &limits).unwrap().len();
+        assert_eq!((one(16.01 * PS), one(15.99 * PS), one(13.99 * PS), one(14.01 * PS)), (1, 0, 1, 0));
+
+        // a slew-only miss asks for its slew interval and nothing of the outputs' loads
+        let output = OutputMisses { load_index: vec![1.0, 2.0], grids: 1, misses: BTreeMap::new() };
+        let slew_only = cell(&[("disable", found)]);
+        let plan = cell_insertions(&table.index_1, &[output.clone()], &slew_only, &limits).unwrap();
+        assert_eq!(plan.slew_index, [1.0, 2.0, 3.0, 4.0]);
+        assert_eq!(plan.load_indices[0], [1.0, 2.0]);
+        let full = Limits { axis_points: 3, ..limits };
+        let plan = cell_insertions(&table.index_1, &[output], &slew_only, &full).unwrap();
+        assert!(plan.inserted.is_empty());
+        assert_eq!(plan.unresolved[0].table, "disable");
+    }
+
+    #[test]
+    fn garbled_one_variable_midpoints_fail() {
+        let table = Table1::new(vec![1.0, 2.0, 4.0], vec![1.0, 2.0, 4.0]).unwrap();
+        let limits = Limits::default();
+        let check = |points: &[(f64, f64)]| misses_by_slew(&table, points, 1.0, Figure::Time, &limits);
+        assert!(check(&[(1.5, 1.5), (3.0, 3.0)]).is_ok());
+        assert!(check(&[(1.5, 1.5)]).is_err(), "a midpoint missing");
+        assert!(check(&[(1.5, 1.5), (1.5, 1.5)]).is_err(), "a midpoint twice");
+        assert!(check(&[(1.5, 1.5), (2.0, 2.0)]).is_err(), "a grid point");
+        assert!(check(&[(1.5, 1.5), (3.5, 3.0)]).is_err(), "off the middle");
+        assert!(check(&[(1.5, 1.5), (3.0, f64::NAN)]).is_err(), "not finite");
+        assert!(misses_by_slew(&table, &[(1.5, 1.5), (3.0, 3.0)], f64::NAN, Figure::Time, &limits).is_err());
+        let single = Table1::new(vec![1.0], vec![1.0]).unwrap();
+        assert!(misses_by_slew(&single, &[], 1.0, Figure::Time, &limits).is_err());
     }
 }

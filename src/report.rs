@@ -85,6 +85,16 @@ pub fn write_left_out(path: &Path, corner: &str, left_out: &[(String, String)], 
 }
 
 // Checks whose miss must fail CI: the sign-off's accuracy checks, and the project's own gates
+/// Keys that no row of the pending list names exactly; a wildcard row does not list an item by name
+pub fn unlisted_by_name(rows: &[PendingRow], keys: &[String]) -> Vec<String> {
+    keys.iter().filter(|key| !rows.iter().any(|r| r.key == **key)).cloned().collect()
+}
+
+/// Pending key of a table that refinement left out: arc:CELL/CORNER/ARC_KEY/FIGURE_EDGE
+pub fn table_key(cell: &str, corner: &str, table: &str) -> String {
+    format!("arc:{}/{}/{}", cell, corner, table)
+}
+
 const ACCURACY_CHECKS: [&str; 3] = ["arcs", "reference", "goals"];
 const OWN_GATES: [&str; 3] = ["gate", "solver", "paths"];
 
@@ -117,6 +127,15 @@ mod tests {
     fn garbled_pending_fails() {
         assert!(parse_pending("egwave:liberty:x/tt/present\n").is_err());
         assert!(parse_pending("nocolon   a reason\n").is_err());
+    }
+
+    #[test]
+    fn left_out_tables_are_listed_by_name_only() {
+        let rows = parse_pending("arc:*   any arc\narc:c/tt/A-Y-negative_unate/delay_fall   3% off\n").unwrap();
+        let keys = vec![table_key("c", "tt", "A-Y-negative_unate/delay_fall"), table_key("c", "tt", "A-Y-negative_unate/slew_fall")];
+        assert_eq!(unlisted_by_name(&rows, &keys), vec!["arc:c/tt/A-Y-negative_unate/slew_fall".to_string()]);
+        assert!(is_listed(&rows, &keys[1]), "the wildcard matches, but it does not name the table");
+        assert!(unlisted_by_name(&rows, &[]).is_empty());
     }
 
     #[test]

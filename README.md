@@ -12,7 +12,7 @@ The test command builds, runs the unit tests, characterises afresh and runs the 
 
     tests/run_all
 
-`egwave refine` simulates the midpoint of every interval of every table of the characterised cells (their results must exist) and writes the misses against the midpoint limits, with the index that they ask for, to `build/reports/refine.txt`. It runs one step and changes no configuration, so runs and CI still simulate the nine-point grid of `config/grid.toml`.
+`egwave refine --run NAME` runs one refinement step on the characterised cells (their results must exist and lie on the committed index). It simulates the midpoint of every interval of every table, compares each with bilinear interpolation against the specification's limits, and writes the index that the misses ask for to `config/index/CORNER.toml`, a generated file that is committed. Every `egwave characterise` run and CI simulate exactly the index in that file; a cell without an entry there runs the seed index of `config/grid.toml`. After a step that adds points, characterise and refine again. A step that adds no point settles the cell: the tables that still miss are written to the file with their worst miss, an arc whose delay or slew table misses is left out of the Liberty, and each such table must stand in `signoff/pending` by name (`arc:CELL/CORNER/ARC/TABLE`).
 
 `--jobs N` sets the number of ngspice workers (default: one a core). `egwave extract --mode rc` and `egwave characterise --extraction rc` run the same flow on netlists with wire resistance, into `build/extracted/rc/`, `build/runs_rc/` and `build/lib_rc/`.
 
@@ -36,8 +36,9 @@ The following table lists what a run writes. Everything lands in `build/`, which
 | `build/lib/CORNER/egwave_CORNER.lib` | the Liberty |
 | `build/lib_rc/CORNER/egwave_CORNER.lib` | the Liberty from the resistive netlists |
 | `build/reports/left_out.txt` | cells left out of the Liberty, with the reason |
+| `build/reports/left_out_tables.txt` | tables that the committed index leaves out after a midpoint miss, each with its worst miss |
 | `build/reports/run_time.txt` | the run's wall time, model-load share and ratio to its floor |
-| `build/reports/refine.txt` | the misses of `egwave refine` at the interval midpoints and the index they ask for |
+| `build/reports/refine.txt` | the misses of the last `egwave refine` step at the interval midpoints and the index they ask for |
 | `build/runs/CORNER/CELL/refine_NNN/` | the midpoint jobs of `egwave refine` |
 | `build/reports/cargo_test.txt` | the output of the unit and integration tests, written by `tests/run_all` |
 | `build/reports_rc/` | `left_out.txt` and `run_time.txt` of the resistive run |
@@ -57,7 +58,7 @@ The Liberty is written by a small writer of our own (`src/liberty.rs`) rather th
 | `src/` | the `egwave` crate, one module a step |
 | `decks/` | SPICE deck templates (minijinja) |
 | `tcl/` | Magic extraction script |
-| `config/` | cells, corners, grid settings |
+| `config/` | cells, corners, grid settings, and in `config/index/` the refined index that `egwave refine` writes |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `tests/cases/` | inputs the project writes for its tests |
 | `doc/` | design review table and measured results |
