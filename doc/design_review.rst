@@ -99,12 +99,15 @@ named where the covering test arrives with a later part.
        into jobs of near-equal cost. Side states are screened at the
        table's corners and centre, but on these cells every state stays
        within 2% of the slowest at one position at least, so none is
-       dropped. All eight cells take 290 s on 8 cores and 898.5 s on two,
-       inside a CI run of 19 minutes.
+       dropped. On the nine-point grid all eight cells took 290 s on 8 cores
+       and 898.5 s on two, inside a CI run of 19 minutes. On the settled
+       index of the refinement (6,066 grid points against 4,455), and on a
+       slower boot, they take 2731.8 s on two cores, inside a CI run of
+       54 min 42 s, 5 min 18 s short of the limit.
      - Timed characterisation of clkinv_8 and nand3_1 at tt, and the timed
        search of seven cells, recorded in egwave-datasheet measured results,
        sections 2 and 6 (runs A8, A2, SA8 and SA2 against B8, B2, SB8 and
-       SB2, and runs P8 and CI6)
+       SB2, and runs P8, CI6 and CI8)
    * - R8
      - clkinv_8 at 0.5 fF and the midpoint slew 0.01653 ns. The interpolated
        lowest voltage missed ngspice by 25.4 mV while the delay missed by only
@@ -113,11 +116,13 @@ named where the covering test arrives with a later part.
      - Built in part. Start, final, lowest and highest voltage and swing are
        measured at every point and written to ``build/results/``.
        ``egwave refine`` applies the midpoint rule to the start, lowest and
-       highest voltage as well as to delay and slew, and finds clkinv_8's
-       lowest voltage 13.6 mV off at 10 ps (measured results, section 7).
-       The index it asks for is not committed yet, so the runs still use
-       the nine-point grid.
-     - ``part:ecsm_playback``; the report ``build/reports/refine.txt``
+       highest voltage as well as to delay and slew. On the seed grid it
+       found clkinv_8's lowest voltage 13.6 mV off at 10 ps; on the settled
+       index, committed in ``config/index/``, the worst is 8.14 mV at
+       50.23 ps and 0.5 fF. Three voltage tables still miss and stand in
+       ``signoff/pending`` by name (measured results, section 7.2).
+     - ``part:ecsm_playback``; ``config/index/tt_025C_1v80.toml`` and the
+       report ``build/reports/refine.txt`` (runs R1 and R2)
 
 2. Second review of the plan
 ============================

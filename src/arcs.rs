@@ -319,10 +319,15 @@ pub struct Arc {
 
 impl Arc {
     pub fn key(&self) -> String {
-        match self.timing_type {
-            TimingType::Combinational => format!("{}-{}-{}", self.related_pin, self.output, self.sense.liberty()),
-            other => format!("{}-{}-{}-{}", self.related_pin, self.output, self.sense.liberty(), other.liberty()),
-        }
+        arc_key(&self.related_pin, &self.output, self.sense, self.timing_type)
+    }
+}
+
+/// An arc's name in results, refinement reports, the committed index and pending rows
+pub fn arc_key(related_pin: &str, output: &str, sense: Sense, timing_type: TimingType) -> String {
+    match timing_type {
+        TimingType::Combinational => format!("{}-{}-{}", related_pin, output, sense.liberty()),
+        other => format!("{}-{}-{}-{}", related_pin, output, sense.liberty(), other.liberty()),
     }
 }
 

@@ -1889,12 +1889,6 @@ mod tests {
 
     #[test]
     fn midpoints_take_the_longest_hold_and_shortest_step_around_them() {
-        let table = TableModel {
-            variable_1: Variable::InputNetTransition,
-            variable_2: Some(Variable::TotalOutputNetCapacitance),
-            unit: Quantity::Time,
-            table: Table2::new(vec![1e-11, 2e-11, 4e-11], vec![1e-15, 2e-15, 4e-15], vec![vec![0.0; 3]; 3]).unwrap(),
-        };
         let edge = EdgeMeasure {
             output_edge: "rise".into(),
             delay: 0.0,
@@ -1914,18 +1908,6 @@ mod tests {
             job: "grid_000".into(),
             measure: Measure::Edges(PointMeasure { input_rise: edge.clone(), input_fall: edge.clone() }),
         };
-        let arc = ArcModel {
-            related_pin: "A".into(),
-            output: "Y".into(),
-            sense: Sense::NegativeUnate,
-            timing_type: TimingType::Combinational,
-            states: vec!["none".into()],
-            when: None,
-            tables: vec![(TableGroup::CellRise, table)],
-            slowest_rise: Vec::new(),
-            slowest_fall: Vec::new(),
-            full_grid_states: vec![0],
-        };
         // the interval (1, 1) holds the longest hold at (2, 1) and the shortest step at (1, 2); (0, 0) lies outside it
         let points = vec![
             record(0, 0, 9e-9, 1e-14),
@@ -1934,7 +1916,8 @@ mod tests {
             record(1, 2, 1e-9, 5e-13),
             record(2, 2, 2e-9, 1e-12),
         ];
-        let mut model = CellModel { name: "x".into(), area: 1.0, inputs: Vec::new(), outputs: Vec::new(), arcs: vec![arc], points };
+        let mut model = one_arc_model(vec![1e-11, 2e-11, 4e-11], vec![1e-15, 2e-15, 4e-15]);
+        model.points = points;
         let point = point_between(&model, 0, 0, PointKind::Edges, 7, 3e-11, 3e-15, 2e-15).unwrap();
         assert_eq!((point.hold, point.step, point.load, point.id), (3e-9, 5e-13, 2e-15, 7));
         model.points.reverse();

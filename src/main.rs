@@ -166,27 +166,19 @@ fn characterise(root: &Path, config: &Config, corner: &str, cells: Vec<String>, 
     // Arcs whose delay or slew table still missed a midpoint when the committed index settled stay out of the
     // Liberty; every left-out table, voltage tables for the sidecar too, must be listed by name
     let committed = CornerIndex::read(root, corner)?;
-    let mut left_tables = Vec::new();
-    for model in &mut models {
-        let Some(entry) = committed.cell(&model.name) else {
-            eprintln!("{}: no committed index, so no midpoint check stands behind its tables", model.name);
-            continue;
-        };
-        if !entry.settled {
-            eprintln!("{}: the committed index was refined in run {} and its new midpoints are not checked yet", model.name, entry.run);
+    for model in &models {
+        match committed.cell(&model.name) {
+            None => eprintln!("{}: no committed index, so no midpoint check stands behind its tables", model.name),
+            Some(entry) if !entry.settled => eprintln!("{}: the committed index was refined in run {} and its new midpoints are not checked yet", model.name, entry.run),
+            Some(_) => {}
         }
-        for miss in &entry.left_out {
-            left_tables.push((report::table_key(&model.name, corner, &miss.table), miss.describe()));
-        }
-        let arcs = entry.left_out_arcs();
-        let before = model.arcs.len();
-        model.arcs.retain(|arc| !arcs.contains(&arc.key()));
-        if model.arcs.len() + arcs.len() != before {
-            bail!("{}: the committed index leaves out arcs {:?}, which the model does not hold once each", model.name, arcs);
-        }
-        for arc in &arcs {
-            eprintln!("left out {} {} after a midpoint miss", model.name, arc);
-        }
+    }
+    let left_tables: Vec<(String, String)> = egwave::index::leave_out(&mut models, &committed)?
+        .into_iter()
+        .map(|(cell, miss)| (report::table_key(&cell, corner, &miss.table), miss.describe()))
+        .collect();
+    for (key, _) in &left_tables {
+        eprintln!("left out {} after a midpoint miss", key);
     }
 
     let name = format!("egwave_{}", corner);

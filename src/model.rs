@@ -120,10 +120,7 @@ impl ArcModel {
 
     /// The arc's name in results, refinement and pending rows, as `arcs::Arc::key` gives it
     pub fn key(&self) -> String {
-        match self.timing_type {
-            TimingType::Combinational => format!("{}-{}-{}", self.related_pin, self.output, self.sense.liberty()),
-            other => format!("{}-{}-{}-{}", self.related_pin, self.output, self.sense.liberty(), other.liberty()),
-        }
+        crate::arcs::arc_key(&self.related_pin, &self.output, self.sense, self.timing_type)
     }
 }
 

@@ -1,6 +1,6 @@
 # egwave-datasheet measured results
 
-These are the figures measured on the landings that characterise the library's cells at tt_025C_1v80 on netlists that Magic extracts from the kit's layouts: first sky130_fd_sc_hd__clkinv_8 and sky130_fd_sc_hd__nand3_1, then all eight cells (section 6). Every figure names the run that made it. The runs were made on 2026-12-20 on an 8-core machine of this workplace, and Table 1 lists them. The machine loaded the models faster during the later runs (3.6 s to 3.8 s a process in runs A8 and A2, against 6.1 s to 7.7 s in run L), so times should be compared only within one group of runs.
+These are the figures measured on the landings that characterise the library's cells at tt_025C_1v80 on netlists that Magic extracts from the kit's layouts: first sky130_fd_sc_hd__clkinv_8 and sky130_fd_sc_hd__nand3_1, then all eight cells (section 6). Every figure names the run that made it. The runs were made on 2026-12-20 on an 8-core machine of this workplace, and Table 1 lists them. The machine loaded the models faster during the later runs (3.6 s to 3.8 s a process in runs A8 and A2, against 6.1 s to 7.7 s in run L), so times should be compared only within one group of runs. Runs C0 onwards were made on a later boot, which was slower again: run C0 took 2,579 s of CPU time and 10.5 s a model load for the same eight cells on the same nine-point grid for which run P8 took 1,164 s and 3.8 s.
 
 Table 1 gives the runs.
 
@@ -31,6 +31,13 @@ Table 1 gives the runs.
 | U3 | 853fb9e | `cargo test --release --test three_state -- --nocapture` on the results of run P8 |
 | R | 4722de7 | `egwave refine --jobs 8` on the results of run P8; its midpoint jobs were simulated by a first run of the same decks and reused from `build/runs/` |
 | X | 853fb9e | fa_2's grid point CIN to SUM (A=0, B=1) at 10 ps and 127.7 fF rerun from its job's deck with a 1 ps step and with a 15 ns hold |
+| C0 | 310fe1d | `egwave extract --jobs 8` and `egwave characterise --jobs 8` of all eight cells on the seed index, with no `build/` |
+| R1 | dc2afc1 | `egwave refine --run R1 --jobs 8` on the results of run C0, from a build of the working tree of dc2afc1 before the disable tables' refinement was added to it |
+| C1 | dc2afc1 | `egwave characterise --jobs 8` of the six cells that run R1 refined, on the index of run R1 |
+| R2 | e01525a | `egwave refine --run R2 --jobs 6` under `taskset -c 0-5` on the results of runs C1 and C0 (ebufn_4), seven cells (buf_1 settled in run R1), built from the working tree of dc2afc1 before the first line of its report was changed to name the disable tables |
+| CI7 | e01525a | `.ci/run` in a fresh clone under `taskset -c 6,7` with `EGWAVE_JOBS=2` and an empty HOME, on the index of run R1, while run R2 used cores 0 to 5 |
+| CI8 | fa020f0 | `.ci/run` in a fresh clone under `taskset -c 0,1` with `EGWAVE_JOBS=2` and an empty HOME, on the settled index; the other six cores ran a unit-test build for about two minutes of it and were otherwise idle |
+| P9 | fa020f0 | `egwave characterise --jobs 8` of all eight cells on the settled index with a cleared `build/runs/`; a unit-test build ran beside it for about a minute at low priority |
 
 ## 1. Extraction
 
@@ -122,31 +129,33 @@ All eight cells are characterised from commit 853fb9e on. Each output has its ow
 
 ### 6.1 Sign-off
 
-Table 7 gives signoff's checks on the library of run P8 (run SO8).
+Table 7 gives signoff's checks on the library of run P8, on the nine-point grid (run SO8), and on the library of run CI8, on the settled index of section 7 with the arcs of Table 12 left out.
 
-| Check | Result |
-|---|---|
-| lock | pass, 3 of 3 items |
-| liberty | pass, 28 of 28 items |
-| logic | pass, 9 of 9 items |
-| reference | pass, library median 5.20% over 8640 entries, bound 10%; ebufn_4 is furthest at 17.4% |
-| arcs | open, 223 of 236 items pass; the 13 that fail are ebufn_4's and stand under a pending row whose reason starts with `tool:` |
-
-signoff's arcs check applies a three-state table's index as the deck's external load, but the index is the total net capacitance and holds Z's own 8.22 fF. Its ngspice runs therefore carry 8.22 fF more than the table means. For A to Z falling at 10 ps and an index of 10.64 fF, the table and our run at 2.42 fF give 132.1 ps, and signoff's run gives 152.9 ps (run SO8). The disable arcs are not simulated by signoff at all.
-
-Table 8 gives the worst item of each of the other cells in signoff's arcs check, at a grid point and between grid points (run SO8). A side-state arc is compared with the range of its states in signoff's runs, and the figure is the distance outside that range.
-
-| Cell | Worst grid point | Worst point between grid points |
+| Check | Nine-point grid (SO8) | Settled index (CI8) |
 |---|---|---|
-| a221oi_2 | 0.12% (B2 to Y delay, fall) | 1.33% (C1 to Y slew, fall) |
-| buf_1 | 0.62% (slew, rise) | 0.65% (delay, fall) |
-| clkinv_8 | 0.39% (slew, rise) | 0.35% (delay, rise) |
-| fa_2 | 2.70% (CIN to SUM negative-unate delay, rise) | 1.74% (A to SUM negative-unate delay, rise) |
-| mux2i_1 | 2.70% (S to Y negative-unate delay, rise) | 2.64% (S to Y negative-unate delay, fall) |
-| nand2_1 | 0.61% (slew, rise) | 0.44% (slew, rise) |
-| nand3_1 | 0.52% (A to Y delay, rise) | 2.66% (C to Y delay, fall) |
+| lock | pass, 3 of 3 items | pass |
+| liberty | pass, 28 of 28 items | pass, 28 of 28 items; the arcs left out are noted |
+| logic | pass, 9 of 9 items | pass, 9 of 9 items |
+| reference | pass, library median 5.20% over 8640 entries, bound 10%; ebufn_4 is furthest at 17.4% | pass, library median 5.47% over 10,896 entries; ebufn_4 is furthest at 17.4%; clkinv_8, which has no timing group left, is not compared |
+| arcs | open, 223 of 236 items pass; the 13 that fail are ebufn_4's and stand under a pending row whose reason starts with `tool:` | open, 191 of 204 items pass; the 13 that fail are ebufn_4's, under the same row |
 
-The two worst grid points belong to the negative-unate halves of the split arcs, and both are edges of the second window of the transient (the related pin falling). fa_2's point gives 996.5 ps in the table and 968.8 ps to 970.3 ps in signoff's runs. Rerunning that point from its own deck with a 1 ps step gave 996.6 ps, and with a 15 ns hold 996.5 ps (run X), so neither the step nor the settling of the first edge explains it. The cause is not found.
+signoff's arcs check applies a three-state table's index as the deck's external load, but the index is the total net capacitance and holds Z's own 8.22 fF. Its ngspice runs therefore carry 8.22 fF more than the table means. For A to Z falling at 10 ps and an index of 10.64 fF, the table and our run at 2.42 fF give 132.1 ps, and signoff's run gives 152.9 ps (runs SO8 and CI8). The disable arcs are not simulated by signoff at all.
+
+Table 8 gives the worst item of each of the other cells in signoff's arcs check, at a grid point and between grid points. A side-state arc is compared with the range of its states in signoff's runs, and the figure is the distance outside that range.
+
+| Cell | Worst grid point (SO8) | Worst between grid points (SO8) | Worst grid point (CI8) | Worst between grid points (CI8) |
+|---|---|---|---|---|
+| a221oi_2 | 0.12% (B2 to Y delay, fall) | 1.33% (C1 to Y slew, fall) | 0.14% (B2 to Y delay, fall) | 1.58% (A1 to Y slew, rise) |
+| buf_1 | 0.62% (slew, rise) | 0.65% (delay, fall) | 0.61% (slew, rise) | 0.66% (delay, fall) |
+| clkinv_8 | 0.39% (slew, rise) | 0.35% (delay, rise) | left out | left out |
+| fa_2 | 2.70% (CIN to SUM negative-unate delay, rise) | 1.74% (A to SUM negative-unate delay, rise) | 2.70% (the same) | 1.73% (A to SUM negative-unate delay, rise) |
+| mux2i_1 | 2.70% (S to Y negative-unate delay, rise) | 2.64% (S to Y negative-unate delay, fall) | 4.45% (S to Y negative-unate delay, rise, at 122.5 ps and 1.70 fF: 154.6 ps against 161.8 ps) | 2.26% (S to Y negative-unate delay, rise) |
+| nand2_1 | 0.61% (slew, rise) | 0.44% (slew, rise) | 0.32% (B to Y slew, rise) | 2.04% (B to Y delay, fall) |
+| nand3_1 | 0.52% (A to Y delay, rise) | 2.66% (C to Y delay, fall) | 0.45% (A to Y slew, fall) | 0.76% (B to Y delay, fall) |
+
+Where the indices of the two libraries differ, signoff's points differ too. On the settled index mux2i_1's S to Y negative-unate rise comes to 4.45% at a grid point, inside the 5% bound but further out than any other grid point; the point lies on a load that refinement added (1.70 fF).
+
+In run SO8, the two worst grid points belong to the negative-unate halves of the split arcs, and both are edges of the second window of the transient (the related pin falling). fa_2's point gives 996.5 ps in the table and 968.8 ps to 970.3 ps in signoff's runs. Rerunning that point from its own deck with a 1 ps step gave 996.6 ps, and with a 15 ns hold 996.5 ps (run X), so neither the step nor the settling of the first edge explains it. The cause is not found.
 
 ### 6.2 Three-state checks of our own
 
@@ -180,25 +189,61 @@ Table 10 gives the time of the eight-cell run.
 | Characterisation of eight cells, 2 workers | 898.5 s wall, 1720.5 s process time, model loads 3%, wall/floor 1.08 | CI6 |
 | `.ci/run`, 2 cores, eight cells | 19 min 0 s, 148 tests, SIGNOFF OPEN with arcs open only under the `tool:` row | CI6 |
 
-CI stays within its 60 minutes on two cores with every cell characterised, so CI characterises all eight cells. a221oi_2 and fa_2 take 601 s and 718 s of the 898.5 s in one job each (CI6).
+| Characterisation of eight cells on the settled index, 2 workers | 2731.8 s wall (sessions 325.2 s), 4681.4 s process time, model loads 3%, floor 2290.6 s, wall/floor 1.19 | CI8 |
+| ngspice time of the largest jobs on the settled index, 2 workers | fa_2 one job of 1,890 points in 2235.2 s (1.18 s a point), a221oi_2 one job of 1,785 points in 1358.0 s (0.76 s a point) | CI8 |
+| Characterisation of eight cells on the settled index, 8 workers | 774.9 s wall (sessions 204.1 s), 3105.4 s process time, model loads 5%, floor 378.3 s, wall/floor 2.05; a221oi_2's two jobs, of 1,060 and 725 points, ran last (546.3 s and 379.6 s) | P9 |
+| `.ci/run`, 2 cores, eight cells on the settled index | 54 min 42 s: two release builds of 4 min 7 s and 3 min 56 s, characterisation 45 min 32 s; 182 tests; SIGNOFF OPEN with arcs open only under the `tool:` row | CI8 |
+| `.ci/run`, 2 cores, eight cells on the index of run R1, while run R2 used the other six cores | 63 min 36 s; characterisation 3226.5 s; stopped by the test of the settled index before sign-off | CI7 |
 
-## 7. Refinement step
+On the nine-point grid CI stayed well within its 60 minutes on two cores (CI6, on a faster boot). On the settled index, which holds 6,066 grid points against 4,455, and on the slower boot of runs C0 onwards, CI takes 54 min 42 s with all eight cells (CI8), so CI still characterises all eight cells. The margin is 5 min 18 s; fa_2's one job alone runs 2235.2 s of the 2731.8 s.
 
-`egwave refine` simulates the midpoint of every interval of every table (208 points for each state of a nine-by-nine grid, 11,440 points in all) and compares each with bilinear interpolation of the grid. The limits are the specification's: 2.5% or 1 ps in delay and slew, and 5 mV or 5% of the excursion beyond the rail in the start, lowest and highest voltage. Disable tables, which have one variable, are not refined. The step reports the misses and the index that they ask for, and changes nothing in `config/`. Its midpoint jobs took 15 min 15 s on 8 cores (run R).
+## 7. Refinement
 
-Table 11 gives the misses of each cell (run R), each as the table value by interpolation against ngspice at the midpoint.
+`egwave refine` simulates the midpoint of every interval of every table (208 points for each state of a nine-by-nine grid) and compares each with bilinear interpolation of the grid. The limits are the specification's: 2.5% or 1 ps in delay and slew, and 5 mV or 5% of the excursion beyond the rail in the start, lowest and highest voltage. The outputs of a cell share its slew index and the cap of 2,000 points, and each has its own load index. A three_state_disable table has slew as its one variable, so its slew midpoints are checked at its one load and a miss asks for a slew point. A step writes the index that the misses ask for to `config/index/tt_025C_1v80.toml`, and a step that asks for no point settles the cell.
 
-| Cell | Tables | Tables that miss | Largest miss against its limit | Planned grid points |
+### 7.1 First step
+
+Run R1, on the results of run C0, found the same tables with misses and the same worst misses on the seed grid as run R (commit 4722de7); unlike run R, it planned the outputs of a cell under one cap. Table 11 gives the misses of each cell, each as the table value by interpolation against ngspice at the midpoint (run R).
+
+| Cell | Tables | Tables that miss | Largest miss against its limit | Points added (run R1) | Grid points after run R1 |
+|---|---|---|---|---|---|
+| buf_1 | 10 | 0 | | 0 | 81 |
+| ebufn_4 | 20 | 0 | | 0 | 243 |
+| clkinv_8 | 10 | 6 | lowest voltage of the rising output at 10 ps, 54.6 fF: -113.15 mV against -99.54 mV (limit 5 mV) | 8 | 169 |
+| nand2_1 | 20 | 4 | A fall delay at 1.151 ns, 0.76 fF: 43.75 ps against 46.06 ps (limit 1.15 ps) | 8 | 338 |
+| nand3_1 | 30 | 6 | A highest voltage of the falling output at 14.35 ps, 25.2 fF: 1830.74 mV against 1822.72 mV (limit 5 mV) | 8 | 507 |
+| a221oi_2 | 50 | 4 | C1 fall delay at 1.151 ns, 2.63 fF: 41.94 ps against 44.51 ps (limit 1.11 ps) | 1 | 1890 |
+| mux2i_1 | 40 | 4 | A0 fall delay at 1.151 ns, 0.5 fF: 89.92 ps against 92.85 ps (limit 2.32 ps) | 6 | 858 |
+| fa_2 | 90 | 4 | CIN to COUT fall slew at 0.615 ns, 0.5 fF: 52.30 ps against 49.98 ps (limit 1.25 ps) | 5 | 1980 |
+
+Most misses lie in the last slew interval (0.80 ns to 1.5 ns), where the falling delay bends, so every cell but buf_1, ebufn_4 and fa_2 takes a slew point at 1.151 ns. The lowest and highest voltages miss at the fastest slews by up to 13.6 mV. clkinv_8, nand2_1 and nand3_1 reach 13 points on both axes within this step, and a221oi_2, whose 21 side states all take the full grid, reaches 1,890 points after one slew point, where any further point would pass 2,000. fa_2's two outputs, planned under one cap, reach 1,980 points. buf_1 settled in run R1; ebufn_4 showed no miss, but run R1 did not yet check its disable tables.
+
+### 7.2 Second step and the settled index
+
+Run R2 checked the midpoints of the index of run R1 on the results of run C1 (ebufn_4 on those of run C0, with its two disable tables). It asked for no point in any cell, so every cell is settled. Table 12 gives the tables that still miss. Each one stands in `signoff/pending` by name. An arc with a delay or slew table among them is left out of the Liberty, and a voltage table waits for the sidecar, which no product writes yet.
+
+| Cell | Midpoints | Tables | Table that still misses, worst midpoint | Left out of the Liberty |
 |---|---|---|---|---|
-| buf_1 | 10 | 0 | | 81 |
-| ebufn_4 | 20 | 0 | | 243 |
-| clkinv_8 | 10 | 6 | lowest voltage of the rising output at 10 ps, 54.6 fF: -113.15 mV against -99.54 mV (limit 5 mV) | 169 |
-| nand2_1 | 20 | 4 | A fall delay at 1.151 ns, 0.76 fF: 43.75 ps against 46.06 ps (limit 1.15 ps) | 338 |
-| nand3_1 | 30 | 6 | A highest voltage of the falling output at 14.35 ps, 25.2 fF: 1830.74 mV against 1822.72 mV (limit 5 mV) | 507 |
-| a221oi_2 | 50 | 4 | C1 fall delay at 1.151 ns, 2.63 fF: 41.94 ps against 44.51 ps (limit 1.11 ps) | 1890 |
-| mux2i_1 | 40 | 4 | A0 fall delay at 1.151 ns, 0.5 fF: 89.92 ps against 92.85 ps (limit 2.32 ps) | 858 |
-| fa_2 | 90 | 4 | CIN to COUT fall slew at 0.615 ns, 0.5 fF: 52.30 ps against 49.98 ps (limit 1.25 ps) | 2244 |
+| clkinv_8 | 456 | 10 | A highest voltage, falling, at 93.97 ps, 0.5 fF: 1893.20 mV against 1886.79 mV (limit 5 mV) | |
+| | | | A lowest voltage, rising, at 50.23 ps, 0.5 fF: -101.71 mV against -93.56 mV (limit 5 mV) | |
+| | | | A fall slew at 1.325 ns, 1147 fF: 1064.97 ps against 1036.74 ps (limit 25.92 ps) | A to Y |
+| | | | A rise slew at 1.325 ns, 1147 fF: 1072.78 ps against 1046.03 ps (limit 26.15 ps) | A to Y |
+| nand3_1 | 1368 | 30 | A lowest voltage, rising, at 12.18 ps, 12.5 fF: -61.43 mV against -55.53 mV (limit 5 mV) | |
+| nand2_1 | 912 | 20 | A fall delay at 0.329 ns, 12.6 fF: 183.66 ps against 188.71 ps (limit 4.72 ps) | A to Y |
+| a221oi_2 | 4893 | 50 | C1 fall delay at 0.615 ns, 0.5 fF: 37.85 ps against 39.20 ps (limit 1.00 ps) | C1 to Y |
+| fa_2 | 5202 | 90 | B to SUM negative-unate fall slew at 0.379 ns, 19.0 fF: 96.15 ps against 100.27 ps (limit 2.51 ps) | B to SUM, negative unate |
+| mux2i_1 | 2292 | 40 | none | |
+| ebufn_4 | 640 | 22 | none | |
 
-Most misses lie in the last slew interval (0.80 ns to 1.5 ns), where the falling delay bends, so every cell but buf_1, ebufn_4 and fa_2 asks for a slew point at 1.151 ns. The lowest and highest voltages miss at the fastest slews by up to 13.6 mV (clkinv_8's lowest voltage on a rising output at 10 ps). clkinv_8, nand2_1, nand3_1 and mux2i_1 reach the 13-point cap on an axis within this one step, and a221oi_2, whose 21 side states all take the full grid, reaches the cap of 2,000 points a cell after one slew point. The outputs of fa_2 are planned apart, each under the whole cap, so its planned grids come to 2,244 points, past the cap.
+Every table that still misses lies on an axis at its cap of 13 points or in a cell at its cap of 2,000 points. clkinv_8's only arc is left out, so the Liberty holds clkinv_8 with its pins and no timing group. Its slews miss by 2.7% and 2.6% in the last slew interval at 1.15 pF, and a fourteenth slew point would be needed there. The grids of the settled index hold 6,066 points in all, against 4,455 on the seed grid.
 
-The refined index is not committed and runs and CI still simulate the nine-point grid. The midpoint rule of the specification therefore does not hold yet for the tables above, and tables that would still miss at a cap are not left out of the Liberty.
+### 7.3 Run time
+
+| Figure | Value | Run |
+|---|---|---|
+| First step, 11,440 midpoints, 8 workers | 31 min 12 s wall, 151 min CPU | R1 |
+| Second step, 15,763 midpoints, 6 workers | 71 min 47 s wall, 267 min CPU; a221oi_2's two jobs and fa_2's three ran last | R2 |
+| Characterisation of the six refined cells on the index of run R1, 8 workers | 903.7 s wall, 3655.5 s of ngspice process time | C1 |
+| Characterisation of all eight cells on the seed grid, 8 workers | 733.6 s wall, 2579 s CPU | C0 |
+
+The refinement steps run once, when a cell or corner is added, and CI does not run them. CI checks that every cell of the characterise list has a settled entry, that the results of its run lie on exactly the committed index, and that the committed file reads back to the text that `egwave refine` wrote (tests/refined_index.rs). The whole settled library takes 774.9 s on 8 workers (run P9, section 6.4).
