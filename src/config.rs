@@ -41,6 +41,8 @@ impl Cell {
 #[serde(deny_unknown_fields)]
 pub struct CellFile {
     pub characterise: Vec<String>,
+    /// the fixed sample that CI characterises, a part of `characterise`
+    pub ci_sample: Vec<String>,
     pub supplies: BTreeMap<String, String>,
     #[serde(rename = "cell")]
     pub cells: Vec<Cell>,
@@ -57,6 +59,15 @@ impl CellFile {
     fn check(&self) -> Result<()> {
         for name in &self.characterise {
             self.cell(name)?;
+        }
+        if self.ci_sample.is_empty() {
+            bail!("ci_sample names no cell");
+        }
+        for name in &self.ci_sample {
+            let cell = self.cell(name)?;
+            if !self.characterise.iter().any(|c| self.cell(c).is_ok_and(|c| c.name == cell.name)) {
+                bail!("ci_sample cell {} is not in the characterise list", name);
+            }
         }
         for (pin, level) in &self.supplies {
             if level != "vdd" && level != "0" {
@@ -224,10 +235,41 @@ mod tests {
         assert!(toml::from_str::<CellFile>(text).is_err());
     }
 
+    fn cell_file(characterise: &str, sample: &str) -> CellFile {
+        let text = format!(
+            "characterise = [{characterise}]\nci_sample = [{sample}]\nsupplies = {{}}\n\
+             [[cell]]\nname = \"sky130_fd_sc_hd__buf_1\"\ninputs = [\"A\"]\noutputs = [{{ name = \"X\", function = \"A\" }}]\n\
+             [[cell]]\nname = \"sky130_fd_sc_hd__nand2_1\"\ninputs = [\"A\", \"B\"]\noutputs = [{{ name = \"Y\", function = \"!(A&B)\" }}]\n"
+        );
+        toml::from_str(&text).unwrap()
+    }
+
     #[test]
     fn unlisted_characterised_cell_fails() {
-        let text = "characterise = [\"sky130_fd_sc_hd__nor9_1\"]\nsupplies = {}\n[[cell]]\nname = \"sky130_fd_sc_hd__buf_1\"\ninputs = [\"A\"]\noutputs = [{ name = \"X\", function = \"A\" }]\n";
-        let file: CellFile = toml::from_str(text).unwrap();
-        assert!(file.check().is_err());
+        assert!(cell_file("\"sky130_fd_sc_hd__buf_1\"", "\"buf_1\"").check().is_ok());
+        assert!(cell_file("\"sky130_fd_sc_hd__nor9_1\"", "\"buf_1\"").check().is_err());
+    }
+
+    #[test]
+    fn ci_sample_lies_inside_the_characterise_list() {
+        assert!(cell_file("\"buf_1\", \"nand2_1\"", "\"sky130_fd_sc_hd__nand2_1\"").check().is_ok());
+        assert!(cell_file("\"buf_1\"", "\"nand2_1\"").check().is_err(), "a sample cell that is not characterised");
+        assert!(cell_file("\"buf_1\"", "").check().is_err(), "an empty sample");
+        assert!(cell_file("\"buf_1\"", "\"nor9_1\"").check().is_err(), "a sample cell that is not in the file");
+    }
+
+    /// CI's sign-off configuration judges exactly the cells that CI characterises
+    #[test]
+    fn ci_signoff_lists_the_ci_sample() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let config = Config::load(root).unwrap();
+        let text = std::fs::read_to_string(root.join("signoff/egwave_ci.toml")).unwrap();
+        let value: toml::Value = toml::from_str(&text).unwrap();
+        let mut listed: Vec<String> = value["library"]["cells"].as_array().unwrap().iter().map(|c| c.as_str().unwrap().to_string()).collect();
+        let mut sample = config.cells.ci_sample.clone();
+        listed.sort();
+        sample.sort();
+        assert_eq!(listed, sample);
+        assert_eq!(value["name"].as_str(), Some("egwave"), "the sample's sign-off must share the rows of signoff/pending");
     }
 }

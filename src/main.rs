@@ -40,6 +40,9 @@ enum Command {
         extraction: Mode,
         #[arg(long)]
         jobs: Option<usize>,
+        /// the ci_sample list of config/cells.toml instead of the characterise list
+        #[arg(long, conflicts_with = "cells")]
+        sample: bool,
         /// cells by full or short name; default the characterise list of config/cells.toml
         cells: Vec<String>,
     },
@@ -305,8 +308,9 @@ fn main() -> Result<()> {
             let cells = full_names(&config, &cells, &all)?;
             extract_cells(&root, &config, &cells, mode.into(), workers(jobs))
         }
-        Command::Characterise { corner, extraction, jobs, cells } => {
-            let cells = full_names(&config, &cells, &config.cells.characterise)?;
+        Command::Characterise { corner, extraction, jobs, sample, cells } => {
+            let default = if sample { &config.cells.ci_sample } else { &config.cells.characterise };
+            let cells = full_names(&config, &cells, default)?;
             characterise(&root, &config, &corner, cells, extraction.into(), workers(jobs))
         }
         Command::Refine { corner, jobs, run, cells } => {

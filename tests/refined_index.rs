@@ -14,7 +14,8 @@ fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
 }
 
-/// Every characterised cell has a settled entry, and its results were simulated on exactly that index
+/// Every characterised cell has a settled entry, and the results of CI's sample, which every run of the
+/// test command characterises, were simulated on exactly that index
 #[test]
 fn results_lie_on_the_settled_committed_index() {
     let config = Config::load(&root()).unwrap();
@@ -28,6 +29,9 @@ fn results_lie_on_the_settled_committed_index() {
         };
         if !entry.settled {
             faults.push(format!("{name}: the index of run {} is not settled; characterise and refine again", entry.run));
+        }
+        if !config.cells.ci_sample.contains(name) {
+            continue;
         }
         let path = root().join("build/results").join(CORNER).join(format!("{name}.json"));
         match CellModel::read(&path) {
