@@ -102,12 +102,14 @@ named where the covering test arrives with a later part.
        dropped. On the nine-point grid all eight cells took 290 s on 8 cores
        and 898.5 s on two, inside a CI run of 19 minutes. On the settled
        index of the refinement (6,066 grid points against 4,455), and on a
-       slower boot, they take 2731.8 s on two cores, inside a CI run of
-       54 min 42 s, 5 min 18 s short of the limit.
+       slower boot, they take 2731.8 s and 3000.9 s on two cores, in CI
+       runs of 54 min 42 s and 59 min 57 s, at the edge of the limit. CI
+       therefore characterises a fixed sample of six cells, named in the
+       README, and ``tests/run_all --all`` runs all eight.
      - Timed characterisation of clkinv_8 and nand3_1 at tt, and the timed
        search of seven cells, recorded in egwave-datasheet measured results,
        sections 2 and 6 (runs A8, A2, SA8 and SA2 against B8, B2, SB8 and
-       SB2, and runs P8, CI6 and CI8)
+       SB2, and runs P8, CI6, CI8, CI9 and CI10)
    * - R8
      - clkinv_8 at 0.5 fF and the midpoint slew 0.01653 ns. The interpolated
        lowest voltage missed ngspice by 25.4 mV while the delay missed by only

@@ -13,7 +13,7 @@ The test command builds, runs the unit tests, characterises afresh and runs the 
     tests/run_all          # CI's fixed sample of six cells, judged by signoff/egwave_ci.toml
     tests/run_all --all    # all eight cells, judged by signoff/egwave.toml
 
-CI runs `tests/run_all` and so characterises a fixed sample of six cells: clkinv_8, nand3_1, nand2_1, buf_1, mux2i_1 and ebufn_4 (`ci_sample` in `config/cells.toml`). a221oi_2 and fa_2 are left out of CI because, with their refined grids (1,890 and 1,980 points), a CI run of all eight cells took 54 min 42 s on two cores (run CI8), close to its 60 minutes, and longer again on a slower boot (run CI9) (egwave-datasheet measured results, section 6.4). They are characterised and signed off by `tests/run_all --all`, and by `egwave run` followed by `signoff run signoff/egwave.toml`.
+CI runs `tests/run_all` and so characterises a fixed sample of six cells: clkinv_8, nand3_1, nand2_1, buf_1, mux2i_1 and ebufn_4 (`ci_sample` in `config/cells.toml`). a221oi_2 and fa_2 are left out of CI because, with their refined grids (1,890 and 1,980 points), a CI run of all eight cells took 54 min 42 s and 59 min 57 s on two cores (runs CI8 and CI9), at the edge of its 60 minutes (egwave-datasheet measured results, section 6.4). They are characterised and signed off by `tests/run_all --all`, and by `egwave run` followed by `signoff run signoff/egwave.toml`.
 
 `egwave refine --run NAME` runs one refinement step on the characterised cells (their results must exist and lie on the committed index). It simulates the midpoint of every interval of every table, compares each with bilinear interpolation against the specification's limits, and writes the index that the misses ask for to `config/index/CORNER.toml`, a generated file that is committed. Every `egwave characterise` run and CI simulate exactly the index in that file; a cell without an entry there runs the seed index of `config/grid.toml`. After a step that adds points, characterise and refine again. A step that adds no point settles the cell: the tables that still miss are written to the file with their worst miss, an arc whose delay or slew table misses is left out of the Liberty, and each such table must stand in `signoff/pending` by name (`arc:CELL/CORNER/ARC/TABLE`).
 

@@ -38,6 +38,8 @@ Table 1 gives the runs.
 | CI7 | e01525a | `.ci/run` in a fresh clone under `taskset -c 6,7` with `EGWAVE_JOBS=2` and an empty HOME, on the index of run R1, while run R2 used cores 0 to 5 |
 | CI8 | fa020f0 | `.ci/run` in a fresh clone under `taskset -c 0,1` with `EGWAVE_JOBS=2` and an empty HOME, on the settled index; the other six cores ran a unit-test build for about two minutes of it and were otherwise idle |
 | P9 | fa020f0 | `egwave characterise --jobs 8` of all eight cells on the settled index with a cleared `build/runs/`; a unit-test build ran beside it for about a minute at low priority |
+| CI9 | f2a4a9c | `.ci/run` in a fresh clone under `taskset -c 0,1` with `EGWAVE_JOBS=2` and an empty HOME, all eight cells on the settled index; run CI10 used cores 2 and 3 during its last 11 minutes |
+| CI10 | 2492871 | `.ci/run` in a fresh clone under `taskset -c 2,3` with `EGWAVE_JOBS=2` and an empty HOME, CI's sample of six cells, while run CI9 used cores 0 and 1 |
 
 ## 1. Extraction
 
@@ -195,7 +197,11 @@ Table 10 gives the time of the eight-cell run.
 | `.ci/run`, 2 cores, eight cells on the settled index | 54 min 42 s: two release builds of 4 min 7 s and 3 min 56 s, characterisation 45 min 32 s; 182 tests; SIGNOFF OPEN with arcs open only under the `tool:` row | CI8 |
 | `.ci/run`, 2 cores, eight cells on the index of run R1, while run R2 used the other six cores | 63 min 36 s; characterisation 3226.5 s; stopped by the test of the settled index before sign-off | CI7 |
 
-On the nine-point grid CI stayed well within its 60 minutes on two cores (CI6, on a faster boot). On the settled index, which holds 6,066 grid points against 4,455, and on the slower boot of runs C0 onwards, CI takes 54 min 42 s with all eight cells (CI8), so CI still characterises all eight cells. The margin is 5 min 18 s; fa_2's one job alone runs 2235.2 s of the 2731.8 s.
+| `.ci/run`, 2 cores, eight cells on the settled index | 59 min 57 s: release build 4 min 56 s, characterisation 3000.9 s (sessions 372.1 s, fa_2's one job 2447.8 s); 183 tests; SIGNOFF OPEN as in run CI8 | CI9 |
+| Characterisation of CI's sample of six cells, 2 workers | 272.1 s wall (sessions 55.9 s), 530.0 s process time, model loads 20% | CI10 |
+| `.ci/run`, 2 cores, CI's sample of six cells | 13 min 28 s; 185 tests; SIGNOFF OPEN: lock, liberty (22 of 22), logic (6 of 6) and reference (median 7.73% over 5,892 entries) pass, arcs 87 of 100 with the 13 fails ebufn_4's under the `tool:` row | CI10 |
+
+On the nine-point grid CI stayed well within its 60 minutes on two cores (CI6, on a faster boot). On the settled index, which holds 6,066 grid points against 4,455, and on the slower boot of runs C0 onwards, a CI run of all eight cells takes 54 min 42 s and 59 min 57 s (runs CI8 and CI9), at the edge of the limit; fa_2's one job alone runs 2235.2 s and 2447.8 s of it. CI therefore characterises a fixed sample of six cells, clkinv_8, nand3_1, nand2_1, buf_1, mux2i_1 and ebufn_4, and signs it off with `signoff/egwave_ci.toml` (run CI10); `tests/run_all --all` runs all eight cells and `signoff/egwave.toml`, as runs CI8 and CI9 did.
 
 ## 7. Refinement
 
