@@ -33,6 +33,18 @@ impl Expr {
         })
     }
 
+    /// Verilog form with every operation in parentheses
+    pub fn verilog(&self) -> String {
+        match self {
+            Expr::Pin(name) => name.clone(),
+            Expr::Const(v) => format!("1'b{}", *v as u8),
+            Expr::Not(a) => format!("~{}", a.verilog()),
+            Expr::And(a, b) => format!("({} & {})", a.verilog(), b.verilog()),
+            Expr::Or(a, b) => format!("({} | {})", a.verilog(), b.verilog()),
+            Expr::Xor(a, b) => format!("({} ^ {})", a.verilog(), b.verilog()),
+        }
+    }
+
     pub fn pins(&self, out: &mut Vec<String>) {
         match self {
             Expr::Pin(name) => {

@@ -19,7 +19,8 @@ fn number(value: f64) -> String {
     format!("{:.10}", value)
 }
 
-// Templates of a cell, one for each pair of index variables in order of first use
+// Templates of a cell, one for each set of index variables and values in order of first use; abc's
+// Liberty reader asserts that a table's index has the length of its template's
 struct Template {
     name: String,
     variables: (Variable, Option<Variable>),
@@ -27,18 +28,24 @@ struct Template {
     index_2: Vec<f64>,
 }
 
+impl Template {
+    fn fits(&self, table: &TableModel) -> bool {
+        self.variables == (table.variable_1, table.variable_2) && self.index_1 == table.table.index_1 && self.index_2 == table.table.index_2
+    }
+}
+
 fn templates(cell: &CellModel) -> Vec<Template> {
     let mut out: Vec<Template> = Vec::new();
     for arc in &cell.arcs {
         for (_, table) in &arc.tables {
-            let variables = (table.variable_1, table.variable_2);
-            if out.iter().any(|t| t.variables == variables) {
+            if out.iter().any(|t| t.fits(table)) {
                 continue;
             }
             let name = match out.len() {
                 0 => format!("egwave_{}", cell.short_name()),
                 n => format!("egwave_{}_{}", cell.short_name(), n + 1),
             };
+            let variables = (table.variable_1, table.variable_2);
             out.push(Template { name, variables, index_1: table.table.index_1.clone(), index_2: table.table.index_2.clone() });
         }
     }
@@ -80,8 +87,7 @@ fn write_arc(out: &mut String, arc: &ArcModel, templates: &[Template], header: &
     }
     for group in TableGroup::ALL {
         if let Some(table) = arc.table(group) {
-            let variables = (table.variable_1, table.variable_2);
-            let Some(template) = templates.iter().find(|t| t.variables == variables) else {
+            let Some(template) = templates.iter().find(|t| t.fits(table)) else {
                 bail!("no template for the {} table of arc {}", group.liberty(), arc.related_pin);
             };
             let template = template.name.as_str();
@@ -351,6 +357,37 @@ mod tests {
             assert!((delay("A ^ -> Y v") - fall[i][j] / 1e-9).abs() < 2e-6, "{report}");
             assert!((delay("A v -> Y ^") - rise[i][j] / 1e-9).abs() < 2e-6, "{report}");
         }
+    }
+
+    #[test]
+    fn every_table_has_the_index_of_its_template() {
+        // a second arc on a load index of another length, as a second output of a cell has
+        let mut model = cell(Quantity::Time);
+        let mut other = model.arcs[0].clone();
+        other.related_pin = "B".into();
+        for (_, table) in other.tables.iter_mut() {
+            let values = table.table.values.iter().map(|row| row[..2].to_vec()).collect();
+            table.table = Table2::new(SLEWS.to_vec(), LOADS[..2].to_vec(), values).unwrap();
+        }
+        model.arcs.push(other);
+        let text = write_library("egwave_tt_025C_1v80", &header(), &[model]).unwrap();
+
+        let count = |line: &str| line.split(',').count();
+        let mut templates = std::collections::BTreeMap::new();
+        for group in text.split("lu_table_template (\"").skip(1) {
+            let name = group.split('"').next().unwrap().to_string();
+            let index_2 = group.lines().find(|l| l.trim().starts_with("index_2")).unwrap();
+            templates.insert(name, count(index_2));
+        }
+        assert_eq!(templates.len(), 2, "{text}");
+        let mut checked = 0;
+        for group in text.split("cell_rise (\"").skip(1) {
+            let name = group.split('"').next().unwrap();
+            let index_2 = group.lines().find(|l| l.trim().starts_with("index_2")).unwrap();
+            assert_eq!(templates[name], count(index_2), "{name}");
+            checked += 1;
+        }
+        assert_eq!(checked, 2);
     }
 
     #[test]

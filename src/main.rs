@@ -9,7 +9,9 @@ use egwave::extract::{self, Extraction};
 use egwave::flow::{self, Settings};
 use egwave::index::CornerIndex;
 use egwave::refine::Axis;
-use egwave::{liberty, report};
+use egwave::kit::{self, KitHeader};
+use egwave::model::CellModel;
+use egwave::{designs, liberty, report, verilog};
 use rayon::prelude::*;
 use std::path::{Path, PathBuf};
 use std::time::Instant;
@@ -45,6 +47,29 @@ enum Command {
         sample: bool,
         /// cells by full or short name; default the characterise list of config/cells.toml
         cells: Vec<String>,
+    },
+    /// Write the Liberty and Verilog views again from the results of an earlier characterisation
+    Write {
+        #[arg(long, default_value = "tt_025C_1v80")]
+        corner: String,
+        #[arg(long, value_enum, default_value = "c")]
+        extraction: Mode,
+        /// the ci_sample list of config/cells.toml instead of the characterise list
+        #[arg(long, conflicts_with = "cells")]
+        sample: bool,
+        /// cells by full or short name; default the characterise list of config/cells.toml
+        cells: Vec<String>,
+    },
+    /// Map, annotate and read the test designs of tests/cases/designs with the written views
+    Designs {
+        #[arg(long, default_value = "tt_025C_1v80")]
+        corner: String,
+        /// the ci_sample list of config/cells.toml instead of the characterise list
+        #[arg(long)]
+        sample: bool,
+        /// design names, each a NAME.v (and NAME.rc) of tests/cases/designs
+        #[arg(required = true)]
+        designs: Vec<String>,
     },
     /// One refinement step: simulate the midpoint of every table interval of the characterised results,
     /// report the misses, and write the index they ask for to config/index/CORNER.toml
@@ -143,10 +168,7 @@ fn characterise(root: &Path, config: &Config, corner: &str, cells: Vec<String>, 
     let settings = Settings { root: root.to_path_buf(), pdk_root: pdk_root()?, corner: corner.to_string(), cells, workers, extraction };
     let (header, outcomes, times) = flow::characterise(&settings, config)?;
     let build = settings.build();
-    let suffix = match extraction {
-        Extraction::C => "",
-        Extraction::Rc => "_rc",
-    };
+    let suffix = suffix(extraction);
     let results_dir = build.join(format!("results{}", suffix)).join(corner);
     std::fs::create_dir_all(&results_dir)?;
 
@@ -166,6 +188,32 @@ fn characterise(root: &Path, config: &Config, corner: &str, cells: Vec<String>, 
         }
     }
 
+    let reports = build.join(format!("reports{}", suffix));
+    std::fs::create_dir_all(&reports)?;
+    let timing = match times {
+        Some(t) => t.summary(),
+        None => "some jobs were reused from an earlier run, so this run is not timed".to_string(),
+    };
+    eprintln!("{}", timing);
+    std::fs::write(reports.join("run_time.txt"), format!("{} {}: {}\n", corner, cell_list, timing))?;
+    write_views(root, corner, extraction, &header, models, &left_out)?;
+    eprintln!("characterised {} in {:.0} s", corner, start.elapsed().as_secs_f64());
+    Ok(())
+}
+
+fn suffix(extraction: Extraction) -> &'static str {
+    match extraction {
+        Extraction::C => "",
+        Extraction::Rc => "_rc",
+    }
+}
+
+/// The written views of the characterised cells: the Liberty and one Verilog model a cell, with the
+/// arcs whose tables still miss a midpoint left out of both
+fn write_views(root: &Path, corner: &str, extraction: Extraction, header: &KitHeader, mut models: Vec<CellModel>, left_out: &[(String, String)]) -> Result<()> {
+    let build = root.join("build");
+    let suffix = suffix(extraction);
+
     // Arcs whose delay or slew table still missed a midpoint when the committed index settled stay out of the
     // Liberty; every left-out table, voltage tables for the sidecar too, must be listed by name
     let committed = CornerIndex::read(root, corner)?;
@@ -184,25 +232,29 @@ fn characterise(root: &Path, config: &Config, corner: &str, cells: Vec<String>, 
         eprintln!("left out {} after a midpoint miss", key);
     }
 
+    // Liberty
     let name = format!("egwave_{}", corner);
     let lib_dir = build.join(format!("lib{}", suffix)).join(corner);
     std::fs::create_dir_all(&lib_dir)?;
     let lib_path = lib_dir.join(format!("{}.lib", name));
-    std::fs::write(&lib_path, liberty::write_library(&name, &header, &models)?)?;
-    eprintln!("wrote {} with {} cells in {:.0} s", lib_path.display(), models.len(), start.elapsed().as_secs_f64());
+    std::fs::write(&lib_path, liberty::write_library(&name, header, &models)?)?;
+    eprintln!("wrote {} with {} cells", lib_path.display(), models.len());
 
+    // Verilog
+    let verilog_dir = build.join(format!("verilog{}", suffix));
+    std::fs::create_dir_all(&verilog_dir)?;
+    for model in &models {
+        let text = verilog::write_cell(model, corner, header).with_context(|| format!("cannot write the Verilog model of {}", model.name))?;
+        std::fs::write(verilog_dir.join(format!("{}.v", model.name)), text)?;
+    }
+    eprintln!("wrote {} Verilog models in {}", models.len(), verilog_dir.display());
+
+    // Left-out parts must be listed
     let reports = build.join(format!("reports{}", suffix));
     std::fs::create_dir_all(&reports)?;
-    let timing = match times {
-        Some(t) => t.summary(),
-        None => "some jobs were reused from an earlier run, so this run is not timed".to_string(),
-    };
-    eprintln!("{}", timing);
-    std::fs::write(reports.join("run_time.txt"), format!("{} {}: {}\n", corner, cell_list, timing))?;
-
     let pending_text = std::fs::read_to_string(root.join("signoff/pending")).context("cannot read signoff/pending")?;
     let pending = report::parse_pending(&pending_text)?;
-    let mut unlisted = report::write_left_out(&reports.join("left_out.txt"), corner, &left_out, &pending)?;
+    let mut unlisted = report::write_left_out(&reports.join("left_out.txt"), corner, left_out, &pending)?;
     let keys: Vec<String> = left_tables.iter().map(|(key, _)| key.clone()).collect();
     unlisted.extend(report::unlisted_by_name(&pending, &keys));
     let tables_text: String = left_tables.iter().map(|(key, reason)| format!("{}  {}\n", key, reason)).collect();
@@ -211,6 +263,51 @@ fn characterise(root: &Path, config: &Config, corner: &str, cells: Vec<String>, 
         bail!("left out but not listed in signoff/pending: {}", unlisted.join(", "));
     }
     Ok(())
+}
+
+/// Results of the named cells with the arcs left out that the Liberty leaves out
+fn library_models(root: &Path, corner: &str, extraction: Extraction, cells: &[String]) -> Result<Vec<CellModel>> {
+    let results_dir = root.join("build").join(format!("results{}", suffix(extraction))).join(corner);
+    let mut models = cells
+        .iter()
+        .map(|cell| CellModel::read(&results_dir.join(format!("{}.json", cell))).with_context(|| format!("no results of {}; characterise it first", cell)))
+        .collect::<Result<Vec<_>>>()?;
+    egwave::index::leave_out(&mut models, &CornerIndex::read(root, corner)?)?;
+    Ok(models)
+}
+
+fn designs(root: &Path, corner: &str, cells: &[String], names: &[String]) -> Result<()> {
+    let header = kit::read_header(&kit::kit_liberty_path(&pdk_root()?, flow::KIT_LIBRARY, corner)?)?;
+    let models = library_models(root, corner, Extraction::C, cells)?;
+    let liberty = root.join("build/lib").join(corner).join(format!("egwave_{}.lib", corner));
+    if !liberty.exists() {
+        bail!("no Liberty at {}; characterise or write first", liberty.display());
+    }
+    let outcomes: Vec<Result<designs::Outcome>> = names
+        .iter()
+        .map(|name| designs::Case::find(root, name).and_then(|case| designs::run(root, &case, corner, &liberty, &models, &header)))
+        .collect();
+    let text = designs::report(corner, &outcomes, names);
+    let reports = root.join("build/reports");
+    std::fs::create_dir_all(&reports)?;
+    std::fs::write(reports.join("designs.txt"), &text)?;
+    print!("{}", text);
+    let failed: Vec<&String> = names.iter().zip(&outcomes).filter(|(_, o)| o.is_err()).map(|(n, _)| n).collect();
+    if !failed.is_empty() {
+        bail!("test designs failed: {:?}", failed);
+    }
+    Ok(())
+}
+
+/// Liberty and Verilog again from build/results, with no simulation
+fn write_again(root: &Path, corner: &str, extraction: Extraction, cells: &[String]) -> Result<()> {
+    let header = kit::read_header(&kit::kit_liberty_path(&pdk_root()?, flow::KIT_LIBRARY, corner)?)?;
+    let results_dir = root.join("build").join(format!("results{}", suffix(extraction))).join(corner);
+    let models = cells
+        .iter()
+        .map(|cell| CellModel::read(&results_dir.join(format!("{}.json", cell))).with_context(|| format!("no results of {}; characterise it first", cell)))
+        .collect::<Result<Vec<_>>>()?;
+    write_views(root, corner, extraction, &header, models, &[])
 }
 
 fn list(values: &[f64], scale: f64) -> String {
@@ -312,6 +409,16 @@ fn main() -> Result<()> {
             let default = if sample { &config.cells.ci_sample } else { &config.cells.characterise };
             let cells = full_names(&config, &cells, default)?;
             characterise(&root, &config, &corner, cells, extraction.into(), workers(jobs))
+        }
+        Command::Write { corner, extraction, sample, cells } => {
+            let default = if sample { &config.cells.ci_sample } else { &config.cells.characterise };
+            let cells = full_names(&config, &cells, default)?;
+            write_again(&root, &corner, extraction.into(), &cells)
+        }
+        Command::Designs { corner, sample, designs: names } => {
+            let cells = if sample { &config.cells.ci_sample } else { &config.cells.characterise };
+            let cells = full_names(&config, &[], cells)?;
+            designs(&root, &corner, &cells, &names)
         }
         Command::Refine { corner, jobs, run, cells } => {
             let cells = full_names(&config, &cells, &config.cells.characterise)?;

@@ -1,0 +1,23 @@
+// ---------------------------------------------------------------------------
+// path_all.v  all eight cells in one timed chain
+// ---------------------------------------------------------------------------
+
+module path_all (in_a, in_b, in_c, in_s, in_te, out_c, out_m, out_s, out_y);
+    input  in_a, in_b, in_c, in_s, in_te;
+    output out_c, out_m, out_s, out_y;
+    wire   n1, n2, n3, n4, n5, n8;
+
+    sky130_fd_sc_hd__buf_1    u1 (.A(in_a), .X(n1));
+    sky130_fd_sc_hd__nand3_1  u2 (.A(n1), .B(in_b), .C(in_c), .Y(n2));
+    sky130_fd_sc_hd__mux2i_1  u3 (.A0(n2), .A1(in_b), .S(in_s), .Y(n3));
+    sky130_fd_sc_hd__nand2_1  u4 (.A(in_c), .B(n3), .Y(n4));
+
+    // ebufn_4 drives a branched RC net
+    sky130_fd_sc_hd__ebufn_4  u5 (.A(n4), .TE_B(in_te), .Z(n5));
+    sky130_fd_sc_hd__buf_1    u6 (.A(n5), .X(out_m));
+    sky130_fd_sc_hd__clkinv_8 u7 (.A(n5), .Y(out_y));
+
+    // fa_2's SUM has arcs of both senses from A and CIN
+    sky130_fd_sc_hd__a221oi_2 u8 (.A1(n2), .A2(in_b), .B1(in_c), .B2(in_s), .C1(in_a), .Y(n8));
+    sky130_fd_sc_hd__fa_2     u9 (.A(n8), .B(n3), .CIN(in_a), .COUT(out_c), .SUM(out_s));
+endmodule

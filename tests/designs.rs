@@ -1,0 +1,106 @@
+// ---------------------------------------------------------------------------
+// designs.rs  SDF values against OpenSTA and a hand Elmore delay
+// ---------------------------------------------------------------------------
+
+use egwave::rcnet;
+use liberty_db::{DefaultCtx, Library};
+use std::path::{Path, PathBuf};
+
+const CORNER: &str = "tt_025C_1v80";
+const DESIGN: &str = "path_sample";
+
+fn root() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+}
+
+fn read(path: &Path) -> String {
+    std::fs::read_to_string(path).unwrap_or_else(|e| panic!("cannot read {} (run egwave designs first): {}", path.display(), e))
+}
+
+fn liberty() -> PathBuf {
+    root().join("build/lib").join(CORNER).join(format!("egwave_{}.lib", CORNER))
+}
+
+fn sdf() -> String {
+    read(&root().join("build/sdf").join(format!("{}_{}.sdf", DESIGN, CORNER)))
+}
+
+/// The first value of each triple of an instance's IOPATH (or a top INTERCONNECT) line
+fn sdf_values(sdf: &str, instance: Option<&str>, head: &str) -> Vec<f64> {
+    let section = match instance {
+        Some(name) => sdf.split(&format!("(INSTANCE {})", name)).nth(1).unwrap_or_else(|| panic!("no instance {name} in the SDF")).split("(CELL").next().unwrap(),
+        None => sdf,
+    };
+    let lines: Vec<&str> = section.lines().filter(|l| l.trim().starts_with(head)).collect();
+    assert_eq!(lines.len(), 1, "no single `{head}` line in the SDF");
+    lines[0]
+        .split('(')
+        .skip(2)
+        .map(|triple| triple.split(':').next().unwrap().parse().unwrap_or_else(|e| panic!("unparsed `{triple}`: {e}")))
+        .collect()
+}
+
+fn pin_capacitance(library: &Library<DefaultCtx>, cell: &str, pin: &str) -> f64 {
+    let cell = library.cell.iter().find(|c| c.name == cell).unwrap_or_else(|| panic!("no {cell} in the Liberty"));
+    let pin = cell.pin.iter().find(|p| p.name == pin).unwrap_or_else(|| panic!("no pin {pin}"));
+    pin.capacitance.expect("pin without capacitance") * 1e-12
+}
+
+#[test]
+fn iopaths_match_opensta_at_the_same_slew_and_lumped_load() {
+    let sdf = sdf();
+    let wires = rcnet::read(&root().join("tests/cases/designs").join(format!("{}.rc", DESIGN))).unwrap();
+
+    // OpenSTA with the same Liberty and no SDF: the wires as lumped net loads, the ports at 100 ps
+    let dir = tempfile::tempdir().unwrap();
+    let mut script = format!(
+        "read_liberty {{{}}}\nread_verilog {{{}}}\nlink_design {}\nset_input_transition {} [all_inputs]\n",
+        liberty().display(),
+        root().join("tests/cases/designs").join(format!("{}.v", DESIGN)).display(),
+        DESIGN,
+        egwave::designs::INPUT_TRANSITION * 1e9
+    );
+    for wire in &wires {
+        script += &format!("set_load {:.9} [get_nets {}]\n", wire.wire_capacitance() * 1e12, wire.name);
+    }
+
+    // u2 is driven through an RC net by u1, and u5 drives ebufn_4's own pin capacitance
+    let arcs = [("u2", "A", "Y", "A v -> Y ^", "A ^ -> Y v"), ("u5", "A", "Z", "A ^ -> Z ^", "A v -> Z v")];
+    for (instance, from, to, _, _) in arcs {
+        script += &format!("puts \"== {instance}\"\nreport_dcalc -from {instance}/{from} -to {instance}/{to} -digits 6\n");
+    }
+    let report = egwave::sta::run_script(dir.path(), &script).unwrap_or_else(|e| panic!("{:#}", e));
+    for (instance, from, to, rise, fall) in arcs {
+        let section = report.split(&format!("== {instance}\n")).nth(1).unwrap().split("\n== ").next().unwrap();
+        let written = sdf_values(&sdf, Some(instance), &format!("(IOPATH {from} {to} "));
+        let opensta = [egwave::sta::dcalc_delay(section, rise).unwrap(), egwave::sta::dcalc_delay(section, fall).unwrap()];
+
+        // within 0.1%: a factor of 2, a swapped edge or a lost pin capacitance shows
+        for (k, edge) in ["rise", "fall"].iter().enumerate() {
+            println!("{instance} {from} to {to} {edge}: SDF {:.6} ns, OpenSTA {:.6} ns", written[k], opensta[k]);
+            let error = (written[k] - opensta[k]).abs() / opensta[k];
+            assert!(error < 1e-3, "{instance} {from} to {to} {edge}: SDF {} ns, OpenSTA {} ns", written[k], opensta[k]);
+        }
+        assert!((written[0] - written[1]).abs() > 1e-3, "{instance}: rise and fall too close to tell a swap");
+    }
+}
+
+#[test]
+fn an_interconnect_is_the_hand_elmore_delay() {
+    let library = Library::<DefaultCtx>::parse_lib(&read(&liberty()), None).unwrap();
+    let buffer = pin_capacitance(&library, "sky130_fd_sc_hd__buf_1", "A");
+    let inverter = pin_capacitance(&library, "sky130_fd_sc_hd__clkinv_8", "A");
+
+    // n5 of path_sample.rc: u5:Z -80- n5:1 (6 fF), then 150 ohm to n5:2 (4 fF) and 60 ohm to u6:A
+    // (1 fF and buf_1's pin), and 400 ohm to u7:A (5 fF and clkinv_8's pin)
+    let near = 6e-15 + 4e-15 + 1e-15 + buffer + 5e-15 + inverter;
+    let to_inverter = 80.0 * near + 400.0 * (5e-15 + inverter);
+    let to_buffer = 80.0 * near + 150.0 * (4e-15 + 1e-15 + buffer) + 60.0 * (1e-15 + buffer);
+
+    let sdf = sdf();
+    for (load, hand) in [("u7/A", to_inverter), ("u6/A", to_buffer)] {
+        let written = sdf_values(&sdf, None, &format!("(INTERCONNECT u5/Z {} ", load))[0] * 1e-9;
+        println!("u5/Z to {load}: SDF {:.3} ps, hand {:.3} ps", written * 1e12, hand * 1e12);
+        assert!((written - hand).abs() <= 1e-3 * hand, "u5/Z to {load}: SDF {written:e} s, hand {hand:e} s");
+    }
+}

@@ -1,6 +1,6 @@
 # egwave-datasheet
 
-egwave characterises sky130_fd_sc_hd cells from ngspice runs of netlists that Magic extracts from the kit's layouts, and writes an NLDM Liberty with pin capacitance. One Rust program, `egwave`, runs every step: extraction, arc enumeration, deck rendering, simulation on a pool of workers, measurement, tables and the Liberty writer. The library header (units, thresholds, nominal conditions, driver waveform) is read from the kit's own Liberty at the same corner. No cell group or table of the kit's file is read into a product.
+egwave characterises sky130_fd_sc_hd cells from ngspice runs of netlists that Magic extracts from the kit's layouts, and writes an NLDM Liberty with pin capacitance, Verilog models with specify blocks, and SPEF and SDF of small test designs. One Rust program, `egwave`, runs every step: extraction, arc enumeration, deck rendering, simulation on a pool of workers, measurement, tables and the Liberty writer. The library header (units, thresholds, nominal conditions, driver waveform) is read from the kit's own Liberty at the same corner. No cell group or table of the kit's file is read into a product.
 
 ## 1. Commands
 
@@ -16,6 +16,8 @@ The test command builds, runs the unit tests, characterises afresh and runs the 
 CI runs `tests/run_all` and so characterises a fixed sample of six cells: clkinv_8, nand3_1, nand2_1, buf_1, mux2i_1 and ebufn_4 (`ci_sample` in `config/cells.toml`). a221oi_2 and fa_2 are left out of CI because, with their refined grids (1,890 and 1,980 points), a CI run of all eight cells took 54 min 42 s and 59 min 57 s on two cores (runs CI8 and CI9), at the edge of its 60 minutes (egwave-datasheet measured results, section 6.4). They are characterised and signed off by `tests/run_all --all`, and by `egwave run` followed by `signoff run signoff/egwave.toml`.
 
 `egwave refine --run NAME` runs one refinement step on the characterised cells (their results must exist and lie on the committed index). It simulates the midpoint of every interval of every table, compares each with bilinear interpolation against the specification's limits, and writes the index that the misses ask for to `config/index/CORNER.toml`, a generated file that is committed. Every `egwave characterise` run and CI simulate exactly the index in that file; a cell without an entry there runs the seed index of `config/grid.toml`. After a step that adds points, characterise and refine again. A step that adds no point settles the cell: the tables that still miss are written to the file with their worst miss, an arc whose delay or slew table misses is left out of the Liberty, and each such table must stand in `signoff/pending` by name (`arc:CELL/CORNER/ARC/TABLE`).
+
+`egwave write` writes the Liberty and the Verilog models again from the results in `build/results/`, with no simulation. `egwave designs NAME ...` takes the test designs of `tests/cases/designs/` through the written views. An RTL design (`addsel4`, a 4-bit adder with a select) is mapped by Yosys with `abc -liberty` onto the written Liberty, and `stat -liberty` must list only cells of that library. A structural design (`path_sample`, the six cells of CI's sample in one chain, and `path_all`, all eight) brings its own RC nets in `NAME.rc`, a small text format of the project (resistance in ohm, capacitance in fF), and gets a SPEF. Each design gets an SDF at tt, and OpenSTA reads the Liberty, netlist, SPEF and SDF with `tcl/reads.tcl`. Any warning fails, and `report_annotated_delay` must show every arc annotated. `tests/run_all` runs `addsel4` and `path_sample`, and `--all` adds `path_all`.
 
 `--jobs N` sets the number of ngspice workers (default: one a core). `egwave extract --mode rc` and `egwave characterise --extraction rc` run the same flow on netlists with wire resistance, into `build/extracted/rc/`, `build/runs_rc/` and `build/lib_rc/`.
 
@@ -38,6 +40,11 @@ The following table lists what a run writes. Everything lands in `build/`, which
 | `build/results_rc/CORNER/CELL.json` | the same for the resistive netlists |
 | `build/lib/CORNER/egwave_CORNER.lib` | the Liberty |
 | `build/lib_rc/CORNER/egwave_CORNER.lib` | the Liberty from the resistive netlists |
+| `build/verilog/CELL.v` | Verilog model of each cell in the Liberty: the function and a `specify` path for every Liberty arc |
+| `build/designs/CORNER/` | the Yosys log and mapped netlist of each RTL test design, and the OpenSTA log of each design's reads |
+| `build/spef/DESIGN.spef` | SPEF of a structural test design's RC nets |
+| `build/sdf/DESIGN_CORNER.sdf` | SDF of a test design |
+| `build/reports/designs.txt` | per test design: the cells used, the IOPATH and INTERCONNECT counts and OpenSTA's annotation counts |
 | `build/reports/left_out.txt` | cells left out of the Liberty, with the reason |
 | `build/reports/left_out_tables.txt` | tables that the committed index leaves out after a midpoint miss, each with its worst miss |
 | `build/reports/run_time.txt` | the run's wall time, model-load share and ratio to its floor |
@@ -50,9 +57,13 @@ A grid job is reused from an earlier run only when its cache key matches. The ke
 
 A cell whose point fails (an ngspice error, a missing crossing, an output that has not settled) is left out of the Liberty and written to `left_out.txt`, and the run goes on with the other cells. The run exits non-zero when a left-out cell is not listed in `signoff/pending`.
 
-## 4. Liberty writer
+## 4. Writers
 
-The Liberty is written by a small writer of our own (`src/liberty.rs`) rather than through liberty-db, which reads the kit header. The reason is given in egwave-datasheet measured results, section 5.
+The Liberty is written by a small writer of our own (`src/liberty.rs`) rather than through liberty-db, which reads the kit header. The reason is given in egwave-datasheet measured results, section 5. Each table names a `lu_table_template` with exactly its own index, because abc's Liberty reader stops on a table whose index length differs from its template's.
+
+Each `specify` delay of a Verilog model is the table value at the middle of the slew index and at an external load of four times the cell's largest input capacitance. For a three-state output, whose index is the total net capacitance, the output's own pin capacitance is added. The enable and disable arcs of a three-state output share one path with six delays (01, 10, 0z, z1, 1z, z0), where 01 and 10 repeat z1 and z0.
+
+SDF IOPATH delays are the Liberty tables at each instance's input slew and load. The load is the lumped net capacitance plus every pin's capacitance for the output edge, a three-state driver's own included, as OpenSTA counts it. The input slew is the slowest output slew of the driving instance's arcs, or 100 ps at an input port. Arcs of both senses between two pins (mux2i_1 S to Y, fa_2 A to SUM) are written as `(posedge ...)` and `(negedge ...)` IOPATHs. INTERCONNECT delays are the Elmore delays of the RC nets, and zero on a net without one. A net whose driver has no arc in the Liberty, as clkinv_8's output now, has a slew of zero, which is what OpenSTA takes too, and is named in `build/reports/designs.txt`.
 
 ## 5. Repository
 
@@ -60,8 +71,9 @@ The Liberty is written by a small writer of our own (`src/liberty.rs`) rather th
 |---|---|
 | `src/` | the `egwave` crate, one module a step |
 | `decks/` | SPICE deck templates (minijinja) |
-| `tcl/` | Magic extraction script |
+| `tcl/` | Magic extraction script and the OpenSTA reads of the test designs |
 | `config/` | cells, corners, grid settings, and in `config/index/` the refined index that `egwave refine` writes |
 | `signoff/` | sign-off configuration, locked limits, pending list |
-| `tests/cases/` | inputs the project writes for its tests |
+| `tests/cases/` | inputs the project writes for its tests, the test designs in `tests/cases/designs/` |
+| `tests/faults/` | planted faults as patches, each applied by a `[[fault]]` entry of the sign-off configuration |
 | `doc/` | design review table and measured results |
