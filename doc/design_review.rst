@@ -2,10 +2,11 @@
 egwave-datasheet design review findings
 =========================================
 
-This table carries the findings R1 to R8 of the design review of the
+This document carries the findings R1 to R8 of the design review of the
 architecture, section 1, each with the test or run that covers it in
 egwave-datasheet. The state given is that of commit 853fb9e, which
-characterises all eight cells at tt_025C_1v80.
+characterises all eight cells at tt_025C_1v80. Section 3 adds the cases
+found while the Verilog, SPEF and SDF writers were built.
 
 1. Findings of the design review
 ================================
@@ -168,3 +169,40 @@ Table 2 gives the cases and where their rules are kept.
        that the grid built on the index would put four points below zero.
        ebufn_4's grid is built with it.
      - Unit test ``three_state_index_never_asks_for_a_load_below_the_first``
+
+3. Findings of the writers
+==========================
+
+Building the Verilog, SPEF and SDF writers and the Yosys mapping (commit
+6d37c10) raised two cases in the written Liberty. Table 3 gives them.
+
+.. list-table:: Table 3. Cases found with the writers
+   :header-rows: 1
+   :widths: 5 27 8 35 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - W1
+     - Yosys ``abc -liberty`` on the library of eight cells. abc's Liberty
+       reader stopped on an assertion, because fa_2's and ebufn_4's tables
+       carried index lengths other than their cell's one template.
+     - high
+     - Fixed. The writer emits one ``lu_table_template`` for each set of
+       index variables and values, so every table has exactly its
+       template's index.
+     - Unit test ``every_table_has_the_index_of_its_template`` and the
+       mapping of ``addsel4`` (``egwave designs``, measured results,
+       section 8.2)
+   * - W2
+     - clkinv_8, whose only arc is left out after refinement, is still the
+       library's one inverter. abc maps the adder with 11 of them, and
+       OpenSTA and the SDF take the nets they drive at zero slew.
+     - medium
+     - Open. The cells fed by such a net are timed at zero input slew, an
+       extrapolation below the first slew point. It ends when clkinv_8's
+       slew tables pass at their last interval.
+     - The nets are named in ``build/reports/designs.txt``;
+       ``arc:sky130_fd_sc_hd__clkinv_8/...`` rows of ``signoff/pending``

@@ -104,3 +104,40 @@ fn an_interconnect_is_the_hand_elmore_delay() {
         assert!((written - hand).abs() <= 1e-3 * hand, "u5/Z to {load}: SDF {written:e} s, hand {hand:e} s");
     }
 }
+
+#[test]
+fn opensta_reads_the_spef_as_written() {
+    let spef = root().join("build/spef").join(format!("{}.spef", DESIGN));
+    assert!(spef.exists(), "no {} (run egwave designs first)", spef.display());
+    let sdf = sdf();
+
+    // The path from in_a to out_m passes the first load of every RC net
+    let dir = tempfile::tempdir().unwrap();
+    let script = format!(
+        "read_liberty {{{}}}\nread_verilog {{{}}}\nlink_design {}\nread_spef {{{}}}\n\
+         create_clock -name clk -period 10\nset_input_delay 0 -clock clk [all_inputs]\nset_output_delay 0 -clock clk [all_outputs]\n\
+         set_input_transition {} [all_inputs]\nreport_net -digits 6 n5\nreport_checks -from in_a -to out_m -fields {{slew input_pins}} -digits 6 -path_delay max\n",
+        liberty().display(),
+        root().join("tests/cases/designs").join(format!("{}.v", DESIGN)).display(),
+        DESIGN,
+        spef.display(),
+        egwave::designs::INPUT_TRANSITION * 1e9
+    );
+    let report = egwave::sta::run_script(dir.path(), &script).unwrap_or_else(|e| panic!("{:#}", e));
+
+    // n5's wire capacitance, 6 + 4 + 1 + 5 fF in path_sample.rc
+    let wire = report.lines().find_map(|l| l.trim().strip_prefix("Wire capacitance:")).expect("no wire capacitance");
+    let wire: f64 = wire.trim().parse().unwrap();
+    assert!((wire - 0.016).abs() < 1e-9, "OpenSTA reads {wire} pF of wire on n5");
+
+    // OpenSTA's own wire delays from the SPEF against the SDF's Elmore delays; its pin capacitance
+    // is the edge's, the SDF's the mean of both, so they agree within 1%
+    for (driver, load) in [("u1/X", "u2/A"), ("u3/Y", "u4/B"), ("u5/Z", "u6/A")] {
+        let line = report.lines().find(|l| l.contains(&format!(" {} (", load))).unwrap_or_else(|| panic!("no {load} on the path:\n{report}"));
+        let numbers: Vec<f64> = line.split_whitespace().filter_map(|w| w.parse().ok()).collect();
+        let opensta = numbers[numbers.len() - 2];
+        let written = sdf_values(&sdf, None, &format!("(INTERCONNECT {driver} {load} "))[0];
+        println!("{driver} to {load}: SDF {:.3} ps, OpenSTA from the SPEF {:.3} ps", written * 1e3, opensta * 1e3);
+        assert!((written - opensta).abs() <= 0.01 * opensta, "{driver} to {load}: SDF {written} ns, OpenSTA {opensta} ns");
+    }
+}

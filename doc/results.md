@@ -40,6 +40,9 @@ Table 1 gives the runs.
 | P9 | fa020f0 | `egwave characterise --jobs 8` of all eight cells on the settled index with a cleared `build/runs/`; a unit-test build ran beside it for about a minute at low priority |
 | CI9 | f2a4a9c | `.ci/run` in a fresh clone under `taskset -c 0,1` with `EGWAVE_JOBS=2` and an empty HOME, all eight cells on the settled index; run CI10 used cores 2 and 3 during its last 11 minutes |
 | CI10 | 2492871 | `.ci/run` in a fresh clone under `taskset -c 2,3` with `EGWAVE_JOBS=2` and an empty HOME, CI's sample of six cells, while run CI9 used cores 0 and 1 |
+| W1 | 6d37c10 | `egwave write`, then `egwave designs addsel4 path_sample path_all`, on the results of run P9 |
+| SO9 | 6d37c10 | `signoff run signoff/egwave.toml --only lock,liberty,logic,faults` on the views of run W1 |
+| U4 | 6d37c10 | `cargo test --release --test designs -- --nocapture` on the products of run W1 |
 
 ## 1. Extraction
 
@@ -253,3 +256,51 @@ Every table that still misses lies on an axis at its cap of 13 points or in a ce
 | Characterisation of all eight cells on the seed grid, 8 workers | 733.6 s wall, 2579 s CPU | C0 |
 
 The refinement steps run once, when a cell or corner is added, and CI does not run them. CI checks that every cell of the characterise list has a settled entry, that the results of its run lie on exactly the committed index, and that the committed file reads back to the text that `egwave refine` wrote (tests/refined_index.rs). The whole settled library takes 774.9 s on 8 workers (run P9, section 6.4).
+
+## 8. Verilog models and test designs
+
+From commit 6d37c10 on, every run writes a Verilog model of each cell beside the Liberty, and `egwave designs` takes three test designs through the written views: the RTL adder `addsel4`, which Yosys maps, and the structural chains `path_sample` (six cells) and `path_all` (eight cells) with their RC nets. The figures below are those of the eight-cell library of run P9.
+
+### 8.1 Sign-off with the Verilog views
+
+Table 13 gives signoff's checks that read the Verilog models (run SO9). The liberty check adds one specify item a cell, which holds each path delay within the range of its Liberty tables, and the logic check adds one item an output for the Verilog view.
+
+| Check | Result (SO9) |
+|---|---|
+| lock | pass |
+| liberty | pass, 36 of 36 items, of which 8 are specify items; the arcs left out of the Liberty are noted, and their Verilog models hold no path for them |
+| logic | pass, 18 of 18 items, 9 from the Liberty function and 9 from the Verilog models |
+| faults | pass, 1 of 1: with the two-input gates left out of the Liberty, abc stops on an assertion and `egwave designs` reports that Yosys failed to map addsel4 |
+
+Each specify delay is taken at the middle of the slew index and at four times the cell's largest input capacitance. nand3_1's paths come to 160.4 ps and 147.3 ps (A to Y, rise and fall), and mux2i_1's S to Y paths to 442.5 ps and 244.1 ps (positive unate) and 427.8 ps and 175.0 ps (negative unate).
+
+### 8.2 Test designs
+
+Table 14 gives what each design came to (run W1). OpenSTA read every Liberty, netlist, SPEF and SDF with no warning, and `report_annotated_delay` found every arc annotated.
+
+| Design | Instances | Cells | IOPATH entries | INTERCONNECT entries | Arcs annotated by OpenSTA |
+|---|---|---|---|---|---|
+| addsel4 | 42 | 11 clkinv_8, 21 nand2_1, 10 nand3_1 (307.80 um2) | 51 | 88 | 139 of 139 |
+| path_sample | 7 | all six of CI's sample | 12 | 15 | 28 of 28 |
+| path_all | 9 | all eight | 24 | 25 | 50 of 50 |
+
+abc maps the adder onto clkinv_8, nand2_1 and nand3_1 only. clkinv_8 has no arc in the Liberty (section 7.2), so OpenSTA gives a slew of zero to the 11 nets that it drives in addsel4 and to out_y in the path designs. The SDF does the same, so the IOPATH delays of the cells that these nets feed are looked up at zero input slew, below the first slew point of 10 ps. The report `build/reports/designs.txt` names these nets.
+
+### 8.3 One-point comparisons
+
+Table 15 compares SDF values of path_sample with a second calculation (run U4). The IOPATH values are compared with OpenSTA's own `report_dcalc` on the same Liberty with no SDF, the RC nets given as lumped wire loads (`set_load` on each net) and 100 ps at the input ports. u2 is driven by u1 through net n1, so its input slew is u1's output slew. u5 is ebufn_4, whose load holds Z's own capacitance. The INTERCONNECT values are compared with the Elmore delay of net n5 worked out by hand from `path_sample.rc` and the pin capacitances of the Liberty.
+
+| Value | SDF | Second calculation |
+|---|---|---|
+| u2 (nand3_1) A to Y, rise | 64.951 ps | 64.951 ps (OpenSTA) |
+| u2 A to Y, fall | 75.048 ps | 75.048 ps (OpenSTA) |
+| u5 (ebufn_4) A to Z, rise | 268.374 ps | 268.374 ps (OpenSTA) |
+| u5 A to Z, fall | 222.382 ps | 222.382 ps (OpenSTA) |
+| INTERCONNECT u5/Z to u7/A | 14.089 ps | 14.089 ps (hand) |
+| INTERCONNECT u5/Z to u6/A | 4.510 ps | 4.510 ps (hand), 4.510 ps (OpenSTA from the SPEF) |
+| INTERCONNECT u1/X to u2/A | 1.289 ps | 1.287 ps (OpenSTA from the SPEF) |
+| INTERCONNECT u3/Y to u4/B | 3.202 ps | 3.206 ps (OpenSTA from the SPEF) |
+| wire capacitance of n5 | 16 fF in `path_sample.rc` | 0.016000 pF (OpenSTA `report_net` from the SPEF) |
+
+The OpenSTA wire delays are those of its default delay calculator on the written SPEF, along the path from in_a to out_m. They take each load pin's capacitance for the edge, where the SDF takes the mean of both edges, so they differ by up to 0.15%. The test bound is 0.1% for the IOPATH and hand values and 1% for OpenSTA's wire delays, so a factor of 2, a swapped edge, a swapped branch, a lost pin capacitance or a wrong SPEF unit fails it. With SPEF, OpenSTA reduces each RC net to an effective capacitance, so its own delays there differ from the SDF's lumped ones. The SDF is read with its own values, and the comparison is therefore made with lumped loads.
+
