@@ -42,7 +42,8 @@ Table 1 gives the runs.
 | CI10 | 2492871 | `.ci/run` in a fresh clone under `taskset -c 2,3` with `EGWAVE_JOBS=2` and an empty HOME, CI's sample of six cells, while run CI9 used cores 0 and 1 |
 | W1 | 6d37c10 | `egwave write`, then `egwave designs addsel4 path_sample path_all`, on the results of run P9 |
 | SO9 | 6d37c10 | `signoff run signoff/egwave.toml --only lock,liberty,logic,faults` on the views of run W1 |
-| U4 | 6d37c10 | `cargo test --release --test designs -- --nocapture` on the products of run W1 |
+| U4 | c01e192 | `cargo test --release --test designs -- --nocapture` on the products of run W1 |
+| U5 | c01e192 | `cargo test --release --test verilog_models -- --nocapture` on the products of run W1, from the working tree before the test was committed |
 
 ## 1. Extraction
 
@@ -303,4 +304,17 @@ Table 15 compares SDF values of path_sample with a second calculation (run U4). 
 | wire capacitance of n5 | 16 fF in `path_sample.rc` | 0.016000 pF (OpenSTA `report_net` from the SPEF) |
 
 The OpenSTA wire delays are those of its default delay calculator on the written SPEF, along the path from in_a to out_m. They take each load pin's capacitance for the edge, where the SDF takes the mean of both edges, so they differ by up to 0.15%. The test bound is 0.1% for the IOPATH and hand values and 1% for OpenSTA's wire delays, so a factor of 2, a swapped edge, a swapped branch, a lost pin capacitance or a wrong SPEF unit fails it. With SPEF, OpenSTA reduces each RC net to an effective capacitance, so its own delays there differ from the SDF's lumped ones. The SDF is read with its own values, and the comparison is therefore made with lumped loads.
+
+signoff's specify check holds each path delay inside the range of the tables of its pin pair, so a swapped rise and fall would pass it. Table 16 therefore plays the Verilog models of nand3_1 and ebufn_4 in Icarus with `-gspecify` and compares each output change with OpenSTA's `report_dcalc` of the same arc at the specify slew and load (run U5). Icarus runs at the models' 1 ps precision, so the bound is 1 ps, and every pair of edges shown differs by more than 10 ps.
+
+| Arc | Icarus | OpenSTA |
+|---|---|---|
+| nand3_1 A to Y, fall | 147 ps | 147.264 ps |
+| nand3_1 A to Y, rise | 160 ps | 160.413 ps |
+| ebufn_4 TE_B falling, Z to 0 | 189 ps | 189.248 ps |
+| ebufn_4 TE_B rising, 0 to Z | 81 ps | 81.091 ps |
+| ebufn_4 TE_B falling, Z to 1 | 207 ps | 206.833 ps |
+| ebufn_4 TE_B rising, 1 to Z | 25 ps | 25.412 ps |
+| ebufn_4 A to Z, fall | 235 ps | 235.141 ps |
+| ebufn_4 A to Z, rise | 245 ps | 245.176 ps |
 
