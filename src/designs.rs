@@ -14,7 +14,7 @@ use std::path::{Path, PathBuf};
 // Transition at every input port of a test design, in seconds
 pub const INPUT_TRANSITION: f64 = 100e-12;
 
-/// A test design of tests/cases/designs: RTL that Yosys maps, or a structural netlist with RC nets
+/// Test design of tests/cases/designs
 #[derive(Clone, Debug)]
 pub struct Case {
     pub name: String,
@@ -38,7 +38,7 @@ impl Case {
     }
 }
 
-/// What one design gave: its files and the counts that OpenSTA reported
+/// Files and counts of one design
 #[derive(Clone, Debug)]
 pub struct Outcome {
     pub name: String,
@@ -50,10 +50,11 @@ pub struct Outcome {
     pub interconnects: usize,
     pub annotation: Vec<Annotated>,
     pub untimed_nets: Vec<String>,
+    pub untimed_pins: Vec<String>,
     pub mapped_cells: Option<String>,
 }
 
-/// One row of OpenSTA's report_annotated_delay
+/// Row of report_annotated_delay
 #[derive(Clone, Debug, PartialEq)]
 pub struct Annotated {
     pub kind: String,
@@ -62,7 +63,7 @@ pub struct Annotated {
     pub unannotated: usize,
 }
 
-/// Rows of a report_annotated_delay table, the unlabelled total last; an unparsed row fails
+/// Rows of report_annotated_delay, total last
 pub fn annotated_delays(report: &str) -> Result<Vec<Annotated>> {
     let mut rows = Vec::new();
     let mut inside = false;
@@ -96,25 +97,86 @@ pub fn annotated_delays(report: &str) -> Result<Vec<Annotated>> {
     }
 }
 
+/// Unannotated and partial drivers
+pub fn parasitic_annotation(report: &str) -> Result<(Vec<String>, Vec<String>)> {
+    let mut lists: Vec<Vec<String>> = Vec::new();
+    let mut lines = report.lines();
+    while let Some(line) = lines.next() {
+        let Some(rest) = line.trim().strip_prefix("Found ") else {
+            continue;
+        };
+        let Some((count, kind)) = rest.split_once(' ') else {
+            continue;
+        };
+        if kind != "unannotated drivers." && kind != "partially unannotated drivers." {
+            continue;
+        }
+        let count: usize = count.parse().with_context(|| format!("unparsed line `{}`", line.trim()))?;
+        let mut names = Vec::new();
+        for _ in 0..count {
+            match lines.next() {
+                Some(next) if next.starts_with(' ') && !next.trim().is_empty() && !next.trim().starts_with("Found ") => names.push(next.trim().to_string()),
+                _ => bail!("report_parasitic_annotation counts {} {} but lists {}", count, kind, names.len()),
+            }
+        }
+        lists.push(names);
+    }
+    match <[Vec<String>; 2]>::try_from(lists) {
+        Ok([unannotated, partial]) => Ok((unannotated, partial)),
+        Err(lists) => bail!("report_parasitic_annotation gave {} of its two lists", lists.len()),
+    }
+}
+
+/// Instance inputs with no arc to an output in the library; each must be explained by an arc that
+/// the Liberty leaves out after a midpoint miss (`left_out` holds cell and arc key)
+pub fn untimed_pins(design: &Design, cells: &[CellModel], left_out: &[(String, String)]) -> Result<Vec<String>> {
+    let mut untimed = Vec::new();
+    for instance in &design.instances {
+        let cell = cells.iter().find(|c| c.name == instance.cell).with_context(|| format!("instance {} is of cell {}, which is not in the library", instance.name, instance.cell))?;
+        for (pin, net) in &instance.pins {
+            if !cell.inputs.iter().any(|i| &i.name == pin) || net == "1'b0" || net == "1'b1" {
+                continue;
+            }
+            if cell.arcs.iter().any(|a| &a.related_pin == pin && instance.pins.iter().any(|(p, _)| p == &a.output)) {
+                continue;
+            }
+            let explained = left_out.iter().any(|(name, arc)| name == &cell.name && arc.split('-').next() == Some(pin.as_str()));
+            if !explained {
+                bail!("{}/{}: {} has no arc from {} in the library, and none was left out", instance.name, pin, cell.name, pin);
+            }
+            untimed.push(format!("{}/{}", instance.name, pin));
+        }
+    }
+    Ok(untimed)
+}
+
 fn tcl_path(path: &Path) -> String {
     format!("{{{}}}", path.display())
 }
 
-/// OpenSTA reads the Liberty, netlist, SPEF and SDF with tcl/reads.tcl; a warning fails, and every
-/// arc must be annotated
-pub fn opensta_reads(root: &Path, dir: &Path, liberty: &Path, netlist: &Path, top: &str, spef: Option<&Path>, sdf: &Path) -> Result<Vec<Annotated>> {
+/// OpenSTA reads of one design
+pub fn opensta_reads(root: &Path, dir: &Path, liberty: &Path, netlist: &Path, top: &str, spef: Option<(&Path, &[String])>, sdf: &Path) -> Result<Vec<Annotated>> {
     let script = format!(
         "set liberty {}\nset netlist {}\nset top {}\nset spef {}\nset sdf {}\nsource {}\n",
         tcl_path(liberty),
         tcl_path(netlist),
         top,
-        spef.map(tcl_path).unwrap_or_else(|| "{}".into()),
+        spef.map(|(path, _)| tcl_path(path)).unwrap_or_else(|| "{}".into()),
         tcl_path(sdf),
         tcl_path(&root.join("tcl/reads.tcl"))
     );
     let report = sta::run_script(dir, &script).with_context(|| format!("OpenSTA reads of {}", top))?;
     std::fs::write(dir.join(format!("reads_{}.log", top)), &report)?;
     let rows = annotated_delays(&report).with_context(|| format!("OpenSTA reads of {}", top))?;
+
+    // Every RC net's driver carries its parasitics
+    if let Some((_, drivers)) = spef {
+        let (unannotated, partial) = parasitic_annotation(&report).with_context(|| format!("OpenSTA reads of {}", top))?;
+        let bare: Vec<&String> = drivers.iter().filter(|d| unannotated.contains(d)).collect();
+        if !bare.is_empty() || !partial.is_empty() {
+            bail!("OpenSTA found no parasitics for {:?} and partial ones for {:?} in {}:\n{}", bare, partial, top, report);
+        }
+    }
     let missing: Vec<String> = rows.iter().filter(|r| r.unannotated > 0).map(|r| format!("{} {} of {}", r.kind, r.unannotated, r.total)).collect();
     if !missing.is_empty() {
         bail!("OpenSTA left arcs of {} without an SDF delay: {}\n{}", top, missing.join(", "), report);
@@ -125,7 +187,7 @@ pub fn opensta_reads(root: &Path, dir: &Path, liberty: &Path, netlist: &Path, to
     Ok(rows)
 }
 
-/// SPEF direction and cell of a pin node (`u1:Y` or a port)
+/// SPEF direction and cell of a node
 fn pin_info(design: &Design, cells: &[CellModel], node: &str) -> Result<spef::PinInfo> {
     match node.split_once(':') {
         Some((instance, pin)) => {
@@ -151,16 +213,15 @@ fn pin_info(design: &Design, cells: &[CellModel], node: &str) -> Result<spef::Pi
     }
 }
 
-/// Maps or reads one design, writes its SPEF and SDF, and has OpenSTA read them
-pub fn run(root: &Path, case: &Case, corner: &str, liberty: &Path, cells: &[CellModel], header: &KitHeader) -> Result<Outcome> {
+/// One design through the written views
+pub fn run(root: &Path, case: &Case, corner: &str, liberty: &Path, cells: &[CellModel], left_out: &[(String, String)], header: &KitHeader) -> Result<Outcome> {
     let build = root.join("build");
     let work = build.join("designs").join(corner);
     std::fs::create_dir_all(&work)?;
-    let library_cells: Vec<String> = cells.iter().map(|c| c.name.clone()).collect();
 
     // Netlist
     let (netlist_path, mapped_cells) = if case.mapped {
-        let mapping = mapping::map(&case.verilog, &case.name, liberty, &library_cells, &work)?;
+        let mapping = mapping::map(&case.verilog, &case.name, liberty, &work)?;
         let used = mapping.cells.iter().map(|(cell, count)| format!("{} {}", count, cell)).collect::<Vec<_>>().join(", ");
         (mapping.netlist, Some(format!("{} (area {:.2} um2)", used, mapping.area)))
     } else {
@@ -195,7 +256,9 @@ pub fn run(root: &Path, case: &Case, corner: &str, liberty: &Path, cells: &[Cell
     let sdf_path = dir.join(format!("{}_{}.sdf", design.name, corner));
     std::fs::write(&sdf_path, sdf::write(&timing, header, corner)?)?;
 
-    let annotation = opensta_reads(root, &work, liberty, &netlist_path, &design.name, spef_path.as_deref(), &sdf_path)?;
+    let untimed_pins = untimed_pins(&design, cells, left_out)?;
+    let drivers: Vec<String> = wires.iter().filter_map(|w| timing.net(&w.name)).flat_map(|n| n.drivers.clone()).collect();
+    let annotation = opensta_reads(root, &work, liberty, &netlist_path, &design.name, spef_path.as_deref().map(|p| (p, drivers.as_slice())), &sdf_path)?;
     Ok(Outcome {
         name: case.name.clone(),
         netlist: netlist_path,
@@ -206,11 +269,12 @@ pub fn run(root: &Path, case: &Case, corner: &str, liberty: &Path, cells: &[Cell
         interconnects: timing.interconnects.len(),
         annotation,
         untimed_nets: timing.nets.iter().filter(|n| n.untimed).map(|n| n.name.clone()).collect(),
+        untimed_pins,
         mapped_cells,
     })
 }
 
-/// build/reports/designs.txt
+/// Text of build/reports/designs.txt
 pub fn report(corner: &str, outcomes: &[Result<Outcome>], names: &[String]) -> String {
     let mut text = format!("# test designs at {}: Yosys mapping, SPEF and SDF, read by OpenSTA (tcl/reads.tcl); input ports at {:.0} ps\n", corner, INPUT_TRANSITION * 1e12);
     for (name, outcome) in names.iter().zip(outcomes) {
@@ -223,6 +287,9 @@ pub fn report(corner: &str, outcomes: &[Result<Outcome>], names: &[String]) -> S
                 let _ = writeln!(text, "  {} instances, {} IOPATH entries, {} INTERCONNECT entries", o.cells, o.iopaths, o.interconnects);
                 for row in &o.annotation {
                     let _ = writeln!(text, "  annotated {:<32} {:>4} of {:>4}", row.kind, row.annotated, row.total);
+                }
+                if !o.untimed_pins.is_empty() {
+                    let _ = writeln!(text, "  inputs whose arcs the Liberty leaves out after a midpoint miss: {}", o.untimed_pins.join(" "));
                 }
                 if !o.untimed_nets.is_empty() {
                     let _ = writeln!(text, "  nets whose driver has no arc, so their slew is zero as in OpenSTA: {}", o.untimed_nets.join(" "));
@@ -250,6 +317,57 @@ internal net arcs                     9           9           0\n\
                                      34          33           1\n\
 \n\
 Unannotated Arcs\n  cell u2/A -> u2/Y\n";
+
+    fn nand_with_one_arc() -> CellModel {
+        use crate::model::{ArcModel, InputModel, OutputModel};
+        let input = |name: &str| InputModel { name: name.into(), rise_capacitance: 1e-15, fall_capacitance: 1e-15 };
+        CellModel {
+            name: "nand2".into(),
+            area: 1.0,
+            inputs: vec![input("A"), input("B")],
+            outputs: vec![OutputModel { name: "Y".into(), function: "!(A&B)".into(), three_state: None, capacitance: None, max_capacitance: 1e-13, max_capacitance_arc: "B".into() }],
+            arcs: vec![ArcModel {
+                related_pin: "B".into(),
+                output: "Y".into(),
+                sense: crate::arcs::Sense::NegativeUnate,
+                timing_type: crate::arcs::TimingType::Combinational,
+                states: Vec::new(),
+                when: None,
+                tables: Vec::new(),
+                slowest_rise: Vec::new(),
+                slowest_fall: Vec::new(),
+                full_grid_states: Vec::new(),
+            }],
+            points: Vec::new(),
+        }
+    }
+
+    #[test]
+    fn an_input_without_an_arc_needs_a_left_out_arc() {
+        let design = netlist::parse("module t (a, b, y);\n  input a, b;\n  output y;\n  nand2 u1 (.A(a), .B(b), .Y(y));\nendmodule\n").unwrap();
+        let cells = [nand_with_one_arc()];
+        let left = [("nand2".to_string(), "A-Y-negative_unate".to_string())];
+        assert_eq!(untimed_pins(&design, &cells, &left).unwrap(), vec!["u1/A"]);
+        let error = untimed_pins(&design, &cells, &[]).unwrap_err().to_string();
+        assert!(error.contains("no arc from A"), "{error}");
+        let other = [("nand2".to_string(), "B-Y-negative_unate".to_string())];
+        assert!(untimed_pins(&design, &cells, &other).is_err());
+
+        // a tied input has no transition to time
+        let tied = netlist::parse("module t (b, y);\n  input b;\n  output y;\n  nand2 u1 (.A(1'b1), .B(b), .Y(y));\nendmodule\n").unwrap();
+        assert!(untimed_pins(&tied, &cells, &[]).unwrap().is_empty());
+    }
+
+    #[test]
+    fn lists_of_the_parasitic_report() {
+        let report = "Found 2 unannotated drivers.\n in_a\n u2/Y\nFound 0 partially unannotated drivers.\n          Not   \nDelay type\n";
+        let (bare, partial) = parasitic_annotation(report).unwrap();
+        assert_eq!(bare, vec!["in_a", "u2/Y"]);
+        assert!(partial.is_empty());
+        assert!(parasitic_annotation(&report.replace("Found 2", "Found 3")).is_err());
+        assert!(parasitic_annotation("Found 0 unannotated drivers.\n").is_err());
+        assert!(parasitic_annotation(&report.replace("Found 2", "Found two")).is_err());
+    }
 
     #[test]
     fn rows_of_the_annotation_report() {

@@ -265,27 +265,29 @@ fn write_views(root: &Path, corner: &str, extraction: Extraction, header: &KitHe
     Ok(())
 }
 
-/// Results of the named cells with the arcs left out that the Liberty leaves out
-fn library_models(root: &Path, corner: &str, extraction: Extraction, cells: &[String]) -> Result<Vec<CellModel>> {
+/// Results of the named cells with the arcs left out that the Liberty leaves out, and those arcs
+fn library_models(root: &Path, corner: &str, extraction: Extraction, cells: &[String]) -> Result<(Vec<CellModel>, Vec<(String, String)>)> {
     let results_dir = root.join("build").join(format!("results{}", suffix(extraction))).join(corner);
     let mut models = cells
         .iter()
         .map(|cell| CellModel::read(&results_dir.join(format!("{}.json", cell))).with_context(|| format!("no results of {}; characterise it first", cell)))
         .collect::<Result<Vec<_>>>()?;
+    let before: Vec<(String, String)> = models.iter().flat_map(|m| m.arcs.iter().map(|a| (m.name.clone(), a.key()))).collect();
     egwave::index::leave_out(&mut models, &CornerIndex::read(root, corner)?)?;
-    Ok(models)
+    let removed = before.into_iter().filter(|(cell, key)| !models.iter().any(|m| &m.name == cell && m.arcs.iter().any(|a| &a.key() == key))).collect();
+    Ok((models, removed))
 }
 
 fn designs(root: &Path, corner: &str, cells: &[String], names: &[String]) -> Result<()> {
     let header = kit::read_header(&kit::kit_liberty_path(&pdk_root()?, flow::KIT_LIBRARY, corner)?)?;
-    let models = library_models(root, corner, Extraction::C, cells)?;
+    let (models, left_out) = library_models(root, corner, Extraction::C, cells)?;
     let liberty = root.join("build/lib").join(corner).join(format!("egwave_{}.lib", corner));
     if !liberty.exists() {
         bail!("no Liberty at {}; characterise or write first", liberty.display());
     }
     let outcomes: Vec<Result<designs::Outcome>> = names
         .iter()
-        .map(|name| designs::Case::find(root, name).and_then(|case| designs::run(root, &case, corner, &liberty, &models, &header)))
+        .map(|name| designs::Case::find(root, name).and_then(|case| designs::run(root, &case, corner, &liberty, &models, &left_out, &header)))
         .collect();
     let text = designs::report(corner, &outcomes, names);
     let reports = root.join("build/reports");

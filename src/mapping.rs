@@ -3,11 +3,12 @@
 // ---------------------------------------------------------------------------
 
 use anyhow::{bail, Context, Result};
+use liberty_db::{DefaultCtx, Library};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-/// A mapped design: its netlist, the Yosys log, the library cells used and their area
+/// Mapped design
 #[derive(Clone, Debug)]
 pub struct Mapping {
     pub netlist: PathBuf,
@@ -16,11 +17,13 @@ pub struct Mapping {
     pub area: f64,
 }
 
-/// Cell counts and chip area of the last `stat -liberty` section of a Yosys log
-pub fn last_statistics(log: &str) -> Result<(BTreeMap<String, usize>, f64)> {
+/// Cells and area of the last statistics; no area when a cell is missing from the Liberty
+pub fn last_statistics(log: &str) -> Result<(BTreeMap<String, usize>, Option<f64>)> {
     let section = log.rsplit("Printing statistics.").next().filter(|_| log.contains("Printing statistics.")).context("the Yosys log has no statistics")?;
-    let area_line = section.lines().find(|line| line.contains("Chip area for module")).context("the statistics give no chip area, so stat did not read the Liberty")?;
-    let area: f64 = area_line.rsplit(':').next().unwrap_or_default().trim().parse().with_context(|| format!("unparsed chip area in `{}`", area_line.trim()))?;
+    let area = match section.lines().find(|line| line.contains("Chip area for module")) {
+        Some(line) => Some(line.rsplit(':').next().unwrap_or_default().trim().parse::<f64>().with_context(|| format!("unparsed chip area in `{}`", line.trim()))?),
+        None => None,
+    };
 
     // Cell lines follow the cell total: a count, the area, then the cell type
     let mut cells = BTreeMap::new();
@@ -43,10 +46,48 @@ pub fn last_statistics(log: &str) -> Result<(BTreeMap<String, usize>, f64)> {
     Ok((cells, area))
 }
 
-/// Maps `design` (top module `top`) with abc onto the Liberty and checks that Yosys ends with no
-/// error or warning of its own and that every cell of the result is a cell of the library
-pub fn map(design: &Path, top: &str, liberty: &Path, library_cells: &[String], out: &Path) -> Result<Mapping> {
+/// Liberty cell as abc sees it
+#[derive(Clone, Debug, PartialEq)]
+pub struct LibraryCell {
+    pub name: String,
+    pub inputs: usize,
+    pub gate: bool,
+}
+
+pub fn library_cells(liberty: &Path) -> Result<Vec<LibraryCell>> {
+    let text = std::fs::read_to_string(liberty).with_context(|| format!("cannot read {}", liberty.display()))?;
+    let library = Library::<DefaultCtx>::parse_lib(&text, None).map_err(|e| anyhow::anyhow!("cannot parse {}: {:?}", liberty.display(), e))?;
+    let cells: Vec<LibraryCell> = library
+        .cell
+        .iter()
+        .map(|cell| {
+            let inputs = cell.pin.iter().filter(|p| matches!(p.direction, Some(liberty_db::pin::Direction::Input))).count();
+            let gate = cell.pin.iter().any(|p| matches!(p.direction, Some(liberty_db::pin::Direction::Output)) && p.function.is_some() && p.three_state.is_none());
+            LibraryCell { name: cell.name.to_string(), inputs, gate }
+        })
+        .collect();
+    if cells.is_empty() {
+        bail!("{} holds no cell", liberty.display());
+    }
+    Ok(cells)
+}
+
+// What abc cannot map without, named when a mapping fails
+fn shortfalls(cells: &[LibraryCell]) -> Vec<&'static str> {
+    let mut out = Vec::new();
+    if !cells.iter().any(|c| c.gate && c.inputs == 1) {
+        out.push("the library has no single-input gate");
+    }
+    if !cells.iter().any(|c| c.gate && c.inputs == 2) {
+        out.push("the library has no two-input gate");
+    }
+    out
+}
+
+/// Yosys mapping onto the Liberty, library cells only
+pub fn map(design: &Path, top: &str, liberty: &Path, out: &Path) -> Result<Mapping> {
     std::fs::create_dir_all(out)?;
+    let cells = library_cells(liberty)?;
     let netlist = out.join(format!("{}_mapped.v", top));
     let log = out.join(format!("yosys_{}.log", top));
     let lib = liberty.display();
@@ -61,22 +102,24 @@ pub fn map(design: &Path, top: &str, liberty: &Path, library_cells: &[String], o
     let shown = log.display();
     if !output.status.success() {
         let error = text.lines().filter(|l| l.contains("ERROR") || l.contains("Assertion")).collect::<Vec<_>>().join("\n");
-        bail!("yosys failed to map {} onto {} ({}):\n{}", top, lib, shown, error);
+        let reasons = shortfalls(&cells).join(", ");
+        bail!("yosys failed to map {} onto {} ({}):\n{}\n{}", top, lib, shown, error, if reasons.is_empty() { "the library holds an inverter and a two-input gate".into() } else { reasons });
     }
 
     // abc's own notes (multi-output cells it sets aside) are not Yosys warnings
     if let Some(line) = text.lines().find(|l| l.starts_with("Warning:") || l.starts_with("ERROR:")) {
         bail!("yosys reported `{}` while mapping {} ({})", line.trim(), top, shown);
     }
-    let (cells, area) = last_statistics(&text).with_context(|| format!("mapping of {} ({})", top, shown))?;
-    let foreign: Vec<&String> = cells.keys().filter(|cell| !library_cells.contains(cell)).collect();
+    let (used, area) = last_statistics(&text).with_context(|| format!("mapping of {} ({})", top, shown))?;
+    let foreign: Vec<&String> = used.keys().filter(|name| !cells.iter().any(|c| &c.name == *name)).collect();
     if !foreign.is_empty() {
         bail!("the mapping of {} holds cells that are not in the library: {:?} ({})", top, foreign, shown);
     }
+    let area = area.with_context(|| format!("the statistics of {} give no chip area ({})", top, shown))?;
     if area <= 0.0 {
         bail!("the mapping of {} has a chip area of {} ({})", top, area, shown);
     }
-    Ok(Mapping { netlist, log, cells, area })
+    Ok(Mapping { netlist, log, cells: used, area })
 }
 
 #[cfg(test)]
@@ -95,16 +138,42 @@ mod tests {
         assert_eq!(cells.len(), 3);
         assert_eq!(cells["sky130_fd_sc_hd__nand2_1"], 21);
         assert_eq!(cells["sky130_fd_sc_hd__nand3_1"], 10);
-        assert!((area - 307.7952).abs() < 1e-9);
+        assert!((area.unwrap() - 307.7952).abs() < 1e-9);
     }
 
     #[test]
     fn statistics_without_area_or_cells_fail() {
-        assert!(last_statistics(&LOG.replace("Chip area", "Chip size")).is_err());
+        assert_eq!(last_statistics(&LOG.replace("Chip area", "Chip size")).unwrap().1, None);
         assert!(last_statistics(&LOG.replace("307.795200", "n/a")).is_err());
         assert!(last_statistics("no statistics here").is_err());
         let no_cells = "5. Printing statistics.\n\n=== addsel ===\n\n       41        - wires\n\n   Chip area for module '\\addsel': 1.0\n";
         assert!(last_statistics(no_cells).is_err());
+    }
+
+    #[test]
+    fn a_library_without_a_two_input_gate_is_named() {
+        let cell = |name: &str, inputs, gate| LibraryCell { name: name.into(), inputs, gate };
+        let full = [cell("inv", 1, true), cell("nand2", 2, true), cell("ebufn", 2, false)];
+        assert!(shortfalls(&full).is_empty());
+        assert_eq!(shortfalls(&full[..1]), vec!["the library has no two-input gate"]);
+        assert_eq!(shortfalls(&[full[0].clone(), full[2].clone()]), vec!["the library has no two-input gate"]);
+        assert_eq!(shortfalls(&full[1..]), vec!["the library has no single-input gate"]);
+    }
+
+    #[test]
+    fn library_cells_are_read_from_the_liberty() {
+        let dir = tempfile::tempdir().unwrap();
+        let text = "library (x) {\n  cell (nand2) {\n    pin (A) { direction : input; }\n    pin (B) { direction : input; }\n\
+                    pin (Y) { direction : output; function : \"!(A&B)\"; }\n  }\n  cell (ebufn) {\n    pin (A) { direction : input; }\n\
+                    pin (TE_B) { direction : input; }\n    pin (Z) { direction : output; function : \"A\"; three_state : \"TE_B\"; }\n  }\n}\n";
+        std::fs::write(dir.path().join("x.lib"), text).unwrap();
+        let cells = library_cells(&dir.path().join("x.lib")).unwrap();
+        assert_eq!(cells.len(), 2);
+        assert!(cells.contains(&LibraryCell { name: "nand2".into(), inputs: 2, gate: true }));
+        assert!(cells.contains(&LibraryCell { name: "ebufn".into(), inputs: 2, gate: false }));
+        assert!(library_cells(&dir.path().join("none.lib")).is_err());
+        std::fs::write(dir.path().join("empty.lib"), "library (x) {\n}\n").unwrap();
+        assert!(library_cells(&dir.path().join("empty.lib")).is_err());
     }
 
     #[test]

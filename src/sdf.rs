@@ -11,7 +11,7 @@ use anyhow::{bail, Context, Result};
 use std::collections::BTreeMap;
 use std::fmt::Write;
 
-/// Rise and fall values of one quantity
+/// Rise and fall values
 #[derive(Clone, Copy, Debug, Default, PartialEq)]
 pub struct Edges {
     pub rise: f64,
@@ -28,7 +28,7 @@ impl Edges {
     }
 }
 
-/// A net as OpenSTA loads it: wire capacitance plus every pin's, a three-state driver's own included
+/// Net load and slew, as OpenSTA counts them
 #[derive(Clone, Debug)]
 pub struct NetTiming {
     pub name: String,
@@ -42,8 +42,7 @@ pub struct NetTiming {
     pub untimed: bool,
 }
 
-/// One IOPATH: from pin with an optional edge, to pin, an optional COND, and the delays in seconds
-/// (rise, fall) or the six of a three-state output (01, 10, 0z, z1, 1z, z0)
+/// IOPATH delays in seconds: (rise, fall), or (01, 10, 0z, z1, 1z, z0)
 #[derive(Clone, Debug, PartialEq)]
 pub struct IoPath {
     pub from: String,
@@ -189,11 +188,13 @@ fn connectivity(design: &Design, cells: &[CellModel]) -> Result<Vec<Net>> {
 // Loads, slews and delays
 // ---------------------------------------------------------------------------
 
-// Input edge that moves the output the given way through an arc of this sense
-fn input_rises(sense: Sense, output_rises: bool) -> bool {
-    match sense {
-        Sense::PositiveUnate => output_rises,
-        Sense::NegativeUnate => !output_rises,
+// Input edge of an arc's output edge; a three-state arc turns both outputs on, or both off, with
+// one input edge, as OpenSTA times it
+fn input_rises(arc: &ArcModel, output_rises: bool) -> bool {
+    match (arc.timing_type, arc.sense) {
+        (TimingType::Combinational, Sense::PositiveUnate) => output_rises,
+        (TimingType::Combinational, Sense::NegativeUnate) => !output_rises,
+        (_, sense) => sense == Sense::PositiveUnate,
     }
 }
 
@@ -202,8 +203,7 @@ fn lookup(cell: &CellModel, arc: &ArcModel, group: TableGroup, slew: f64, load: 
     Ok(table.table.lookup(slew, load))
 }
 
-/// Net loads and slews in signal order, then every instance's IOPATHs and every net's INTERCONNECTs;
-/// `port_slew` is the transition at every input port, `wires` the RC nets by name
+/// Loads, slews, IOPATHs and INTERCONNECTs of a design
 pub fn timing(design: &Design, cells: &[CellModel], wires: &[RcNet], port_slew: f64) -> Result<DesignTiming> {
     let nets = connectivity(design, cells)?;
     let instance_cell = |instance: &str| -> Result<&CellModel> { cell_of(cells, &design.instance(instance).with_context(|| format!("no instance {}", instance))?.cell, instance) };
@@ -279,7 +279,7 @@ pub fn timing(design: &Design, cells: &[CellModel], wires: &[RcNet], port_slew: 
                     let (load, _) = loads[k];
                     for rises in [true, false] {
                         let group = if rises { TableGroup::RiseTransition } else { TableGroup::FallTransition };
-                        let value = lookup(cell, arc, group, input_slew.get(input_rises(arc.sense, rises)), load.get(rises))?;
+                        let value = lookup(cell, arc, group, input_slew.get(input_rises(arc, rises)), load.get(rises))?;
                         if rises {
                             slew.rise = slew.rise.max(value);
                         } else {
@@ -316,7 +316,13 @@ pub fn timing(design: &Design, cells: &[CellModel], wires: &[RcNet], port_slew: 
     let mut instances = Vec::new();
     for instance in &design.instances {
         let cell = instance_cell(&instance.name)?;
-        let slew_at = |pin: &str| -> Result<Edges> { Ok(net_timing[net_of(&instance.name, pin)?].slew) };
+        let tied = |pin: &str| instance.pins.iter().any(|(p, net)| p == pin && (net == "1'b0" || net == "1'b1"));
+        let slew_at = |pin: &str| -> Result<Edges> {
+            if tied(pin) {
+                return Ok(Edges::default());
+            }
+            Ok(net_timing[net_of(&instance.name, pin)?].slew)
+        };
         let load_at = |pin: &str| -> Result<Edges> { Ok(net_timing[net_of(&instance.name, pin)?].load) };
         let mut paths = Vec::new();
         for arc in &cell.arcs {
@@ -328,7 +334,7 @@ pub fn timing(design: &Design, cells: &[CellModel], wires: &[RcNet], port_slew: 
             let load = load_at(&arc.output)?;
             let delay = |arc: &ArcModel, rises: bool| -> Result<f64> {
                 let group = if rises { TableGroup::CellRise } else { TableGroup::CellFall };
-                lookup(cell, arc, group, input.get(input_rises(arc.sense, rises)), load.get(rises))
+                lookup(cell, arc, group, input.get(input_rises(arc, rises)), load.get(rises))
             };
             let same = |a: &ArcModel, timing_type: TimingType| a.related_pin == arc.related_pin && a.output == arc.output && a.when == arc.when && a.timing_type == timing_type;
             match arc.timing_type {
@@ -398,7 +404,7 @@ pub fn timing(design: &Design, cells: &[CellModel], wires: &[RcNet], port_slew: 
 // SDF text
 // ---------------------------------------------------------------------------
 
-/// SDF 3.0 of the design in the library's time unit, one triple a value
+/// SDF 3.0 text
 pub fn write(timing: &DesignTiming, header: &KitHeader, corner: &str) -> Result<String> {
     let unit = header.time_unit_seconds;
     let timescale = match header.time_unit.as_str() {
@@ -410,7 +416,7 @@ pub fn write(timing: &DesignTiming, header: &KitHeader, corner: &str) -> Result<
         let v = format!("{:.6}", seconds / unit);
         format!("({v}:{v}:{v})")
     };
-    let oc = &header.operating_conditions;
+    let conditions = &header.operating_conditions;
     let mut out = String::new();
     let _ = writeln!(out, "(DELAYFILE");
     let _ = writeln!(out, "  (SDFVERSION \"3.0\")");
@@ -419,9 +425,9 @@ pub fn write(timing: &DesignTiming, header: &KitHeader, corner: &str) -> Result<
     let _ = writeln!(out, "  (PROGRAM \"egwave\")");
     let _ = writeln!(out, "  (VERSION \"{}\")", env!("CARGO_PKG_VERSION"));
     let _ = writeln!(out, "  (DIVIDER /)");
-    let _ = writeln!(out, "  (VOLTAGE {v:.3}:{v:.3}:{v:.3})", v = oc.voltage);
+    let _ = writeln!(out, "  (VOLTAGE {v:.3}:{v:.3}:{v:.3})", v = conditions.voltage);
     let _ = writeln!(out, "  (PROCESS \"{}\")", corner);
-    let _ = writeln!(out, "  (TEMPERATURE {t:.3}:{t:.3}:{t:.3})", t = oc.temperature);
+    let _ = writeln!(out, "  (TEMPERATURE {t:.3}:{t:.3}:{t:.3})", t = conditions.temperature);
     let _ = writeln!(out, "  (TIMESCALE {})", timescale);
     if !timing.interconnects.is_empty() {
         let _ = writeln!(out, "  (CELL");
@@ -540,8 +546,9 @@ mod tests {
         ]
     }
 
-    const CHAIN: &str = "module chain (a, b, e, y);\n  input a, b, e;\n  output y;\n  wire n1, n2, n3;\n\
-                         inv u1 (.A(a), .Y(n1));\n  inv u2 (.A(n1), .Y(n2));\n  xor u3 (.A(n2), .B(b), .Y(n3));\n  tri u4 (.A(n3), .E(e), .Z(y));\nendmodule\n";
+    const CHAIN: &str = "module chain (a, b, e, y);\n  input a, b, e;\n  output y;\n  wire n1, n2, n3, en;\n\
+                         inv u1 (.A(a), .Y(n1));\n  inv u2 (.A(n1), .Y(n2));\n  xor u3 (.A(n2), .B(b), .Y(n3));\n  inv u5 (.A(e), .Y(en));\n\
+                         tri u4 (.A(n3), .E(en), .Z(y));\nendmodule\n";
 
     const NET: &str = "net n1\n  pin u1:Y\n  pin u2:A\n  res u1:Y n1:1 100\n  res n1:1 u2:A 200\n  cap n1:1 5.0\nend\n";
 
@@ -598,18 +605,35 @@ mod tests {
     fn a_three_state_path_has_six_delays() {
         let timing = timing(&chain(), &library(), &[], 50e-12).unwrap();
         let y = timing.net("y").unwrap();
+        let en = timing.net("en").unwrap();
+        assert!((en.slew.rise - en.slew.fall).abs() > 5e-12, "the enable's edges need unequal slews");
         let enable = timing.instance("u4").unwrap().paths.iter().find(|p| p.from == "E").unwrap().clone();
         assert_eq!(enable.delays.len(), 6);
 
-        // z1 follows E falling (negative unate), 0z E rising through the disable column
-        assert!((enable.delays[3] - hand(70e-12, 50e-12, y.load.rise)).abs() < 1e-18);
-        assert!((enable.delays[5] - hand(80e-12, 50e-12, y.load.fall)).abs() < 1e-18);
-        assert!((enable.delays[2] - hand(80e-12, 50e-12, LOADS[0])).abs() < 1e-18);
-        assert!((enable.delays[4] - hand(90e-12, 50e-12, LOADS[0])).abs() < 1e-18);
+        // E falling turns Z on to either level (negative unate), E rising turns it off (positive unate)
+        assert!((enable.delays[3] - hand(70e-12, en.slew.fall, y.load.rise)).abs() < 1e-18);
+        assert!((enable.delays[5] - hand(80e-12, en.slew.fall, y.load.fall)).abs() < 1e-18);
+        assert!((enable.delays[2] - hand(80e-12, en.slew.rise, LOADS[0])).abs() < 1e-18);
+        assert!((enable.delays[4] - hand(90e-12, en.slew.rise, LOADS[0])).abs() < 1e-18);
+        assert_eq!((enable.delays[0], enable.delays[1]), (enable.delays[3], enable.delays[5]));
+
+        // Z's slews follow the enabling edge too
+        let a = timing.net("n3").unwrap();
+        let rise = hand(80e-12, a.slew.rise, y.load.rise).max(hand(90e-12, en.slew.fall, y.load.rise));
+        assert!((y.slew.rise - rise).abs() < 1e-18);
         let text = write(&timing, &header(), "tt_025C_1v80").unwrap();
         assert!(text.contains("(IOPATH E Z (0.0"));
         assert!(text.contains("(IOPATH (posedge A) Y "));
         assert!(text.contains("(INTERCONNECT a u1/A (0.000000:0.000000:0.000000))"));
+    }
+
+    #[test]
+    fn a_pin_tied_to_a_constant_is_timed_at_zero_slew() {
+        let tied = crate::netlist::parse(&CHAIN.replace(".B(b)", ".B(1'b0)")).unwrap();
+        let timing = timing(&tied, &library(), &[], 50e-12).unwrap();
+        let n3 = timing.net("n3").unwrap();
+        let path = timing.instance("u3").unwrap().paths.iter().find(|p| p.from == "B").unwrap().clone();
+        assert!((path.delays[0] - hand(50e-12, 0.0, n3.load.rise)).abs() < 1e-18);
     }
 
     #[test]

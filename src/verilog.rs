@@ -11,11 +11,11 @@ use std::fmt::Write;
 // Multiple of the largest input capacitance that every specify delay is taken at
 pub const LOAD_FANOUT: f64 = 4.0;
 
-/// One module path: its delays in seconds, (rise, fall) or the six of a three-state output
-/// (01, 10, 0z, z1, 1z, z0)
+/// Module path, delays in seconds
 #[derive(Clone, Debug, PartialEq)]
 pub struct PathDelay {
     pub from: String,
+    pub edge: Option<&'static str>,
     pub to: String,
     pub sense: Option<Sense>,
     pub condition: Option<String>,
@@ -26,7 +26,7 @@ pub struct PathDelay {
 // Delay choice
 // ---------------------------------------------------------------------------
 
-/// Middle of an index: its centre entry, or the mean of the two centre entries
+/// Middle of a slew index
 pub fn middle(index: &[f64]) -> Result<f64> {
     match index.len() {
         0 => bail!("the slew index is empty"),
@@ -35,7 +35,7 @@ pub fn middle(index: &[f64]) -> Result<f64> {
     }
 }
 
-/// External load of every specify delay: four times the cell's largest input capacitance
+/// External load of the specify delays
 pub fn specify_load(cell: &CellModel) -> Result<f64> {
     let largest = cell.inputs.iter().flat_map(|i| [i.rise_capacitance, i.fall_capacitance]).fold(f64::NAN, f64::max);
     if !(largest.is_finite() && largest > 0.0) {
@@ -44,8 +44,7 @@ pub fn specify_load(cell: &CellModel) -> Result<f64> {
     Ok(LOAD_FANOUT * largest)
 }
 
-/// Table value of one arc's delay group at the cell's specify slew and load; the load of a
-/// three-state output's table, indexed by total net capacitance, holds the pin's own capacitance
+/// Specify delay of one table; a three-state load holds the pin's own capacitance
 pub fn specify_delay(cell: &CellModel, arc: &ArcModel, group: TableGroup) -> Result<f64> {
     let what = || format!("{} {} {}", cell.name, arc.key(), group.liberty());
     let table = arc.table(group).with_context(|| format!("{} has no table", what()))?;
@@ -78,7 +77,7 @@ pub fn specify_delay(cell: &CellModel, arc: &ArcModel, group: TableGroup) -> Res
 // Paths
 // ---------------------------------------------------------------------------
 
-/// One path a Liberty arc; the enable and disable arcs of a three-state output share one path
+/// One path a Liberty arc
 pub fn paths(cell: &CellModel) -> Result<Vec<PathDelay>> {
     let mut out = Vec::new();
     let condition = |arc: &ArcModel| arc.when.as_deref().map(arcs::sdf_cond).transpose();
@@ -86,8 +85,25 @@ pub fn paths(cell: &CellModel) -> Result<Vec<PathDelay>> {
         let edges = || -> Result<(f64, f64)> { Ok((specify_delay(cell, arc, TableGroup::CellRise)?, specify_delay(cell, arc, TableGroup::CellFall)?)) };
         match arc.timing_type {
             TimingType::Combinational => {
-                let (rise, fall) = edges()?;
-                out.push(PathDelay { from: arc.related_pin.clone(), to: arc.output.clone(), sense: Some(arc.sense), condition: condition(arc)?, delays: vec![rise, fall] });
+                let other = cell.arcs.iter().find(|a| a.timing_type == TimingType::Combinational && a.related_pin == arc.related_pin && a.output == arc.output && a.when == arc.when && a.sense != arc.sense);
+                match other {
+                    None => {
+                        let (rise, fall) = edges()?;
+                        out.push(PathDelay { from: arc.related_pin.clone(), edge: None, to: arc.output.clone(), sense: Some(arc.sense), condition: condition(arc)?, delays: vec![rise, fall] });
+                    }
+
+                    // Both senses: simulators take the shorter of two parallel paths, so the input edge
+                    // chooses the arc, as the SDF's posedge and negedge IOPATHs do
+                    Some(_) if arc.sense == Sense::NegativeUnate => {}
+                    Some(negative) => {
+                        let pair = |rising: &ArcModel, falling: &ArcModel| -> Result<Vec<f64>> {
+                            Ok(vec![specify_delay(cell, rising, TableGroup::CellRise)?, specify_delay(cell, falling, TableGroup::CellFall)?])
+                        };
+                        let (from, to) = (arc.related_pin.clone(), arc.output.clone());
+                        out.push(PathDelay { from: from.clone(), edge: Some("posedge"), to: to.clone(), sense: None, condition: condition(arc)?, delays: pair(arc, negative)? });
+                        out.push(PathDelay { from, edge: Some("negedge"), to, sense: None, condition: condition(arc)?, delays: pair(negative, arc)? });
+                    }
+                }
             }
             TimingType::ThreeStateEnable => {
                 let disable = cell
@@ -98,7 +114,7 @@ pub fn paths(cell: &CellModel) -> Result<Vec<PathDelay>> {
                 let (z1, z0) = edges()?;
                 let zero_z = specify_delay(cell, disable, TableGroup::CellRise)?;
                 let one_z = specify_delay(cell, disable, TableGroup::CellFall)?;
-                out.push(PathDelay { from: arc.related_pin.clone(), to: arc.output.clone(), sense: None, condition: condition(arc)?, delays: vec![z1, z0, zero_z, z1, one_z, z0] });
+                out.push(PathDelay { from: arc.related_pin.clone(), edge: None, to: arc.output.clone(), sense: None, condition: condition(arc)?, delays: vec![z1, z0, zero_z, z1, one_z, z0] });
             }
             TimingType::ThreeStateDisable => {
                 if !cell.arcs.iter().any(|a| a.timing_type == TimingType::ThreeStateEnable && a.related_pin == arc.related_pin && a.output == arc.output && a.when == arc.when) {
@@ -122,7 +138,7 @@ fn time_scale(header: &KitHeader) -> Result<String> {
     }
 }
 
-/// One module: ports, the function as continuous assignments, and a specify path a Liberty arc
+/// Module text of one cell
 pub fn write_cell(cell: &CellModel, corner: &str, header: &KitHeader) -> Result<String> {
     let unit = header.time_unit_seconds;
     let mut out = String::new();
@@ -165,7 +181,14 @@ pub fn write_cell(cell: &CellModel, corner: &str, header: &KitHeader) -> Result<
             };
             let condition = path.condition.as_deref().map(|c| format!("if ({}) ", c)).unwrap_or_default();
             let delays: Vec<String> = path.delays.iter().map(|d| format!("{:.4}", d / unit)).collect();
-            let _ = writeln!(out, "        {}({} {} {}) = ({});", condition, path.from, arrow, path.to, delays.join(", "));
+            match path.edge {
+                Some(edge) => {
+                    let _ = writeln!(out, "        {}({} {} => ({} : {})) = ({});", condition, edge, path.from, path.to, path.from, delays.join(", "));
+                }
+                None => {
+                    let _ = writeln!(out, "        {}({} {} {}) = ({});", condition, path.from, arrow, path.to, delays.join(", "));
+                }
+            }
         }
         let _ = writeln!(out, "    endspecify");
     }
@@ -313,6 +336,27 @@ mod tests {
         assert!(!text.contains("(A -=> Y)"));
         cell.arcs.clear();
         assert!(!write_cell(&cell, "tt_025C_1v80", &header()).unwrap().contains("specify"));
+    }
+
+    #[test]
+    fn arcs_of_both_senses_become_edge_paths() {
+        let mut cell = nand2();
+        cell.outputs[0].function = "A^B".into();
+        cell.arcs[1] = arc("A", Sense::PositiveUnate, TimingType::Combinational, 2e-11);
+        let written = paths(&cell).unwrap();
+        assert_eq!(written.len(), 2);
+
+        // posedge: the positive arc's rise and the negative arc's fall; negedge the other two
+        let rise = |a: &ArcModel| specify_delay(&cell, a, TableGroup::CellRise).unwrap();
+        let fall = |a: &ArcModel| specify_delay(&cell, a, TableGroup::CellFall).unwrap();
+        let (negative, positive) = (&cell.arcs[0], &cell.arcs[1]);
+        let posedge = written.iter().find(|p| p.edge == Some("posedge")).unwrap();
+        let negedge = written.iter().find(|p| p.edge == Some("negedge")).unwrap();
+        assert_eq!(posedge.delays, vec![rise(positive), fall(negative)]);
+        assert_eq!(negedge.delays, vec![rise(negative), fall(positive)]);
+        let text = write_cell(&cell, "tt_025C_1v80", &header()).unwrap();
+        assert!(text.contains("(posedge A => (Y : A)) = ("), "{text}");
+        assert!(!text.contains("+=>") && !text.contains("-=>"));
     }
 
     #[test]

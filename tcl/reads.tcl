@@ -1,7 +1,6 @@
 # ---------------------------------------------------------------------------
 # reads.tcl  OpenSTA reads a test design's Liberty, netlist, SPEF and SDF
 # ---------------------------------------------------------------------------
-# The caller sets liberty, netlist, top, spef (empty for none) and sdf.
 
 read_liberty $liberty
 read_verilog $netlist
@@ -10,7 +9,7 @@ link_design $top
 # Parasitics of the RC nets
 if {$spef ne ""} {
   read_spef $spef
-  report_parasitic_annotation
+  report_parasitic_annotation -report_unannotated
 }
 
 # Delays, every arc annotated

@@ -64,24 +64,30 @@ fn iopaths_match_opensta_at_the_same_slew_and_lumped_load() {
         script += &format!("set_load {:.9} [get_nets {}]\n", wire.wire_capacitance() * 1e12, wire.name);
     }
 
-    // u2 is driven through an RC net by u1, and u5 drives ebufn_4's own pin capacitance
-    let arcs = [("u2", "A", "Y", "A v -> Y ^", "A ^ -> Y v"), ("u5", "A", "Z", "A ^ -> Z ^", "A v -> Z v")];
-    for (instance, from, to, _, _) in arcs {
-        script += &format!("puts \"== {instance}\"\nreport_dcalc -from {instance}/{from} -to {instance}/{to} -digits 6\n");
+    // u2 is driven through an RC net by u1, u5 is ebufn_4 with its own pin capacitance on its net,
+    // and its TE_B comes from u10; each entry gives the SDF value's place and OpenSTA's edges
+    let arcs: [(&str, &str, &str, Vec<(usize, &str)>); 3] = [
+        ("u2", "A", "Y", vec![(0, "A v -> Y ^"), (1, "A ^ -> Y v")]),
+        ("u5", "A", "Z", vec![(0, "A ^ -> Z ^"), (1, "A v -> Z v")]),
+        ("u5", "TE_B", "Z", vec![(2, "TE_B ^ -> Z 0Z"), (3, "TE_B v -> Z Z1"), (4, "TE_B ^ -> Z 1Z"), (5, "TE_B v -> Z Z0")]),
+    ];
+    for (instance, from, to, _) in &arcs {
+        script += &format!("puts \"== {instance} {from}\"\nreport_dcalc -from {instance}/{from} -to {instance}/{to} -digits 6\n");
     }
     let report = egwave::sta::run_script(dir.path(), &script).unwrap_or_else(|e| panic!("{:#}", e));
-    for (instance, from, to, rise, fall) in arcs {
-        let section = report.split(&format!("== {instance}\n")).nth(1).unwrap().split("\n== ").next().unwrap();
+    for (instance, from, to, edges) in &arcs {
+        let section = report.split(&format!("== {instance} {from}\n")).nth(1).unwrap().split("\n== ").next().unwrap();
         let written = sdf_values(&sdf, Some(instance), &format!("(IOPATH {from} {to} "));
-        let opensta = [egwave::sta::dcalc_delay(section, rise).unwrap(), egwave::sta::dcalc_delay(section, fall).unwrap()];
 
         // within 0.1%: a factor of 2, a swapped edge or a lost pin capacitance shows
-        for (k, edge) in ["rise", "fall"].iter().enumerate() {
-            println!("{instance} {from} to {to} {edge}: SDF {:.6} ns, OpenSTA {:.6} ns", written[k], opensta[k]);
-            let error = (written[k] - opensta[k]).abs() / opensta[k];
-            assert!(error < 1e-3, "{instance} {from} to {to} {edge}: SDF {} ns, OpenSTA {} ns", written[k], opensta[k]);
+        for (place, edge) in edges {
+            let opensta = egwave::sta::dcalc_delay(section, edge).unwrap();
+            println!("{instance} {edge}: SDF {:.6} ns, OpenSTA {:.6} ns", written[*place], opensta);
+            let error = (written[*place] - opensta).abs() / opensta;
+            assert!(error < 1e-3, "{instance} {edge}: SDF {} ns, OpenSTA {} ns", written[*place], opensta);
         }
-        assert!((written[0] - written[1]).abs() > 1e-3, "{instance}: rise and fall too close to tell a swap");
+        let values: Vec<f64> = edges.iter().map(|(place, _)| written[*place]).collect();
+        assert!(values.iter().enumerate().all(|(i, a)| values[i + 1..].iter().all(|b| (a - b).abs() > 1e-3)), "{instance} {from}: values too close to tell a swap");
     }
 }
 

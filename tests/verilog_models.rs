@@ -120,3 +120,23 @@ fn ebufn_specify_delays_play_back_as_opensta_looks_them_up() {
         assert!((played[k] - expected[k]).abs() <= TOLERANCE_PS, "ebufn_4 {name}: Icarus {} ps, OpenSTA {} ps", played[k], expected[k]);
     }
 }
+
+#[test]
+fn mux2i_edge_paths_play_back_as_opensta_looks_them_up() {
+    let cell = model("sky130_fd_sc_hd__mux2i_1");
+    let dir = tempfile::tempdir().unwrap();
+    let top = "module top (a0, a1, s, y);\n  input a0, a1, s;\n  output y;\n  sky130_fd_sc_hd__mux2i_1 u (.A0(a0), .A1(a1), .S(s), .Y(y));\nendmodule\n";
+    let edges = [("S rise, negative", "S ^ -> Y v"), ("S fall, negative", "S v -> Y ^"), ("S rise, positive", "S ^ -> Y ^"), ("S fall, positive", "S v -> Y v")];
+    let expected = opensta(dir.path(), &cell, top, "Y", &edges);
+
+    // S up and down with A0 low and A1 high (Y follows S inverted), then with A0 high and A1 low
+    let bench = "`timescale 1ns/1ps\nmodule bench;\n  reg a0 = 0, a1 = 1, s = 0;\n  wire y;\n  sky130_fd_sc_hd__mux2i_1 u (.Y(y), .A0(a0), .A1(a1), .S(s));\n\
+                 always @(y) $display(\"change %0.4f %b\", $realtime, y);\n\
+                 initial begin #10 s = 1; #10 s = 0; #10 a0 = 1; a1 = 0; #10 s = 1; #10 s = 0; #10 $display(\"done\"); $finish; end\nendmodule\n";
+    let changes = icarus(dir.path(), &cell.name, bench);
+    let played = [delay_after(&changes, 10.0, "0"), delay_after(&changes, 20.0, "1"), delay_after(&changes, 40.0, "1"), delay_after(&changes, 50.0, "0")];
+    for (k, (name, _)) in edges.iter().enumerate() {
+        println!("mux2i_1 {name}: Icarus {:.1} ps, OpenSTA {:.3} ps", played[k], expected[k]);
+        assert!((played[k] - expected[k]).abs() <= TOLERANCE_PS, "mux2i_1 {name}: Icarus {} ps, OpenSTA {} ps", played[k], expected[k]);
+    }
+}

@@ -61,9 +61,11 @@ A cell whose point fails (an ngspice error, a missing crossing, an output that h
 
 The Liberty is written by a small writer of our own (`src/liberty.rs`) rather than through liberty-db, which reads the kit header. The reason is given in egwave-datasheet measured results, section 5. Each table names a `lu_table_template` with exactly its own index, because abc's Liberty reader stops on a table whose index length differs from its template's.
 
-Each `specify` delay of a Verilog model is the table value at the middle of the slew index and at an external load of four times the cell's largest input capacitance. For a three-state output, whose index is the total net capacitance, the output's own pin capacitance is added. The enable and disable arcs of a three-state output share one path with six delays (01, 10, 0z, z1, 1z, z0), where 01 and 10 repeat z1 and z0.
+Each `specify` delay of a Verilog model is the table value at the middle of the slew index and at an external load of four times the cell's largest input capacitance. For a three-state output, whose index is the total net capacitance, the output's own pin capacitance is added. The enable and disable arcs of a three-state output share one path with six delays (01, 10, 0z, z1, 1z, z0), where 01 and 10 repeat z1 and z0. Where one input has arcs of both senses to an output (mux2i_1 S to Y, fa_2 A to SUM), a simulator would take the shorter of two parallel paths, so the model writes edge-sensitive paths, `(posedge S => (Y : S))` with the positive arc's rise and the negative arc's fall, and `(negedge S => (Y : S))` with the other two.
 
-SDF IOPATH delays are the Liberty tables at each instance's input slew and load. The load is the lumped net capacitance plus every pin's capacitance for the output edge, a three-state driver's own included, as OpenSTA counts it. The input slew is the slowest output slew of the driving instance's arcs, or 100 ps at an input port. Arcs of both senses between two pins (mux2i_1 S to Y, fa_2 A to SUM) are written as `(posedge ...)` and `(negedge ...)` IOPATHs. INTERCONNECT delays are the Elmore delays of the RC nets, and zero on a net without one. A net whose driver has no arc in the Liberty, as clkinv_8's output now, has a slew of zero, which is what OpenSTA takes too, and is named in `build/reports/designs.txt`.
+SDF IOPATH delays are the Liberty tables at each instance's input slew and load. The load is the lumped net capacitance plus every pin's capacitance for the output edge, a three-state driver's own included, as OpenSTA counts it. The input slew is the slowest output slew of the driving instance's arcs, or 100 ps at an input port. A three-state arc takes one input edge for both output edges, as OpenSTA does: the enabling edge for z1 and z0, the disabling edge for 0z and 1z. Arcs of both senses between two pins (mux2i_1 S to Y, fa_2 A to SUM) are written as `(posedge ...)` and `(negedge ...)` IOPATHs. INTERCONNECT delays are the Elmore delays of the RC nets, and zero on a net without one. A net whose driver has no arc in the Liberty, as clkinv_8's output now, has a slew of zero, which is what OpenSTA takes too, and so has a pin tied to a constant. An instance input with no arc in the Liberty fails the design unless the Liberty left that arc out after a midpoint miss. Both kinds are named in `build/reports/designs.txt`. OpenSTA must find the parasitics of every RC net's driver in the SPEF.
+
+Two planted faults in the sign-off configurations guard the mapping check. One patch leaves the two-input gates out of the Liberty, and the check must say that the library has no two-input gate. The other leaves `abc -liberty` out of the Yosys script, and the check must find cells that are not in the library.
 
 ## 5. Repository
 

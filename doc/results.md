@@ -43,7 +43,7 @@ Table 1 gives the runs.
 | W1 | 6d37c10 | `egwave write`, then `egwave designs addsel4 path_sample path_all`, on the results of run P9 |
 | SO9 | 6d37c10 | `signoff run signoff/egwave.toml --only lock,liberty,logic,faults` on the views of run W1 |
 | U4 | c01e192 | `cargo test --release --test designs -- --nocapture` on the products of run W1 |
-| U5 | c01e192 | `cargo test --release --test verilog_models -- --nocapture` on the products of run W1, from the working tree before the test was committed |
+| U5 | 8d3608d | `cargo test --release --test verilog_models -- --nocapture` on the products of run W1 |
 
 ## 1. Extraction
 
