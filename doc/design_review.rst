@@ -173,8 +173,9 @@ Table 2 gives the cases and where their rules are kept.
 3. Findings of the writers
 ==========================
 
-Building the Verilog, SPEF and SDF writers and the Yosys mapping (commit
-6d37c10) raised two cases in the written Liberty. Table 3 gives them.
+Building the Verilog, SPEF and SDF writers and the Yosys mapping (commits
+6d37c10 to 128e4e1) raised two cases in the written Liberty. Table 3 gives
+them.
 
 .. list-table:: Table 3. Cases found with the writers
    :header-rows: 1
@@ -198,11 +199,15 @@ Building the Verilog, SPEF and SDF writers and the Yosys mapping (commit
        section 8.2)
    * - W2
      - clkinv_8, whose only arc is left out after refinement, is still the
-       library's one inverter. abc maps the adder with 11 of them, and
-       OpenSTA and the SDF take the nets they drive at zero slew.
+       library's one inverter, and nand2_1 has no arc from A. abc maps the
+       adder with 11 clkinv_8 and 21 nand2_1, so 32 of its 83 instance
+       inputs are untimed, and OpenSTA and the SDF take the nets that
+       clkinv_8 drives at zero slew.
      - medium
      - Open. The cells fed by such a net are timed at zero input slew, an
-       extrapolation below the first slew point. It ends when clkinv_8's
-       slew tables pass at their last interval.
+       extrapolation below the first slew point. ``egwave designs`` fails
+       on an untimed input unless its arc was left out after a midpoint
+       miss. It ends when clkinv_8's slew tables and nand2_1's A delay
+       table pass.
      - The nets are named in ``build/reports/designs.txt``;
        ``arc:sky130_fd_sc_hd__clkinv_8/...`` rows of ``signoff/pending``

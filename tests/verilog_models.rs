@@ -69,6 +69,13 @@ fn delay_after(changes: &[(f64, String)], at: f64, level: &str) -> f64 {
 // Icarus runs at the model's 1 ps precision, from delays written to 0.1 ps
 const TOLERANCE_PS: f64 = 1.0;
 
+fn compare(cell: &str, names: &[&str], played: &[f64], expected: &[f64]) {
+    for (k, name) in names.iter().enumerate() {
+        println!("{cell} {name}: Icarus {:.1} ps, OpenSTA {:.3} ps", played[k], expected[k]);
+        assert!((played[k] - expected[k]).abs() <= TOLERANCE_PS, "{cell} {name}: Icarus {} ps, OpenSTA {} ps", played[k], expected[k]);
+    }
+}
+
 #[test]
 fn nand3_specify_delays_play_back_as_opensta_looks_them_up() {
     let cell = model("sky130_fd_sc_hd__nand3_1");
@@ -81,10 +88,7 @@ fn nand3_specify_delays_play_back_as_opensta_looks_them_up() {
                  always @(y) $display(\"change %0.4f %b\", $realtime, y);\n  initial begin #10 a = 1; #10 a = 0; #10 $display(\"done\"); $finish; end\nendmodule\n";
     let changes = icarus(dir.path(), &cell.name, bench);
     let played = [delay_after(&changes, 10.0, "0"), delay_after(&changes, 20.0, "1")];
-    for (k, edge) in ["Y fall", "Y rise"].iter().enumerate() {
-        println!("nand3_1 A to {edge}: Icarus {:.1} ps, OpenSTA {:.3} ps", played[k], expected[k]);
-        assert!((played[k] - expected[k]).abs() <= TOLERANCE_PS, "nand3_1 A to {edge}: Icarus {} ps, OpenSTA {} ps", played[k], expected[k]);
-    }
+    compare("nand3_1", &["A to Y fall", "A to Y rise"], &played, &expected);
 }
 
 #[test]
@@ -115,10 +119,7 @@ fn ebufn_specify_delays_play_back_as_opensta_looks_them_up() {
         delay_after(&changes, 70.0, "0"),
         delay_after(&changes, 80.0, "1"),
     ];
-    for (k, (name, _)) in edges.iter().enumerate() {
-        println!("ebufn_4 {name}: Icarus {:.1} ps, OpenSTA {:.3} ps", played[k], expected[k]);
-        assert!((played[k] - expected[k]).abs() <= TOLERANCE_PS, "ebufn_4 {name}: Icarus {} ps, OpenSTA {} ps", played[k], expected[k]);
-    }
+    compare("ebufn_4", &edges.map(|(name, _)| name), &played, &expected);
 }
 
 #[test]
@@ -135,8 +136,5 @@ fn mux2i_edge_paths_play_back_as_opensta_looks_them_up() {
                  initial begin #10 s = 1; #10 s = 0; #10 a0 = 1; a1 = 0; #10 s = 1; #10 s = 0; #10 $display(\"done\"); $finish; end\nendmodule\n";
     let changes = icarus(dir.path(), &cell.name, bench);
     let played = [delay_after(&changes, 10.0, "0"), delay_after(&changes, 20.0, "1"), delay_after(&changes, 40.0, "1"), delay_after(&changes, 50.0, "0")];
-    for (k, (name, _)) in edges.iter().enumerate() {
-        println!("mux2i_1 {name}: Icarus {:.1} ps, OpenSTA {:.3} ps", played[k], expected[k]);
-        assert!((played[k] - expected[k]).abs() <= TOLERANCE_PS, "mux2i_1 {name}: Icarus {} ps, OpenSTA {} ps", played[k], expected[k]);
-    }
+    compare("mux2i_1", &edges.map(|(name, _)| name), &played, &expected);
 }

@@ -40,10 +40,9 @@ Table 1 gives the runs.
 | P9 | fa020f0 | `egwave characterise --jobs 8` of all eight cells on the settled index with a cleared `build/runs/`; a unit-test build ran beside it for about a minute at low priority |
 | CI9 | f2a4a9c | `.ci/run` in a fresh clone under `taskset -c 0,1` with `EGWAVE_JOBS=2` and an empty HOME, all eight cells on the settled index; run CI10 used cores 2 and 3 during its last 11 minutes |
 | CI10 | 2492871 | `.ci/run` in a fresh clone under `taskset -c 2,3` with `EGWAVE_JOBS=2` and an empty HOME, CI's sample of six cells, while run CI9 used cores 0 and 1 |
-| W1 | 6d37c10 | `egwave write`, then `egwave designs addsel4 path_sample path_all`, on the results of run P9 |
-| SO9 | 6d37c10 | `signoff run signoff/egwave.toml --only lock,liberty,logic,faults` on the views of run W1 |
-| U4 | c01e192 | `cargo test --release --test designs -- --nocapture` on the products of run W1 |
-| U5 | 8d3608d | `cargo test --release --test verilog_models -- --nocapture` on the products of run W1 |
+| W2 | 128e4e1 | `egwave write`, then `egwave designs addsel4 path_sample path_all`, on the results of run P9 |
+| SO10 | 128e4e1 | `signoff run signoff/egwave.toml --only lock,liberty,logic,faults` on the views of run W2 |
+| U6 | 128e4e1 | `cargo test --release --test designs --test verilog_models -- --nocapture` on the products of run W2 |
 
 ## 1. Extraction
 
@@ -260,36 +259,36 @@ The refinement steps run once, when a cell or corner is added, and CI does not r
 
 ## 8. Verilog models and test designs
 
-From commit 6d37c10 on, every run writes a Verilog model of each cell beside the Liberty, and `egwave designs` takes three test designs through the written views: the RTL adder `addsel4`, which Yosys maps, and the structural chains `path_sample` (six cells) and `path_all` (eight cells) with their RC nets. The figures below are those of the eight-cell library of run P9.
+From commit 6d37c10 on, every run writes a Verilog model of each cell beside the Liberty, and `egwave designs` takes three test designs through the written views: the RTL adder `addsel4`, which Yosys maps, and the structural chains `path_sample` (the six cells of CI's sample) and `path_all` (all eight) with their RC nets. The figures below are those of the eight-cell library of run P9, written again and taken through the designs at commit 128e4e1.
 
 ### 8.1 Sign-off with the Verilog views
 
-Table 13 gives signoff's checks that read the Verilog models (run SO9). The liberty check adds one specify item a cell, which holds each path delay within the range of its Liberty tables, and the logic check adds one item an output for the Verilog view.
+Table 13 gives signoff's checks that read the Verilog models (run SO10). The liberty check adds one specify item a cell, which holds each path delay within the range of its Liberty tables, and the logic check adds one item an output for the Verilog view.
 
-| Check | Result (SO9) |
+| Check | Result (SO10) |
 |---|---|
 | lock | pass |
 | liberty | pass, 36 of 36 items, of which 8 are specify items; the arcs left out of the Liberty are noted, and their Verilog models hold no path for them |
 | logic | pass, 18 of 18 items, 9 from the Liberty function and 9 from the Verilog models |
-| faults | pass, 1 of 1: with the two-input gates left out of the Liberty, abc stops on an assertion and `egwave designs` reports that Yosys failed to map addsel4 |
+| faults | pass, 2 of 2: with the two-input gates left out of the Liberty, abc stops on an assertion and `egwave designs` says that the library has no two-input gate; with `abc -liberty` left out of the script, it finds cells that are not in the library |
 
-Each specify delay is taken at the middle of the slew index and at four times the cell's largest input capacitance. nand3_1's paths come to 160.4 ps and 147.3 ps (A to Y, rise and fall), and mux2i_1's S to Y paths to 442.5 ps and 244.1 ps (positive unate) and 427.8 ps and 175.0 ps (negative unate).
+Each specify delay is taken at the middle of the slew index and at four times the cell's largest input capacitance. nand3_1's A to Y paths come to 160.4 ps and 147.3 ps (rise and fall). mux2i_1's S has arcs of both senses to Y, so its model holds two edge-sensitive paths: S rising gives 442.5 ps (Y rising, positive unate) and 175.0 ps (Y falling, negative unate), and S falling gives 427.8 ps and 244.1 ps.
 
 ### 8.2 Test designs
 
-Table 14 gives what each design came to (run W1). OpenSTA read every Liberty, netlist, SPEF and SDF with no warning, and `report_annotated_delay` found every arc annotated.
+Table 14 gives what each design came to (run W2). OpenSTA read every Liberty, netlist, SPEF and SDF with no warning, found the parasitics of every RC net's driver, and `report_annotated_delay` found every arc of the Liberty annotated.
 
-| Design | Instances | Cells | IOPATH entries | INTERCONNECT entries | Arcs annotated by OpenSTA |
-|---|---|---|---|---|---|
-| addsel4 | 42 | 11 clkinv_8, 21 nand2_1, 10 nand3_1 (307.80 um2) | 51 | 88 | 139 of 139 |
-| path_sample | 7 | all six of CI's sample | 12 | 15 | 28 of 28 |
-| path_all | 9 | all eight | 24 | 25 | 50 of 50 |
+| Design | Instances | Cells | IOPATH entries | INTERCONNECT entries | Arcs annotated by OpenSTA | Inputs whose arcs are left out |
+|---|---|---|---|---|---|---|
+| addsel4 | 42 | 11 clkinv_8, 21 nand2_1, 10 nand3_1 (307.80 um2) | 51 | 88 | 139 of 139 | 32 (every clkinv_8 A and nand2_1 A) |
+| path_sample | 8 | the six cells of CI's sample, nand3_1 twice | 15 | 18 | 34 of 34 | 2 (u4/A, u7/A) |
+| path_all | 10 | all eight | 27 | 28 | 56 of 56 | 3 (u4/A, u7/A, u8/C1) |
 
-abc maps the adder onto clkinv_8, nand2_1 and nand3_1 only. clkinv_8 has no arc in the Liberty (section 7.2), so OpenSTA gives a slew of zero to the 11 nets that it drives in addsel4 and to out_y in the path designs. The SDF does the same, so the IOPATH delays of the cells that these nets feed are looked up at zero input slew, below the first slew point of 10 ps. The report `build/reports/designs.txt` names these nets.
+abc maps the adder onto clkinv_8, nand2_1 and nand3_1 only, and leans on arcs that the Liberty leaves out (section 7.2): clkinv_8 has no arc, and nand2_1 none from A. OpenSTA therefore leaves 32 of the adder's 83 instance inputs untimed and gives a slew of zero to the 11 nets that clkinv_8 drives. The SDF does the same, so the IOPATH delays of the cells that these nets feed are looked up at zero input slew, below the first slew point of 10 ps. The report `build/reports/designs.txt` names these inputs and nets.
 
 ### 8.3 One-point comparisons
 
-Table 15 compares SDF values of path_sample with a second calculation (run U4). The IOPATH values are compared with OpenSTA's own `report_dcalc` on the same Liberty with no SDF, the RC nets given as lumped wire loads (`set_load` on each net) and 100 ps at the input ports. u2 is driven by u1 through net n1, so its input slew is u1's output slew. u5 is ebufn_4, whose load holds Z's own capacitance. The INTERCONNECT values are compared with the Elmore delay of net n5 worked out by hand from `path_sample.rc` and the pin capacitances of the Liberty.
+Table 15 compares SDF values of path_sample with a second calculation (run U6). The IOPATH values are compared with OpenSTA's own `report_dcalc` on the same Liberty with no SDF, the RC nets given as lumped wire loads (`set_load` on each net) and 100 ps at the input ports. u2 is driven by u1 through net n1, so its input slew is u1's output slew. u5 is ebufn_4, whose load holds Z's own capacitance, and its TE_B is driven by u10, whose rise and fall slews differ. The INTERCONNECT values are compared with a hand calculation, the Elmore delay of net n5 written out term by term in the test from the values of `path_sample.rc` and the Liberty's pin capacitances, and with OpenSTA's own wire delays from the written SPEF.
 
 | Value | SDF | Second calculation |
 |---|---|---|
@@ -297,24 +296,31 @@ Table 15 compares SDF values of path_sample with a second calculation (run U4). 
 | u2 A to Y, fall | 75.048 ps | 75.048 ps (OpenSTA) |
 | u5 (ebufn_4) A to Z, rise | 268.374 ps | 268.374 ps (OpenSTA) |
 | u5 A to Z, fall | 222.382 ps | 222.382 ps (OpenSTA) |
-| INTERCONNECT u5/Z to u7/A | 14.089 ps | 14.089 ps (hand) |
-| INTERCONNECT u5/Z to u6/A | 4.510 ps | 4.510 ps (hand), 4.510 ps (OpenSTA from the SPEF) |
+| u5 TE_B to Z, Z to 1 | 245.730 ps | 245.730 ps (OpenSTA) |
+| u5 TE_B to Z, Z to 0 | 198.453 ps | 198.453 ps (OpenSTA) |
+| u5 TE_B to Z, 0 to Z | 79.681 ps | 79.681 ps (OpenSTA) |
+| u5 TE_B to Z, 1 to Z | 26.064 ps | 26.064 ps (OpenSTA) |
+| INTERCONNECT u5/Z to u7/A | 14.089 ps | 14.089 ps (hand calculation) |
+| INTERCONNECT u5/Z to u6/A | 4.510 ps | 4.510 ps (hand calculation), 4.510 ps (OpenSTA from the SPEF) |
 | INTERCONNECT u1/X to u2/A | 1.289 ps | 1.287 ps (OpenSTA from the SPEF) |
 | INTERCONNECT u3/Y to u4/B | 3.202 ps | 3.206 ps (OpenSTA from the SPEF) |
 | wire capacitance of n5 | 16 fF in `path_sample.rc` | 0.016000 pF (OpenSTA `report_net` from the SPEF) |
 
-The OpenSTA wire delays are those of its default delay calculator on the written SPEF, along the path from in_a to out_m. They take each load pin's capacitance for the edge, where the SDF takes the mean of both edges, so they differ by up to 0.15%. The test bound is 0.1% for the IOPATH and hand values and 1% for OpenSTA's wire delays, so a factor of 2, a swapped edge, a swapped branch, a lost pin capacitance or a wrong SPEF unit fails it. With SPEF, OpenSTA reduces each RC net to an effective capacitance, so its own delays there differ from the SDF's lumped ones. The SDF is read with its own values, and the comparison is therefore made with lumped loads.
+The OpenSTA wire delays are those of its default delay calculator on the written SPEF, along the path from in_a to out_m. They take each load pin's capacitance for the edge, where the SDF takes the mean of both edges, so they differ by up to 0.15%. The test bound is 0.1% for the IOPATH values and the hand calculation and 1% for OpenSTA's wire delays, so a factor of 2, a swapped edge, a swapped branch, a lost pin capacitance or a wrong SPEF unit fails it. With SPEF, OpenSTA reduces each RC net to an effective capacitance, so its own delays there differ from the SDF's lumped ones. The SDF is read with its own values, and the comparison is therefore made with lumped loads.
 
-signoff's specify check holds each path delay inside the range of the tables of its pin pair, so a swapped rise and fall would pass it. Table 16 therefore plays the Verilog models of nand3_1 and ebufn_4 in Icarus with `-gspecify` and compares each output change with OpenSTA's `report_dcalc` of the same arc at the specify slew and load (run U5). Icarus runs at the models' 1 ps precision, so the bound is 1 ps, and every pair of edges shown differs by more than 10 ps.
+signoff's specify check holds each path delay inside the range of the tables of its pin pair, so a swapped rise and fall would pass it. Table 16 therefore plays the Verilog models of nand3_1, mux2i_1 and ebufn_4 in Icarus with `-gspecify` and compares each output change with OpenSTA's `report_dcalc` of the same arc at the specify slew and load (run U6). Icarus runs at the models' 1 ps precision, so the bound is 1 ps, and the edges of each arc differ by more than 10 ps.
 
 | Arc | Icarus | OpenSTA |
 |---|---|---|
 | nand3_1 A to Y, fall | 147 ps | 147.264 ps |
 | nand3_1 A to Y, rise | 160 ps | 160.413 ps |
+| mux2i_1 S rising, Y falling (negative unate) | 175 ps | 175.006 ps |
+| mux2i_1 S falling, Y rising (negative unate) | 428 ps | 427.838 ps |
+| mux2i_1 S rising, Y rising (positive unate) | 443 ps | 442.451 ps |
+| mux2i_1 S falling, Y falling (positive unate) | 244 ps | 244.123 ps |
 | ebufn_4 TE_B falling, Z to 0 | 189 ps | 189.248 ps |
 | ebufn_4 TE_B rising, 0 to Z | 81 ps | 81.091 ps |
 | ebufn_4 TE_B falling, Z to 1 | 207 ps | 206.833 ps |
 | ebufn_4 TE_B rising, 1 to Z | 25 ps | 25.412 ps |
 | ebufn_4 A to Z, fall | 235 ps | 235.141 ps |
 | ebufn_4 A to Z, rise | 245 ps | 245.176 ps |
-
