@@ -596,9 +596,13 @@ mod tests {
         assert!((falling.delays[1] - hand(40e-12, n2.slew.fall, n3.load.fall)).abs() < 1e-18);
         assert!(paths.iter().any(|p| p.from == "B" && p.edge.is_none()));
 
-        // the slower arc sets each output slew
+        // the slower arc sets each output slew, whatever the order of the arcs
         let expected = hand(50e-12, n2.slew.rise, n3.load.rise).max(hand(60e-12, n2.slew.fall, n3.load.rise)).max(hand(70e-12, 50e-12, n3.load.rise));
         assert!((n3.slew.rise - expected).abs() < 1e-18);
+        let mut reversed = library();
+        reversed[1].arcs.reverse();
+        let again = super::timing(&chain(), &reversed, &[], 50e-12).unwrap();
+        assert_eq!(again.net("n3").unwrap().slew, n3.slew);
     }
 
     #[test]

@@ -267,8 +267,12 @@ mod tests {
     fn the_specify_delay_is_the_table_at_the_middle_slew_and_four_input_loads() {
         let cell = nand2();
 
-        // B's rise capacitance is the largest, so the load is 10 fF, between the last two load points
+        // B's rise capacitance is the largest, so the load is 10 fF, between the last two load points;
+        // the inputs in the other order give the same
         assert!((specify_load(&cell).unwrap() - 10e-15).abs() < 1e-24);
+        let mut swapped = cell.clone();
+        swapped.inputs.reverse();
+        assert!((specify_load(&swapped).unwrap() - 10e-15).abs() < 1e-24);
         let load = 10e-15;
         let u = (load - LOADS[0]) / (LOADS[1] - LOADS[0]);
         let hand = (1.0 - u) * (1e-11 + 3e-12) + u * (1e-11 + 11e-12);
