@@ -43,6 +43,9 @@ Table 1 gives the runs.
 | W2 | 128e4e1 | `egwave write`, then `egwave designs addsel4 path_sample path_all`, on the results of run P9 |
 | SO10 | 128e4e1 | `signoff run signoff/egwave.toml --only lock,liberty,logic,faults` on the views of run W2 |
 | U6 | 128e4e1 | `cargo test --release --test designs --test verilog_models -- --nocapture` on the products of run W2 |
+| CI12 | 6d37c10 | `.ci/run` in a fresh clone under `taskset -c 0,1` with `EGWAVE_JOBS=2` and an empty HOME, CI's sample |
+| CI13 | 488f567 | the same, while run CI14 used cores 2 to 7 |
+| CI14 | 488f567 | `.ci/run` in a fresh clone under `taskset -c 2-7` with `EGWAVE_JOBS=6` and an empty HOME, beside run CI13 |
 
 ## 1. Extraction
 
@@ -193,18 +196,19 @@ Table 10 gives the time of the eight-cell run.
 | `.ci/run`, 2 cores, seven cells | 21 min 7 s, 144 tests | CI5 |
 | Characterisation of eight cells, 2 workers | 898.5 s wall, 1720.5 s process time, model loads 3%, wall/floor 1.08 | CI6 |
 | `.ci/run`, 2 cores, eight cells | 19 min 0 s, 148 tests, SIGNOFF OPEN with arcs open only under the `tool:` row | CI6 |
-
 | Characterisation of eight cells on the settled index, 2 workers | 2731.8 s wall (sessions 325.2 s), 4681.4 s process time, model loads 3%, floor 2290.6 s, wall/floor 1.19 | CI8 |
 | ngspice time of the largest jobs on the settled index, 2 workers | fa_2 one job of 1,890 points in 2235.2 s (1.18 s a point), a221oi_2 one job of 1,785 points in 1358.0 s (0.76 s a point) | CI8 |
 | Characterisation of eight cells on the settled index, 8 workers | 774.9 s wall (sessions 204.1 s), 3105.4 s process time, model loads 5%, floor 378.3 s, wall/floor 2.05; a221oi_2's two jobs, of 1,060 and 725 points, ran last (546.3 s and 379.6 s) | P9 |
 | `.ci/run`, 2 cores, eight cells on the settled index | 54 min 42 s: two release builds of 4 min 7 s and 3 min 56 s, characterisation 45 min 32 s; 182 tests; SIGNOFF OPEN with arcs open only under the `tool:` row | CI8 |
 | `.ci/run`, 2 cores, eight cells on the index of run R1, while run R2 used the other six cores | 63 min 36 s; characterisation 3226.5 s; stopped by the test of the settled index before sign-off | CI7 |
-
 | `.ci/run`, 2 cores, eight cells on the settled index | 59 min 57 s: release build 4 min 56 s, characterisation 3000.9 s (sessions 372.1 s, fa_2's one job 2447.8 s); 183 tests; SIGNOFF OPEN as in run CI8 | CI9 |
 | Characterisation of CI's sample of six cells, 2 workers | 272.1 s wall (sessions 55.9 s), 530.0 s process time, model loads 20% | CI10 |
 | `.ci/run`, 2 cores, CI's sample of six cells | 13 min 28 s; 185 tests; SIGNOFF OPEN: lock, liberty (22 of 22), logic (6 of 6) and reference (median 7.73% over 5,892 entries) pass, arcs 87 of 100 with the 13 fails ebufn_4's under the `tool:` row | CI10 |
+| `.ci/run`, 2 cores, CI's sample with the Verilog views, the test designs and one planted fault | 21 min 2 s; characterisation 313.1 s; 219 tests; SIGNOFF OPEN: liberty 28 of 28 and logic 12 of 12 with the specify and Verilog items, faults 1 of 1 in 174 s, arcs as in run CI10 | CI12 |
+| `.ci/run`, 2 cores, the same with two planted faults, while run CI14 used the other six cores | 24 min 54 s; characterisation 372 s; 229 tests; SIGNOFF OPEN as in run CI12, faults 2 of 2 in 300 s | CI13 |
+| `.ci/run`, 6 cores, the same, beside run CI13 | 12 min 16 s; characterisation 188 s; 229 tests; SIGNOFF OPEN as in run CI13, faults 2 of 2 in 128 s | CI14 |
 
-On the nine-point grid CI stayed well within its 60 minutes on two cores (CI6, on a faster boot). On the settled index, which holds 6,066 grid points against 4,455, and on the slower boot of runs C0 onwards, a CI run of all eight cells takes 54 min 42 s and 59 min 57 s (runs CI8 and CI9), at the edge of the limit; fa_2's one job alone runs 2235.2 s and 2447.8 s of it. CI therefore characterises a fixed sample of six cells, clkinv_8, nand3_1, nand2_1, buf_1, mux2i_1 and ebufn_4, and signs it off with `signoff/egwave_ci.toml` (run CI10); `tests/run_all --all` runs all eight cells and `signoff/egwave.toml`, as runs CI8 and CI9 did.
+On the nine-point grid CI stayed well within its 60 minutes on two cores (CI6, on a faster boot). On the settled index, which holds 6,066 grid points against 4,455, and on the slower boot of runs C0 onwards, a CI run of all eight cells takes 54 min 42 s and 59 min 57 s (runs CI8 and CI9), at the edge of the limit; fa_2's one job alone runs 2235.2 s and 2447.8 s of it. CI therefore characterises a fixed sample of six cells, clkinv_8, nand3_1, nand2_1, buf_1, mux2i_1 and ebufn_4, and signs it off with `signoff/egwave_ci.toml` (run CI10); `tests/run_all --all` runs all eight cells and `signoff/egwave.toml`, as runs CI8 and CI9 did. With the Verilog views, the test designs and two planted faults, each of which rebuilds the crate in a copy of the project, CI's sample takes 24 min 54 s on two cores (run CI13).
 
 ## 7. Refinement
 
