@@ -265,6 +265,19 @@ impl CellModel {
         self.name.rsplit("__").next().unwrap_or(&self.name)
     }
 
+    /// The arc between the same pins and under the same `when` with the given timing type, of the
+    /// other sense for a combinational arc; it pairs a split arc's senses and a three-state output's
+    /// enable and disable arcs
+    pub fn partner(&self, arc: &ArcModel, timing_type: TimingType) -> Option<&ArcModel> {
+        self.arcs.iter().find(|a| {
+            a.related_pin == arc.related_pin
+                && a.output == arc.output
+                && a.when == arc.when
+                && a.timing_type == timing_type
+                && (timing_type != TimingType::Combinational || a.sense != arc.sense)
+        })
+    }
+
     pub fn read(path: &std::path::Path) -> Result<Self> {
         use anyhow::Context;
         let text = std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;

@@ -336,11 +336,9 @@ pub fn timing(design: &Design, cells: &[CellModel], wires: &[RcNet], port_slew: 
                 let group = if rises { TableGroup::CellRise } else { TableGroup::CellFall };
                 lookup(cell, arc, group, input.get(input_rises(arc, rises)), load.get(rises))
             };
-            let same = |a: &ArcModel, timing_type: TimingType| a.related_pin == arc.related_pin && a.output == arc.output && a.when == arc.when && a.timing_type == timing_type;
             match arc.timing_type {
                 TimingType::Combinational => {
-                    let other = cell.arcs.iter().find(|a| same(a, TimingType::Combinational) && a.sense != arc.sense);
-                    match other {
+                    match cell.partner(arc, TimingType::Combinational) {
                         None => paths.push(IoPath { from: arc.related_pin.clone(), edge: None, to: arc.output.clone(), condition, delays: vec![delay(arc, true)?, delay(arc, false)?] }),
 
                         // Both senses: the input edge tells the arcs apart
@@ -352,17 +350,13 @@ pub fn timing(design: &Design, cells: &[CellModel], wires: &[RcNet], port_slew: 
                     }
                 }
                 TimingType::ThreeStateEnable => {
-                    let disable = cell
-                        .arcs
-                        .iter()
-                        .find(|a| same(a, TimingType::ThreeStateDisable))
-                        .with_context(|| format!("{}: the enable arc {} has no disable arc", cell.name, arc.key()))?;
+                    let disable = cell.partner(arc, TimingType::ThreeStateDisable).with_context(|| format!("{}: the enable arc {} has no disable arc", cell.name, arc.key()))?;
                     let (z1, z0) = (delay(arc, true)?, delay(arc, false)?);
                     let (zero_z, one_z) = (delay(disable, true)?, delay(disable, false)?);
                     paths.push(IoPath { from: arc.related_pin.clone(), edge: None, to: arc.output.clone(), condition, delays: vec![z1, z0, zero_z, z1, one_z, z0] });
                 }
                 TimingType::ThreeStateDisable => {
-                    if !cell.arcs.iter().any(|a| same(a, TimingType::ThreeStateEnable)) {
+                    if cell.partner(arc, TimingType::ThreeStateEnable).is_none() {
                         bail!("{}: the disable arc {} has no enable arc", cell.name, arc.key());
                     }
                 }

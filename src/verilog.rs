@@ -85,8 +85,7 @@ pub fn paths(cell: &CellModel) -> Result<Vec<PathDelay>> {
         let edges = || -> Result<(f64, f64)> { Ok((specify_delay(cell, arc, TableGroup::CellRise)?, specify_delay(cell, arc, TableGroup::CellFall)?)) };
         match arc.timing_type {
             TimingType::Combinational => {
-                let other = cell.arcs.iter().find(|a| a.timing_type == TimingType::Combinational && a.related_pin == arc.related_pin && a.output == arc.output && a.when == arc.when && a.sense != arc.sense);
-                match other {
+                match cell.partner(arc, TimingType::Combinational) {
                     None => {
                         let (rise, fall) = edges()?;
                         out.push(PathDelay { from: arc.related_pin.clone(), edge: None, to: arc.output.clone(), sense: Some(arc.sense), condition: condition(arc)?, delays: vec![rise, fall] });
@@ -106,18 +105,14 @@ pub fn paths(cell: &CellModel) -> Result<Vec<PathDelay>> {
                 }
             }
             TimingType::ThreeStateEnable => {
-                let disable = cell
-                    .arcs
-                    .iter()
-                    .find(|a| a.timing_type == TimingType::ThreeStateDisable && a.related_pin == arc.related_pin && a.output == arc.output && a.when == arc.when)
-                    .with_context(|| format!("{}: the enable arc {} has no disable arc", cell.name, arc.key()))?;
+                let disable = cell.partner(arc, TimingType::ThreeStateDisable).with_context(|| format!("{}: the enable arc {} has no disable arc", cell.name, arc.key()))?;
                 let (z1, z0) = edges()?;
                 let zero_z = specify_delay(cell, disable, TableGroup::CellRise)?;
                 let one_z = specify_delay(cell, disable, TableGroup::CellFall)?;
                 out.push(PathDelay { from: arc.related_pin.clone(), edge: None, to: arc.output.clone(), sense: None, condition: condition(arc)?, delays: vec![z1, z0, zero_z, z1, one_z, z0] });
             }
             TimingType::ThreeStateDisable => {
-                if !cell.arcs.iter().any(|a| a.timing_type == TimingType::ThreeStateEnable && a.related_pin == arc.related_pin && a.output == arc.output && a.when == arc.when) {
+                if cell.partner(arc, TimingType::ThreeStateEnable).is_none() {
                     bail!("{}: the disable arc {} has no enable arc", cell.name, arc.key());
                 }
             }
