@@ -46,6 +46,8 @@ Table 1 gives the runs.
 | CI12 | 6d37c10 | `.ci/run` in a fresh clone under `taskset -c 0,1` with `EGWAVE_JOBS=2` and an empty HOME, CI's sample |
 | CI13 | 488f567 | the same, while run CI14 used cores 2 to 7 |
 | CI14 | 488f567 | `.ci/run` in a fresh clone under `taskset -c 2-7` with `EGWAVE_JOBS=6` and an empty HOME, beside run CI13 |
+| CI15 | 97d8889 | `.ci/run` in a fresh clone under `taskset -c 0,1` with `EGWAVE_JOBS=2` and an empty HOME, CI's sample, while run ALL1 used cores 2 to 7 |
+| ALL1 | 61995a4 | `tests/run_all --all` in a fresh clone under `taskset -c 2-7` with `EGWAVE_JOBS=6`, beside run CI15 |
 
 ## 1. Extraction
 
@@ -207,6 +209,8 @@ Table 10 gives the time of the eight-cell run.
 | `.ci/run`, 2 cores, CI's sample with the Verilog views, the test designs and one planted fault | 21 min 2 s; characterisation 313.1 s; 219 tests; SIGNOFF OPEN: liberty 28 of 28 and logic 12 of 12 with the specify and Verilog items, faults 1 of 1 in 174 s, arcs as in run CI10 | CI12 |
 | `.ci/run`, 2 cores, the same with two planted faults, while run CI14 used the other six cores | 24 min 54 s; characterisation 372 s; 229 tests; SIGNOFF OPEN as in run CI12, faults 2 of 2 in 300 s | CI13 |
 | `.ci/run`, 6 cores, the same, beside run CI13 | 12 min 16 s; characterisation 188 s; 229 tests; SIGNOFF OPEN as in run CI13, faults 2 of 2 in 128 s | CI14 |
+| `.ci/run`, 2 cores, the same after a refactor that leaves the written views unchanged, while run ALL1 used the other six cores | 24 min 24 s; characterisation 378 s; 229 tests; SIGNOFF OPEN as in run CI13, faults 2 of 2 in 282 s | CI15 |
+| `tests/run_all --all`, 6 cores, all eight cells with addsel4, path_sample and path_all | 26 min 19 s; characterisation 1020 s; 229 tests; SIGNOFF OPEN: liberty 36 of 36, logic 18 of 18, reference and faults (2 of 2) pass, arcs 191 of 204 with the 13 fails ebufn_4's under the `tool:` row | ALL1 |
 
 On the nine-point grid CI stayed well within its 60 minutes on two cores (CI6, on a faster boot). On the settled index, which holds 6,066 grid points against 4,455, and on the slower boot of runs C0 onwards, a CI run of all eight cells takes 54 min 42 s and 59 min 57 s (runs CI8 and CI9), at the edge of the limit; fa_2's one job alone runs 2235.2 s and 2447.8 s of it. CI therefore characterises a fixed sample of six cells, clkinv_8, nand3_1, nand2_1, buf_1, mux2i_1 and ebufn_4, and signs it off with `signoff/egwave_ci.toml` (run CI10); `tests/run_all --all` runs all eight cells and `signoff/egwave.toml`, as runs CI8 and CI9 did. With the Verilog views, the test designs and two planted faults, each of which rebuilds the crate in a copy of the project, CI's sample takes 24 min 54 s on two cores (run CI13).
 
