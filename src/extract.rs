@@ -27,6 +27,14 @@ pub enum Extraction {
 }
 
 impl Extraction {
+    /// Suffix of the build folders of a run on these netlists
+    pub fn suffix(self) -> &'static str {
+        match self {
+            Extraction::C => "",
+            Extraction::Rc => "_rc",
+        }
+    }
+
     pub fn as_str(self) -> &'static str {
         match self {
             Extraction::C => "c",

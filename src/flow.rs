@@ -52,10 +52,7 @@ impl Settings {
     }
 
     fn suffix(&self) -> &'static str {
-        match self.extraction {
-            Extraction::C => "",
-            Extraction::Rc => "_rc",
-        }
+        self.extraction.suffix()
     }
 
     pub fn runs(&self) -> PathBuf {
@@ -1322,9 +1319,14 @@ fn cell_slews(setups: &[CellSetup], committed: &CornerIndex, grid: &Grid) -> Res
 }
 
 /// Characterises the cells; a cell whose point fails is returned with its reason, and the others go on
+/// The kit's own Liberty header at a corner, which every written view copies
+pub fn kit_header(pdk_root: &Path, corner: &str) -> Result<KitHeader> {
+    kit::read_header(&kit::kit_liberty_path(pdk_root, KIT_LIBRARY, corner)?)
+}
+
 pub fn characterise(settings: &Settings, config: &Config) -> Result<(KitHeader, Vec<CellOutcome>, Option<RunTimes>)> {
     let corner = config.corner(&settings.corner)?;
-    let header = kit::read_header(&kit::kit_liberty_path(&settings.pdk_root, KIT_LIBRARY, &corner.name)?)?;
+    let header = kit_header(&settings.pdk_root, &corner.name)?;
     header.check_corner(&corner.name, corner.vdd, corner.temp)?;
     header.check_slew_spans()?;
     let grid = &config.grid;
@@ -1464,7 +1466,7 @@ fn record_edges<'a>(arc: &Arc, state: usize, measure: &'a Measure) -> Result<Vec
 /// Simulates the midpoint of every interval of every table and plans the index that the misses ask for
 pub fn refine_step(settings: &Settings, config: &Config, run: &str) -> Result<Vec<std::result::Result<CellRefinement, String>>> {
     let corner = config.corner(&settings.corner)?;
-    let header = kit::read_header(&kit::kit_liberty_path(&settings.pdk_root, KIT_LIBRARY, &corner.name)?)?;
+    let header = kit_header(&settings.pdk_root, &corner.name)?;
     let (setups, alive) = cell_setups(settings, config)?;
     let limits = refine::Limits::default();
     let committed = CornerIndex::read(&settings.root, &corner.name)?;

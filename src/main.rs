@@ -9,7 +9,7 @@ use egwave::extract::{self, Extraction};
 use egwave::flow::{self, Settings};
 use egwave::index::CornerIndex;
 use egwave::refine::Axis;
-use egwave::kit::{self, KitHeader};
+use egwave::kit::KitHeader;
 use egwave::model::CellModel;
 use egwave::{designs, liberty, report, verilog};
 use rayon::prelude::*;
@@ -168,7 +168,7 @@ fn characterise(root: &Path, config: &Config, corner: &str, cells: Vec<String>, 
     let settings = Settings { root: root.to_path_buf(), pdk_root: pdk_root()?, corner: corner.to_string(), cells, workers, extraction };
     let (header, outcomes, times) = flow::characterise(&settings, config)?;
     let build = settings.build();
-    let suffix = suffix(extraction);
+    let suffix = extraction.suffix();
     let results_dir = build.join(format!("results{}", suffix)).join(corner);
     std::fs::create_dir_all(&results_dir)?;
 
@@ -201,18 +201,11 @@ fn characterise(root: &Path, config: &Config, corner: &str, cells: Vec<String>, 
     Ok(())
 }
 
-fn suffix(extraction: Extraction) -> &'static str {
-    match extraction {
-        Extraction::C => "",
-        Extraction::Rc => "_rc",
-    }
-}
-
 /// The written views of the characterised cells: the Liberty and one Verilog model a cell, with the
 /// arcs whose tables still miss a midpoint left out of both
 fn write_views(root: &Path, corner: &str, extraction: Extraction, header: &KitHeader, mut models: Vec<CellModel>, left_out: &[(String, String)]) -> Result<()> {
     let build = root.join("build");
-    let suffix = suffix(extraction);
+    let suffix = extraction.suffix();
 
     // Arcs whose delay or slew table still missed a midpoint when the committed index settled stay out of the
     // Liberty; every left-out table, voltage tables for the sidecar too, must be listed by name
@@ -265,21 +258,25 @@ fn write_views(root: &Path, corner: &str, extraction: Extraction, header: &KitHe
     Ok(())
 }
 
-/// Results of the named cells with the arcs left out that the Liberty leaves out, and those arcs
-fn library_models(root: &Path, corner: &str, extraction: Extraction, cells: &[String]) -> Result<(Vec<CellModel>, Vec<(String, String)>)> {
-    let results_dir = root.join("build").join(format!("results{}", suffix(extraction))).join(corner);
-    let mut models = cells
+fn read_results(root: &Path, corner: &str, extraction: Extraction, cells: &[String]) -> Result<Vec<CellModel>> {
+    let results_dir = root.join("build").join(format!("results{}", extraction.suffix())).join(corner);
+    cells
         .iter()
         .map(|cell| CellModel::read(&results_dir.join(format!("{}.json", cell))).with_context(|| format!("no results of {}; characterise it first", cell)))
-        .collect::<Result<Vec<_>>>()?;
-    let before: Vec<(String, String)> = models.iter().flat_map(|m| m.arcs.iter().map(|a| (m.name.clone(), a.key()))).collect();
-    egwave::index::leave_out(&mut models, &CornerIndex::read(root, corner)?)?;
-    let removed = before.into_iter().filter(|(cell, key)| !models.iter().any(|m| &m.name == cell && m.arcs.iter().any(|a| &a.key() == key))).collect();
+        .collect()
+}
+
+/// Results of the named cells with the arcs left out that the Liberty leaves out, and those arcs
+fn library_models(root: &Path, corner: &str, extraction: Extraction, cells: &[String]) -> Result<(Vec<CellModel>, Vec<(String, String)>)> {
+    let mut models = read_results(root, corner, extraction, cells)?;
+    let committed = CornerIndex::read(root, corner)?;
+    egwave::index::leave_out(&mut models, &committed)?;
+    let removed = models.iter().filter_map(|m| committed.cell(&m.name)).flat_map(|entry| entry.left_out_arcs().into_iter().map(move |arc| (entry.name.clone(), arc))).collect();
     Ok((models, removed))
 }
 
 fn designs(root: &Path, corner: &str, cells: &[String], names: &[String]) -> Result<()> {
-    let header = kit::read_header(&kit::kit_liberty_path(&pdk_root()?, flow::KIT_LIBRARY, corner)?)?;
+    let header = flow::kit_header(&pdk_root()?, corner)?;
     let (models, left_out) = library_models(root, corner, Extraction::C, cells)?;
     let liberty = root.join("build/lib").join(corner).join(format!("egwave_{}.lib", corner));
     if !liberty.exists() {
@@ -303,13 +300,8 @@ fn designs(root: &Path, corner: &str, cells: &[String], names: &[String]) -> Res
 
 /// Liberty and Verilog again from build/results, with no simulation
 fn write_again(root: &Path, corner: &str, extraction: Extraction, cells: &[String]) -> Result<()> {
-    let header = kit::read_header(&kit::kit_liberty_path(&pdk_root()?, flow::KIT_LIBRARY, corner)?)?;
-    let results_dir = root.join("build").join(format!("results{}", suffix(extraction))).join(corner);
-    let models = cells
-        .iter()
-        .map(|cell| CellModel::read(&results_dir.join(format!("{}.json", cell))).with_context(|| format!("no results of {}; characterise it first", cell)))
-        .collect::<Result<Vec<_>>>()?;
-    write_views(root, corner, extraction, &header, models, &[])
+    let header = flow::kit_header(&pdk_root()?, corner)?;
+    write_views(root, corner, extraction, &header, read_results(root, corner, extraction, cells)?, &[])
 }
 
 fn list(values: &[f64], scale: f64) -> String {
