@@ -337,9 +337,14 @@ impl Arc {
 
 /// An arc's name in results, refinement reports, the committed index and pending rows
 pub fn arc_key(related_pin: &str, output: &str, sense: Sense, timing_type: TimingType) -> String {
+    liberty_arc_key(related_pin, output, sense.liberty(), timing_type.liberty())
+}
+
+/// The same key from the Liberty names of sense and timing type, as a reader of a written file has them
+pub fn liberty_arc_key(related_pin: &str, output: &str, timing_sense: &str, timing_type: &str) -> String {
     match timing_type {
-        TimingType::Combinational => format!("{}-{}-{}", related_pin, output, sense.liberty()),
-        other => format!("{}-{}-{}-{}", related_pin, output, sense.liberty(), other.liberty()),
+        "combinational" => format!("{}-{}-{}", related_pin, output, timing_sense),
+        other => format!("{}-{}-{}-{}", related_pin, output, timing_sense, other),
     }
 }
 

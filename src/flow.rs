@@ -150,8 +150,9 @@ fn edge_in_window(
     })
 }
 
-// The waveform and its two windows, one for each edge of the related pin
-fn read_point(path: &Path, header: &KitHeader, point: &PointSpec) -> Result<(Waveform, [(f64, f64); 2])> {
+/// The waveform and its two windows, one for each edge of the related pin: the first from the start of
+/// the rising ramp, the second from the start of the falling ramp, each to the start of the next
+pub fn read_point(path: &Path, header: &KitHeader, point: &PointSpec) -> Result<(Waveform, [(f64, f64); 2])> {
     let wave = Waveform::read(path)?;
     let full = full_swing(header, point.slew);
     let stop = stop_time(header, point);
@@ -189,10 +190,15 @@ pub fn measure_point(path: &Path, header: &KitHeader, vdd: f64, arc: &Arc, point
 
 // The related pin's first edge turns a three-state driver off when it moves to this level
 fn disabling_level(arc: &Arc) -> Result<bool> {
-    match arc.timing_type {
-        TimingType::ThreeStateEnable => Ok(arc.sense == Sense::NegativeUnate),
-        TimingType::ThreeStateDisable => Ok(arc.sense == Sense::PositiveUnate),
-        TimingType::Combinational => bail!("arc {} does not switch a three-state driver", arc.key()),
+    disables_high(arc.timing_type, arc.sense).with_context(|| format!("arc {}", arc.key()))
+}
+
+/// True when a three-state arc's related pin turns the driver off at its high level
+pub fn disables_high(timing_type: TimingType, sense: Sense) -> Result<bool> {
+    match timing_type {
+        TimingType::ThreeStateEnable => Ok(sense == Sense::NegativeUnate),
+        TimingType::ThreeStateDisable => Ok(sense == Sense::PositiveUnate),
+        TimingType::Combinational => bail!("a combinational arc does not switch a three-state driver"),
     }
 }
 

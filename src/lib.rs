@@ -21,6 +21,7 @@ pub mod refine;
 pub mod report;
 pub mod sdf;
 pub mod session;
+pub mod sidecar;
 pub mod spef;
 pub mod spice;
 pub mod sta;

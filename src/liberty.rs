@@ -76,7 +76,7 @@ fn write_table(out: &mut String, group: TableGroup, template: &str, table: &Tabl
     Ok(())
 }
 
-fn write_arc(out: &mut String, arc: &ArcModel, templates: &[Template], header: &KitHeader) -> Result<()> {
+fn write_arc(out: &mut String, cell: &CellModel, arc: &ArcModel, templates: &[Template], header: &KitHeader, extra: &Extra) -> Result<()> {
     let _ = writeln!(out, "            timing () {{");
     let _ = writeln!(out, "                related_pin : \"{}\";", arc.related_pin);
     let _ = writeln!(out, "                timing_sense : \"{}\";", arc.sense.liberty());
@@ -103,15 +103,26 @@ fn write_arc(out: &mut String, arc: &ArcModel, templates: &[Template], header: &
             let _ = writeln!(out, "                }}");
         }
     }
+    out.push_str(&extra(cell, arc)?);
     let _ = writeln!(out, "            }}");
     Ok(())
 }
 
+/// Text that a writer adds at the end of a timing group, after the tables
+pub type Extra<'a> = dyn Fn(&CellModel, &ArcModel) -> Result<String> + 'a;
+
 /// The whole library text: the kit header's units, thresholds and conditions, then one group a cell
 pub fn write_library(name: &str, header: &KitHeader, cells: &[CellModel]) -> Result<String> {
+    let comment = format!("{}: written by egwave from ngspice runs of Magic-extracted netlists; do not edit", name);
+    write_library_with(name, &comment, header, cells, "", &|_, _| Ok(String::new()))
+}
+
+/// The library text with a comment of the writer's own, `defines` after the header's attributes and
+/// `extra` at the end of every timing group; the sidecar writer adds its waveforms so
+pub fn write_library_with(name: &str, comment: &str, header: &KitHeader, cells: &[CellModel], defines: &str, extra: &Extra) -> Result<String> {
     let cap = header.capacitive_load_unit_farads;
     let mut out = String::new();
-    let _ = writeln!(out, "/* {}: written by egwave from ngspice runs of Magic-extracted netlists; do not edit */", name);
+    let _ = writeln!(out, "/* {} */", comment);
     let _ = writeln!(out, "library (\"{}\") {{", name);
     let _ = writeln!(out, "    technology (\"cmos\");");
     let _ = writeln!(out, "    delay_model : \"{}\";", header.delay_model);
@@ -155,6 +166,7 @@ pub fn write_library(name: &str, header: &KitHeader, cells: &[CellModel]) -> Res
             None => bail!("the kit header has no voltage_map for {}, which every cell's pg_pin names", pin),
         }
     }
+    out.push_str(defines);
 
     // Templates
     let cell_templates: Vec<Vec<Template>> = cells.iter().map(templates).collect();
@@ -209,7 +221,7 @@ pub fn write_library(name: &str, header: &KitHeader, cells: &[CellModel]) -> Res
             let _ = writeln!(out, "            related_ground_pin : \"VGND\";");
             let _ = writeln!(out, "            related_power_pin : \"VPWR\";");
             for arc in cell.arcs.iter().filter(|a| a.output == output.name) {
-                write_arc(&mut out, arc, templates, header)?;
+                write_arc(&mut out, cell, arc, templates, header, extra)?;
             }
             let _ = writeln!(out, "        }}");
         }

@@ -11,7 +11,7 @@ use egwave::index::CornerIndex;
 use egwave::refine::Axis;
 use egwave::kit::KitHeader;
 use egwave::model::CellModel;
-use egwave::{designs, liberty, report, verilog};
+use egwave::{designs, liberty, report, sidecar, verilog};
 use rayon::prelude::*;
 use std::path::{Path, PathBuf};
 use std::time::Instant;
@@ -48,7 +48,8 @@ enum Command {
         /// cells by full or short name; default the characterise list of config/cells.toml
         cells: Vec<String>,
     },
-    /// Write the Liberty and Verilog views again from the results of an earlier characterisation
+    /// Write the Liberty, Verilog and sidecar views again from the results and waveforms of an earlier
+    /// characterisation
     Write {
         #[arg(long, default_value = "tt_025C_1v80")]
         corner: String,
@@ -196,16 +197,30 @@ fn characterise(root: &Path, config: &Config, corner: &str, cells: Vec<String>, 
     };
     eprintln!("{}", timing);
     std::fs::write(reports.join("run_time.txt"), format!("{} {}: {}\n", corner, cell_list, timing))?;
-    write_views(root, corner, extraction, &header, models, &left_out)?;
+    write_views(root, config, corner, extraction, &header, models, &left_out)?;
     eprintln!("characterised {} in {:.0} s", corner, start.elapsed().as_secs_f64());
     Ok(())
 }
 
-/// The written views of the characterised cells: the Liberty and one Verilog model a cell, with the
-/// arcs whose tables still miss a midpoint left out of both
-fn write_views(root: &Path, corner: &str, extraction: Extraction, header: &KitHeader, mut models: Vec<CellModel>, left_out: &[(String, String)]) -> Result<()> {
+/// The written views of the characterised cells: the Liberty, one Verilog model a cell and the waveform
+/// sidecar, with the arcs whose tables still miss a midpoint left out of all three, and an edge whose
+/// voltage table misses left out of the sidecar
+fn write_views(root: &Path, config: &Config, corner: &str, extraction: Extraction, header: &KitHeader, mut models: Vec<CellModel>, left_out: &[(String, String)]) -> Result<()> {
     let build = root.join("build");
     let suffix = extraction.suffix();
+
+    // Waveforms of every characterised arc, read from the grid points' files before any arc is left out,
+    // since the point records name arcs by their place
+    let vdd = config.corner(corner)?.vdd;
+    let band = config.grid.settle_tolerance * vdd;
+    let runs = build.join(format!("runs{}", suffix)).join(corner);
+    let mut waves = models
+        .iter()
+        .map(|model| {
+            let arcs = sidecar::cell_waves(model, &runs.join(model.short_name()), header, vdd, band).with_context(|| format!("waveforms of {}", model.name))?;
+            Ok(sidecar::CellWaves { cell: model.name.clone(), arcs })
+        })
+        .collect::<Result<Vec<_>>>()?;
 
     // Arcs whose delay or slew table still missed a midpoint when the committed index settled stay out of the
     // Liberty; every left-out table, voltage tables for the sidecar too, must be listed by name
@@ -224,14 +239,40 @@ fn write_views(root: &Path, corner: &str, extraction: Extraction, header: &KitHe
     for (key, _) in &left_tables {
         eprintln!("left out {} after a midpoint miss", key);
     }
+    let voltage_misses: Vec<(String, String)> = committed
+        .cells
+        .iter()
+        .flat_map(|entry| entry.left_out.iter().filter(|m| !m.in_liberty()).map(move |m| (entry.name.clone(), m.table.clone())))
+        .collect();
+    for cell in waves.iter_mut() {
+        let kept: Vec<String> = models.iter().filter(|m| m.name == cell.cell).flat_map(|m| m.arcs.iter().map(|a| a.key())).collect();
+        cell.arcs.retain(|arc| kept.contains(&arc.arc));
+    }
+    let left_edges = sidecar::leave_out_edges(&mut waves, &voltage_misses)?;
 
     // Liberty
     let name = format!("egwave_{}", corner);
     let lib_dir = build.join(format!("lib{}", suffix)).join(corner);
     std::fs::create_dir_all(&lib_dir)?;
     let lib_path = lib_dir.join(format!("{}.lib", name));
-    std::fs::write(&lib_path, liberty::write_library(&name, header, &models)?)?;
+    let liberty_text = liberty::write_library(&name, header, &models)?;
+    std::fs::write(&lib_path, &liberty_text)?;
     eprintln!("wrote {} with {} cells", lib_path.display(), models.len());
+
+    // Sidecar, read back at once: every arc that it holds must read
+    let sidecar_name = format!("{}_ecsm", name);
+    let sidecar_path = lib_dir.join(format!("{}.ecsm.lib", name));
+    let sidecar_text = sidecar::write(&sidecar_name, header, &models, &waves)?;
+    let unread: Vec<String> = sidecar::read(&sidecar_text)?
+        .arcs
+        .iter()
+        .filter_map(|arc| arc.sets.as_ref().err().map(|e| format!("{} {}: {}", arc.cell, arc.key(), e)))
+        .collect();
+    if !unread.is_empty() {
+        bail!("the written sidecar does not read back:\n{}", unread.join("\n"));
+    }
+    std::fs::write(&sidecar_path, &sidecar_text)?;
+    eprintln!("wrote {} ({:.2} times the Liberty's size)", sidecar_path.display(), sidecar_text.len() as f64 / liberty_text.len() as f64);
 
     // Verilog
     let verilog_dir = build.join(format!("verilog{}", suffix));
@@ -250,6 +291,7 @@ fn write_views(root: &Path, corner: &str, extraction: Extraction, header: &KitHe
     let mut unlisted = report::write_left_out(&reports.join("left_out.txt"), corner, left_out, &pending)?;
     let keys: Vec<String> = left_tables.iter().map(|(key, _)| key.clone()).collect();
     unlisted.extend(report::unlisted_by_name(&pending, &keys));
+    std::fs::write(reports.join("sidecar.txt"), sidecar::report(corner, sidecar_text.len(), liberty_text.len(), &waves, vdd, &left_edges))?;
     let tables_text: String = left_tables.iter().map(|(key, reason)| format!("{}  {}\n", key, reason)).collect();
     std::fs::write(reports.join("left_out_tables.txt"), format!("# tables left out at {} after a midpoint miss (config/index/)\n{}", corner, tables_text))?;
     if !unlisted.is_empty() {
@@ -299,9 +341,9 @@ fn designs(root: &Path, corner: &str, cells: &[String], names: &[String]) -> Res
 }
 
 /// Liberty and Verilog again from build/results, with no simulation
-fn write_again(root: &Path, corner: &str, extraction: Extraction, cells: &[String]) -> Result<()> {
+fn write_again(root: &Path, config: &Config, corner: &str, extraction: Extraction, cells: &[String]) -> Result<()> {
     let header = flow::kit_header(&pdk_root()?, corner)?;
-    write_views(root, corner, extraction, &header, read_results(root, corner, extraction, cells)?, &[])
+    write_views(root, config, corner, extraction, &header, read_results(root, corner, extraction, cells)?, &[])
 }
 
 fn list(values: &[f64], scale: f64) -> String {
@@ -407,7 +449,7 @@ fn main() -> Result<()> {
         Command::Write { corner, extraction, sample, cells } => {
             let default = if sample { &config.cells.ci_sample } else { &config.cells.characterise };
             let cells = full_names(&config, &cells, default)?;
-            write_again(&root, &corner, extraction.into(), &cells)
+            write_again(&root, &config, &corner, extraction.into(), &cells)
         }
         Command::Designs { corner, sample, designs: names } => {
             let cells = if sample { &config.cells.ci_sample } else { &config.cells.characterise };

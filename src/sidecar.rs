@@ -1,0 +1,1295 @@
+// ---------------------------------------------------------------------------
+// sidecar.rs  ECSM-style waveform sidecar: the points of each recorded output edge in absolute volts,
+// their writer in Liberty group syntax, a reader and interpolation between grid points
+// ---------------------------------------------------------------------------
+
+use std::collections::BTreeMap;
+use std::fmt::Write;
+use std::path::Path;
+
+use anyhow::{anyhow, bail, ensure, Context, Result};
+use rayon::prelude::*;
+
+use crate::arcs::{Sense, TimingType};
+use crate::flow;
+use crate::kit::KitHeader;
+use crate::liberty;
+use crate::measure::{self, Edge};
+use crate::model::{ArcModel, CellModel, Measure, PointKind, TableGroup};
+use crate::table::Table2;
+
+/// Fractions of the transition from start to final voltage at which a voltage point stands
+pub const FRACTIONS: [f64; 13] = [0.02, 0.05, 0.10, 0.20, 0.30, 0.40, 0.50, 0.60, 0.70, 0.80, 0.90, 0.95, 0.98];
+
+/// A recorded waveform's start voltage and extremes must equal the measurement's within this (V); both
+/// come from the same samples by the same function, so only a wrong window or point differs
+const SAME_AS_MEASURED: f64 = 1e-9;
+
+/// A written swing may differ from the highest less the lowest point by this much (V)
+pub const SWING_TOLERANCE: f64 = 1e-3;
+
+/// A fraction point read back must lie on its level within this (V); the file prints 1e-7 V
+const LEVEL_TOLERANCE: f64 = 1e-6;
+
+// ---------------------------------------------------------------------------
+// One output edge
+// ---------------------------------------------------------------------------
+
+/// Time (s, from the input's threshold crossing) and absolute voltage (V)
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Point {
+    pub time: f64,
+    pub voltage: f64,
+}
+
+/// The points of one output edge at one slew and load
+#[derive(Clone, Debug, PartialEq)]
+pub struct WavePoints {
+    pub edge: Edge,
+    /// start voltage at the start of the input ramp
+    pub start: Point,
+    /// one point at each of FRACTIONS, at its first crossing in the direction of travel
+    pub fractions: Vec<Point>,
+    pub lowest: Point,
+    pub highest: Point,
+    /// final voltage at the time the output has settled within the settle band
+    pub settled: Point,
+}
+
+/// Interpolated crossing of `level` between two samples
+fn between(a: (f64, f64), b: (f64, f64), level: f64) -> f64 {
+    a.0 + (level - a.1) / (b.1 - a.1) * (b.0 - a.0)
+}
+
+impl WavePoints {
+    /// The points of the output edge in the window [from, to] of a recorded waveform, whose rail is
+    /// `target` (V). Times count from `reference`, the input's threshold crossing. The output must end
+    /// within `band` (V) of its rail, as the measurement requires, and has settled from the time that it
+    /// stays within `band` of its final voltage.
+    #[allow(clippy::too_many_arguments)]
+    pub fn from_samples(time: &[f64], v: &[f64], from: f64, to: f64, reference: f64, edge: Edge, target: f64, band: f64) -> Result<Self> {
+        ensure!(band.is_finite() && band > 0.0, "settle band {band} V is not positive");
+        let shape = measure::extremes(time, v, from, to)?;
+        let (start, end) = (shape.start, shape.final_value);
+        let travel = end - start;
+        let rises = travel > 0.0;
+        ensure!(
+            travel != 0.0 && rises == (edge == Edge::Rise),
+            "the output moves from {start:.4} V to {end:.4} V, which is not a {edge} edge"
+        );
+        let last = FRACTIONS[FRACTIONS.len() - 1];
+        let last_level = start + last * (target - start);
+        ensure!(
+            (end - last_level) * (target - start) >= 0.0,
+            "the {edge} output ends at {end:.4} V and never reaches its {}% point ({last_level:.4} V) toward {target:.4} V",
+            last * 100.0
+        );
+        ensure!((end - target).abs() <= band, "the {edge} output ends at {end:.4} V, not within {band:.4} V of {target:.4} V: it has not settled");
+        let mut fractions = Vec::with_capacity(FRACTIONS.len());
+        for f in FRACTIONS {
+            let level = start + f * travel;
+            let t = measure::crossing(time, v, level, edge, from)
+                .filter(|&t| t <= to)
+                .ok_or_else(|| anyhow!("the {edge} output never reaches its {}% point ({level:.4} V) by {to:e} s", f * 100.0))?;
+            fractions.push(Point { time: t - reference, voltage: level });
+        }
+
+        // The last sample outside the band, then the crossing into it
+        let k0 = time.partition_point(|&t| t <= from);
+        let k1 = time.partition_point(|&t| t < to).max(k0);
+        let samples: Vec<(f64, f64)> = std::iter::once((from, start)).chain((k0..k1).map(|k| (time[k], v[k]))).chain(std::iter::once((to, end))).collect();
+        let last_out = samples.iter().rposition(|&(_, value)| (value - end).abs() > band).context("the output starts within its settle band")?;
+        let (a, b) = (samples[last_out], samples[last_out + 1]);
+        let edge_of_band = if a.1 > end { end + band } else { end - band };
+        let settle = between(a, b, edge_of_band);
+
+        let at = |t: f64, voltage: f64| Point { time: t - reference, voltage };
+        Ok(WavePoints {
+            edge,
+            start: at(from, start),
+            fractions,
+            lowest: at(shape.lowest_time, shape.lowest),
+            highest: at(shape.highest_time, shape.highest),
+            settled: at(settle, end),
+        })
+    }
+
+    pub fn swing(&self) -> f64 {
+        self.highest.voltage - self.lowest.voltage
+    }
+
+    fn roles(&self) -> Vec<Point> {
+        let mut all = vec![self.start];
+        all.extend(&self.fractions);
+        all.extend([self.lowest, self.highest, self.settled]);
+        all
+    }
+
+    fn from_roles(edge: Edge, roles: &[Point]) -> Self {
+        let n = FRACTIONS.len();
+        WavePoints { edge, start: roles[0], fractions: roles[1..=n].to_vec(), lowest: roles[n + 1], highest: roles[n + 2], settled: roles[n + 3] }
+    }
+
+    /// Every point once, in time order; a point that stands at the same time and voltage as another
+    /// (an extreme at the start of the window) is one point. Two points at one time with different
+    /// voltages, or out of order, fail.
+    pub fn points(&self) -> Result<Vec<Point>> {
+        let mut all = self.roles();
+        all.sort_by(|a, b| a.time.total_cmp(&b.time));
+        all.dedup_by(|b, a| a.time == b.time && a.voltage == b.voltage);
+        for (k, p) in all.iter().enumerate() {
+            ensure!(p.time.is_finite() && p.voltage.is_finite(), "point {k} is not finite: {p:?}");
+            if k > 0 {
+                ensure!(p.time > all[k - 1].time, "two points stand at {:e} s with {:.6} V and {:.6} V", p.time, all[k - 1].voltage, p.voltage);
+            }
+        }
+        Ok(all)
+    }
+}
+
+// ---------------------------------------------------------------------------
+// One edge over the table's grid, and interpolation
+// ---------------------------------------------------------------------------
+
+/// The waveforms of one arc's output edge at every slew (s) and load (F) of its table
+#[derive(Clone, Debug, PartialEq)]
+pub struct WaveSet {
+    pub edge: Edge,
+    pub slews: Vec<f64>,
+    pub loads: Vec<f64>,
+    /// waves[i][j] at slews[i] and loads[j]
+    pub waves: Vec<Vec<WavePoints>>,
+}
+
+impl WaveSet {
+    /// The waveform at any slew and load: each point's time and voltage are interpolated on its own
+    /// through the `table` module (bilinear inside, carried on linearly outside), extremes included
+    pub fn at(&self, slew: f64, load: f64) -> Result<WavePoints> {
+        let roles: Vec<Vec<Vec<Point>>> = self.waves.iter().map(|row| row.iter().map(|w| w.roles()).collect()).collect();
+        let count = roles[0][0].len();
+        let mut out = Vec::with_capacity(count);
+        for r in 0..count {
+            let grid = |pick: fn(&Point) -> f64| -> Result<f64> {
+                let values = roles.iter().map(|row| row.iter().map(|w| pick(&w[r])).collect()).collect();
+                Ok(Table2::new(self.slews.clone(), self.loads.clone(), values)?.lookup(slew, load))
+            };
+            out.push(Point { time: grid(|p| p.time)?, voltage: grid(|p| p.voltage)? });
+        }
+        Ok(WavePoints::from_roles(self.edge, &out))
+    }
+}
+
+/// The output edges of one arc: rise then fall, either left out after a midpoint miss of its voltages
+#[derive(Clone, Debug, PartialEq)]
+pub struct ArcWaves {
+    pub arc: String,
+    pub sets: Vec<WaveSet>,
+}
+
+fn output_edge(input: Edge, sense: Sense) -> Edge {
+    match (input, sense) {
+        (e, Sense::PositiveUnate) => e,
+        (Edge::Rise, Sense::NegativeUnate) => Edge::Fall,
+        (Edge::Fall, Sense::NegativeUnate) => Edge::Rise,
+    }
+}
+
+fn threshold(header: &KitHeader, edge: Edge) -> f64 {
+    match edge {
+        Edge::Rise => header.input_threshold_pct_rise / 100.0,
+        Edge::Fall => header.input_threshold_pct_fall / 100.0,
+    }
+}
+
+// An output edge of a point with its input edge and its window
+type RecordedEdge = (Edge, Edge, (f64, f64));
+
+// A grid entry that a point's waveform fills: arc, edge (0 rise, 1 fall), slew entry, load entry
+type Entry = (usize, usize, usize, usize);
+
+// The recorded output edges of one grid point, each with its input edge and window
+fn point_edges(arc: &ArcModel, kind: PointKind, windows: [(f64, f64); 2], enabled_edge: Option<Edge>) -> Result<Vec<RecordedEdge>> {
+    match kind {
+        PointKind::Edges => Ok(vec![(output_edge(Edge::Rise, arc.sense), Edge::Rise, windows[0]), (output_edge(Edge::Fall, arc.sense), Edge::Fall, windows[1])]),
+        PointKind::Enable => {
+            let input = if flow::disables_high(arc.timing_type, arc.sense)? { Edge::Fall } else { Edge::Rise };
+            Ok(vec![(enabled_edge.context("an enable point without its output edge")?, input, windows[0])])
+        }
+        other => bail!("a {:?} point has no output waveform", other),
+    }
+}
+
+/// The waveforms of every arc of a cell at the side state that its Liberty tables hold, read from the
+/// grid points' waveform files under `runs` (build/runs/CORNER/CELL). `model` holds every arc that was
+/// characterised, since point records name arcs by their place. A three_state_disable arc has no output
+/// waveform (its output is held at mid-supply) and gets none.
+pub fn cell_waves(model: &CellModel, runs: &Path, header: &KitHeader, vdd: f64, band: f64) -> Result<Vec<ArcWaves>> {
+    // The record of each grid entry, by arc, edge (0 rise, 1 fall) and entry
+    let mut wanted: BTreeMap<usize, Vec<Entry>> = BTreeMap::new();
+    for (a, arc) in model.arcs.iter().enumerate() {
+        if arc.timing_type == TimingType::ThreeStateDisable {
+            continue;
+        }
+        for (k, slowest) in [&arc.slowest_rise, &arc.slowest_fall].into_iter().enumerate() {
+            for (i, row) in slowest.iter().enumerate() {
+                for (j, &state) in row.iter().enumerate() {
+                    let found: Vec<usize> = model
+                        .points
+                        .iter()
+                        .enumerate()
+                        .filter(|(_, r)| r.spec.arc == a && r.spec.state == state && r.spec.entry == Some((i, j)) && matches!(r.spec.kind, PointKind::Edges | PointKind::Enable))
+                        .map(|(n, _)| n)
+                        .collect();
+                    ensure!(found.len() == 1, "{} {}: {} grid points at entry ({i}, {j}) of side state {state}, one expected", model.name, arc.key(), found.len());
+                    wanted.entry(found[0]).or_default().push((a, k, i, j));
+                }
+            }
+        }
+    }
+
+    // Each waveform file read once
+    let computed: Vec<Result<Vec<(Entry, WavePoints)>>> = wanted
+        .par_iter()
+        .map(|(&n, uses)| {
+            let record = &model.points[n];
+            let arc = &model.arcs[record.spec.arc];
+            let path = runs.join(&record.job).join(flow::point_file(record.spec.id));
+            let (wave, windows) = flow::read_point(&path, header, &record.spec).with_context(|| format!("waveform {}", path.display()))?;
+            let input = wave.column(&format!("v({})", arc.related_pin.to_ascii_lowercase()))?;
+            let output = wave.column(&format!("v({})", arc.output.to_ascii_lowercase()))?;
+            let enabled_edge = uses.first().map(|u| if u.1 == 0 { Edge::Rise } else { Edge::Fall });
+            let mut found = Vec::new();
+            for (out_edge, in_edge, (from, to)) in point_edges(arc, record.spec.kind, windows, enabled_edge)? {
+                let reference = measure::crossing(&wave.time, input, threshold(header, in_edge) * vdd, in_edge, from)
+                    .filter(|&t| t < to)
+                    .with_context(|| format!("{}: the input makes no {in_edge} threshold crossing in its window", path.display()))?;
+                let target = if out_edge == Edge::Rise { vdd } else { 0.0 };
+                let points = WavePoints::from_samples(&wave.time, output, from, to, reference, out_edge, target, band).with_context(|| format!("{}", path.display()))?;
+                let measured = match (&record.measure, out_edge) {
+                    (Measure::Edges(m), Edge::Rise) => m.by_output().0,
+                    (Measure::Edges(m), Edge::Fall) => m.by_output().1,
+                    (Measure::Enable(m), _) => m,
+                    (other, _) => bail!("{}: a grid point of {} holds {:?}", path.display(), arc.key(), other),
+                };
+                let pairs = [
+                    ("start voltage", points.start.voltage, measured.start_voltage),
+                    ("final voltage", points.settled.voltage, measured.final_voltage),
+                    ("lowest voltage", points.lowest.voltage, measured.min_voltage),
+                    ("highest voltage", points.highest.voltage, measured.max_voltage),
+                    ("lowest time", points.lowest.time + reference, measured.min_time),
+                    ("highest time", points.highest.time + reference, measured.max_time),
+                ];
+                for (what, ours, recorded) in pairs {
+                    ensure!((ours - recorded).abs() <= SAME_AS_MEASURED.max(1e-9 * recorded.abs()), "{}: {what} {ours:e} differs from the recorded {recorded:e}", path.display());
+                }
+                found.push((out_edge, points));
+            }
+            let mut out = Vec::new();
+            for &(a, k, i, j) in uses {
+                let edge = if k == 0 { Edge::Rise } else { Edge::Fall };
+                let points = found.iter().find(|(e, _)| *e == edge).map(|(_, p)| p.clone()).with_context(|| format!("{}: no {edge} output edge", path.display()))?;
+                out.push(((a, k, i, j), points));
+            }
+            Ok(out)
+        })
+        .collect();
+
+    let mut grids: BTreeMap<(usize, usize), Vec<Vec<Option<WavePoints>>>> = BTreeMap::new();
+    for result in computed {
+        for ((a, k, i, j), points) in result.with_context(|| format!("sidecar of {}", model.name))? {
+            let arc = &model.arcs[a];
+            let (n1, n2) = (arc.slowest_rise.len(), arc.slowest_rise[0].len());
+            grids.entry((a, k)).or_insert_with(|| vec![vec![None; n2]; n1])[i][j] = Some(points);
+        }
+    }
+    let mut out = Vec::new();
+    for (a, arc) in model.arcs.iter().enumerate() {
+        if arc.timing_type == TimingType::ThreeStateDisable {
+            continue;
+        }
+        let table = arc.table(TableGroup::CellRise).with_context(|| format!("{} {} has no cell_rise table", model.name, arc.key()))?;
+        let mut sets = Vec::new();
+        for (k, edge) in [Edge::Rise, Edge::Fall].into_iter().enumerate() {
+            let grid = grids.remove(&(a, k)).with_context(|| format!("{} {}: no {edge} waveforms", model.name, arc.key()))?;
+            let waves = grid.into_iter().map(|row| row.into_iter().collect::<Option<Vec<_>>>()).collect::<Option<Vec<_>>>().context("a grid entry has no waveform")?;
+            sets.push(WaveSet { edge, slews: table.table.index_1.clone(), loads: table.table.index_2.clone(), waves });
+        }
+        out.push(ArcWaves { arc: arc.key(), sets });
+    }
+    Ok(out)
+}
+
+/// The waveforms of one cell
+#[derive(Clone, Debug, PartialEq)]
+pub struct CellWaves {
+    pub cell: String,
+    pub arcs: Vec<ArcWaves>,
+}
+
+/// Takes out each edge whose voltage table (`ARC/FIGURE_EDGE`, as the committed index names it) missed a
+/// midpoint, and returns the edges taken out as (cell, arc, edge)
+pub fn leave_out_edges(cells: &mut [CellWaves], misses: &[(String, String)]) -> Result<Vec<(String, String, Edge)>> {
+    let mut out = Vec::new();
+    for (cell, table) in misses {
+        let (arc, figure) = table.rsplit_once('/').with_context(|| format!("table name {table} has no arc"))?;
+        let edge = match figure.rsplit('_').next() {
+            Some("rise") => Edge::Rise,
+            Some("fall") => Edge::Fall,
+            _ => bail!("table name {table} ends in no edge"),
+        };
+        let Some(waves) = cells.iter_mut().find(|c| &c.cell == cell) else { continue };
+        if let Some(found) = waves.arcs.iter_mut().find(|a| a.arc == arc) {
+            let before = found.sets.len();
+            found.sets.retain(|s| s.edge != edge);
+            if found.sets.len() < before {
+                out.push((cell.clone(), arc.to_string(), edge));
+            }
+        }
+    }
+    Ok(out)
+}
+
+// ---------------------------------------------------------------------------
+// Writer
+// ---------------------------------------------------------------------------
+
+/// Attributes of our own in each ecsm_waveform, each with its Liberty `define`
+pub const OWN_ATTRIBUTES: [&str; 8] = ["start_voltage", "final_voltage", "min_voltage", "max_voltage", "swing", "min_voltage_time", "max_voltage_time", "settle_time"];
+
+fn edge_name(edge: Edge) -> &'static str {
+    match edge {
+        Edge::Rise => "rise",
+        Edge::Fall => "fall",
+    }
+}
+
+fn volts(value: f64, unit: f64) -> String {
+    format!("{:.7}", value / unit)
+}
+
+fn times(value: f64, unit: f64) -> String {
+    format!("{:.8}", value / unit)
+}
+
+fn write_set(out: &mut String, set: &WaveSet, header: &KitHeader) -> Result<()> {
+    let (t, v, c) = (header.time_unit_seconds, header.voltage_unit_volts, header.capacitive_load_unit_farads);
+    let _ = writeln!(out, "                ecsm_waveform_set (\"{}\") {{", edge_name(set.edge));
+    for (i, row) in set.waves.iter().enumerate() {
+        for (j, w) in row.iter().enumerate() {
+            let points = w.points().with_context(|| format!("{} waveform at {:e} s, {:e} F", set.edge, set.slews[i], set.loads[j]))?;
+            let _ = writeln!(out, "                    ecsm_waveform () {{");
+            let _ = writeln!(out, "                        index_1 (\"{:.10}\");", set.slews[i] / t);
+            let _ = writeln!(out, "                        index_2 (\"{:.10}\");", set.loads[j] / c);
+            for (name, value) in [("start_voltage", w.start.voltage), ("final_voltage", w.settled.voltage), ("min_voltage", w.lowest.voltage), ("max_voltage", w.highest.voltage), ("swing", w.swing())] {
+                let _ = writeln!(out, "                        {} : {};", name, volts(value, v));
+            }
+            for (name, value) in [("min_voltage_time", w.lowest.time), ("max_voltage_time", w.highest.time), ("settle_time", w.settled.time)] {
+                let _ = writeln!(out, "                        {} : {};", name, times(value, t));
+            }
+            let list = |f: &dyn Fn(&Point) -> String| points.iter().map(f).collect::<Vec<_>>().join(", ");
+            let _ = writeln!(out, "                        index_3 (\"{}\");", list(&|p| volts(p.voltage, v)));
+            let _ = writeln!(out, "                        values (\"{}\");", list(&|p| times(p.time, t)));
+            let _ = writeln!(out, "                    }}");
+        }
+    }
+    let _ = writeln!(out, "                }}");
+    Ok(())
+}
+
+/// The sidecar text: the Liberty of `models` (the same header, cells, pins and tables, written by the
+/// same code, because OpenSTA warns on a timing group without a table) with an `ecsm_waveform_set` for
+/// each output edge in every timing group that has waveforms
+pub fn write(name: &str, header: &KitHeader, models: &[CellModel], waves: &[CellWaves]) -> Result<String> {
+    let comment = format!(
+        "{name}: written by egwave from ngspice runs of Magic-extracted netlists; do not edit.\n   \
+         ECSM-style sidecar: the NLDM Liberty of the same run, with one ecsm_waveform_set an output edge in each\n   \
+         timing group and one ecsm_waveform a grid point (index_1 input_net_transition, index_2\n   \
+         total_output_net_capacitance), at the side state that the tables hold. index_3 holds absolute voltages\n   \
+         and values their times from the input's threshold crossing, in time order: the start voltage at the\n   \
+         start of the input ramp; the first crossings of {} percent\n   \
+         of the transition from start to final voltage; the lowest and highest samples (at min_voltage_time and\n   \
+         max_voltage_time); the final voltage at settle_time. A point at the time and voltage of another is\n   \
+         written once. A three_state_disable arc holds its output at mid-supply and has no waveform.",
+        FRACTIONS.iter().map(|f| format!("{}", f * 100.0)).collect::<Vec<_>>().join(", ")
+    );
+    let mut defines = String::new();
+    for attribute in OWN_ATTRIBUTES {
+        let _ = writeln!(defines, "    define (\"{attribute}\", \"ecsm_waveform\", \"float\");");
+    }
+    let _ = writeln!(defines, "    define_group (\"ecsm_waveform_set\", \"timing\");");
+    let _ = writeln!(defines, "    define_group (\"ecsm_waveform\", \"ecsm_waveform_set\");");
+    let extra = |cell: &CellModel, arc: &ArcModel| -> Result<String> {
+        let mut out = String::new();
+        if arc.timing_type == TimingType::ThreeStateDisable {
+            return Ok(out);
+        }
+        let found = waves
+            .iter()
+            .find(|c| c.cell == cell.name)
+            .and_then(|c| c.arcs.iter().find(|a| a.arc == arc.key()))
+            .with_context(|| format!("no waveforms of {} {}", cell.name, arc.key()))?;
+        for set in &found.sets {
+            write_set(&mut out, set, header).with_context(|| format!("{} {}", cell.name, arc.key()))?;
+        }
+        Ok(out)
+    };
+    liberty::write_library_with(name, &comment, header, models, &defines, &extra)
+}
+
+// ---------------------------------------------------------------------------
+// Liberty group syntax
+// ---------------------------------------------------------------------------
+
+/// A statement of Liberty group syntax, with its line
+#[derive(Clone, Debug, PartialEq)]
+pub enum Statement {
+    Simple { name: String, value: String, line: usize },
+    Complex { name: String, args: Vec<String>, line: usize },
+    Group { name: String, args: Vec<String>, body: Vec<Statement>, line: usize },
+}
+
+#[derive(Clone, Debug, PartialEq)]
+enum Token {
+    Word(String),
+    Text(String),
+    Mark(char),
+}
+
+fn tokens(text: &str) -> Result<Vec<(Token, usize)>> {
+    let mut out = Vec::new();
+    let chars: Vec<char> = text.chars().collect();
+    let (mut k, mut line) = (0, 1);
+    while k < chars.len() {
+        let c = chars[k];
+        if c == '\n' {
+            line += 1;
+            k += 1;
+        } else if c.is_whitespace() || (c == '\\' && chars.get(k + 1) == Some(&'\n')) {
+            k += 1;
+        } else if c == '/' && chars.get(k + 1) == Some(&'*') {
+            let start = line;
+            k += 2;
+            loop {
+                ensure!(k + 1 < chars.len(), "line {start}: a comment is not closed");
+                if chars[k] == '\n' {
+                    line += 1;
+                }
+                if chars[k] == '*' && chars[k + 1] == '/' {
+                    k += 2;
+                    break;
+                }
+                k += 1;
+            }
+        } else if c == '"' {
+            let start = line;
+            let mut value = String::new();
+            k += 1;
+            loop {
+                ensure!(k < chars.len(), "line {start}: a string is not closed");
+                match chars[k] {
+                    '"' => break,
+                    '\\' if chars.get(k + 1) == Some(&'\n') => {
+                        line += 1;
+                        k += 1;
+                    }
+                    '\n' => {
+                        line += 1;
+                        value.push('\n');
+                    }
+                    other => value.push(other),
+                }
+                k += 1;
+            }
+            k += 1;
+            out.push((Token::Text(value), start));
+        } else if "(){}:;,".contains(c) {
+            out.push((Token::Mark(c), line));
+            k += 1;
+        } else {
+            let begin = k;
+            while k < chars.len() && !chars[k].is_whitespace() && !"(){}:;,\"".contains(chars[k]) {
+                k += 1;
+            }
+            out.push((Token::Word(chars[begin..k].iter().collect()), line));
+        }
+    }
+    Ok(out)
+}
+
+struct Parser {
+    tokens: Vec<(Token, usize)>,
+    at: usize,
+}
+
+impl Parser {
+    fn line(&self) -> usize {
+        self.tokens.get(self.at).or(self.tokens.last()).map(|t| t.1).unwrap_or(0)
+    }
+
+    fn next(&mut self) -> Result<Token> {
+        let token = self.tokens.get(self.at).map(|t| t.0.clone()).ok_or_else(|| anyhow!("the text ends inside a statement"))?;
+        self.at += 1;
+        Ok(token)
+    }
+
+    fn peek(&self) -> Option<&Token> {
+        self.tokens.get(self.at).map(|t| &t.0)
+    }
+
+    fn expect(&mut self, mark: char) -> Result<()> {
+        let line = self.line();
+        match self.next()? {
+            Token::Mark(m) if m == mark => Ok(()),
+            other => bail!("line {line}: `{mark}` expected, found {other:?}"),
+        }
+    }
+
+    fn value(&mut self) -> Result<String> {
+        let line = self.line();
+        match self.next()? {
+            Token::Word(w) | Token::Text(w) => Ok(w),
+            other => bail!("line {line}: a value expected, found {other:?}"),
+        }
+    }
+
+    fn statements(&mut self, inside: bool) -> Result<Vec<Statement>> {
+        let mut out = Vec::new();
+        loop {
+            match self.peek() {
+                None if inside => bail!("line {}: a group is not closed", self.line()),
+                None => return Ok(out),
+                Some(Token::Mark('}')) if inside => {
+                    self.at += 1;
+                    return Ok(out);
+                }
+                _ => out.push(self.statement()?),
+            }
+        }
+    }
+
+    fn statement(&mut self) -> Result<Statement> {
+        let line = self.line();
+        let name = match self.next()? {
+            Token::Word(w) => w,
+            other => bail!("line {line}: a name expected, found {other:?}"),
+        };
+        match self.next()? {
+            Token::Mark(':') => {
+                let value = self.value()?;
+                self.expect(';')?;
+                Ok(Statement::Simple { name, value, line })
+            }
+            Token::Mark('(') => {
+                let mut args = Vec::new();
+                if self.peek() != Some(&Token::Mark(')')) {
+                    loop {
+                        args.push(self.value()?);
+                        match self.next()? {
+                            Token::Mark(',') => continue,
+                            Token::Mark(')') => break,
+                            other => bail!("line {}: `,` or `)` expected, found {other:?}", self.line()),
+                        }
+                    }
+                } else {
+                    self.at += 1;
+                }
+                match self.next()? {
+                    Token::Mark(';') => Ok(Statement::Complex { name, args, line }),
+                    Token::Mark('{') => {
+                        let body = self.statements(true)?;
+                        if self.peek() == Some(&Token::Mark(';')) {
+                            self.at += 1;
+                        }
+                        Ok(Statement::Group { name, args, body, line })
+                    }
+                    other => bail!("line {line}: `;` or `{{` expected after {name}(...), found {other:?}"),
+                }
+            }
+            other => bail!("line {line}: `:` or `(` expected after {name}, found {other:?}"),
+        }
+    }
+}
+
+/// Statements of a text in Liberty group syntax; any syntax error fails the whole text
+pub fn parse(text: &str) -> Result<Vec<Statement>> {
+    let mut parser = Parser { tokens: tokens(text)?, at: 0 };
+    parser.statements(false)
+}
+
+fn groups<'a>(body: &'a [Statement], wanted: &'a str) -> impl Iterator<Item = (&'a [String], &'a [Statement], usize)> + 'a {
+    body.iter().filter_map(move |s| match s {
+        Statement::Group { name, args, body, line } if name == wanted => Some((args.as_slice(), body.as_slice(), *line)),
+        _ => None,
+    })
+}
+
+fn simple<'a>(body: &'a [Statement], wanted: &str) -> Result<Option<&'a str>> {
+    let found: Vec<&str> = body
+        .iter()
+        .filter_map(|s| match s {
+            Statement::Simple { name, value, .. } if name == wanted => Some(value.as_str()),
+            _ => None,
+        })
+        .collect();
+    ensure!(found.len() <= 1, "{wanted} is written {} times", found.len());
+    Ok(found.first().copied())
+}
+
+fn complex<'a>(body: &'a [Statement], wanted: &str) -> Result<&'a [String]> {
+    let found: Vec<&[String]> = body
+        .iter()
+        .filter_map(|s| match s {
+            Statement::Complex { name, args, .. } if name == wanted => Some(args.as_slice()),
+            _ => None,
+        })
+        .collect();
+    ensure!(found.len() == 1, "{wanted} is written {} times, once expected", found.len());
+    Ok(found[0])
+}
+
+fn number(text: &str, what: &str) -> Result<f64> {
+    let value: f64 = text.trim().parse().map_err(|_| anyhow!("{what} {text:?} is not a number"))?;
+    ensure!(value.is_finite(), "{what} {text:?} is not finite");
+    Ok(value)
+}
+
+fn numbers(args: &[String], what: &str) -> Result<Vec<f64>> {
+    ensure!(args.len() == 1, "{what} holds {} strings, one expected", args.len());
+    args[0].split(',').map(|v| number(v, what)).collect()
+}
+
+fn required(body: &[Statement], name: &str) -> Result<f64> {
+    number(simple(body, name)?.with_context(|| format!("{name} is missing"))?, name)
+}
+
+/// Size of a unit such as "1ns", "1V" or (1, "pf") in SI units
+fn unit(text: &str, units: &[(&str, f64)]) -> Result<f64> {
+    let text = text.trim();
+    let split = text.find(|c: char| c.is_ascii_alphabetic()).with_context(|| format!("unit {text:?} has no name"))?;
+    let (count, name) = text.split_at(split);
+    let count = if count.trim().is_empty() { 1.0 } else { number(count, "unit")? };
+    let size = units.iter().find(|(n, _)| n.eq_ignore_ascii_case(name)).map(|(_, s)| *s).with_context(|| format!("unknown unit {name:?}"))?;
+    Ok(count * size)
+}
+
+const TIME_UNITS: [(&str, f64); 6] = [("s", 1.0), ("ms", 1e-3), ("us", 1e-6), ("ns", 1e-9), ("ps", 1e-12), ("fs", 1e-15)];
+const VOLTAGE_UNITS: [(&str, f64); 2] = [("V", 1.0), ("mV", 1e-3)];
+const CAPACITANCE_UNITS: [(&str, f64); 4] = [("nf", 1e-9), ("pf", 1e-12), ("ff", 1e-15), ("af", 1e-18)];
+
+// ---------------------------------------------------------------------------
+// Reader
+// ---------------------------------------------------------------------------
+
+/// One timing group of a sidecar with its waveform sets, or the reason that they could not be read
+#[derive(Clone, Debug)]
+pub struct ReadArc {
+    pub cell: String,
+    pub output: String,
+    pub related_pin: String,
+    pub timing_sense: String,
+    pub timing_type: String,
+    pub when: Option<String>,
+    pub sets: std::result::Result<Vec<WaveSet>, String>,
+}
+
+impl ReadArc {
+    /// The arc's name in results and pending rows
+    pub fn key(&self) -> String {
+        crate::arcs::liberty_arc_key(&self.related_pin, &self.output, &self.timing_sense, &self.timing_type)
+    }
+}
+
+#[derive(Clone, Debug)]
+pub struct Sidecar {
+    pub name: String,
+    pub arcs: Vec<ReadArc>,
+}
+
+struct Units {
+    time: f64,
+    voltage: f64,
+    capacitance: f64,
+}
+
+fn read_waveform(body: &[Statement], edge: Edge, u: &Units) -> Result<(f64, f64, WavePoints)> {
+    let slew = numbers(complex(body, "index_1")?, "index_1")?;
+    let load = numbers(complex(body, "index_2")?, "index_2")?;
+    ensure!(slew.len() == 1 && load.len() == 1, "index_1 and index_2 must hold one value each");
+    let volts: Vec<f64> = numbers(complex(body, "index_3")?, "index_3")?.iter().map(|v| v * u.voltage).collect();
+    let times: Vec<f64> = numbers(complex(body, "values")?, "values")?.iter().map(|t| t * u.time).collect();
+    ensure!(volts.len() == times.len(), "index_3 holds {} voltages but values {} times", volts.len(), times.len());
+    ensure!(!times.is_empty(), "the waveform has no point");
+    for k in 1..times.len() {
+        ensure!(times[k] > times[k - 1], "times do not increase: {:e} s follows {:e} s", times[k] / u.time, times[k - 1] / u.time);
+    }
+    let attribute = |name: &str, scale: f64| required(body, name).map(|v| v * scale);
+    let start = attribute("start_voltage", u.voltage)?;
+    let end = attribute("final_voltage", u.voltage)?;
+    let (low, high, swing) = (attribute("min_voltage", u.voltage)?, attribute("max_voltage", u.voltage)?, attribute("swing", u.voltage)?);
+    let (low_time, high_time, settle_time) = (attribute("min_voltage_time", u.time)?, attribute("max_voltage_time", u.time)?, attribute("settle_time", u.time)?);
+
+    let points: Vec<Point> = times.iter().zip(&volts).map(|(&time, &voltage)| Point { time, voltage }).collect();
+    let same = |a: f64, b: f64, scale: f64| (a - b).abs() <= 1e-9 * scale.max(a.abs());
+    let at_time = |t: f64, what: &str| -> Result<Point> {
+        points.iter().copied().find(|p| same(p.time, t, u.time)).with_context(|| format!("no point stands at the {what} ({:e} s)", t))
+    };
+    let first = points[0];
+    ensure!((first.voltage - start).abs() <= LEVEL_TOLERANCE, "the first point ({:.6} V) is not the start voltage {:.6} V", first.voltage, start);
+    let (lowest, highest, settled) = (at_time(low_time, "min_voltage_time")?, at_time(high_time, "max_voltage_time")?, at_time(settle_time, "settle_time")?);
+    for (what, point, value) in [("min_voltage", lowest, low), ("max_voltage", highest, high), ("final_voltage", settled, end)] {
+        ensure!((point.voltage - value).abs() <= LEVEL_TOLERANCE, "the point at its time holds {:.6} V, not the {what} {:.6} V", point.voltage, value);
+    }
+    let (least, most) = points.iter().fold((f64::INFINITY, f64::NEG_INFINITY), |(l, h), p| (l.min(p.voltage), h.max(p.voltage)));
+    ensure!((least - low).abs() <= LEVEL_TOLERANCE && (most - high).abs() <= LEVEL_TOLERANCE, "the points run from {least:.6} V to {most:.6} V, not from min_voltage {low:.6} V to max_voltage {high:.6} V");
+    ensure!((swing - (most - least)).abs() <= SWING_TOLERANCE, "swing {swing:.6} V differs from the points' {:.6} V by more than {} mV", most - least, SWING_TOLERANCE * 1e3);
+
+    // The fraction points are the others, in time order, each on its level
+    let roles = [first.time, lowest.time, highest.time, settled.time];
+    let rest: Vec<Point> = points.iter().skip(1).copied().filter(|p| !roles.iter().any(|&t| same(p.time, t, u.time))).collect();
+    ensure!(rest.len() == FRACTIONS.len(), "{} fraction points, {} expected", rest.len(), FRACTIONS.len());
+    for (p, f) in rest.iter().zip(FRACTIONS) {
+        let level = start + f * (end - start);
+        ensure!((p.voltage - level).abs() <= LEVEL_TOLERANCE, "the {}% point holds {:.6} V, not {:.6} V", f * 100.0, p.voltage, level);
+    }
+    let waves = WavePoints { edge, start: first, fractions: rest, lowest, highest, settled };
+    Ok((slew[0] * u.time, load[0] * u.capacitance, waves))
+}
+
+fn read_set(args: &[String], body: &[Statement], u: &Units) -> Result<WaveSet> {
+    let edge = match args {
+        [name] if name == "rise" => Edge::Rise,
+        [name] if name == "fall" => Edge::Fall,
+        other => bail!("ecsm_waveform_set {other:?} names no edge"),
+    };
+    let mut found = Vec::new();
+    for (_, wave, line) in groups(body, "ecsm_waveform") {
+        found.push(read_waveform(wave, edge, u).with_context(|| format!("{} ecsm_waveform at line {line}", edge_name(edge)))?);
+    }
+    let axis = |pick: fn(&(f64, f64, WavePoints)) -> f64| {
+        let mut values: Vec<f64> = found.iter().map(pick).collect();
+        values.sort_by(f64::total_cmp);
+        values.dedup();
+        values
+    };
+    let (slews, loads) = (axis(|w| w.0), axis(|w| w.1));
+    ensure!(!found.is_empty() && found.len() == slews.len() * loads.len(), "{} waveforms do not fill a grid of {} slews and {} loads", found.len(), slews.len(), loads.len());
+    let mut waves: Vec<Vec<Option<WavePoints>>> = vec![vec![None; loads.len()]; slews.len()];
+    for (slew, load, w) in found {
+        let (i, j) = (slews.iter().position(|&s| s == slew).unwrap(), loads.iter().position(|&c| c == load).unwrap());
+        ensure!(waves[i][j].is_none(), "two waveforms at {slew:e} s, {load:e} F");
+        waves[i][j] = Some(w);
+    }
+    let waves = waves.into_iter().map(|row| row.into_iter().map(|w| w.unwrap()).collect()).collect();
+    Ok(WaveSet { edge, slews, loads, waves })
+}
+
+fn read_timing(body: &[Statement], u: &Units) -> Result<Vec<WaveSet>> {
+    let mut sets = Vec::new();
+    for (args, set, line) in groups(body, "ecsm_waveform_set") {
+        let read = read_set(args, set, u).with_context(|| format!("ecsm_waveform_set at line {line}"))?;
+        ensure!(!sets.iter().any(|s: &WaveSet| s.edge == read.edge), "two {} sets", edge_name(read.edge));
+        sets.push(read);
+    }
+    Ok(sets)
+}
+
+/// Reads a sidecar. A syntax error or a header without units fails the read; a garbled waveform fails
+/// its timing group only, which keeps the reason, and the others are read.
+pub fn read(text: &str) -> Result<Sidecar> {
+    let top = parse(text)?;
+    let (args, library, _) = groups(&top, "library").next().context("no library group")?;
+    ensure!(groups(&top, "library").count() == 1, "more than one library group");
+    let name = args.first().cloned().unwrap_or_default();
+    let capacitance = complex(library, "capacitive_load_unit")?;
+    ensure!(capacitance.len() == 2, "capacitive_load_unit holds {} values, two expected", capacitance.len());
+    let u = Units {
+        time: unit(simple(library, "time_unit")?.context("time_unit is missing")?, &TIME_UNITS)?,
+        voltage: unit(simple(library, "voltage_unit")?.context("voltage_unit is missing")?, &VOLTAGE_UNITS)?,
+        capacitance: number(&capacitance[0], "capacitive_load_unit")? * unit(&capacitance[1], &CAPACITANCE_UNITS)?,
+    };
+    let mut arcs = Vec::new();
+    for (cell_args, cell, _) in groups(library, "cell") {
+        let cell_name = cell_args.first().cloned().unwrap_or_default();
+        for (pin_args, pin, _) in groups(cell, "pin") {
+            for (_, timing, line) in groups(pin, "timing") {
+                let text = |name: &str| simple(timing, name).map(|v| v.map(str::to_string));
+                let arc = ReadArc {
+                    cell: cell_name.clone(),
+                    output: pin_args.first().cloned().unwrap_or_default(),
+                    related_pin: text("related_pin")?.with_context(|| format!("line {line}: a timing group without related_pin"))?,
+                    timing_sense: text("timing_sense")?.with_context(|| format!("line {line}: a timing group without timing_sense"))?,
+                    timing_type: text("timing_type")?.unwrap_or_else(|| "combinational".into()),
+                    when: text("when")?,
+                    sets: read_timing(timing, &u).map_err(|e| format!("{:#}", e)),
+                };
+                arcs.push(arc);
+            }
+        }
+    }
+    Ok(Sidecar { name, arcs })
+}
+
+// ---------------------------------------------------------------------------
+// Report
+// ---------------------------------------------------------------------------
+
+/// The report of a written sidecar: its size against the Liberty's, and for each cell and edge the
+/// largest excursion above the supply and below ground with the slew and load where it stands
+pub fn report(corner: &str, sidecar_bytes: usize, liberty_bytes: usize, waves: &[CellWaves], vdd: f64, left_out: &[(String, String, Edge)]) -> String {
+    let mut out = format!("# ECSM-style sidecar at {corner}, written by egwave from the run's waveforms\n");
+    let _ = writeln!(
+        out,
+        "size: sidecar {} bytes, Liberty {} bytes, {:.2} times the Liberty",
+        sidecar_bytes,
+        liberty_bytes,
+        sidecar_bytes as f64 / liberty_bytes.max(1) as f64
+    );
+    let _ = writeln!(out, "# cell edge: the largest overshoot above VDD and undershoot below ground, each with its arc, slew (ns) and load (pF)");
+    for cell in waves {
+        for edge in [Edge::Rise, Edge::Fall] {
+            let mut above: Option<(f64, &str, f64, f64)> = None;
+            let mut below: Option<(f64, &str, f64, f64)> = None;
+            let mut count = 0;
+            for arc in &cell.arcs {
+                for set in arc.sets.iter().filter(|s| s.edge == edge) {
+                    for (i, row) in set.waves.iter().enumerate() {
+                        for (j, w) in row.iter().enumerate() {
+                            count += 1;
+                            let over = w.highest.voltage - vdd;
+                            let under = -w.lowest.voltage;
+                            if above.is_none_or(|a| over > a.0) {
+                                above = Some((over, &arc.arc, set.slews[i], set.loads[j]));
+                            }
+                            if below.is_none_or(|b| under > b.0) {
+                                below = Some((under, &arc.arc, set.slews[i], set.loads[j]));
+                            }
+                        }
+                    }
+                }
+            }
+            let describe = |found: Option<(f64, &str, f64, f64)>| match found {
+                Some((mv, arc, slew, load)) => format!("{:.1} mV ({arc}, {:.5} ns, {:.5} pF)", mv * 1e3, slew * 1e9, load * 1e12),
+                None => "none".into(),
+            };
+            let _ = writeln!(out, "{} {}: {} waveforms; above VDD {}; below ground {}", cell.cell, edge_name(edge), count, describe(above), describe(below));
+        }
+    }
+    for (cell, arc, edge) in left_out {
+        let _ = writeln!(out, "left out: {cell} {arc} {} (its voltage table missed a midpoint)", edge_name(*edge));
+    }
+    out
+}
+
+// ---------------------------------------------------------------------------
+// Tests
+// ---------------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::arcs::{Sense, TimingType};
+    use crate::model::{InputModel, OutputModel, Quantity, TableModel, Variable};
+
+    const PS: f64 = 1e-12;
+    const VDD: f64 = 1.8;
+    const BAND: f64 = 0.018;
+
+    fn header() -> KitHeader {
+        crate::kit::read_header(&Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/kit/header.lib")).unwrap()
+    }
+
+    // Samples of a waveform given as (ps, V) corners, with every corner a sample
+    fn samples(corners: &[(f64, f64)]) -> (Vec<f64>, Vec<f64>) {
+        (corners.iter().map(|c| c.0 * PS).collect(), corners.iter().map(|c| c.1).collect())
+    }
+
+    fn close(a: f64, b: f64, tolerance: f64) -> bool {
+        (a - b).abs() <= tolerance
+    }
+
+    // Equal to rounding: 1e-18 s and 1e-12 V
+    fn at(p: Point, ps: f64, volts: f64) -> bool {
+        close(p.time, ps * PS, 1e-18) && close(p.voltage, volts, 1e-12)
+    }
+
+    // A falling output that first rises above the supply, undershoots ground after its edge, and
+    // settles; the input crosses its threshold at 15 ps
+    const FALLING: [(f64, f64); 8] = [(0.0, 1.8), (10.0, 2.0), (20.0, 1.8), (30.0, 0.9), (40.0, 0.0), (50.0, -0.1), (60.0, 0.0), (100.0, 0.0)];
+
+    #[test]
+    fn falling_points_are_the_hand_crossings() {
+        let (t, v) = samples(&FALLING);
+        let w = WavePoints::from_samples(&t, &v, 0.0, 100.0 * PS, 15.0 * PS, Edge::Fall, 0.0, BAND).unwrap();
+
+        // Levels from 1.8 V to 0 V: 2% at 1.764 V lies 0.4 of the way from 20 to 30 ps, 50% at 0.9 V on the
+        // 30 ps sample, 98% at 0.036 V 0.96 of the way from 30 to 40 ps
+        let expected = [(0, 20.4, 1.764), (6, 30.0, 0.9), (12, 39.6, 0.036)];
+        for (k, ps, volts) in expected {
+            let p = w.fractions[k];
+            assert!(close(p.time, (ps - 15.0) * PS, 1e-18) && close(p.voltage, volts, 1e-12), "{}%: {p:?}", FRACTIONS[k] * 100.0);
+        }
+        assert!(at(w.start, -15.0, 1.8), "{:?}", w.start);
+        assert!(at(w.highest, -5.0, 2.0), "{:?}", w.highest);
+        assert!(at(w.lowest, 35.0, -0.1), "{:?}", w.lowest);
+
+        // Last sample outside 18 mV of 0 V is -0.1 V at 50 ps; -0.018 V lies 0.82 of the way to 60 ps
+        assert!(close(w.settled.time, (58.2 - 15.0) * PS, 1e-18) && w.settled.voltage == 0.0, "{:?}", w.settled);
+        assert!(close(w.swing(), 2.1, 1e-12));
+
+        // start, bump, 13 crossings, undershoot, settle, in time order
+        let points = w.points().unwrap();
+        assert_eq!(points.len(), 17);
+        assert_eq!(points[1], w.highest);
+        assert_eq!(points[15], w.lowest);
+        assert_eq!(points[16], w.settled);
+        assert!(points.windows(2).all(|p| p[1].time > p[0].time));
+    }
+
+    #[test]
+    fn rising_points_keep_the_dip_below_ground_first() {
+        let corners: Vec<(f64, f64)> = FALLING.iter().map(|&(t, v)| (t, VDD - v)).collect();
+        let (t, v) = samples(&corners);
+        let w = WavePoints::from_samples(&t, &v, 0.0, 100.0 * PS, 15.0 * PS, Edge::Rise, VDD, BAND).unwrap();
+        assert!(at(w.lowest, -5.0, -0.2), "{:?}", w.lowest);
+        assert!(at(w.highest, 35.0, 1.9), "{:?}", w.highest);
+        assert!(close(w.fractions[0].time, 5.4 * PS, 1e-18) && close(w.fractions[0].voltage, 0.036, 1e-12));
+        let points = w.points().unwrap();
+        assert_eq!(points[0], w.start);
+        assert_eq!(points[1], w.lowest);
+    }
+
+    #[test]
+    fn an_extreme_at_the_start_is_one_point() {
+        // no bump: the highest sample is the start itself
+        let (t, v) = samples(&[(0.0, 1.8), (20.0, 1.8), (30.0, 0.9), (40.0, 0.0), (100.0, 0.0)]);
+        let w = WavePoints::from_samples(&t, &v, 0.0, 100.0 * PS, 15.0 * PS, Edge::Fall, 0.0, BAND).unwrap();
+        assert_eq!(w.highest, w.start);
+        let points = w.points().unwrap();
+        assert_eq!(points.len(), 16, "{points:?}");
+        assert_eq!(points[0], w.start);
+
+        // the lowest stands on the last sample, after the settle time
+        assert_eq!(points[15], w.lowest);
+        assert!(w.lowest.time > w.settled.time);
+    }
+
+    #[test]
+    fn the_deeper_dip_and_the_higher_bump_win_in_either_order() {
+        for (first, second) in [(-0.1, -0.2), (-0.2, -0.1)] {
+            let (t, v) = samples(&[(0.0, 1.8), (20.0, 1.8), (30.0, 0.9), (40.0, 0.0), (50.0, first), (60.0, 0.0), (70.0, second), (80.0, 0.0), (100.0, 0.0)]);
+            let w = WavePoints::from_samples(&t, &v, 0.0, 100.0 * PS, 15.0 * PS, Edge::Fall, 0.0, BAND).unwrap();
+            let when = if first < second { 50.0 } else { 70.0 };
+            assert!(at(w.lowest, when - 15.0, first.min(second)), "{:?}", w.lowest);
+        }
+        for (first, second) in [(2.0, 2.1), (2.1, 2.0)] {
+            let (t, v) = samples(&[(0.0, 1.8), (5.0, first), (8.0, 1.8), (10.0, second), (20.0, 1.8), (30.0, 0.9), (40.0, 0.0), (100.0, 0.0)]);
+            let w = WavePoints::from_samples(&t, &v, 0.0, 100.0 * PS, 15.0 * PS, Edge::Fall, 0.0, BAND).unwrap();
+            let when = if first > second { 5.0 } else { 10.0 };
+            assert!(at(w.highest, when - 15.0, first.max(second)), "{:?}", w.highest);
+        }
+    }
+
+    #[test]
+    fn an_output_short_of_its_rail_fails() {
+        // ends at 97% of the way to VDD: the 98% point is never reached
+        let (t, v) = samples(&[(0.0, 0.0), (20.0, 0.0), (40.0, 0.97 * VDD), (100.0, 0.97 * VDD)]);
+        let error = WavePoints::from_samples(&t, &v, 0.0, 100.0 * PS, 15.0 * PS, Edge::Rise, VDD, BAND).unwrap_err().to_string();
+        assert!(error.contains("never reaches its 98% point"), "{error}");
+
+        // past 98% but outside the settle band, and just inside it
+        let end = VDD - BAND - 1e-4;
+        let (t, v) = samples(&[(0.0, 0.0), (20.0, 0.0), (40.0, end), (100.0, end)]);
+        let error = WavePoints::from_samples(&t, &v, 0.0, 100.0 * PS, 15.0 * PS, Edge::Rise, VDD, BAND).unwrap_err().to_string();
+        assert!(error.contains("has not settled"), "{error}");
+        let end = VDD - BAND + 1e-4;
+        let (t, v) = samples(&[(0.0, 0.0), (20.0, 0.0), (40.0, end), (100.0, end)]);
+        assert!(WavePoints::from_samples(&t, &v, 0.0, 100.0 * PS, 15.0 * PS, Edge::Rise, VDD, BAND).is_ok());
+
+        // an output that moves the wrong way, and a window outside the samples
+        let (t, v) = samples(&FALLING);
+        assert!(WavePoints::from_samples(&t, &v, 0.0, 100.0 * PS, 15.0 * PS, Edge::Rise, VDD, BAND).is_err());
+        assert!(WavePoints::from_samples(&t, &v, 0.0, 200.0 * PS, 15.0 * PS, Edge::Fall, 0.0, BAND).is_err());
+    }
+
+    // A valid waveform whose every time and voltage moves with (a, b), so that the corners of a table
+    // built from it all differ
+    fn wave(edge: Edge, a: f64, b: f64) -> WavePoints {
+        let (start, end, beyond) = match edge {
+            Edge::Rise => (0.001 * a, VDD - 0.001 * b, -0.1 - 0.01 * a * b),
+            Edge::Fall => (VDD - 0.001 * a, 0.001 * b, VDD + 0.1 + 0.01 * a * b),
+        };
+        let t = |x: f64| (x + 2.0 * a + 3.0 * b + 0.5 * a * b) * PS;
+        let fractions = FRACTIONS.iter().enumerate().map(|(k, f)| Point { time: t(k as f64 * 2.0), voltage: start + f * (end - start) }).collect();
+        let beyond_point = Point { time: t(-5.0), voltage: beyond };
+        let last = Point { time: t(40.0), voltage: end };
+        let (lowest, highest) = match edge {
+            Edge::Rise => (beyond_point, Point { time: t(60.0), voltage: end }),
+            Edge::Fall => (Point { time: t(60.0), voltage: end }, beyond_point),
+        };
+        WavePoints { edge, start: Point { time: t(-20.0), voltage: start }, fractions, lowest, highest, settled: last }
+    }
+
+    fn set(edge: Edge) -> WaveSet {
+        let slews = vec![10.0 * PS, 40.0 * PS, 160.0 * PS];
+        let loads = vec![1e-15, 4e-15, 9e-15];
+        let waves = (0..3).map(|i| (0..3).map(|j| wave(edge, (i * i) as f64 + 1.0, (2 * j + j * j) as f64 + 0.5)).collect()).collect();
+        WaveSet { edge, slews, loads, waves }
+    }
+
+    #[test]
+    fn interpolation_is_bilinear_for_each_point_off_the_grid_and_in_the_last_interval() {
+        let s = set(Edge::Fall);
+        let corner = |i: usize, j: usize| &s.waves[i][j];
+        let corners: Vec<f64> = [(0, 0), (0, 2), (2, 0), (2, 2)].iter().map(|&(i, j)| corner(i, j).fractions[6].time).collect();
+        assert!(corners.iter().enumerate().all(|(k, x)| corners[..k].iter().all(|y| y != x)), "table corners must all differ");
+
+        // hand bilinear form at fractions (t, u) of the interval between entries i and i+1, j and j+1
+        let hand = |i: usize, j: usize, t: f64, u: f64, pick: &dyn Fn(&WavePoints) -> f64| {
+            (1.0 - t) * ((1.0 - u) * pick(corner(i, j)) + u * pick(corner(i, j + 1))) + t * ((1.0 - u) * pick(corner(i + 1, j)) + u * pick(corner(i + 1, j + 1)))
+        };
+        // first interval of both axes, and the last one of both
+        for (i, j, slew, load) in [(0, 0, 17.5 * PS, 1.75e-15), (1, 1, 130.0 * PS, 8.0e-15)] {
+            let t = (slew - s.slews[i]) / (s.slews[i + 1] - s.slews[i]);
+            let u = (load - s.loads[j]) / (s.loads[j + 1] - s.loads[j]);
+            assert!(t > 0.0 && t < 1.0 && u > 0.0 && u < 1.0 && t != u);
+            let w = s.at(slew, load).unwrap();
+            let checks: [(&str, f64, &dyn Fn(&WavePoints) -> f64); 4] = [
+                ("50% time", w.fractions[6].time, &|w| w.fractions[6].time),
+                ("50% voltage", w.fractions[6].voltage, &|w| w.fractions[6].voltage),
+                ("highest time", w.highest.time, &|w| w.highest.time),
+                ("highest voltage", w.highest.voltage, &|w| w.highest.voltage),
+            ];
+            for (what, got, pick) in checks {
+                let expected = hand(i, j, t, u, pick);
+                assert!(close(got, expected, 1e-12 * expected.abs().max(1e-12)), "{what} at ({i}, {j}): {got:e} against {expected:e}");
+            }
+            assert!(w.points().is_ok());
+        }
+
+        // on a grid point the waveform is the table's own
+        assert_eq!(s.at(40.0 * PS, 4e-15).unwrap(), s.waves[1][1]);
+    }
+
+    fn tables(base: f64) -> Vec<(TableGroup, TableModel)> {
+        let values = vec![vec![base, base + 1e-12, base + 3e-12], vec![base + 2e-12, base + 5e-12, base + 9e-12], vec![base + 4e-12, base + 8e-12, base + 20e-12]];
+        let table = crate::table::Table2::new(vec![10.0 * PS, 40.0 * PS, 160.0 * PS], vec![1e-15, 4e-15, 9e-15], values).unwrap();
+        TableGroup::ALL.iter().map(|&g| (g, TableModel { variable_1: Variable::InputNetTransition, variable_2: Some(Variable::TotalOutputNetCapacitance), unit: Quantity::Time, table: table.clone() })).collect()
+    }
+
+    fn model() -> CellModel {
+        let arc = |pin: &str, base: f64| ArcModel {
+            related_pin: pin.into(),
+            output: "Y".into(),
+            sense: Sense::NegativeUnate,
+            timing_type: TimingType::Combinational,
+            states: vec!["none".into()],
+            when: None,
+            tables: tables(base),
+            slowest_rise: vec![vec![0; 3]; 3],
+            slowest_fall: vec![vec![0; 3]; 3],
+            full_grid_states: vec![0],
+        };
+        CellModel {
+            name: "sky130_fd_sc_hd__nand2_1".into(),
+            area: 3.75,
+            inputs: ["A", "B"].iter().map(|p| InputModel { name: p.to_string(), rise_capacitance: 2e-15, fall_capacitance: 2.2e-15 }).collect(),
+            outputs: vec![OutputModel { name: "Y".into(), function: "!(A&B)".into(), three_state: None, capacitance: None, max_capacitance: 9e-15, max_capacitance_arc: "A".into() }],
+            arcs: vec![arc("A", 2e-11), arc("B", 3e-11)],
+            points: Vec::new(),
+        }
+    }
+
+    fn waves() -> Vec<CellWaves> {
+        let arcs = ["A-Y-negative_unate", "B-Y-negative_unate"].iter().map(|k| ArcWaves { arc: k.to_string(), sets: vec![set(Edge::Rise), set(Edge::Fall)] }).collect();
+        vec![CellWaves { cell: "sky130_fd_sc_hd__nand2_1".into(), arcs }]
+    }
+
+    fn written() -> String {
+        write("egwave_tt_025C_1v80_ecsm", &header(), &[model()], &waves()).unwrap()
+    }
+
+    fn same_points(a: &WavePoints, b: &WavePoints) -> bool {
+        let pairs = a.roles().into_iter().zip(b.roles());
+        a.edge == b.edge && pairs.into_iter().all(|(p, q)| close(p.time, q.time, 1e-20) && close(p.voltage, q.voltage, 1e-7))
+    }
+
+    #[test]
+    fn the_written_sidecar_reads_back() {
+        let read = read(&written()).unwrap();
+        assert_eq!(read.name, "egwave_tt_025C_1v80_ecsm");
+        assert_eq!(read.arcs.len(), 2);
+        for (arc, key) in read.arcs.iter().zip(["A-Y-negative_unate", "B-Y-negative_unate"]) {
+            assert_eq!(arc.key(), key);
+            let sets = arc.sets.as_ref().unwrap();
+            assert_eq!(sets.len(), 2);
+            for (got, put) in sets.iter().zip([set(Edge::Rise), set(Edge::Fall)]) {
+                assert_eq!(got.edge, put.edge);
+                assert!(got.slews.iter().zip(&put.slews).all(|(a, b)| close(*a, *b, 1e-20)));
+                assert!(got.loads.iter().zip(&put.loads).all(|(a, b)| close(*a, *b, 1e-24)));
+                for (row, put_row) in got.waves.iter().zip(&put.waves) {
+                    for (w, p) in row.iter().zip(put_row) {
+                        assert!(same_points(w, p), "{w:?}\n{p:?}");
+                    }
+                }
+            }
+        }
+    }
+
+    // The written text with one change in the first arc's first waveform
+    fn garbled(change: &dyn Fn(&str) -> String) -> Sidecar {
+        let text = written();
+        let at = text.find("ecsm_waveform () {").unwrap();
+        let end = at + text[at..].find('}').unwrap();
+        let changed = format!("{}{}{}", &text[..at], change(&text[at..end]), &text[end..]);
+        assert_ne!(changed, text, "the change did nothing");
+        read(&changed).unwrap()
+    }
+
+    fn fails_first_arc_only(read: &Sidecar, reason: &str) {
+        let error = read.arcs[0].sets.as_ref().expect_err("the garbled arc was read");
+        assert!(error.contains(reason), "{error}");
+        assert!(read.arcs[1].sets.as_ref().is_ok_and(|s| s.len() == 2), "the other arc was not read");
+    }
+
+    fn line_of<'a>(block: &'a str, name: &str) -> &'a str {
+        block.lines().find(|l| l.trim_start().starts_with(name)).unwrap()
+    }
+
+    #[test]
+    fn a_garbled_waveform_fails_its_arc_and_the_other_reads() {
+        let missing = garbled(&|b| b.replace(line_of(b, "start_voltage"), ""));
+        fails_first_arc_only(&missing, "start_voltage is missing");
+
+        let short = garbled(&|b| {
+            let line = line_of(b, "index_3");
+            let cut = line.rfind(',').unwrap();
+            b.replace(line, &format!("{}\");", &line[..cut]))
+        });
+        fails_first_arc_only(&short, "index_3 holds 16 voltages but values 17 times");
+
+        let repeated = garbled(&|b| {
+            let line = line_of(b, "values");
+            let inner = &line[line.find('"').unwrap() + 1..line.rfind('"').unwrap()];
+            let mut times: Vec<&str> = inner.split(", ").collect();
+            times[2] = times[1];
+            b.replace(line, &format!("                        values (\"{}\");", times.join(", ")))
+        });
+        fails_first_arc_only(&repeated, "times do not increase");
+
+        // swing 1.1 mV off fails, 0.9 mV off reads
+        let swing = |delta: f64| {
+            move |b: &str| {
+                let line = line_of(b, "swing");
+                let value: f64 = line.split(':').nth(1).unwrap().trim().trim_end_matches(';').parse().unwrap();
+                b.replace(line, &format!("                        swing : {:.7};", value + delta))
+            }
+        };
+        fails_first_arc_only(&garbled(&swing(1.1e-3)), "swing");
+        fails_first_arc_only(&garbled(&swing(-1.1e-3)), "swing");
+        let within = garbled(&swing(0.9e-3));
+        assert!(within.arcs.iter().all(|a| a.sets.is_ok()));
+
+        // a point off its level, and a lowest point that is not the lowest
+        let off = garbled(&|b| {
+            let line = line_of(b, "index_3");
+            let inner = &line[line.find('"').unwrap() + 1..line.rfind('"').unwrap()];
+            let mut volts: Vec<String> = inner.split(", ").map(str::to_string).collect();
+            let v: f64 = volts[5].parse().unwrap();
+            volts[5] = format!("{:.7}", v + 1e-4);
+            b.replace(line, &format!("                        index_3 (\"{}\");", volts.join(", ")))
+        });
+        fails_first_arc_only(&off, "point holds");
+        let moved = garbled(&|b| b.replace(line_of(b, "min_voltage :"), "                        min_voltage : -0.5;"));
+        fails_first_arc_only(&moved, "min_voltage");
+    }
+
+    #[test]
+    fn a_syntax_error_fails_the_whole_read() {
+        let text = written();
+        for broken in [text.replacen("start_voltage :", "start_voltage", 1), text.replacen("ecsm_waveform () {", "ecsm_waveform () ", 1), text[..text.len() - 3].to_string(), text.replacen("/*", "", 1)] {
+            assert!(read(&broken).is_err());
+        }
+        assert!(read("library (\"x\") {\n}\n").is_err(), "a header without units must fail");
+    }
+
+    #[test]
+    fn the_parser_reads_comments_continuations_and_groups() {
+        let text = "/* a\n comment */ library (x) {\n  a : 1 ;\n  b (\"1, \\\n2\", \"3\");\n  g () { c : \"d\"; }\n}\n";
+        let top = parse(text).unwrap();
+        let Statement::Group { name, args, body, line } = &top[0] else { panic!("{top:?}") };
+        assert_eq!((name.as_str(), args.as_slice(), *line), ("library", &["x".to_string()][..], 2));
+        assert_eq!(body[0], Statement::Simple { name: "a".into(), value: "1".into(), line: 3 });
+        assert_eq!(body[1], Statement::Complex { name: "b".into(), args: vec!["1, 2".into(), "3".into()], line: 4 });
+        assert!(matches!(&body[2], Statement::Group { name, body, line: 6, .. } if name == "g" && body.len() == 1));
+    }
+
+    #[test]
+    fn units_are_read_by_name() {
+        assert_eq!(unit("1ns", &TIME_UNITS).unwrap(), 1e-9);
+        assert_eq!(unit("10ps", &TIME_UNITS).unwrap(), 1e-11);
+        assert_eq!(unit("1mV", &VOLTAGE_UNITS).unwrap(), 1e-3);
+        assert_eq!(unit("pf", &CAPACITANCE_UNITS).unwrap(), 1e-12);
+        assert!(unit("1furlong", &TIME_UNITS).is_err());
+        assert!(unit("ns1", &TIME_UNITS).is_err());
+    }
+
+    #[test]
+    fn the_sidecar_holds_the_liberty_tables_and_a_set_an_edge() {
+        let text = written();
+        let liberty = crate::liberty::write_library("egwave_tt_025C_1v80_ecsm", &header(), &[model()]).unwrap();
+
+        // the sidecar less its comment, defines and waveform sets is the Liberty less its comment
+        let mut kept = Vec::new();
+        let mut depth = 0usize;
+        for line in text.lines().skip_while(|l| !l.starts_with("library")) {
+            if depth > 0 || line.trim_start().starts_with("ecsm_waveform_set") {
+                depth = depth + line.matches('{').count() - line.matches('}').count();
+                continue;
+            }
+            if !line.trim_start().starts_with("define") {
+                kept.push(line);
+            }
+        }
+        let bare: Vec<&str> = liberty.lines().skip(1).collect();
+        assert_eq!(kept, bare);
+        assert_eq!(text.matches("ecsm_waveform_set (\"rise\")").count(), 2);
+        assert_eq!(text.matches("ecsm_waveform () {").count(), 2 * 2 * 9);
+        for attribute in OWN_ATTRIBUTES {
+            assert!(text.contains(&format!("define (\"{attribute}\", \"ecsm_waveform\", \"float\");")), "{attribute}");
+        }
+
+        // an arc without waveforms cannot be written
+        assert!(write("x", &header(), &[model()], &[]).is_err());
+    }
+
+    #[test]
+    fn an_edge_is_left_out_by_its_voltage_table() {
+        let mut cells = waves();
+        let misses = vec![
+            ("sky130_fd_sc_hd__nand2_1".to_string(), "A-Y-negative_unate/min_voltage_rise".to_string()),
+            ("sky130_fd_sc_hd__nand3_1".to_string(), "A-Y-negative_unate/max_voltage_fall".to_string()),
+        ];
+        let out = leave_out_edges(&mut cells, &misses).unwrap();
+        assert_eq!(out, vec![("sky130_fd_sc_hd__nand2_1".to_string(), "A-Y-negative_unate".to_string(), Edge::Rise)]);
+        assert_eq!(cells[0].arcs[0].sets.iter().map(|s| s.edge).collect::<Vec<_>>(), vec![Edge::Fall]);
+        assert_eq!(cells[0].arcs[1].sets.len(), 2);
+        assert!(leave_out_edges(&mut cells, &[("c".into(), "A-Y-negative_unate/min_voltage".into())]).is_err());
+        assert!(leave_out_edges(&mut cells, &[("c".into(), "no_arc".into())]).is_err());
+    }
+
+    #[test]
+    fn the_report_takes_the_largest_excursions_in_either_order() {
+        for swap in [false, true] {
+            let mut cells = waves();
+            let fall = &mut cells[0].arcs[0].sets[1];
+            let (big, small) = if swap { ((0, 1), (2, 2)) } else { ((2, 2), (0, 1)) };
+            fall.waves[big.0][big.1].highest.voltage = 2.5;
+            fall.waves[small.0][small.1].highest.voltage = 2.45;
+            let slew = fall.slews[big.0] * 1e9;
+            let text = report("tt_025C_1v80", 300, 100, &cells, VDD, &[]);
+            assert!(text.contains("3.00 times the Liberty"), "{text}");
+            let line = text.lines().find(|l| l.contains("nand2_1 fall")).unwrap();
+            assert!(line.contains(&format!("above VDD 700.0 mV (A-Y-negative_unate, {slew:.5} ns")), "{line}");
+        }
+    }
+}

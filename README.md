@@ -1,6 +1,6 @@
 # egwave-datasheet
 
-egwave characterises sky130_fd_sc_hd cells from ngspice runs of netlists that Magic extracts from the kit's layouts, and writes an NLDM Liberty with pin capacitance, Verilog models with specify blocks, and SPEF and SDF of small test designs. One Rust program, `egwave`, runs every step: extraction, arc enumeration, deck rendering, simulation on a pool of workers, measurement, tables and the Liberty writer. The library header (units, thresholds, nominal conditions, driver waveform) is read from the kit's own Liberty at the same corner. No cell group or table of the kit's file is read into a product.
+egwave characterises sky130_fd_sc_hd cells from ngspice runs of netlists that Magic extracts from the kit's layouts, and writes an NLDM Liberty with pin capacitance, an ECSM-style waveform sidecar in absolute volts, Verilog models with specify blocks, and SPEF and SDF of small test designs. One Rust program, `egwave`, runs every step: extraction, arc enumeration, deck rendering, simulation on a pool of workers, measurement, tables and the Liberty writer. The library header (units, thresholds, nominal conditions, driver waveform) is read from the kit's own Liberty at the same corner. No cell group or table of the kit's file is read into a product.
 
 ## 1. Commands
 
@@ -17,7 +17,7 @@ CI runs `tests/run_all` and so characterises a fixed sample of six cells: clkinv
 
 `egwave refine --run NAME` runs one refinement step on the characterised cells (their results must exist and lie on the committed index). It simulates the midpoint of every interval of every table, compares each with bilinear interpolation against the specification's limits, and writes the index that the misses ask for to `config/index/CORNER.toml`, a generated file that is committed. Every `egwave characterise` run and CI simulate exactly the index in that file; a cell without an entry there runs the seed index of `config/grid.toml`. After a step that adds points, characterise and refine again. A step that adds no point settles the cell: the tables that still miss are written to the file with their worst miss, an arc whose delay or slew table misses is left out of the Liberty, and each such table must stand in `signoff/pending` by name (`arc:CELL/CORNER/ARC/TABLE`).
 
-`egwave write` writes the Liberty and the Verilog models again from the results in `build/results/`, with no simulation. `egwave designs NAME ...` takes the test designs of `tests/cases/designs/` through the written views. An RTL design (`addsel4`, a 4-bit adder with a select) is mapped by Yosys with `abc -liberty` onto the written Liberty, and `stat -liberty` must list only cells of that library. A structural design (`path_sample`, the six cells of CI's sample in one chain, and `path_all`, all eight) brings its own RC nets in `NAME.rc`, a small text format of the project (resistance in ohm, capacitance in fF), and gets a SPEF. Each design gets an SDF at tt, and OpenSTA reads the Liberty, netlist, SPEF and SDF with `tcl/reads.tcl`. Any warning fails, and `report_annotated_delay` must show every arc annotated. `tests/run_all` runs `addsel4` and `path_sample`, and `--all` adds `path_all`.
+`egwave write` writes the Liberty, the waveform sidecar and the Verilog models again from the results in `build/results/` and the waveforms in `build/runs/`, with no simulation. `egwave designs NAME ...` takes the test designs of `tests/cases/designs/` through the written views. An RTL design (`addsel4`, a 4-bit adder with a select) is mapped by Yosys with `abc -liberty` onto the written Liberty, and `stat -liberty` must list only cells of that library. A structural design (`path_sample`, the six cells of CI's sample in one chain, and `path_all`, all eight) brings its own RC nets in `NAME.rc`, a small text format of the project (resistance in ohm, capacitance in fF), and gets a SPEF. Each design gets an SDF at tt, and OpenSTA reads the Liberty, netlist, SPEF and SDF with `tcl/reads.tcl`. Any warning fails, and `report_annotated_delay` must show every arc annotated. `tests/run_all` runs `addsel4` and `path_sample`, and `--all` adds `path_all`.
 
 `--jobs N` sets the number of ngspice workers (default: one a core). `egwave extract --mode rc` and `egwave characterise --extraction rc` run the same flow on netlists with wire resistance, into `build/extracted/rc/`, `build/runs_rc/` and `build/lib_rc/`.
 
@@ -39,12 +39,14 @@ The following table lists what a run writes. Everything lands in `build/`, which
 | `build/results/CORNER/CELL.json` | the cell's product model: pins, arcs, tables, and every grid point's conditions and measures |
 | `build/results_rc/CORNER/CELL.json` | the same for the resistive netlists |
 | `build/lib/CORNER/egwave_CORNER.lib` | the Liberty |
+| `build/lib/CORNER/egwave_CORNER.ecsm.lib` | the waveform sidecar: the Liberty with an `ecsm_waveform_set` for each output edge of each arc (section 4) |
 | `build/lib_rc/CORNER/egwave_CORNER.lib` | the Liberty from the resistive netlists |
 | `build/verilog/CELL.v` | Verilog model of each cell in the Liberty: the function and a `specify` path for every Liberty arc |
 | `build/designs/CORNER/` | the Yosys log and mapped netlist of each RTL test design, and the OpenSTA log of each design's reads |
 | `build/spef/DESIGN.spef` | SPEF of a structural test design's RC nets |
 | `build/sdf/DESIGN_CORNER.sdf` | SDF of a test design |
 | `build/reports/designs.txt` | per test design: the cells used, the IOPATH and INTERCONNECT counts and OpenSTA's annotation counts |
+| `build/reports/sidecar.txt` | the sidecar's size against the Liberty's, and per cell and edge the largest excursion above VDD and below ground with its arc, slew and load |
 | `build/reports/left_out.txt` | cells left out of the Liberty, with the reason |
 | `build/reports/left_out_tables.txt` | tables that the committed index leaves out after a midpoint miss, each with its worst miss |
 | `build/reports/run_time.txt` | the run's wall time, model-load share and ratio to its floor |
@@ -64,6 +66,8 @@ The Liberty is written by a small writer of our own (`src/liberty.rs`) rather th
 Each `specify` delay of a Verilog model is the table value at the middle of the slew index and at an external load of four times the cell's largest input capacitance. For a three-state output, whose index is the total net capacitance, the output's own pin capacitance is added. The enable and disable arcs of a three-state output share one path with six delays (01, 10, 0z, z1, 1z, z0), where 01 and 10 repeat z1 and z0. Where one input has arcs of both senses to an output (mux2i_1 S to Y, fa_2 A to SUM), a simulator would take the shorter of two parallel paths, so the model writes edge-sensitive paths, `(posedge S => (Y : S))` with the positive arc's rise and the negative arc's fall, and `(negedge S => (Y : S))` with the other two.
 
 SDF IOPATH delays are the Liberty tables at each instance's input slew and load. The load is the lumped net capacitance plus every pin's capacitance for the output edge, a three-state driver's own included, as OpenSTA counts it. The input slew is the slowest output slew of the driving instance's arcs, or 100 ps at an input port. A three-state arc takes one input edge for both output edges, as OpenSTA does: the enabling edge for z1 and z0, the disabling edge for 0z and 1z. Arcs of both senses between two pins (mux2i_1 S to Y, fa_2 A to SUM) are written as `(posedge ...)` and `(negedge ...)` IOPATHs. INTERCONNECT delays are the Elmore delays of the RC nets, and zero on a net without one. A net whose driver has no arc in the Liberty, as clkinv_8's output now, has a slew of zero, which is what OpenSTA takes too, and so has a pin tied to a constant. An instance input with no arc in the Liberty fails the design unless the Liberty left that arc out after a midpoint miss. Both kinds are named in `build/reports/designs.txt`. OpenSTA must find the parasitics of every RC net's driver in the SPEF.
+
+The waveform sidecar (`src/sidecar.rs`) keeps what each output really does, in absolute volts. Every grid point of every Liberty arc and output edge already has its waveform in `build/runs/`, at the side state that the table holds, and the sidecar is written from these with no new simulation. Each waveform holds the start voltage at the start of the input ramp, the first crossing in the direction of travel of 2, 5, 10, 20, 30, 40, 50, 60, 70, 80, 90, 95 and 98% of the transition from start to final voltage, the lowest and the highest sample, and the final voltage at the time from which the output stays within the settle tolerance of the measurement (1% of VDD) of it. The points stand in time order, so a bump above the supply before a falling edge and an undershoot below ground after it keep their places. Times count from the input's threshold crossing in the library's time unit, and voltages are absolute. The file is the Liberty of the same run, written by the same code from the same model, with one `ecsm_waveform_set ("rise")` or `("fall")` in each timing group and one `ecsm_waveform` a grid point. The NLDM tables stay in it because OpenSTA warns on a timing group without a table model; the sidecar has no table of its own. Each waveform carries `index_1` (slew), `index_2` (load), `start_voltage`, `final_voltage`, `min_voltage`, `max_voltage`, `swing`, `min_voltage_time`, `max_voltage_time` and `settle_time`, then `index_3` (voltages) and `values` (times). Each attribute of our own has a `define`, so OpenSTA and Yosys read the file with no warning. A three_state_disable arc has no waveform, because its output is held at mid-supply by the measurement. An edge whose start, lowest or highest voltage table missed a midpoint in refinement is left out and listed in `signoff/pending`. `sidecar::read` reads the file back, and a garbled waveform fails its arc with the reason while the other arcs are read. A missing attribute, point counts that disagree, times that do not increase, a point off its level, and a `swing` more than 1 mV from the points are all such faults. Between grid points, `WaveSet::at` interpolates the time and voltage of each point, the extremes included, through the `table` module. The writer reads every sidecar back before it keeps the file.
 
 Two planted faults in the sign-off configurations guard the mapping check. One patch leaves the two-input gates out of the Liberty, and the check must say that the library has no two-input gate. The other leaves `abc -liberty` out of the Yosys script, and the check must find cells that are not in the library.
 
