@@ -103,14 +103,19 @@ impl WavePoints {
         let edge_of_band = if a.1 > end { end + band } else { end - band };
         let settle = between(a, b, edge_of_band);
 
+        // An extreme that is the final value at the end of the window (an edge that does not pass its
+        // final rail) stands at the settle time with the final voltage, so that its time does not follow
+        // the hold that ends the window
         let at = |t: f64, voltage: f64| Point { time: t - reference, voltage };
+        let settled = at(settle, end);
+        let extreme = |t: f64, voltage: f64| if voltage == end && t > settle { settled } else { at(t, voltage) };
         Ok(WavePoints {
             edge,
             start: at(from, start),
             fractions,
-            lowest: at(shape.lowest_time, shape.lowest),
-            highest: at(shape.highest_time, shape.highest),
-            settled: at(settle, end),
+            lowest: extreme(shape.lowest_time, shape.lowest),
+            highest: extreme(shape.highest_time, shape.highest),
+            settled,
         })
     }
 
@@ -183,6 +188,7 @@ impl WaveSet {
 #[derive(Clone, Debug, PartialEq)]
 pub struct ArcWaves {
     pub arc: String,
+    pub when: Option<String>,
     pub sets: Vec<WaveSet>,
 }
 
@@ -271,13 +277,15 @@ pub fn cell_waves(model: &CellModel, runs: &Path, header: &KitHeader, vdd: f64, 
                     (Measure::Enable(m), _) => m,
                     (other, _) => bail!("{}: a grid point of {} holds {:?}", path.display(), arc.key(), other),
                 };
+                // an extreme moved to the settle time was recorded at the end of the window, later
+                let time_of = |p: Point, recorded: f64| if p == points.settled && recorded > p.time + reference { recorded } else { p.time + reference };
                 let pairs = [
                     ("start voltage", points.start.voltage, measured.start_voltage),
                     ("final voltage", points.settled.voltage, measured.final_voltage),
                     ("lowest voltage", points.lowest.voltage, measured.min_voltage),
                     ("highest voltage", points.highest.voltage, measured.max_voltage),
-                    ("lowest time", points.lowest.time + reference, measured.min_time),
-                    ("highest time", points.highest.time + reference, measured.max_time),
+                    ("lowest time", time_of(points.lowest, measured.min_time), measured.min_time),
+                    ("highest time", time_of(points.highest, measured.max_time), measured.max_time),
                 ];
                 for (what, ours, recorded) in pairs {
                     ensure!((ours - recorded).abs() <= SAME_AS_MEASURED.max(1e-9 * recorded.abs()), "{}: {what} {ours:e} differs from the recorded {recorded:e}", path.display());
@@ -314,7 +322,7 @@ pub fn cell_waves(model: &CellModel, runs: &Path, header: &KitHeader, vdd: f64, 
             let waves = grid.into_iter().map(|row| row.into_iter().collect::<Option<Vec<_>>>()).collect::<Option<Vec<_>>>().context("a grid entry has no waveform")?;
             sets.push(WaveSet { edge, slews: table.table.index_1.clone(), loads: table.table.index_2.clone(), waves });
         }
-        out.push(ArcWaves { arc: arc.key(), sets });
+        out.push(ArcWaves { arc: arc.key(), when: arc.when.clone(), sets });
     }
     Ok(out)
 }
@@ -337,8 +345,9 @@ pub fn leave_out_edges(cells: &mut [CellWaves], misses: &[(String, String)]) -> 
             Some("fall") => Edge::Fall,
             _ => bail!("table name {table} ends in no edge"),
         };
+        // the committed index names an arc by its key, so every arc of that key under any `when` loses the edge
         let Some(waves) = cells.iter_mut().find(|c| &c.cell == cell) else { continue };
-        if let Some(found) = waves.arcs.iter_mut().find(|a| a.arc == arc) {
+        for found in waves.arcs.iter_mut().filter(|a| a.arc == arc) {
             let before = found.sets.len();
             found.sets.retain(|s| s.edge != edge);
             if found.sets.len() < before {
@@ -402,13 +411,14 @@ fn write_set(out: &mut String, set: &WaveSet, header: &KitHeader) -> Result<()> 
 pub fn write(name: &str, header: &KitHeader, models: &[CellModel], waves: &[CellWaves]) -> Result<String> {
     let comment = format!(
         "{name}: written by egwave from ngspice runs of Magic-extracted netlists; do not edit.\n   \
-         ECSM-style sidecar: the NLDM Liberty of the same run, with one ecsm_waveform_set an output edge in each\n   \
-         timing group and one ecsm_waveform a grid point (index_1 input_net_transition, index_2\n   \
+         ECSM-style sidecar: the NLDM Liberty of the same run, with one ecsm_waveform_set for each output edge in\n   \
+         each timing group and one ecsm_waveform for each grid point (index_1 input_net_transition, index_2\n   \
          total_output_net_capacitance), at the side state that the tables hold. index_3 holds absolute voltages\n   \
          and values their times from the input's threshold crossing, in time order: the start voltage at the\n   \
          start of the input ramp; the first crossings of {} percent\n   \
-         of the transition from start to final voltage; the lowest and highest samples (at min_voltage_time and\n   \
-         max_voltage_time); the final voltage at settle_time. A point at the time and voltage of another is\n   \
+         of the transition from start to final voltage; the lowest and highest voltage in the window (at\n   \
+         min_voltage_time and max_voltage_time; one that is the final voltage at the end of the window stands\n   \
+         at settle_time); the final voltage at settle_time, from which the output stays within the settle band. A point at the time and voltage of another is\n   \
          written once. A three_state_disable arc holds its output at mid-supply and has no waveform.",
         FRACTIONS.iter().map(|f| format!("{}", f * 100.0)).collect::<Vec<_>>().join(", ")
     );
@@ -426,7 +436,7 @@ pub fn write(name: &str, header: &KitHeader, models: &[CellModel], waves: &[Cell
         let found = waves
             .iter()
             .find(|c| c.cell == cell.name)
-            .and_then(|c| c.arcs.iter().find(|a| a.arc == arc.key()))
+            .and_then(|c| c.arcs.iter().find(|a| a.arc == arc.key() && a.when == arc.when))
             .with_context(|| format!("no waveforms of {} {}", cell.name, arc.key()))?;
         for set in &found.sets {
             write_set(&mut out, set, header).with_context(|| format!("{} {}", cell.name, arc.key()))?;
@@ -783,11 +793,30 @@ fn read_set(args: &[String], body: &[Statement], u: &Units) -> Result<WaveSet> {
     Ok(WaveSet { edge, slews, loads, waves })
 }
 
+// Same index within rounding of the printed digits
+fn same_index(a: &[f64], b: &[f64]) -> bool {
+    a.len() == b.len() && a.iter().zip(b).all(|(x, y)| (x - y).abs() <= 1e-9 * x.abs().max(y.abs()))
+}
+
 fn read_timing(body: &[Statement], u: &Units) -> Result<Vec<WaveSet>> {
     let mut sets = Vec::new();
     for (args, set, line) in groups(body, "ecsm_waveform_set") {
         let read = read_set(args, set, u).with_context(|| format!("ecsm_waveform_set at line {line}"))?;
         ensure!(!sets.iter().any(|s: &WaveSet| s.edge == read.edge), "two {} sets", edge_name(read.edge));
+
+        // the waveforms stand on the grid of the timing group's own delay table
+        let (_, table, _) = groups(body, "cell_rise").next().context("a timing group with waveforms has no cell_rise table")?;
+        let slews: Vec<f64> = numbers(complex(table, "index_1")?, "index_1")?.iter().map(|s| s * u.time).collect();
+        let loads: Vec<f64> = numbers(complex(table, "index_2")?, "index_2")?.iter().map(|c| c * u.capacitance).collect();
+        ensure!(
+            same_index(&slews, &read.slews) && same_index(&loads, &read.loads),
+            "the {} waveforms stand on {} slews and {} loads, not on the grid of cell_rise ({} by {})",
+            edge_name(read.edge),
+            read.slews.len(),
+            read.loads.len(),
+            slews.len(),
+            loads.len()
+        );
         sets.push(read);
     }
     Ok(sets)
@@ -964,13 +993,18 @@ mod tests {
         let (t, v) = samples(&[(0.0, 1.8), (20.0, 1.8), (30.0, 0.9), (40.0, 0.0), (100.0, 0.0)]);
         let w = WavePoints::from_samples(&t, &v, 0.0, 100.0 * PS, 15.0 * PS, Edge::Fall, 0.0, BAND).unwrap();
         assert_eq!(w.highest, w.start);
-        let points = w.points().unwrap();
-        assert_eq!(points.len(), 16, "{points:?}");
-        assert_eq!(points[0], w.start);
 
-        // the lowest stands on the last sample, after the settle time
-        assert_eq!(points[15], w.lowest);
-        assert!(w.lowest.time > w.settled.time);
+        // the lowest is the final value at the end of the window, so it stands at the settle time
+        assert_eq!(w.lowest, w.settled);
+        let points = w.points().unwrap();
+        assert_eq!(points.len(), 15, "{points:?}");
+        assert_eq!(points[0], w.start);
+        assert_eq!(points[14], w.settled);
+
+        // a lowest sample after the settle time but above the final value keeps its own time
+        let (t, v) = samples(&[(0.0, 1.8), (20.0, 1.8), (30.0, 0.9), (40.0, 0.0), (70.0, -0.01), (100.0, 0.0)]);
+        let w = WavePoints::from_samples(&t, &v, 0.0, 100.0 * PS, 15.0 * PS, Edge::Fall, 0.0, BAND).unwrap();
+        assert!(at(w.lowest, 55.0, -0.01) && w.lowest.time > w.settled.time, "{:?} {:?}", w.lowest, w.settled);
     }
 
     #[test]
@@ -1100,7 +1134,7 @@ mod tests {
     }
 
     fn waves() -> Vec<CellWaves> {
-        let arcs = ["A-Y-negative_unate", "B-Y-negative_unate"].iter().map(|k| ArcWaves { arc: k.to_string(), sets: vec![set(Edge::Rise), set(Edge::Fall)] }).collect();
+        let arcs = ["A-Y-negative_unate", "B-Y-negative_unate"].iter().map(|k| ArcWaves { arc: k.to_string(), when: None, sets: vec![set(Edge::Rise), set(Edge::Fall)] }).collect();
         vec![CellWaves { cell: "sky130_fd_sc_hd__nand2_1".into(), arcs }]
     }
 
@@ -1201,6 +1235,23 @@ mod tests {
         fails_first_arc_only(&off, "point holds");
         let moved = garbled(&|b| b.replace(line_of(b, "min_voltage :"), "                        min_voltage : -0.5;"));
         fails_first_arc_only(&moved, "min_voltage");
+
+        // a waveform moved off the grid of the tables, and one dropped
+        let off_grid = garbled(&|b| b.replace(line_of(b, "index_2"), "                        index_2 (\"0.0020000000\");"));
+        fails_first_arc_only(&off_grid, "do not fill a grid");
+        let text = written();
+        let start = text.find("ecsm_waveform () {").unwrap();
+        let end = start + text[start..].find("ecsm_waveform () {\n").map(|k| k + 1).unwrap();
+        let end = end + text[end..].find("ecsm_waveform () {").unwrap();
+        let dropped = read(&format!("{}{}", &text[..start], &text[end..])).unwrap();
+        fails_first_arc_only(&dropped, "do not fill a grid");
+
+        // the first arc's delay table on another load index
+        let table = text.find("cell_rise (").unwrap();
+        let line = table + text[table..].find("index_2").unwrap();
+        let close = line + text[line..].find('\n').unwrap();
+        let moved = read(&format!("{}index_2 (\"0.0010000000, 0.0040000000, 0.0100000000\");{}", &text[..line], &text[close..])).unwrap();
+        fails_first_arc_only(&moved, "not on the grid of cell_rise");
     }
 
     #[test]
