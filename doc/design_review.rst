@@ -6,7 +6,8 @@ This document carries the findings R1 to R8 of the design review of the
 architecture, section 1, each with the test or run that covers it in
 egwave-datasheet. The state given is that of commit 853fb9e, which
 characterises all eight cells at tt_025C_1v80. Section 3 adds the cases
-found while the Verilog, SPEF and SDF writers were built.
+found while the Verilog, SPEF and SDF writers were built, and section 4
+those found while the waveform sidecar was built.
 
 1. Findings of the design review
 ================================
@@ -81,11 +82,14 @@ named where the covering test arrives with a later part.
      - nand3_1 rising into 0.5 fF at the unseen slew 0.01653 ns. A time axis
        stretched by slew predicted 44.0 ps against 37.77 ps from ngspice.
      - high
-     - Not built. Playback interpolates each voltage point's time linearly in
-       slew and load through the ``table`` module. The solver plays back the
-       three nearest table slews and interpolates in the logarithm of slew
-       (architecture, sections 3.6 and 3.7).
-     - ``part:transient_solver``, with ``part:ecsm_playback`` for the
+     - Built in part. The sidecar's reader interpolates each point's time
+       and voltage, the extremes included, linearly in slew and load through
+       the ``table`` module (``WaveSet::at``). Playback and the solver are
+       not built. The solver is to play back the three nearest table slews
+       and interpolate in the logarithm of slew (architecture, sections 3.6
+       and 3.7).
+     - Unit test ``interpolation_is_bilinear_for_each_point_off_the_grid_and_in_the_last_interval``;
+       ``part:transient_solver``, with ``part:ecsm_playback`` for the
        playback half
    * - R7
      - Full tables for 98 to 110 side states at a fixed 1 ps step came to
@@ -123,7 +127,10 @@ named where the covering test arrives with a later part.
        found clkinv_8's lowest voltage 13.6 mV off at 10 ps; on the settled
        index, committed in ``config/index/``, the worst is 8.14 mV at
        50.23 ps and 0.5 fF. Three voltage tables still miss and stand in
-       ``signoff/pending`` by name (measured results, section 7.2).
+       ``signoff/pending`` by name (measured results, section 7.2). The
+       sidecar leaves out the edge of each such table: nand3_1's rising set
+       of arc A, and both of clkinv_8's, whose arc is out of the Liberty as
+       well.
      - ``part:ecsm_playback``; ``config/index/tt_025C_1v80.toml`` and the
        report ``build/reports/refine.txt`` (runs R1 and R2)
 
@@ -211,3 +218,54 @@ them.
        table pass.
      - The nets are named in ``build/reports/designs.txt``;
        ``arc:sky130_fd_sc_hd__clkinv_8/...`` rows of ``signoff/pending``
+
+4. Findings of the sidecar
+==========================
+
+Building the waveform sidecar (commits 09186bf and da41574) raised three
+cases. Table 4 gives them.
+
+.. list-table:: Table 4. Cases found with the sidecar
+   :header-rows: 1
+   :widths: 5 27 8 35 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - S1
+     - A sidecar whose timing groups hold only ``ecsm_waveform_set``
+       groups. OpenSTA's ``read_liberty`` warns "no table models found in
+       timing group" (1311) on each of them.
+     - high
+     - Fixed. The sidecar is the Liberty of the same run, written by the
+       same code from the same model, with the waveform sets added at the
+       end of each timing group. It has no table of its own. OpenSTA's own
+       Liberty reader tests put an ``ecsm_waveform_set`` beside the tables
+       of a timing group in the same way.
+     - Integration tests ``opensta_and_yosys_read_the_sidecar_with_no_warning``
+       and ``every_sidecar_table_is_the_liberty_table`` (measured results,
+       section 9.3)
+   * - S2
+     - An edge that does not pass its final rail has its lowest (falling)
+       or highest (rising) voltage at the end of its window. That time is
+       the start of the next input ramp, which the flow's hold sets, so it
+       says nothing of the cell, and interpolation between grid points
+       carried it along.
+     - medium
+     - Fixed. Such an extreme is the final value, and it now stands at the
+       settle time with the final voltage, merged with the final point. An
+       extreme inside the settle band but not at the end of the window
+       keeps its own time.
+     - Unit test ``an_extreme_at_the_start_is_one_point`` and the
+       clkinv_8 integration test
+   * - S3
+     - clkinv_8, the cell of the plan's overshoot trial, has no waveform in
+       the sidecar, because its only arc is out of the Liberty after its
+       slew tables missed.
+     - medium
+     - Open. Its recorded waveforms reach 423.3 mV above VDD and 358.9 mV
+       below ground at 10 ps and 0.5 fF (measured results, section 9.2).
+       They enter the sidecar when its arc passes.
+     - ``arc:sky130_fd_sc_hd__clkinv_8/...`` rows of ``signoff/pending``

@@ -358,20 +358,7 @@ mod tests {
     }
 
     fn model_with_arcs(name: &str, pins: &[&str]) -> CellModel {
-        use crate::arcs::{Sense, TimingType};
-        use crate::model::ArcModel;
-        let arc = |pin: &str| ArcModel {
-            related_pin: pin.into(),
-            output: "Y".into(),
-            sense: Sense::NegativeUnate,
-            timing_type: TimingType::Combinational,
-            states: vec!["none".into()],
-            when: None,
-            tables: Vec::new(),
-            slowest_rise: Vec::new(),
-            slowest_fall: Vec::new(),
-            full_grid_states: vec![0],
-        };
+        let arc = |pin: &str| crate::model::ArcModel::plain(pin, Vec::new());
         CellModel { name: name.into(), area: 1.0, inputs: Vec::new(), outputs: Vec::new(), arcs: pins.iter().map(|p| arc(p)).collect(), points: Vec::new() }
     }
 

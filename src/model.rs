@@ -114,6 +114,25 @@ pub struct ArcModel {
 }
 
 impl ArcModel {
+    /// A combinational negative-unate arc to Y with one side state, whose slowest state is state 0 at
+    /// every entry of its tables, for unit tests
+    #[cfg(test)]
+    pub(crate) fn plain(related_pin: &str, tables: Vec<(TableGroup, TableModel)>) -> Self {
+        let (n1, n2) = tables.first().map(|(_, t)| (t.table.index_1.len(), t.table.index_2.len())).unwrap_or((0, 0));
+        ArcModel {
+            related_pin: related_pin.into(),
+            output: "Y".into(),
+            sense: Sense::NegativeUnate,
+            timing_type: TimingType::Combinational,
+            states: vec!["none".into()],
+            when: None,
+            tables,
+            slowest_rise: vec![vec![0; n2]; n1],
+            slowest_fall: vec![vec![0; n2]; n1],
+            full_grid_states: vec![0],
+        }
+    }
+
     pub fn table(&self, group: TableGroup) -> Option<&TableModel> {
         self.tables.iter().find(|(g, _)| *g == group).map(|(_, t)| t)
     }

@@ -916,7 +916,6 @@ pub fn report(corner: &str, sidecar_bytes: usize, liberty_bytes: usize, waves: &
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::arcs::{Sense, TimingType};
     use crate::model::{InputModel, OutputModel, Quantity, TableModel, Variable};
 
     const PS: f64 = 1e-12;
@@ -1111,18 +1110,7 @@ mod tests {
     }
 
     fn model() -> CellModel {
-        let arc = |pin: &str, base: f64| ArcModel {
-            related_pin: pin.into(),
-            output: "Y".into(),
-            sense: Sense::NegativeUnate,
-            timing_type: TimingType::Combinational,
-            states: vec!["none".into()],
-            when: None,
-            tables: tables(base),
-            slowest_rise: vec![vec![0; 3]; 3],
-            slowest_fall: vec![vec![0; 3]; 3],
-            full_grid_states: vec![0],
-        };
+        let arc = |pin: &str, base: f64| ArcModel::plain(pin, tables(base));
         CellModel {
             name: "sky130_fd_sc_hd__nand2_1".into(),
             area: 3.75,

@@ -8,32 +8,19 @@ use egwave::flow::{self, CellSetup, Settings};
 use egwave::model::{PointKind, PointMeasure, PointSpec};
 use egwave::{arcs, grid, kit, spice};
 use std::path::{Path, PathBuf};
-use std::process::Command;
 
 const CELL: &str = "sky130_fd_sc_hd__clkinv_8";
 const CORNER: &str = "tt_025C_1v80";
 
-fn root() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
-}
+mod common;
+use common::{meas_value, pdk_root, read, root};
 
 fn case(name: &str) -> PathBuf {
     root().join("tests/cases/one_point").join(name)
 }
 
-fn pdk_root() -> PathBuf {
-    PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT must name the folder that holds sky130A"))
-}
-
-fn read(path: &Path) -> String {
-    std::fs::read_to_string(path).unwrap_or_else(|e| panic!("cannot read {}: {}", path.display(), e))
-}
-
 fn fresh_folder(name: &str) -> PathBuf {
-    let dir = Path::new(env!("CARGO_TARGET_TMPDIR")).join("one_point").join(name);
-    let _ = std::fs::remove_dir_all(&dir);
-    std::fs::create_dir_all(&dir).unwrap();
-    dir
+    common::fresh_folder("one_point", name)
 }
 
 /// Runs one point of the inverter's single arc through render_job, run_job and measure_point
@@ -73,18 +60,6 @@ fn flow_point(netlist: String, folder: &str, point: &PointSpec) -> PointMeasure 
 // Delay and slew against .meas
 // ---------------------------------------------------------------------------
 
-/// The value ngspice printed for one .meas line, as `name = value targ= ... trig= ...`
-fn meas_value(log: &str, name: &str) -> f64 {
-    let found: Vec<&str> = log
-        .lines()
-        .filter_map(|line| line.split_once('='))
-        .filter(|(left, _)| left.trim().eq_ignore_ascii_case(name))
-        .map(|(_, right)| right.split_whitespace().next().unwrap_or(""))
-        .collect();
-    assert_eq!(found.len(), 1, "ngspice printed {} results for {}", found.len(), name);
-    found[0].parse().unwrap_or_else(|_| panic!("{} = {:?} is not a number", name, found[0]))
-}
-
 fn close(ours: f64, reference: f64) -> bool {
     (ours - reference).abs() <= (0.005 * reference.abs()).max(0.2e-12)
 }
@@ -101,21 +76,7 @@ fn meas_run(folder: &str, netlist_path: &Path, slew: f64, hold: f64, load: f64, 
         .replace("{{ load }}", &format!("{:e}", load))
         .replace("{{ step }}", &format!("{:e}", step));
     assert!(!deck.contains("{{"), "meas.sp holds a placeholder the test does not fill");
-    std::fs::write(dir.join("meas.sp"), deck).unwrap();
-    std::fs::write(dir.join(".spiceinit"), spice::SPINIT).unwrap();
-    let output = Command::new("ngspice")
-        .args(["-b", "meas.sp"])
-        .current_dir(&dir)
-        .env("OMP_NUM_THREADS", "1")
-        .output()
-        .expect("cannot start ngspice; is it on PATH?");
-    let log = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
-    std::fs::write(dir.join("ngspice.log"), &log).unwrap();
-    assert!(output.status.success(), "ngspice exited with {} in {}", output.status, dir.display());
-    if let Some(line) = log.lines().find(|line| spice::is_error_line(line)) {
-        panic!("ngspice reported {:?} in {}", line, dir.display());
-    }
-    log
+    common::run_ngspice(&dir, "meas.sp", &deck)
 }
 
 #[test]

@@ -19,24 +19,8 @@ const CORNER: &str = "tt_025C_1v80";
 // Shared helpers
 // ---------------------------------------------------------------------------
 
-fn root() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
-}
-
-fn pdk_root() -> PathBuf {
-    PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT must name the folder that holds sky130A"))
-}
-
-fn read(path: &Path) -> String {
-    std::fs::read_to_string(path).unwrap_or_else(|e| panic!("cannot read {}: {}", path.display(), e))
-}
-
-fn fresh_folder(name: &str) -> PathBuf {
-    let dir = Path::new(env!("CARGO_TARGET_TMPDIR")).join("sidecar").join(name);
-    let _ = std::fs::remove_dir_all(&dir);
-    std::fs::create_dir_all(&dir).unwrap();
-    dir
-}
+mod common;
+use common::{meas_value, pdk_root, read, root};
 
 fn lib_dir() -> PathBuf {
     root().join("build/lib").join(CORNER)
@@ -64,37 +48,6 @@ fn cell_names(text: &str) -> Vec<String> {
         .collect()
 }
 
-/// The value ngspice printed for one .meas line, as `name = value`
-fn meas_value(log: &str, name: &str) -> f64 {
-    let found: Vec<&str> = log
-        .lines()
-        .filter_map(|line| line.split_once('='))
-        .filter(|(left, _)| left.trim().eq_ignore_ascii_case(name))
-        .map(|(_, right)| right.split_whitespace().next().unwrap_or(""))
-        .collect();
-    assert_eq!(found.len(), 1, "ngspice printed {} results for {}", found.len(), name);
-    found[0].parse().unwrap_or_else(|_| panic!("{} = {:?} is not a number", name, found[0]))
-}
-
-/// Runs a deck in batch mode in its own folder and returns ngspice's output
-fn run_ngspice(dir: &Path, deck: &str) -> String {
-    std::fs::write(dir.join("levels.sp"), deck).unwrap();
-    std::fs::write(dir.join(".spiceinit"), spice::SPINIT).unwrap();
-    let output = Command::new("ngspice")
-        .args(["-b", "levels.sp"])
-        .current_dir(dir)
-        .env("OMP_NUM_THREADS", "1")
-        .output()
-        .expect("cannot start ngspice; is it on PATH?");
-    let log = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
-    std::fs::write(dir.join("ngspice.log"), &log).unwrap();
-    assert!(output.status.success(), "ngspice exited with {} in {}", output.status, dir.display());
-    if let Some(line) = log.lines().find(|line| spice::is_error_line(line)) {
-        panic!("ngspice reported {:?} in {}", line, dir.display());
-    }
-    log
-}
-
 /// Runs levels.sp on the point's own netlist and stimulus with the given .meas lines, and returns
 /// ngspice's output
 fn levels_run(job: &Path, spec: &PointSpec, vdd: f64, measures: &str) -> String {
@@ -109,7 +62,7 @@ fn levels_run(job: &Path, spec: &PointSpec, vdd: f64, measures: &str) -> String 
         .replace("{{ step }}", &format!("{:e}", spec.step))
         .replace("{{ measures }}", measures);
     assert!(!deck.contains("{{"), "levels.sp holds a placeholder the test does not fill");
-    run_ngspice(&fresh_folder("clkinv_8_levels"), &deck)
+    common::run_ngspice(&common::fresh_folder("sidecar", "clkinv_8_levels"), "levels.sp", &deck)
 }
 
 /// Allowed difference of a crossing time: 0.1 ps or 0.1% of its time from the input's crossing

@@ -1,0 +1,60 @@
+// ---------------------------------------------------------------------------
+// common  helpers shared by the integration tests that run ngspice
+// ---------------------------------------------------------------------------
+#![allow(dead_code)]
+
+use egwave::spice;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+pub fn root() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+}
+
+pub fn pdk_root() -> PathBuf {
+    PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT must name the folder that holds sky130A"))
+}
+
+pub fn read(path: &Path) -> String {
+    std::fs::read_to_string(path).unwrap_or_else(|e| panic!("cannot read {}: {}", path.display(), e))
+}
+
+/// An empty folder of the test's own under the target's temporary folder
+pub fn fresh_folder(group: &str, name: &str) -> PathBuf {
+    let dir = Path::new(env!("CARGO_TARGET_TMPDIR")).join(group).join(name);
+    let _ = std::fs::remove_dir_all(&dir);
+    std::fs::create_dir_all(&dir).unwrap();
+    dir
+}
+
+/// The value ngspice printed for one .meas line, as `name = value ...`
+pub fn meas_value(log: &str, name: &str) -> f64 {
+    let found: Vec<&str> = log
+        .lines()
+        .filter_map(|line| line.split_once('='))
+        .filter(|(left, _)| left.trim().eq_ignore_ascii_case(name))
+        .map(|(_, right)| right.split_whitespace().next().unwrap_or(""))
+        .collect();
+    assert_eq!(found.len(), 1, "ngspice printed {} results for {}", found.len(), name);
+    found[0].parse().unwrap_or_else(|_| panic!("{} = {:?} is not a number", name, found[0]))
+}
+
+/// Writes `deck` as `file` in `dir`, runs it in batch mode with one thread, and returns ngspice's
+/// output; an exit status other than success or an error line fails the test
+pub fn run_ngspice(dir: &Path, file: &str, deck: &str) -> String {
+    std::fs::write(dir.join(file), deck).unwrap();
+    std::fs::write(dir.join(".spiceinit"), spice::SPINIT).unwrap();
+    let output = Command::new("ngspice")
+        .args(["-b", file])
+        .current_dir(dir)
+        .env("OMP_NUM_THREADS", "1")
+        .output()
+        .expect("cannot start ngspice; is it on PATH?");
+    let log = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
+    std::fs::write(dir.join("ngspice.log"), &log).unwrap();
+    assert!(output.status.success(), "ngspice exited with {} in {}", output.status, dir.display());
+    if let Some(line) = log.lines().find(|line| spice::is_error_line(line)) {
+        panic!("ngspice reported {:?} in {}", line, dir.display());
+    }
+    log
+}
