@@ -222,8 +222,8 @@ them.
 4. Findings of the sidecar
 ==========================
 
-Building the waveform sidecar (commits 09186bf and da41574) raised three
-cases. Table 4 gives them.
+Building the waveform sidecar (commits 09186bf to the review repairs that
+follow c04a4ad) raised four cases. Table 4 gives them.
 
 .. list-table:: Table 4. Cases found with the sidecar
    :header-rows: 1
@@ -249,17 +249,21 @@ cases. Table 4 gives them.
        section 9.3)
    * - S2
      - An edge that does not pass its final rail has its lowest (falling)
-       or highest (rising) voltage at the end of its window. That time is
-       the start of the next input ramp, which the flow's hold sets, so it
-       says nothing of the cell, and interpolation between grid points
-       carried it along.
+       or highest (rising) voltage near the end of its window, up to 11.8 ns
+       after the settle time. That time follows the flow's hold, which ends
+       the window, and says nothing of the cell. Interpolation between grid
+       points carried it along: halfway between two loads of fa_2 A to COUT
+       at 1.5 ns, a 0 V "lowest" stood 6 ns after the settle point.
      - medium
-     - Fixed. Such an extreme is the final value, and it now stands at the
-       settle time with the final voltage, merged with the final point. An
-       extreme inside the settle band but not at the end of the window
-       keeps its own time.
-     - Unit test ``an_extreme_at_the_start_is_one_point`` and the
-       clkinv_8 integration test
+     - Fixed. An extreme after the settle time within 1 mV of the final
+       voltage is taken as the final point. In run S1 no such extreme lies
+       further than 0.296 mV from the final voltage, so every waveform has
+       16 points. An undershoot of more than 1 mV after the settle time
+       would keep its own point and time.
+     - Unit tests ``creep_after_the_settle_time_is_the_final_point`` (both
+       orders, just inside and just past 1 mV) and
+       ``an_extreme_at_the_start_is_one_point``, and the clkinv_8
+       integration test
    * - S3
      - clkinv_8, the cell of the plan's overshoot trial, has no waveform in
        the sidecar, because its only arc is out of the Liberty after its
@@ -269,3 +273,18 @@ cases. Table 4 gives them.
        below ground at 10 ps and 0.5 fF (measured results, section 9.2).
        They enter the sidecar when its arc passes.
      - ``arc:sky130_fd_sc_hd__clkinv_8/...`` rows of ``signoff/pending``
+   * - S4
+     - The first crossing of a level in the direction of travel can fall in
+       a dip that comes before the edge. ebufn_4's TE_B enable, falling, at
+       10 ps and the lightest load: Z dips to 1.743 V at 26 ps, rises to
+       1.8286 V at 47.4 ps, then falls. Its 2% point stands at 1.6 ps and
+       its 5% point at 73.4 ps. At 10 ps the 2% time jumps from 5.3 ps at
+       10.64 fF to 72.8 ps at 13.54 fF, so an interpolated waveform between
+       them has its 2% point where the output is above 1.8 V.
+     - low
+     - Open. The issue defines each point at its first crossing, and five
+       grid entries of that arc (10 and 18.7 ps, the lightest loads) show
+       it. The delay and slew of the tables take the last crossing before
+       the middle one, as ``measure::transition`` does. Playback will show
+       whether the interpolated points there miss.
+     - The playback of issue 10 (``part:ecsm_playback``)

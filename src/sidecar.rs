@@ -1,6 +1,5 @@
 // ---------------------------------------------------------------------------
-// sidecar.rs  ECSM-style waveform sidecar: the points of each recorded output edge in absolute volts,
-// their writer in Liberty group syntax, a reader and interpolation between grid points
+// sidecar.rs  ECSM-style waveform sidecar: points, writer, reader and interpolation
 // ---------------------------------------------------------------------------
 
 use std::collections::BTreeMap;
@@ -21,9 +20,15 @@ use crate::table::Table2;
 /// Fractions of the transition from start to final voltage at which a voltage point stands
 pub const FRACTIONS: [f64; 13] = [0.02, 0.05, 0.10, 0.20, 0.30, 0.40, 0.50, 0.60, 0.70, 0.80, 0.90, 0.95, 0.98];
 
-/// A recorded waveform's start voltage and extremes must equal the measurement's within this (V); both
-/// come from the same samples by the same function, so only a wrong window or point differs
+/// A recorded waveform's start voltage and extremes must equal the measurement's within this (V), and
+/// their times within SAME_TIME (s); both come from the same samples by the same function, so only a
+/// wrong window or point differs
 const SAME_AS_MEASURED: f64 = 1e-9;
+const SAME_TIME: f64 = 1e-18;
+
+/// An extreme after the settle time that lies within this (V) of the final voltage is the output's
+/// creep toward its final value, not an undershoot, and is taken as the final point
+pub const CREEP: f64 = 1e-3;
 
 /// A written swing may differ from the highest less the lowest point by this much (V)
 pub const SWING_TOLERANCE: f64 = 1e-3;
@@ -65,7 +70,8 @@ impl WavePoints {
     /// The points of the output edge in the window [from, to] of a recorded waveform, whose rail is
     /// `target` (V). Times count from `reference`, the input's threshold crossing. The output must end
     /// within `band` (V) of its rail, as the measurement requires, and has settled from the time that it
-    /// stays within `band` of its final voltage.
+    /// stays within `band` of its rail. The rail check toward 98% comes first only to name the fault;
+    /// the band is the narrower of the two.
     #[allow(clippy::too_many_arguments)]
     pub fn from_samples(time: &[f64], v: &[f64], from: f64, to: f64, reference: f64, edge: Edge, target: f64, band: f64) -> Result<Self> {
         ensure!(band.is_finite() && band > 0.0, "settle band {band} V is not positive");
@@ -94,21 +100,21 @@ impl WavePoints {
             fractions.push(Point { time: t - reference, voltage: level });
         }
 
-        // The last sample outside the band, then the crossing into it
+        // The last sample outside the band about the rail, then the crossing into it
         let k0 = time.partition_point(|&t| t <= from);
         let k1 = time.partition_point(|&t| t < to).max(k0);
         let samples: Vec<(f64, f64)> = std::iter::once((from, start)).chain((k0..k1).map(|k| (time[k], v[k]))).chain(std::iter::once((to, end))).collect();
-        let last_out = samples.iter().rposition(|&(_, value)| (value - end).abs() > band).context("the output starts within its settle band")?;
+        let last_out = samples.iter().rposition(|&(_, value)| (value - target).abs() > band).context("the output starts within its settle band")?;
         let (a, b) = (samples[last_out], samples[last_out + 1]);
-        let edge_of_band = if a.1 > end { end + band } else { end - band };
+        let edge_of_band = if a.1 > target { target + band } else { target - band };
         let settle = between(a, b, edge_of_band);
 
-        // An extreme that is the final value at the end of the window (an edge that does not pass its
-        // final rail) stands at the settle time with the final voltage, so that its time does not follow
-        // the hold that ends the window
+        // An extreme after the settle time within CREEP of the final voltage is the output creeping to its
+        // final value (it stands at the end of the window on an edge that does not pass its final rail).
+        // It is the final point, so that its time does not follow the hold that ends the window.
         let at = |t: f64, voltage: f64| Point { time: t - reference, voltage };
         let settled = at(settle, end);
-        let extreme = |t: f64, voltage: f64| if voltage == end && t > settle { settled } else { at(t, voltage) };
+        let extreme = |t: f64, voltage: f64| if t > settle && (voltage - end).abs() <= CREEP { settled } else { at(t, voltage) };
         Ok(WavePoints {
             edge,
             start: at(from, start),
@@ -136,9 +142,20 @@ impl WavePoints {
     }
 
     /// Every point once, in time order; a point that stands at the same time and voltage as another
-    /// (an extreme at the start of the window) is one point. Two points at one time with different
-    /// voltages, or out of order, fail.
+    /// (an extreme at the start of the window, or the final point) is one point. The start must come
+    /// first, the fraction points in their order and the final point after the last of them; two points
+    /// at one time with different voltages fail. An interpolated waveform far outside its grid can
+    /// break that order, and fails here.
     pub fn points(&self) -> Result<Vec<Point>> {
+        let mut previous = self.start;
+        for (f, p) in FRACTIONS.iter().zip(&self.fractions) {
+            ensure!(p.time > previous.time, "the {}% point at {:e} s does not follow the point before it at {:e} s", f * 100.0, p.time, previous.time);
+            previous = *p;
+        }
+        ensure!(self.settled.time > previous.time, "the final point at {:e} s does not follow the last fraction point at {:e} s", self.settled.time, previous.time);
+        for (what, p) in [("lowest", self.lowest), ("highest", self.highest)] {
+            ensure!(p.time >= self.start.time, "the {what} point at {:e} s comes before the start at {:e} s", p.time, self.start.time);
+        }
         let mut all = self.roles();
         all.sort_by(|a, b| a.time.total_cmp(&b.time));
         all.dedup_by(|b, a| a.time == b.time && a.voltage == b.voltage);
@@ -263,9 +280,12 @@ pub fn cell_waves(model: &CellModel, runs: &Path, header: &KitHeader, vdd: f64, 
             let (wave, windows) = flow::read_point(&path, header, &record.spec).with_context(|| format!("waveform {}", path.display()))?;
             let input = wave.column(&format!("v({})", arc.related_pin.to_ascii_lowercase()))?;
             let output = wave.column(&format!("v({})", arc.output.to_ascii_lowercase()))?;
-            let enabled_edge = uses.first().map(|u| if u.1 == 0 { Edge::Rise } else { Edge::Fall });
+            let edge_of = |k: usize| if k == 0 { Edge::Rise } else { Edge::Fall };
+            let used: Vec<Edge> = uses.iter().map(|u| edge_of(u.1)).collect();
             let mut found = Vec::new();
-            for (out_edge, in_edge, (from, to)) in point_edges(arc, record.spec.kind, windows, enabled_edge)? {
+
+            // Only the edges that a table holds: the other edge of a point may belong to no table
+            for (out_edge, in_edge, (from, to)) in point_edges(arc, record.spec.kind, windows, used.first().copied())?.into_iter().filter(|e| used.contains(&e.0)) {
                 let reference = measure::crossing(&wave.time, input, threshold(header, in_edge) * vdd, in_edge, from)
                     .filter(|&t| t < to)
                     .with_context(|| format!("{}: the input makes no {in_edge} threshold crossing in its window", path.display()))?;
@@ -277,24 +297,27 @@ pub fn cell_waves(model: &CellModel, runs: &Path, header: &KitHeader, vdd: f64, 
                     (Measure::Enable(m), _) => m,
                     (other, _) => bail!("{}: a grid point of {} holds {:?}", path.display(), arc.key(), other),
                 };
-                // an extreme moved to the settle time was recorded at the end of the window, later
-                let time_of = |p: Point, recorded: f64| if p == points.settled && recorded > p.time + reference { recorded } else { p.time + reference };
-                let pairs = [
-                    ("start voltage", points.start.voltage, measured.start_voltage),
-                    ("final voltage", points.settled.voltage, measured.final_voltage),
-                    ("lowest voltage", points.lowest.voltage, measured.min_voltage),
-                    ("highest voltage", points.highest.voltage, measured.max_voltage),
-                    ("lowest time", time_of(points.lowest, measured.min_time), measured.min_time),
-                    ("highest time", time_of(points.highest, measured.max_time), measured.max_time),
-                ];
-                for (what, ours, recorded) in pairs {
-                    ensure!((ours - recorded).abs() <= SAME_AS_MEASURED.max(1e-9 * recorded.abs()), "{}: {what} {ours:e} differs from the recorded {recorded:e}", path.display());
+                let same = |what: &str, ours: f64, recorded: f64, tolerance: f64| {
+                    ensure!((ours - recorded).abs() <= tolerance, "{}: {what} {ours:e} differs from the recorded {recorded:e}", path.display());
+                    Ok(())
+                };
+                same("start voltage", points.start.voltage, measured.start_voltage, SAME_AS_MEASURED)?;
+                same("final voltage", points.settled.voltage, measured.final_voltage, SAME_AS_MEASURED)?;
+                let settled_at = points.settled.time + reference;
+                for (what, ours, voltage, time) in [("lowest", points.lowest, measured.min_voltage, measured.min_time), ("highest", points.highest, measured.max_voltage, measured.max_time)] {
+                    if ours == points.settled && time > settled_at {
+                        // taken as the final point: the recorded extreme is creep after the settle time
+                        same(&format!("{what} voltage, taken as the final point,"), ours.voltage, voltage, CREEP)?;
+                    } else {
+                        same(&format!("{what} voltage"), ours.voltage, voltage, SAME_AS_MEASURED)?;
+                        same(&format!("{what} time"), ours.time + reference, time, SAME_TIME)?;
+                    }
                 }
                 found.push((out_edge, points));
             }
             let mut out = Vec::new();
             for &(a, k, i, j) in uses {
-                let edge = if k == 0 { Edge::Rise } else { Edge::Fall };
+                let edge = edge_of(k);
                 let points = found.iter().find(|(e, _)| *e == edge).map(|(_, p)| p.clone()).with_context(|| format!("{}: no {edge} output edge", path.display()))?;
                 out.push(((a, k, i, j), points));
             }
@@ -372,12 +395,21 @@ fn edge_name(edge: Edge) -> &'static str {
     }
 }
 
+// Fixed digits, with no sign on a value that prints as zero
+fn fixed(value: f64, digits: usize) -> String {
+    let text = format!("{:.*}", digits, value);
+    match text.strip_prefix('-') {
+        Some(rest) if rest.chars().all(|c| c == '0' || c == '.') => rest.to_string(),
+        _ => text,
+    }
+}
+
 fn volts(value: f64, unit: f64) -> String {
-    format!("{:.7}", value / unit)
+    fixed(value / unit, 7)
 }
 
 fn times(value: f64, unit: f64) -> String {
-    format!("{:.8}", value / unit)
+    fixed(value / unit, 8)
 }
 
 fn write_set(out: &mut String, set: &WaveSet, header: &KitHeader) -> Result<()> {
@@ -415,8 +447,8 @@ pub fn write(name: &str, header: &KitHeader, models: &[CellModel], waves: &[Cell
          each timing group and one ecsm_waveform for each grid point (index_1 input_net_transition, index_2\n   \
          total_output_net_capacitance), at the side state that the tables hold. index_3 holds absolute voltages\n   \
          and values their times from the input's threshold crossing, in time order: the start voltage at the\n   \
-         start of the input ramp; the first crossings of {} percent\n   \
-         of the transition from start to final voltage; the lowest and highest voltage in the window (at\n   \
+         start of the input ramp; the first crossings of the transition from start to final voltage at\n   \
+         {} percent; the lowest and highest voltage in the window (at\n   \
          min_voltage_time and max_voltage_time; one that is the final voltage at the end of the window stands\n   \
          at settle_time); the final voltage at settle_time, from which the output stays within the settle band. A point at the time and voltage of another is\n   \
          written once. A three_state_disable arc holds its output at mid-supply and has no waveform.",
@@ -739,10 +771,13 @@ fn read_waveform(body: &[Statement], edge: Edge, u: &Units) -> Result<(f64, f64,
     let (low_time, high_time, settle_time) = (attribute("min_voltage_time", u.time)?, attribute("max_voltage_time", u.time)?, attribute("settle_time", u.time)?);
 
     let points: Vec<Point> = times.iter().zip(&volts).map(|(&time, &voltage)| Point { time, voltage }).collect();
-    let same = |a: f64, b: f64, scale: f64| (a - b).abs() <= 1e-9 * scale.max(a.abs());
-    let at_time = |t: f64, what: &str| -> Result<Point> {
-        points.iter().copied().find(|p| same(p.time, t, u.time)).with_context(|| format!("no point stands at the {what} ({:e} s)", t))
-    };
+    // a role's time attribute and its point are printed alike, so they read back equal
+    let at_time = |t: f64, what: &str| -> Result<Point> { points.iter().copied().find(|p| p.time == t).with_context(|| format!("no point stands at the {what} ({:e} s)", t)) };
+    ensure!(
+        (end - start) * if edge == Edge::Rise { 1.0 } else { -1.0 } > 0.0,
+        "a {} waveform runs from {start:.6} V to {end:.6} V",
+        edge_name(edge)
+    );
     let first = points[0];
     ensure!((first.voltage - start).abs() <= LEVEL_TOLERANCE, "the first point ({:.6} V) is not the start voltage {:.6} V", first.voltage, start);
     let (lowest, highest, settled) = (at_time(low_time, "min_voltage_time")?, at_time(high_time, "max_voltage_time")?, at_time(settle_time, "settle_time")?);
@@ -755,7 +790,7 @@ fn read_waveform(body: &[Statement], edge: Edge, u: &Units) -> Result<(f64, f64,
 
     // The fraction points are the others, in time order, each on its level
     let roles = [first.time, lowest.time, highest.time, settled.time];
-    let rest: Vec<Point> = points.iter().skip(1).copied().filter(|p| !roles.iter().any(|&t| same(p.time, t, u.time))).collect();
+    let rest: Vec<Point> = points.iter().skip(1).copied().filter(|p| !roles.contains(&p.time)).collect();
     ensure!(rest.len() == FRACTIONS.len(), "{} fraction points, {} expected", rest.len(), FRACTIONS.len());
     for (p, f) in rest.iter().zip(FRACTIONS) {
         let level = start + f * (end - start);
@@ -841,15 +876,31 @@ pub fn read(text: &str) -> Result<Sidecar> {
         let cell_name = cell_args.first().cloned().unwrap_or_default();
         for (pin_args, pin, _) in groups(cell, "pin") {
             for (_, timing, line) in groups(pin, "timing") {
+                // a timing group that does not name its arc fails with its line, and the others are read
                 let text = |name: &str| simple(timing, name).map(|v| v.map(str::to_string));
-                let arc = ReadArc {
-                    cell: cell_name.clone(),
-                    output: pin_args.first().cloned().unwrap_or_default(),
-                    related_pin: text("related_pin")?.with_context(|| format!("line {line}: a timing group without related_pin"))?,
-                    timing_sense: text("timing_sense")?.with_context(|| format!("line {line}: a timing group without timing_sense"))?,
-                    timing_type: text("timing_type")?.unwrap_or_else(|| "combinational".into()),
-                    when: text("when")?,
-                    sets: read_timing(timing, &u).map_err(|e| format!("{:#}", e)),
+                let named = (|| -> Result<(String, String, String, Option<String>)> {
+                    Ok((
+                        text("related_pin")?.with_context(|| format!("line {line}: a timing group without related_pin"))?,
+                        text("timing_sense")?.with_context(|| format!("line {line}: a timing group without timing_sense"))?,
+                        text("timing_type")?.unwrap_or_else(|| "combinational".into()),
+                        text("when")?,
+                    ))
+                })();
+                let output = pin_args.first().cloned().unwrap_or_default();
+                let arc = match named {
+                    Ok((related_pin, timing_sense, timing_type, when)) => {
+                        let sets = read_timing(timing, &u).map_err(|e| format!("{:#}", e));
+                        ReadArc { cell: cell_name.clone(), output, related_pin, timing_sense, timing_type, when, sets }
+                    }
+                    Err(e) => ReadArc {
+                        cell: cell_name.clone(),
+                        output,
+                        related_pin: String::new(),
+                        timing_sense: String::new(),
+                        timing_type: String::new(),
+                        when: None,
+                        sets: Err(format!("{:#}", e)),
+                    },
                 };
                 arcs.push(arc);
             }
@@ -897,9 +948,13 @@ pub fn report(corner: &str, sidecar_bytes: usize, liberty_bytes: usize, waves: &
                 }
             }
             let describe = |found: Option<(f64, &str, f64, f64)>| match found {
-                Some((mv, arc, slew, load)) => format!("{:.1} mV ({arc}, {:.5} ns, {:.5} pF)", mv * 1e3, slew * 1e9, load * 1e12),
+                Some((volts, arc, slew, load)) => format!("{} mV ({arc}, {:.5} ns, {:.5} pF)", fixed(volts * 1e3, 1), slew * 1e9, load * 1e12),
                 None => "none".into(),
             };
+            if count == 0 {
+                let _ = writeln!(out, "{} {}: no waveform in the sidecar", cell.cell, edge_name(edge));
+                continue;
+            }
             let _ = writeln!(out, "{} {}: {} waveforms; above VDD {}; below ground {}", cell.cell, edge_name(edge), count, describe(above), describe(below));
         }
     }
@@ -1000,10 +1055,79 @@ mod tests {
         assert_eq!(points[0], w.start);
         assert_eq!(points[14], w.settled);
 
-        // a lowest sample after the settle time but above the final value keeps its own time
+        // an undershoot after the settle time, inside the band but more than CREEP below the final
+        // value, keeps its own time
         let (t, v) = samples(&[(0.0, 1.8), (20.0, 1.8), (30.0, 0.9), (40.0, 0.0), (70.0, -0.01), (100.0, 0.0)]);
         let w = WavePoints::from_samples(&t, &v, 0.0, 100.0 * PS, 15.0 * PS, Edge::Fall, 0.0, BAND).unwrap();
         assert!(at(w.lowest, 55.0, -0.01) && w.lowest.time > w.settled.time, "{:?} {:?}", w.lowest, w.settled);
+    }
+
+    #[test]
+    fn creep_after_the_settle_time_is_the_final_point() {
+        // two dips after the settle time, both within CREEP of the final 0 V, in either order
+        for (first, second) in [(-0.0005, -0.0008), (-0.0008, -0.0005)] {
+            let (t, v) = samples(&[(0.0, 1.8), (20.0, 1.8), (30.0, 0.9), (40.0, 0.0), (60.0, first), (70.0, 0.0), (80.0, second), (100.0, 0.0)]);
+            let w = WavePoints::from_samples(&t, &v, 0.0, 100.0 * PS, 15.0 * PS, Edge::Fall, 0.0, BAND).unwrap();
+            assert_eq!(w.lowest, w.settled, "{first} then {second}");
+            assert_eq!(w.points().unwrap().len(), 15);
+        }
+
+        // just inside CREEP and just past it
+        let dip = |depth: f64| {
+            let (t, v) = samples(&[(0.0, 1.8), (20.0, 1.8), (30.0, 0.9), (40.0, 0.0), (70.0, -depth), (100.0, 0.0)]);
+            WavePoints::from_samples(&t, &v, 0.0, 100.0 * PS, 15.0 * PS, Edge::Fall, 0.0, BAND).unwrap()
+        };
+        let inside = dip(CREEP - 1e-5);
+        assert_eq!(inside.lowest, inside.settled);
+        let past = dip(CREEP + 1e-5);
+        assert!(at(past.lowest, 55.0, -(CREEP + 1e-5)), "{:?}", past.lowest);
+    }
+
+    #[test]
+    fn the_settle_band_stands_about_the_rail() {
+        // ends 5 mV above ground: the output settles where it enters 18 mV about 0 V, not about 5 mV
+        let (t, v) = samples(&[(0.0, 1.8), (20.0, 1.8), (30.0, 0.9), (40.0, 0.005), (100.0, 0.005)]);
+        let w = WavePoints::from_samples(&t, &v, 0.0, 100.0 * PS, 15.0 * PS, Edge::Fall, 0.0, BAND).unwrap();
+
+        // 0.018 V lies (0.9 - 0.018) / (0.9 - 0.005) of the way from 30 to 40 ps
+        let expected = 30.0 + 10.0 * (0.9 - 0.018) / (0.9 - 0.005) - 15.0;
+        assert!(close(w.settled.time, expected * PS, 1e-18) && w.settled.voltage == 0.005, "{:?}", w.settled);
+    }
+
+    #[test]
+    fn points_out_of_their_order_fail() {
+        let mut w = wave(Edge::Fall, 1.0, 1.0);
+        assert!(w.points().is_ok());
+        w.fractions.swap(3, 4);
+        assert!(w.points().unwrap_err().to_string().contains("30% point"));
+
+        let mut w = wave(Edge::Fall, 1.0, 1.0);
+        w.settled.time = w.fractions[12].time;
+        assert!(w.points().unwrap_err().to_string().contains("final point"));
+
+        let mut w = wave(Edge::Rise, 1.0, 1.0);
+        w.lowest.time = w.start.time - PS;
+        assert!(w.points().unwrap_err().to_string().contains("before the start"));
+
+        // far outside its grid, the interpolated 40% and 50% points of a set whose 40% point moves
+        // later with slew than its 50% point cross, and the waveform fails
+        let mut s = set(Edge::Fall);
+        for (i, row) in s.waves.iter_mut().enumerate() {
+            for w in row.iter_mut() {
+                w.fractions[5].time += i as f64 * 1.5 * PS;
+            }
+        }
+        assert!(s.at(40.0 * PS, 4e-15).unwrap().points().is_ok());
+        let far = s.at(3.0 * 160.0 * PS, 4e-15).unwrap();
+        assert!(far.points().unwrap_err().to_string().contains("50% point"), "{:?}", far.points());
+    }
+
+    #[test]
+    fn a_value_that_prints_as_zero_has_no_sign() {
+        assert_eq!(volts(-1e-9, 1.0), "0.0000000");
+        assert_eq!(volts(-2e-7, 1.0), "-0.0000002");
+        assert_eq!(times(-1e-21, 1e-9), "0.00000000");
+        assert_eq!(fixed(-0.04, 1), "0.0");
     }
 
     #[test]
@@ -1073,8 +1197,10 @@ mod tests {
     fn interpolation_is_bilinear_for_each_point_off_the_grid_and_in_the_last_interval() {
         let s = set(Edge::Fall);
         let corner = |i: usize, j: usize| &s.waves[i][j];
-        let corners: Vec<f64> = [(0, 0), (0, 2), (2, 0), (2, 2)].iter().map(|&(i, j)| corner(i, j).fractions[6].time).collect();
-        assert!(corners.iter().enumerate().all(|(k, x)| corners[..k].iter().all(|y| y != x)), "table corners must all differ");
+        for pick in [|w: &WavePoints| w.fractions[6].time, |w: &WavePoints| w.highest.voltage] {
+            let values: Vec<f64> = s.waves.iter().flatten().map(pick).collect();
+            assert!(values.iter().enumerate().all(|(k, x)| values[..k].iter().all(|y| y != x)), "the table's values must all differ: {values:?}");
+        }
 
         // hand bilinear form at fractions (t, u) of the interval between entries i and i+1, j and j+1
         let hand = |i: usize, j: usize, t: f64, u: f64, pick: &dyn Fn(&WavePoints) -> f64| {
@@ -1175,6 +1301,15 @@ mod tests {
 
     fn line_of<'a>(block: &'a str, name: &str) -> &'a str {
         block.lines().find(|l| l.trim_start().starts_with(name)).unwrap()
+    }
+
+    #[test]
+    fn a_set_of_the_wrong_edge_or_an_unnamed_arc_fails_and_the_other_reads() {
+        let text = written();
+        let swapped = text.replacen("ecsm_waveform_set (\"rise\")", "ecsm_waveform_set (\"x\")", 1).replacen("ecsm_waveform_set (\"fall\")", "ecsm_waveform_set (\"rise\")", 1).replacen("ecsm_waveform_set (\"x\")", "ecsm_waveform_set (\"fall\")", 1);
+        fails_first_arc_only(&read(&swapped).unwrap(), "a fall waveform runs from 0.001000 V to 1.799500 V");
+        let unnamed = text.replacen("timing_sense : \"negative_unate\";", "", 1);
+        fails_first_arc_only(&read(&unnamed).unwrap(), "without timing_sense");
     }
 
     #[test]

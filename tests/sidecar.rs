@@ -158,15 +158,18 @@ fn clkinv_8_points_match_its_waveform_and_ngspice_meas() {
         assert!((points.start.voltage - output[k]).abs() <= 1e-3, "{name}: start {:.6} V, sample at the window start {:.6} V", points.start.voltage, output[k]);
 
         // A settled output can have its extreme at the interpolated window end, off the samples by
-        // a few nV, so the sample range is printed beside the values checked
+        // a few nV, so the sample range is printed beside the values checked; an extreme after the
+        // settle time within CREEP of the final voltage is the final point
         let (lowest, highest) = window_extremes(&wave.time, output, from, to);
         let (low_sample, high_sample) = sample_range(&wave.time, output, from, to);
         for (what, ours, expected, sample) in [("lowest", points.lowest, lowest, low_sample), ("highest", points.highest, highest, high_sample)] {
             println!("{name} {what}: {:.9} V at {:.4} ps, window {:.9} V, samples {:.9} V", ours.voltage, ours.time * 1e12, expected.1, sample);
             assert!((ours.voltage - expected.1).abs() <= 1e-9, "{name}: {what} {:.9} V, the window's {:.9} V", ours.voltage, expected.1);
             if ours == points.settled {
-                // the final value at the end of the window is placed at the settle time
-                assert!(expected.0 >= to * (1.0 - 1e-9), "{name}: {what} stands at the settle time, but the window's is at {:e} s, before its end", expected.0);
+                // creep after the settle time within CREEP of the final voltage is the final point
+                let settled_at = points.settled.time + reference;
+                assert!(expected.0 > settled_at, "{name}: {what} stands at the settle time, but the window's is at {:e} s, before it", expected.0);
+                assert!((expected.1 - points.settled.voltage).abs() <= sidecar::CREEP, "{name}: {what} stands at the settle time, but the window's {:.6} V lies further than CREEP from the final voltage", expected.1);
             } else {
                 assert!((ours.time + reference - expected.0).abs() <= 1e-15, "{name}: {what} at {:e} s, the window's at {:e} s", ours.time + reference, expected.0);
             }

@@ -67,7 +67,18 @@ Each `specify` delay of a Verilog model is the table value at the middle of the 
 
 SDF IOPATH delays are the Liberty tables at each instance's input slew and load. The load is the lumped net capacitance plus every pin's capacitance for the output edge, a three-state driver's own included, as OpenSTA counts it. The input slew is the slowest output slew of the driving instance's arcs, or 100 ps at an input port. A three-state arc takes one input edge for both output edges, as OpenSTA does: the enabling edge for z1 and z0, the disabling edge for 0z and 1z. Arcs of both senses between two pins (mux2i_1 S to Y, fa_2 A to SUM) are written as `(posedge ...)` and `(negedge ...)` IOPATHs. INTERCONNECT delays are the Elmore delays of the RC nets, and zero on a net without one. A net whose driver has no arc in the Liberty, as clkinv_8's output now, has a slew of zero, which is what OpenSTA takes too, and so has a pin tied to a constant. An instance input with no arc in the Liberty fails the design unless the Liberty left that arc out after a midpoint miss. Both kinds are named in `build/reports/designs.txt`. OpenSTA must find the parasitics of every RC net's driver in the SPEF.
 
-The waveform sidecar (`src/sidecar.rs`) keeps what each output really does, in absolute volts. Every grid point of every Liberty arc and output edge already has its waveform in `build/runs/`, at the side state that the table holds, and the sidecar is written from these with no new simulation. Each waveform holds the start voltage at the start of the input ramp, the first crossing in the direction of travel of 2, 5, 10, 20, 30, 40, 50, 60, 70, 80, 90, 95 and 98% of the transition from start to final voltage, the lowest and the highest sample, and the final voltage at the time from which the output stays within the settle tolerance of the measurement (1% of VDD) of it. The points stand in time order, so a bump above the supply before a falling edge and an undershoot below ground after it keep their places. Times count from the input's threshold crossing in the library's time unit, and voltages are absolute. The file is the Liberty of the same run, written by the same code from the same model, with one `ecsm_waveform_set ("rise")` or `("fall")` in each timing group and one `ecsm_waveform` a grid point. The NLDM tables stay in it because OpenSTA warns on a timing group without a table model; the sidecar has no table of its own. Each waveform carries `index_1` (slew), `index_2` (load), `start_voltage`, `final_voltage`, `min_voltage`, `max_voltage`, `swing`, `min_voltage_time`, `max_voltage_time` and `settle_time`, then `index_3` (voltages) and `values` (times). Each attribute of our own has a `define`, so OpenSTA and Yosys read the file with no warning. A three_state_disable arc has no waveform, because its output is held at mid-supply by the measurement. An edge whose start, lowest or highest voltage table missed a midpoint in refinement is left out and listed in `signoff/pending`. `sidecar::read` reads the file back, and a garbled waveform fails its arc with the reason while the other arcs are read. A missing attribute, point counts that disagree, times that do not increase, a point off its level, and a `swing` more than 1 mV from the points are all such faults. Between grid points, `WaveSet::at` interpolates the time and voltage of each point, the extremes included, through the `table` module. The writer reads every sidecar back before it keeps the file.
+The waveform sidecar (`src/sidecar.rs`) keeps what each output really does, in absolute volts. Every grid point of every Liberty arc and output edge already has its waveform in `build/runs/`, at the side state that the table holds, and the sidecar is written from these with no new simulation. Each waveform holds these points, in time order:
+
+- the start voltage at the start of the input ramp;
+- the first crossing in the direction of travel of 2, 5, 10, 20, 30, 40, 50, 60, 70, 80, 90, 95 and 98% of the transition from start to final voltage;
+- the lowest and the highest voltage in the window, so that a bump above the supply before a falling edge and a dip below ground before a rising one keep their places;
+- the final voltage at the settle time, from which the output stays within the measurement's settle tolerance (1% of VDD) of its rail.
+
+Times count from the input's threshold crossing in the library's time unit, and voltages are absolute. A point at the time and voltage of another is written once. An extreme after the settle time within 1 mV of the final voltage is the output creeping to its final value, and is taken as the final point. Otherwise its time would be the end of the measurement window, which the flow's hold sets. An undershoot past the final rail after the transition keeps its own point.
+
+The file is the Liberty of the same run, written by the same code from the same model, with one `ecsm_waveform_set ("rise")` or `("fall")` in each timing group and one `ecsm_waveform` for each grid point. The NLDM tables stay in it because OpenSTA warns on a timing group without a table model, and the sidecar has no table of its own. Each waveform carries `index_1` (slew), `index_2` (load), `start_voltage`, `final_voltage`, `min_voltage`, `max_voltage`, `swing`, `min_voltage_time`, `max_voltage_time` and `settle_time`, then `index_3` (voltages) and `values` (times). Each attribute of our own has a `define`, so OpenSTA and Yosys read the file with no warning. A three_state_disable arc has no waveform, because the measurement holds its output at mid-supply. An edge whose start, lowest or highest voltage table missed a midpoint in refinement is left out and listed in `signoff/pending`.
+
+`sidecar::read` reads the file back. A garbled timing group fails its arc with the reason, and the other arcs are read. Such faults are a missing attribute, point counts that disagree, times that do not increase, a point off its level, a set whose waveforms move the other way, waveforms off the grid of the group's delay table, and a `swing` more than 1 mV from the points. Between grid points, `WaveSet::at` interpolates the time and voltage of each point, the extremes included, through the `table` module. A waveform whose interpolated points fall out of their order, as they can far outside the grid, fails when its points are taken. The writer reads every sidecar back before it keeps the file.
 
 Two planted faults in the sign-off configurations guard the mapping check. One patch leaves the two-input gates out of the Liberty, and the check must say that the library has no two-input gate. The other leaves `abc -liberty` out of the Yosys script, and the check must find cells that are not in the library.
 

@@ -337,37 +337,54 @@ signoff's specify check holds each path delay inside the range of the tables of 
 
 ## 9. Waveform sidecar
 
-The sidecar `build/lib/tt_025C_1v80/egwave_tt_025C_1v80.ecsm.lib` is written from the waveform files that the grid runs already keep, with no new simulation. Run S1 wrote it for the eight cells of run P9 in 3.0 s of wall time, together with the Liberty and the Verilog models. It holds 5,315 waveforms in 45 waveform sets of 23 timing groups (the 24th, ebufn_4's three_state_disable group, has none), and OpenSTA and Yosys read it with no warning (run U7).
+The sidecar `build/lib/tt_025C_1v80/egwave_tt_025C_1v80.ecsm.lib` is written from the waveform files that the grid runs already keep, with no new simulation. Run S1 wrote it for the eight cells of run P9 in 2.0 s of wall time, together with the Liberty and the Verilog models. It holds 5,315 waveforms in 45 waveform sets of 23 timing groups. The 24th timing group, ebufn_4's three_state_disable group, has none. OpenSTA and Yosys read it with no warning (run U7).
 
 ### 9.1 Size
 
-The sidecar is 5,629,633 bytes, and the Liberty of the same run 244,243 bytes, so the sidecar is 23.05 times the Liberty. The sidecar holds the Liberty's own header, pins and tables, so its waveforms alone are about 22 times the Liberty. The ECSM files of the seed document were 8.4 times their NLDM Liberty. Three things make ours larger. The refined index has up to 13 points on each axis, so a set holds up to 169 waveforms where a nine-point grid holds 81. Each waveform has 16 points where one extreme is also the start or the final point (3,758 waveforms), and 17 where both extremes stand apart (1,557). Each point's voltage and time are printed to 0.1 µV and 0.01 fs, so that times stay strictly increasing after printing.
+The sidecar is 5,593,280 bytes, and the Liberty of the same run 244,243 bytes, so the sidecar is 22.90 times the Liberty. The sidecar holds the Liberty's own header, pins and tables, so its waveforms alone are about 22 times the Liberty. The ECSM files of the seed document were 8.4 times their NLDM Liberty. Three things make ours larger:
+
+- The refined index has up to 13 points on each axis, so a set holds up to 169 waveforms where a nine-point grid holds 81.
+- Each waveform has 16 points with 10 attributes.
+- Each point's voltage and time are printed to 0.1 µV and 0.01 fs, so that times stay strictly increasing after printing.
+
+Every waveform of run S1 has exactly 16 points: the start, the 13 fraction points, the extreme beyond the start voltage (the bump or the dip) and the final point. The final point stands for the extreme on the far side too. No recorded output passes its final voltage after the settle time by more than 0.296 mV (fa_2 CIN to COUT rising, at 10 ps and 0.5 fF), which is less than the 1 mV within which such an extreme is taken as the final point.
 
 ### 9.2 Excursions beyond the rails
 
-Table 17 gives, per cell and output edge, the largest excursion above VDD and below ground in the sidecar (run S1), with the arc, slew and load where each stands. A falling output rises above VDD before it falls, and a rising output dips below ground before it rises, both largest at the fastest slew and lightest load. No edge passes its final rail after the transition by more than 0.3 mV. An excursion of 0.0 mV is the start or final voltage at its rail.
+Table 17 gives, per cell and output edge, the largest excursion above VDD and below ground in the sidecar (run S1), with the arc, slew and load where each stands. A falling output rises above VDD before it falls, and a rising output dips below ground before it rises. Both are largest at the lightest load, and at the fastest slew except on fa_2 (18.7 ps and 122.5 ps) and on ebufn_4's falling output (18.7 ps). No output passes its final rail after the transition, so the other two columns are empty: their largest excursion is the start or the final voltage, within 0.05 mV of its rail.
 
 | Cell | Edge | Waveforms | Above VDD | at | Below ground | at |
 |---|---|---|---|---|---|---|
-| nand3_1 | rise | 338 | 0.0 mV | B, 1.5 ns, 137.35 fF | 177.2 mV | B, 10 ps, 0.5 fF |
-| nand3_1 | fall | 507 | 274.4 mV | B, 10 ps, 0.5 fF | 0.0 mV | B, 10 ps, 68.07 fF |
-| nand2_1 | rise | 169 | 0.0 mV | B, 1.5 ns, 138.99 fF | 144.0 mV | B, 10 ps, 0.5 fF |
-| nand2_1 | fall | 169 | 306.8 mV | B, 10 ps, 0.5 fF | 0.0 mV | B, 10 ps, 138.99 fF |
-| buf_1 | rise | 81 | 0.0 mV | A, 801.8 ps, 0.5 fF | 197.2 mV | A, 10 ps, 0.5 fF |
-| buf_1 | fall | 81 | 175.7 mV | A, 10 ps, 0.5 fF | 0.0 mV | A, 18.7 ps, 112.25 fF |
-| a221oi_2 | rise | 360 | 0.0 mV | A1, 1.5 ns, 86.58 fF | 170.9 mV | B1, 10 ps, 0.5 fF |
-| a221oi_2 | fall | 360 | 150.8 mV | B2, 10 ps, 0.5 fF | 0.0 mV | B2, 1.5 ns, 86.58 fF |
-| mux2i_1 | rise | 572 | 0.0 mV | A1, 1.5 ns, 67.07 fF | 199.6 mV | A1, 10 ps, 0.5 fF |
-| mux2i_1 | fall | 572 | 218.5 mV | A1, 10 ps, 0.5 fF | 0.0 mV | A0, 1.5 ns, 67.07 fF |
-| fa_2 | rise | 891 | 0.3 mV | A to COUT, 65.5 ps, 0.5 fF | 34.5 mV | CIN to COUT, 122.5 ps, 0.5 fF |
-| fa_2 | fall | 891 | 40.0 mV | A to SUM, 18.7 ps, 0.5 fF | 0.0 mV | A to SUM, 10 ps, 127.66 fF |
-| ebufn_4 | rise | 162 | 0.0 mV | A, 122.5 ps, 10.64 fF | 132.7 mV | A, 10 ps, 8.72 fF |
-| ebufn_4 | fall | 162 | 147.9 mV | A, 18.7 ps, 8.72 fF | 0.0 mV | TE_B enable, 1.5 ns, 8.72 fF |
+| nand3_1 | rise | 338 | 0.0 mV | none | 177.2 mV | B to Y, 10.0 ps, 0.50 fF |
+| nand3_1 | fall | 507 | 274.4 mV | B to Y, 10.0 ps, 0.50 fF | 0.0 mV | none |
+| nand2_1 | rise | 169 | 0.0 mV | none | 144.0 mV | B to Y, 10.0 ps, 0.50 fF |
+| nand2_1 | fall | 169 | 306.8 mV | B to Y, 10.0 ps, 0.50 fF | 0.0 mV | none |
+| buf_1 | rise | 81 | 0.0 mV | none | 197.2 mV | A to X, 10.0 ps, 0.50 fF |
+| buf_1 | fall | 81 | 175.7 mV | A to X, 10.0 ps, 0.50 fF | 0.0 mV | none |
+| a221oi_2 | rise | 360 | 0.0 mV | none | 170.9 mV | B1 to Y, 10.0 ps, 0.50 fF |
+| a221oi_2 | fall | 360 | 150.8 mV | B2 to Y, 10.0 ps, 0.50 fF | 0.0 mV | none |
+| mux2i_1 | rise | 572 | 0.0 mV | none | 199.6 mV | A1 to Y, 10.0 ps, 0.50 fF |
+| mux2i_1 | fall | 572 | 218.5 mV | A1 to Y, 10.0 ps, 0.50 fF | 0.0 mV | none |
+| fa_2 | rise | 891 | 0.0 mV | none | 34.5 mV | CIN to COUT, 122.5 ps, 0.50 fF |
+| fa_2 | fall | 891 | 40.0 mV | A to SUM, 18.7 ps, 0.50 fF | 0.0 mV | none |
+| ebufn_4 | rise | 162 | 0.0 mV | none | 132.7 mV | A to Z, 10.0 ps, 8.72 fF |
+| ebufn_4 | fall | 162 | 147.9 mV | A to Z, 18.7 ps, 8.72 fF | 0.0 mV | none |
 
-The loads are the tables' index, so ebufn_4's lightest load of 8.72 fF holds Z's own 8.22 fF. The nand3_1 rising set of arc A is left out of the sidecar, because its lowest-voltage table missed a midpoint in refinement (section 7.2). clkinv_8 has no waveform in the sidecar, because its only arc is out of the Liberty after its slew tables missed. Its recorded waveform at the first grid point (10 ps, 0.5 fF) rises to 2.2233 V, 423.3 mV above VDD, 4.43 ps after the input's threshold crossing, before it falls. On the other edge it dips to -358.9 mV, 4.85 ps after the crossing, before it rises (run U7). The plan's trial recorded 417 mV and 352 mV at 10 ps into 1 fF.
+The loads are the tables' index, so ebufn_4's lightest load of 8.72 fF holds Z's own 8.22 fF. The nand3_1 rising set of arc A is left out of the sidecar, because its lowest-voltage table missed a midpoint in refinement (section 7.2). nand2_1's A, a221oi_2's C1 and fa_2's B to SUM arcs are out of the Liberty and so out of the sidecar. clkinv_8 has no waveform in the sidecar, because its only arc is out of the Liberty after its slew tables missed. Its recorded waveform at the first grid point (10 ps, 0.5 fF) behaves as follows (run U7):
+
+- Before it falls, it rises to 2.2233 V, 423.3 mV above VDD, 4.43 ps after the input's threshold crossing.
+- On the other edge, it dips to -358.9 mV, 4.85 ps after the crossing, before it rises.
+
+The plan's trial recorded 417 mV and 352 mV at 10 ps into 1 fF.
 
 ### 9.3 Points against ngspice
 
-Run U7 compares the points of clkinv_8's grid point at 10 ps and 0.5 fF with the waveform they come from and with a second ngspice run of the same stimulus. The second run has one `.meas tran ... when v(y)=LEVEL fall=1` line for each point of the falling edge, and `rise=1 td=...` from the start of the second input ramp for the rising edge. The start voltage lies within 1 mV of the first sample. The lowest and highest points equal the waveform's own extremes over the window. For the falling edge, the lowest is the final value at the end of the window and stands at the settle time. All 26 crossing times lie within 0.5 fs of `.meas`, against a bound of 0.1 ps. That is the precision of `.meas`'s printed values. The input's threshold crossings, from which the times count, lie within 0.5 fs too. The 50% points stand 16.80 ps (fall) and 15.37 ps (rise) after the input's crossing, 1.43 ps apart, so a swapped edge fails the test.
+Run U7 compares the points of clkinv_8's grid point at 10 ps and 0.5 fF with the waveform they come from, and with a second ngspice run of the same stimulus. The second run has one `.meas tran ... when v(y)=LEVEL fall=1` line for each point of the falling edge, and `rise=1 td=...` from the start of the second input ramp for the rising edge. The results:
 
-The same run reads the written sidecar with OpenSTA (`read_liberty`) and Yosys (`read_liberty -lib`) with no warning or error. Every cell of the Liberty is in the sidecar. All 24 timing groups read back with their sets: two sets in every group except the three_state_disable groups, which have none, and nand3_1's A to Y, which has only its falling set. Stripped of its comment, defines and waveform sets, the sidecar's 1,970 lines after the library name equal the Liberty's.
+- The start voltage lies within 1 mV of the first sample.
+- The beyond-start extremes equal the waveform's own over the window. The far-side extremes are the waveform's final value, within 1 mV, after the settle time, and stand at it.
+- All 26 crossing times lie within 0.5 fs of `.meas`, against a bound of 0.1 ps. That is the precision of `.meas`'s printed values.
+- The input's threshold crossings, from which the times count, lie within 0.5 fs too.
+- The 50% points stand 16.80 ps (fall) and 15.37 ps (rise) after the input's crossing, 1.43 ps apart, so a swapped edge fails the test.
+
+The same run reads the written sidecar with OpenSTA (`read_liberty`) and Yosys (`read_liberty -lib`) with no warning or error. Every cell of the Liberty is in the sidecar. All 24 timing groups read back with their sets. Each group has two sets, except the three_state_disable group, which has none, and nand3_1's A to Y, which has only its falling set. Stripped of its comment, defines and waveform sets, the sidecar's 1,970 lines after the library name equal the Liberty's.
