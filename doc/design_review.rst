@@ -222,8 +222,8 @@ them.
 4. Findings of the sidecar
 ==========================
 
-Building the waveform sidecar (commits 09186bf to the review repairs that
-follow c04a4ad) raised four cases. Table 4 gives them.
+Building the waveform sidecar (commits 09186bf to d9781e6) raised four
+cases. Table 4 gives them.
 
 .. list-table:: Table 4. Cases found with the sidecar
    :header-rows: 1

@@ -48,8 +48,8 @@ Table 1 gives the runs.
 | CI14 | 488f567 | `.ci/run` in a fresh clone under `taskset -c 2-7` with `EGWAVE_JOBS=6` and an empty HOME, beside run CI13 |
 | CI15 | 97d8889 | `.ci/run` in a fresh clone under `taskset -c 0,1` with `EGWAVE_JOBS=2` and an empty HOME, CI's sample, while run ALL1 used cores 2 to 7 |
 | ALL1 | 61995a4 | `tests/run_all --all` in a fresh clone under `taskset -c 2-7` with `EGWAVE_JOBS=6`, beside run CI15 |
-| S1 | da41574 | `egwave write` on the results and waveforms of run P9, all eight cells, which writes the Liberty, the Verilog models and the waveform sidecar |
-| U7 | da41574 | `cargo test --release --test sidecar -- --nocapture` on the products of run S1 |
+| S1 | d9781e6 | `egwave write` on the results and waveforms of run P9, all eight cells, which writes the Liberty, the Verilog models and the waveform sidecar |
+| U7 | d9781e6 | `cargo test --release --test sidecar -- --nocapture` on the products of run S1 |
 
 ## 1. Extraction
 
