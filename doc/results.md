@@ -50,6 +50,8 @@ Table 1 gives the runs.
 | ALL1 | 61995a4 | `tests/run_all --all` in a fresh clone under `taskset -c 2-7` with `EGWAVE_JOBS=6`, beside run CI15 |
 | S1 | d9781e6 | `egwave write` on the results and waveforms of run P9, all eight cells, which writes the Liberty, the Verilog models and the waveform sidecar |
 | U7 | d9781e6 | `cargo test --release --test sidecar -- --nocapture` on the products of run S1 |
+| CI18 | da41574 | `.ci/run` in a fresh clone on all 8 cores with an empty HOME, CI's sample |
+| CI19 | 520a920 | `.ci/run` in a fresh clone under `taskset -c 0,1` with `EGWAVE_JOBS=2` and an empty HOME, CI's sample; another command used the other six cores for about 5 minutes of it |
 
 ## 1. Extraction
 
@@ -388,3 +390,7 @@ Run U7 compares the points of clkinv_8's grid point at 10 ps and 0.5 fF with the
 - The 50% points stand 16.80 ps (fall) and 15.37 ps (rise) after the input's crossing, 1.43 ps apart, so a swapped edge fails the test.
 
 The same run reads the written sidecar with OpenSTA (`read_liberty`) and Yosys (`read_liberty -lib`) with no warning or error. Every cell of the Liberty is in the sidecar. All 24 timing groups read back with their sets. Each group has two sets, except the three_state_disable group, which has none, and nand3_1's A to Y, which has only its falling set. Stripped of its comment, defines and waveform sets, the sidecar's 1,970 lines after the library name equal the Liberty's.
+
+### 9.4 CI
+
+CI writes the sidecar of its six cells and runs the same tests. Run CI18, on all 8 cores, was green in 10 min 1 s, and run CI19, on two cores, in 23 min 5 s, with 251 tests passed. Both ended SIGNOFF OPEN, as before: lock, liberty (28/28), logic (12/12), reference and faults (2/2) pass, and the arcs check's 13 fails are all ebufn_4's, under the `tool:` row. CI's sidecar of six cells is 22.56 times its Liberty (run CI18).
