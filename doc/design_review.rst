@@ -32,7 +32,11 @@ named where the covering test arrives with a later part.
      - high
      - Fixed. A failed point fails only its cell, which is left out and
        written to ``build/reports/left_out.txt`` while the run goes on. An
-       ngspice error is charged to the point that raised it. The disable arc
+       ngspice error on standard output is charged to the point that raised
+       it. One on standard error, such as "Timestep too small", stands in
+       the log after all of standard output, so it is charged to no point
+       and fails the whole job, and with it the cell; this was found while
+       the playback was built (measured results, section 10). The disable arc
        holds Z at mid-supply through 1 mOhm and ends when the current into
        that source falls to 10% of its enabled value, so it completes at
        every point (architecture, section 3.4).
@@ -45,10 +49,16 @@ named where the covering test arrives with a later part.
        model side finds no crossing and the job aborts, where the arc itself
        should fail.
      - high
-     - Not built. The playback check is to record a missing model-side
-       crossing, or a start voltage or swing that disagrees, as a failure of
-       that arc and go on (architecture, section 3.8).
-     - ``part:ecsm_playback`` and ``fault:ebufn_4_reversed_rise_points``
+     - Fixed. ``egwave playback`` records each of these as a failure of
+       its arc and goes on with the others: a model-side measure that
+       ngspice cannot take, a played start voltage or swing more than 1 mV
+       from the sidecar's, a figure past its bound, and a sidecar arc that
+       does not read. A reversed voltage order is caught when the sidecar
+       is read, because the first point is then not the start voltage.
+       A measure of the transistor side that ngspice cannot take, or an
+       ngspice error, still fails the run.
+     - The ``[[fault]]`` entry ``ebufn_4_reversed_rise_points`` and the
+       integration test ``a_garbled_sidecar_arc_fails_and_the_others_play``
    * - R3
      - OpenSTA adds Z's own 5.2 fF to the net, so 0.5 fF of external load is
        looked up at 5.7 fF. The delay comes out about 29 ps late at 0.01 ns
@@ -82,15 +92,16 @@ named where the covering test arrives with a later part.
      - nand3_1 rising into 0.5 fF at the unseen slew 0.01653 ns. A time axis
        stretched by slew predicted 44.0 ps against 37.77 ps from ngspice.
      - high
-     - Built in part. The sidecar's reader interpolates each point's time
-       and voltage, the extremes included, linearly in slew and load through
-       the ``table`` module (``WaveSet::at``). Playback and the solver are
-       not built. The solver is to play back the three nearest table slews
-       and interpolate in the logarithm of slew (architecture, sections 3.6
-       and 3.7).
-     - Unit test ``interpolation_is_bilinear_for_each_point_off_the_grid_and_in_the_last_interval``;
-       ``part:transient_solver``, with ``part:ecsm_playback`` for the
-       playback half
+     - Built for playback. The sidecar's reader interpolates each point's
+       time and voltage, the extremes included, linearly in slew and load
+       through the ``table`` module (``WaveSet::at``). Played back in the
+       first and the last slew and load interval of every arc, all within
+       the bounds (measured results, section 10). The solver is not built;
+       it is to play back the three nearest table slews and interpolate in
+       the logarithm of slew (architecture, sections 3.6 and 3.7).
+     - Unit test ``interpolation_is_bilinear_for_each_point_off_the_grid_and_in_the_last_interval``,
+       ``egwave playback`` in the test command; ``part:transient_solver``
+       for the solver half
    * - R7
      - Full tables for 98 to 110 side states at a fixed 1 ps step came to
        about 141 CPU minutes, against a CI limit of 60 minutes on two cores.
@@ -131,7 +142,10 @@ named where the covering test arrives with a later part.
        sidecar leaves out the edge of each such table: nand3_1's rising set
        of arc A, and both of clkinv_8's, whose arc is out of the Liberty as
        well.
-     - ``part:ecsm_playback``; ``config/index/tt_025C_1v80.toml`` and the
+     - ``egwave playback`` in the test command, which holds start, lowest
+       and highest voltage within 10 mV or 10% of the excursion at a point
+       in the first slew interval of every arc (worst 2.59 mV, measured
+       results, section 10); ``config/index/tt_025C_1v80.toml`` and the
        report ``build/reports/refine.txt`` (runs R1 and R2)
 
 2. Second review of the plan
@@ -285,6 +299,9 @@ cases. Table 4 gives them.
      - Open. The issue defines each point at its first crossing, and five
        grid entries of that arc (10 and 18.7 ps, the lightest loads) show
        it. The delay and slew of the tables take the last crossing before
-       the middle one, as ``measure::transition`` does. Playback will show
-       whether the interpolated points there miss.
-     - The playback of issue 10 (``part:ecsm_playback``)
+       the middle one, as ``measure::transition`` does. Playback at 12.6 ps
+       in the first interval passes (measured results, section 10). Its
+       ``meas`` lines take the first crossings after the window's start on
+       both sides, so on such an edge they agree with each other, not with
+       the Liberty's definition of slew.
+     - ``egwave playback`` in the test command

@@ -263,6 +263,16 @@ pub enum Sense {
 }
 
 impl Sense {
+    /// The output's edge when the related pin moves by `input`
+    pub fn output_edge(&self, input: crate::measure::Edge) -> crate::measure::Edge {
+        use crate::measure::Edge;
+        match (input, self) {
+            (e, Sense::PositiveUnate) => e,
+            (Edge::Rise, Sense::NegativeUnate) => Edge::Fall,
+            (Edge::Fall, Sense::NegativeUnate) => Edge::Rise,
+        }
+    }
+
     pub fn liberty(&self) -> &'static str {
         match self {
             Sense::PositiveUnate => "positive_unate",

@@ -150,18 +150,27 @@ fn edge_in_window(
     })
 }
 
-/// The waveform and its two windows, one for each edge of the related pin: the first from the start of
-/// the rising ramp, the second from the start of the falling ramp, each to the start of the next
+/// A point's two windows, one for each edge of the related pin: the first from the start of the first
+/// ramp, the second from the start of the second ramp, each to the start of the next
+pub fn windows(header: &KitHeader, point: &PointSpec) -> [(f64, f64); 2] {
+    let middle = T0 + full_swing(header, point.slew) + point.hold;
+    [(T0, middle), (middle, stop_time(header, point))]
+}
+
+/// Start of the first ramp, and the time that each ramp takes from one rail to the other, at a slew
+pub fn ramp(header: &KitHeader, slew: f64) -> (f64, f64) {
+    (T0, full_swing(header, slew))
+}
+
+/// The waveform and its two windows
 pub fn read_point(path: &Path, header: &KitHeader, point: &PointSpec) -> Result<(Waveform, [(f64, f64); 2])> {
     let wave = Waveform::read(path)?;
-    let full = full_swing(header, point.slew);
     let stop = stop_time(header, point);
     let end = *wave.time.last().context("empty waveform")?;
     if end < stop * (1.0 - 1e-6) {
         bail!("transient ended at {:.4e} s, before its stop time {:.4e} s", end, stop);
     }
-    let middle = T0 + full + point.hold;
-    Ok((wave, [(T0, middle), (middle, stop)]))
+    Ok((wave, windows(header, point)))
 }
 
 /// Measures one point's waveform file: both input edges, each with its output edge
@@ -176,11 +185,7 @@ pub fn measure_point(path: &Path, header: &KitHeader, vdd: f64, arc: &Arc, point
     };
     let mut edges = Vec::new();
     for (input_edge, (from, to)) in [Edge::Rise, Edge::Fall].into_iter().zip(windows) {
-        let output_edge = match (input_edge, arc.sense) {
-            (e, Sense::PositiveUnate) => e,
-            (Edge::Rise, Sense::NegativeUnate) => Edge::Fall,
-            (Edge::Fall, Sense::NegativeUnate) => Edge::Rise,
-        };
+        let output_edge = arc.sense.output_edge(input_edge);
         edges.push(edge_in_window(&columns, header, vdd, input_edge, output_edge, from, to, settle_tolerance)?);
     }
     let input_fall = edges.pop().unwrap();
@@ -262,7 +267,7 @@ pub fn point_file(id: usize) -> String {
     format!("point_{:04}.txt", id)
 }
 
-fn deck_points(corner: &Corner, setup: &CellSetup, header: &KitHeader, points: &[PointSpec], light_load: f64) -> Result<Vec<DeckPoint>> {
+pub fn deck_points(corner: &Corner, setup: &CellSetup, header: &KitHeader, points: &[PointSpec], light_load: f64) -> Result<Vec<DeckPoint>> {
     let vdd = corner.vdd;
     let level = |high: bool| if high { vdd } else { 0.0 };
     let mut deck_points = Vec::new();
@@ -338,14 +343,15 @@ fn deck_points(corner: &Corner, setup: &CellSetup, header: &KitHeader, points: &
     Ok(deck_points)
 }
 
-fn arc_deck(settings: &Settings, corner: &Corner, config: &Config, setup: &CellSetup, label: &str, points: Vec<DeckPoint>, session: bool) -> Result<String> {
+/// The context of a deck of a cell's points: the circuit that circuit.sp draws, and the points
+pub fn deck_context(settings: &Settings, corner: &Corner, config: &Config, setup: &CellSetup, label: &str, points: Vec<DeckPoint>, session: bool) -> ArcDeck {
     let supplies = config
         .cells
         .supplies
         .iter()
         .map(|(pin, level)| Supply { pin: pin.clone(), level: if level == "vdd" { "{vdd}".into() } else { "0".into() } })
         .collect();
-    let context = ArcDeck {
+    ArcDeck {
         cell: setup.cell.name.clone(),
         corner: corner.name.clone(),
         job: label.to_string(),
@@ -366,7 +372,11 @@ fn arc_deck(settings: &Settings, corner: &Corner, config: &Config, setup: &CellS
         ports: setup.ports.clone(),
         points,
         session,
-    };
+    }
+}
+
+fn arc_deck(settings: &Settings, corner: &Corner, config: &Config, setup: &CellSetup, label: &str, points: Vec<DeckPoint>, session: bool) -> Result<String> {
+    let context = deck_context(settings, corner, config, setup, label, points, session);
     deck::render(&settings.root.join("decks"), "arc.sp", &context)
 }
 
@@ -1250,7 +1260,7 @@ fn build_model(setup: &CellSetup, pdk_root: &Path, vdd: f64, prepared: &Prepared
 }
 
 // Arcs, netlist and ports of each cell; a cell whose arcs cannot be enumerated keeps its reason
-fn cell_setups(settings: &Settings, config: &Config) -> Result<(Vec<CellSetup>, Vec<Option<String>>)> {
+pub fn cell_setups(settings: &Settings, config: &Config) -> Result<(Vec<CellSetup>, Vec<Option<String>>)> {
     let mut setups = Vec::new();
     let mut alive: Vec<Option<String>> = Vec::new();
     for name in &settings.cells {

@@ -16,6 +16,7 @@ pub mod mapping;
 pub mod measure;
 pub mod model;
 pub mod netlist;
+pub mod playback;
 pub mod rcnet;
 pub mod refine;
 pub mod report;

@@ -2,7 +2,7 @@
 // main.rs  egwave command line
 // ---------------------------------------------------------------------------
 
-use anyhow::{bail, Context, Result};
+use anyhow::{bail, ensure, Context, Result};
 use clap::{Parser, Subcommand};
 use egwave::config::Config;
 use egwave::extract::{self, Extraction};
@@ -11,7 +11,7 @@ use egwave::index::CornerIndex;
 use egwave::refine::Axis;
 use egwave::kit::KitHeader;
 use egwave::model::CellModel;
-use egwave::{designs, liberty, report, sidecar, verilog};
+use egwave::{designs, liberty, playback, report, sidecar, verilog};
 use rayon::prelude::*;
 use std::path::{Path, PathBuf};
 use std::time::Instant;
@@ -83,6 +83,16 @@ enum Command {
         #[arg(long)]
         run: String,
         /// cells by full or short name; default the characterise list of config/cells.toml
+        cells: Vec<String>,
+    },
+    /// Play the sidecar's waveforms back in ngspice beside the extracted cells at three points of every
+    /// table that the grid never ran, and write the sidecar again without the arcs that miss
+    Playback {
+        #[arg(long, default_value = "tt_025C_1v80")]
+        corner: String,
+        #[arg(long)]
+        jobs: Option<usize>,
+        /// cells by full or short name; default every cell of the sidecar
         cells: Vec<String>,
     },
     /// Fail when an accuracy gate stands on signoff/pending
@@ -259,7 +269,8 @@ fn write_views(root: &Path, config: &Config, corner: &str, extraction: Extractio
     std::fs::write(&lib_path, &liberty_text)?;
     eprintln!("wrote {} with {} cells", lib_path.display(), models.len());
 
-    // Sidecar, read back at once: every arc that it holds must read
+    // Sidecar, read back at once. An arc that does not read is named here; `egwave playback` fails it,
+    // writes the sidecar again without it, and fails the run unless signoff/pending lists it.
     let sidecar_name = format!("{}_ecsm", name);
     let sidecar_path = lib_dir.join(format!("{}.ecsm.lib", name));
     let sidecar_text = sidecar::write(&sidecar_name, header, &models, &waves)?;
@@ -268,8 +279,8 @@ fn write_views(root: &Path, config: &Config, corner: &str, extraction: Extractio
         .iter()
         .filter_map(|arc| arc.sets.as_ref().err().map(|e| format!("{} {}: {}", arc.cell, arc.key(), e)))
         .collect();
-    if !unread.is_empty() {
-        bail!("the written sidecar does not read back:\n{}", unread.join("\n"));
+    for line in &unread {
+        eprintln!("the written sidecar does not read back at {}", line);
     }
     std::fs::write(&sidecar_path, &sidecar_text)?;
     eprintln!("wrote {} ({:.2} times the Liberty's size)", sidecar_path.display(), sidecar_text.len() as f64 / liberty_text.len() as f64);
@@ -291,7 +302,11 @@ fn write_views(root: &Path, config: &Config, corner: &str, extraction: Extractio
     let mut unlisted = report::write_left_out(&reports.join("left_out.txt"), corner, left_out, &pending)?;
     let keys: Vec<String> = left_tables.iter().map(|(key, _)| key.clone()).collect();
     unlisted.extend(report::unlisted_by_name(&pending, &keys));
-    std::fs::write(reports.join("sidecar.txt"), sidecar::report(corner, sidecar_text.len(), liberty_text.len(), &waves, vdd, &left_edges))?;
+    let mut sidecar_report = sidecar::report(corner, sidecar_text.len(), liberty_text.len(), &waves, vdd, &left_edges);
+    for line in &unread {
+        sidecar_report += &format!("does not read back: {}\n", line);
+    }
+    std::fs::write(reports.join("sidecar.txt"), sidecar_report)?;
     let tables_text: String = left_tables.iter().map(|(key, reason)| format!("{}  {}\n", key, reason)).collect();
     std::fs::write(reports.join("left_out_tables.txt"), format!("# tables left out at {} after a midpoint miss (config/index/)\n{}", corner, tables_text))?;
     if !unlisted.is_empty() {
@@ -336,6 +351,82 @@ fn designs(root: &Path, corner: &str, cells: &[String], names: &[String]) -> Res
     let failed: Vec<&String> = names.iter().zip(&outcomes).filter(|(_, o)| o.is_err()).map(|(n, _)| n).collect();
     if !failed.is_empty() {
         bail!("test designs failed: {:?}", failed);
+    }
+    Ok(())
+}
+
+/// The sidecar played back against the extracted cells; the arcs that miss leave the sidecar and must
+/// be listed in signoff/pending
+fn playback(root: &Path, config: &Config, corner: &str, cells: &[String], workers: usize) -> Result<()> {
+    let start = Instant::now();
+    let pdk_root = pdk_root()?;
+    let header = flow::kit_header(&pdk_root, corner)?;
+    let vdd = config.corner(corner)?.vdd;
+    let name = format!("egwave_{}", corner);
+    let lib_dir = root.join("build/lib").join(corner);
+    let path = lib_dir.join(format!("{}.ecsm.lib", name));
+    let text = std::fs::read_to_string(&path).with_context(|| format!("no sidecar at {}; characterise or write first", path.display()))?;
+    let read = sidecar::read(&text).with_context(|| format!("sidecar {}", path.display()))?;
+
+    // Cells of the sidecar, or the named ones, which must stand in it
+    let all_cells: Vec<String> = text.lines().filter_map(|l| l.trim_start().strip_prefix("cell (\"")).map(|r| r.split('"').next().unwrap_or("").to_string()).collect();
+    for cell in cells {
+        ensure!(all_cells.contains(cell), "{} is not a cell of the sidecar {}", cell, path.display());
+    }
+    let played: Vec<String> = if cells.is_empty() { all_cells.clone() } else { cells.to_vec() };
+    let arcs: Vec<sidecar::ReadArc> = read.arcs.iter().filter(|a| played.contains(&a.cell)).cloned().collect();
+
+    // Plans, runs and outcomes
+    let settings = Settings { root: root.to_path_buf(), pdk_root, corner: corner.to_string(), cells: played.clone(), workers, extraction: Extraction::C };
+    let (setups, failures) = flow::cell_setups(&settings, config)?;
+    if let Some((setup, reason)) = setups.iter().zip(&failures).find_map(|(s, f)| f.as_ref().map(|r| (s, r))) {
+        bail!("{}: its arcs cannot be enumerated: {}", setup.cell.name, reason);
+    }
+    let models = read_results(root, corner, Extraction::C, &played)?;
+    let plans = playback::plan_all(&settings, config, &header, &setups, &models, &arcs)?;
+    let mut outcomes = playback::unread(&arcs);
+    outcomes.extend(playback::run_plans(plans, workers, &header, vdd)?);
+    outcomes.sort_by(|a, b| (&a.cell, &a.arc).cmp(&(&b.cell, &b.arc)));
+
+    // Reports
+    let reports = root.join("build/reports");
+    std::fs::create_dir_all(&reports)?;
+    std::fs::write(reports.join("playback.csv"), playback::csv(&outcomes))?;
+    let summary = playback::summary(&outcomes);
+    std::fs::write(reports.join("playback.txt"), format!("# sidecar playback at {} against the extracted cells\n{}", corner, summary))?;
+    print!("{}", summary);
+    let failed: Vec<&playback::ArcOutcome> = outcomes.iter().filter(|o| !o.passes()).collect();
+    for o in &failed {
+        eprintln!("playback fails {} {}: {}", o.cell, o.arc, o.failures.join("; "));
+    }
+
+    // The sidecar again, with the failed arcs' waveforms left out
+    if !failed.is_empty() {
+        let (library, _) = library_models(root, corner, Extraction::C, &all_cells)?;
+        let mut waves: Vec<sidecar::CellWaves> = Vec::new();
+        for arc in &read.arcs {
+            let fails = failed.iter().any(|o| o.cell == arc.cell && o.arc == arc.key() && o.when == arc.when);
+            let sets = match (&arc.sets, fails) {
+                (Ok(sets), false) => sets.clone(),
+                _ => Vec::new(),
+            };
+            let entry = sidecar::ArcWaves { arc: arc.key(), when: arc.when.clone(), sets };
+            match waves.iter_mut().find(|c| c.cell == arc.cell) {
+                Some(cell) => cell.arcs.push(entry),
+                None => waves.push(sidecar::CellWaves { cell: arc.cell.clone(), arcs: vec![entry] }),
+            }
+        }
+        std::fs::write(&path, sidecar::write(&format!("{}_ecsm", name), &header, &library, &waves)?)?;
+        eprintln!("wrote {} again without {} failed arcs", path.display(), failed.len());
+    }
+
+    // Each failed arc must be listed by name
+    let pending = report::parse_pending(&std::fs::read_to_string(root.join("signoff/pending")).context("cannot read signoff/pending")?)?;
+    let keys: Vec<String> = failed.iter().map(|o| playback::pending_key(&o.cell, corner, &o.arc)).collect();
+    let unlisted = report::unlisted_by_name(&pending, &keys);
+    eprintln!("played back {} arcs of {} cells in {:.0} s", outcomes.len(), played.len(), start.elapsed().as_secs_f64());
+    if !unlisted.is_empty() {
+        bail!("playback failed arcs that signoff/pending does not list: {}", unlisted.join(", "));
     }
     Ok(())
 }
@@ -459,6 +550,10 @@ fn main() -> Result<()> {
         Command::Refine { corner, jobs, run, cells } => {
             let cells = full_names(&config, &cells, &config.cells.characterise)?;
             refine(&root, &config, &corner, cells, workers(jobs), &run)
+        }
+        Command::Playback { corner, jobs, cells } => {
+            let cells = full_names(&config, &cells, &[])?;
+            playback(&root, &config, &corner, &cells, workers(jobs))
         }
         Command::Pending => {
             let text = std::fs::read_to_string(root.join("signoff/pending")).context("cannot read signoff/pending")?;

@@ -151,6 +151,16 @@ pub enum Edge {
     Fall,
 }
 
+impl Edge {
+    /// The edge's Liberty word, as in `cell_rise` and `rise_transition`
+    pub fn name(&self) -> &'static str {
+        match self {
+            Edge::Rise => "rise",
+            Edge::Fall => "fall",
+        }
+    }
+}
+
 impl fmt::Display for Edge {
     fn fmt(&self, formatter: &mut fmt::Formatter<'_>) -> fmt::Result {
         formatter.write_str(match self {

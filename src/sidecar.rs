@@ -9,7 +9,7 @@ use std::path::Path;
 use anyhow::{anyhow, bail, ensure, Context, Result};
 use rayon::prelude::*;
 
-use crate::arcs::{Sense, TimingType};
+use crate::arcs::TimingType;
 use crate::flow;
 use crate::kit::KitHeader;
 use crate::liberty;
@@ -209,14 +209,6 @@ pub struct ArcWaves {
     pub sets: Vec<WaveSet>,
 }
 
-fn output_edge(input: Edge, sense: Sense) -> Edge {
-    match (input, sense) {
-        (e, Sense::PositiveUnate) => e,
-        (Edge::Rise, Sense::NegativeUnate) => Edge::Fall,
-        (Edge::Fall, Sense::NegativeUnate) => Edge::Rise,
-    }
-}
-
 fn threshold(header: &KitHeader, edge: Edge) -> f64 {
     match edge {
         Edge::Rise => header.input_threshold_pct_rise / 100.0,
@@ -233,7 +225,7 @@ type Entry = (usize, usize, usize, usize);
 // The recorded output edges of one grid point, each with its input edge and window
 fn point_edges(arc: &ArcModel, kind: PointKind, windows: [(f64, f64); 2], enabled_edge: Option<Edge>) -> Result<Vec<RecordedEdge>> {
     match kind {
-        PointKind::Edges => Ok(vec![(output_edge(Edge::Rise, arc.sense), Edge::Rise, windows[0]), (output_edge(Edge::Fall, arc.sense), Edge::Fall, windows[1])]),
+        PointKind::Edges => Ok(vec![(arc.sense.output_edge(Edge::Rise), Edge::Rise, windows[0]), (arc.sense.output_edge(Edge::Fall), Edge::Fall, windows[1])]),
         PointKind::Enable => {
             let input = if flow::disables_high(arc.timing_type, arc.sense)? { Edge::Fall } else { Edge::Rise };
             Ok(vec![(enabled_edge.context("an enable point without its output edge")?, input, windows[0])])
@@ -388,13 +380,6 @@ pub fn leave_out_edges(cells: &mut [CellWaves], misses: &[(String, String)]) -> 
 /// Attributes of our own in each ecsm_waveform, each with its Liberty `define`
 pub const OWN_ATTRIBUTES: [&str; 8] = ["start_voltage", "final_voltage", "min_voltage", "max_voltage", "swing", "min_voltage_time", "max_voltage_time", "settle_time"];
 
-fn edge_name(edge: Edge) -> &'static str {
-    match edge {
-        Edge::Rise => "rise",
-        Edge::Fall => "fall",
-    }
-}
-
 // Fixed digits, with no sign on a value that prints as zero
 fn fixed(value: f64, digits: usize) -> String {
     let text = format!("{:.*}", digits, value);
@@ -414,7 +399,7 @@ fn times(value: f64, unit: f64) -> String {
 
 fn write_set(out: &mut String, set: &WaveSet, header: &KitHeader) -> Result<()> {
     let (t, v, c) = (header.time_unit_seconds, header.voltage_unit_volts, header.capacitive_load_unit_farads);
-    let _ = writeln!(out, "                ecsm_waveform_set (\"{}\") {{", edge_name(set.edge));
+    let _ = writeln!(out, "                ecsm_waveform_set (\"{}\") {{", set.edge.name());
     for (i, row) in set.waves.iter().enumerate() {
         for (j, w) in row.iter().enumerate() {
             let points = w.points().with_context(|| format!("{} waveform at {:e} s, {:e} F", set.edge, set.slews[i], set.loads[j]))?;
@@ -776,7 +761,7 @@ fn read_waveform(body: &[Statement], edge: Edge, u: &Units) -> Result<(f64, f64,
     ensure!(
         (end - start) * if edge == Edge::Rise { 1.0 } else { -1.0 } > 0.0,
         "a {} waveform runs from {start:.6} V to {end:.6} V",
-        edge_name(edge)
+        edge.name()
     );
     let first = points[0];
     ensure!((first.voltage - start).abs() <= LEVEL_TOLERANCE, "the first point ({:.6} V) is not the start voltage {:.6} V", first.voltage, start);
@@ -808,7 +793,7 @@ fn read_set(args: &[String], body: &[Statement], u: &Units) -> Result<WaveSet> {
     };
     let mut found = Vec::new();
     for (_, wave, line) in groups(body, "ecsm_waveform") {
-        found.push(read_waveform(wave, edge, u).with_context(|| format!("{} ecsm_waveform at line {line}", edge_name(edge)))?);
+        found.push(read_waveform(wave, edge, u).with_context(|| format!("{} ecsm_waveform at line {line}", edge.name()))?);
     }
     let axis = |pick: fn(&(f64, f64, WavePoints)) -> f64| {
         let mut values: Vec<f64> = found.iter().map(pick).collect();
@@ -837,7 +822,7 @@ fn read_timing(body: &[Statement], u: &Units) -> Result<Vec<WaveSet>> {
     let mut sets = Vec::new();
     for (args, set, line) in groups(body, "ecsm_waveform_set") {
         let read = read_set(args, set, u).with_context(|| format!("ecsm_waveform_set at line {line}"))?;
-        ensure!(!sets.iter().any(|s: &WaveSet| s.edge == read.edge), "two {} sets", edge_name(read.edge));
+        ensure!(!sets.iter().any(|s: &WaveSet| s.edge == read.edge), "two {} sets", read.edge.name());
 
         // the waveforms stand on the grid of the timing group's own delay table
         let (_, table, _) = groups(body, "cell_rise").next().context("a timing group with waveforms has no cell_rise table")?;
@@ -846,7 +831,7 @@ fn read_timing(body: &[Statement], u: &Units) -> Result<Vec<WaveSet>> {
         ensure!(
             same_index(&slews, &read.slews) && same_index(&loads, &read.loads),
             "the {} waveforms stand on {} slews and {} loads, not on the grid of cell_rise ({} by {})",
-            edge_name(read.edge),
+            read.edge.name(),
             read.slews.len(),
             read.loads.len(),
             slews.len(),
@@ -952,14 +937,14 @@ pub fn report(corner: &str, sidecar_bytes: usize, liberty_bytes: usize, waves: &
                 None => "none".into(),
             };
             if count == 0 {
-                let _ = writeln!(out, "{} {}: no waveform in the sidecar", cell.cell, edge_name(edge));
+                let _ = writeln!(out, "{} {}: no waveform in the sidecar", cell.cell, edge.name());
                 continue;
             }
-            let _ = writeln!(out, "{} {}: {} waveforms; above VDD {}; below ground {}", cell.cell, edge_name(edge), count, describe(above), describe(below));
+            let _ = writeln!(out, "{} {}: {} waveforms; above VDD {}; below ground {}", cell.cell, edge.name(), count, describe(above), describe(below));
         }
     }
     for (cell, arc, edge) in left_out {
-        let _ = writeln!(out, "left out: {cell} {arc} {} (its voltage table missed a midpoint)", edge_name(*edge));
+        let _ = writeln!(out, "left out: {cell} {arc} {} (its voltage table missed a midpoint)", edge.name());
     }
     out
 }

@@ -36,9 +36,13 @@ pub struct JobResult {
     pub cached: bool,
 }
 
-/// Lines of an ngspice log that mean a failed simulation
+/// Lines of an ngspice log that mean a failed simulation. A measure that ngspice could not take
+/// ("Error: measure ...") is not one: the code that reads the measures judges a missing value.
 pub fn is_error_line(line: &str) -> bool {
     let lower = line.to_ascii_lowercase();
+    if lower.trim_start().starts_with("error: measure") {
+        return false;
+    }
     lower.contains("error")
         || lower.contains("timestep too small")
         || lower.contains("aborted")
@@ -400,6 +404,13 @@ mod tests {
         assert!(v[&0].is_ok());
         assert!(v[&1].as_ref().unwrap_err().contains("Timestep too small"));
         assert!(v[&2].is_ok());
+    }
+
+    #[test]
+    fn a_measure_that_failed_is_left_to_its_reader() {
+        let log = "egwave point 0\n meas tran d when v(y)=0.5 rise=1 failed!\negwave done\nError: measure  d  when(WHEN) : out of interval\n";
+        assert!(judge_log(log, &[0]).unwrap()[&0].is_ok());
+        assert!(is_error_line("Error: doAnalyses: TRAN:  Timestep too small"));
     }
 
     #[test]

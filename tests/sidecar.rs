@@ -100,13 +100,6 @@ fn sample_range(time: &[f64], v: &[f64], from: f64, to: f64) -> (f64, f64) {
     inside.fold((f64::INFINITY, f64::NEG_INFINITY), |(low, high), value| (low.min(value), high.max(value)))
 }
 
-fn edge_name(edge: Edge) -> &'static str {
-    match edge {
-        Edge::Rise => "rise",
-        Edge::Fall => "fall",
-    }
-}
-
 // ---------------------------------------------------------------------------
 // One grid point of clkinv_8 against its waveform and .meas
 // ---------------------------------------------------------------------------
@@ -122,8 +115,8 @@ fn first_grid_point(header: &KitHeader, vdd: f64, band: f64) -> (PointRecord, Wa
     let arcs = sidecar::cell_waves(&model, &runs, header, vdd, band).unwrap_or_else(|e| panic!("{:#}", e));
     assert_eq!(arcs.len(), 1, "an inverter has one arc");
     let first = |edge: Edge| {
-        let set = arcs[0].sets.iter().find(|s| s.edge == edge).unwrap_or_else(|| panic!("no {} set", edge_name(edge)));
-        assert_eq!(set.slews[0], found[0].spec.slew, "the {} set's first slew is not the point's", edge_name(edge));
+        let set = arcs[0].sets.iter().find(|s| s.edge == edge).unwrap_or_else(|| panic!("no {} set", edge.name()));
+        assert_eq!(set.slews[0], found[0].spec.slew, "the {} set's first slew is not the point's", edge.name());
         set.waves[0][0].clone()
     };
     (found[0].clone(), first(Edge::Rise), first(Edge::Fall))
@@ -147,8 +140,8 @@ fn clkinv_8_points_match_its_waveform_and_ngspice_meas() {
 
     // Start voltage, extremes and point order against the samples
     for &(edge, _, points, (from, to)) in &edges {
-        let name = edge_name(edge);
-        assert_eq!(points.edge, edge, "the {name} set holds a {} edge", edge_name(points.edge));
+        let name = edge.name();
+        assert_eq!(points.edge, edge, "the {name} set holds a {} edge", points.edge.name());
 
         // The start point stands at the window start, so it gives the reference the points use
         let reference = from - points.start.time;
@@ -196,9 +189,9 @@ fn clkinv_8_points_match_its_waveform_and_ngspice_meas() {
     };
     let mut measures = String::new();
     for &(edge, input, points, (from, _)) in &edges {
-        measures += &format!(".meas tran input_{} when v(a)={:e} {}=1\n", edge_name(input), threshold(input), edge_name(input));
+        measures += &format!(".meas tran input_{} when v(a)={:e} {}=1\n", input.name(), threshold(input), input.name());
         for (f, p) in FRACTIONS.iter().zip(&points.fractions) {
-            let name = format!("{}_{:02.0}", edge_name(edge), f * 100.0);
+            let name = format!("{}_{:02.0}", edge.name(), f * 100.0);
             match edge {
                 Edge::Fall => measures += &format!(".meas tran {name} when v(y)={:e} fall=1\n", p.voltage),
                 Edge::Rise => measures += &format!(".meas tran {name} when v(y)={:e} rise=1 td={:e}\n", p.voltage, from),
@@ -211,13 +204,13 @@ fn clkinv_8_points_match_its_waveform_and_ngspice_meas() {
     println!("slew {:.2} ps, load {:.4} fF, step {:.4} ps", spec.slew * 1e12, spec.load * 1e15, spec.step * 1e12);
     println!("{:<10} {:>10} {:>12} {:>12} {:>10} {:>9}", "point", "level V", "ours ps", ".meas ps", "diff fs", "bound fs");
     for &(edge, input, points, (from, _)) in &edges {
-        let name = format!("input_{}", edge_name(input));
+        let name = format!("input_{}", input.name());
         let (ours, meas) = (from - points.start.time, meas_value(&log, &name));
         println!("{:<10} {:>10.6} {:>12.5} {:>12.5} {:>10.3} {:>9.1}", name, threshold(input), ours * 1e12, meas * 1e12, (ours - meas) * 1e15, bound(0.0) * 1e15);
         assert!((ours - meas).abs() <= bound(0.0), "{name}: the points' reference {ours:e} s, .meas {meas:e} s");
 
         for (f, p) in FRACTIONS.iter().zip(&points.fractions) {
-            let name = format!("{}_{:02.0}", edge_name(edge), f * 100.0);
+            let name = format!("{}_{:02.0}", edge.name(), f * 100.0);
             let (ours, meas) = (p.time + from - points.start.time, meas_value(&log, &name));
             println!("{:<10} {:>10.6} {:>12.5} {:>12.5} {:>10.3} {:>9.1}", name, p.voltage, ours * 1e12, meas * 1e12, (ours - meas) * 1e15, bound(p.time) * 1e15);
             assert!((ours - meas).abs() <= bound(p.time), "{name}: ours {ours:e} s, .meas {meas:e} s");
@@ -283,6 +276,8 @@ fn opensta_and_yosys_read_the_sidecar_with_no_warning() {
         })
         .collect();
 
+    let pending = egwave::report::parse_pending(&read(&root().join("signoff/pending"))).unwrap_or_else(|e| panic!("{:#}", e));
+
     // Every timing group reads, with a set for each edge not left out
     let read = sidecar::read(&text).unwrap_or_else(|e| panic!("{:#}", e));
     assert!(!read.arcs.is_empty(), "the sidecar holds no timing group");
@@ -295,11 +290,17 @@ fn opensta_and_yosys_read_the_sidecar_with_no_warning() {
             assert!(edges.is_empty(), "{label}: a three_state_disable group holds waveforms");
             continue;
         }
+        // an arc that failed playback leaves the sidecar, and signoff/pending names it
+        if pending.iter().any(|row| row.key == egwave::playback::pending_key(&arc.cell, CORNER, &arc.key())) {
+            assert!(edges.is_empty(), "{label}: listed as failing playback, but the sidecar holds its waveforms");
+            println!("{label}: left out after playback, as signoff/pending lists");
+            continue;
+        }
         let left_out: Vec<Edge> = misses.iter().filter(|m| m.0 == arc.cell && m.1 == arc.key()).map(|m| m.2).collect();
         let expected: Vec<Edge> = [Edge::Rise, Edge::Fall].into_iter().filter(|e| !left_out.contains(e)).collect();
         assert_eq!(edges, expected, "{label}: sets of edges {:?}, expected {:?} (left out {:?})", edges, expected, left_out);
         for edge in &left_out {
-            println!("{label}: {} set left out after a voltage miss, and absent", edge_name(*edge));
+            println!("{label}: {} set left out after a voltage miss, and absent", edge.name());
         }
         sets += found.len();
     }

@@ -47,6 +47,8 @@ The following table lists what a run writes. Everything lands in `build/`, which
 | `build/sdf/DESIGN_CORNER.sdf` | SDF of a test design |
 | `build/reports/designs.txt` | per test design: the cells used, the IOPATH and INTERCONNECT counts and OpenSTA's annotation counts |
 | `build/reports/sidecar.txt` | the sidecar's size against the Liberty's, and per cell and edge the largest excursion above VDD and below ground with its arc, slew and load |
+| `build/reports/playback.csv`, `playback.txt` | every figure of the sidecar's playback on both sides, and a summary line a cell |
+| `build/runs/CORNER/CELL/playback_ARC/` | the playback deck of one arc, its netlist copy and its ngspice log |
 | `build/reports/left_out.txt` | cells left out of the Liberty, with the reason |
 | `build/reports/left_out_tables.txt` | tables that the committed index leaves out after a midpoint miss, each with its worst miss |
 | `build/reports/run_time.txt` | the run's wall time, model-load share and ratio to its floor |
@@ -78,9 +80,19 @@ Times count from the input's threshold crossing in the library's time unit, and 
 
 The file is the Liberty of the same run, written by the same code from the same model, with one `ecsm_waveform_set ("rise")` or `("fall")` in each timing group and one `ecsm_waveform` for each grid point. The NLDM tables stay in it because OpenSTA warns on a timing group without a table model, and the sidecar has no table of its own. Each waveform carries `index_1` (slew), `index_2` (load), `start_voltage`, `final_voltage`, `min_voltage`, `max_voltage`, `swing`, `min_voltage_time`, `max_voltage_time` and `settle_time`, then `index_3` (voltages) and `values` (times). Each attribute of our own has a `define`, so OpenSTA and Yosys read the file with no warning. A three_state_disable arc has no waveform, because the measurement holds its output at mid-supply. An edge whose start, lowest or highest voltage table missed a midpoint in refinement is left out and listed in `signoff/pending`.
 
-`sidecar::read` reads the file back. A garbled timing group fails its arc with the reason, and the other arcs are read. Such faults are a missing attribute, point counts that disagree, times that do not increase, a point off its level, a set whose waveforms move the other way, waveforms off the grid of the group's delay table, and a `swing` more than 1 mV from the points. Between grid points, `WaveSet::at` interpolates the time and voltage of each point, the extremes included, through the `table` module. A waveform whose interpolated points fall out of their order, as they can far outside the grid, fails when its points are taken. The writer reads every sidecar back before it keeps the file.
+`sidecar::read` reads the file back. A garbled timing group fails its arc with the reason, and the other arcs are read. Such faults are a missing attribute, point counts that disagree, times that do not increase, a point off its level, a set whose waveforms move the other way, waveforms off the grid of the group's delay table, and a `swing` more than 1 mV from the points. Between grid points, `WaveSet::at` interpolates the time and voltage of each point, the extremes included, through the `table` module. A waveform whose interpolated points fall out of their order, as they can far outside the grid, fails when its points are taken. The writer reads every sidecar back and names any arc that does not read; the playback then fails that arc.
 
-Two planted faults in the sign-off configurations guard the mapping check. One patch leaves the two-input gates out of the Liberty, and the check must say that the library has no two-input gate. The other leaves `abc -liberty` out of the Yosys script, and the check must find cells that are not in the library.
+`egwave playback [CELL ...]` (`src/playback.rs`, `decks/playback.sp`) plays the sidecar back in ngspice against the extracted cells, because neither OpenSTA nor Yosys uses its waveforms. Each arc and output edge is played at three points that the grid never ran:
+
+- one in the first slew and the first load interval;
+- one in the middle interval of both axes;
+- one in the last slew and the last load interval.
+
+Each point stands 30% of the way along its slew interval and 70% along its load interval, away from the middles that refinement ran. One deck an arc holds the cell, driven as in characterisation at every side state that ran the full grid, and beside it one ideal PWL source for each point and edge. The source plays the sidecar's interpolated waveform in absolute volts, timed from the input ramp's threshold crossing, into the same load. For a three-state output that load is the index less the pin's own capacitance. One set of `meas` lines measures delay, slew, start, lowest and highest voltage on both sides, and the slowest side state stands for the transistors, as in the tables. The jobs run on the pool of characterisation, in `build/runs/CORNER/CELL/playback_ARC/`.
+
+The bounds are the specification's: delay and slew within 5% or 2 ps, start, lowest and highest voltage within 10 mV or 10% of the excursion beyond the rail, whichever is larger. An arc fails when any of these misses, when a model-side measure cannot be taken, when the played start voltage or swing is more than 1 mV from the sidecar's own, or when its sidecar waveforms do not read. The other arcs are still played. A measure of the transistor side that ngspice cannot take, or any other ngspice error, fails the run. `build/reports/playback.csv` holds every compared figure of both sides with its error, bound and verdict, and `build/reports/playback.txt` one summary line a cell. A failed arc is left out of the sidecar, which the command writes again. The command fails unless `signoff/pending` names each failed arc as `arc:CELL/CORNER/ARC/playback`. `tests/run_all` runs it after the test designs.
+
+Planted faults in the sign-off configurations guard the mapping check and the playback. One patch leaves the two-input gates out of the Liberty, and the check must say that the library has no two-input gate. Another leaves `abc -liberty` out of the Yosys script, and the check must find cells that are not in the library. The third makes the sidecar writer write the voltage points of ebufn_4's rising A to Z waveforms in reverse order. Its entry writes the sidecar again from `build/` with no new characterisation, and the playback of ebufn_4 must fail that arc by name.
 
 ## 5. Repository
 

@@ -51,6 +51,9 @@ Table 1 gives the runs.
 | S1 | d9781e6 | `egwave write` on the results and waveforms of run P9, all eight cells, which writes the Liberty, the Verilog models and the waveform sidecar |
 | U7 | d9781e6 | `cargo test --release --test sidecar -- --nocapture` on the products of run S1 |
 | CI18 | da41574 | `.ci/run` in a fresh clone on all 8 cores with an empty HOME, CI's sample |
+| PB8 | see below | `egwave playback --jobs 8` of all eight cells on the sidecar of run S1, with no playback folder in `build/runs/` and nothing else running |
+| PB2 | see below | the same under `taskset -c 0,1` with `--jobs 2` |
+| U8 | see below | `cargo test --release --test playback -- --nocapture` on the products of run S1 |
 | CI19 | 520a920 | `.ci/run` in a fresh clone under `taskset -c 0,1` with `EGWAVE_JOBS=2` and an empty HOME, CI's sample; another command used the other six cores for about 5 minutes of it |
 
 ## 1. Extraction
@@ -394,3 +397,42 @@ The same run reads the written sidecar with OpenSTA (`read_liberty`) and Yosys (
 ### 9.4 CI
 
 CI writes the sidecar of its six cells and runs the same tests. Run CI18, on all 8 cores, was green in 10 min 1 s, and run CI19, on two cores, in 23 min 5 s, with 251 tests passed. Both ended SIGNOFF OPEN, as before: lock, liberty (28/28), logic (12/12), reference and faults (2/2) pass, and the arcs check's 13 fails are all ebufn_4's, under the `tool:` row. CI's sidecar of six cells is 22.56 times its Liberty (run CI18).
+
+## 10. Sidecar playback
+
+`egwave playback` plays each arc and output edge of the sidecar in ngspice beside the extracted cell, at three points that the grid never ran (README, section 4). Runs PB8 and PB2 played the sidecar of run S1, all eight cells, built from the same commit. They ran 23 jobs, one an arc with waveforms: 126 transistor points at the side states that ran the full grid, and 69 model checks. They compared 135 edges, 5 figures each, in 675 rows of `build/reports/playback.csv`. clkinv_8 has no waveform in the sidecar (section 9.2), and ebufn_4's three_state_disable arc has none by design.
+
+### 10.1 Errors
+
+Every arc passed. Table 18 gives each cell's worst error (runs PB8 and PB2 gave the same summary), as a share of the transistor's value for delay and slew and in millivolts for the voltages. The bounds are 5% or 2 ps for delay and slew, and 10 mV or 10% of the excursion beyond the rail for start, lowest and highest voltage.
+
+| Cell | Worst delay error | Worst slew error | Worst voltage error |
+|---|---|---|---|
+| nand3_1 | 0.16% (C falling, last interval) | 1.22% (A falling, inner) | 1.12 mV (highest, B falling, first) |
+| nand2_1 | 0.99% (B falling, inner) | 1.40% (B rising, inner) | 2.59 mV (lowest, B rising, first) |
+| buf_1 | 0.58% (A falling, inner) | 0.55% (A falling, inner) | 1.66 mV (highest, A falling, inner) |
+| a221oi_2 | 1.61% (B1 falling, inner) | 1.26% (A1 falling, inner) | 1.81 mV (highest, A2 falling, first) |
+| mux2i_1 | 1.45% (A0 falling, inner) | 1.09% (A1 rising, inner) | 1.85 mV (lowest, A1 rising, inner) |
+| fa_2 | 0.68% (CIN to COUT falling, last) | 0.59% (B to COUT falling, last) | 0.34 mV (highest, A to SUM falling, last) |
+| ebufn_4 | 0.66% (A falling, last) | 0.77% (TE_B enable rising, last) | 2.03 mV (lowest, A rising, inner) |
+
+The worst delay error is 1.78 ps against a bound of 5.52 ps (a221oi_2 B1 to Y falling at 154.5 ps and 10.75 fF: 108.71 ps played, 110.49 ps from the transistors). The worst voltage error is 2.59 mV against 12.52 mV (nand2_1 B to Y rising at 12.6 ps and 0.68 fF: lowest -127.76 mV played, -125.17 mV from the transistors). ebufn_4's TE_B enable, whose falling waveforms have their 2% point in a dip before the edge at the fastest slews (review table, case S4), passes at all three points, the first at 12.6 ps.
+
+### 10.2 Time
+
+Run PB8 took 39 s of wall time on all 8 cores, and run PB2 105 s under `taskset -c 0,1` with two workers. A job loads the models once and runs every transistor point of its arc; its model checks need no transient of their own.
+
+### 10.3 One-point comparisons
+
+Run U8 compares the playback with a hand calculation and with the flow:
+
+- A straight falling ramp, played 30 ps after a 100 ps input ramp and falling in 250 ps, measures 105.000 ps of delay and 150.000 ps of 20% to 80% slew, as the hand calculation gives (30 + 125 - 50 ps, and 0.6 of 250 ps), within the bound of 0.1 ps.
+- The transistor side at nand3_1's grid point B to Y, 50.23 ps and 6.197 fF, against the flow's own measure of that point:
+  - rising: delay 107.363 ps against 107.358 ps, slew 101.230 ps against 101.260 ps;
+  - falling: delay 101.230 ps against 101.255 ps, slew 93.742 ps against 93.755 ps.
+  - All four lie within 0.03%, against a bound of 0.5%. The playback point takes the longest hold of the grid points around it (1.061 ns against the grid point's 0.868 ns), so it is not the same transient.
+- A nand3_1 sidecar with the first `start_voltage` of arc B deleted: arc B fails with "start_voltage is missing", and arcs A and C are played and pass.
+
+### 10.4 Faults
+
+The `[[fault]]` entry `ebufn_4_reversed_rise_points` writes the voltage points of ebufn_4's rising A to Z waveforms in reverse order. In a trial on the results of run S1, `egwave write` named the arc as one that does not read back. `egwave playback sky130_fd_sc_hd__ebufn_4` then failed it ("the first point (1.799981 V) is not the start voltage 0.000000 V") and wrote the sidecar again without it. It exited non-zero, because `signoff/pending` does not name the arc. signoff's faults check on CI is given in the runs below.
