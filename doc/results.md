@@ -51,9 +51,9 @@ Table 1 gives the runs.
 | S1 | d9781e6 | `egwave write` on the results and waveforms of run P9, all eight cells, which writes the Liberty, the Verilog models and the waveform sidecar |
 | U7 | d9781e6 | `cargo test --release --test sidecar -- --nocapture` on the products of run S1 |
 | CI18 | da41574 | `.ci/run` in a fresh clone on all 8 cores with an empty HOME, CI's sample |
-| PB8 | see below | `egwave playback --jobs 8` of all eight cells on the sidecar of run S1, with no playback folder in `build/runs/` and nothing else running |
-| PB2 | see below | the same under `taskset -c 0,1` with `--jobs 2` |
-| U8 | see below | `cargo test --release --test playback -- --nocapture` on the products of run S1 |
+| PB8 | 55f9be3 | `egwave playback --jobs 8` of all eight cells on the sidecar of run S1, with no playback folder in `build/runs/` and nothing else running |
+| PB2 | 55f9be3 | the same under `taskset -c 0,1` with `--jobs 2` |
+| U8 | 55f9be3 | `cargo test --release --test playback -- --nocapture` on the products of run S1 |
 | CI19 | 520a920 | `.ci/run` in a fresh clone under `taskset -c 0,1` with `EGWAVE_JOBS=2` and an empty HOME, CI's sample; another command used the other six cores for about 5 minutes of it |
 
 ## 1. Extraction
