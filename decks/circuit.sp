@@ -1,4 +1,7 @@
-{#- circuit.sp  the cell, its supplies, input ramps and loads, shared by arc.sp and playback.sp -#}
+{#- ---------------------------------------------------------------------------
+    circuit.sp  the cell, its supplies, input ramps and loads, shared by arc.sp
+    and playback.sp
+    --------------------------------------------------------------------------- -#}
 .lib "{{ models }}" {{ section }}
 .include "{{ netlist }}"
 .temp {{ temp }}

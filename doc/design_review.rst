@@ -95,8 +95,9 @@ named where the covering test arrives with a later part.
      - Built for playback. The sidecar's reader interpolates each point's
        time and voltage, the extremes included, linearly in slew and load
        through the ``table`` module (``WaveSet::at``). Played back in the
-       first and the last slew and load interval of every arc, all within
-       the bounds (measured results, section 10). The solver is not built;
+       first and the last slew and load interval of every arc of the
+       sidecar, all within the bounds (measured results, section 10);
+       clkinv_8, the cell of this finding, has no arc in the sidecar. The solver is not built;
        it is to play back the three nearest table slews and interpolate in
        the logarithm of slew (architecture, sections 3.6 and 3.7).
      - Unit test ``interpolation_is_bilinear_for_each_point_off_the_grid_and_in_the_last_interval``,
@@ -144,8 +145,8 @@ named where the covering test arrives with a later part.
        well.
      - ``egwave playback`` in the test command, which holds start, lowest
        and highest voltage within 10 mV or 10% of the excursion at a point
-       in the first slew interval of every arc (worst 2.59 mV, measured
-       results, section 10); ``config/index/tt_025C_1v80.toml`` and the
+       in the first slew interval of every arc of the sidecar (worst
+       2.59 mV, measured results, section 10), which holds no clkinv_8 arc; ``config/index/tt_025C_1v80.toml`` and the
        report ``build/reports/refine.txt`` (runs R1 and R2)
 
 2. Second review of the plan
@@ -299,9 +300,11 @@ cases. Table 4 gives them.
      - Open. The issue defines each point at its first crossing, and five
        grid entries of that arc (10 and 18.7 ps, the lightest loads) show
        it. The delay and slew of the tables take the last crossing before
-       the middle one, as ``measure::transition`` does. Playback at 12.6 ps
-       in the first interval passes (measured results, section 10). Its
-       ``meas`` lines take the first crossings after the window's start on
-       both sides, so on such an edge they agree with each other, not with
-       the Liberty's definition of slew.
-     - ``egwave playback`` in the test command
+       the middle one, as ``measure::transition`` does. Playback's first
+       point of that arc stands at 12.6 ps and 10.06 fF, below the load
+       interval where the 2% time jumps, and passes; no playback point
+       falls in that interval, and no ``meas`` line looks at the 2% point.
+       The ``meas`` lines take the first crossings after the window's start
+       on both sides, so on such an edge they agree with each other, not
+       with the Liberty's definition of slew.
+     - None yet

@@ -178,6 +178,11 @@ impl CornerIndex {
         Self::parse(&text, corner).with_context(|| format!("committed index {}", path.display()))
     }
 
+    /// Every left-out voltage table, which takes its edge out of the sidecar, as (cell, table)
+    pub fn voltage_misses(&self) -> Vec<(String, String)> {
+        self.cells.iter().flat_map(|entry| entry.left_out.iter().filter(|m| !m.in_liberty()).map(move |m| (entry.name.clone(), m.table.clone()))).collect()
+    }
+
     pub fn cell(&self, name: &str) -> Option<&CellIndex> {
         self.cells.iter().find(|c| c.name == name)
     }

@@ -97,7 +97,8 @@ enum Command {
     },
     /// Fail when an accuracy gate stands on signoff/pending
     Pending,
-    /// Extract every cell, then characterise the listed ones and write the Liberty
+    /// Extract every cell, then characterise the listed ones, write the Liberty and its views, and play
+    /// the sidecar back
     Run {
         #[arg(long, default_value = "tt_025C_1v80")]
         corner: String,
@@ -219,18 +220,8 @@ fn write_views(root: &Path, config: &Config, corner: &str, extraction: Extractio
     let build = root.join("build");
     let suffix = extraction.suffix();
 
-    // Waveforms of every characterised arc, read from the grid points' files before any arc is left out,
-    // since the point records name arcs by their place
     let vdd = config.corner(corner)?.vdd;
-    let band = config.grid.settle_tolerance * vdd;
-    let runs = build.join(format!("runs{}", suffix)).join(corner);
-    let mut waves = models
-        .iter()
-        .map(|model| {
-            let arcs = sidecar::cell_waves(model, &runs.join(model.short_name()), header, vdd, band).with_context(|| format!("waveforms of {}", model.name))?;
-            Ok(sidecar::CellWaves { cell: model.name.clone(), arcs })
-        })
-        .collect::<Result<Vec<_>>>()?;
+    let full = models.clone();
 
     // Arcs whose delay or slew table still missed a midpoint when the committed index settled stay out of the
     // Liberty; every left-out table, voltage tables for the sidecar too, must be listed by name
@@ -249,16 +240,7 @@ fn write_views(root: &Path, config: &Config, corner: &str, extraction: Extractio
     for (key, _) in &left_tables {
         eprintln!("left out {} after a midpoint miss", key);
     }
-    let voltage_misses: Vec<(String, String)> = committed
-        .cells
-        .iter()
-        .flat_map(|entry| entry.left_out.iter().filter(|m| !m.in_liberty()).map(move |m| (entry.name.clone(), m.table.clone())))
-        .collect();
-    for cell in waves.iter_mut() {
-        let kept: Vec<String> = models.iter().filter(|m| m.name == cell.cell).flat_map(|m| m.arcs.iter().map(|a| a.key())).collect();
-        cell.arcs.retain(|arc| kept.contains(&arc.arc));
-    }
-    let left_edges = sidecar::leave_out_edges(&mut waves, &voltage_misses)?;
+    let (waves, left_edges) = sidecar_waves(root, config, corner, extraction, header, &full, &models, &committed)?;
 
     // Liberty
     let name = format!("egwave_{}", corner);
@@ -315,6 +297,38 @@ fn write_views(root: &Path, config: &Config, corner: &str, extraction: Extractio
     Ok(())
 }
 
+/// The sidecar's waveforms of the library's arcs, with the edges that a committed voltage miss takes out,
+/// and those edges. They are read from the grid points' files of every characterised arc (`full`, whose
+/// point records name arcs by their place) and kept for the arcs that `library` holds.
+#[allow(clippy::too_many_arguments)]
+fn sidecar_waves(
+    root: &Path,
+    config: &Config,
+    corner: &str,
+    extraction: Extraction,
+    header: &KitHeader,
+    full: &[CellModel],
+    library: &[CellModel],
+    committed: &CornerIndex,
+) -> Result<(Vec<sidecar::CellWaves>, Vec<sidecar::LeftEdge>)> {
+    let vdd = config.corner(corner)?.vdd;
+    let band = config.grid.settle_tolerance * vdd;
+    let runs = root.join("build").join(format!("runs{}", extraction.suffix())).join(corner);
+    let mut waves = full
+        .iter()
+        .map(|model| {
+            let arcs = sidecar::cell_waves(model, &runs.join(model.short_name()), header, vdd, band).with_context(|| format!("waveforms of {}", model.name))?;
+            Ok(sidecar::CellWaves { cell: model.name.clone(), arcs })
+        })
+        .collect::<Result<Vec<_>>>()?;
+    for cell in waves.iter_mut() {
+        let kept: Vec<String> = library.iter().filter(|m| m.name == cell.cell).flat_map(|m| m.arcs.iter().map(|a| a.key())).collect();
+        cell.arcs.retain(|arc| kept.contains(&arc.arc));
+    }
+    let left_edges = sidecar::leave_out_edges(&mut waves, &committed.voltage_misses())?;
+    Ok((waves, left_edges))
+}
+
 fn read_results(root: &Path, corner: &str, extraction: Extraction, cells: &[String]) -> Result<Vec<CellModel>> {
     let results_dir = root.join("build").join(format!("results{}", extraction.suffix())).join(corner);
     cells
@@ -355,16 +369,20 @@ fn designs(root: &Path, corner: &str, cells: &[String], names: &[String]) -> Res
     Ok(())
 }
 
-/// The sidecar played back against the extracted cells; the arcs that miss leave the sidecar and must
-/// be listed in signoff/pending
+/// The sidecar played back against the extracted cells. The arcs that fail must be listed in
+/// signoff/pending; then the sidecar is written again without them.
 fn playback(root: &Path, config: &Config, corner: &str, cells: &[String], workers: usize) -> Result<()> {
     let start = Instant::now();
+    let reports = root.join("build/reports");
+    std::fs::create_dir_all(&reports)?;
+    for old in ["playback.csv", "playback.txt"] {
+        let _ = std::fs::remove_file(reports.join(old));
+    }
     let pdk_root = pdk_root()?;
     let header = flow::kit_header(&pdk_root, corner)?;
     let vdd = config.corner(corner)?.vdd;
     let name = format!("egwave_{}", corner);
-    let lib_dir = root.join("build/lib").join(corner);
-    let path = lib_dir.join(format!("{}.ecsm.lib", name));
+    let path = root.join("build/lib").join(corner).join(format!("{}.ecsm.lib", name));
     let text = std::fs::read_to_string(&path).with_context(|| format!("no sidecar at {}; characterise or write first", path.display()))?;
     let read = sidecar::read(&text).with_context(|| format!("sidecar {}", path.display()))?;
 
@@ -376,21 +394,21 @@ fn playback(root: &Path, config: &Config, corner: &str, cells: &[String], worker
     let played: Vec<String> = if cells.is_empty() { all_cells.clone() } else { cells.to_vec() };
     let arcs: Vec<sidecar::ReadArc> = read.arcs.iter().filter(|a| played.contains(&a.cell)).cloned().collect();
 
-    // Plans, runs and outcomes
+    // Plans, runs and outcomes; an arc of any cell that does not read fails, since the sidecar is
+    // written again as a whole
     let settings = Settings { root: root.to_path_buf(), pdk_root, corner: corner.to_string(), cells: played.clone(), workers, extraction: Extraction::C };
     let (setups, failures) = flow::cell_setups(&settings, config)?;
     if let Some((setup, reason)) = setups.iter().zip(&failures).find_map(|(s, f)| f.as_ref().map(|r| (s, r))) {
         bail!("{}: its arcs cannot be enumerated: {}", setup.cell.name, reason);
     }
     let models = read_results(root, corner, Extraction::C, &played)?;
-    let plans = playback::plan_all(&settings, config, &header, &setups, &models, &arcs)?;
-    let mut outcomes = playback::unread(&arcs);
+    let committed = CornerIndex::read(root, corner)?;
+    let plans = playback::plan_all(&settings, config, &header, &setups, &models, &arcs, &committed.voltage_misses())?;
+    let mut outcomes = playback::unread(&read.arcs);
     outcomes.extend(playback::run_plans(plans, workers, &header, vdd)?);
     outcomes.sort_by(|a, b| (&a.cell, &a.arc).cmp(&(&b.cell, &b.arc)));
 
     // Reports
-    let reports = root.join("build/reports");
-    std::fs::create_dir_all(&reports)?;
     std::fs::write(reports.join("playback.csv"), playback::csv(&outcomes))?;
     let summary = playback::summary(&outcomes);
     std::fs::write(reports.join("playback.txt"), format!("# sidecar playback at {} against the extracted cells\n{}", corner, summary))?;
@@ -399,34 +417,33 @@ fn playback(root: &Path, config: &Config, corner: &str, cells: &[String], worker
     for o in &failed {
         eprintln!("playback fails {} {}: {}", o.cell, o.arc, o.failures.join("; "));
     }
+    eprintln!("played back {} arcs of {} cells in {:.0} s", outcomes.len(), played.len(), start.elapsed().as_secs_f64());
 
-    // The sidecar again, with the failed arcs' waveforms left out
-    if !failed.is_empty() {
-        let (library, _) = library_models(root, corner, Extraction::C, &all_cells)?;
-        let mut waves: Vec<sidecar::CellWaves> = Vec::new();
-        for arc in &read.arcs {
-            let fails = failed.iter().any(|o| o.cell == arc.cell && o.arc == arc.key() && o.when == arc.when);
-            let sets = match (&arc.sets, fails) {
-                (Ok(sets), false) => sets.clone(),
-                _ => Vec::new(),
-            };
-            let entry = sidecar::ArcWaves { arc: arc.key(), when: arc.when.clone(), sets };
-            match waves.iter_mut().find(|c| c.cell == arc.cell) {
-                Some(cell) => cell.arcs.push(entry),
-                None => waves.push(sidecar::CellWaves { cell: arc.cell.clone(), arcs: vec![entry] }),
-            }
-        }
-        std::fs::write(&path, sidecar::write(&format!("{}_ecsm", name), &header, &library, &waves)?)?;
-        eprintln!("wrote {} again without {} failed arcs", path.display(), failed.len());
-    }
-
-    // Each failed arc must be listed by name
+    // Each failed arc must be listed by name before the sidecar loses it, so that a second run, which
+    // finds the arc without waveforms, fails it again
     let pending = report::parse_pending(&std::fs::read_to_string(root.join("signoff/pending")).context("cannot read signoff/pending")?)?;
     let keys: Vec<String> = failed.iter().map(|o| playback::pending_key(&o.cell, corner, &o.arc)).collect();
     let unlisted = report::unlisted_by_name(&pending, &keys);
-    eprintln!("played back {} arcs of {} cells in {:.0} s", outcomes.len(), played.len(), start.elapsed().as_secs_f64());
     if !unlisted.is_empty() {
         bail!("playback failed arcs that signoff/pending does not list: {}", unlisted.join(", "));
+    }
+
+    // The sidecar again from the results and waveforms, as `egwave write` makes it, less the failed arcs
+    if !failed.is_empty() {
+        let full = read_results(root, corner, Extraction::C, &all_cells)?;
+        let (library, _) = library_models(root, corner, Extraction::C, &all_cells)?;
+        let (mut waves, _) = sidecar_waves(root, config, corner, Extraction::C, &header, &full, &library, &committed)?;
+        for o in &failed {
+            for arc in waves.iter_mut().filter(|c| c.cell == o.cell).flat_map(|c| c.arcs.iter_mut()).filter(|a| a.arc == o.arc && a.when == o.when) {
+                arc.sets.clear();
+            }
+        }
+        let again = sidecar::write(&format!("{}_ecsm", name), &header, &library, &waves)?;
+        if let Some(arc) = sidecar::read(&again)?.arcs.iter().find(|a| a.sets.is_err()) {
+            bail!("the sidecar written without the failed arcs does not read at {} {}: {}", arc.cell, arc.key(), arc.sets.as_ref().err().cloned().unwrap_or_default());
+        }
+        std::fs::write(&path, again)?;
+        eprintln!("wrote {} again without the {} failed arcs, which signoff/pending lists", path.display(), failed.len());
     }
     Ok(())
 }
@@ -569,7 +586,8 @@ fn main() -> Result<()> {
             let all: Vec<String> = config.cells.cells.iter().map(|c| c.name.clone()).collect();
             extract_cells(&root, &config, &all, Extraction::C, workers(jobs))?;
             let cells = config.cells.characterise.clone();
-            characterise(&root, &config, &corner, cells, Extraction::C, workers(jobs))
+            characterise(&root, &config, &corner, cells, Extraction::C, workers(jobs))?;
+            playback(&root, &config, &corner, &[], workers(jobs))
         }
     }
 }

@@ -21,7 +21,14 @@ use crate::spice::{self, Job};
 
 /// The specification's bounds: delay and slew within 5% or 2 ps, start, lowest and highest voltage
 /// within 10 mV or 10% of the excursion beyond the rail, whichever is larger
-pub const LIMITS: Limits = Limits { relative: 0.05, time_floor: 2e-12, voltage_floor: 10e-3, excursion_share: 0.10, axis_points: 13, cell_points: 2000 };
+pub const LIMITS: Limits = Limits {
+    relative:        0.05,
+    time_floor:      2e-12,
+    voltage_floor:   10e-3,
+    excursion_share: 0.10,
+    axis_points:     13,
+    cell_points:     2000,
+};
 
 /// Share of its interval at which a playback point stands on the slew and the load axis, away from
 /// the interval's middle, which refinement simulated
@@ -320,6 +327,7 @@ pub fn plan_arc(settings: &Settings, config: &Config, header: &KitHeader, setup:
     ensure!(sets.iter().all(|s| s.slews == first.slews && s.loads == first.loads), "{} {}: the sets stand on different grids", model.name, arc.key());
     let states = &arc_model.full_grid_states;
     ensure!(!states.is_empty(), "{} {}: no side state ran the full grid", model.name, arc.key());
+    ensure!(states.iter().all(|&s| s < 100), "{} {}: a side state of 100 or more would share a point id", model.name, arc.key());
     let related = arc.related_pin.to_ascii_lowercase();
     let node = arc.output.to_ascii_lowercase();
     let enabling = if kind == PointKind::Enable { Some(if flow::disables_high(arc.timing_type, arc.sense)? { Edge::Fall } else { Edge::Rise }) } else { None };
@@ -506,7 +514,7 @@ pub fn csv(outcomes: &[ArcOutcome]) -> String {
             let (unit, scale) = if matches!(c.figure, "delay" | "slew") { ("ps", 1e12) } else { ("mV", 1e3) };
             let _ = writeln!(
                 out,
-                "{},{},{},{},{:.6},{:.6},{},{},{},{:.4},{:.4},{:.4},{:.4},{}",
+                "{},{},{},{},{:.6},{:.8},{},{},{},{:.4},{:.4},{:.4},{:.4},{}",
                 o.cell,
                 o.arc,
                 r.edge.name(),
@@ -634,25 +642,52 @@ pub fn own_capacitance(model: &CellModel, output: &str) -> Result<f64> {
     })
 }
 
-/// Plans every arc of the read sidecar of the given cells
-pub fn plan_all(settings: &Settings, config: &Config, header: &KitHeader, setups: &[CellSetup], models: &[CellModel], arcs: &[ReadArc]) -> Result<Vec<ArcPlan>> {
+/// Plans every arc of the read sidecar of the given cells. An arc that cannot be played fails with its
+/// reason and the others are planned: one whose waveforms do not read, one that the results lack, one
+/// that cannot be planned, and one that misses an edge's waveforms when no committed voltage miss
+/// (`voltage_misses`, as (cell, table)) takes that edge out. A three_state_disable arc has none to play.
+pub fn plan_all(settings: &Settings, config: &Config, header: &KitHeader, setups: &[CellSetup], models: &[CellModel], arcs: &[ReadArc], voltage_misses: &[(String, String)]) -> Result<Vec<ArcPlan>> {
+    let mut left_out = Vec::new();
+    for (cell, table) in voltage_misses {
+        let (arc, edge) = crate::sidecar::table_edge(table)?;
+        left_out.push((cell.as_str(), arc, edge));
+    }
     let mut plans = Vec::new();
     for read in arcs {
+        let key = read.key();
+        let failed = |reason: String| ArcPlan { cell: read.cell.clone(), arc: read.key(), when: read.when.clone(), job: Err(reason) };
         let Ok(sets) = &read.sets else { continue };
+        if read.timing_type == "three_state_disable" {
+            if !sets.is_empty() {
+                plans.push(failed("a three_state_disable arc holds waveforms".into()));
+            }
+            continue;
+        }
+        let missing: Vec<&str> = [Edge::Rise, Edge::Fall]
+            .into_iter()
+            .filter(|e| !sets.iter().any(|s| s.edge == *e) && !left_out.contains(&(read.cell.as_str(), key.as_str(), *e)))
+            .map(|e| e.name())
+            .collect();
+        if !missing.is_empty() {
+            plans.push(failed(format!("its {} waveforms are missing from the sidecar, and no committed voltage miss takes them out", missing.join(" and "))));
+            continue;
+        }
         if sets.is_empty() {
             continue;
         }
         let k = models.iter().position(|m| m.name == read.cell).with_context(|| format!("no results of {}, a cell of the sidecar", read.cell))?;
         let (model, setup) = (&models[k], &setups[k]);
-        let key = read.key();
-        let a = model
-            .arcs
-            .iter()
-            .position(|x| x.key() == key && x.when == read.when)
-            .with_context(|| format!("{}: the sidecar's arc {} is not in the results", read.cell, key))?;
-        let own = own_capacitance(model, &read.output)?;
-        let at = places(&sets[0].slews, &sets[0].loads)?;
-        let job = plan_arc(settings, config, header, setup, model, a, sets, own, &at).with_context(|| format!("{} {}", read.cell, key))?;
+        let Some(a) = model.arcs.iter().position(|x| x.key() == key && x.when == read.when) else {
+            plans.push(failed("the results hold no such arc".into()));
+            continue;
+        };
+        let planned = own_capacitance(model, &read.output)
+            .and_then(|own| Ok((own, places(&sets[0].slews, &sets[0].loads)?)))
+            .and_then(|(own, at)| plan_arc(settings, config, header, setup, model, a, sets, own, &at));
+        let job = match planned {
+            Ok(job) => job,
+            Err(e) => Err(format!("it cannot be planned: {:#}", e)),
+        };
         plans.push(ArcPlan { cell: read.cell.clone(), arc: key, when: read.when.clone(), job });
     }
     Ok(plans)
@@ -724,6 +759,114 @@ mod tests {
             if figure == "lowest" { model.lowest += offset * 1e-3 } else { model.start += offset * 1e-3 }
             assert_eq!(verdict(model, shallow, Edge::Rise, figure), passes, "{figure} {offset} mV");
         }
+    }
+
+    #[test]
+    fn the_floors_hold_on_both_sides_and_for_every_figure() {
+        // slew at 20 ps: the 2 ps floor, below and above
+        let short = figures_of(20.0 * PS, 20.0 * PS, 1.8, 0.0, 1.8);
+        for (offset, passes) in [(1.99, true), (2.01, false), (-1.99, true), (-2.01, false)] {
+            let mut model = short;
+            model.slew += offset * PS;
+            assert_eq!(verdict(model, short, Edge::Rise, "slew"), passes, "slew {offset} ps at 20 ps");
+        }
+        // highest at 1.85 V: 10% of 50 mV is 5 mV, so the 10 mV floor holds, both sides
+        let low_bump = figures_of(100.0 * PS, 100.0 * PS, 1.8, 0.0, 1.85);
+        for (offset, passes) in [(9.9, true), (10.1, false), (-9.9, true), (-10.1, false)] {
+            let mut model = low_bump;
+            model.highest += offset * 1e-3;
+            assert_eq!(verdict(model, low_bump, Edge::Fall, "highest"), passes, "highest {offset} mV");
+        }
+        // a falling output's start 250 mV above VDD: its rail is the supply, 10% is 25 mV
+        let bumped_start = figures_of(100.0 * PS, 100.0 * PS, 2.05, 0.0, 2.05);
+        for (offset, passes) in [(24.9, true), (25.1, false), (-24.9, true), (-25.1, false)] {
+            let mut model = bumped_start;
+            model.start += offset * 1e-3;
+            assert_eq!(verdict(model, bumped_start, Edge::Fall, "start"), passes, "start {offset} mV");
+        }
+        // the same start on a rising output stands on its inner side of the ground rail: floor only
+        let mut model = bumped_start;
+        model.start += 24.9e-3;
+        assert!(!verdict(model, bumped_start, Edge::Rise, "start"));
+    }
+
+    // A plan whose record is the falling ramp, or for a rising edge a record that starts at 0 V and
+    // runs from -0.1 V to 1.8 V
+    fn plan(edge: Edge, model: &str, transistor: &[(usize, &str)]) -> EdgePlan {
+        let mut record = ramp_points();
+        if edge == Edge::Rise {
+            record.edge = Edge::Rise;
+            record.start.voltage = 0.0;
+            record.lowest.voltage = -0.1;
+        }
+        EdgePlan {
+            place: Place::Inner,
+            edge,
+            slew: 2e-11,
+            index: 1e-15,
+            record,
+            model: model.into(),
+            transistor: transistor.iter().map(|(s, n)| (*s, n.to_string())).collect(),
+        }
+    }
+
+    fn log_of(names: &[(&str, [f64; 5])]) -> String {
+        let mut log = String::from("egwave point 0\n");
+        for (name, values) in names {
+            for (figure, value) in ["delay", "slew", "start", "lowest", "highest"].iter().zip(values) {
+                log += &format!("{name}_{figure} = {value:e}\n");
+            }
+        }
+        log + "egwave done\n"
+    }
+
+    #[test]
+    fn evaluation_takes_the_slowest_state_and_fails_an_arc_on_its_model_side() {
+        let h = header();
+        // a falling ramp from 1.8 V to 0 V, played as recorded: start 1.8 V, swing 1.8 V
+        let played = [20e-12, 12e-12, 1.8, 0.0, 1.8];
+        let state_0 = [19e-12, 12e-12, 1.8, 0.0, 1.8];
+        let state_1 = [20.5e-12, 12.2e-12, 1.8, 0.0, 1.8];
+        let log = log_of(&[("c0f", played), ("p0_fall", state_0), ("p1_fall", state_1)]);
+        let plans = [plan(Edge::Fall, "c0f", &[(0, "p0_fall"), (1, "p1_fall")])];
+        let o = evaluate("c", "A-Y-negative_unate", None, &plans, &log, &h, VDD).unwrap();
+        assert!(o.passes(), "{:?}", o.failures);
+        assert!(o.rows.iter().all(|r| r.state == 1), "the slower state 1 stands for the transistors");
+        let delay = o.rows.iter().find(|r| r.compared.figure == "delay").unwrap();
+        assert!((delay.compared.error + 0.5e-12).abs() < 1e-18);
+
+        // the same in the other order of states
+        let log = log_of(&[("c0f", played), ("p0_fall", state_1), ("p1_fall", state_0)]);
+        let o = evaluate("c", "A-Y-negative_unate", None, &plans, &log, &h, VDD).unwrap();
+        assert!(o.rows.iter().all(|r| r.state == 0));
+
+        // the model side's measures of the first plan were never taken: that arc fails, and the next
+        // plan is still evaluated
+        let plans = [plan(Edge::Fall, "c0f", &[(0, "p0_fall")]), plan(Edge::Rise, "c0r", &[(0, "p0_rise")])];
+        let rising = [25e-12, 14e-12, 0.0, -0.1, 1.8];
+        let mut log = log_of(&[("p0_fall", state_0), ("c0r", rising), ("p0_rise", rising)]);
+        log += " meas tran c0f_delay trig v(a) val=0.9 td=1e-11 rise=1 targ v(m0f) val=0.9 td=1e-11 fall=1 failed!\n";
+        let o = evaluate("c", "A-Y-negative_unate", None, &plans, &log, &h, VDD).unwrap();
+        assert_eq!(o.failures.len(), 1, "{:?}", o.failures);
+        assert!(o.failures[0].starts_with("inner fall: the model side") && o.failures[0].contains("c0f_delay"), "{:?}", o.failures);
+        assert_eq!(o.rows.len(), 5, "the rising plan's five figures");
+        assert!(o.rows.iter().all(|r| r.edge == Edge::Rise));
+
+        // a transistor-side measure that is missing is an error of the run
+        let log = log_of(&[("c0f", played)]);
+        let error = evaluate("c", "A-Y-negative_unate", None, &plans[..1], &log, &h, VDD).unwrap_err();
+        assert!(format!("{:#}", error).contains("the transistor side"), "{:#}", error);
+
+        // a figure past its bound fails the arc with its figure, and a played start that is not the
+        // sidecar's fails it too
+        let late = [30e-12, 12e-12, 1.8, 0.0, 1.8];
+        let log = log_of(&[("c0f", late), ("p0_fall", state_0)]);
+        let o = evaluate("c", "A-Y-negative_unate", None, &plans[..1], &log, &h, VDD).unwrap();
+        assert!(o.failures.iter().any(|f| f.contains("delay 30.00 ps against 19.00 ps")), "{:?}", o.failures);
+        let shifted = [19e-12, 12e-12, 1.7, 0.0, 1.8];
+        let log = log_of(&[("c0f", shifted), ("p0_fall", state_0)]);
+        let o = evaluate("c", "A-Y-negative_unate", None, &plans[..1], &log, &h, VDD).unwrap();
+        assert!(o.failures.iter().any(|f| f.contains("played start voltage")), "{:?}", o.failures);
     }
 
     #[test]
@@ -846,7 +989,7 @@ mod tests {
         let table = csv(&[failed]);
         assert_eq!(table.lines().count(), 4);
         assert!(table.lines().nth(3).unwrap().ends_with("fail: inner fall: delay"), "{table}");
-        assert!(table.lines().nth(1).unwrap().starts_with("sky130_fd_sc_hd__nand2_1,A-Y-negative_unate,fall,inner,0.020000,0.001000,0,delay,ps,100.0000,100.0000,0.0000,"));
+        assert!(table.lines().nth(1).unwrap().starts_with("sky130_fd_sc_hd__nand2_1,A-Y-negative_unate,fall,inner,0.020000,0.00100000,0,delay,ps,100.0000,100.0000,0.0000,"));
     }
 
     #[test]

@@ -349,17 +349,26 @@ pub struct CellWaves {
     pub arcs: Vec<ArcWaves>,
 }
 
+/// The arc and the edge of a table named `ARC/FIGURE_EDGE`, as the committed index names it
+pub fn table_edge(table: &str) -> Result<(&str, Edge)> {
+    let (arc, figure) = table.rsplit_once('/').with_context(|| format!("table name {table} has no arc"))?;
+    let edge = match figure.rsplit('_').next() {
+        Some("rise") => Edge::Rise,
+        Some("fall") => Edge::Fall,
+        _ => bail!("table name {table} ends in no edge"),
+    };
+    Ok((arc, edge))
+}
+
+/// An edge taken out of the sidecar: cell, arc and edge
+pub type LeftEdge = (String, String, Edge);
+
 /// Takes out each edge whose voltage table (`ARC/FIGURE_EDGE`, as the committed index names it) missed a
 /// midpoint, and returns the edges taken out as (cell, arc, edge)
-pub fn leave_out_edges(cells: &mut [CellWaves], misses: &[(String, String)]) -> Result<Vec<(String, String, Edge)>> {
+pub fn leave_out_edges(cells: &mut [CellWaves], misses: &[(String, String)]) -> Result<Vec<LeftEdge>> {
     let mut out = Vec::new();
     for (cell, table) in misses {
-        let (arc, figure) = table.rsplit_once('/').with_context(|| format!("table name {table} has no arc"))?;
-        let edge = match figure.rsplit('_').next() {
-            Some("rise") => Edge::Rise,
-            Some("fall") => Edge::Fall,
-            _ => bail!("table name {table} ends in no edge"),
-        };
+        let (arc, edge) = table_edge(table)?;
         // the committed index names an arc by its key, so every arc of that key under any `when` loses the edge
         let Some(waves) = cells.iter_mut().find(|c| &c.cell == cell) else { continue };
         for found in waves.arcs.iter_mut().filter(|a| a.arc == arc) {
@@ -900,7 +909,7 @@ pub fn read(text: &str) -> Result<Sidecar> {
 
 /// The report of a written sidecar: its size against the Liberty's, and for each cell and edge the
 /// largest excursion above the supply and below ground with the slew and load where it stands
-pub fn report(corner: &str, sidecar_bytes: usize, liberty_bytes: usize, waves: &[CellWaves], vdd: f64, left_out: &[(String, String, Edge)]) -> String {
+pub fn report(corner: &str, sidecar_bytes: usize, liberty_bytes: usize, waves: &[CellWaves], vdd: f64, left_out: &[LeftEdge]) -> String {
     let mut out = format!("# ECSM-style sidecar at {corner}, written by egwave from the run's waveforms\n");
     let _ = writeln!(
         out,

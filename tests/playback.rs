@@ -16,6 +16,7 @@ use std::sync::{Mutex, MutexGuard};
 const CELL: &str = "sky130_fd_sc_hd__nand3_1";
 const CORNER: &str = "tt_025C_1v80";
 const ARC: &str = "B-Y-negative_unate";
+const LATE: &str = "C-Y-negative_unate";
 
 mod common;
 use common::{pdk_root, read, root};
@@ -86,23 +87,42 @@ fn a_straight_ramp_plays_its_hand_calculated_delay_and_slew() {
     let config = Config::load(&root()).unwrap();
     let vdd = config.corner(CORNER).unwrap().vdd;
 
-    // Points on a straight fall from vdd to ground, in time from the input's threshold crossing
-    let crossing = playback::ramp_crossing(0.0, FULL, Edge::Rise, &header);
-    let on_ramp = |share: f64| Point { time: LEAD + share * FALL - crossing, voltage: vdd * (1.0 - share) };
-    let start = Point { time: -crossing, voltage: vdd };
-    let settled = on_ramp(1.0);
-    let points = WavePoints { edge: Edge::Fall, start, fractions: FRACTIONS.iter().map(|&f| on_ramp(f)).collect(), lowest: settled, highest: start, settled };
+    // The input ramp of ramp.sp is the one that circuit.sp gives every input pin, low at 0 V, high at vdd
+    let circuit = read(&root().join("decks/circuit.sp"));
+    let ramp_deck = read(&root().join("tests/cases/playback/ramp.sp"));
+    let template = circuit.lines().find(|l| l.starts_with("vpin_{{ pin }} ")).expect("circuit.sp has no input ramp");
+    let expected = template.replace("{{ pin }}", "a").replace("{lo_a}", "0").replace("{hi_a}", "{vdd}");
+    let ours = ramp_deck.lines().find(|l| l.starts_with("vpin_a ")).expect("ramp.sp has no input ramp");
+    assert_eq!(ours, expected, "ramp.sp's input ramp is not circuit.sp's");
+
+    // Points on a straight edge between the rails, in time from the input's threshold crossing: a fall
+    // after the input rises in the first window, a rise after it falls in the second
+    let straight = |edge: Edge, crossing: f64| {
+        let (from, to) = if edge == Edge::Fall { (vdd, 0.0) } else { (0.0, vdd) };
+        let on_ramp = |share: f64| Point { time: LEAD + share * FALL - crossing, voltage: from + share * (to - from) };
+        let start = Point { time: -crossing, voltage: from };
+        let settled = on_ramp(1.0);
+        let (lowest, highest) = if edge == Edge::Fall { (settled, start) } else { (start, settled) };
+        WavePoints { edge, start, fractions: FRACTIONS.iter().map(|&f| on_ramp(f)).collect(), lowest, highest, settled }
+    };
+    let windows = [(T0, T0 + FULL + HOLD), (T0 + FULL + HOLD, T0 + 2.0 * (FULL + HOLD))];
+    let mut measures = Vec::new();
+    let mut pwls = Vec::new();
+    for (w, (input, output, node)) in [(Edge::Rise, Edge::Fall, "m"), (Edge::Fall, Edge::Rise, "n")].into_iter().enumerate() {
+        let crossing = playback::ramp_crossing(0.0, FULL, input, &header);
+        let points = straight(output, crossing);
+        pwls.push(playback::pwl(&points, playback::WINDOW_STARTS[w], crossing, windows[w].1 - windows[w].0).unwrap_or_else(|e| panic!("{:#}", e)));
+        measures.extend(playback::meas_lines(&format!("ramp_{}", output.name()), node, "a", windows[w], input, output, &header, vdd));
+    }
 
     // Deck
-    let window = (T0, T0 + FULL + HOLD);
-    let pwl = playback::pwl(&points, playback::WINDOW_STARTS[0], crossing, window.1 - window.0).unwrap_or_else(|e| panic!("{:#}", e));
-    let measures = playback::meas_lines("ramp", "m", "a", window, Edge::Rise, Edge::Fall, &header, vdd);
-    let deck = read(&root().join("tests/cases/playback/ramp.sp"))
+    let deck = ramp_deck
         .replace("{{ vdd }}", &format!("{:e}", vdd))
         .replace("{{ t0 }}", &format!("{:e}", T0))
         .replace("{{ full }}", &format!("{:e}", FULL))
         .replace("{{ hold }}", &format!("{:e}", HOLD))
-        .replace("{{ pwl }}", &pwl)
+        .replace("{{ pwl_fall }}", &pwls[0])
+        .replace("{{ pwl_rise }}", &pwls[1])
         .replace("{{ load }}", "1e-15")
         .replace("{{ step }}", &format!("{:e}", STEP))
         .replace("{{ stop }}", &format!("{:e}", T0 + 2.0 * (FULL + HOLD)))
@@ -113,19 +133,27 @@ fn a_straight_ramp_plays_its_hand_calculated_delay_and_slew() {
         common::run_ngspice(&common::fresh_folder("playback", "straight_ramp"), "ramp.sp", &deck)
     };
     let values = playback::meas_values(&log).unwrap_or_else(|e| panic!("{:#}", e));
-    let measured = playback::figures(&values, "ramp", header.slew_derate_from_library).unwrap_or_else(|e| panic!("{:#}", e));
 
-    // Hand calculation. The input crosses its threshold at FULL x 50% = 50 ps after t0. The played
-    // node starts down at 30 ps and crosses 50% of vdd half way along its 250 ps fall, at 155 ps,
-    // so the delay is 105 ps. Its 80% and 20% levels stand 60% of the fall apart, 150 ps.
-    let input_at = FULL * pct(header.input_threshold_pct_rise);
-    let output_at = LEAD + FALL * (1.0 - pct(header.output_threshold_pct_fall));
-    let delay = output_at - input_at;
-    let slew = FALL * pct(header.slew_upper_threshold_pct_fall - header.slew_lower_threshold_pct_fall) / header.slew_derate_from_library;
-    println!("straight ramp: delay {:.3} ps against {:.3} ps by hand", measured.delay * 1e12, delay * 1e12);
-    println!("straight ramp: slew  {:.3} ps against {:.3} ps by hand", measured.slew * 1e12, slew * 1e12);
-    assert!((measured.delay - delay).abs() <= 0.1e-12, "delay {:e} s, {:e} s by hand", measured.delay, delay);
-    assert!((measured.slew - slew).abs() <= 0.1e-12, "slew {:e} s, {:e} s by hand", measured.slew, slew);
+    // Hand calculation. The input crosses its threshold FULL x 50% = 50 ps after the start of its ramp.
+    // The played node starts to move 30 ps after the start of the ramp and crosses 50% of vdd half way
+    // along its 250 ps edge, 155 ps after the start of the ramp, so the delay is 105 ps. Its 20% and
+    // 80% levels stand 60% of the edge apart, 150 ps.
+    for (input, output) in [(Edge::Rise, Edge::Fall), (Edge::Fall, Edge::Rise)] {
+        let measured = playback::figures(&values, &format!("ramp_{}", output.name()), header.slew_derate_from_library).unwrap_or_else(|e| panic!("{:#}", e));
+        let input_share = if input == Edge::Rise { pct(header.input_threshold_pct_rise) } else { 1.0 - pct(header.input_threshold_pct_fall) };
+        let output_share = if output == Edge::Fall { 1.0 - pct(header.output_threshold_pct_fall) } else { pct(header.output_threshold_pct_rise) };
+        let (lower, upper) = if output == Edge::Fall {
+            (header.slew_lower_threshold_pct_fall, header.slew_upper_threshold_pct_fall)
+        } else {
+            (header.slew_lower_threshold_pct_rise, header.slew_upper_threshold_pct_rise)
+        };
+        let delay = LEAD + FALL * output_share - FULL * input_share;
+        let slew = FALL * pct(upper - lower) / header.slew_derate_from_library;
+        println!("straight {} ramp: delay {:.3} ps against {:.3} ps by hand", output.name(), measured.delay * 1e12, delay * 1e12);
+        println!("straight {} ramp: slew  {:.3} ps against {:.3} ps by hand", output.name(), measured.slew * 1e12, slew * 1e12);
+        assert!((measured.delay - delay).abs() <= 0.1e-12, "{} delay {:e} s, {:e} s by hand", output.name(), measured.delay, delay);
+        assert!((measured.slew - slew).abs() <= 0.1e-12, "{} slew {:e} s, {:e} s by hand", output.name(), measured.slew, slew);
+    }
 }
 
 // ---------------------------------------------------------------------------
@@ -144,12 +172,14 @@ fn the_transistor_side_at_a_grid_point_is_the_flow_measure() {
     let model = cell_model();
     let setup = cell_setup(&settings, &config, "nand3_1_grid_point");
 
-    // Arc, its sidecar sets and the grid point
+    // Arc and the grid point
     let a = model.arcs.iter().position(|x| x.key() == ARC).unwrap_or_else(|| panic!("{} has no arc {} in its results", CELL, ARC));
     let arc = &model.arcs[a];
-    let sidecar = sidecar::read(&sidecar_text()).unwrap_or_else(|e| panic!("{:#}", e));
-    let found = sidecar.arcs.iter().find(|x| x.cell == CELL && x.key() == ARC).unwrap_or_else(|| panic!("the sidecar has no {} {}", CELL, ARC));
-    let sets = found.sets.as_ref().unwrap_or_else(|e| panic!("the sidecar's {} {} does not read: {}", CELL, ARC, e));
+    // The arc's waveform sets as the sidecar writer takes them from the runs, so that this test does not
+    // hang on whether the written sidecar holds the arc
+    let runs = root().join("build/runs").join(CORNER).join(model.short_name());
+    let waves = sidecar::cell_waves(&model, &runs, &header, vdd, config.grid.settle_tolerance * vdd).unwrap_or_else(|e| panic!("{:#}", e));
+    let sets = &waves.iter().find(|w| w.arc == ARC).unwrap_or_else(|| panic!("no waveforms of {} {}", CELL, ARC)).sets;
     let table = &arc.tables.first().expect("an arc without a table").1.table;
     let (i, j) = ENTRY;
     let at = [(Place::Inner, table.index_1[i], table.index_2[j])];
@@ -223,19 +253,31 @@ fn garbled_sidecar() -> String {
 }
 
 #[test]
-fn a_garbled_sidecar_arc_fails_and_the_others_play() {
+fn a_garbled_arc_and_an_arc_past_its_bounds_fail_and_the_other_plays() {
     let settings = settings();
     let config = Config::load(&root()).unwrap();
     let vdd = config.corner(CORNER).unwrap().vdd;
     let header = header();
     let models = vec![cell_model()];
     let setups = vec![cell_setup(&settings, &config, "nand3_1_garbled")];
+    let committed = egwave::index::CornerIndex::read(&root(), CORNER).unwrap_or_else(|e| panic!("{:#}", e));
+    let pending = egwave::report::parse_pending(&read(&root().join("signoff/pending"))).unwrap_or_else(|e| panic!("{:#}", e));
 
+    // B loses a start_voltage; C's falling points after the start come 10% later, so its delays miss
     let file = sidecar::read(&garbled_sidecar()).unwrap_or_else(|e| panic!("{:#}", e));
-    let arcs: Vec<sidecar::ReadArc> = file.arcs.into_iter().filter(|a| a.cell == CELL).collect();
-    assert_eq!(arcs.len(), models[0].arcs.len(), "the sidecar holds {} arcs of {}, its results {}", arcs.len(), CELL, models[0].arcs.len());
+    let mut arcs: Vec<sidecar::ReadArc> = file.arcs.into_iter().filter(|a| a.cell == CELL).collect();
+    let late = arcs.iter_mut().find(|a| a.key() == LATE).unwrap_or_else(|| panic!("the sidecar has no {} {}", CELL, LATE));
+    let sets = late.sets.as_mut().unwrap_or_else(|e| panic!("{} does not read: {}", LATE, e));
+    let fall = sets.iter_mut().find(|s| s.edge == Edge::Fall).unwrap_or_else(|| panic!("{} has no falling set", LATE));
+    for w in fall.waves.iter_mut().flatten() {
+        for p in w.fractions.iter_mut().chain([&mut w.lowest, &mut w.highest, &mut w.settled]) {
+            if *p != w.start {
+                p.time *= 1.1;
+            }
+        }
+    }
 
-    let plans = playback::plan_all(&settings, &config, &header, &setups, &models, &arcs).unwrap_or_else(|e| panic!("{:#}", e));
+    let plans = playback::plan_all(&settings, &config, &header, &setups, &models, &arcs, &committed.voltage_misses()).unwrap_or_else(|e| panic!("{:#}", e));
     let mut outcomes = playback::unread(&arcs);
     {
         let _turn = ngspice_turn();
@@ -243,19 +285,27 @@ fn a_garbled_sidecar_arc_fails_and_the_others_play() {
     }
     print!("{}", playback::summary(&outcomes));
 
-    // The garbled arc fails once, by the missing attribute
-    let garbled: Vec<_> = outcomes.iter().filter(|o| o.arc == ARC).collect();
-    assert_eq!(garbled.len(), 1, "{} outcomes of {}, one expected", garbled.len(), ARC);
-    println!("{}: {}", ARC, garbled[0].failures.join("; "));
-    assert!(!garbled[0].passes(), "the garbled {} passes", ARC);
-    assert!(garbled[0].rows.is_empty(), "the garbled {} has {} rows", ARC, garbled[0].rows.len());
-    assert!(garbled[0].failures.iter().any(|f| f.contains("start_voltage")), "the reasons do not name start_voltage: {:?}", garbled[0].failures);
+    // The garbled arc fails once, by the missing attribute, and the late one by its delays
+    let one = |arc: &str| {
+        let found: Vec<_> = outcomes.iter().filter(|o| o.arc == arc).collect();
+        assert_eq!(found.len(), 1, "{} outcomes of {}, one expected", found.len(), arc);
+        println!("{}: {}", arc, found[0].failures.join("; "));
+        assert!(!found[0].passes(), "{} passes", arc);
+        found[0]
+    };
+    let garbled = one(ARC);
+    assert!(garbled.rows.is_empty(), "the garbled {} has {} rows", ARC, garbled.rows.len());
+    assert!(garbled.failures.iter().any(|f| f.contains("start_voltage is missing")), "the reasons do not name start_voltage: {:?}", garbled.failures);
+    let late = one(LATE);
+    assert!(late.failures.iter().all(|f| f.contains(" fall: delay ") || f.contains(" fall: slew ") || f.contains(" fall: played")), "{:?}", late.failures);
+    assert_eq!(late.failures.iter().filter(|f| f.contains(" fall: delay ")).count(), 3, "the delay misses at all three places: {:?}", late.failures);
+    assert!(late.rows.iter().filter(|r| r.edge == Edge::Rise).all(|r| r.compared.passes()), "the untouched rising edge passes");
 
-    // Every other arc plays and passes
-    let others: Vec<_> = outcomes.iter().filter(|o| o.arc != ARC).collect();
-    assert_eq!(others.len(), models[0].arcs.len() - 1, "{} other arcs played", others.len());
+    // Every other arc of the sidecar plays and passes, unless signoff/pending lists it as a playback miss
+    let others: Vec<_> = outcomes.iter().filter(|o| o.arc != ARC && o.arc != LATE).collect();
+    assert!(!others.is_empty(), "no other arc of {} was played", CELL);
     for o in others {
-        assert!(!o.rows.is_empty(), "{} has no rows: {:?}", o.arc, o.failures);
-        assert!(o.passes(), "{} fails: {}", o.arc, o.failures.join("; "));
+        let listed = pending.iter().any(|row| row.key == playback::pending_key(CELL, CORNER, &o.arc));
+        assert!(listed || (o.passes() && !o.rows.is_empty()), "{} fails: {}", o.arc, o.failures.join("; "));
     }
 }

@@ -8,9 +8,11 @@
 * Input ramp, rise then fall
 vpin_a a 0 pwl(0 0 {t0} 0 {t0+full} {vdd} {t0+full+hold} {vdd} {t0+2*full+hold} 0)
 
-* Played waveform and its load
-vmodel_m m 0 pwl({{ pwl }})
+* Played waveforms and their loads: a fall in the first window, a rise in the second
+vmodel_m m 0 pwl({{ pwl_fall }})
 cmodel_m m 0 {{ load }}
+vmodel_n n 0 pwl({{ pwl_rise }})
+cmodel_n n 0 {{ load }}
 
 .control
 tran {{ step }} {{ stop }} 0 {{ step }}

@@ -4,7 +4,7 @@ egwave characterises sky130_fd_sc_hd cells from ngspice runs of netlists that Ma
 
 ## 1. Commands
 
-The main job extracts all eight cells and characterises the cells listed in `config/cells.toml` at tt_025C_1v80:
+The main job extracts all eight cells, characterises the cells listed in `config/cells.toml` at tt_025C_1v80, writes the Liberty, the sidecar and the Verilog models, and plays the sidecar back (section 4):
 
     cargo build --release && ./target/release/egwave run --corner tt_025C_1v80
 

@@ -426,12 +426,15 @@ Run PB8 took 39 s of wall time on all 8 cores, and run PB2 105 s under `taskset 
 
 Run U8 compares the playback with a hand calculation and with the flow:
 
-- A straight falling ramp, played 30 ps after a 100 ps input ramp and falling in 250 ps, measures 105.000 ps of delay and 150.000 ps of 20% to 80% slew, as the hand calculation gives (30 + 125 - 50 ps, and 0.6 of 250 ps), within the bound of 0.1 ps.
+- A straight ramp in each window: a fall played after the input rises, and a rise played after it falls. Each starts 30 ps after the start of its input ramp of 100 ps and takes 250 ps. Both measure 105.000 ps of delay and 150.000 ps of 20% to 80% slew, as the hand calculation gives (30 + 125 - 50 ps, and 0.6 of 250 ps), within the bound of 0.1 ps. The input ramp of the test's deck is checked to be circuit.sp's.
 - The transistor side at nand3_1's grid point B to Y, 50.23 ps and 6.197 fF, against the flow's own measure of that point:
   - rising: delay 107.363 ps against 107.358 ps, slew 101.230 ps against 101.260 ps;
-  - falling: delay 101.230 ps against 101.255 ps, slew 93.742 ps against 93.755 ps.
-  - All four lie within 0.03%, against a bound of 0.5%. The playback point takes the longest hold of the grid points around it (1.061 ns against the grid point's 0.868 ns), so it is not the same transient.
-- A nand3_1 sidecar with the first `start_voltage` of arc B deleted: arc B fails with "start_voltage is missing", and arcs A and C are played and pass.
+  - falling: delay 101.228 ps against 101.255 ps, slew 93.742 ps against 93.755 ps.
+  - All four lie within 0.03%, against a bound of 0.5%. The playback point takes the longest hold of the grid points around it (1.061 ns against the grid point's 0.868 ns), so it is not the same transient. The played sources' breakpoints also add time points to the transistor's transient.
+- A nand3_1 sidecar with the first `start_voltage` of arc B deleted, and with the points of arc C's falling waveforms after their start moved 10% later:
+  - arc B fails with "start_voltage is missing";
+  - arc C fails by its falling delay at all three places (54.70 ps against 49.74 ps at the first) and by its slew, while its rising edge passes;
+  - arc A is played and passes.
 
 ### 10.4 Faults
 
