@@ -6,8 +6,9 @@ This document carries the findings R1 to R8 of the design review of the
 architecture, section 1, each with the test or run that covers it in
 egwave-datasheet. The state given is that of commit 853fb9e, which
 characterises all eight cells at tt_025C_1v80. Section 3 adds the cases
-found while the Verilog, SPEF and SDF writers were built, and section 4
-those found while the waveform sidecar was built.
+found while the Verilog, SPEF and SDF writers were built, section 4
+those found while the waveform sidecar was built, and section 5 those
+found while its playback was built.
 
 1. Findings of the design review
 ================================
@@ -308,3 +309,62 @@ cases. Table 4 gives them.
        on both sides, so on such an edge they agree with each other, not
        with the Liberty's definition of slew.
      - None yet
+
+5. Findings of the playback
+===========================
+
+Building the playback (commits 55f9be3 to caff82e) raised four cases.
+Table 5 gives them.
+
+.. list-table:: Table 5. Cases found with the playback
+   :header-rows: 1
+   :widths: 5 27 8 35 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - P1
+     - A played source whose start point stands 2.4e-18 s after the input
+       ramp's breakpoint at t0: ngspice stops with "Timestep too small",
+       because two breakpoints differ by rounding alone.
+     - high
+     - Fixed. A source's times are written as the deck's own expressions
+       for the start of the window plus an offset (``{t0+full+hold+...}``),
+       so its start point is the input's breakpoint itself.
+     - Unit test ``a_pwl_starts_on_the_window_start_and_stays_inside_its_window``
+       and every playback run
+   * - P2
+     - An arc that failed playback was taken out of the sidecar before the
+       check that signoff/pending names it. A second run found the arc
+       without waveforms, skipped it, and passed.
+     - high
+     - Fixed. The pending check comes first, and the sidecar is written
+       again only when every failed arc is named. An arc that misses an
+       edge's waveforms, with no committed voltage miss to take it out,
+       fails on every later run.
+     - A trial with the planted fault: unlisted, it fails; listed, the
+       sidecar loses the arc; run again, the arc fails as missing and still
+       needs its row (closing note of issues 9 and 10)
+   * - P3
+     - The sidecar was written again from the waveforms it had read, for
+       every cell, and an arc of a cell that was not played and did not
+       read lost its waveforms silently.
+     - medium
+     - Fixed. Every arc of the sidecar that does not read fails, and the
+       sidecar is written again from the results and the runs, as
+       ``egwave write`` makes it, less the failed arcs, and read back.
+     - The same trial
+   * - P4
+     - "Error: measure ..." lines, which ngspice prints for a ``meas`` that
+       it cannot take, counted as simulation errors. ngspice writes them to
+       standard error, which the log holds after standard output, so a
+       missing model-side crossing failed the whole job.
+     - medium
+     - Fixed. Such lines no longer count as errors; the reader of the
+       measures fails a missing transistor value as an error of the run,
+       and a missing model value as a failure of its arc. Characterisation
+       decks hold no ``meas`` line.
+     - Unit tests ``a_measure_that_failed_is_left_to_its_reader`` and
+       ``evaluation_takes_the_slowest_state_and_fails_an_arc_on_its_model_side``
