@@ -54,6 +54,7 @@ Table 1 gives the runs.
 | PB8 | 55f9be3 | `egwave playback --jobs 8` of all eight cells on the sidecar of run S1, with no playback folder in `build/runs/` and nothing else running |
 | PB2 | 55f9be3 | the same under `taskset -c 0,1` with `--jobs 2` |
 | U8 | 55f9be3 | `cargo test --release --test playback -- --nocapture` on the products of run S1 |
+| CI20 | b00b32d | `.ci/run` in a fresh clone under `taskset -c 0,1` with `EGWAVE_JOBS=2` and an empty HOME, CI's sample, with the playback and its fault; builds and tests of the later commits used the other six cores during it |
 | CI19 | 520a920 | `.ci/run` in a fresh clone under `taskset -c 0,1` with `EGWAVE_JOBS=2` and an empty HOME, CI's sample; another command used the other six cores for about 5 minutes of it |
 
 ## 1. Extraction
@@ -420,7 +421,7 @@ The worst delay error is 1.78 ps against a bound of 5.52 ps (a221oi_2 B1 to Y fa
 
 ### 10.2 Time
 
-Run PB8 took 39 s of wall time on all 8 cores, and run PB2 105 s under `taskset -c 0,1` with two workers. A job loads the models once and runs every transistor point of its arc; its model checks need no transient of their own.
+Run PB8 took 39 s of wall time on all 8 cores, and run PB2 105 s under `taskset -c 0,1` with two workers. A job loads the models once and runs every transistor point of its arc; its model checks need no transient of their own. In CI, run CI20 played the 11 arcs of its six cells in 44 s on two cores, and the whole `.ci/run` took 26 min 4 s under `taskset -c 0,1`, within the 60 minutes on two cores. Its faults check, with the playback's fault as the third, took 478 s.
 
 ### 10.3 One-point comparisons
 
@@ -438,4 +439,4 @@ Run U8 compares the playback with a hand calculation and with the flow:
 
 ### 10.4 Faults
 
-The `[[fault]]` entry `ebufn_4_reversed_rise_points` writes the voltage points of ebufn_4's rising A to Z waveforms in reverse order. In a trial on the results of run S1, `egwave write` named the arc as one that does not read back. `egwave playback sky130_fd_sc_hd__ebufn_4` then failed it ("the first point (1.799981 V) is not the start voltage 0.000000 V") and wrote the sidecar again without it. It exited non-zero, because `signoff/pending` does not name the arc. signoff's faults check on CI is given in the runs below.
+The `[[fault]]` entry `ebufn_4_reversed_rise_points` writes the voltage points of ebufn_4's rising A to Z waveforms in reverse order, with their times as they were. Its build writes the views again from `build/` with no new characterisation, and `egwave write` names the arc as one that does not read back. `egwave playback sky130_fd_sc_hd__ebufn_4` then fails it ("the first point (1.799981 V) is not the start voltage 0.000000 V") and exits 1, because `signoff/pending` does not name it. The reader catches the reversal before any deck is played, since the first point is then not the start voltage; the playback's bounds are tested by the integration test of section 10.3. In run CI20, signoff's faults check passed all three entries: "the command exited with 1 and printed 'playback fails sky130_fd_sc_hd__ebufn_4 A-Z-positive_unate'", and the clean copy passed the same command.
