@@ -149,10 +149,10 @@ fn a_straight_ramp_plays_its_hand_calculated_delay_and_slew() {
         };
         let delay = LEAD + FALL * output_share - FULL * input_share;
         let slew = FALL * pct(upper - lower) / header.slew_derate_from_library;
-        println!("straight {} ramp: delay {:.3} ps against {:.3} ps by hand", output.name(), measured.delay * 1e12, delay * 1e12);
-        println!("straight {} ramp: slew  {:.3} ps against {:.3} ps by hand", output.name(), measured.slew * 1e12, slew * 1e12);
-        assert!((measured.delay - delay).abs() <= 0.1e-12, "{} delay {:e} s, {:e} s by hand", output.name(), measured.delay, delay);
-        assert!((measured.slew - slew).abs() <= 0.1e-12, "{} slew {:e} s, {:e} s by hand", output.name(), measured.slew, slew);
+        println!("straight {} ramp: delay {:.3} ps against {:.3} ps calculated in the test", output.name(), measured.delay * 1e12, delay * 1e12);
+        println!("straight {} ramp: slew  {:.3} ps against {:.3} ps calculated in the test", output.name(), measured.slew * 1e12, slew * 1e12);
+        assert!((measured.delay - delay).abs() <= 0.1e-12, "{} delay {:e} s, {:e} s calculated in the test", output.name(), measured.delay, delay);
+        assert!((measured.slew - slew).abs() <= 0.1e-12, "{} slew {:e} s, {:e} s calculated in the test", output.name(), measured.slew, slew);
     }
 }
 
