@@ -184,8 +184,8 @@ pub fn measure_point(path: &Path, header: &KitHeader, vdd: f64, arc: &Arc, point
         supply_current: wave.column("i(vsup_vpwr)")?,
     };
     let mut edges = Vec::new();
-    for (input_edge, (from, to)) in [Edge::Rise, Edge::Fall].into_iter().zip(windows) {
-        let output_edge = arc.sense.output_edge(input_edge);
+    for (output_edge, window, input_edge) in recorded_edges(arc.timing_type, arc.sense, PointKind::Edges, None)? {
+        let (from, to) = windows[window];
         edges.push(edge_in_window(&columns, header, vdd, input_edge, output_edge, from, to, settle_tolerance)?);
     }
     let input_fall = edges.pop().unwrap();
@@ -196,6 +196,21 @@ pub fn measure_point(path: &Path, header: &KitHeader, vdd: f64, arc: &Arc, point
 // The related pin's first edge turns a three-state driver off when it moves to this level
 fn disabling_level(arc: &Arc) -> Result<bool> {
     disables_high(arc.timing_type, arc.sense).with_context(|| format!("arc {}", arc.key()))
+}
+
+/// The output edges that a point of an arc records, each as (output edge, window, input edge): both
+/// edges of a point of both edges, one in each window, and for an enable point the edge to the level
+/// that its side state drives (`driven`), in the first window. Other points record no output edge.
+pub fn recorded_edges(timing_type: TimingType, sense: Sense, kind: PointKind, driven: Option<bool>) -> Result<Vec<(Edge, usize, Edge)>> {
+    match kind {
+        PointKind::Edges => Ok(vec![(sense.output_edge(Edge::Rise), 0, Edge::Rise), (sense.output_edge(Edge::Fall), 1, Edge::Fall)]),
+        PointKind::Enable => {
+            let input = if disables_high(timing_type, sense)? { Edge::Fall } else { Edge::Rise };
+            let output = if driven.context("an enable point without its driven level")? { Edge::Rise } else { Edge::Fall };
+            Ok(vec![(output, 0, input)])
+        }
+        other => bail!("a {:?} point records no output edge", other),
+    }
 }
 
 /// True when a three-state arc's related pin turns the driver off at its high level
@@ -226,9 +241,8 @@ pub fn measure_any(path: &Path, header: &KitHeader, vdd: f64, arc: &Arc, point: 
                 input_current,
                 supply_current: wave.column("i(vsup_vpwr)")?,
             };
-            let input_edge = if disabling_level(arc)? { Edge::Fall } else { Edge::Rise };
-            let driven = arc.states[point.state].driven.context("enable state without a driven level")?;
-            let output_edge = if driven { Edge::Rise } else { Edge::Fall };
+            let recorded = recorded_edges(arc.timing_type, arc.sense, PointKind::Enable, arc.states[point.state].driven).with_context(|| format!("arc {}", arc.key()))?;
+            let (output_edge, _, input_edge) = recorded[0];
             Ok(Measure::Enable(edge_in_window(&columns, header, vdd, input_edge, output_edge, from, to, grid.settle_tolerance)?))
         }
         PointKind::Disable => {

@@ -387,7 +387,7 @@ fn playback(root: &Path, config: &Config, corner: &str, cells: &[String], worker
     let read = sidecar::read(&text).with_context(|| format!("sidecar {}", path.display()))?;
 
     // Cells of the sidecar, or the named ones, which must stand in it
-    let all_cells: Vec<String> = text.lines().filter_map(|l| l.trim_start().strip_prefix("cell (\"")).map(|r| r.split('"').next().unwrap_or("").to_string()).collect();
+    let all_cells = read.cells.clone();
     for cell in cells {
         ensure!(all_cells.contains(cell), "{} is not a cell of the sidecar {}", cell, path.display());
     }
@@ -431,7 +431,8 @@ fn playback(root: &Path, config: &Config, corner: &str, cells: &[String], worker
     // The sidecar again from the results and waveforms, as `egwave write` makes it, less the failed arcs
     if !failed.is_empty() {
         let full = read_results(root, corner, Extraction::C, &all_cells)?;
-        let (library, _) = library_models(root, corner, Extraction::C, &all_cells)?;
+        let mut library = full.clone();
+        egwave::index::leave_out(&mut library, &committed)?;
         let (mut waves, _) = sidecar_waves(root, config, corner, Extraction::C, &header, &full, &library, &committed)?;
         for o in &failed {
             for arc in waves.iter_mut().filter(|c| c.cell == o.cell).flat_map(|c| c.arcs.iter_mut()).filter(|a| a.arc == o.arc && a.when == o.when) {

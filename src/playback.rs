@@ -330,18 +330,9 @@ pub fn plan_arc(settings: &Settings, config: &Config, header: &KitHeader, setup:
     ensure!(states.iter().all(|&s| s < 100), "{} {}: a side state of 100 or more would share a point id", model.name, arc.key());
     let related = arc.related_pin.to_ascii_lowercase();
     let node = arc.output.to_ascii_lowercase();
-    let enabling = if kind == PointKind::Enable { Some(if flow::disables_high(arc.timing_type, arc.sense)? { Edge::Fall } else { Edge::Rise }) } else { None };
 
-    // The output edges of a state, each with its window and input edge
-    let edges_of = |state: usize| -> Result<Vec<(Edge, usize, Edge)>> {
-        Ok(match enabling {
-            None => vec![(arc.sense.output_edge(Edge::Rise), 0, Edge::Rise), (arc.sense.output_edge(Edge::Fall), 1, Edge::Fall)],
-            Some(input) => {
-                let driven = arc.states[state].driven.context("an enable state without a driven level")?;
-                vec![(if driven { Edge::Rise } else { Edge::Fall }, 0, input)]
-            }
-        })
-    };
+    // The output edges of a state, each with its window and input edge, as characterisation records them
+    let edges_of = |state: usize| flow::recorded_edges(arc.timing_type, arc.sense, kind, arc.states[state].driven);
 
     let light = config.grid.load_first_pf * 1e-12;
     let mut plays = Vec::new();
@@ -366,10 +357,12 @@ pub fn plan_arc(settings: &Settings, config: &Config, header: &KitHeader, setup:
         // Sources and their measures, one an edge that the sidecar holds
         let mut check = Check { id: check_id(p), measures: Vec::new() };
         for set in sets {
-            let (window, input) = match enabling {
-                None => if arc.sense.output_edge(Edge::Rise) == set.edge { (0, Edge::Rise) } else { (1, Edge::Fall) },
-                Some(input) => (0, input),
-            };
+            // the window and input edge of the set's edge, from a state that gives it
+            let mut found = None;
+            for &s in states {
+                found = found.or(edges_of(s)?.into_iter().find(|e| e.0 == set.edge));
+            }
+            let Some((_, window, input)) = found else { bail!("{} {}: no side state gives the {} edge", model.name, arc.key(), set.edge.name()) };
             let record = match set.at(slew, index) {
                 Ok(r) => r,
                 Err(e) => return Ok(Err(format!("{} {}: {:#}", place.name(), set.edge.name(), e))),

@@ -216,23 +216,8 @@ fn threshold(header: &KitHeader, edge: Edge) -> f64 {
     }
 }
 
-// An output edge of a point with its input edge and its window
-type RecordedEdge = (Edge, Edge, (f64, f64));
-
 // A grid entry that a point's waveform fills: arc, edge (0 rise, 1 fall), slew entry, load entry
 type Entry = (usize, usize, usize, usize);
-
-// The recorded output edges of one grid point, each with its input edge and window
-fn point_edges(arc: &ArcModel, kind: PointKind, windows: [(f64, f64); 2], enabled_edge: Option<Edge>) -> Result<Vec<RecordedEdge>> {
-    match kind {
-        PointKind::Edges => Ok(vec![(arc.sense.output_edge(Edge::Rise), Edge::Rise, windows[0]), (arc.sense.output_edge(Edge::Fall), Edge::Fall, windows[1])]),
-        PointKind::Enable => {
-            let input = if flow::disables_high(arc.timing_type, arc.sense)? { Edge::Fall } else { Edge::Rise };
-            Ok(vec![(enabled_edge.context("an enable point without its output edge")?, input, windows[0])])
-        }
-        other => bail!("a {:?} point has no output waveform", other),
-    }
-}
 
 /// The waveforms of every arc of a cell at the side state that its Liberty tables hold, read from the
 /// grid points' waveform files under `runs` (build/runs/CORNER/CELL). `model` holds every arc that was
@@ -277,7 +262,10 @@ pub fn cell_waves(model: &CellModel, runs: &Path, header: &KitHeader, vdd: f64, 
             let mut found = Vec::new();
 
             // Only the edges that a table holds: the other edge of a point may belong to no table
-            for (out_edge, in_edge, (from, to)) in point_edges(arc, record.spec.kind, windows, used.first().copied())?.into_iter().filter(|e| used.contains(&e.0)) {
+            // an enable point's side state drives the level of the edge whose table it stands in
+            let driven = used.first().map(|e| *e == Edge::Rise);
+            for (out_edge, window, in_edge) in flow::recorded_edges(arc.timing_type, arc.sense, record.spec.kind, driven)?.into_iter().filter(|e| used.contains(&e.0)) {
+                let (from, to) = windows[window];
                 let reference = measure::crossing(&wave.time, input, threshold(header, in_edge) * vdd, in_edge, from)
                     .filter(|&t| t < to)
                     .with_context(|| format!("{}: the input makes no {in_edge} threshold crossing in its window", path.display()))?;
@@ -738,6 +726,8 @@ impl ReadArc {
 #[derive(Clone, Debug)]
 pub struct Sidecar {
     pub name: String,
+    /// every cell, those without a timing group too
+    pub cells: Vec<String>,
     pub arcs: Vec<ReadArc>,
 }
 
@@ -866,8 +856,10 @@ pub fn read(text: &str) -> Result<Sidecar> {
         capacitance: number(&capacitance[0], "capacitive_load_unit")? * unit(&capacitance[1], &CAPACITANCE_UNITS)?,
     };
     let mut arcs = Vec::new();
+    let mut cells = Vec::new();
     for (cell_args, cell, _) in groups(library, "cell") {
         let cell_name = cell_args.first().cloned().unwrap_or_default();
+        cells.push(cell_name.clone());
         for (pin_args, pin, _) in groups(cell, "pin") {
             for (_, timing, line) in groups(pin, "timing") {
                 // a timing group that does not name its arc fails with its line, and the others are read
@@ -900,7 +892,7 @@ pub fn read(text: &str) -> Result<Sidecar> {
             }
         }
     }
-    Ok(Sidecar { name, arcs })
+    Ok(Sidecar { name, cells, arcs })
 }
 
 // ---------------------------------------------------------------------------
