@@ -1,0 +1,224 @@
+// ---------------------------------------------------------------------------
+// build.rs  tables and pins of a cell from its records
+// ---------------------------------------------------------------------------
+
+use crate::arcs::TimingType;
+use crate::config::Grid;
+use crate::index::{self};
+use crate::model::{ArcModel, CellModel, InputModel, Measure, OutputModel, PointRecord, Quantity, TableGroup,
+    TableModel, Variable};
+use crate::table::Table2;
+use anyhow::{bail, Context, Result};
+use std::path::Path;
+use super::*;
+
+/// Cell area from the layout's FIXED_BBOX, in square micrometres
+pub fn layout_area(pdk_root: &Path, cell: &str) -> Result<f64> {
+    let path = pdk_root.join(format!("sky130A/libs.ref/sky130_fd_sc_hd/mag/{}.mag", cell));
+    let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
+    let mut scale = None;
+    let mut bbox = None;
+    for line in text.lines() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        if words.len() == 3 && words[0] == "magscale" {
+            let num: f64 = words[1].parse()?;
+            let den: f64 = words[2].parse()?;
+            // sky130A lambda is 0.01 um
+            scale = Some(0.01 * num / den);
+        }
+        if words.len() == 6 && words[0] == "string" && words[1] == "FIXED_BBOX" {
+            let v: Vec<f64> = words[2..].iter().map(|w| w.parse::<f64>()).collect::<std::result::Result<_, _>>()?;
+            bbox = Some((v[2] - v[0], v[3] - v[1]));
+        }
+    }
+    let scale = scale.with_context(|| format!("{} has no magscale line", path.display()))?;
+    let (w, h) = bbox.with_context(|| format!("{} has no FIXED_BBOX", path.display()))?;
+    Ok(w * scale * h * scale)
+}
+
+/// The side state whose delay is greatest, with its own slew; a tie keeps the first
+pub fn slowest_state(candidates: &[(usize, f64, f64)]) -> Result<(usize, f64, f64)> {
+    let mut best: Option<(usize, f64, f64)> = None;
+    for &(state, delay, slew) in candidates {
+        if !delay.is_finite() || !slew.is_finite() {
+            bail!("state {} has no finite delay and slew", state);
+        }
+        if best.map_or(true, |(_, d, _)| delay > d) {
+            best = Some((state, delay, slew));
+        }
+    }
+    best.context("no side state was measured")
+}
+
+pub(super) fn build_model(setup: &CellSetup, pdk_root: &Path, vdd: f64, prepared: &Prepared, slews: &[f64], records: Vec<PointRecord>, grid: &Grid) -> Result<CellModel> {
+    let light = grid.load_first_pf * 1e-12;
+    let mut arcs_out = Vec::new();
+    for (a, arc) in setup.arcs.iter().enumerate() {
+        let net = prepared.loads.get(&arc.output).with_context(|| format!("no load index for {}", arc.output))?;
+        let disable = arc.timing_type == TimingType::ThreeStateDisable;
+        let index: Vec<f64> = if disable { vec![light] } else { net.index.clone() };
+        let (n1, n2) = (slews.len(), index.len());
+
+        // (state, delay, slew) of every side state at each entry, by output edge; a disable's rise is
+        // the output leaving the low rail
+        let mut candidates = [vec![vec![Vec::new(); n2]; n1], vec![vec![Vec::new(); n2]; n1]];
+        for record in records.iter().filter(|r| r.spec.arc == a) {
+            let (i, j) = record.spec.entry.context("grid point without an entry")?;
+            let state = record.spec.state;
+            let driven = arc.states[state].driven;
+            match &record.measure {
+                Measure::Edges(m) => {
+                    let (rise, fall) = m.by_output();
+                    candidates[0][i][j].push((state, rise.delay, rise.slew));
+                    candidates[1][i][j].push((state, fall.delay, fall.slew));
+                }
+                Measure::Enable(edge) => {
+                    let k = if driven.context("enable state without a driven level")? { 0 } else { 1 };
+                    candidates[k][i][j].push((state, edge.delay, edge.slew));
+                }
+                Measure::Disable(d) => {
+                    let k = if driven.context("disable state without a driven level")? { 1 } else { 0 };
+                    candidates[k][i][j].push((state, d.delay, 0.0));
+                }
+                Measure::Capacitance { .. } => bail!("a capacitance point stands among the grid points of {}", arc.key()),
+            }
+        }
+        let mut tables = [vec![vec![0.0; n2]; n1], vec![vec![0.0; n2]; n1], vec![vec![0.0; n2]; n1], vec![vec![0.0; n2]; n1]];
+        let mut slowest = [vec![vec![0usize; n2]; n1], vec![vec![0usize; n2]; n1]];
+        for k in 0..2 {
+            for i in 0..n1 {
+                for j in 0..n2 {
+                    let (state, delay, slew) = slowest_state(&candidates[k][i][j])
+                        .with_context(|| format!("arc {} entry ({}, {})", arc.key(), i, j))?;
+                    tables[2 * k][i][j] = delay;
+                    tables[2 * k + 1][i][j] = slew;
+                    slowest[k][i][j] = state;
+                }
+            }
+        }
+        let table = |values: &Vec<Vec<f64>>| -> Result<TableModel> {
+            Ok(TableModel {
+                variable_1: Variable::InputNetTransition,
+                variable_2: if disable { None } else { Some(Variable::TotalOutputNetCapacitance) },
+                unit: Quantity::Time,
+                table: Table2::new(slews.to_vec(), index.clone(), values.clone())?,
+            })
+        };
+
+        // A disable arc carries delay tables only
+        let mut groups = vec![(TableGroup::CellRise, table(&tables[0])?)];
+        if !disable {
+            groups.push((TableGroup::RiseTransition, table(&tables[1])?));
+        }
+        groups.push((TableGroup::CellFall, table(&tables[2])?));
+        if !disable {
+            groups.push((TableGroup::FallTransition, table(&tables[3])?));
+        }
+        arcs_out.push(ArcModel {
+            related_pin: arc.related_pin.clone(),
+            output: arc.output.clone(),
+            sense: arc.sense,
+            timing_type: arc.timing_type,
+            states: arc.states.iter().map(|s| s.label()).collect(),
+            when: None,
+            tables: groups,
+            slowest_rise: slowest[0].clone(),
+            slowest_fall: slowest[1].clone(),
+            full_grid_states: prepared.full[a].clone(),
+        });
+    }
+
+    // Pin capacitance by charge over the full swing, at one grid entry of every arc and state; the entry's
+    // slew is a point of the seed index, which a refined index keeps
+    let capacitance_slew = grid.capacitance_slew()?;
+    let slew_entry = slews
+        .iter()
+        .position(|s| index::same_index(&[*s], &[capacitance_slew]))
+        .with_context(|| format!("the slew index of {} lacks the capacitance slew {:.5} ns", setup.cell.name, capacitance_slew * 1e9))?;
+    let entry = (slew_entry, grid.capacitance_load_point);
+    let mut inputs = Vec::new();
+    for pin in &setup.cell.inputs {
+        let mut rise = Vec::new();
+        let mut fall = Vec::new();
+        for record in &records {
+            let arc = &setup.arcs[record.spec.arc];
+            if arc.related_pin != *pin || record.spec.entry != Some(entry) {
+                continue;
+            }
+
+            // An enable or disable point moves its pin one way only
+            match &record.measure {
+                Measure::Edges(m) => {
+                    rise.push(m.input_rise.input_charge / vdd);
+                    fall.push(m.input_fall.input_charge / -vdd);
+                }
+                Measure::Enable(edge) if disabling_level(arc)? => fall.push(edge.input_charge / -vdd),
+                Measure::Enable(edge) => rise.push(edge.input_charge / vdd),
+                Measure::Disable(d) if disabling_level(arc)? => rise.push(d.input_charge / vdd),
+                Measure::Disable(d) => fall.push(d.input_charge / -vdd),
+                Measure::Capacitance { .. } => {}
+            }
+        }
+        if rise.is_empty() != fall.is_empty() {
+            bail!("input {} has a capacitance for one edge only", pin);
+        }
+        if rise.is_empty() {
+            bail!("input {} has no arc, so no capacitance was measured", pin);
+        }
+        let mean = |v: &Vec<f64>| v.iter().sum::<f64>() / v.len() as f64;
+        let (cr, cf) = (mean(&rise), mean(&fall));
+        if !(cr > 0.0 && cf > 0.0) {
+            bail!("input {} capacitance by charge is not positive: rise {:.4e} F, fall {:.4e} F", pin, cr, cf);
+        }
+        inputs.push(InputModel { name: pin.clone(), rise_capacitance: cr, fall_capacitance: cf });
+    }
+    let mut outputs = Vec::new();
+    for output in &setup.cell.outputs {
+        let search = prepared.search.output(&output.name)?;
+        let own = prepared.own.get(&output.name).copied();
+
+        // A three-state output's max_capacitance counts its own capacitance, as its index does
+        let max_capacitance = search.load + own.map(|(rise, fall)| 0.5 * (rise + fall)).unwrap_or(0.0);
+        outputs.push(OutputModel {
+            name: output.name.clone(),
+            function: output.function.clone(),
+            three_state: output.three_state.clone(),
+            capacitance: own,
+            max_capacitance,
+            max_capacitance_arc: search.binding.clone(),
+        });
+    }
+    Ok(CellModel {
+        name: setup.cell.name.clone(),
+        area: layout_area(pdk_root, &setup.cell.name)?,
+        inputs,
+        outputs,
+        arcs: arcs_out,
+        points: records,
+    })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn slowest_state_in_both_orders() {
+        let a = (3, 2e-11, 5e-11);
+        let b = (7, 3e-11, 4e-11);
+        assert_eq!(slowest_state(&[a, b]).unwrap(), b);
+        assert_eq!(slowest_state(&[b, a]).unwrap(), b);
+        let tie = (9, 3e-11, 9e-11);
+        assert_eq!(slowest_state(&[b, tie]).unwrap(), b);
+        assert!(slowest_state(&[]).is_err());
+        assert!(slowest_state(&[a, (1, f64::NAN, 1e-11)]).is_err());
+    }
+
+    #[test]
+    fn clkinv_8_area_from_layout() {
+        let pdk = std::env::var("PDK_ROOT").expect("PDK_ROOT must be set for this test");
+        let area = layout_area(Path::new(&pdk), "sky130_fd_sc_hd__clkinv_8").unwrap();
+        assert!((area - 5.98 * 2.72).abs() < 1e-9);
+        assert!(layout_area(Path::new(&pdk), "sky130_fd_sc_hd__nokit_1").is_err());
+    }
+}
