@@ -50,6 +50,30 @@ pub fn slowest_state(candidates: &[(usize, f64, f64)]) -> Result<(usize, f64, f6
     best.context("no side state was measured")
 }
 
+/// A table entry from its side states: the slowest state, its delay, and the largest slew of any state.
+/// The slowest state's own slew would step the slew table wherever two states' delays cross.
+pub fn table_entry(candidates: &[(usize, f64, f64)]) -> Result<(usize, f64, f64)> {
+    let (state, delay, _) = slowest_state(candidates)?;
+    let slew = candidates.iter().map(|c| c.2).fold(f64::NEG_INFINITY, f64::max);
+    Ok((state, delay, slew))
+}
+
+// Delay and slew tables of one output edge from the candidates at each entry, and the slowest state there
+#[allow(clippy::type_complexity)]
+fn merged_tables(candidates: &[Vec<Vec<(usize, f64, f64)>>]) -> Result<(Vec<Vec<f64>>, Vec<Vec<f64>>, Vec<Vec<usize>>)> {
+    let (mut delays, mut slews, mut slowest) = (Vec::new(), Vec::new(), Vec::new());
+    for (i, row) in candidates.iter().enumerate() {
+        let mut entries = Vec::new();
+        for (j, states) in row.iter().enumerate() {
+            entries.push(table_entry(states).with_context(|| format!("entry ({}, {})", i, j))?);
+        }
+        delays.push(entries.iter().map(|e| e.1).collect());
+        slews.push(entries.iter().map(|e| e.2).collect());
+        slowest.push(entries.iter().map(|e| e.0).collect());
+    }
+    Ok((delays, slews, slowest))
+}
+
 pub(super) fn build_model(setup: &CellSetup, pdk_root: &Path, vdd: f64, prepared: &Prepared, slews: &[f64], records: Vec<PointRecord>, grid: &Grid) -> Result<CellModel> {
     let light = grid.load_first_pf * 1e-12;
     let mut arcs_out = Vec::new();
@@ -83,19 +107,13 @@ pub(super) fn build_model(setup: &CellSetup, pdk_root: &Path, vdd: f64, prepared
                 Measure::Capacitance { .. } => bail!("a capacitance point stands among the grid points of {}", arc.key()),
             }
         }
-        let mut tables = [vec![vec![0.0; n2]; n1], vec![vec![0.0; n2]; n1], vec![vec![0.0; n2]; n1], vec![vec![0.0; n2]; n1]];
-        let mut slowest = [vec![vec![0usize; n2]; n1], vec![vec![0usize; n2]; n1]];
-        for k in 0..2 {
-            for i in 0..n1 {
-                for j in 0..n2 {
-                    let (state, delay, slew) = slowest_state(&candidates[k][i][j])
-                        .with_context(|| format!("arc {} entry ({}, {})", arc.key(), i, j))?;
-                    tables[2 * k][i][j] = delay;
-                    tables[2 * k + 1][i][j] = slew;
-                    slowest[k][i][j] = state;
-                }
-            }
-        }
+        let [rise, fall] = &candidates;
+        let (rise, fall) = (
+            merged_tables(rise).with_context(|| format!("arc {} rise", arc.key()))?,
+            merged_tables(fall).with_context(|| format!("arc {} fall", arc.key()))?,
+        );
+        let tables = [rise.0, rise.1, fall.0, fall.1];
+        let slowest = [rise.2, fall.2];
         let table = |values: &Vec<Vec<f64>>| -> Result<TableModel> {
             Ok(TableModel {
                 variable_1: Variable::InputNetTransition,
@@ -212,6 +230,34 @@ mod tests {
         assert_eq!(slowest_state(&[b, tie]).unwrap(), b);
         assert!(slowest_state(&[]).is_err());
         assert!(slowest_state(&[a, (1, f64::NAN, 1e-11)]).is_err());
+    }
+
+    #[test]
+    fn the_slew_is_the_largest_of_any_state() {
+        let a = (3, 2e-11, 5e-11);
+        let b = (7, 3e-11, 4e-11);
+        assert_eq!(table_entry(&[a, b]).unwrap(), (7, 3e-11, 5e-11));
+        assert_eq!(table_entry(&[b, a]).unwrap(), (7, 3e-11, 5e-11));
+        assert_eq!(table_entry(&[b]).unwrap(), b);
+        assert!(table_entry(&[]).is_err());
+        assert!(table_entry(&[a, (1, 1e-11, f64::NAN)]).is_err());
+    }
+
+    #[test]
+    fn crossing_delays_leave_no_step_in_the_slew_table() {
+        // state 1 is slower at the light load and state 0 at the heavy one; state 1's slews lie 6% above
+        // state 0's at both loads
+        let ps = 1e-12;
+        let state_0 = [(0, 100.0 * ps, 50.0 * ps), (0, 200.0 * ps, 100.0 * ps)];
+        let state_1 = [(1, 110.0 * ps, 53.0 * ps), (1, 190.0 * ps, 106.0 * ps)];
+        for order in [[&state_0, &state_1], [&state_1, &state_0]] {
+            let row: Vec<Vec<(usize, f64, f64)>> = (0..2).map(|j| order.iter().map(|s| s[j]).collect()).collect();
+            let (delays, slews, slowest) = merged_tables(&[row]).unwrap();
+            assert_eq!(slowest, vec![vec![1, 0]]);
+            assert_eq!(delays, vec![vec![110.0 * ps, 200.0 * ps]]);
+            assert_eq!(slews, vec![vec![53.0 * ps, 106.0 * ps]], "the larger slew at every entry, not the slowest state's 100 ps");
+        }
+        assert!(merged_tables(&[vec![Vec::new()]]).is_err());
     }
 
     #[test]

@@ -20,7 +20,7 @@ use anyhow::{Context, Result};
 use std::path::{Path, PathBuf};
 use std::time::Instant;
 
-pub use build::{layout_area, slowest_state};
+pub use build::{layout_area, slowest_state, table_entry};
 pub use jobs::{device_count, job_counts, split_by_cost, RunTimes};
 pub use point::{disables_high, measure_any, measure_point, ramp, read_point, recorded_edges, windows};
 pub use prepare::{deck_context, deck_points, hold_and_step, point_file, render_job};

@@ -57,14 +57,15 @@ pub fn point_between(model: &CellModel, arc: usize, state: usize, kind: PointKin
     Ok(PointSpec { kind, id, arc, state, slew, load: external, hold, step, entry: None })
 }
 
-// The slowest state's (delay, slew, start, lowest, highest) at one place, by output edge, from its candidates
+// The table's (delay, slew, start, lowest, highest) at one place, by output edge, from its candidates:
+// the largest slew of any state, and the slowest state's other figures
 pub(super) type Figures = [f64; 5];
 
 pub(super) fn slowest_figures(candidates: &[(usize, &EdgeMeasure)]) -> Result<Figures> {
     let plain: Vec<(usize, f64, f64)> = candidates.iter().map(|(s, e)| (*s, e.delay, e.slew)).collect();
-    let (state, _, _) = slowest_state(&plain)?;
+    let (state, delay, slew) = table_entry(&plain)?;
     let edge = candidates.iter().find(|(s, _)| *s == state).context("slowest state lost")?.1;
-    Ok([edge.delay, edge.slew, edge.start_voltage, edge.min_voltage, edge.max_voltage])
+    Ok([delay, slew, edge.start_voltage, edge.min_voltage, edge.max_voltage])
 }
 
 // Each output edge's measures in a record
@@ -440,6 +441,29 @@ mod tests {
         let point = point_between(&model, 0, 0, PointKind::Edges, 7, 3e-11, 3e-15, 2e-15).unwrap();
         assert_eq!((point.hold, point.step), (3e-9, 5e-13));
         assert!(point_between(&model, 0, 1, PointKind::Edges, 7, 3e-11, 3e-15, 2e-15).is_err());
+    }
+
+    #[test]
+    fn midpoint_figures_take_the_largest_slew_and_the_slowest_states_voltages() {
+        let edge = |delay: f64, slew: f64, start: f64| EdgeMeasure {
+            output_edge: "rise".into(),
+            delay,
+            slew,
+            start_voltage: start,
+            final_voltage: 1.8,
+            min_voltage: start - 0.1,
+            min_time: 0.0,
+            max_voltage: 1.9,
+            max_time: 0.0,
+            swing: 1.8,
+            input_charge: 0.0,
+            supply_charge: 0.0,
+        };
+        let (slow, wide) = (edge(3e-11, 4e-11, 0.01), edge(2e-11, 5e-11, 0.02));
+        let expected = [3e-11, 5e-11, 0.01, 0.01 - 0.1, 1.9];
+        assert_eq!(slowest_figures(&[(0, &slow), (1, &wide)]).unwrap(), expected);
+        assert_eq!(slowest_figures(&[(1, &wide), (0, &slow)]).unwrap(), expected);
+        assert!(slowest_figures(&[]).is_err());
     }
 
     fn one_arc_model(slews: Vec<f64>, loads: Vec<f64>) -> CellModel {
