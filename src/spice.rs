@@ -3,7 +3,6 @@
 // ---------------------------------------------------------------------------
 
 use anyhow::{anyhow, bail, Context, Result};
-use rayon::prelude::*;
 use std::collections::{BTreeMap, HashMap};
 use std::path::{Component, Path, PathBuf};
 use std::process::Command;
@@ -354,41 +353,87 @@ pub fn run_job_with(job: &Job, toolchain: &Toolchain) -> Result<JobResult> {
     Ok(JobResult { dir: job.dir.clone(), label: job.label.clone(), points, seconds: start.elapsed().as_secs_f64(), cached })
 }
 
-/// Runs every job on a pool of `workers` threads; a job's failure is returned in its slot, never dropped
+/// Runs every job on `workers` threads, starting them in the order given; a job's failure is returned
+/// in its slot, never dropped
 ///
 /// The ngspice version is read and each model file digested once for the whole batch.
 pub fn run_all(jobs: &[Job], workers: usize) -> Result<Vec<Result<JobResult>>> {
     let toolchain = Toolchain::detect()?;
-    let pool = rayon::ThreadPoolBuilder::new().num_threads(workers.max(1)).build()?;
     let finished = AtomicUsize::new(0);
     let total = jobs.len();
-    let results = pool.install(|| {
-        jobs.par_iter()
-            .map(|job| {
-                let result = run_job_with(job, &toolchain);
-                let n = finished.fetch_add(1, Ordering::SeqCst) + 1;
-                match &result {
-                    Ok(r) => eprintln!(
-                        "[{}/{}] {} {} points {:.1} s{}",
-                        n,
-                        total,
-                        r.label,
-                        job.points.len(),
-                        r.seconds,
-                        if r.cached { " (unchanged, not run)" } else { "" }
-                    ),
-                    Err(e) => eprintln!("[{}/{}] {} failed: {:#}", n, total, job.label, e),
+    in_order(jobs, workers, |job| {
+        let result = run_job_with(job, &toolchain);
+        let n = finished.fetch_add(1, Ordering::SeqCst) + 1;
+        match &result {
+            Ok(r) => eprintln!(
+                "[{}/{}] {} {} points {:.1} s{}",
+                n,
+                total,
+                r.label,
+                job.points.len(),
+                r.seconds,
+                if r.cached { " (unchanged, not run)" } else { "" }
+            ),
+            Err(e) => eprintln!("[{}/{}] {} failed: {:#}", n, total, job.label, e),
+        }
+        result
+    })
+}
+
+/// Calls `work` on every item from `workers` threads that take the items from one shared queue in
+/// their order; the results come back in that order too
+pub fn in_order<T: Sync, R: Send>(items: &[T], workers: usize, work: impl Fn(&T) -> R + Sync) -> Result<Vec<R>> {
+    let next = AtomicUsize::new(0);
+    let slots: Vec<Mutex<Option<R>>> = items.iter().map(|_| Mutex::new(None)).collect();
+    std::thread::scope(|scope| {
+        for _ in 0..workers.max(1).min(items.len()) {
+            scope.spawn(|| loop {
+                let k = next.fetch_add(1, Ordering::SeqCst);
+                let Some(item) = items.get(k) else { break };
+                let result = work(item);
+                if let Ok(mut slot) = slots[k].lock() {
+                    *slot = Some(result);
                 }
-                result
-            })
-            .collect::<Vec<_>>()
+            });
+        }
     });
-    Ok(results)
+    slots
+        .into_iter()
+        .enumerate()
+        .map(|(k, slot)| slot.into_inner().ok().flatten().with_context(|| format!("item {} of the queue gave no result", k)))
+        .collect()
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn the_queue_starts_items_in_their_order() {
+        let started = Mutex::new(Vec::new());
+        let items: Vec<usize> = (0..20).collect();
+        let results = in_order(&items, 1, |k| {
+            started.lock().unwrap().push(*k);
+            k * 10
+        })
+        .unwrap();
+        assert_eq!(*started.lock().unwrap(), items);
+        assert_eq!(results, items.iter().map(|k| k * 10).collect::<Vec<_>>());
+
+        // on several threads every item runs once, and the results keep the items' order
+        let started = Mutex::new(Vec::new());
+        let results = in_order(&items, 3, |k| {
+            started.lock().unwrap().push(*k);
+            std::thread::sleep(std::time::Duration::from_millis((20 - *k as u64) % 3));
+            k * 10
+        })
+        .unwrap();
+        let mut seen = started.into_inner().unwrap();
+        seen.sort_unstable();
+        assert_eq!(seen, items);
+        assert_eq!(results, items.iter().map(|k| k * 10).collect::<Vec<_>>());
+        assert!(in_order(&[] as &[usize], 3, |k| *k).unwrap().is_empty());
+    }
 
     #[test]
     fn clean_log_passes_every_point() {
