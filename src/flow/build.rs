@@ -74,7 +74,10 @@ fn merged_tables(candidates: &[Vec<Vec<(usize, f64, f64)>>]) -> Result<(Vec<Vec<
     Ok((delays, slews, slowest))
 }
 
-pub(super) fn build_model(setup: &CellSetup, pdk_root: &Path, vdd: f64, prepared: &Prepared, slews: &[f64], records: Vec<PointRecord>, grid: &Grid) -> Result<CellModel> {
+/// The cell's model from its records; the tables and pin capacitances take the full-grid states of each
+/// arc (`full`), and every record stays in the model
+#[allow(clippy::too_many_arguments)]
+pub(super) fn build_model(setup: &CellSetup, pdk_root: &Path, vdd: f64, prepared: &Prepared, full: &[Vec<usize>], slews: &[f64], records: Vec<PointRecord>, grid: &Grid) -> Result<CellModel> {
     let light = grid.load_first_pf * 1e-12;
     let mut arcs_out = Vec::new();
     for (a, arc) in setup.arcs.iter().enumerate() {
@@ -86,7 +89,7 @@ pub(super) fn build_model(setup: &CellSetup, pdk_root: &Path, vdd: f64, prepared
         // (state, delay, slew) of every side state at each entry, by output edge; a disable's rise is
         // the output leaving the low rail
         let mut candidates = [vec![vec![Vec::new(); n2]; n1], vec![vec![Vec::new(); n2]; n1]];
-        for record in records.iter().filter(|r| r.spec.arc == a) {
+        for record in records.iter().filter(|r| r.spec.arc == a && full[a].contains(&r.spec.state)) {
             let (i, j) = record.spec.entry.context("grid point without an entry")?;
             let state = record.spec.state;
             let driven = arc.states[state].driven;
@@ -142,11 +145,11 @@ pub(super) fn build_model(setup: &CellSetup, pdk_root: &Path, vdd: f64, prepared
             tables: groups,
             slowest_rise: slowest[0].clone(),
             slowest_fall: slowest[1].clone(),
-            full_grid_states: prepared.full[a].clone(),
+            full_grid_states: full[a].clone(),
         });
     }
 
-    // Pin capacitance by charge over the full swing, at one grid entry of every arc and state; the entry's
+    // Pin capacitance by charge over the full swing, at one grid entry of every arc and full-grid state; the entry's
     // slew is a point of the seed index, which a refined index keeps
     let capacitance_slew = grid.capacitance_slew()?;
     let slew_entry = slews
@@ -160,7 +163,7 @@ pub(super) fn build_model(setup: &CellSetup, pdk_root: &Path, vdd: f64, prepared
         let mut fall = Vec::new();
         for record in &records {
             let arc = &setup.arcs[record.spec.arc];
-            if arc.related_pin != *pin || record.spec.entry != Some(entry) {
+            if arc.related_pin != *pin || record.spec.entry != Some(entry) || !full[record.spec.arc].contains(&record.spec.state) {
                 continue;
             }
 

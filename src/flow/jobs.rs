@@ -8,7 +8,7 @@ use crate::kit::KitHeader;
 use crate::session::Session;
 use crate::spice::{self, Job};
 use crate::model::{Measure, PointSpec};
-use anyhow::{bail, Context, Result};
+use anyhow::{bail, ensure, Context, Result};
 use std::collections::BTreeMap;
 use std::ops::Range;
 use super::*;
@@ -39,7 +39,14 @@ pub(super) fn session_points(
         .collect())
 }
 
-/// Runs the jobs and measures every point; a failed point keeps its reason
+/// One job's cell and seconds, which a reused job lacks
+#[derive(Clone, Copy, Debug)]
+pub(super) struct JobTime {
+    pub(super) cell: usize,
+    pub(super) seconds: Option<f64>,
+}
+
+/// Runs the jobs in their order and measures every point; a failed point keeps its reason
 #[allow(clippy::type_complexity)]
 pub(super) fn run_points(
     jobs: Vec<(usize, Job, Vec<PointSpec>)>,
@@ -48,14 +55,14 @@ pub(super) fn run_points(
     corner: &Corner,
     grid: &Grid,
     workers: usize,
-) -> Result<(Vec<BTreeMap<usize, std::result::Result<Measure, String>>>, Vec<(usize, Option<f64>)>)> {
+) -> Result<(Vec<BTreeMap<usize, std::result::Result<Measure, String>>>, Vec<JobTime>)> {
     let plain: Vec<Job> = jobs.iter().map(|(_, j, _)| j.clone()).collect();
     let results = spice::run_all(&plain, workers)?;
     let mut out: Vec<BTreeMap<usize, std::result::Result<Measure, String>>> = setups.iter().map(|_| BTreeMap::new()).collect();
     let mut times = Vec::new();
     for ((cell_index, job, points), result) in jobs.into_iter().zip(results) {
         let setup = &setups[cell_index];
-        times.push((cell_index, result.as_ref().ok().filter(|r| !r.cached).map(|r| r.seconds)));
+        times.push(JobTime { cell: cell_index, seconds: result.as_ref().ok().filter(|r| !r.cached).map(|r| r.seconds) });
         match result {
             Err(e) => {
                 for p in &points {
@@ -105,43 +112,68 @@ pub fn device_count(netlist: &str) -> Result<usize> {
     Ok(count)
 }
 
-/// Jobs a cell: the workers shared out by each cell's cost, at least one for a cell with points
-pub fn job_counts(totals: &[f64], workers: usize) -> Result<Vec<usize>> {
-    if workers == 0 {
-        bail!("no worker to run jobs on");
-    }
-    if totals.iter().any(|t| !(t.is_finite() && *t >= 0.0)) {
-        bail!("point costs must be finite and not negative, got {:?}", totals);
-    }
-    let sum: f64 = totals.iter().sum();
-    Ok(totals
-        .iter()
-        .map(|t| if *t > 0.0 { ((workers as f64 * t / sum).round() as usize).max(1) } else { 0 })
-        .collect())
+/// Most points a job may hold: a third of each worker's share of the round's points, rounded up
+pub fn job_limit(points: usize, workers: usize) -> Result<usize> {
+    ensure!(workers > 0, "no worker to run jobs on");
+    ensure!(points > 0, "a round without points has no jobs to cut");
+    Ok(points.div_ceil(3 * workers))
 }
 
-/// Cuts a run of points into `parts` consecutive pieces of near-equal cost, none empty
-pub fn split_by_cost(costs: &[f64], parts: usize) -> Result<Vec<Range<usize>>> {
-    if parts == 0 || costs.is_empty() {
-        bail!("cannot cut {} points into {} jobs", costs.len(), parts);
-    }
-    let parts = parts.min(costs.len());
-    let total: f64 = costs.iter().sum();
+/// Cuts a run of points into the fewest consecutive jobs of at most `limit` points, whose sizes differ by
+/// one at most
+pub fn cut_points(points: usize, limit: usize) -> Result<Vec<Range<usize>>> {
+    ensure!(points > 0 && limit > 0, "cannot cut {} points into jobs of at most {}", points, limit);
+    let jobs = points.div_ceil(limit);
+    let (size, longer) = (points / jobs, points % jobs);
     let mut pieces = Vec::new();
     let mut begin = 0;
-    let mut sum = 0.0;
-    for (k, cost) in costs.iter().enumerate() {
-        sum += cost;
-        let left = costs.len() - k - 1;
-        let pieces_left = parts - pieces.len() - 1;
-        let boundary = total * (pieces.len() + 1) as f64 / parts as f64;
-        if pieces_left > 0 && (sum >= boundary || left == pieces_left) {
-            pieces.push(begin..k + 1);
-            begin = k + 1;
-        }
+    for k in 0..jobs {
+        let end = begin + size + usize::from(k < longer);
+        pieces.push(begin..end);
+        begin = end;
     }
-    pieces.push(begin..costs.len());
     Ok(pieces)
+}
+
+/// The order in which jobs start: the largest estimated cost first, equal costs in the order given
+pub fn largest_first(costs: &[f64]) -> Result<Vec<usize>> {
+    ensure!(costs.iter().all(|c| c.is_finite() && *c >= 0.0), "job costs must be finite and not negative, got {:?}", costs);
+    let mut order: Vec<usize> = (0..costs.len()).collect();
+    order.sort_by(|&a, &b| costs[b].total_cmp(&costs[a]));
+    Ok(order)
+}
+
+// Estimated cost of a point: devices times time steps
+fn point_cost(devices: f64, header: &KitHeader, point: &PointSpec) -> f64 {
+    devices * stop_time(header, point) / point.step
+}
+
+/// One cell's share of a run: its points in pool jobs, their ngspice time and their transients
+#[derive(Clone, Debug)]
+pub struct CellTimes {
+    pub name: String,
+    pub points: usize,
+    pub jobs: usize,
+    /// ngspice seconds a point, less one model load a job; none when a job was reused
+    pub seconds: Option<f64>,
+    /// means over the points of the stop time, the maximum step and the steps that these allow
+    pub stop: f64,
+    pub step: f64,
+    pub steps: f64,
+    pub devices: usize,
+}
+
+impl CellTimes {
+    pub fn line(&self) -> String {
+        let seconds = match self.seconds {
+            Some(s) => format!("{:.3} s a point", s),
+            None => "untimed (a job was reused)".to_string(),
+        };
+        format!(
+            "{:<10} {:>5} points in {:>3} jobs, {}; transient {:.2} ns, maximum step {:.2} ps, {:.0} steps a point; {} devices",
+            self.name, self.points, self.jobs, seconds, self.stop * 1e9, self.step * 1e12, self.steps, self.devices
+        )
+    }
 }
 
 /// Where a run's time went, from its sessions and jobs
@@ -150,11 +182,14 @@ pub struct RunTimes {
     pub workers: usize,
     pub wall: f64,
     pub search_wall: f64,
+    /// false when a job was reused, so the run's figures below are incomplete
+    pub timed: bool,
     pub processes: usize,
     pub process_seconds: f64,
     pub load_seconds: f64,
     pub point_seconds: f64,
     pub largest_load: f64,
+    pub cells: Vec<CellTimes>,
 }
 
 impl RunTimes {
@@ -164,6 +199,9 @@ impl RunTimes {
     }
 
     pub fn summary(&self) -> String {
+        if !self.timed {
+            return "some jobs were reused from an earlier run, so this run is not timed".to_string();
+        }
         format!(
             "wall {:.1} s (sessions {:.1} s) on {} workers; {} ngspice processes took {:.1} s, of which model loads {:.1} s ({:.0}%); floor {:.1} s, wall/floor {:.2}",
             self.wall,
@@ -177,28 +215,81 @@ impl RunTimes {
             self.wall / self.floor()
         )
     }
+
+    /// The summary, then one line a cell
+    pub fn report(&self) -> String {
+        let mut text = self.summary();
+        text.push('\n');
+        for cell in &self.cells {
+            text.push_str(&cell.line());
+            text.push('\n');
+        }
+        text
+    }
 }
 
-// A job's model load is taken as its cell's session load; a reused job leaves the run untimed
-pub(super) fn run_times(workers: usize, wall: f64, search_wall: f64, prepared: &[Option<Prepared>], jobs: &[(usize, Option<f64>)]) -> Option<RunTimes> {
-    let mut times = RunTimes { workers, wall, search_wall, processes: 0, process_seconds: 0.0, load_seconds: 0.0, point_seconds: 0.0, largest_load: 0.0 };
+// A job's model load is taken as its cell's session load
+pub(super) fn run_times(
+    workers: usize,
+    wall: f64,
+    search_wall: f64,
+    prepared: &[Option<Prepared>],
+    jobs: &[JobTime],
+    cells: Vec<CellTimes>,
+) -> RunTimes {
+    let mut times = RunTimes { workers, wall, search_wall, timed: true, processes: 0, process_seconds: 0.0, load_seconds: 0.0, point_seconds: 0.0, largest_load: 0.0, cells };
     for session in prepared.iter().flatten().map(|p| &p.times) {
         times.processes += 1;
         times.process_seconds += session.load + session.points;
         times.load_seconds += session.load;
         times.largest_load = times.largest_load.max(session.load);
     }
-    for (cell, seconds) in jobs {
-        let load = prepared[*cell].as_ref()?.times.load;
-        times.processes += 1;
-        times.process_seconds += (*seconds)?;
-        times.load_seconds += load;
+    for job in jobs {
+        match (job.seconds, prepared[job.cell].as_ref()) {
+            (Some(seconds), Some(cell)) => {
+                times.processes += 1;
+                times.process_seconds += seconds;
+                times.load_seconds += cell.times.load;
+            }
+            _ => times.timed = false,
+        }
     }
     times.point_seconds = times.process_seconds - times.load_seconds;
-    (times.processes > 0).then_some(times)
+    times.timed &= times.processes > 0;
+    times
 }
 
-// Jobs for each cell's points, sized by the pool and each cell's share of the cost, labelled from `prefix`
+/// Each cell's points in pool jobs with their times and transients
+pub(super) fn cell_times(setups: &[CellSetup], header: &KitHeader, prepared: &[Option<Prepared>], ran: &[Vec<PointSpec>], jobs: &[JobTime]) -> Vec<CellTimes> {
+    let mut out = Vec::new();
+    for (c, setup) in setups.iter().enumerate() {
+        let points = &ran[c];
+        if points.is_empty() {
+            continue;
+        }
+        let own: Vec<&JobTime> = jobs.iter().filter(|j| j.cell == c).collect();
+        let load = prepared[c].as_ref().map(|p| p.times.load);
+        let seconds = match (own.iter().map(|j| j.seconds).sum::<Option<f64>>(), load) {
+            (Some(total), Some(load)) => Some((total - own.len() as f64 * load) / points.len() as f64),
+            _ => None,
+        };
+        let mean = |value: &dyn Fn(&PointSpec) -> f64| points.iter().map(value).sum::<f64>() / points.len() as f64;
+        out.push(CellTimes {
+            name: setup.cell.short_name().to_string(),
+            points: points.len(),
+            jobs: own.len(),
+            seconds,
+            stop: mean(&|p| stop_time(header, p)),
+            step: mean(&|p| p.step),
+            steps: mean(&|p| stop_time(header, p) / p.step),
+            devices: device_count(&setup.netlist).unwrap_or(0),
+        });
+    }
+    out
+}
+
+/// Jobs of each cell's points, at most a third of a worker's share of the points each, labelled from
+/// `prefix` and sorted to start the largest estimated cost first
 #[allow(clippy::type_complexity)]
 pub(super) fn sized_jobs(
     settings: &Settings,
@@ -210,31 +301,29 @@ pub(super) fn sized_jobs(
     prefix: &str,
 ) -> Result<(Vec<(usize, Job, Vec<PointSpec>)>, Vec<BTreeMap<usize, String>>)> {
     let light = config.grid.load_first_pf * 1e-12;
-    let mut costs: Vec<Vec<f64>> = Vec::new();
-    for (setup, cell_points) in setups.iter().zip(points) {
+    let mut labels: Vec<BTreeMap<usize, String>> = setups.iter().map(|_| BTreeMap::new()).collect();
+    let total: usize = points.iter().map(Vec::len).sum();
+    if total == 0 {
+        return Ok((Vec::new(), labels));
+    }
+    let limit = job_limit(total, settings.workers)?;
+    let mut jobs = Vec::new();
+    let mut costs = Vec::new();
+    for (c, (setup, cell_points)) in setups.iter().zip(points).enumerate() {
         if cell_points.is_empty() {
-            costs.push(Vec::new());
             continue;
         }
         let devices = device_count(&setup.netlist).with_context(|| format!("netlist of {}", setup.cell.name))? as f64;
-        costs.push(cell_points.iter().map(|p| devices * stop_time(header, p) / p.step).collect());
-    }
-    let totals: Vec<f64> = costs.iter().map(|c| c.iter().sum()).collect();
-    let counts = job_counts(&totals, settings.workers)?;
-    let mut jobs = Vec::new();
-    let mut labels: Vec<BTreeMap<usize, String>> = setups.iter().map(|_| BTreeMap::new()).collect();
-    for (c, setup) in setups.iter().enumerate() {
-        if counts[c] == 0 {
-            continue;
-        }
-        for (k, range) in split_by_cost(&costs[c], counts[c])?.into_iter().enumerate() {
+        for (k, range) in cut_points(cell_points.len(), limit)?.into_iter().enumerate() {
             let label = format!("{}_{:03}", prefix, k);
-            let chunk = &points[c][range];
+            let chunk = &cell_points[range];
             labels[c].extend(chunk.iter().map(|p| (p.id, label.clone())));
-            jobs.push((c, render_job(settings, corner, config, setup, header, &label, chunk, light)?, chunk.to_vec()));
+            costs.push(chunk.iter().map(|p| point_cost(devices, header, p)).sum::<f64>());
+            jobs.push(Some((c, render_job(settings, corner, config, setup, header, &label, chunk, light)?, chunk.to_vec())));
         }
     }
-    Ok((jobs, labels))
+    let sorted = largest_first(&costs)?.into_iter().map(|k| jobs[k].take().context("a job was sorted twice")).collect::<Result<Vec<_>>>()?;
+    Ok((sorted, labels))
 }
 
 #[cfg(test)]
@@ -242,29 +331,49 @@ mod tests {
     use super::*;
 
     #[test]
-    fn jobs_follow_each_cells_share_of_the_cost() {
-        assert_eq!(job_counts(&[30.0, 10.0], 8).unwrap(), vec![6, 2]);
-        assert_eq!(job_counts(&[10.0, 30.0], 8).unwrap(), vec![2, 6]);
-        // a cheap cell still gets a job, and a cell without points none
-        assert_eq!(job_counts(&[1000.0, 1.0, 0.0], 2).unwrap(), vec![2, 1, 0]);
-        assert!(job_counts(&[1.0], 0).is_err());
-        assert!(job_counts(&[1.0, f64::NAN], 2).is_err());
-        assert!(job_counts(&[1.0, -1.0], 2).is_err());
+    fn a_job_holds_a_third_of_a_workers_points() {
+        assert_eq!(job_limit(1890, 8).unwrap(), 79);
+        assert_eq!(job_limit(24, 8).unwrap(), 1);
+        assert_eq!(job_limit(25, 8).unwrap(), 2);
+        assert_eq!(job_limit(1, 8).unwrap(), 1);
+        assert!(job_limit(0, 8).is_err());
+        assert!(job_limit(10, 0).is_err());
     }
 
     #[test]
-    fn points_are_cut_into_pieces_of_near_equal_cost() {
-        let costs = [1.0, 1.0, 1.0, 1.0, 4.0, 4.0];
-        assert_eq!(split_by_cost(&costs, 3).unwrap(), vec![0..4, 4..5, 5..6]);
-        let reversed: Vec<f64> = costs.iter().rev().cloned().collect();
-        assert_eq!(split_by_cost(&reversed, 3).unwrap(), vec![0..1, 1..2, 2..6]);
-        // more pieces than points gives one point a piece, and one piece keeps them all
-        assert_eq!(split_by_cost(&[5.0, 1.0], 4).unwrap(), vec![0..1, 1..2]);
-        assert_eq!(split_by_cost(&costs, 1).unwrap(), vec![0..6]);
-        // a heavy first point leaves a point for every later piece
-        assert_eq!(split_by_cost(&[100.0, 1.0, 1.0], 3).unwrap(), vec![0..1, 1..2, 2..3]);
-        assert!(split_by_cost(&costs, 0).is_err());
-        assert!(split_by_cost(&[], 2).is_err());
+    fn no_job_passes_the_limit() {
+        for (points, limit) in [(1060, 79), (79, 79), (80, 79), (1, 5), (17, 4), (12, 4)] {
+            let pieces = cut_points(points, limit).unwrap();
+            assert_eq!(pieces.len(), points.div_ceil(limit));
+            assert!(pieces.iter().all(|r| !r.is_empty() && r.len() <= limit), "{points} points at {limit}: {pieces:?}");
+            assert_eq!(pieces.first().unwrap().start, 0);
+            assert_eq!(pieces.last().unwrap().end, points);
+            assert!(pieces.windows(2).all(|w| w[0].end == w[1].start));
+        }
+        assert_eq!(cut_points(80, 79).unwrap(), vec![0..40, 40..80]);
+        assert_eq!(cut_points(17, 4).unwrap(), vec![0..4, 4..8, 8..11, 11..14, 14..17]);
+        assert!(cut_points(0, 4).is_err());
+        assert!(cut_points(4, 0).is_err());
+    }
+
+    #[test]
+    fn the_largest_job_starts_first() {
+        assert_eq!(largest_first(&[1.0, 5.0, 3.0]).unwrap(), vec![1, 2, 0]);
+        assert_eq!(largest_first(&[3.0, 5.0, 1.0]).unwrap(), vec![1, 0, 2]);
+        // equal costs keep their order
+        assert_eq!(largest_first(&[2.0, 7.0, 2.0]).unwrap(), vec![1, 0, 2]);
+        assert!(largest_first(&[]).unwrap().is_empty());
+        assert!(largest_first(&[1.0, f64::NAN]).is_err());
+        assert!(largest_first(&[1.0, -1.0]).is_err());
+    }
+
+    #[test]
+    fn cell_lines_name_an_untimed_cell() {
+        let mut cell = CellTimes { name: "fa_2".into(), points: 1881, jobs: 24, seconds: Some(1.15), stop: 12e-9, step: 2e-12, steps: 6000.0, devices: 28 };
+        let line = cell.line();
+        assert!(line.contains("1881 points") && line.contains("1.150 s a point") && line.contains("12.00 ns") && line.contains("28 devices"), "{line}");
+        cell.seconds = None;
+        assert!(cell.line().contains("untimed"));
     }
 
     #[test]

@@ -164,14 +164,10 @@ pub(super) struct Prepared {
     pub(super) own: BTreeMap<String, (f64, f64)>,
     /// every grid point of every side state
     pub(super) points: Vec<PointSpec>,
-    /// screening points, run in the session, by point id
-    pub(super) screened: BTreeMap<usize, Measure>,
-    /// side states given the full grid, for each arc
-    pub(super) full: Vec<Vec<usize>>,
     pub(super) times: SessionTimes,
 }
 
-// Search and capacitance points share the session's folder with the screening points, so they are numbered apart
+// Search and capacitance points are numbered apart from the grid points
 pub(super) const SEARCH_IDS: usize = 1_000_000;
 pub(super) const CAPACITANCE_IDS: usize = 2_000_000;
 
@@ -198,7 +194,7 @@ pub(super) fn all_states(setup: &CellSetup) -> Vec<(usize, usize)> {
     out
 }
 
-/// The session of one cell: max_capacitance of each output, the grid's points and the screening of side states
+/// The session of one cell: max_capacitance of each output, its load index and the grid's points
 pub(super) fn prepare_cell(settings: &Settings, config: &Config, corner: &Corner, header: &KitHeader, setup: &CellSetup, slews: &[f64], committed: Option<&CellIndex>) -> Result<Prepared> {
     let grid = &config.grid;
     let deck = arc_deck(settings, corner, config, setup, SESSION, Vec::new(), true)?;
@@ -260,11 +256,9 @@ pub(super) fn prepare_cell(settings: &Settings, config: &Config, corner: &Corner
     }
     let points = grid_points(setup, header, grid, &search, slews, &loads)?;
 
-    let (screened, full) = screen(&mut session, settings, corner, header, grid, setup, slews, &loads, &points)?;
-
     let times = SessionTimes { load: session.load_seconds, points: session.point_seconds };
     session.finish()?;
-    Ok(Prepared { search, loads, own, points, screened, full, times })
+    Ok(Prepared { search, loads, own, points, times })
 }
 
 /// The session of every live cell, the cells side by side on the pool

@@ -312,7 +312,8 @@ pub(super) fn plan_cell(
         // Figures of the slowest state at every grid entry and every midpoint, by output edge
         for output_edge in [Edge::Rise, Edge::Fall] {
             let mut at_grid = vec![vec![Vec::new(); index.len()]; slews.len()];
-            for record in model.points.iter().filter(|r| r.spec.arc == a) {
+            let full = &model.arcs[a].full_grid_states;
+            for record in model.points.iter().filter(|r| r.spec.arc == a && full.contains(&r.spec.state)) {
                 let (i, j) = record.spec.entry.context("grid point without an entry")?;
                 for (edge, m) in record_edges(arc, record.spec.state, &record.measure)? {
                     if edge == output_edge {
