@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 
 pub mod arcs;
+pub mod compare;
 pub mod config;
 pub mod deck;
 pub mod designs;

@@ -6,12 +6,12 @@ use anyhow::{bail, ensure, Context, Result};
 use clap::{Parser, Subcommand};
 use egwave::config::Config;
 use egwave::extract::{self, Extraction};
-use egwave::flow::{self, Settings};
+use egwave::flow::{self, Settings, States};
 use egwave::index::CornerIndex;
 use egwave::refine::Axis;
 use egwave::kit::KitHeader;
 use egwave::model::CellModel;
-use egwave::{designs, liberty, playback, report, sidecar, verilog};
+use egwave::{compare, designs, liberty, playback, report, sidecar, verilog};
 use rayon::prelude::*;
 use std::path::{Path, PathBuf};
 use std::time::Instant;
@@ -45,7 +45,20 @@ enum Command {
         /// the ci_sample list of config/cells.toml instead of the characterise list
         #[arg(long, conflicts_with = "cells")]
         sample: bool,
+        /// every side state on the full grid instead of the screening cover
+        #[arg(long)]
+        every_state: bool,
         /// cells by full or short name; default the characterise list of config/cells.toml
+        cells: Vec<String>,
+    },
+    /// Compare every table of every arc of the results in build/results/CORNER/ with those in DIR, for
+    /// the cells that both hold, and print the worst difference of each cell
+    CompareTables {
+        #[arg(long, default_value = "tt_025C_1v80")]
+        corner: String,
+        /// a folder of CELL.json results, such as a copy of build/results/CORNER/ from another run
+        dir: PathBuf,
+        /// cells by full or short name, which both must hold; default every cell that both hold
         cells: Vec<String>,
     },
     /// Write the Liberty, Verilog and sidecar views again from the results and waveforms of an earlier
@@ -174,11 +187,12 @@ fn extract_cells(root: &Path, config: &Config, cells: &[String], mode: Extractio
     Ok(())
 }
 
-fn characterise(root: &Path, config: &Config, corner: &str, cells: Vec<String>, extraction: Extraction, workers: usize) -> Result<()> {
+#[allow(clippy::too_many_arguments)]
+fn characterise(root: &Path, config: &Config, corner: &str, cells: Vec<String>, extraction: Extraction, workers: usize, states: States) -> Result<()> {
     let start = Instant::now();
     let cell_list = cells.iter().map(|c| c.rsplit("__").next().unwrap_or(c)).collect::<Vec<_>>().join(" ");
     let settings = Settings { root: root.to_path_buf(), pdk_root: pdk_root()?, corner: corner.to_string(), cells, workers, extraction };
-    let (header, outcomes, times) = flow::characterise(&settings, config)?;
+    let (header, outcomes, times) = flow::characterise(&settings, config, states)?;
     let build = settings.build();
     let suffix = extraction.suffix();
     let results_dir = build.join(format!("results{}", suffix)).join(corner);
@@ -202,12 +216,10 @@ fn characterise(root: &Path, config: &Config, corner: &str, cells: Vec<String>, 
 
     let reports = build.join(format!("reports{}", suffix));
     std::fs::create_dir_all(&reports)?;
-    let timing = match times {
-        Some(t) => t.summary(),
-        None => "some jobs were reused from an earlier run, so this run is not timed".to_string(),
-    };
-    eprintln!("{}", timing);
-    std::fs::write(reports.join("run_time.txt"), format!("{} {}: {}\n", corner, cell_list, timing))?;
+    let timing = times.report();
+    eprint!("{}", timing);
+    let states_note = if states == States::Every { " (every side state)" } else { "" };
+    std::fs::write(reports.join("run_time.txt"), format!("{} {}{}: {}", corner, cell_list, states_note, timing))?;
     write_views(root, config, corner, extraction, &header, models, &left_out)?;
     eprintln!("characterised {} in {:.0} s", corner, start.elapsed().as_secs_f64());
     Ok(())
@@ -449,6 +461,52 @@ fn playback(root: &Path, config: &Config, corner: &str, cells: &[String], worker
     Ok(())
 }
 
+// Cell names of the results in a folder
+fn result_cells(dir: &Path) -> Result<Vec<String>> {
+    let mut names = Vec::new();
+    for entry in std::fs::read_dir(dir).with_context(|| format!("cannot read {}", dir.display()))? {
+        let path = entry?.path();
+        if path.extension().is_some_and(|e| e == "json") {
+            if let Some(stem) = path.file_stem() {
+                names.push(stem.to_string_lossy().into_owned());
+            }
+        }
+    }
+    names.sort();
+    Ok(names)
+}
+
+/// The worst table difference of each cell between build/results/CORNER/ and another folder of results
+fn compare_tables(root: &Path, corner: &str, dir: &Path, cells: &[String]) -> Result<()> {
+    let ours_dir = root.join("build/results").join(corner);
+    let (ours, theirs) = (result_cells(&ours_dir)?, result_cells(dir)?);
+    let names: Vec<String> = if cells.is_empty() { ours.iter().filter(|c| theirs.contains(c)).cloned().collect() } else { cells.to_vec() };
+    ensure!(!names.is_empty(), "no cell has results both in {} and in {}", ours_dir.display(), dir.display());
+    let mut text = format!("tables of {} against {}\n", ours_dir.display(), dir.display());
+    let mut failed = Vec::new();
+    for name in &names {
+        let outcome = CellModel::read(&ours_dir.join(format!("{}.json", name)))
+            .and_then(|mine| Ok((mine, CellModel::read(&dir.join(format!("{}.json", name)))?)))
+            .and_then(|(mine, other)| compare::compare_cells(&mine, &other));
+        match outcome {
+            Ok(found) => text += &format!("{}\n", found.line()),
+            Err(e) => {
+                text += &format!("{}: {:#}\n", name, e);
+                failed.push(name.clone());
+            }
+        }
+    }
+    let one_side: std::collections::BTreeSet<&String> = ours.iter().chain(&theirs).filter(|c| !names.contains(c)).collect();
+    for name in one_side {
+        text += &format!("{}: results on one side only, not compared\n", name);
+    }
+    print!("{}", text);
+    if !failed.is_empty() {
+        bail!("the tables of {} could not be compared", failed.join(", "));
+    }
+    Ok(())
+}
+
 /// Liberty and Verilog again from build/results, with no simulation
 fn write_again(root: &Path, config: &Config, corner: &str, extraction: Extraction, cells: &[String]) -> Result<()> {
     let header = flow::kit_header(&pdk_root()?, corner)?;
@@ -550,10 +608,15 @@ fn main() -> Result<()> {
             let cells = full_names(&config, &cells, &all)?;
             extract_cells(&root, &config, &cells, mode.into(), workers(jobs))
         }
-        Command::Characterise { corner, extraction, jobs, sample, cells } => {
+        Command::Characterise { corner, extraction, jobs, sample, every_state, cells } => {
             let default = if sample { &config.cells.ci_sample } else { &config.cells.characterise };
             let cells = full_names(&config, &cells, default)?;
-            characterise(&root, &config, &corner, cells, extraction.into(), workers(jobs))
+            let states = if every_state { States::Every } else { States::Cover };
+            characterise(&root, &config, &corner, cells, extraction.into(), workers(jobs), states)
+        }
+        Command::CompareTables { corner, dir, cells } => {
+            let cells = full_names(&config, &cells, &[])?;
+            compare_tables(&root, &corner, &dir, &cells)
         }
         Command::Write { corner, extraction, sample, cells } => {
             let default = if sample { &config.cells.ci_sample } else { &config.cells.characterise };
@@ -587,7 +650,7 @@ fn main() -> Result<()> {
             let all: Vec<String> = config.cells.cells.iter().map(|c| c.name.clone()).collect();
             extract_cells(&root, &config, &all, Extraction::C, workers(jobs))?;
             let cells = config.cells.characterise.clone();
-            characterise(&root, &config, &corner, cells, Extraction::C, workers(jobs))?;
+            characterise(&root, &config, &corner, cells, Extraction::C, workers(jobs), States::Cover)?;
             playback(&root, &config, &corner, &[], workers(jobs))
         }
     }
