@@ -496,8 +496,8 @@ fn compare_tables(root: &Path, corner: &str, dir: &Path, cells: &[String]) -> Re
             }
         }
     }
-    let one_side: std::collections::BTreeSet<&String> = ours.iter().chain(&theirs).filter(|c| !names.contains(c)).collect();
-    for name in one_side {
+    let one_side: std::collections::BTreeSet<&String> = ours.iter().chain(&theirs).filter(|c| !(ours.contains(c) && theirs.contains(c))).collect();
+    for name in one_side.into_iter().filter(|c| cells.is_empty() || cells.contains(c)) {
         text += &format!("{}: results on one side only, not compared\n", name);
     }
     print!("{}", text);
