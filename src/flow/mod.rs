@@ -214,6 +214,14 @@ fn table_size(setup: &CellSetup, cell: &Prepared, slews: &[f64], a: usize) -> Re
     Ok((slews.len(), cell.loads.get(output).with_context(|| format!("no load index for {}", output))?.index.len()))
 }
 
+// True for a grid point at one of the entries that `entries` gives for its arc's table
+fn at_entries(setup: &CellSetup, cell: Option<&Prepared>, slews: &[f64], p: &PointSpec, entries: fn(usize, usize) -> Vec<(usize, usize)>) -> bool {
+    match (cell, p.entry) {
+        (Some(cell), Some(entry)) => table_size(setup, cell, slews, p.arc).is_ok_and(|(n1, n2)| entries(n1, n2).contains(&entry)),
+        _ => false,
+    }
+}
+
 /// Characterises the cells; a cell whose point fails is returned with its reason, and the others go on.
 /// The pool runs three rounds: the screening points of the screened arcs with every point of the other
 /// arcs; the full grid of the states that cover the screening with the confirmation points of the
@@ -238,13 +246,7 @@ pub fn characterise(settings: &Settings, config: &Config, states: States) -> Res
     let mut job_times = Vec::new();
 
     // Round one: screening points, and every point of the arcs that are not screened
-    let screening_point = |c: usize, p: &PointSpec| -> bool {
-        let setup = &setups[c];
-        match (prepared[c].as_ref(), p.entry) {
-            (Some(cell), Some(entry)) => table_size(setup, cell, &slews[c], p.arc).is_ok_and(|(n1, n2)| screening_entries(n1, n2).contains(&entry)),
-            _ => false,
-        }
-    };
+    let screening_point = |c: usize, p: &PointSpec| at_entries(&setups[c], prepared[c].as_ref(), &slews[c], p, screening_entries);
     let wanted = wanted_points(&prepared, &alive, &runs, |c, p| states == States::Every || !screened_arc(&setups[c].arcs[p.arc]) || screening_point(c, p));
     run_round(settings, config, corner, &header, &setups, wanted, "round1", &mut runs, &mut alive, &mut job_times)?;
 
@@ -283,12 +285,7 @@ pub fn characterise(settings: &Settings, config: &Config, states: States) -> Res
     }
 
     // Round two: the kept states' full grids, and the dropped states' confirmation points
-    let confirmation_point = |c: usize, p: &PointSpec| -> bool {
-        match (prepared[c].as_ref(), p.entry) {
-            (Some(cell), Some(entry)) => table_size(&setups[c], cell, &slews[c], p.arc).is_ok_and(|(n1, n2)| confirmation_entries(n1, n2).contains(&entry)),
-            _ => false,
-        }
-    };
+    let confirmation_point = |c: usize, p: &PointSpec| at_entries(&setups[c], prepared[c].as_ref(), &slews[c], p, confirmation_entries);
     let wanted = wanted_points(&prepared, &alive, &runs, |c, p| runs[c].full[p.arc].contains(&p.state) || confirmation_point(c, p));
     run_round(settings, config, corner, &header, &setups, wanted, "round2", &mut runs, &mut alive, &mut job_times)?;
 
