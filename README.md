@@ -19,6 +19,10 @@ CI runs `tests/run_all` and so characterises a fixed sample of six cells: clkinv
 
 `egwave write` writes the Liberty, the waveform sidecar and the Verilog models again from the results in `build/results/` and the waveforms in `build/runs/`, with no simulation. `egwave designs NAME ...` takes the test designs of `tests/cases/designs/` through the written views. An RTL design (`addsel4`, a 4-bit adder with a select) is mapped by Yosys with `abc -liberty` onto the written Liberty, and `stat -liberty` must list only cells of that library. A structural design (`path_sample`, the six cells of CI's sample in one chain, and `path_all`, all eight) brings its own RC nets in `NAME.rc`, a small text format of the project (resistance in ohm, capacitance in fF), and gets a SPEF. Each design gets an SDF at tt, and OpenSTA reads the Liberty, netlist, SPEF and SDF with `tcl/reads.tcl`. Any warning fails, and `report_annotated_delay` must show every arc annotated. `tests/run_all` runs `addsel4` and `path_sample`, and `--all` adds `path_all`.
 
+`egwave characterise` gives the full grid only to the side states that a cover of the screening picks. Every side state of a combinational arc with more than one state runs the four corners and the centre of the table, both output edges, which makes ten positions. The cover holds the fewest states whose slowest delay lies within 0.5% or 0.25 ps (the larger) of the slowest over all states at every position, and whose largest slew lies within 1% or 0.5 ps of the largest. It is built greedily. Each step adds the state that closes the most open positions by itself or with the states already kept, then the one that meets the most open figures (delay or slew at a position), then the lower state number, so the first state is the one that closes the most positions alone. After the full grid, every dropped state runs the centres of the table's four quadrants and the midpoints of its four edges, and the same rule, started from the kept states, adds any state that beats them there by more than the limits. The four limits stand in `config/grid.toml`. Each table entry takes the delay of the slowest kept state and the largest slew of any kept state, and the slowest state's waveform goes into the sidecar. The results keep the screening and confirmation points of every state, and each arc's `full_grid_states` names the kept ones.
+
+After each cell's session (the max_capacitance search and the load index), the pool runs three rounds. The first holds the screening points and every point of the arcs that are not screened. The second holds the kept states' grids and the dropped states' confirmation points, and the third the grids of the states that the confirmation adds. Each round's points are cut into jobs of one cell each, of at most a third of a worker's share of the round's points, and the jobs with the largest estimated cost start first. `egwave characterise --every-state` runs every side state on the full grid in one round and prints the states that the cover would keep. `egwave compare-tables DIR [CELL ...]` compares every table entry of every arc in `build/results/CORNER/` with the results in `DIR` (a copy of that folder from another run) and prints the worst absolute and relative difference of each cell with its arc, table and entry. A missing cell, arc or table, or an index that differs, fails the command.
+
 `--jobs N` sets the number of ngspice workers (default: one a core). `egwave extract --mode rc` and `egwave characterise --extraction rc` run the same flow on netlists with wire resistance, into `build/extracted/rc/`, `build/runs_rc/` and `build/lib_rc/`.
 
 ## 2. Tools
@@ -33,10 +37,10 @@ The following table lists what a run writes. Everything lands in `build/`, which
 |---|---|
 | `build/extracted/CELL.spice` | Magic netlist, capacitance only, kit port order |
 | `build/extracted/rc/CELL.spice` | Magic netlist with wire resistance |
-| `build/runs/CORNER/CELL/max_load/` | the ngspice session of the max_capacitance search: deck, netlist copy, log, waveforms |
-| `build/runs/CORNER/CELL/JOB/` | one ngspice grid job: deck, netlist copy, log, waveforms, and the `done` marker that holds the job's cache key |
+| `build/runs/CORNER/CELL/session/` | the ngspice session of the max_capacitance search and the three-state pin capacitance: deck, netlist copy, log, waveforms |
+| `build/runs/CORNER/CELL/roundN_NNN/` | one ngspice job of pool round N: deck, netlist copy, log, waveforms, and the `done` marker that holds the job's cache key |
 | `build/runs_rc/CORNER/CELL/` | the same for the resistive netlists |
-| `build/results/CORNER/CELL.json` | the cell's product model: pins, arcs, tables, and every grid point's conditions and measures |
+| `build/results/CORNER/CELL.json` | the cell's product model: pins, arcs with their full-grid states, tables, and the conditions and measures of every point run, the screening and confirmation points of dropped states included |
 | `build/results_rc/CORNER/CELL.json` | the same for the resistive netlists |
 | `build/lib/CORNER/egwave_CORNER.lib` | the Liberty |
 | `build/lib/CORNER/egwave_CORNER.ecsm.lib` | the waveform sidecar: the Liberty with an `ecsm_waveform_set` for each output edge of each arc (section 4) |
@@ -51,7 +55,7 @@ The following table lists what a run writes. Everything lands in `build/`, which
 | `build/runs/CORNER/CELL/playback_ARC/` | the playback deck of one arc, its netlist copy and its ngspice log |
 | `build/reports/left_out.txt` | cells left out of the Liberty, with the reason |
 | `build/reports/left_out_tables.txt` | tables that the committed index leaves out after a midpoint miss, each with its worst miss |
-| `build/reports/run_time.txt` | the run's wall time, model-load share and ratio to its floor |
+| `build/reports/run_time.txt` | the run's wall time, model-load share and ratio to its floor, then a line a cell: points run in jobs, ngspice seconds a point less one model load a job, mean stop time, mean maximum step, mean steps a point (stop time over step) and the netlist's device count |
 | `build/reports/refine.txt` | the misses of the last `egwave refine` step at the interval midpoints and the index they ask for |
 | `build/runs/CORNER/CELL/refine_NNN/` | the midpoint jobs of `egwave refine` |
 | `build/reports/cargo_test.txt` | the output of the unit and integration tests, written by `tests/run_all` |
