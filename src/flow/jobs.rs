@@ -154,8 +154,9 @@ pub struct CellTimes {
     pub name: String,
     pub points: usize,
     pub jobs: usize,
-    /// ngspice seconds a point, less one model load a job; none when a job was reused
+    /// ngspice seconds a point, less one model load a job, and with the loads; none when a job was reused
     pub seconds: Option<f64>,
+    pub with_loads: Option<f64>,
     /// means over the points of the stop time, the maximum step and the steps that these allow
     pub stop: f64,
     pub step: f64,
@@ -165,9 +166,9 @@ pub struct CellTimes {
 
 impl CellTimes {
     pub fn line(&self) -> String {
-        let seconds = match self.seconds {
-            Some(s) => format!("{:.3} s a point", s),
-            None => "untimed (a job was reused)".to_string(),
+        let seconds = match (self.seconds, self.with_loads) {
+            (Some(s), Some(w)) => format!("{:.3} s a point ({:.3} s with model loads)", s, w),
+            _ => "untimed (a job was reused)".to_string(),
         };
         format!(
             "{:<10} {:>5} points in {:>3} jobs, {}; transient {:.2} ns, maximum step {:.2} ps, {:.0} steps a point; {} devices",
@@ -269,7 +270,8 @@ pub(super) fn cell_times(setups: &[CellSetup], header: &KitHeader, prepared: &[O
         }
         let own: Vec<&JobTime> = jobs.iter().filter(|j| j.cell == c).collect();
         let load = prepared[c].as_ref().map(|p| p.times.load);
-        let seconds = match (own.iter().map(|j| j.seconds).sum::<Option<f64>>(), load) {
+        let total = own.iter().map(|j| j.seconds).sum::<Option<f64>>();
+        let seconds = match (total, load) {
             (Some(total), Some(load)) => Some((total - own.len() as f64 * load) / points.len() as f64),
             _ => None,
         };
@@ -279,6 +281,7 @@ pub(super) fn cell_times(setups: &[CellSetup], header: &KitHeader, prepared: &[O
             points: points.len(),
             jobs: own.len(),
             seconds,
+            with_loads: total.map(|t| t / points.len() as f64),
             stop: mean(&|p| stop_time(header, p)),
             step: mean(&|p| p.step),
             steps: mean(&|p| stop_time(header, p) / p.step),
@@ -369,10 +372,10 @@ mod tests {
 
     #[test]
     fn cell_lines_name_an_untimed_cell() {
-        let mut cell = CellTimes { name: "fa_2".into(), points: 1881, jobs: 24, seconds: Some(1.15), stop: 12e-9, step: 2e-12, steps: 6000.0, devices: 28 };
+        let mut cell = CellTimes { name: "fa_2".into(), points: 1881, jobs: 24, seconds: Some(1.15), with_loads: Some(1.25), stop: 12e-9, step: 2e-12, steps: 6000.0, devices: 28 };
         let line = cell.line();
-        assert!(line.contains("1881 points") && line.contains("1.150 s a point") && line.contains("12.00 ns") && line.contains("28 devices"), "{line}");
-        cell.seconds = None;
+        assert!(line.contains("1881 points") && line.contains("1.150 s a point (1.250 s with") && line.contains("12.00 ns") && line.contains("28 devices"), "{line}");
+        cell.with_loads = None;
         assert!(cell.line().contains("untimed"));
     }
 

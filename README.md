@@ -55,7 +55,7 @@ The following table lists what a run writes. Everything lands in `build/`, which
 | `build/runs/CORNER/CELL/playback_ARC/` | the playback deck of one arc, its netlist copy and its ngspice log |
 | `build/reports/left_out.txt` | cells left out of the Liberty, with the reason |
 | `build/reports/left_out_tables.txt` | tables that the committed index leaves out after a midpoint miss, each with its worst miss |
-| `build/reports/run_time.txt` | the run's wall time, model-load share and ratio to its floor, then a line a cell: points run in jobs, ngspice seconds a point less one model load a job, mean stop time, mean maximum step, mean steps a point (stop time over step) and the netlist's device count |
+| `build/reports/run_time.txt` | the run's wall time, model-load share and ratio to its floor, then a line a cell: points run in jobs, ngspice seconds a point with one model load a job taken off and with the loads, mean stop time, mean maximum step, mean steps a point (stop time over step) and the netlist's device count |
 | `build/reports/refine.txt` | the misses of the last `egwave refine` step at the interval midpoints and the index they ask for |
 | `build/runs/CORNER/CELL/refine_NNN/` | the midpoint jobs of `egwave refine` |
 | `build/reports/cargo_test.txt` | the output of the unit and integration tests, written by `tests/run_all` |
