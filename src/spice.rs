@@ -52,7 +52,8 @@ pub fn is_error_line(line: &str) -> bool {
         || lower.contains("fatal")
 }
 
-/// Splits the log at the deck's "egwave point N" markers and blames each error on its point
+/// Splits the log at the deck's "egwave point N" markers and blames each error on its point. A point
+/// can mark each of its transients, and an error under any of them stands.
 pub fn judge_log(log: &str, points: &[usize]) -> Result<BTreeMap<usize, std::result::Result<(), String>>> {
     let mut verdict: BTreeMap<usize, std::result::Result<(), String>> = BTreeMap::new();
     let mut current: Option<usize> = None;
@@ -62,7 +63,7 @@ pub fn judge_log(log: &str, points: &[usize]) -> Result<BTreeMap<usize, std::res
         let trimmed = line.trim();
         if let Some(rest) = trimmed.strip_prefix("egwave point ") {
             let id: usize = rest.trim().parse().with_context(|| format!("unparsed marker {:?}", trimmed))?;
-            verdict.insert(id, Ok(()));
+            verdict.entry(id).or_insert(Ok(()));
             current = Some(id);
             continue;
         }
@@ -411,6 +412,20 @@ mod tests {
         let log = "egwave point 0\n meas tran d when v(y)=0.5 rise=1 failed!\negwave done\nError: measure  d  when(WHEN) : out of interval\n";
         assert!(judge_log(log, &[0]).unwrap()[&0].is_ok());
         assert!(is_error_line("Error: doAnalyses: TRAN:  Timestep too small"));
+    }
+
+    #[test]
+    fn an_error_stands_when_its_point_marks_a_later_transient() {
+        let log = "egwave point 0\nError: doAnalyses: TRAN:  Timestep too small\negwave point 10000\negwave point 0\nNo. of Data Rows : 10\negwave done\n";
+        let v = judge_log(log, &[0, 10000]).unwrap();
+        assert!(v[&0].as_ref().unwrap_err().contains("Timestep too small"));
+        assert!(v[&10000].is_ok());
+
+        // the error in the later transient is blamed on the point too
+        let log = "egwave point 0\negwave point 10000\negwave point 0\nError: doAnalyses: TRAN:  Timestep too small\negwave done\n";
+        let v = judge_log(log, &[0, 10000]).unwrap();
+        assert!(v[&0].is_err());
+        assert!(v[&10000].is_ok());
     }
 
     #[test]
