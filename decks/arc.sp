@@ -1,8 +1,9 @@
 * egwave arc deck {{ cell }} {{ corner }} job {{ job }}
 * ---------------------------------------------------------------------------
 * Every input is a ramp source whose two levels are parameters, so one job
-* holds points of any arc and side state of the cell. The switching input
-* rises at t0, holds, then falls, giving both output edges in one transient.
+* holds points of any arc and side state of the cell. Each output edge of a
+* point has a transient of its own, started from the operating point with
+* the switching input at its start level and stopped before it moves again.
 * ---------------------------------------------------------------------------
 
 {% include "circuit.sp" %}

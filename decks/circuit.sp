@@ -6,7 +6,7 @@
 .include "{{ netlist }}"
 .temp {{ temp }}
 
-.param vdd={{ vdd }} t0={{ t0 }} full=1e-11 hold=1e-9
+.param vdd={{ vdd }} t0={{ t0 }} full=1e-11
 {%- for pin in inputs %}
 .param lo_{{ pin }}=0 hi_{{ pin }}=0
 {%- endfor %}
@@ -24,7 +24,7 @@ vsup_{{ supply.pin }} {{ supply.pin }} 0 {{ supply.level }}
 
 * Inputs
 {%- for pin in inputs %}
-vpin_{{ pin }} {{ pin }} 0 pwl(0 {lo_{{ pin }}} {t0} {lo_{{ pin }}} {t0+full} {hi_{{ pin }}} {t0+full+hold} {hi_{{ pin }}} {t0+2*full+hold} {lo_{{ pin }}})
+vpin_{{ pin }} {{ pin }} 0 pwl(0 {lo_{{ pin }}} {t0} {lo_{{ pin }}} {t0+full} {hi_{{ pin }}})
 {%- endfor %}
 
 * Cell and loads
@@ -40,6 +40,6 @@ cload_{{ pin }} {{ pin }} 0 {cl_{{ pin }}}
 {%- endif %}
 {%- for pin in three_state %}
 rhold_{{ pin }} {{ pin }} hold_{{ pin }} {rhold_{{ pin }}}
-vhold_{{ pin }} hold_{{ pin }} 0 pwl(0 {hlo_{{ pin }}} {t0} {hlo_{{ pin }}} {t0+full} {hhi_{{ pin }}} {t0+full+hold} {hhi_{{ pin }}} {t0+2*full+hold} {hlo_{{ pin }}})
+vhold_{{ pin }} hold_{{ pin }} 0 pwl(0 {hlo_{{ pin }}} {t0} {hlo_{{ pin }}} {t0+full} {hhi_{{ pin }}})
 .ic v({{ pin }})={ic_{{ pin }}}
 {%- endfor %}

@@ -1,8 +1,11 @@
 
 echo "egwave point {{ point.id }}"
-{%- for name, value in point.params %}
+{%- for run in point.transients %}
+{%- for name, value in run.params %}
 alterparam {{ name | lower }}={{ value }}
 {%- endfor %}
 reset
-tran {{ point.step }} {{ point.stop }} 0 {{ point.step }}
-wrdata {{ point.file }} {{ point.vectors | join(" ") }}
+tran {{ point.step }} {{ run.stop }} 0 {{ point.step }}
+wrdata {{ run.file }} {{ point.vectors | join(" ") }}
+destroy all
+{%- endfor %}

@@ -12,14 +12,22 @@ pub struct Supply {
     pub level: String,
 }
 
+/// One transient of a point, from the operating point to the end of its window, with every
+/// parameter that it sets and the waveform file that it writes
+#[derive(Clone, Debug, Serialize)]
+pub struct Transient {
+    pub params: Vec<(String, String)>,
+    pub stop: String,
+    pub file: String,
+}
+
+/// A point: one transient a window, in window order, sharing the step and the written vectors
 #[derive(Clone, Debug, Serialize)]
 pub struct DeckPoint {
     pub id: usize,
-    pub params: Vec<(String, String)>,
     pub step: String,
-    pub stop: String,
-    pub file: String,
     pub vectors: Vec<String>,
+    pub transients: Vec<Transient>,
 }
 
 #[derive(Clone, Debug, Serialize)]
@@ -53,7 +61,6 @@ pub fn number(value: f64) -> String {
     format!("{:.12e}", value)
 }
 
-/// Renders one template of the folder; the others of the folder can be included
 /// Renders one template of the folder; the others of the folder can be included
 pub fn render(template_dir: &Path, template: &str, context: &impl Serialize) -> Result<String> {
     let entries = std::fs::read_dir(template_dir).with_context(|| format!("cannot read deck templates in {}", template_dir.display()))?;
@@ -103,11 +110,20 @@ mod tests {
             ports: vec!["A".into(), "B".into(), "VGND".into(), "VNB".into(), "VPB".into(), "VPWR".into(), "Y".into()],
             points: vec![DeckPoint {
                 id: 7,
-                params: vec![("full".into(), number(1.6667e-11)), ("hi_A".into(), "1.8".into())],
                 step: number(3e-13),
-                stop: number(2e-9),
-                file: "point_0007.txt".into(),
                 vectors: vec!["v(A)".into(), "v(Y)".into()],
+                transients: vec![
+                    Transient {
+                        params: vec![("full".into(), number(1.6667e-11)), ("lo_A".into(), "0".into()), ("hi_A".into(), "1.8".into())],
+                        stop: number(2e-9),
+                        file: "point_0007_w0.txt".into(),
+                    },
+                    Transient {
+                        params: vec![("full".into(), number(1.6667e-11)), ("lo_A".into(), "1.8".into()), ("hi_A".into(), "0".into())],
+                        stop: number(2e-9),
+                        file: "point_0007_w1.txt".into(),
+                    },
+                ],
             }],
             session: false,
         }
@@ -120,8 +136,11 @@ mod tests {
         assert!(text.starts_with("* egwave arc deck sky130_fd_sc_hd__nand2_1"));
         assert!(text.contains("vpin_B B 0 pwl(0 {lo_B} {t0} {lo_B}"));
         assert!(text.contains("xdut A B VGND VNB VPB VPWR Y sky130_fd_sc_hd__nand2_1"));
-        assert!(text.contains("alterparam hi_a=1.8\nreset\ntran 3.000000000000e-13 2.000000000000e-9 0 3.000000000000e-13"));
-        assert!(text.contains("wrdata point_0007.txt v(A) v(Y)"));
+        let tran = "reset\ntran 3.000000000000e-13 2.000000000000e-9 0 3.000000000000e-13";
+        assert!(text.contains(&format!("alterparam lo_a=0\nalterparam hi_a=1.8\n{tran}\nwrdata point_0007_w0.txt v(A) v(Y)\ndestroy all\n")));
+        assert!(text.contains(&format!("alterparam lo_a=1.8\nalterparam hi_a=0\n{tran}\nwrdata point_0007_w1.txt v(A) v(Y)\ndestroy all\n")));
+        assert_eq!(text.matches("egwave point 7").count(), 1, "one marker a point, whatever its transients");
+        assert!(text.find("point_0007_w0.txt").unwrap() < text.find("point_0007_w1.txt").unwrap());
         assert!(text.trim_end().ends_with(".end"));
         assert!(text.contains("echo \"egwave done\"\nquit\n.endc"));
     }

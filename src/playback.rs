@@ -213,8 +213,9 @@ pub fn against_record(model: &Figures, record: &WavePoints) -> Option<String> {
 // Sources
 // ---------------------------------------------------------------------------
 
-/// The deck's expressions for the start of each window: the start of the first ramp and of the second
-pub const WINDOW_STARTS: [&str; 2] = ["t0", "t0+full+hold"];
+/// The deck's expression for the start of every window, each in a transient of its own: the start of
+/// the input ramp
+pub const WINDOW_START: &str = "t0";
 
 /// A PWL list of a waveform's points in a window that starts at the deck's expression `start` and lasts
 /// `length`, each time counted from the input's threshold crossing, `crossing` after the window's start.
@@ -253,14 +254,21 @@ pub struct Check {
     pub measures: Vec<String>,
 }
 
+/// One transient of a transistor point, with the measures of its window's edges and the model checks
+/// that are measured in it
 #[derive(Clone, Debug, Serialize)]
-pub struct PlayPoint {
-    pub id: usize,
+pub struct PlayTransient {
     pub params: Vec<(String, String)>,
-    pub step: String,
     pub stop: String,
     pub measures: Vec<String>,
     pub checks: Vec<Check>,
+}
+
+#[derive(Clone, Debug, Serialize)]
+pub struct PlayPoint {
+    pub id: usize,
+    pub step: String,
+    pub transients: Vec<PlayTransient>,
 }
 
 #[derive(Clone, Debug, Serialize)]
@@ -298,13 +306,13 @@ pub struct ArcPlan {
     pub job: std::result::Result<(Job, Vec<EdgePlan>), String>,
 }
 
-/// Ids of a job's points: transistor points by place and state, and one model check a place
+/// Ids of a job's points: transistor points by place and state, and one model check a place and window
 fn point_id(place: usize, state: usize) -> usize {
     100 * place + state
 }
 
-fn check_id(place: usize) -> usize {
-    10_000 + place
+fn check_id(place: usize, window: usize) -> usize {
+    10_000 + 10 * place + window
 }
 
 /// The playback job of one arc with waveforms at the given places (`places` gives the three of its
@@ -343,7 +351,7 @@ pub fn plan_arc(settings: &Settings, config: &Config, header: &KitHeader, setup:
         let external = index - own;
         ensure!(external > 0.0, "{} {}: the {} point's load index {:e} F lies below the output's own {:e} F", model.name, arc.key(), place.name(), index, own);
 
-        // One hold and step for the place, so that every state shares the windows that the sources use
+        // One hold and step for the place, so that every state shares the window that the sources use
         let mut points: Vec<PointSpec> = states.iter().map(|&s| flow::point_between(model, a, s, kind, point_id(p, s), slew, index, external)).collect::<Result<_>>()?;
         let hold = points.iter().map(|q| q.hold).fold(0.0, f64::max);
         let step = points.iter().map(|q| q.step).fold(f64::INFINITY, f64::min);
@@ -351,11 +359,11 @@ pub fn plan_arc(settings: &Settings, config: &Config, header: &KitHeader, setup:
             q.hold = hold;
             q.step = step;
         }
-        let windows = flow::windows(header, &points[0]);
+        let span = flow::window(header, &points[0]);
         let (_, full) = flow::ramp(header, slew);
 
-        // Sources and their measures, one an edge that the sidecar holds
-        let mut check = Check { id: check_id(p), measures: Vec::new() };
+        // Sources, one an edge that the sidecar holds, and their measures, one check a window
+        let mut checks: BTreeMap<usize, Check> = BTreeMap::new();
         for set in sets {
             // the window and input edge of the set's edge, from a state that gives it
             let mut found = None;
@@ -368,15 +376,15 @@ pub fn plan_arc(settings: &Settings, config: &Config, header: &KitHeader, setup:
                 Err(e) => return Ok(Err(format!("{} {}: {:#}", place.name(), set.edge.name(), e))),
             };
             let crossing = ramp_crossing(0.0, full, input, header);
-            let (from, to) = windows[window];
-            let list = match pwl(&record, WINDOW_STARTS[window], crossing, to - from) {
+            let list = match pwl(&record, WINDOW_START, crossing, span.1 - span.0) {
                 Ok(list) => list,
                 Err(e) => return Ok(Err(format!("{} {}: {:#}", place.name(), set.edge.name(), e))),
             };
             let name = format!("m{}{}", p, &set.edge.name()[..1]);
             sources.push(Source { name: name.clone(), pwl: list, load: deck::number(external) });
             let model_name = format!("c{}{}", p, &set.edge.name()[..1]);
-            check.measures.extend(meas_lines(&model_name, &name, &related, windows[window], input, set.edge, header, vdd));
+            let check = checks.entry(window).or_insert_with(|| Check { id: check_id(p, window), measures: Vec::new() });
+            check.measures.extend(meas_lines(&model_name, &name, &related, span, input, set.edge, header, vdd));
             let mut transistor = Vec::new();
             for &s in states {
                 if edges_of(s)?.iter().any(|x| x.0 == set.edge) {
@@ -387,18 +395,24 @@ pub fn plan_arc(settings: &Settings, config: &Config, header: &KitHeader, setup:
             plans.push(EdgePlan { place, edge: set.edge, slew, index, record, model: model_name, transistor });
         }
 
-        // Transistor points, the model check after the first of the place
-        for (k, point) in points.iter().enumerate() {
+        // Transistor points, one transient a window. A model check is measured in the first transient of
+        // its window, whose related pin makes the input edge that its delay starts from.
+        for point in &points {
             let deck_point = flow::deck_points(corner, setup, header, std::slice::from_ref(point), light)?.remove(0);
-            let mut measures = Vec::new();
-            for (edge, window, input) in edges_of(point.state)? {
-                measures.extend(meas_lines(&format!("p{}_{}", point.id, edge.name()), &node, &related, windows[window], input, edge, header, vdd));
+            let mut transients = Vec::new();
+            for (window, run) in deck_point.transients.into_iter().enumerate() {
+                let mut measures = Vec::new();
+                for (edge, _, input) in edges_of(point.state)?.into_iter().filter(|e| e.1 == window) {
+                    measures.extend(meas_lines(&format!("p{}_{}", point.id, edge.name()), &node, &related, span, input, edge, header, vdd));
+                }
+                let checks = checks.remove(&window).into_iter().collect::<Vec<_>>();
+                check_ids.extend(checks.iter().map(|c| c.id));
+                transients.push(PlayTransient { params: run.params, stop: run.stop, measures, checks });
             }
-            let checks = if k == 0 { vec![check.clone()] } else { Vec::new() };
             transistor_ids.push(point.id);
-            plays.push(PlayPoint { id: point.id, params: deck_point.params, step: deck_point.step, stop: deck_point.stop, measures, checks });
+            plays.push(PlayPoint { id: point.id, step: deck_point.step, transients });
         }
-        check_ids.push(check.id);
+        ensure!(checks.is_empty(), "{} {}: no transistor point runs window {:?} of the {} place", model.name, arc.key(), checks.keys().collect::<Vec<_>>(), place.name());
     }
 
     let label = format!("playback_{}", arc.key());
@@ -908,20 +922,20 @@ mod tests {
 
     #[test]
     fn a_pwl_starts_on_the_window_start_and_stays_inside_its_window() {
-        let text = pwl(&ramp_points(), WINDOW_STARTS[1], 5.0 * PS, 100.0 * PS).unwrap();
+        let text = pwl(&ramp_points(), WINDOW_START, 5.0 * PS, 100.0 * PS).unwrap();
         let pairs: Vec<&str> = text.split(' ').collect();
         assert_eq!(pairs.len(), 2 * 15);
-        assert_eq!((pairs[0], pairs[1]), ("{t0+full+hold}", "1.800000000000e0"));
+        assert_eq!((pairs[0], pairs[1]), ("{t0}", "1.800000000000e0"));
         // the 2% point: 10.4 ps after the crossing, which lies 5 ps into the window
-        assert_eq!(pairs[2], "{t0+full+hold+1.540000000000e-11}");
-        assert!(pairs.windows(2).step_by(2).all(|p| p[0].starts_with("{t0+full+hold")));
+        assert_eq!(pairs[2], "{t0+1.540000000000e-11}");
+        assert!(pairs.windows(2).step_by(2).all(|p| p[0].starts_with("{t0")));
 
         // the last point 36 ps into the window: a window of 36 ps is too short
-        assert!(pwl(&ramp_points(), WINDOW_STARTS[0], 5.0 * PS, 36.0 * PS).is_err());
-        assert!(pwl(&ramp_points(), WINDOW_STARTS[0], 5.0 * PS, 36.1 * PS).is_ok());
+        assert!(pwl(&ramp_points(), WINDOW_START, 5.0 * PS, 36.0 * PS).is_err());
+        assert!(pwl(&ramp_points(), WINDOW_START, 5.0 * PS, 36.1 * PS).is_ok());
 
         // a start point that does not stand at the start of the window
-        let error = pwl(&ramp_points(), WINDOW_STARTS[0], 6.0 * PS, 100.0 * PS).unwrap_err().to_string();
+        let error = pwl(&ramp_points(), WINDOW_START, 6.0 * PS, 100.0 * PS).unwrap_err().to_string();
         assert!(error.contains("not at the start of the window"), "{error}");
     }
 

@@ -253,19 +253,20 @@ pub fn cell_waves(model: &CellModel, runs: &Path, header: &KitHeader, vdd: f64, 
         .map(|(&n, uses)| {
             let record = &model.points[n];
             let arc = &model.arcs[record.spec.arc];
-            let path = runs.join(&record.job).join(flow::point_file(record.spec.id));
-            let (wave, windows) = flow::read_point(&path, header, &record.spec).with_context(|| format!("waveform {}", path.display()))?;
-            let input = wave.column(&format!("v({})", arc.related_pin.to_ascii_lowercase()))?;
-            let output = wave.column(&format!("v({})", arc.output.to_ascii_lowercase()))?;
+            let dir = runs.join(&record.job);
             let edge_of = |k: usize| if k == 0 { Edge::Rise } else { Edge::Fall };
             let used: Vec<Edge> = uses.iter().map(|u| edge_of(u.1)).collect();
             let mut found = Vec::new();
 
-            // Only the edges that a table holds: the other edge of a point may belong to no table
-            // an enable point's side state drives the level of the edge whose table it stands in
+            // Only the edges that a table holds, each from the waveform file of its window: the other
+            // edge of a point may belong to no table. An enable point's side state drives the level of
+            // the edge whose table it stands in.
             let driven = used.first().map(|e| *e == Edge::Rise);
             for (out_edge, window, in_edge) in flow::recorded_edges(arc.timing_type, arc.sense, record.spec.kind, driven)?.into_iter().filter(|e| used.contains(&e.0)) {
-                let (from, to) = windows[window];
+                let path = dir.join(flow::point_file(record.spec.id, window));
+                let (wave, (from, to)) = flow::read_point(&dir, header, &record.spec, window).with_context(|| format!("waveform {}", path.display()))?;
+                let input = wave.column(&format!("v({})", arc.related_pin.to_ascii_lowercase()))?;
+                let output = wave.column(&format!("v({})", arc.output.to_ascii_lowercase()))?;
                 let reference = measure::crossing(&wave.time, input, threshold(header, in_edge) * vdd, in_edge, from)
                     .filter(|&t| t < to)
                     .with_context(|| format!("{}: the input makes no {in_edge} threshold crossing in its window", path.display()))?;
@@ -298,7 +299,7 @@ pub fn cell_waves(model: &CellModel, runs: &Path, header: &KitHeader, vdd: f64, 
             let mut out = Vec::new();
             for &(a, k, i, j) in uses {
                 let edge = edge_of(k);
-                let points = found.iter().find(|(e, _)| *e == edge).map(|(_, p)| p.clone()).with_context(|| format!("{}: no {edge} output edge", path.display()))?;
+                let points = found.iter().find(|(e, _)| *e == edge).map(|(_, p)| p.clone()).with_context(|| format!("{}: point {} has no {edge} output edge", dir.display(), record.spec.id))?;
                 out.push(((a, k, i, j), points));
             }
             Ok(out)

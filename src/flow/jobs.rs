@@ -34,7 +34,7 @@ pub(super) fn session_points(
         .iter()
         .map(|p| match &verdict[&p.id] {
             Err(reason) => Err(reason.clone()),
-            Ok(()) => measure_any(&session.dir.join(point_file(p.id)), header, corner.vdd, &setup.arcs[p.arc], p, grid).map_err(|e| format!("{:#}", e)),
+            Ok(()) => measure_any(&session.dir, header, corner.vdd, &setup.arcs[p.arc], p, grid).map_err(|e| format!("{:#}", e)),
         })
         .collect())
 }
@@ -66,7 +66,7 @@ pub(super) fn run_points(
                 for p in &points {
                     let measured = match &r.points[&p.id] {
                         Err(reason) => Err(reason.clone()),
-                        Ok(()) => measure_any(&job.dir.join(point_file(p.id)), header, corner.vdd, &setup.arcs[p.arc], p, grid).map_err(|e| format!("{:#}", e)),
+                        Ok(()) => measure_any(&job.dir, header, corner.vdd, &setup.arcs[p.arc], p, grid).map_err(|e| format!("{:#}", e)),
                     };
                     out[cell_index].insert(p.id, measured);
                 }
@@ -217,7 +217,7 @@ pub(super) fn sized_jobs(
             continue;
         }
         let devices = device_count(&setup.netlist).with_context(|| format!("netlist of {}", setup.cell.name))? as f64;
-        costs.push(cell_points.iter().map(|p| devices * stop_time(header, p) / p.step).collect());
+        costs.push(cell_points.iter().map(|p| devices * simulated_time(header, p) / p.step).collect());
     }
     let totals: Vec<f64> = costs.iter().map(|c| c.iter().sum()).collect();
     let counts = job_counts(&totals, settings.workers)?;

@@ -22,8 +22,8 @@ use std::time::Instant;
 
 pub use build::{layout_area, slowest_state};
 pub use jobs::{device_count, job_counts, split_by_cost, RunTimes};
-pub use point::{disables_high, measure_any, measure_point, ramp, read_point, recorded_edges, windows};
-pub use prepare::{deck_context, deck_points, hold_and_step, point_file, render_job};
+pub use point::{disables_high, measure_any, measure_point, point_file, ramp, read_point, recorded_edges, transients, window};
+pub use prepare::{deck_context, deck_points, hold_and_step, render_job};
 pub use refinement::{on_committed_index, point_between, refine_step, CellRefinement};
 pub use screening::{screened_states, screening_entries};
 use build::*;

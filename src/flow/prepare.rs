@@ -4,7 +4,7 @@
 
 use crate::arcs::{Arc, Sense, TimingType};
 use crate::config::{Config, Corner, Grid};
-use crate::deck::{self, ArcDeck, DeckPoint, Supply};
+use crate::deck::{self, ArcDeck, DeckPoint, Supply, Transient};
 use crate::grid::{self, SlewLine};
 use crate::index::{self, CellIndex, CornerIndex};
 use crate::kit::KitHeader;
@@ -16,10 +16,8 @@ use rayon::prelude::*;
 use std::collections::BTreeMap;
 use super::*;
 
-pub fn point_file(id: usize) -> String {
-    format!("point_{:04}.txt", id)
-}
-
+/// The deck points of a cell's points: one transient a window, each from the operating point with the
+/// related pin at the start level of its window
 pub fn deck_points(corner: &Corner, setup: &CellSetup, header: &KitHeader, points: &[PointSpec], light_load: f64) -> Result<Vec<DeckPoint>> {
     let vdd = corner.vdd;
     let level = |high: bool| if high { vdd } else { 0.0 };
@@ -27,54 +25,63 @@ pub fn deck_points(corner: &Corner, setup: &CellSetup, header: &KitHeader, point
     for point in points {
         let arc = &setup.arcs[point.arc];
         let state = &arc.states[point.state];
-        let mut params = vec![
-            ("full".to_string(), deck::number(full_swing(header, point.slew))),
-            ("hold".to_string(), deck::number(point.hold)),
-        ];
 
-        // The related pin's first edge: up for both edges of an arc, to the driver's off level for a
-        // disable, away from it for an enable, and held off while the output's charge is measured
-        let (first, second) = match point.kind {
-            PointKind::Edges => (false, true),
-            PointKind::Enable => (disabling_level(arc)?, !disabling_level(arc)?),
-            PointKind::Disable => (!disabling_level(arc)?, disabling_level(arc)?),
-            PointKind::Capacitance => (disabling_level(arc)?, disabling_level(arc)?),
+        // The related pin's (start, end) in each window: up then down for both edges of an arc, to the
+        // driver's off level for a disable, away from it for an enable, and held off while the holding
+        // source moves the output up and then down for its charge
+        let related: Vec<(bool, bool)> = match point.kind {
+            PointKind::Edges => vec![(false, true), (true, false)],
+            PointKind::Enable => vec![(disabling_level(arc)?, !disabling_level(arc)?)],
+            PointKind::Disable => vec![(!disabling_level(arc)?, disabling_level(arc)?)],
+            PointKind::Capacitance => vec![(disabling_level(arc)?, disabling_level(arc)?); 2],
         };
-        for pin in &setup.cell.inputs {
-            let (lo, hi) = if *pin == arc.related_pin {
-                (level(first), level(second))
-            } else {
-                let high = *state.levels.get(pin).with_context(|| format!("state lacks {}", pin))?;
-                (level(high), level(high))
-            };
-            params.push((format!("lo_{}", pin), deck::number(lo)));
-            params.push((format!("hi_{}", pin), deck::number(hi)));
-        }
-        for output in &setup.cell.outputs {
-            let own = output.name == arc.output;
-            let load = match point.kind {
-                _ if !own => light_load,
-                PointKind::Capacitance => 0.0,
-                _ => point.load,
-            };
-            params.push((format!("cl_{}", output.name), deck::number(load)));
-            if output.three_state.is_none() {
-                continue;
-            }
+        ensure!(related.len() == transients(point.kind), "a {:?} point runs {} transients, not {}", point.kind, transients(point.kind), related.len());
 
-            // Three-state pin: its level at the operating point, and the holding source
-            let (initial, resistance, hold_lo, hold_hi) = match point.kind {
-                _ if !own => bail!("{}: a point of output {} would leave three-state output {} unset", setup.cell.name, arc.output, output.name),
-                PointKind::Edges => (level(arc.sense == Sense::NegativeUnate), 1e12, 0.0, 0.0),
-                PointKind::Enable => (level(!state.driven.context("enable state without a driven level")?), 1e12, 0.0, 0.0),
-                PointKind::Disable => (0.5 * vdd, 1e-3, 0.5 * vdd, 0.5 * vdd),
-                PointKind::Capacitance => (0.0, 1e-3, 0.0, vdd),
-            };
-            params.push((format!("ic_{}", output.name), deck::number(initial)));
-            params.push((format!("rhold_{}", output.name), deck::number(resistance)));
-            params.push((format!("hlo_{}", output.name), deck::number(hold_lo)));
-            params.push((format!("hhi_{}", output.name), deck::number(hold_hi)));
+        let mut runs = Vec::new();
+        for (window, &(start, end)) in related.iter().enumerate() {
+            let mut params = vec![("full".to_string(), deck::number(full_swing(header, point.slew)))];
+            for pin in &setup.cell.inputs {
+                let (lo, hi) = if *pin == arc.related_pin {
+                    (level(start), level(end))
+                } else {
+                    let high = *state.levels.get(pin).with_context(|| format!("state lacks {}", pin))?;
+                    (level(high), level(high))
+                };
+                params.push((format!("lo_{}", pin), deck::number(lo)));
+                params.push((format!("hi_{}", pin), deck::number(hi)));
+            }
+            for output in &setup.cell.outputs {
+                let own = output.name == arc.output;
+                let load = match point.kind {
+                    _ if !own => light_load,
+                    PointKind::Capacitance => 0.0,
+                    _ => point.load,
+                };
+                params.push((format!("cl_{}", output.name), deck::number(load)));
+                if output.three_state.is_none() {
+                    continue;
+                }
+
+                // Three-state pin: its level at the operating point, which the related pin's start level
+                // sets for both edges of an arc, and the holding source
+                let (initial, resistance, hold_lo, hold_hi) = match point.kind {
+                    _ if !own => bail!("{}: a point of output {} would leave three-state output {} unset", setup.cell.name, arc.output, output.name),
+                    PointKind::Edges => (level(start != (arc.sense == Sense::NegativeUnate)), 1e12, 0.0, 0.0),
+                    PointKind::Enable => (level(!state.driven.context("enable state without a driven level")?), 1e12, 0.0, 0.0),
+                    PointKind::Disable => (0.5 * vdd, 1e-3, 0.5 * vdd, 0.5 * vdd),
+                    PointKind::Capacitance => {
+                        let rising = window == 0;
+                        (level(!rising), 1e-3, level(!rising), level(rising))
+                    }
+                };
+                params.push((format!("ic_{}", output.name), deck::number(initial)));
+                params.push((format!("rhold_{}", output.name), deck::number(resistance)));
+                params.push((format!("hlo_{}", output.name), deck::number(hold_lo)));
+                params.push((format!("hhi_{}", output.name), deck::number(hold_hi)));
+            }
+            runs.push(Transient { params, stop: deck::number(stop_time(header, point)), file: point_file(point.id, window) });
         }
+
         let mut vectors = vec![
             format!("v({})", arc.related_pin),
             format!("v({})", arc.output),
@@ -84,14 +91,7 @@ pub fn deck_points(corner: &Corner, setup: &CellSetup, header: &KitHeader, point
         if matches!(point.kind, PointKind::Disable | PointKind::Capacitance) {
             vectors.push(format!("i(vhold_{})", arc.output));
         }
-        deck_points.push(DeckPoint {
-            id: point.id,
-            params,
-            step: deck::number(point.step),
-            stop: deck::number(stop_time(header, point)),
-            file: point_file(point.id),
-            vectors,
-        });
+        deck_points.push(DeckPoint { id: point.id, step: deck::number(point.step), vectors, transients: runs });
     }
     Ok(deck_points)
 }
@@ -423,23 +423,79 @@ mod tests {
             point(PointKind::Capacitance, 3, disable, 0),
         ];
         let decks = deck_points(corner, &setup, &header, &points, 5e-16).unwrap();
-        let param = |k: usize, name: &str| -> f64 { decks[k].params.iter().find(|(n, _)| n == name).unwrap_or_else(|| panic!("no {}", name)).1.parse().unwrap() };
+        let param = |k: usize, w: usize, name: &str| -> f64 {
+            decks[k].transients[w].params.iter().find(|(n, _)| n == name).unwrap_or_else(|| panic!("no {} in window {}", name, w)).1.parse().unwrap()
+        };
+        let counts: Vec<usize> = decks.iter().map(|d| d.transients.len()).collect();
+        assert_eq!(counts, vec![2, 1, 1, 2], "both edges and the capacitance in two transients, enable and disable in one");
 
-        // A to Z with TE_B low: Z starts low with A and is not held
-        assert_eq!((param(0, "lo_A"), param(0, "hi_A"), param(0, "lo_TE_B"), param(0, "hi_TE_B")), (0.0, 1.8, 0.0, 0.0));
-        assert_eq!((param(0, "ic_Z"), param(0, "rhold_Z"), param(0, "cl_Z")), (0.0, 1e12, 2e-15));
+        // A to Z with TE_B low: Z starts low with A and is not held, then high with A in its own transient
+        assert_eq!((param(0, 0, "lo_A"), param(0, 0, "hi_A"), param(0, 0, "lo_TE_B"), param(0, 0, "hi_TE_B")), (0.0, 1.8, 0.0, 0.0));
+        assert_eq!((param(0, 0, "ic_Z"), param(0, 0, "rhold_Z"), param(0, 0, "cl_Z")), (0.0, 1e12, 2e-15));
+        assert_eq!((param(0, 1, "lo_A"), param(0, 1, "hi_A"), param(0, 1, "lo_TE_B"), param(0, 1, "hi_TE_B")), (1.8, 0.0, 0.0, 0.0));
+        assert_eq!((param(0, 1, "ic_Z"), param(0, 1, "rhold_Z"), param(0, 1, "cl_Z")), (1.8, 1e12, 2e-15));
 
         // enable: TE_B falls first, and Z starts at the rail opposite to A's
-        assert_eq!((param(1, "lo_TE_B"), param(1, "hi_TE_B"), param(1, "lo_A")), (1.8, 0.0, 1.8));
-        assert_eq!((param(1, "ic_Z"), param(1, "rhold_Z")), (0.0, 1e12));
+        assert_eq!((param(1, 0, "lo_TE_B"), param(1, 0, "hi_TE_B"), param(1, 0, "lo_A")), (1.8, 0.0, 1.8));
+        assert_eq!((param(1, 0, "ic_Z"), param(1, 0, "rhold_Z")), (0.0, 1e12));
 
         // disable: TE_B rises first, and Z is held at mid-supply through 1 mOhm
-        assert_eq!((param(2, "lo_TE_B"), param(2, "hi_TE_B")), (0.0, 1.8));
-        assert_eq!((param(2, "ic_Z"), param(2, "rhold_Z"), param(2, "hlo_Z"), param(2, "hhi_Z")), (0.9, 1e-3, 0.9, 0.9));
+        assert_eq!((param(2, 0, "lo_TE_B"), param(2, 0, "hi_TE_B")), (0.0, 1.8));
+        assert_eq!((param(2, 0, "ic_Z"), param(2, 0, "rhold_Z"), param(2, 0, "hlo_Z"), param(2, 0, "hhi_Z")), (0.9, 1e-3, 0.9, 0.9));
         assert!(decks[2].vectors.contains(&"i(vhold_Z)".to_string()));
 
-        // capacitance: TE_B held high, Z ramped by the source with no load
-        assert_eq!((param(3, "lo_TE_B"), param(3, "hi_TE_B")), (1.8, 1.8));
-        assert_eq!((param(3, "hlo_Z"), param(3, "hhi_Z"), param(3, "cl_Z"), param(3, "rhold_Z")), (0.0, 1.8, 0.0, 1e-3));
+        // capacitance: TE_B held high, Z ramped up by the source with no load, then down from the supply
+        for w in 0..2 {
+            assert_eq!((param(3, w, "lo_TE_B"), param(3, w, "hi_TE_B"), param(3, w, "cl_Z"), param(3, w, "rhold_Z")), (1.8, 1.8, 0.0, 1e-3));
+        }
+        assert_eq!((param(3, 0, "ic_Z"), param(3, 0, "hlo_Z"), param(3, 0, "hhi_Z")), (0.0, 0.0, 1.8));
+        assert_eq!((param(3, 1, "ic_Z"), param(3, 1, "hlo_Z"), param(3, 1, "hhi_Z")), (1.8, 1.8, 0.0));
+
+        // every transient writes its own file and stops at the end of its own window
+        let stop = T0 + full_swing(&header, 1e-10) + 1e-9;
+        for (k, deck) in decks.iter().enumerate() {
+            for (w, run) in deck.transients.iter().enumerate() {
+                assert_eq!(run.file, point_file(points[k].id, w));
+                assert!((run.stop.parse::<f64>().unwrap() - stop).abs() < 1e-21, "point {} window {} stops at {}", k, w, run.stop);
+            }
+        }
+    }
+
+    #[test]
+    fn both_edges_run_from_their_own_start_levels_and_files() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let config = Config::load(root).unwrap();
+        let corner = config.corner("tt_025C_1v80").unwrap();
+        let header = crate::kit::read_header(&root.join("tests/cases/kit/header.lib")).unwrap();
+        let cell = config.cells.cell("nand2_1").unwrap().clone();
+        let arcs = arcs::enumerate(&cell).unwrap();
+        let a = arcs.iter().position(|arc| arc.related_pin == "A").unwrap();
+        let ports = vec!["A".into(), "B".into(), "VGND".into(), "VNB".into(), "VPB".into(), "VPWR".into(), "Y".into()];
+        let setup = CellSetup { cell, arcs, netlist: String::new(), ports, dir: PathBuf::new() };
+        let point = PointSpec { kind: PointKind::Edges, id: 42, arc: a, state: 0, slew: 1e-10, load: 2e-15, hold: 5e-10, step: 1e-12, entry: None };
+        let decks = deck_points(corner, &setup, &header, std::slice::from_ref(&point), 5e-16).unwrap();
+        let runs = &decks[0].transients;
+        assert_eq!(runs.len(), 2);
+        let param = |w: usize, name: &str| runs[w].params.iter().find(|(n, _)| n == name).unwrap().1.parse::<f64>().unwrap();
+
+        // A starts low and rises, then starts high and falls; B holds its side-state level in both
+        assert_eq!((param(0, "lo_A"), param(0, "hi_A")), (0.0, 1.8));
+        assert_eq!((param(1, "lo_A"), param(1, "hi_A")), (1.8, 0.0));
+        assert_eq!((param(0, "lo_B"), param(0, "hi_B"), param(1, "lo_B"), param(1, "hi_B")), (1.8, 1.8, 1.8, 1.8));
+        let names = |w: usize| runs[w].params.iter().map(|(n, _)| n.clone()).collect::<Vec<_>>();
+        assert_eq!(names(0), names(1), "both transients set every parameter");
+
+        // Rendered, each transient has its own stop and writes its own file before the next one starts
+        let settings = Settings { root: root.to_path_buf(), pdk_root: PathBuf::from("pdk"), corner: corner.name.clone(), cells: Vec::new(), workers: 1, extraction: crate::extract::Extraction::C };
+        let text = arc_deck(&settings, corner, &config, &setup, "grid_000", decks, false).unwrap();
+        let stop = deck::number(T0 + full_swing(&header, 1e-10) + 5e-10);
+        let tran = format!("tran {} {} 0 {}", deck::number(1e-12), stop, deck::number(1e-12));
+        assert_eq!(text.matches(&tran).count(), 2, "{}", text);
+        let first = text.find("wrdata point_0042_w0.txt").unwrap();
+        let second = text.find("wrdata point_0042_w1.txt").unwrap();
+        let between = &text[first..second];
+        assert!(between.contains("alterparam lo_a=1.8") && between.contains("reset\n") && between.contains(&tran), "{}", between);
+        assert_eq!(text.matches("echo \"egwave point 42\"").count(), 1);
+        assert!(text.contains("vpin_A A 0 pwl(0 {lo_A} {t0} {lo_A} {t0+full} {hi_A})\n"), "the ramp makes one edge and holds");
     }
 }
