@@ -51,8 +51,7 @@ fn flow_point(netlist: String, folder: &str, point: &PointSpec) -> PointMeasure 
     if let Err(reason) = &result.points[&point.id] {
         panic!("point failed in {}: {}", job.dir.display(), reason);
     }
-    let wave = job.dir.join(flow::point_file(point.id));
-    flow::measure_point(&wave, &header, corner.vdd, &setup.arcs[0], point, config.grid.settle_tolerance)
+    flow::measure_point(&job.dir, &header, corner.vdd, &setup.arcs[0], point, config.grid.settle_tolerance)
         .unwrap_or_else(|e| panic!("{:#}", e))
 }
 
@@ -64,19 +63,34 @@ fn close(ours: f64, reference: f64) -> bool {
     (ours - reference).abs() <= (0.005 * reference.abs()).max(0.2e-12)
 }
 
-/// Runs meas.sp on the inverter at one point and returns ngspice's output
+// The measures of each input edge, each run from its own operating point as the flow runs it
+const INPUT_RISE: &str = "\
+.meas tran delay_fall trig v(A) val={0.5*vdd} rise=1 targ v(Y) val={0.5*vdd} fall=1
+.meas tran slew_fall  trig v(Y) val={0.8*vdd} fall=1 targ v(Y) val={0.2*vdd} fall=1";
+const INPUT_FALL: &str = "\
+.meas tran delay_rise trig v(A) val={0.5*vdd} fall=1 targ v(Y) val={0.5*vdd} rise=1
+.meas tran slew_rise  trig v(Y) val={0.2*vdd} rise=1 targ v(Y) val={0.8*vdd} rise=1";
+
+/// Runs meas.sp on the inverter at one point, once for each input edge, and returns ngspice's output
 fn meas_run(folder: &str, netlist_path: &Path, slew: f64, hold: f64, load: f64, step: f64) -> String {
-    let dir = fresh_folder(folder);
-    let deck = read(&case("meas.sp"))
-        .replace("{{ pdk_root }}", &pdk_root().to_string_lossy())
-        .replace("{{ netlist }}", &netlist_path.to_string_lossy())
-        .replace("{{ cell }}", CELL)
-        .replace("{{ slew }}", &format!("{:e}", slew))
-        .replace("{{ hold }}", &format!("{:e}", hold))
-        .replace("{{ load }}", &format!("{:e}", load))
-        .replace("{{ step }}", &format!("{:e}", step));
-    assert!(!deck.contains("{{"), "meas.sp holds a placeholder the test does not fill");
-    common::run_ngspice(&dir, "meas.sp", &deck)
+    let mut log = String::new();
+    for (edge, lo, hi, measures) in [("rise", "0", "{vdd}", INPUT_RISE), ("fall", "{vdd}", "0", INPUT_FALL)] {
+        let dir = fresh_folder(&format!("{}_{}", folder, edge));
+        let deck = read(&case("meas.sp"))
+            .replace("{{ pdk_root }}", &pdk_root().to_string_lossy())
+            .replace("{{ netlist }}", &netlist_path.to_string_lossy())
+            .replace("{{ cell }}", CELL)
+            .replace("{{ slew }}", &format!("{:e}", slew))
+            .replace("{{ hold }}", &format!("{:e}", hold))
+            .replace("{{ lo }}", lo)
+            .replace("{{ hi }}", hi)
+            .replace("{{ load }}", &format!("{:e}", load))
+            .replace("{{ step }}", &format!("{:e}", step))
+            .replace("{{ measures }}", measures);
+        assert!(!deck.contains("{{"), "meas.sp holds a placeholder the test does not fill");
+        log += &common::run_ngspice(&dir, "meas.sp", &deck);
+    }
+    log
 }
 
 #[test]

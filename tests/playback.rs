@@ -87,16 +87,16 @@ fn a_straight_ramp_plays_its_hand_calculated_delay_and_slew() {
     let config = Config::load(&root()).unwrap();
     let vdd = config.corner(CORNER).unwrap().vdd;
 
-    // The input ramp of ramp.sp is the one that circuit.sp gives every input pin, low at 0 V, high at vdd
+    // The input ramp of ramp.sp is the one that circuit.sp gives every input pin, from its start level
     let circuit = read(&root().join("decks/circuit.sp"));
     let ramp_deck = read(&root().join("tests/cases/playback/ramp.sp"));
     let template = circuit.lines().find(|l| l.starts_with("vpin_{{ pin }} ")).expect("circuit.sp has no input ramp");
-    let expected = template.replace("{{ pin }}", "a").replace("{lo_a}", "0").replace("{hi_a}", "{vdd}");
+    let expected = template.replace("{{ pin }}", "a").replace("{lo_a}", "{lo}").replace("{hi_a}", "{hi}");
     let ours = ramp_deck.lines().find(|l| l.starts_with("vpin_a ")).expect("ramp.sp has no input ramp");
     assert_eq!(ours, expected, "ramp.sp's input ramp is not circuit.sp's");
 
     // Points on a straight edge between the rails, in time from the input's threshold crossing: a fall
-    // after the input rises in the first window, a rise after it falls in the second
+    // after the input rises in one transient, a rise after it falls in another, each from its start level
     let straight = |edge: Edge, crossing: f64| {
         let (from, to) = if edge == Edge::Fall { (vdd, 0.0) } else { (0.0, vdd) };
         let on_ramp = |share: f64| Point { time: LEAD + share * FALL - crossing, voltage: from + share * (to - from) };
@@ -105,33 +105,28 @@ fn a_straight_ramp_plays_its_hand_calculated_delay_and_slew() {
         let (lowest, highest) = if edge == Edge::Fall { (settled, start) } else { (start, settled) };
         WavePoints { edge, start, fractions: FRACTIONS.iter().map(|&f| on_ramp(f)).collect(), lowest, highest, settled }
     };
-    let windows = [(T0, T0 + FULL + HOLD), (T0 + FULL + HOLD, T0 + 2.0 * (FULL + HOLD))];
-    let mut measures = Vec::new();
-    let mut pwls = Vec::new();
-    for (w, (input, output, node)) in [(Edge::Rise, Edge::Fall, "m"), (Edge::Fall, Edge::Rise, "n")].into_iter().enumerate() {
+    let window = (T0, T0 + FULL + HOLD);
+    let mut log = String::new();
+    for (input, output, (lo, hi)) in [(Edge::Rise, Edge::Fall, (0.0, vdd)), (Edge::Fall, Edge::Rise, (vdd, 0.0))] {
         let crossing = playback::ramp_crossing(0.0, FULL, input, &header);
         let points = straight(output, crossing);
-        pwls.push(playback::pwl(&points, playback::WINDOW_STARTS[w], crossing, windows[w].1 - windows[w].0).unwrap_or_else(|e| panic!("{:#}", e)));
-        measures.extend(playback::meas_lines(&format!("ramp_{}", output.name()), node, "a", windows[w], input, output, &header, vdd));
-    }
-
-    // Deck
-    let deck = ramp_deck
-        .replace("{{ vdd }}", &format!("{:e}", vdd))
-        .replace("{{ t0 }}", &format!("{:e}", T0))
-        .replace("{{ full }}", &format!("{:e}", FULL))
-        .replace("{{ hold }}", &format!("{:e}", HOLD))
-        .replace("{{ pwl_fall }}", &pwls[0])
-        .replace("{{ pwl_rise }}", &pwls[1])
-        .replace("{{ load }}", "1e-15")
-        .replace("{{ step }}", &format!("{:e}", STEP))
-        .replace("{{ stop }}", &format!("{:e}", T0 + 2.0 * (FULL + HOLD)))
-        .replace("{{ measures }}", &measures.join("\n"));
-    assert!(!deck.contains("{{"), "ramp.sp holds a placeholder the test does not fill");
-    let log = {
+        let pwl = playback::pwl(&points, playback::WINDOW_START, crossing, window.1 - window.0).unwrap_or_else(|e| panic!("{:#}", e));
+        let measures = playback::meas_lines(&format!("ramp_{}", output.name()), "m", "a", window, input, output, &header, vdd);
+        let deck = ramp_deck
+            .replace("{{ vdd }}", &format!("{:e}", vdd))
+            .replace("{{ t0 }}", &format!("{:e}", T0))
+            .replace("{{ full }}", &format!("{:e}", FULL))
+            .replace("{{ lo }}", &format!("{:e}", lo))
+            .replace("{{ hi }}", &format!("{:e}", hi))
+            .replace("{{ pwl }}", &pwl)
+            .replace("{{ load }}", "1e-15")
+            .replace("{{ step }}", &format!("{:e}", STEP))
+            .replace("{{ stop }}", &format!("{:e}", window.1))
+            .replace("{{ measures }}", &measures.join("\n"));
+        assert!(!deck.contains("{{"), "ramp.sp holds a placeholder the test does not fill");
         let _turn = ngspice_turn();
-        common::run_ngspice(&common::fresh_folder("playback", "straight_ramp"), "ramp.sp", &deck)
-    };
+        log += &common::run_ngspice(&common::fresh_folder("playback", &format!("straight_ramp_{}", output.name())), "ramp.sp", &deck);
+    }
     let values = playback::meas_values(&log).unwrap_or_else(|e| panic!("{:#}", e));
 
     // Hand calculation. The input crosses its threshold FULL x 50% = 50 ps after the start of its ramp.

@@ -48,9 +48,9 @@ fn cell_names(text: &str) -> Vec<String> {
         .collect()
 }
 
-/// Runs levels.sp on the point's own netlist and stimulus with the given .meas lines, and returns
-/// ngspice's output
-fn levels_run(job: &Path, spec: &PointSpec, vdd: f64, measures: &str) -> String {
+/// Runs levels.sp on the point's own netlist and the stimulus of one window, the input ramping from `lo`
+/// to `hi`, with the given .meas lines, and returns ngspice's output
+fn levels_run(job: &Path, spec: &PointSpec, vdd: f64, (lo, hi): (f64, f64), folder: &str, measures: &str) -> String {
     let deck = read(&root().join("tests/cases/sidecar/levels.sp"))
         .replace("{{ pdk_root }}", &pdk_root().to_string_lossy())
         .replace("{{ netlist }}", &job.join(spice::NETLIST_FILE).to_string_lossy())
@@ -58,11 +58,13 @@ fn levels_run(job: &Path, spec: &PointSpec, vdd: f64, measures: &str) -> String 
         .replace("{{ vdd }}", &format!("{:e}", vdd))
         .replace("{{ slew }}", &format!("{:e}", spec.slew))
         .replace("{{ hold }}", &format!("{:e}", spec.hold))
+        .replace("{{ lo }}", &format!("{:e}", lo))
+        .replace("{{ hi }}", &format!("{:e}", hi))
         .replace("{{ load }}", &format!("{:e}", spec.load))
         .replace("{{ step }}", &format!("{:e}", spec.step))
         .replace("{{ measures }}", measures);
     assert!(!deck.contains("{{"), "levels.sp holds a placeholder the test does not fill");
-    common::run_ngspice(&common::fresh_folder("sidecar", "clkinv_8_levels"), "levels.sp", &deck)
+    common::run_ngspice(&common::fresh_folder("sidecar", folder), "levels.sp", &deck)
 }
 
 /// Allowed difference of a crossing time: 0.1 ps or 0.1% of its time from the input's crossing
@@ -131,15 +133,15 @@ fn clkinv_8_points_match_its_waveform_and_ngspice_meas() {
     let (record, rise, fall) = first_grid_point(&header, vdd, band);
     let spec = &record.spec;
 
-    // Raw waveform: window 0 has the output falling, window 1 rising
+    // Raw waveforms: window 0 has the output falling, window 1 rising, each in a transient of its own
     let job = root().join("build/runs").join(CORNER).join("clkinv_8").join(&record.job);
-    let path = job.join(flow::point_file(spec.id));
-    let (wave, windows) = flow::read_point(&path, &header, spec).unwrap_or_else(|e| panic!("{:#}", e));
-    let output = wave.column("v(y)").unwrap();
-    let edges = [(Edge::Fall, Edge::Rise, &fall, windows[0]), (Edge::Rise, Edge::Fall, &rise, windows[1])];
+    let window = |w: usize| flow::read_point(&job, &header, spec, w).unwrap_or_else(|e| panic!("{:#}", e));
+    let edges = [(Edge::Fall, Edge::Rise, &fall, window(0)), (Edge::Rise, Edge::Fall, &rise, window(1))];
 
     // Start voltage, extremes and point order against the samples
-    for &(edge, _, points, (from, to)) in &edges {
+    for (edge, _, points, (wave, (from, to))) in &edges {
+        let (edge, points, from, to) = (*edge, *points, *from, *to);
+        let output = wave.column("v(y)").unwrap();
         let name = edge.name();
         assert_eq!(points.edge, edge, "the {name} set holds a {} edge", points.edge.name());
 
@@ -187,23 +189,22 @@ fn clkinv_8_points_match_its_waveform_and_ngspice_meas() {
         };
         pct / 100.0 * vdd
     };
-    let mut measures = String::new();
-    for &(edge, input, points, (from, _)) in &edges {
-        measures += &format!(".meas tran input_{} when v(a)={:e} {}=1\n", input.name(), threshold(input), input.name());
+    let mut log = String::new();
+    for (edge, input, points, _) in &edges {
+        let mut measures = format!(".meas tran input_{} when v(a)={:e} {}=1\n", input.name(), threshold(*input), input.name());
         for (f, p) in FRACTIONS.iter().zip(&points.fractions) {
             let name = format!("{}_{:02.0}", edge.name(), f * 100.0);
-            match edge {
-                Edge::Fall => measures += &format!(".meas tran {name} when v(y)={:e} fall=1\n", p.voltage),
-                Edge::Rise => measures += &format!(".meas tran {name} when v(y)={:e} rise=1 td={:e}\n", p.voltage, from),
-            }
+            measures += &format!(".meas tran {name} when v(y)={:e} {}=1\n", p.voltage, edge.name());
         }
+        let levels = if *input == Edge::Rise { (0.0, vdd) } else { (vdd, 0.0) };
+        log += &levels_run(&job, spec, vdd, levels, &format!("clkinv_8_levels_{}", edge.name()), &measures);
     }
-    let log = levels_run(&job, spec, vdd, &measures);
 
     // Comparison, absolute times
     println!("slew {:.2} ps, load {:.4} fF, step {:.4} ps", spec.slew * 1e12, spec.load * 1e15, spec.step * 1e12);
     println!("{:<10} {:>10} {:>12} {:>12} {:>10} {:>9}", "point", "level V", "ours ps", ".meas ps", "diff fs", "bound fs");
-    for &(edge, input, points, (from, _)) in &edges {
+    for (edge, input, points, (_, (from, _))) in &edges {
+        let (edge, input, points, from) = (*edge, *input, *points, *from);
         let name = format!("input_{}", input.name());
         let (ours, meas) = (from - points.start.time, meas_value(&log, &name));
         println!("{:<10} {:>10.6} {:>12.5} {:>12.5} {:>10.3} {:>9.1}", name, threshold(input), ours * 1e12, meas * 1e12, (ours - meas) * 1e15, bound(0.0) * 1e15);

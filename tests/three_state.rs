@@ -56,8 +56,7 @@ fn run(folder: &str, points: &[PointSpec]) -> Vec<Measure> {
             if let Err(reason) = &result.points[&p.id] {
                 panic!("point {} failed in {}: {}", p.id, job.dir.display(), reason);
             }
-            let wave = job.dir.join(flow::point_file(p.id));
-            flow::measure_any(&wave, &header, corner.vdd, &setup.arcs[p.arc], p, &config.grid).unwrap_or_else(|e| panic!("{:#}", e))
+            flow::measure_any(&job.dir, &header, corner.vdd, &setup.arcs[p.arc], p, &config.grid).unwrap_or_else(|e| panic!("{:#}", e))
         })
         .collect()
 }

@@ -58,11 +58,12 @@ fn point() -> PointSpec {
 // ---------------------------------------------------------------------------
 
 // ramp_full_swing takes its span from the rise slew thresholds only, so the
-// 100 ps table slew gives a 100 / 0.8 = 125 ps ramp on both input edges.
-// Input: 0 V to 10 ps, rises to 135 ps, holds to 635 ps, falls to 760 ps.
-// First window 10 to 635 ps, second window 635 to 1260 ps (the stop time).
-const INPUT: [(f64, f64); 4] = [(10.0, 0.0), (135.0, VDD), (635.0, VDD), (760.0, 0.0)];
-const STOP_PS: f64 = 1260.0;
+// 100 ps table slew gives a 125 ps ramp on both input edges. Each window is a
+// transient of its own: A starts at one rail, ramps from 10 ps to 135 ps and
+// holds to 635 ps, the stop time. Window 0 has A rising, window 1 falling.
+const RISING: [(f64, f64); 2] = [(10.0, 0.0), (135.0, VDD)];
+const FALLING: [(f64, f64); 2] = [(10.0, VDD), (135.0, 0.0)];
+const STOP_PS: f64 = 635.0;
 
 /// Straight lines between (ps, V) corners, flat before the first and after the last
 fn level(corners: &[(f64, f64)], t: f64) -> f64 {
@@ -78,20 +79,22 @@ fn level(corners: &[(f64, f64)], t: f64) -> f64 {
     v0 + (v1 - v0) * (t - t0) / (t1 - t0)
 }
 
-/// wrdata file of the arc's vectors, sampled every picosecond, with no current
-fn write_wave(name: &str, arc: &Arc, output: &[(f64, f64)]) -> PathBuf {
-    let pin = arc.related_pin.to_ascii_lowercase();
-    let mut text = format!("time v({}) v({}) i(vsup_vpwr) i(vpin_{})\n", pin, arc.output.to_ascii_lowercase(), pin);
-    for k in 0..=STOP_PS as usize {
-        let t = k as f64;
-        text.push_str(&format!("{:e} {:e} {:e} 0 0\n", t * PS, level(&INPUT, t), level(output, t)));
-    }
-
-    let dir = Path::new(env!("CARGO_TARGET_TMPDIR")).join("thresholds");
+/// wrdata files of the arc's vectors in both windows, sampled every picosecond, with no current, in a
+/// folder of the test's own
+fn write_waves(name: &str, arc: &Arc, outputs: [&[(f64, f64)]; 2]) -> PathBuf {
+    let dir = Path::new(env!("CARGO_TARGET_TMPDIR")).join("thresholds").join(name);
+    let _ = std::fs::remove_dir_all(&dir);
     std::fs::create_dir_all(&dir).unwrap();
-    let path = dir.join(name);
-    std::fs::write(&path, text).unwrap();
-    path
+    let pin = arc.related_pin.to_ascii_lowercase();
+    for (window, (input, output)) in [(&RISING, outputs[0]), (&FALLING, outputs[1])].into_iter().enumerate() {
+        let mut text = format!("time v({}) v({}) i(vsup_vpwr) i(vpin_{})\n", pin, arc.output.to_ascii_lowercase(), pin);
+        for k in 0..=STOP_PS as usize {
+            let t = k as f64;
+            text.push_str(&format!("{:e} {:e} {:e} 0 0\n", t * PS, level(input, t), level(output, t)));
+        }
+        std::fs::write(dir.join(flow::point_file(point().id, window)), text).unwrap();
+    }
+    dir
 }
 
 fn check(what: &str, measured: f64, expected: f64) {
@@ -141,9 +144,9 @@ fn thresholds_all_differ() {
 fn positive_unate_thresholds() {
     let arc = single_arc("X", "A", Sense::PositiveUnate);
 
-    // X rises from 200 to 400 ps and falls from 700 to 1000 ps
-    let path = write_wave("buffer.txt", &arc, &[(200.0, 0.0), (400.0, VDD), (700.0, VDD), (1000.0, 0.0)]);
-    let measured = flow::measure_point(&path, &header(), VDD, &arc, &point(), SETTLE_TOLERANCE)
+    // X rises from 200 to 400 ps in window 0 and falls from 75 to 375 ps in window 1
+    let dir = write_waves("buffer", &arc, [&[(200.0, 0.0), (400.0, VDD)], &[(75.0, VDD), (375.0, 0.0)]]);
+    let measured = flow::measure_point(&dir, &header(), VDD, &arc, &point(), SETTLE_TOLERANCE)
         .unwrap_or_else(|e| panic!("{:#}", e));
 
     // A rise at 40%: 10 + 0.40 * 125 = 60 ps
@@ -153,8 +156,8 @@ fn positive_unate_thresholds() {
     check("input rise delay", measured.input_rise.delay, 250.0 * PS);
     check("input rise slew", measured.input_rise.slew, 160.0 * PS);
 
-    // A fall at 60%: 635 + 0.40 * 125 = 685 ps
-    // X fall at 45%: 700 + 0.55 * 300 = 865 ps, delay 865 - 685 = 180 ps
+    // A fall at 60%: 10 + 0.40 * 125 = 60 ps
+    // X fall at 45%: 75 + 0.55 * 300 = 240 ps, delay 240 - 60 = 180 ps
     // X fall 75% to 25%: 0.50 * 300 = 150 ps
     assert_eq!(measured.input_fall.output_edge, "fall");
     check("input fall delay", measured.input_fall.delay, 180.0 * PS);
@@ -165,9 +168,9 @@ fn positive_unate_thresholds() {
 fn negative_unate_thresholds() {
     let arc = single_arc("Y", "!A", Sense::NegativeUnate);
 
-    // Y falls from 180 to 420 ps and rises from 720 to 900 ps
-    let path = write_wave("inverter.txt", &arc, &[(180.0, VDD), (420.0, 0.0), (720.0, 0.0), (900.0, VDD)]);
-    let measured = flow::measure_point(&path, &header(), VDD, &arc, &point(), SETTLE_TOLERANCE)
+    // Y falls from 180 to 420 ps in window 0 and rises from 95 to 275 ps in window 1
+    let dir = write_waves("inverter", &arc, [&[(180.0, VDD), (420.0, 0.0)], &[(95.0, 0.0), (275.0, VDD)]]);
+    let measured = flow::measure_point(&dir, &header(), VDD, &arc, &point(), SETTLE_TOLERANCE)
         .unwrap_or_else(|e| panic!("{:#}", e));
 
     // A rise at 40%: 10 + 0.40 * 125 = 60 ps
@@ -177,8 +180,8 @@ fn negative_unate_thresholds() {
     check("input rise delay", measured.input_rise.delay, 252.0 * PS);
     check("input rise slew", measured.input_rise.slew, 120.0 * PS);
 
-    // A fall at 60%: 635 + 0.40 * 125 = 685 ps
-    // Y rise at 55%: 720 + 0.55 * 180 = 819 ps, delay 819 - 685 = 134 ps
+    // A fall at 60%: 10 + 0.40 * 125 = 60 ps
+    // Y rise at 55%: 95 + 0.55 * 180 = 194 ps, delay 194 - 60 = 134 ps
     // Y rise 10% to 90%: 0.80 * 180 = 144 ps
     assert_eq!(measured.input_fall.output_edge, "rise");
     check("input fall delay", measured.input_fall.delay, 134.0 * PS);

@@ -3,16 +3,14 @@
 * ramp.sp  an input ramp and a played waveform into a capacitor
 * ---------------------------------------------------------------------------
 
-.param vdd={{ vdd }} t0={{ t0 }} full={{ full }} hold={{ hold }}
+.param vdd={{ vdd }} t0={{ t0 }} full={{ full }} lo={{ lo }} hi={{ hi }}
 
-* Input ramp, rise then fall
-vpin_a a 0 pwl(0 0 {t0} 0 {t0+full} {vdd} {t0+full+hold} {vdd} {t0+2*full+hold} 0)
+* Input ramp from its start level, one edge
+vpin_a a 0 pwl(0 {lo} {t0} {lo} {t0+full} {hi})
 
-* Played waveforms and their loads: a fall in the first window, a rise in the second
-vmodel_m m 0 pwl({{ pwl_fall }})
+* Played waveform and its load
+vmodel_m m 0 pwl({{ pwl }})
 cmodel_m m 0 {{ load }}
-vmodel_n n 0 pwl({{ pwl_rise }})
-cmodel_n n 0 {{ load }}
 
 .control
 tran {{ step }} {{ stop }} 0 {{ step }}
