@@ -1011,6 +1011,68 @@ mod tests {
     }
 
     #[test]
+    fn each_transient_carries_its_measures_and_the_checks_of_its_window() {
+        let circuit = ArcDeck {
+            cell: "sky130_fd_sc_hd__nand2_1".into(),
+            corner: "tt_025C_1v80".into(),
+            job: "playback_A-Y-negative_unate".into(),
+            models: "models.lib".into(),
+            section: "tt".into(),
+            netlist: "cell.spice".into(),
+            temp: 25.0,
+            vdd: VDD,
+            t0: deck::number(1e-11),
+            inputs: vec!["A".into(), "B".into()],
+            outputs: vec!["Y".into()],
+            three_state: Vec::new(),
+            supplies: vec![deck::Supply { pin: "VPWR".into(), level: "{vdd}".into() }],
+            ports: vec!["A".into(), "B".into(), "VGND".into(), "VNB".into(), "VPB".into(), "VPWR".into(), "Y".into()],
+            points: Vec::new(),
+            session: false,
+        };
+        let transient = |lo: &str, hi: &str, measure: &str, check: Option<(usize, &str)>| PlayTransient {
+            params: vec![("lo_A".into(), lo.into()), ("hi_A".into(), hi.into())],
+            stop: deck::number(5e-10),
+            measures: vec![measure.into()],
+            checks: check.map(|(id, line)| Check { id, measures: vec![line.into()] }).into_iter().collect(),
+        };
+        let plays = vec![PlayPoint {
+            id: 100,
+            step: deck::number(1e-12),
+            transients: vec![transient("0", "1.8", "meas tran p100_fall_delay", Some((10_010, "meas tran c1f_delay"))), transient("1.8", "0", "meas tran p100_rise_delay", Some((10_011, "meas tran c1r_delay")))],
+        }];
+        let sources = vec![Source { name: "m1f".into(), pwl: "{t0} 1.8 {t0+1e-10} 0".into(), load: deck::number(1e-15) }];
+        let context = PlaybackDeck { circuit, sources, plays };
+        let text = deck::render(&std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("decks"), "playback.sp", &context).unwrap();
+
+        // marker, levels, transient, its measures, then its window's check, in that order for each window
+        let order = [
+            "echo \"egwave point 100\"",
+            "alterparam lo_a=0",
+            "tran 1.000000000000e-12 5.000000000000e-10",
+            "meas tran p100_fall_delay",
+            "echo \"egwave point 10010\"",
+            "meas tran c1f_delay",
+            "destroy all",
+            "echo \"egwave point 100\"",
+            "alterparam lo_a=1.8",
+            "tran 1.000000000000e-12 5.000000000000e-10",
+            "meas tran p100_rise_delay",
+            "echo \"egwave point 10011\"",
+            "meas tran c1r_delay",
+            "destroy all",
+            "echo \"egwave done\"",
+        ];
+        let mut at = 0;
+        for line in order {
+            let found = text[at..].find(line).unwrap_or_else(|| panic!("{line:?} is missing after byte {at}:\n{text}"));
+            at += found + line.len();
+        }
+        assert_eq!(text.matches("tran 1.000000000000e-12").count(), 2);
+        assert!(text.contains("vmodel_m1f m1f 0 pwl({t0} 1.8 {t0+1e-10} 0)"));
+    }
+
+    #[test]
     fn a_pending_key_names_cell_corner_and_arc() {
         assert_eq!(pending_key("sky130_fd_sc_hd__ebufn_4", "tt_025C_1v80", "A-Z-positive_unate"), "arc:sky130_fd_sc_hd__ebufn_4/tt_025C_1v80/A-Z-positive_unate/playback");
     }
