@@ -3,7 +3,7 @@
 // ---------------------------------------------------------------------------
 
 use crate::spice::{self, SPINIT};
-use anyhow::{bail, Context, Result};
+use anyhow::{anyhow, bail, Context, Result};
 use std::collections::BTreeMap;
 use std::io::{BufRead, BufReader, Write};
 use std::path::{Path, PathBuf};
@@ -49,7 +49,7 @@ impl Session {
         let input = child.stdin.take().context("ngspice has no input pipe")?;
         let output = BufReader::new(child.stdout.take().context("ngspice has no output pipe")?);
         let mut session = Session { dir: dir.to_path_buf(), child, input, output, log, load_seconds: 0.0, point_seconds: 0.0 };
-        let text = session.read_to_done().with_context(|| format!("loading the deck in {}", dir.display()))?;
+        let text = read_to_done(&mut session.output, &mut session.log).with_context(|| format!("loading the deck in {}", dir.display()))?;
         if let Some(line) = text.lines().find(|line| spice::is_error_line(line)) {
             bail!("ngspice error while loading the deck in {}: {}", dir.display(), line.trim());
         }
@@ -57,35 +57,26 @@ impl Session {
         Ok(session)
     }
 
-    // Output up to the next done marker; the commands that ngspice echoes are dropped
-    fn read_to_done(&mut self) -> Result<String> {
-        let mut text = String::new();
-        let mut line = String::new();
-        loop {
-            line.clear();
-            if self.output.read_line(&mut line)? == 0 {
-                bail!("ngspice ended before printing {:?}", DONE);
-            }
-            self.log.write_all(line.as_bytes())?;
-            let trimmed = line.trim();
-            if is_prompt(trimmed) {
-                continue;
-            }
-            text.push_str(trimmed);
-            text.push('\n');
-            if trimmed == DONE {
-                return Ok(text);
-            }
-        }
-    }
-
     /// Runs a batch of point commands and returns each point's verdict from its part of the output
     pub fn run(&mut self, commands: &str, points: &[usize]) -> Result<BTreeMap<usize, std::result::Result<(), String>>> {
         let start = Instant::now();
-        writeln!(self.input, "{}", commands.trim_end())?;
-        writeln!(self.input, "echo \"{}\"", DONE)?;
-        self.input.flush()?;
-        let text = self.read_to_done().with_context(|| format!("session in {}", self.dir.display()))?;
+        let (input, output, log) = (&mut self.input, &mut self.output, &mut self.log);
+
+        // The batch is written from a thread of its own while its output is read. ngspice stops on a
+        // full output pipe that no one reads, and a batch larger than the input pipe then never ends.
+        let text = std::thread::scope(|scope| {
+            let writer = scope.spawn(move || -> std::io::Result<()> {
+                writeln!(input, "{}", commands.trim_end())?;
+                writeln!(input, "echo \"{}\"", DONE)?;
+                input.flush()
+            });
+            let text = read_to_done(output, log);
+            let written = writer.join().map_err(|_| anyhow!("the thread that writes ngspice's input panicked"))?;
+            let text = text?;
+            written.context("cannot write the batch to ngspice")?;
+            Ok::<String, anyhow::Error>(text)
+        })
+        .with_context(|| format!("session in {}", self.dir.display()))?;
         self.point_seconds += start.elapsed().as_secs_f64();
         spice::judge_log(&text, points).with_context(|| format!("session in {}", self.dir.display()))
     }
@@ -103,6 +94,28 @@ impl Session {
             bail!("ngspice exited with {} in {}", status, self.dir.display());
         }
         Ok(())
+    }
+}
+
+// Output up to the next done marker; the commands that ngspice echoes are dropped
+fn read_to_done(output: &mut BufReader<ChildStdout>, log: &mut std::fs::File) -> Result<String> {
+    let mut text = String::new();
+    let mut line = String::new();
+    loop {
+        line.clear();
+        if output.read_line(&mut line)? == 0 {
+            bail!("ngspice ended before printing {:?}", DONE);
+        }
+        log.write_all(line.as_bytes())?;
+        let trimmed = line.trim();
+        if is_prompt(trimmed) {
+            continue;
+        }
+        text.push_str(trimmed);
+        text.push('\n');
+        if trimmed == DONE {
+            return Ok(text);
+        }
     }
 }
 
@@ -154,6 +167,29 @@ mod tests {
         assert!(verdict[&3].is_err());
         session.finish().unwrap();
         assert!(dir.path().join("ngspice.log").exists());
+    }
+
+    #[test]
+    fn a_batch_larger_than_the_pipes_completes() {
+        let dir = tempfile::tempdir().unwrap();
+        let mut session = Session::start(dir.path(), DECK, "").unwrap();
+
+        // About 400 kB of commands and as much output, past the 64 kB that a pipe holds each way
+        let mut commands = String::from("echo \"egwave point 0\"\n");
+        for k in 0..4000 {
+            commands.push_str(&format!("echo \"line {k:05} {}\"\n", "x".repeat(80)));
+        }
+        commands.push_str("tran 10p 5n\nwrdata point_0000.txt v(out)\n");
+        let (sender, receiver) = std::sync::mpsc::channel();
+        std::thread::spawn(move || {
+            let verdict = session.run(&commands, &[0]).map(|v| v[&0].is_ok());
+            let _ = sender.send((verdict, session.finish().is_ok()));
+        });
+        let (verdict, finished) = receiver.recv_timeout(std::time::Duration::from_secs(120)).expect("the batch did not complete within 120 s");
+        assert!(verdict.unwrap(), "the point failed");
+        assert!(finished);
+        let log = std::fs::read_to_string(dir.path().join("ngspice.log")).unwrap();
+        assert!(log.contains("line 03999"));
     }
 
     #[test]
