@@ -159,13 +159,16 @@ fn clkinv_8_points_match_its_waveform_and_ngspice_meas() {
         let (low_sample, high_sample) = sample_range(&wave.time, output, from, to);
         for (what, ours, expected, sample) in [("lowest", points.lowest, lowest, low_sample), ("highest", points.highest, highest, high_sample)] {
             println!("{name} {what}: {:.9} V at {:.4} ps, window {:.9} V, samples {:.9} V", ours.voltage, ours.time * 1e12, expected.1, sample);
-            assert!((ours.voltage - expected.1).abs() <= 1e-9, "{name}: {what} {:.9} V, the window's {:.9} V", ours.voltage, expected.1);
             if ours == points.settled {
-                // creep after the settle time within CREEP of the final voltage is the final point
+                // creep after the settle time within CREEP of the final voltage is the final point, at
+                // the window's final voltage; the creep can pass below or above it by a few nV
+                let final_value = value_at(&wave.time, output, to);
+                assert!((ours.voltage - final_value).abs() <= 1e-9, "{name}: {what} taken as the final point at {:.9} V, the window's final voltage {:.9} V", ours.voltage, final_value);
                 let settled_at = points.settled.time + reference;
                 assert!(expected.0 > settled_at, "{name}: {what} stands at the settle time, but the window's is at {:e} s, before it", expected.0);
                 assert!((expected.1 - points.settled.voltage).abs() <= sidecar::CREEP, "{name}: {what} stands at the settle time, but the window's {:.6} V lies further than CREEP from the final voltage", expected.1);
             } else {
+                assert!((ours.voltage - expected.1).abs() <= 1e-9, "{name}: {what} {:.9} V, the window's {:.9} V", ours.voltage, expected.1);
                 assert!((ours.time + reference - expected.0).abs() <= 1e-15, "{name}: {what} at {:e} s, the window's at {:e} s", ours.time + reference, expected.0);
             }
         }
