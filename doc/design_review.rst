@@ -7,8 +7,9 @@ architecture, section 1, each with the test or run that covers it in
 egwave-datasheet. The state given is that of commit 853fb9e, which
 characterises all eight cells at tt_025C_1v80. Section 3 adds the cases
 found while the Verilog, SPEF and SDF writers were built, section 4
-those found while the waveform sidecar was built, and section 5 those
-found while its playback was built.
+those found while the waveform sidecar was built, section 5 those
+found while its playback was built, and section 6 those found when each
+output edge was given a transient of its own from the DC operating point.
 
 1. Findings of the design review
 ================================
@@ -108,7 +109,9 @@ named where the covering test arrives with a later part.
      - Full tables for 98 to 110 side states at a fixed 1 ps step came to
        about 141 CPU minutes, against a CI limit of 60 minutes on two cores.
      - high
-     - Built in part. Both output edges come from one transient. Each
+     - Built in part. Each output edge has a transient of its own from
+       the DC operating point (case D1), and each transient stops at the
+       end of its window. Each
        point's maximum step and stop time are set from probe runs at the
        first and the last slew. A cell's max_capacitance search runs in one
        ngspice session, which loads the models once, and the cells search
@@ -331,7 +334,7 @@ Table 5 gives them.
        because two breakpoints differ by rounding alone.
      - high
      - Fixed. A source's times are written as the deck's own expressions
-       for the start of the window plus an offset (``{t0+full+hold+...}``),
+       for the start of the window plus an offset (``{t0+...}``),
        so its start point is the input's breakpoint itself.
      - Unit test ``a_pwl_starts_on_the_window_start_and_stays_inside_its_window``
        and every playback run
@@ -368,3 +371,56 @@ Table 5 gives them.
        decks hold no ``meas`` line.
      - Unit tests ``a_measure_that_failed_is_left_to_its_reader`` and
        ``evaluation_takes_the_slowest_state_and_fails_an_arc_on_its_model_side``
+
+6. Findings of the DC start
+===========================
+
+Giving each output edge a transient of its own (commits 4b28d15 to
+28b8fe6) fixed one case of the second review of the architecture and
+raised two more. Table 6 gives them.
+
+.. list-table:: Table 6. Cases of the DC start
+   :header-rows: 1
+   :widths: 5 27 8 35 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - D1
+     - a221oi_2 A2 to Y rising at 172.4 ps and 0.60 fF, the related pin
+       falling in the second window of one transient. The pull-up's
+       internal nodes start where the first edge left them, and the table
+       gave 254.4 ps against 274.0 ps from a DC start (+7.7%), past the
+       5% bound (random draw RD-20261221).
+     - high
+     - Fixed. Every window of every point is a transient of its own,
+       started from the DC operating point with the related pin at its
+       start level, and writes its own waveform file. A three-state
+       output's operating level and holding source follow the start
+       level. The input ramps make one edge, so no deck names a hold.
+     - Integration test ``tests/dc_start.rs`` on the case
+       ``tests/cases/dc_start/a221oi_2_a2_rise.toml``; unit tests
+       ``both_edges_run_from_their_own_start_levels_and_files``,
+       ``three_state_points_set_the_pin_and_the_holding_source`` and
+       ``a_missing_garbled_or_truncated_second_window_fails_the_point``
+   * - D2
+     - The max_capacitance search and screening of a221oi_2 in one ngspice
+       session. With two transients a point, a screening batch outgrew
+       the pipes: ngspice waited on its full output pipe while the flow
+       was still writing the batch to its input, and both waited for good.
+     - high
+     - Fixed. A session writes each batch from a thread of its own while
+       it reads the output.
+     - Unit test ``a_batch_larger_than_the_pipes_completes``, which stops
+       after 120 s on the old session
+   * - D3
+     - A playback point that marks each of its transients with its
+       ``egwave point N`` line. The log reader set a point's verdict to a
+       pass at each marker, so an ngspice error in the first transient
+       was cleared by the marker of the second.
+     - medium
+     - Fixed. A marker adds a point once, and an error under any of its
+       transients stays.
+     - Unit test ``an_error_stands_when_its_point_marks_a_later_transient``

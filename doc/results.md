@@ -56,6 +56,10 @@ Table 1 gives the runs.
 | U8 | 55f9be3 | `cargo test --release --test playback -- --nocapture` on the products of run S1 |
 | CI20 | b00b32d | `.ci/run` in a fresh clone under `taskset -c 0,1` with `EGWAVE_JOBS=2` and an empty HOME, CI's sample, with the playback and its fault; builds and tests of the later commits used the other six cores during it |
 | CI19 | 520a920 | `.ci/run` in a fresh clone under `taskset -c 0,1` with `EGWAVE_JOBS=2` and an empty HOME, CI's sample; another command used the other six cores for about 5 minutes of it |
+| DC4 | 32644fc | `egwave extract --jobs 3`, then `egwave characterise --jobs 3` of a221oi_2, nand3_1, ebufn_4 and clkinv_8, every grid job run afresh, on 2026-12-21 while another characterisation with three workers shared the machine |
+| DC7 | 32644fc | `egwave characterise --jobs 3` of CI's sample and a221oi_2 after run DC4, reusing its unchanged jobs, then `egwave designs --sample addsel4 path_sample` and `egwave playback --jobs 3` |
+| DA | 32644fc | a221oi_2's job grid_002 of run DC4 (474 points) rerun by `ngspice -b` as rendered and with its `destroy all` lines taken out, the two side by side |
+| UD | 28b8fe6 | `cargo test --release -- --test-threads=3` on the products of run DC7, and `cargo test --release --test dc_start -- --nocapture` |
 
 ## 1. Extraction
 
@@ -440,3 +444,37 @@ Run U8 compares the playback with a hand calculation and with the flow:
 ### 10.4 Faults
 
 The `[[fault]]` entry `ebufn_4_reversed_rise_points` writes the voltage points of ebufn_4's rising A to Z waveforms in reverse order, with their times as they were. Its build writes the views again from `build/` with no new characterisation, and `egwave write` names the arc as one that does not read back. `egwave playback sky130_fd_sc_hd__ebufn_4` then fails it ("the first point (1.799981 V) is not the start voltage 0.000000 V") and exits 1, because `signoff/pending` does not name it. The reader catches the reversal before any deck is played, since the first point is then not the start voltage; the playback's bounds are tested by the integration test of section 10.3. In run CI20, signoff's faults check passed all three entries: "the command exited with 1 and printed 'playback fails sky130_fd_sc_hd__ebufn_4 A-Z-positive_unate'", and the clean copy passed the same command.
+
+## 11. Each edge from its own DC start
+
+Every output edge of a point comes from a transient of its own, started at the DC operating point with the related pin at its start level (architecture, section 3.4). A point of both edges runs two transients in the same ngspice process, and each stops at the end of its window. Before this change the second edge was measured after the first in one transient.
+
+### 11.1 The random draw's point
+
+The case `tests/cases/dc_start/a221oi_2_a2_rise.toml` is a221oi_2's A2 to Y rising edge at 172.4 ps and 0.60 fF, the point of random draw RD-20261221. Table 19 gives it at its three side states, from a DC start through the flow's own deck, and in one transient whose related pin rises and then falls, as the flow ran it before (run UD).
+
+| Side state | From DC, delay (ps) | From DC, slew (ps) | One transient, delay (ps) | One transient, slew (ps) |
+|---|---|---|---|---|
+| A1=1, B1=0, B2=0, C1=0 | 225.26 | 95.60 | 208.19 | 96.41 |
+| A1=1, B1=0, B2=1, C1=0 | 239.31 | 113.50 | 220.60 | 114.04 |
+| A1=1, B1=1, B2=0, C1=0 | 273.97 | 137.63 | 255.22 | 137.83 |
+
+The single transient puts the delay 6.8% to 7.8% below the DC start in every state, while the slews agree within 0.9%. The table of run DC4 gives 273.47 ps of delay and 137.70 ps of slew at this point. The slowest state from DC gives 273.97 ps and the largest slew is 137.63 ps, so the table lies 0.2% low in delay and 0.1% high in slew, within 5% or 2 ps. The table before the change gave 254.4 ps (design review, case T6), close to the single transient's 255.22 ps. The case needs no row in `signoff/pending`.
+
+### 11.2 Other results
+
+Run DC7 ran a221oi_2 in two jobs instead of the three of run DC4, beside other cells. Every measure of a221oi_2, nand3_1, ebufn_4 and clkinv_8 in its results equals run DC4's, so a transient does not depend on the points run before it in its process. The playback of run DC7 passed all 15 arcs of its seven cells. The worst delay error is 1.61% (a221oi_2 B1 to Y falling, inner) and the worst voltage error 2.59 mV (nand2_1 B to Y rising, first), as in section 10.1. Run UD passed 277 tests.
+
+### 11.3 Memory and time
+
+A job holds twice as many transients as before. ngspice keeps the vectors of each transient as a plot until they are destroyed, so every transient ends with `destroy all` after its `wrdata`. Table 20 gives run DA.
+
+| Deck | Wall time | Largest resident memory |
+|---|---|---|
+| as rendered, with `destroy all` | 3 min 0 s | 82 MB |
+| without `destroy all` | 5 min 51 s | 630 MB |
+
+All 948 waveform files of the two runs are byte-identical, and identical to those of run DC4.
+
+Run DC4 took 443 s of wall time on three workers. The sessions (max_capacitance search and screening of the four cells) took 162.6 s, and a221oi_2's three grid jobs 152.6 s to 187.2 s for 474 to 749 points. Its 10 ngspice processes took 814.3 s, 6% of it in model loads, and its wall time was 1.71 times its floor. Another characterisation shared the machine during the run, so these times cannot be compared with those of sections 2 and 6.4.
+
