@@ -377,7 +377,7 @@ Table 5 gives them.
 
 Giving each output edge a transient of its own (commits 4b28d15 to
 28b8fe6) fixed one case of the second review of the architecture and
-raised two more. Table 6 gives them.
+raised three more. Table 6 gives them.
 
 .. list-table:: Table 6. Cases of the DC start
    :header-rows: 1
@@ -424,3 +424,21 @@ raised two more. Table 6 gives them.
      - Fixed. A marker adds a point once, and an error under any of its
        transients stays.
      - Unit test ``an_error_stands_when_its_point_marks_a_later_transient``
+   * - D4
+     - ebufn_4's Z with the driver off, its falling charge now taken from a
+       DC start with Z at the supply. The pull-down stack's inner node
+       (a_393_47#, behind the NMOS devices that A low turns on) sits at
+       1.41 V at DC but at 1.13 V after a rise and a 0.97 ns hold, so the
+       fall gives 8.83 fF against 8.21 fF before, and the rise 8.21 fF as
+       before (run DC4, and a deck of the old single transient). The mean that the index adds grows from
+       8.22 fF to 8.52 fF, so the committed index, built on 8.22 fF, asks
+       the deck for 0.20 fF at its first point, below the first grid load
+       of 0.5 fF that the architecture gives (section 3.5).
+     - medium
+     - Open. The index keeps every external load above zero, which the
+       flow checks, and the tables at the index less Z's capacitance stay
+       within 5% or 2 ps of ngspice (``tables_at_index_less_pin_capacitance_match_ngspice``).
+       ebufn_4's index is to be built again by ``egwave refine`` on the new
+       capacitance.
+     - None yet
+

@@ -465,6 +465,8 @@ The single transient puts the delay 6.8% to 7.8% below the DC start in every sta
 
 Run DC7 ran a221oi_2 in two jobs instead of the three of run DC4, beside other cells. Every measure of a221oi_2, nand3_1, ebufn_4 and clkinv_8 in its results equals run DC4's, so a transient does not depend on the points run before it in its process. The playback of run DC7 passed all 15 arcs of its seven cells. The worst delay error is 1.61% (a221oi_2 B1 to Y falling, inner) and the worst voltage error 2.59 mV (nand2_1 B to Y rising, first), as in section 10.1. Run UD passed 277 tests.
 
+ebufn_4's Z capacitance with the driver off changes on its falling edge. The rise gives 8.214 fF, as before, and the fall 8.829 fF against 8.214 fF from the old single transient (a deck of run DC4's capacitance point with the old holding source). At DC with Z at the supply, the inner node of the pull-down stack (a_393_47#, which the NMOS devices that A low turns on join to Z) stands at 1.41 V, while after a rise and a 0.97 ns hold it stands at 1.13 V, so the fall discharges it further through Z. The index adds the mean, 8.521 fF against 8.216 fF, so the committed index now asks the deck for 0.195 fF at its first point (design review, case D4).
+
 ### 11.3 Memory and time
 
 A job holds twice as many transients as before. ngspice keeps the vectors of each transient as a plot until they are destroyed, so every transient ends with `destroy all` after its `wrdata`. Table 20 gives run DA.
