@@ -299,6 +299,20 @@ mod tests {
     }
 
     #[test]
+    fn every_window_is_one_transient_to_the_end_of_its_hold() {
+        let header = header();
+        let end = STOP_PS as f64 * PS;
+        for (kind, count) in [(PointKind::Edges, 2), (PointKind::Capacitance, 2), (PointKind::Enable, 1), (PointKind::Disable, 1)] {
+            let spec = point(kind);
+            assert_eq!(transients(kind), count, "{:?}", kind);
+            let (from, to) = window(&header, &spec);
+            assert!(from == T0 && (to - end).abs() < 1e-21, "{:?}: window {:e} s to {:e} s", kind, from, to);
+            assert!((simulated_time(&header, &spec) - count as f64 * end).abs() < 1e-21, "{:?}", kind);
+        }
+        assert_eq!(point_file(3, 1), "point_0003_w1.txt");
+    }
+
+    #[test]
     fn each_edge_is_measured_in_the_file_of_its_window() {
         let dir = tempfile::tempdir().unwrap();
         inverter_windows(dir.path());
