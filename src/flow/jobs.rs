@@ -34,7 +34,7 @@ pub(super) fn session_points(
         .iter()
         .map(|p| match &verdict[&p.id] {
             Err(reason) => Err(reason.clone()),
-            Ok(()) => measure_any(&session.dir.join(point_file(p.id)), header, corner.vdd, &setup.arcs[p.arc], p, grid).map_err(|e| format!("{:#}", e)),
+            Ok(()) => measure_any(&session.dir, header, corner.vdd, &setup.arcs[p.arc], p, grid).map_err(|e| format!("{:#}", e)),
         })
         .collect())
 }
@@ -73,7 +73,7 @@ pub(super) fn run_points(
                 for p in &points {
                     let measured = match &r.points[&p.id] {
                         Err(reason) => Err(reason.clone()),
-                        Ok(()) => measure_any(&job.dir.join(point_file(p.id)), header, corner.vdd, &setup.arcs[p.arc], p, grid).map_err(|e| format!("{:#}", e)),
+                        Ok(()) => measure_any(&job.dir, header, corner.vdd, &setup.arcs[p.arc], p, grid).map_err(|e| format!("{:#}", e)),
                     };
                     out[cell_index].insert(p.id, measured);
                 }
@@ -145,7 +145,7 @@ pub fn largest_first(costs: &[f64]) -> Result<Vec<usize>> {
 
 // Estimated cost of a point: devices times time steps
 fn point_cost(devices: f64, header: &KitHeader, point: &PointSpec) -> f64 {
-    devices * stop_time(header, point) / point.step
+    devices * simulated_time(header, point) / point.step
 }
 
 /// One cell's share of a run: its points in pool jobs, their ngspice time and their transients
@@ -284,7 +284,7 @@ pub(super) fn cell_times(setups: &[CellSetup], header: &KitHeader, prepared: &[O
             with_loads: total.map(|t| t / points.len() as f64),
             stop: mean(&|p| stop_time(header, p)),
             step: mean(&|p| p.step),
-            steps: mean(&|p| stop_time(header, p) / p.step),
+            steps: mean(&|p| simulated_time(header, p) / p.step),
             devices: device_count(&setup.netlist).unwrap_or(0),
         });
     }
