@@ -8,8 +8,9 @@ egwave-datasheet. The state given is that of commit 853fb9e, which
 characterises all eight cells at tt_025C_1v80. Section 3 adds the cases
 found while the Verilog, SPEF and SDF writers were built, section 4
 those found while the waveform sidecar was built, section 5 those
-found while its playback was built, and section 6 those found when each
-output edge was given a transient of its own from the DC operating point.
+found while its playback was built, section 6 those found when each
+output edge was given a transient of its own from the DC operating point,
+and section 7 the cases T1 to T6 of the review of the landed library.
 
 1. Findings of the design review
 ================================
@@ -440,5 +441,87 @@ raised three more. Table 6 gives them.
        within 5% or 2 ps of ngspice (``tables_at_index_less_pin_capacitance_match_ngspice``).
        ebufn_4's index is to be built again by ``egwave refine`` on the new
        capacitance.
-     - None yet
+     - Integration test ``the_first_external_load_is_the_first_grid_load``
+       (``tests/three_state.rs``), a listed miss under
+       ``miss:three_state/ebufn_4_first_external_load`` in
+       ``signoff/pending`` (0.195 fF in run P11)
 
+
+7. Review of the landed library
+===============================
+
+The architecture's design review, section 4, read the landed library as a
+library engineer would and raised six cases about the screening of side
+states, the measurement, the job sizes and the receiver capacitance and
+datasheets to come. Table 7 gives each with what covers it.
+
+.. list-table:: Table 7. Cases T1 to T6
+   :header-rows: 1
+   :widths: 5 27 8 35 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - T1
+     - fa_2 keeps 1,881 of its 1,980 grid points after the cover, at 1.1 to
+       1.2 s a point on two cores, so a CI run of all eight cells would
+       take 47 to 58 minutes.
+     - high
+     - Fixed. CI's sample is explicit: clkinv_8, nand3_1, nand2_1, buf_1,
+       mux2i_1, ebufn_4 and, after the cover, a221oi_2. fa_2 stays out
+       until its cost a point falls below 0.3 s, and the README gives its
+       measured cost a point and what drives it.
+     - ``ci_sample`` of ``config/cells.toml`` and the cells of
+       ``signoff/egwave_ci.toml``; the timed ``.ci/run`` and the per-cell
+       lines of ``build/reports/run_time.txt`` (measured results,
+       section 12)
+   * - T2
+     - The datasheets' accuracy section reads signoff's report of the same
+       run, which does not exist when the writers run.
+     - high
+     - Not built, because the datasheets are not built. They are to be
+       written after sign-off from the reports of the same run.
+     - ``part:datasheets``
+   * - T3
+     - Two kept states whose slews differ by 6% and whose delays cross
+       between two loads. Taking the slew of the slowest-delay state puts
+       a 3% step into the slew table that no added index point removes.
+     - medium
+     - Fixed. A table entry's delay is the slowest state's and its slew
+       the largest of any state (``flow::table_entry``), in the model build
+       and in refinement's grid and midpoint figures. The sidecar keeps
+       the waveform of the slowest-delay state, and its playback compares
+       it with that state's own transistor run.
+     - Unit tests ``crossing_delays_leave_no_step_in_the_slew_table`` and
+       ``the_slew_is_the_largest_of_any_state``
+   * - T4
+     - A third state 0.3% below the kept two at the five screening points
+       and 3% above them at light load and middle slews is dropped, and
+       the table is 3% fast there.
+     - medium
+     - Fixed. After the kept states' grids, every dropped state runs the
+       centres of the table's four quadrants and the midpoints of its four
+       edges, and one that beats the kept states there by more than the
+       cover's limits joins them and runs the full grid.
+     - Unit test ``a_state_slowest_at_an_interior_point_joins_in_the_confirmation``;
+       the comparison of the cover's tables with every state's on the full
+       grid for a221oi_2, fa_2 and mux2i_1 (measured results, section 12)
+   * - T5
+     - ebufn_4's TE_B rises only in the disable arc, whose output is held at
+       mid-supply, so its rising receiver capacitance has no run to come
+       from.
+     - medium
+     - Not built, because receiver capacitance is not measured yet. Its
+       rising value is to come from a disable edge of its own with Z held
+       only by its load (architecture, section 3.4).
+     - ``part:receiver_capacitance``
+   * - T6
+     - a221oi_2 A2 to Y rising at 172.4 ps and 0.60 fF, measured after the
+       first edge in the same transient: 254.4 ps in the table against
+       274.0 ps from a DC start (+7.7%).
+     - high
+     - Fixed, as case D1 of section 6.
+     - Integration test ``tests/dc_start.rs``; signoff's arcs check on
+       a221oi_2, mux2i_1 and fa_2 (measured results, section 12)

@@ -272,27 +272,12 @@ fn check_case(name: &str) {
         misses.push(format!("slew {:+.1}%", slew_error));
     }
     let pending = report::parse_pending(&read(&root().join("signoff/pending"))).unwrap_or_else(|e| panic!("{:#}", e));
-    match pending_verdict(name, &misses, &pending) {
+    match common::pending_verdict(name, &misses, &pending) {
         Ok(text) => println!("{text}"),
         Err(reason) => panic!("{reason}"),
     }
 }
 
-/// A case within its bound passes while signoff/pending has no row for it. One that misses passes
-/// only while its row `miss:NAME` stands and gives every measured error.
-fn pending_verdict(name: &str, misses: &[String], pending: &[report::PendingRow]) -> Result<String, String> {
-    let key = format!("miss:{name}");
-    let row = pending.iter().find(|r| r.key == key);
-    match (misses.is_empty(), row) {
-        (true, None) => Ok(format!("{name}: within 5% or 2 ps")),
-        (true, Some(_)) => Err(format!("{name} is within its bound, but signoff/pending still lists {key}; remove the row")),
-        (false, Some(row)) => match misses.iter().find(|miss| !row.reason.contains(miss.as_str())) {
-            Some(miss) => Err(format!("signoff/pending lists {key}, but its reason does not give the measured {miss}: {}", row.reason)),
-            None => Ok(format!("{name} misses ({}), as signoff/pending lists", misses.join(", "))),
-        },
-        (false, None) => Err(format!("{name} misses its bound ({}) and signoff/pending has no row {key}", misses.join(", "))),
-    }
-}
 
 // ---------------------------------------------------------------------------
 // Tests
@@ -326,11 +311,11 @@ fn a_miss_needs_its_pending_row_and_a_pass_needs_none() {
     let listed = rows("miss:dc_start/a221oi_2_a2_rise    delay +7.7% and slew +1.2% from a DC start\n");
     let other = rows("miss:dc_start/nand3_1_a_fall    delay +7.7%\nmiss:*    own test cases that fail\n");
     let misses = vec!["delay +7.7%".to_string()];
-    assert!(pending_verdict(name, &[], &[]).is_ok());
-    assert!(pending_verdict(name, &[], &listed).is_err(), "a stale row fails");
-    assert!(pending_verdict(name, &misses, &listed).is_ok());
-    assert!(pending_verdict(name, &misses, &[]).is_err());
-    assert!(pending_verdict(name, &misses, &other).is_err(), "another case's row or the glob does not list it");
-    assert!(pending_verdict(name, &["delay +7.9%".to_string()], &listed).is_err(), "a row that gives another error");
-    assert!(pending_verdict(name, &["delay +7.7%".to_string(), "slew -6.0%".to_string()], &listed).is_err(), "a row that leaves a miss out");
+    assert!(common::pending_verdict(name, &[], &[]).is_ok());
+    assert!(common::pending_verdict(name, &[], &listed).is_err(), "a stale row fails");
+    assert!(common::pending_verdict(name, &misses, &listed).is_ok());
+    assert!(common::pending_verdict(name, &misses, &[]).is_err());
+    assert!(common::pending_verdict(name, &misses, &other).is_err(), "another case's row or the glob does not list it");
+    assert!(common::pending_verdict(name, &["delay +7.9%".to_string()], &listed).is_err(), "a row that gives another error");
+    assert!(common::pending_verdict(name, &["delay +7.7%".to_string(), "slew -6.0%".to_string()], &listed).is_err(), "a row that leaves a miss out");
 }

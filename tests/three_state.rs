@@ -7,12 +7,15 @@ use egwave::config::Config;
 use egwave::extract::{self, Extraction};
 use egwave::flow::{self, CellSetup, Settings};
 use egwave::model::{CellModel, Measure, PointKind, PointSpec, TableGroup};
-use egwave::{kit, spice, sta};
+use egwave::index::CornerIndex;
+use egwave::{kit, report, spice, sta};
 use std::path::{Path, PathBuf};
 
 const CELL: &str = "sky130_fd_sc_hd__ebufn_4";
 const CORNER: &str = "tt_025C_1v80";
 const PS: f64 = 1e-12;
+
+mod common;
 
 fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
@@ -220,5 +223,27 @@ fn disable_points_match_the_recorded_deck() {
         let other = second(column);
         println!("disable with {} at {:.0} ps: flow {:.3} ps, recorded deck {:.3} ps", states[s], slew / PS, flow.delay / PS, other / PS);
         assert!((flow.delay - other).abs() <= 1.0 * PS, "{}: flow {:e} s against {:e} s", states[s], flow.delay, other);
+    }
+}
+
+/// The committed index less Z's own capacitance is the deck's external load, which starts at the grid's
+/// first load (architecture, section 3.5). An index built on an older capacitance can ask for less; the
+/// case then passes only while signoff/pending lists it with the load it asks for.
+#[test]
+fn the_first_external_load_is_the_first_grid_load() {
+    let model = model();
+    let own = own_capacitance(&model);
+    let config = Config::load(&root()).unwrap();
+    let first = config.grid.load_first_pf * 1e-12;
+    let committed = CornerIndex::read(&root(), CORNER).unwrap();
+    let index = committed.cell(CELL).expect("ebufn_4 has no committed index").loads("Z").unwrap();
+    let external = index[0] - own;
+    println!("first index point {:.3} fF, Z's own {:.3} fF, first external load {:.3} fF, first grid load {:.3} fF", index[0] * 1e15, own * 1e15, external * 1e15, first * 1e15);
+
+    let misses = if external < first * (1.0 - 1e-9) { vec![format!("first external load {:.3} fF", external * 1e15)] } else { Vec::new() };
+    let pending = report::parse_pending(&common::read(&root().join("signoff/pending"))).unwrap();
+    match common::pending_verdict("three_state/ebufn_4_first_external_load", &misses, &pending) {
+        Ok(verdict) => println!("{verdict}"),
+        Err(reason) => panic!("{reason}"),
     }
 }

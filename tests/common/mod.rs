@@ -3,7 +3,7 @@
 // ---------------------------------------------------------------------------
 #![allow(dead_code)]
 
-use egwave::spice;
+use egwave::{report, spice};
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
@@ -57,4 +57,20 @@ pub fn run_ngspice(dir: &Path, file: &str, deck: &str) -> String {
         panic!("ngspice reported {:?} in {}", line, dir.display());
     }
     log
+}
+
+/// A case within its bound passes while signoff/pending has no row for it. One that misses passes
+/// only while its row `miss:NAME` stands and gives every measured error.
+pub fn pending_verdict(name: &str, misses: &[String], pending: &[report::PendingRow]) -> Result<String, String> {
+    let key = format!("miss:{name}");
+    let row = pending.iter().find(|r| r.key == key);
+    match (misses.is_empty(), row) {
+        (true, None) => Ok(format!("{name}: within its bound")),
+        (true, Some(_)) => Err(format!("{name} is within its bound, but signoff/pending still lists {key}; remove the row")),
+        (false, Some(row)) => match misses.iter().find(|miss| !row.reason.contains(miss.as_str())) {
+            Some(miss) => Err(format!("signoff/pending lists {key}, but its reason does not give the measured {miss}: {}", row.reason)),
+            None => Ok(format!("{name} misses ({}), as signoff/pending lists", misses.join(", "))),
+        },
+        (false, None) => Err(format!("{name} misses its bound ({}) and signoff/pending has no row {key}", misses.join(", "))),
+    }
 }
