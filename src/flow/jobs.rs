@@ -6,7 +6,7 @@ use crate::config::{Config, Corner, Grid};
 use crate::deck::{self, PointCommands};
 use crate::kit::KitHeader;
 use crate::session::Session;
-use crate::spice::{self, Job};
+use crate::spice::{self, Job, JobResult};
 use crate::model::{Measure, PointSpec};
 use anyhow::{bail, ensure, Context, Result};
 use std::collections::BTreeMap;
@@ -46,6 +46,32 @@ pub(super) struct JobTime {
     pub(super) seconds: Option<f64>,
 }
 
+/// Measures every point of a job that has run; a failed job or point keeps its reason
+pub(super) fn measure_job(
+    job: &Job,
+    result: Result<JobResult>,
+    points: &[PointSpec],
+    setup: &CellSetup,
+    header: &KitHeader,
+    corner: &Corner,
+    grid: &Grid,
+) -> Vec<(usize, std::result::Result<Measure, String>)> {
+    match result {
+        Err(e) => points.iter().map(|p| (p.id, Err(format!("{}: {:#}", job.label, e)))).collect(),
+        Ok(r) => points
+            .iter()
+            .map(|p| {
+                let measured = match r.points.get(&p.id) {
+                    None => Err(format!("{}: the log has no verdict for point {}", job.label, p.id)),
+                    Some(Err(reason)) => Err(reason.clone()),
+                    Some(Ok(())) => measure_any(&job.dir, header, corner.vdd, &setup.arcs[p.arc], p, grid).map_err(|e| format!("{:#}", e)),
+                };
+                (p.id, measured)
+            })
+            .collect(),
+    }
+}
+
 /// Runs the jobs in their order and measures every point; a failed point keeps its reason
 #[allow(clippy::type_complexity)]
 pub(super) fn run_points(
@@ -61,24 +87,8 @@ pub(super) fn run_points(
     let mut out: Vec<BTreeMap<usize, std::result::Result<Measure, String>>> = setups.iter().map(|_| BTreeMap::new()).collect();
     let mut times = Vec::new();
     for ((cell_index, job, points), result) in jobs.into_iter().zip(results) {
-        let setup = &setups[cell_index];
         times.push(JobTime { cell: cell_index, seconds: result.as_ref().ok().filter(|r| !r.cached).map(|r| r.seconds) });
-        match result {
-            Err(e) => {
-                for p in &points {
-                    out[cell_index].insert(p.id, Err(format!("{}: {:#}", job.label, e)));
-                }
-            }
-            Ok(r) => {
-                for p in &points {
-                    let measured = match &r.points[&p.id] {
-                        Err(reason) => Err(reason.clone()),
-                        Ok(()) => measure_any(&job.dir, header, corner.vdd, &setup.arcs[p.arc], p, grid).map_err(|e| format!("{:#}", e)),
-                    };
-                    out[cell_index].insert(p.id, measured);
-                }
-            }
-        }
+        out[cell_index].extend(measure_job(&job, result, &points, &setups[cell_index], header, corner, grid));
     }
     Ok((out, times))
 }
@@ -182,7 +192,8 @@ impl CellTimes {
 pub struct RunTimes {
     pub workers: usize,
     pub wall: f64,
-    pub search_wall: f64,
+    /// seconds from the start to the first and the last session end
+    pub sessions: Option<(f64, f64)>,
     /// false when a job was reused, so the run's figures below are incomplete
     pub timed: bool,
     pub processes: usize,
@@ -203,10 +214,14 @@ impl RunTimes {
         if !self.timed {
             return "some jobs were reused from an earlier run, so this run is not timed".to_string();
         }
+        let sessions = match self.sessions {
+            Some((first, last)) => format!("sessions ended {:.1} s to {:.1} s", first, last),
+            None => "no session ended".to_string(),
+        };
         format!(
-            "wall {:.1} s (sessions {:.1} s) on {} workers; {} ngspice processes took {:.1} s, of which model loads {:.1} s ({:.0}%); floor {:.1} s, wall/floor {:.2}",
+            "wall {:.1} s ({}) on {} workers; {} ngspice processes took {:.1} s, of which model loads {:.1} s ({:.0}%); floor {:.1} s, wall/floor {:.2}",
             self.wall,
-            self.search_wall,
+            sessions,
             self.workers,
             self.processes,
             self.process_seconds,
@@ -233,24 +248,24 @@ impl RunTimes {
 pub(super) fn run_times(
     workers: usize,
     wall: f64,
-    search_wall: f64,
-    prepared: &[Option<Prepared>],
+    ends: Option<(f64, f64)>,
+    sessions: &[Option<SessionTimes>],
     jobs: &[JobTime],
     cells: Vec<CellTimes>,
 ) -> RunTimes {
-    let mut times = RunTimes { workers, wall, search_wall, timed: true, processes: 0, process_seconds: 0.0, load_seconds: 0.0, point_seconds: 0.0, largest_load: 0.0, cells };
-    for session in prepared.iter().flatten().map(|p| &p.times) {
+    let mut times = RunTimes { workers, wall, sessions: ends, timed: true, processes: 0, process_seconds: 0.0, load_seconds: 0.0, point_seconds: 0.0, largest_load: 0.0, cells };
+    for session in sessions.iter().flatten() {
         times.processes += 1;
         times.process_seconds += session.load + session.points;
         times.load_seconds += session.load;
         times.largest_load = times.largest_load.max(session.load);
     }
     for job in jobs {
-        match (job.seconds, prepared[job.cell].as_ref()) {
-            (Some(seconds), Some(cell)) => {
+        match (job.seconds, sessions[job.cell]) {
+            (Some(seconds), Some(session)) => {
                 times.processes += 1;
                 times.process_seconds += seconds;
-                times.load_seconds += cell.times.load;
+                times.load_seconds += session.load;
             }
             _ => times.timed = false,
         }
@@ -261,7 +276,7 @@ pub(super) fn run_times(
 }
 
 /// Each cell's points in pool jobs with their times and transients
-pub(super) fn cell_times(setups: &[CellSetup], header: &KitHeader, prepared: &[Option<Prepared>], ran: &[Vec<PointSpec>], jobs: &[JobTime]) -> Vec<CellTimes> {
+pub(super) fn cell_times(setups: &[CellSetup], header: &KitHeader, sessions: &[Option<SessionTimes>], ran: &[Vec<PointSpec>], jobs: &[JobTime]) -> Vec<CellTimes> {
     let mut out = Vec::new();
     for (c, setup) in setups.iter().enumerate() {
         let points = &ran[c];
@@ -269,7 +284,7 @@ pub(super) fn cell_times(setups: &[CellSetup], header: &KitHeader, prepared: &[O
             continue;
         }
         let own: Vec<&JobTime> = jobs.iter().filter(|j| j.cell == c).collect();
-        let load = prepared[c].as_ref().map(|p| p.times.load);
+        let load = sessions[c].map(|s| s.load);
         let total = own.iter().map(|j| j.seconds).sum::<Option<f64>>();
         let seconds = match (total, load) {
             (Some(total), Some(load)) => Some((total - own.len() as f64 * load) / points.len() as f64),
@@ -291,6 +306,45 @@ pub(super) fn cell_times(setups: &[CellSetup], header: &KitHeader, prepared: &[O
     out
 }
 
+/// One pool job of one cell: its folder label, its deck and points, and its estimated cost
+pub(super) struct CellJob {
+    pub(super) label: String,
+    pub(super) job: Job,
+    pub(super) points: Vec<PointSpec>,
+    pub(super) cost: f64,
+}
+
+/// A cell's points cut into jobs of at most `limit` points, labelled `PREFIX_NNN` in point order
+#[allow(clippy::too_many_arguments)]
+pub(super) fn cell_jobs(
+    settings: &Settings,
+    config: &Config,
+    corner: &Corner,
+    header: &KitHeader,
+    setup: &CellSetup,
+    points: &[PointSpec],
+    prefix: &str,
+    limit: usize,
+) -> Result<Vec<CellJob>> {
+    if points.is_empty() {
+        return Ok(Vec::new());
+    }
+    let light = config.grid.load_first_pf * 1e-12;
+    let devices = device_count(&setup.netlist).with_context(|| format!("netlist of {}", setup.cell.name))? as f64;
+    let mut jobs = Vec::new();
+    for (k, range) in cut_points(points.len(), limit)?.into_iter().enumerate() {
+        let label = format!("{}_{:03}", prefix, k);
+        let chunk = &points[range];
+        jobs.push(CellJob {
+            job: render_job(settings, corner, config, setup, header, &label, chunk, light)?,
+            label,
+            points: chunk.to_vec(),
+            cost: chunk.iter().map(|p| point_cost(devices, header, p)).sum(),
+        });
+    }
+    Ok(jobs)
+}
+
 /// Jobs of each cell's points, at most a third of a worker's share of the points each, labelled from
 /// `prefix` and sorted to start the largest estimated cost first
 #[allow(clippy::type_complexity)]
@@ -303,7 +357,6 @@ pub(super) fn sized_jobs(
     points: &[Vec<PointSpec>],
     prefix: &str,
 ) -> Result<(Vec<(usize, Job, Vec<PointSpec>)>, Vec<BTreeMap<usize, String>>)> {
-    let light = config.grid.load_first_pf * 1e-12;
     let mut labels: Vec<BTreeMap<usize, String>> = setups.iter().map(|_| BTreeMap::new()).collect();
     let total: usize = points.iter().map(Vec::len).sum();
     if total == 0 {
@@ -313,16 +366,10 @@ pub(super) fn sized_jobs(
     let mut jobs = Vec::new();
     let mut costs = Vec::new();
     for (c, (setup, cell_points)) in setups.iter().zip(points).enumerate() {
-        if cell_points.is_empty() {
-            continue;
-        }
-        let devices = device_count(&setup.netlist).with_context(|| format!("netlist of {}", setup.cell.name))? as f64;
-        for (k, range) in cut_points(cell_points.len(), limit)?.into_iter().enumerate() {
-            let label = format!("{}_{:03}", prefix, k);
-            let chunk = &cell_points[range];
-            labels[c].extend(chunk.iter().map(|p| (p.id, label.clone())));
-            costs.push(chunk.iter().map(|p| point_cost(devices, header, p)).sum::<f64>());
-            jobs.push(Some((c, render_job(settings, corner, config, setup, header, &label, chunk, light)?, chunk.to_vec())));
+        for cut in cell_jobs(settings, config, corner, header, setup, cell_points, prefix, limit)? {
+            labels[c].extend(cut.points.iter().map(|p| (p.id, cut.label.clone())));
+            costs.push(cut.cost);
+            jobs.push(Some((c, cut.job, cut.points)));
         }
     }
     let sorted = largest_first(&costs)?.into_iter().map(|k| jobs[k].take().context("a job was sorted twice")).collect::<Result<Vec<_>>>()?;

@@ -6,13 +6,12 @@ use crate::arcs::{Arc, Sense, TimingType};
 use crate::config::{Config, Corner, Grid};
 use crate::deck::{self, ArcDeck, DeckPoint, Supply, Transient};
 use crate::grid::{self, SlewLine};
-use crate::index::{self, CellIndex, CornerIndex};
+use crate::index::{self, CellIndex};
 use crate::kit::KitHeader;
 use crate::session::Session;
 use crate::spice::Job;
 use crate::model::{Measure, PointKind, PointSpec};
 use anyhow::{bail, ensure, Context, Result};
-use rayon::prelude::*;
 use std::collections::BTreeMap;
 use super::*;
 
@@ -261,38 +260,19 @@ pub(super) fn prepare_cell(settings: &Settings, config: &Config, corner: &Corner
     Ok(Prepared { search, loads, own, points, times })
 }
 
-/// The session of every live cell, the cells side by side on the pool
-pub(super) fn prepare_cells(
-    settings: &Settings,
-    config: &Config,
-    corner: &Corner,
-    header: &KitHeader,
-    setups: &[CellSetup],
-    slews: &[Vec<f64>],
-    committed: &CornerIndex,
-    alive: &mut [Option<String>],
-) -> Result<Vec<Option<Prepared>>> {
-    let pool = rayon::ThreadPoolBuilder::new().num_threads(settings.workers.max(1)).build()?;
-    let outcomes: Vec<Option<Result<Prepared>>> = pool.install(|| {
-        setups
-            .par_iter()
-            .zip(alive.par_iter())
-            .zip(slews.par_iter())
-            .map(|((setup, failed), slews)| if failed.is_some() { None } else { Some(prepare_cell(settings, config, corner, header, setup, slews, committed.cell(&setup.cell.name))) })
-            .collect()
-    });
-    let mut prepared = Vec::new();
-    for (c, outcome) in outcomes.into_iter().enumerate() {
-        match outcome {
-            None => prepared.push(None),
-            Some(Ok(cell)) => prepared.push(Some(cell)),
-            Some(Err(e)) => {
-                alive[c] = Some(format!("{:#}", e));
-                prepared.push(None);
-            }
-        }
+/// Grid points of a cell with every side state on the full grid, as `grid_points` lists them: each state
+/// runs the slews times its output's loads, and a disable state the slews at one load
+pub(super) fn full_grid_points(setup: &CellSetup, slews: usize, committed: Option<&CellIndex>, grid: &Grid) -> Result<usize> {
+    let mut count = 0;
+    for arc in &setup.arcs {
+        let loads = match (arc.timing_type, committed) {
+            (TimingType::ThreeStateDisable, _) => 1,
+            (_, Some(entry)) => entry.loads(&arc.output)?.len(),
+            (_, None) => grid.load_points,
+        };
+        count += arc.states.len() * slews * loads;
     }
-    Ok(prepared)
+    Ok(count)
 }
 
 // Probe lines (fast, slow) of output slew and of delay for one arc and state; an enable or disable

@@ -403,7 +403,7 @@ pub(super) fn plan_cell(
 mod tests {
     use super::*;
     use crate::arcs::Sense;
-    use crate::model::{ArcModel, DisableRecord, PointMeasure, Quantity, TableModel, Variable};
+    use crate::model::{ArcModel, DisableRecord, PointMeasure, PointRecord, Quantity, TableModel, Variable};
 
     #[test]
     fn midpoints_take_the_longest_hold_and_shortest_step_around_them() {
