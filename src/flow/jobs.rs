@@ -427,6 +427,24 @@ mod tests {
     }
 
     #[test]
+    fn the_summary_gives_the_first_and_last_session_end() {
+        let sessions = [Some(SessionTimes { load: 7.0, points: 3.0 }), None, Some(SessionTimes { load: 6.0, points: 150.0 })];
+        let jobs = [JobTime { cell: 0, seconds: Some(20.0) }, JobTime { cell: 2, seconds: Some(50.0) }];
+        let times = run_times(2, 200.0, Some((10.0, 156.0)), &sessions, &jobs, Vec::new());
+        assert_eq!((times.processes, times.process_seconds, times.load_seconds, times.largest_load), (4, 236.0, 26.0, 7.0));
+        assert!((times.floor() - (210.0 / 2.0 + 7.0)).abs() < 1e-12);
+        let summary = times.summary();
+        assert!(summary.starts_with("wall 200.0 s (sessions ended 10.0 s to 156.0 s) on 2 workers; 4 ngspice processes"), "{summary}");
+        assert!(run_times(2, 200.0, None, &sessions, &jobs, Vec::new()).summary().contains("(no session ended)"));
+
+        // a reused job, or one of a cell without a session, leaves the run untimed
+        let reused = [JobTime { cell: 0, seconds: None }];
+        assert!(!run_times(2, 200.0, Some((10.0, 156.0)), &sessions, &reused, Vec::new()).timed);
+        let orphan = [JobTime { cell: 1, seconds: Some(5.0) }];
+        assert!(run_times(2, 200.0, Some((10.0, 156.0)), &sessions, &orphan, Vec::new()).summary().contains("not timed"));
+    }
+
+    #[test]
     fn devices_are_counted_from_instance_lines() {
         let netlist = ".subckt inv A Y VPWR VGND\nX0 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\nx1 Y A VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\nC0 Y VGND 1f\n.ends\n";
         assert_eq!(device_count(netlist).unwrap(), 2);

@@ -383,3 +383,238 @@ fn point_failure(setup: &CellSetup, p: &PointSpec, reason: &str) -> String {
     format!("arc {} state {} at slew {:.4} ns, load {:.5} pF: {}", arc.key(), arc.states[p.state].label(), p.slew * 1e9, p.load * 1e12, reason)
 }
 
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::extract::Extraction;
+    use crate::model::PointKind;
+
+    const CORNER: &str = "tt_025C_1v80";
+
+    // nand2_1 on four committed loads, and buf_1 with an index for an output that it lacks
+    const COMMITTED: &str = r#"
+corner = "tt_025C_1v80"
+
+[[cell]]
+name = "sky130_fd_sc_hd__nand2_1"
+steps = 1
+settled = false
+run = "T1"
+slew_ns = [0.01, 0.1, 1.0]
+
+[[cell.output]]
+name = "Y"
+index_pf = [0.001, 0.01, 0.1, 0.5]
+
+[[cell]]
+name = "sky130_fd_sc_hd__buf_1"
+steps = 1
+settled = false
+run = "T1"
+slew_ns = [0.01, 0.1, 1.0]
+
+[[cell.output]]
+name = "Z"
+index_pf = [0.001, 0.01, 0.1, 0.5]
+"#;
+
+    struct Fixture {
+        settings: Settings,
+        config: Config,
+        header: KitHeader,
+        setups: Vec<CellSetup>,
+        slews: Vec<Vec<f64>>,
+        committed: CornerIndex,
+    }
+
+    impl Fixture {
+        // Cells with their device counts, on three slews and two workers
+        fn new(cells: &[(&str, usize)], committed: &str) -> Fixture {
+            let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+            let config = Config::load(&root).unwrap();
+            let header = crate::kit::read_header(&root.join("tests/cases/kit/header.lib")).unwrap();
+            let setups = cells
+                .iter()
+                .map(|(name, devices)| {
+                    let cell = config.cells.cell(name).unwrap().clone();
+                    let arcs = crate::arcs::enumerate(&cell).unwrap();
+                    let netlist = "X0 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n".repeat(*devices);
+                    CellSetup { cell, arcs, netlist, ports: Vec::new(), dir: PathBuf::from("runs").join(name) }
+                })
+                .collect();
+            let settings = Settings { root, pdk_root: PathBuf::from("pdk"), corner: CORNER.into(), cells: Vec::new(), workers: 2, extraction: Extraction::C };
+            let committed = CornerIndex::parse(committed, CORNER).unwrap();
+            Fixture { settings, config, header, setups, slews: vec![vec![1e-11, 1e-10, 1e-9]; cells.len()], committed }
+        }
+
+        fn inputs(&self) -> Inputs<'_> {
+            let corner = self.config.corner(CORNER).unwrap();
+            Inputs { settings: &self.settings, config: &self.config, corner, header: &self.header, setups: &self.setups, slews: &self.slews, committed: &self.committed }
+        }
+    }
+
+    // Every grid point of a cell's states, numbered in grid order, as its session would list them
+    fn session(setup: &CellSetup, slews: &[f64], loads: &[f64]) -> Prepared {
+        let mut points = Vec::new();
+        for (a, arc) in setup.arcs.iter().enumerate() {
+            for state in 0..arc.states.len() {
+                for (i, &slew) in slews.iter().enumerate() {
+                    for (j, &load) in loads.iter().enumerate() {
+                        points.push(PointSpec { kind: PointKind::Edges, id: points.len(), arc: a, state, slew, load, hold: 1e-9, step: 1e-12, entry: Some((i, j)) });
+                    }
+                }
+            }
+        }
+        let search = LoadSearch { outputs: Vec::new(), fast_probe: Vec::new(), slow_probe: Vec::new(), fast_delay: Vec::new(), slow_delay: Vec::new() };
+        let net = NetLoads { external: loads.to_vec(), index: loads.to_vec() };
+        let loads = setup.cell.outputs.iter().map(|o| (o.name.clone(), NetLoads { external: net.external.clone(), index: net.index.clone() })).collect();
+        Prepared { search, loads, own: BTreeMap::new(), points, times: SessionTimes { load: 7.0, points: 1.0 } }
+    }
+
+    fn jobs(tasks: Tasks<Work>) -> Vec<(Rank, CellJob)> {
+        tasks
+            .into_iter()
+            .map(|(rank, work)| match work {
+                Work::Job(job) => (rank, job),
+                Work::Session => panic!("a session among a round's jobs"),
+            })
+            .collect()
+    }
+
+    #[test]
+    fn the_job_limit_counts_every_state_of_the_live_cells() {
+        let fixture = Fixture::new(&[("nand2_1", 4), ("buf_1", 2), ("clkinv_8", 16), ("a221oi_2", 20)], COMMITTED);
+        let failures = vec![None, None, None, Some("no arcs".to_string())];
+        let steps = CellSteps::new(fixture.inputs(), States::Cover, failures);
+
+        // nand2_1: 2 states, 3 slews, 4 committed loads; clkinv_8: 1 state on the seed's 9 loads
+        assert_eq!(steps.cells[0].full_points, 24);
+        assert_eq!(steps.cells[2].full_points, 27);
+        assert!(steps.cells[1].failure.as_ref().unwrap().contains("no committed index for output X"), "{:?}", steps.cells[1].failure);
+        assert_eq!(steps.cells[3].failure.as_deref(), Some("no arcs"));
+        assert_eq!(steps.full_points, 51);
+        assert_eq!(steps.job_limit().unwrap(), 9);
+
+        // one point more takes the limit up by one
+        let fixture = Fixture::new(&[("nand2_1", 4), ("clkinv_8", 16), ("ebufn_4", 12)], COMMITTED);
+        let steps = CellSteps::new(fixture.inputs(), States::Cover, vec![None, None, None]);
+        // ebufn_4: A to Z in one state, enable in two on 9 loads, disable in two at one load
+        assert_eq!(steps.cells[2].full_points, 27 + 54 + 6);
+        assert_eq!(steps.full_points, 24 + 27 + 87);
+        assert_eq!(steps.job_limit().unwrap(), 23);
+        assert_eq!(job_limit(24 + 27 + 87 + 1, 2).unwrap(), 24);
+
+        // no live cell has no jobs to cut
+        let steps = CellSteps::new(fixture.inputs(), States::Cover, vec![Some("a".into()), Some("b".into()), Some("c".into())]);
+        assert!(steps.job_limit().is_err());
+    }
+
+    #[test]
+    fn sessions_come_first_by_states_then_devices() {
+        let fixture = Fixture::new(&[("nand2_1", 4), ("a221oi_2", 20), ("nand3_1", 6), ("buf_1", 2)], "corner = \"tt_025C_1v80\"\n");
+        let mut steps = CellSteps::new(fixture.inputs(), States::Cover, vec![None, None, None, Some("no netlist".into())]);
+        let mut ranks = Vec::new();
+        for c in 0..3 {
+            let tasks = steps.next(c).unwrap().unwrap();
+            assert_eq!(tasks.len(), 1);
+            assert!(matches!(tasks[0].1, Work::Session));
+            ranks.push(tasks[0].0);
+        }
+        let states = |c: usize| fixture.setups[c].arcs.iter().map(|arc| arc.states.len()).sum::<usize>();
+        assert_eq!(ranks, vec![Rank::Session(2, 4), Rank::Session(states(1), 20), Rank::Session(3, 6)]);
+        assert!(states(1) > 3);
+
+        // a cell that failed before its session takes no step
+        assert!(steps.next(3).unwrap().is_none());
+        assert_eq!(steps.cells[3].failure.as_deref(), Some("no netlist"));
+
+        // a failed session ends the cell with its reason
+        steps.finished(0, Done::Session(Err(anyhow::anyhow!("ngspice stopped")), 4.5)).unwrap();
+        assert!(steps.next(0).unwrap().is_none());
+        assert_eq!(steps.cells[0].failure.as_deref(), Some("ngspice stopped"));
+        assert_eq!(steps.cells[0].session_end, Some(4.5));
+
+        // a session whose points disagree with the count fails its cell
+        let points = steps.cells[2].full_points;
+        let mut short = session(&fixture.setups[2], &fixture.slews[2], &[1e-15; 9]);
+        assert_eq!(short.points.len(), points);
+        short.points.pop();
+        steps.finished(2, Done::Session(Ok(short), 6.0)).unwrap();
+        assert!(steps.next(2).unwrap().is_none());
+        assert!(steps.cells[2].failure.as_ref().unwrap().contains(&format!("lists {} grid points, but the index and arcs give {}", points - 1, points)));
+    }
+
+    #[test]
+    fn a_round_without_points_goes_straight_on_to_the_model() {
+        let fixture = Fixture::new(&[("nand2_1", 4)], COMMITTED);
+        let mut steps = CellSteps::new(fixture.inputs(), States::Cover, vec![None]);
+        steps.next(0).unwrap().unwrap();
+        let prepared = session(&fixture.setups[0], &fixture.slews[0], &[1e-15, 1e-14, 1e-13, 5e-13]);
+        let points = prepared.points.clone();
+        steps.finished(0, Done::Session(Ok(prepared), 1.0)).unwrap();
+
+        // round one holds every point of nand2_1's single-state arcs, in jobs of at most 24 / 6 points
+        let round = jobs(steps.next(0).unwrap().unwrap());
+        assert_eq!(round.len(), 6);
+        assert!(round.iter().all(|(_, job)| job.points.len() == 4 && job.job.dir.starts_with("runs/nand2_1")));
+        let mut labels: Vec<&str> = round.iter().map(|(_, job)| job.label.as_str()).collect();
+        labels.sort_unstable();
+        assert_eq!(labels, ["round1_000", "round1_001", "round1_002", "round1_003", "round1_004", "round1_005"]);
+        let costs: Vec<f64> = round.iter().map(|(rank, _)| if let Rank::Job(cost) = rank { *cost } else { f64::NAN }).collect();
+        assert!(costs.windows(2).all(|w| w[0] >= w[1]), "largest job first: {costs:?}");
+
+        for (_, job) in round {
+            let measured = job.points.iter().map(|p| (p.id, Ok(Measure::Capacitance { rise: 1e-15, fall: 1e-15 }))).collect();
+            steps.finished(0, Done::Job(measured, Some(2.0))).unwrap();
+        }
+
+        // rounds two and three find every point run, and the model then rejects the stand-in measures
+        assert!(steps.next(0).unwrap().unwrap().is_empty());
+        assert!(steps.next(0).unwrap().unwrap().is_empty());
+        assert!(steps.next(0).unwrap().is_none());
+        assert!(steps.cells[0].failure.as_ref().unwrap().contains("capacitance point stands among the grid points"), "{:?}", steps.cells[0].failure);
+        assert_eq!(steps.cells[0].run.ran.len(), points.len());
+        assert_eq!(steps.cells[0].run.labels.len(), points.len());
+        assert_eq!(steps.job_times.len(), 6);
+    }
+
+    #[test]
+    fn the_first_failed_point_in_point_order_is_the_reason() {
+        let fixture = Fixture::new(&[("nand2_1", 4)], COMMITTED);
+        for reverse in [false, true] {
+            let mut steps = CellSteps::new(fixture.inputs(), States::Cover, vec![None]);
+            steps.next(0).unwrap().unwrap();
+            steps.finished(0, Done::Session(Ok(session(&fixture.setups[0], &fixture.slews[0], &[1e-15, 1e-14, 1e-13, 5e-13])), 1.0)).unwrap();
+            let mut round = jobs(steps.next(0).unwrap().unwrap());
+            round.sort_by_key(|(_, job)| job.points[0].id);
+            if reverse {
+                round.reverse();
+            }
+            for (_, job) in round {
+                let measured = job
+                    .points
+                    .iter()
+                    .map(|p| match p.id {
+                        6 => (p.id, Err("no crossing at point 6".to_string())),
+                        17 => (p.id, Err("not settled at point 17".to_string())),
+                        _ => (p.id, Ok(Measure::Capacitance { rise: 1e-15, fall: 1e-15 })),
+                    })
+                    .collect();
+                steps.finished(0, Done::Job(measured, None)).unwrap();
+            }
+            assert!(steps.next(0).unwrap().is_none());
+            let reason = steps.cells[0].failure.clone().unwrap();
+            assert!(reason.ends_with("no crossing at point 6") && reason.contains("at slew 0.1000 ns, load 0.10000 pF"), "{reason}");
+        }
+
+        // a point of the round that no job measured stops the run
+        let mut steps = CellSteps::new(fixture.inputs(), States::Cover, vec![None]);
+        steps.next(0).unwrap().unwrap();
+        steps.finished(0, Done::Session(Ok(session(&fixture.setups[0], &fixture.slews[0], &[1e-15, 1e-14, 1e-13, 5e-13])), 1.0)).unwrap();
+        let round = jobs(steps.next(0).unwrap().unwrap());
+        let (_, first) = &round[0];
+        steps.finished(0, Done::Job(first.points.iter().map(|p| (p.id, Ok(Measure::Capacitance { rise: 1e-15, fall: 1e-15 }))).collect(), None)).unwrap();
+        let error = steps.next(0).err().expect("a point that no job measured must fail");
+        assert!(format!("{error:#}").contains("not measured"), "{error:#}");
+    }
+}
