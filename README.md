@@ -21,7 +21,7 @@ CI runs `tests/run_all` and so characterises a fixed sample of six cells: clkinv
 
 `egwave characterise` gives the full grid only to the side states that a cover of the screening picks. Every side state of a combinational arc with more than one state runs the four corners and the centre of the table, both output edges, which makes ten positions. The cover holds the fewest states whose slowest delay lies within 0.5% or 0.25 ps (the larger) of the slowest over all states at every position, and whose largest slew lies within 1% or 0.5 ps of the largest. It is built greedily. Each step adds the state that closes the most open positions by itself or with the states already kept, then the one that meets the most open figures (delay or slew at a position), then the lower state number, so the first state is the one that closes the most positions alone. After the full grid, every dropped state runs the centres of the table's four quadrants and the midpoints of its four edges, and the same rule, started from the kept states, adds any state that beats them there by more than the limits. The four limits stand in `config/grid.toml`. Each table entry takes the delay of the slowest kept state and the largest slew of any kept state, and the slowest state's waveform goes into the sidecar. The results keep the screening and confirmation points of every state, and each arc's `full_grid_states` names the kept ones.
 
-After each cell's session (the max_capacitance search and the load index), the pool runs three rounds. The first holds the screening points and every point of the arcs that are not screened. The second holds the kept states' grids and the dropped states' confirmation points, and the third the grids of the states that the confirmation adds. Each round's points are cut into jobs of one cell each, of at most a third of a worker's share of the round's points, and the jobs with the largest estimated cost start first. `egwave characterise --every-state` runs every side state on the full grid in one round and prints the states that the cover would keep. `egwave compare-tables DIR [CELL ...]` compares every table entry of every arc in `build/results/CORNER/` with the results in `DIR` (a copy of that folder from another run) and prints the worst absolute and relative difference of each cell with its arc, table and entry. A missing cell, arc or table, or an index that differs, fails the command.
+Each cell goes through its own steps: its session (the max_capacitance search and the load index), three rounds of pool jobs and its model. The first round holds the screening points and every point of the arcs that are not screened. The second holds the kept states' grids and the dropped states' confirmation points, and the third the grids of the states that the confirmation adds. A cell takes its next step as soon as its own previous step ends, and a step without points is passed at once. All cells share one pool of workers. The workers take the sessions first, longest first (the cell with the most side states, then the most devices), and then the queued job with the largest estimated cost. A job holds points of one cell only, at most a third of a worker's share of the grid points that the cells would run with every side state on the full grid. That count comes from the committed index and the arcs before any session starts, and a session that lists a different number of grid points leaves its cell out. Job folders are numbered within each cell and round (`round2_003`). `egwave characterise --every-state` runs every side state on the full grid in one round and prints the states that the cover would keep. `egwave compare-tables DIR [CELL ...]` compares every table entry of every arc in `build/results/CORNER/` with the results in `DIR` (a copy of that folder from another run) and prints the worst absolute and relative difference of each cell with its arc, table and entry. A missing cell, arc or table, or an index that differs, fails the command.
 
 `--jobs N` sets the number of ngspice workers (default: one a core). `egwave extract --mode rc` and `egwave characterise --extraction rc` run the same flow on netlists with wire resistance, into `build/extracted/rc/`, `build/runs_rc/` and `build/lib_rc/`.
 
@@ -55,7 +55,7 @@ The following table lists what a run writes. Everything lands in `build/`, which
 | `build/runs/CORNER/CELL/playback_ARC/` | the playback deck of one arc, its netlist copy and its ngspice log |
 | `build/reports/left_out.txt` | cells left out of the Liberty, with the reason |
 | `build/reports/left_out_tables.txt` | tables that the committed index leaves out after a midpoint miss, each with its worst miss |
-| `build/reports/run_time.txt` | the run's wall time, model-load share and ratio to its floor, then a line a cell: points run in jobs, ngspice seconds a point with one model load a job taken off and with the loads, mean stop time, mean maximum step, mean steps a point (stop time over step) and the netlist's device count |
+| `build/reports/run_time.txt` | the run's wall time, the first and the last session end in seconds from the start, model-load share and ratio to its floor, then a line a cell: points run in jobs, ngspice seconds a point with one model load a job taken off and with the loads, mean stop time, mean maximum step, mean steps a point (stop time over step) and the netlist's device count |
 | `build/reports/refine.txt` | the misses of the last `egwave refine` step at the interval midpoints and the index they ask for |
 | `build/runs/CORNER/CELL/refine_NNN/` | the midpoint jobs of `egwave refine` |
 | `build/reports/cargo_test.txt` | the output of the unit and integration tests, written by `tests/run_all` |
