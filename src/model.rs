@@ -212,6 +212,27 @@ pub struct EdgeMeasure {
     pub supply_charge: f64,
 }
 
+impl EdgeMeasure {
+    /// An edge with only its delay and slew set, for unit tests
+    #[cfg(test)]
+    pub(crate) fn timing(output_edge: &str, delay: f64, slew: f64) -> Self {
+        EdgeMeasure {
+            output_edge: output_edge.into(),
+            delay,
+            slew,
+            start_voltage: 0.0,
+            final_voltage: 0.0,
+            min_voltage: 0.0,
+            min_time: 0.0,
+            max_voltage: 0.0,
+            max_time: 0.0,
+            swing: 0.0,
+            input_charge: 0.0,
+            supply_charge: 0.0,
+        }
+    }
+}
+
 #[derive(Clone, Debug, Serialize, Deserialize)]
 pub struct PointMeasure {
     pub input_rise: EdgeMeasure,

@@ -9,7 +9,7 @@ use egwave::flow::{self, CellSetup, Settings};
 use egwave::kit::KitHeader;
 use egwave::measure::Edge;
 use egwave::model::{CellModel, PointKind, PointSpec, TableGroup};
-use egwave::{report, spice};
+use egwave::report;
 use serde::Deserialize;
 use std::path::PathBuf;
 
@@ -89,16 +89,11 @@ fn from_dc(name: &str, setup: &CellSetup, points: &[PointSpec], edge: Edge) -> V
     let config = Config::load(&root()).unwrap();
     let corner = config.corner(CORNER).unwrap();
     let header = header();
-    let light = config.grid.load_first_pf * 1e-12;
-    let job = flow::render_job(&settings, corner, &config, setup, &header, name, points, light).unwrap_or_else(|e| panic!("{:#}", e));
-    let result = spice::run_job(&job).unwrap_or_else(|e| panic!("{:#}", e));
+    let dir = common::run_flow_job(&settings, &config, setup, &header, name, points);
     points
         .iter()
         .map(|p| {
-            if let Err(reason) = &result.points[&p.id] {
-                panic!("point {} failed in {}: {}", p.id, job.dir.display(), reason);
-            }
-            let measured = flow::measure_point(&job.dir, &header, corner.vdd, &setup.arcs[p.arc], p, config.grid.settle_tolerance).unwrap_or_else(|e| panic!("{:#}", e));
+            let measured = flow::measure_point(&dir, &header, corner.vdd, &setup.arcs[p.arc], p, config.grid.settle_tolerance).unwrap_or_else(|e| panic!("{:#}", e));
             let (rise, fall) = measured.by_output();
             let chosen = if edge == Edge::Rise { rise } else { fall };
             Figures { delay: chosen.delay, slew: chosen.slew }

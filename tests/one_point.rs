@@ -6,7 +6,7 @@ use egwave::config::Config;
 use egwave::extract::{self, Extraction};
 use egwave::flow::{self, CellSetup, Settings};
 use egwave::model::{PointKind, PointMeasure, PointSpec};
-use egwave::{arcs, grid, kit, spice};
+use egwave::{arcs, grid, kit};
 use std::path::{Path, PathBuf};
 
 const CELL: &str = "sky130_fd_sc_hd__clkinv_8";
@@ -45,13 +45,8 @@ fn flow_point(netlist: String, folder: &str, point: &PointSpec) -> PointMeasure 
     let ports = extract::kit_ports(&pdk_root, CELL).unwrap();
     let setup = CellSetup { cell, arcs, netlist, ports, dir: fresh_folder(folder) };
 
-    let light_load = config.grid.load_first_pf * 1e-12;
-    let job = flow::render_job(&settings, corner, &config, &setup, &header, "point", std::slice::from_ref(point), light_load).unwrap();
-    let result = spice::run_job(&job).unwrap_or_else(|e| panic!("{:#}", e));
-    if let Err(reason) = &result.points[&point.id] {
-        panic!("point failed in {}: {}", job.dir.display(), reason);
-    }
-    flow::measure_point(&job.dir, &header, corner.vdd, &setup.arcs[0], point, config.grid.settle_tolerance)
+    let dir = common::run_flow_job(&settings, &config, &setup, &header, "point", std::slice::from_ref(point));
+    flow::measure_point(&dir, &header, corner.vdd, &setup.arcs[0], point, config.grid.settle_tolerance)
         .unwrap_or_else(|e| panic!("{:#}", e))
 }
 

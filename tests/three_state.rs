@@ -8,7 +8,7 @@ use egwave::extract::{self, Extraction};
 use egwave::flow::{self, CellSetup, Settings};
 use egwave::model::{CellModel, Measure, PointKind, PointSpec, TableGroup};
 use egwave::index::CornerIndex;
-use egwave::{kit, report, spice, sta};
+use egwave::{kit, report, sta};
 use std::path::{Path, PathBuf};
 
 const CELL: &str = "sky130_fd_sc_hd__ebufn_4";
@@ -50,17 +50,10 @@ fn run(folder: &str, points: &[PointSpec]) -> Vec<Measure> {
     let _ = std::fs::remove_dir_all(&dir);
     let setup = CellSetup { cell, arcs, netlist, ports: extract::kit_ports(&pdk_root, CELL).unwrap(), dir };
 
-    let light = config.grid.load_first_pf * 1e-12;
-    let job = flow::render_job(&settings, corner, &config, &setup, &header, "points", points, light).unwrap();
-    let result = spice::run_job(&job).unwrap_or_else(|e| panic!("{:#}", e));
+    let dir = common::run_flow_job(&settings, &config, &setup, &header, "points", points);
     points
         .iter()
-        .map(|p| {
-            if let Err(reason) = &result.points[&p.id] {
-                panic!("point {} failed in {}: {}", p.id, job.dir.display(), reason);
-            }
-            flow::measure_any(&job.dir, &header, corner.vdd, &setup.arcs[p.arc], p, &config.grid).unwrap_or_else(|e| panic!("{:#}", e))
-        })
+        .map(|p| flow::measure_any(&dir, &header, corner.vdd, &setup.arcs[p.arc], p, &config.grid).unwrap_or_else(|e| panic!("{:#}", e)))
         .collect()
 }
 

@@ -407,20 +407,7 @@ mod tests {
 
     #[test]
     fn midpoints_take_the_longest_hold_and_shortest_step_around_them() {
-        let edge = EdgeMeasure {
-            output_edge: "rise".into(),
-            delay: 0.0,
-            slew: 0.0,
-            start_voltage: 0.0,
-            final_voltage: 0.0,
-            min_voltage: 0.0,
-            min_time: 0.0,
-            max_voltage: 0.0,
-            max_time: 0.0,
-            swing: 0.0,
-            input_charge: 0.0,
-            supply_charge: 0.0,
-        };
+        let edge = EdgeMeasure::timing("rise", 0.0, 0.0);
         let record = |i: usize, j: usize, hold: f64, step: f64| PointRecord {
             spec: PointSpec { kind: PointKind::Edges, id: 3 * i + j, arc: 0, state: 0, slew: 0.0, load: 0.0, hold, step, entry: Some((i, j)) },
             job: "grid_000".into(),

@@ -281,28 +281,11 @@ mod tests {
         assert!(cover(&[state(0, &[(1.0, 1.0)])], &[7], &limits()).is_err());
     }
 
-    fn edge(output_edge: &str, delay: f64, slew: f64) -> EdgeMeasure {
-        EdgeMeasure {
-            output_edge: output_edge.into(),
-            delay,
-            slew,
-            start_voltage: 0.0,
-            final_voltage: 0.0,
-            min_voltage: 0.0,
-            min_time: 0.0,
-            max_voltage: 0.0,
-            max_time: 0.0,
-            swing: 0.0,
-            input_charge: 0.0,
-            supply_charge: 0.0,
-        }
-    }
-
     #[test]
     fn figures_come_rise_then_fall_and_a_missing_point_fails() {
         let spec = |id: usize, state: usize, entry: (usize, usize)| PointSpec { kind: PointKind::Edges, id, arc: 0, state, slew: 0.0, load: 0.0, hold: 0.0, step: 0.0, entry: Some(entry) };
         let points = vec![spec(0, 0, (0, 0)), spec(1, 1, (0, 0)), spec(2, 1, (1, 1))];
-        let negative = |delay: f64| Measure::Edges(PointMeasure { input_rise: edge("fall", delay, 2.0), input_fall: edge("rise", delay + 1.0, 3.0) });
+        let negative = |delay: f64| Measure::Edges(PointMeasure { input_rise: EdgeMeasure::timing("fall", delay, 2.0), input_fall: EdgeMeasure::timing("rise", delay + 1.0, 3.0) });
         let mut measured: BTreeMap<usize, Measure> = [(0, negative(10.0)), (1, negative(20.0))].into_iter().collect();
         let figures = arc_figures(&points, 0, &[0, 1], &[(0, 0)], &measured).unwrap();
         assert_eq!(figures, vec![(0, vec![(11.0, 3.0), (10.0, 2.0)]), (1, vec![(21.0, 3.0), (20.0, 2.0)])]);

@@ -3,6 +3,10 @@
 // ---------------------------------------------------------------------------
 #![allow(dead_code)]
 
+use egwave::config::Config;
+use egwave::flow::{self, CellSetup, Settings};
+use egwave::kit::KitHeader;
+use egwave::model::PointSpec;
 use egwave::{report, spice};
 use std::path::{Path, PathBuf};
 use std::process::Command;
@@ -73,4 +77,19 @@ pub fn pending_verdict(name: &str, misses: &[String], pending: &[report::Pending
         },
         (false, None) => Err(format!("{name} misses its bound ({}) and signoff/pending has no row {key}", misses.join(", "))),
     }
+}
+
+/// Runs points of one cell through the flow's own deck in one job and returns the job's folder; a point
+/// that ngspice fails fails the test
+pub fn run_flow_job(settings: &Settings, config: &Config, setup: &CellSetup, header: &KitHeader, label: &str, points: &[PointSpec]) -> PathBuf {
+    let corner = config.corner(&settings.corner).unwrap();
+    let light = config.grid.load_first_pf * 1e-12;
+    let job = flow::render_job(settings, corner, config, setup, header, label, points, light).unwrap_or_else(|e| panic!("{:#}", e));
+    let result = spice::run_job(&job).unwrap_or_else(|e| panic!("{:#}", e));
+    for p in points {
+        if let Err(reason) = &result.points[&p.id] {
+            panic!("point {} failed in {}: {}", p.id, job.dir.display(), reason);
+        }
+    }
+    job.dir
 }
