@@ -10,14 +10,16 @@ The main job extracts all eight cells, characterises the cells listed in `config
 
 The test command builds, runs the unit tests, characterises afresh and runs the sign-off:
 
-    tests/run_all          # CI's fixed sample of six cells, judged by signoff/egwave_ci.toml
+    tests/run_all          # CI's fixed sample of seven cells, judged by signoff/egwave_ci.toml
     tests/run_all --all    # all eight cells, judged by signoff/egwave.toml
 
-CI runs `tests/run_all` and so characterises a fixed sample of six cells: clkinv_8, nand3_1, nand2_1, buf_1, mux2i_1 and ebufn_4 (`ci_sample` in `config/cells.toml`). a221oi_2 and fa_2 are left out of CI because, with their refined grids (1,890 and 1,980 points), a CI run of all eight cells took 54 min 42 s and 59 min 57 s on two cores (runs CI8 and CI9), at the edge of its 60 minutes (egwave-datasheet measured results, section 6.4). They are characterised and signed off by `tests/run_all --all`, and by `egwave run` followed by `signoff run signoff/egwave.toml`.
+CI runs `tests/run_all` and so characterises a fixed sample of seven cells: clkinv_8, nand3_1, nand2_1, buf_1, a221oi_2, mux2i_1 and ebufn_4 (`ci_sample` in `config/cells.toml`). fa_2 is left out of CI. Its cover keeps all 18 of its side states, so it runs all 1,980 points of its refined grid, at 0.57 s of ngspice time a point against 0.08 s to 0.32 s for the other cells (egwave-datasheet measured results, section 12.3, run P12). A point's time follows its netlist's devices times the time steps of its two transients, and fa_2 leads in both, with 32 devices and 1,547 steps a point against 20 and 1,211 for a221oi_2, the next. Its transients are no longer than the other cells' and its maximum step is close to a221oi_2's and mux2i_1's, so neither the hold nor the step singles it out. fa_2 joins CI's sample when its cost falls below 0.3 s a point. It is characterised and signed off by `tests/run_all --all`, and by `egwave run` followed by `signoff run signoff/egwave.toml`.
 
 `egwave refine --run NAME` runs one refinement step on the characterised cells (their results must exist and lie on the committed index). It simulates the midpoint of every interval of every table, compares each with bilinear interpolation against the specification's limits, and writes the index that the misses ask for to `config/index/CORNER.toml`, a generated file that is committed. Every `egwave characterise` run and CI simulate exactly the index in that file; a cell without an entry there runs the seed index of `config/grid.toml`. After a step that adds points, characterise and refine again. A step that adds no point settles the cell: the tables that still miss are written to the file with their worst miss, an arc whose delay or slew table misses is left out of the Liberty, and each such table must stand in `signoff/pending` by name (`arc:CELL/CORNER/ARC/TABLE`).
 
-`egwave write` writes the Liberty, the waveform sidecar and the Verilog models again from the results in `build/results/` and the waveforms in `build/runs/`, with no simulation. `egwave designs NAME ...` takes the test designs of `tests/cases/designs/` through the written views. An RTL design (`addsel4`, a 4-bit adder with a select) is mapped by Yosys with `abc -liberty` onto the written Liberty, and `stat -liberty` must list only cells of that library. A structural design (`path_sample`, the six cells of CI's sample in one chain, and `path_all`, all eight) brings its own RC nets in `NAME.rc`, a small text format of the project (resistance in ohm, capacitance in fF), and gets a SPEF. Each design gets an SDF at tt, and OpenSTA reads the Liberty, netlist, SPEF and SDF with `tcl/reads.tcl`. Any warning fails, and `report_annotated_delay` must show every arc annotated. `tests/run_all` runs `addsel4` and `path_sample`, and `--all` adds `path_all`.
+`egwave write` writes the Liberty, the waveform sidecar and the Verilog models again from the results in `build/results/` and the waveforms in `build/runs/`, with no simulation. `egwave designs NAME ...` takes the test designs of `tests/cases/designs/` through the written views. An RTL design (`addsel4`, a 4-bit adder with a select) is mapped by Yosys with `abc -liberty` onto the written Liberty, and `stat -liberty` must list only cells of that library. A structural design (`path_sample`, six cells of CI's sample in one chain, all but a221oi_2, and `path_all`, all eight) brings its own RC nets in `NAME.rc`, a small text format of the project (resistance in ohm, capacitance in fF), and gets a SPEF. Each design gets an SDF at tt, and OpenSTA reads the Liberty, netlist, SPEF and SDF with `tcl/reads.tcl`. Any warning fails, and `report_annotated_delay` must show every arc annotated. `tests/run_all` runs `addsel4` and `path_sample`, and `--all` adds `path_all`.
+
+Every output edge of a point comes from a transient of its own, started at the DC operating point with the related pin at its start level. A point of both edges runs one transient with the related pin rising and a second with it falling, in the same ngspice process and after the same model load. An enable or disable point runs one transient, and a three-state output's charge with the driver off runs one for each edge of the holding source. Each transient stops at the end of its window, writes its own waveform file (`point_NNNN_wK.txt`, K the window) and frees its vectors with `destroy all`, so a job's memory stays flat. Measuring the second edge after the first in one transient left the internal nodes of stacked devices where the first edge put them, which made a221oi_2's second edges up to 7.7% fast (egwave-datasheet measured results, section 11).
 
 `egwave characterise` gives the full grid only to the side states that a cover of the screening picks. Every side state of a combinational arc with more than one state runs the four corners and the centre of the table, both output edges, which makes ten positions. The cover holds the fewest states whose slowest delay lies within 0.5% or 0.25 ps (the larger) of the slowest over all states at every position, and whose largest slew lies within 1% or 0.5 ps of the largest. It is built greedily. Each step adds the state that closes the most open positions by itself or with the states already kept, then the one that meets the most open figures (delay or slew at a position), then the lower state number, so the first state is the one that closes the most positions alone. After the full grid, every dropped state runs the centres of the table's four quadrants and the midpoints of its four edges, and the same rule, started from the kept states, adds any state that beats them there by more than the limits. The four limits stand in `config/grid.toml`. Each table entry takes the delay of the slowest kept state and the largest slew of any kept state, and the slowest state's waveform goes into the sidecar. The results keep the screening and confirmation points of every state, and each arc's `full_grid_states` names the kept ones.
 
@@ -55,7 +57,7 @@ The following table lists what a run writes. Everything lands in `build/`, which
 | `build/runs/CORNER/CELL/playback_ARC/` | the playback deck of one arc, its netlist copy and its ngspice log |
 | `build/reports/left_out.txt` | cells left out of the Liberty, with the reason |
 | `build/reports/left_out_tables.txt` | tables that the committed index leaves out after a midpoint miss, each with its worst miss |
-| `build/reports/run_time.txt` | the run's wall time, the first and the last session end in seconds from the start, model-load share and ratio to its floor, then a line a cell: points run in jobs, ngspice seconds a point with one model load a job taken off and with the loads, mean stop time, mean maximum step, mean steps a point (stop time over step) and the netlist's device count |
+| `build/reports/run_time.txt` | the run's wall time, the first and the last session end in seconds from the start, model-load share and ratio to its floor, then a line a cell: points run in jobs, ngspice seconds a point with one model load a job taken off and with the loads, mean stop time, mean maximum step, mean time steps a point over its transients and the netlist's device count |
 | `build/reports/refine.txt` | the misses of the last `egwave refine` step at the interval midpoints and the index they ask for |
 | `build/runs/CORNER/CELL/refine_NNN/` | the midpoint jobs of `egwave refine` |
 | `build/reports/cargo_test.txt` | the output of the unit and integration tests, written by `tests/run_all` |

@@ -56,6 +56,12 @@ Table 1 gives the runs.
 | U8 | 55f9be3 | `cargo test --release --test playback -- --nocapture` on the products of run S1 |
 | CI20 | b00b32d | `.ci/run` in a fresh clone under `taskset -c 0,1` with `EGWAVE_JOBS=2` and an empty HOME, CI's sample, with the playback and its fault; builds and tests of the later commits used the other six cores during it |
 | CI19 | 520a920 | `.ci/run` in a fresh clone under `taskset -c 0,1` with `EGWAVE_JOBS=2` and an empty HOME, CI's sample; another command used the other six cores for about 5 minutes of it |
+| P10 | 71df223 | `egwave extract --jobs 8` and `egwave characterise --jobs 8` of all eight cells with no `build/`, then `egwave designs addsel4 path_sample path_all`, `egwave playback --jobs 8` and `signoff run signoff/egwave.toml`, with nothing else running for the characterisation |
+| P11 | 595e494 | the same at 595e494: each edge from its own DC start, the cover, and jobs cut by points in three pool rounds; a niced crate build used two cores during its characterisation |
+| PF | 595e494 | `egwave characterise --jobs 4 --every-state` of a221oi_2, fa_2 and mux2i_1 in a fresh clone, then `egwave compare-tables` against the results of run P11 |
+| P12 | 68ca5c6 | `egwave extract --jobs 8` and `egwave characterise --jobs 8` of all eight cells with no `build/`, every cell taking its own steps on one pool, with nothing else running |
+| P13 | 68ca5c6 | the same in a fresh clone under `taskset -c 2,3` with `--jobs 2`, while run CI21 used cores 0 and 1 and tests of run P12's products used cores 4 to 7 |
+| CI21 | 68ca5c6 | `.ci/run` in a fresh clone under `taskset -c 0,1` with `EGWAVE_JOBS=2` and an empty HOME, CI's sample of seven cells, beside run P13 |
 | DC4 | 32644fc | `egwave extract --jobs 3`, then `egwave characterise --jobs 3` of a221oi_2, nand3_1, ebufn_4 and clkinv_8, every grid job run afresh, on 2026-12-21 while another characterisation with three workers shared the machine |
 | DC7 | 32644fc | `egwave characterise --jobs 3` of CI's sample and a221oi_2 after run DC4, reusing its unchanged jobs, then `egwave designs --sample addsel4 path_sample` and `egwave playback --jobs 3` |
 | DA | 32644fc | a221oi_2's job grid_002 of run DC4 (474 points) rerun by `ngspice -b` as rendered and with its `destroy all` lines taken out, the two side by side |
@@ -177,7 +183,7 @@ Table 8 gives the worst item of each of the other cells in signoff's arcs check,
 
 Where the indices of the two libraries differ, signoff's points differ too. On the settled index mux2i_1's S to Y negative-unate rise comes to 4.45% at a grid point, inside the 5% bound but further out than any other grid point; the point lies on a load that refinement added (1.70 fF).
 
-In run SO8, the two worst grid points belong to the negative-unate halves of the split arcs, and both are edges of the second window of the transient (the related pin falling). fa_2's point gives 996.5 ps in the table and 968.8 ps to 970.3 ps in signoff's runs. Rerunning that point from its own deck with a 1 ps step gave 996.6 ps, and with a 15 ns hold 996.5 ps (run X), so neither the step nor the settling of the first edge explains it. The cause is not found.
+In run SO8, the two worst grid points belong to the negative-unate halves of the split arcs, and both are edges of the second window of the transient (the related pin falling). fa_2's point gives 996.5 ps in the table and 968.8 ps to 970.3 ps in signoff's runs. Rerunning that point from its own deck with a 1 ps step gave 996.6 ps, and with a 15 ns hold 996.5 ps (run X), so neither the step nor the settling of the first edge explains it. Run P11, with each edge from its own DC start, left it at 2.90% (section 12.1), and the cause is not found.
 
 ### 6.2 Three-state checks of our own
 
@@ -193,7 +199,7 @@ OpenSTA reports the total net capacitance of that net as 11.214 fF, the 3 fF por
 
 ### 6.3 Screening
 
-Screening kept every side state of every arc in run P8: all 21 of a221oi_2's, 18 of fa_2's and 4 of mux2i_1's. Each of the ten positions (five points, two output edges) counts on its own. Every state was the slowest at one position at least, or within 2% of the slowest; a221oi_2's falling delays at the heaviest load, for example, lie within 2% of each other in every state. No state is dropped, so screening saves no point on these cells.
+Screening kept every side state of every arc in run P8: all 21 of a221oi_2's, 18 of fa_2's and 4 of mux2i_1's. Each of the ten positions (five points, two output edges) counts on its own. Every state was the slowest at one position at least, or within 2% of the slowest; a221oi_2's falling delays at the heaviest load, for example, lie within 2% of each other in every state. No state is dropped, so screening saves no point on these cells. A cover of the screening positions replaced this rule, and it keeps 630 of a221oi_2's 1,890 grid points (section 12.2).
 
 ### 6.4 Run time
 
@@ -480,3 +486,99 @@ All 948 waveform files of the two runs are byte-identical, and identical to thos
 
 Run DC4 took 443 s of wall time on three workers. The sessions (max_capacitance search and screening of the four cells) took 162.6 s, and a221oi_2's three grid jobs 152.6 s to 187.2 s for 474 to 749 points. Its 10 ngspice processes took 814.3 s, 6% of it in model loads, and its wall time was 1.71 times its floor. Another characterisation shared the machine during the run, so these times cannot be compared with those of sections 2 and 6.4.
 
+
+## 12. The cover, the pool and CI's sample
+
+The side states of every combinational arc with more than one state are screened by a cover (README, section 1), each table entry takes the slowest state's delay and the largest slew of any kept state, and each cell takes its own steps on one pool of workers. Runs P10 to CI21 were made on 2026-12-21 on an 8-core machine of the same kind. Runs P10 and P11 bracket the DC start and the cover: P10 is the flow of 71df223 and P11 the flow of 595e494, each characterising all eight cells with no `build/` and signed off afterwards.
+
+### 12.1 Second edges at sign-off
+
+Table 21 gives signoff's delay items on the second edges of mux2i_1 and fa_2 (the related pin falling) before and after the DC start. Each figure is the table's distance from the slowest of signoff's runs of the arc's side states. signoff's own runs are the same in both, because it starts every edge from DC.
+
+| Item | Table, P10 (ps) | Table, P11 (ps) | signoff's slowest (ps) | Error, P10 | Error, P11 |
+|---|---|---|---|---|---|
+| mux2i_1 S to Y negative unate, rise, at 122.5 ps and 1.70 fF | 154.6 | 161.9 | 161.8 | -4.45% | +0.06% |
+| mux2i_1 S to Y negative unate, rise, between | 484.5 | 494.0 | 495.7 | -2.26% | -0.34% |
+| mux2i_1 S to Y positive unate, fall, at 65.47 ps and 0.5 fF | 111.9 | 113.8 | 113.8 | -1.67% | 0.00% |
+| mux2i_1 S to Y positive unate, fall, between | 430.2 | 433.0 | 433.6 | -0.78% | -0.14% |
+| fa_2 CIN to SUM negative unate, rise, at 10 ps and 127.7 fF | 996.5 | 998.4 | 970.3 | +2.70% | +2.90% |
+| fa_2 CIN to SUM negative unate, rise, between | 796.4 | 797.0 | 783.2 | +1.69% | +1.76% |
+| fa_2 A to SUM negative unate, rise, at 10 ps and 5.38 fF | 574.7 | 580.3 | 575.3 | -0.10% | +0.87% |
+| fa_2 A to SUM negative unate, rise, between | 635.5 | 639.3 | 624.7 | +1.73% | +2.34% |
+| fa_2 A to SUM positive unate, fall, at 65.47 ps and 1.10 fF | 425.0 | 434.8 | 434.9 | -2.28% | -0.02% |
+| fa_2 B to SUM, fall, between | 414.3 | 423.4 | 424.0 | -2.29% | -0.14% |
+
+mux2i_1's S to Y negative-unate rise, which stood at 4.45% in run CI8 and P10, is now within 0.06%, so the first edge's state explained it. fa_2's CIN to SUM negative-unate rise does not move: the table is 2.90% slower than signoff's runs with the DC start as it was 2.70% without it, so the first edge's state is not its cause. A 1 ps step and a 15 ns hold did not change it either (run X), and the cause is not found. Both lie within the 5% bound. On a221oi_2 the rising delays (its second edges) were up to 9.6% below the slowest of signoff's states at the grid point (A1 to Y, 175.2 ps against 193.8 ps), which signoff took as lying in the range of the states, and they now lie within 0.37% of the slowest.
+
+Table 22 gives each cell's worst item of signoff's arcs check in run P11, at a grid point and between grid points, ebufn_4 aside (section 6.1). The check passed 191 of 204 items, and the 13 that fail are ebufn_4's under the `tool:` row. The reference check gave a library median of 5.90% over 10,896 entries (ebufn_4 furthest at 17.8%), the liberty check 36 of 36, logic 18 of 18 and faults 3 of 3.
+
+| Cell | Worst grid point (P11) | Worst between grid points (P11) |
+|---|---|---|
+| a221oi_2 | -0.18% (A2 to Y delay, fall) | -1.68% (B2 to Y delay, fall) |
+| buf_1 | -0.61% (slew, rise) | -0.66% (delay, fall) |
+| fa_2 | +2.90% (CIN to SUM negative-unate delay, rise) | +2.34% (A to SUM negative-unate delay, rise) |
+| mux2i_1 | -0.26% (S to Y positive-unate slew, rise) | -1.90% (S to Y negative-unate delay, fall) |
+| nand2_1 | -0.32% (B to Y slew, rise) | -2.04% (B to Y delay, fall) |
+| nand3_1 | -0.45% (A to Y slew, fall) | -0.76% (B to Y delay, fall) |
+
+The playback of run P11 passed all 23 arcs of the sidecar. The worst delay error is 1.61% (a221oi_2 B1 to Y falling, inner) and the worst voltage error 2.59 mV (nand2_1 B to Y rising, first).
+
+### 12.2 The cover and its proof on the full grid
+
+Table 23 gives the states that the cover keeps in run P11. The confirmation pass added no state to any arc.
+
+| Cell | Arc | States kept | Grid points run |
+|---|---|---|---|
+| a221oi_2 | A1 to Y, A2 to Y | 2 of 3 each | 630 of 1,890 for the cell, 812 points with the screening and confirmation points |
+| a221oi_2 | B1 to Y, B2 to Y | 1 of 3 each | |
+| a221oi_2 | C1 to Y | 1 of 9 | |
+| mux2i_1 | A0 to Y, A1 to Y | 2 of 2 each | 858, every state |
+| fa_2 | every arc of COUT and SUM | 2 of 2 each | 1,980, every state |
+
+With each edge from its own DC start the cover keeps all 18 of fa_2's states, where a count on the results of the single transient had kept 1,881 of its 1,980 points. Run PF ran every state of a221oi_2, fa_2 and mux2i_1 on the full grid and compared every entry of every table with run P11. The worst difference is 0.000 ps at every one of the 1,800 entries of a221oi_2, the 3,960 of fa_2 and the 2,288 of mux2i_1. a221oi_2's dropped states are therefore never the slowest in delay nor the largest in slew at a grid entry.
+
+### 12.3 Run time
+
+Table 24 gives the eight-cell runs. The floor is the points' own ngspice time over the workers plus one model load.
+
+| Figure | P10 (71df223) | P11 (595e494) | P12 (68ca5c6) | P13 (68ca5c6) |
+|---|---|---|---|---|
+| Workers | 8 | 8 | 8 | 2 |
+| Wall time | 1006.3 s | 470.3 s | 434.1 s | 1289.9 s |
+| CPU time (user and system) | 3475.4 s | 2354.4 s | 2369.4 s | 2579.4 s |
+| ngspice processes, their time | 21, 4640.7 s | 63, 2648.5 s | 34, 2358.0 s | 20, 2568.2 s |
+| Model loads, share of ngspice time | 178.5 s, 4% | 538.2 s, 20% | 276.9 s, 12% | 162.2 s, 6% |
+| Sessions | 237.1 s, before every job | 176.6 s, before every job | ended 10.3 s to 172.7 s | ended 160.6 s to 215.7 s |
+| Floor | 567.5 s | 273.2 s | 270.1 s | 1212.9 s |
+| Wall/floor | 1.77 | 1.72 | 1.61 | 1.06 |
+
+fa_2's and a221oi_2's points cost about half of their time in run P10 (0.615 s and 0.351 s a point with the model loads, against 1.10 s and 0.76 s), because each transient frees its vectors (section 11.3). On two workers the run ends within 1.06 times its floor, inside the target of 1.2. On eight it does not reach the target of 1.2, because the chain of the two longest cells stays serial. a221oi_2's and fa_2's sessions, the max_capacitance search of 21 and 18 side states, end at 172.7 s and 145.4 s. fa_2's screening then ran as one job of 90 points (73.7 s), and its grid as 8 jobs of 236 or 237 points (125.7 s to 162.0 s each), so the run ended 434.1 s after its start although the work of all cells shared over 8 workers comes to 270.1 s. A job holds at most a third of a worker's share of the cells' grid points with every state on the full grid, which is 254 points in run P12, and a job costs a model load of about 8 s.
+
+Table 25 gives each cell's line of `build/reports/run_time.txt` in run P12. The seconds a point take one model load a job off each job's time.
+
+| Cell | Points | Jobs | ngspice time a point | Mean transient | Mean maximum step | Time steps a point | Devices |
+|---|---|---|---|---|---|---|---|
+| clkinv_8 | 169 | 1 | 0.207 s | 3.46 ns | 12.01 ps | 719 | 20 |
+| nand3_1 | 507 | 2 | 0.104 s | 3.80 ns | 14.54 ps | 580 | 6 |
+| nand2_1 | 338 | 2 | 0.084 s | 3.55 ns | 11.21 ps | 726 | 4 |
+| buf_1 | 81 | 1 | 0.089 s | 3.70 ns | 7.60 ps | 1,667 | 4 |
+| a221oi_2 | 812 | 4 | 0.315 s | 4.81 ns | 8.09 ps | 1,211 | 20 |
+| mux2i_1 | 858 | 5 | 0.196 s | 3.91 ns | 8.12 ps | 1,103 | 10 |
+| fa_2 | 1,980 | 9 | 0.570 s | 3.89 ns | 7.73 ps | 1,547 | 32 |
+| ebufn_4 | 261 | 2 | 0.219 s | 3.52 ns | 6.17 ps | 890 | 20 |
+
+A point's time follows its netlist's devices times its time steps. fa_2 leads in both, with 32 devices and 1,547 steps a point, against 20 and 1,211 for a221oi_2, the next. Its product is 2.0 times a221oi_2's, and its time a point 1.8 times. Its transients are no longer than the others' and its maximum step is close to a221oi_2's and mux2i_1's, so the hold and the step do not single it out. At 0.57 s a point, fa_2's 1,980 points cost 1,129 s of ngspice time, 9.4 minutes on two workers, and it stays out of CI's sample until its cost falls below 0.3 s a point.
+
+### 12.4 CI with a221oi_2
+
+Table 26 gives the CI run of the sample of seven cells (run CI21), which now holds a221oi_2.
+
+| Figure | Value |
+|---|---|
+| `.ci/run`, two cores, fresh clone, empty HOME | 30 min 28 s, green |
+| Release builds | 4 min 39 s, and 6 min 18 s for the tests |
+| Characterisation of seven cells, 2 workers | 505.8 s wall, 17 ngspice processes of 992.0 s, model loads 13%, floor 441.6 s, wall/floor 1.15 |
+| Unit and integration tests | 308 passed, none failed |
+| Sign-off | SIGNOFF OPEN: lock, liberty (32 of 32), logic (14 of 14) and reference (median 8.04% over 7,332 entries, ebufn_4 furthest at 17.8%) pass, arcs 124 of 137 with the 13 fails ebufn_4's under the `tool:` row, faults 3 of 3 in 424.5 s |
+
+With a221oi_2 in it, CI's sample takes half of its 60 minutes on two cores. fa_2 would add about 9.4 minutes of characterisation at its present cost (section 12.3).
