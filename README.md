@@ -94,7 +94,7 @@ The file is the Liberty of the same run, written by the same code from the same 
 - one in the middle interval of both axes;
 - one in the last slew and the last load interval.
 
-Each point stands 30% of the way along its slew interval and 70% along its load interval, away from the middles that refinement ran. One deck an arc holds the cell, driven as in characterisation at every side state that ran the full grid, and beside it one ideal PWL source for each point and edge. The source plays the sidecar's interpolated waveform in absolute volts, timed from the input ramp's threshold crossing, into the same load. For a three-state output that load is the index less the pin's own capacitance. One set of `meas` lines measures delay, slew, start, lowest and highest voltage on both sides, and the slowest side state stands for the transistors, as in the tables. The jobs run on the pool of characterisation, in `build/runs/CORNER/CELL/playback_ARC/`.
+Each point stands 30% of the way along its slew interval and 70% along its load interval, away from the middles that refinement ran. One deck an arc holds the cell, driven as in characterisation with each output edge in a transient of its own from DC, at every side state that ran the full grid, and beside it one ideal PWL source for each point and edge. The source plays the sidecar's interpolated waveform in absolute volts, timed from the input ramp's threshold crossing, into the same load. For a three-state output that load is the index less the pin's own capacitance. One set of `meas` lines measures delay, slew, start, lowest and highest voltage on both sides, and the slowest side state stands for the transistors, because the sidecar holds that state's waveform. Its slew can lie below the slew table's, which takes the largest slew of any kept state. The jobs run on the pool of characterisation, in `build/runs/CORNER/CELL/playback_ARC/`.
 
 The bounds are the specification's: delay and slew within 5% or 2 ps, start, lowest and highest voltage within 10 mV or 10% of the excursion beyond the rail, whichever is larger. An arc fails when any of these misses, when a model-side measure cannot be taken, when the played start voltage or swing is more than 1 mV from the sidecar's own, or when its sidecar waveforms do not read. The other arcs are still played. A measure of the transistor side that ngspice cannot take, or any other ngspice error, fails the run. `build/reports/playback.csv` holds every compared figure of both sides with its error, bound and verdict, and `build/reports/playback.txt` one summary line a cell. A failed arc is left out of the sidecar, which the command writes again. The command fails unless `signoff/pending` names each failed arc as `arc:CELL/CORNER/ARC/playback`. `tests/run_all` runs it after the test designs.
 
