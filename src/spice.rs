@@ -365,20 +365,17 @@ pub fn run_all(jobs: &[Job], workers: usize) -> Result<Vec<Result<JobResult>>> {
     in_order(jobs, workers, |job| {
         let result = run_job_with(job, &toolchain);
         let n = finished.fetch_add(1, Ordering::SeqCst) + 1;
-        match &result {
-            Ok(r) => eprintln!(
-                "[{}/{}] {} {} points {:.1} s{}",
-                n,
-                total,
-                r.label,
-                job.points.len(),
-                r.seconds,
-                if r.cached { " (unchanged, not run)" } else { "" }
-            ),
-            Err(e) => eprintln!("[{}/{}] {} failed: {:#}", n, total, job.label, e),
-        }
+        eprintln!("{}", progress_line(&format!("{}/{}", n, total), job, &result));
         result
     })
+}
+
+/// A finished job's line on the console, after its count in brackets
+pub fn progress_line(count: &str, job: &Job, result: &Result<JobResult>) -> String {
+    match result {
+        Ok(r) => format!("[{}] {} {} points {:.1} s{}", count, r.label, job.points.len(), r.seconds, if r.cached { " (unchanged, not run)" } else { "" }),
+        Err(e) => format!("[{}] {} failed: {:#}", count, job.label, e),
+    }
 }
 
 /// Calls `work` on every item from `workers` threads that take the items from one shared queue in
@@ -408,6 +405,15 @@ pub fn in_order<T: Sync, R: Send>(items: &[T], workers: usize, work: impl Fn(&T)
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn progress_lines_name_the_job_its_points_and_a_reuse_or_failure() {
+        let job = Job { dir: PathBuf::from("j"), label: "nand3_1 round1_000".into(), deck: String::new(), netlist: String::new(), points: vec![4, 5, 6] };
+        let done = |cached| Ok(JobResult { dir: job.dir.clone(), label: job.label.clone(), points: BTreeMap::new(), seconds: 12.34, cached });
+        assert_eq!(progress_line("2/7", &job, &done(false)), "[2/7] nand3_1 round1_000 3 points 12.3 s");
+        assert_eq!(progress_line("3", &job, &done(true)), "[3] nand3_1 round1_000 3 points 12.3 s (unchanged, not run)");
+        assert_eq!(progress_line("4", &job, &Err(anyhow!("no deck"))), "[4] nand3_1 round1_000 failed: no deck");
+    }
 
     #[test]
     fn the_queue_starts_items_in_their_order() {

@@ -55,10 +55,7 @@ impl Inputs<'_> {
             Work::Job(cut) => {
                 let result = spice::run_job_with(&cut.job, toolchain);
                 let n = finished.fetch_add(1, Ordering::SeqCst) + 1;
-                match &result {
-                    Ok(r) => eprintln!("[{}] {} {} points {:.1} s{}", n, r.label, cut.points.len(), r.seconds, if r.cached { " (unchanged, not run)" } else { "" }),
-                    Err(e) => eprintln!("[{}] {} failed: {:#}", n, cut.job.label, e),
-                }
+                eprintln!("{}", spice::progress_line(&n.to_string(), &cut.job, &result));
                 let seconds = result.as_ref().ok().filter(|r| !r.cached).map(|r| r.seconds);
                 Done::Job(measure_job(&cut.job, result, &cut.points, setup, self.header, self.corner, &self.config.grid), seconds)
             }
