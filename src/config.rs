@@ -129,6 +129,8 @@ pub struct Grid {
     pub cover_delay_floor_ps: f64,
     pub cover_slew_share: f64,
     pub cover_slew_floor_ps: f64,
+    pub refine_axis_points: usize,
+    pub refine_cell_points: usize,
     pub disable_share: f64,
     pub capacitance_slew_point: usize,
     pub capacitance_load_point: usize,
@@ -175,6 +177,12 @@ impl Grid {
         if self.max_load_probes_pf.len() != 2 || self.max_load_probes_pf[0] >= self.max_load_probes_pf[1] {
             bail!("grid.toml: max_load_probes_pf must hold two rising loads");
         }
+        if self.refine_axis_points < self.slew_points.max(self.load_points) {
+            bail!("grid.toml: refine_axis_points ({}) lies below the seed index's points", self.refine_axis_points);
+        }
+        if self.refine_cell_points == 0 {
+            bail!("grid.toml: refine_cell_points must be positive");
+        }
         if self.capacitance_slew_point >= self.slew_points || self.capacitance_load_point >= self.load_points {
             bail!("grid.toml: capacitance point lies outside the index");
         }
@@ -184,6 +192,11 @@ impl Grid {
     /// The seed slew index in seconds, from which refinement starts
     pub fn seed_slews(&self) -> Result<Vec<f64>> {
         Ok(crate::grid::geometric(self.slew_first_ns, self.slew_last_ns, self.slew_points)?.iter().map(|s| s * 1e-9).collect())
+    }
+
+    /// The midpoint rule's limits with the caps of this file
+    pub fn refine_limits(&self) -> crate::refine::Limits {
+        crate::refine::Limits { axis_points: self.refine_axis_points, cell_points: self.refine_cell_points, ..crate::refine::Limits::default() }
     }
 
     /// The slew of the capacitance point, a point of the seed index that every refined index keeps
@@ -233,6 +246,23 @@ mod tests {
         assert_eq!(config.cells.cells.len(), 8);
         assert_eq!(config.corner("tt_025C_1v80").unwrap().vdd, 1.8);
         assert!(config.corner("nokit_corner").is_err());
+        // the plan's caps of refinement, section 3.5
+        let limits = config.grid.refine_limits();
+        assert_eq!((limits.axis_points, limits.cell_points), (17, 2000));
+        assert_eq!((limits.relative, limits.time_floor), (crate::refine::Limits::default().relative, 1e-12));
+    }
+
+    #[test]
+    fn refinement_caps_below_the_seed_or_zero_fail() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let mut grid = Config::load(root).unwrap().grid;
+        grid.refine_axis_points = grid.slew_points.max(grid.load_points);
+        assert!(grid.check().is_ok());
+        grid.refine_axis_points -= 1;
+        assert!(grid.check().is_err());
+        grid.refine_axis_points = 17;
+        grid.refine_cell_points = 0;
+        assert!(grid.check().is_err());
     }
 
     #[test]

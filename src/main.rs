@@ -520,7 +520,7 @@ fn list(values: &[f64], scale: f64) -> String {
 fn refine(root: &Path, config: &Config, corner: &str, cells: Vec<String>, workers: usize, run: &str) -> Result<()> {
     let settings = Settings { root: root.to_path_buf(), pdk_root: pdk_root()?, corner: corner.to_string(), cells, workers, extraction: Extraction::C };
     let steps = flow::refine_step(&settings, config, run)?;
-    let limits = egwave::refine::Limits::default();
+    let limits = config.grid.refine_limits();
     let mut text = format!(
         "egwave refine {} (run {}): one step over the midpoints of every table interval, the slew intervals of three_state_disable tables included\n\
          limits: delay and slew {}% or {} ps, voltages {} mV or {}% of the excursion beyond the rail; {} points an axis, {} a cell\n",

@@ -26,7 +26,7 @@ pub const LIMITS: Limits = Limits {
     time_floor:      2e-12,
     voltage_floor:   10e-3,
     excursion_share: 0.10,
-    axis_points:     13,
+    axis_points:     17,
     cell_points:     2000,
 };
 

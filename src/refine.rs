@@ -30,7 +30,7 @@ impl Default for Limits {
             time_floor:      1e-12,
             voltage_floor:   5e-3,
             excursion_share: 0.05,
-            axis_points:     13,
+            axis_points:     17,
             cell_points:     2000,
         }
     }
@@ -644,7 +644,7 @@ mod tests {
         let limits = Limits::default();
         assert_eq!((limits.relative, limits.time_floor), (0.025, 1e-12));
         assert_eq!((limits.voltage_floor, limits.excursion_share), (5e-3, 0.05));
-        assert_eq!((limits.axis_points, limits.cell_points), (13, 2000));
+        assert_eq!((limits.axis_points, limits.cell_points), (17, 2000));
     }
 
     #[test]
@@ -817,8 +817,8 @@ mod tests {
         let loads = [10.0, 20.0];
         for (first, second) in [(3.0, 2.0), (2.0, 3.0)] {
             let misses = cell(&[("a", vec![miss(1.5, 10.0, first)]), ("b", vec![miss(2.5, 10.0, second)])]);
-            let plan = insertions(&steps(12), &loads, &misses, 1, &Limits::default()).unwrap();
-            assert_eq!(plan.slew_index.len(), 13);
+            let plan = insertions(&steps(16), &loads, &misses, 1, &Limits::default()).unwrap();
+            assert_eq!(plan.slew_index.len(), 17);
             let (kept, left) = if first > second { (1.5, "b") } else { (2.5, "a") };
             assert_eq!(plan.inserted, [Insertion { axis: Axis::Slew, value: kept }]);
             assert_eq!(plan.unresolved.len(), 1);
@@ -829,8 +829,8 @@ mod tests {
                 ("a", vec![miss(1.5, 10.0, first), miss(2.5, 10.0, second)]),
                 ("c", vec![miss(1.0, 15.0, 1.5)]),
             ]);
-            let plan = insertions(&steps(13), &loads, &misses, 1, &Limits::default()).unwrap();
-            assert_eq!(plan.slew_index, steps(13));
+            let plan = insertions(&steps(17), &loads, &misses, 1, &Limits::default()).unwrap();
+            assert_eq!(plan.slew_index, steps(17));
             assert_eq!(plan.inserted, [Insertion { axis: Axis::Load, value: 15.0 }]);
             assert_eq!(plan.unresolved.len(), 1);
             assert_eq!((plan.unresolved[0].table.as_str(), plan.unresolved[0].worst.error), ("a", 3.0));

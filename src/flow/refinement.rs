@@ -83,7 +83,7 @@ pub fn refine_step(settings: &Settings, config: &Config, run: &str) -> Result<Ve
     let corner = config.corner(&settings.corner)?;
     let header = kit_header(&settings.pdk_root, &corner.name)?;
     let (setups, alive) = cell_setups(settings, config)?;
-    let limits = refine::Limits::default();
+    let limits = config.grid.refine_limits();
     let committed = CornerIndex::read(&settings.root, &corner.name)?;
     let seed = config.grid.seed_slews()?;
 
