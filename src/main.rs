@@ -570,6 +570,9 @@ fn refine(root: &Path, config: &Config, corner: &str, cells: Vec<String>, worker
             };
             text += &format!("  adds {:?} point {:.7} {} {}\n", insertion.axis, value, unit, output.as_deref().map(|o| format!("of {}", o)).unwrap_or_default());
         }
+        for (output, own, shift) in &step.rebased {
+            text += &format!("  moves the load index of {} by {:+.3} fF onto its own capacitance of {:.3} fF, every external load kept\n", output, shift * 1e15, own * 1e15);
+        }
         text += &format!("  slew index (ns): {}\n", list(&step.entry.slew_ns, 1.0));
         for output in &step.entry.outputs {
             text += &format!("  load index of {} (pF): {}\n", output.name, list(&output.index_pf, 1.0));

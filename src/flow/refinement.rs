@@ -24,6 +24,8 @@ pub struct CellRefinement {
     /// index points added, with the output of a load point
     pub inserted: Vec<(Option<String>, refine::Insertion)>,
     pub unresolved: Vec<refine::Unresolved>,
+    /// three-state outputs whose load index moved onto the output's own capacitance: output, own, shift (F)
+    pub rebased: Vec<(String, f64, f64)>,
     /// points of the planned grids over every full-grid state of every output
     pub planned_points: usize,
     pub entry: CellIndex,
@@ -144,7 +146,7 @@ pub fn refine_step(settings: &Settings, config: &Config, run: &str) -> Result<Ve
             }
         };
         let steps = committed.cell(&setup.cell.name).map_or(0, |entry| entry.steps);
-        let result = plan_cell(setup, model, &places[c], &measured[c], corner.vdd, &limits)
+        let result = plan_cell(setup, model, &places[c], &measured[c], corner.vdd, config.grid.load_first_pf * 1e-12, &limits)
             .and_then(|mut step| {
                 step.entry = step_entry(&step, steps, run)?;
                 Ok(step)
@@ -190,7 +192,7 @@ pub fn on_committed_index(model: &CellModel, entry: Option<&CellIndex>, seed: &[
 // The cell's new committed entry after a step: settled when the step added no point, and then with the
 // worst miss of every table that still misses
 pub(super) fn step_entry(step: &CellRefinement, steps_before: usize, run: &str) -> Result<CellIndex> {
-    let settled = step.inserted.is_empty();
+    let settled = step.inserted.is_empty() && step.rebased.is_empty();
     let mut left_out = Vec::new();
     if settled {
         for (table, misses) in &step.misses {
@@ -288,6 +290,7 @@ pub(super) fn plan_cell(
     places: &BTreeMap<usize, Midpoint>,
     measured: &BTreeMap<usize, std::result::Result<Measure, String>>,
     vdd: f64,
+    first_load: f64,
     limits: &refine::Limits,
 ) -> Result<CellRefinement> {
     let names = ["delay", "slew", "start_voltage", "min_voltage", "max_voltage"];
@@ -385,6 +388,29 @@ pub(super) fn plan_cell(
     let slew_index = slew_index.context("a cell without a table to refine")?;
     let plan = refine::cell_insertions(&slew_index, &outputs, &slew_only, limits)?;
     let names: Vec<&String> = by_output.keys().collect();
+
+    // A three-state output's index is its own capacitance plus the external loads, so it follows the own
+    // capacitance that this characterisation measured
+    let mut plan = plan;
+    let mut rebased = Vec::new();
+    for (o, name) in names.iter().enumerate() {
+        let output = setup.cell.outputs.iter().find(|out| &&out.name == name).with_context(|| format!("output {} is not in the cell list", name))?;
+        if output.three_state.is_none() {
+            continue;
+        }
+        let (rise, fall) = model
+            .outputs
+            .iter()
+            .find(|out| &&out.name == name)
+            .and_then(|out| out.capacitance)
+            .with_context(|| format!("three-state output {} has no measured capacitance", name))?;
+        let own = 0.5 * (rise + fall);
+        let (index, shift) = rebased_index(&plan.load_indices[o], own, first_load)?;
+        if shift != 0.0 {
+            plan.load_indices[o] = index;
+            rebased.push((name.to_string(), own, shift));
+        }
+    }
     let planned_points = plan.load_indices.iter().zip(&outputs).map(|(loads, o)| plan.slew_index.len() * loads.len() * o.grids).sum();
     let entry = CellIndex {
         name: setup.cell.name.clone(),
@@ -396,7 +422,22 @@ pub(super) fn plan_cell(
         left_out: Vec::new(),
     };
     let inserted = plan.inserted.into_iter().map(|(o, insertion)| (o.map(|o| names[o].clone()), insertion)).collect();
-    Ok(CellRefinement { cell: setup.cell.name.clone(), midpoints: places.len(), tables, misses, inserted, unresolved: plan.unresolved, planned_points, entry })
+    Ok(CellRefinement { cell: setup.cell.name.clone(), midpoints: places.len(), tables, misses, inserted, unresolved: plan.unresolved, rebased, planned_points, entry })
+}
+
+/// A three-state output's load index moved by one shift so that its first point is the own capacitance
+/// plus the first grid load, with the shift; every external load keeps its value. An index already there
+/// within a millionth of the first load is kept, with a shift of zero.
+pub(super) fn rebased_index(index: &[f64], own: f64, first_load: f64) -> Result<(Vec<f64>, f64)> {
+    ensure!(own.is_finite() && own > 0.0, "three-state output capacitance must be positive, got {:e} F", own);
+    ensure!(first_load.is_finite() && first_load > 0.0, "first grid load must be positive, got {:e} F", first_load);
+    let first = *index.first().context("an empty load index")?;
+    ensure!(index.iter().all(|c| c.is_finite()) && index.windows(2).all(|w| w[1] > w[0]), "load index must rise, got {:?}", index);
+    let shift = own + first_load - first;
+    if shift.abs() <= 1e-6 * first_load {
+        return Ok((index.to_vec(), 0.0));
+    }
+    Ok((index.iter().map(|c| c + shift).collect(), shift))
 }
 
 #[cfg(test)]
@@ -522,6 +563,7 @@ mod tests {
             .collect(),
             inserted: vec![(None, refine::Insertion { axis: refine::Axis::Slew, value: 1.151e-9 })],
             unresolved: Vec::new(),
+            rebased: Vec::new(),
             planned_points: 12,
             entry: committed_entry(),
         };
@@ -540,6 +582,41 @@ mod tests {
         assert_eq!(voltage.unit, "mV");
         assert!((voltage.table_value + 113.15).abs() < 1e-9 && (voltage.limit - 5.0).abs() < 1e-12);
         assert_eq!(settled.left_out_arcs(), vec!["A-Y-negative_unate".to_string()]);
+
+        // a moved three-state index asks for a characterisation on it before the cell can settle
+        step.rebased.push(("Z".into(), 8.52e-15, 3.0e-16));
+        let moved = step_entry(&step, 2, "R4").unwrap();
+        assert_eq!((moved.steps, moved.settled, moved.left_out.len()), (3, false, 0));
+    }
+
+    #[test]
+    fn a_three_state_index_follows_its_own_capacitance() {
+        // ebufn_4's Z: the index built on 8.22 fF, and 8.52 fF measured from a DC start
+        let first = 5e-16;
+        let external = [5e-16, 1.1e-15, 2.4e-15, 5.3e-15];
+        let index: Vec<f64> = external.iter().map(|c| c + 8.22e-15).collect();
+        let (moved, shift) = rebased_index(&index, 8.52e-15, first).unwrap();
+        assert!((shift - 3.0e-16).abs() < 1e-24);
+        for (m, e) in moved.iter().zip(external) {
+            assert!((m - 8.52e-15 - e).abs() < 1e-24, "external load {e:e} kept");
+        }
+
+        // a smaller own capacitance moves it down
+        let (down, shift) = rebased_index(&index, 8.02e-15, first).unwrap();
+        assert!((shift + 2.0e-16).abs() < 1e-24 && (down[0] - 8.52e-15).abs() < 1e-24);
+
+        // within a millionth of the first load it stays, just past it moves
+        let (kept, shift) = rebased_index(&index, 8.22e-15 + 0.9e-6 * first, first).unwrap();
+        assert_eq!((kept, shift), (index.clone(), 0.0));
+        let (_, shift) = rebased_index(&index, 8.22e-15 + 1.1e-6 * first, first).unwrap();
+        assert!(shift > 0.0);
+
+        // garbled input fails
+        assert!(rebased_index(&[], 8.52e-15, first).is_err());
+        assert!(rebased_index(&index, 0.0, first).is_err());
+        assert!(rebased_index(&index, f64::NAN, first).is_err());
+        assert!(rebased_index(&index, 8.52e-15, -first).is_err());
+        assert!(rebased_index(&[1e-14, 9e-15], 8.52e-15, first).is_err());
     }
 
     #[test]
