@@ -707,6 +707,7 @@ pub fn plan_all(settings: &Settings, config: &Config, header: &KitHeader, setups
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::model::OutputModel;
     use crate::sidecar::{Point, FRACTIONS};
 
     const PS: f64 = 1e-12;
@@ -1070,6 +1071,140 @@ mod tests {
         }
         assert_eq!(text.matches("tran 1.000000000000e-12").count(), 2);
         assert!(text.contains("vmodel_m1f m1f 0 pwl({t0} 1.8 {t0+1e-10} 0)"));
+    }
+
+    fn output(three_state: Option<&str>, capacitance: Option<(f64, f64)>) -> OutputModel {
+        OutputModel { name: "Z".into(), function: "A".into(), three_state: three_state.map(str::to_string), capacitance, max_capacitance: 1e-13, max_capacitance_arc: "A".into() }
+    }
+
+    fn cell_of(outputs: Vec<OutputModel>) -> CellModel {
+        CellModel { name: "sky130_fd_sc_hd__ebufn_4".into(), area: 1.0, inputs: Vec::new(), outputs, arcs: Vec::new(), points: Vec::new() }
+    }
+
+    #[test]
+    fn own_capacitance_is_the_mean_on_a_three_state_output_only() {
+        let own = own_capacitance(&cell_of(vec![output(Some("TE_B"), Some((4e-15, 2e-15)))]), "Z").unwrap();
+        assert!((own - 3e-15).abs() < 1e-27, "{own:e}");
+        let reversed = own_capacitance(&cell_of(vec![output(Some("TE_B"), Some((2e-15, 4e-15)))]), "Z").unwrap();
+        assert!((reversed - 3e-15).abs() < 1e-27, "{reversed:e}");
+
+        // a plain output adds nothing, with or without a capacitance
+        assert_eq!(own_capacitance(&cell_of(vec![output(None, None)]), "Z").unwrap(), 0.0);
+        assert_eq!(own_capacitance(&cell_of(vec![output(None, Some((4e-15, 2e-15)))]), "Z").unwrap(), 0.0);
+
+        // a three-state output without its capacitance, and an output that the cell lacks
+        let error = own_capacitance(&cell_of(vec![output(Some("TE_B"), None)]), "Z").unwrap_err().to_string();
+        assert!(error.contains("without its own capacitance"), "{error}");
+        assert!(own_capacitance(&cell_of(vec![output(None, None)]), "Y").is_err());
+    }
+
+    #[test]
+    fn meas_lines_take_each_edges_own_thresholds() {
+        let mut h = header();
+        h.input_threshold_pct_rise = 40.0;
+        h.input_threshold_pct_fall = 60.0;
+        h.output_threshold_pct_rise = 30.0;
+        h.output_threshold_pct_fall = 70.0;
+        h.slew_lower_threshold_pct_rise = 10.0;
+        h.slew_upper_threshold_pct_rise = 80.0;
+        h.slew_lower_threshold_pct_fall = 20.0;
+        h.slew_upper_threshold_pct_fall = 90.0;
+
+        // hand levels at 1.8 V: input 0.72 V rising and 1.08 V falling, output 0.54 V and 1.26 V, slew
+        // 0.18 V to 1.44 V rising and 1.62 V to 0.36 V falling
+        let td = "td=1.000000000000e-11";
+        let cases = [
+            (Edge::Rise, Edge::Fall, "7.200000000000e-1", "rise", "1.260000000000e0", "fall", "1.620000000000e0", "3.600000000000e-1"),
+            (Edge::Fall, Edge::Rise, "1.080000000000e0", "fall", "5.400000000000e-1", "rise", "1.800000000000e-1", "1.440000000000e0"),
+            (Edge::Rise, Edge::Rise, "7.200000000000e-1", "rise", "5.400000000000e-1", "rise", "1.800000000000e-1", "1.440000000000e0"),
+            (Edge::Fall, Edge::Fall, "1.080000000000e0", "fall", "1.260000000000e0", "fall", "1.620000000000e0", "3.600000000000e-1"),
+        ];
+        for (input, out, trigger, i, target, o, first, second) in cases {
+            let lines = meas_lines("c0", "m0", "a", (1e-11, 3e-10), input, out, &h, VDD);
+            assert_eq!(lines[0], format!("meas tran c0_delay trig v(a) val={trigger} {td} {i}=1 targ v(m0) val={target} {td} {o}=1"), "{input} in, {out} out");
+            assert_eq!(lines[1], format!("meas tran c0_slew trig v(m0) val={first} {td} {o}=1 targ v(m0) val={second} {td} {o}=1"), "{input} in, {out} out");
+        }
+    }
+
+    // A rising or falling ramp on the grid's slew, whose start stands on the input's crossing of the
+    // deck's ramp at that slew
+    fn ramp_wave(edge: Edge, slew: f64, h: &KitHeader) -> WavePoints {
+        let (_, full) = flow::ramp(h, slew);
+        let crossing = ramp_crossing(0.0, full, Edge::Rise, h);
+        let (from, to) = if edge == Edge::Rise { (0.0, VDD) } else { (VDD, 0.0) };
+        let start = Point { time: -crossing, voltage: from };
+        let fractions = FRACTIONS.iter().enumerate().map(|(k, f)| Point { time: (k as f64 + 1.0) * PS, voltage: from + f * (to - from) }).collect();
+        let settled = Point { time: 20.0 * PS, voltage: to };
+        let (lowest, highest) = if edge == Edge::Rise { (start, settled) } else { (settled, start) };
+        WavePoints { edge, start, fractions, lowest, highest, settled }
+    }
+
+    // The tran lines of a planned arc whose two side states hold (hold, step) each at every grid point
+    fn planned_trans(holds: [(f64, f64); 2]) -> Vec<String> {
+        use crate::model::{ArcModel, EdgeMeasure, Measure, PointMeasure, PointRecord, Quantity, TableGroup, TableModel, Variable};
+        let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
+        let config = Config::load(root).unwrap();
+        let h = header();
+        let settings = Settings { root: root.to_path_buf(), pdk_root: "pdk".into(), corner: "tt_025C_1v80".into(), cells: Vec::new(), workers: 1, extraction: crate::extract::Extraction::C };
+        let cell = config.cells.cell("mux2i_1").unwrap().clone();
+        let arcs = crate::arcs::enumerate(&cell).unwrap();
+        let a = arcs.iter().position(|x| x.related_pin == "A0").unwrap();
+        assert_eq!(arcs[a].states.len(), 2, "{:?}", arcs[a].states);
+        let ports = ["A0", "A1", "S", "VGND", "VNB", "VPB", "VPWR", "Y"].map(String::from).to_vec();
+        let setup = CellSetup { cell, arcs: arcs.clone(), netlist: String::new(), ports, dir: "runs".into() };
+
+        // Model on a 2 x 2 grid, every state at every entry
+        let (slews, loads) = (vec![1e-11, 1e-10], vec![1e-15, 1e-14]);
+        let table = TableModel {
+            variable_1: Variable::InputNetTransition,
+            variable_2: Some(Variable::TotalOutputNetCapacitance),
+            unit: Quantity::Time,
+            table: crate::table::Table2::new(slews.clone(), loads.clone(), vec![vec![1e-11; 2]; 2]).unwrap(),
+        };
+        let arc_models = arcs
+            .iter()
+            .map(|x| ArcModel {
+                related_pin: x.related_pin.clone(),
+                output: x.output.clone(),
+                sense: x.sense,
+                timing_type: x.timing_type,
+                states: vec!["first".into(), "second".into()],
+                when: None,
+                tables: vec![(TableGroup::CellRise, table.clone())],
+                slowest_rise: Vec::new(),
+                slowest_fall: Vec::new(),
+                full_grid_states: (0..x.states.len()).collect(),
+            })
+            .collect();
+        let edge = EdgeMeasure::timing("rise", 0.0, 0.0);
+        let mut points = Vec::new();
+        for (state, (hold, step)) in holds.into_iter().enumerate() {
+            for (i, j) in [(0, 0), (0, 1), (1, 0), (1, 1)] {
+                let spec = PointSpec { kind: PointKind::Edges, id: points.len(), arc: a, state, slew: slews[i], load: loads[j], hold, step, entry: Some((i, j)) };
+                points.push(PointRecord { spec, job: "grid_000".into(), measure: Measure::Edges(PointMeasure { input_rise: edge.clone(), input_fall: edge.clone() }) });
+            }
+        }
+        let model = CellModel { name: setup.cell.name.clone(), area: 1.0, inputs: Vec::new(), outputs: Vec::new(), arcs: arc_models, points };
+
+        let sets: Vec<WaveSet> = [Edge::Rise, Edge::Fall]
+            .into_iter()
+            .map(|e| WaveSet { edge: e, slews: slews.clone(), loads: loads.clone(), waves: slews.iter().map(|&s| vec![ramp_wave(e, s, &h); 2]).collect() })
+            .collect();
+        let at = [(Place::Inner, 3e-11, 4e-15)];
+        let (job, plans) = plan_arc(&settings, &config, &h, &setup, &model, a, &sets, 0.0, &at).unwrap().unwrap();
+        assert_eq!(plans.len(), 2);
+        job.deck.lines().filter(|l| l.starts_with("tran ")).map(str::to_string).collect()
+    }
+
+    #[test]
+    fn a_playback_place_takes_the_longest_hold_and_shortest_step_of_its_states() {
+        // ramp of 3e-11 s at 20% to 80%: 5e-11 s from rail to rail, after the deck's start at 1e-11 s
+        let expected = format!("tran {step} {} 0 {step}", deck::number(1e-11 + 5e-11 + 2e-9), step = deck::number(5e-13));
+        for holds in [[(2e-9, 1e-12), (1e-9, 5e-13)], [(1e-9, 5e-13), (2e-9, 1e-12)]] {
+            let trans = planned_trans(holds);
+            assert_eq!(trans.len(), 4, "two states, two windows each");
+            assert!(trans.iter().all(|t| *t == expected), "{holds:?}: {trans:?} against {expected}");
+        }
     }
 
     #[test]

@@ -1453,4 +1453,22 @@ mod tests {
             assert!(line.contains(&format!("above VDD 700.0 mV (A-Y-negative_unate, {slew:.5} ns")), "{line}");
         }
     }
+
+    #[test]
+    fn the_report_takes_the_lowest_undershoot_in_either_order() {
+        for swap in [false, true] {
+            let mut cells = waves();
+            for arc in cells[0].arcs.iter_mut() {
+                arc.sets[0].waves.iter_mut().flatten().for_each(|w| w.lowest.voltage = -0.1);
+            }
+            let rise = &mut cells[0].arcs[1].sets[0];
+            let (deep, shallow) = if swap { ((0, 1), (2, 2)) } else { ((2, 2), (0, 1)) };
+            rise.waves[deep.0][deep.1].lowest.voltage = -0.30;
+            rise.waves[shallow.0][shallow.1].lowest.voltage = -0.25;
+            let (slew, load) = (rise.slews[deep.0] * 1e9, rise.loads[deep.1] * 1e12);
+            let text = report("tt_025C_1v80", 300, 100, &cells, VDD, &[]);
+            let line = text.lines().find(|l| l.contains("nand2_1 rise")).unwrap();
+            assert!(line.ends_with(&format!("below ground 300.0 mV (B-Y-negative_unate, {slew:.5} ns, {load:.5} pF)")), "{line}");
+        }
+    }
 }
