@@ -345,6 +345,45 @@ mod tests {
     }
 
     #[test]
+    fn voltage_misses_list_only_voltage_tables() {
+        let voltage = |miss: &TableMiss, table: &str| TableMiss { table: table.into(), unit: "mV".into(), table_value: -113.15, ngspice: -99.54, limit: 5.0, ..miss.clone() };
+        let mut first = entry();
+        let delay = first.left_out[0].clone();
+        first.left_out.push(TableMiss { table: "A-Y-negative_unate/slew_rise".into(), ..delay.clone() });
+        first.left_out.push(voltage(&delay, "A-Y-negative_unate/start_voltage_fall"));
+        first.left_out.push(voltage(&delay, "B-Y-negative_unate/min_voltage_rise"));
+        let mut second = entry();
+        second.name = "sky130_fd_sc_hd__nand3_1".into();
+        second.left_out = vec![voltage(&delay, "C-Y-negative_unate/max_voltage_fall"), TableMiss { table: "C-Y-negative_unate/delay_rise".into(), ..delay }];
+        let index = CornerIndex { corner: "tt".into(), cells: vec![first, second] };
+        let pairs = |list: &[(&str, &str)]| list.iter().map(|(c, t)| (c.to_string(), t.to_string())).collect::<Vec<_>>();
+        assert_eq!(
+            index.voltage_misses(),
+            pairs(&[
+                ("sky130_fd_sc_hd__nand2_1", "A-Y-negative_unate/start_voltage_fall"),
+                ("sky130_fd_sc_hd__nand2_1", "B-Y-negative_unate/min_voltage_rise"),
+                ("sky130_fd_sc_hd__nand3_1", "C-Y-negative_unate/max_voltage_fall"),
+            ])
+        );
+
+        // delay and slew misses only
+        let liberty = CornerIndex { corner: "tt".into(), cells: vec![entry()] };
+        assert!(liberty.voltage_misses().is_empty());
+    }
+
+    #[test]
+    fn table_name_must_hold_its_arc() {
+        let mut good = entry();
+        good.left_out[0].table = "A-Y-negative_unate/slew_rise".into();
+        assert!(good.check().is_ok());
+        for garbled in ["delay_fall", "A-Y-negative_unate delay_fall", "A-Y-negative_unate"] {
+            let mut cell = entry();
+            cell.left_out[0].table = garbled.into();
+            assert!(cell.check().is_err(), "table name {garbled} was accepted");
+        }
+    }
+
+    #[test]
     fn last_load_just_inside_and_just_past_the_tolerance() {
         let measured = 0.1e-12;
         assert!(check_last_load("c", "Y", 0.1009e-12, measured, 0.01).is_ok());

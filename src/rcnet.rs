@@ -317,6 +317,23 @@ end
     }
 
     #[test]
+    fn pin_capacitance_zero_passes_and_negative_fails() {
+        let net = &parse(PATH).unwrap()[0];
+        let caps = |farads: f64| BTreeMap::from([("u2:A".to_string(), farads), ("u5:B".to_string(), 2.0e-15)]);
+
+        // downstream  u2:A 0.8  n3:2 4.5  n3:1 4.0+0.8+4.5 = 9.3 fF
+        // u2:A  150*9.3 + 220*0.8  = 1395 + 176 = 1571 ohm fF
+        let delays = net.elmore("u1:Y", &caps(0.0)).unwrap();
+        close(delays["u2:A"], 1571e-15);
+        close(delays["u5:B"], 1395e-15 + 90.0 * 4.5e-15 + 40.0 * 2.0e-15);
+
+        for farads in [-1e-21, -1.5e-15, f64::NAN] {
+            let message = net.elmore("u1:Y", &caps(farads)).unwrap_err().to_string();
+            assert!(message.contains("pin capacitance of u2:A is"), "{:e} F gave `{}`", farads, message);
+        }
+    }
+
+    #[test]
     fn garbled_nets_fail_with_the_fault() {
         let cases = [
             ("  cap  n3:2  2.5", "  wire n3:2  2.5", "line 11: unknown keyword wire"),

@@ -838,6 +838,36 @@ mod tests {
     }
 
     #[test]
+    fn interval_ranks_by_its_largest_excess() {
+        // one slew point fits, 1.5 holds misses of 2 and 4 and 3.0 one of 3
+        let slews = [1.0, 2.0, 4.0];
+        let output = |misses| OutputMisses { load_index: vec![10.0, 20.0], grids: 1, misses };
+        let limits = Limits { axis_points: 4, cell_points: 8, ..Limits::default() };
+        for (first, second) in [(2.0, 4.0), (4.0, 2.0)] {
+            let misses = cell(&[("a", vec![miss(1.5, 10.0, first), miss(1.5, 20.0, second)]), ("b", vec![miss(3.0, 10.0, 3.0)])]);
+            let plan = cell_insertions(&slews, &[output(misses.clone())], &BTreeMap::new(), &limits).unwrap();
+            assert_eq!(plan.inserted, [(None, Insertion { axis: Axis::Slew, value: 1.5 })], "misses {first} then {second}");
+            assert_eq!(plan.slew_index, [1.0, 1.5, 2.0, 4.0]);
+            let names: Vec<&str> = plan.unresolved.iter().map(|u| u.table.as_str()).collect();
+            assert_eq!(names, ["b"]);
+
+            // the same through one-variable tables
+            let plan = cell_insertions(&slews, &[output(BTreeMap::new())], &misses, &limits).unwrap();
+            assert_eq!(plan.inserted, [(None, Insertion { axis: Axis::Slew, value: 1.5 })], "one-variable misses {first} then {second}");
+            let names: Vec<&str> = plan.unresolved.iter().map(|u| u.table.as_str()).collect();
+            assert_eq!(names, ["b"]);
+        }
+
+        // with room for both, the larger interval comes first
+        let misses = cell(&[("a", vec![miss(1.5, 10.0, 2.0), miss(1.5, 20.0, 4.0)]), ("b", vec![miss(3.0, 10.0, 3.0)])]);
+        let room = Limits { axis_points: 5, cell_points: 10, ..Limits::default() };
+        let plan = cell_insertions(&slews, &[output(misses)], &BTreeMap::new(), &room).unwrap();
+        let values: Vec<f64> = plan.inserted.iter().map(|(_, insertion)| insertion.value).collect();
+        assert_eq!(values, [1.5, 3.0]);
+        assert!(plan.unresolved.is_empty());
+    }
+
+    #[test]
     fn cell_cap_counts_every_grid() {
         // 9 slews by 10 loads of 20 grids is 1800 points, and a slew point adds 200
         let misses = cell(&[("a", vec![miss(1.5, 1.0, 3.0), miss(2.5, 1.0, 2.0)])]);

@@ -293,6 +293,20 @@ end
     }
 
     #[test]
+    fn pin_on_two_nets_fails() {
+        let shared = DESIGN.replace("  pin  y[0]\n", "  pin  y[0]\n  pin  u1:A\n").replace("  cap  n3:1", "  res  n3:1  u1:A  10\n  cap  n3:1");
+        let nets = rcnet::parse(&shared).unwrap();
+        assert_eq!(nets[1].pins, ["u1:Y", "u2:A", "y[0]", "u1:A"]);
+        let message = write("path", &nets, &lookup, &units()).unwrap_err().to_string();
+        assert_eq!(message, "pin u1:A is on nets a and n3");
+
+        // each net on its own is written
+        for net in &nets {
+            assert!(write("path", std::slice::from_ref(net), &lookup, &units()).is_ok(), "net {}", net.name);
+        }
+    }
+
+    #[test]
     fn units_from_liberty() {
         let units = Units::from_liberty("10ps", (1.0, "ff"), "1ohm").unwrap();
         assert_eq!(units.time, (10.0, "PS".to_string()));
