@@ -626,6 +626,48 @@ mod tests {
     }
 
     #[test]
+    fn an_iopath_is_written_at_its_table_value_in_nanoseconds() {
+        let wires = crate::rcnet::parse(&format!("{NET}net n2\n  pin u2:Y\n  pin u3:A\n  res u2:Y n2:1 100\n  res n2:1 u3:A 100\n  cap n2:1 4.0\nend\n")).unwrap();
+        let library = library();
+        let timing = timing(&chain(), &library, &wires, 50e-12).unwrap();
+
+        // u2 rises at n1's 53 ps falling slew and falls at its 42 ps rising slew, into 4 fF of wire and u3's 1 fF
+        let n1 = timing.net("n1").unwrap();
+        assert!((n1.slew.rise - 42e-12).abs() < 1e-18 && (n1.slew.fall - 53e-12).abs() < 1e-18);
+        let bilinear = |group: TableGroup, slew: f64, load: f64| {
+            let values = &library[0].arcs[0].table(group).unwrap().table.values;
+            let u = (slew - SLEWS[0]) / (SLEWS[1] - SLEWS[0]);
+            let v = (load - LOADS[0]) / (LOADS[1] - LOADS[0]);
+            (1.0 - u) * ((1.0 - v) * values[0][0] + v * values[0][1]) + u * ((1.0 - v) * values[1][0] + v * values[1][1])
+        };
+        let rise = bilinear(TableGroup::CellRise, 53e-12, 5e-15);
+        let fall = bilinear(TableGroup::CellFall, 42e-12, 5e-15);
+        assert!((rise - 20.3e-12).abs() < 1e-18 && (fall - 29.2e-12).abs() < 1e-18);
+
+        // six decimals of a nanosecond, rise first
+        let text = write(&timing, &header(), "tt_025C_1v80").unwrap();
+        let block = text.split("(INSTANCE u2)").nth(1).unwrap().split("(CELL").next().unwrap();
+        let line = format!("(IOPATH A Y ({r:.6}:{r:.6}:{r:.6}) ({f:.6}:{f:.6}:{f:.6}))", r = rise / 1e-9, f = fall / 1e-9);
+        assert_eq!(line, "(IOPATH A Y (0.020300:0.020300:0.020300) (0.029200:0.029200:0.029200))");
+        assert!(block.contains(&line), "no `{line}` in\n{block}");
+    }
+
+    #[test]
+    fn a_net_is_untimed_exactly_when_no_arc_of_its_driver_reaches_it() {
+        let mut library = library();
+        library.push(cell("hold", &[("A", 2e-15, 3e-15)], "Y", "A", Vec::new()));
+        let design = crate::netlist::parse(&CHAIN.replace("inv u2", "hold u2")).unwrap();
+        let timing = timing(&design, &library, &[], 50e-12).unwrap();
+
+        // u2's cell has no timing groups; every other net has a port or a timed arc behind it
+        let untimed: Vec<&str> = timing.nets.iter().filter(|n| n.untimed).map(|n| n.name.as_str()).collect();
+        assert_eq!(untimed, vec!["n2"]);
+        assert!(!timing.net("n1").unwrap().untimed && !timing.net("a").unwrap().untimed);
+        assert_eq!(timing.net("n2").unwrap().slew, Edges::default());
+        assert!(timing.instance("u2").unwrap().paths.is_empty());
+    }
+
+    #[test]
     fn a_pin_tied_to_a_constant_is_timed_at_zero_slew() {
         let tied = crate::netlist::parse(&CHAIN.replace(".B(b)", ".B(1'b0)")).unwrap();
         let timing = timing(&tied, &library(), &[], 50e-12).unwrap();

@@ -388,4 +388,34 @@ mod tests {
         cell.arcs.remove(1);
         assert!(paths(&cell).is_err());
     }
+
+    #[test]
+    fn z1_and_z0_are_the_enable_tables_at_the_specify_point() {
+        let mut cell = nand2();
+        cell.outputs[0].function = "A".into();
+        cell.outputs[0].three_state = Some("B".into());
+        cell.outputs[0].capacitance = Some((9e-15, 1e-15));
+        let mut disable = arc("B", Sense::PositiveUnate, TimingType::ThreeStateDisable, 5e-11);
+        for (_, table) in disable.tables.iter_mut() {
+            let column: Vec<Vec<f64>> = table.table.values.iter().map(|row| vec![row[0]]).collect();
+            table.variable_2 = None;
+            table.table = Table2::new(SLEWS.to_vec(), vec![0.0], column).unwrap();
+        }
+        cell.arcs = vec![arc("B", Sense::NegativeUnate, TimingType::ThreeStateEnable, 3e-11), disable];
+        let six = paths(&cell).unwrap()[0].delays.clone();
+
+        // the middle slew is the 0.1 ns row; the load is 10 fF plus 9 fF rising or 1 fF falling
+        let row = |base: f64, load: f64| {
+            let u = (load - LOADS[0]) / (LOADS[1] - LOADS[0]);
+            (1.0 - u) * (base + 3e-12) + u * (base + 11e-12)
+        };
+        let z1 = row(3e-11, 19e-15);
+        let z0 = row(3.1e-11, 11e-15);
+        assert!((z1 - 40.5897e-12).abs() < 1e-16 && (z0 - 38.3077e-12).abs() < 1e-16);
+
+        // 01 and z1 take the rising enable delay, 10 and z0 the falling one
+        for (k, hand) in [(0, z1), (3, z1), (1, z0), (5, z0)] {
+            assert!((six[k] - hand).abs() < 1e-18, "delay {k} is {} against {hand}", six[k]);
+        }
+    }
 }
