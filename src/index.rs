@@ -103,6 +103,19 @@ fn check_index(what: &str, values: &[f64]) -> Result<()> {
     Ok(())
 }
 
+// A left-out table's name: RELATED-OUTPUT-SENSE[-TIMING_TYPE]/FIGURE_EDGE
+fn table_name_is_whole(name: &str) -> bool {
+    const FIGURES: [&str; 5] = ["delay", "slew", "start_voltage", "min_voltage", "max_voltage"];
+    let Some((arc, table)) = name.split_once('/') else { return false };
+    let parts: Vec<&str> = arc.split('-').collect();
+    let arc_fits = matches!(parts.len(), 3 | 4)
+        && parts[..2].iter().all(|p| !p.is_empty() && !p.contains(char::is_whitespace))
+        && ["positive_unate", "negative_unate", "non_unate"].contains(&parts[2])
+        && parts.get(3).map_or(true, |t| ["three_state_enable", "three_state_disable"].contains(t));
+    let table_fits = table.rsplit_once('_').is_some_and(|(figure, edge)| FIGURES.contains(&figure) && (edge == "rise" || edge == "fall"));
+    arc_fits && table_fits
+}
+
 impl CellIndex {
     pub fn check(&self) -> Result<()> {
         check_index(&format!("{} slew_ns", self.name), &self.slew_ns)?;
@@ -119,7 +132,7 @@ impl CellIndex {
         ensure!(self.settled || self.left_out.is_empty(), "{} lists tables left out before its index settled", self.name);
         for miss in &self.left_out {
             ensure!(miss.unit == "ps" || miss.unit == "mV", "{}: unit of {} must be ps or mV, got {}", self.name, miss.table, miss.unit);
-            ensure!(miss.table.contains('/'), "{}: table name {} has no arc", self.name, miss.table);
+            ensure!(table_name_is_whole(&miss.table), "{}: table name {} is not ARC/FIGURE_EDGE of an arc and a refined table", self.name, miss.table);
             for (what, v) in [("slew_ns", miss.slew_ns), ("index_pf", miss.index_pf), ("table_value", miss.table_value), ("ngspice", miss.ngspice), ("limit", miss.limit)] {
                 ensure!(v.is_finite(), "{}: {} of {} is not finite", self.name, what, miss.table);
             }
@@ -376,7 +389,24 @@ mod tests {
         let mut good = entry();
         good.left_out[0].table = "A-Y-negative_unate/slew_rise".into();
         assert!(good.check().is_ok());
-        for garbled in ["delay_fall", "A-Y-negative_unate delay_fall", "A-Y-negative_unate"] {
+        for whole in ["TE_B-Z-positive_unate-three_state_disable/delay_fall", "CIN-SUM-negative_unate/max_voltage_rise", "B1-Y-negative_unate/start_voltage_fall"] {
+            good.left_out[0].table = whole.into();
+            assert!(good.check().is_ok(), "table name {whole} was refused");
+        }
+        for garbled in [
+            "delay_fall",
+            "A-Y-negative_unate delay_fall",
+            "A-Y-negative_unate",
+            "/delay_fall",
+            "A-Y-negative_unate/",
+            "A-Y-negative_unate/delay",
+            "A-Y-negative_unate/delay_up",
+            "A-Y-negative_unate/power_rise",
+            "A-Y-unate/delay_fall",
+            "-Y-negative_unate/delay_fall",
+            "A-Y-negative_unate-setup_rising/delay_fall",
+            "A-Y-negative_unate/delay_fall/slew_rise",
+        ] {
             let mut cell = entry();
             cell.left_out[0].table = garbled.into();
             assert!(cell.check().is_err(), "table name {garbled} was accepted");
