@@ -306,6 +306,11 @@ fn write_views(root: &Path, config: &Config, corner: &str, extraction: Extractio
     if !unlisted.is_empty() {
         bail!("left out but not listed in signoff/pending: {}", unlisted.join(", "));
     }
+    let cells: Vec<String> = full.iter().map(|m| m.name.clone()).collect();
+    let stale = report::stale_table_rows(&pending, corner, &cells, &keys);
+    if !stale.is_empty() {
+        bail!("signoff/pending lists tables that config/index/ no longer leaves out: {}", stale.join(", "));
+    }
     Ok(())
 }
 

@@ -95,6 +95,19 @@ pub fn table_key(cell: &str, corner: &str, table: &str) -> String {
     format!("arc:{}/{}/{}", cell, corner, table)
 }
 
+/// Rows that name a left-out table (arc:CELL/CORNER/ARC/TABLE, playback rows aside) of a cell of this run
+/// at this corner that the committed index no longer leaves out; such a row is stale and fails the run
+pub fn stale_table_rows(rows: &[PendingRow], corner: &str, cells: &[String], keys: &[String]) -> Vec<String> {
+    rows.iter()
+        .filter(|row| {
+            let Some(rest) = row.key.strip_prefix("arc:") else { return false };
+            let fields: Vec<&str> = rest.split('/').collect();
+            fields.len() == 4 && fields[1] == corner && fields[3] != "playback" && cells.iter().any(|c| c == fields[0]) && !keys.contains(&row.key)
+        })
+        .map(|row| row.key.clone())
+        .collect()
+}
+
 const ACCURACY_CHECKS: [&str; 3] = ["arcs", "reference", "goals"];
 const OWN_GATES: [&str; 3] = ["gate", "solver", "paths"];
 
@@ -115,6 +128,28 @@ pub fn accuracy_gates(rows: &[PendingRow]) -> Vec<String> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn a_table_row_stands_only_while_its_table_is_left_out() {
+        let rows = parse_pending(
+            "arc:c/tt/A-Y-negative_unate/delay_fall   3% off\n\
+             arc:c/tt/A-Y-negative_unate/slew_rise    2.6% off\n\
+             arc:c/tt/A-Y-negative_unate/playback     4 mV\n\
+             arc:c/ff/A-Y-negative_unate/slew_rise    at another corner\n\
+             arc:d/tt/A-Y-negative_unate/delay_rise   a cell not in this run\n\
+             arc:*   any arc\n",
+        )
+        .unwrap();
+        let cells = vec!["c".to_string()];
+        let keys = vec![table_key("c", "tt", "A-Y-negative_unate/delay_fall")];
+        assert_eq!(stale_table_rows(&rows, "tt", &cells, &keys), ["arc:c/tt/A-Y-negative_unate/slew_rise"]);
+
+        // both left out, none stale; neither left out, both stale
+        let both = vec![keys[0].clone(), table_key("c", "tt", "A-Y-negative_unate/slew_rise")];
+        assert!(stale_table_rows(&rows, "tt", &cells, &both).is_empty());
+        assert_eq!(stale_table_rows(&rows, "tt", &cells, &[]).len(), 2);
+        assert!(stale_table_rows(&rows, "tt", &[], &[]).is_empty());
+    }
 
     #[test]
     fn pending_rows_parse() {
