@@ -10,7 +10,8 @@ found while the Verilog, SPEF and SDF writers were built, section 4
 those found while the waveform sidecar was built, section 5 those
 found while its playback was built, section 6 those found when each
 output edge was given a transient of its own from the DC operating point,
-and section 7 the cases T1 to T6 of the review of the landed library.
+section 7 the cases T1 to T6 of the review of the landed library, and
+section 8 the cases of the second refinement and of the mutation audit.
 
 1. Findings of the design review
 ================================
@@ -142,17 +143,17 @@ named where the covering test arrives with a later part.
        ``egwave refine`` applies the midpoint rule to the start, lowest and
        highest voltage as well as to delay and slew. On the seed grid it
        found clkinv_8's lowest voltage 13.6 mV off at 10 ps; on the settled
-       index, committed in ``config/index/``, the worst is 8.14 mV at
-       50.23 ps and 0.5 fF. Three voltage tables still miss and stand in
-       ``signoff/pending`` by name (measured results, section 7.2). The
-       sidecar leaves out the edge of each such table: nand3_1's rising set
-       of arc A, and both of clkinv_8's, whose arc is out of the Liberty as
-       well.
+       index of run R2 three voltage tables still missed, by up to 8.14 mV
+       at 50.23 ps and 0.5 fF, and their edges were left out of the
+       sidecar. On the index of runs R3 to R5, committed in
+       ``config/index/``, every voltage table lies within its limits and
+       the sidecar holds every edge (measured results, section 7).
      - ``egwave playback`` in the test command, which holds start, lowest
        and highest voltage within 10 mV or 10% of the excursion at a point
        in the first slew interval of every arc of the sidecar (worst
-       2.59 mV, measured results, section 10), which holds no clkinv_8 arc; ``config/index/tt_025C_1v80.toml`` and the
-       report ``build/reports/refine.txt`` (runs R1 and R2)
+       7.12 mV in run ALL2, measured results, section 13.3);
+       ``config/index/tt_025C_1v80.toml`` and the report
+       ``build/reports/refine.txt`` (runs R3 to R5)
 
 2. Second review of the plan
 ============================
@@ -436,15 +437,13 @@ raised three more. Table 6 gives them.
        the deck for 0.20 fF at its first point, below the first grid load
        of 0.5 fF that the architecture gives (section 3.5).
      - medium
-     - Open. The index keeps every external load above zero, which the
-       flow checks, and the tables at the index less Z's capacitance stay
-       within 5% or 2 ps of ngspice (``tables_at_index_less_pin_capacitance_match_ngspice``).
-       ebufn_4's index is to be built again by ``egwave refine`` on the new
-       capacitance.
+     - Fixed. A refinement step moves a three-state output's index onto
+       the own capacitance of the run it reads, every external load kept,
+       and such a step does not settle the cell. Run R3 moved Z's index by
+       +0.305 fF onto 8.521 fF, and run R4 settled ebufn_4 on it.
      - Integration test ``the_first_external_load_is_the_first_grid_load``
-       (``tests/three_state.rs``), a listed miss under
-       ``miss:three_state/ebufn_4_first_external_load`` in
-       ``signoff/pending`` (0.195 fF in run P11)
+       (``tests/three_state.rs``, 0.500 fF on the results of run C4) and
+       unit test ``a_three_state_index_follows_its_own_capacitance``
 
 
 7. Review of the landed library
@@ -525,3 +524,121 @@ datasheets to come. Table 7 gives each with what covers it.
      - Fixed, as case D1 of section 6.
      - Integration test ``tests/dc_start.rs``; signoff's arcs check on
        a221oi_2, mux2i_1 and fa_2 (measured results, section 12)
+
+
+8. Findings of the second refinement
+====================================
+
+Refining the index again on the DC-start measurement to 17 points an
+axis (commits 6219fd3 to dddd5ca, runs R3 to R5 of the measured
+results, section 7) raised three cases. Table 8 gives them.
+
+.. list-table:: Table 8. Cases of the second refinement
+   :header-rows: 1
+   :widths: 5 27 8 35 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - F1
+     - Under a cap of 13 points an axis the settled index left clkinv_8
+       A to Y, nand2_1 A to Y, a221oi_2 C1 to Y and fa_2 B to SUM
+       negative unate out of the Liberty, and three waveform sets out of
+       the sidecar, so clkinv_8 had no timing group and 32 of addsel4's
+       83 instance inputs were untimed.
+     - high
+     - Fixed. The caps are 17 points an axis and 2,000 points a cell over
+       its kept states (``config/grid.toml``). Runs R3 to R5 settled
+       every cell with no table left out.
+     - Runs R3 to R5; ``tests/refined_index.rs``; signoff's arcs check
+       and ``egwave designs`` in run ALL2
+   * - F2
+     - The ``arc:`` rows of ``signoff/pending`` for tables that run R3
+       found within their limits stood on, because no check compared the
+       rows with the tables that the committed index leaves out.
+     - medium
+     - Fixed. ``egwave characterise`` and ``egwave write`` fail when a
+       row names a left-out table of a cell of the run that the committed
+       index no longer leaves out.
+     - Unit test ``a_table_row_stands_only_while_its_table_is_left_out``
+   * - F3
+     - ``CellIndex::check`` took any left-out table name holding a slash,
+       so ``/delay_fall`` and ``A-Y-negative_unate/`` read as tables.
+     - low
+     - Fixed. A name must be an arc key (related pin, output, sense and
+       an optional three-state timing type) and one of the refined tables
+       with its edge.
+     - Unit test ``table_name_must_hold_its_arc``
+
+9. Mutation audit
+=================
+
+An audit planted small changes in a copy of the crate, and 11 of 12
+survived every unit test. Each now has a unit test that passes on the
+product and fails on the planted change. Run MA applied every planted
+change, one at a time, to a copy of the crate at the commit it names,
+and ran its test there. Table 9 gives each planted change with its test.
+
+.. list-table:: Table 9. Planted changes and the tests that fail on them
+   :header-rows: 1
+   :widths: 5 40 40 15
+
+   * - No.
+     - Planted change
+     - Test
+     - Run MA
+   * - M1
+     - ``index::CornerIndex::voltage_misses`` with its filter inverted
+     - ``voltage_misses_list_only_voltage_tables``
+     - fails
+   * - M2
+     - ``playback::own_capacitance`` returning the sum of rise and fall
+     - ``own_capacitance_is_the_mean_on_a_three_state_output_only``
+     - fails
+   * - M3
+     - ``playback::plan_arc`` taking the first state's hold, and
+       separately the first state's step
+     - ``a_playback_place_takes_the_longest_hold_and_shortest_step_of_its_states``
+     - fails, both
+   * - M4
+     - ``sdf::timing`` with its ``untimed`` flag inverted
+     - ``a_net_is_untimed_exactly_when_no_arc_of_its_driver_reaches_it``
+     - fails
+   * - M5
+     - ``sidecar::report`` picking the highest lowest voltage
+     - ``the_report_takes_the_lowest_undershoot_in_either_order``
+     - fails
+   * - M6
+     - ``refine::cell_insertions`` keeping the first miss's excess of an
+       interval
+     - ``interval_ranks_by_its_largest_excess``
+     - fails
+   * - M7
+     - ``verilog::paths`` with the enable edges z1 and z0 swapped
+     - ``z1_and_z0_are_the_enable_tables_at_the_specify_point``
+     - fails
+   * - M8
+     - ``spef::write`` accepting a pin on two nets
+     - ``pin_on_two_nets_fails``
+     - fails
+   * - M9
+     - ``index::CellIndex::check`` accepting any table name
+     - ``table_name_must_hold_its_arc``
+     - fails
+   * - M10
+     - ``rcnet::elmore`` accepting a negative pin capacitance
+     - ``pin_capacitance_zero_passes_and_negative_fails``
+     - fails
+   * - M11
+     - ``sdf::write`` doubling every IOPATH value, and separately
+       ``sdf::timing`` swapping rise and fall
+     - ``an_iopath_is_written_at_its_table_value_in_nanoseconds``
+     - fails, both
+   * - M12
+     - ``playback::meas_lines`` taking the rise threshold where the fall
+       threshold belongs, in four places (input, output, lower and upper
+       slew threshold) one at a time
+     - ``meas_lines_take_each_edges_own_thresholds``
+     - fails, all four

@@ -147,3 +147,66 @@ fn opensta_reads_the_spef_as_written() {
         assert!((written - opensta).abs() <= 0.01 * opensta, "{driver} to {load}: SDF {written} ns, OpenSTA {opensta} ns");
     }
 }
+
+// Instances of a Yosys-mapped netlist: (cell, name, pin to net)
+fn mapped_instances(text: &str) -> Vec<(String, String, Vec<(String, String)>)> {
+    let mut instances = Vec::new();
+    for block in text.split(';') {
+        let block = block.trim();
+        let Some(head) = block.lines().next().filter(|l| l.trim().starts_with("sky130_fd_sc_hd__")) else { continue };
+        let words: Vec<&str> = head.split_whitespace().collect();
+        assert!(words.len() >= 2, "unparsed instance head `{head}`");
+        let pins = block
+            .lines()
+            .skip(1)
+            .filter_map(|l| l.trim().strip_prefix('.'))
+            .map(|l| {
+                let (pin, rest) = l.split_once('(').unwrap_or_else(|| panic!("unparsed pin `{l}`"));
+                (pin.to_string(), rest.split(')').next().unwrap().trim().to_string())
+            })
+            .collect();
+        instances.push((words[0].to_string(), words[1].to_string(), pins));
+    }
+    instances
+}
+
+#[test]
+fn a_gate_after_clkinv_8_in_addsel4_is_timed_at_the_inverters_slew() {
+    let mapped = root().join("build/designs").join(CORNER).join("addsel4_mapped.v");
+    let instances = mapped_instances(&read(&mapped));
+    let inverted: Vec<&String> = instances.iter().filter(|i| i.0 == "sky130_fd_sc_hd__clkinv_8").flat_map(|i| i.2.iter().filter(|p| p.0 == "Y").map(|p| &p.1)).collect();
+    assert!(!inverted.is_empty(), "addsel4 maps no clkinv_8");
+    let (_, gate, pins) = instances
+        .iter()
+        .find(|i| i.0 == "sky130_fd_sc_hd__nand2_1" && i.2.iter().any(|p| p.0 == "A" && inverted.contains(&&p.1)))
+        .expect("no nand2_1 whose A a clkinv_8 drives");
+    let net = &pins.iter().find(|p| p.0 == "A").unwrap().1;
+
+    // OpenSTA from the Liberty alone, the ports at 100 ps, against the SDF's IOPATH (rise, then fall)
+    let dir = tempfile::tempdir().unwrap();
+    let script = format!(
+        "read_liberty {{{}}}\nread_verilog {{{}}}\nlink_design addsel4\nset_input_transition {} [all_inputs]\nreport_dcalc -from {gate}/A -to {gate}/Y -digits 6\n",
+        liberty().display(),
+        mapped.display(),
+        egwave::designs::INPUT_TRANSITION * 1e9
+    );
+    let report = egwave::sta::run_script(dir.path(), &script).unwrap_or_else(|e| panic!("{:#}", e));
+    let sdf = read(&root().join("build/sdf").join(format!("addsel4_{}.sdf", CORNER)));
+    let written = sdf_values(&sdf, Some(gate), "(IOPATH A Y ");
+    for (place, edges) in [(0, "A v -> Y ^"), (1, "A ^ -> Y v")] {
+        let section = report.split(&format!("\n{edges}\n")).nth(1).unwrap_or_else(|| panic!("no {edges} in the report"));
+        let slew: f64 = section
+            .lines()
+            .find_map(|l| l.split("input_net_transition = ").nth(1))
+            .expect("no input transition")
+            .trim()
+            .parse()
+            .unwrap();
+        let opensta = egwave::sta::dcalc_delay(&report, edges).unwrap();
+        println!("{gate}/A on {net} {edges}: input slew {:.3} ps, SDF {:.6} ns, OpenSTA {:.6} ns", slew * 1e3, written[place], opensta);
+
+        // the inverter's slew, not zero, and the SDF at the same slew within 0.1%
+        assert!(slew > 0.010, "{gate}/A {edges}: OpenSTA's input slew {slew} ns lies below the first slew point");
+        assert!((written[place] - opensta).abs() < 1e-3 * opensta, "{gate} {edges}: SDF {} ns, OpenSTA {} ns", written[place], opensta);
+    }
+}

@@ -32,9 +32,9 @@ Table 1 gives the runs.
 | R | 4722de7 | `egwave refine --jobs 8` on the results of run P8; its midpoint jobs were simulated by a first run of the same decks and reused from `build/runs/` |
 | X | 853fb9e | fa_2's grid point CIN to SUM (A=0, B=1) at 10 ps and 127.7 fF rerun from its job's deck with a 1 ps step and with a 15 ns hold |
 | C0 | 310fe1d | `egwave extract --jobs 8` and `egwave characterise --jobs 8` of all eight cells on the seed index, with no `build/` |
-| R1 | dc2afc1 | `egwave refine --run R1 --jobs 8` on the results of run C0, from a build of the working tree of dc2afc1 before the disable tables' refinement was added to it |
+| R1 | dc2afc1 | superseded by runs R3 to R5: `egwave refine --run R1 --jobs 8` on the results of run C0, from a build of the working tree of dc2afc1 before the disable tables' refinement was added to it |
 | C1 | dc2afc1 | `egwave characterise --jobs 8` of the six cells that run R1 refined, on the index of run R1 |
-| R2 | e01525a | `egwave refine --run R2 --jobs 6` under `taskset -c 0-5` on the results of runs C1 and C0 (ebufn_4), seven cells (buf_1 settled in run R1), built from the working tree of dc2afc1 before the first line of its report was changed to name the disable tables |
+| R2 | e01525a | superseded by runs R3 to R5: `egwave refine --run R2 --jobs 6` under `taskset -c 0-5` on the results of runs C1 and C0 (ebufn_4), seven cells (buf_1 settled in run R1), built from the working tree of dc2afc1 before the first line of its report was changed to name the disable tables |
 | CI7 | e01525a | `.ci/run` in a fresh clone under `taskset -c 6,7` with `EGWAVE_JOBS=2` and an empty HOME, on the index of run R1, while run R2 used cores 0 to 5 |
 | CI8 | fa020f0 | `.ci/run` in a fresh clone under `taskset -c 0,1` with `EGWAVE_JOBS=2` and an empty HOME, on the settled index; the other six cores ran a unit-test build for about two minutes of it and were otherwise idle |
 | P9 | fa020f0 | `egwave characterise --jobs 8` of all eight cells on the settled index with a cleared `build/runs/`; a unit-test build ran beside it for about a minute at low priority |
@@ -66,6 +66,14 @@ Table 1 gives the runs.
 | DC7 | 32644fc | `egwave characterise --jobs 3` of CI's sample and a221oi_2 after run DC4, reusing its unchanged jobs, then `egwave designs --sample addsel4 path_sample` and `egwave playback --jobs 3` |
 | DA | 32644fc | a221oi_2's job grid_002 of run DC4 (474 points) rerun by `ngspice -b` as rendered and with its `destroy all` lines taken out, the two side by side |
 | UD | 28b8fe6 | `cargo test --release -- --test-threads=3` on the products of run DC7, and `cargo test --release --test dc_start -- --nocapture` |
+| C3 | aef67cb | `egwave characterise --jobs 8` of all eight cells on the index of run R2 with a cleared `build/runs/`, while crate builds at low priority shared the machine |
+| R3 | 6219fd3, afc6c05 | `egwave refine --run R3 --jobs 8` on the results of run C3, its midpoint jobs simulated by a build of 6219fd3 while three crate builds shared the machine, then the same command by a build of afc6c05 on the index before it, which reused every job and moved ebufn_4's index |
+| C4 | afc6c05 | `egwave characterise --jobs 8 clkinv_8 nand2_1 a221oi_2 ebufn_4` on the index of run R3 |
+| R4 | afc6c05 | `egwave refine --run R4 --jobs 8` of the same four cells on the results of run C4, with a low-priority crate build on three cores |
+| C5 | afc6c05 | `egwave characterise --jobs 8 a221oi_2` on the index of run R4 |
+| R5 | afc6c05 | `egwave refine --run R5 --jobs 8 a221oi_2` on the results of run C5 |
+| ALL2 | dddd5ca | `tests/run_all --all` in a fresh clone with `EGWAVE_JOBS=8`, on the index of runs R3 to R5, while the mutation audit built at low priority on three cores |
+| MA | dddd5ca | each of 17 planted changes applied by `patch` to its own copy of the crate's tracked files, then `cargo test --release --lib` of the test written for it |
 
 ## 1. Extraction
 
@@ -234,54 +242,47 @@ On the nine-point grid CI stayed well within its 60 minutes on two cores (CI6, o
 
 ## 7. Refinement
 
-`egwave refine` simulates the midpoint of every interval of every table (208 points for each state of a nine-by-nine grid) and compares each with bilinear interpolation of the grid. The limits are the specification's: 2.5% or 1 ps in delay and slew, and 5 mV or 5% of the excursion beyond the rail in the start, lowest and highest voltage. The outputs of a cell share its slew index and the cap of 2,000 points, and each has its own load index. A three_state_disable table has slew as its one variable, so its slew midpoints are checked at its one load and a miss asks for a slew point. A step writes the index that the misses ask for to `config/index/tt_025C_1v80.toml`, and a step that asks for no point settles the cell.
+`egwave refine` simulates the midpoint of every interval of every table at every side state that the cover keeps, and compares the slowest state's figures there with bilinear interpolation of the grid. The limits are the specification's: 2.5% or 1 ps in delay and slew, and 5 mV or 5% of the excursion beyond the rail in the start, lowest and highest voltage. The outputs of a cell share its slew index, and each has its own load index. An axis grows to at most 17 points and a cell to at most 2,000 points over its kept states (`config/grid.toml`). A three_state_disable table has slew as its one variable, so its slew midpoints are checked at its one load. A step writes the index that the misses ask for to `config/index/tt_025C_1v80.toml`, and a step that asks for no point and moves no index settles the cell.
 
-### 7.1 First step
+The present index was refined on the measurement of section 11 (each output edge from its own DC start, slew as the largest of any kept state), starting from the index that runs R1 and R2 had settled on the older measurement under a cap of 13 points an axis. Runs R1 and R2 are superseded and keep their lines in Table 1.
 
-Run R1, on the results of run C0, found the same tables with misses and the same worst misses on the seed grid as run R (commit 4722de7); unlike run R, it planned the outputs of a cell under one cap. Table 11 gives the misses of each cell, each as the table value by interpolation against ngspice at the midpoint (run R).
+### 7.1 Steps
 
-| Cell | Tables | Tables that miss | Largest miss against its limit | Points added (run R1) | Grid points after run R1 |
+Table 11 gives each step. A miss is given as the table value by interpolation against ngspice at the midpoint.
+
+| Run | Cells | Midpoints | Tables that miss, worst midpoint | Index points added | Wall time, 8 workers |
 |---|---|---|---|---|---|
-| buf_1 | 10 | 0 | | 0 | 81 |
-| ebufn_4 | 20 | 0 | | 0 | 243 |
-| clkinv_8 | 10 | 6 | lowest voltage of the rising output at 10 ps, 54.6 fF: -113.15 mV against -99.54 mV (limit 5 mV) | 8 | 169 |
-| nand2_1 | 20 | 4 | A fall delay at 1.151 ns, 0.76 fF: 43.75 ps against 46.06 ps (limit 1.15 ps) | 8 | 338 |
-| nand3_1 | 30 | 6 | A highest voltage of the falling output at 14.35 ps, 25.2 fF: 1830.74 mV against 1822.72 mV (limit 5 mV) | 8 | 507 |
-| a221oi_2 | 50 | 4 | C1 fall delay at 1.151 ns, 2.63 fF: 41.94 ps against 44.51 ps (limit 1.11 ps) | 1 | 1890 |
-| mux2i_1 | 40 | 4 | A0 fall delay at 1.151 ns, 0.5 fF: 89.92 ps against 92.85 ps (limit 2.32 ps) | 6 | 858 |
-| fa_2 | 90 | 4 | CIN to COUT fall slew at 0.615 ns, 0.5 fF: 52.30 ps against 49.98 ps (limit 1.25 ps) | 5 | 1980 |
+| R3 | all eight, on run C3 | 12,709 | clkinv_8: A lowest voltage rising at 50.23 ps, 0.5 fF, -101.71 mV against -93.56 mV (limit 5 mV); highest voltage falling at 93.97 ps, 0.5 fF, 1893.20 mV against 1886.79 mV; slew fall at 1.325 ns, 1147 fF, 1065.00 ps against 1036.74 ps (limit 25.92 ps); slew rise at 1.5 ns, 1147 fF, 1092.96 ps against 1065.45 ps (limit 26.64 ps) | clkinv_8: 3 slew, 4 load | 1,522 s, with crate builds beside it |
+| | | | nand2_1: A fall delay at 0.329 ns, 12.6 fF, 183.66 ps against 188.71 ps (limit 4.72 ps) | nand2_1: 1 slew, 1 load | |
+| | | | a221oi_2: C1 fall delay at 0.615 ns, 0.5 fF, 37.85 ps against 39.20 ps (limit 1.00 ps) | a221oi_2: 2 slew, 8 load | |
+| | | | ebufn_4: none; Z's index moved by +0.305 fF onto its own 8.521 fF | ebufn_4: none | |
+| R4 | clkinv_8, nand2_1, a221oi_2 and ebufn_4, on run C4 | 6,342 | a221oi_2: B2 highest voltage falling at 14.35 ps, 34.7 fF, 1827.66 mV against 1820.89 mV (limit 5 mV) | a221oi_2: 1 slew | 276 s, with a low-priority crate build on three cores |
+| R5 | a221oi_2, on run C5 | 4,228 | none | none | 197 s |
 
-Most misses lie in the last slew interval (0.80 ns to 1.5 ns), where the falling delay bends, so every cell but buf_1, ebufn_4 and fa_2 takes a slew point at 1.151 ns. The lowest and highest voltages miss at the fastest slews by up to 13.6 mV. clkinv_8, nand2_1 and nand3_1 reach 13 points on both axes within this step, and a221oi_2, whose 21 side states all take the full grid, reaches 1,890 points after one slew point, where any further point would pass 2,000. fa_2's two outputs, planned under one cap, reach 1,980 points. buf_1 settled in run R1; ebufn_4 showed no miss, but run R1 did not yet check its disable tables.
+Run R3 found no miss in nand3_1, buf_1, mux2i_1, fa_2 or ebufn_4, so they settled in it. The lowest voltage of nand3_1's rising output and the fall slew of fa_2's B to SUM negative-unate arc, which missed in run R2, lie within their limits on the new measurement. clkinv_8 reached 17 load points in run R3, and every table passed in run R4. The cap of 17 points an axis took clkinv_8's load axis to its cap and no other axis. No cell reached 2,000 points.
 
-### 7.2 Second step and the settled index
+### 7.2 The settled index
 
-Run R2 checked the midpoints of the index of run R1 on the results of run C1 (ebufn_4 on those of run C0, with its two disable tables). It asked for no point in any cell, so every cell is settled. Table 12 gives the tables that still miss. Each one stands in `signoff/pending` by name. An arc with a delay or slew table among them is left out of the Liberty, and a voltage table waits for the sidecar, which no product writes yet.
+Every cell is settled and no table is left out, so every arc is in the Liberty and every waveform set in the sidecar. Table 12 gives the settled index of each cell (run R5 for a221oi_2, R4 for clkinv_8, nand2_1 and ebufn_4, R3 for the others).
 
-| Cell | Midpoints | Tables | Table that still misses, worst midpoint | Left out of the Liberty |
-|---|---|---|---|---|
-| clkinv_8 | 456 | 10 | A highest voltage, falling, at 93.97 ps, 0.5 fF: 1893.20 mV against 1886.79 mV (limit 5 mV) | |
-| | | | A lowest voltage, rising, at 50.23 ps, 0.5 fF: -101.71 mV against -93.56 mV (limit 5 mV) | |
-| | | | A fall slew at 1.325 ns, 1147 fF: 1064.97 ps against 1036.74 ps (limit 25.92 ps) | A to Y |
-| | | | A rise slew at 1.325 ns, 1147 fF: 1072.78 ps against 1046.03 ps (limit 26.15 ps) | A to Y |
-| nand3_1 | 1368 | 30 | A lowest voltage, rising, at 12.18 ps, 12.5 fF: -61.43 mV against -55.53 mV (limit 5 mV) | |
-| nand2_1 | 912 | 20 | A fall delay at 0.329 ns, 12.6 fF: 183.66 ps against 188.71 ps (limit 4.72 ps) | A to Y |
-| a221oi_2 | 4893 | 50 | C1 fall delay at 0.615 ns, 0.5 fF: 37.85 ps against 39.20 ps (limit 1.00 ps) | C1 to Y |
-| fa_2 | 5202 | 90 | B to SUM negative-unate fall slew at 0.379 ns, 19.0 fF: 96.15 ps against 100.27 ps (limit 2.51 ps) | B to SUM, negative unate |
-| mux2i_1 | 2292 | 40 | none | |
-| ebufn_4 | 640 | 22 | none | |
+| Cell | Slew points | Load points | Kept side states on the full grid | Grid points | Settled in |
+|---|---|---|---|---|---|
+| clkinv_8 | 16 | 17 | 1 | 272 | R4 |
+| nand3_1 | 13 | 13 | 3 | 507 | R3 |
+| nand2_1 | 14 | 14 | 2 | 392 | R4 |
+| buf_1 | 9 | 9 | 1 | 81 | R3 |
+| a221oi_2 | 13 | 17 | 7 | 1,547 | R5 |
+| mux2i_1 | 11 | 13 | 6 | 858 | R3 |
+| fa_2 | 11 | 12 (COUT), 9 (SUM) | 18 | 1,980 | R3 |
+| ebufn_4 | 9 | 9 | 3 | 243 | R4 |
 
-Every table that still misses lies on an axis at its cap of 13 points or in a cell at its cap of 2,000 points. clkinv_8's only arc is left out, so the Liberty holds clkinv_8 with its pins and no timing group. Its slews miss by 2.7% and 2.6% in the last slew interval at 1.15 pF, and a fourteenth slew point would be needed there. The grids of the settled index hold 6,066 points in all, against 4,455 on the seed grid.
+The grids hold 5,880 points over the kept states. ebufn_4's Z index is its own capacitance with the driver off (8.521 fF in run C3) plus the external loads from 0.5 fF, so its first external load is the first grid load again (design review, case D4).
 
 ### 7.3 Run time
 
-| Figure | Value | Run |
-|---|---|---|
-| First step, 11,440 midpoints, 8 workers | 31 min 12 s wall, 151 min CPU | R1 |
-| Second step, 15,763 midpoints, 6 workers | 71 min 47 s wall, 267 min CPU; a221oi_2's two jobs and fa_2's three ran last | R2 |
-| Characterisation of the six refined cells on the index of run R1, 8 workers | 903.7 s wall, 3655.5 s of ngspice process time | C1 |
-| Characterisation of all eight cells on the seed grid, 8 workers | 733.6 s wall, 2579 s CPU | C0 |
+Each step ran on the results of a characterisation on the index before it, all on 8 workers: run C3 of all eight cells with a cleared `build/runs/` (557.7 s wall, 3,189.4 s of ngspice process time, with crate builds beside it), run C4 of the four cells that run R3 refined (268.7 s, 881.6 s) and run C5 of a221oi_2 (302.9 s, 801.8 s). None of them reused a job. The steps' wall times are in Table 11.
 
-The refinement steps run once, when a cell or corner is added, and CI does not run them. CI checks that every cell of the characterise list has a settled entry, that the results of its run lie on exactly the committed index, and that the committed file reads back to the text that `egwave refine` wrote (tests/refined_index.rs). The whole settled library takes 774.9 s on 8 workers (run P9, section 6.4).
+The refinement steps run once, when a cell or corner is added, and CI does not run them. CI checks that every cell of the characterise list has a settled entry, that the results of its run lie on exactly the committed index, and that the committed file reads back to the text that `egwave refine` wrote (tests/refined_index.rs). A row of `signoff/pending` that names a left-out table fails the run once the committed index no longer leaves that table out.
 
 ## 8. Verilog models and test designs
 
@@ -310,7 +311,7 @@ Table 14 gives what each design came to (run W2). OpenSTA read every Liberty, ne
 | path_sample | 8 | the six cells of CI's sample, nand3_1 twice | 15 | 18 | 34 of 34 | 2 (u4/A, u7/A) |
 | path_all | 10 | all eight | 27 | 28 | 56 of 56 | 3 (u4/A, u7/A, u8/C1) |
 
-abc maps the adder onto clkinv_8, nand2_1 and nand3_1 only, and leans on arcs that the Liberty leaves out (section 7.2): clkinv_8 has no arc, and nand2_1 none from A. OpenSTA therefore leaves 32 of the adder's 83 instance inputs untimed and gives a slew of zero to the 11 nets that clkinv_8 drives. The SDF does the same, so the IOPATH delays of the cells that these nets feed are looked up at zero input slew, below the first slew point of 10 ps. The report `build/reports/designs.txt` names these inputs and nets.
+abc maps the adder onto clkinv_8, nand2_1 and nand3_1 only, and leans on arcs that the Liberty leaves out after run R2: clkinv_8 has no arc, and nand2_1 none from A. OpenSTA therefore leaves 32 of the adder's 83 instance inputs untimed and gives a slew of zero to the 11 nets that clkinv_8 drives. The SDF does the same, so the IOPATH delays of the cells that these nets feed are looked up at zero input slew, below the first slew point of 10 ps. The report `build/reports/designs.txt` names these inputs and nets. These are the figures of run W2, before the index of section 7; with it no input is untimed (section 13.1).
 
 ### 8.3 One-point comparisons
 
@@ -386,7 +387,7 @@ Table 17 gives, per cell and output edge, the largest excursion above VDD and be
 | ebufn_4 | rise | 162 | 0.0 mV | none | 132.7 mV | A to Z, 10.0 ps, 8.72 fF |
 | ebufn_4 | fall | 162 | 147.9 mV | A to Z, 18.7 ps, 8.72 fF | 0.0 mV | none |
 
-The loads are the tables' index, so ebufn_4's lightest load of 8.72 fF holds Z's own 8.22 fF. The nand3_1 rising set of arc A is left out of the sidecar, because its lowest-voltage table missed a midpoint in refinement (section 7.2). nand2_1's A, a221oi_2's C1 and fa_2's B to SUM arcs are out of the Liberty and so out of the sidecar. clkinv_8 has no waveform in the sidecar, because its only arc is out of the Liberty after its slew tables missed. Its recorded waveform at the first grid point (10 ps, 0.5 fF) behaves as follows (run U7):
+These are the figures of run S1, before the index of section 7, which brings every left-out arc and waveform set back (section 13.3). The loads are the tables' index, so ebufn_4's lightest load of 8.72 fF holds Z's own 8.22 fF. The nand3_1 rising set of arc A is left out of the sidecar, because its lowest-voltage table missed a midpoint in run R2. nand2_1's A, a221oi_2's C1 and fa_2's B to SUM arcs are out of the Liberty and so out of the sidecar. clkinv_8 has no waveform in the sidecar, because its only arc is out of the Liberty after its slew tables missed. Its recorded waveform at the first grid point (10 ps, 0.5 fF) behaves as follows (run U7):
 
 - Before it falls, it rises to 2.2233 V, 423.3 mV above VDD, 4.43 ps after the input's threshold crossing.
 - On the other edge, it dips to -358.9 mV, 4.85 ps after the crossing, before it rises.
@@ -582,3 +583,56 @@ Table 26 gives the CI run of the sample of seven cells (run CI21), which now hol
 | Sign-off | SIGNOFF OPEN: lock, liberty (32 of 32), logic (14 of 14) and reference (median 8.04% over 7,332 entries, ebufn_4 furthest at 17.8%) pass, arcs 124 of 137 with the 13 fails ebufn_4's under the `tool:` row, faults 3 of 3 in 424.5 s |
 
 With a221oi_2 in it, CI's sample takes half of its 60 minutes on two cores. fa_2 would add about 9.4 minutes of characterisation at its present cost (section 12.3).
+
+## 13. Every arc in the library
+
+With the index of section 7 every cell's every arc is in the Liberty and every waveform set in the sidecar. Run ALL2 characterised all eight cells afresh on it and ran the test designs, the playback, every test and sign-off (`tests/run_all --all`, 961 s wall, 475 s of it characterisation). Its 324 tests passed.
+
+### 13.1 Test designs
+
+Table 27 gives what each design came to in run ALL2. No design has an input whose arc the Liberty leaves out, and no net whose driver has no arc.
+
+| Design | Instances | IOPATH entries | INTERCONNECT entries | Arcs annotated by OpenSTA |
+|---|---|---|---|---|
+| addsel4 | 42 (11 clkinv_8, 21 nand2_1, 10 nand3_1) | 83 | 88 | 171 of 171 |
+| path_sample | 8 | 17 | 18 | 36 of 36 |
+| path_all | 10 | 31 | 28 | 60 of 60 |
+
+The nets that clkinv_8 drives in addsel4 carry its output slew. In run ALL2, nand2_1 `_47_`, whose A is driven by clkinv_8 `_39_` through net `_02_`, sees an input slew of 23.66 ps rising and 25.49 ps falling in OpenSTA, and its SDF IOPATH from A is 87.892 ps rising and 65.150 ps falling, the same as OpenSTA's `report_dcalc` at those slews (test `a_gate_after_clkinv_8_in_addsel4_is_timed_at_the_inverters_slew`). Before, with clkinv_8's arc out, the slew on these nets was zero (section 8.2).
+
+### 13.2 Sign-off
+
+signoff's arcs check passed 223 of 236 items in run ALL2, and the 13 that fail are ebufn_4's under the `tool:` row (section 6.1). The reference check gave a library median of 5.93% over 16,188 entries (ebufn_4 furthest at 17.7%), the liberty check 36 of 36, logic 18 of 18 and faults 3 of 3. Table 28 gives each cell's worst delay or slew item, at a grid point and between grid points, as the table's distance outside the range of signoff's runs of the arc's side states.
+
+| Cell | Worst grid point (ALL2) | Worst between grid points (ALL2) |
+|---|---|---|
+| clkinv_8 | -0.57% (slew, rise) | -1.32% (delay, fall) |
+| nand3_1 | -0.45% (A to Y slew, fall) | -0.76% (B to Y delay, fall) |
+| nand2_1 | -0.53% (A to Y slew, fall) | -1.38% (A to Y delay, rise) |
+| buf_1 | -0.61% (slew, rise) | -0.66% (delay, fall) |
+| a221oi_2 | +0.65% (C1 to Y delay, fall) | +1.02% (C1 to Y slew, fall) |
+| mux2i_1 | -0.26% (S to Y positive-unate slew, rise) | -1.90% (S to Y negative-unate delay, fall) |
+| fa_2 | +2.90% (CIN to SUM negative-unate delay, rise) | +2.34% (A to SUM negative-unate delay, rise) |
+
+clkinv_8 is signed off for the first time since its arc was left out in run R2. fa_2's CIN to SUM negative-unate rise stays at +2.90%, as in run P11 (section 12.1).
+
+### 13.3 Playback and sidecar
+
+The playback of run ALL2 passed all 27 arcs of the sidecar, 4 more than in run P11: clkinv_8 A to Y, nand2_1 A to Y, a221oi_2 C1 to Y and fa_2 B to SUM negative unate. nand3_1's A plays both edges. Table 29 gives the worst error of each cell.
+
+| Cell | Worst delay error | Worst slew error | Worst voltage error |
+|---|---|---|---|
+| clkinv_8 | 0.82% (falling, inner) | 0.92% (rising, inner) | 4.57 mV (lowest, rising, first; -326.2 mV) |
+| nand3_1 | 0.15% (C falling, last) | 1.22% (A falling, inner) | 1.67 mV (highest, B falling, first) |
+| nand2_1 | 1.54% (A falling, inner) | 1.50% (A rising, inner) | 7.12 mV (lowest, A rising, first; -248.6 mV) |
+| buf_1 | 0.58% (falling, inner) | 0.55% (falling, inner) | 1.64 mV (highest, falling, inner) |
+| a221oi_2 | 0.69% (C1 falling, inner) | 0.33% (C1 rising, inner) | 1.22 mV (highest, C1 falling, first) |
+| mux2i_1 | 1.45% (A0 falling, inner) | 1.09% (A1 rising, inner) | 1.85 mV (lowest, A1 rising, inner) |
+| fa_2 | 0.68% (CIN to COUT falling, last) | 0.62% (A to COUT falling, inner) | 0.66 mV (highest, A to COUT falling, inner) |
+| ebufn_4 | 0.66% (A falling, last) | 0.77% (TE_B enable rising, last) | 2.03 mV (lowest, A rising, inner) |
+
+The largest voltage errors stand at the first interval of the two newly played A arcs, where the undershoot is deepest. Both lie within the bound of 10 mV or 10% of the excursion beyond the rail. The sidecar of run ALL2 holds 8.55 MB, 25.2 times the Liberty, with 272 waveforms on each of clkinv_8's edges. clkinv_8's rising output dips 358.9 mV below ground and its falling output rises 423.3 mV above VDD, both at 10 ps and 0.5 fF.
+
+### 13.4 Mutation audit
+
+Run MA applied each planted change of the design review, section 9, to a copy of the crate at commit dddd5ca and ran the test written for it there. Each of the 17 changes (12 cases, some planted in two or four ways) made its test fail, and each test passes on the product.
