@@ -358,19 +358,25 @@ mod tests {
         assert!(!text.contains("+=>") && !text.contains("-=>"));
     }
 
-    #[test]
-    fn a_three_state_path_holds_six_delays() {
+    // Y = A enabled by B low, with its own capacitance, an enable arc from B at 30 ps and a disable column at 50 ps
+    fn three_state(capacitance: (f64, f64)) -> (CellModel, ArcModel, ArcModel) {
         let mut cell = nand2();
         cell.outputs[0].function = "A".into();
         cell.outputs[0].three_state = Some("B".into());
-        cell.outputs[0].capacitance = Some((1e-15, 1e-15));
+        cell.outputs[0].capacitance = Some(capacitance);
         let mut disable = arc("B", Sense::PositiveUnate, TimingType::ThreeStateDisable, 5e-11);
         for (_, table) in disable.tables.iter_mut() {
             let column: Vec<Vec<f64>> = table.table.values.iter().map(|row| vec![row[0]]).collect();
             table.variable_2 = None;
             table.table = Table2::new(SLEWS.to_vec(), vec![0.0], column).unwrap();
         }
-        cell.arcs = vec![arc("A", Sense::PositiveUnate, TimingType::Combinational, 1e-11), arc("B", Sense::NegativeUnate, TimingType::ThreeStateEnable, 3e-11), disable];
+        (cell, arc("B", Sense::NegativeUnate, TimingType::ThreeStateEnable, 3e-11), disable)
+    }
+
+    #[test]
+    fn a_three_state_path_holds_six_delays() {
+        let (mut cell, enable, disable) = three_state((1e-15, 1e-15));
+        cell.arcs = vec![arc("A", Sense::PositiveUnate, TimingType::Combinational, 1e-11), enable, disable];
         let written = paths(&cell).unwrap();
         assert_eq!(written.len(), 2);
         let six = &written[1].delays;
@@ -391,17 +397,8 @@ mod tests {
 
     #[test]
     fn z1_and_z0_are_the_enable_tables_at_the_specify_point() {
-        let mut cell = nand2();
-        cell.outputs[0].function = "A".into();
-        cell.outputs[0].three_state = Some("B".into());
-        cell.outputs[0].capacitance = Some((9e-15, 1e-15));
-        let mut disable = arc("B", Sense::PositiveUnate, TimingType::ThreeStateDisable, 5e-11);
-        for (_, table) in disable.tables.iter_mut() {
-            let column: Vec<Vec<f64>> = table.table.values.iter().map(|row| vec![row[0]]).collect();
-            table.variable_2 = None;
-            table.table = Table2::new(SLEWS.to_vec(), vec![0.0], column).unwrap();
-        }
-        cell.arcs = vec![arc("B", Sense::NegativeUnate, TimingType::ThreeStateEnable, 3e-11), disable];
+        let (mut cell, enable, disable) = three_state((9e-15, 1e-15));
+        cell.arcs = vec![enable, disable];
         let six = paths(&cell).unwrap()[0].delays.clone();
 
         // the middle slew is the 0.1 ns row; the load is 10 fF plus 9 fF rising or 1 fF falling
