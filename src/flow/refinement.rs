@@ -189,8 +189,8 @@ pub fn on_committed_index(model: &CellModel, entry: Option<&CellIndex>, seed: &[
     Ok(())
 }
 
-// The cell's new committed entry after a step: settled when the step added no point, and then with the
-// worst miss of every table that still misses
+// The cell's new committed entry after a step: settled when the step added no point and moved no index,
+// and then with the worst miss of every table that still misses
 pub(super) fn step_entry(step: &CellRefinement, steps_before: usize, run: &str) -> Result<CellIndex> {
     let settled = step.inserted.is_empty() && step.rebased.is_empty();
     let mut left_out = Vec::new();
@@ -386,12 +386,11 @@ pub(super) fn plan_cell(
         outputs.push(refine::OutputMisses { load_index: table.index_2.clone(), grids, misses: own });
     }
     let slew_index = slew_index.context("a cell without a table to refine")?;
-    let plan = refine::cell_insertions(&slew_index, &outputs, &slew_only, limits)?;
+    let mut plan = refine::cell_insertions(&slew_index, &outputs, &slew_only, limits)?;
     let names: Vec<&String> = by_output.keys().collect();
 
     // A three-state output's index is its own capacitance plus the external loads, so it follows the own
     // capacitance that this characterisation measured
-    let mut plan = plan;
     let mut rebased = Vec::new();
     for (o, name) in names.iter().enumerate() {
         let output = setup.cell.outputs.iter().find(|out| &&out.name == name).with_context(|| format!("output {} is not in the cell list", name))?;
