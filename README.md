@@ -15,7 +15,7 @@ The test command builds, runs the unit tests, characterises afresh and runs the 
 
 CI runs `tests/run_all` and so characterises a fixed sample of seven cells: clkinv_8, nand3_1, nand2_1, buf_1, a221oi_2, mux2i_1 and ebufn_4 (`ci_sample` in `config/cells.toml`). fa_2 is left out of CI. Its cover keeps all 18 of its side states, so it runs all 1,980 points of its refined grid, at 0.57 s of ngspice time a point against 0.08 s to 0.32 s for the other cells (egwave-datasheet measured results, section 12.3, run P12). A point's time follows its netlist's devices times the time steps of its two transients, and fa_2 leads in both, with 32 devices and 1,547 steps a point against 20 and 1,211 for a221oi_2, the next. Its transients are no longer than the other cells' and its maximum step is close to a221oi_2's and mux2i_1's, so neither the hold nor the step singles it out. fa_2 joins CI's sample when its cost falls below 0.3 s a point. It is characterised and signed off by `tests/run_all --all`, and by `egwave run` followed by `signoff run signoff/egwave.toml`.
 
-`egwave refine --run NAME` runs one refinement step on the characterised cells (their results must exist and lie on the committed index). It simulates the midpoint of every interval of every table, compares each with bilinear interpolation against the specification's limits, and writes the index that the misses ask for to `config/index/CORNER.toml`, a generated file that is committed. An axis grows to at most `refine_axis_points` (17) and a cell to at most `refine_cell_points` (2,000) grid points over the side states that its cover keeps, both in `config/grid.toml`. A three-state output's index is its own capacitance with the driver off plus the external loads, so a step moves that index onto the capacitance of the run it reads, every external load kept, and such a step does not settle the cell. Every `egwave characterise` run and CI simulate exactly the index in that file; a cell without an entry there runs the seed index of `config/grid.toml`. After a step that adds points, characterise and refine again. A step that adds no point settles the cell: the tables that still miss are written to the file with their worst miss, an arc whose delay or slew table misses is left out of the Liberty, and each such table must stand in `signoff/pending` by name (`arc:CELL/CORNER/ARC/TABLE`).
+`egwave refine --run NAME` runs one refinement step on the characterised cells (their results must exist and lie on the committed index). It simulates the midpoint of every interval of every table, compares each with bilinear interpolation against the specification's limits, and writes the index that the misses ask for to `config/index/CORNER.toml`, a generated file that is committed. An axis grows to at most `refine_axis_points` (17) and a cell to at most `refine_cell_points` (2,000) grid points over the side states that its cover keeps, both in `config/grid.toml`. A three-state output's index is its own capacitance with the driver off plus the external loads, so a step moves that index onto the capacitance of the run it reads, every external load kept, and such a step does not settle the cell. Every `egwave characterise` run and CI simulate exactly the index in that file; a cell without an entry there runs the seed index of `config/grid.toml`. After a step that adds points, characterise and refine again. A step that adds no point and moves no index settles the cell: the tables that still miss are written to the file with their worst miss, an arc whose delay or slew table misses is left out of the Liberty, and each such table must stand in `signoff/pending` by name (`arc:CELL/CORNER/ARC/TABLE`).
 
 `egwave write` writes the Liberty, the waveform sidecar and the Verilog models again from the results in `build/results/` and the waveforms in `build/runs/`, with no simulation. `egwave designs NAME ...` takes the test designs of `tests/cases/designs/` through the written views. An RTL design (`addsel4`, a 4-bit adder with a select) is mapped by Yosys with `abc -liberty` onto the written Liberty, and `stat -liberty` must list only cells of that library. A structural design (`path_sample`, six cells of CI's sample in one chain, all but a221oi_2, and `path_all`, all eight) brings its own RC nets in `NAME.rc`, a small text format of the project (resistance in ohm, capacitance in fF), and gets a SPEF. Each design gets an SDF at tt, and OpenSTA reads the Liberty, netlist, SPEF and SDF with `tcl/reads.tcl`. Any warning fails, and `report_annotated_delay` must show every arc annotated. `tests/run_all` runs `addsel4` and `path_sample`, and `--all` adds `path_all`.
 
