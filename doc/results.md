@@ -73,7 +73,7 @@ Table 1 gives the runs.
 | C5 | afc6c05 | `egwave characterise --jobs 8 a221oi_2` on the index of run R4 |
 | R5 | afc6c05 | `egwave refine --run R5 --jobs 8 a221oi_2` on the results of run C5 |
 | ALL2 | dddd5ca | `tests/run_all --all` in a fresh clone with `EGWAVE_JOBS=8`, on the index of runs R3 to R5, while the mutation audit built at low priority on three cores |
-| MA | dddd5ca | each of 17 planted changes applied by `patch` to its own copy of the crate's tracked files, then `cargo test --release --lib` of the test written for it |
+| MA | f0e41ca | each of 17 planted changes applied by `patch` to its own copy of the crate's tracked files, then `cargo test --release --lib` of the test written for it; a first pass on dddd5ca gave the same result |
 
 ## 1. Extraction
 
@@ -259,7 +259,7 @@ Table 11 gives each step. A miss is given as the table value by interpolation ag
 | R4 | clkinv_8, nand2_1, a221oi_2 and ebufn_4, on run C4 | 6,342 | a221oi_2: B2 highest voltage falling at 14.35 ps, 34.7 fF, 1827.66 mV against 1820.89 mV (limit 5 mV) | a221oi_2: 1 slew | 276 s, with a low-priority crate build on three cores |
 | R5 | a221oi_2, on run C5 | 4,228 | none | none | 197 s |
 
-Run R3 found no miss in nand3_1, buf_1, mux2i_1, fa_2 or ebufn_4, so they settled in it. The lowest voltage of nand3_1's rising output and the fall slew of fa_2's B to SUM negative-unate arc, which missed in run R2, lie within their limits on the new measurement. clkinv_8 reached 17 load points in run R3, and every table passed in run R4. The cap of 17 points an axis took clkinv_8's load axis to its cap and no other axis. No cell reached 2,000 points.
+Run R3 found no miss in nand3_1, buf_1, mux2i_1, fa_2 or ebufn_4, so they settled in it. The lowest voltage of nand3_1's rising output and the fall slew of fa_2's B to SUM negative-unate arc, which missed in run R2, lie within their limits on the new measurement. clkinv_8 and a221oi_2 reached 17 load points in run R3. In run R3 some of the intervals where clkinv_8's lowest rising voltage missed could not take a load point at that cap, and in run R4 every clkinv_8 table passed, so no table is held back by a cap. No cell reached 2,000 points.
 
 ### 7.2 The settled index
 
@@ -635,4 +635,4 @@ The largest voltage errors stand at the first interval of the two newly played A
 
 ### 13.4 Mutation audit
 
-Run MA applied each planted change of the design review, section 9, to a copy of the crate at commit dddd5ca and ran the test written for it there. Each of the 17 changes (12 cases, some planted in two or four ways) made its test fail, and each test passes on the product.
+Run MA applied each planted change of the design review, section 9, to a copy of the crate at commit f0e41ca and ran the test written for it there. Each of the 17 changes (12 cases, some planted in two or four ways) made its test fail, and each test passes on the product.
