@@ -20,15 +20,17 @@ use crate::sidecar::{ReadArc, WavePoints, WaveSet, SWING_TOLERANCE};
 use crate::spice::{self, Job};
 
 /// The specification's bounds: delay and slew within 5% or 2 ps, start, lowest and highest voltage
-/// within 10 mV or 10% of the excursion beyond the rail, whichever is larger
-pub const LIMITS: Limits = Limits {
-    relative:        0.05,
-    time_floor:      2e-12,
-    voltage_floor:   10e-3,
-    excursion_share: 0.10,
-    axis_points:     17,
-    cell_points:     2000,
-};
+/// within 10 mV or 10% of the excursion beyond the rail, whichever is larger. Refinement's caps play no
+/// part here and keep their defaults.
+pub fn bounds() -> Limits {
+    Limits {
+        relative:        0.05,
+        time_floor:      2e-12,
+        voltage_floor:   10e-3,
+        excursion_share: 0.10,
+        ..Limits::default()
+    }
+}
 
 /// Share of its interval at which a playback point stands on the slew and the load axis, away from
 /// the interval's middle, which refinement simulated
@@ -191,7 +193,7 @@ pub fn compare(model: &Figures, transistor: &Figures, edge: Edge, vdd: f64) -> V
         .iter()
         .map(|&figure| {
             let (m, t) = (model.get(figure), transistor.get(figure));
-            Compared { figure, model: m, transistor: t, error: m - t, limit: Figures::kind(figure, edge, vdd).limit(t, &LIMITS) }
+            Compared { figure, model: m, transistor: t, error: m - t, limit: Figures::kind(figure, edge, vdd).limit(t, &bounds()) }
         })
         .collect()
 }
