@@ -320,7 +320,7 @@ Unannotated Arcs\n  cell u2/A -> u2/Y\n";
 
     fn nand_with_one_arc() -> CellModel {
         use crate::model::{ArcModel, InputModel, OutputModel};
-        let input = |name: &str| InputModel { name: name.into(), rise_capacitance: 1e-15, fall_capacitance: 1e-15 };
+        let input = |name: &str| InputModel { name: name.into(), rise_capacitance: 1e-15, fall_capacitance: 1e-15, receiver: Vec::new() };
         CellModel {
             name: "nand2".into(),
             area: 1.0,
@@ -337,6 +337,7 @@ Unannotated Arcs\n  cell u2/A -> u2/Y\n";
                 slowest_rise: Vec::new(),
                 slowest_fall: Vec::new(),
                 full_grid_states: Vec::new(),
+                receiver: Vec::new(),
             }],
             points: Vec::new(),
         }

@@ -258,7 +258,7 @@ mod tests {
         CellModel {
             name: "sky130_fd_sc_hd__inv_1".into(),
             area: 3.7536,
-            inputs: vec![InputModel { name: "A".into(), rise_capacitance: 2.0e-15, fall_capacitance: 2.4e-15 }],
+            inputs: vec![InputModel { name: "A".into(), rise_capacitance: 2.0e-15, fall_capacitance: 2.4e-15, receiver: Vec::new() }],
             outputs: vec![OutputModel { name: "Y".into(), function: "!A".into(), three_state: None, capacitance: None, max_capacitance: 2e-14, max_capacitance_arc: "A".into() }],
             arcs: vec![ArcModel {
                 related_pin: "A".into(),
@@ -276,6 +276,7 @@ mod tests {
                 slowest_rise: vec![vec![0; 3]; 2],
                 slowest_fall: vec![vec![0; 3]; 2],
                 full_grid_states: vec![0],
+                receiver: Vec::new(),
             }],
             points: Vec::new(),
         }

@@ -382,6 +382,52 @@ pub fn settled(v_end: f64, target: f64, swing: f64, tol: f64) -> bool {
     (v_end - target).abs() <= tol * swing.abs()
 }
 
+// ---- Receiver capacitance ---------------------------------------------------
+
+/// The two pieces of an input edge's receiver capacitance by charge (F), signed
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct ReceiverPieces {
+    /// charge from the start of the ramp to the threshold crossing, over the voltage moved
+    pub first: f64,
+    /// charge from the start of the ramp to its end, over the voltage moved
+    pub full_swing: f64,
+    /// the threshold crossing that ends the first piece
+    pub crossing: f64,
+}
+
+/// Receiver capacitance of one edge of an input driven by a ramp from `ramp_start` to `ramp_end`: `v` is
+/// the input's voltage and `into` the current that flows into the pin. The first piece ends at the
+/// first crossing after the ramp's start of `threshold` (a fraction of the supply `vdd`), and the
+/// full swing at the end of the ramp. Charge is the trapezoidal integral of `integrate`. A negative
+/// value is returned as it is; a crossing that is not found inside the ramp, or an input that does not
+/// move in the edge's direction, fails.
+#[allow(clippy::too_many_arguments)]
+pub fn receiver_pieces(time: &[f64], v: &[f64], into: &[f64], edge: Edge, vdd: f64, threshold: f64, ramp_start: f64, ramp_end: f64) -> Result<ReceiverPieces> {
+    ensure!(
+        time.len() == v.len() && time.len() == into.len(),
+        "time has {} samples, the input's voltage {} and its current {}",
+        time.len(),
+        v.len(),
+        into.len()
+    );
+    ensure!(vdd.is_finite() && vdd > 0.0, "supply {vdd} V is not positive");
+    ensure!(threshold > 0.0 && threshold < 1.0, "threshold {threshold} is not a fraction between 0 and 1");
+    ensure!(ramp_start < ramp_end, "the ramp from {ramp_start:e} s to {ramp_end:e} s is not an interval");
+    let (ramp_start, ramp_end) = window(time, v, ramp_start, ramp_end)?;
+    let level = threshold * vdd;
+    let crossing = crossing(time, v, level, edge, ramp_start)
+        .filter(|&t| t <= ramp_end)
+        .ok_or_else(|| anyhow!("the input makes no {edge} crossing of {level:.4} V between {ramp_start:e} s and the end of its ramp at {ramp_end:e} s"))?;
+    let start = interpolate(time, v, ramp_start);
+    let sense = if edge == Edge::Rise { 1.0 } else { -1.0 };
+    let piece = |to: f64, what: &str| -> Result<f64> {
+        let moved = interpolate(time, v, to) - start;
+        ensure!(moved * sense > 0.0, "the input moves {moved:.6} V by its {what} on a {edge} edge");
+        Ok(integrate(time, into, ramp_start, to)? / moved)
+    };
+    Ok(ReceiverPieces { first: piece(crossing, "threshold crossing")?, full_swing: piece(ramp_end, "ramp's end")?, crossing })
+}
+
 // ---- Three-state disable ----------------------------------------------------
 
 /// Smallest enabled current that defines a disable delay. A disabled driver

@@ -111,6 +111,9 @@ pub struct ArcModel {
     pub slowest_fall: Vec<Vec<usize>>,
     /// side states run on the full grid; the others have their screening points only
     pub full_grid_states: Vec<usize>,
+    /// receiver capacitance of the related pin, a table for each input edge that the arc moves it by and
+    /// each piece
+    pub receiver: Vec<ReceiverTable>,
 }
 
 impl ArcModel {
@@ -130,6 +133,7 @@ impl ArcModel {
             slowest_rise: vec![vec![0; n2]; n1],
             slowest_fall: vec![vec![0; n2]; n1],
             full_grid_states: vec![0],
+            receiver: Vec::new(),
         }
     }
 
@@ -148,6 +152,88 @@ pub struct InputModel {
     pub name: String,
     pub rise_capacitance: f64,
     pub fall_capacitance: f64,
+    /// receiver capacitance by input slew at the load of the Verilog specify delays, a table for each
+    /// input edge and piece
+    pub receiver: Vec<PinReceiver>,
+}
+
+// ---------------------------------------------------------------------------
+// Receiver capacitance
+// ---------------------------------------------------------------------------
+
+/// The two pieces of a receiver capacitance by charge: the first from the start of the input ramp to the
+/// input's threshold crossing, the full swing to the end of the ramp
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Serialize, Deserialize)]
+#[serde(rename_all = "snake_case")]
+pub enum Piece {
+    First,
+    FullSwing,
+}
+
+impl Piece {
+    pub const ALL: [Piece; 2] = [Piece::First, Piece::FullSwing];
+
+    /// The piece's `threshold_pct`: the header's input threshold of the edge for the first piece, 100
+    /// for the full swing
+    pub fn threshold_pct(&self, header: &KitHeader, input_edge: crate::measure::Edge) -> f64 {
+        match (self, input_edge) {
+            (Piece::FullSwing, _) => 100.0,
+            (Piece::First, crate::measure::Edge::Rise) => header.input_threshold_pct_rise,
+            (Piece::First, crate::measure::Edge::Fall) => header.input_threshold_pct_fall,
+        }
+    }
+
+    pub fn name(&self) -> &'static str {
+        match self {
+            Piece::First => "first",
+            Piece::FullSwing => "full_swing",
+        }
+    }
+}
+
+/// Receiver capacitance of one input edge (F), signed: charge into the pin over the voltage that it moved
+#[derive(Clone, Copy, Debug, Default, PartialEq, Serialize, Deserialize)]
+pub struct Receiver {
+    /// from the start of the ramp to the input's threshold crossing
+    pub first: f64,
+    /// from the start of the ramp to its end, over the full swing
+    pub full_swing: f64,
+}
+
+impl Receiver {
+    pub fn piece(&self, piece: Piece) -> f64 {
+        match piece {
+            Piece::First => self.first,
+            Piece::FullSwing => self.full_swing,
+        }
+    }
+}
+
+/// One receiver table of a timing group: the related pin's input edge ("rise" or "fall") and piece, on
+/// the grid of the arc's delay table (a disable arc's on its slews and its output's loads), with the side
+/// state of the point that gave each entry
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct ReceiverTable {
+    pub input_edge: String,
+    pub piece: Piece,
+    pub threshold_pct: f64,
+    /// values in F at (input slew, total output net capacitance)
+    pub table: Table2,
+    pub states: Vec<Vec<usize>>,
+}
+
+/// An input pin's receiver table for one edge and piece, by input slew at one load
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct PinReceiver {
+    pub input_edge: String,
+    pub piece: Piece,
+    pub threshold_pct: f64,
+    /// the external load of the Verilog specify delays (F)
+    pub load: f64,
+    pub slews: Vec<f64>,
+    pub values: Vec<f64>,
+    /// the arc (key and `when`) whose value is largest at each slew
+    pub arcs: Vec<String>,
 }
 
 #[derive(Clone, Debug, Serialize, Deserialize)]
@@ -169,7 +255,8 @@ pub struct OutputModel {
 // ---------------------------------------------------------------------------
 
 /// What a point simulates: both edges of an arc, a three-state output driven from the other rail
-/// or released from mid-supply, or the charge into a three-state output with its driver off
+/// or released from mid-supply, the charge into a three-state output with its driver off, or a disable
+/// edge that leaves an output driven at a rail to its load, for the related pin's receiver capacitance
 #[derive(Clone, Copy, Debug, Default, PartialEq, Eq, Serialize, Deserialize)]
 #[serde(rename_all = "snake_case")]
 pub enum PointKind {
@@ -178,6 +265,7 @@ pub enum PointKind {
     Enable,
     Disable,
     Capacitance,
+    Release,
 }
 
 /// One simulated point: arc and side state by number, input slew, external load and transient settings
@@ -210,6 +298,7 @@ pub struct EdgeMeasure {
     pub swing: f64,
     pub input_charge: f64,
     pub supply_charge: f64,
+    pub receiver: Receiver,
 }
 
 impl EdgeMeasure {
@@ -229,6 +318,7 @@ impl EdgeMeasure {
             swing: 0.0,
             input_charge: 0.0,
             supply_charge: 0.0,
+            receiver: Receiver::default(),
         }
     }
 }
@@ -267,6 +357,8 @@ pub enum Measure {
     Disable(DisableRecord),
     /// charge over swing into the output, rising and falling
     Capacitance { rise: f64, fall: f64 },
+    /// the related pin's receiver capacitance on a disable edge whose output its load alone holds
+    Release(Receiver),
 }
 
 impl Measure {

@@ -1176,6 +1176,7 @@ mod tests {
                 slowest_rise: Vec::new(),
                 slowest_fall: Vec::new(),
                 full_grid_states: (0..x.states.len()).collect(),
+                receiver: Vec::new(),
             })
             .collect();
         let edge = EdgeMeasure::timing("rise", 0.0, 0.0);

@@ -503,6 +503,7 @@ mod tests {
             slowest_rise: Vec::new(),
             slowest_fall: Vec::new(),
             full_grid_states: vec![0],
+            receiver: Vec::new(),
         }
     }
 
@@ -510,7 +511,7 @@ mod tests {
         CellModel {
             name: name.into(),
             area: 1.0,
-            inputs: inputs.iter().map(|(n, r, f)| InputModel { name: n.to_string(), rise_capacitance: *r, fall_capacitance: *f }).collect(),
+            inputs: inputs.iter().map(|(n, r, f)| InputModel { name: n.to_string(), rise_capacitance: *r, fall_capacitance: *f, receiver: Vec::new() }).collect(),
             outputs: vec![OutputModel { name: output.into(), function: function.into(), three_state: None, capacitance: None, max_capacitance: 1e-13, max_capacitance_arc: "A".into() }],
             arcs,
             points: Vec::new(),

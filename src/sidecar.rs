@@ -1227,7 +1227,7 @@ mod tests {
         CellModel {
             name: "sky130_fd_sc_hd__nand2_1".into(),
             area: 3.75,
-            inputs: ["A", "B"].iter().map(|p| InputModel { name: p.to_string(), rise_capacitance: 2e-15, fall_capacitance: 2.2e-15 }).collect(),
+            inputs: ["A", "B"].iter().map(|p| InputModel { name: p.to_string(), rise_capacitance: 2e-15, fall_capacitance: 2.2e-15, receiver: Vec::new() }).collect(),
             outputs: vec![OutputModel { name: "Y".into(), function: "!(A&B)".into(), three_state: None, capacitance: None, max_capacitance: 9e-15, max_capacitance_arc: "A".into() }],
             arcs: vec![arc("A", 2e-11), arc("B", 3e-11)],
             points: Vec::new(),

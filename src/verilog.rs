@@ -229,6 +229,7 @@ mod tests {
             slowest_rise: Vec::new(),
             slowest_fall: Vec::new(),
             full_grid_states: vec![0],
+            receiver: Vec::new(),
         }
     }
 
@@ -237,8 +238,8 @@ mod tests {
             name: "sky130_fd_sc_hd__nand2_1".into(),
             area: 3.75,
             inputs: vec![
-                InputModel { name: "A".into(), rise_capacitance: 2.0e-15, fall_capacitance: 2.2e-15 },
-                InputModel { name: "B".into(), rise_capacitance: 2.5e-15, fall_capacitance: 2.4e-15 },
+                InputModel { name: "A".into(), rise_capacitance: 2.0e-15, fall_capacitance: 2.2e-15, receiver: Vec::new() },
+                InputModel { name: "B".into(), rise_capacitance: 2.5e-15, fall_capacitance: 2.4e-15, receiver: Vec::new() },
             ],
             outputs: vec![OutputModel { name: "Y".into(), function: "!(A&B)".into(), three_state: None, capacitance: None, max_capacitance: 1e-13, max_capacitance_arc: "A".into() }],
             arcs: vec![arc("A", Sense::NegativeUnate, TimingType::Combinational, 1e-11), arc("B", Sense::NegativeUnate, TimingType::Combinational, 2e-11)],

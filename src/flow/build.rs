@@ -5,10 +5,13 @@
 use crate::arcs::TimingType;
 use crate::config::Grid;
 use crate::index::{self};
-use crate::model::{ArcModel, CellModel, InputModel, Measure, OutputModel, PointRecord, Quantity, TableGroup,
-    TableModel, Variable};
+use crate::arcs::Arc;
+use crate::measure::Edge;
+use crate::model::{ArcModel, CellModel, InputModel, Measure, OutputModel, Piece, PinReceiver, PointKind, PointRecord, Quantity, Receiver,
+    ReceiverTable, TableGroup, TableModel, Variable};
+use crate::kit::KitHeader;
 use crate::table::Table2;
-use anyhow::{bail, Context, Result};
+use anyhow::{bail, ensure, Context, Result};
 use std::path::Path;
 use super::*;
 
@@ -77,7 +80,7 @@ fn merged_tables(candidates: &[Vec<Vec<(usize, f64, f64)>>]) -> Result<(Vec<Vec<
 /// The cell's model from its records; the tables and pin capacitances take the full-grid states of each
 /// arc (`full`), and every record stays in the model
 #[allow(clippy::too_many_arguments)]
-pub(super) fn build_model(setup: &CellSetup, pdk_root: &Path, vdd: f64, prepared: &Prepared, full: &[Vec<usize>], slews: &[f64], records: Vec<PointRecord>, grid: &Grid) -> Result<CellModel> {
+pub(super) fn build_model(setup: &CellSetup, pdk_root: &Path, vdd: f64, header: &KitHeader, prepared: &Prepared, full: &[Vec<usize>], slews: &[f64], records: Vec<PointRecord>, grid: &Grid) -> Result<CellModel> {
     let light = grid.load_first_pf * 1e-12;
     let mut arcs_out = Vec::new();
     for (a, arc) in setup.arcs.iter().enumerate() {
@@ -89,7 +92,7 @@ pub(super) fn build_model(setup: &CellSetup, pdk_root: &Path, vdd: f64, prepared
         // (state, delay, slew) of every side state at each entry, by output edge; a disable's rise is
         // the output leaving the low rail
         let mut candidates = [vec![vec![Vec::new(); n2]; n1], vec![vec![Vec::new(); n2]; n1]];
-        for record in records.iter().filter(|r| r.spec.arc == a && full[a].contains(&r.spec.state)) {
+        for record in records.iter().filter(|r| r.spec.arc == a && full[a].contains(&r.spec.state) && r.spec.kind != PointKind::Release) {
             let (i, j) = record.spec.entry.context("grid point without an entry")?;
             let state = record.spec.state;
             let driven = arc.states[state].driven;
@@ -108,6 +111,7 @@ pub(super) fn build_model(setup: &CellSetup, pdk_root: &Path, vdd: f64, prepared
                     candidates[k][i][j].push((state, d.delay, 0.0));
                 }
                 Measure::Capacitance { .. } => bail!("a capacitance point stands among the grid points of {}", arc.key()),
+                Measure::Release(_) => bail!("a release point of {} holds no delay", arc.key()),
             }
         }
         let [rise, fall] = &candidates;
@@ -135,6 +139,7 @@ pub(super) fn build_model(setup: &CellSetup, pdk_root: &Path, vdd: f64, prepared
         if !disable {
             groups.push((TableGroup::FallTransition, table(&tables[3])?));
         }
+        let receiver = receiver_tables(arc, a, &records, slews, &net.index, &slowest, header).with_context(|| format!("receiver capacitance of {}", arc.key()))?;
         arcs_out.push(ArcModel {
             related_pin: arc.related_pin.clone(),
             output: arc.output.clone(),
@@ -146,6 +151,7 @@ pub(super) fn build_model(setup: &CellSetup, pdk_root: &Path, vdd: f64, prepared
             slowest_rise: slowest[0].clone(),
             slowest_fall: slowest[1].clone(),
             full_grid_states: full[a].clone(),
+            receiver,
         });
     }
 
@@ -177,7 +183,7 @@ pub(super) fn build_model(setup: &CellSetup, pdk_root: &Path, vdd: f64, prepared
                 Measure::Enable(edge) => rise.push(edge.input_charge / vdd),
                 Measure::Disable(d) if disabling_level(arc)? => rise.push(d.input_charge / vdd),
                 Measure::Disable(d) => fall.push(d.input_charge / -vdd),
-                Measure::Capacitance { .. } => {}
+                Measure::Capacitance { .. } | Measure::Release(_) => {}
             }
         }
         if rise.is_empty() != fall.is_empty() {
@@ -191,7 +197,7 @@ pub(super) fn build_model(setup: &CellSetup, pdk_root: &Path, vdd: f64, prepared
         if !(cr > 0.0 && cf > 0.0) {
             bail!("input {} capacitance by charge is not positive: rise {:.4e} F, fall {:.4e} F", pin, cr, cf);
         }
-        inputs.push(InputModel { name: pin.clone(), rise_capacitance: cr, fall_capacitance: cf });
+        inputs.push(InputModel { name: pin.clone(), rise_capacitance: cr, fall_capacitance: cf, receiver: Vec::new() });
     }
     let mut outputs = Vec::new();
     for output in &setup.cell.outputs {
@@ -209,14 +215,177 @@ pub(super) fn build_model(setup: &CellSetup, pdk_root: &Path, vdd: f64, prepared
             max_capacitance_arc: search.binding.clone(),
         });
     }
-    Ok(CellModel {
+    let mut model = CellModel {
         name: setup.cell.name.clone(),
         area: layout_area(pdk_root, &setup.cell.name)?,
         inputs,
         outputs,
         arcs: arcs_out,
         points: records,
+    };
+    for k in 0..model.inputs.len() {
+        let found = pin_receivers(&model, &model.inputs[k].name)?;
+        model.inputs[k].receiver = found;
+    }
+    Ok(model)
+}
+
+// ---------------------------------------------------------------------------
+// Receiver capacitance
+// ---------------------------------------------------------------------------
+
+/// The input edges by which an arc moves its related pin: both for a combinational arc, away from the
+/// off level for an enable and to it for a disable
+pub fn input_edges(arc: &Arc) -> Result<Vec<Edge>> {
+    Ok(match arc.timing_type {
+        TimingType::Combinational => vec![Edge::Rise, Edge::Fall],
+        TimingType::ThreeStateEnable => vec![if disabling_level(arc)? { Edge::Fall } else { Edge::Rise }],
+        TimingType::ThreeStateDisable => vec![if disabling_level(arc)? { Edge::Rise } else { Edge::Fall }],
     })
+}
+
+/// The larger of the candidates (state, value) at one entry; of equal values the first
+pub fn largest(candidates: &[(usize, f64)]) -> Result<(usize, f64)> {
+    let mut best: Option<(usize, f64)> = None;
+    for &(state, value) in candidates {
+        if !value.is_finite() {
+            bail!("side state {} has no finite receiver capacitance", state);
+        }
+        if best.is_none_or(|(_, b)| value > b) {
+            best = Some((state, value));
+        }
+    }
+    best.context("no side state gives a receiver capacitance")
+}
+
+/// An arc's receiver tables on its slews and its output's load index `loads`, a table for each input
+/// edge and piece, taken at the side state that the delay tables hold (`slowest`, rise then fall output
+/// edge): the state of the output edge that the input edge makes for a combinational arc. An enable moves
+/// its pin one way for both output edges, so each entry takes the larger value of the two states that
+/// the tables hold there; a disable takes its values so from the release points, at every load of its
+/// output, with the states that its delay tables hold at each slew.
+pub fn receiver_tables(arc: &Arc, a: usize, records: &[PointRecord], slews: &[f64], loads: &[f64], slowest: &[Vec<Vec<usize>>; 2], header: &KitHeader) -> Result<Vec<ReceiverTable>> {
+    let (n1, n2) = (slews.len(), loads.len());
+    let kind = match arc.timing_type {
+        TimingType::Combinational => PointKind::Edges,
+        TimingType::ThreeStateEnable => PointKind::Enable,
+        TimingType::ThreeStateDisable => PointKind::Release,
+    };
+    let record = |state: usize, i: usize, j: usize| -> Result<&PointRecord> {
+        let found: Vec<&PointRecord> = records.iter().filter(|r| r.spec.arc == a && r.spec.state == state && r.spec.entry == Some((i, j)) && r.spec.kind == kind).collect();
+        ensure!(found.len() == 1, "{} {:?} points of side state {} at entry ({}, {}), one expected", found.len(), kind, state, i, j);
+        Ok(found[0])
+    };
+    let mut out = Vec::new();
+    for edge in input_edges(arc)? {
+        // (state, receiver) candidates at each entry
+        let mut candidates: Vec<Vec<Vec<(usize, Receiver)>>> = vec![vec![Vec::new(); n2]; n1];
+        for i in 0..n1 {
+            for j in 0..n2 {
+                let states: Vec<usize> = match arc.timing_type {
+                    TimingType::Combinational => {
+                        let k = if arc.sense.output_edge(edge) == Edge::Rise { 0 } else { 1 };
+                        vec![slowest[k][i][j]]
+                    }
+                    TimingType::ThreeStateEnable => vec![slowest[0][i][j], slowest[1][i][j]],
+                    TimingType::ThreeStateDisable => vec![slowest[0][i][0], slowest[1][i][0]],
+                };
+                for state in states {
+                    if candidates[i][j].iter().any(|c| c.0 == state) {
+                        continue;
+                    }
+                    let found = record(state, i, j)?;
+                    let receiver = match (&found.measure, edge) {
+                        (Measure::Edges(m), Edge::Rise) => m.input_rise.receiver,
+                        (Measure::Edges(m), Edge::Fall) => m.input_fall.receiver,
+                        (Measure::Enable(m), _) => m.receiver,
+                        (Measure::Release(r), _) => *r,
+                        (other, _) => bail!("point {} holds {:?}, not a receiver capacitance", found.spec.id, other),
+                    };
+                    candidates[i][j].push((state, receiver));
+                }
+            }
+        }
+        for piece in Piece::ALL {
+            let mut values = vec![vec![0.0; n2]; n1];
+            let mut states = vec![vec![0; n2]; n1];
+            for i in 0..n1 {
+                for j in 0..n2 {
+                    let picked: Vec<(usize, f64)> = candidates[i][j].iter().map(|(s, r)| (*s, r.piece(piece))).collect();
+                    let (state, value) = largest(&picked).with_context(|| format!("{} {} entry ({}, {})", edge.name(), piece.name(), i, j))?;
+                    values[i][j] = value;
+                    states[i][j] = state;
+                }
+            }
+            out.push(ReceiverTable {
+                input_edge: edge.name().into(),
+                piece,
+                threshold_pct: piece.threshold_pct(header, edge),
+                table: Table2::new(slews.to_vec(), loads.to_vec(), values)?,
+                states,
+            });
+        }
+    }
+    Ok(out)
+}
+
+/// The load index of an arc's receiver tables: its output's, which a three-state output's own
+/// capacitance is part of
+fn receiver_load(cell: &CellModel, output: &str) -> Result<f64> {
+    let found = cell.outputs.iter().find(|o| o.name == output).with_context(|| format!("{} has no output {}", cell.name, output))?;
+    let own = found.capacitance.map(|(rise, fall)| 0.5 * (rise + fall)).unwrap_or(0.0);
+    Ok(crate::verilog::specify_load(cell)? + own)
+}
+
+/// An input pin's receiver tables by input slew, at the load of the Verilog specify delays: at each slew
+/// the largest value of any arc that moves the pin by that edge, looked up in its table through the
+/// `table` module, with the arc that gave it
+pub fn pin_receivers(cell: &CellModel, pin: &str) -> Result<Vec<PinReceiver>> {
+    let specify = crate::verilog::specify_load(cell)?;
+    let mut out = Vec::new();
+    for edge in [Edge::Rise, Edge::Fall] {
+        for piece in Piece::ALL {
+            let mut best: Vec<Option<(f64, String)>> = Vec::new();
+            let mut slews: Option<Vec<f64>> = None;
+            let mut threshold = None;
+            for arc in cell.arcs.iter().filter(|a| a.related_pin == pin) {
+                let Some(table) = arc.receiver.iter().find(|t| t.input_edge == edge.name() && t.piece == piece) else { continue };
+                let load = receiver_load(cell, &arc.output)?;
+                let index = &table.table.index_2;
+                ensure!(
+                    index[0] <= load && load <= index[index.len() - 1],
+                    "{} {}: the specify load {:.4} fF lies outside the receiver table's loads, {:.4} to {:.4} fF",
+                    cell.name,
+                    arc.key(),
+                    load * 1e15,
+                    index[0] * 1e15,
+                    index[index.len() - 1] * 1e15
+                );
+                match &slews {
+                    None => {
+                        slews = Some(table.table.index_1.clone());
+                        best = vec![None; table.table.index_1.len()];
+                    }
+                    Some(s) => ensure!(*s == table.table.index_1, "{} pin {}: its arcs' receiver tables stand on different slews", cell.name, pin),
+                }
+                threshold = Some(table.threshold_pct);
+                let name = match &arc.when {
+                    Some(when) => format!("{} when {}", arc.key(), when),
+                    None => arc.key(),
+                };
+                for (i, slew) in table.table.index_1.iter().enumerate() {
+                    let value = table.table.lookup(*slew, load);
+                    if best[i].as_ref().is_none_or(|(b, _)| value > *b) {
+                        best[i] = Some((value, name.clone()));
+                    }
+                }
+            }
+            let slews = slews.with_context(|| format!("{} pin {} has no {} {} receiver table", cell.name, pin, edge.name(), piece.name()))?;
+            let (values, arcs): (Vec<f64>, Vec<String>) = best.into_iter().map(|b| b.unwrap()).unzip();
+            out.push(PinReceiver { input_edge: edge.name().into(), piece, threshold_pct: threshold.unwrap(), load: specify, slews, values, arcs });
+        }
+    }
+    Ok(out)
 }
 
 #[cfg(test)]

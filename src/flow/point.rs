@@ -6,7 +6,7 @@ use crate::arcs::{Arc, Sense, TimingType};
 use crate::config::Grid;
 use crate::kit::KitHeader;
 use crate::measure::{self, Edge, Waveform};
-use crate::model::{DisableRecord, EdgeMeasure, Measure, PointKind, PointMeasure, PointSpec};
+use crate::model::{DisableRecord, EdgeMeasure, Measure, PointKind, PointMeasure, PointSpec, Receiver};
 use anyhow::{bail, Context, Result};
 use std::path::Path;
 use super::*;
@@ -25,7 +25,7 @@ pub(super) fn stop_time(header: &KitHeader, point: &PointSpec) -> f64 {
 pub fn transients(kind: PointKind) -> usize {
     match kind {
         PointKind::Edges | PointKind::Capacitance => 2,
-        PointKind::Enable | PointKind::Disable => 1,
+        PointKind::Enable | PointKind::Disable | PointKind::Release => 1,
     }
 }
 
@@ -46,7 +46,21 @@ pub(super) struct Columns<'a> {
     pub(super) supply_current: &'a [f64],
 }
 
-// One output edge in a window, with its shape and the charges of the window
+/// The related pin's receiver capacitance on one input edge, from the current of the source that drives
+/// it: the ramp starts at `from` and takes `full` to reach the other rail
+pub fn receiver(time: &[f64], input: &[f64], source_current: &[f64], header: &KitHeader, vdd: f64, input_edge: Edge, from: f64, full: f64) -> Result<Receiver> {
+    let threshold = match input_edge {
+        Edge::Rise => header.input_threshold_pct_rise,
+        Edge::Fall => header.input_threshold_pct_fall,
+    };
+    // ngspice's current through a source runs from its positive node into it, so the pin's is its negative
+    let into: Vec<f64> = source_current.iter().map(|i| -i).collect();
+    let pieces = measure::receiver_pieces(time, input, &into, input_edge, vdd, fraction(threshold), from, from + full).context("receiver capacitance")?;
+    Ok(Receiver { first: pieces.first, full_swing: pieces.full_swing })
+}
+
+// One output edge in a window, with its shape, the charges of the window and the related pin's receiver
+// capacitance on the ramp that takes `full` from `from`
 #[allow(clippy::too_many_arguments)]
 pub(super) fn edge_in_window(
     columns: &Columns,
@@ -56,6 +70,7 @@ pub(super) fn edge_in_window(
     output_edge: Edge,
     from: f64,
     to: f64,
+    full: f64,
     settle_tolerance: f64,
 ) -> Result<EdgeMeasure> {
     let time = columns.time;
@@ -93,6 +108,7 @@ pub(super) fn edge_in_window(
         swing: shape.swing,
         input_charge: -measure::integrate(time, columns.input_current, from, to)?,
         supply_charge: -measure::integrate(time, columns.supply_current, from, to)?,
+        receiver: receiver(time, columns.input, columns.input_current, header, vdd, input_edge, from, full)?,
     })
 }
 
@@ -145,7 +161,7 @@ pub fn measure_point(dir: &Path, header: &KitHeader, vdd: f64, arc: &Arc, point:
     let mut edges = Vec::new();
     for (output_edge, window, input_edge) in recorded_edges(arc.timing_type, arc.sense, PointKind::Edges, None)? {
         let (wave, (from, to)) = read_point(dir, header, point, window)?;
-        let measured = edge_in_window(&columns(&wave, arc)?, header, vdd, input_edge, output_edge, from, to, settle_tolerance)
+        let measured = edge_in_window(&columns(&wave, arc)?, header, vdd, input_edge, output_edge, from, to, full_swing(header, point.slew), settle_tolerance)
             .with_context(|| format!("window {} of point {}", window, point.id))?;
         edges.push(measured);
     }
@@ -201,7 +217,7 @@ pub fn measure_any(dir: &Path, header: &KitHeader, vdd: f64, arc: &Arc, point: &
             if window != 0 {
                 bail!("an enable point records its edge in window {}, not in its one transient", window);
             }
-            Ok(Measure::Enable(edge_in_window(&columns(&wave, arc)?, header, vdd, input_edge, output_edge, from, to, grid.settle_tolerance)?))
+            Ok(Measure::Enable(edge_in_window(&columns(&wave, arc)?, header, vdd, input_edge, output_edge, from, to, full_swing(header, point.slew), grid.settle_tolerance)?))
         }
         PointKind::Disable => {
             let input_edge = if disabling_level(arc)? { Edge::Rise } else { Edge::Fall };
@@ -228,6 +244,19 @@ pub fn measure_any(dir: &Path, header: &KitHeader, vdd: f64, arc: &Arc, point: &
                 bail!("three-state output capacitance by charge is not positive: rise {:.4e} F, fall {:.4e} F", rise, fall);
             }
             Ok(Measure::Capacitance { rise, fall })
+        }
+        PointKind::Release => {
+            // The related pin turns the driver off, and the output, driven at a rail until then, is
+            // left to its load; only the pin's receiver capacitance is taken
+            let input_edge = if disabling_level(arc)? { Edge::Rise } else { Edge::Fall };
+            let input = wave.column(&format!("v({})", related))?;
+            let driven = arc.states[point.state].driven.with_context(|| format!("a release point of {} without its driven level", arc.key()))?;
+            let rail = if driven { vdd } else { 0.0 };
+            let start = measure::value_at(&wave.time, wave.column(&format!("v({})", output))?, from)?;
+            if !measure::settled(start, rail, vdd, grid.settle_tolerance) {
+                bail!("output {} starts a release at {:.4} V, not driven at {:.4} V", arc.output, start, rail);
+            }
+            Ok(Measure::Release(receiver(&wave.time, input, input_current, header, vdd, input_edge, from, full_swing(header, point.slew))?))
         }
         PointKind::Edges => unreachable!(),
     }

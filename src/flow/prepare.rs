@@ -31,7 +31,7 @@ pub fn deck_points(corner: &Corner, setup: &CellSetup, header: &KitHeader, point
         let related: Vec<(bool, bool)> = match point.kind {
             PointKind::Edges => vec![(false, true), (true, false)],
             PointKind::Enable => vec![(disabling_level(arc)?, !disabling_level(arc)?)],
-            PointKind::Disable => vec![(!disabling_level(arc)?, disabling_level(arc)?)],
+            PointKind::Disable | PointKind::Release => vec![(!disabling_level(arc)?, disabling_level(arc)?)],
             PointKind::Capacitance => vec![(disabling_level(arc)?, disabling_level(arc)?); 2],
         };
         ensure!(related.len() == transients(point.kind), "a {:?} point runs {} transients, not {}", point.kind, transients(point.kind), related.len());
@@ -68,6 +68,8 @@ pub fn deck_points(corner: &Corner, setup: &CellSetup, header: &KitHeader, point
                     PointKind::Edges => (level(start != (arc.sense == Sense::NegativeUnate)), 1e12, 0.0, 0.0),
                     PointKind::Enable => (level(!state.driven.context("enable state without a driven level")?), 1e12, 0.0, 0.0),
                     PointKind::Disable => (0.5 * vdd, 1e-3, 0.5 * vdd, 0.5 * vdd),
+                    // driven at its rail until the related pin turns the driver off, then left to its load
+                    PointKind::Release => (level(state.driven.context("release state without a driven level")?), 1e12, 0.0, 0.0),
                     PointKind::Capacitance => {
                         let rising = window == 0;
                         (level(!rising), 1e-3, level(!rising), level(rising))
@@ -261,16 +263,19 @@ pub(super) fn prepare_cell(settings: &Settings, config: &Config, corner: &Corner
 }
 
 /// Grid points of a cell with every side state on the full grid, as `grid_points` lists them: each state
-/// runs the slews times its output's loads, and a disable state the slews at one load
+/// runs the slews times its output's loads, and a disable state the slews at one load and its release
+/// points the slews times its output's loads
 pub(super) fn full_grid_points(setup: &CellSetup, slews: usize, committed: Option<&CellIndex>, grid: &Grid) -> Result<usize> {
     let mut count = 0;
     for arc in &setup.arcs {
-        let loads = match (arc.timing_type, committed) {
-            (TimingType::ThreeStateDisable, _) => 1,
-            (_, Some(entry)) => entry.loads(&arc.output)?.len(),
-            (_, None) => grid.load_points,
+        let loads = match committed {
+            Some(entry) => entry.loads(&arc.output)?.len(),
+            None => grid.load_points,
         };
-        count += arc.states.len() * slews * loads;
+        count += arc.states.len() * slews * match arc.timing_type {
+            TimingType::ThreeStateDisable => 1 + loads,
+            _ => loads,
+        };
     }
     Ok(count)
 }
@@ -318,12 +323,14 @@ pub(super) fn grid_points(setup: &CellSetup, header: &KitHeader, grid: &Grid, se
         let loads = &output_loads.get(&arc.output).with_context(|| format!("no load index for {}", arc.output))?.external;
         let (slew_pairs, delay_pairs) = probe_lines(setup, search, a, s)?;
 
-        // A disable point's output is held, so it has one load
-        let (kind, loads) = match arc.timing_type {
-            TimingType::Combinational => (PointKind::Edges, loads.clone()),
-            TimingType::ThreeStateEnable => (PointKind::Enable, loads.clone()),
-            TimingType::ThreeStateDisable => (PointKind::Disable, vec![light]),
+        // A disable point's output is held, so it has one load; the related pin's receiver capacitance on
+        // a disable edge comes from release points at every load, whose output its load alone holds
+        let kinds = match arc.timing_type {
+            TimingType::Combinational => vec![(PointKind::Edges, loads.clone())],
+            TimingType::ThreeStateEnable => vec![(PointKind::Enable, loads.clone())],
+            TimingType::ThreeStateDisable => vec![(PointKind::Disable, vec![light]), (PointKind::Release, loads.clone())],
         };
+        for (kind, loads) in kinds {
         for (i, slew) in slews.iter().enumerate() {
             for (j, load) in loads.iter().enumerate() {
                 let floor = grid.expected_slew_floor_ps * 1e-12;
@@ -336,6 +343,7 @@ pub(super) fn grid_points(setup: &CellSetup, header: &KitHeader, grid: &Grid, se
                 let hold = hold + delay;
                 points.push(PointSpec { kind, id: points.len(), arc: a, state: s, slew: *slew, load: *load, hold, step, entry: Some((i, j)) });
             }
+        }
         }
     }
     Ok(points)

@@ -486,6 +486,7 @@ mod tests {
             swing: 1.8,
             input_charge: 0.0,
             supply_charge: 0.0,
+            receiver: Default::default(),
         };
         let (slow, wide) = (edge(3e-11, 4e-11, 0.01), edge(2e-11, 5e-11, 0.02));
         let expected = [3e-11, 5e-11, 0.01, 0.01 - 0.1, 1.9];
@@ -513,6 +514,7 @@ mod tests {
             slowest_rise: Vec::new(),
             slowest_fall: Vec::new(),
             full_grid_states: vec![0],
+            receiver: Vec::new(),
         };
         CellModel { name: "x".into(), area: 1.0, inputs: Vec::new(), outputs: Vec::new(), arcs: vec![arc], points: Vec::new() }
     }

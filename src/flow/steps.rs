@@ -304,7 +304,7 @@ impl<'a> CellSteps<'a> {
             }
         }
         let grid = &inputs.config.grid;
-        match build_model(setup, &inputs.settings.pdk_root, inputs.corner.vdd, prepared, &cell.run.full, &inputs.slews[c], records, grid) {
+        match build_model(setup, &inputs.settings.pdk_root, inputs.corner.vdd, inputs.header, prepared, &cell.run.full, &inputs.slews[c], records, grid) {
             Ok(model) => cell.model = Some(model),
             Err(e) => cell.failure = Some(format!("{:#}", e)),
         }
@@ -495,11 +495,12 @@ index_pf = [0.001, 0.01, 0.1, 0.5]
         // one point more takes the limit up by one
         let fixture = Fixture::new(&[("nand2_1", 4), ("clkinv_8", 16), ("ebufn_4", 12)], COMMITTED);
         let steps = CellSteps::new(fixture.inputs(), States::Cover, vec![None, None, None]);
-        // ebufn_4: A to Z in one state, enable in two on 9 loads, disable in two at one load
-        assert_eq!(steps.cells[2].full_points, 27 + 54 + 6);
-        assert_eq!(steps.full_points, 24 + 27 + 87);
-        assert_eq!(steps.job_limit().unwrap(), 23);
-        assert_eq!(job_limit(24 + 27 + 87 + 1, 2).unwrap(), 24);
+        // ebufn_4: A to Z in one state, enable in two on 9 loads, disable in two at one load, and the
+        // disable's release points in two on 9 loads
+        assert_eq!(steps.cells[2].full_points, 27 + 54 + 6 + 54);
+        assert_eq!(steps.full_points, 24 + 27 + 141);
+        assert_eq!(steps.job_limit().unwrap(), 32);
+        assert_eq!(job_limit(24 + 27 + 141 + 1, 2).unwrap(), 33);
 
         // no live cell has no jobs to cut
         let steps = CellSteps::new(fixture.inputs(), States::Cover, vec![Some("a".into()), Some("b".into()), Some("c".into())]);
