@@ -423,7 +423,9 @@ pub fn receiver_pieces(time: &[f64], v: &[f64], into: &[f64], edge: Edge, vdd: f
     let piece = |to: f64, what: &str| -> Result<f64> {
         let moved = interpolate(time, v, to) - start;
         ensure!(moved * sense > 0.0, "the input moves {moved:.6} V by its {what} on a {edge} edge");
-        Ok(integrate(time, into, ramp_start, to)? / moved)
+        let value = integrate(time, into, ramp_start, to)? / moved;
+        ensure!(value.is_finite(), "the charge by its {what} is not a finite number");
+        Ok(value)
     };
     Ok(ReceiverPieces { first: piece(crossing, "threshold crossing")?, full_swing: piece(ramp_end, "ramp's end")?, crossing })
 }
@@ -1174,6 +1176,93 @@ mod tests {
         for (vdd, threshold, fraction, to) in [(1.8, 0.5, 1.0, 600.0 * PS), (1.8, 0.0, 0.1, 600.0 * PS), (0.0, 0.5, 0.1, 600.0 * PS), (1.8, 0.5, 0.1, 601.0 * PS)] {
             assert!(call(vdd, threshold, fraction, to).is_err(), "{} {} {} {:e} was accepted", vdd, threshold, fraction, to);
         }
+    }
+
+    // ---- receiver capacitance ----
+
+    // A ramp from 10 ps to 110 ps on a 1 ps grid to 200 ps, and the current that `charge` puts into the pin
+    fn receiver_case(edge: Edge, current: impl Fn(f64) -> f64) -> (Vec<f64>, Vec<f64>, Vec<f64>) {
+        let time: Vec<f64> = (0..=200).map(|k| k as f64 * PS).collect();
+        let rising: Vec<f64> = time.iter().map(|&t| (1.8 * (t - 10.0 * PS) / (100.0 * PS)).clamp(0.0, 1.8)).collect();
+        let v = match edge {
+            Edge::Rise => rising,
+            Edge::Fall => rising.iter().map(|value| 1.8 - value).collect(),
+        };
+        let into = time.iter().map(|&t| current(t / PS)).collect();
+        (time, v, into)
+    }
+
+    fn pieces(case: &(Vec<f64>, Vec<f64>, Vec<f64>), edge: Edge, end_ps: f64) -> Result<ReceiverPieces> {
+        receiver_pieces(&case.0, &case.1, &case.2, edge, 1.8, 0.5, 10.0 * PS, end_ps * PS)
+    }
+
+    #[test]
+    fn a_linear_capacitor_gives_its_value_for_both_pieces_and_edges() {
+        // 10 fF charged by 1.8 V over 100 ps takes 180 uA, and gives it back on the fall
+        let amps = 10e-15 * 1.8 / (100.0 * PS);
+        for (edge, sign) in [(Edge::Rise, 1.0), (Edge::Fall, -1.0)] {
+            let case = receiver_case(edge, |t| if (10.0..=110.0).contains(&t) { sign * amps } else { 0.0 });
+            let found = pieces(&case, edge, 110.0).unwrap();
+            near(found.first, 10e-15, 1e-20);
+            near(found.full_swing, 10e-15, 1e-20);
+            near(found.crossing, 60.0 * PS, 1e-6 * PS);
+        }
+    }
+
+    #[test]
+    fn a_current_that_turns_negative_before_the_threshold_gives_a_negative_first_piece() {
+        // -300 uA for 20 ps, then +100 uA to the end of the ramp: -6 fC plus 3 fC by the crossing at
+        // 60 ps over 0.9 V, and -6 fC plus 8 fC by 110 ps over 1.8 V
+        let case = receiver_case(Edge::Rise, |t| if (10.0..30.0).contains(&t) { -300e-6 } else if (30.0..110.0).contains(&t) { 100e-6 } else { 0.0 });
+        let found = pieces(&case, Edge::Rise, 110.0).unwrap();
+        // each step of the current costs half a sample of charge in the trapezoids
+        near(found.first, -3e-15 / 0.9, 0.3e-15 / 0.9);
+        near(found.full_swing, 2e-15 / 1.8, 0.3e-15 / 1.8);
+        assert!(found.first < 0.0 && found.full_swing > 0.0, "{found:?}");
+    }
+
+    #[test]
+    fn unequal_rise_and_fall_keep_their_edges() {
+        // 10 fF up and 20 fF down: a swapped edge would give 20 and 10
+        let amps = 1.8 / (100.0 * PS);
+        let rise = receiver_case(Edge::Rise, |t| if (10.0..=110.0).contains(&t) { 10e-15 * amps } else { 0.0 });
+        let fall = receiver_case(Edge::Fall, |t| if (10.0..=110.0).contains(&t) { -20e-15 * amps } else { 0.0 });
+        near(pieces(&rise, Edge::Rise, 110.0).unwrap().full_swing, 10e-15, 1e-20);
+        near(pieces(&fall, Edge::Fall, 110.0).unwrap().full_swing, 20e-15, 1e-20);
+
+        // the other edge's crossing is never made
+        assert!(pieces(&rise, Edge::Fall, 110.0).is_err());
+        assert!(pieces(&fall, Edge::Rise, 110.0).is_err());
+    }
+
+    #[test]
+    fn the_crossing_must_lie_within_the_ramp() {
+        let case = receiver_case(Edge::Rise, |_| 1e-6);
+        // the crossing at 60 ps: a ramp that ends there is taken, one that ends a picosecond short is not
+        assert!(pieces(&case, Edge::Rise, 60.0).is_ok());
+        let error = error_text(pieces(&case, Edge::Rise, 59.0));
+        assert!(error.contains("no rising crossing"), "{error}");
+
+        // a ramp past the waveform's end, or one that ends before it starts
+        assert!(pieces(&case, Edge::Rise, 201.0).is_err());
+        assert!(receiver_pieces(&case.0, &case.1, &case.2, Edge::Rise, 1.8, 0.5, 110.0 * PS, 10.0 * PS).is_err());
+    }
+
+    #[test]
+    fn garbled_receiver_input_fails() {
+        let case = receiver_case(Edge::Rise, |_| 1e-6);
+        let short: Vec<f64> = case.2[..150].to_vec();
+        assert!(receiver_pieces(&case.0, &case.1, &short, Edge::Rise, 1.8, 0.5, 10.0 * PS, 110.0 * PS).is_err());
+        for (vdd, threshold) in [(0.0, 0.5), (f64::NAN, 0.5), (1.8, 0.0), (1.8, 1.0), (1.8, f64::NAN)] {
+            assert!(receiver_pieces(&case.0, &case.1, &case.2, Edge::Rise, vdd, threshold, 10.0 * PS, 110.0 * PS).is_err(), "{vdd} V, {threshold}");
+        }
+        // a current sample that is not a number
+        let mut garbled = case.2.clone();
+        garbled[40] = f64::NAN;
+        assert!(receiver_pieces(&case.0, &case.1, &garbled, Edge::Rise, 1.8, 0.5, 10.0 * PS, 110.0 * PS).is_err());
+        // an input that stands still makes no crossing
+        let still = vec![0.0; case.0.len()];
+        assert!(receiver_pieces(&case.0, &still, &case.2, Edge::Rise, 1.8, 0.5, 10.0 * PS, 110.0 * PS).is_err());
     }
 
     // ---- settling ----
