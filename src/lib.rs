@@ -19,6 +19,7 @@ pub mod model;
 pub mod netlist;
 pub mod playback;
 pub mod rcnet;
+pub mod receiver;
 pub mod refine;
 pub mod report;
 pub mod sdf;
