@@ -4,10 +4,11 @@
 #![allow(dead_code)]
 
 use egwave::config::Config;
+use egwave::extract::{self, Extraction};
 use egwave::flow::{self, CellSetup, Settings};
-use egwave::kit::KitHeader;
-use egwave::model::PointSpec;
-use egwave::{report, spice};
+use egwave::kit::{self, KitHeader};
+use egwave::model::{Measure, PointSpec};
+use egwave::{arcs, report, spice};
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
@@ -92,4 +93,24 @@ pub fn run_flow_job(settings: &Settings, config: &Config, setup: &CellSetup, hea
         }
     }
     job.dir
+}
+
+/// Runs points of one cell on `netlist` through the flow's own deck in one job under `dir`, and measures
+/// each as the flow does; a point that fails to run or to measure fails the test
+pub fn flow_measures(corner: &str, cell: &str, netlist: String, dir: PathBuf, points: &[PointSpec]) -> Vec<Measure> {
+    let pdk_root = pdk_root();
+    let config = Config::load(&root()).unwrap();
+    let vdd = config.corner(corner).unwrap().vdd;
+    let header = kit::read_header(&kit::kit_liberty_path(&pdk_root, flow::KIT_LIBRARY, corner).unwrap()).unwrap();
+    let settings = Settings { root: root(), pdk_root: pdk_root.clone(), corner: corner.into(), cells: vec![cell.into()], workers: 1, extraction: Extraction::C };
+    let cell = config.cells.cell(cell).unwrap().clone();
+    let arcs = arcs::enumerate(&cell).unwrap();
+    let ports = extract::kit_ports(&pdk_root, &cell.name).unwrap();
+    let setup = CellSetup { cell, arcs, netlist, ports, dir };
+
+    let job = run_flow_job(&settings, &config, &setup, &header, "points", points);
+    points
+        .iter()
+        .map(|p| flow::measure_any(&job, &header, vdd, &setup.arcs[p.arc], p, &config.grid).unwrap_or_else(|e| panic!("point {}: {:#}", p.id, e)))
+        .collect()
 }

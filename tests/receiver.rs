@@ -1,0 +1,442 @@
+// ---------------------------------------------------------------------------
+// receiver.rs  receiver capacitance against hand figures and meas integ
+// ---------------------------------------------------------------------------
+
+use egwave::arcs::{self, TimingType};
+use egwave::config::Config;
+use egwave::kit::{self, KitHeader};
+use egwave::measure::Edge;
+use egwave::model::{CellModel, Measure, Piece, PointKind, PointRecord, PointSpec, Receiver};
+use egwave::{deck, extract, flow, index, report};
+use std::path::PathBuf;
+
+const CORNER: &str = "tt_025C_1v80";
+const FF: f64 = 1e-15;
+
+mod common;
+use common::{meas_value, pdk_root, read, root};
+
+fn case(name: &str) -> PathBuf {
+    root().join("tests/cases/receiver").join(name)
+}
+
+fn header() -> KitHeader {
+    kit::read_header(&kit::kit_liberty_path(&pdk_root(), flow::KIT_LIBRARY, CORNER).unwrap()).unwrap()
+}
+
+fn vdd() -> f64 {
+    Config::load(&root()).unwrap().corner(CORNER).unwrap().vdd
+}
+
+fn model(cell: &str) -> CellModel {
+    let path = root().join("build/results").join(CORNER).join(format!("{}.json", cell));
+    CellModel::read(&path).unwrap_or_else(|e| panic!("{:#}; run `egwave characterise` first", e))
+}
+
+fn percent(ours: f64, reference: f64) -> f64 {
+    100.0 * (ours - reference) / reference
+}
+
+fn within(ours: f64, reference: f64) -> bool {
+    (ours - reference).abs() <= 0.01 * reference.abs()
+}
+
+/// Prints one comparison and returns its miss, if any
+fn compare(label: &str, ours: f64, reference: f64) -> Option<String> {
+    let error = percent(ours, reference);
+    let verdict = if within(ours, reference) { "" } else { "  MISS" };
+    println!("{:<34} ours {:8.4} fF  reference {:8.4} fF  error {:+7.3}%{}", label, ours / FF, reference / FF, error, verdict);
+    (!within(ours, reference)).then(|| format!("{} ours {:.4e} F, reference {:.4e} F ({:+.2}%)", label, ours, reference, error))
+}
+
+fn pieces(receiver: &Receiver) -> [(Piece, f64); 2] {
+    [(Piece::First, receiver.first), (Piece::FullSwing, receiver.full_swing)]
+}
+
+fn edge_name(edge: Edge) -> &'static str {
+    match edge {
+        Edge::Rise => "rise",
+        Edge::Fall => "fall",
+    }
+}
+
+// ---------------------------------------------------------------------------
+// Ideal capacitor against the hand value
+// ---------------------------------------------------------------------------
+
+/// Both edges of clkinv_8's arc with linear_cap.spice's capacitor set to `value`, at each slew
+fn ideal_capacitor(value: &str, slews: &[f64]) -> Vec<Measure> {
+    let text = read(&root().join("tests/cases/one_point/linear_cap.spice"));
+    let line = "C1 A VGND 10f";
+    assert!(text.contains(line), "linear_cap.spice lacks the line {:?}", line);
+    let netlist = text.replace(line, &format!("C1 A VGND {}", value));
+
+    let light = Config::load(&root()).unwrap().grid.load_first_pf * 1e-12;
+    let points: Vec<PointSpec> = slews
+        .iter()
+        .enumerate()
+        .map(|(id, &slew)| PointSpec { kind: PointKind::Edges, id, arc: 0, state: 0, slew, load: light, hold: 1e-9, step: 0.5e-12, entry: None })
+        .collect();
+    let dir = common::fresh_folder("receiver", &format!("ideal_{}", value));
+    common::flow_measures(CORNER, "sky130_fd_sc_hd__clkinv_8", netlist, dir, &points)
+}
+
+#[test]
+fn an_ideal_capacitor_gives_its_value_on_both_pieces_of_both_edges() {
+    let grid = Config::load(&root()).unwrap().grid;
+    let slews = [grid.seed_slews().unwrap()[0], grid.capacitance_slew().unwrap()];
+    let mut misses = Vec::new();
+    for (value, farads) in [("10f", 10.0 * FF), ("20f", 20.0 * FF)] {
+        for (slew, measure) in slews.iter().zip(ideal_capacitor(value, &slews)) {
+            let edges = measure.edges().unwrap();
+            for (edge, measured) in [("rise", &edges.input_rise), ("fall", &edges.input_fall)] {
+                for (piece, ours) in pieces(&measured.receiver) {
+                    let label = format!("C1 {} {:.0} ps {} {}", value, slew * 1e12, edge, piece.name());
+                    misses.extend(compare(&label, ours, farads));
+                }
+            }
+        }
+    }
+    assert!(misses.is_empty(), "{}", misses.join("\n"));
+}
+
+// ---------------------------------------------------------------------------
+// Second simulation with meas integ
+// ---------------------------------------------------------------------------
+
+/// A recorded grid point and the second deck's settings for it
+struct Second<'a> {
+    record: &'a PointRecord,
+    edge: Edge,
+    /// the related pin's start and end levels (V)
+    levels: (f64, f64),
+}
+
+/// The recorded point of arc `a` at its middle slew and load, in the side state that its `edge` table
+/// holds there
+fn middle_point<'a>(model: &'a CellModel, a: usize, edge: Edge, kind: PointKind) -> &'a PointRecord {
+    let arc = &model.arcs[a];
+    let table = arc
+        .receiver
+        .iter()
+        .find(|t| t.input_edge == edge_name(edge) && t.piece == Piece::First)
+        .unwrap_or_else(|| panic!("{} has no {} receiver table", arc.key(), edge_name(edge)));
+    let (i, j) = (table.table.index_1.len() / 2, table.table.index_2.len() / 2);
+    let state = table.states[i][j];
+    let found: Vec<&PointRecord> = model.points.iter().filter(|r| r.spec.arc == a && r.spec.state == state && r.spec.kind == kind && r.spec.entry == Some((i, j))).collect();
+    assert_eq!(found.len(), 1, "{} {:?} records of {} state {} at entry ({}, {})", found.len(), kind, arc.key(), arc.states[state], i, j);
+    println!("{} state {} at entry ({}, {}): slew {:.2} ps, external load {:.3} fF", arc.key(), arc.states[state], i, j, found[0].spec.slew * 1e12, found[0].spec.load / FF);
+    found[0]
+}
+
+/// Runs a second deck on a recorded point and returns the pieces by meas integ: the charge into the
+/// pin from the start of the ramp to its threshold crossing and to the ramp's end, over the voltage moved
+fn integ_pieces(deck_name: &str, cell: &str, second: &Second, fills: &[(&str, String)]) -> Receiver {
+    let header = header();
+    let spec = &second.record.spec;
+    let (t0, full) = flow::ramp(&header, spec.slew);
+    let (_, stop) = flow::window(&header, spec);
+    let threshold = match second.edge {
+        Edge::Rise => header.input_threshold_pct_rise,
+        Edge::Fall => header.input_threshold_pct_fall,
+    } / 100.0;
+    let (lo, hi) = second.levels;
+    let level = lo + threshold * (hi - lo);
+    let netlist = root().join("build/extracted").join(format!("{}.spice", cell));
+    assert!(netlist.exists(), "no extracted netlist {}; run `egwave extract` first", netlist.display());
+
+    let mut deck = read(&case(deck_name))
+        .replace("{{ pdk_root }}", &pdk_root().to_string_lossy())
+        .replace("{{ netlist }}", &netlist.to_string_lossy())
+        .replace("{{ ports }}", &extract::kit_ports(&pdk_root(), cell).unwrap().join(" "))
+        .replace("{{ t0 }}", &deck::number(t0))
+        .replace("{{ full }}", &deck::number(full))
+        .replace("{{ ramp_end }}", &deck::number(t0 + full))
+        .replace("{{ step }}", &deck::number(spec.step))
+        .replace("{{ stop }}", &deck::number(stop))
+        .replace("{{ level }}", &deck::number(level))
+        .replace("{{ load }}", &deck::number(spec.load));
+    for (name, value) in fills {
+        deck = deck.replace(&format!("{{{{ {} }}}}", name), value);
+    }
+    assert!(!deck.contains("{{"), "{} holds a placeholder the test does not fill", deck_name);
+    let dir = common::fresh_folder("receiver", &format!("{}_{}", deck_name.trim_end_matches(".sp"), spec.id));
+    let log = common::run_ngspice(&dir, deck_name, &deck);
+
+    // ngspice's source current flows from its positive node into it, so the charge into the pin is its negative
+    let crossing = meas_value(&log, "crossing");
+    let expected = t0 + threshold * full;
+    assert!((crossing - expected).abs() <= spec.step, "the input crosses {:.3} V at {:.4e} s, not at {:.4e} s", level, crossing, expected);
+    let first = -meas_value(&log, "charge_first") / (level - lo);
+    let full_swing = -meas_value(&log, "charge_full") / (hi - lo);
+    Receiver { first, full_swing }
+}
+
+/// Compares the recorded pieces with the second deck's, and shows that the other input edge or a factor
+/// of 2 would miss at this point
+fn compare_second(label: &str, recorded: &Receiver, second: &Receiver, other_edge: Option<&Receiver>) {
+    let mut misses = Vec::new();
+    for ((piece, ours), (_, reference)) in pieces(recorded).into_iter().zip(pieces(second)) {
+        misses.extend(compare(&format!("{} {}", label, piece.name()), ours, reference));
+        assert!(!within(2.0 * ours, reference) && !within(0.5 * ours, reference), "{} {}: a factor of 2 would pass", label, piece.name());
+    }
+    println!("{} Miller share: full swing {:+.2}% against the first piece", label, percent(second.full_swing, second.first));
+    if let Some(other) = other_edge {
+        for ((piece, swapped), (_, reference)) in pieces(other).into_iter().zip(pieces(second)) {
+            println!("{:<34} the other edge {:8.4} fF  error {:+7.3}%", format!("{} {}", label, piece.name()), swapped / FF, percent(swapped, reference));
+            assert!(!within(swapped, reference), "{} {}: the other input edge's {:.4e} F would pass", label, piece.name(), swapped);
+        }
+    }
+    assert!(misses.is_empty(), "{}", misses.join("\n"));
+}
+
+#[test]
+fn nand3_1_a_rise_matches_meas_integ() {
+    let cell = "sky130_fd_sc_hd__nand3_1";
+    let model = model(cell);
+    let config = Config::load(&root()).unwrap();
+    let arcs = arcs::enumerate(config.cells.cell(cell).unwrap()).unwrap();
+    let a = model.arcs.iter().position(|arc| arc.related_pin == "A" && arc.timing_type == TimingType::Combinational).expect("nand3_1 has no arc of A");
+    assert_eq!(arcs[a].key(), model.arcs[a].key(), "the results' arcs are not in the order that arcs::enumerate gives");
+
+    let record = middle_point(&model, a, Edge::Rise, PointKind::Edges);
+    let state = &arcs[a].states[record.spec.state];
+    assert_eq!(state.label(), model.arcs[a].states[record.spec.state]);
+    let level = |pin: &str| deck::number(if state.levels[pin] { vdd() } else { 0.0 });
+    let second = Second { record, edge: Edge::Rise, levels: (0.0, vdd()) };
+    let reference = integ_pieces("nand3_1_a_rise.sp", cell, &second, &[("b", level("B")), ("c", level("C"))]);
+
+    let edges = record.measure.edges().unwrap();
+    compare_second("nand3_1 A rise", &edges.input_rise.receiver, &reference, Some(&edges.input_fall.receiver));
+}
+
+/// A release point of the disable arc (TE_B rising) or an enable point (TE_B falling) of ebufn_4 against
+/// the second deck
+fn ebufn_4_te_b(timing_type: TimingType, kind: PointKind) {
+    let cell = "sky130_fd_sc_hd__ebufn_4";
+    let model = model(cell);
+    let config = Config::load(&root()).unwrap();
+    let arcs = arcs::enumerate(config.cells.cell(cell).unwrap()).unwrap();
+    let a = model.arcs.iter().position(|arc| arc.related_pin == "TE_B" && arc.timing_type == timing_type).unwrap_or_else(|| panic!("ebufn_4 has no {:?} arc of TE_B", timing_type));
+    let arc = &arcs[a];
+    assert_eq!(arc.key(), model.arcs[a].key(), "the results' arcs are not in the order that arcs::enumerate gives");
+
+    // TE_B moves to the level that turns the driver off for a release and away from it for an enable
+    let off_high = flow::disables_high(arc.timing_type, arc.sense).unwrap();
+    let release = kind == PointKind::Release;
+    let (start, end) = if release { (!off_high, off_high) } else { (off_high, !off_high) };
+    let edge = if end { Edge::Rise } else { Edge::Fall };
+    let record = middle_point(&model, a, edge, kind);
+    let state = &arc.states[record.spec.state];
+    assert_eq!(state.label(), model.arcs[a].states[record.spec.state]);
+    let driven = state.driven.expect("a three-state state without its driven level");
+
+    // Z starts driven at its rail for a release, and at the other rail with the driver off for an enable
+    let rail = |high: bool| if high { vdd() } else { 0.0 };
+    let z = if release { rail(driven) } else { rail(!driven) };
+    let second = Second { record, edge, levels: (rail(start), rail(end)) };
+    let fills = [
+        ("edge", edge_name(edge).to_string()),
+        ("lo", deck::number(rail(start))),
+        ("hi", deck::number(rail(end))),
+        ("a", deck::number(rail(state.levels["A"]))),
+        ("start", deck::number(z)),
+    ];
+    let reference = integ_pieces("ebufn_4_te_b.sp", cell, &second, &fills);
+
+    let recorded = match &record.measure {
+        Measure::Release(r) if release => *r,
+        Measure::Enable(m) if !release => m.receiver,
+        other => panic!("a {:?} point holds {:?}", kind, other),
+    };
+    compare_second(&format!("ebufn_4 TE_B {} {}", edge_name(edge), state.label()), &recorded, &reference, None);
+}
+
+#[test]
+fn ebufn_4_te_b_release_matches_meas_integ() {
+    ebufn_4_te_b(TimingType::ThreeStateDisable, PointKind::Release);
+}
+
+#[test]
+fn ebufn_4_te_b_enable_matches_meas_integ() {
+    ebufn_4_te_b(TimingType::ThreeStateEnable, PointKind::Enable);
+}
+
+// ---------------------------------------------------------------------------
+// Full swing against the pin capacitance
+// ---------------------------------------------------------------------------
+
+/// Each pin's (pin, edge, mean full swing, recorded pin capacitance) over the records that build_model
+/// takes the pin capacitance from. A disable point holds Z at mid-supply and records no receiver, so the
+/// release point of the same arc, state and entry stands for it.
+fn full_swing_and_pin_capacitance(model: &CellModel, slew_entry: usize, load_entry: usize, vdd: f64) -> Vec<(String, &'static str, f64, f64)> {
+    let entry = Some((slew_entry, load_entry));
+    let mut out = Vec::new();
+    for input in &model.inputs {
+        let (mut charge, mut swing) = ([Vec::new(), Vec::new()], [Vec::new(), Vec::new()]);
+        for record in &model.points {
+            let arc = &model.arcs[record.spec.arc];
+            if arc.related_pin != input.name || record.spec.entry != entry || !arc.full_grid_states.contains(&record.spec.state) {
+                continue;
+            }
+
+            // An enable moves its pin away from the level that turns the driver off, a disable to it
+            let off_high = || flow::disables_high(arc.timing_type, arc.sense).unwrap();
+            match &record.measure {
+                Measure::Edges(m) => {
+                    charge[0].push(m.input_rise.input_charge / vdd);
+                    charge[1].push(m.input_fall.input_charge / -vdd);
+                    swing[0].push(m.input_rise.receiver.full_swing);
+                    swing[1].push(m.input_fall.receiver.full_swing);
+                }
+                Measure::Enable(m) => {
+                    let k = if off_high() { 1 } else { 0 };
+                    charge[k].push(m.input_charge / if k == 0 { vdd } else { -vdd });
+                    swing[k].push(m.receiver.full_swing);
+                }
+                Measure::Disable(d) => {
+                    let k = if off_high() { 0 } else { 1 };
+                    charge[k].push(d.input_charge / if k == 0 { vdd } else { -vdd });
+                    let release: Vec<&Receiver> = model
+                        .points
+                        .iter()
+                        .filter(|r| r.spec.arc == record.spec.arc && r.spec.state == record.spec.state && r.spec.entry == entry && r.spec.kind == PointKind::Release)
+                        .filter_map(|r| match &r.measure {
+                            Measure::Release(receiver) => Some(receiver),
+                            _ => None,
+                        })
+                        .collect();
+                    assert_eq!(release.len(), 1, "{} {} state {}: {} release points at the disable point's entry", model.name, arc.key(), record.spec.state, release.len());
+                    swing[k].push(release[0].full_swing);
+                }
+                Measure::Capacitance { .. } | Measure::Release(_) => {}
+            }
+        }
+
+        // The same records must give the recorded pin capacitance, or they are not the records it came from
+        let mean = |v: &Vec<f64>| v.iter().sum::<f64>() / v.len() as f64;
+        for (k, (edge, recorded)) in [("rise", input.rise_capacitance), ("fall", input.fall_capacitance)].into_iter().enumerate() {
+            assert!(!charge[k].is_empty(), "{} {}: no record at entry ({}, {}) moves the pin by its {} edge", model.name, input.name, slew_entry, load_entry, edge);
+            assert!(
+                (mean(&charge[k]) - recorded).abs() <= 1e-9 * recorded.abs(),
+                "{} {} {}: the records' charge gives {:.6e} F, not the recorded {:.6e} F",
+                model.name,
+                input.name,
+                edge,
+                mean(&charge[k]),
+                recorded
+            );
+            out.push((input.name.clone(), edge, mean(&swing[k]), recorded));
+        }
+    }
+    out
+}
+
+#[test]
+fn full_swing_against_pin_capacitance() {
+    let config = Config::load(&root()).unwrap();
+    let grid = &config.grid;
+    let vdd = config.corner(CORNER).unwrap().vdd;
+    let capacitance_slew = grid.capacitance_slew().unwrap();
+    let folder = root().join("build/results").join(CORNER);
+    let mut files: Vec<PathBuf> = std::fs::read_dir(&folder)
+        .unwrap_or_else(|e| panic!("cannot read {}: {}; run `egwave characterise` first", folder.display(), e))
+        .map(|entry| entry.unwrap().path())
+        .filter(|path| path.extension().is_some_and(|e| e == "json"))
+        .collect();
+    files.sort();
+    assert!(!files.is_empty(), "{} holds no results", folder.display());
+
+    let mut misses = Vec::new();
+    for path in files {
+        let model = CellModel::read(&path).unwrap_or_else(|e| panic!("{:#}", e));
+        let slews = &model.arcs.first().unwrap_or_else(|| panic!("{} has no arc", model.name)).tables[0].1.table.index_1;
+        let slew_entry = slews
+            .iter()
+            .position(|s| index::same_index(&[*s], &[capacitance_slew]))
+            .unwrap_or_else(|| panic!("the slew index of {} lacks the capacitance slew {:.5} ns", model.name, capacitance_slew * 1e9));
+        for (pin, edge, swing, pin_capacitance) in full_swing_and_pin_capacitance(&model, slew_entry, grid.capacitance_load_point, vdd) {
+            let label = format!("{} {} {}", model.short_name(), pin, edge);
+            if compare(&label, swing, pin_capacitance).is_some() {
+                misses.push(format!("{} {:+.1}%", label, percent(swing, pin_capacitance)));
+            }
+        }
+    }
+
+    let pending = report::parse_pending(&read(&root().join("signoff/pending"))).unwrap_or_else(|e| panic!("{:#}", e));
+    match common::pending_verdict("receiver/full_swing_against_pin_capacitance", &misses, &pending) {
+        Ok(verdict) => println!("{verdict}"),
+        Err(reason) => panic!("{reason}"),
+    }
+}
+
+// ---------------------------------------------------------------------------
+// Missing or garbled current column
+// ---------------------------------------------------------------------------
+
+/// Window files of clkinv_8's arc with a 10 fF receiver, sampled every 0.1 ps: A ramps from 10 ps over
+/// `full` ps and Y follows it inverted, with `names` naming the columns
+fn capacitor_windows(dir: &std::path::Path, spec: &PointSpec, full: f64, stop: f64, names: &str) {
+    let vdd = vdd();
+    let ps = 1e-12;
+    let into = 10.0 * FF * vdd / (full * ps);
+    for (window, rising) in [(0, true), (1, false)] {
+        let mut text = format!("time {}\n", names);
+        let samples = (stop / ps * 10.0).ceil() as usize;
+        for k in 0..=samples {
+            let t = k as f64 * 0.1;
+            let share = ((t - 10.0) / full).clamp(0.0, 1.0);
+            let a = if rising { share * vdd } else { (1.0 - share) * vdd };
+            let ramping = t > 10.0 && t < 10.0 + full;
+            let current = if !ramping { 0.0 } else if rising { -into } else { into };
+            text.push_str(&format!("{:e} {:e} {:e} 0 {:e}\n", t * ps, a, vdd - a, current));
+        }
+        std::fs::write(dir.join(flow::point_file(spec.id, window)), text).unwrap();
+    }
+}
+
+#[test]
+fn a_missing_or_garbled_current_column_fails_the_measure() {
+    let header = header();
+    let config = Config::load(&root()).unwrap();
+    let arcs = arcs::enumerate(config.cells.cell("sky130_fd_sc_hd__clkinv_8").unwrap()).unwrap();
+    let spec = PointSpec { kind: PointKind::Edges, id: 5, arc: 0, state: 0, slew: 60e-12, load: 1e-15, hold: 400e-12, step: 1e-12, entry: None };
+    let (_, full) = flow::ramp(&header, spec.slew);
+    let (_, stop) = flow::window(&header, &spec);
+    let dir = common::fresh_folder("receiver", "columns");
+    let measure = || flow::measure_point(&dir, &header, vdd(), &arcs[0], &spec, config.grid.settle_tolerance);
+
+    // Whole file: 10 fF on both pieces of both edges
+    capacitor_windows(&dir, &spec, full / 1e-12, stop, "v(a) v(y) i(vsup_vpwr) i(vpin_a)");
+    let good = measure().unwrap_or_else(|e| panic!("{:#}", e));
+    for (edge, measured) in [("rise", &good.input_rise), ("fall", &good.input_fall)] {
+        for (piece, ours) in pieces(&measured.receiver) {
+            assert!(compare(&format!("written file {} {}", edge, piece.name()), ours, 10.0 * FF).is_none());
+        }
+    }
+
+    // The source's current under another name
+    capacitor_windows(&dir, &spec, full / 1e-12, stop, "v(a) v(y) i(vsup_vpwr) i(vpin_b)");
+    let error = format!("{:#}", measure().unwrap_err());
+    assert!(error.contains("i(vpin_a)"), "{error}");
+
+    // A row without its current
+    capacitor_windows(&dir, &spec, full / 1e-12, stop, "v(a) v(y) i(vsup_vpwr) i(vpin_a)");
+    let path = dir.join(flow::point_file(spec.id, 0));
+    let text = read(&path);
+    let row = text.lines().nth(700).unwrap().to_string();
+    let cut = row.rsplit_once(' ').unwrap().0.to_string();
+    std::fs::write(&path, text.replacen(&format!("{row}\n"), &format!("{cut}\n"), 1)).unwrap();
+    let error = format!("{:#}", measure().unwrap_err());
+    assert!(error.contains("fields"), "{error}");
+
+    // A current that is not a number
+    capacitor_windows(&dir, &spec, full / 1e-12, stop, "v(a) v(y) i(vsup_vpwr) i(vpin_a)");
+    let path = dir.join(flow::point_file(spec.id, 1));
+    let text = read(&path);
+    let row = text.lines().nth(700).unwrap().to_string();
+    let (head, _) = row.rsplit_once(' ').unwrap();
+    std::fs::write(&path, text.replacen(&format!("{row}\n"), &format!("{head} nan\n"), 1)).unwrap();
+    let error = format!("{:#}", measure().unwrap_err());
+    assert!(error.contains("i(vpin_a) is not a finite number"), "{error}");
+}
