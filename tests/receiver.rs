@@ -163,7 +163,7 @@ fn integ_pieces(deck_name: &str, cell: &str, second: &Second, fills: &[(&str, St
     let dir = common::fresh_folder("receiver", &format!("{}_{}", deck_name.trim_end_matches(".sp"), spec.id));
     let log = common::run_ngspice(&dir, deck_name, &deck);
 
-    // ngspice's source current flows from its positive node into it, so the charge into the pin is its negative
+    // ngspice's source current flows from its positive node into it, so the pin's charge is its negative
     let crossing = meas_value(&log, "crossing");
     let expected = t0 + threshold * full;
     assert!((crossing - expected).abs() <= spec.step, "the input crosses {:.3} V at {:.4e} s, not at {:.4e} s", level, crossing, expected);
@@ -406,7 +406,7 @@ fn a_missing_or_garbled_current_column_fails_the_measure() {
     let dir = common::fresh_folder("receiver", "columns");
     let measure = || flow::measure_point(&dir, &header, vdd(), &arcs[0], &spec, config.grid.settle_tolerance);
 
-    // Whole file: 10 fF on both pieces of both edges
+    // Whole file gives 10 fF
     capacitor_windows(&dir, &spec, full / 1e-12, stop, "v(a) v(y) i(vsup_vpwr) i(vpin_a)");
     let good = measure().unwrap_or_else(|e| panic!("{:#}", e));
     for (edge, measured) in [("rise", &good.input_rise), ("fall", &good.input_fall)] {
