@@ -301,6 +301,8 @@ fn write_views(root: &Path, config: &Config, corner: &str, extraction: Extractio
         sidecar_report += &format!("does not read back: {}\n", line);
     }
     std::fs::write(reports.join("sidecar.txt"), sidecar_report)?;
+    let receiver_text = egwave::receiver::report(corner, &models, header).context("receiver capacitance report")?;
+    std::fs::write(reports.join("receiver.txt"), receiver_text)?;
     let tables_text: String = left_tables.iter().map(|(key, reason)| format!("{}  {}\n", key, reason)).collect();
     std::fs::write(reports.join("left_out_tables.txt"), format!("# tables left out at {} after a midpoint miss (config/index/)\n{}", corner, tables_text))?;
     if !unlisted.is_empty() {

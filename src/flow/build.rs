@@ -432,6 +432,213 @@ mod tests {
         assert!(merged_tables(&[vec![Vec::new()]]).is_err());
     }
 
+    // ---- receiver capacitance ----
+
+    use crate::arcs::{self, Sense};
+    use crate::config::Config;
+    use crate::model::{OutputModel, PointSpec};
+
+    const FF: f64 = 1e-15;
+
+    fn header() -> KitHeader {
+        crate::kit::read_header(&Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/kit/header.lib")).unwrap()
+    }
+
+    fn cell_arcs(name: &str) -> Vec<Arc> {
+        let config = Config::load(Path::new(env!("CARGO_MANIFEST_DIR"))).unwrap();
+        arcs::enumerate(config.cells.cell(name).unwrap()).unwrap()
+    }
+
+    fn record(kind: PointKind, arc: usize, state: usize, entry: (usize, usize), measure: Measure) -> PointRecord {
+        let spec = PointSpec { kind, id: 0, arc, state, slew: 1e-11, load: 1e-15, hold: 1e-9, step: 1e-12, entry: Some(entry) };
+        PointRecord { spec, job: "job".into(), measure }
+    }
+
+    fn receiver(first: f64, full_swing: f64) -> Receiver {
+        Receiver { first: first * FF, full_swing: full_swing * FF }
+    }
+
+    // Both edges of a point, the input's rise and fall receivers apart
+    fn edges(rise: Receiver, fall: Receiver) -> Measure {
+        let mut input_rise = crate::model::EdgeMeasure::timing("fall", 1e-11, 1e-11);
+        input_rise.receiver = rise;
+        let mut input_fall = crate::model::EdgeMeasure::timing("rise", 1e-11, 1e-11);
+        input_fall.receiver = fall;
+        Measure::Edges(crate::model::PointMeasure { input_rise, input_fall })
+    }
+
+    fn value(tables: &[ReceiverTable], edge: &str, piece: Piece, i: usize, j: usize) -> (f64, usize) {
+        let t = tables.iter().find(|t| t.input_edge == edge && t.piece == piece).unwrap_or_else(|| panic!("no {edge} {piece:?} table"));
+        ((t.table.values[i][j] / FF * 1e6).round() / 1e6, t.states[i][j])
+    }
+
+    #[test]
+    fn the_largest_receiver_in_both_orders() {
+        assert_eq!(largest(&[(0, 2.0), (1, 3.0)]).unwrap(), (1, 3.0));
+        assert_eq!(largest(&[(1, 3.0), (0, 2.0)]).unwrap(), (1, 3.0));
+        // a negative value is compared as it is
+        assert_eq!(largest(&[(0, -2.0), (1, -3.0)]).unwrap(), (0, -2.0));
+        assert_eq!(largest(&[(1, -3.0), (0, -2.0)]).unwrap(), (0, -2.0));
+        assert_eq!(largest(&[(4, 1.0), (2, 1.0)]).unwrap(), (4, 1.0));
+        assert!(largest(&[]).is_err());
+        assert!(largest(&[(0, 1.0), (1, f64::NAN)]).is_err());
+    }
+
+    #[test]
+    fn a_combinational_table_takes_the_input_edge_at_the_state_of_its_output_edge() {
+        // nand2_1 A to Y, negative unate: the input's rise makes the output fall. Two states on a 2 x 3
+        // grid; the fall table holds state 1 at (0, 1) and the rise table state 1 at (1, 2), else state 0
+        let arcs = cell_arcs("nand2_1");
+        let a = arcs.iter().position(|x| x.related_pin == "A" && x.timing_type == TimingType::Combinational).unwrap();
+        let arc = &arcs[a];
+        assert_eq!(arc.sense, Sense::NegativeUnate);
+        let states = arc.states.len().max(2);
+        let mut records = Vec::new();
+        for s in 0..states {
+            for i in 0..2 {
+                for j in 0..3 {
+                    // rise values 1xx and fall values 2xx, so that a swapped edge shows
+                    let base = (10 * s + 3 * i + j) as f64;
+                    records.push(record(PointKind::Edges, a, s, (i, j), edges(receiver(100.0 + base, 150.0 + base), receiver(200.0 + base, 250.0 + base))));
+                }
+            }
+        }
+        let mut rise_states = vec![vec![0; 3]; 2];
+        let mut fall_states = vec![vec![0; 3]; 2];
+        rise_states[1][2] = 1;
+        fall_states[0][1] = 1;
+        let slowest = [rise_states, fall_states];
+        let tables = receiver_tables(arc, a, &records, &[1e-11, 1e-10], &[1e-15, 2e-15, 4e-15], &slowest, &header()).unwrap();
+        assert_eq!(tables.len(), 4);
+
+        // input rise: the output-fall state; input fall: the output-rise state
+        assert_eq!(value(&tables, "rise", Piece::First, 0, 1), (100.0 + 11.0, 1));
+        assert_eq!(value(&tables, "rise", Piece::FullSwing, 1, 2), (150.0 + 5.0, 0));
+        assert_eq!(value(&tables, "fall", Piece::First, 1, 2), (200.0 + 15.0, 1));
+        assert_eq!(value(&tables, "fall", Piece::FullSwing, 0, 1), (250.0 + 1.0, 0));
+        let first = tables.iter().find(|t| t.input_edge == "fall" && t.piece == Piece::First).unwrap();
+        assert_eq!(first.threshold_pct, header().input_threshold_pct_fall);
+        assert_eq!(tables.iter().find(|t| t.piece == Piece::FullSwing).unwrap().threshold_pct, 100.0);
+
+        // a missing point fails
+        records.retain(|r| !(r.spec.state == 1 && r.spec.entry == Some((0, 1))));
+        assert!(receiver_tables(arc, a, &records, &[1e-11, 1e-10], &[1e-15, 2e-15, 4e-15], &slowest, &header()).is_err());
+    }
+
+    #[test]
+    fn a_three_state_pin_takes_the_larger_of_the_tables_states_and_the_disable_its_release_points() {
+        let arcs = cell_arcs("ebufn_4");
+        let enable = arcs.iter().position(|x| x.timing_type == TimingType::ThreeStateEnable).unwrap();
+        let disable = arcs.iter().position(|x| x.timing_type == TimingType::ThreeStateDisable).unwrap();
+        assert_eq!(input_edges(&arcs[enable]).unwrap(), vec![Edge::Fall]);
+        assert_eq!(input_edges(&arcs[disable]).unwrap(), vec![Edge::Rise]);
+        let slews = [1e-11, 1e-10];
+        let loads = [9e-15, 2e-14];
+
+        // Enable: state 0 larger in the first piece, state 1 in the full swing, and the other way at (1, 1)
+        let mut records = Vec::new();
+        for i in 0..2 {
+            for j in 0..2 {
+                let swapped = (i, j) == (1, 1);
+                let (a0, a1) = if swapped { ((5.0, 9.0), (6.0, 7.0)) } else { ((6.0, 7.0), (5.0, 9.0)) };
+                for (s, (first, full)) in [(0, a0), (1, a1)] {
+                    let mut edge = crate::model::EdgeMeasure::timing("rise", 1e-11, 1e-11);
+                    edge.receiver = receiver(first, full);
+                    records.push(record(PointKind::Enable, enable, s, (i, j), Measure::Enable(edge)));
+                }
+            }
+        }
+        let slowest = [vec![vec![0; 2]; 2], vec![vec![1; 2]; 2]];
+        let tables = receiver_tables(&arcs[enable], enable, &records, &slews, &loads, &slowest, &header()).unwrap();
+        assert_eq!(tables.len(), 2);
+        assert_eq!(value(&tables, "fall", Piece::First, 0, 0), (6.0, 0));
+        assert_eq!(value(&tables, "fall", Piece::FullSwing, 0, 0), (9.0, 1));
+        assert_eq!(value(&tables, "fall", Piece::First, 1, 1), (6.0, 1));
+        assert_eq!(value(&tables, "fall", Piece::FullSwing, 1, 1), (9.0, 0));
+
+        // Disable: release points at every load, the states from the slew-only delay tables
+        let mut records = Vec::new();
+        for s in 0..2 {
+            for i in 0..2 {
+                for j in 0..2 {
+                    let v = (10 * s + 2 * i + j) as f64;
+                    records.push(record(PointKind::Release, disable, s, (i, j), Measure::Release(receiver(v - 1.0, v))));
+                    // a disable point at the same entry holds no receiver and is passed over
+                    if j == 0 {
+                        records.push(record(PointKind::Disable, disable, s, (i, 0), Measure::Disable(crate::model::DisableRecord { delay: 1e-11, enabled_current: 1e-4, input_charge: 0.0 })));
+                    }
+                }
+            }
+        }
+        let slowest = [vec![vec![0]; 2], vec![vec![1]; 2]];
+        let tables = receiver_tables(&arcs[disable], disable, &records, &slews, &loads, &slowest, &header()).unwrap();
+        assert_eq!(value(&tables, "rise", Piece::FullSwing, 1, 1), (13.0, 1));
+        assert_eq!(value(&tables, "rise", Piece::First, 0, 1), (10.0, 1));
+        let only_zero = [vec![vec![0]; 2], vec![vec![0]; 2]];
+        let tables = receiver_tables(&arcs[disable], disable, &records, &slews, &loads, &only_zero, &header()).unwrap();
+        assert_eq!(value(&tables, "rise", Piece::FullSwing, 1, 1), (3.0, 0));
+    }
+
+    fn pin_table(edge: &str, piece: Piece, values: Vec<Vec<f64>>) -> ReceiverTable {
+        let states = values.iter().map(|r| vec![0; r.len()]).collect();
+        let values = values.into_iter().map(|r| r.into_iter().map(|v| v * FF).collect()).collect();
+        ReceiverTable { input_edge: edge.into(), piece, threshold_pct: if piece == Piece::First { 50.0 } else { 100.0 }, table: Table2::new(vec![1e-11, 1e-10], vec![1e-15, 11e-15], values).unwrap(), states }
+    }
+
+    fn pin_cell(first: Vec<Vec<f64>>, second: Vec<Vec<f64>>) -> CellModel {
+        // two arcs from A; the specify load is 4 x 1.5 fF = 6 fF, half way along the load index
+        let arc = |output: &str, values: &Vec<Vec<f64>>| {
+            let mut a = ArcModel::plain("A", Vec::new());
+            a.output = output.into();
+            a.receiver = ["rise", "fall"].iter().flat_map(|e| Piece::ALL.map(|p| pin_table(e, p, values.clone()))).collect();
+            a
+        };
+        let output = |name: &str| OutputModel { name: name.into(), function: "!A".into(), three_state: None, capacitance: None, max_capacitance: 1e-13, max_capacitance_arc: String::new() };
+        CellModel {
+            name: "sky130_fd_sc_hd__nokit_1".into(),
+            area: 1.0,
+            inputs: vec![InputModel { name: "A".into(), rise_capacitance: 1.5 * FF, fall_capacitance: 1.0 * FF, receiver: Vec::new() }],
+            outputs: vec![output("Y"), output("X")],
+            arcs: vec![arc("Y", &first), arc("X", &second)],
+            points: Vec::new(),
+        }
+    }
+
+    #[test]
+    fn a_pin_takes_the_largest_arc_at_each_slew_at_the_specify_load() {
+        // at 6 fF each row's value is the mean of its two loads: Y gives 2 then 6 fF, X 3 then 5 fF
+        let y = vec![vec![1.0, 3.0], vec![4.0, 8.0]];
+        let x = vec![vec![2.0, 4.0], vec![-1.0, 11.0]];
+        for (first, second, names) in [(y.clone(), x.clone(), ["A-X-negative_unate", "A-Y-negative_unate"]), (x.clone(), y.clone(), ["A-Y-negative_unate", "A-X-negative_unate"])] {
+            let cell = pin_cell(first, second);
+            let found = pin_receivers(&cell, "A").unwrap();
+            assert_eq!(found.len(), 4);
+            for table in &found {
+                assert!((table.load - 6e-15).abs() < 1e-27, "{}", table.load);
+                assert_eq!(table.slews, vec![1e-11, 1e-10]);
+                assert!((table.values[0] - 3.0 * FF).abs() < 1e-27 && (table.values[1] - 6.0 * FF).abs() < 1e-27, "{:?}", table.values);
+                assert_eq!(table.arcs, names.map(String::from).to_vec());
+            }
+        }
+    }
+
+    #[test]
+    fn a_pin_without_a_table_or_beyond_its_loads_fails() {
+        let y = vec![vec![1.0, 3.0], vec![4.0, 8.0]];
+        let mut cell = pin_cell(y.clone(), y.clone());
+        for arc in &mut cell.arcs {
+            arc.receiver.retain(|t| !(t.input_edge == "fall" && t.piece == Piece::First));
+        }
+        let error = format!("{:#}", pin_receivers(&cell, "A").unwrap_err());
+        assert!(error.contains("fall first"), "{error}");
+
+        // 4 x 3 fF = 12 fF lies past the last load, 11 fF
+        let mut cell = pin_cell(y.clone(), y);
+        cell.inputs[0].rise_capacitance = 3.0 * FF;
+        let error = format!("{:#}", pin_receivers(&cell, "A").unwrap_err());
+        assert!(error.contains("outside"), "{error}");
+    }
+
     #[test]
     fn clkinv_8_area_from_layout() {
         let pdk = std::env::var("PDK_ROOT").expect("PDK_ROOT must be set for this test");

@@ -434,4 +434,43 @@ mod tests {
         assert!(read_point(dir.path(), &header, &point(PointKind::Disable), 1).is_err());
         assert!(read_point(dir.path(), &header, &point(PointKind::Disable), 0).is_ok());
     }
+
+    #[test]
+    fn a_release_point_takes_the_pins_receiver_with_its_output_at_the_driven_rail() {
+        let header = header();
+        let config = Config::load(Path::new(env!("CARGO_MANIFEST_DIR"))).unwrap();
+        let cell = config.cells.cell("ebufn_4").unwrap().clone();
+        let arcs = arcs::enumerate(&cell).unwrap();
+        let arc = arcs.iter().find(|a| a.timing_type == TimingType::ThreeStateDisable).unwrap();
+        let state = arc.states.iter().position(|s| s.driven == Some(true)).unwrap();
+        let mut spec = point(PointKind::Release);
+        spec.state = state;
+        let dir = tempfile::tempdir().unwrap();
+
+        // TE_B rises over 100 ps into 7 fF, with Z held high; 3 fF of it is charged by the crossing at 60 ps
+        let names = "v(te_b) v(z) i(vsup_vpwr) i(vpin_te_b)";
+        let zero = |_: f64| 0.0;
+        let rising = |t: f64| level(&[(10.0, 0.0), (110.0, VDD)], t);
+        let source = |t: f64| if (10.0..=60.0).contains(&t) { -6e-15 * 0.9 / (50.0 * PS) } else if (60.0..=110.0).contains(&t) { -8e-15 * 0.9 / (50.0 * PS) } else { 0.0 };
+        let high = |_: f64| VDD;
+        write(dir.path(), 0, names, &[&rising, &high, &zero, &source], STOP_PS);
+        match measure_any(dir.path(), &header, VDD, arc, &spec, &config.grid).unwrap() {
+            Measure::Release(r) => {
+                assert!((r.first - 6e-15).abs() < 0.05e-15, "first {:e} F", r.first);
+                assert!((r.full_swing - 7e-15).abs() < 0.05e-15, "full swing {:e} F", r.full_swing);
+            }
+            other => panic!("{:?}", other),
+        }
+
+        // Z 2% of VDD short of its rail when the ramp starts
+        let short = |_: f64| 0.98 * VDD;
+        write(dir.path(), 0, names, &[&rising, &short, &zero, &source], STOP_PS);
+        let error = format!("{:#}", measure_any(dir.path(), &header, VDD, arc, &spec, &config.grid).unwrap_err());
+        assert!(error.contains("not driven"), "{error}");
+
+        // without the source's current
+        let names = "v(te_b) v(z) i(vsup_vpwr)";
+        write(dir.path(), 0, names, &[&rising, &high, &zero], STOP_PS);
+        assert!(measure_any(dir.path(), &header, VDD, arc, &spec, &config.grid).is_err());
+    }
 }
