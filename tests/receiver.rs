@@ -440,3 +440,129 @@ fn a_missing_or_garbled_current_column_fails_the_measure() {
     let error = format!("{:#}", measure().unwrap_err());
     assert!(error.contains("i(vpin_a) is not a finite number"), "{error}");
 }
+
+// ---------------------------------------------------------------------------
+// Where the charge goes: after the ramp, and before the threshold
+// ---------------------------------------------------------------------------
+
+/// The waveform of a recorded point's input edge from its job's folder under build/runs
+fn recorded_wave(model: &CellModel, record: &PointRecord, edge: Edge) -> (egwave::measure::Waveform, (f64, f64)) {
+    let dir = root().join("build/runs").join(CORNER).join(model.short_name()).join(&record.job);
+    let window = match (record.spec.kind, edge) {
+        (PointKind::Edges, Edge::Rise) => 0,
+        (PointKind::Edges, Edge::Fall) => 1,
+        _ => 0,
+    };
+    flow::read_point(&dir, &header(), &record.spec, window).unwrap_or_else(|e| panic!("{:#}; run `egwave characterise` first", e))
+}
+
+#[test]
+fn the_pin_capacitance_less_the_full_swing_is_the_charge_after_the_ramp() {
+    // a221oi_2 C1 falling at the pin-capacitance conditions, the largest gap of the library
+    let config = Config::load(&root()).unwrap();
+    let grid = &config.grid;
+    let header = header();
+    let vdd = vdd();
+    let model = model("sky130_fd_sc_hd__a221oi_2");
+    let a = model.arcs.iter().position(|x| x.related_pin == "C1").expect("no C1 arc");
+    let arc = &model.arcs[a];
+    let slews = &arc.tables[0].1.table.index_1;
+    let slew_entry = slews.iter().position(|s| index::same_index(&[*s], &[grid.capacitance_slew().unwrap()])).expect("no capacitance slew");
+    let entry = Some((slew_entry, grid.capacitance_load_point));
+    let mut checked = 0;
+    for record in model.points.iter().filter(|r| r.spec.arc == a && r.spec.entry == entry && arc.full_grid_states.contains(&r.spec.state)) {
+        let Measure::Edges(m) = &record.measure else { continue };
+        let (wave, (from, to)) = recorded_wave(&model, record, Edge::Fall);
+        let (_, full) = flow::ramp(&header, record.spec.slew);
+        let current = wave.column("i(vpin_c1)").unwrap();
+        let after = -egwave::measure::integrate(&wave.time, current, from + full, to).unwrap() / -vdd;
+        let whole = m.input_fall.input_charge / -vdd;
+        let swing = m.input_fall.receiver.full_swing;
+        let y = wave.column("v(y)").unwrap();
+        let at_end = egwave::measure::value_at(&wave.time, y, from + full).unwrap();
+        println!(
+            "a221oi_2 C1 fall, state {}, {:.1} ps into {:.2} fF: full swing {:.4} fF + after the ramp {:.4} fF = {:.4} fF, pin {:.4} fF; Y at the ramp's end ({:.1} ps) {:.3} V",
+            arc.states[record.spec.state],
+            record.spec.slew * 1e12,
+            record.spec.load / FF,
+            swing / FF,
+            after / FF,
+            (swing + after) / FF,
+            whole / FF,
+            (from + full) * 1e12,
+            at_end
+        );
+        // the two charges make up the window's, and Y has not reached 98% of its rise when the ramp ends
+        assert!((swing + after - whole).abs() <= 1e-6 * whole, "full swing plus the charge after the ramp is {:.6e} F, the window's {:.6e} F", swing + after, whole);
+        assert!(at_end < 0.98 * vdd, "Y stands at {at_end:.3} V when the ramp ends");
+        assert!(after > 0.1 * whole, "only {:.4} fF of {:.4} fF flows after the ramp", after / FF, whole / FF);
+        checked += 1;
+    }
+    assert!(checked > 0, "no full-grid point of a221oi_2 C1 at the pin-capacitance entry");
+}
+
+#[test]
+fn the_least_first_piece_of_each_cell_and_the_output_by_the_threshold() {
+    // Coupling to the output lowers the first piece when the output moves with the input; each cell's
+    // least entry, its output's move by the input's threshold crossing, and the piece again from its
+    // waveform
+    let header = header();
+    let vdd = vdd();
+    let folder = root().join("build/results").join(CORNER);
+    let mut files: Vec<PathBuf> = std::fs::read_dir(&folder)
+        .unwrap_or_else(|e| panic!("cannot read {}: {}; run `egwave characterise` first", folder.display(), e))
+        .map(|entry| entry.unwrap().path())
+        .filter(|path| path.extension().is_some_and(|e| e == "json"))
+        .collect();
+    files.sort();
+    assert!(!files.is_empty(), "{} holds no results", folder.display());
+    for path in files {
+        let model = CellModel::read(&path).unwrap_or_else(|e| panic!("{:#}", e));
+        let mut least: Option<(f64, usize, Edge, usize, (usize, usize))> = None;
+        for (a, arc) in model.arcs.iter().enumerate() {
+            for table in arc.receiver.iter().filter(|t| t.piece == Piece::First) {
+                let edge = if table.input_edge == "rise" { Edge::Rise } else { Edge::Fall };
+                for (i, row) in table.table.values.iter().enumerate() {
+                    for (j, &value) in row.iter().enumerate() {
+                        if least.is_none_or(|l| value < l.0) {
+                            least = Some((value, a, edge, table.states[i][j], (i, j)));
+                        }
+                    }
+                }
+            }
+        }
+        let (value, a, edge, state, entry) = least.unwrap_or_else(|| panic!("{} has no receiver table", model.name));
+        let arc = &model.arcs[a];
+        let kind = match arc.timing_type {
+            TimingType::Combinational => PointKind::Edges,
+            TimingType::ThreeStateEnable => PointKind::Enable,
+            TimingType::ThreeStateDisable => PointKind::Release,
+        };
+        let record = model.points.iter().find(|r| r.spec.arc == a && r.spec.state == state && r.spec.entry == Some(entry) && r.spec.kind == kind).expect("no point behind the entry");
+        let (wave, (from, _)) = recorded_wave(&model, record, edge);
+        let (_, full) = flow::ramp(&header, record.spec.slew);
+        let input = wave.column(&format!("v({})", arc.related_pin.to_ascii_lowercase())).unwrap();
+        let current = wave.column(&format!("i(vpin_{})", arc.related_pin.to_ascii_lowercase())).unwrap();
+        let again = flow::receiver(&wave.time, input, current, &header, vdd, edge, from, full).unwrap();
+        let threshold = if edge == Edge::Rise { header.input_threshold_pct_rise } else { header.input_threshold_pct_fall } / 100.0;
+        let crossing = egwave::measure::crossing(&wave.time, input, threshold * vdd, edge, from).unwrap();
+        let output = wave.column(&format!("v({})", arc.output.to_ascii_lowercase())).unwrap();
+        let moved = egwave::measure::value_at(&wave.time, output, crossing).unwrap() - egwave::measure::value_at(&wave.time, output, from).unwrap();
+        let input_moved = egwave::measure::value_at(&wave.time, input, crossing).unwrap() - egwave::measure::value_at(&wave.time, input, from).unwrap();
+        println!(
+            "{} least first piece {:+.4} fF: {} {} {}, {:.1} ps into {:.2} fF; by the threshold at {:.2} ps the input moved {:+.3} V and {} {:+.3} V",
+            model.short_name(),
+            value / FF,
+            arc.key(),
+            edge_name(edge),
+            arc.states[state],
+            record.spec.slew * 1e12,
+            record.spec.load / FF,
+            crossing * 1e12,
+            input_moved,
+            arc.output,
+            moved
+        );
+        assert!((again.first - value).abs() <= 1e-9 * value.abs(), "{}: the waveform gives {:.6e} F, the table {:.6e} F", model.name, again.first, value);
+    }
+}

@@ -45,7 +45,7 @@ The following table lists what a run writes. Everything lands in `build/`, which
 | `build/results/CORNER/CELL.json` | the cell's product model: pins, arcs with their full-grid states, tables, and the conditions and measures of every point run, the screening and confirmation points of dropped states included |
 | `build/results_rc/CORNER/CELL.json` | the same for the resistive netlists |
 | `build/lib/CORNER/egwave_CORNER.lib` | the Liberty |
-| `build/lib/CORNER/egwave_CORNER.ecsm.lib` | the waveform sidecar: the Liberty with an `ecsm_waveform_set` for each output edge of each arc (section 4) |
+| `build/lib/CORNER/egwave_CORNER.ecsm.lib` | the waveform sidecar: the Liberty with an `ecsm_waveform_set` for each output edge of each arc and the receiver capacitance as `ecsm_capacitance` groups (section 4) |
 | `build/lib_rc/CORNER/egwave_CORNER.lib` | the Liberty from the resistive netlists |
 | `build/verilog/CELL.v` | Verilog model of each cell in the Liberty: the function and a `specify` path for every Liberty arc |
 | `build/designs/CORNER/` | the Yosys log and mapped netlist of each RTL test design, and the OpenSTA log of each design's reads |
@@ -53,6 +53,7 @@ The following table lists what a run writes. Everything lands in `build/`, which
 | `build/sdf/DESIGN_CORNER.sdf` | SDF of a test design |
 | `build/reports/designs.txt` | per test design: the cells used, the IOPATH and INTERCONNECT counts and OpenSTA's annotation counts |
 | `build/reports/sidecar.txt` | the sidecar's size against the Liberty's, and per cell and edge the largest excursion above VDD and below ground with its arc, slew and load |
+| `build/reports/receiver.txt` | per cell, input pin, input edge and piece of the receiver capacitance: the least and the greatest value of any arc's table with its arc, slew and load, the count of negative entries, and the pin's own table at its first and last slew |
 | `build/reports/playback.csv`, `playback.txt` | every figure of the sidecar's playback on both sides, and a summary line a cell |
 | `build/runs/CORNER/CELL/playback_ARC/` | the playback deck of one arc, its netlist copy and its ngspice log |
 | `build/reports/left_out.txt` | cells left out of the Liberty, with the reason |
@@ -87,6 +88,8 @@ Times count from the input's threshold crossing in the library's time unit, and 
 The file is the Liberty of the same run, written by the same code from the same model, with one `ecsm_waveform_set ("rise")` or `("fall")` in each timing group and one `ecsm_waveform` for each grid point. The NLDM tables stay in it because OpenSTA warns on a timing group without a table model, and the sidecar has no table of its own. Each waveform carries `index_1` (slew), `index_2` (load), `start_voltage`, `final_voltage`, `min_voltage`, `max_voltage`, `swing`, `min_voltage_time`, `max_voltage_time` and `settle_time`, then `index_3` (voltages) and `values` (times). Each attribute of our own has a `define`, so OpenSTA and Yosys read the file with no warning. A three_state_disable arc has no waveform, because the measurement holds its output at mid-supply. An edge whose start, lowest or highest voltage table missed a midpoint in refinement is left out and listed in `signoff/pending`.
 
 `sidecar::read` reads the file back. A garbled timing group fails its arc with the reason, and the other arcs are read. Such faults are a missing attribute, point counts that disagree, times that do not increase, a point off its level, a set whose waveforms move the other way, waveforms off the grid of the group's delay table, and a `swing` more than 1 mV from the points. Between grid points, `WaveSet::at` interpolates the time and voltage of each point, the extremes included, through the `table` module. A waveform whose interpolated points fall out of their order, as they can far outside the grid, fails when its points are taken. The writer reads every sidecar back and names any arc that does not read; the playback then fails that arc.
+
+Receiver capacitance is taken by charge at every grid point from the current of the source that drives the related pin, in the transient that already runs the point, so it costs no simulation of its own (`measure::receiver_pieces`, `flow::receiver`). Each input edge has two pieces. The first is the charge from the start of the input ramp to the input's threshold crossing (the header's `input_threshold_pct_rise` or `_fall`) over the voltage moved, and the full swing is the charge to the end of the ramp over the full swing. Crossings and the trapezoidal integral are those of the `measure` module. A negative value is kept as it is. A combinational arc gives both edges of its related pin, at the side state that the delay table of the output edge holds at each entry. An enable arc moves its pin one way for both output edges, so each entry takes the larger value of the two states that its tables hold. ebufn_4's TE_B rises only in the disable arc, whose output the measurement clamps at mid-supply, so its rising values come from release points of their own: a disable edge at every grid slew and load in which Z starts driven at a rail and is then held only by its load. A point whose input current column is missing, garbled or short fails, as any other measure does. Every input pin also gets a table by input slew at the load of the Verilog specify delays, with at each slew the largest value of any arc that moves the pin by that edge, read from its table through the `table` module. `build/reports/receiver.txt` gives the least and greatest value of each pin, edge and piece with its arc, slew and load, and the count of negative entries. The full swing is not the pin capacitance of the Liberty, which counts the charge to the end of the window: after the ramp has ended the output can still be switching, and its coupling back through the gate draws more charge from the source (measured results, section 14).
 
 `egwave playback [CELL ...]` (`src/playback.rs`, `decks/playback.sp`) plays the sidecar back in ngspice against the extracted cells, because neither OpenSTA nor Yosys uses its waveforms. Each arc and output edge is played at three points that the grid never ran:
 
