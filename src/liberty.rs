@@ -282,6 +282,29 @@ mod tests {
         }
     }
 
+    // receiver tables on the arc and the pin, which the Liberty leaves out
+    fn with_receivers(mut model: CellModel) -> CellModel {
+        use crate::model::{PinReceiver, Piece, ReceiverTable};
+        let values = vec![vec![1.1e-15, -0.4e-15, 2.3e-15], vec![1.7e-15, 2.9e-15, 3.6e-15]];
+        model.arcs[0].receiver = vec![ReceiverTable {
+            input_edge: "rise".into(),
+            piece: Piece::First,
+            threshold_pct: 50.0,
+            table: Table2::new(SLEWS.to_vec(), LOADS.to_vec(), values).unwrap(),
+            states: vec![vec![0; 3]; 2],
+        }];
+        model.inputs[0].receiver = vec![PinReceiver {
+            input_edge: "fall".into(),
+            piece: Piece::FullSwing,
+            threshold_pct: 100.0,
+            load: 2e-15,
+            slews: SLEWS.to_vec(),
+            values: vec![-0.2e-15, 1.9e-15],
+            arcs: vec!["A-Y-negative_unate".into(); 2],
+        }];
+        model
+    }
+
     fn header() -> KitHeader {
         crate::kit::read_header(&Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/kit/header.lib")).unwrap()
     }
@@ -409,6 +432,21 @@ mod tests {
         header.voltage_map.retain(|(supply, _)| supply != "VPB");
         let error = write_library("egwave_tt_025C_1v80", &header, &[cell(Quantity::Time)]).unwrap_err().to_string();
         assert!(error.contains("voltage_map for VPB"), "{error}");
+    }
+
+    #[test]
+    fn the_liberty_text_is_the_one_before_the_sidecar_hooks() {
+        // the case file was written before the hooks at the end of a pin group, from a model with receiver
+        // tables on its arc and its input pin
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/liberty/inv_1.lib");
+        let expected = std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("{}: {e}", path.display()));
+        let model = with_receivers(cell(Quantity::Time));
+        assert!(!model.arcs[0].receiver.is_empty() && !model.inputs[0].receiver.is_empty());
+        let text = write_library("egwave_tt_025C_1v80", &header(), &[model]).unwrap();
+        if let Some(k) = text.lines().zip(expected.lines()).position(|(a, b)| a != b) {
+            panic!("line {} differs:\n  written {:?}\n  case    {:?}", k + 1, text.lines().nth(k), expected.lines().nth(k));
+        }
+        assert_eq!(text, expected);
     }
 
     #[test]
