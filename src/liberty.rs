@@ -4,7 +4,7 @@
 
 use crate::arcs::TimingType;
 use crate::kit::KitHeader;
-use crate::model::{ArcModel, CellModel, TableGroup, TableModel, Variable};
+use crate::model::{ArcModel, CellModel, InputModel, TableGroup, TableModel, Variable};
 use anyhow::{bail, Context, Result};
 use std::fmt::Write;
 
@@ -111,15 +111,19 @@ fn write_arc(out: &mut String, cell: &CellModel, arc: &ArcModel, templates: &[Te
 /// Text that a writer adds at the end of a timing group, after the tables
 pub type Extra<'a> = dyn Fn(&CellModel, &ArcModel) -> Result<String> + 'a;
 
+/// Text that a writer adds at the end of an input pin group
+pub type PinExtra<'a> = dyn Fn(&CellModel, &InputModel) -> Result<String> + 'a;
+
 /// The whole library text: the kit header's units, thresholds and conditions, then one group a cell
 pub fn write_library(name: &str, header: &KitHeader, cells: &[CellModel]) -> Result<String> {
     let comment = format!("{}: written by egwave from ngspice runs of Magic-extracted netlists; do not edit", name);
-    write_library_with(name, &comment, header, cells, "", &|_, _| Ok(String::new()))
+    write_library_with(name, &comment, header, cells, "", &|_, _| Ok(String::new()), &|_, _| Ok(String::new()))
 }
 
-/// The library text with a comment of the writer's own, `defines` after the header's attributes and
-/// `extra` at the end of every timing group; the sidecar writer adds its waveforms so
-pub fn write_library_with(name: &str, comment: &str, header: &KitHeader, cells: &[CellModel], defines: &str, extra: &Extra) -> Result<String> {
+/// The library text with a comment of the writer's own, `defines` after the header's attributes,
+/// `extra` at the end of every timing group and `pin_extra` at the end of every input pin group; the
+/// sidecar writer adds its waveforms and receiver capacitances so
+pub fn write_library_with(name: &str, comment: &str, header: &KitHeader, cells: &[CellModel], defines: &str, extra: &Extra, pin_extra: &PinExtra) -> Result<String> {
     let cap = header.capacitive_load_unit_farads;
     let mut out = String::new();
     let _ = writeln!(out, "/* {} */", comment);
@@ -203,6 +207,7 @@ pub fn write_library_with(name: &str, comment: &str, header: &KitHeader, cells: 
             let _ = writeln!(out, "            fall_capacitance : {};", number(fall));
             let _ = writeln!(out, "            related_ground_pin : \"VGND\";");
             let _ = writeln!(out, "            related_power_pin : \"VPWR\";");
+            out.push_str(&pin_extra(cell, input)?);
             let _ = writeln!(out, "        }}");
         }
         for output in &cell.outputs {

@@ -14,7 +14,7 @@ use crate::flow;
 use crate::kit::KitHeader;
 use crate::liberty;
 use crate::measure::{self, Edge};
-use crate::model::{ArcModel, CellModel, Measure, PointKind, TableGroup};
+use crate::model::{ArcModel, CellModel, InputModel, Measure, PinReceiver, PointKind, ReceiverTable, TableGroup};
 use crate::table::Table2;
 
 /// Fractions of the transition from start to final voltage at which a voltage point stands
@@ -420,9 +420,51 @@ fn write_set(out: &mut String, set: &WaveSet, header: &KitHeader) -> Result<()> 
     Ok(())
 }
 
+/// Attributes of our own in each ecsm_capacitance, each with its Liberty `define`
+pub const RECEIVER_ATTRIBUTES: [&str; 2] = ["threshold_pct", "receiver_load"];
+
+fn scaled(values: &[f64], unit: f64) -> String {
+    values.iter().map(|v| fixed(v / unit, 10)).collect::<Vec<_>>().join(", ")
+}
+
+fn receiver_edge(name: &str) -> Result<Edge> {
+    match name {
+        "rise" => Ok(Edge::Rise),
+        "fall" => Ok(Edge::Fall),
+        other => bail!("ecsm_capacitance {other:?} names no edge (rise or fall)"),
+    }
+}
+
+fn write_arc_receiver(out: &mut String, table: &ReceiverTable, header: &KitHeader) -> Result<()> {
+    let (t, c) = (header.time_unit_seconds, header.capacitive_load_unit_farads);
+    let edge = receiver_edge(&table.input_edge)?;
+    let _ = writeln!(out, "                ecsm_capacitance (\"{}\") {{", edge.name());
+    let _ = writeln!(out, "                    threshold_pct : {};", fixed(table.threshold_pct, 10));
+    let _ = writeln!(out, "                    index_1 (\"{}\");", scaled(&table.table.index_1, t));
+    let _ = writeln!(out, "                    index_2 (\"{}\");", scaled(&table.table.index_2, c));
+    let rows: Vec<String> = table.table.values.iter().map(|row| format!("\"{}\"", scaled(row, c))).collect();
+    let _ = writeln!(out, "                    values ({});", rows.join(", \\\n                        "));
+    let _ = writeln!(out, "                }}");
+    Ok(())
+}
+
+fn write_pin_receiver(out: &mut String, receiver: &PinReceiver, header: &KitHeader) -> Result<()> {
+    let (t, c) = (header.time_unit_seconds, header.capacitive_load_unit_farads);
+    let edge = receiver_edge(&receiver.input_edge)?;
+    ensure!(receiver.slews.len() == receiver.values.len(), "{} slews but {} values", receiver.slews.len(), receiver.values.len());
+    let _ = writeln!(out, "            ecsm_capacitance (\"{}\") {{", edge.name());
+    let _ = writeln!(out, "                threshold_pct : {};", fixed(receiver.threshold_pct, 10));
+    let _ = writeln!(out, "                receiver_load : {};", fixed(receiver.load / c, 10));
+    let _ = writeln!(out, "                index_1 (\"{}\");", scaled(&receiver.slews, t));
+    let _ = writeln!(out, "                values (\"{}\");", scaled(&receiver.values, c));
+    let _ = writeln!(out, "            }}");
+    Ok(())
+}
+
 /// The sidecar text: the Liberty of `models` (the same header, cells, pins and tables, written by the
 /// same code, because OpenSTA warns on a timing group without a table) with an `ecsm_waveform_set` for
-/// each output edge in every timing group that has waveforms
+/// each output edge in every timing group that has waveforms, and an `ecsm_capacitance` for each receiver
+/// table of an arc and of an input pin
 pub fn write(name: &str, header: &KitHeader, models: &[CellModel], waves: &[CellWaves]) -> Result<String> {
     let comment = format!(
         "{name}: written by egwave from ngspice runs of Magic-extracted netlists; do not edit.\n   \
@@ -434,31 +476,54 @@ pub fn write(name: &str, header: &KitHeader, models: &[CellModel], waves: &[Cell
          {} percent; the lowest and highest voltage in the window (at\n   \
          min_voltage_time and max_voltage_time; one that is the final voltage at the end of the window stands\n   \
          at settle_time); the final voltage at settle_time, from which the output stays within the settle band. A point at the time and voltage of another is\n   \
-         written once. A three_state_disable arc holds its output at mid-supply and has no waveform.",
+         written once. A three_state_disable arc holds its output at mid-supply and has no waveform.\n   \
+         Each timing group also holds an ecsm_capacitance for each input edge of its arc and each threshold_pct\n   \
+         (the input threshold, or 100 for the full swing): the signed receiver capacitance by charge on the grid of its\n   \
+         delay table (a three_state_disable group on its slews and the three_state_enable group's loads). Each input pin\n   \
+         holds the same by input slew at receiver_load (the external load of the Verilog specify delays), the largest\n   \
+         over the pin's arcs.",
         FRACTIONS.iter().map(|f| format!("{}", f * 100.0)).collect::<Vec<_>>().join(", ")
     );
     let mut defines = String::new();
     for attribute in OWN_ATTRIBUTES {
         let _ = writeln!(defines, "    define (\"{attribute}\", \"ecsm_waveform\", \"float\");");
     }
+    for attribute in RECEIVER_ATTRIBUTES {
+        let _ = writeln!(defines, "    define (\"{attribute}\", \"ecsm_capacitance\", \"float\");");
+    }
     let _ = writeln!(defines, "    define_group (\"ecsm_waveform_set\", \"timing\");");
     let _ = writeln!(defines, "    define_group (\"ecsm_waveform\", \"ecsm_waveform_set\");");
+
+    // One define_group for each parent, because a define_group names one parent. OpenSTA 3.1 and Yosys
+    // 0.69 read both lines with no warning, and read a single line or none just as silently. Of these
+    // declarations OpenSTA checks only that a define has three arguments.
+    let _ = writeln!(defines, "    define_group (\"ecsm_capacitance\", \"timing\");");
+    let _ = writeln!(defines, "    define_group (\"ecsm_capacitance\", \"pin\");");
     let extra = |cell: &CellModel, arc: &ArcModel| -> Result<String> {
         let mut out = String::new();
-        if arc.timing_type == TimingType::ThreeStateDisable {
-            return Ok(out);
+        if arc.timing_type != TimingType::ThreeStateDisable {
+            let found = waves
+                .iter()
+                .find(|c| c.cell == cell.name)
+                .and_then(|c| c.arcs.iter().find(|a| a.arc == arc.key() && a.when == arc.when))
+                .with_context(|| format!("no waveforms of {} {}", cell.name, arc.key()))?;
+            for set in &found.sets {
+                write_set(&mut out, set, header).with_context(|| format!("{} {}", cell.name, arc.key()))?;
+            }
         }
-        let found = waves
-            .iter()
-            .find(|c| c.cell == cell.name)
-            .and_then(|c| c.arcs.iter().find(|a| a.arc == arc.key() && a.when == arc.when))
-            .with_context(|| format!("no waveforms of {} {}", cell.name, arc.key()))?;
-        for set in &found.sets {
-            write_set(&mut out, set, header).with_context(|| format!("{} {}", cell.name, arc.key()))?;
+        for table in &arc.receiver {
+            write_arc_receiver(&mut out, table, header).with_context(|| format!("{} {} receiver table", cell.name, arc.key()))?;
         }
         Ok(out)
     };
-    liberty::write_library_with(name, &comment, header, models, &defines, &extra)
+    let pin_extra = |cell: &CellModel, input: &InputModel| -> Result<String> {
+        let mut out = String::new();
+        for receiver in &input.receiver {
+            write_pin_receiver(&mut out, receiver, header).with_context(|| format!("{} pin {} receiver table", cell.name, input.name))?;
+        }
+        Ok(out)
+    };
+    liberty::write_library_with(name, &comment, header, models, &defines, &extra, &pin_extra)
 }
 
 // ---------------------------------------------------------------------------
@@ -705,7 +770,8 @@ const CAPACITANCE_UNITS: [(&str, f64); 4] = [("nf", 1e-9), ("pf", 1e-12), ("ff",
 // Reader
 // ---------------------------------------------------------------------------
 
-/// One timing group of a sidecar with its waveform sets, or the reason that they could not be read
+/// One timing group of a sidecar with its waveform sets and its receiver tables, each or the reason that
+/// it could not be read
 #[derive(Clone, Debug)]
 pub struct ReadArc {
     pub cell: String,
@@ -715,6 +781,7 @@ pub struct ReadArc {
     pub timing_type: String,
     pub when: Option<String>,
     pub sets: std::result::Result<Vec<WaveSet>, String>,
+    pub receiver: std::result::Result<Vec<ReadReceiver>, String>,
 }
 
 impl ReadArc {
@@ -724,12 +791,38 @@ impl ReadArc {
     }
 }
 
+/// A receiver table read back, in SI units: farads on (input slew, total output net capacitance); a pin's
+/// table holds one column, at its receiver_load
+#[derive(Clone, Debug, PartialEq)]
+pub struct ReadReceiver {
+    pub edge: Edge,
+    pub threshold_pct: f64,
+    pub table: Table2,
+}
+
+impl ReadReceiver {
+    /// The capacitance at any slew and load through the `table` module: bilinear inside, carried on
+    /// linearly outside, and constant in load for a pin's table
+    pub fn at(&self, slew: f64, load: f64) -> f64 {
+        self.table.lookup(slew, load)
+    }
+}
+
+/// One input pin of a sidecar with its receiver tables, or the reason that they could not be read
+#[derive(Clone, Debug)]
+pub struct ReadPin {
+    pub cell: String,
+    pub pin: String,
+    pub receiver: std::result::Result<Vec<ReadReceiver>, String>,
+}
+
 #[derive(Clone, Debug)]
 pub struct Sidecar {
     pub name: String,
     /// every cell, those without a timing group too
     pub cells: Vec<String>,
     pub arcs: Vec<ReadArc>,
+    pub pins: Vec<ReadPin>,
 }
 
 struct Units {
@@ -842,8 +935,98 @@ fn read_timing(body: &[Statement], u: &Units) -> Result<Vec<WaveSet>> {
     Ok(sets)
 }
 
-/// Reads a sidecar. A syntax error or a header without units fails the read; a garbled waveform fails
-/// its timing group only, which keeps the reason, and the others are read.
+// One ecsm_capacitance group. A pin's group holds one row of values by slew, at its receiver_load.
+fn read_capacitance(args: &[String], body: &[Statement], u: &Units, pin: bool) -> Result<ReadReceiver> {
+    let edge = match args {
+        [name] => receiver_edge(name)?,
+        other => bail!("ecsm_capacitance {other:?} names no edge (rise or fall)"),
+    };
+    let threshold_pct = required(body, "threshold_pct")?;
+    let slews: Vec<f64> = numbers(complex(body, "index_1")?, "index_1")?.iter().map(|s| s * u.time).collect();
+    let loads: Vec<f64> = if pin {
+        ensure!(!body.iter().any(|s| matches!(s, Statement::Complex { name, .. } if name == "index_2")), "a pin's ecsm_capacitance holds index_2, but its one load is receiver_load");
+        vec![required(body, "receiver_load")? * u.capacitance]
+    } else {
+        numbers(complex(body, "index_2")?, "index_2")?.iter().map(|c| c * u.capacitance).collect()
+    };
+    let rows: Vec<Vec<f64>> = complex(body, "values")?
+        .iter()
+        .map(|row| row.split(',').map(|v| number(v, "values").map(|v| v * u.capacitance)).collect::<Result<Vec<f64>>>())
+        .collect::<Result<_>>()?;
+    let count: usize = rows.iter().map(Vec::len).sum();
+    let values = if pin {
+        ensure!(rows.len() == 1, "values holds {} rows, one row of {} slews expected", rows.len(), slews.len());
+        ensure!(count == slews.len(), "values holds {count} numbers, one row of {} slews expected", slews.len());
+        rows[0].iter().map(|&v| vec![v]).collect()
+    } else {
+        ensure!(
+            rows.len() == slews.len() && rows.iter().all(|r| r.len() == loads.len()),
+            "values holds {count} numbers in {} rows, {} rows of {} loads expected",
+            rows.len(),
+            slews.len(),
+            loads.len()
+        );
+        rows
+    };
+    Ok(ReadReceiver { edge, threshold_pct, table: Table2::new(slews, loads, values)? })
+}
+
+// Every ecsm_capacitance group of a timing or pin group, with its line; no two of one edge and threshold
+fn read_capacitances(body: &[Statement], u: &Units, pin: bool) -> Result<Vec<(ReadReceiver, usize)>> {
+    let mut out: Vec<(ReadReceiver, usize)> = Vec::new();
+    for (args, group, line) in groups(body, "ecsm_capacitance") {
+        let read = read_capacitance(args, group, u, pin).with_context(|| format!("ecsm_capacitance {args:?} at line {line}"))?;
+        if let Some((_, first)) = out.iter().find(|(r, _)| r.edge == read.edge && r.threshold_pct == read.threshold_pct) {
+            bail!("two {} ecsm_capacitance groups at threshold_pct {}, at lines {first} and {line}", read.edge.name(), read.threshold_pct);
+        }
+        out.push((read, line));
+    }
+    Ok(out)
+}
+
+// Index of a timing group's delay table in SI units
+fn delay_index(body: &[Statement], which: &str, scale: f64) -> Result<Vec<f64>> {
+    let (_, table, _) = groups(body, "cell_rise").next().context("no cell_rise table")?;
+    Ok(numbers(complex(table, which)?, which)?.iter().map(|v| v * scale).collect())
+}
+
+/// The receiver tables of a timing group, each on the grid of its delay table: the slews of its cell_rise,
+/// and the loads of its cell_rise or, for a three_state_disable group, whose delay tables hold slews only,
+/// those of the three_state_enable group of the same related pin among `siblings` (the timing groups of the
+/// same pin)
+fn read_arc_receivers(body: &[Statement], siblings: &[&[Statement]], u: &Units) -> Result<Vec<ReadReceiver>> {
+    let found = read_capacitances(body, u, false)?;
+    if found.is_empty() {
+        return Ok(Vec::new());
+    }
+    let slews = delay_index(body, "index_1", u.time).context("the slews of a timing group with ecsm_capacitance")?;
+    let (loads, source) = if simple(body, "timing_type")? == Some("three_state_disable") {
+        let related = simple(body, "related_pin")?;
+        let mut indices = Vec::new();
+        for sibling in siblings {
+            if simple(sibling, "timing_type")? == Some("three_state_enable") && simple(sibling, "related_pin")? == related {
+                indices.push(delay_index(sibling, "index_2", u.capacitance).context("the loads of the three_state_enable group")?);
+            }
+        }
+        let related = related.unwrap_or_default();
+        let first = indices.first().cloned().with_context(|| format!("no three_state_enable timing group of related pin {related} gives the loads of this three_state_disable group"))?;
+        ensure!(indices.iter().all(|i| same_index(i, &first)), "the three_state_enable groups of related pin {related} stand on different loads");
+        (first, format!("the cell_rise index_2 of the three_state_enable group of related pin {related}"))
+    } else {
+        (delay_index(body, "index_2", u.capacitance)?, "the cell_rise index_2".to_string())
+    };
+    let mut out = Vec::new();
+    for (read, line) in found {
+        let what = format!("the {} ecsm_capacitance at threshold_pct {} (line {line})", read.edge.name(), read.threshold_pct);
+        ensure!(same_index(&read.table.index_1, &slews), "index_1 of {what} holds {} slews, not the cell_rise index_1 ({} slews)", read.table.index_1.len(), slews.len());
+        ensure!(same_index(&read.table.index_2, &loads), "index_2 of {what} holds {} loads, not {source} ({} loads)", read.table.index_2.len(), loads.len());
+        out.push(read);
+    }
+    Ok(out)
+}
+
+/// Reads a sidecar. A syntax error or a header without units fails the read; a garbled waveform or
+/// receiver table fails its timing group or pin only, which keeps the reason, and the others are read.
 pub fn read(text: &str) -> Result<Sidecar> {
     let top = parse(text)?;
     let (args, library, _) = groups(&top, "library").next().context("no library group")?;
@@ -857,11 +1040,25 @@ pub fn read(text: &str) -> Result<Sidecar> {
         capacitance: number(&capacitance[0], "capacitive_load_unit")? * unit(&capacitance[1], &CAPACITANCE_UNITS)?,
     };
     let mut arcs = Vec::new();
+    let mut pins = Vec::new();
     let mut cells = Vec::new();
     for (cell_args, cell, _) in groups(library, "cell") {
         let cell_name = cell_args.first().cloned().unwrap_or_default();
         cells.push(cell_name.clone());
-        for (pin_args, pin, _) in groups(cell, "pin") {
+        for (pin_args, pin, line) in groups(cell, "pin") {
+            // an input pin's receiver tables; a group of them on another pin fails that pin
+            let pin_name = pin_args.first().cloned().unwrap_or_default();
+            let input = simple(pin, "direction").map(|d| d == Some("input"));
+            if !matches!(input, Ok(false)) || groups(pin, "ecsm_capacitance").next().is_some() {
+                let receiver = match input {
+                    Ok(true) => read_capacitances(pin, &u, true).map(|found| found.into_iter().map(|(r, _)| r).collect()),
+                    Ok(false) => Err(anyhow!("line {line}: pin {pin_name} is not an input but holds ecsm_capacitance")),
+                    Err(e) => Err(e.context(format!("line {line}: pin {pin_name}"))),
+                };
+                pins.push(ReadPin { cell: cell_name.clone(), pin: pin_name, receiver: receiver.map_err(|e| format!("{:#}", e)) });
+            }
+
+            let siblings: Vec<&[Statement]> = groups(pin, "timing").map(|(_, body, _)| body).collect();
             for (_, timing, line) in groups(pin, "timing") {
                 // a timing group that does not name its arc fails with its line, and the others are read
                 let text = |name: &str| simple(timing, name).map(|v| v.map(str::to_string));
@@ -877,7 +1074,8 @@ pub fn read(text: &str) -> Result<Sidecar> {
                 let arc = match named {
                     Ok((related_pin, timing_sense, timing_type, when)) => {
                         let sets = read_timing(timing, &u).map_err(|e| format!("{:#}", e));
-                        ReadArc { cell: cell_name.clone(), output, related_pin, timing_sense, timing_type, when, sets }
+                        let receiver = read_arc_receivers(timing, &siblings, &u).map_err(|e| format!("{:#}", e));
+                        ReadArc { cell: cell_name.clone(), output, related_pin, timing_sense, timing_type, when, sets, receiver }
                     }
                     Err(e) => ReadArc {
                         cell: cell_name.clone(),
@@ -887,13 +1085,14 @@ pub fn read(text: &str) -> Result<Sidecar> {
                         timing_type: String::new(),
                         when: None,
                         sets: Err(format!("{:#}", e)),
+                        receiver: Err(format!("{:#}", e)),
                     },
                 };
                 arcs.push(arc);
             }
         }
     }
-    Ok(Sidecar { name, cells, arcs })
+    Ok(Sidecar { name, cells, arcs, pins })
 }
 
 // ---------------------------------------------------------------------------
@@ -958,7 +1157,8 @@ pub fn report(corner: &str, sidecar_bytes: usize, liberty_bytes: usize, waves: &
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::model::{InputModel, OutputModel, Quantity, TableModel, Variable};
+    use crate::arcs::Sense;
+    use crate::model::{InputModel, OutputModel, Piece, Quantity, TableModel, Variable};
 
     const PS: f64 = 1e-12;
     const VDD: f64 = 1.8;
@@ -1394,25 +1594,32 @@ mod tests {
         assert!(unit("ns1", &TIME_UNITS).is_err());
     }
 
+    // The sidecar less its comment, defines, waveform sets and receiver tables
+    fn stripped(text: &str) -> Vec<&str> {
+        let mut kept = Vec::new();
+        let mut depth = 0usize;
+        for line in text.lines().skip_while(|l| !l.starts_with("library")) {
+            let trimmed = line.trim_start();
+            if depth > 0 || trimmed.starts_with("ecsm_waveform_set") || trimmed.starts_with("ecsm_capacitance") {
+                depth = depth + line.matches('{').count() - line.matches('}').count();
+                continue;
+            }
+            if !trimmed.starts_with("define") {
+                kept.push(line);
+            }
+        }
+        assert_eq!(depth, 0, "a block is not closed");
+        kept
+    }
+
     #[test]
     fn the_sidecar_holds_the_liberty_tables_and_a_set_an_edge() {
         let text = written();
         let liberty = crate::liberty::write_library("egwave_tt_025C_1v80_ecsm", &header(), &[model()]).unwrap();
 
-        // the sidecar less its comment, defines and waveform sets is the Liberty less its comment
-        let mut kept = Vec::new();
-        let mut depth = 0usize;
-        for line in text.lines().skip_while(|l| !l.starts_with("library")) {
-            if depth > 0 || line.trim_start().starts_with("ecsm_waveform_set") {
-                depth = depth + line.matches('{').count() - line.matches('}').count();
-                continue;
-            }
-            if !line.trim_start().starts_with("define") {
-                kept.push(line);
-            }
-        }
+        // the sidecar less its own groups is the Liberty less its comment
         let bare: Vec<&str> = liberty.lines().skip(1).collect();
-        assert_eq!(kept, bare);
+        assert_eq!(stripped(&text), bare);
         assert_eq!(text.matches("ecsm_waveform_set (\"rise\")").count(), 2);
         assert_eq!(text.matches("ecsm_waveform () {").count(), 2 * 2 * 9);
         for attribute in OWN_ATTRIBUTES {
@@ -1470,5 +1677,378 @@ mod tests {
             let line = text.lines().find(|l| l.contains("nand2_1 rise")).unwrap();
             assert!(line.ends_with(&format!("below ground 300.0 mV (B-Y-negative_unate, {slew:.5} ns, {load:.5} pF)")), "{line}");
         }
+    }
+
+    // ---------------------------------------------------------------------------
+    // Receiver capacitance
+    // ---------------------------------------------------------------------------
+
+    const FF: f64 = 1e-15;
+    const SLEWS: [f64; 3] = [10.0 * PS, 40.0 * PS, 160.0 * PS];
+    const LOADS: [f64; 3] = [1.0 * FF, 4.0 * FF, 9.0 * FF];
+
+    // The A-Z rise table at the input threshold (fF): corners -0.5, 2.0, 3.0 and 9.5
+    const HAND: [[f64; 3]; 3] = [[-0.5, 1.0, 2.0], [1.5, 2.5, 4.0], [3.0, 5.0, 9.5]];
+
+    // Pin A's rise table at the input threshold (fF), by slew
+    const HAND_PIN: [f64; 3] = [-0.8, 0.9, 1.6];
+
+    // Values (F) that differ by seed and entry, off the printed digits, one of them negative
+    fn receiver_values(seed: f64) -> Vec<Vec<f64>> {
+        let value = |i: usize, j: usize| (seed + 0.7 * i as f64 + 0.2 * (j * j) as f64 + 0.05 * (i * j) as f64) * 1.000000123 * FF;
+        (0..3).map(|i| (0..3).map(|j| if (i, j) == (0, 1) { -value(i, j) } else { value(i, j) }).collect()).collect()
+    }
+
+    fn hand(values: &[[f64; 3]; 3]) -> Vec<Vec<f64>> {
+        values.iter().map(|row| row.iter().map(|v| v * FF).collect()).collect()
+    }
+
+    // First piece at 50% on a rise and 45.5% on a fall, so that a threshold read from the wrong group shows
+    fn threshold(edge: &str, piece: Piece) -> f64 {
+        match (edge, piece) {
+            (_, Piece::FullSwing) => 100.0,
+            ("rise", Piece::First) => 50.0,
+            _ => 45.5,
+        }
+    }
+
+    fn receiver(edge: &str, piece: Piece, loads: &[f64], values: Vec<Vec<f64>>) -> ReceiverTable {
+        let states = vec![vec![0; loads.len()]; SLEWS.len()];
+        ReceiverTable { input_edge: edge.into(), piece, threshold_pct: threshold(edge, piece), table: Table2::new(SLEWS.to_vec(), loads.to_vec(), values).unwrap(), states }
+    }
+
+    fn pin_receiver(edge: &str, piece: Piece, values: [f64; 3]) -> PinReceiver {
+        PinReceiver {
+            input_edge: edge.into(),
+            piece,
+            threshold_pct: threshold(edge, piece),
+            load: 2.5 * FF,
+            slews: SLEWS.to_vec(),
+            values: values.iter().map(|v| v * FF).collect(),
+            arcs: vec!["A-Z-positive_unate".into(); 3],
+        }
+    }
+
+    // A three-state buffer: A to Z, and TE_B's enable and disable arcs, the disable's delay tables on
+    // slews only; receiver tables on every arc and pin, rise before fall on A and fall before rise on TE_B
+    fn three_state_model() -> CellModel {
+        let mut combinational = ArcModel::plain("A", tables(2e-11));
+        combinational.sense = Sense::PositiveUnate;
+        combinational.receiver = vec![
+            receiver("rise", Piece::First, &LOADS, hand(&HAND)),
+            receiver("rise", Piece::FullSwing, &LOADS, receiver_values(1.2)),
+            receiver("fall", Piece::First, &LOADS, receiver_values(2.4)),
+            receiver("fall", Piece::FullSwing, &LOADS, receiver_values(3.6)),
+        ];
+        let mut enable = ArcModel::plain("TE_B", tables(3e-11));
+        enable.timing_type = TimingType::ThreeStateEnable;
+        enable.receiver = vec![receiver("fall", Piece::First, &LOADS, receiver_values(0.3)), receiver("fall", Piece::FullSwing, &LOADS, receiver_values(0.9))];
+        let delays = |base: f64| TableModel {
+            variable_1: Variable::InputNetTransition,
+            variable_2: None,
+            unit: Quantity::Time,
+            table: Table2::new(SLEWS.to_vec(), vec![0.5 * FF], vec![vec![base], vec![base + 1e-11], vec![base + 3e-11]]).unwrap(),
+        };
+        let mut disable = ArcModel::plain("TE_B", vec![(TableGroup::CellRise, delays(4e-11)), (TableGroup::CellFall, delays(5e-11))]);
+        disable.sense = Sense::PositiveUnate;
+        disable.timing_type = TimingType::ThreeStateDisable;
+        disable.receiver = vec![receiver("rise", Piece::First, &LOADS, receiver_values(1.5)), receiver("rise", Piece::FullSwing, &LOADS, receiver_values(2.1))];
+        for arc in [&mut combinational, &mut enable, &mut disable] {
+            arc.output = "Z".into();
+        }
+        let input = |name: &str, receiver: Vec<PinReceiver>| InputModel { name: name.into(), rise_capacitance: 2e-15, fall_capacitance: 2.2e-15, receiver };
+        CellModel {
+            name: "sky130_fd_sc_hd__ebufn_1".into(),
+            area: 10.0,
+            inputs: vec![
+                input(
+                    "A",
+                    vec![
+                        pin_receiver("rise", Piece::First, HAND_PIN),
+                        pin_receiver("rise", Piece::FullSwing, [1.1, 1.3, 1.7]),
+                        pin_receiver("fall", Piece::First, [2.1, 2.6, 3.4]),
+                        pin_receiver("fall", Piece::FullSwing, [2.2, 2.9, 3.9]),
+                    ],
+                ),
+                input(
+                    "TE_B",
+                    vec![
+                        pin_receiver("fall", Piece::First, [-0.3, 0.7, 1.2]),
+                        pin_receiver("fall", Piece::FullSwing, [0.4, 0.8, 1.3]),
+                        pin_receiver("rise", Piece::First, [1.4, 1.9, 2.3]),
+                        pin_receiver("rise", Piece::FullSwing, [1.5, 2.0, 2.7]),
+                    ],
+                ),
+            ],
+            outputs: vec![OutputModel {
+                name: "Z".into(),
+                function: "A".into(),
+                three_state: Some("TE_B".into()),
+                capacitance: Some((1.5e-15, 1.6e-15)),
+                max_capacitance: 9e-15,
+                max_capacitance_arc: "A".into(),
+            }],
+            arcs: vec![combinational, enable, disable],
+            points: Vec::new(),
+        }
+    }
+
+    fn three_state_waves() -> Vec<CellWaves> {
+        let arcs = ["A-Z-positive_unate", "TE_B-Z-negative_unate-three_state_enable"].iter().map(|k| ArcWaves { arc: k.to_string(), when: None, sets: vec![set(Edge::Rise), set(Edge::Fall)] }).collect();
+        vec![CellWaves { cell: "sky130_fd_sc_hd__ebufn_1".into(), arcs }]
+    }
+
+    fn three_state_written(model: &CellModel) -> String {
+        write("egwave_tt_025C_1v80_ecsm", &header(), std::slice::from_ref(model), &three_state_waves()).unwrap()
+    }
+
+    // Half the last printed digit: 1e-10 pF and 1e-10 ns
+    const FARADS: f64 = 0.5e-22 * 1.01;
+    const SECONDS: f64 = 0.5e-19 * 1.01;
+
+    fn same_table(got: &Table2, index_1: &[f64], index_2: &[f64], values: &[Vec<f64>]) -> std::result::Result<(), String> {
+        let near = |a: &[f64], b: &[f64], tolerance: f64| a.len() == b.len() && a.iter().zip(b).all(|(x, y)| close(*x, *y, tolerance));
+        if !near(&got.index_1, index_1, SECONDS) || !near(&got.index_2, index_2, FARADS) {
+            return Err(format!("index {:?} by {:?}, written {:?} by {:?}", got.index_1, got.index_2, index_1, index_2));
+        }
+        for (row, put) in got.values.iter().zip(values) {
+            if row.len() != put.len() || row.iter().zip(put).any(|(g, p)| !close(*g, *p, FARADS) || g.signum() != p.signum()) {
+                return Err(format!("values {row:?}, written {put:?}"));
+            }
+        }
+        (got.values.len() == values.len()).then_some(()).ok_or_else(|| format!("{} rows, {} written", got.values.len(), values.len()))
+    }
+
+    #[test]
+    fn receiver_tables_read_back_by_edge_and_threshold_in_either_order() {
+        for reverse in [false, true] {
+            let mut model = three_state_model();
+
+            // rise and fall tables differ at every entry
+            let arc = &model.arcs[0].receiver;
+            let values = |k: usize| arc[k].table.values.iter().flatten().copied().collect::<Vec<f64>>();
+            assert!(values(0).iter().zip(values(2)).all(|(r, f)| *r != f) && values(1).iter().zip(values(3)).all(|(r, f)| *r != f));
+            let pin = &model.inputs[1].receiver;
+            assert!(pin[0].values.iter().zip(&pin[2].values).all(|(f, r)| f != r));
+
+            if reverse {
+                model.arcs.iter_mut().for_each(|a| a.receiver.reverse());
+                model.inputs.iter_mut().for_each(|i| i.receiver.reverse());
+            }
+            let text = three_state_written(&model);
+            assert!(text.contains("ecsm_capacitance (\"rise\") {\n                    threshold_pct : 50.0000000000;"), "{text}");
+            assert!(text.contains("ecsm_capacitance (\"fall\") {\n                threshold_pct : 45.5000000000;\n                receiver_load : 0.0025000000;"), "{text}");
+            let liberty = crate::liberty::write_library("egwave_tt_025C_1v80_ecsm", &header(), std::slice::from_ref(&model)).unwrap();
+            assert_eq!(stripped(&text), liberty.lines().skip(1).collect::<Vec<_>>());
+
+            let read = read(&text).unwrap();
+            assert_eq!(read.arcs.len(), 3);
+            for (got, put) in read.arcs.iter().zip(&model.arcs) {
+                assert_eq!(got.key(), put.key());
+                let tables = got.receiver.as_ref().unwrap_or_else(|e| panic!("{}: {e}", got.key()));
+                assert_eq!(tables.len(), put.receiver.len(), "{}", got.key());
+                for (g, p) in tables.iter().zip(&put.receiver) {
+                    assert_eq!((g.edge.name(), g.threshold_pct), (p.input_edge.as_str(), p.threshold_pct), "{}", got.key());
+                    same_table(&g.table, &p.table.index_1, &p.table.index_2, &p.table.values).unwrap_or_else(|e| panic!("{} {} {}: {e}", got.key(), p.input_edge, p.threshold_pct));
+                }
+            }
+            assert_eq!(read.pins.iter().map(|p| p.pin.as_str()).collect::<Vec<_>>(), ["A", "TE_B"]);
+            for (got, put) in read.pins.iter().zip(&model.inputs) {
+                let tables = got.receiver.as_ref().unwrap_or_else(|e| panic!("pin {}: {e}", got.pin));
+                assert_eq!(tables.len(), put.receiver.len());
+                for (g, p) in tables.iter().zip(&put.receiver) {
+                    assert_eq!((g.edge.name(), g.threshold_pct), (p.input_edge.as_str(), p.threshold_pct), "pin {}", got.pin);
+                    let column: Vec<Vec<f64>> = p.values.iter().map(|v| vec![*v]).collect();
+                    same_table(&g.table, &p.slews, &[p.load], &column).unwrap_or_else(|e| panic!("pin {} {} {}: {e}", got.pin, p.input_edge, p.threshold_pct));
+                }
+            }
+        }
+    }
+
+    // Groups in the text: pin A 0 to 3, pin TE_B 4 to 7, then Z's timing groups A-Z 8 to 11, enable 12 and
+    // 13, disable 14 and 15
+    const PIN_A: usize = 0;
+    const PIN_TE_B: usize = 4;
+    const ARC: usize = 8;
+    const ENABLE: usize = 12;
+    const DISABLE: usize = 14;
+
+    #[derive(Clone, Copy, Debug, PartialEq)]
+    enum Target {
+        Arc(usize),
+        Pin(usize),
+    }
+
+    // The written text with one change in its group-th ecsm_capacitance group
+    fn receiver_garbled(group: usize, change: &dyn Fn(&str) -> String) -> Sidecar {
+        let text = three_state_written(&three_state_model());
+        let at = text.match_indices("ecsm_capacitance (\"").nth(group).unwrap().0;
+        let end = at + text[at..].find('}').unwrap();
+        let changed = format!("{}{}{}", &text[..at], change(&text[at..end]), &text[end..]);
+        assert_ne!(changed, text, "the change did nothing");
+        read(&changed).unwrap()
+    }
+
+    fn fails_only(read: &Sidecar, target: Target, reason: &str) {
+        let (counts, pins) = ([4, 2, 2], [4, 4]);
+        for (k, arc) in read.arcs.iter().enumerate() {
+            assert!(arc.sets.is_ok(), "the waveforms of {} were not read: {:?}", arc.key(), arc.sets);
+            if target == Target::Arc(k) {
+                let error = arc.receiver.as_ref().expect_err("the garbled arc was read");
+                assert!(error.contains(reason), "{error}");
+            } else {
+                assert!(arc.receiver.as_ref().is_ok_and(|r| r.len() == counts[k]), "{}: {:?}", arc.key(), arc.receiver);
+            }
+        }
+        for (k, pin) in read.pins.iter().enumerate() {
+            if target == Target::Pin(k) {
+                let error = pin.receiver.as_ref().expect_err("the garbled pin was read");
+                assert!(error.contains(reason), "{error}");
+            } else {
+                assert!(pin.receiver.as_ref().is_ok_and(|r| r.len() == pins[k]), "pin {}: {:?}", pin.pin, pin.receiver);
+            }
+        }
+    }
+
+    fn replace_line(block: &str, name: &str, line: &str) -> String {
+        block.replace(line_of(block, name), line)
+    }
+
+    #[test]
+    fn a_garbled_receiver_table_fails_its_arc_or_pin_and_the_others_read() {
+        // the file as written reads whole
+        let text = three_state_written(&three_state_model());
+        fails_only(&read(&text).unwrap(), Target::Arc(9), "");
+
+        // one value short in a row, one value over on a pin
+        let short = receiver_garbled(ARC, &|b| b.replace(", 0.0040000000\"", "\""));
+        fails_only(&short, Target::Arc(0), "values holds 8 numbers in 3 rows, 3 rows of 3 loads expected");
+        let over = receiver_garbled(PIN_A, &|b| b.replace("0.0016000000\"", "0.0016000000, 0.0020000000\""));
+        fails_only(&over, Target::Pin(0), "values holds 4 numbers, one row of 3 slews expected");
+        let row = receiver_garbled(ENABLE + 1, &|b| {
+            let cut = b.rfind(", \\\n").unwrap();
+            let end = cut + b[cut..].find(");").unwrap();
+            format!("{}{}", &b[..cut], &b[end..])
+        });
+        fails_only(&row, Target::Arc(1), "values holds 6 numbers in 2 rows, 3 rows of 3 loads expected");
+
+        // threshold_pct missing or not a number
+        let missing = receiver_garbled(ENABLE, &|b| b.replace(line_of(b, "threshold_pct"), ""));
+        fails_only(&missing, Target::Arc(1), "threshold_pct is missing");
+        let word = receiver_garbled(PIN_TE_B + 1, &|b| replace_line(b, "threshold_pct", "                threshold_pct : fifty;"));
+        fails_only(&word, Target::Pin(1), "threshold_pct \"fifty\" is not a number");
+
+        // an edge other than rise or fall, and a value that is not a number
+        let edge = receiver_garbled(ARC + 2, &|b| b.replacen("(\"fall\")", "(\"high\")", 1));
+        fails_only(&edge, Target::Arc(0), "ecsm_capacitance \"high\" names no edge");
+        let value = receiver_garbled(PIN_TE_B, &|b| b.replace("0.0007000000", "0.00O7"));
+        fails_only(&value, Target::Pin(1), "is not a number");
+
+        // two groups of one edge and threshold, on an arc and on a pin
+        let twice = receiver_garbled(ARC + 1, &|b| replace_line(b, "threshold_pct", "                    threshold_pct : 50.0000000000;"));
+        fails_only(&twice, Target::Arc(0), "two rise ecsm_capacitance groups at threshold_pct 50");
+        let twice = receiver_garbled(PIN_A + 3, &|b| replace_line(b, "threshold_pct", "                threshold_pct : 45.5000000000;"));
+        fails_only(&twice, Target::Pin(0), "two fall ecsm_capacitance groups at threshold_pct 45.5");
+
+        // a pin's load missing
+        let load = receiver_garbled(PIN_A + 2, &|b| b.replace(line_of(b, "receiver_load"), ""));
+        fails_only(&load, Target::Pin(0), "receiver_load is missing");
+
+        // off the grid of the delay table in either index
+        let slews = receiver_garbled(ARC + 3, &|b| replace_line(b, "index_1", "                    index_1 (\"0.0100000000, 0.0400000000, 0.1500000000\");"));
+        fails_only(&slews, Target::Arc(0), "index_1 of the fall ecsm_capacitance at threshold_pct 100");
+        let loads = receiver_garbled(ENABLE, &|b| replace_line(b, "index_2", "                    index_2 (\"0.0010000000, 0.0040000000, 0.0100000000\");"));
+        fails_only(&loads, Target::Arc(1), "index_2 of the fall ecsm_capacitance at threshold_pct 45.5");
+        assert!(format!("{:?}", loads.arcs[1].receiver).contains("not the cell_rise index_2"));
+
+        // a disable group's loads are those of its enable group
+        let loads = receiver_garbled(DISABLE + 1, &|b| replace_line(b, "index_2", "                    index_2 (\"0.0010000000, 0.0040000000, 0.0100000000\");"));
+        fails_only(&loads, Target::Arc(2), "not the cell_rise index_2 of the three_state_enable group of related pin TE_B");
+        let alone = read(&text.replace("timing_type : \"three_state_enable\";", "timing_type : \"combinational\";")).unwrap();
+        fails_only(&alone, Target::Arc(2), "no three_state_enable timing group of related pin TE_B");
+
+        // a pin group on an output fails that pin
+        let output = text.replace("            function : \"A\";\n", "            function : \"A\";\n            ecsm_capacitance (\"rise\") {\n            }\n");
+        let output = read(&output).unwrap();
+        assert_eq!(output.pins.len(), 3);
+        let error = output.pins[2].receiver.as_ref().expect_err("the output's group was read");
+        assert!(error.contains("pin Z is not an input"), "{error}");
+        fails_only(&Sidecar { pins: output.pins[..2].to_vec(), ..output }, Target::Arc(9), "");
+    }
+
+    fn relative(got: f64, expected: f64) -> bool {
+        (got - expected).abs() <= 1e-9 * expected.abs()
+    }
+
+    #[test]
+    fn receiver_lookup_is_bilinear_off_the_grid_and_in_the_last_interval() {
+        let read = read(&three_state_written(&three_state_model())).unwrap();
+        let tables = read.arcs[0].receiver.as_ref().unwrap();
+        let table = tables.iter().find(|r| r.edge == Edge::Rise && r.threshold_pct == 50.0).unwrap();
+
+        // Weights (1-t)(1-u), (1-t)u, t(1-u), tu on the corners of the interval, in fF
+        let cases = [
+            // slews [10, 40] ps at t = 0.25, loads [1, 4] fF at u = 0.25: 0.5625*-0.5 + 0.1875*1 + 0.1875*1.5 + 0.0625*2.5
+            (17.5, 1.75, 0.34375),
+            // slews [40, 160] at t = 0.75, loads [4, 9] at u = 0.8: 0.05*2.5 + 0.2*4 + 0.15*5 + 0.6*9.5
+            (130.0, 8.0, 7.375),
+            // t = 0.25 in the first, u = 0.8 in the last: 0.15*1 + 0.6*2 + 0.05*2.5 + 0.2*4
+            (17.5, 8.0, 2.275),
+            // t = 0.75 in the last, u = 0.25 in the first: 0.1875*1.5 + 0.0625*2.5 + 0.5625*3 + 0.1875*5
+            (130.0, 1.75, 3.0625),
+            // on the grid
+            (10.0, 1.0, -0.5),
+            (40.0, 4.0, 2.5),
+            (160.0, 9.0, 9.5),
+        ];
+        for (slew, load, expected) in cases {
+            let got = table.at(slew * PS, load * FF);
+            assert!(relative(got, expected * FF), "at {slew} ps, {load} fF: {got:e} against {:e}", expected * FF);
+        }
+
+        // a pin's table by slew, the same at any load: [-0.8, 0.9, 1.6] fF
+        let pins = read.pins[0].receiver.as_ref().unwrap();
+        let pin = pins.iter().find(|r| r.edge == Edge::Rise && r.threshold_pct == 50.0).unwrap();
+        for (slew, expected) in [(17.5, -0.8 + 0.25 * 1.7), (130.0, 0.9 + 0.75 * 0.7), (40.0, 0.9)] {
+            for load in [2.5, 0.1, 7.0] {
+                let got = pin.at(slew * PS, load * FF);
+                assert!(relative(got, expected * FF), "pin at {slew} ps, {load} fF: {got:e} against {:e}", expected * FF);
+            }
+        }
+    }
+
+    #[test]
+    fn opensta_and_yosys_read_a_sidecar_with_receiver_tables_with_no_warning() {
+        let text = three_state_written(&three_state_model());
+        let groups: Vec<&str> = text.split("ecsm_capacitance (\"").skip(1).map(|g| &g[..g.find('}').unwrap()]).collect();
+        assert_eq!(groups.len(), 16);
+        assert_eq!(groups.iter().filter(|g| g.contains("-0.00")).count(), 10, "a negative value on every arc's group and on two pins'");
+        let directory = tempfile::tempdir().unwrap();
+        std::fs::write(directory.path().join("sidecar.lib"), &text).unwrap();
+
+        // OpenSTA, which also names the cell it read
+        let script = "read_liberty sidecar.lib\nputs \"cell [get_name [get_lib_cells */sky130_fd_sc_hd__ebufn_1]]\"";
+        let report = crate::sta::run_script(directory.path(), script).unwrap_or_else(|e| panic!("{:#}", e));
+        let lower = report.to_ascii_lowercase();
+        assert!(!lower.contains("warning") && !lower.contains("error"), "sta reported a warning or an error:\n{report}");
+        assert!(report.contains("cell sky130_fd_sc_hd__ebufn_1"), "{report}");
+
+        // a define of two arguments makes OpenSTA warn, so the check above can fail
+        std::fs::write(directory.path().join("sidecar.lib"), text.replace("define (\"receiver_load\", \"ecsm_capacitance\", \"float\");", "define (\"receiver_load\", \"ecsm_capacitance\");")).unwrap();
+        assert!(crate::sta::run_script(directory.path(), script).is_err());
+        std::fs::write(directory.path().join("sidecar.lib"), &text).unwrap();
+
+        // Yosys
+        let output = std::process::Command::new("yosys")
+            .args(["-p", "read_liberty -lib sidecar.lib"])
+            .current_dir(directory.path())
+            .output()
+            .expect("cannot start yosys; is it on PATH?");
+        let log = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
+        assert!(output.status.success(), "yosys exited with {}:\n{log}", output.status);
+        if let Some(line) = log.lines().find(|l| l.to_ascii_lowercase().contains("warning") || l.to_ascii_lowercase().contains("error")) {
+            panic!("yosys reported `{}`:\n{log}", line.trim());
+        }
+        assert!(log.contains("Imported 1 cell types"), "{log}");
     }
 }
