@@ -263,16 +263,22 @@ fn write_views(root: &Path, config: &Config, corner: &str, extraction: Extractio
     std::fs::write(&lib_path, &liberty_text)?;
     eprintln!("wrote {} with {} cells", lib_path.display(), models.len());
 
-    // Sidecar, read back at once. An arc that does not read is named here; `egwave playback` fails it,
-    // writes the sidecar again without it, and fails the run unless signoff/pending lists it.
+    // Sidecar, read back at once. An arc whose waveforms do not read is named here; `egwave playback`
+    // fails it, writes the sidecar again without it, and fails the run unless signoff/pending lists it.
+    // A receiver table that does not read is named too, and fails this write once the reports stand,
+    // because no later step takes it out.
     let sidecar_name = format!("{}_ecsm", name);
     let sidecar_path = lib_dir.join(format!("{}.ecsm.lib", name));
     let sidecar_text = sidecar::write(&sidecar_name, header, &models, &waves)?;
-    let unread: Vec<String> = sidecar::read(&sidecar_text)?
+    let read_back = sidecar::read(&sidecar_text)?;
+    let mut unread: Vec<String> = read_back.arcs.iter().filter_map(|arc| arc.sets.as_ref().err().map(|e| format!("{} {}: {}", arc.cell, arc.key(), e))).collect();
+    let mut unread_receivers: Vec<String> = read_back
         .arcs
         .iter()
-        .filter_map(|arc| arc.sets.as_ref().err().map(|e| format!("{} {}: {}", arc.cell, arc.key(), e)))
+        .filter_map(|arc| arc.receiver.as_ref().err().map(|e| format!("{} {} receiver capacitance: {}", arc.cell, arc.key(), e)))
         .collect();
+    unread_receivers.extend(read_back.pins.iter().filter_map(|pin| pin.receiver.as_ref().err().map(|e| format!("{} pin {} receiver capacitance: {}", pin.cell, pin.pin, e))));
+    unread.extend(unread_receivers.iter().cloned());
     for line in &unread {
         eprintln!("the written sidecar does not read back at {}", line);
     }
@@ -310,6 +316,9 @@ fn write_views(root: &Path, config: &Config, corner: &str, extraction: Extractio
     let stale = report::stale_table_rows(&pending, corner, &cells, &keys);
     if !stale.is_empty() {
         bail!("signoff/pending lists tables that config/index/ no longer leaves out: {}", stale.join(", "));
+    }
+    if !unread_receivers.is_empty() {
+        bail!("the written sidecar's receiver capacitance does not read back at {}", unread_receivers.join("; "));
     }
     Ok(())
 }

@@ -282,12 +282,14 @@ fn opensta_and_yosys_read_the_sidecar_with_no_warning() {
 
     let pending = egwave::report::parse_pending(&read(&root().join("signoff/pending"))).unwrap_or_else(|e| panic!("{:#}", e));
 
-    // Every timing group reads, with a set for each edge not left out
+    // Every timing group reads, with its receiver tables and a set for each edge not left out
     let read = sidecar::read(&text).unwrap_or_else(|e| panic!("{:#}", e));
     assert!(!read.arcs.is_empty(), "the sidecar holds no timing group");
     let mut sets = 0;
     for arc in &read.arcs {
         let label = format!("{} {}", arc.cell, arc.key());
+        let receiver = arc.receiver.as_ref().unwrap_or_else(|e| panic!("{label} receiver capacitance: {e}"));
+        assert!(!receiver.is_empty(), "{label}: no ecsm_capacitance");
         let found = arc.sets.as_ref().unwrap_or_else(|e| panic!("{label}: {e}"));
         let edges: Vec<Edge> = found.iter().map(|s| s.edge).collect();
         if arc.timing_type == "three_state_disable" {
@@ -308,7 +310,12 @@ fn opensta_and_yosys_read_the_sidecar_with_no_warning() {
         }
         sets += found.len();
     }
-    println!("{} timing groups in {} cells read, {} waveform sets", read.arcs.len(), sidecar_cells.len(), sets);
+    assert!(!read.pins.is_empty(), "the sidecar holds no input pin");
+    for pin in &read.pins {
+        let receiver = pin.receiver.as_ref().unwrap_or_else(|e| panic!("{} pin {} receiver capacitance: {e}", pin.cell, pin.pin));
+        assert!(!receiver.is_empty(), "{} pin {}: no ecsm_capacitance", pin.cell, pin.pin);
+    }
+    println!("{} timing groups in {} cells read, {} waveform sets, {} input pins", read.arcs.len(), sidecar_cells.len(), sets, read.pins.len());
 }
 
 // ---------------------------------------------------------------------------
@@ -329,17 +336,20 @@ fn after_name(text: &str, what: &str) -> Vec<String> {
 fn every_sidecar_table_is_the_liberty_table() {
     let liberty = after_name(&liberty_text(), "Liberty");
 
-    // Sidecar without its defines and waveform sets
+    // Sidecar without its defines, waveform sets and receiver tables
     let mut sidecar = Vec::new();
-    let (mut depth, mut blocks) = (0i64, 0);
+    let (mut depth, mut blocks, mut receivers) = (0i64, 0, 0);
     for line in after_name(&sidecar_text(), "sidecar") {
         let trimmed = line.trim_start();
-        if depth > 0 || trimmed.starts_with("ecsm_waveform_set (") {
-            if depth == 0 {
+        if depth > 0 || trimmed.starts_with("ecsm_waveform_set (") || trimmed.starts_with("ecsm_capacitance (") {
+            if depth == 0 && trimmed.starts_with("ecsm_waveform_set (") {
                 blocks += 1;
             }
+            if depth == 0 && trimmed.starts_with("ecsm_capacitance (") {
+                receivers += 1;
+            }
             depth += line.matches('{').count() as i64 - line.matches('}').count() as i64;
-            assert!(depth >= 0, "unbalanced braces in an ecsm_waveform_set block");
+            assert!(depth >= 0, "unbalanced braces in an ecsm_waveform_set or ecsm_capacitance block");
             continue;
         }
         if trimmed.starts_with("define (") || trimmed.starts_with("define_group (") {
@@ -347,13 +357,14 @@ fn every_sidecar_table_is_the_liberty_table() {
         }
         sidecar.push(line);
     }
-    assert_eq!(depth, 0, "the last ecsm_waveform_set block is not closed");
+    assert_eq!(depth, 0, "the last ecsm_waveform_set or ecsm_capacitance block is not closed");
     assert!(blocks > 0, "the sidecar holds no ecsm_waveform_set");
+    assert!(receivers > 0, "the sidecar holds no ecsm_capacitance");
 
     // Line by line
     if let Some(k) = (0..liberty.len().min(sidecar.len())).find(|&k| liberty[k] != sidecar[k]) {
         panic!("line {} after the library line differs:\n  Liberty {:?}\n  sidecar {:?}", k + 1, liberty[k], sidecar[k]);
     }
     assert_eq!(liberty.len(), sidecar.len(), "the Liberty holds {} lines after its name and the stripped sidecar {}", liberty.len(), sidecar.len());
-    println!("{} lines equal after {} ecsm_waveform_set blocks were taken out", liberty.len(), blocks);
+    println!("{} lines equal after {} ecsm_waveform_set and {} ecsm_capacitance blocks were taken out", liberty.len(), blocks, receivers);
 }
