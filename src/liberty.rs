@@ -4,7 +4,7 @@
 
 use crate::arcs::TimingType;
 use crate::kit::KitHeader;
-use crate::model::{ArcModel, CellModel, TableGroup, TableModel, Variable};
+use crate::model::{ArcModel, CellModel, InputModel, TableGroup, TableModel, Variable};
 use anyhow::{bail, Context, Result};
 use std::fmt::Write;
 
@@ -111,15 +111,19 @@ fn write_arc(out: &mut String, cell: &CellModel, arc: &ArcModel, templates: &[Te
 /// Text that a writer adds at the end of a timing group, after the tables
 pub type Extra<'a> = dyn Fn(&CellModel, &ArcModel) -> Result<String> + 'a;
 
+/// Text that a writer adds at the end of an input pin group
+pub type PinExtra<'a> = dyn Fn(&CellModel, &InputModel) -> Result<String> + 'a;
+
 /// The whole library text: the kit header's units, thresholds and conditions, then one group a cell
 pub fn write_library(name: &str, header: &KitHeader, cells: &[CellModel]) -> Result<String> {
     let comment = format!("{}: written by egwave from ngspice runs of Magic-extracted netlists; do not edit", name);
-    write_library_with(name, &comment, header, cells, "", &|_, _| Ok(String::new()))
+    write_library_with(name, &comment, header, cells, "", &|_, _| Ok(String::new()), &|_, _| Ok(String::new()))
 }
 
-/// The library text with a comment of the writer's own, `defines` after the header's attributes and
-/// `extra` at the end of every timing group; the sidecar writer adds its waveforms so
-pub fn write_library_with(name: &str, comment: &str, header: &KitHeader, cells: &[CellModel], defines: &str, extra: &Extra) -> Result<String> {
+/// The library text with a comment of the writer's own, `defines` after the header's attributes,
+/// `extra` at the end of every timing group and `pin_extra` at the end of every input pin group; the
+/// sidecar writer adds its waveforms and receiver capacitances so
+pub fn write_library_with(name: &str, comment: &str, header: &KitHeader, cells: &[CellModel], defines: &str, extra: &Extra, pin_extra: &PinExtra) -> Result<String> {
     let cap = header.capacitive_load_unit_farads;
     let mut out = String::new();
     let _ = writeln!(out, "/* {} */", comment);
@@ -203,6 +207,7 @@ pub fn write_library_with(name: &str, comment: &str, header: &KitHeader, cells: 
             let _ = writeln!(out, "            fall_capacitance : {};", number(fall));
             let _ = writeln!(out, "            related_ground_pin : \"VGND\";");
             let _ = writeln!(out, "            related_power_pin : \"VPWR\";");
+            out.push_str(&pin_extra(cell, input)?);
             let _ = writeln!(out, "        }}");
         }
         for output in &cell.outputs {
@@ -280,6 +285,29 @@ mod tests {
             }],
             points: Vec::new(),
         }
+    }
+
+    // receiver tables on the arc and the pin, which the Liberty leaves out
+    fn with_receivers(mut model: CellModel) -> CellModel {
+        use crate::model::{PinReceiver, Piece, ReceiverTable};
+        let values = vec![vec![1.1e-15, -0.4e-15, 2.3e-15], vec![1.7e-15, 2.9e-15, 3.6e-15]];
+        model.arcs[0].receiver = vec![ReceiverTable {
+            input_edge: "rise".into(),
+            piece: Piece::First,
+            threshold_pct: 50.0,
+            table: Table2::new(SLEWS.to_vec(), LOADS.to_vec(), values).unwrap(),
+            states: vec![vec![0; 3]; 2],
+        }];
+        model.inputs[0].receiver = vec![PinReceiver {
+            input_edge: "fall".into(),
+            piece: Piece::FullSwing,
+            threshold_pct: 100.0,
+            load: 2e-15,
+            slews: SLEWS.to_vec(),
+            values: vec![-0.2e-15, 1.9e-15],
+            arcs: vec!["A-Y-negative_unate".into(); 2],
+        }];
+        model
     }
 
     fn header() -> KitHeader {
@@ -409,6 +437,21 @@ mod tests {
         header.voltage_map.retain(|(supply, _)| supply != "VPB");
         let error = write_library("egwave_tt_025C_1v80", &header, &[cell(Quantity::Time)]).unwrap_err().to_string();
         assert!(error.contains("voltage_map for VPB"), "{error}");
+    }
+
+    #[test]
+    fn the_liberty_text_is_the_one_before_the_sidecar_hooks() {
+        // the case file was written before the hooks at the end of a pin group, from a model with receiver
+        // tables on its arc and its input pin
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/liberty/inv_1.lib");
+        let expected = std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("{}: {e}", path.display()));
+        let model = with_receivers(cell(Quantity::Time));
+        assert!(!model.arcs[0].receiver.is_empty() && !model.inputs[0].receiver.is_empty());
+        let text = write_library("egwave_tt_025C_1v80", &header(), &[model]).unwrap();
+        if let Some(k) = text.lines().zip(expected.lines()).position(|(a, b)| a != b) {
+            panic!("line {} differs:\n  written {:?}\n  case    {:?}", k + 1, text.lines().nth(k), expected.lines().nth(k));
+        }
+        assert_eq!(text, expected);
     }
 
     #[test]
