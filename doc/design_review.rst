@@ -10,8 +10,9 @@ found while the Verilog, SPEF and SDF writers were built, section 4
 those found while the waveform sidecar was built, section 5 those
 found while its playback was built, section 6 those found when each
 output edge was given a transient of its own from the DC operating point,
-section 7 the cases T1 to T6 of the review of the landed library, and
-section 8 the cases of the second refinement and of the mutation audit.
+section 7 the cases T1 to T6 of the review of the landed library,
+sections 8 and 9 the cases of the second refinement and of the mutation
+audit, and section 10 those of the receiver capacitance.
 
 1. Findings of the design review
 ================================
@@ -642,3 +643,70 @@ and ran its test there. Table 9 gives each planted change with its test.
        slew threshold) one at a time
      - ``meas_lines_take_each_edges_own_thresholds``
      - fails, all four
+
+10. Findings of the receiver capacitance
+========================================
+
+Measuring the receiver capacitance by charge at every grid point (commits
+771f07a onwards, run C6 of the measured results, section 14) raised four
+cases. Table 10 gives them.
+
+.. list-table:: Table 10. Cases of the receiver capacitance
+   :header-rows: 1
+   :widths: 5 27 8 35 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - V1
+     - The full-swing receiver capacitance, the charge to the end of the
+       input ramp, lies up to 22.4% below the pin's ``fall_capacitance``
+       at the pin-capacitance conditions (a221oi_2 C1), and 31 of 40 pin
+       edges miss 1%. The pin capacitance counts the charge to the end of
+       the window, and the output is often still switching when the ramp
+       ends: its coupling back through the gate draws more charge from the
+       input source.
+     - medium
+     - None yet. Both figures are what their definitions say, and the
+       charge after the ramp makes up the whole gap. Which window the
+       Liberty's pin capacitance should take is not settled here; the
+       written Liberty keeps the window's charge, which signoff's arcs
+       check judges. Listed as
+       ``miss:receiver/full_swing_against_pin_capacitance``.
+     - Integration tests ``full_swing_against_pin_capacitance`` and
+       ``the_pin_capacitance_less_the_full_swing_is_the_charge_after_the_ramp``
+   * - V2
+     - TE_B's ``rise_capacitance`` comes from the disable points, whose
+       output is clamped at mid-supply, and its rising receiver
+       capacitance from the release points, whose output its load alone
+       holds. The two circuits differ.
+     - low
+     - None needed so far: at the pin-capacitance conditions the release
+       points' full swing lies 0.99% above the clamped pin capacitance,
+       just inside 1%.
+     - Integration test ``full_swing_against_pin_capacitance``
+   * - V3
+     - An enable arc moves its related pin one way for both output edges,
+       so its entry has two candidate points, one for each state that its
+       delay tables hold; a disable arc likewise.
+     - low
+     - Each entry takes the larger value of the two states, piece by
+       piece, and records the state it took.
+     - Unit test
+       ``a_three_state_pin_takes_the_larger_of_the_tables_states_and_the_disable_its_release_points``
+   * - V4
+     - No entry of run C6's library is negative, so the path of a negative
+       value is exercised only on synthetic currents and hand-made tables.
+     - low
+     - None needed: the sign is kept through measurement, tables, sidecar
+       and report, and each of these has a test with a negative value.
+       The least first pieces stand at the fastest slew and lightest
+       load of falling inputs, where the output moves with the input
+       before the threshold (section 14).
+     - Unit tests
+       ``a_current_that_turns_negative_before_the_threshold_gives_a_negative_first_piece``
+       and ``a_negative_value_is_counted_and_printed_with_its_sign``;
+       integration test
+       ``the_least_first_piece_of_each_cell_and_the_output_by_the_threshold``

@@ -468,8 +468,15 @@ fn playback(root: &Path, config: &Config, corner: &str, cells: &[String], worker
             }
         }
         let again = sidecar::write(&format!("{}_ecsm", name), &header, &library, &waves)?;
-        if let Some(arc) = sidecar::read(&again)?.arcs.iter().find(|a| a.sets.is_err()) {
+        let read = sidecar::read(&again)?;
+        if let Some(arc) = read.arcs.iter().find(|a| a.sets.is_err()) {
             bail!("the sidecar written without the failed arcs does not read at {} {}: {}", arc.cell, arc.key(), arc.sets.as_ref().err().cloned().unwrap_or_default());
+        }
+        if let Some(arc) = read.arcs.iter().find(|a| a.receiver.is_err()) {
+            bail!("the sidecar written without the failed arcs does not read the receiver tables of {} {}: {}", arc.cell, arc.key(), arc.receiver.as_ref().err().cloned().unwrap_or_default());
+        }
+        if let Some(pin) = read.pins.iter().find(|p| p.receiver.is_err()) {
+            bail!("the sidecar written without the failed arcs does not read the receiver tables of {} pin {}: {}", pin.cell, pin.pin, pin.receiver.as_ref().err().cloned().unwrap_or_default());
         }
         std::fs::write(&path, again)?;
         eprintln!("wrote {} again without the {} failed arcs, which signoff/pending lists", path.display(), failed.len());
