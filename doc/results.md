@@ -74,6 +74,9 @@ Table 1 gives the runs.
 | R5 | afc6c05 | `egwave refine --run R5 --jobs 8 a221oi_2` on the results of run C5 |
 | ALL2 | dddd5ca | `tests/run_all --all` in a fresh clone with `EGWAVE_JOBS=8`, on the index of runs R3 to R5, while the mutation audit built at low priority on three cores |
 | MA | f0e41ca | each of 17 planted changes applied by `patch` to its own copy of the crate's tracked files, then `cargo test --release --lib` of the test written for it; a first pass on dddd5ca gave the same result |
+| C6 | 771f07a | `egwave characterise --jobs 8` of all eight cells on the settled index, which adds ebufn_4's release points and the receiver capacitance of every point; it reused the unchanged jobs of nand3_1, nand2_1, buf_1 and parts of a221oi_2 and fa_2, and three helpers' crate builds shared the machine |
+| ALL3 | d841b7d | `tests/run_all --all` in a fresh clone with `EGWAVE_JOBS=8` and nothing else running; its planted fault on the sidecar writer no longer applied to the new writer (the fault check failed), and its faults were run again with the patch planted anew (commit 2a0b7ef) by `signoff run signoff/egwave.toml --only faults` on the same clone |
+| U9 | d841b7d | `cargo test --release --test receiver -- --nocapture --test-threads=2` on the products of run ALL3 |
 
 ## 1. Extraction
 
@@ -636,3 +639,46 @@ The largest voltage errors stand at the first interval of the two newly played A
 ### 13.4 Mutation audit
 
 Run MA applied each planted change of the design review, section 9, to a copy of the crate at commit f0e41ca and ran the test written for it there. Each of the 17 changes (12 cases, some planted in two or four ways) made its test fail, and each test passes on the product.
+
+## 14. Receiver capacitance
+
+Every grid point now gives the receiver capacitance of its related pin by charge, from the current of the source that drives the pin, in the transient that already runs the point. Each input edge has a first piece, the charge from the start of the ramp to the input's 50% crossing over the 0.9 V moved, and a full swing, the charge to the end of the ramp over 1.8 V. ebufn_4's TE_B rises only in its disable arc, whose output is clamped at mid-supply, so run C6 added 162 release points (two states, nine slews, nine loads), in which Z starts driven at a rail and is then held only by its load; ebufn_4 then ran 423 points in place of 261. Run ALL3 characterised all eight cells afresh in 800.4 s of wall time, with 3,990.1 s of ngspice process time against 3,189.4 s in run C3. Its 2026-12-21 evening run was slower a point throughout (fa_2 0.865 s a point against 0.615 s in run P10), and the release points cost 48 s of process time, so most of the difference lies in the machine.
+
+### 14.1 The library's figures
+
+Table 30 gives each cell's least and greatest value of each piece over every grid entry of every arc's table in run ALL3, with the pin and input edge where it stands. build/reports/receiver.txt gives every pin, edge and piece with its arc, slew and load. The figures of run C6 are the same.
+
+| Cell | Input pins | Table entries | First piece, least (fF) | First piece, greatest (fF) | Full swing, least (fF) | Full swing, greatest (fF) | Negative entries |
+|---|---|---|---|---|---|---|---|
+| clkinv_8 | 1 | 1,088 | 14.678 (A fall) | 24.707 (A rise) | 17.264 (A fall) | 22.143 (A rise) | 0 |
+| nand3_1 | 3 | 2,028 | 1.790 (A fall) | 2.557 (B rise) | 1.928 (A rise) | 2.580 (B rise) | 0 |
+| nand2_1 | 2 | 1,568 | 1.791 (A fall) | 2.571 (A rise) | 1.946 (A rise) | 2.483 (A rise) | 0 |
+| buf_1 | 1 | 324 | 1.562 (A fall) | 2.241 (A rise) | 1.692 (A fall) | 2.235 (A rise) | 0 |
+| a221oi_2 | 5 | 4,420 | 3.481 (B1 fall) | 5.194 (B2 rise) | 3.564 (C1 fall) | 5.073 (B2 rise) | 0 |
+| mux2i_1 | 3 | 2,288 | 1.810 (A0 fall) | 5.119 (S rise) | 1.890 (A0 fall) | 4.954 (S rise) | 0 |
+| fa_2 | 3 | 3,960 | 4.517 (CIN fall) | 8.172 (A rise) | 4.903 (CIN fall) | 8.519 (A rise) | 0 |
+| ebufn_4 | 2 | 648 | 1.976 (A fall) | 8.049 (TE_B rise) | 2.107 (A fall) | 7.349 (TE_B fall) | 0 |
+
+No entry of the 16,324 is negative. A value turns negative only when coupling to a node that moves with the input outweighs the rest of the pin's capacitance before the threshold. In run ALL3 the least first piece of every single-stage cell stands at the fastest slew (10 ps) and the lightest load (0.5 fF) of a falling input, where the output first dips below ground with the input (test `the_least_first_piece_of_each_cell_and_the_output_by_the_threshold`, run U9). By the input's crossing at 18.33 ps the input has moved -0.900 V and the output -0.242 V on clkinv_8, -0.202 V on nand2_1, -0.178 V on nand3_1, -0.128 V on mux2i_1 and -0.110 V on a221oi_2. That coupling lowers clkinv_8's first piece to 14.678 fF against a full swing of 17.264 fF at the same point, but the output moves less than a third as far as the input, so the piece stays positive. In buf_1, fa_2 and ebufn_4 the input drives an inner stage: their least first pieces stand at heavy loads (57.05 fF, 26.20 fF and 124.64 fF), where the output has moved 2 mV to 5 mV by the crossing. On every rising input the output moves against the input before the threshold, so its coupling adds to the charge. The sidecar of run ALL3 holds 8.92 MB, 26.3 times the Liberty, against 8.55 MB without the receiver tables in run ALL2.
+
+### 14.2 One-point comparisons
+
+Table 31 gives the comparisons of run U9. A 10 fF and a 20 fF capacitor in place of the pin are driven by the flow's own deck and measured by the flow's own code. Each of the two grid points is also run in a deck of its own, whose `.meas tran ... integ` integrates the source current between the same times.
+
+| Case | Piece | Ours (fF) | Reference (fF) | Error |
+|---|---|---|---|---|
+| 10 fF capacitor at 10 ps, both edges | first / full swing | 9.9700 / 9.9850 | 10 (hand) | -0.300% / -0.150% |
+| 10 fF capacitor at 122.5 ps, both edges | first / full swing | 9.9976 / 9.9988 | 10 (hand) | -0.024% / -0.012% |
+| 20 fF capacitor at 10 ps, both edges | first / full swing | 19.940 / 19.970 | 20 (hand) | -0.300% / -0.150% |
+| nand3_1 A rising, B=1 C=1, 122.5 ps into 8.287 fF | first | 2.2215 | 2.2216 (`.meas integ`) | -0.002% |
+| the same | full swing | 2.0613 | 2.0615 (`.meas integ`) | -0.008% |
+| ebufn_4 TE_B rising (release), A=1, 122.5 ps into 11.708 fF | first | 7.6578 | 7.6570 (`.meas integ`) | +0.010% |
+| the same | full swing | 7.0312 | 7.0319 (`.meas integ`) | -0.010% |
+| ebufn_4 TE_B falling (enable), A=0, 122.5 ps into 11.708 fF | first | 5.1181 | 5.1168 (`.meas integ`) | +0.026% |
+| the same | full swing | 6.6653 | 6.6653 (`.meas integ`) | 0.000% |
+
+At the nand3_1 point the falling edge's values, 1.9546 fF and 2.1239 fF, lie 12.0% and 3.0% from the rising references, so a swapped edge would miss 1%, as would a factor of 2. The capacitor's first piece at 10 ps lies 0.3% low because the ramp's 16.7 ps from rail to rail span only a few time steps.
+
+### 14.3 Full swing against the pin capacitance
+
+The fourth comparison misses. At the pin-capacitance conditions (the seed index's fifth slew, 122.5 ps, and the first load, 0.5 fF) the full swing, averaged over the same points as the pin capacitance, lies within 1% of the pin's `rise_capacitance` or `fall_capacitance` on 9 of 40 pin edges (run U9). On the other 31 it lies 1.9% to 22.4% below, by most on falling inputs: a221oi_2 C1 fall -22.4%, mux2i_1 A1 fall -18.1%, a221oi_2 B1 fall -17.7%, mux2i_1 A0 fall -16.5%, nand3_1 A rise -4.6%. The Liberty's pin capacitance is the charge to the end of the window over the swing, and the output is often still switching when the ramp ends. At a221oi_2 C1 falling, A1=1 A2=0 B1=1 B2=0, the ramp ends at 214.1 ps with Y at 0.372 V of its 1.8 V rise. Of the 4.7647 fF by the end of the window, 1.0695 fF flows after the ramp, and the full swing's 3.6952 fF and that charge make up the whole (test `the_pin_capacitance_less_the_full_swing_is_the_charge_after_the_ramp`, run U9). ebufn_4's TE_B rise, whose pin capacitance comes from the clamped disable points and whose full swing from the release points, lies 0.99% apart. The case stands in `signoff/pending` as `miss:receiver/full_swing_against_pin_capacitance` with every figure. The written Liberty keeps the window's charge, which signoff's arcs check judges (design review, section 10).
