@@ -75,7 +75,7 @@ Table 1 gives the runs.
 | ALL2 | dddd5ca | `tests/run_all --all` in a fresh clone with `EGWAVE_JOBS=8`, on the index of runs R3 to R5, while the mutation audit built at low priority on three cores |
 | MA | f0e41ca | each of 17 planted changes applied by `patch` to its own copy of the crate's tracked files, then `cargo test --release --lib` of the test written for it; a first pass on dddd5ca gave the same result |
 | C6 | 771f07a | `egwave characterise --jobs 8` of all eight cells on the settled index, which adds ebufn_4's release points and the receiver capacitance of every point; it reused the unchanged jobs of nand3_1, nand2_1, buf_1 and parts of a221oi_2 and fa_2, and three helpers' crate builds shared the machine |
-| ALL3 | d841b7d | `tests/run_all --all` in a fresh clone with `EGWAVE_JOBS=8` and nothing else running; its planted fault on the sidecar writer no longer applied to the new writer (the fault check failed), and its faults were run again with the patch planted anew (commit 2a0b7ef) by `signoff run signoff/egwave.toml --only faults` on the same clone |
+| ALL3 | d841b7d | `tests/run_all --all` in a fresh clone with `EGWAVE_JOBS=8` and nothing else running; its planted fault on the sidecar writer no longer applied to the new writer (the fault check failed), and its faults were run again with the patch planted anew (commit 59d61df) by `signoff run signoff/egwave.toml --only faults` on the same clone |
 | U9 | d841b7d | `cargo test --release --test receiver -- --nocapture --test-threads=2` on the products of run ALL3 |
 
 ## 1. Extraction
@@ -642,7 +642,7 @@ Run MA applied each planted change of the design review, section 9, to a copy of
 
 ## 14. Receiver capacitance
 
-Every grid point now gives the receiver capacitance of its related pin by charge, from the current of the source that drives the pin, in the transient that already runs the point. Each input edge has a first piece, the charge from the start of the ramp to the input's 50% crossing over the 0.9 V moved, and a full swing, the charge to the end of the ramp over 1.8 V. ebufn_4's TE_B rises only in its disable arc, whose output is clamped at mid-supply, so run C6 added 162 release points (two states, nine slews, nine loads), in which Z starts driven at a rail and is then held only by its load; ebufn_4 then ran 423 points in place of 261. Run ALL3 characterised all eight cells afresh in 800.4 s of wall time, with 3,990.1 s of ngspice process time against 3,189.4 s in run C3. Its 2026-12-21 evening run was slower a point throughout (fa_2 0.865 s a point against 0.615 s in run P10), and the release points cost 48 s of process time, so most of the difference lies in the machine.
+Every grid point now gives the receiver capacitance of its related pin by charge, from the current of the source that drives the pin, in the transient that already runs the point. Each input edge has a first piece, the charge from the start of the ramp to the input's 50% crossing over the 0.9 V moved, and a full swing, the charge to the end of the ramp over 1.8 V. ebufn_4's TE_B rises only in its disable arc, whose output is clamped at mid-supply, so run C6 added 162 release points (two states, nine slews, nine loads), in which Z starts driven at a rail and is then held only by its load; ebufn_4 then ran 423 points in place of 261. Run ALL3 characterised all eight cells afresh in 800.4 s of wall time, with 3,990.1 s of ngspice process time against 3,189.4 s in run C3. Its points took longer throughout (fa_2 0.865 s a point against 0.615 s in run P10, on the same index and grid), and the release points cost 48 s of process time, so most of the difference lies in the machine on that evening.
 
 ### 14.1 The library's figures
 
@@ -677,7 +677,7 @@ Table 31 gives the comparisons of run U9. A 10 fF and a 20 fF capacitor in place
 | ebufn_4 TE_B falling (enable), A=0, 122.5 ps into 11.708 fF | first | 5.1181 | 5.1168 (`.meas integ`) | +0.026% |
 | the same | full swing | 6.6653 | 6.6653 (`.meas integ`) | 0.000% |
 
-At the nand3_1 point the falling edge's values, 1.9546 fF and 2.1239 fF, lie 12.0% and 3.0% from the rising references, so a swapped edge would miss 1%, as would a factor of 2. The capacitor's first piece at 10 ps lies 0.3% low because the ramp's 16.7 ps from rail to rail span only a few time steps.
+At the nand3_1 point the falling edge's values, 1.9546 fF and 2.1239 fF, lie 12.0% and 3.0% from the rising references, so a swapped edge would miss 1%, as would a factor of 2. The capacitor's first piece lies 0.3% low at 10 ps and 0.024% low at 122.5 ps; the cause of the larger error on the shorter ramp was not run down.
 
 ### 14.3 Full swing against the pin capacitance
 
