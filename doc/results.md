@@ -642,7 +642,7 @@ Run MA applied each planted change of the design review, section 9, to a copy of
 
 ## 14. Receiver capacitance
 
-Every grid point now gives the receiver capacitance of its related pin by charge, from the current of the source that drives the pin, in the transient that already runs the point. Each input edge has a first piece, the charge from the start of the ramp to the input's 50% crossing over the 0.9 V moved, and a full swing, the charge to the end of the ramp over 1.8 V. ebufn_4's TE_B rises only in its disable arc, whose output is clamped at mid-supply, so run C6 added 162 release points (two states, nine slews, nine loads), in which Z starts driven at a rail and is then held only by its load; ebufn_4 then ran 423 points in place of 261. Run ALL3 characterised all eight cells afresh in 800.4 s of wall time, with 3,990.1 s of ngspice process time against 3,189.4 s in run C3. Its points took longer throughout (fa_2 0.865 s a point against 0.615 s in run P10, on the same index and grid), and the release points cost 48 s of process time, so most of the difference lies in the machine on that evening.
+Every grid point now gives the receiver capacitance of its related pin by charge, from the current of the source that drives the pin, in the transient that already runs the point. Each input edge has a first piece, the charge from the start of the ramp to the input's 50% crossing over the 0.9 V moved, and a full swing, the charge to the end of the ramp over 1.8 V. ebufn_4's TE_B rises only in its disable arc, whose output is clamped at mid-supply, so run C6 added 162 release points (two states, nine slews, nine loads), in which Z starts driven at a rail and is then held only by its load; ebufn_4 then ran 423 points in place of 261. Run ALL3 characterised all eight cells afresh in 800.4 s of wall time, with 3,990.1 s of ngspice process time against 3,189.4 s in run C3. Its points took longer throughout (fa_2 0.896 s a point with its model loads against 0.615 s in run P10), and the release points cost 48 s of process time, so most of the difference lies in the machine on that evening.
 
 ### 14.1 The library's figures
 
