@@ -332,12 +332,8 @@ fn full_swing_and_pin_capacitance(model: &CellModel, slew_entry: usize, load_ent
     out
 }
 
-#[test]
-fn full_swing_against_pin_capacitance() {
-    let config = Config::load(&root()).unwrap();
-    let grid = &config.grid;
-    let vdd = config.corner(CORNER).unwrap().vdd;
-    let capacitance_slew = grid.capacitance_slew().unwrap();
+/// Every cell's results of the run, in name order
+fn result_files() -> Vec<PathBuf> {
     let folder = root().join("build/results").join(CORNER);
     let mut files: Vec<PathBuf> = std::fs::read_dir(&folder)
         .unwrap_or_else(|e| panic!("cannot read {}: {}; run `egwave characterise` first", folder.display(), e))
@@ -346,6 +342,16 @@ fn full_swing_against_pin_capacitance() {
         .collect();
     files.sort();
     assert!(!files.is_empty(), "{} holds no results", folder.display());
+    files
+}
+
+#[test]
+fn full_swing_against_pin_capacitance() {
+    let config = Config::load(&root()).unwrap();
+    let grid = &config.grid;
+    let vdd = config.corner(CORNER).unwrap().vdd;
+    let capacitance_slew = grid.capacitance_slew().unwrap();
+    let files = result_files();
 
     let mut misses = Vec::new();
     for path in files {
@@ -508,14 +514,7 @@ fn the_least_first_piece_of_each_cell_and_the_output_by_the_threshold() {
     // waveform
     let header = header();
     let vdd = vdd();
-    let folder = root().join("build/results").join(CORNER);
-    let mut files: Vec<PathBuf> = std::fs::read_dir(&folder)
-        .unwrap_or_else(|e| panic!("cannot read {}: {}; run `egwave characterise` first", folder.display(), e))
-        .map(|entry| entry.unwrap().path())
-        .filter(|path| path.extension().is_some_and(|e| e == "json"))
-        .collect();
-    files.sort();
-    assert!(!files.is_empty(), "{} holds no results", folder.display());
+    let files = result_files();
     for path in files {
         let model = CellModel::read(&path).unwrap_or_else(|e| panic!("{:#}", e));
         let mut least: Option<(f64, usize, Edge, usize, (usize, usize))> = None;
