@@ -1,6 +1,6 @@
 # egwave-datasheet
 
-egwave characterises sky130_fd_sc_hd cells from ngspice runs of netlists that Magic extracts from the kit's layouts, and writes an NLDM Liberty with pin capacitance, an ECSM-style waveform sidecar in absolute volts, Verilog models with specify blocks, and SPEF and SDF of small test designs. One Rust program, `egwave`, runs every step: extraction, arc enumeration, deck rendering, simulation on a pool of workers, measurement, tables and the Liberty writer. The library header (units, thresholds, nominal conditions, driver waveform) is read from the kit's own Liberty at the same corner. No cell group or table of the kit's file is read into a product.
+egwave characterises sky130_fd_sc_hd cells from ngspice runs of netlists that Magic extracts from the kit's layouts, and writes an NLDM Liberty with pin capacitance, an ECSM-style waveform sidecar in absolute volts with the receiver capacitance of every input by charge, Verilog models with specify blocks, and SPEF and SDF of small test designs. One Rust program, `egwave`, runs every step: extraction, arc enumeration, deck rendering, simulation on a pool of workers, measurement, tables and the Liberty writer. The library header (units, thresholds, nominal conditions, driver waveform) is read from the kit's own Liberty at the same corner. No cell group or table of the kit's file is read into a product.
 
 ## 1. Commands
 
@@ -85,9 +85,9 @@ The waveform sidecar (`src/sidecar.rs`) keeps what each output really does, in a
 
 Times count from the input's threshold crossing in the library's time unit, and voltages are absolute. A point at the time and voltage of another is written once. An extreme after the settle time within 1 mV of the final voltage is the output creeping to its final value, and is taken as the final point. Otherwise its time would be the end of the measurement window, which the flow's hold sets. An undershoot past the final rail after the transition keeps its own point.
 
-The file is the Liberty of the same run, written by the same code from the same model, with one `ecsm_waveform_set ("rise")` or `("fall")` in each timing group and one `ecsm_waveform` for each grid point. The NLDM tables stay in it because OpenSTA warns on a timing group without a table model, and the sidecar has no table of its own. Each waveform carries `index_1` (slew), `index_2` (load), `start_voltage`, `final_voltage`, `min_voltage`, `max_voltage`, `swing`, `min_voltage_time`, `max_voltage_time` and `settle_time`, then `index_3` (voltages) and `values` (times). Each attribute of our own has a `define`, so OpenSTA and Yosys read the file with no warning. A three_state_disable arc has no waveform, because the measurement holds its output at mid-supply. An edge whose start, lowest or highest voltage table missed a midpoint in refinement is left out and listed in `signoff/pending`.
+The file is the Liberty of the same run, written by the same code from the same model, with one `ecsm_waveform_set ("rise")` or `("fall")` in each timing group and one `ecsm_waveform` for each grid point. The NLDM tables stay in it because OpenSTA warns on a timing group without a table model, and the sidecar has no table of its own. Each waveform carries `index_1` (slew), `index_2` (load), `start_voltage`, `final_voltage`, `min_voltage`, `max_voltage`, `swing`, `min_voltage_time`, `max_voltage_time` and `settle_time`, then `index_3` (voltages) and `values` (times). Each attribute of our own has a `define`, so OpenSTA and Yosys read the file with no warning. A three_state_disable arc has no waveform, because the measurement holds its output at mid-supply. An edge whose start, lowest or highest voltage table missed a midpoint in refinement is left out and listed in `signoff/pending`. The receiver capacitance stands in the same file as `ecsm_capacitance ("rise")` and `("fall")` groups, named by the related pin's input edge, each with its `threshold_pct` (the header's input threshold for the first piece, 100 for the full swing) and its values in the library's capacitance unit with their sign. Every timing group holds the groups of its related pin on the grid of its delay table (a three_state_disable arc on its slews and its output's loads), and every input pin holds its own groups by input slew, each with the `receiver_load` it was taken at. `define_group` declares `ecsm_capacitance` under `timing` and under `pin`, and `define` its two attributes.
 
-`sidecar::read` reads the file back. A garbled timing group fails its arc with the reason, and the other arcs are read. Such faults are a missing attribute, point counts that disagree, times that do not increase, a point off its level, a set whose waveforms move the other way, waveforms off the grid of the group's delay table, and a `swing` more than 1 mV from the points. Between grid points, `WaveSet::at` interpolates the time and voltage of each point, the extremes included, through the `table` module. A waveform whose interpolated points fall out of their order, as they can far outside the grid, fails when its points are taken. The writer reads every sidecar back and names any arc that does not read; the playback then fails that arc.
+`sidecar::read` reads the file back. A garbled timing group fails its arc with the reason, and the other arcs are read; a garbled receiver group fails the receiver tables of its arc or pin likewise, and `egwave write` fails on it. Such faults of a receiver group are a wrong value count, a missing `threshold_pct`, an edge other than rise or fall, two groups of one edge and threshold, and an index off the grid of the delay table. `ReadReceiver::at` reads between grid points through the `table` module. Such faults are a missing attribute, point counts that disagree, times that do not increase, a point off its level, a set whose waveforms move the other way, waveforms off the grid of the group's delay table, and a `swing` more than 1 mV from the points. Between grid points, `WaveSet::at` interpolates the time and voltage of each point, the extremes included, through the `table` module. A waveform whose interpolated points fall out of their order, as they can far outside the grid, fails when its points are taken. The writer reads every sidecar back and names any arc that does not read; the playback then fails that arc.
 
 Receiver capacitance is taken by charge at every grid point from the current of the source that drives the related pin, in the transient that already runs the point, so it costs no simulation of its own (`measure::receiver_pieces`, `flow::receiver`). Each input edge has two pieces. The first is the charge from the start of the input ramp to the input's threshold crossing (the header's `input_threshold_pct_rise` or `_fall`) over the voltage moved, and the full swing is the charge to the end of the ramp over the full swing. Crossings and the trapezoidal integral are those of the `measure` module. A negative value is kept as it is. A combinational arc gives both edges of its related pin, at the side state that the delay table of the output edge holds at each entry. An enable arc moves its pin one way for both output edges, so each entry takes the larger value of the two states that its tables hold. ebufn_4's TE_B rises only in the disable arc, whose output the measurement clamps at mid-supply, so its rising values come from release points of their own: a disable edge at every grid slew and load in which Z starts driven at a rail and is then held only by its load. A point whose input current column is missing, garbled or short fails, as any other measure does. Every input pin also gets a table by input slew at the load of the Verilog specify delays, with at each slew the largest value of any arc that moves the pin by that edge, read from its table through the `table` module. `build/reports/receiver.txt` gives the least and greatest value of each pin, edge and piece with its arc, slew and load, and the count of negative entries. The full swing is not the pin capacitance of the Liberty, which counts the charge to the end of the window: after the ramp has ended the output can still be switching, and its coupling back through the gate draws more charge from the source (measured results, section 14).
 
