@@ -84,6 +84,20 @@ fn shortfalls(cells: &[LibraryCell]) -> Vec<&'static str> {
     out
 }
 
+/// Yosys reads a Liberty as a cell library; an exit other than success, or any line with a warning or an
+/// error, fails. Returns Yosys's log.
+pub fn yosys_reads(liberty: &Path) -> Result<String> {
+    let output = Command::new("yosys").args(["-p", &format!("read_liberty -lib {}", liberty.display())]).output().context("cannot start yosys; is it on PATH?")?;
+    let log = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
+    if !output.status.success() {
+        bail!("yosys exited with {} reading {}:\n{log}", output.status, liberty.display());
+    }
+    if let Some(line) = log.lines().find(|l| l.to_ascii_lowercase().contains("warning") || l.to_ascii_lowercase().contains("error")) {
+        bail!("yosys reported `{}` reading {}", line.trim(), liberty.display());
+    }
+    Ok(log)
+}
+
 /// Yosys mapping onto the Liberty, library cells only
 pub fn map(design: &Path, top: &str, liberty: &Path, out: &Path) -> Result<Mapping> {
     std::fs::create_dir_all(out)?;
@@ -180,5 +194,18 @@ mod tests {
     fn internal_cells_left_by_the_mapper_are_foreign() {
         let (cells, _) = last_statistics(&LOG.replace("sky130_fd_sc_hd__nand3_1", "$_NAND_")).unwrap();
         assert!(cells.contains_key("$_NAND_"));
+    }
+
+    #[test]
+    fn yosys_reads_a_library_and_fails_a_missing_or_garbled_one() {
+        let dir = tempfile::tempdir().unwrap();
+        let good = dir.path().join("good.lib");
+        std::fs::write(&good, "library (\"nokit\") {\n  cell (\"inv\") {\n    area : 1.0;\n    pin (\"A\") { direction : input; }\n    pin (\"Y\") { direction : output; function : \"!A\"; }\n  }\n}\n").unwrap();
+        let log = yosys_reads(&good).unwrap_or_else(|e| panic!("{:#}", e));
+        assert!(log.contains("Imported 1 cell types"), "{log}");
+        assert!(yosys_reads(&dir.path().join("missing.lib")).is_err());
+        let garbled = dir.path().join("garbled.lib");
+        std::fs::write(&garbled, "library (\"nokit\") {\n  cell (\"inv\") {\n").unwrap();
+        assert!(yosys_reads(&garbled).is_err());
     }
 }

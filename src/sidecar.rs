@@ -2039,16 +2039,7 @@ mod tests {
         std::fs::write(directory.path().join("sidecar.lib"), &text).unwrap();
 
         // Yosys
-        let output = std::process::Command::new("yosys")
-            .args(["-p", "read_liberty -lib sidecar.lib"])
-            .current_dir(directory.path())
-            .output()
-            .expect("cannot start yosys; is it on PATH?");
-        let log = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
-        assert!(output.status.success(), "yosys exited with {}:\n{log}", output.status);
-        if let Some(line) = log.lines().find(|l| l.to_ascii_lowercase().contains("warning") || l.to_ascii_lowercase().contains("error")) {
-            panic!("yosys reported `{}`:\n{log}", line.trim());
-        }
+        let log = crate::mapping::yosys_reads(&directory.path().join("sidecar.lib")).unwrap_or_else(|e| panic!("{:#}", e));
         assert!(log.contains("Imported 1 cell types"), "{log}");
     }
 }

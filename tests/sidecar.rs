@@ -10,7 +10,6 @@ use egwave::model::{CellModel, PointKind, PointRecord, PointSpec};
 use egwave::sidecar::{self, WavePoints, FRACTIONS};
 use egwave::{flow, spice};
 use std::path::{Path, PathBuf};
-use std::process::Command;
 
 const CELL: &str = "sky130_fd_sc_hd__clkinv_8";
 const CORNER: &str = "tt_025C_1v80";
@@ -250,16 +249,7 @@ fn opensta_and_yosys_read_the_sidecar_with_no_warning() {
     assert!(!lower.contains("warning") && !lower.contains("error"), "sta reported a warning or an error:\n{report}");
 
     // Yosys
-    let output = Command::new("yosys")
-        .args(["-p", &format!("read_liberty -lib {}", path.display())])
-        .current_dir(dir.path())
-        .output()
-        .expect("cannot start yosys; is it on PATH?");
-    let log = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
-    assert!(output.status.success(), "yosys exited with {}:\n{log}", output.status);
-    if let Some(line) = log.lines().find(|l| l.to_ascii_lowercase().contains("warning") || l.to_ascii_lowercase().contains("error")) {
-        panic!("yosys reported `{}`:\n{log}", line.trim());
-    }
+    egwave::mapping::yosys_reads(&path).unwrap_or_else(|e| panic!("{:#}", e));
 
     // Same cells as the Liberty
     let (liberty_cells, sidecar_cells) = (cell_names(&liberty_text()), cell_names(&text));
