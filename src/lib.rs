@@ -22,6 +22,7 @@ pub mod rcnet;
 pub mod receiver;
 pub mod refine;
 pub mod report;
+pub mod run;
 pub mod sdf;
 pub mod session;
 pub mod sidecar;

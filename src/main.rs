@@ -11,6 +11,7 @@ use egwave::index::CornerIndex;
 use egwave::refine::Axis;
 use egwave::kit::KitHeader;
 use egwave::model::CellModel;
+use egwave::run::RunRecord;
 use egwave::{compare, designs, liberty, playback, report, sidecar, verilog};
 use rayon::prelude::*;
 use std::path::{Path, PathBuf};
@@ -48,6 +49,9 @@ enum Command {
         /// every side state on the full grid instead of the screening cover
         #[arg(long)]
         every_state: bool,
+        /// name of the run, which every report and datasheet names; default the corner and the start time
+        #[arg(long)]
+        run: Option<String>,
         /// cells by full or short name; default the characterise list of config/cells.toml
         cells: Vec<String>,
     },
@@ -117,6 +121,9 @@ enum Command {
         corner: String,
         #[arg(long)]
         jobs: Option<usize>,
+        /// name of the run; default the corner and the start time
+        #[arg(long)]
+        run: Option<String>,
     },
 }
 
@@ -188,8 +195,11 @@ fn extract_cells(root: &Path, config: &Config, cells: &[String], mode: Extractio
 }
 
 #[allow(clippy::too_many_arguments)]
-fn characterise(root: &Path, config: &Config, corner: &str, cells: Vec<String>, extraction: Extraction, workers: usize, states: States) -> Result<()> {
+fn characterise(root: &Path, config: &Config, corner: &str, cells: Vec<String>, extraction: Extraction, workers: usize, states: States, run: Option<&str>) -> Result<()> {
     let start = Instant::now();
+    let record = RunRecord::start(root, corner, run)?;
+    record.write(&root.join("build").join(format!("reports{}", extraction.suffix())))?;
+    eprintln!("run {}", record.label());
     let cell_list = cells.iter().map(|c| c.rsplit("__").next().unwrap_or(c)).collect::<Vec<_>>().join(" ");
     let settings = Settings { root: root.to_path_buf(), pdk_root: pdk_root()?, corner: corner.to_string(), cells, workers, extraction };
     let (header, outcomes, times) = flow::characterise(&settings, config, states)?;
@@ -219,7 +229,7 @@ fn characterise(root: &Path, config: &Config, corner: &str, cells: Vec<String>, 
     let timing = times.report();
     eprint!("{}", timing);
     let states_note = if states == States::Every { " (every side state)" } else { "" };
-    std::fs::write(reports.join("run_time.txt"), format!("{} {}{}: {}", corner, cell_list, states_note, timing))?;
+    std::fs::write(reports.join("run_time.txt"), format!("{}{} {}{}: {}", record.report_line(), corner, cell_list, states_note, timing))?;
     write_views(root, config, corner, extraction, &header, models, &left_out)?;
     eprintln!("characterised {} in {:.0} s", corner, start.elapsed().as_secs_f64());
     Ok(())
@@ -296,21 +306,22 @@ fn write_views(root: &Path, config: &Config, corner: &str, extraction: Extractio
 
     // Left-out parts must be listed
     let reports = build.join(format!("reports{}", suffix));
-    std::fs::create_dir_all(&reports)?;
+    let record = RunRecord::read(&reports)?;
+    let run_line = record.report_line();
     let pending_text = std::fs::read_to_string(root.join("signoff/pending")).context("cannot read signoff/pending")?;
     let pending = report::parse_pending(&pending_text)?;
-    let mut unlisted = report::write_left_out(&reports.join("left_out.txt"), corner, left_out, &pending)?;
+    let mut unlisted = report::write_left_out(&reports.join("left_out.txt"), &run_line, corner, left_out, &pending)?;
     let keys: Vec<String> = left_tables.iter().map(|(key, _)| key.clone()).collect();
     unlisted.extend(report::unlisted_by_name(&pending, &keys));
-    let mut sidecar_report = sidecar::report(corner, sidecar_text.len(), liberty_text.len(), &waves, vdd, &left_edges);
+    let mut sidecar_report = run_line.clone() + &sidecar::report(corner, sidecar_text.len(), liberty_text.len(), &waves, vdd, &left_edges);
     for line in &unread {
         sidecar_report += &format!("does not read back: {}\n", line);
     }
     std::fs::write(reports.join("sidecar.txt"), sidecar_report)?;
     let receiver_text = egwave::receiver::report(corner, &models, header).context("receiver capacitance report")?;
-    std::fs::write(reports.join("receiver.txt"), receiver_text)?;
+    std::fs::write(reports.join("receiver.txt"), run_line.clone() + &receiver_text)?;
     let tables_text: String = left_tables.iter().map(|(key, reason)| format!("{}  {}\n", key, reason)).collect();
-    std::fs::write(reports.join("left_out_tables.txt"), format!("# tables left out at {} after a midpoint miss (config/index/)\n{}", corner, tables_text))?;
+    std::fs::write(reports.join("left_out_tables.txt"), format!("{}# tables left out at {} after a midpoint miss (config/index/)\n{}", run_line, corner, tables_text))?;
     if !unlisted.is_empty() {
         bail!("left out but not listed in signoff/pending: {}", unlisted.join(", "));
     }
@@ -385,9 +396,8 @@ fn designs(root: &Path, corner: &str, cells: &[String], names: &[String]) -> Res
         .iter()
         .map(|name| designs::Case::find(root, name).and_then(|case| designs::run(root, &case, corner, &liberty, &models, &left_out, &header)))
         .collect();
-    let text = designs::report(corner, &outcomes, names);
     let reports = root.join("build/reports");
-    std::fs::create_dir_all(&reports)?;
+    let text = RunRecord::read(&reports)?.report_line() + &designs::report(corner, &outcomes, names);
     std::fs::write(reports.join("designs.txt"), &text)?;
     print!("{}", text);
     let failed: Vec<&String> = names.iter().zip(&outcomes).filter(|(_, o)| o.is_err()).map(|(n, _)| n).collect();
@@ -402,7 +412,7 @@ fn designs(root: &Path, corner: &str, cells: &[String], names: &[String]) -> Res
 fn playback(root: &Path, config: &Config, corner: &str, cells: &[String], workers: usize) -> Result<()> {
     let start = Instant::now();
     let reports = root.join("build/reports");
-    std::fs::create_dir_all(&reports)?;
+    let run_line = RunRecord::read(&reports)?.report_line();
     for old in ["playback.csv", "playback.txt"] {
         let _ = std::fs::remove_file(reports.join(old));
     }
@@ -437,9 +447,9 @@ fn playback(root: &Path, config: &Config, corner: &str, cells: &[String], worker
     outcomes.sort_by(|a, b| (&a.cell, &a.arc).cmp(&(&b.cell, &b.arc)));
 
     // Reports
-    std::fs::write(reports.join("playback.csv"), playback::csv(&outcomes))?;
+    std::fs::write(reports.join("playback.csv"), run_line.clone() + &playback::csv(&outcomes))?;
     let summary = playback::summary(&outcomes);
-    std::fs::write(reports.join("playback.txt"), format!("# sidecar playback at {} against the extracted cells\n{}", corner, summary))?;
+    std::fs::write(reports.join("playback.txt"), format!("{}# sidecar playback at {} against the extracted cells\n{}", run_line, corner, summary))?;
     print!("{}", summary);
     let failed: Vec<&playback::ArcOutcome> = outcomes.iter().filter(|o| !o.passes()).collect();
     for o in &failed {
@@ -634,11 +644,11 @@ fn main() -> Result<()> {
             let cells = full_names(&config, &cells, &all)?;
             extract_cells(&root, &config, &cells, mode.into(), workers(jobs))
         }
-        Command::Characterise { corner, extraction, jobs, sample, every_state, cells } => {
+        Command::Characterise { corner, extraction, jobs, sample, every_state, run, cells } => {
             let default = if sample { &config.cells.ci_sample } else { &config.cells.characterise };
             let cells = full_names(&config, &cells, default)?;
             let states = if every_state { States::Every } else { States::Cover };
-            characterise(&root, &config, &corner, cells, extraction.into(), workers(jobs), states)
+            characterise(&root, &config, &corner, cells, extraction.into(), workers(jobs), states, run.as_deref())
         }
         Command::CompareTables { corner, dir, cells } => {
             let cells = full_names(&config, &cells, &[])?;
@@ -672,11 +682,11 @@ fn main() -> Result<()> {
             println!("signoff/pending: {} rows, no accuracy gate", rows.len());
             Ok(())
         }
-        Command::Run { corner, jobs } => {
+        Command::Run { corner, jobs, run } => {
             let all: Vec<String> = config.cells.cells.iter().map(|c| c.name.clone()).collect();
             extract_cells(&root, &config, &all, Extraction::C, workers(jobs))?;
             let cells = config.cells.characterise.clone();
-            characterise(&root, &config, &corner, cells, Extraction::C, workers(jobs), States::Cover)?;
+            characterise(&root, &config, &corner, cells, Extraction::C, workers(jobs), States::Cover, run.as_deref())?;
             playback(&root, &config, &corner, &[], workers(jobs))
         }
     }

@@ -67,11 +67,11 @@ pub fn is_listed(rows: &[PendingRow], key: &str) -> bool {
 }
 
 /// Writes build/reports/left_out.txt and returns the left-out cells that the pending list lacks
-pub fn write_left_out(path: &Path, corner: &str, left_out: &[(String, String)], pending: &[PendingRow]) -> Result<Vec<String>> {
+pub fn write_left_out(path: &Path, run_line: &str, corner: &str, left_out: &[(String, String)], pending: &[PendingRow]) -> Result<Vec<String>> {
     if let Some(dir) = path.parent() {
         std::fs::create_dir_all(dir)?;
     }
-    let mut text = format!("# cells left out of the library at {}, with the reason\n", corner);
+    let mut text = format!("{}# cells left out of the library at {}, with the reason\n", run_line, corner);
     let mut unlisted = Vec::new();
     for (cell, reason) in left_out {
         let key = cell_key(cell, corner);
@@ -214,7 +214,7 @@ mod tests {
             ("sky130_fd_sc_hd__fa_2".to_string(), "no crossing".to_string()),
             ("sky130_fd_sc_hd__buf_1".to_string(), "ngspice error".to_string()),
         ];
-        let unlisted = write_left_out(&path, "tt", &left, &pending).unwrap();
+        let unlisted = write_left_out(&path, "# run tt-1 at tt, commit abc1234, started 2026-12-21T21:30:00Z\n", "tt", &left, &pending).unwrap();
         assert_eq!(unlisted, vec!["egwave:liberty:sky130_fd_sc_hd__buf_1/tt/present".to_string()]);
         let text = std::fs::read_to_string(&path).unwrap();
         assert!(text.contains("sky130_fd_sc_hd__fa_2/tt/present  no crossing"));
