@@ -10,6 +10,7 @@ pub mod designs;
 pub mod extract;
 pub mod flow;
 pub mod grid;
+pub mod histogram;
 pub mod index;
 pub mod kit;
 pub mod liberty;
