@@ -18,6 +18,7 @@ pub mod measure;
 pub mod model;
 pub mod netlist;
 pub mod playback;
+pub mod plot;
 pub mod rcnet;
 pub mod receiver;
 pub mod refine;
