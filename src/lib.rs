@@ -5,6 +5,7 @@
 pub mod arcs;
 pub mod compare;
 pub mod config;
+pub mod datasheet;
 pub mod deck;
 pub mod designs;
 pub mod extract;

@@ -12,6 +12,7 @@ use egwave::refine::Axis;
 use egwave::kit::KitHeader;
 use egwave::model::CellModel;
 use egwave::run::RunRecord;
+use egwave::datasheet::{self, Signoff};
 use egwave::{compare, designs, liberty, playback, report, sidecar, verilog};
 use rayon::prelude::*;
 use std::path::{Path, PathBuf};
@@ -110,6 +111,20 @@ enum Command {
         #[arg(long)]
         jobs: Option<usize>,
         /// cells by full or short name; default every cell of the sidecar
+        cells: Vec<String>,
+    },
+    /// Write a datasheet of each cell, with its plots, into build/datasheets/ from the results, the written
+    /// Liberty and sidecar, and the reports of the same run
+    Datasheet {
+        #[arg(long, default_value = "tt_025C_1v80")]
+        corner: String,
+        /// signoff's report of this run's Liberty; models/reference.CORNER.csv must lie beside it
+        #[arg(long, default_value = "build/signoff/egwave/report.json")]
+        signoff: PathBuf,
+        /// write before sign-off has judged the library; section 4 says so and holds the own checks only
+        #[arg(long, conflicts_with = "signoff")]
+        no_signoff: bool,
+        /// cells by full or short name; default every cell of the characterise list that has results
         cells: Vec<String>,
     },
     /// Fail when an accuracy gate stands on signoff/pending
@@ -540,6 +555,15 @@ fn compare_tables(root: &Path, corner: &str, dir: &Path, cells: &[String]) -> Re
     Ok(())
 }
 
+/// Cells of the characterise list that have results at the corner, in the list's order
+fn characterised(root: &Path, config: &Config, corner: &str) -> Result<Vec<String>> {
+    let dir = root.join("build/results").join(corner);
+    let held = result_cells(&dir)?;
+    let cells: Vec<String> = config.cells.characterise.iter().filter(|c| held.contains(c)).cloned().collect();
+    ensure!(!cells.is_empty(), "no characterised cell has results in {}", dir.display());
+    Ok(cells)
+}
+
 /// Liberty and Verilog again from build/results, with no simulation
 fn write_again(root: &Path, config: &Config, corner: &str, extraction: Extraction, cells: &[String]) -> Result<()> {
     let header = flow::kit_header(&pdk_root()?, corner)?;
@@ -672,6 +696,11 @@ fn main() -> Result<()> {
             let cells = full_names(&config, &cells, &[])?;
             playback(&root, &config, &corner, &cells, workers(jobs))
         }
+        Command::Datasheet { corner, signoff, no_signoff, cells } => {
+            let signoff = if no_signoff { Signoff::NotRun } else { Signoff::Report(root.join(signoff)) };
+            let cells = if cells.is_empty() { characterised(&root, &config, &corner)? } else { full_names(&config, &cells, &[])? };
+            datasheet::write_all(&root, &config, &corner, &cells, &signoff).map(|_| ())
+        }
         Command::Pending => {
             let text = std::fs::read_to_string(root.join("signoff/pending")).context("cannot read signoff/pending")?;
             let rows = report::parse_pending(&text)?;
@@ -687,7 +716,11 @@ fn main() -> Result<()> {
             extract_cells(&root, &config, &all, Extraction::C, workers(jobs))?;
             let cells = config.cells.characterise.clone();
             characterise(&root, &config, &corner, cells, Extraction::C, workers(jobs), States::Cover, run.as_deref())?;
-            playback(&root, &config, &corner, &[], workers(jobs))
+            playback(&root, &config, &corner, &[], workers(jobs))?;
+
+            // Sign-off runs after this command, so the datasheets hold the own checks and say so
+            let cells = characterised(&root, &config, &corner)?;
+            datasheet::write_all(&root, &config, &corner, &cells, &Signoff::NotRun).map(|_| ())
         }
     }
 }

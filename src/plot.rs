@@ -100,8 +100,11 @@ pub struct Bars {
     pub title: String,
     pub run: String,
     pub x_label: String,
+    pub y_label: String,
     pub edges: Vec<f64>,
     pub counts: Vec<usize>,
+    /// each bar's height is its count per this width of the x axis, so wide bins do not stand tall
+    pub per: f64,
     pub summary: String,
 }
 
@@ -436,10 +439,10 @@ pub fn histogram_chart(bars: &Bars) -> Result<String> {
     }
     let total: usize = bars.counts.iter().sum();
     ensure!(total > 0, "histogram \"{title}\" holds no counts");
-    let tallest = bars.counts.iter().copied().max().unwrap_or(0);
     ensure!(
-        u32::try_from(tallest).is_ok(),
-        "histogram \"{title}\" has a count of {tallest}, too large to draw"
+        bars.per.is_finite() && bars.per > 0.0,
+        "histogram \"{title}\" has a bar width of {}, not a positive number",
+        bars.per
     );
 
     draw_bars(bars).map_err(|error| anyhow!("histogram \"{title}\": drawing failed: {error}"))
@@ -450,8 +453,9 @@ fn draw_bars(bars: &Bars) -> Result<String, DrawingAreaErrorKind<std::io::Error>
     let last = bars.edges[bars.edges.len() - 1];
     let pad = 0.03 * (last - first);
     let x = (first - pad, last + pad);
-    let tallest = bars.counts.iter().copied().max().unwrap_or(0) as u32;
-    let top = tallest + tallest / 4 + 1;
+    let height = |k: usize| bars.counts[k] as f64 * bars.per / (bars.edges[k + 1] - bars.edges[k]);
+    let tallest = (0..bars.counts.len()).map(height).fold(0.0, f64::max);
+    let top = 1.25 * tallest;
     let fill = rgb(0);
 
     let mut svg = String::new();
@@ -465,7 +469,7 @@ fn draw_bars(bars: &Bars) -> Result<String, DrawingAreaErrorKind<std::io::Error>
             .margin(MARGIN)
             .x_label_area_size(X_LABEL_AREA)
             .y_label_area_size(Y_LABEL_AREA)
-            .build_cartesian_2d(x.0..x.1, 0u32..top)?;
+            .build_cartesian_2d(x.0..x.1, 0.0..top)?;
 
         // Axes and grid
         let x_floor = tick_floor(x, false);
@@ -473,7 +477,7 @@ fn draw_bars(bars: &Bars) -> Result<String, DrawingAreaErrorKind<std::io::Error>
         context
             .configure_mesh()
             .x_desc(bars.x_label.as_str())
-            .y_desc("count")
+            .y_desc(bars.y_label.as_str())
             .x_label_formatter(&x_format)
             .label_style((FONT, 15))
             .axis_desc_style((FONT, 16))
@@ -485,9 +489,9 @@ fn draw_bars(bars: &Bars) -> Result<String, DrawingAreaErrorKind<std::io::Error>
             .iter()
             .enumerate()
             .filter(|(_, &count)| count > 0);
-        context.draw_series(filled.map(|(k, &count)| {
+        context.draw_series(filled.map(|(k, _)| {
             let mut bar = Rectangle::new(
-                [(bars.edges[k], 0), (bars.edges[k + 1], count as u32)],
+                [(bars.edges[k], 0.0), (bars.edges[k + 1], height(k))],
                 fill.filled(),
             );
             bar.set_margin(0, 0, 1, 0);
@@ -658,10 +662,34 @@ mod tests {
             title: "error against reference".to_string(),
             run: "tt_025C_1v80, commit 5d0b015, run tt-20261221T2130Z".to_string(),
             x_label: "error (%)".to_string(),
+            y_label: "count per 2.5 %".to_string(),
             edges,
             counts,
+            per: 2.5,
             summary: "count 6, median 1.25 %, worst -4.00 %".to_string(),
         }
+    }
+
+    // Heights of the filled bars, in pixels, in their order
+    fn bar_heights(svg: &str) -> Vec<f64> {
+        let document = roxmltree::Document::parse(svg).unwrap();
+        let fill = colour(0);
+        document
+            .descendants()
+            .filter(|node| node.has_tag_name("rect") && node.attribute("fill") == Some(fill.as_str()))
+            .map(|node| node.attribute("height").unwrap().parse().unwrap())
+            .collect()
+    }
+
+    #[test]
+    fn a_bin_twice_as_wide_stands_half_as_tall() {
+        let mut wide = bars(vec![4, 4]);
+        wide.edges = vec![-5.0, -2.5, 2.5];
+        let heights = bar_heights(&histogram_chart(&wide).unwrap());
+        assert_eq!(heights.len(), 2);
+        assert!((heights[0] - 2.0 * heights[1]).abs() <= 1.0, "{heights:?}");
+        wide.per = 0.0;
+        assert!(histogram_chart(&wide).unwrap_err().to_string().contains("bar width"));
     }
 
     fn palette_marks(svg: &str) -> BTreeMap<String, usize> {

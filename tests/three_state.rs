@@ -8,6 +8,7 @@ use egwave::extract::{self, Extraction};
 use egwave::flow::{self, CellSetup, Settings};
 use egwave::model::{CellModel, Measure, PointKind, PointSpec, TableGroup};
 use egwave::index::CornerIndex;
+use egwave::run::RunRecord;
 use egwave::{kit, report, sta};
 use std::path::{Path, PathBuf};
 
@@ -98,6 +99,11 @@ fn tables_at_index_less_pin_capacitance_match_ngspice() {
     }
     let measured = run("index_less_pin", &points);
 
+    // The figures stand in for signoff's arcs items of ebufn_4 under its tool: row, in the datasheet
+    let reports = root().join("build/reports");
+    let run = RunRecord::read(&reports).unwrap_or_else(|e| panic!("{:#}", e));
+    let mut csv = format!("{}cell,arc,state,edge,slew_ps,index_ff,external_ff,figure,table_ps,ngspice_ps\n", run.report_line());
+
     let mut failures = Vec::new();
     for (m, (a, state, slew, total)) in measured.iter().zip(expected) {
         let arc = &model.arcs[a];
@@ -131,11 +137,15 @@ fn tables_at_index_less_pin_capacitance_match_ngspice() {
                 table_slew / PS,
                 e.slew / PS
             );
+            for (figure, table, ngspice) in [("delay", table_delay, e.delay), ("slew", table_slew, e.slew)] {
+                csv += &format!("{},{},{},{},{:.4},{:.4},{:.4},{},{:.4},{:.4}\n", CELL, arc.key(), state, edge, slew / PS, total * 1e15, (total - own) * 1e15, figure, table / PS, ngspice / PS);
+            }
             if !within(table_delay, e.delay) || !within(table_slew, e.slew) {
                 failures.push(format!("{} {} {} at {:.2} ps, {:.3} fF", arc.related_pin, arc.timing_type.liberty(), edge, slew / PS, total * 1e15));
             }
         }
     }
+    std::fs::write(reports.join("three_state.csv"), csv).unwrap();
     assert!(failures.is_empty(), "outside 5% or 2 ps: {:?}", failures);
 }
 
