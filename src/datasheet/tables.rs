@@ -66,13 +66,13 @@ pub fn function_and_pins(sheet: &mut Sheet, cell: &Cell, model: &CellModel) -> R
         .outputs
         .iter()
         .map(|o| match &o.three_state {
-            Some(condition) => format!("{} = {} while {} is false, and high impedance while it is true", o.name, o.function, condition),
+            Some(condition) => format!("{} = {}, with {} at high impedance while {} is true", o.name, o.function, o.name, condition),
             None => format!("{} = {}", o.name, o.function),
         })
         .collect();
     let _ = writeln!(
         text,
-        "The cell computes {} in Liberty syntax. It is characterised at {} ({:.2} V, {} C), and its area is {:.4} um2.\n",
+        "In Liberty syntax the cell's function is {}. It is characterised at {} ({:.2} V, {} C), and its area is {:.4} um2.\n",
         functions.join(", and "),
         sheet.corner.name,
         sheet.corner.vdd,
@@ -171,7 +171,12 @@ pub fn timing(sheet: &mut Sheet, library: &CellModel, left_out: &[TableMiss], pl
             let (delay_group, slew_group) = edge_groups(edge);
             let delays = table_figures(library, arc, delay_group)?;
             let slews = if arc.timing_type == TimingType::ThreeStateDisable { None } else { Some(table_figures(library, arc, slew_group)?) };
-            let mut row = vec![arc_name(arc), edge.to_string()];
+            let label = match (arc.timing_type, edge) {
+                (TimingType::ThreeStateDisable, "rise") => "0 to Z".to_string(),
+                (TimingType::ThreeStateDisable, _) => "1 to Z".to_string(),
+                _ => edge.to_string(),
+            };
+            let mut row = vec![arc_name(arc), label];
             for k in 0..5 {
                 let cell = match (delays[k], slews.as_ref().and_then(|s| s[k])) {
                     (Some(d), Some(s)) => format!("{:.2} / {:.2}", d / PS, s / PS),
@@ -200,7 +205,7 @@ pub fn timing(sheet: &mut Sheet, library: &CellModel, left_out: &[TableMiss], pl
         ranges.push(vec![arc_name(arc), format!("{:.1} to {:.1} ({n} points); specify point {:.2}", table.index_1[0] / PS, table.index_1[n - 1] / PS, slew / PS), loads]);
     }
     let table = sheet.table(&format!(
-        "gives the delay and slew of every arc of the Liberty, in ps, at the Verilog specify point and at the four corners of its table. The specify point lies at the middle of the slew index and at an external load of {} times the cell's largest input capacitance, to which a three-state output's own capacitance is added. A three_state_disable arc has a delay table by slew alone and no slew table, so its two corners stand in the lightest-load columns, and its cell_rise is the output going from low to high impedance",
+        "gives the delay and slew of every arc of the Liberty, in ps, at the Verilog specify point and at the four corners of its table. The specify point lies at the middle of the slew index and at an external load of {} times the cell's largest input capacitance, to which a three-state output's own capacitance is added. A three_state_disable arc has a delay table by slew alone and no slew table, so its two corners stand in the lightest-load columns",
         verilog::LOAD_FANOUT
     ));
     let _ = writeln!(
@@ -209,7 +214,12 @@ pub fn timing(sheet: &mut Sheet, library: &CellModel, left_out: &[TableMiss], pl
         table,
         markdown(&["Arc", "Output edge", "Specify point", "Fastest slew, lightest load", "Fastest slew, heaviest load", "Slowest slew, lightest load", "Slowest slew, heaviest load"], &rows)
     );
-    let table = sheet.table("gives the index of each arc's tables: input slew in ps and total output net capacitance in fF");
+    let three_state = library.outputs.iter().any(|o| o.three_state.is_some());
+    let table = sheet.table(if three_state {
+        "gives the index of each arc's tables: input slew in ps and total output net capacitance in fF, which holds a three-state output's own capacitance with its driver off"
+    } else {
+        "gives the index of each arc's tables: input slew in ps and total output net capacitance in fF"
+    });
     let _ = writeln!(text, "{}\n{}", table, markdown(&["Arc", "Input slew (ps)", "Load (fF)"], &ranges));
 
     // Arcs out of the Liberty or the sidecar

@@ -4,11 +4,11 @@ egwave characterises sky130_fd_sc_hd cells from ngspice runs of netlists that Ma
 
 ## 1. Commands
 
-The main job extracts all eight cells, characterises the cells listed in `config/cells.toml` at tt_025C_1v80, writes the Liberty, the sidecar and the Verilog models, and plays the sidecar back (section 4):
+The main job extracts all eight cells, characterises the cells listed in `config/cells.toml` at tt_025C_1v80, writes the Liberty, the sidecar and the Verilog models, plays the sidecar back (section 4) and writes a datasheet of each cell (section 5):
 
     cargo build --release && ./target/release/egwave run --corner tt_025C_1v80
 
-The test command builds, runs the unit tests, characterises afresh and runs the sign-off:
+The test command builds, runs the unit tests, characterises afresh, runs the sign-off and then writes the datasheets from that sign-off's report:
 
     tests/run_all          # CI's fixed sample of seven cells, judged by signoff/egwave_ci.toml
     tests/run_all --all    # all eight cells, judged by signoff/egwave.toml
@@ -29,7 +29,7 @@ Each cell goes through its own steps: its session (the max_capacitance search an
 
 ## 2. Tools
 
-The flow needs ngspice, Magic, the sky130A kit in `$PDK_ROOT`, OpenSTA (`sta`), Yosys and the machine's sign-off command, `signoff`. `signoff run signoff/egwave.toml` judges the written library against fresh ngspice runs of the same extracted netlists. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which `tests/run_all` prints at its end.
+The flow needs ngspice, Magic, the sky130A kit in `$PDK_ROOT`, OpenSTA (`sta`), Yosys and the machine's sign-off command, `signoff`. The datasheets' plots are drawn with the plotters crate and its SVG backend. `signoff run signoff/egwave.toml` judges the written library against fresh ngspice runs of the same extracted netlists. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which `tests/run_all` prints at its end.
 
 ## 3. Products
 
@@ -62,6 +62,9 @@ The following table lists what a run writes. Everything lands in `build/`, which
 | `build/reports/refine.txt` | the misses of the last `egwave refine` step at the interval midpoints and the index they ask for |
 | `build/runs/CORNER/CELL/refine_NNN/` | the midpoint jobs of `egwave refine` |
 | `build/reports/cargo_test.txt` | the output of the unit and integration tests, written by `tests/run_all` |
+| `build/reports/run.toml` | the run's name, corner, commit and start time, written when `egwave characterise` starts; every text report of the run starts with a line that names it |
+| `build/reports/three_state.csv` | ebufn_4's tables against ngspice at the index less Z's own capacitance, written by the integration test that stands in for signoff's arcs items under the `tool:` row |
+| `build/datasheets/CELL.md`, `CELL_*.svg` | the datasheet of each cell and its plots (section 5) |
 | `build/reports_rc/` | `left_out.txt` and `run_time.txt` of the resistive run |
 
 A grid job is reused from an earlier run only when its cache key matches. The key covers the deck and netlist text, the spinit text, the ngspice version line and the content of every model file that the deck's `.lib` line reaches.
@@ -103,7 +106,24 @@ The bounds are the specification's: delay and slew within 5% or 2 ps, start, low
 
 Planted faults in the sign-off configurations guard the mapping check and the playback. One patch leaves the two-input gates out of the Liberty, and the check must say that the library has no two-input gate. Another leaves `abc -liberty` out of the Yosys script, and the check must find cells that are not in the library. The third makes the sidecar writer write the voltage points of ebufn_4's rising A to Z waveforms in reverse order. Its entry writes the sidecar again from `build/` with no new characterisation, and the playback of ebufn_4 must fail that arc by name.
 
-## 5. Repository
+## 5. Datasheets
+
+`egwave datasheet [CELL ...]` writes `build/datasheets/CELL.md` and its plots `CELL_*.svg` for the named cells, by default every cell of the characterise list that has results at the corner. It reads the results, the committed index, the written Liberty and sidecar, `build/reports/playback.csv` and the sign-off report `build/signoff/egwave/report.json` with `models/reference.CORNER.csv` beside it (`--signoff PATH` names another). That report must list the Liberty among its inputs with the file's own sha256, so a report of another library fails. `tests/run_all` runs the command after `signoff run`. `egwave run` writes the datasheets with `--no-signoff` semantics, before any sign-off, and each of them says so in its head and in section 4.
+
+Every datasheet has four numbered sections, and every table and plot names the corner, the commit and the run of `build/reports/run.toml`:
+
+| Section | Contents |
+|---|---|
+| 1. Function and pins | the function, a truth table, and a table of pins with rise and fall capacitance, a three-state output's capacitance with its driver off, and max_capacitance; the area and the corner |
+| 2. Timing | delay and slew of every Liberty arc at the Verilog specify point and at the four corners of its tables, the index of each arc, and the arcs and waveforms left out with their measured miss |
+| 3. Plots | delay and slew against load at five slews; the sidecar's waveforms in absolute volts at the first and last slew and three light loads, with start, lowest and highest voltage marked and a table of them with the swing; receiver capacitance against slew, both pieces of both edges of every input pin, negative values below zero; the delay of every side state at the ten screening positions for each multi-state arc |
+| 4. Accuracy | histograms of signoff's arcs items, of the playback and of the kit comparison, each with its count, median, mean, 90th percentile and worst item |
+
+A three_state_disable arc has no load axis and no waveform, so it gets a plot of delay against slew only. A relative error is taken against the larger of the reference's magnitude and 40 ps. The histograms bin on fixed edges, 0.5 wide from -10 to 10 and then 15, 20, 30, 50 and 100 on each side, with a value past the outer edges in the outer bin, and each bar's height is its count per 0.5 of the axis. signoff gives two ngspice values for each item, and the error is taken against the nearer one, the value that signoff quotes. signoff's items that a `tool:` row of `signoff/pending` covers are binned apart under the row's key, and the figures of the own check that stands in for them (`build/reports/three_state.csv`) are binned in their place. The transient solver is not built yet, and section 4 says so.
+
+Data that a datasheet needs and does not find fails that datasheet with the name of what is missing: a results file that does not hold the cell, a missing or garbled report.json, a report or playback CSV of another run, a pin without receiver tables in the sidecar, an arc without waveforms that no committed miss or failed playback explains, or a cell without items in a report. The other cells are still written, and the command then fails. Nothing is drawn empty or with a default.
+
+## 6. Repository
 
 | Path | Holds |
 |---|---|
@@ -114,4 +134,4 @@ Planted faults in the sign-off configurations guard the mapping check and the pl
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `tests/cases/` | inputs the project writes for its tests, the test designs in `tests/cases/designs/` |
 | `tests/faults/` | planted faults as patches, each applied by a `[[fault]]` entry of the sign-off configuration |
-| `doc/` | design review table and measured results |
+| `doc/` | design review table and measured results, and in `doc/datasheet_sample/` a generated sample of one datasheet and one plot |
