@@ -710,3 +710,77 @@ cases. Table 10 gives them.
        and ``a_negative_value_is_counted_and_printed_with_its_sign``;
        integration test
        ``the_least_first_piece_of_each_cell_and_the_output_by_the_threshold``
+
+11. Findings of the datasheets
+==============================
+
+Writing the datasheets of all eight cells (commits a490a75 onwards) from
+the products of run DS0 of the measured results, section 15, and reading
+those of clkinv_8 and ebufn_4 raised six cases. Table 11 gives them.
+
+.. list-table:: Table 11. Cases of the datasheets
+   :header-rows: 1
+   :widths: 5 27 8 35 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - W1
+     - a221oi_2 C1 to Y ``cell_fall`` is -8.4 ps at 1.5 ns and 0.5 fF, so
+       its plot against load on a log delay axis failed, and the datasheet
+       with it.
+     - high
+     - A table plot takes a log delay axis only where every value is
+       positive, and a linear one with a zero line otherwise.
+     - Integration test
+       ``every_plot_parses_and_holds_one_mark_a_point_of_its_series`` on
+       every cell of the run
+   * - W2
+     - The side-state plot took each delay as a share of the slowest
+       state's. At a221oi_2 C1's falling output at the slowest slew and
+       lightest load the slowest delay is negative, and the faster states
+       came out 54% to 129% above it.
+     - medium
+     - Each state's delay less the slowest is taken over the larger of
+       the slowest delay's magnitude and 40 ps, the histograms' rule, so
+       no state stands above zero.
+     - Reading the plot of a221oi_2 C1
+   * - W3
+     - The histograms' bins are 0.5 wide to 10 and 5 to 50 wide beyond, and
+       bars drawn by count made the wide bins look the most common:
+       clkinv_8's 208 entries in [-20, -15) against the kit stood three
+       times taller than the 67 in the fullest fine bin.
+     - medium
+     - Each bar's height is its count per 0.5 of the axis, and the axis
+       and caption say so.
+     - Unit test ``a_bin_twice_as_wide_stands_half_as_tall``
+   * - W4
+     - Waveforms at the first, middle and last load of clkinv_8's index
+       put a 3.8 ns edge beside a 40 ps one, so the 0.5 fF waveform's
+       undershoot of -0.359 V could not be seen.
+     - medium
+     - The waveform plots take the first load and those a quarter and half
+       of the way along the index, where the excursions beyond the rails
+       are largest, at the first and last slew; the heavy loads stand in
+       the table plots.
+     - Reading the plots of clkinv_8 and ebufn_4
+   * - W5
+     - A three_state_disable arc's two corners were written in the first
+       two corner columns, so the slowest slew's delay stood under
+       "fastest slew, heaviest load".
+     - medium
+     - Its corners stand in the lightest-load columns of their slews, and
+       its edges are named 0 to Z and 1 to Z.
+     - Reading the datasheet of ebufn_4
+   * - W6
+     - signoff gives two ngspice values for every delay and slew item
+       (``ngspice_ps``). Its text prints them as a range for 128 of the
+       223 passing items, and the one nearer
+       the table for each of the 13 failing items (run DS0).
+     - low
+     - The error is taken against the nearer of the two, the value that
+       signoff quotes for a failed item.
+     - Unit test
+       ``a_report_reads_its_items_and_the_nearer_ngspice_value``

@@ -578,6 +578,29 @@ mod tests {
     }
 
     #[test]
+    fn an_item_under_a_tool_row_is_found_by_its_key_and_others_are_not() {
+        let rows = report::parse_pending("egwave:arcs:sky130_fd_sc_hd__ebufn_4/tt/*    tool: the index holds Z's own capacitance\nmiss:x    a miss\n").unwrap();
+        let sources = Sources { signoff: None, reference: None, playback: Vec::new(), tool_rows: rows.into_iter().filter(|r| r.reason.starts_with("tool:")).collect(), root: PathBuf::new(), run: run() };
+        let mut item = parse_signoff(REPORT, Path::new("report.json")).unwrap().items.remove(0);
+        assert!(sources.tool_row(&item).is_none());
+        item.name = "sky130_fd_sc_hd__ebufn_4/tt/delay/A-Z/fall".into();
+        assert_eq!(sources.tool_row(&item).map(|r| r.key.as_str()), Some("egwave:arcs:sky130_fd_sc_hd__ebufn_4/tt/*"));
+        item.name = "sky130_fd_sc_hd__ebufn_4/ss/delay/A-Z/fall".into();
+        assert!(sources.tool_row(&item).is_none());
+    }
+
+    #[test]
+    fn stand_in_rows_of_this_run_read_and_others_fail() {
+        let body = "cell,arc,state,edge,slew_ps,index_ff,external_ff,figure,table_ps,ngspice_ps\nc,A-Z-positive_unate,0,fall,10.0,10.9,2.4,delay,132.08,131.5\n";
+        let good = format!("{}{body}", run().report_line());
+        let rows = parse_stand_in(&good, "three_state.csv", &run()).unwrap();
+        assert_eq!((rows[0].figure.as_str(), rows[0].edge.as_str(), rows[0].table_ps, rows[0].ngspice_ps), ("delay", "fall", 132.08, 131.5));
+        assert!(parse_stand_in(body, "three_state.csv", &run()).unwrap_err().to_string().contains("names no run"));
+        assert!(parse_stand_in(&good.replace("131.5", "nan"), "three_state.csv", &run()).unwrap_err().to_string().contains("not"));
+        assert!(parse_stand_in(&good.replace(",figure,", ",kind,"), "three_state.csv", &run()).unwrap_err().to_string().contains("no column figure"));
+    }
+
+    #[test]
     fn reference_rows_and_a_missing_column() {
         let text = "cell,arc,timing_type,table,index,own_ps,kit_ps\nc,A1-Y,combinational,cell_fall,0 1,30.0,28.0\n";
         let rows = parse_reference(text, "reference.csv").unwrap();
