@@ -77,6 +77,8 @@ Table 1 gives the runs.
 | C6 | 771f07a | `egwave characterise --jobs 8` of all eight cells on the settled index, which adds ebufn_4's release points and the receiver capacitance of every point; it reused the unchanged jobs of nand3_1, nand2_1, buf_1 and parts of a221oi_2 and fa_2, and three helpers' crate builds shared the machine |
 | ALL3 | d841b7d | `tests/run_all --all` in a fresh clone with `EGWAVE_JOBS=8` and nothing else running; its planted fault on the sidecar writer no longer applied to the new writer (the fault check failed), and its faults were run again with the patch planted anew (commit 59d61df) by `signoff run signoff/egwave.toml --only faults` on the same clone |
 | U9 | d841b7d | `cargo test --release --test receiver -- --nocapture --test-threads=2` on the products of run ALL3 |
+| DS0 | 5d0b015 | `tests/run_all --all` in a fresh clone with `EGWAVE_JOBS=8` on 2026-12-21, whose products were copied into a working tree, with a run record written by hand, to develop the datasheets |
+| ALL4 | ba3dfff | `tests/run_all --all` in a fresh clone with `EGWAVE_JOBS=8`, run record `tt_025C_1v80-20261221T214136Z`, then `egwave datasheet` once more under `/usr/bin/time` |
 
 ## 1. Extraction
 
@@ -682,3 +684,45 @@ At the nand3_1 point the falling edge's values, 1.9546 fF and 2.1239 fF, lie 12.
 ### 14.3 Full swing against the pin capacitance
 
 The fourth comparison misses. At the pin-capacitance conditions (the seed index's fifth slew, 122.5 ps, and the first load, 0.5 fF) the full swing, averaged over the same points as the pin capacitance, lies within 1% of the pin's `rise_capacitance` or `fall_capacitance` on 9 of 40 pin edges (run U9). On the other 31 it lies 1.9% to 22.4% below, by most on falling inputs: a221oi_2 C1 fall -22.4%, mux2i_1 A1 fall -18.1%, a221oi_2 B1 fall -17.7%, mux2i_1 A0 fall -16.5%, nand3_1 A rise -4.6%. The Liberty's pin capacitance is the charge to the end of the window over the swing, and the output is often still switching when the ramp ends. At a221oi_2 C1 falling, A1=1 A2=0 B1=1 B2=0, the ramp ends at 214.1 ps with Y at 0.372 V of its 1.8 V rise. Of the 4.7647 fF by the end of the window, 1.0695 fF flows after the ramp, and the full swing's 3.6952 fF and that charge make up the whole (test `the_pin_capacitance_less_the_full_swing_is_the_charge_after_the_ramp`, run U9). ebufn_4's TE_B rise, whose pin capacitance comes from the clamped disable points and whose full swing from the release points, lies 0.99% apart. The case stands in `signoff/pending` as `miss:receiver/full_swing_against_pin_capacitance` with every figure. The written Liberty keeps the window's charge, which signoff's arcs check judges (design review, section 10).
+
+## 15. Datasheets
+
+`egwave datasheet` writes one Markdown datasheet a cell with its SVG plots, from the results, the Liberty, the sidecar, the playback report and signoff's report of the same run (README, section 5). Run ALL4 characterised all eight cells afresh in 300 s and ran the whole test command in 9 min 36 s of wall time, with 423 tests passed and SIGNOFF OPEN only on ebufn_4's arcs items under the `tool:` row. The eight datasheets were then written again in 0.30 s with 79.5 MB of memory at most, so the step costs nothing against CI's budget.
+
+### 15.1 Size
+
+Table 32 gives each datasheet of run ALL4 with its plots, its tables and its size with the plots.
+
+| Cell | Plots | Tables | Size |
+|---|---|---|---|
+| clkinv_8 | 13 | 11 | 344 kB |
+| nand3_1 | 31 | 19 | 796 kB |
+| nand2_1 | 22 | 15 | 560 kB |
+| buf_1 | 13 | 11 | 356 kB |
+| a221oi_2 | 54 | 32 | 1.7 MB |
+| mux2i_1 | 41 | 25 | 1.2 MB |
+| fa_2 | 88 | 52 | 2.6 MB |
+| ebufn_4 | 24 | 15 | 748 kB |
+
+The 294 files take 8.2 MB in `build/datasheets/`. A sample, clkinv_8's Markdown and one of its plots, is committed in `doc/datasheet_sample/`.
+
+### 15.2 Accuracy sections
+
+Table 33 gives the figures of section 4 of each datasheet of run ALL4, the median and the worst of each histogram in percent, and of the playback's voltages in mV. A relative error is taken against the larger of the reference's magnitude and 40 ps, so these medians are not signoff's reference figure, which is 5.93% over the library.
+
+| Cell | Sign-off items | Median | Worst | Playback, delay and slew | Median | Worst | Playback voltages, worst (mV) | Kit entries | Median | Worst |
+|---|---|---|---|---|---|---|---|---|---|---|
+| clkinv_8 | 8 | 0.28 | -1.17 | 12 | 0.18 | 0.92 | -4.57 | 1,024 | 5.68 | -19.49 |
+| nand3_1 | 24 | 0.14 | -0.76 | 36 | 0.06 | 1.22 | -1.67 | 2,028 | 9.62 | 27.98 |
+| nand2_1 | 16 | 0.24 | -1.34 | 24 | 0.40 | -1.54 | -7.12 | 1,568 | 8.50 | -36.27 |
+| buf_1 | 8 | 0.26 | -0.65 | 12 | 0.05 | -0.58 | 1.64 | 324 | 9.80 | 17.79 |
+| a221oi_2 | 40 | 0.07 | -1.08 | 60 | 0.05 | -0.69 | 1.22 | 4,420 | 5.55 | 74.13 |
+| mux2i_1 | 32 | 0.10 | -1.92 | 48 | 0.07 | -1.45 | -1.85 | 2,288 | 6.46 | 54.51 |
+| fa_2 | 72 | 0.32 | 2.90 | 108 | 0.11 | -0.68 | -0.66 | 3,960 | 2.71 | 16.15 |
+| ebufn_4 | 16 | 14.42 | -53.07 | 24 | 0.08 | 0.77 | -2.03 | 576 | 17.66 | -46.30 |
+
+ebufn_4's 16 sign-off items stand under the `tool:` row, and its datasheet bins them apart. The own check that stands in for them, ebufn_4's tables at the index less Z's own capacitance against ngspice (`build/reports/three_state.csv`), gives 16 figures with a median of 0.03% and a worst of 0.68%. fa_2's worst sign-off item is the CIN to SUM negative-unate rise at 10 ps and 127.7 fF, the case of section 12.1. Four of the eight worst kit entries (nand3_1, nand2_1, buf_1 and a221oi_2) are `cell_fall` at the lightest load and a slow input slew, for example a221oi_2 B1 to Y at 92.8 ps against the kit's 53.3 ps. The causes were not measured here; the kit report of the plan's section 3.9 is to take them up.
+
+### 15.3 Reading
+
+The datasheets of clkinv_8 and ebufn_4 were read as a library user would read them, and six cases were fixed on the way (design review, section 11). Among them, a negative delay of a221oi_2 C1 at 1.5 ns failed a log axis, the side-state plot took shares of a negative slowest delay, and bars drawn by count made the wide outer bins of the histograms look the most common. The waveform plots now take light loads: clkinv_8's falling output at 10 ps and 0.5 fF overshoots the supply by 0.42 V before it falls, which the first, middle and last loads of the index hid behind a 3.8 ns edge.
