@@ -721,7 +721,7 @@ Table 33 gives the figures of section 4 of each datasheet of run ALL4, the media
 | fa_2 | 72 | 0.32 | 2.90 | 108 | 0.11 | -0.68 | -0.66 | 3,960 | 2.71 | 16.15 |
 | ebufn_4 | 16 | 14.42 | -53.07 | 24 | 0.08 | 0.77 | -2.03 | 576 | 17.66 | -46.30 |
 
-ebufn_4's 16 sign-off items stand under the `tool:` row, and its datasheet bins them apart. The own check that stands in for them, ebufn_4's tables at the index less Z's own capacitance against ngspice (`build/reports/three_state.csv`), gives 16 figures with a median of 0.03% and a worst of 0.68%. fa_2's worst sign-off item is the CIN to SUM negative-unate rise at 10 ps and 127.7 fF, the case of section 12.1. Four of the eight worst kit entries (nand3_1, nand2_1, buf_1 and a221oi_2) are `cell_fall` at the lightest load and a slow input slew, for example a221oi_2 B1 to Y at 92.8 ps against the kit's 53.3 ps. The causes were not measured here; the kit report of the plan's section 3.9 is to take them up.
+ebufn_4's 16 sign-off items stand under the `tool:` row, and its datasheet bins them apart. The own check that stands in for them, ebufn_4's tables at the index less Z's own capacitance against ngspice (`build/reports/three_state.csv`), gives 16 figures with a median of 0.03% and a worst of 0.68%. fa_2's worst sign-off item is the CIN to SUM negative-unate rise at 10 ps and 127.7 fF, the case of section 12.1. Four of the eight worst kit entries (nand3_1, nand2_1, buf_1 and a221oi_2) are `cell_fall` at the lightest load and a slow input slew, for example a221oi_2 B1 to Y at 92.8 ps against the kit's 53.3 ps. The causes were not measured here; the kit report of egwave-datasheet architecture, section 3.9, is to take them up.
 
 ### 15.3 Reading
 
