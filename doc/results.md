@@ -77,7 +77,7 @@ Table 1 gives the runs.
 | C6 | 771f07a | `egwave characterise --jobs 8` of all eight cells on the settled index, which adds ebufn_4's release points and the receiver capacitance of every point; it reused the unchanged jobs of nand3_1, nand2_1, buf_1 and parts of a221oi_2 and fa_2, and three helpers' crate builds shared the machine |
 | ALL3 | d841b7d | `tests/run_all --all` in a fresh clone with `EGWAVE_JOBS=8` and nothing else running; its planted fault on the sidecar writer no longer applied to the new writer (the fault check failed), and its faults were run again with the patch planted anew (commit 59d61df) by `signoff run signoff/egwave.toml --only faults` on the same clone |
 | U9 | d841b7d | `cargo test --release --test receiver -- --nocapture --test-threads=2` on the products of run ALL3 |
-| DS0 | 5d0b015 | `tests/run_all --all` in a fresh clone with `EGWAVE_JOBS=8` on 2026-12-21, whose products were copied into a working tree, with a run record written by hand, to develop the datasheets |
+| DS0 | 5d0b015 | `tests/run_all --all` in a fresh clone with `EGWAVE_JOBS=8` on 2026-12-21, whose products were copied into a working tree, with a run record added, to develop the datasheets |
 | ALL4 | ba3dfff | `tests/run_all --all` in a fresh clone with `EGWAVE_JOBS=8`, run record `tt_025C_1v80-20261221T214136Z`, then `egwave datasheet` once more under `/usr/bin/time` |
 
 ## 1. Extraction
