@@ -287,8 +287,10 @@ pub fn plots(sheet: &mut Sheet, results: &CellModel, library: &CellModel, sideca
             // The light loads, where the output's excursions beyond the rails are largest and the
             // edges short enough to read beside each other
             let n = set.loads.len();
-            let loads = vec![0, (n - 1) / 4, (n - 1) / 2];
-            let slews = [0, set.slews.len() - 1];
+            let mut loads = vec![0, (n - 1) / 4, (n - 1) / 2];
+            loads.dedup();
+            let mut slews = vec![0, set.slews.len() - 1];
+            slews.dedup();
             for i in slews {
                 let waves: Vec<(f64, &WavePoints)> = loads.iter().map(|&j| (set.loads[j], &set.waves[i][j])).collect();
                 let chart = waveforms(&waves, set.slews[i], edge, &run, &format!("{}: {} output at {:.1} ps", name, edge.name(), set.slews[i] / PS))?;
