@@ -78,6 +78,7 @@ Table 1 gives the runs.
 | ALL3 | d841b7d | `tests/run_all --all` in a fresh clone with `EGWAVE_JOBS=8` and nothing else running; its planted fault on the sidecar writer no longer applied to the new writer (the fault check failed), and its faults were run again with the patch planted anew (commit 59d61df) by `signoff run signoff/egwave.toml --only faults` on the same clone |
 | U9 | d841b7d | `cargo test --release --test receiver -- --nocapture --test-threads=2` on the products of run ALL3 |
 | DS0 | 5d0b015 | `tests/run_all --all` in a fresh clone with `EGWAVE_JOBS=8` on 2026-12-21, whose products were copied into a working tree, with a run record added, to develop the datasheets |
+| CI30 | 7764d73 | `.ci/run` in a fresh clone on all 8 cores with an empty HOME, CI's sample, with the datasheets after sign-off |
 | ALL4 | ba3dfff | `tests/run_all --all` in a fresh clone with `EGWAVE_JOBS=8`, run record `tt_025C_1v80-20261221T214136Z`, then `egwave datasheet` once more under `/usr/bin/time` |
 
 ## 1. Extraction
@@ -687,7 +688,7 @@ The fourth comparison misses. At the pin-capacitance conditions (the seed index'
 
 ## 15. Datasheets
 
-`egwave datasheet` writes one Markdown datasheet a cell with its SVG plots, from the results, the Liberty, the sidecar, the playback report and signoff's report of the same run (README, section 5). Run ALL4 characterised all eight cells afresh in 300 s and ran the whole test command in 9 min 36 s of wall time, with 423 tests passed and SIGNOFF OPEN only on ebufn_4's arcs items under the `tool:` row. The eight datasheets were then written again in 0.30 s with 79.5 MB of memory at most, so the step costs nothing against CI's budget.
+`egwave datasheet` writes one Markdown datasheet a cell with its SVG plots, from the results, the Liberty, the sidecar, the playback report and signoff's report of the same run (README, section 5). Run ALL4 characterised all eight cells afresh in 300 s and ran the whole test command in 9 min 36 s of wall time, with 423 tests passed and SIGNOFF OPEN only on ebufn_4's arcs items under the `tool:` row. The eight datasheets were then written again in 0.30 s with 79.5 MB of memory at most, so the step costs nothing against CI's budget. Run CI30 wrote the datasheets of CI's seven cells after sign-off and was green in 7 min 23 s with 425 tests passed.
 
 ### 15.1 Size
 
