@@ -44,8 +44,9 @@ pub fn specify_load(cell: &CellModel) -> Result<f64> {
     Ok(LOAD_FANOUT * largest)
 }
 
-/// Specify delay of one table; a three-state load holds the pin's own capacitance
-pub fn specify_delay(cell: &CellModel, arc: &ArcModel, group: TableGroup) -> Result<f64> {
+/// Slew and load of one table's specify delay; a three-state load holds the pin's own capacitance, and a
+/// table of slew alone has no load
+pub fn specify_point(cell: &CellModel, arc: &ArcModel, group: TableGroup) -> Result<(f64, Option<f64>)> {
     let what = || format!("{} {} {}", cell.name, arc.key(), group.liberty());
     let table = arc.table(group).with_context(|| format!("{} has no table", what()))?;
     if table.variable_1 != Variable::InputNetTransition {
@@ -53,7 +54,7 @@ pub fn specify_delay(cell: &CellModel, arc: &ArcModel, group: TableGroup) -> Res
     }
     let slew = middle(&table.table.index_1)?;
     let Some(variable) = table.variable_2 else {
-        return Ok(table.table.lookup(slew, 0.0));
+        return Ok((slew, None));
     };
     if variable != Variable::TotalOutputNetCapacitance {
         bail!("{}: index_2 is {}, not the output load", what(), variable.liberty());
@@ -64,7 +65,17 @@ pub fn specify_delay(cell: &CellModel, arc: &ArcModel, group: TableGroup) -> Res
         (Some((rise, _)), TableGroup::CellRise | TableGroup::RiseTransition) => rise,
         (Some((_, fall)), _) => fall,
     };
-    let load = specify_load(cell)? + own;
+    Ok((slew, Some(specify_load(cell)? + own)))
+}
+
+/// Specify delay of one table, at its specify point, which must lie inside the load index
+pub fn specify_delay(cell: &CellModel, arc: &ArcModel, group: TableGroup) -> Result<f64> {
+    let what = || format!("{} {} {}", cell.name, arc.key(), group.liberty());
+    let table = arc.table(group).with_context(|| format!("{} has no table", what()))?;
+    let (slew, load) = specify_point(cell, arc, group)?;
+    let Some(load) = load else {
+        return Ok(table.table.lookup(slew, 0.0));
+    };
     let index = &table.table.index_2;
     let (first, last) = (index[0], index[index.len() - 1]);
     if !(first..=last).contains(&load) {

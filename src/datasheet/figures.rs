@@ -98,7 +98,7 @@ pub fn against_slew(arc: &ArcModel, run: &str, title: &str) -> Result<Chart> {
 /// The sidecar's waveforms of one output edge at one table slew and three loads (first, middle and
 /// last), each point of each waveform marked, with its start, lowest and highest points marked again
 /// as triangles and the swings written on the plot
-pub fn waveforms(waves: &[(f64, &WavePoints)], slew: f64, edge: Edge, run: &str, title: &str) -> Result<Chart> {
+pub fn waveforms(waves: &[(f64, &WavePoints)], slew: f64, run: &str, title: &str) -> Result<Chart> {
     ensure!(!waves.is_empty(), "{title}: no waveform");
     let mut series = Vec::new();
     let mut starts = Vec::new();
@@ -117,14 +117,11 @@ pub fn waveforms(waves: &[(f64, &WavePoints)], slew: f64, edge: Edge, run: &str,
     series.push(Series { name: "lowest voltage".into(), points: lowest, line: false, mark: Mark::Triangle });
     series.push(Series { name: "highest voltage".into(), points: highest, line: false, mark: Mark::Triangle });
 
-    // Swings listed down from the top left, clear of a rising edge's start and a falling edge's end
+    // Swings listed down from mid-height, 45% of the way along the time axis
     let all: Vec<(f64, f64)> = series.iter().flat_map(|s| s.points.iter().copied()).collect();
     let (t0, t1) = all.iter().fold((f64::INFINITY, f64::NEG_INFINITY), |(a, b), p| (a.min(p.0), b.max(p.0)));
     let (v0, v1) = all.iter().fold((f64::INFINITY, f64::NEG_INFINITY), |(a, b), p| (a.min(p.1), b.max(p.1)));
-    let x = match edge {
-        Edge::Rise => t0 + 0.45 * (t1 - t0),
-        Edge::Fall => t0 + 0.45 * (t1 - t0),
-    };
+    let x = t0 + 0.45 * (t1 - t0);
     let notes = swings.into_iter().enumerate().map(|(k, text)| Note { x, y: v0 + (0.55 - 0.08 * k as f64) * (v1 - v0), text }).collect();
     Ok(Chart {
         title: title.to_string(),
@@ -208,12 +205,12 @@ pub fn screening(model: &CellModel, arc: usize, run: &str, title: &str) -> Resul
 
     // Against the larger of the slowest delay's magnitude and 40 ps, because a slow input can give
     // delays near or below zero
-    let shortfall_of = |delay: f64, slowest: f64| 100.0 * (delay - slowest) / slowest.abs().max(histogram::RELATIVE_FLOOR);
+    let shortfall_of = |delay: f64, slowest: f64| histogram::relative_error(delay, slowest, histogram::RELATIVE_FLOOR).map(|share| 100.0 * share);
     let mut series = Vec::new();
     let mut rows = Vec::new();
     for (state, row) in delays.iter().enumerate() {
         let kept = a.full_grid_states.contains(&state);
-        let shortfall: Vec<f64> = row.iter().zip(&slowest).map(|(d, s)| shortfall_of(*d, *s)).collect();
+        let shortfall: Vec<f64> = row.iter().zip(&slowest).map(|(d, s)| shortfall_of(*d, *s)).collect::<Result<_>>()?;
         let first = shortfall.iter().filter(|v| **v == 0.0).count();
         let largest = shortfall.iter().copied().fold(0.0, f64::min);
         rows.push(vec![state.to_string(), a.states[state].clone(), if kept { "yes" } else { "no" }.into(), format!("{first} of {}", positions.len()), format!("{largest:.2}")]);
@@ -293,7 +290,7 @@ pub fn plots(sheet: &mut Sheet, results: &CellModel, library: &CellModel, sideca
             slews.dedup();
             for i in slews {
                 let waves: Vec<(f64, &WavePoints)> = loads.iter().map(|&j| (set.loads[j], &set.waves[i][j])).collect();
-                let chart = waveforms(&waves, set.slews[i], edge, &run, &format!("{}: {} output at {:.1} ps", name, edge.name(), set.slews[i] / PS))?;
+                let chart = waveforms(&waves, set.slews[i], &run, &format!("{}: {} output at {:.1} ps", name, edge.name(), set.slews[i] / PS))?;
                 let rows: Vec<Vec<String>> = waves
                     .iter()
                     .map(|(load, w)| {

@@ -6,7 +6,7 @@ use super::Sheet;
 use crate::arcs::{self, TimingType};
 use crate::config::Cell;
 use crate::index::TableMiss;
-use crate::model::{ArcModel, CellModel, TableGroup, Variable};
+use crate::model::{ArcModel, CellModel, TableGroup};
 use crate::verilog;
 use anyhow::{ensure, Context, Result};
 use std::collections::BTreeMap;
@@ -127,22 +127,6 @@ pub fn edge_groups(edge: &str) -> (TableGroup, TableGroup) {
     }
 }
 
-/// Slew and load of the Verilog specify delay of one table; a table of slew alone has no load
-pub fn specify_point(cell: &CellModel, arc: &ArcModel, group: TableGroup) -> Result<(f64, Option<f64>)> {
-    let table = arc.table(group).with_context(|| format!("{} {} has no {}", cell.name, arc.key(), group.liberty()))?;
-    let slew = verilog::middle(&table.table.index_1)?;
-    if table.variable_2 != Some(Variable::TotalOutputNetCapacitance) {
-        return Ok((slew, None));
-    }
-    let output = cell.outputs.iter().find(|o| o.name == arc.output).with_context(|| format!("{}: no output {}", cell.name, arc.output))?;
-    let own = match (output.capacitance, group) {
-        (None, _) => 0.0,
-        (Some((rise, _)), TableGroup::CellRise | TableGroup::RiseTransition) => rise,
-        (Some((_, fall)), _) => fall,
-    };
-    Ok((slew, Some(verilog::specify_load(cell)? + own)))
-}
-
 /// Values at the specify point and at the four corners of a table: (fastest slew, lightest load),
 /// (fastest, heaviest), (slowest, lightest), (slowest, heaviest); a table of slew alone has its two
 /// corners in the lightest-load places
@@ -188,8 +172,8 @@ pub fn timing(sheet: &mut Sheet, library: &CellModel, left_out: &[TableMiss], pl
             rows.push(row);
         }
         let table = &arc.table(TableGroup::CellRise).with_context(|| format!("{} {} has no cell_rise", library.name, arc.key()))?.table;
-        let (slew, load) = specify_point(library, arc, TableGroup::CellRise)?;
-        let (_, load_fall) = specify_point(library, arc, TableGroup::CellFall)?;
+        let (slew, load) = verilog::specify_point(library, arc, TableGroup::CellRise)?;
+        let (_, load_fall) = verilog::specify_point(library, arc, TableGroup::CellFall)?;
         let loads = match (table.index_2.len(), load, load_fall) {
             (1, _, _) | (_, None, _) => "none (slew alone)".to_string(),
             (n, Some(rise), Some(fall)) => format!(
