@@ -335,6 +335,12 @@ fn write_views(root: &Path, config: &Config, corner: &str, extraction: Extractio
     std::fs::write(reports.join("sidecar.txt"), sidecar_report)?;
     let receiver_text = egwave::receiver::report(corner, &models, header).context("receiver capacitance report")?;
     std::fs::write(reports.join("receiver.txt"), run_line.clone() + &receiver_text)?;
+
+    // Every characterised cell's pin capacitance against the kit's, under both charge windows
+    let kit_path = egwave::kit::kit_liberty_path(&pdk_root()?, flow::KIT_LIBRARY, corner)?;
+    let kit_text = std::fs::read_to_string(&kit_path).with_context(|| format!("cannot read {}", kit_path.display()))?;
+    let pin_rows = egwave::pincap::compare(&full, &kit_text, header.capacitive_load_unit_farads, &config.grid, vdd).context("pin capacitance against the kit")?;
+    std::fs::write(reports.join("pin_capacitance.txt"), run_line.clone() + &egwave::pincap::report(corner, &pin_rows)?)?;
     let tables_text: String = left_tables.iter().map(|(key, reason)| format!("{}  {}\n", key, reason)).collect();
     std::fs::write(reports.join("left_out_tables.txt"), format!("{}# tables left out at {} after a midpoint miss (config/index/)\n{}", run_line, corner, tables_text))?;
     if !unlisted.is_empty() {

@@ -7,7 +7,8 @@ use egwave::config::Config;
 use egwave::kit::{self, KitHeader};
 use egwave::measure::Edge;
 use egwave::model::{CellModel, Measure, Piece, PointKind, PointRecord, PointSpec, Receiver};
-use egwave::{deck, extract, flow, index, report};
+use egwave::{deck, extract, flow, index};
+use liberty_db::{DefaultCtx, Library};
 use std::path::PathBuf;
 
 const CORNER: &str = "tt_025C_1v80";
@@ -263,17 +264,29 @@ fn ebufn_4_te_b_enable_matches_meas_integ() {
 }
 
 // ---------------------------------------------------------------------------
-// Full swing against the pin capacitance
+// The pin capacitance is the full swing at the pin-capacitance conditions
 // ---------------------------------------------------------------------------
 
-/// Each pin's (pin, edge, mean full swing, recorded pin capacitance) over the records that build_model
-/// takes the pin capacitance from. A disable point holds Z at mid-supply and records no receiver, so the
-/// release point of the same arc, state and entry stands for it.
-fn full_swing_and_pin_capacitance(model: &CellModel, slew_entry: usize, load_entry: usize, vdd: f64) -> Vec<(String, &'static str, f64, f64)> {
+/// One pin edge at the pin-capacitance conditions: the mean full swing and the mean charge to the end of
+/// the window over the records that the pin capacitance is taken from, and the recorded pin capacitance
+struct PinEdge {
+    pin: String,
+    edge: &'static str,
+    full_swing: f64,
+    window: f64,
+    recorded: f64,
+}
+
+/// Each pin edge of a cell, walked over its records here and not through `flow::pin_capacitance`: every
+/// arc of the pin and full-grid state at the entry. A disable point holds Z at mid-supply and records no
+/// receiver, so the release point of the same arc, state and entry stands for it.
+fn pin_edges(model: &CellModel, slew_entry: usize, load_entry: usize, vdd: f64) -> Vec<PinEdge> {
     let entry = Some((slew_entry, load_entry));
     let mut out = Vec::new();
     for input in &model.inputs {
-        let (mut charge, mut swing) = ([Vec::new(), Vec::new()], [Vec::new(), Vec::new()]);
+        // [rise, fall] of the full swing and of the window's charge
+        let mut swing: [Vec<f64>; 2] = [Vec::new(), Vec::new()];
+        let mut charge: [Vec<f64>; 2] = [Vec::new(), Vec::new()];
         for record in &model.points {
             let arc = &model.arcs[record.spec.arc];
             if arc.related_pin != input.name || record.spec.entry != entry || !arc.full_grid_states.contains(&record.spec.state) {
@@ -312,24 +325,24 @@ fn full_swing_and_pin_capacitance(model: &CellModel, slew_entry: usize, load_ent
                 Measure::Capacitance { .. } | Measure::Release(_) => {}
             }
         }
-
-        // The same records must give the recorded pin capacitance, or they are not the records it came from
         let mean = |v: &Vec<f64>| v.iter().sum::<f64>() / v.len() as f64;
         for (k, (edge, recorded)) in [("rise", input.rise_capacitance), ("fall", input.fall_capacitance)].into_iter().enumerate() {
-            assert!(!charge[k].is_empty(), "{} {}: no record at entry ({}, {}) moves the pin by its {} edge", model.name, input.name, slew_entry, load_entry, edge);
-            assert!(
-                (mean(&charge[k]) - recorded).abs() <= 1e-9 * recorded.abs(),
-                "{} {} {}: the records' charge gives {:.6e} F, not the recorded {:.6e} F",
-                model.name,
-                input.name,
-                edge,
-                mean(&charge[k]),
-                recorded
-            );
-            out.push((input.name.clone(), edge, mean(&swing[k]), recorded));
+            assert!(!swing[k].is_empty(), "{} {}: no record at entry ({}, {}) moves the pin by its {} edge", model.name, input.name, slew_entry, load_entry, edge);
+            out.push(PinEdge { pin: input.name.clone(), edge, full_swing: mean(&swing[k]), window: mean(&charge[k]), recorded });
         }
     }
     out
+}
+
+/// The slew entry of the pin-capacitance conditions in a cell's slew index
+fn capacitance_slew_entry(model: &CellModel) -> usize {
+    let config = Config::load(&root()).unwrap();
+    let capacitance_slew = config.grid.capacitance_slew().unwrap();
+    let slews = &model.arcs.first().unwrap_or_else(|| panic!("{} has no arc", model.name)).tables[0].1.table.index_1;
+    slews
+        .iter()
+        .position(|s| index::same_index(&[*s], &[capacitance_slew]))
+        .unwrap_or_else(|| panic!("the slew index of {} lacks the capacitance slew {:.5} ns", model.name, capacitance_slew * 1e9))
 }
 
 /// Every cell's results of the run, in name order
@@ -346,34 +359,95 @@ fn result_files() -> Vec<PathBuf> {
 }
 
 #[test]
-fn full_swing_against_pin_capacitance() {
+fn the_liberty_pin_capacitance_is_the_full_swing_at_its_conditions() {
+    // Two code paths: the records' full swing walked here, against the results' pin capacitance from
+    // flow::pin_capacitance and the written Liberty's as liberty-db reads it
     let config = Config::load(&root()).unwrap();
-    let grid = &config.grid;
     let vdd = config.corner(CORNER).unwrap().vdd;
-    let capacitance_slew = grid.capacitance_slew().unwrap();
-    let files = result_files();
-
-    let mut misses = Vec::new();
-    for path in files {
+    let liberty = root().join("build/lib").join(CORNER).join(format!("egwave_{}.lib", CORNER));
+    let text = read(&liberty);
+    let library = Library::<DefaultCtx>::parse_lib(&text, None).unwrap_or_else(|e| panic!("liberty-db cannot read {}: {:?}", liberty.display(), e));
+    let unit = 1e-12;
+    let mut checked = 0;
+    for path in result_files() {
         let model = CellModel::read(&path).unwrap_or_else(|e| panic!("{:#}", e));
-        let slews = &model.arcs.first().unwrap_or_else(|| panic!("{} has no arc", model.name)).tables[0].1.table.index_1;
-        let slew_entry = slews
-            .iter()
-            .position(|s| index::same_index(&[*s], &[capacitance_slew]))
-            .unwrap_or_else(|| panic!("the slew index of {} lacks the capacitance slew {:.5} ns", model.name, capacitance_slew * 1e9));
-        for (pin, edge, swing, pin_capacitance) in full_swing_and_pin_capacitance(&model, slew_entry, grid.capacitance_load_point, vdd) {
-            let label = format!("{} {} {}", model.short_name(), pin, edge);
-            if compare(&label, swing, pin_capacitance).is_some() {
-                misses.push(format!("{} {:+.1}%", label, percent(swing, pin_capacitance)));
-            }
+        let Some(cell) = library.cell.iter().find(|c| c.name == model.name) else {
+            // a cell left out of the Liberty must stand in left_out.txt
+            let left_out = read(&root().join("build/reports/left_out.txt"));
+            assert!(left_out.contains(&model.name), "{} has results but is neither in the Liberty nor in left_out.txt", model.name);
+            continue;
+        };
+        for found in pin_edges(&model, capacitance_slew_entry(&model), config.grid.capacitance_load_point, vdd) {
+            let pin = cell.pin.iter().find(|p| p.name == found.pin).unwrap_or_else(|| panic!("the Liberty's {} has no pin {}", model.name, found.pin));
+            let written = if found.edge == "rise" { pin.rise_capacitance } else { pin.fall_capacitance };
+            let written = written.unwrap_or_else(|| panic!("the Liberty's {} {} has no {}_capacitance", model.name, found.pin, found.edge)) * unit;
+            println!(
+                "{:<10} {:<5} {}  full swing {:8.4} fF  results {:8.4} fF  Liberty {:8.4} fF  charge to the window's end {:8.4} fF",
+                model.short_name(),
+                found.pin,
+                found.edge,
+                found.full_swing / FF,
+                found.recorded / FF,
+                written / FF,
+                found.window / FF
+            );
+            let label = format!("{} {} {}", model.name, found.pin, found.edge);
+            assert!((found.full_swing - found.recorded).abs() <= 1e-9 * found.recorded.abs(), "{label}: full swing {:e} F, results {:e} F", found.full_swing, found.recorded);
+            // the Liberty writes ten decimals of a picofarad
+            assert!((found.full_swing - written).abs() <= 1e-22 + 1e-9 * written.abs(), "{label}: full swing {:e} F, Liberty {:e} F", found.full_swing, written);
+            checked += 1;
         }
     }
+    assert!(checked > 0, "no pin edge was compared");
+}
 
-    let pending = report::parse_pending(&read(&root().join("signoff/pending"))).unwrap_or_else(|e| panic!("{:#}", e));
-    match common::pending_verdict("receiver/full_swing_against_pin_capacitance", &misses, &pending) {
-        Ok(verdict) => println!("{verdict}"),
-        Err(reason) => panic!("{reason}"),
+#[test]
+fn a221oi_2_c1_pin_capacitance_matches_meas_integ_on_both_edges() {
+    // A second simulation of every full-grid state of C1's arc at the pin-capacitance conditions, each
+    // edge by meas integ over the input ramp, against the results' rise and fall capacitance; C1's rise
+    // and fall differ by more than 1%, so a swapped edge misses
+    let cell = "sky130_fd_sc_hd__a221oi_2";
+    let model = model(cell);
+    let config = Config::load(&root()).unwrap();
+    let arcs = arcs::enumerate(config.cells.cell(cell).unwrap()).unwrap();
+    let a = model.arcs.iter().position(|arc| arc.related_pin == "C1").expect("a221oi_2 has no arc of C1");
+    assert_eq!(arcs[a].key(), model.arcs[a].key(), "the results' arcs are not in the order that arcs::enumerate gives");
+    assert_eq!(model.arcs.iter().filter(|arc| arc.related_pin == "C1").count(), 1, "C1 has more than one arc");
+    let entry = Some((capacitance_slew_entry(&model), config.grid.capacitance_load_point));
+    let vdd = vdd();
+    let mut means = [Vec::new(), Vec::new()];
+    for record in model.points.iter().filter(|r| r.spec.arc == a && r.spec.entry == entry && model.arcs[a].full_grid_states.contains(&r.spec.state)) {
+        let state = &arcs[a].states[record.spec.state];
+        let level = |pin: &str| deck::number(if state.levels[pin] { vdd } else { 0.0 });
+        for (k, edge, levels) in [(0, Edge::Rise, (0.0, vdd)), (1, Edge::Fall, (vdd, 0.0))] {
+            let second = Second { record, edge, levels };
+            let fills = [
+                ("edge", edge_name(edge).to_string()),
+                ("lo", deck::number(levels.0)),
+                ("hi", deck::number(levels.1)),
+                ("a1", level("A1")),
+                ("a2", level("A2")),
+                ("b1", level("B1")),
+                ("b2", level("B2")),
+            ];
+            let found = integ_pieces("a221oi_2_c1.sp", cell, &second, &fills);
+            println!("a221oi_2 C1 {} state {}: full swing by meas integ {:.4} fF", edge_name(edge), state.label(), found.full_swing / FF);
+            means[k].push(found.full_swing);
+        }
     }
+    assert!(!means[0].is_empty(), "no full-grid point of C1 at the pin-capacitance entry");
+    let mean = |v: &Vec<f64>| v.iter().sum::<f64>() / v.len() as f64;
+    let input = model.inputs.iter().find(|i| i.name == "C1").expect("no input C1");
+    let (rise, fall) = (mean(&means[0]), mean(&means[1]));
+    let mut misses = Vec::new();
+    misses.extend(compare("a221oi_2 C1 rise_capacitance", input.rise_capacitance, rise));
+    misses.extend(compare("a221oi_2 C1 fall_capacitance", input.fall_capacitance, fall));
+    // a swapped edge or a factor of 2 would miss
+    for (written, other) in [(input.rise_capacitance, fall), (input.fall_capacitance, rise)] {
+        assert!(!within(written, other), "C1's rise and fall lie within 1%, so a swapped edge would pass");
+        assert!(!within(2.0 * written, other) && !within(0.5 * written, other));
+    }
+    assert!(misses.is_empty(), "{}", misses.join("\n"));
 }
 
 // ---------------------------------------------------------------------------
@@ -463,8 +537,10 @@ fn recorded_wave(model: &CellModel, record: &PointRecord, edge: Edge) -> (egwave
 }
 
 #[test]
-fn the_pin_capacitance_less_the_full_swing_is_the_charge_after_the_ramp() {
-    // a221oi_2 C1 falling at the pin-capacitance conditions, the largest gap of the library
+fn the_window_charge_less_the_full_swing_is_the_charge_after_the_ramp() {
+    // a221oi_2 C1 falling at the pin-capacitance conditions, where the charge to the end of the window
+    // (the pin capacitance's definition until the full swing took its place) lies furthest above the full
+    // swing
     let config = Config::load(&root()).unwrap();
     let grid = &config.grid;
     let header = header();
@@ -487,7 +563,7 @@ fn the_pin_capacitance_less_the_full_swing_is_the_charge_after_the_ramp() {
         let y = wave.column("v(y)").unwrap();
         let at_end = egwave::measure::value_at(&wave.time, y, from + full).unwrap();
         println!(
-            "a221oi_2 C1 fall, state {}, {:.1} ps into {:.2} fF: full swing {:.4} fF + after the ramp {:.4} fF = {:.4} fF, pin {:.4} fF; Y at the ramp's end ({:.1} ps) {:.3} V",
+            "a221oi_2 C1 fall, state {}, {:.1} ps into {:.2} fF: full swing {:.4} fF + after the ramp {:.4} fF = {:.4} fF, to the window's end {:.4} fF; Y at the ramp's end ({:.1} ps) {:.3} V",
             arc.states[record.spec.state],
             record.spec.slew * 1e12,
             record.spec.load / FF,

@@ -250,3 +250,41 @@ fn the_first_external_load_is_the_first_grid_load() {
         Err(reason) => panic!("{reason}"),
     }
 }
+
+// ---------------------------------------------------------------------------
+// Z's own capacitance: the charge after the holding source's ramp
+// ---------------------------------------------------------------------------
+
+#[test]
+fn z_charge_after_the_holding_ramp() {
+    // Z's capacitance with the driver off is the charge of the holding source to the end of the window
+    // over the swing. This reads the session's two windows and splits that charge at the ramp's end.
+    let config = Config::load(&root()).unwrap();
+    let vdd = config.corner(CORNER).unwrap().vdd;
+    let header = kit::read_header(&kit::kit_liberty_path(&pdk_root(), flow::KIT_LIBRARY, CORNER).unwrap()).unwrap();
+    let model = model();
+    let arcs = arcs::enumerate(config.cells.cell(CELL).unwrap()).unwrap();
+    let point = flow::capacitance_point(&arcs, "Z", &header, &config.grid).unwrap();
+    let dir = root().join("build/runs").join(CORNER).join("ebufn_4").join("session");
+    let (rise, fall) = model.outputs[0].capacitance.expect("Z has no capacitance in the results");
+    for (window, edge, recorded, sign) in [(0, "rise", rise, 1.0), (1, "fall", fall, -1.0)] {
+        let (wave, (from, to)) = flow::read_point(&dir, &header, &point, window).unwrap_or_else(|e| panic!("{:#}; run `egwave characterise` first", e));
+        let (_, full) = flow::ramp(&header, point.slew);
+        let current = wave.column("i(vhold_z)").unwrap();
+        let charge = |a: f64, b: f64| -egwave::measure::integrate(&wave.time, current, a, b).unwrap() / (sign * vdd);
+        let (ramp, after) = (charge(from, from + full), charge(from + full, to));
+        println!(
+            "ebufn_4 Z {} with the driver off at {:.1} ps: {:.4} fF over the holding ramp + {:.4} fF after it = {:.4} fF ({:.2}% after the ramp), recorded {:.4} fF",
+            edge,
+            point.slew / PS,
+            ramp * 1e15,
+            after * 1e15,
+            (ramp + after) * 1e15,
+            100.0 * after / (ramp + after),
+            recorded * 1e15
+        );
+        // the window's charge is the recorded capacitance, and the split sums to it
+        assert!((ramp + after - recorded).abs() <= 1e-6 * recorded, "{} window charge {:.6e} F against the recorded {:.6e} F", edge, ramp + after, recorded);
+        assert!(ramp > 0.0, "no charge over the holding ramp");
+    }
+}

@@ -2,7 +2,7 @@
 // build.rs  tables and pins of a cell from its records
 // ---------------------------------------------------------------------------
 
-use crate::arcs::TimingType;
+use crate::arcs::{Sense, TimingType};
 use crate::config::Grid;
 use crate::index::{self};
 use crate::arcs::Arc;
@@ -155,48 +155,23 @@ pub(super) fn build_model(setup: &CellSetup, pdk_root: &Path, vdd: f64, header: 
         });
     }
 
-    // Pin capacitance by charge over the full swing, at one grid entry of every arc and full-grid state; the entry's
-    // slew is a point of the seed index, which a refined index keeps
+    // Pin capacitance by charge over the input ramp, at one grid entry of every arc and full-grid state; the
+    // entry's slew is a point of the seed index, which a refined index keeps
     let capacitance_slew = grid.capacitance_slew()?;
     let slew_entry = slews
         .iter()
         .position(|s| index::same_index(&[*s], &[capacitance_slew]))
         .with_context(|| format!("the slew index of {} lacks the capacitance slew {:.5} ns", setup.cell.name, capacitance_slew * 1e9))?;
     let entry = (slew_entry, grid.capacitance_load_point);
+    let pin_arcs: Vec<PinArc> = setup
+        .arcs
+        .iter()
+        .zip(full)
+        .map(|(a, states)| PinArc { related_pin: a.related_pin.clone(), timing_type: a.timing_type, sense: a.sense, full_grid_states: states.clone() })
+        .collect();
     let mut inputs = Vec::new();
     for pin in &setup.cell.inputs {
-        let mut rise = Vec::new();
-        let mut fall = Vec::new();
-        for record in &records {
-            let arc = &setup.arcs[record.spec.arc];
-            if arc.related_pin != *pin || record.spec.entry != Some(entry) || !full[record.spec.arc].contains(&record.spec.state) {
-                continue;
-            }
-
-            // An enable or disable point moves its pin one way only
-            match &record.measure {
-                Measure::Edges(m) => {
-                    rise.push(m.input_rise.input_charge / vdd);
-                    fall.push(m.input_fall.input_charge / -vdd);
-                }
-                Measure::Enable(edge) if disabling_level(arc)? => fall.push(edge.input_charge / -vdd),
-                Measure::Enable(edge) => rise.push(edge.input_charge / vdd),
-                Measure::Disable(d) if disabling_level(arc)? => rise.push(d.input_charge / vdd),
-                Measure::Disable(d) => fall.push(d.input_charge / -vdd),
-                Measure::Capacitance { .. } | Measure::Release(_) => {}
-            }
-        }
-        if rise.is_empty() != fall.is_empty() {
-            bail!("input {} has a capacitance for one edge only", pin);
-        }
-        if rise.is_empty() {
-            bail!("input {} has no arc, so no capacitance was measured", pin);
-        }
-        let mean = |v: &Vec<f64>| v.iter().sum::<f64>() / v.len() as f64;
-        let (cr, cf) = (mean(&rise), mean(&fall));
-        if !(cr > 0.0 && cf > 0.0) {
-            bail!("input {} capacitance by charge is not positive: rise {:.4e} F, fall {:.4e} F", pin, cr, cf);
-        }
+        let (cr, cf) = pin_capacitance(&pin_arcs, &records, pin, entry, ChargeTo::RampEnd, vdd)?;
         inputs.push(InputModel { name: pin.clone(), rise_capacitance: cr, fall_capacitance: cf, receiver: Vec::new() });
     }
     let mut outputs = Vec::new();
@@ -228,6 +203,111 @@ pub(super) fn build_model(setup: &CellSetup, pdk_root: &Path, vdd: f64, header: 
         model.inputs[k].receiver = found;
     }
     Ok(model)
+}
+
+// ---------------------------------------------------------------------------
+// Pin capacitance
+// ---------------------------------------------------------------------------
+
+/// What a pin's capacitance counts: the charge drawn from the pin's source over the input ramp (the
+/// receiver's full swing, the Liberty's definition), or to the end of the measurement window
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum ChargeTo {
+    RampEnd,
+    WindowEnd,
+}
+
+/// What `pin_capacitance` needs of an arc: its related pin, timing type, sense and full-grid states
+#[derive(Clone, Debug)]
+pub struct PinArc {
+    pub related_pin: String,
+    pub timing_type: TimingType,
+    pub sense: Sense,
+    pub full_grid_states: Vec<usize>,
+}
+
+impl PinArc {
+    /// The arcs of a cell's results
+    pub fn of_model(model: &CellModel) -> Vec<PinArc> {
+        model.arcs.iter().map(|a| PinArc { related_pin: a.related_pin.clone(), timing_type: a.timing_type, sense: a.sense, full_grid_states: a.full_grid_states.clone() }).collect()
+    }
+}
+
+/// An input pin's rise and fall capacitance, the mean over every arc of the pin and every full-grid state
+/// at one grid `entry`. With `ChargeTo::RampEnd`, the Liberty's definition, each value is the full swing of
+/// the pin's receiver capacitance: the charge drawn from the pin's source from the start to the end of the
+/// input ramp over the voltage moved. An enable point moves its pin one way only. A disable point holds
+/// its output at mid-supply, so the release point of the same arc, state and entry, in which the output
+/// starts driven at its rail, gives that edge. `ChargeTo::WindowEnd` takes each point's charge to the end
+/// of its window over the supply `vdd`, the disable point's own included.
+pub fn pin_capacitance(arcs: &[PinArc], records: &[PointRecord], pin: &str, entry: (usize, usize), to: ChargeTo, vdd: f64) -> Result<(f64, f64)> {
+    let mut rise = Vec::new();
+    let mut fall = Vec::new();
+    for record in records {
+        let arc = arcs.get(record.spec.arc).with_context(|| format!("point {} names arc {}, which the cell lacks", record.spec.id, record.spec.arc))?;
+        if arc.related_pin != pin || record.spec.entry != Some(entry) || !arc.full_grid_states.contains(&record.spec.state) {
+            continue;
+        }
+        let off_high = || disables_high(arc.timing_type, arc.sense);
+        let window = to == ChargeTo::WindowEnd;
+        match &record.measure {
+            Measure::Edges(m) if window => {
+                rise.push(m.input_rise.input_charge / vdd);
+                fall.push(m.input_fall.input_charge / -vdd);
+            }
+            Measure::Edges(m) => {
+                rise.push(m.input_rise.receiver.full_swing);
+                fall.push(m.input_fall.receiver.full_swing);
+            }
+            Measure::Enable(edge) if off_high()? => fall.push(if window { edge.input_charge / -vdd } else { edge.receiver.full_swing }),
+            Measure::Enable(edge) => rise.push(if window { edge.input_charge / vdd } else { edge.receiver.full_swing }),
+            Measure::Disable(d) if window => {
+                if off_high()? {
+                    rise.push(d.input_charge / vdd);
+                } else {
+                    fall.push(d.input_charge / -vdd);
+                }
+            }
+            Measure::Disable(_) => {
+                let release: Vec<&Receiver> = records
+                    .iter()
+                    .filter(|r| r.spec.arc == record.spec.arc && r.spec.state == record.spec.state && r.spec.entry == record.spec.entry && r.spec.kind == PointKind::Release)
+                    .filter_map(|r| match &r.measure {
+                        Measure::Release(receiver) => Some(receiver),
+                        _ => None,
+                    })
+                    .collect();
+                ensure!(
+                    release.len() == 1,
+                    "{} release points of arc {} state {} at entry ({}, {}), one expected for the pin capacitance of {}",
+                    release.len(),
+                    record.spec.arc,
+                    record.spec.state,
+                    entry.0,
+                    entry.1,
+                    pin
+                );
+                if off_high()? {
+                    rise.push(release[0].full_swing);
+                } else {
+                    fall.push(release[0].full_swing);
+                }
+            }
+            Measure::Capacitance { .. } | Measure::Release(_) => {}
+        }
+    }
+    if rise.is_empty() != fall.is_empty() {
+        bail!("input {} has a capacitance for one edge only", pin);
+    }
+    if rise.is_empty() {
+        bail!("input {} has no arc, so no capacitance was measured", pin);
+    }
+    let mean = |v: &Vec<f64>| v.iter().sum::<f64>() / v.len() as f64;
+    let (cr, cf) = (mean(&rise), mean(&fall));
+    if !(cr > 0.0 && cf > 0.0) {
+        bail!("input {} capacitance by charge is not positive: rise {:.4e} F, fall {:.4e} F", pin, cr, cf);
+    }
+    Ok((cr, cf))
 }
 
 // ---------------------------------------------------------------------------
@@ -577,6 +657,82 @@ mod tests {
         let only_zero = [vec![vec![0]; 2], vec![vec![0]; 2]];
         let tables = receiver_tables(&arcs[disable], disable, &records, &slews, &loads, &only_zero, &header()).unwrap();
         assert_eq!(value(&tables, "rise", Piece::FullSwing, 1, 1), (3.0, 0));
+    }
+
+    fn pin_arcs(arcs: &[Arc], full: &[Vec<usize>]) -> Vec<PinArc> {
+        arcs.iter().zip(full).map(|(a, f)| PinArc { related_pin: a.related_pin.clone(), timing_type: a.timing_type, sense: a.sense, full_grid_states: f.clone() }).collect()
+    }
+
+    #[test]
+    fn pin_capacitance_is_the_mean_full_swing_of_each_edge_at_its_entry() {
+        // nand2_1 A to Y, two kept states at entry (1, 0): rise 2 and 4 fF, fall 3 and 6 fF, each with a
+        // first piece and an input charge that must not be taken; state 2 is not kept, and another entry
+        // and the other pin are passed over
+        let arcs = cell_arcs("nand2_1");
+        let a = arcs.iter().position(|x| x.related_pin == "A" && x.timing_type == TimingType::Combinational).unwrap();
+        let b = arcs.iter().position(|x| x.related_pin == "B" && x.timing_type == TimingType::Combinational).unwrap();
+        let point = |arc: usize, state: usize, entry: (usize, usize), rise: f64, fall: f64| {
+            let mut m = edges(receiver(0.5 * rise, rise), receiver(0.5 * fall, fall));
+            if let Measure::Edges(e) = &mut m {
+                e.input_rise.input_charge = 9.0 * FF * 1.8;
+                e.input_fall.input_charge = -9.0 * FF * 1.8;
+            }
+            record(PointKind::Edges, arc, state, entry, m)
+        };
+        let records = vec![
+            point(a, 0, (1, 0), 2.0, 3.0),
+            point(a, 1, (1, 0), 4.0, 6.0),
+            point(a, 2, (1, 0), 40.0, 60.0),
+            point(a, 0, (0, 0), 20.0, 30.0),
+            point(b, 0, (1, 0), 7.0, 7.0),
+        ];
+        let mut full = vec![Vec::new(); arcs.len()];
+        full[a] = vec![0, 1];
+        full[b] = vec![0];
+        let arcs = pin_arcs(&arcs, &full);
+        let (rise, fall) = pin_capacitance(&arcs, &records, "A", (1, 0), ChargeTo::RampEnd, 1.8).unwrap();
+        assert!((rise / FF - 3.0).abs() < 1e-12 && (fall / FF - 4.5).abs() < 1e-12, "rise {rise:e}, fall {fall:e}");
+        // to the window's end every point's charge gives 9 fF
+        let (rise, fall) = pin_capacitance(&arcs, &records, "A", (1, 0), ChargeTo::WindowEnd, 1.8).unwrap();
+        assert!((rise / FF - 9.0).abs() < 1e-9 && (fall / FF - 9.0).abs() < 1e-9, "rise {rise:e}, fall {fall:e}");
+
+        // no point at the entry, or a value that is not positive, fails
+        assert!(pin_capacitance(&arcs, &records, "A", (2, 0), ChargeTo::RampEnd, 1.8).is_err());
+        let negative = vec![point(a, 0, (1, 0), -2.0, 3.0)];
+        assert!(pin_capacitance(&arcs, &negative, "A", (1, 0), ChargeTo::RampEnd, 1.8).is_err());
+    }
+
+    #[test]
+    fn a_three_state_pin_capacitance_takes_the_enable_and_the_release_points() {
+        // ebufn_4 TE_B: the enable moves it down (fall), the disable up (rise), whose release point gives it
+        let arcs = cell_arcs("ebufn_4");
+        let enable = arcs.iter().position(|x| x.timing_type == TimingType::ThreeStateEnable).unwrap();
+        let disable = arcs.iter().position(|x| x.timing_type == TimingType::ThreeStateDisable).unwrap();
+        let entry = (1, 0);
+        let mut edge = crate::model::EdgeMeasure::timing("rise", 1e-11, 1e-11);
+        edge.receiver = receiver(1.0, 5.0);
+        edge.input_charge = -8.0 * FF * 1.8;
+        let held = Measure::Disable(crate::model::DisableRecord { delay: 1e-11, enabled_current: 1e-4, input_charge: 9.0 * FF * 1.8 });
+        let mut records = vec![
+            record(PointKind::Enable, enable, 0, entry, Measure::Enable(edge)),
+            record(PointKind::Disable, disable, 0, entry, held),
+            record(PointKind::Release, disable, 0, entry, Measure::Release(receiver(1.0, 7.0))),
+            record(PointKind::Release, disable, 0, (0, 0), Measure::Release(receiver(1.0, 70.0))),
+        ];
+        let mut full = vec![Vec::new(); arcs.len()];
+        full[enable] = vec![0];
+        full[disable] = vec![0];
+        let arcs = pin_arcs(&arcs, &full);
+        let (rise, fall) = pin_capacitance(&arcs, &records, "TE_B", entry, ChargeTo::RampEnd, 1.8).unwrap();
+        assert!((rise / FF - 7.0).abs() < 1e-12 && (fall / FF - 5.0).abs() < 1e-12, "rise {rise:e}, fall {fall:e}");
+        // to the window's end the disable point's own charge gives the rise
+        let (rise, fall) = pin_capacitance(&arcs, &records, "TE_B", entry, ChargeTo::WindowEnd, 1.8).unwrap();
+        assert!((rise / FF - 9.0).abs() < 1e-9 && (fall / FF - 8.0).abs() < 1e-9, "rise {rise:e}, fall {fall:e}");
+
+        // a disable point without its release point fails
+        records.remove(2);
+        let error = format!("{:#}", pin_capacitance(&arcs, &records, "TE_B", entry, ChargeTo::RampEnd, 1.8).unwrap_err());
+        assert!(error.contains("0 release points"), "{error}");
     }
 
     fn pin_table(edge: &str, piece: Piece, values: Vec<Vec<f64>>) -> ReceiverTable {

@@ -24,10 +24,10 @@ use std::path::{Path, PathBuf};
 use std::sync::atomic::AtomicUsize;
 use std::time::Instant;
 
-pub use build::{layout_area, slowest_state, table_entry};
+pub use build::{layout_area, pin_capacitance, slowest_state, table_entry, ChargeTo, PinArc};
 pub use jobs::{cut_points, device_count, job_limit, largest_first, CellTimes, RunTimes};
 pub use point::{disables_high, measure_any, measure_point, point_file, ramp, read_point, receiver, recorded_edges, transients, window};
-pub use prepare::{deck_context, deck_points, hold_and_step, render_job};
+pub use prepare::{capacitance_point, deck_context, deck_points, hold_and_step, render_job};
 pub use refinement::{on_committed_index, point_between, refine_step, CellRefinement};
 pub use screening::{arc_figures, confirmation_entries, cover, screened_arc, screening_entries, CoverLimits};
 use build::*;

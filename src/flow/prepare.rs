@@ -195,6 +195,20 @@ pub(super) fn all_states(setup: &CellSetup) -> Vec<(usize, usize)> {
     out
 }
 
+/// The session point that measures a three-state output's own capacitance with the driver off: its
+/// disable arc's related pin held at the off level while a source behind 1 mOhm moves the pin up and then
+/// down at the capacitance slew, with no load
+pub fn capacitance_point(arcs: &[Arc], output: &str, header: &KitHeader, grid: &Grid) -> Result<PointSpec> {
+    let a = arcs
+        .iter()
+        .position(|arc| arc.output == output && arc.timing_type == TimingType::ThreeStateDisable)
+        .with_context(|| format!("three-state output {} has no disable arc", output))?;
+    let capacitance_slew = grid.capacitance_slew()?;
+    let full = full_swing(header, capacitance_slew);
+    let (hold, step) = hold_and_step(full, &[capacitance_slew], grid)?;
+    Ok(PointSpec { kind: PointKind::Capacitance, id: CAPACITANCE_IDS + a, arc: a, state: 0, slew: capacitance_slew, load: 0.0, hold, step, entry: None })
+}
+
 /// The session of one cell: max_capacitance of each output, its load index and the grid's points
 pub(super) fn prepare_cell(settings: &Settings, config: &Config, corner: &Corner, header: &KitHeader, setup: &CellSetup, slews: &[f64], committed: Option<&CellIndex>) -> Result<Prepared> {
     let grid = &config.grid;
@@ -203,17 +217,9 @@ pub(super) fn prepare_cell(settings: &Settings, config: &Config, corner: &Corner
     let search = search_loads(&mut session, settings, config, corner, header, setup)?;
 
     // A three-state output's own capacitance, driver off, at the capacitance slew
-    let capacitance_slew = grid.capacitance_slew()?;
     let mut own = BTreeMap::new();
     for output in setup.cell.outputs.iter().filter(|o| o.three_state.is_some()) {
-        let a = setup
-            .arcs
-            .iter()
-            .position(|arc| arc.output == output.name && arc.timing_type == TimingType::ThreeStateDisable)
-            .with_context(|| format!("three-state output {} has no disable arc", output.name))?;
-        let full = full_swing(header, capacitance_slew);
-        let (hold, step) = hold_and_step(full, &[capacitance_slew], grid)?;
-        let point = PointSpec { kind: PointKind::Capacitance, id: CAPACITANCE_IDS + a, arc: a, state: 0, slew: capacitance_slew, load: 0.0, hold, step, entry: None };
+        let point = capacitance_point(&setup.arcs, &output.name, header, grid)?;
         let measured = session_points(&mut session, settings, corner, setup, header, grid, std::slice::from_ref(&point))?;
         match measured_or_fail(std::slice::from_ref(&point), measured, setup, "output capacitance")?.pop() {
             Some(Measure::Capacitance { rise, fall }) => {
