@@ -236,6 +236,36 @@ pub fn write_library_with(name: &str, comment: &str, header: &KitHeader, cells: 
     Ok(out)
 }
 
+/// A library text of this writer cut down to the named cells, in the order given. The header, every
+/// template included, and each cell group are kept as written, so the cut reads as the whole does.
+pub fn cut_cells(text: &str, cells: &[String]) -> Result<String> {
+    // A cell group opens and closes at an indent of four spaces, as write_library_with writes it
+    let lines: Vec<&str> = text.split_inclusive('\n').collect();
+    let first = lines.iter().position(|l| l.starts_with("    cell (\"")).context("the library holds no cell group")?;
+    let close = lines.iter().rposition(|l| !l.trim().is_empty()).context("the library text is empty")?;
+    if lines[close].trim_end() != "}" {
+        bail!("the library group does not close on the last line");
+    }
+
+    let mut out: String = lines[..first].concat();
+    for (k, cell) in cells.iter().enumerate() {
+        if cells[..k].contains(cell) {
+            bail!("cell {} is named twice", cell);
+        }
+        let opening = format!("    cell (\"{}\") {{", cell);
+        let starts: Vec<usize> = lines.iter().enumerate().filter(|(_, l)| l.trim_end() == opening).map(|(n, _)| n).collect();
+        let start = match starts.as_slice() {
+            [] => bail!("the library holds no cell {}", cell),
+            [start] => *start,
+            _ => bail!("the library holds cell {} {} times", cell, starts.len()),
+        };
+        let end = lines[start..close].iter().position(|l| l.trim_end() == "    }").map(|n| start + n).with_context(|| format!("the group of cell {} does not close", cell))?;
+        out.extend(lines[start..=end].iter().copied());
+    }
+    out.extend(lines[close..].iter().copied());
+    Ok(out)
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -452,6 +482,61 @@ mod tests {
             panic!("line {} differs:\n  written {:?}\n  case    {:?}", k + 1, text.lines().nth(k), expected.lines().nth(k));
         }
         assert_eq!(text, expected);
+    }
+
+    // two cells on templates of their own, the second on a shorter load index
+    fn two_cells() -> Vec<CellModel> {
+        let first = cell(Quantity::Time);
+        let mut second = cell(Quantity::Time);
+        second.name = "sky130_fd_sc_hd__inv_2".into();
+        for (_, table) in second.arcs[0].tables.iter_mut() {
+            let values = table.table.values.iter().map(|row| row[..2].to_vec()).collect();
+            table.table = Table2::new(SLEWS.to_vec(), LOADS[..2].to_vec(), values).unwrap();
+        }
+        vec![first, second]
+    }
+
+    #[test]
+    fn a_cut_keeps_the_header_and_the_named_cell_groups_as_written() {
+        let models = two_cells();
+        let text = write_library("egwave_tt_025C_1v80", &header(), &models).unwrap();
+        let first = text.find("    cell (\"sky130_fd_sc_hd__inv_1\")").unwrap();
+        let second = text.find("    cell (\"sky130_fd_sc_hd__inv_2\")").unwrap();
+        assert!(first < second);
+
+        // the header keeps the templates of both cells
+        let cut = cut_cells(&text, &[models[1].name.clone()]).unwrap();
+        let head = &text[..first];
+        assert!(head.contains("lu_table_template (\"egwave_inv_1\")") && head.contains("lu_table_template (\"egwave_inv_2\")"));
+        assert_eq!(cut, format!("{}{}", head, &text[second..]));
+
+        // liberty-db reads the one cell with its shorter tables
+        let library = Library::<DefaultCtx>::parse_lib(&cut, None).unwrap();
+        assert_eq!(library.cell.len(), 1);
+        let read = library.cell.iter().next().unwrap();
+        assert_eq!(read.name, "sky130_fd_sc_hd__inv_2");
+        let output = read.pin.iter().find(|p| p.name == "Y").expect("no pin Y");
+        let timing = output.timing.iter().next().expect("no timing group");
+        assert_eq!(timing.cell_rise.as_ref().map(|t| t.index_2.len()), Some(2));
+
+        // both cells in the order asked
+        let names = [models[1].name.clone(), models[0].name.clone()];
+        let both = cut_cells(&text, &names).unwrap();
+        assert!(both.find("sky130_fd_sc_hd__inv_2\") {").unwrap() < both.find("sky130_fd_sc_hd__inv_1\") {").unwrap());
+        assert_eq!(Library::<DefaultCtx>::parse_lib(&both, None).unwrap().cell.len(), 2);
+    }
+
+    #[test]
+    fn a_cut_fails_on_a_cell_that_is_missing_or_named_twice() {
+        let models = two_cells();
+        let text = write_library("egwave_tt_025C_1v80", &header(), &models).unwrap();
+        let missing = ["sky130_fd_sc_hd__inv_1".to_string(), "sky130_fd_sc_hd__nand3_1".to_string()];
+        let error = cut_cells(&text, &missing).unwrap_err().to_string();
+        assert!(error.contains("no cell sky130_fd_sc_hd__nand3_1"), "{error}");
+        let twice = [models[0].name.clone(), models[0].name.clone()];
+        assert!(cut_cells(&text, &twice).unwrap_err().to_string().contains("named twice"));
+        let open = text.trim_end().trim_end_matches('}');
+        assert!(cut_cells(open, &[models[0].name.clone()]).is_err());
     }
 
     #[test]

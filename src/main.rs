@@ -76,6 +76,10 @@ enum Command {
         /// the ci_sample list of config/cells.toml instead of the characterise list
         #[arg(long, conflicts_with = "cells")]
         sample: bool,
+        /// also cut the header and these cells' groups out of the written Liberty and sidecar into
+        /// doc/samples/; without a list nand3_1 and ebufn_4
+        #[arg(long, value_name = "CELL", num_args = 0.., value_delimiter = ',', require_equals = true, default_missing_values = ["nand3_1", "ebufn_4"], conflicts_with = "extraction")]
+        sample_cells: Option<Vec<String>>,
         /// cells by full or short name; default the characterise list of config/cells.toml
         cells: Vec<String>,
     },
@@ -570,6 +574,49 @@ fn write_again(root: &Path, config: &Config, corner: &str, extraction: Extractio
     write_views(root, config, corner, extraction, &header, read_results(root, corner, extraction, cells)?, &[])
 }
 
+/// The header and the named cells of the written Liberty and sidecar, cut into doc/samples/ with a note
+/// that names the command, the run of the results and the commit of the writer
+fn write_samples(root: &Path, corner: &str, cells: &[String]) -> Result<()> {
+    let record = RunRecord::read(&root.join("build/reports"))?;
+    let command = std::iter::once("egwave".to_string()).chain(std::env::args().skip(1)).collect::<Vec<_>>().join(" ");
+    let commit = egwave::run::commit(root);
+    let short: Vec<&str> = cells.iter().map(|c| c.rsplit("__").next().unwrap_or(c)).collect();
+    let lib_dir = root.join("build/lib").join(corner);
+    let samples = root.join("doc/samples");
+    std::fs::create_dir_all(&samples)?;
+    for kind in ["lib", "ecsm.lib"] {
+        let source = lib_dir.join(format!("egwave_{}.{}", corner, kind));
+        let text = std::fs::read_to_string(&source).with_context(|| format!("cannot read {}", source.display()))?;
+        let cut = liberty::cut_cells(&text, cells).with_context(|| format!("cannot cut {}", source.display()))?;
+        let note = format!(
+            "/* Generated file, written by `{}` at commit {}; do not edit.\n   \
+             The header of egwave_{}.{} and the cell groups of {}, cut unchanged from the file written\n   \
+             from the results and waveforms of {}. */\n",
+            command,
+            commit,
+            corner,
+            kind,
+            short.join(" and "),
+            record.label()
+        );
+        let sample = note + &cut;
+
+        // The sample must read as the whole does
+        let read = sidecar::read(&sample).with_context(|| format!("the sample of {} does not read", source.display()))?;
+        ensure!(read.cells == cells, "the sample of {} holds {:?}", source.display(), read.cells);
+        if let Some(arc) = read.arcs.iter().find(|a| a.sets.is_err() || a.receiver.is_err()) {
+            bail!("the sample of {} does not read at {} {}", source.display(), arc.cell, arc.key());
+        }
+        if let Some(pin) = read.pins.iter().find(|p| p.receiver.is_err()) {
+            bail!("the sample of {} does not read the receiver tables of {} pin {}", source.display(), pin.cell, pin.pin);
+        }
+        let path = samples.join(format!("egwave_{}_sample.{}", corner, kind));
+        std::fs::write(&path, &sample)?;
+        eprintln!("wrote {} ({} bytes)", path.display(), sample.len());
+    }
+    Ok(())
+}
+
 fn list(values: &[f64], scale: f64) -> String {
     values.iter().map(|v| format!("{:.7}", v / scale)).collect::<Vec<_>>().join(", ")
 }
@@ -678,10 +725,14 @@ fn main() -> Result<()> {
             let cells = full_names(&config, &cells, &[])?;
             compare_tables(&root, &corner, &dir, &cells)
         }
-        Command::Write { corner, extraction, sample, cells } => {
+        Command::Write { corner, extraction, sample, sample_cells, cells } => {
             let default = if sample { &config.cells.ci_sample } else { &config.cells.characterise };
             let cells = full_names(&config, &cells, default)?;
-            write_again(&root, &config, &corner, extraction.into(), &cells)
+            write_again(&root, &config, &corner, extraction.into(), &cells)?;
+            match sample_cells {
+                Some(names) => write_samples(&root, corner.as_str(), &full_names(&config, &names, &[])?),
+                None => Ok(()),
+            }
         }
         Command::Designs { corner, sample, designs: names } => {
             let cells = if sample { &config.cells.ci_sample } else { &config.cells.characterise };

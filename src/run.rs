@@ -69,7 +69,7 @@ impl RunRecord {
 }
 
 /// Short hash of HEAD, marked when tracked files differ from it; a tree that git cannot read says so
-fn commit(root: &Path) -> String {
+pub fn commit(root: &Path) -> String {
     let git = |args: &[&str]| Command::new("git").args(args).current_dir(root).output().ok().filter(|o| o.status.success()).map(|o| String::from_utf8_lossy(&o.stdout).trim().to_string());
     match git(&["rev-parse", "--short=7", "HEAD"]) {
         None => "none (not a git checkout)".to_string(),

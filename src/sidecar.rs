@@ -1865,6 +1865,30 @@ mod tests {
         }
     }
 
+    #[test]
+    fn a_sidecar_cut_to_one_cell_keeps_its_defines_and_reads_its_waveforms_and_receivers() {
+        let models = [model(), three_state_model()];
+        let waves: Vec<CellWaves> = waves().into_iter().chain(three_state_waves()).collect();
+        let text = write("egwave_tt_025C_1v80_ecsm", &header(), &models, &waves).unwrap();
+        let cut = crate::liberty::cut_cells(&text, &["sky130_fd_sc_hd__ebufn_1".to_string()]).unwrap();
+        let head = &text[..text.find("    cell (\"").unwrap()];
+        assert!(cut.starts_with(head) && head.contains("define_group (\"ecsm_capacitance\", \"pin\");"));
+
+        // the cut reads as the whole does for the cell it keeps
+        let whole = read(&text).unwrap();
+        let read = read(&cut).unwrap();
+        assert_eq!((read.name.as_str(), read.cells.as_slice()), ("egwave_tt_025C_1v80_ecsm", ["sky130_fd_sc_hd__ebufn_1".to_string()].as_slice()));
+        let kept: Vec<&ReadArc> = whole.arcs.iter().filter(|a| a.cell == "sky130_fd_sc_hd__ebufn_1").collect();
+        assert_eq!(read.arcs.len(), kept.len());
+        for (got, put) in read.arcs.iter().zip(kept) {
+            assert_eq!(got.key(), put.key());
+            let (sets, tables) = (got.sets.as_ref().unwrap(), got.receiver.as_ref().unwrap());
+            assert_eq!((sets.len(), tables.len()), (put.sets.as_ref().unwrap().len(), put.receiver.as_ref().unwrap().len()), "{}", got.key());
+        }
+        assert_eq!(read.pins.iter().map(|p| p.pin.as_str()).collect::<Vec<_>>(), ["A", "TE_B"]);
+        assert!(read.pins.iter().all(|p| p.receiver.as_ref().is_ok_and(|r| r.len() == 4)));
+    }
+
     // Groups in the text: pin A 0 to 3, pin TE_B 4 to 7, then Z's timing groups A-Z 8 to 11, enable 12 and
     // 13, disable 14 and 15
     const PIN_A: usize = 0;
