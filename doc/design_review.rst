@@ -471,8 +471,9 @@ datasheets to come. Table 7 gives each with what covers it.
      - high
      - Fixed. CI's sample is explicit: clkinv_8, nand3_1, nand2_1, buf_1,
        mux2i_1, ebufn_4 and, after the cover, a221oi_2. fa_2 stays out
-       until its cost a point falls below 0.3 s, and the README gives its
-       measured cost a point and what drives it.
+       until its cost a point falls below 0.3 s, and egwave-datasheet
+       method, section 3.2, gives its measured cost a point and what
+       drives it.
      - ``ci_sample`` of ``config/cells.toml`` and the cells of
        ``signoff/egwave_ci.toml``; the timed ``.ci/run`` and the per-cell
        lines of ``build/reports/run_time.txt`` (measured results,

@@ -418,7 +418,7 @@ CI writes the sidecar of its six cells and runs the same tests. Run CI18, on all
 
 ## 10. Sidecar playback
 
-`egwave playback` plays each arc and output edge of the sidecar in ngspice beside the extracted cell, at three points that the grid never ran (README, section 4). Runs PB8 and PB2 played the sidecar of run S1, all eight cells, built from the same commit. They ran 23 jobs, one an arc with waveforms: 126 transistor points at the side states that ran the full grid, and 69 model checks. They compared 135 edges, 5 figures each, in 675 rows of `build/reports/playback.csv`. clkinv_8 has no waveform in the sidecar (section 9.2), and ebufn_4's three_state_disable arc has none by design.
+`egwave playback` plays each arc and output edge of the sidecar in ngspice beside the extracted cell, at three points that the grid never ran (egwave-datasheet method, section 9). Runs PB8 and PB2 played the sidecar of run S1, all eight cells, built from the same commit. They ran 23 jobs, one an arc with waveforms: 126 transistor points at the side states that ran the full grid, and 69 model checks. They compared 135 edges, 5 figures each, in 675 rows of `build/reports/playback.csv`. clkinv_8 has no waveform in the sidecar (section 9.2), and ebufn_4's three_state_disable arc has none by design.
 
 ### 10.1 Errors
 
@@ -496,7 +496,7 @@ Run DC4 took 443 s of wall time on three workers. The sessions (max_capacitance 
 
 ## 12. The cover, the pool and CI's sample
 
-The side states of every combinational arc with more than one state are screened by a cover (README, section 1), each table entry takes the slowest state's delay and the largest slew of any kept state, and each cell takes its own steps on one pool of workers. Runs P10 to CI21 were made on 2026-12-21 on an 8-core machine of the same kind. Runs P10 and P11 bracket the DC start and the cover: P10 is the flow of 71df223 and P11 the flow of 595e494, each characterising all eight cells with no `build/` and signed off afterwards.
+The side states of every combinational arc with more than one state are screened by a cover (egwave-datasheet method, section 2), each table entry takes the slowest state's delay and the largest slew of any kept state, and each cell takes its own steps on one pool of workers. Runs P10 to CI21 were made on 2026-12-21 on an 8-core machine of the same kind. Runs P10 and P11 bracket the DC start and the cover: P10 is the flow of 71df223 and P11 the flow of 595e494, each characterising all eight cells with no `build/` and signed off afterwards.
 
 ### 12.1 Second edges at sign-off
 
@@ -688,7 +688,7 @@ The fourth comparison misses. At the pin-capacitance conditions (the seed index'
 
 ## 15. Datasheets
 
-`egwave datasheet` writes one Markdown datasheet a cell with its SVG plots, from the results, the Liberty, the sidecar, the playback report and signoff's report of the same run (README, section 5). Run ALL4 characterised all eight cells afresh in 300 s and ran the whole test command in 9 min 36 s of wall time, with 423 tests passed and SIGNOFF OPEN only on ebufn_4's arcs items under the `tool:` row. The eight datasheets were then written again in 0.30 s with 79.5 MB of memory at most, so the step costs nothing against CI's budget. Run CI30 wrote the datasheets of CI's seven cells after sign-off and was green in 7 min 23 s with 425 tests passed.
+`egwave datasheet` writes one Markdown datasheet a cell with its SVG plots, from the results, the Liberty, the sidecar, the playback report and signoff's report of the same run (egwave-datasheet method, section 11). Run ALL4 characterised all eight cells afresh in 300 s and ran the whole test command in 9 min 36 s of wall time, with 423 tests passed and SIGNOFF OPEN only on ebufn_4's arcs items under the `tool:` row. The eight datasheets were then written again in 0.30 s with 79.5 MB of memory at most, so the step costs nothing against CI's budget. Run CI30 wrote the datasheets of CI's seven cells after sign-off and was green in 7 min 23 s with 425 tests passed.
 
 ### 15.1 Size
 
