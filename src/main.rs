@@ -117,6 +117,21 @@ enum Command {
         /// cells by full or short name; default every cell of the sidecar
         cells: Vec<String>,
     },
+    /// Run the table corners of every arc of each two-output cell again with the output that a point does
+    /// not measure at the first grid load, at its last grid load and at the measured output's load, and
+    /// write build/reports/other_load.txt; fails where a table is faster than another load gives by more
+    /// than refinement's limit
+    OtherLoad {
+        #[arg(long, default_value = "tt_025C_1v80")]
+        corner: String,
+        #[arg(long)]
+        jobs: Option<usize>,
+        /// a grid entry to run beside the corners, as ARC,SLEW_PS,LOAD_FF; may be given more than once
+        #[arg(long = "point")]
+        points: Vec<String>,
+        /// cells by full or short name; default every characterised cell with two outputs
+        cells: Vec<String>,
+    },
     /// Write a datasheet of each cell, with its plots, into build/datasheets/ from the results, the written
     /// Liberty and sidecar, and the reports of the same run
     Datasheet {
@@ -391,6 +406,44 @@ fn sidecar_waves(
     }
     let left_edges = sidecar::leave_out_edges(&mut waves, &committed.voltage_misses())?;
     Ok((waves, left_edges))
+}
+
+/// The other-load check of the named cells that have two outputs; a named cell with one output fails
+fn other_load(root: &Path, config: &Config, corner: &str, cells: &[String], named: &[flow::other_load::Named], workers: usize) -> Result<()> {
+    let reports = root.join("build/reports");
+    let run_line = RunRecord::read(&reports)?.report_line();
+    let header = flow::kit_header(&pdk_root()?, corner)?;
+    let models = read_results(root, corner, Extraction::C, cells)?;
+    let two: Vec<&CellModel> = models.iter().filter(|m| m.outputs.len() == 2).collect();
+    ensure!(!two.is_empty(), "none of {} has two outputs", cells.join(", "));
+    let names: Vec<String> = two.iter().map(|m| m.name.clone()).collect();
+    for point in named {
+        ensure!(two.iter().any(|m| m.arcs.iter().any(|a| a.key() == point.arc)), "no two-output cell of {} has an arc {}", cells.join(", "), point.arc);
+    }
+    let settings = Settings { root: root.to_path_buf(), pdk_root: pdk_root()?, corner: corner.to_string(), cells: names, workers, extraction: Extraction::C };
+    let (setups, failures) = flow::cell_setups(&settings, config)?;
+    let first = config.grid.load_first_pf * 1e-12;
+    let mut rows = Vec::new();
+    for ((setup, failure), model) in setups.iter().zip(&failures).zip(&two) {
+        if let Some(reason) = failure {
+            bail!("{}: its arcs cannot be enumerated: {}", setup.cell.name, reason);
+        }
+        let named: Vec<flow::other_load::Named> = named.iter().filter(|p| model.arcs.iter().any(|a| a.key() == p.arc)).cloned().collect();
+        let cases = flow::other_load::cases(model, first, &named)?;
+        eprintln!("{}: {} points of {} arcs, each at three loads on the other output", model.name, cases.len(), model.arcs.len());
+        rows.extend(flow::other_load::run(&settings, config, &header, setup, model, &cases, 4)?);
+    }
+    std::fs::write(reports.join("other_load.txt"), run_line + &flow::other_load::report(corner, &rows))?;
+    let wrong: Vec<String> = rows.iter().filter(|r| !r.reproduces_table()).map(|r| format!("{} {} {}", r.cell, r.arc, r.edge.name())).collect();
+    ensure!(wrong.is_empty(), "the rerun at the first load does not give the table at {}", wrong.join(", "));
+    let misses: Vec<String> = rows
+        .iter()
+        .filter(|r| !r.misses().is_empty())
+        .map(|r| format!("{} {} {} at {:.2} ps, {:.3} fF", r.cell, r.arc, r.edge.name(), r.slew * 1e12, r.load * 1e15))
+        .collect();
+    ensure!(misses.is_empty(), "tables faster than another load on the other output gives: {}", misses.join("; "));
+    eprintln!("wrote {}", reports.join("other_load.txt").display());
+    Ok(())
 }
 
 fn read_results(root: &Path, corner: &str, extraction: Extraction, cells: &[String]) -> Result<Vec<CellModel>> {
@@ -752,6 +805,11 @@ fn main() -> Result<()> {
         Command::Playback { corner, jobs, cells } => {
             let cells = full_names(&config, &cells, &[])?;
             playback(&root, &config, &corner, &cells, workers(jobs))
+        }
+        Command::OtherLoad { corner, jobs, points, cells } => {
+            let cells = if cells.is_empty() { characterised(&root, &config, &corner)? } else { full_names(&config, &cells, &[])? };
+            let named = points.iter().map(|p| flow::other_load::Named::parse(p)).collect::<Result<Vec<_>>>()?;
+            other_load(&root, &config, &corner, &cells, &named, workers(jobs))
         }
         Command::Datasheet { corner, signoff, no_signoff, cells } => {
             let signoff = if no_signoff { Signoff::NotRun } else { Signoff::Report(root.join(signoff)) };

@@ -4,6 +4,7 @@
 
 mod build;
 mod jobs;
+pub mod other_load;
 mod point;
 mod prepare;
 mod refinement;
