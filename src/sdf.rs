@@ -59,11 +59,14 @@ pub struct InstanceTiming {
     pub paths: Vec<IoPath>,
 }
 
+/// A wire's Elmore delay from its driver to one load, with each load pin at its rising and then at its
+/// falling capacitance
 #[derive(Clone, Debug, PartialEq)]
 pub struct Interconnect {
     pub from: String,
     pub to: String,
-    pub delay: f64,
+    pub rise: f64,
+    pub fall: f64,
 }
 
 #[derive(Clone, Debug)]
@@ -365,28 +368,37 @@ pub fn timing(design: &Design, cells: &[CellModel], wires: &[RcNet], port_slew: 
         instances.push(InstanceTiming { name: instance.name.clone(), cell: cell.name.clone(), paths });
     }
 
-    // INTERCONNECTs: the Elmore delay of an RC net, zero on an ideal one
+    // INTERCONNECTs: the Elmore delays of an RC net for a rising and a falling edge, each with every load
+    // pin at that edge's capacitance as OpenSTA takes it; zero on an ideal net
     let mut interconnects = Vec::new();
     for (net, timing) in nets.iter().zip(&net_timing) {
         let wire = wires.iter().find(|w| w.name == net.name);
-        let mut pin_caps = BTreeMap::new();
+        let mut rise_caps = BTreeMap::new();
+        let mut fall_caps = BTreeMap::new();
         for node in &net.loads {
             if let Node::Pin(instance, pin) = node {
                 let input = instance_cell(instance)?.inputs.iter().find(|i| &i.name == pin).context("load pin is not an input")?;
-                pin_caps.insert(node.rc(), 0.5 * (input.rise_capacitance + input.fall_capacitance));
+                rise_caps.insert(node.rc(), input.rise_capacitance);
+                fall_caps.insert(node.rc(), input.fall_capacitance);
             }
         }
         for driver in &net.drivers {
             let delays = match wire {
-                Some(wire) => Some(wire.elmore(&driver.rc(), &pin_caps).with_context(|| format!("Elmore delays of {}", net.name))?),
+                Some(wire) => Some((
+                    wire.elmore(&driver.rc(), &rise_caps).with_context(|| format!("Elmore delays of {}", net.name))?,
+                    wire.elmore(&driver.rc(), &fall_caps).with_context(|| format!("Elmore delays of {}", net.name))?,
+                )),
                 None => None,
             };
             for load in &net.loads {
-                let delay = match &delays {
-                    Some(d) => *d.get(&load.rc()).with_context(|| format!("no Elmore delay to {} on {}", load.rc(), net.name))?,
-                    None => 0.0,
+                let (rise, fall) = match &delays {
+                    Some((r, f)) => (
+                        *r.get(&load.rc()).with_context(|| format!("no Elmore delay to {} on {}", load.rc(), net.name))?,
+                        *f.get(&load.rc()).with_context(|| format!("no Elmore delay to {} on {}", load.rc(), net.name))?,
+                    ),
+                    None => (0.0, 0.0),
                 };
-                interconnects.push(Interconnect { from: driver.sdf(), to: load.sdf(), delay });
+                interconnects.push(Interconnect { from: driver.sdf(), to: load.sdf(), rise, fall });
             }
         }
         let _ = timing;
@@ -430,7 +442,7 @@ pub fn write(timing: &DesignTiming, header: &KitHeader, corner: &str) -> Result<
         let _ = writeln!(out, "    (DELAY");
         let _ = writeln!(out, "      (ABSOLUTE");
         for wire in &timing.interconnects {
-            let _ = writeln!(out, "        (INTERCONNECT {} {} {})", wire.from, wire.to, triple(wire.delay));
+            let _ = writeln!(out, "        (INTERCONNECT {} {} {} {})", wire.from, wire.to, triple(wire.rise), triple(wire.fall));
         }
         let _ = writeln!(out, "      )");
         let _ = writeln!(out, "    )");
@@ -623,7 +635,7 @@ mod tests {
         let text = write(&timing, &header(), "tt_025C_1v80").unwrap();
         assert!(text.contains("(IOPATH E Z (0.0"));
         assert!(text.contains("(IOPATH (posedge A) Y "));
-        assert!(text.contains("(INTERCONNECT a u1/A (0.000000:0.000000:0.000000))"));
+        assert!(text.contains("(INTERCONNECT a u1/A (0.000000:0.000000:0.000000) (0.000000:0.000000:0.000000))"));
     }
 
     #[test]
@@ -682,10 +694,13 @@ mod tests {
         let wires = crate::rcnet::parse(NET).unwrap();
         let timing = timing(&chain(), &library(), &wires, 50e-12).unwrap();
 
-        // 100 ohm x (5 fF + 2.5 fF) + 200 ohm x 2.5 fF, u2's pin at the mean of its edges
+        // 100 ohm x (5 fF + C) + 200 ohm x C, u2's pin at 2 fF rising and 3 fF falling
         let wire = timing.interconnects.iter().find(|w| w.to == "u2/A").unwrap();
         assert_eq!(wire.from, "u1/Y");
-        assert!((wire.delay - (100.0 * 7.5e-15 + 200.0 * 2.5e-15)).abs() < 1e-20);
+        assert!((wire.rise - (100.0 * 7.0e-15 + 200.0 * 2.0e-15)).abs() < 1e-20, "{wire:?}");
+        assert!((wire.fall - (100.0 * 8.0e-15 + 200.0 * 3.0e-15)).abs() < 1e-20, "{wire:?}");
+        let text = write(&timing, &crate::kit::read_header(&std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/kit/header.lib")).unwrap(), "tt_025C_1v80").unwrap();
+        assert!(text.contains("(INTERCONNECT u1/Y u2/A (0.001100:0.001100:0.001100) (0.001400:0.001400:0.001400))"), "{text}");
     }
 
     #[test]

@@ -40,10 +40,11 @@ fn sdf_values(sdf: &str, instance: Option<&str>, head: &str) -> Vec<f64> {
         .collect()
 }
 
-fn pin_capacitance(library: &Library<DefaultCtx>, cell: &str, pin: &str) -> f64 {
+/// A pin's (rise, fall) capacitance in farads
+fn pin_capacitance(library: &Library<DefaultCtx>, cell: &str, pin: &str) -> (f64, f64) {
     let cell = library.cell.iter().find(|c| c.name == cell).unwrap_or_else(|| panic!("no {cell} in the Liberty"));
     let pin = cell.pin.iter().find(|p| p.name == pin).unwrap_or_else(|| panic!("no pin {pin}"));
-    pin.capacitance.expect("pin without capacitance") * 1e-12
+    (pin.rise_capacitance.expect("pin without rise_capacitance") * 1e-12, pin.fall_capacitance.expect("pin without fall_capacitance") * 1e-12)
 }
 
 #[test]
@@ -96,19 +97,24 @@ fn an_interconnect_is_the_hand_elmore_delay() {
     let library = Library::<DefaultCtx>::parse_lib(&read(&liberty()), None).unwrap();
     let buffer = pin_capacitance(&library, "sky130_fd_sc_hd__buf_1", "A");
     let inverter = pin_capacitance(&library, "sky130_fd_sc_hd__clkinv_8", "A");
+    let sdf = sdf();
 
     // n5 of path_sample.rc: u5:Z -80- n5:1 (6 fF), then 150 ohm to n5:2 (4 fF) and 60 ohm to u6:A
-    // (1 fF and buf_1's pin), and 400 ohm to u7:A (5 fF and clkinv_8's pin)
-    let near = 6e-15 + 4e-15 + 1e-15 + buffer + 5e-15 + inverter;
-    let to_inverter = 80.0 * near + 400.0 * (5e-15 + inverter);
-    let to_buffer = 80.0 * near + 150.0 * (4e-15 + 1e-15 + buffer) + 60.0 * (1e-15 + buffer);
-
-    let sdf = sdf();
-    for (load, hand) in [("u7/A", to_inverter), ("u6/A", to_buffer)] {
-        let written = sdf_values(&sdf, None, &format!("(INTERCONNECT u5/Z {} ", load))[0] * 1e-9;
-        println!("u5/Z to {load}: SDF {:.3} ps, hand {:.3} ps", written * 1e12, hand * 1e12);
-        assert!((written - hand).abs() <= 1e-3 * hand, "u5/Z to {load}: SDF {written:e} s, hand {hand:e} s");
+    // (1 fF and buf_1's pin), and 400 ohm to u7:A (5 fF and clkinv_8's pin); a rising edge takes each
+    // pin's rise_capacitance and a falling one its fall_capacitance
+    for (k, (buffer, inverter)) in [(buffer.0, inverter.0), (buffer.1, inverter.1)].into_iter().enumerate() {
+        let edge = ["rise", "fall"][k];
+        let near = 6e-15 + 4e-15 + 1e-15 + buffer + 5e-15 + inverter;
+        let to_inverter = 80.0 * near + 400.0 * (5e-15 + inverter);
+        let to_buffer = 80.0 * near + 150.0 * (4e-15 + 1e-15 + buffer) + 60.0 * (1e-15 + buffer);
+        for (load, hand) in [("u7/A", to_inverter), ("u6/A", to_buffer)] {
+            let written = sdf_values(&sdf, None, &format!("(INTERCONNECT u5/Z {} ", load))[k] * 1e-9;
+            println!("u5/Z to {load} {edge}: SDF {:.3} ps, hand {:.3} ps", written * 1e12, hand * 1e12);
+            assert!((written - hand).abs() <= 1e-3 * hand, "u5/Z to {load} {edge}: SDF {written:e} s, hand {hand:e} s");
+        }
     }
+    // clkinv_8's pin differs by more than the bound between its edges, so a swapped edge would show
+    assert!((inverter.0 - inverter.1).abs() > 0.05 * inverter.0, "clkinv_8 A: rise {:e} F, fall {:e} F", inverter.0, inverter.1);
 }
 
 #[test]
@@ -136,14 +142,22 @@ fn opensta_reads_the_spef_as_written() {
     let wire: f64 = wire.trim().parse().unwrap();
     assert!((wire - 0.016).abs() < 1e-9, "OpenSTA reads {wire} pF of wire on n5");
 
-    // OpenSTA's own wire delays from the SPEF against the SDF's Elmore delays; its pin capacitance
-    // is the edge's, the SDF's the mean of both, so they agree within 1%
+    // OpenSTA's own wire delays from the SPEF against the SDF's Elmore delays of the same edge, each
+    // with the load pins at that edge's capacitance
     for (driver, load) in [("u1/X", "u2/A"), ("u3/Y", "u4/B"), ("u5/Z", "u6/A")] {
         let line = report.lines().find(|l| l.contains(&format!(" {} (", load))).unwrap_or_else(|| panic!("no {load} on the path:\n{report}"));
         let numbers: Vec<f64> = line.split_whitespace().filter_map(|w| w.parse().ok()).collect();
         let opensta = numbers[numbers.len() - 2];
-        let written = sdf_values(&sdf, None, &format!("(INTERCONNECT {driver} {load} "))[0];
-        println!("{driver} to {load}: SDF {:.3} ps, OpenSTA from the SPEF {:.3} ps", written * 1e3, opensta * 1e3);
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let k = if words.contains(&"^") {
+            0
+        } else if words.contains(&"v") {
+            1
+        } else {
+            panic!("no edge mark on `{line}`")
+        };
+        let written = sdf_values(&sdf, None, &format!("(INTERCONNECT {driver} {load} "))[k];
+        println!("{driver} to {load} {}: SDF {:.3} ps, OpenSTA from the SPEF {:.3} ps", ["rise", "fall"][k], written * 1e3, opensta * 1e3);
         assert!((written - opensta).abs() <= 0.01 * opensta, "{driver} to {load}: SDF {written} ns, OpenSTA {opensta} ns");
     }
 }

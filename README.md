@@ -22,10 +22,11 @@ The other subcommands are listed in the following table. Each runs from the proj
 | `egwave extract [--mode rc] [CELL ...]` | extracts cells from the kit's layouts with Magic, with wire resistance under `--mode rc` |
 | `egwave characterise [--sample] [--every-state] [--run NAME] [CELL ...]` | characterises cells at one corner and writes the Liberty, the sidecar and the Verilog models |
 | `egwave refine --run NAME [CELL ...]` | runs one refinement step and writes the index that its misses ask for to `config/index/CORNER.toml` |
-| `egwave write [--sample] [--sample-cells[=CELL,...]] [CELL ...]` | writes the Liberty, the sidecar and the Verilog models again from `build/` with no simulation, and with `--sample-cells` the samples of `doc/samples/` (section 4) |
+| `egwave write [--sample] [--sample-cells[=CELL,...]] [CELL ...]` | writes the Liberty, the sidecar and the Verilog models again from `build/` with no simulation, and with `--sample-cells` the samples of `doc/samples/` (section 5) |
 | `egwave designs NAME ...` | maps, annotates and reads the test designs of `tests/cases/designs/` with the written views |
 | `egwave playback [CELL ...]` | plays the sidecar's waveforms back in ngspice beside the extracted cells |
 | `egwave datasheet [--signoff PATH \| --no-signoff] [CELL ...]` | writes a datasheet of each cell with its plots |
+| `egwave other-load [--point ARC,SLEW_PS,LOAD_FF] [CELL ...]` | runs a two-output cell's table corners again with its other output at three loads (section 3) |
 | `egwave compare-tables DIR [CELL ...]` | compares every table of the results with those of another run |
 | `egwave pending` | fails when an accuracy gate stands on `signoff/pending` |
 
@@ -35,7 +36,17 @@ The method, with the measured figures behind its rules, is set out in egwave-dat
 
 The flow needs ngspice, Magic, the sky130A kit in `$PDK_ROOT`, OpenSTA (`sta`), Yosys and the machine's sign-off command, `signoff`. The datasheets' plots are drawn with the plotters crate and its SVG backend. `signoff run signoff/egwave.toml` judges the written library against fresh ngspice runs of the same extracted netlists. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which `tests/run_all` prints at its end.
 
-## 3. Products
+## 3. Conventions of the written library
+
+The following table gives the definitions behind the written figures that a library engineer cannot read off the tables.
+
+| Figure | Convention |
+|---|---|
+| `rise_capacitance`, `fall_capacitance` of an input | the charge drawn from the pin's source from the start to the end of the input ramp over the voltage moved, at the pin-capacitance conditions (the fifth slew of the seed index, 122.5 ps, and the first grid load, 0.5 fF), the mean over every arc of the pin and every side state that runs the full grid; `capacitance` is the mean of the two |
+| A three-state output's capacitance with its driver off | the charge of a source that moves the pin through 1 mOhm, to the end of the window, over the swing |
+| The output that a point does not measure | loaded with the first grid load, 0.5 fF; at fa_2, the only cell of two outputs, a heavier load there makes no table faster (egwave-datasheet measured results, section 16.2) |
+
+## 4. Products
 
 The following table lists what a run writes. Everything lands in `build/`, which is not committed. A run on netlists with wire resistance writes the same folders with the suffix `_rc`.
 
@@ -57,6 +68,8 @@ The following table lists what a run writes. Everything lands in `build/`, which
 | `build/sdf/DESIGN_CORNER.sdf` | SDF of a test design |
 | `build/reports/designs.txt` | per test design: the cells used, the IOPATH and INTERCONNECT counts and OpenSTA's annotation counts |
 | `build/reports/sidecar.txt` | the sidecar's size against the Liberty's, and per cell and edge the largest excursion above VDD and below ground with its arc, slew and load |
+| `build/reports/pin_capacitance.txt` | every input pin's rise and fall capacitance against the kit's, by the charge over the input ramp (the Liberty's) and by the charge to the end of the window, with the median and worst error of each edge |
+| `build/reports/other_load.txt` | `egwave other-load`: each table corner of a two-output cell's arcs with the other output at the first grid load, at its last grid load and at the measured output's load |
 | `build/reports/receiver.txt` | per cell, input pin, input edge and piece of the receiver capacitance: the least and the greatest value of any arc's table with its arc, slew and load, the count of negative entries, and the pin's own table at its first and last slew |
 | `build/reports/playback.csv`, `playback.txt` | every figure of the sidecar's playback on both sides, and a summary line a cell |
 | `build/runs/CORNER/CELL/playback_ARC/` | the playback deck of one arc, its netlist copy and its ngspice log |
@@ -75,15 +88,15 @@ A grid job is reused from an earlier run only when its cache key matches. The ke
 
 A cell whose point fails (an ngspice error, a missing crossing, an output that has not settled) is left out of the Liberty and written to `left_out.txt`, and the run goes on with the other cells. The run exits non-zero when a left-out cell is not listed in `signoff/pending`.
 
-## 4. Samples
+## 5. Samples
 
 `doc/samples/` holds a sample of the written Liberty and of the sidecar, each with the written file's whole header and the cell groups of sky130_fd_sc_hd__nand3_1 and sky130_fd_sc_hd__ebufn_4, cut unchanged. They are generated files, written by `egwave write --sample-cells` from the results and waveforms of run ALL4 (egwave-datasheet measured results, section 15), and their first lines name the command, the run and the commit. `doc/datasheet_sample/` holds one generated datasheet with one of its plots.
 
-## 5. Sign-off
+## 6. Sign-off
 
 The library is not signed off. The latest run of all eight cells, ALL4 (`tests/run_all --all` at commit ba3dfff), ended SIGNOFF OPEN, and its only failed items were ebufn_4's arcs items, which the `tool:` row of `signoff/pending` holds (egwave-datasheet measured results, section 15).
 
-## 6. Repository
+## 7. Repository
 
 The following table lists the folders of the repository.
 
@@ -98,5 +111,5 @@ The following table lists the folders of the repository.
 | `tests/faults/` | planted faults as patches, each applied by a `[[fault]]` entry of the sign-off configuration |
 | `doc/method.md` | egwave-datasheet method: the rules of every step, with the measured figures behind them |
 | `doc/results.md`, `doc/design_review.rst` | egwave-datasheet measured results and egwave-datasheet design review findings |
-| `doc/samples/` | generated samples of the Liberty and the sidecar, the header and two cells of each (section 4) |
+| `doc/samples/` | generated samples of the Liberty and the sidecar, the header and two cells of each (section 5) |
 | `doc/datasheet_sample/` | a generated sample of one datasheet and one plot |
