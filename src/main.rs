@@ -341,10 +341,7 @@ fn write_views(root: &Path, config: &Config, corner: &str, extraction: Extractio
         bail!("left out but not listed in signoff/pending: {}", unlisted.join(", "));
     }
     let cells: Vec<String> = full.iter().map(|m| m.name.clone()).collect();
-    let stale = report::stale_table_rows(&pending, corner, &cells, &keys);
-    if !stale.is_empty() {
-        bail!("signoff/pending lists tables that config/index/ no longer leaves out: {}", stale.join(", "));
-    }
+    report::no_stale_table_rows(&pending, corner, &cells, &keys)?;
     if !unread_receivers.is_empty() {
         bail!("the written sidecar's receiver capacitance does not read back at {}", unread_receivers.join("; "));
     }

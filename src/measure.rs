@@ -1236,6 +1236,18 @@ mod tests {
     }
 
     #[test]
+    fn the_first_piece_ends_at_the_given_threshold() {
+        // 10 fF charged only until the 40% crossing at 50 ps: 7.2 fC over 0.72 V, then over 1.8 V by
+        // the ramp's end, where the trapezoid after the step adds half a sample (0.09 fC)
+        let amps = 10e-15 * 1.8 / (100.0 * PS);
+        let case = receiver_case(Edge::Rise, |t| if (9.5..50.5).contains(&t) { amps } else { 0.0 });
+        let found = receiver_pieces(&case.0, &case.1, &case.2, Edge::Rise, 1.8, 0.4, 10.0 * PS, 110.0 * PS).unwrap();
+        near(found.crossing, 50.0 * PS, 1e-6 * PS);
+        near(found.first, 10e-15, 1e-20);
+        near(found.full_swing, 7.29e-15 / 1.8, 1e-20);
+    }
+
+    #[test]
     fn the_crossing_must_lie_within_the_ramp() {
         let case = receiver_case(Edge::Rise, |_| 1e-6);
         // the crossing at 60 ps: a ramp that ends there is taken, one that ends a picosecond short is not

@@ -108,6 +108,15 @@ pub fn stale_table_rows(rows: &[PendingRow], corner: &str, cells: &[String], key
         .collect()
 }
 
+/// Fails naming every stale table row of the pending list (see `stale_table_rows`)
+pub fn no_stale_table_rows(rows: &[PendingRow], corner: &str, cells: &[String], keys: &[String]) -> Result<()> {
+    let stale = stale_table_rows(rows, corner, cells, keys);
+    if !stale.is_empty() {
+        bail!("signoff/pending lists tables that config/index/ no longer leaves out: {}", stale.join(", "));
+    }
+    Ok(())
+}
+
 const ACCURACY_CHECKS: [&str; 3] = ["arcs", "reference", "goals"];
 const OWN_GATES: [&str; 3] = ["gate", "solver", "paths"];
 
@@ -149,6 +158,16 @@ mod tests {
         assert!(stale_table_rows(&rows, "tt", &cells, &both).is_empty());
         assert_eq!(stale_table_rows(&rows, "tt", &cells, &[]).len(), 2);
         assert!(stale_table_rows(&rows, "tt", &[], &[]).is_empty());
+    }
+
+    #[test]
+    fn a_stale_table_row_fails_the_run_by_name() {
+        let rows = parse_pending("arc:c/tt/A-Y-negative_unate/slew_rise    2.6% off\n").unwrap();
+        let cells = vec!["c".to_string()];
+        let error = no_stale_table_rows(&rows, "tt", &cells, &[]).unwrap_err().to_string();
+        assert!(error.contains("no longer leaves out: arc:c/tt/A-Y-negative_unate/slew_rise"), "{error}");
+        let keys = vec![table_key("c", "tt", "A-Y-negative_unate/slew_rise")];
+        assert!(no_stale_table_rows(&rows, "tt", &cells, &keys).is_ok());
     }
 
     #[test]

@@ -1976,6 +1976,14 @@ mod tests {
         fails_only(&Sidecar { pins: output.pins[..2].to_vec(), ..output }, Target::Arc(9), "");
     }
 
+    #[test]
+    fn twin_receiver_groups_apart_fail() {
+        // A-Z's fall group at threshold_pct 100 made a rise: its twin is two groups back, with the fall
+        // group at 45.5 between them
+        let twice = receiver_garbled(ARC + 3, &|b| b.replacen("(\"fall\")", "(\"rise\")", 1));
+        fails_only(&twice, Target::Arc(0), "two rise ecsm_capacitance groups at threshold_pct 100");
+    }
+
     fn relative(got: f64, expected: f64) -> bool {
         (got - expected).abs() <= 1e-9 * expected.abs()
     }

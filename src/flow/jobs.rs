@@ -391,6 +391,38 @@ mod tests {
     }
 
     #[test]
+    fn nand2_1_on_two_workers_runs_six_jobs_of_four_points() {
+        let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+        let config = Config::load(&root).unwrap();
+        let corner = config.corner("tt_025C_1v80").unwrap();
+        let header = crate::kit::read_header(&root.join("tests/cases/kit/header.lib")).unwrap();
+        let cell = config.cells.cell("nand2_1").unwrap().clone();
+        let arcs = crate::arcs::enumerate(&cell).unwrap();
+        let netlist = "X0 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n".repeat(4);
+        let setup = CellSetup { cell, arcs, netlist, ports: Vec::new(), dir: PathBuf::from("runs/nand2_1") };
+        let settings = Settings { root, pdk_root: PathBuf::from("pdk"), corner: corner.name.clone(), cells: Vec::new(), workers: 2, extraction: Extraction::C };
+
+        // both arcs in their one side state on 3 slews and 4 loads
+        let mut points = Vec::new();
+        for (a, arc) in setup.arcs.iter().enumerate() {
+            for state in 0..arc.states.len() {
+                for slew in [1e-11, 1e-10, 1e-9] {
+                    for load in [1e-15, 1e-14, 1e-13, 5e-13] {
+                        points.push(PointSpec { kind: crate::model::PointKind::Edges, id: points.len(), arc: a, state, slew, load, hold: 1e-9, step: 1e-12, entry: None });
+                    }
+                }
+            }
+        }
+        assert_eq!(points.len(), 24);
+
+        // a third of each worker's 12 points
+        let (jobs, labels) = sized_jobs(&settings, &config, corner, &header, std::slice::from_ref(&setup), &[points], "grid").unwrap();
+        assert_eq!(jobs.iter().map(|(_, _, p)| p.len()).collect::<Vec<_>>(), vec![4; 6]);
+        assert_eq!(labels[0].len(), 24);
+        assert_eq!(labels[0].values().collect::<std::collections::BTreeSet<_>>().len(), 6);
+    }
+
+    #[test]
     fn no_job_passes_the_limit() {
         for (points, limit) in [(1060, 79), (79, 79), (80, 79), (1, 5), (17, 4), (12, 4)] {
             let pieces = cut_points(points, limit).unwrap();

@@ -208,6 +208,19 @@ mod tests {
     }
 
     #[test]
+    fn a_state_exactly_on_the_delay_floor_is_kept_alone() {
+        // The floor is set to the difference of the two delays, because 20 ps less 19.75 ps is not
+        // exactly 0.25 ps in seconds and the comparison must stand at equality. 0.5% of 20 ps is 0.1 ps,
+        // so the floor holds.
+        let slowest = state(0, &[(20.0, 50.0)]);
+        let short = state(1, &[(19.75, 50.0)]);
+        let floor = slowest.1[0].0 - short.1[0].0;
+        assert!((floor - 0.25 * PS).abs() < 1e-9 * PS && 0.005 * slowest.1[0].0 < floor);
+        let on_floor = CoverLimits { delay_floor: floor, ..limits() };
+        assert_eq!(cover(&[slowest, short], &[1], &on_floor).unwrap(), vec![1]);
+    }
+
+    #[test]
     fn slew_limit_share_and_floor() {
         // 1% of 400 ps is 4 ps, above the floor
         let largest = state(0, &[(100.0, 400.0)]);
