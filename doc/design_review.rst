@@ -663,31 +663,38 @@ cases. Table 10 gives them.
      - Covered by
    * - V1
      - The full-swing receiver capacitance, the charge to the end of the
-       input ramp, lies up to 22.4% below the pin's ``fall_capacitance``
+       input ramp, lay up to 22.4% below the pin's ``fall_capacitance``
        at the pin-capacitance conditions (a221oi_2 C1), and 31 of 40 pin
-       edges miss 1%. The pin capacitance counts the charge to the end of
-       the window, and the output is often still switching when the ramp
-       ends: its coupling back through the gate draws more charge from the
-       input source.
+       edges missed 1%. The pin capacitance counted the charge to the end
+       of the window, and the output is often still switching when the
+       ramp ends: its coupling back through the gate draws more charge
+       from the input source.
      - medium
-     - None yet. Both figures are what their definitions say, and the
-       charge after the ramp makes up the whole gap. Which window the
-       Liberty's pin capacitance should take is not settled here; the
-       written Liberty keeps the window's charge, which signoff's arcs
-       check judges. Listed as
-       ``miss:receiver/full_swing_against_pin_capacitance``.
-     - Integration tests ``full_swing_against_pin_capacitance`` and
-       ``the_pin_capacitance_less_the_full_swing_is_the_charge_after_the_ramp``
+     - Decided by measurement (case L1 of Table 12): the pin capacitance
+       is now the charge over the input ramp, the full swing. Against
+       the kit its median error is 2.15% rising and 2.48% falling, where
+       the window's charge gave 2.45% and 11.21% (run PC1). The listed
+       miss ``miss:receiver/full_swing_against_pin_capacitance`` was
+       taken off the list in the commit that changed the definition.
+     - Integration tests
+       ``the_liberty_pin_capacitance_is_the_full_swing_at_its_conditions``,
+       ``a221oi_2_c1_pin_capacitance_matches_meas_integ_on_both_edges``
+       and
+       ``the_window_charge_less_the_full_swing_is_the_charge_after_the_ramp``
    * - V2
-     - TE_B's ``rise_capacitance`` comes from the disable points, whose
+     - TE_B's ``rise_capacitance`` came from the disable points, whose
        output is clamped at mid-supply, and its rising receiver
        capacitance from the release points, whose output its load alone
        holds. The two circuits differ.
      - low
-     - None needed so far: at the pin-capacitance conditions the release
-       points' full swing lies 0.99% above the clamped pin capacitance,
-       just inside 1%.
-     - Integration test ``full_swing_against_pin_capacitance``
+     - Fixed with case L2 of Table 12: TE_B's rise takes the release
+       points, the circuit of its receiver capacitance. At the
+       pin-capacitance conditions it is 7.021 fF against the clamped
+       points' 6.952 fF (run PC1).
+     - Unit test
+       ``a_three_state_pin_capacitance_takes_the_enable_and_the_release_points``;
+       integration test
+       ``the_liberty_pin_capacitance_is_the_full_swing_at_its_conditions``
    * - V3
      - An enable arc moves its related pin one way for both output edges,
        so its entry has two candidate points, one for each state that its
@@ -785,3 +792,120 @@ those of clkinv_8 and ebufn_4 raised six cases. Table 11 gives them.
        signoff quotes for a failed item.
      - Unit test
        ``a_report_reads_its_items_and_the_nearer_ngspice_value``
+
+12. Findings of the library review at 5d0b015
+=============================================
+
+A review of main at 5d0b015 read the library as a library engineer reads
+it: pin capacitance against the kit, fa_2's second output, and a mutation
+audit of 14 planted changes, five of which the unit tests did not catch.
+Acting on it raised one more case (L4). Table 12 gives the cases with what
+covers each; the figures are those of run PC1 in egwave-datasheet measured
+results, section 16.
+
+.. list-table:: Table 12. Cases of the library review
+   :header-rows: 1
+   :widths: 5 27 8 35 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - L1
+     - Every input had the same rise and fall capacitance to four digits
+       (clkinv_8 A: 22.1469 fF and 22.1476 fF), because the charge to the
+       end of the window is the difference between two settled operating
+       points. The kit's fall capacitance lies 4% to 17% below its rise
+       capacitance on every input of CI's seven cells, and the window's
+       charge missed the kit's fall capacitance by a median of 11.21%.
+     - high
+     - The pin capacitance is the charge from the pin's source over the
+       input ramp over the voltage moved (``flow::pin_capacitance``), at
+       the same conditions. Median error against the kit 2.15% rising
+       and 2.48% falling; worst +16.45% (clkinv_8 A fall) and +9.70%
+       (mux2i_1 A1 rise). The Liberty, the Verilog specify loads, the SDF
+       and the datasheets take it; signoff's capacitance items pass.
+     - Unit tests
+       ``pin_capacitance_is_the_mean_full_swing_of_each_edge_at_its_entry``;
+       integration tests
+       ``the_liberty_pin_capacitance_is_the_full_swing_at_its_conditions``
+       (two code paths, and liberty-db's read of the Liberty) and
+       ``a221oi_2_c1_pin_capacitance_matches_meas_integ_on_both_edges``;
+       ``build/reports/pin_capacitance.txt``
+   * - L2
+     - TE_B's rise took the clamped disable points (case V2).
+     - low
+     - The release points, as its receiver capacitance.
+     - Unit test
+       ``a_three_state_pin_capacitance_takes_the_enable_and_the_release_points``
+   * - L3
+     - signoff's decks load both of fa_2's outputs with the table's load,
+       the flow's decks the other output with 0.5 fF. At CIN to SUM
+       negative-unate rise (10 ps, 127.7 fF) the table gave 998.4 ps
+       against signoff's 968.8 ps to 970.3 ps.
+     - medium
+     - Measured with ``egwave other-load``: the flow's own deck gives
+       998.41 ps with COUT at 0.5 fF, 969.93 ps at 127.655 fF and
+       968.26 ps at its last grid load, so the difference is the other
+       output's load. No table of fa_2's nine arcs is faster than a
+       heavier load gives: the COUT arcs move by 0.01% at most, and the
+       SUM negative-unate halves are slower by up to 6.03% with COUT at
+       0.5 fF. The tables keep the convention, which the README states.
+     - Unit tests of ``flow::other_load``; ``egwave other-load`` in
+       ``tests/run_all --all``, which fails where a table is faster by
+       more than 2.5% or 1 ps
+   * - L4
+     - Once rise and fall differ, the SDF's INTERCONNECT delays, taken
+       with each load pin at the mean of its two capacitances, missed
+       OpenSTA's own wire delay from the SPEF by 1.46% at u3/Y to u4/B of
+       path_sample; OpenSTA takes a pin's capacitance by edge.
+     - medium
+     - Each INTERCONNECT has a rising delay with every pin at its
+       ``rise_capacitance`` and a falling one at its
+       ``fall_capacitance``.
+     - Unit test ``interconnects_carry_the_elmore_delay``; integration
+       tests ``an_interconnect_is_the_hand_elmore_delay`` and
+       ``opensta_reads_the_spef_as_written``
+   * - L5
+     - ``flow::screening`` ``delay_met`` with ``<=`` changed to ``<``
+       survived the unit tests.
+     - low
+     - A case exactly on the delay floor: states at 20.00 ps and 19.75 ps
+       with the floor at their difference; the cover must stay [1].
+     - Unit test ``a_state_exactly_on_the_delay_floor_is_kept_alone``
+   * - L6
+     - ``measure::receiver_pieces`` with the threshold replaced by a fixed
+       0.5 survived.
+     - low
+     - A 40% threshold on a linear ramp: the crossing at 40% of the ramp.
+     - Unit test ``the_first_piece_ends_at_the_given_threshold``
+   * - L7
+     - The sidecar reader's duplicate check comparing only with the
+       previous group survived.
+     - low
+     - Two rise groups at ``threshold_pct`` 100 with a fall group between
+       them must fail with the duplicate named.
+     - Unit test ``twin_receiver_groups_apart_fail``
+   * - L8
+     - ``flow::jobs::sized_jobs`` with the job cap removed survived.
+     - low
+     - nand2_1's 24 points on 2 workers make six jobs of four points.
+     - Unit test
+       ``nand2_1_on_two_workers_runs_six_jobs_of_four_points``
+   * - L9
+     - The stale-row check in ``main.rs`` inverted survived.
+     - low
+     - The decision moved into ``report::no_stale_table_rows``, tested
+       with one stale row (an error naming it) and with none.
+     - Unit test ``a_stale_table_row_fails_the_run_by_name``
+   * - L10
+     - The README set out the method, so a new user had to read it to
+       find the commands and products, and it still said that clkinv_8
+       had no arc.
+     - low
+     - The README keeps what a user needs, with the library's
+       conventions; the method is in egwave-datasheet method, and
+       ``doc/samples/`` holds a Liberty and sidecar sample of nand3_1 and
+       ebufn_4 written by ``egwave write --sample-cells``.
+     - Reading the README

@@ -113,8 +113,9 @@ fn an_interconnect_is_the_hand_elmore_delay() {
             assert!((written - hand).abs() <= 1e-3 * hand, "u5/Z to {load} {edge}: SDF {written:e} s, hand {hand:e} s");
         }
     }
-    // clkinv_8's pin differs by more than the bound between its edges, so a swapped edge would show
-    assert!((inverter.0 - inverter.1).abs() > 0.05 * inverter.0, "clkinv_8 A: rise {:e} F, fall {:e} F", inverter.0, inverter.1);
+    // the two edges' Elmore delays to u7/A lie further apart than the bound, so a swapped edge would show
+    let to_u7 = sdf_values(&sdf, None, "(INTERCONNECT u5/Z u7/A ");
+    assert!((to_u7[0] - to_u7[1]).abs() > 2e-3 * to_u7[0], "u5/Z to u7/A: rise {} ns, fall {} ns", to_u7[0], to_u7[1]);
 }
 
 #[test]

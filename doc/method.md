@@ -129,7 +129,7 @@ SDF IOPATH delays are the Liberty tables at each instance's input slew and load.
 | Input slew of a net whose driver has no arc in the Liberty | zero, as OpenSTA takes it, and the same for a pin tied to a constant |
 | Input edge of a three-state arc | one for both output edges, as OpenSTA does: the enabling edge for z1 and z0, the disabling edge for 0z and 1z |
 | Arcs of both senses between two pins (mux2i_1 S to Y, fa_2 A to SUM) | `(posedge ...)` and `(negedge ...)` IOPATHs |
-| INTERCONNECT delay | the Elmore delay of the RC net, and zero on a net without one |
+| INTERCONNECT delay | the Elmore delay of the RC net for a rising edge, with every load pin at its `rise_capacitance`, then for a falling edge with every pin at its `fall_capacitance`, as OpenSTA takes a pin's capacitance by edge; zero on a net without one |
 
 An instance input with no arc in the Liberty fails the design unless the Liberty left that arc out after a midpoint miss. Both kinds are named in `build/reports/designs.txt`. OpenSTA must find the parasitics of every RC net's driver in the SPEF.
 
@@ -209,9 +209,25 @@ A combinational arc gives both edges of its related pin, at the side state that 
 
 Every input pin also gets a table by input slew at the load of the Verilog specify delays. At each slew it holds the largest value of any arc that moves the pin by that edge, read from its table through the `table` module. `build/reports/receiver.txt` gives the least and greatest value of each pin, edge and piece with its arc, slew and load, and the count of negative entries.
 
-<!-- pin capacitance: written with issue 24 -->
+### 8.1 Pin capacitance
 
-### 8.1 In the sidecar
+An input's `rise_capacitance` and `fall_capacitance` are the full swing of its receiver capacitance at the pin-capacitance conditions: the charge drawn from the pin's source from the start to the end of the input ramp, over the voltage moved. The conditions are the fifth slew of the seed index (122.5 ps, `capacitance_slew_point` of `config/grid.toml`) and the first grid load (0.5 fF, `capacitance_load_point`), on the output of the arc that moves the pin. Each value is the mean over every arc of the pin and every side state that runs the full grid (`flow::pin_capacitance`), and `capacitance` is the mean of the two edges. Table 13 gives the points that each edge comes from.
+
+| Arc | Rising pin | Falling pin |
+|---|---|---|
+| Combinational | the point's rising window | the point's falling window |
+| Enable (ebufn_4 TE_B) | none | the enable point |
+| Disable (ebufn_4 TE_B) | the release point of the same state and entry, in which Z starts driven at its rail and is then held by its load alone | none |
+
+The charge to the end of the input ramp is taken because the charge that flows after it flows while the driving output already sits at its rail, so it does not load the transition that an NLDM delay times. The charge to the end of the measurement window, which the Liberty took before, is the difference between two settled operating points and so cannot depend on the edge. It gave each pin the same rise and fall capacitance to four digits, while the kit's fall capacitance lies 4% to 17% below its rise capacitance on every input of CI's seven cells. `build/reports/pin_capacitance.txt` gives both definitions against the kit for every pin edge, and egwave-datasheet measured results, section 16.1, the figures.
+
+A three-state output's capacitance with its driver off keeps its own definition: the charge of a source that moves the pin through 1 mOhm with the related pin at the off level, to the end of the window, over the swing. Its share after the source's ramp is given in the measured results, section 16.1.
+
+### 8.2 The output that a point does not measure
+
+A point of a two-output cell (fa_2) loads the output that it does not measure with the first grid load, 0.5 fF. `egwave other-load` runs the four corners of every arc's tables again through the same deck with that output at the first grid load, at its own last grid load and at the measured output's load (as signoff's decks load both outputs). It writes `build/reports/other_load.txt` and fails where a table is faster than another load gives by more than refinement's limit, 2.5% or 1 ps. `tests/run_all --all` runs it. The figures are in egwave-datasheet measured results, section 16.2.
+
+### 8.3 In the sidecar
 
 The receiver capacitance stands in the sidecar as `ecsm_capacitance ("rise")` and `("fall")` groups, named by the related pin's input edge. Each holds its `threshold_pct` and its values in the library's capacitance unit with their sign. Every timing group holds the groups of its related pin on the grid of its delay table, a three_state_disable arc on its slews and its output's loads. Every input pin holds its own groups by input slew, each with the `receiver_load` it was taken at. `define_group` declares `ecsm_capacitance` under `timing` and under `pin`, and `define` its two attributes.
 
@@ -227,7 +243,7 @@ A garbled receiver group fails the receiver tables of its arc or pin, the other 
 
 ## 9. Playback
 
-`egwave playback [CELL ...]` (`src/playback.rs`, `decks/playback.sp`) plays the sidecar back in ngspice against the extracted cells, because neither OpenSTA nor Yosys uses its waveforms. Each arc and output edge is played at three points that the grid never ran. Table 13 gives them.
+`egwave playback [CELL ...]` (`src/playback.rs`, `decks/playback.sp`) plays the sidecar back in ngspice against the extracted cells, because neither OpenSTA nor Yosys uses its waveforms. Each arc and output edge is played at three points that the grid never ran. Table 14 gives them.
 
 | Point | Slew interval | Load interval |
 |---|---|---|
@@ -239,7 +255,7 @@ Each point stands 30% of the way along its slew interval and 70% along its load 
 
 One deck an arc holds the cell, driven as in characterisation with each output edge in a transient of its own from DC, at every side state that ran the full grid. Beside it stands one ideal PWL source for each point and edge, which plays the sidecar's interpolated waveform in absolute volts, timed from the input ramp's threshold crossing, into the same load (section 4). One set of `meas` lines measures delay, slew, start, lowest and highest voltage on both sides. The slowest side state stands for the transistors, because the sidecar holds that state's waveform. Its slew can lie below the slew table's, which takes the largest slew of any kept state. The jobs run on the pool of characterisation, in `build/runs/CORNER/CELL/playback_ARC/`.
 
-The bounds are the specification's. Table 14 gives them, each the larger of two figures.
+The bounds are the specification's. Table 15 gives them, each the larger of two figures.
 
 | Figure | Bound |
 |---|---|
@@ -252,7 +268,7 @@ An arc fails when any of these misses, when a model-side measure cannot be taken
 
 ## 10. Planted faults
 
-Planted faults in the sign-off configurations guard the mapping check and the playback. Table 15 gives them.
+Planted faults in the sign-off configurations guard the mapping check and the playback. Table 16 gives them.
 
 | Fault | Change | Required outcome |
 |---|---|---|
@@ -266,7 +282,7 @@ The entry of the third writes the sidecar again from `build/` with no new charac
 
 `egwave datasheet [CELL ...]` writes `build/datasheets/CELL.md` and its plots `CELL_*.svg` for the named cells, by default every cell of the characterise list that has results at the corner. It reads the results, the committed index, the written Liberty and sidecar, `build/reports/playback.csv` and the sign-off report `build/signoff/egwave/report.json` with `models/reference.CORNER.csv` beside it (`--signoff PATH` names another). That report must list the Liberty among its inputs with the file's own sha256, so a report of another library fails. `tests/run_all` runs the command after `signoff run`. `egwave run` writes the datasheets with `--no-signoff` semantics, before any sign-off, and each of them says so in its head and in its own section 4.
 
-Every datasheet has four numbered sections, and every table and plot names the corner, the commit and the run of `build/reports/run.toml`. Table 16 gives the sections.
+Every datasheet has four numbered sections, and every table and plot names the corner, the commit and the run of `build/reports/run.toml`. Table 17 gives the sections.
 
 | Section | Contents |
 |---|---|
