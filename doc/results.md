@@ -1,8 +1,26 @@
 # egwave-datasheet measured results
 
-These are the figures measured on the landings that characterise the library's cells at tt_025C_1v80 on netlists that Magic extracts from the kit's layouts: first sky130_fd_sc_hd__clkinv_8 and sky130_fd_sc_hd__nand3_1, then all eight cells (section 6). Every figure names the run that made it. The runs were made on 2026-12-20 on an 8-core machine of this workplace, and Table 1 lists them. The machine loaded the models faster during the later runs (3.6 s to 3.8 s a process in runs A8 and A2, against 6.1 s to 7.7 s in run L), so times should be compared only within one group of runs. Runs C0 onwards were made on a later boot, which was slower again: run C0 took 2,579 s of CPU time and 10.5 s a model load for the same eight cells on the same nine-point grid for which run P8 took 1,164 s and 3.8 s.
+Table 1 gives the library's current figures at tt_025C_1v80, each with the run that made it. Run PC1 characterised all eight cells afresh with the pin capacitance taken over the input ramp (section 16). A relative error is taken against the larger of the reference's magnitude and 40 ps, the rule of the datasheets (egwave-datasheet method, section 11.1), except where the column says otherwise. The grid and between-point columns give signoff's arcs items, each against the nearer of its two ngspice values; ebufn_4's items stand under the `tool:` row of `signoff/pending`, so its grid column gives the own check that stands in for them (`build/reports/three_state.csv`), and it has no between-point figure.
 
-Table 1 gives the runs.
+| Cell | Kit median, run PC1 (%) | Worst grid item, run PC1 (%) | Worst between-point item, run PC1 (%) | Playback worst delay and slew, run PC1 (%) | Pin capacitance against the kit, worst rise and fall, run PC1 (%) | ngspice time a point, run PC1 (s) |
+|---|---|---|---|---|---|---|
+| clkinv_8 | 5.68 | -0.30 (A to Y slew rise) | -1.17 (A to Y delay fall) | 0.82, 0.92 | +2.45 (A), +16.45 (A) | 0.281 |
+| nand3_1 | 9.62 | -0.44 (A to Y slew fall) | -0.76 (B to Y delay fall) | 0.15, 1.22 | -2.16 (C), +2.50 (A) | 0.105 |
+| nand2_1 | 8.50 | -0.51 (A to Y slew fall) | -1.34 (A to Y delay rise) | 1.54, 1.50 | +3.94 (A), +5.84 (A) | 0.094 |
+| buf_1 | 9.80 | -0.56 (A to X slew rise) | -0.65 (A to X delay fall) | 0.58, 0.55 | +1.34 (A), -0.67 (A) | 0.220 |
+| a221oi_2 | 5.55 | +0.67 (C1 to Y delay fall) | -1.08 (C1 to Y slew rise) | 0.69, 0.33 | -2.89 (A1), -6.16 (C1) | 0.322 |
+| mux2i_1 | 6.46 | -0.21 (A1 to Y delay fall) | -1.92 (S to Y negative-unate delay fall) | 1.45, 1.09 | +9.70 (A1), -2.82 (A0) | 0.144 |
+| fa_2 | 2.71 | +2.90 (CIN to SUM negative-unate delay rise, section 16.2) | +2.35 (A to SUM negative-unate delay rise) | 0.68, 0.62 | +1.50 (CIN), +2.84 (B) | 0.543 |
+| ebufn_4 | 17.66 | +0.68 (own check, TE_B to Z enable slew rise) | none | 0.66, 0.77 | -6.09 (TE_B), +6.58 (TE_B) | 0.245 |
+| Library | 5.93 (signoff's reference figure, plain percent, 16,188 entries; at most 10) | every item passes but ebufn_4's under the `tool:` row | every item passes | no arc fails | median 2.15% rising and 2.48% falling, against 2.45% and 11.21% by the charge to the end of the window | wall 493.8 s on 8 workers, wall/floor 1.58, with other work on the machine (run PC1); 300 s in run ALL4 with nothing else running |
+
+Two random draws of off-grid points have been simulated with the project's own decks from a DC start. The review of main at 5d0b015 drew 48 points with seed 20261222: every point passed, worst delay -1.46% (buf_1 A to X rise at 923 ps and 1.17 fF) and worst slew +1.09%. The tables' method has not changed since; only the pin capacitance has (section 16). Draw RD-20261221 found the one miss that led to each edge's own DC start (section 11.1).
+
+## Run history
+
+These are the figures measured on the landings that characterise the library's cells at tt_025C_1v80 on netlists that Magic extracts from the kit's layouts: first sky130_fd_sc_hd__clkinv_8 and sky130_fd_sc_hd__nand3_1, then all eight cells (section 6). Every figure names the run that made it. The runs were made on 2026-12-20 on an 8-core machine of this workplace, and Table 2 lists them. The machine loaded the models faster during the later runs (3.6 s to 3.8 s a process in runs A8 and A2, against 6.1 s to 7.7 s in run L), so times should be compared only within one group of runs. Runs C0 onwards were made on a later boot, which was slower again: run C0 took 2,579 s of CPU time and 10.5 s a model load for the same eight cells on the same nine-point grid for which run P8 took 1,164 s and 3.8 s.
+
+Table 2 gives the runs.
 
 | Run | Commit | Command |
 |---|---|---|
@@ -80,10 +98,12 @@ Table 1 gives the runs.
 | DS0 | 5d0b015 | `tests/run_all --all` in a fresh clone with `EGWAVE_JOBS=8` on 2026-12-21, whose products were copied into a working tree, with a run record added, to develop the datasheets |
 | CI30 | 7764d73 | `.ci/run` in a fresh clone on all 8 cores with an empty HOME, CI's sample, with the datasheets after sign-off |
 | ALL4 | ba3dfff | `tests/run_all --all` in a fresh clone with `EGWAVE_JOBS=8`, run record `tt_025C_1v80-20261221T214136Z`, then `egwave datasheet` once more under `/usr/bin/time` |
+| PC1 | 2fd1f17, aa1a37d | `tests/run_all --all` in a fresh clone with `EGWAVE_JOBS=8`, run record `tt_025C_1v80-20261221T224030Z`, while the crate builds of two other working trees and a trial of `egwave other-load` on run ALL4's results shared the machine; a test of the SDF failed it after the playback, and the steps after characterisation (`egwave other-load`, `designs`, `playback`, `cargo test`, `signoff run signoff/egwave.toml`, `egwave datasheet`) were run again in the same clone at aa1a37d; then `cargo test --release --test receiver --test three_state -- --nocapture` on its products |
+| MB | 7acb61f | each of the five planted changes of section 16.4 applied to its own copy of the crate, then `cargo test --release --lib` |
 
 ## 1. Extraction
 
-Magic extracts the eight cells one after another in 3.8 s (run E). The capacitance-only netlists hold the same devices, ports and total capacitance as the ones that `signoff extract` writes. Table 2 gives the total capacitance of each netlist, summed over its capacitors (capacitance only from run E, with resistance from run RC).
+Magic extracts the eight cells one after another in 3.8 s (run E). The capacitance-only netlists hold the same devices, ports and total capacitance as the ones that `signoff extract` writes. Table 3 gives the total capacitance of each netlist, summed over its capacitors (capacitance only from run E, with resistance from run RC).
 
 | Cell | Capacitance only (fF) | With resistance (fF, resistors) |
 |---|---|---|
@@ -102,7 +122,7 @@ Magic's resistance extraction counts every coupling capacitor twice (15.671 fF f
 
 A cell's max_capacitance search runs in one ngspice session, which loads the models once and takes its probes and secant rounds as commands on its input. The cells search side by side on the pool. Grid jobs are then sized by the pool: the workers are shared out by each cell's estimated cost (the netlist's device count times each point's transient steps), and each cell's points are cut into jobs of near-equal cost. Before commit c13ae60 every search round of every cell was an ngspice job of its own, each round waited for the slowest cell, and grid jobs held 28 points each.
 
-Table 3 gives the time of each step for clkinv_8 and nand3_1. The floor of a run is its points' own time divided by the workers, plus one model load. A job's model load is taken as its cell's session load.
+Table 4 gives the time of each step for clkinv_8 and nand3_1. The floor of a run is its points' own time divided by the workers, plus one model load. A job's model load is taken as its cell's session load.
 
 | Figure | Before (b46e226) | After (c13ae60) |
 |---|---|---|
@@ -117,7 +137,7 @@ Table 3 gives the time of each step for clkinv_8 and nand3_1. The floor of a run
 
 On 8 workers the search takes half of the wall time, because a cell's grid cannot start before its max_capacitance sets the load index, and the search itself is a chain of rounds. The floor does not allow for that chain, so the ratio on 8 workers stays near 2.
 
-Table 4 gives the search of all eight cells. ebufn_4 is left out before its search, because its three-state arcs are not enumerated yet, so seven cells search.
+Table 5 gives the search of all eight cells. ebufn_4 is left out before its search, because its three-state arcs are not enumerated yet, so seven cells search.
 
 | Workers | Before (b46e226) | After (c13ae60) |
 |---|---|---|
@@ -126,7 +146,7 @@ Table 4 gives the search of all eight cells. ebufn_4 is left out before its sear
 
 In both runs a221oi_2 and fa_2 take most of the time, with 21 and 18 side states. Before c13ae60 their probe jobs took 142 s and 183 s (SB8). The fastest-slew probes are now held for the delay and the slower edge that the slowest-slew probe measured at the same load, not for twelve default_max_transition, which cut fa_2's search to 84 s (SA8). Every max_capacitance of SA8 and SA2 equals that of SB8 to the four printed digits.
 
-Table 5 gives the remaining figures.
+Table 6 gives the remaining figures.
 
 | Figure | Value | Run |
 |---|---|---|
@@ -151,7 +171,7 @@ The Liberty of commit 17838f4, which moved the product types into their own modu
 
 ## 4. Kit comparison and the choice of extraction
 
-Signoff's reference check compares every delay and slew of the written tables with the kit's shipped tables of the same corner. Table 6 gives the median error of each cell under both extractions.
+Signoff's reference check compares every delay and slew of the written tables with the kit's shipped tables of the same corner. Table 7 gives the median error of each cell under both extractions.
 
 | Cell | Capacitance only | With resistance |
 |---|---|---|
@@ -171,7 +191,7 @@ All eight cells are characterised from commit 853fb9e on. Each output has its ow
 
 ### 6.1 Sign-off
 
-Table 7 gives signoff's checks on the library of run P8, on the nine-point grid (run SO8), and on the library of run CI8, on the settled index of section 7 with the arcs of Table 12 left out.
+Table 8 gives signoff's checks on the library of run P8, on the nine-point grid (run SO8), and on the library of run CI8, on the settled index of section 7 with the arcs of Table 13 left out.
 
 | Check | Nine-point grid (SO8) | Settled index (CI8) |
 |---|---|---|
@@ -183,7 +203,7 @@ Table 7 gives signoff's checks on the library of run P8, on the nine-point grid 
 
 signoff's arcs check applies a three-state table's index as the deck's external load, but the index is the total net capacitance and holds Z's own 8.22 fF. Its ngspice runs therefore carry 8.22 fF more than the table means. For A to Z falling at 10 ps and an index of 10.64 fF, the table and our run at 2.42 fF give 132.1 ps, and signoff's run gives 152.9 ps (runs SO8 and CI8). The disable arcs are not simulated by signoff at all.
 
-Table 8 gives the worst item of each of the other cells in signoff's arcs check, at a grid point and between grid points. A side-state arc is compared with the range of its states in signoff's runs, and the figure is the distance outside that range.
+Table 9 gives the worst item of each of the other cells in signoff's arcs check, at a grid point and between grid points. A side-state arc is compared with the range of its states in signoff's runs, and the figure is the distance outside that range.
 
 | Cell | Worst grid point (SO8) | Worst between grid points (SO8) | Worst grid point (CI8) | Worst between grid points (CI8) |
 |---|---|---|---|---|
@@ -201,7 +221,7 @@ In run SO8, the two worst grid points belong to the negative-unate halves of the
 
 ### 6.2 Three-state checks of our own
 
-Table 9 gives the checks that stand in for signoff's ebufn_4 items (run U3). Each is run with the flow's own decks and measurement.
+Table 10 gives the checks that stand in for signoff's ebufn_4 items (run U3). Each is run with the flow's own decks and measurement.
 
 | Check | Result |
 |---|---|
@@ -217,7 +237,7 @@ Screening kept every side state of every arc in run P8: all 21 of a221oi_2's, 18
 
 ### 6.4 Run time
 
-Table 10 gives the time of the eight-cell run.
+Table 11 gives the time of the eight-cell run.
 
 | Figure | Value | Run |
 |---|---|---|
@@ -250,11 +270,11 @@ On the nine-point grid CI stayed well within its 60 minutes on two cores (CI6, o
 
 `egwave refine` simulates the midpoint of every interval of every table at every side state that the cover keeps, and compares the slowest state's figures there with bilinear interpolation of the grid. The limits are the specification's: 2.5% or 1 ps in delay and slew, and 5 mV or 5% of the excursion beyond the rail in the start, lowest and highest voltage. The outputs of a cell share its slew index, and each has its own load index. An axis grows to at most 17 points and a cell to at most 2,000 points over its kept states (`config/grid.toml`). A three_state_disable table has slew as its one variable, so its slew midpoints are checked at its one load. A step writes the index that the misses ask for to `config/index/tt_025C_1v80.toml`, and a step that asks for no point and moves no index settles the cell.
 
-The present index was refined on the measurement of section 11 (each output edge from its own DC start, slew as the largest of any kept state), starting from the index that runs R1 and R2 had settled on the older measurement under a cap of 13 points an axis. Runs R1 and R2 are superseded and keep their lines in Table 1.
+The present index was refined on the measurement of section 11 (each output edge from its own DC start, slew as the largest of any kept state), starting from the index that runs R1 and R2 had settled on the older measurement under a cap of 13 points an axis. Runs R1 and R2 are superseded and keep their lines in Table 2.
 
 ### 7.1 Steps
 
-Table 11 gives each step. A miss is given as the table value by interpolation against ngspice at the midpoint.
+Table 12 gives each step. A miss is given as the table value by interpolation against ngspice at the midpoint.
 
 | Run | Cells | Midpoints | Tables that miss, worst midpoint | Index points added | Wall time, 8 workers |
 |---|---|---|---|---|---|
@@ -269,7 +289,7 @@ Run R3 found no miss in nand3_1, buf_1, mux2i_1, fa_2 or ebufn_4, so they settle
 
 ### 7.2 The settled index
 
-Every cell is settled and no table is left out, so every arc is in the Liberty and every waveform set in the sidecar. Table 12 gives the settled index of each cell (run R5 for a221oi_2, R4 for clkinv_8, nand2_1 and ebufn_4, R3 for the others).
+Every cell is settled and no table is left out, so every arc is in the Liberty and every waveform set in the sidecar. Table 13 gives the settled index of each cell (run R5 for a221oi_2, R4 for clkinv_8, nand2_1 and ebufn_4, R3 for the others).
 
 | Cell | Slew points | Load points | Kept side states on the full grid | Grid points | Settled in |
 |---|---|---|---|---|---|
@@ -286,7 +306,7 @@ The grids hold 5,880 points over the kept states. ebufn_4's Z index is its own c
 
 ### 7.3 Run time
 
-Each step ran on the results of a characterisation on the index before it, all on 8 workers: run C3 of all eight cells with a cleared `build/runs/` (557.7 s wall, 3,189.4 s of ngspice process time, with crate builds beside it), run C4 of the four cells that run R3 refined (268.7 s, 881.6 s) and run C5 of a221oi_2 (302.9 s, 801.8 s). None of them reused a job. The steps' wall times are in Table 11.
+Each step ran on the results of a characterisation on the index before it, all on 8 workers: run C3 of all eight cells with a cleared `build/runs/` (557.7 s wall, 3,189.4 s of ngspice process time, with crate builds beside it), run C4 of the four cells that run R3 refined (268.7 s, 881.6 s) and run C5 of a221oi_2 (302.9 s, 801.8 s). None of them reused a job. The steps' wall times are in Table 12.
 
 The refinement steps run once, when a cell or corner is added, and CI does not run them. CI checks that every cell of the characterise list has a settled entry, that the results of its run lie on exactly the committed index, and that the committed file reads back to the text that `egwave refine` wrote (tests/refined_index.rs). A row of `signoff/pending` that names a left-out table fails the run once the committed index no longer leaves that table out.
 
@@ -296,7 +316,7 @@ From commit 6d37c10 on, every run writes a Verilog model of each cell beside the
 
 ### 8.1 Sign-off with the Verilog views
 
-Table 13 gives signoff's checks that read the Verilog models (run SO10). The liberty check adds one specify item a cell, which holds each path delay within the range of its Liberty tables, and the logic check adds one item an output for the Verilog view.
+Table 14 gives signoff's checks that read the Verilog models (run SO10). The liberty check adds one specify item a cell, which holds each path delay within the range of its Liberty tables, and the logic check adds one item an output for the Verilog view.
 
 | Check | Result (SO10) |
 |---|---|
@@ -309,7 +329,7 @@ Each specify delay is taken at the middle of the slew index and at four times th
 
 ### 8.2 Test designs
 
-Table 14 gives what each design came to (run W2). OpenSTA read every Liberty, netlist, SPEF and SDF with no warning, found the parasitics of every RC net's driver, and `report_annotated_delay` found every arc of the Liberty annotated.
+Table 15 gives what each design came to (run W2). OpenSTA read every Liberty, netlist, SPEF and SDF with no warning, found the parasitics of every RC net's driver, and `report_annotated_delay` found every arc of the Liberty annotated.
 
 | Design | Instances | Cells | IOPATH entries | INTERCONNECT entries | Arcs annotated by OpenSTA | Inputs whose arcs are left out |
 |---|---|---|---|---|---|---|
@@ -321,7 +341,7 @@ abc maps the adder onto clkinv_8, nand2_1 and nand3_1 only, and leans on arcs th
 
 ### 8.3 One-point comparisons
 
-Table 15 compares SDF values of path_sample with a second calculation (run U6). The IOPATH values are compared with OpenSTA's own `report_dcalc` on the same Liberty with no SDF, the RC nets given as lumped wire loads (`set_load` on each net) and 100 ps at the input ports. u2 is driven by u1 through net n1, so its input slew is u1's output slew. u5 is ebufn_4, whose load holds Z's own capacitance, and its TE_B is driven by u10, whose rise and fall slews differ. The INTERCONNECT values are compared with a hand calculation, the Elmore delay of net n5 written out term by term in the test from the values of `path_sample.rc` and the Liberty's pin capacitances, and with OpenSTA's own wire delays from the written SPEF.
+Table 16 compares SDF values of path_sample with a second calculation (run U6). The IOPATH values are compared with OpenSTA's own `report_dcalc` on the same Liberty with no SDF, the RC nets given as lumped wire loads (`set_load` on each net) and 100 ps at the input ports. u2 is driven by u1 through net n1, so its input slew is u1's output slew. u5 is ebufn_4, whose load holds Z's own capacitance, and its TE_B is driven by u10, whose rise and fall slews differ. The INTERCONNECT values are compared with a hand calculation, the Elmore delay of net n5 written out term by term in the test from the values of `path_sample.rc` and the Liberty's pin capacitances, and with OpenSTA's own wire delays from the written SPEF.
 
 | Value | SDF | Second calculation |
 |---|---|---|
@@ -341,7 +361,7 @@ Table 15 compares SDF values of path_sample with a second calculation (run U6). 
 
 The OpenSTA wire delays are those of its default delay calculator on the written SPEF, along the path from in_a to out_m. They take each load pin's capacitance for the edge, where the SDF takes the mean of both edges, so they differ by up to 0.15%. The test bound is 0.1% for the IOPATH values and the hand calculation and 1% for OpenSTA's wire delays, so a factor of 2, a swapped edge, a swapped branch, a lost pin capacitance or a wrong SPEF unit fails it. With SPEF, OpenSTA reduces each RC net to an effective capacitance, so its own delays there differ from the SDF's lumped ones. The SDF is read with its own values, and the comparison is therefore made with lumped loads.
 
-signoff's specify check holds each path delay inside the range of the tables of its pin pair, so a swapped rise and fall would pass it. Table 16 therefore plays the Verilog models of nand3_1, mux2i_1 and ebufn_4 in Icarus with `-gspecify` and compares each output change with OpenSTA's `report_dcalc` of the same arc at the specify slew and load (run U6). Icarus runs at the models' 1 ps precision, so the bound is 1 ps, and the edges of each arc differ by more than 10 ps.
+signoff's specify check holds each path delay inside the range of the tables of its pin pair, so a swapped rise and fall would pass it. Table 17 therefore plays the Verilog models of nand3_1, mux2i_1 and ebufn_4 in Icarus with `-gspecify` and compares each output change with OpenSTA's `report_dcalc` of the same arc at the specify slew and load (run U6). Icarus runs at the models' 1 ps precision, so the bound is 1 ps, and the edges of each arc differ by more than 10 ps.
 
 | Arc | Icarus | OpenSTA |
 |---|---|---|
@@ -374,7 +394,7 @@ Every waveform of run S1 has exactly 16 points: the start, the 13 fraction point
 
 ### 9.2 Excursions beyond the rails
 
-Table 17 gives, per cell and output edge, the largest excursion above VDD and below ground in the sidecar (run S1), with the arc, slew and load where each stands. A falling output rises above VDD before it falls, and a rising output dips below ground before it rises. Both are largest at the lightest load, and at the fastest slew except on fa_2 (18.7 ps and 122.5 ps) and on ebufn_4's falling output (18.7 ps). No output passes its final rail after the transition, so the other two columns are empty: their largest excursion is the start or the final voltage, within 0.05 mV of its rail.
+Table 18 gives, per cell and output edge, the largest excursion above VDD and below ground in the sidecar (run S1), with the arc, slew and load where each stands. A falling output rises above VDD before it falls, and a rising output dips below ground before it rises. Both are largest at the lightest load, and at the fastest slew except on fa_2 (18.7 ps and 122.5 ps) and on ebufn_4's falling output (18.7 ps). No output passes its final rail after the transition, so the other two columns are empty: their largest excursion is the start or the final voltage, within 0.05 mV of its rail.
 
 | Cell | Edge | Waveforms | Above VDD | at | Below ground | at |
 |---|---|---|---|---|---|---|
@@ -422,7 +442,7 @@ CI writes the sidecar of its six cells and runs the same tests. Run CI18, on all
 
 ### 10.1 Errors
 
-Every arc passed. Table 18 gives each cell's worst error (runs PB8 and PB2 gave the same summary), as a share of the transistor's value for delay and slew and in millivolts for the voltages. The bounds are 5% or 2 ps for delay and slew, and 10 mV or 10% of the excursion beyond the rail for start, lowest and highest voltage.
+Every arc passed. Table 19 gives each cell's worst error (runs PB8 and PB2 gave the same summary), as a share of the transistor's value for delay and slew and in millivolts for the voltages. The bounds are 5% or 2 ps for delay and slew, and 10 mV or 10% of the excursion beyond the rail for start, lowest and highest voltage.
 
 | Cell | Worst delay error | Worst slew error | Worst voltage error |
 |---|---|---|---|
@@ -464,7 +484,7 @@ Every output edge of a point comes from a transient of its own, started at the D
 
 ### 11.1 The random draw's point
 
-The case `tests/cases/dc_start/a221oi_2_a2_rise.toml` is a221oi_2's A2 to Y rising edge at 172.4 ps and 0.60 fF, the point of random draw RD-20261221. Table 19 gives it at its three side states, from a DC start through the flow's own deck, and in one transient whose related pin rises and then falls, as the flow ran it before (run UD).
+The case `tests/cases/dc_start/a221oi_2_a2_rise.toml` is a221oi_2's A2 to Y rising edge at 172.4 ps and 0.60 fF, the point of random draw RD-20261221. Table 20 gives it at its three side states, from a DC start through the flow's own deck, and in one transient whose related pin rises and then falls, as the flow ran it before (run UD).
 
 | Side state | From DC, delay (ps) | From DC, slew (ps) | One transient, delay (ps) | One transient, slew (ps) |
 |---|---|---|---|---|
@@ -482,7 +502,7 @@ ebufn_4's Z capacitance with the driver off changes on its falling edge. The ris
 
 ### 11.3 Memory and time
 
-A job holds twice as many transients as before. ngspice keeps the vectors of each transient as a plot until they are destroyed, so every transient ends with `destroy all` after its `wrdata`. Table 20 gives run DA.
+A job holds twice as many transients as before. ngspice keeps the vectors of each transient as a plot until they are destroyed, so every transient ends with `destroy all` after its `wrdata`. Table 21 gives run DA.
 
 | Deck | Wall time | Largest resident memory |
 |---|---|---|
@@ -500,7 +520,7 @@ The side states of every combinational arc with more than one state are screened
 
 ### 12.1 Second edges at sign-off
 
-Table 21 gives signoff's delay items on the second edges of mux2i_1 and fa_2 (the related pin falling) before and after the DC start. Each figure is the table's distance from the slowest of signoff's runs of the arc's side states. signoff's own runs are the same in both, because it starts every edge from DC.
+Table 22 gives signoff's delay items on the second edges of mux2i_1 and fa_2 (the related pin falling) before and after the DC start. Each figure is the table's distance from the slowest of signoff's runs of the arc's side states. signoff's own runs are the same in both, because it starts every edge from DC.
 
 | Item | Table, P10 (ps) | Table, P11 (ps) | signoff's slowest (ps) | Error, P10 | Error, P11 |
 |---|---|---|---|---|---|
@@ -517,7 +537,7 @@ Table 21 gives signoff's delay items on the second edges of mux2i_1 and fa_2 (th
 
 mux2i_1's S to Y negative-unate rise, which stood at 4.45% in run CI8 and P10, is now within 0.06%, so the first edge's state explained it. fa_2's CIN to SUM negative-unate rise does not move: the table is 2.90% slower than signoff's runs with the DC start as it was 2.70% without it, so the first edge's state is not its cause. A 1 ps step and a 15 ns hold did not change it either (run X), and the cause is not found. Both lie within the 5% bound. On a221oi_2 the rising delays (its second edges) were up to 9.6% below the slowest of signoff's states at the grid point (A1 to Y, 175.2 ps against 193.8 ps), which signoff took as lying in the range of the states, and they now lie within 0.37% of the slowest.
 
-Table 22 gives each cell's worst item of signoff's arcs check in run P11, at a grid point and between grid points, ebufn_4 aside (section 6.1). The check passed 191 of 204 items, and the 13 that fail are ebufn_4's under the `tool:` row. The reference check gave a library median of 5.90% over 10,896 entries (ebufn_4 furthest at 17.8%), the liberty check 36 of 36, logic 18 of 18 and faults 3 of 3.
+Table 23 gives each cell's worst item of signoff's arcs check in run P11, at a grid point and between grid points, ebufn_4 aside (section 6.1). The check passed 191 of 204 items, and the 13 that fail are ebufn_4's under the `tool:` row. The reference check gave a library median of 5.90% over 10,896 entries (ebufn_4 furthest at 17.8%), the liberty check 36 of 36, logic 18 of 18 and faults 3 of 3.
 
 | Cell | Worst grid point (P11) | Worst between grid points (P11) |
 |---|---|---|
@@ -532,7 +552,7 @@ The playback of run P11 passed all 23 arcs of the sidecar. The worst delay error
 
 ### 12.2 The cover and its proof on the full grid
 
-Table 23 gives the states that the cover keeps in run P11. The confirmation pass added no state to any arc.
+Table 24 gives the states that the cover keeps in run P11. The confirmation pass added no state to any arc.
 
 | Cell | Arc | States kept | Grid points run |
 |---|---|---|---|
@@ -546,7 +566,7 @@ With each edge from its own DC start the cover keeps all 18 of fa_2's states, wh
 
 ### 12.3 Run time
 
-Table 24 gives the eight-cell runs. The floor is the points' own ngspice time over the workers plus one model load.
+Table 25 gives the eight-cell runs. The floor is the points' own ngspice time over the workers plus one model load.
 
 | Figure | P10 (71df223) | P11 (595e494) | P12 (68ca5c6) | P13 (68ca5c6) |
 |---|---|---|---|---|
@@ -561,7 +581,7 @@ Table 24 gives the eight-cell runs. The floor is the points' own ngspice time ov
 
 fa_2's and a221oi_2's points cost about half of their time in run P10 (0.615 s and 0.351 s a point with the model loads, against 1.10 s and 0.76 s), because each transient frees its vectors (section 11.3). On two workers the run ends within 1.06 times its floor, inside the target of 1.2. On eight it does not reach the target of 1.2, because the chain of the two longest cells stays serial. a221oi_2's and fa_2's sessions, the max_capacitance search of 21 and 18 side states, end at 172.7 s and 145.4 s. fa_2's screening then ran as one job of 90 points (73.7 s), and its grid as 8 jobs of 236 or 237 points (125.7 s to 162.0 s each), so the run ended 434.1 s after its start although the work of all cells shared over 8 workers comes to 270.1 s. A job holds at most a third of a worker's share of the cells' grid points with every state on the full grid, which is 254 points in run P12, and a job costs a model load of about 8 s.
 
-Table 25 gives each cell's line of `build/reports/run_time.txt` in run P12. The seconds a point take one model load a job off each job's time.
+Table 26 gives each cell's line of `build/reports/run_time.txt` in run P12. The seconds a point take one model load a job off each job's time.
 
 | Cell | Points | Jobs | ngspice time a point | Mean transient | Mean maximum step | Time steps a point | Devices |
 |---|---|---|---|---|---|---|---|
@@ -578,7 +598,7 @@ A point's time follows its netlist's devices times its time steps. fa_2 leads in
 
 ### 12.4 CI with a221oi_2
 
-Table 26 gives the CI run of the sample of seven cells (run CI21), which now holds a221oi_2.
+Table 27 gives the CI run of the sample of seven cells (run CI21), which now holds a221oi_2.
 
 | Figure | Value |
 |---|---|
@@ -596,7 +616,7 @@ With the index of section 7 every cell's every arc is in the Liberty and every w
 
 ### 13.1 Test designs
 
-Table 27 gives what each design came to in run ALL2. No design has an input whose arc the Liberty leaves out, and no net whose driver has no arc.
+Table 28 gives what each design came to in run ALL2. No design has an input whose arc the Liberty leaves out, and no net whose driver has no arc.
 
 | Design | Instances | IOPATH entries | INTERCONNECT entries | Arcs annotated by OpenSTA |
 |---|---|---|---|---|
@@ -608,7 +628,7 @@ The nets that clkinv_8 drives in addsel4 carry its output slew. In run ALL2, nan
 
 ### 13.2 Sign-off
 
-signoff's arcs check passed 223 of 236 items in run ALL2, and the 13 that fail are ebufn_4's under the `tool:` row (section 6.1). The reference check gave a library median of 5.93% over 16,188 entries (ebufn_4 furthest at 17.7%), the liberty check 36 of 36, logic 18 of 18 and faults 3 of 3. Table 28 gives each cell's worst delay or slew item, at a grid point and between grid points, as the table's distance outside the range of signoff's runs of the arc's side states.
+signoff's arcs check passed 223 of 236 items in run ALL2, and the 13 that fail are ebufn_4's under the `tool:` row (section 6.1). The reference check gave a library median of 5.93% over 16,188 entries (ebufn_4 furthest at 17.7%), the liberty check 36 of 36, logic 18 of 18 and faults 3 of 3. Table 29 gives each cell's worst delay or slew item, at a grid point and between grid points, as the table's distance outside the range of signoff's runs of the arc's side states.
 
 | Cell | Worst grid point (ALL2) | Worst between grid points (ALL2) |
 |---|---|---|
@@ -624,7 +644,7 @@ clkinv_8 is signed off for the first time since its arc was left out in run R2. 
 
 ### 13.3 Playback and sidecar
 
-The playback of run ALL2 passed all 27 arcs of the sidecar, 4 more than in run P11: clkinv_8 A to Y, nand2_1 A to Y, a221oi_2 C1 to Y and fa_2 B to SUM negative unate. nand3_1's A plays both edges. Table 29 gives the worst error of each cell.
+The playback of run ALL2 passed all 27 arcs of the sidecar, 4 more than in run P11: clkinv_8 A to Y, nand2_1 A to Y, a221oi_2 C1 to Y and fa_2 B to SUM negative unate. nand3_1's A plays both edges. Table 30 gives the worst error of each cell.
 
 | Cell | Worst delay error | Worst slew error | Worst voltage error |
 |---|---|---|---|
@@ -649,7 +669,7 @@ Every grid point now gives the receiver capacitance of its related pin by charge
 
 ### 14.1 The library's figures
 
-Table 30 gives each cell's least and greatest value of each piece over every grid entry of every arc's table in run ALL3, with the pin and input edge where it stands. build/reports/receiver.txt gives every pin, edge and piece with its arc, slew and load. The figures of run C6 are the same.
+Table 31 gives each cell's least and greatest value of each piece over every grid entry of every arc's table in run ALL3, with the pin and input edge where it stands. build/reports/receiver.txt gives every pin, edge and piece with its arc, slew and load. The figures of run C6 are the same.
 
 | Cell | Input pins | Table entries | First piece, least (fF) | First piece, greatest (fF) | Full swing, least (fF) | Full swing, greatest (fF) | Negative entries |
 |---|---|---|---|---|---|---|---|
@@ -666,7 +686,7 @@ No entry of the 16,324 is negative. A value turns negative only when coupling to
 
 ### 14.2 One-point comparisons
 
-Table 31 gives the comparisons of run U9. A 10 fF and a 20 fF capacitor in place of the pin are driven by the flow's own deck and measured by the flow's own code. Each of the two grid points is also run in a deck of its own, whose `.meas tran ... integ` integrates the source current between the same times.
+Table 32 gives the comparisons of run U9. A 10 fF and a 20 fF capacitor in place of the pin are driven by the flow's own deck and measured by the flow's own code. Each of the two grid points is also run in a deck of its own, whose `.meas tran ... integ` integrates the source current between the same times.
 
 | Case | Piece | Ours (fF) | Reference (fF) | Error |
 |---|---|---|---|---|
@@ -684,7 +704,7 @@ At the nand3_1 point the falling edge's values, 1.9546 fF and 2.1239 fF, lie 12.
 
 ### 14.3 Full swing against the pin capacitance
 
-The fourth comparison misses. At the pin-capacitance conditions (the seed index's fifth slew, 122.5 ps, and the first load, 0.5 fF) the full swing, averaged over the same points as the pin capacitance, lies within 1% of the pin's `rise_capacitance` or `fall_capacitance` on 9 of 40 pin edges (run U9). On the other 31 it lies 1.9% to 22.4% below, by most on falling inputs: a221oi_2 C1 fall -22.4%, mux2i_1 A1 fall -18.1%, a221oi_2 B1 fall -17.7%, mux2i_1 A0 fall -16.5%, nand3_1 A rise -4.6%. The Liberty's pin capacitance is the charge to the end of the window over the swing, and the output is often still switching when the ramp ends. At a221oi_2 C1 falling, A1=1 A2=0 B1=1 B2=0, the ramp ends at 214.1 ps with Y at 0.372 V of its 1.8 V rise. Of the 4.7647 fF by the end of the window, 1.0695 fF flows after the ramp, and the full swing's 3.6952 fF and that charge make up the whole (test `the_pin_capacitance_less_the_full_swing_is_the_charge_after_the_ramp`, run U9). ebufn_4's TE_B rise, whose pin capacitance comes from the clamped disable points and whose full swing from the release points, lies 0.99% apart. The case stands in `signoff/pending` as `miss:receiver/full_swing_against_pin_capacitance` with every figure. The written Liberty keeps the window's charge, which signoff's arcs check judges (design review, section 10).
+This section records the comparison with the earlier definition of the pin capacitance; section 16.1 gives the current one. The fourth comparison missed. At the pin-capacitance conditions (the seed index's fifth slew, 122.5 ps, and the first load, 0.5 fF) the full swing, averaged over the same points as the pin capacitance, lies within 1% of the pin's `rise_capacitance` or `fall_capacitance` on 9 of 40 pin edges (run U9). On the other 31 it lies 1.9% to 22.4% below, by most on falling inputs: a221oi_2 C1 fall -22.4%, mux2i_1 A1 fall -18.1%, a221oi_2 B1 fall -17.7%, mux2i_1 A0 fall -16.5%, nand3_1 A rise -4.6%. The Liberty's pin capacitance is the charge to the end of the window over the swing, and the output is often still switching when the ramp ends. At a221oi_2 C1 falling, A1=1 A2=0 B1=1 B2=0, the ramp ends at 214.1 ps with Y at 0.372 V of its 1.8 V rise. Of the 4.7647 fF by the end of the window, 1.0695 fF flows after the ramp, and the full swing's 3.6952 fF and that charge make up the whole (test `the_pin_capacitance_less_the_full_swing_is_the_charge_after_the_ramp`, run U9). ebufn_4's TE_B rise, whose pin capacitance comes from the clamped disable points and whose full swing from the release points, lies 0.99% apart. The case stands in `signoff/pending` as `miss:receiver/full_swing_against_pin_capacitance` with every figure. The written Liberty keeps the window's charge, which signoff's arcs check judges (design review, section 10).
 
 ## 15. Datasheets
 
@@ -692,7 +712,7 @@ The fourth comparison misses. At the pin-capacitance conditions (the seed index'
 
 ### 15.1 Size
 
-Table 32 gives each datasheet of run ALL4 with its plots, its tables and its size with the plots.
+Table 33 gives each datasheet of run ALL4 with its plots, its tables and its size with the plots.
 
 | Cell | Plots | Tables | Size |
 |---|---|---|---|
@@ -709,7 +729,7 @@ The 294 files take 8.2 MB in `build/datasheets/`. A sample, clkinv_8's Markdown 
 
 ### 15.2 Accuracy sections
 
-Table 33 gives the figures of section 4 of each datasheet of run ALL4, the median and the worst of each histogram in percent, and of the playback's voltages in mV. A relative error is taken against the larger of the reference's magnitude and 40 ps, so these medians are not signoff's reference figure, which is 5.93% over the library.
+Table 34 gives the figures of section 4 of each datasheet of run ALL4, the median and the worst of each histogram in percent, and of the playback's voltages in mV. A relative error is taken against the larger of the reference's magnitude and 40 ps, so these medians are not signoff's reference figure, which is 5.93% over the library.
 
 | Cell | Sign-off items | Median | Worst | Playback, delay and slew | Median | Worst | Playback voltages, worst (mV) | Kit entries | Median | Worst |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -727,3 +747,97 @@ ebufn_4's 16 sign-off items stand under the `tool:` row, and its datasheet bins 
 ### 15.3 Reading
 
 The datasheets of clkinv_8 and ebufn_4 were read as a library user would read them, and six cases were fixed on the way (design review, section 11). Among them, a negative delay of a221oi_2 C1 at 1.5 ns failed a log axis, the side-state plot took shares of a negative slowest delay, and bars drawn by count made the wide outer bins of the histograms look the most common. The waveform plots now take light loads: clkinv_8's falling output at 10 ps and 0.5 fF overshoots the supply by 0.42 V before it falls, which the first, middle and last loads of the index hid behind a 3.8 ns edge.
+
+## 16. Pin capacitance over the input ramp, and fa_2's other output
+
+### 16.1 Pin capacitance
+
+An input's `rise_capacitance` and `fall_capacitance` are now the charge drawn from the pin's source from the start to the end of the input ramp over the voltage moved, the full swing of its receiver capacitance, at the same pin-capacitance conditions as before (egwave-datasheet method, section 8.1). Until this change they were the charge to the end of the window over the swing, which is the difference between two settled operating points and so cannot depend on the edge. Table 35 gives every input pin edge of run PC1 under both definitions against the kit's value, from `build/reports/pin_capacitance.txt`. Both columns come from the same points of the same run.
+
+| Cell | Pin | Edge | Kit (fF) | Window (fF) | Error (%) | Ramp, written (fF) | Error (%) |
+|---|---|---|---|---|---|---|---|
+| clkinv_8 | A | rise | 21.5810 | 22.1469 | +2.62 | 22.1108 | +2.45 |
+| clkinv_8 | A | fall | 18.8400 | 22.1476 | +17.56 | 21.9383 | +16.45 |
+| nand3_1 | A | rise | 2.3500 | 2.4953 | +6.18 | 2.3808 | +1.31 |
+| nand3_1 | A | fall | 2.2530 | 2.4955 | +10.76 | 2.3093 | +2.50 |
+| nand3_1 | B | rise | 2.4800 | 2.5810 | +4.07 | 2.4588 | -0.86 |
+| nand3_1 | B | fall | 2.3110 | 2.5548 | +10.55 | 2.3137 | +0.12 |
+| nand3_1 | C | rise | 2.4630 | 2.4614 | -0.07 | 2.4099 | -2.16 |
+| nand3_1 | C | fall | 2.2470 | 2.4339 | +8.32 | 2.1975 | -2.20 |
+| nand2_1 | A | rise | 2.3750 | 2.4836 | +4.57 | 2.4687 | +3.94 |
+| nand2_1 | A | fall | 2.2540 | 2.4838 | +10.19 | 2.3856 | +5.84 |
+| nand2_1 | B | rise | 2.4280 | 2.4261 | -0.08 | 2.4207 | -0.30 |
+| nand2_1 | B | fall | 2.2200 | 2.4003 | +8.12 | 2.2440 | +1.08 |
+| buf_1 | A | rise | 2.1910 | 2.2347 | +1.99 | 2.2203 | +1.34 |
+| buf_1 | A | fall | 2.0150 | 2.2347 | +10.90 | 2.0015 | -0.67 |
+| a221oi_2 | A1 | rise | 4.4790 | 4.6103 | +2.93 | 4.3498 | -2.89 |
+| a221oi_2 | A1 | fall | 4.1320 | 4.6512 | +12.57 | 4.0328 | -2.40 |
+| a221oi_2 | A2 | rise | 5.0000 | 5.0418 | +0.84 | 4.8659 | -2.68 |
+| a221oi_2 | A2 | fall | 4.5320 | 5.0610 | +11.67 | 4.5160 | -0.35 |
+| a221oi_2 | B1 | rise | 4.5270 | 4.6328 | +2.34 | 4.4361 | -2.01 |
+| a221oi_2 | B1 | fall | 4.0250 | 4.6645 | +15.89 | 3.8385 | -4.63 |
+| a221oi_2 | B2 | rise | 5.0710 | 5.0813 | +0.20 | 4.9556 | -2.28 |
+| a221oi_2 | B2 | fall | 4.4450 | 5.0873 | +14.45 | 4.2690 | -3.96 |
+| a221oi_2 | C1 | rise | 4.6470 | 4.7658 | +2.56 | 4.7466 | +2.14 |
+| a221oi_2 | C1 | fall | 3.9380 | 4.7647 | +20.99 | 3.6952 | -6.16 |
+| mux2i_1 | A0 | rise | 2.3150 | 2.4424 | +5.50 | 2.3944 | +3.43 |
+| mux2i_1 | A0 | fall | 2.0990 | 2.4423 | +16.36 | 2.0397 | -2.82 |
+| mux2i_1 | A1 | rise | 2.3640 | 2.6600 | +12.52 | 2.5932 | +9.70 |
+| mux2i_1 | A1 | fall | 2.1550 | 2.6672 | +23.77 | 2.1840 | +1.34 |
+| mux2i_1 | S | rise | 4.8290 | 4.8587 | +0.61 | 4.8384 | +0.20 |
+| mux2i_1 | S | fall | 4.4760 | 4.8542 | +8.45 | 4.4966 | +0.46 |
+| fa_2 | A | rise | 7.9620 | 8.2646 | +3.80 | 7.8952 | -0.84 |
+| fa_2 | A | fall | 7.4450 | 8.2497 | +10.81 | 7.6283 | +2.46 |
+| fa_2 | B | rise | 7.1760 | 7.2275 | +0.72 | 7.0880 | -1.23 |
+| fa_2 | B | fall | 6.7320 | 7.2329 | +7.44 | 6.9231 | +2.84 |
+| fa_2 | CIN | rise | 5.1590 | 5.2791 | +2.33 | 5.2362 | +1.50 |
+| fa_2 | CIN | fall | 5.0200 | 5.3050 | +5.68 | 5.1236 | +2.06 |
+| ebufn_4 | A | rise | 2.6010 | 2.6461 | +1.73 | 2.5106 | -3.48 |
+| ebufn_4 | A | fall | 2.3730 | 2.6461 | +11.51 | 2.2663 | -4.49 |
+| ebufn_4 | TE_B | rise | 7.4760 | 6.9521 | -7.01 | 7.0207 | -6.09 |
+| ebufn_4 | TE_B | fall | 6.2590 | 7.1862 | +14.81 | 6.6710 | +6.58 |
+
+Table 36 gives the summary of the 20 pin edges of each direction, medians and worst by magnitude.
+
+| Definition | Rise, median (%) | Fall, median (%) | Worst rise (%) | Worst fall (%) |
+|---|---|---|---|---|
+| Charge to the end of the window (before) | 2.45 | 11.21 | +12.52 (mux2i_1 A1) | +23.77 (mux2i_1 A1) |
+| Charge over the input ramp (written now) | 2.15 | 2.48 | +9.70 (mux2i_1 A1) | +16.45 (clkinv_8 A) |
+
+The two worst pins are not explained by the definition. clkinv_8's A has a rise and fall capacitance of 22.11 fF and 21.94 fF, 0.8% apart, where the kit's lie 14.6% apart. mux2i_1's A1 lies 9.7% above the kit on its rise while A0, its twin, lies 3.4% above. Neither was measured further here.
+
+ebufn_4's TE_B rise now takes the release points, the circuit of its receiver capacitance, 7.0207 fF against the clamped disable points' 6.9521 fF (design review, case V2). Z's own capacitance with the driver off keeps its definition, the charge to the end of the window. Of it, 0.2361 fF of 8.2142 fF (2.87%) flows after the holding source's ramp on the rising edge and 0.5598 fF of 8.8287 fF (6.34%) on the falling edge (test `z_charge_after_the_holding_ramp`, run PC1).
+
+Three checks stand behind the written values, all in run PC1. Test `the_liberty_pin_capacitance_is_the_full_swing_at_its_conditions` walks each cell's records apart from `flow::pin_capacitance` and finds the results' and liberty-db's read of the written Liberty equal to the mean full swing on all 40 pin edges. Test `a221oi_2_c1_pin_capacitance_matches_meas_integ_on_both_edges` runs a deck of its own with `.meas ... integ` over the ramp at C1's full-grid state (A1=1, A2=0, B1=1, B2=0). It gives 4.7468 fF rising and 3.6951 fF falling against the written 4.7466 fF and 3.6952 fF (-0.004% and +0.005%), while the two edges lie 28% apart, so a swapped edge misses 1%. signoff's 20 capacitance items, which compare within a factor of 1.35 against its own charge over the swing, all pass.
+
+The Verilog specify loads, the SDF and the datasheets take the new values from the same models. OpenSTA takes a load pin's capacitance by edge, so the SDF's INTERCONNECT delays are now a rising delay with every load pin at its `rise_capacitance` and a falling one at its `fall_capacitance`. With the mean of the two, as before, the SDF missed OpenSTA's wire delay from the SPEF by 1.46% at u3/Y to u4/B of path_sample (3.158 ps against 3.204 ps, run PC1 before the change); the integration test `opensta_reads_the_spef_as_written` bounds the difference at 1%.
+
+### 16.2 fa_2's other output
+
+The flow's decks load the output that a point does not measure with the first grid load, 0.5 fF; signoff's decks load both outputs with the table's load. `egwave other-load` ran the four corners of each of fa_2's nine arcs again through the flow's own deck with the other output at 0.5 fF, at its own last grid load (COUT 282.303 fF, SUM 281.777 fF) and at the measured output's load, and at CIN to SUM negative-unate (10 ps, 127.655 fF), where signoff's figure differed most (run PC1, `build/reports/other_load.txt`). Every rerun at 0.5 fF gave the table's delay to 0.01 ps. Table 37 gives the worst change of each arc, by magnitude, against its table.
+
+| Arc | Other output at its last grid load (%) | At the measured output's load (%) | Entries too fast |
+|---|---|---|---|
+| A to COUT | +0.01 | +0.01 | 0 of 8 |
+| B to COUT | +0.01 | +0.01 | 0 of 8 |
+| CIN to COUT | +0.01 | +0.01 | 0 of 8 |
+| A to SUM, positive unate | +0.00 | +0.00 | 0 of 8 |
+| B to SUM, positive unate | +0.00 | +0.00 | 0 of 8 |
+| CIN to SUM, positive unate | +0.00 | +0.00 | 0 of 8 |
+| A to SUM, negative unate | -5.53 (rise, 10 ps, 0.5 fF) | -1.91 (rise, 10 ps, 281.8 fF) | 0 of 8 |
+| B to SUM, negative unate | -5.90 (rise, 10 ps, 0.5 fF) | -1.97 (rise, 1.5 ns, 281.8 fF) | 0 of 8 |
+| CIN to SUM, negative unate | -6.03 (rise, 10 ps, 0.5 fF) | -2.85 (rise, 10 ps, 127.7 fF) | 0 of 10 |
+
+At CIN to SUM negative-unate rise (10 ps, 127.655 fF, state A=1, B=0) the flow's own deck gives 998.41 ps with COUT at 0.5 fF, 969.93 ps with COUT at 127.655 fF and 968.26 ps at 282.303 fF. signoff gave 968.8 ps to 970.3 ps, so its +2.9% item is the other output's load. In the negative-unate halves of the SUM arcs COUT switches with SUM, and a heavier COUT makes SUM faster; the COUT arcs do not feel SUM's load. No table is faster than a heavier load on the other output gives, so no table changed, and the README states the convention. The tables are slower by up to 6.03% than a design whose COUT carries its heaviest load would see.
+
+### 16.3 Tests of five planted changes
+
+A mutation audit at 5d0b015 found five planted changes that the unit tests did not catch. Each now has a unit test, and each test failed on its planted change applied to a copy of the crate, with every other unit test passing (run MB). Table 38 gives them; the design review, section 12, names the cases.
+
+| Planted change | Test | Failure on the copy |
+|---|---|---|
+| `flow::screening` `delay_met`: `<=` to `<` | `a_state_exactly_on_the_delay_floor_is_kept_alone` | the cover became [0, 1], not [1] |
+| `measure::receiver_pieces`: the threshold replaced by 0.5 | `the_first_piece_ends_at_the_given_threshold` | the crossing at 60 ps, not 50 ps |
+| the sidecar reader's duplicate check against the previous group only | `twin_receiver_groups_apart_fail` | the garbled arc was read |
+| `flow::jobs::sized_jobs` without the job cap | `nand2_1_on_two_workers_runs_six_jobs_of_four_points` | one job of 24 points, not six of four |
+| the stale-row check inverted (now `report::no_stale_table_rows`) | `a_stale_table_row_fails_the_run_by_name` | no error on a stale row |
