@@ -100,6 +100,8 @@ Table 2 gives the runs.
 | ALL4 | ba3dfff | `tests/run_all --all` in a fresh clone with `EGWAVE_JOBS=8`, run record `tt_025C_1v80-20261221T214136Z`, then `egwave datasheet` once more under `/usr/bin/time` |
 | PC1 | 2fd1f17, aa1a37d | `tests/run_all --all` in a fresh clone with `EGWAVE_JOBS=8`, run record `tt_025C_1v80-20261221T224030Z`, while the crate builds of two other working trees and a trial of `egwave other-load` on run ALL4's results shared the machine; a test of the SDF failed it after the playback, and the steps after characterisation (`egwave other-load`, `designs`, `playback`, `cargo test`, `signoff run signoff/egwave.toml`, `egwave datasheet`) were run again in the same clone at aa1a37d; then `cargo test --release --test receiver --test three_state -- --nocapture` on its products |
 | MB | 7acb61f | each of the five planted changes of section 16.4 applied to its own copy of the crate, then `cargo test --release --lib` |
+| MV | 31350f9 | the same five planted changes applied by `sed`, one at a time, to one copy of the tracked files of 31350f9, then `cargo test --release --lib --jobs 3` after each, beside run CI33 |
+| CI33 | 31350f9 | `.ci/run` in a fresh clone on all 8 cores with an empty HOME, CI's sample, beside run MV |
 
 ## 1. Extraction
 
@@ -832,7 +834,7 @@ At CIN to SUM negative-unate rise (10 ps, 127.655 fF, state A=1, B=0) the flow's
 
 ### 16.3 Tests of five planted changes
 
-A mutation audit at 5d0b015 found five planted changes that the unit tests did not catch. Each now has a unit test, and each test failed on its planted change applied to a copy of the crate, with every other unit test passing (run MB). Table 38 gives them; the design review, section 12, names the cases.
+A mutation audit at 5d0b015 found five planted changes that the unit tests did not catch. Each now has a unit test, and each test failed on its planted change applied to a copy of the crate, with every other unit test passing (runs MB and MV; in run MV 397 of 398 unit tests passed each time, and the one that failed was the change's own test). Table 38 gives them; the design review, section 12, names the cases.
 
 | Planted change | Test | Failure on the copy |
 |---|---|---|
@@ -841,3 +843,7 @@ A mutation audit at 5d0b015 found five planted changes that the unit tests did n
 | the sidecar reader's duplicate check against the previous group only | `twin_receiver_groups_apart_fail` | the garbled arc was read |
 | `flow::jobs::sized_jobs` without the job cap | `nand2_1_on_two_workers_runs_six_jobs_of_four_points` | one job of 24 points, not six of four |
 | the stale-row check inverted (now `report::no_stale_table_rows`) | `a_stale_table_row_fails_the_run_by_name` | no error on a stale row |
+
+### 16.4 CI
+
+Run CI33 characterised CI's seven cells, ran the test command and signed off on a fresh clone of 31350f9, green in 9 min 12 s with 444 tests passed while run MV used three cores beside it. SIGNOFF was OPEN only on ebufn_4's arcs items under the `tool:` row.
