@@ -405,12 +405,19 @@ fn sidecar_waves(
     Ok((waves, left_edges))
 }
 
-/// The other-load check of the named cells that have two outputs; a named cell with one output fails
-fn other_load(root: &Path, config: &Config, corner: &str, cells: &[String], named: &[flow::other_load::Named], workers: usize) -> Result<()> {
+/// The other-load check of the cells that have two outputs among `cells`; when the cells were named
+/// (`named_cells`), one without two outputs fails
+#[allow(clippy::too_many_arguments)]
+fn other_load(root: &Path, config: &Config, corner: &str, cells: &[String], named_cells: bool, named: &[flow::other_load::Named], workers: usize) -> Result<()> {
     let reports = root.join("build/reports");
     let run_line = RunRecord::read(&reports)?.report_line();
     let header = flow::kit_header(&pdk_root()?, corner)?;
     let models = read_results(root, corner, Extraction::C, cells)?;
+    if named_cells {
+        if let Some(m) = models.iter().find(|m| m.outputs.len() != 2) {
+            bail!("{} has {} outputs; the other-load check takes cells of two", m.name, m.outputs.len());
+        }
+    }
     let two: Vec<&CellModel> = models.iter().filter(|m| m.outputs.len() == 2).collect();
     ensure!(!two.is_empty(), "none of {} has two outputs", cells.join(", "));
     let names: Vec<String> = two.iter().map(|m| m.name.clone()).collect();
@@ -804,9 +811,10 @@ fn main() -> Result<()> {
             playback(&root, &config, &corner, &cells, workers(jobs))
         }
         Command::OtherLoad { corner, jobs, points, cells } => {
-            let cells = if cells.is_empty() { characterised(&root, &config, &corner)? } else { full_names(&config, &cells, &[])? };
+            let named_cells = !cells.is_empty();
+            let cells = if named_cells { full_names(&config, &cells, &[])? } else { characterised(&root, &config, &corner)? };
             let named = points.iter().map(|p| flow::other_load::Named::parse(p)).collect::<Result<Vec<_>>>()?;
-            other_load(&root, &config, &corner, &cells, &named, workers(jobs))
+            other_load(&root, &config, &corner, &cells, named_cells, &named, workers(jobs))
         }
         Command::Datasheet { corner, signoff, no_signoff, cells } => {
             let signoff = if no_signoff { Signoff::NotRun } else { Signoff::Report(root.join(signoff)) };

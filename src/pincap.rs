@@ -5,7 +5,6 @@
 use crate::config::Grid;
 use crate::flow::{self, ChargeTo, PinArc};
 use crate::histogram::{self, Sample};
-use crate::index;
 use crate::model::CellModel;
 use anyhow::{bail, ensure, Context, Result};
 use std::fmt::Write as _;
@@ -130,16 +129,11 @@ fn percent(value: f64, reference: f64) -> f64 {
 /// definitions taken from each model's records at the pin-capacitance conditions of `grid`. The Liberty's
 /// own value must be the charge over the ramp, or the records are not those it came from.
 pub fn compare(models: &[CellModel], kit_text: &str, unit: f64, grid: &Grid, vdd: f64) -> Result<Vec<PinEdge>> {
-    let capacitance_slew = grid.capacitance_slew()?;
     let mut out = Vec::new();
     for model in models {
         let first = model.arcs.first().with_context(|| format!("{} has no arc", model.name))?;
         let slews = &first.tables.first().with_context(|| format!("{} {} has no table", model.name, first.key()))?.1.table.index_1;
-        let slew_entry = slews
-            .iter()
-            .position(|s| index::same_index(&[*s], &[capacitance_slew]))
-            .with_context(|| format!("the slew index of {} lacks the capacitance slew", model.name))?;
-        let entry = (slew_entry, grid.capacitance_load_point);
+        let entry = flow::capacitance_entry(grid, slews).with_context(|| format!("{}", model.name))?;
         let arcs = PinArc::of_model(model);
         let kit = kit_pins(kit_text, &model.name, unit)?;
         for input in &model.inputs {

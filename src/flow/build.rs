@@ -157,12 +157,7 @@ pub(super) fn build_model(setup: &CellSetup, pdk_root: &Path, vdd: f64, header: 
 
     // Pin capacitance by charge over the input ramp, at one grid entry of every arc and full-grid state; the
     // entry's slew is a point of the seed index, which a refined index keeps
-    let capacitance_slew = grid.capacitance_slew()?;
-    let slew_entry = slews
-        .iter()
-        .position(|s| index::same_index(&[*s], &[capacitance_slew]))
-        .with_context(|| format!("the slew index of {} lacks the capacitance slew {:.5} ns", setup.cell.name, capacitance_slew * 1e9))?;
-    let entry = (slew_entry, grid.capacitance_load_point);
+    let entry = capacitance_entry(grid, slews).with_context(|| format!("{}", setup.cell.name))?;
     let pin_arcs: Vec<PinArc> = setup
         .arcs
         .iter()
@@ -208,6 +203,17 @@ pub(super) fn build_model(setup: &CellSetup, pdk_root: &Path, vdd: f64, header: 
 // ---------------------------------------------------------------------------
 // Pin capacitance
 // ---------------------------------------------------------------------------
+
+/// The grid entry of the pin-capacitance conditions on a slew index: the capacitance slew, a point of the
+/// seed index that a refined index keeps, and the capacitance load point
+pub fn capacitance_entry(grid: &Grid, slews: &[f64]) -> Result<(usize, usize)> {
+    let capacitance_slew = grid.capacitance_slew()?;
+    let slew_entry = slews
+        .iter()
+        .position(|s| index::same_index(&[*s], &[capacitance_slew]))
+        .with_context(|| format!("the slew index lacks the capacitance slew {:.5} ns", capacitance_slew * 1e9))?;
+    Ok((slew_entry, grid.capacitance_load_point))
+}
 
 /// What a pin's capacitance counts: the charge drawn from the pin's source over the input ramp (the
 /// receiver's full swing, the Liberty's definition), or to the end of the measurement window

@@ -25,7 +25,7 @@ use std::path::{Path, PathBuf};
 use std::sync::atomic::AtomicUsize;
 use std::time::Instant;
 
-pub use build::{layout_area, pin_capacitance, slowest_state, table_entry, ChargeTo, PinArc};
+pub use build::{capacitance_entry, layout_area, pin_capacitance, slowest_state, table_entry, ChargeTo, PinArc};
 pub use jobs::{cut_points, device_count, job_limit, largest_first, CellTimes, RunTimes};
 pub use point::{disables_high, measure_any, measure_point, point_file, ramp, read_point, receiver, recorded_edges, transients, window};
 pub use prepare::{capacitance_point, deck_context, deck_points, hold_and_step, render_job};

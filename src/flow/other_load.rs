@@ -110,14 +110,17 @@ pub fn cases(model: &CellModel, first_load: f64, named: &[Named]) -> Result<Vec<
         let (other, last) = other_output(model, &arc.output)?;
         let (_, rise) = arc.tables.iter().find(|(g, _)| *g == TableGroup::CellRise).with_context(|| format!("{} {} has no cell_rise", model.name, arc.key()))?;
         let (n1, n2) = (rise.table.index_1.len(), rise.table.index_2.len());
-        let mut corners = vec![(0, 0), (0, n2 - 1), (n1 - 1, 0), (n1 - 1, n2 - 1)];
+        // the corners, each once on an axis of one point, then the named entries
+        let mut wanted = vec![(0, 0), (0, n2 - 1), (n1 - 1, 0), (n1 - 1, n2 - 1)];
         for point in named.iter().filter(|p| p.arc == arc.key()) {
-            let entry = (entry_of(&rise.table.index_1, point.slew, "slew")?, entry_of(&rise.table.index_2, point.load, "load")?);
+            wanted.push((entry_of(&rise.table.index_1, point.slew, "slew")?, entry_of(&rise.table.index_2, point.load, "load")?));
+        }
+        let mut corners: Vec<(usize, usize)> = Vec::new();
+        for entry in wanted {
             if !corners.contains(&entry) {
                 corners.push(entry);
             }
         }
-        corners.dedup();
         for (i, j) in corners {
             let mut by_state: Vec<(usize, Vec<Edge>)> = Vec::new();
             for (edge, slowest) in [(Edge::Rise, &arc.slowest_rise), (Edge::Fall, &arc.slowest_fall)] {
@@ -406,6 +409,21 @@ mod tests {
         let mut single = model.clone();
         single.outputs.pop();
         assert!(super::cases(&single, 0.5 * FF, &[]).is_err());
+    }
+
+    #[test]
+    fn a_table_of_one_slew_takes_each_corner_once() {
+        let mut model = model();
+        for arc in model.arcs.iter_mut() {
+            for (_, t) in arc.tables.iter_mut() {
+                let values = vec![t.table.values[0].clone()];
+                t.table = Table2::new(vec![10.0 * PS], t.table.index_2.clone(), values).unwrap();
+            }
+            arc.slowest_rise.truncate(1);
+            arc.slowest_fall.truncate(1);
+        }
+        let cases = cases(&model, 0.5 * FF, &[]).unwrap();
+        assert_eq!(cases.iter().filter(|c| c.arc == 0).map(|c| c.entry).collect::<Vec<_>>(), vec![(0, 0), (0, 2)]);
     }
 
     #[test]
