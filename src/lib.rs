@@ -30,6 +30,7 @@ pub mod run;
 pub mod sdf;
 pub mod session;
 pub mod sidecar;
+pub mod solver;
 pub mod spef;
 pub mod spice;
 pub mod sta;

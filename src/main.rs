@@ -117,6 +117,19 @@ enum Command {
         /// cells by full or short name; default every cell of the sidecar
         cells: Vec<String>,
     },
+    /// Play the sidecar's waveforms into the RC nets of a case file and print the far-end delay and slew
+    /// at every receiver; with --check also run each case in ngspice, write build/reports/solver.csv and
+    /// solver.txt, and write the sidecar again without the arcs whose cases miss
+    Solve {
+        /// the case file (TOML); its net files stand beside it
+        cases: PathBuf,
+        #[arg(long)]
+        check: bool,
+        #[arg(long, default_value = "tt_025C_1v80")]
+        corner: String,
+        #[arg(long)]
+        jobs: Option<usize>,
+    },
     /// Run the table corners of every arc of each two-output cell again with the output that a point does
     /// not measure at the first grid load, at its last grid load and at the measured output's load, and
     /// write build/reports/other_load.txt; fails where a table is faster than another load gives by more
@@ -550,29 +563,156 @@ fn playback(root: &Path, config: &Config, corner: &str, cells: &[String], worker
 
     // The sidecar again from the results and waveforms, as `egwave write` makes it, less the failed arcs
     if !failed.is_empty() {
-        let full = read_results(root, corner, Extraction::C, &all_cells)?;
-        let mut library = full.clone();
-        egwave::index::leave_out(&mut library, &committed)?;
-        let (mut waves, _) = sidecar_waves(root, config, corner, Extraction::C, &header, &full, &library, &committed)?;
-        for o in &failed {
-            for arc in waves.iter_mut().filter(|c| c.cell == o.cell).flat_map(|c| c.arcs.iter_mut()).filter(|a| a.arc == o.arc && a.when == o.when) {
-                arc.sets.clear();
+        let left: Vec<(String, String, Option<String>)> = failed.iter().map(|o| (o.cell.clone(), o.arc.clone(), o.when.clone())).collect();
+        write_sidecar_without(root, config, corner, &header, &all_cells, &left)?;
+    }
+    Ok(())
+}
+
+/// The solver on every case of a case file, and with `check` each case in ngspice beside it
+fn solve(root: &Path, config: &Config, corner: &str, cases_path: &Path, check: bool, workers: usize) -> Result<()> {
+    use egwave::solver::{self, check as checking};
+    let header = flow::kit_header(&pdk_root()?, corner)?;
+    let vdd = config.corner(corner)?.vdd;
+    let path = root.join("build/lib").join(corner).join(format!("egwave_{}.ecsm.lib", corner));
+    let text = std::fs::read_to_string(&path).with_context(|| format!("no sidecar at {}; characterise or write first", path.display()))?;
+    let read = sidecar::read(&text).with_context(|| format!("sidecar {}", path.display()))?;
+    let cases = solver::cases::read(cases_path)?;
+
+    // The solver, case by case; a case whose arc or edge the sidecar lacks fails with its reason
+    let mut solved = Vec::new();
+    for case in &cases {
+        let start = Instant::now();
+        let result = (|| -> Result<Vec<solver::Arrival>> {
+            let arc = read.arcs.iter().find(|a| a.cell == case.cell && a.key() == case.arc).with_context(|| format!("the sidecar has no arc {} of {}", case.arc, case.cell))?;
+            let sets = arc.sets.as_ref().map_err(|e| anyhow::anyhow!("the sidecar's waveforms of {} do not read: {e}", case.arc))?;
+            let set = sets.iter().find(|s| s.edge == case.edge).with_context(|| format!("the sidecar holds no {} waveforms of {} {}", case.edge.name(), case.cell, case.arc))?;
+            let pin = arc.three_state_capacitance.clone().map_err(|e| anyhow::anyhow!(e))?.unwrap_or(0.0);
+            solver::solve(&solver::Source::new(set, pin)?, case.slew, &case.net, &case.receivers, &header, vdd)
+        })();
+        solved.push((result.map_err(|e| format!("{:#}", e)), start.elapsed().as_secs_f64()));
+    }
+    if !check {
+        println!("# case receiver delay_ps slew_ps");
+        for (case, (result, _)) in cases.iter().zip(&solved) {
+            match result {
+                Ok(arrivals) => arrivals.iter().for_each(|a| println!("{} {} {:.3} {:.3}", case.name, a.pin, a.delay * 1e12, a.slew * 1e12)),
+                Err(reason) => println!("{} failed: {}", case.name, reason),
             }
         }
-        let again = sidecar::write(&format!("{}_ecsm", name), &header, &library, &waves)?;
-        let read = sidecar::read(&again)?;
-        if let Some(arc) = read.arcs.iter().find(|a| a.sets.is_err()) {
-            bail!("the sidecar written without the failed arcs does not read at {} {}: {}", arc.cell, arc.key(), arc.sets.as_ref().err().cloned().unwrap_or_default());
-        }
-        if let Some(arc) = read.arcs.iter().find(|a| a.receiver.is_err()) {
-            bail!("the sidecar written without the failed arcs does not read the receiver tables of {} {}: {}", arc.cell, arc.key(), arc.receiver.as_ref().err().cloned().unwrap_or_default());
-        }
-        if let Some(pin) = read.pins.iter().find(|p| p.receiver.is_err()) {
-            bail!("the sidecar written without the failed arcs does not read the receiver tables of {} pin {}: {}", pin.cell, pin.pin, pin.receiver.as_ref().err().cloned().unwrap_or_default());
-        }
-        std::fs::write(&path, again)?;
-        eprintln!("wrote {} again without the {} failed arcs, which signoff/pending lists", path.display(), failed.len());
+        let failed = solved.iter().filter(|(r, _)| r.is_err()).count();
+        ensure!(failed == 0, "{failed} of {} cases could not be solved", cases.len());
+        return Ok(());
     }
+
+    // ngspice, one job a case
+    let reports = root.join("build/reports");
+    let run_line = RunRecord::read(&reports)?.report_line();
+    let mut cells: Vec<String> = cases.iter().map(|c| c.cell.clone()).collect();
+    cells.sort();
+    cells.dedup();
+    let settings = Settings { root: root.to_path_buf(), pdk_root: pdk_root()?, corner: corner.to_string(), cells: cells.clone(), workers, extraction: Extraction::C };
+    let (setups, failures) = flow::cell_setups(&settings, config)?;
+    if let Some((setup, reason)) = setups.iter().zip(&failures).find_map(|(s, f)| f.as_ref().map(|r| (s, r))) {
+        bail!("{}: its arcs cannot be enumerated: {}", setup.cell.name, reason);
+    }
+    let models = read_results(root, corner, Extraction::C, &cells)?;
+    let mut plans = Vec::new();
+    for case in &cases {
+        let k = cells.iter().position(|c| *c == case.cell).unwrap();
+        let arc = &models[k].arcs[checking::arc_of(&models[k], case)?];
+        let own = playback::own_capacitance(&models[k], &arc.output)?;
+        plans.push((checking::plan(&settings, config, &header, &setups[k], &models[k], case, own).with_context(|| format!("case {}", case.name))?, own, k));
+    }
+    let jobs: Vec<egwave::spice::Job> = plans.iter().map(|(p, _, _)| p.job.clone()).collect();
+    let results = egwave::spice::run_all(&jobs, workers)?;
+
+    // Rows, timings and the arcs whose cases miss
+    let (mut rows, mut failed, mut timings) = (Vec::new(), Vec::new(), Vec::new());
+    for (((case, (solved, seconds)), (plan, own, k)), result) in cases.iter().zip(&solved).zip(&plans).zip(results) {
+        let outcome = (|| -> Result<Vec<checking::Row>> {
+            let result = result.with_context(|| format!("job {}", plan.job.dir.display()))?;
+            if let Some(Err(reason)) = result.points.values().next() {
+                bail!("ngspice failed: {reason}");
+            }
+            timings.push(checking::Timing { solver: *seconds, spice: (!result.cached).then_some(result.seconds) });
+            let spice = checking::measure_plan(plan, &header, vdd)?;
+            let nldm = checking::nldm(&models[*k], case, *own)?;
+            let arrivals = solved.as_ref().map_err(|e| anyhow::anyhow!("the solver failed: {e}"))?;
+            checking::rows(case, &spice, arrivals, &nldm)
+        })();
+        match outcome {
+            Ok(found) => rows.extend(found),
+            Err(e) => failed.push((case.name.clone(), format!("{:#}", e))),
+        }
+    }
+    std::fs::create_dir_all(&reports)?;
+    std::fs::write(reports.join("solver.csv"), run_line.clone() + &checking::csv(&rows, &failed))?;
+    let summary = checking::summary(&rows, &failed, &timings);
+    std::fs::write(reports.join("solver.txt"), format!("{}# solver at {} on {} against the extracted cells in ngspice\n{}", run_line, corner, cases_path.display(), summary))?;
+    print!("{}", summary);
+
+    // Every arc with a case that misses or fails leaves the sidecar, and signoff/pending must list it
+    let mut missed: Vec<(String, String)> = rows.iter().filter(|r| !r.passes()).map(|r| (r.cell.clone(), r.arc.clone())).collect();
+    for (name, _) in &failed {
+        let case = cases.iter().find(|c| &c.name == name).unwrap();
+        missed.push((case.cell.clone(), case.arc.clone()));
+    }
+    missed.sort();
+    missed.dedup();
+    let pending = report::parse_pending(&std::fs::read_to_string(root.join("signoff/pending")).context("cannot read signoff/pending")?)?;
+    let keys: Vec<String> = missed.iter().map(|(cell, arc)| solver::pending_key(cell, corner, arc)).collect();
+    let unlisted = report::unlisted_by_name(&pending, &keys);
+    if !unlisted.is_empty() {
+        bail!("the solver check misses arcs that signoff/pending does not list: {}", unlisted.join(", "));
+    }
+    let present: Vec<(String, String, Option<String>)> = missed
+        .iter()
+        .filter(|(cell, arc)| read.arcs.iter().any(|a| &a.cell == cell && &a.key() == arc && matches!(&a.sets, Ok(s) if !s.is_empty())))
+        .map(|(cell, arc)| (cell.clone(), arc.clone(), None))
+        .collect();
+    if !present.is_empty() {
+        write_sidecar_without(root, config, corner, &header, &read.cells, &present)?;
+    }
+    Ok(())
+}
+
+/// The sidecar again from the results and waveforms, as `egwave write` makes it, less the waveforms of
+/// the given arcs (cell, arc, when), which signoff/pending must list, and of every arc that the sidecar
+/// as it stands holds without waveforms, so that one check does not bring back what another took out
+fn write_sidecar_without(root: &Path, config: &Config, corner: &str, header: &KitHeader, all_cells: &[String], left: &[(String, String, Option<String>)]) -> Result<()> {
+    let name = format!("egwave_{}", corner);
+    let path = root.join("build/lib").join(corner).join(format!("{}.ecsm.lib", name));
+    let mut left = left.to_vec();
+    let current = sidecar::read(&std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?)?;
+    for arc in &current.arcs {
+        if matches!(&arc.sets, Ok(sets) if sets.is_empty()) {
+            left.push((arc.cell.clone(), arc.key(), arc.when.clone()));
+        }
+    }
+    let committed = CornerIndex::read(root, corner)?;
+    let full = read_results(root, corner, Extraction::C, all_cells)?;
+    let mut library = full.clone();
+    egwave::index::leave_out(&mut library, &committed)?;
+    let (mut waves, _) = sidecar_waves(root, config, corner, Extraction::C, header, &full, &library, &committed)?;
+    for (cell, arc_key, when) in &left {
+        for arc in waves.iter_mut().filter(|c| &c.cell == cell).flat_map(|c| c.arcs.iter_mut()).filter(|a| &a.arc == arc_key && &a.when == when) {
+            arc.sets.clear();
+        }
+    }
+    let again = sidecar::write(&format!("{}_ecsm", name), header, &library, &waves)?;
+    let read = sidecar::read(&again)?;
+    if let Some(arc) = read.arcs.iter().find(|a| a.sets.is_err()) {
+        bail!("the sidecar written without the failed arcs does not read at {} {}: {}", arc.cell, arc.key(), arc.sets.as_ref().err().cloned().unwrap_or_default());
+    }
+    if let Some(arc) = read.arcs.iter().find(|a| a.receiver.is_err()) {
+        bail!("the sidecar written without the failed arcs does not read the receiver tables of {} {}: {}", arc.cell, arc.key(), arc.receiver.as_ref().err().cloned().unwrap_or_default());
+    }
+    if let Some(pin) = read.pins.iter().find(|p| p.receiver.is_err()) {
+        bail!("the sidecar written without the failed arcs does not read the receiver tables of {} pin {}: {}", pin.cell, pin.pin, pin.receiver.as_ref().err().cloned().unwrap_or_default());
+    }
+    std::fs::write(&path, again)?;
+    eprintln!("wrote {} again without the {} failed arcs, which signoff/pending lists", path.display(), left.len());
     Ok(())
 }
 
@@ -810,6 +950,7 @@ fn main() -> Result<()> {
             let cells = full_names(&config, &cells, &[])?;
             playback(&root, &config, &corner, &cells, workers(jobs))
         }
+        Command::Solve { cases, check, corner, jobs } => solve(&root, &config, &corner, &cases, check, workers(jobs)),
         Command::OtherLoad { corner, jobs, points, cells } => {
             let named_cells = !cells.is_empty();
             let cells = if named_cells { full_names(&config, &cells, &[])? } else { characterised(&root, &config, &corner)? };

@@ -1191,7 +1191,7 @@ mod tests {
 
         let sets: Vec<WaveSet> = [Edge::Rise, Edge::Fall]
             .into_iter()
-            .map(|e| WaveSet { edge: e, slews: slews.clone(), loads: loads.clone(), waves: slews.iter().map(|&s| vec![ramp_wave(e, s, &h); 2]).collect() })
+            .map(|e| WaveSet { edge: e, slews: slews.clone(), loads: loads.clone(), waves: slews.iter().map(|&s| vec![ramp_wave(e, s, &h); 2]).collect(), own_capacitance: None })
             .collect();
         let at = [(Place::Inner, 3e-11, 4e-15)];
         let (job, plans) = plan_arc(&settings, &config, &h, &setup, &model, a, &sets, 0.0, &at).unwrap().unwrap();

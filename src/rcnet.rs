@@ -76,6 +76,13 @@ impl RcNet {
             .collect())
     }
 
+    /// Every node, the root first, in breadth-first order of the resistor tree; fails on a loop or on a
+    /// node that the resistors do not connect to the root
+    pub fn tree_nodes(&self, root: &str) -> Result<Vec<String>> {
+        let tree = self.walk(root).map_err(|e| anyhow!("net {}: {}", self.name, e))?;
+        Ok(tree.order.iter().map(|&k| tree.names[k].to_string()).collect())
+    }
+
     // Fails on a loop or on a node that the resistors do not connect to the root
     fn walk(&self, root: &str) -> Result<Tree<'_>> {
         let mut names: Vec<&str> = Vec::new();

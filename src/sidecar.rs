@@ -181,6 +181,8 @@ pub struct WaveSet {
     pub loads: Vec<f64>,
     /// waves[i][j] at slews[i] and loads[j]
     pub waves: Vec<Vec<WavePoints>>,
+    /// the output capacitance (F) that the solver places on the driven node, fitted from the waveforms
+    pub own_capacitance: Option<f64>,
 }
 
 impl WaveSet {
@@ -324,7 +326,9 @@ pub fn cell_waves(model: &CellModel, runs: &Path, header: &KitHeader, vdd: f64, 
         for (k, edge) in [Edge::Rise, Edge::Fall].into_iter().enumerate() {
             let grid = grids.remove(&(a, k)).with_context(|| format!("{} {}: no {edge} waveforms", model.name, arc.key()))?;
             let waves = grid.into_iter().map(|row| row.into_iter().collect::<Option<Vec<_>>>()).collect::<Option<Vec<_>>>().context("a grid entry has no waveform")?;
-            sets.push(WaveSet { edge, slews: table.table.index_1.clone(), loads: table.table.index_2.clone(), waves });
+            let mut set = WaveSet { edge, slews: table.table.index_1.clone(), loads: table.table.index_2.clone(), waves, own_capacitance: None };
+            set.own_capacitance = Some(crate::solver::fit_own_capacitance(&set, header).with_context(|| format!("{} {}: own capacitance of the {} edge", model.name, arc.key(), edge))?);
+            sets.push(set);
         }
         out.push(ArcWaves { arc: arc.key(), when: arc.when.clone(), sets });
     }
@@ -398,6 +402,9 @@ fn times(value: f64, unit: f64) -> String {
 fn write_set(out: &mut String, set: &WaveSet, header: &KitHeader) -> Result<()> {
     let (t, v, c) = (header.time_unit_seconds, header.voltage_unit_volts, header.capacitive_load_unit_farads);
     let _ = writeln!(out, "                ecsm_waveform_set (\"{}\") {{", set.edge.name());
+    if let Some(own) = set.own_capacitance {
+        let _ = writeln!(out, "                    own_capacitance : {};", fixed(own / c, 10));
+    }
     for (i, row) in set.waves.iter().enumerate() {
         for (j, w) in row.iter().enumerate() {
             let points = w.points().with_context(|| format!("{} waveform at {:e} s, {:e} F", set.edge, set.slews[i], set.loads[j]))?;
@@ -491,6 +498,7 @@ pub fn write(name: &str, header: &KitHeader, models: &[CellModel], waves: &[Cell
     for attribute in RECEIVER_ATTRIBUTES {
         let _ = writeln!(defines, "    define (\"{attribute}\", \"ecsm_capacitance\", \"float\");");
     }
+    let _ = writeln!(defines, "    define (\"own_capacitance\", \"ecsm_waveform_set\", \"float\");");
     let _ = writeln!(defines, "    define_group (\"ecsm_waveform_set\", \"timing\");");
     let _ = writeln!(defines, "    define_group (\"ecsm_waveform\", \"ecsm_waveform_set\");");
 
@@ -782,6 +790,8 @@ pub struct ReadArc {
     pub when: Option<String>,
     pub sets: std::result::Result<Vec<WaveSet>, String>,
     pub receiver: std::result::Result<Vec<ReadReceiver>, String>,
+    /// a three-state output's own capacitance (F), which its index holds, or the reason that it is missing
+    pub three_state_capacitance: std::result::Result<Option<f64>, String>,
 }
 
 impl ReadArc {
@@ -903,7 +913,11 @@ fn read_set(args: &[String], body: &[Statement], u: &Units) -> Result<WaveSet> {
         waves[i][j] = Some(w);
     }
     let waves = waves.into_iter().map(|row| row.into_iter().map(|w| w.unwrap()).collect()).collect();
-    Ok(WaveSet { edge, slews, loads, waves })
+    let own_capacitance = match simple(body, "own_capacitance")? {
+        Some(text) => Some(number(text, "own_capacitance")? * u.capacitance),
+        None => None,
+    };
+    Ok(WaveSet { edge, slews, loads, waves, own_capacitance })
 }
 
 // Same index within rounding of the printed digits
@@ -1059,6 +1073,14 @@ pub fn read(text: &str) -> Result<Sidecar> {
             }
 
             let siblings: Vec<&[Statement]> = groups(pin, "timing").map(|(_, body, _)| body).collect();
+            let three_state = (|| -> Result<Option<f64>> {
+                if simple(pin, "three_state")?.is_none() {
+                    return Ok(None);
+                }
+                let text = simple(pin, "capacitance")?.with_context(|| format!("three-state pin {} has no capacitance", pin_args.first().cloned().unwrap_or_default()))?;
+                Ok(Some(number(text, "capacitance")? * u.capacitance))
+            })()
+            .map_err(|e| format!("{:#}", e));
             for (_, timing, line) in groups(pin, "timing") {
                 // a timing group that does not name its arc fails with its line, and the others are read
                 let text = |name: &str| simple(timing, name).map(|v| v.map(str::to_string));
@@ -1075,7 +1097,7 @@ pub fn read(text: &str) -> Result<Sidecar> {
                     Ok((related_pin, timing_sense, timing_type, when)) => {
                         let sets = read_timing(timing, &u).map_err(|e| format!("{:#}", e));
                         let receiver = read_arc_receivers(timing, &siblings, &u).map_err(|e| format!("{:#}", e));
-                        ReadArc { cell: cell_name.clone(), output, related_pin, timing_sense, timing_type, when, sets, receiver }
+                        ReadArc { cell: cell_name.clone(), output, related_pin, timing_sense, timing_type, when, sets, receiver, three_state_capacitance: three_state.clone() }
                     }
                     Err(e) => ReadArc {
                         cell: cell_name.clone(),
@@ -1086,6 +1108,7 @@ pub fn read(text: &str) -> Result<Sidecar> {
                         when: None,
                         sets: Err(format!("{:#}", e)),
                         receiver: Err(format!("{:#}", e)),
+                        three_state_capacitance: three_state.clone(),
                     },
                 };
                 arcs.push(arc);
@@ -1377,7 +1400,7 @@ mod tests {
         let slews = vec![10.0 * PS, 40.0 * PS, 160.0 * PS];
         let loads = vec![1e-15, 4e-15, 9e-15];
         let waves = (0..3).map(|i| (0..3).map(|j| wave(edge, (i * i) as f64 + 1.0, (2 * j + j * j) as f64 + 0.5)).collect()).collect();
-        WaveSet { edge, slews, loads, waves }
+        WaveSet { edge, slews, loads, waves, own_capacitance: None }
     }
 
     #[test]
