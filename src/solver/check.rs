@@ -329,3 +329,131 @@ pub fn summary(rows: &[Row], failed: &[(String, String)], timings: &[Timing]) ->
     }
     out
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::model::{ArcModel, Quantity, TableModel, Variable};
+    use crate::rcnet;
+    use crate::table::Table2;
+
+    const PS: f64 = 1e-12;
+    const FF: f64 = 1e-15;
+
+    #[test]
+    fn the_bound_just_inside_and_just_past_in_both_senses() {
+        // 5% of 100 ps is 5 ps, above the 2 ps floor
+        assert!(within(104.99 * PS, 100.0 * PS) && within(95.01 * PS, 100.0 * PS));
+        assert!(!within(105.01 * PS, 100.0 * PS) && !within(94.99 * PS, 100.0 * PS));
+        // at 20 ps the 2 ps floor is the larger
+        assert!(within(21.99 * PS, 20.0 * PS) && !within(22.01 * PS, 20.0 * PS) && !within(17.99 * PS, 20.0 * PS));
+    }
+
+    fn row(case: &str, solver: (f64, f64), spice: (f64, f64)) -> Row {
+        Row {
+            case: case.into(),
+            cell: "nokit__inv".into(),
+            arc: "A-Y-negative_unate".into(),
+            edge: Edge::Fall,
+            slew: 30.0 * PS,
+            net: "pi".into(),
+            pin: "far".into(),
+            total: 10.0 * FF,
+            spice: Figures { delay: spice.0 * PS, slew: spice.1 * PS },
+            solver: Figures { delay: solver.0 * PS, slew: solver.1 * PS },
+            nldm: Figures { delay: spice.0 * PS, slew: spice.1 * PS },
+        }
+    }
+
+    // The worst is the largest share of its own bound: 3 ps of 20 ps (1.5 bounds) beats 6 ps of 200 ps
+    // (0.6 bounds), in either order
+    #[test]
+    fn the_worst_row_is_picked_in_both_orders() {
+        let rows = [row("small", (23.0, 50.0), (20.0, 50.0)), row("large", (206.0, 50.0), (200.0, 50.0))];
+        let delay = |r: &Row| (r.solver.delay, r.spice.delay);
+        assert_eq!(worst(&rows, delay).unwrap().0.case, "small");
+        let swapped = [rows[1].clone(), rows[0].clone()];
+        assert_eq!(worst(&swapped, delay).unwrap().0.case, "small");
+        assert!((worst(&rows, delay).unwrap().1 - 1.5).abs() < 1e-9);
+        assert!(worst(&[], delay).is_none());
+        assert!(!rows[0].passes() && rows[1].passes());
+        assert!(row("slew", (100.0, 52.1), (100.0, 50.0)).passes() != row("slew", (100.0, 52.6), (100.0, 50.0)).passes());
+    }
+
+    #[test]
+    fn the_median_of_magnitudes() {
+        assert_eq!(median_magnitude(&[-3.0, 1.0, 2.0]), Some(2.0));
+        assert_eq!(median_magnitude(&[4.0, -1.0, 2.0, -3.0]), Some(2.5));
+        assert_eq!(median_magnitude(&[]), None);
+    }
+
+    #[test]
+    fn the_report_names_misses_and_failed_cases() {
+        let rows = [row("good", (100.0, 50.0), (100.0, 50.0)), row("bad", (110.0, 50.0), (100.0, 50.0))];
+        let failed = vec![("lost".to_string(), "ngspice failed: no, really".to_string())];
+        let text = csv(&rows, &failed);
+        assert!(text.lines().nth(1).unwrap().ends_with(",pass"), "{text}");
+        assert!(text.contains("bad,nokit__inv,A-Y-negative_unate,fall,30.000,pi,far,10.000,100.000,110.000,10.000,10.00,5.000,"), "{text}");
+        assert!(text.contains("lost,,,,,,,,,,,,,,,,,,,,,,failed: ngspice failed: no; really"), "{text}");
+        let summary = summary(&rows, &failed, &[Timing { solver: 0.002, spice: Some(2.0) }, Timing { solver: 0.004, spice: None }]);
+        assert!(summary.starts_with("2 cases, 2 receivers; 1 receivers miss"), "{summary}");
+        assert!(summary.contains("miss bad nokit__inv A-Y-negative_unate far: delay +10.00 ps (+10.00%)"), "{summary}");
+        assert!(summary.contains("solver delay: median |error| 5.00%, worst +10.00% (+10.00 ps, 2.00 of its bound) at bad far"), "{summary}");
+        assert!(summary.contains("failed lost: ngspice failed"), "{summary}");
+        assert!(summary.contains("solver 3.000 ms (three plays), ngspice 2.000 s (1 jobs run afresh), 667 times faster"), "{summary}");
+    }
+
+    fn table(base: f64) -> TableModel {
+        // corners all differ
+        let values = vec![vec![base, base + 20.0], vec![base + 100.0, base + 150.0]];
+        let table = Table2::new(vec![10.0 * PS, 110.0 * PS], vec![1.0 * FF, 41.0 * FF], values.into_iter().map(|r| r.into_iter().map(|v| v * PS).collect()).collect()).unwrap();
+        TableModel { variable_1: Variable::InputNetTransition, variable_2: Some(Variable::TotalOutputNetCapacitance), unit: Quantity::Time, table }
+    }
+
+    // The NLDM answer by hand: at 35 ps and 11 fF of net with 2 fF more of own pin capacitance in the
+    // index, 13 fF, a quarter of the way in slew and 0.3 of the way in load; cell_fall 10, 30, 110, 160 ps at the
+    // corners gives 10 + 0.3 * 20 = 16 ps at the first slew, 110 + 0.3 * 50 = 125 ps at the last, and
+    // 16 + 0.25 * 109 = 43.25 ps; the wire adds 300 ohm * (6 fF + 3 fF) = 2.7 ps at the far end
+    #[test]
+    fn the_nldm_answer_by_hand() {
+        let mut arc = ArcModel::plain("A", vec![(TableGroup::CellFall, table(10.0)), (TableGroup::FallTransition, table(20.0)), (TableGroup::CellRise, table(500.0)), (TableGroup::RiseTransition, table(600.0))]);
+        arc.sense = crate::arcs::Sense::NegativeUnate;
+        let model = CellModel { name: "nokit__inv".into(), area: 1.0, inputs: Vec::new(), outputs: Vec::new(), arcs: vec![arc], points: Vec::new() };
+        let net = rcnet::parse("net pi\npin drv\npin far\ncap drv 2\nres drv far 300\ncap far 6\nend\n").unwrap().remove(0);
+        let case = Case {
+            name: "hand".into(),
+            cell: "nokit__inv".into(),
+            arc: "A-Y-negative_unate".into(),
+            edge: Edge::Fall,
+            slew: 35.0 * PS,
+            net_file: "nets.rc".into(),
+            net,
+            receivers: [("far".to_string(), 3.0 * FF)].into_iter().collect(),
+        };
+        let found = nldm(&model, &case, 2.0 * FF).unwrap();
+        assert_eq!(found[0].0, "far");
+        assert!((found[0].1.delay - (43.25 + 2.7) * PS).abs() < 1e-6 * PS, "{:.4} ps", found[0].1.delay / PS);
+        assert!((found[0].1.slew - 53.25 * PS).abs() < 1e-6 * PS, "{:.4} ps", found[0].1.slew / PS);
+        let mut rising = case.clone();
+        rising.edge = Edge::Rise;
+        assert!(nldm(&model, &rising, 2.0 * FF).unwrap()[0].1.delay > 500.0 * PS);
+    }
+
+    // A waveform file that is missing, lacks a receiver's vector, or whose receiver never crosses fails
+    #[test]
+    fn a_missing_or_garbled_waveform_fails() {
+        let dir = tempfile::tempdir().unwrap();
+        let header = crate::kit::read_header(&std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/kit/header.lib")).unwrap();
+        let job = Job { dir: dir.path().to_path_buf(), label: "t".into(), deck: String::new(), netlist: String::new(), points: vec![0] };
+        let plan = Plan { job, file: "w.txt".into(), from: 0.0, related: "v(a)".into(), input: Edge::Rise, edge: Edge::Fall, nodes: vec![("far".into(), "v(sn1)".into())] };
+        assert!(measure_plan(&plan, &header, 1.8).is_err());
+        let text = |far: [f64; 4]| format!("time v(a) v(sn1)\n0 0 {}\n1e-11 0.9 {}\n2e-11 1.8 {}\n3e-11 1.8 {}\n", far[0], far[1], far[2], far[3]);
+        std::fs::write(dir.path().join("w.txt"), text([1.8, 1.8, 0.9, 0.0])).unwrap();
+        let found = measure_plan(&plan, &header, 1.8).unwrap();
+        assert!((found[0].1.delay - 10e-12).abs() < 1e-15, "{:e}", found[0].1.delay);
+        std::fs::write(dir.path().join("w.txt"), text([1.8, 1.8, 1.8, 1.8])).unwrap();
+        assert!(format!("{:#}", measure_plan(&plan, &header, 1.8).unwrap_err()).contains("receiver far"));
+        std::fs::write(dir.path().join("w.txt"), "time v(a)\n0 0\n1e-11 1.8\n").unwrap();
+        assert!(measure_plan(&plan, &header, 1.8).is_err());
+    }
+}
