@@ -12,7 +12,9 @@ found while its playback was built, section 6 those found when each
 output edge was given a transient of its own from the DC operating point,
 section 7 the cases T1 to T6 of the review of the landed library,
 sections 8 and 9 the cases of the second refinement and of the mutation
-audit, and section 10 those of the receiver capacitance.
+audit, section 10 those of the receiver capacitance, section 11 those of
+the datasheets, section 12 those of the library review at 5d0b015, and
+section 13 those found while the transient solver was built.
 
 1. Findings of the design review
 ================================
@@ -81,18 +83,29 @@ named where the covering test arrives with a later part.
      - clkinv_8 at 0.01 ns slew. The 0.5 fF and 1.38 pF waveforms cross near
        66 ps, so the solver's current interpolated in V is two-valued.
      - high
-     - Not built. Where trajectories meet, the samples are to be ordered by
-       load, and past the tables the current follows the heaviest load's
-       static I(V) (architecture, section 3.7).
-     - ``part:transient_solver``
+     - Fixed. At each time the samples are taken in load order and kept
+       while their progress runs one way, so the current stays
+       single-valued, and behind the samples the current follows the
+       heaviest load's static curve (method, section 12.1). Into the
+       lightest table load at the fastest slew the solver gives the
+       table's delay and slew within 0.5%, and into 1.38 pF the bilinear
+       table within 5% or 2 ps.
+     - Integration test
+       ``clkinv_8_at_the_fastest_slew_into_the_lightest_and_a_heavy_load``
    * - R5
      - A square-law driver with 12 fF of its own into a pi net. Leaving out
        that capacitance put the solver's far-end delay 9.4% off ngspice.
      - high
-     - Not built. The cell's own output capacitance is to be placed on the
-       driven node and added to the load in each table's current
-       (architecture, section 3.7).
-     - ``part:transient_solver``
+     - Fixed. The own output capacitance is fitted for each arc and edge
+       from the waveforms, written into the sidecar as ``own_capacitance``,
+       added to the load in each table's current and placed on the driven
+       node (method, section 12.1). A linear driver of 3 fF of its own gives
+       a fit within 1%, and behind 1 kohm into 40 fF the solver matches the
+       same driver integrated directly within 2%. On the unseen cases the
+       worst delay error is +1.41% (run SV1, measured results, section 17).
+     - Unit tests ``the_fit_finds_the_own_capacitance`` and
+       ``a_pi_net_behind_a_resistance_matches_the_driver_integrated_directly``;
+       ``egwave solve --check`` in the test command
    * - R6
      - nand3_1 rising into 0.5 fF at the unseen slew 0.01653 ns. A time axis
        stretched by slew predicted 44.0 ps against 37.77 ps from ngspice.
@@ -102,12 +115,17 @@ named where the covering test arrives with a later part.
        through the ``table`` module (``WaveSet::at``). Played back in the
        first and the last slew and load interval of every arc of the
        sidecar, all within the bounds (measured results, section 10);
-       clkinv_8, the cell of this finding, has no arc in the sidecar. The solver is not built;
-       it is to play back the three nearest table slews and interpolate in
-       the logarithm of slew (architecture, sections 3.6 and 3.7).
+       clkinv_8, the cell of this finding, has no arc in the sidecar. The
+       solver plays the three nearest table slews and interpolates far-end
+       delay and slew quadratically in the logarithm of slew (method,
+       section 12.3). On the 40 unseen cases, 19 of them in the first or
+       the last slew interval of their cell, the worst delay error is
+       +1.41% and the worst slew error +2.79% (run SV1).
      - Unit test ``interpolation_is_bilinear_for_each_point_off_the_grid_and_in_the_last_interval``,
-       ``egwave playback`` in the test command; ``part:transient_solver``
-       for the solver half
+       ``egwave playback`` in the test command; for the solver, unit tests
+       ``off_the_grid_in_both_axes_and_in_the_last_intervals`` and
+       ``slews_just_inside_and_just_past_the_table``, and ``egwave solve
+       --check`` in the test command
    * - R7
      - Full tables for 98 to 110 side states at a fixed 1 ps step came to
        about 141 CPU minutes, against a CI limit of 60 minutes on two cores.
@@ -182,10 +200,15 @@ Table 2 gives the cases and where their rules are kept.
      - ebufn_4 with O = P = 6 fF into a 10 fF net. The solver drives 10 fF
        where the cell drives 16 fF.
      - high
-     - Not built, because the solver is not built. For a three-state output
-       the solver must add the driver's own pin capacitance to the driven
-       node besides the fitted output capacitance.
-     - ``part:transient_solver``, whose reason states the rule
+     - Fixed. The solver places the fitted capacitance and the pin's own
+       ``capacitance`` on the driven node of a three-state output (method,
+       section 12.1). With the pin capacitance left off, ebufn_4's light
+       TE_B case misses by -15.19% in delay and three of its cases fail
+       with a negative driven node.
+     - Unit test
+       ``a_three_state_output_needs_its_pin_capacitance_on_the_driven_node``,
+       the light-net case ``ebufn_4_A_rise_pi_50r_2f`` of the unseen cases,
+       and the ``[[fault]]`` entry ``solver_without_pin_capacitance``
    * - 2
      - ebufn_4 with a 6 fF Z pin on a nine-point grid from 0.5 fF. Built on
        the index, the first four points (0.5 to 3.7 fF) lie below 6 fF, so
@@ -909,3 +932,65 @@ results, section 16.
        ``doc/samples/`` holds a Liberty and sidecar sample of nand3_1 and
        ebufn_4 written by ``egwave write --sample-cells``.
      - Reading the README
+
+13. Findings of the transient solver
+====================================
+
+The solver was first tried on a linear driver of known answer, a ramp
+source behind 2 kohm with 3 fF of its own, whose waveforms the unit tests
+write into a sidecar set and whose delay and slew into a lumped load are
+solved by hand. Three cases came from those trials and one from the planted
+fault. Table 13 gives them; the figures of the real cells are those of run
+SV1 in egwave-datasheet measured results, section 17.
+
+.. list-table:: Table 13. Cases of the transient solver
+   :header-rows: 1
+   :widths: 5 27 8 35 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - N1
+     - The trajectory followed the sidecar's final point, which holds the
+       final voltage at the time the output enters the settle band. The
+       curve's end was steepened, so the driver's current near its rail
+       was too large. Behind 1 kohm into 40 fF the far-end slew came out
+       175.49 ps against 181.85 ps (-3.5%).
+     - high
+     - Fixed. A trajectory ends at its 98% point and decays exponentially
+       to the final voltage with the time constant of its slope there.
+     - Unit test
+       ``a_pi_net_behind_a_resistance_matches_the_driver_integrated_directly``
+   * - N2
+     - The own capacitance fitted from the interpolated slopes at the
+       fraction points came out 3.110 fF for a driver of 3.000 fF (+3.7%).
+     - medium
+     - Fixed. The fit takes the times between fraction points, which are
+       in proportion to the total capacitance where the current depends on
+       the voltage alone, and needs no slope. It finds the 3 fF within 1%
+       and a three-state output's -3 fF within 3%.
+     - Unit tests ``the_fit_finds_the_own_capacitance`` and
+       ``a_three_state_output_needs_its_pin_capacitance_on_the_driven_node``
+   * - N3
+     - On a trial grid of slews three times apart and loads four times
+       apart, the quadratic in the logarithm of slew missed the hand
+       calculation by -2.7% in delay at 150 ps and 40 fF.
+     - low
+     - None needed. The committed index steps by at most 1.87 in slew and
+       2.21 in load. On a grid of those steps the hand calculation is met
+       within -0.21% in delay and +1.36% in slew at 200 ps and 40 fF (the
+       last interval of both) and within +0.04% and -2.12% (0.36 ps) at
+       13 ps and 1.6 fF (the first), inside the specification's bound.
+     - Unit test ``off_the_grid_in_both_axes_and_in_the_last_intervals``
+   * - N4
+     - A three-state output's fitted capacitance alone on the driven node,
+       the planted fault of case 1 of the second review. ebufn_4's cases
+       miss by up to -15.19% in delay and -49.01% in slew, and three fail
+       with a negative driven node.
+     - high
+     - The check fails and names both ebufn_4 arcs, since
+       ``signoff/pending`` does not list them.
+     - ``[[fault]]`` entry ``solver_without_pin_capacitance``
+

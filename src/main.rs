@@ -569,6 +569,9 @@ fn playback(root: &Path, config: &Config, corner: &str, cells: &[String], worker
     Ok(())
 }
 
+/// The solver's unseen cases, which `egwave run` checks after the playback
+const UNSEEN_CASES: &str = "tests/cases/solver/unseen.toml";
+
 /// The solver on every case of a case file, and with `check` each case in ngspice beside it
 fn solve(root: &Path, config: &Config, corner: &str, cases_path: &Path, check: bool, workers: usize) -> Result<()> {
     use egwave::solver::{self, check as checking};
@@ -978,6 +981,7 @@ fn main() -> Result<()> {
             let cells = config.cells.characterise.clone();
             characterise(&root, &config, &corner, cells, Extraction::C, workers(jobs), States::Cover, run.as_deref())?;
             playback(&root, &config, &corner, &[], workers(jobs))?;
+            solve(&root, &config, &corner, &root.join(UNSEEN_CASES), true, workers(jobs))?;
 
             // Sign-off runs after this command, so the datasheets hold the own checks and say so
             let cells = characterised(&root, &config, &corner)?;

@@ -69,8 +69,8 @@ fn waves(header: &KitHeader, slew: f64, load: f64) -> WavePoints {
 
 // Index `pin` (F) holds the driver's own pin capacitance, as a three-state output's does
 fn set_with(header: &KitHeader, pin: f64) -> WaveSet {
-    let slews: Vec<f64> = (0..9).map(|k| 10.0 * PS * 1.5f64.powi(k)).collect();
-    let loads: Vec<f64> = (0..7).map(|k| FF * 2f64.powi(k) + pin).collect();
+    let slews: Vec<f64> = (0..6).map(|k| 10.0 * PS * 1.87f64.powi(k)).collect();
+    let loads: Vec<f64> = (0..6).map(|k| FF * 2.2f64.powi(k) + pin).collect();
     let waves = slews.iter().map(|&s| loads.iter().map(|&c| waves(header, s, c - pin)).collect()).collect();
     let mut set = WaveSet { edge: Edge::Rise, slews, loads, waves, own_capacitance: None };
     set.own_capacitance = Some(fit_own_capacitance(&set, header).unwrap());
@@ -100,26 +100,28 @@ fn a_table_point_gives_the_analytic_answer() {
     let header = header();
     let set = set_with(&header, 0.0);
     let source = Source::new(&set, 0.0).unwrap();
-    let (net, receivers) = lumped(16.0 * FF);
-    let found = &solve(&source, 30.0 * PS, &net, &receivers, &header, VDD).unwrap()[0];
-    let (delay, slew) = analytic(&header, 30.0 * PS, 16.0 * FF);
+    let (slew, load) = (set.slews[2], set.loads[2]);
+    let (net, receivers) = lumped(load);
+    let found = &solve(&source, slew, &net, &receivers, &header, VDD).unwrap()[0];
+    let (delay, slew) = analytic(&header, slew, load);
     assert!(close(found.delay, delay, 0.01), "delay {:.3} ps against {:.3} ps", found.delay / PS, delay / PS);
     assert!(close(found.slew, slew, 0.01), "slew {:.3} ps against {:.3} ps", found.slew / PS, slew / PS);
 }
 
-// Off the grid in slew and load, in the last interval of each, and in the first slew interval; the grid
-// steps by 1.5 in slew and 2 in load, about as the characterised tables do
+// Off the grid in slew and load, in the last interval of each, in the middle and in the first, within
+// the specification's bound of the hand calculation; the grid steps by 1.87 in slew and 2.2 in load, as
+// the coarsest of the committed index does
 #[test]
 fn off_the_grid_in_both_axes_and_in_the_last_intervals() {
     let header = header();
     let set = set_with(&header, 0.0);
     let source = Source::new(&set, 0.0).unwrap();
-    for (slew, load) in [(200.0 * PS, 50.0 * FF), (20.0 * PS, 2.5 * FF), (13.0 * PS, 11.0 * FF)] {
+    for (slew, load) in [(200.0 * PS, 40.0 * FF), (50.0 * PS, 7.0 * FF), (13.0 * PS, 1.6 * FF)] {
         let (net, receivers) = lumped(load);
         let found = &solve(&source, slew, &net, &receivers, &header, VDD).unwrap()[0];
         let (delay, transition) = analytic(&header, slew, load);
-        assert!(close(found.delay, delay, 0.02), "at {:.1} ps, {:.1} fF: delay {:.3} ps against {:.3} ps", slew / PS, load / FF, found.delay / PS, delay / PS);
-        assert!(close(found.slew, transition, 0.02), "at {:.1} ps, {:.1} fF: slew {:.3} ps against {:.3} ps", slew / PS, load / FF, found.slew / PS, transition / PS);
+        assert!(check::within(found.delay, delay), "at {:.1} ps, {:.1} fF: delay {:.3} ps against {:.3} ps", slew / PS, load / FF, found.delay / PS, delay / PS);
+        assert!(check::within(found.slew, transition), "at {:.1} ps, {:.1} fF: slew {:.3} ps against {:.3} ps", slew / PS, load / FF, found.slew / PS, transition / PS);
     }
 }
 
@@ -130,7 +132,7 @@ fn slews_just_inside_and_just_past_the_table() {
     let set = set_with(&header, 0.0);
     let source = Source::new(&set, 0.0).unwrap();
     let (net, receivers) = lumped(4.0 * FF);
-    for (inside, past) in [(10.001 * PS, 9.999 * PS), (256.28 * PS, 256.3 * PS)] {
+    for (inside, past) in [(10.001 * PS, 9.999 * PS), (228.66 * PS, 228.68 * PS)] {
         let found = &solve(&source, inside, &net, &receivers, &header, VDD).unwrap()[0];
         let (delay, _) = analytic(&header, inside, 4.0 * FF);
         assert!(close(found.delay, delay, 0.01), "at {:.3} ps: {:.3} ps against {:.3} ps", inside / PS, found.delay / PS, delay / PS);

@@ -4,11 +4,11 @@ egwave characterises sky130_fd_sc_hd cells from ngspice runs of netlists that Ma
 
 ## 1. Commands
 
-The main job extracts all eight cells, characterises the cells listed in `config/cells.toml` at tt_025C_1v80, writes the Liberty, the sidecar and the Verilog models, plays the sidecar back and writes a datasheet of each cell:
+The main job extracts all eight cells, characterises the cells listed in `config/cells.toml` at tt_025C_1v80, writes the Liberty, the sidecar and the Verilog models, plays the sidecar back, checks the solver on its unseen cases and writes a datasheet of each cell:
 
     cargo build --release && ./target/release/egwave run --corner tt_025C_1v80
 
-The test command builds, runs the unit tests, characterises afresh, runs the sign-off and then writes the datasheets from that sign-off's report:
+The test command builds, characterises afresh, plays the sidecar back, checks the solver on its unseen cases, runs the unit and integration tests and the sign-off, and then writes the datasheets from that sign-off's report:
 
     tests/run_all          # CI's fixed sample of seven cells, judged by signoff/egwave_ci.toml
     tests/run_all --all    # all eight cells, judged by signoff/egwave.toml
@@ -25,12 +25,40 @@ The other subcommands are listed in the following table. Each runs from the proj
 | `egwave write [--sample] [--sample-cells[=CELL,...]] [CELL ...]` | writes the Liberty, the sidecar and the Verilog models again from `build/` with no simulation, and with `--sample-cells` the samples of `doc/samples/` (section 5) |
 | `egwave designs NAME ...` | maps, annotates and reads the test designs of `tests/cases/designs/` with the written views |
 | `egwave playback [CELL ...]` | plays the sidecar's waveforms back in ngspice beside the extracted cells |
+| `egwave solve [--check] CASES.toml` | plays the sidecar's waveforms into the RC nets of a case file and gives the far-end delay and slew at every receiver; `--check` also runs each case in ngspice (below) |
 | `egwave datasheet [--signoff PATH \| --no-signoff] [CELL ...]` | writes a datasheet of each cell with its plots |
 | `egwave other-load [--point ARC,SLEW_PS,LOAD_FF] [CELL ...]` | runs a two-output cell's table corners again with its other output at three loads (section 3) |
 | `egwave compare-tables DIR [CELL ...]` | compares every table of the results with those of another run |
 | `egwave pending` | fails when an accuracy gate stands on `signoff/pending` |
 
 The method, with the measured figures behind its rules, is set out in egwave-datasheet method.
+
+### 1.1 Solver case files
+
+`egwave solve` reads a TOML file of `[[case]]` tables, each an arc's output edge at one input slew driving one net. The following table gives the keys.
+
+| Key | Meaning |
+|---|---|
+| `name` | the case's name, unique in the file |
+| `cell` | the cell's full name, such as `sky130_fd_sc_hd__nand3_1` |
+| `arc` | the arc as `RELATED-OUTPUT-SENSE`, with `-three_state_enable` after the sense for an enable arc, as `signoff/pending` and the reports name it |
+| `edge` | the output edge, `rise` or `fall` |
+| `slew` | the input's slew in ns, between the table's first and last slew |
+| `net` | `{ file = "...", name = "..." }`: a net of a SPEF file (by its `.spef` extension) or of the project's `.rc` format, the file found beside the case file |
+| `receivers` | the capacitance in fF at each pin of the net but the first, no more and no fewer |
+
+The net's first pin is the driver. An example:
+
+    [[case]]
+    name      = "nand3_1_A_fall_tree_600r_40f"
+    cell      = "sky130_fd_sc_hd__nand3_1"
+    arc       = "A-Y-negative_unate"
+    edge      = "fall"
+    slew      = 0.11107
+    net       = { file = "nets.rc", name = "tree_600r_40f" }
+    receivers = { near = 2.7, far = 4.1 }
+
+An `.rc` net is a `net NAME` line, a `pin NODE` line for each pin, a `res A B OHMS` and a `cap NODE FF` line for each element, and `end`. Internal nodes are named `NET:K`. `--check` writes `build/reports/solver.csv` and `solver.txt` with ngspice's answer beside the solver's and the NLDM lookup's, fails when a case misses 5% or 2 ps (the larger) and its arc is not named in `signoff/pending`, and writes the sidecar again without that arc. `tests/cases/solver/unseen.toml` holds the check's unseen cases (egwave-datasheet method, section 12).
 
 ## 2. Tools
 
@@ -44,6 +72,7 @@ The following table gives the definitions behind the written figures that a libr
 |---|---|
 | `rise_capacitance`, `fall_capacitance` of an input | the charge drawn from the pin's source from the start to the end of the input ramp over the voltage moved, at the pin-capacitance conditions (the fifth slew of the seed index, 122.5 ps, and the first grid load, 0.5 fF), the mean over every arc of the pin and every side state that runs the full grid; `capacitance` is the mean of the two |
 | A three-state output's capacitance with its driver off | the charge of a source that moves the pin through 1 mOhm, to the end of the window, over the swing |
+| `own_capacitance` of an `ecsm_waveform_set` | the output capacitance that the solver places on the driven node, fitted for each arc and edge from the waveforms alone; a three-state output's is its output capacitance less its pin capacitance, which its index holds (egwave-datasheet method, section 12.1) |
 | The output that a point does not measure | loaded with the first grid load, 0.5 fF; at fa_2, the only cell of two outputs, a heavier load there makes no table faster (egwave-datasheet measured results, section 16.2) |
 
 ## 4. Products
@@ -73,6 +102,8 @@ The following table lists what a run writes. Everything lands in `build/`, which
 | `build/reports/receiver.txt` | per cell, input pin, input edge and piece of the receiver capacitance: the least and the greatest value of any arc's table with its arc, slew and load, the count of negative entries, and the pin's own table at its first and last slew |
 | `build/reports/playback.csv`, `playback.txt` | every figure of the sidecar's playback on both sides, and a summary line a cell |
 | `build/runs/CORNER/CELL/playback_ARC/` | the playback deck of one arc, its netlist copy and its ngspice log |
+| `build/reports/solver.csv`, `solver.txt` | `egwave solve --check`: every receiver of every case with ngspice's, the solver's and the NLDM lookup's delay and slew, and the summary with the time a case |
+| `build/runs/CORNER/CELL/solver_CASE/` | the ngspice deck of one solver case, its netlist copy, log and waveforms |
 | `build/reports/left_out.txt` | cells left out of the Liberty, with the reason |
 | `build/reports/left_out_tables.txt` | tables that the committed index leaves out after a midpoint miss, each with its worst miss |
 | `build/reports/run_time.txt` | the run's wall time, the first and the last session end in seconds from the start, model-load share and ratio to its floor, then a line a cell: points run in jobs, ngspice seconds a point with one model load a job taken off and with the loads, mean stop time, mean maximum step, mean time steps a point over its transients and the netlist's device count |

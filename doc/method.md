@@ -268,13 +268,14 @@ An arc fails when any of these misses, when a model-side measure cannot be taken
 
 ## 10. Planted faults
 
-Planted faults in the sign-off configurations guard the mapping check and the playback. Table 16 gives them.
+Planted faults in the sign-off configurations guard the mapping check, the playback and the solver check. Table 16 gives them.
 
 | Fault | Change | Required outcome |
 |---|---|---|
 | Two-input gates | leaves the two-input gates out of the Liberty | the check says that the library has no two-input gate |
 | No `abc -liberty` | leaves `abc -liberty` out of the Yosys script | the check finds cells that are not in the library |
 | Reversed waveforms | makes the sidecar writer write the voltage points of ebufn_4's rising A to Z waveforms in reverse order | the playback of ebufn_4 fails that arc by name |
+| Solver without the pin capacitance | leaves a three-state output's own pin capacitance off the solver's driven node (section 12.1) | the solver check of the unseen cases fails ebufn_4's arcs by name |
 
 The entry of the third writes the sidecar again from `build/` with no new characterisation.
 
@@ -295,7 +296,7 @@ A three_state_disable arc has no load axis and no waveform, so it gets a plot of
 
 ### 11.1 Histograms
 
-A relative error is taken against the larger of the reference's magnitude and 40 ps. The histograms bin on fixed edges, 0.5 wide from -10 to 10 and then 15, 20, 30, 50 and 100 on each side, with a value past the outer edges in the outer bin. Each bar's height is its count per 0.5 of the axis. signoff gives two ngspice values for each item, and the error is taken against the nearer one, the value that signoff quotes. signoff's items that a `tool:` row of `signoff/pending` covers are binned apart under the row's key, and the figures of the own check that stands in for them (`build/reports/three_state.csv`) are binned in their place. The transient solver is not built yet, and section 4 of the datasheet says so.
+A relative error is taken against the larger of the reference's magnitude and 40 ps. The histograms bin on fixed edges, 0.5 wide from -10 to 10 and then 15, 20, 30, 50 and 100 on each side, with a value past the outer edges in the outer bin. Each bar's height is its count per 0.5 of the axis. signoff gives two ngspice values for each item, and the error is taken against the nearer one, the value that signoff quotes. signoff's items that a `tool:` row of `signoff/pending` covers are binned apart under the row's key, and the figures of the own check that stands in for them (`build/reports/three_state.csv`) are binned in their place. Section 4.3 of the datasheet gives the solver check of the cell from `build/reports/solver.csv` (section 12).
 
 ### 11.2 Missing data
 
@@ -309,3 +310,61 @@ Data that a datasheet needs and does not find fails that datasheet with the name
 - a cell without items in a report.
 
 The other cells are still written, and the command then fails. Nothing is drawn empty or with a default.
+
+## 12. Transient solver
+
+`egwave solve CASES.toml` (`src/solver/`) plays the sidecar's waveforms into RC nets with a small solver of the project's own and gives the far-end delay and slew at every receiving pin. The case file and its nets are described in the README. `egwave solve --check CASES.toml` also runs every case in ngspice with the extracted cell driving the same net (section 12.4).
+
+### 12.1 Driver
+
+For one arc, output edge and table slew, every waveform of the sidecar at load C_j gives a trajectory V_j(t) and the current that the cell pushed into its load and its own output capacitance C_o:
+
+    I_j(t) = (C_j + C_o) dV_j/dt
+
+A trajectory runs through the waveform's start point, its fraction points and any extreme that stands before the 98% point, by monotone cubic interpolation in time. After the 98% point it decays exponentially toward the final voltage, with the time constant that matches its slope there. The written final point is not followed, because it holds the final voltage at the time that the output enters the settle band and would steepen the curve's end. Before the start point the output rests at its start voltage.
+
+At each time the samples (V_j, I_j) across loads give the current against the driven node's voltage, by monotone cubic interpolation in voltage. The samples are taken in load order and kept only while their progress from start to final voltage runs one way. Where two trajectories meet, as clkinv_8's lightest and heaviest loads do at the fastest slew in the undershoot, the one that breaks the order is dropped, so the current stays single-valued (design review, case R4). Outside the samples the current is extended as Table 18 gives.
+
+| Node voltage | Current |
+|---|---|
+| behind the slowest sample | the static curve, shifted to meet the sample |
+| ahead of the fastest sample, short of the final voltage | straight to zero at the final voltage |
+| past the final voltage | along the static curve's slope at the final voltage |
+
+The static curve is the current against voltage of the heaviest load at the fastest slew after its input ramp, where the input no longer moves.
+
+C_o is fitted for each arc and edge from the waveforms alone. Where the current depends on the voltage only, as after the input ramp, an output with load C_j takes a time in proportion to C_j + C_o between two fraction points, so two loads j and k give
+
+    Δt_j (C_k + C_o) = Δt_k (C_j + C_o)
+
+Every pair of loads at every slew gives one such equation for each interval of the fraction points from 10% to 80% that both cross after the input ramp, taken relative to the heavier load. C_o is their least-squares solution. It is written into each `ecsm_waveform_set` as `own_capacitance`, in the library's capacitance unit, declared with `define`. A three-state output's index holds its own pin capacitance P, so its fit gives its output capacitance less P. The solver places C_o + P on the driven node for such an output (design review, case S1), taking P from the pin's `capacitance`, and C_o alone for any other.
+
+### 12.2 Net
+
+The net is read from the project's `.rc` format or from SPEF (`spef::read`). The first pin is the driver and every other pin is a receiver with the capacitance that the case gives. A negative resistor or wire capacitor, a loop, a node that no resistor reaches, a receiving pin without a capacitance and a node whose capacitance is negative once its receiver's is added fail with the net's name. A SPEF coupling capacitor is grounded at this net's end, as OpenSTA's `read_spef` does without `-keep_capacitive_coupling`.
+
+The net is integrated by the trapezoidal rule at a fixed step, from the start of the input ramp with every node at the start voltage. The step is the lightest load's 10% to 90% time at the slew, or the input ramp's length if shorter, over 40. The matrix is factored once. The driven node's voltage at the end of each step is found by a Newton step on its one equation, with bisection to fall back on. The integration stops when every receiver has passed 95% of the swing after the input ramp, and fails after 2,000,000 steps.
+
+### 12.3 Slew and measurement
+
+An input slew that no table holds is played at the three table slews nearest it in the logarithm of slew, and the far-end delay and slew are interpolated quadratically in that logarithm. A slew outside the table's first and last slew fails. The delay runs from the input's threshold crossing, which the sidecar's times count from, to the receiver's crossing of the output threshold, and the slew between the slew thresholds. Both are taken by the `measure` code of characterisation, with the thresholds and slew derate of the library's header.
+
+### 12.4 Check against ngspice
+
+`--check` runs each case as one ngspice job (`decks/solver.sp`, in `build/runs/CORNER/CELL/solver_CASE/`). The extracted cell stands at the slowest side state of the table entry nearest the case in the logarithm of slew and load, because the sidecar holds that state's waveforms. It is driven as in characterisation, by the library's ramp from the operating point in one transient, and its output drives the case's resistors and capacitors and the receivers' capacitors. The hold after the ramp is the grid's hold plus five Elmore delays of the slowest receiver. The receivers' waveforms are measured by the same code as the solver's.
+
+The bound is the specification's: far-end delay and slew within 5% of ngspice or 2 ps, the larger. It is an accuracy gate. An arc with a case that misses or cannot run is left out of the sidecar, which the command writes again, and the command fails unless `signoff/pending` names the arc as `arc:CELL/CORNER/ARC/solver`. `tests/run_all` runs the check on `tests/cases/solver/unseen.toml` after the playback.
+
+For each receiver the report also gives OpenSTA's simplest answer: the arc's delay and transition tables at the slew and the net's total capacitance (with P for a three-state output), plus the wire's Elmore delay on top of the delay. Table 19 gives the reports.
+
+| Report | Contents |
+|---|---|
+| `build/reports/solver.csv` | every receiver of every case: ngspice's and the solver's delay and slew, the errors, the bound, the NLDM answer and its errors, and the verdict; a case that could not run with its reason |
+| `build/reports/solver.txt` | the count of misses, the median and worst error of the solver and of the NLDM answer, each miss, and the time a case of the solver and of ngspice |
+
+The time of an ngspice case is its job's wall time, model load included, and a job taken from the cache is not counted.
+
+### 12.5 Unseen cases
+
+`tests/cases/solver/unseen.toml` holds 40 cases on 14 nets of `tests/cases/solver/nets.rc` (five pi nets, five ladders of ten sections and four trees with two branches of unequal length), four of them as SPEF in `nets.spef`. The nets run from 50 ohm to 2 kohm and from 2 fF to 150 fF of wire. The cases cover every arc type of CI's cells on both edges: combinational arcs of both senses, both halves of mux2i_1's non-unate S arc, and ebufn_4's A to Z and TE_B enable arcs, with a light-net ebufn_4 case for its pin capacitance. Every slew lies between table slews, away from the grid, the refinement midpoints and playback's 30% and 70% points, and nine cases stand in their cell's first slew interval and ten in its last. The generator `make_unseen.py` beside them writes the three files from the committed index.
+

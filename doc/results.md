@@ -2,17 +2,19 @@
 
 Table 1 gives the library's current figures at tt_025C_1v80, each with the run that made it. Run PC1 characterised all eight cells afresh with the pin capacitance taken over the input ramp (section 16). A relative error is taken against the larger of the reference's magnitude and 40 ps, the rule of the datasheets (egwave-datasheet method, section 11.1), except where the column says otherwise. The grid and between-point columns give signoff's arcs items, each against the nearer of its two ngspice values; ebufn_4's items stand under the `tool:` row of `signoff/pending`, so its grid column gives the own check that stands in for them (`build/reports/three_state.csv`), and it has no between-point figure.
 
-| Cell | Kit median, run PC1 (%) | Worst grid item, run PC1 (%) | Worst between-point item, run PC1 (%) | Playback worst delay and slew, run PC1 (%) | Pin capacitance against the kit, worst rise and fall, run PC1 (%) | ngspice time a point, run PC1 (s) |
-|---|---|---|---|---|---|---|
-| clkinv_8 | 5.68 | -0.30 (A to Y slew rise) | -1.17 (A to Y delay fall) | 0.82, 0.92 | +2.45 (A), +16.45 (A) | 0.281 |
-| nand3_1 | 9.62 | -0.44 (A to Y slew fall) | -0.76 (B to Y delay fall) | 0.15, 1.22 | -2.16 (C), +2.50 (A) | 0.105 |
-| nand2_1 | 8.50 | -0.51 (A to Y slew fall) | -1.34 (A to Y delay rise) | 1.54, 1.50 | +3.94 (A), +5.84 (A) | 0.094 |
-| buf_1 | 9.80 | -0.56 (A to X slew rise) | -0.65 (A to X delay fall) | 0.58, 0.55 | +1.34 (A), -0.67 (A) | 0.220 |
-| a221oi_2 | 5.55 | +0.67 (C1 to Y delay fall) | -1.08 (C1 to Y slew rise) | 0.69, 0.33 | -2.89 (A1), -6.16 (C1) | 0.322 |
-| mux2i_1 | 6.46 | -0.21 (A1 to Y delay fall) | -1.92 (S to Y negative-unate delay fall) | 1.45, 1.09 | +9.70 (A1), -2.82 (A0) | 0.144 |
-| fa_2 | 2.71 | +2.90 (CIN to SUM negative-unate delay rise, section 16.2) | +2.35 (A to SUM negative-unate delay rise) | 0.68, 0.62 | +1.50 (CIN), +2.84 (B) | 0.543 |
-| ebufn_4 | 17.66 | +0.68 (own check, TE_B to Z enable slew rise) | none | 0.66, 0.77 | -6.09 (TE_B), +6.58 (TE_B) | 0.245 |
-| Library | 5.93 (signoff's reference figure, plain percent, 16,188 entries; at most 10) | every item passes but ebufn_4's under the `tool:` row | every item passes | no arc fails | median 2.15% rising and 2.48% falling, against 2.45% and 11.21% by the charge to the end of the window | wall 493.8 s on 8 workers, wall/floor 1.58, with other work on the machine (run PC1); 300 s in run ALL4 with nothing else running |
+| Cell | Kit median, run PC1 (%) | Worst grid item, run PC1 (%) | Worst between-point item, run PC1 (%) | Playback worst delay and slew, run PC1 (%) | Solver worst far-end delay and slew on unseen cases, run SV1 (%) | Pin capacitance against the kit, worst rise and fall, run PC1 (%) | ngspice time a point, run PC1 (s) |
+|---|---|---|---|---|---|---|---|
+| clkinv_8 | 5.68 | -0.30 (A to Y slew rise) | -1.17 (A to Y delay fall) | 0.82, 0.92 | +0.72, +0.92 | +2.45 (A), +16.45 (A) | 0.281 |
+| nand3_1 | 9.62 | -0.44 (A to Y slew fall) | -0.76 (B to Y delay fall) | 0.15, 1.22 | +0.48, +2.62 | -2.16 (C), +2.50 (A) | 0.105 |
+| nand2_1 | 8.50 | -0.51 (A to Y slew fall) | -1.34 (A to Y delay rise) | 1.54, 1.50 | -0.91, +2.79 | +3.94 (A), +5.84 (A) | 0.094 |
+| buf_1 | 9.80 | -0.56 (A to X slew rise) | -0.65 (A to X delay fall) | 0.58, 0.55 | +0.26, +1.24 | +1.34 (A), -0.67 (A) | 0.220 |
+| a221oi_2 | 5.55 | +0.67 (C1 to Y delay fall) | -1.08 (C1 to Y slew rise) | 0.69, 0.33 | +1.41, +0.60 | -2.89 (A1), -6.16 (C1) | 0.322 |
+| mux2i_1 | 6.46 | -0.21 (A1 to Y delay fall) | -1.92 (S to Y negative-unate delay fall) | 1.45, 1.09 | +0.31, +1.37 | +9.70 (A1), -2.82 (A0) | 0.144 |
+| fa_2 | 2.71 | +2.90 (CIN to SUM negative-unate delay rise, section 16.2) | +2.35 (A to SUM negative-unate delay rise) | 0.68, 0.62 | no case | +1.50 (CIN), +2.84 (B) | 0.543 |
+| ebufn_4 | 17.66 | +0.68 (own check, TE_B to Z enable slew rise) | none | 0.66, 0.77 | -0.50, +2.42 | -6.09 (TE_B), +6.58 (TE_B) | 0.245 |
+| Library | 5.93 (signoff's reference figure, plain percent, 16,188 entries; at most 10) | every item passes but ebufn_4's under the `tool:` row | every item passes | no arc fails | no receiver misses; median 0.16% in delay and 0.45% in slew over 51 receivers, against 0.99% and 0.86% for the NLDM table plus Elmore delay (worst +28.21%); 1247 times faster than ngspice a case | median 2.15% rising and 2.48% falling, against 2.45% and 11.21% by the charge to the end of the window | wall 493.8 s on 8 workers, wall/floor 1.58, with other work on the machine (run PC1); 300 s in run ALL4 with nothing else running |
+
+Run SV1 checked the transient solver on CI's seven cells with the same tables as run PC1 (section 17); fa_2 has no solver case yet.
 
 Two random draws of off-grid points have been simulated with the project's own decks from a DC start. The review of main at 5d0b015 drew 48 points with seed 20261222: every point passed, worst delay -1.46% (buf_1 A to X rise at 923 ps and 1.17 fF) and worst slew +1.09%. The tables' method has not changed since; only the pin capacitance has (section 16). Draw RD-20261221 found the one miss that led to each edge's own DC start (section 11.1).
 
@@ -102,6 +104,8 @@ Table 2 gives the runs.
 | MB | 7acb61f | each of the five planted changes of section 16.4 applied to its own copy of the crate, then `cargo test --release --lib` |
 | MV | 31350f9 | the same five planted changes applied by `sed`, one at a time, to one copy of the tracked files of 31350f9, then `cargo test --release --lib --jobs 3` after each, beside run CI33 |
 | CI33 | 31350f9 | `.ci/run` in a fresh clone on all 8 cores with an empty HOME, CI's sample, beside run MV |
+| SV1 | 67a96e3 | `tests/run_all` in a fresh clone with `EGWAVE_JOBS=8`, CI's sample, run record `tt_025C_1v80-20261222T001100Z`, while a helper's crate builds shared the machine; its `egwave solve --check tests/cases/solver/unseen.toml` made the solver figures |
+| SF1 | e04f230 | the planted fault `solver_without_pin_capacitance` applied to the working tree, then `egwave solve --check` of the 40 unseen cases on run PC1's products, before run SV1 |
 
 ## 1. Extraction
 
@@ -400,20 +404,20 @@ Table 18 gives, per cell and output edge, the largest excursion above VDD and be
 
 | Cell | Edge | Waveforms | Above VDD | at | Below ground | at |
 |---|---|---|---|---|---|---|
-| nand3_1 | rise | 338 | 0.0 mV | none | 177.2 mV | B to Y, 10.0 ps, 0.50 fF |
-| nand3_1 | fall | 507 | 274.4 mV | B to Y, 10.0 ps, 0.50 fF | 0.0 mV | none |
-| nand2_1 | rise | 169 | 0.0 mV | none | 144.0 mV | B to Y, 10.0 ps, 0.50 fF |
-| nand2_1 | fall | 169 | 306.8 mV | B to Y, 10.0 ps, 0.50 fF | 0.0 mV | none |
-| buf_1 | rise | 81 | 0.0 mV | none | 197.2 mV | A to X, 10.0 ps, 0.50 fF |
-| buf_1 | fall | 81 | 175.7 mV | A to X, 10.0 ps, 0.50 fF | 0.0 mV | none |
-| a221oi_2 | rise | 360 | 0.0 mV | none | 170.9 mV | B1 to Y, 10.0 ps, 0.50 fF |
-| a221oi_2 | fall | 360 | 150.8 mV | B2 to Y, 10.0 ps, 0.50 fF | 0.0 mV | none |
-| mux2i_1 | rise | 572 | 0.0 mV | none | 199.6 mV | A1 to Y, 10.0 ps, 0.50 fF |
-| mux2i_1 | fall | 572 | 218.5 mV | A1 to Y, 10.0 ps, 0.50 fF | 0.0 mV | none |
-| fa_2 | rise | 891 | 0.0 mV | none | 34.5 mV | CIN to COUT, 122.5 ps, 0.50 fF |
-| fa_2 | fall | 891 | 40.0 mV | A to SUM, 18.7 ps, 0.50 fF | 0.0 mV | none |
-| ebufn_4 | rise | 162 | 0.0 mV | none | 132.7 mV | A to Z, 10.0 ps, 8.72 fF |
-| ebufn_4 | fall | 162 | 147.9 mV | A to Z, 18.7 ps, 8.72 fF | 0.0 mV | none |
+| nand3_1 | rise | 338 | 0.0 mV | none | +0.48, +2.62 | 177.2 mV | B to Y, 10.0 ps, 0.50 fF |
+| nand3_1 | fall | 507 | 274.4 mV | B to Y, 10.0 ps, 0.50 fF | +0.48, +2.62 | 0.0 mV | none |
+| nand2_1 | rise | 169 | 0.0 mV | none | -0.91, +2.79 | 144.0 mV | B to Y, 10.0 ps, 0.50 fF |
+| nand2_1 | fall | 169 | 306.8 mV | B to Y, 10.0 ps, 0.50 fF | -0.91, +2.79 | 0.0 mV | none |
+| buf_1 | rise | 81 | 0.0 mV | none | +0.26, +1.24 | 197.2 mV | A to X, 10.0 ps, 0.50 fF |
+| buf_1 | fall | 81 | 175.7 mV | A to X, 10.0 ps, 0.50 fF | +0.26, +1.24 | 0.0 mV | none |
+| a221oi_2 | rise | 360 | 0.0 mV | none | +1.41, +0.60 | 170.9 mV | B1 to Y, 10.0 ps, 0.50 fF |
+| a221oi_2 | fall | 360 | 150.8 mV | B2 to Y, 10.0 ps, 0.50 fF | +1.41, +0.60 | 0.0 mV | none |
+| mux2i_1 | rise | 572 | 0.0 mV | none | +0.31, +1.37 | 199.6 mV | A1 to Y, 10.0 ps, 0.50 fF |
+| mux2i_1 | fall | 572 | 218.5 mV | A1 to Y, 10.0 ps, 0.50 fF | +0.31, +1.37 | 0.0 mV | none |
+| fa_2 | rise | 891 | 0.0 mV | none | no case | 34.5 mV | CIN to COUT, 122.5 ps, 0.50 fF |
+| fa_2 | fall | 891 | 40.0 mV | A to SUM, 18.7 ps, 0.50 fF | no case | 0.0 mV | none |
+| ebufn_4 | rise | 162 | 0.0 mV | none | -0.50, +2.42 | 132.7 mV | A to Z, 10.0 ps, 8.72 fF |
+| ebufn_4 | fall | 162 | 147.9 mV | A to Z, 18.7 ps, 8.72 fF | -0.50, +2.42 | 0.0 mV | none |
 
 These are the figures of run S1, before the index of section 7, which brings every left-out arc and waveform set back (section 13.3). The loads are the tables' index, so ebufn_4's lightest load of 8.72 fF holds Z's own 8.22 fF. The nand3_1 rising set of arc A is left out of the sidecar, because its lowest-voltage table missed a midpoint in run R2. nand2_1's A, a221oi_2's C1 and fa_2's B to SUM arcs are out of the Liberty and so out of the sidecar. clkinv_8 has no waveform in the sidecar, because its only arc is out of the Liberty after its slew tables missed. Its recorded waveform at the first grid point (10 ps, 0.5 fF) behaves as follows (run U7):
 
@@ -847,3 +851,60 @@ A mutation audit at 5d0b015 found five planted changes that the unit tests did n
 ### 16.4 CI
 
 Run CI33 characterised CI's seven cells, ran the test command and signed off on a fresh clone of 31350f9, green in 9 min 12 s with 444 tests passed while run MV used three cores beside it. SIGNOFF was OPEN only on ebufn_4's arcs items under the `tool:` row.
+
+## 17. Transient solver
+
+### 17.1 Unseen cases
+
+`egwave solve --check tests/cases/solver/unseen.toml` played the sidecar's waveforms into the RC nets of 40 cases with the project's solver and ran each case in ngspice with the extracted cell driving the same net (egwave-datasheet method, section 12). No receiver missed the bound of 5% or 2 ps, and no arc left the sidecar (run SV1, `build/reports/solver.csv`). Table 39 gives the worst error of each arc type, by magnitude, beside the NLDM answer: the table at the net's total capacitance plus the wire's Elmore delay.
+
+| Arc type | Cases | Receivers | Solver delay (%) | Solver slew (%) | NLDM and Elmore delay (%) | NLDM slew (%) |
+|---|---|---|---|---|---|---|
+| Combinational, negative unate | 28 | 37 | +1.41 | +2.79 | +28.21 | -28.38 |
+| Combinational, positive unate (buf_1) | 2 | 2 | +0.26 | +1.24 | +1.35 | -1.80 |
+| mux2i_1 S, both halves | 4 | 5 | -0.20 | +0.96 | +1.94 | -0.86 |
+| ebufn_4 A to Z | 3 | 4 | -0.50 | +1.65 | +9.91 | -11.64 |
+| ebufn_4 TE_B enable | 3 | 3 | +0.38 | +2.42 | +5.76 | -8.08 |
+
+The worst delay error, +1.41% (+11.09 ps), is a221oi_2 C1 rising into a ten-section ladder of 2 kohm and 50 fF at 15.22 ps. The worst slew error, +2.79% (+4.89 ps), is nand2_1 B falling into the SPEF pi net of 300 ohm and 20 fF at 16.97 ps. The NLDM answer misses most on clkinv_8 rising into the 1 kohm, 150 fF ladder at 11.74 ps, where the resistance shields the driver from most of its load: +28.21% in delay and -28.38% in slew, against +0.55% and +1.03% from the solver.
+
+### 17.2 Error distributions
+
+Table 40 gives the distribution of the 51 receivers' errors against ngspice, in plain percent of ngspice's value.
+
+| Figure | Median of magnitudes (%) | 90th percentile of magnitudes (%) | Mean (%) | Worst (%) | Within 1% | 1% to 2% | 2% to 5% | 5% to 10% | Past 10% |
+|---|---|---|---|---|---|---|---|---|---|
+| Solver delay | 0.16 | 0.48 | +0.09 | +1.41 | 50 | 1 | 0 | 0 | 0 |
+| Solver slew | 0.45 | 2.33 | +0.77 | +2.79 | 35 | 9 | 7 | 0 | 0 |
+| NLDM and Elmore delay | 0.99 | 6.08 | +2.56 | +28.21 | 26 | 6 | 9 | 9 | 1 |
+| NLDM slew | 0.86 | 7.28 | -1.56 | -28.38 | 31 | 3 | 7 | 8 | 2 |
+
+The solver's slew runs high by 0.77% on the mean. Its seven slew errors past 2% (+2.10% to +2.79%, 4.9 ps to 14.0 ps) stand on nets of 60 ohm to 600 ohm, six of them on falling edges. On the nets of 50 ohm and 100 ohm the NLDM answer lies within 0.4% in delay, as it should where the wire hardly shields the driver, and within 0.3% in slew except at mux2i_1 A1 rising (+5.70%).
+
+### 17.3 Numerics and one-point comparisons
+
+Table 41 gives the checks of the solver's numerics. The first four compare with a hand calculation on a linear driver, a ramp source behind 2 kohm with 3 fF of its own, whose waveforms the test writes into a sidecar set on a grid of 1.87 in slew and 2.2 in load, the coarsest steps of the committed index. The others compare with ngspice or the written tables. All are unit or integration tests of the test command, and their figures come from run SV1's build of 67a96e3 (the linear driver's off-grid figures from the same tests run with their errors printed).
+
+| Check | Reference | Result |
+|---|---|---|
+| RC step, 1 kohm and 100 fF | RC ln 2 by hand | within 1% (`an_rc_step_matches_its_exponential`) |
+| Own capacitance fit | the driver's 3 fF; a three-state pin of 6 fF gives -3 fF | within 1%; within 3% |
+| A table slew and load | the analytic delay and slew | within 1% |
+| Off the grid, last interval of both axes (200 ps, 40 fF) | the analytic delay and slew | -0.21%, +1.36% |
+| Off the grid, first interval (13 ps, 1.6 fF) | the analytic delay and slew | +0.04%, -2.12% (0.36 ps) |
+| Behind 1 kohm into 40 fF at 30 ps | the same driver integrated directly | within 2% |
+| Ideal 50 ps ramp into a ladder of ten 200 ohm, 15 fF sections and 5 fF | ngspice on the same ramp and ladder | within 1% in delay and slew |
+| clkinv_8 at 10 ps into 0.5 fF | the table's delay and slew | within 0.5% |
+| clkinv_8 at 10 ps into 1.38 pF | the bilinear table | within 5% or 2 ps |
+| NLDM answer at 35 ps and 11 fF of a pi net | bilinear table and Elmore delay by hand | exact to 1e-6 ps |
+
+The planted fault that leaves a three-state output's pin capacitance off the driven node made ebufn_4's TE_B enable case on a 150 ohm, 6 fF ladder miss by -15.19% in delay and -49.01% in slew, and three of ebufn_4's cases failed with a negative driven node (run SF1). signoff's fault check of run SV1 caught it with the other three faults.
+
+### 17.4 Speed
+
+The solver took 4.08 ms a case for its three plays, and ngspice 5.09 s a case, model load included, on the same 40 cases run afresh on 8 workers, 1247 times as long (run SV1, `build/reports/solver.txt`). The plan's goal is 1,000 times. This is a benchmark and no test times it.
+
+### 17.5 CI
+
+Run SV1 ran the test command on CI's sample at 67a96e3, from the start of characterisation at 00:11:00 to the datasheets at 00:21:27, green with 494 tests passed, and signoff ended OPEN only on 13 of ebufn_4's 161 arcs items under the `tool:` row, with its four faults caught.
+
