@@ -25,7 +25,7 @@ fn root() -> PathBuf {
 // The test runs before sign-off in tests/run_all, so it reads the run without signoff's report
 fn inputs() -> (Config, RunInputs) {
     let config = Config::load(&root()).unwrap();
-    let inputs = RunInputs::read(&root(), &config, CORNER, &Signoff::NotRun).unwrap_or_else(|e| panic!("{:#}; characterise and play back first", e));
+    let inputs = RunInputs::read(&root(), &config, CORNER, &Signoff::NotRun).unwrap_or_else(|e| panic!("{:#}; characterise, play back and run the solver check first", e));
     (config, inputs)
 }
 
@@ -166,6 +166,57 @@ fn a_plotted_receiver_capacitance_equals_the_sidecars() {
     assert_eq!(series.points.len(), last + 1);
     assert!((series.points[last].1 - rise_full.table.values[last][0] / FF).abs() < 1e-9);
     assert!((series.points[last].0 - rise_full.table.index_1[last] / PS).abs() < 1e-6);
+}
+
+// ---------------------------------------------------------------------------
+// Solver figures
+// ---------------------------------------------------------------------------
+
+#[test]
+fn a_solver_row_equals_the_report() {
+    let (config, inputs) = inputs();
+    let sheet = sheet(&config, &inputs, INVERTER);
+    let text = std::fs::read_to_string(root().join("build/reports/solver.csv")).unwrap();
+    let header: Vec<&str> = text.lines().nth(1).unwrap().split(',').collect();
+    let line = text.lines().find(|l| l.split(',').nth(1) == Some(INVERTER)).expect("no solver row of clkinv_8");
+    let fields: Vec<&str> = line.split(',').collect();
+    let field = |name: &str| fields[header.iter().position(|h| *h == name).unwrap_or_else(|| panic!("no column {name}"))];
+    let value = |name: &str| -> f64 { field(name).parse().unwrap() };
+
+    // Columns: case, receiver, arc, edge, slew, load, ngspice delay, then the errors in percent
+    // against the larger of ngspice's magnitude and 40 ps
+    let cells = row(&sheet.markdown, field("case"), field("receiver"));
+    assert_eq!((cells[2], cells[3]), (field("arc"), field("edge")));
+    let spice = value("spice_delay_ps");
+    assert!((cells[6].parse::<f64>().unwrap() - spice).abs() <= 0.005 + 1e-9, "datasheet {} ps, report {spice} ps", cells[6]);
+    let error = 100.0 * (value("solver_delay_ps") - spice) / spice.abs().max(40.0);
+    assert!((cells[7].parse::<f64>().unwrap() - error).abs() <= 0.005 + 1e-9, "datasheet {}%, report {error}%", cells[7]);
+    assert_eq!(cells[11], field("verdict"));
+}
+
+#[test]
+fn a_cell_without_solver_cases_says_so() {
+    let (config, mut inputs) = inputs();
+    inputs.accuracy.solver.retain(|r| r.cell != INVERTER);
+    let sheet = sheet(&config, &inputs, INVERTER);
+    assert!(sheet.markdown.contains(&format!("holds no case of {INVERTER}, so there are no solver figures of it.")), "{}", sheet.markdown);
+    assert!(!sheet.figures.iter().any(|f| f.file.ends_with("_hist_solver.svg")));
+}
+
+#[test]
+fn an_arc_whose_solver_case_misses_is_named_in_section_two() {
+    let (config, mut inputs) = inputs();
+    let mut arc = None;
+    for r in inputs.accuracy.solver.iter_mut().filter(|r| r.cell == INVERTER) {
+        r.verdict = "miss".into();
+        arc = Some(r.arc.clone());
+    }
+    let arc = arc.expect("no solver row of clkinv_8");
+    let sheet = sheet(&config, &inputs, INVERTER);
+    let start = sheet.markdown.find("## 2. Timing").unwrap();
+    let end = sheet.markdown.find("## 3. Plots").unwrap();
+    let expected = format!("The sidecar leaves out the waveforms of {arc}, because a transient solver case of it missed its bound");
+    assert!(sheet.markdown[start..end].contains(&expected), "{}", &sheet.markdown[start..end]);
 }
 
 // ---------------------------------------------------------------------------

@@ -283,6 +283,135 @@ pub fn parse_stand_in(text: &str, what: &str, run: &RunRecord) -> Result<Vec<Sta
         .collect()
 }
 
+/// One receiver of a solver case, as build/reports/solver.csv gives it; a case that could not run
+/// has no figures and a verdict "failed: REASON"
+#[derive(Clone, Debug, PartialEq)]
+pub struct SolverRow {
+    pub case: String,
+    pub cell: String,
+    pub arc: String,
+    pub edge: String,
+    pub receiver: String,
+    pub slew_ps: f64,
+    pub load_ff: f64,
+    pub spice_delay_ps: f64,
+    pub solver_delay_ps: f64,
+    pub spice_slew_ps: f64,
+    pub solver_slew_ps: f64,
+    pub nldm_delay_ps: f64,
+    pub nldm_slew_ps: f64,
+    pub verdict: String,
+}
+
+impl SolverRow {
+    pub fn failed(&self) -> bool {
+        self.verdict.starts_with("failed:")
+    }
+}
+
+pub fn parse_solver(text: &str, what: &str, run: &RunRecord) -> Result<Vec<SolverRow>> {
+    check_run(text, what, run)?;
+    let columns = ["case", "cell", "arc", "edge", "slew_ps", "receiver", "load_fF", "spice_delay_ps", "solver_delay_ps", "spice_slew_ps", "solver_slew_ps", "nldm_delay_ps", "nldm_slew_ps", "verdict"];
+    let mut rows = Vec::new();
+    for (k, row) in csv_rows(text, what, &columns)?.into_iter().enumerate() {
+        let line = format!("{what} row {}", k + 1);
+        let verdict = row["verdict"].clone();
+        ensure!(!row["case"].is_empty(), "{line} names no case");
+
+        // The cell, arc and edge of a failed case come from the case file
+        if verdict.starts_with("failed:") {
+            rows.push(SolverRow {
+                case: row["case"].clone(),
+                cell: String::new(),
+                arc: String::new(),
+                edge: String::new(),
+                receiver: String::new(),
+                slew_ps: f64::NAN,
+                load_ff: f64::NAN,
+                spice_delay_ps: f64::NAN,
+                solver_delay_ps: f64::NAN,
+                spice_slew_ps: f64::NAN,
+                solver_slew_ps: f64::NAN,
+                nldm_delay_ps: f64::NAN,
+                nldm_slew_ps: f64::NAN,
+                verdict,
+            });
+            continue;
+        }
+        ensure!(verdict == "pass" || verdict == "miss", "{line}: the verdict {verdict:?} is neither pass, miss nor failed");
+        ensure!(matches!(row["edge"].as_str(), "rise" | "fall"), "{line}: the edge {:?} is neither rise nor fall", row["edge"]);
+        ensure!(!row["cell"].is_empty() && !row["arc"].is_empty() && !row["receiver"].is_empty(), "{line} lacks its cell, arc or receiver");
+        rows.push(SolverRow {
+            slew_ps: number(&row, "slew_ps", &line)?,
+            load_ff: number(&row, "load_fF", &line)?,
+            spice_delay_ps: number(&row, "spice_delay_ps", &line)?,
+            solver_delay_ps: number(&row, "solver_delay_ps", &line)?,
+            spice_slew_ps: number(&row, "spice_slew_ps", &line)?,
+            solver_slew_ps: number(&row, "solver_slew_ps", &line)?,
+            nldm_delay_ps: number(&row, "nldm_delay_ps", &line)?,
+            nldm_slew_ps: number(&row, "nldm_slew_ps", &line)?,
+            case: row["case"].clone(),
+            cell: row["cell"].clone(),
+            arc: row["arc"].clone(),
+            edge: row["edge"].clone(),
+            receiver: row["receiver"].clone(),
+            verdict,
+        });
+    }
+    ensure!(!rows.is_empty(), "{what} holds no case");
+    Ok(rows)
+}
+
+/// The case file that the solver check ran on, as the second line of build/reports/solver.txt names it
+pub fn parse_case_file(text: &str, what: &str, run: &RunRecord) -> Result<PathBuf> {
+    check_run(text, what, run)?;
+    let head = format!("# solver at {} on ", run.corner);
+    let line = text.lines().find(|l| l.starts_with(&head)).ok_or_else(|| anyhow!("{what} names no case file of a check at {}", run.corner))?;
+    let path = line[head.len()..].strip_suffix(" against the extracted cells in ngspice").ok_or_else(|| anyhow!("{what}: the line {line:?} does not end as the solver check writes it"))?;
+    ensure!(!path.trim().is_empty(), "{what} names an empty case file");
+    Ok(PathBuf::from(path))
+}
+
+/// A case of the solver's case file, by the names that the report's rows must match
+#[derive(Clone, Debug, PartialEq)]
+pub struct SolverCase {
+    pub name: String,
+    pub cell: String,
+    pub arc: String,
+    pub edge: String,
+}
+
+/// Gives each failed row the cell, arc and edge of its case. A row whose case the file lacks or names
+/// with another cell, arc or edge fails, as does a case of the file without a row, because then the
+/// report was not made from this case file as it stands.
+pub fn attribute(rows: &mut [SolverRow], cases: &[SolverCase], what: &str, case_file: &str) -> Result<()> {
+    let again = format!("run `egwave solve --check {case_file}` again");
+    for row in rows.iter_mut() {
+        let case = cases.iter().find(|c| c.name == row.case).ok_or_else(|| anyhow!("{what} holds case {}, which {case_file} does not; {again}", row.case))?;
+        if row.failed() {
+            row.cell = case.cell.clone();
+            row.arc = case.arc.clone();
+            row.edge = case.edge.clone();
+            continue;
+        }
+        ensure!(
+            (&row.cell, &row.arc, &row.edge) == (&case.cell, &case.arc, &case.edge),
+            "{what}: case {} is of {} {} {} there, but of {} {} {} in {case_file}; {again}",
+            row.case,
+            row.cell,
+            row.arc,
+            row.edge,
+            case.cell,
+            case.arc,
+            case.edge
+        );
+    }
+    for case in cases {
+        ensure!(rows.iter().any(|r| r.case == case.name), "{what} holds no row of case {}, which {case_file} holds; {again}", case.name);
+    }
+    Ok(())
+}
+
 // ---------------------------------------------------------------------------
 // Sources of one run
 // ---------------------------------------------------------------------------
@@ -294,6 +423,9 @@ pub struct Sources {
     pub signoff: Option<SignoffReport>,
     pub reference: Option<(PathBuf, Vec<ReferenceRow>)>,
     pub playback: Vec<PlaybackRow>,
+    pub solver: Vec<SolverRow>,
+    /// the solver check's case file, from the project's root where it lies below it
+    pub solver_cases: PathBuf,
     /// rows of signoff/pending whose reason starts with "tool:", on the arcs check
     pub tool_rows: Vec<PendingRow>,
     pub root: PathBuf,
@@ -305,6 +437,23 @@ impl Sources {
         let playback_path = root.join("build/reports/playback.csv");
         let text = std::fs::read_to_string(&playback_path).with_context(|| format!("no playback report at {}; run `egwave playback` first", playback_path.display()))?;
         let playback = parse_playback(&text, &playback_path.display().to_string(), run)?;
+
+        // Solver check, with the case file that it names for the cells and arcs of failed cases
+        let solver_path = root.join("build/reports/solver.csv");
+        let command = "egwave solve --check tests/cases/solver/unseen.toml";
+        let text = std::fs::read_to_string(&solver_path).with_context(|| format!("no solver report at {}; run `{command}` first", solver_path.display()))?;
+        let mut solver = parse_solver(&text, &solver_path.display().to_string(), run)?;
+        let summary_path = root.join("build/reports/solver.txt");
+        let text = std::fs::read_to_string(&summary_path).with_context(|| format!("no solver summary at {}; run `{command}` first", summary_path.display()))?;
+        let case_file = root.join(parse_case_file(&text, &summary_path.display().to_string(), run)?);
+        let cases: Vec<SolverCase> = crate::solver::cases::read(&case_file)
+            .with_context(|| format!("the case file that {} names", summary_path.display()))?
+            .into_iter()
+            .map(|c| SolverCase { name: c.name, cell: c.cell, arc: c.arc, edge: c.edge.name().to_string() })
+            .collect();
+        let solver_cases = case_file.strip_prefix(root).unwrap_or(&case_file).to_path_buf();
+        attribute(&mut solver, &cases, &solver_path.display().to_string(), &solver_cases.display().to_string())?;
+
         let pending = report::parse_pending(&std::fs::read_to_string(root.join("signoff/pending")).context("cannot read signoff/pending")?)?;
         let tool_rows = pending.into_iter().filter(|r| r.reason.starts_with("tool:") && r.key.split(':').nth(1) == Some("arcs")).collect();
         let (signoff, reference) = match signoff {
@@ -318,12 +467,21 @@ impl Sources {
                 (Some(report), Some((reference_path, rows)))
             }
         };
-        Ok(Sources { signoff, reference, playback, tool_rows, root: root.to_path_buf(), run: run.clone() })
+        Ok(Sources { signoff, reference, playback, solver, solver_cases, tool_rows, root: root.to_path_buf(), run: run.clone() })
     }
 
     /// The arcs of a cell whose playback failed, which the sidecar then leaves out
     pub fn playback_failed(&self, cell: &str) -> Vec<String> {
         let mut arcs: Vec<String> = self.playback.iter().filter(|r| r.cell == cell && r.verdict != "pass").map(|r| r.arc.clone()).collect();
+        arcs.sort();
+        arcs.dedup();
+        arcs
+    }
+
+    /// The arcs of a cell with a solver case that missed or could not run, which the sidecar then
+    /// leaves out
+    pub fn solver_failed(&self, cell: &str) -> Vec<String> {
+        let mut arcs: Vec<String> = self.solver.iter().filter(|r| r.cell == cell && r.verdict != "pass").map(|r| r.arc.clone()).collect();
         arcs.sort();
         arcs.dedup();
         arcs
@@ -466,7 +624,7 @@ pub fn section(sheet: &mut Sheet, sources: &Sources, library: &CellModel) -> Res
 
     // Solver
     let _ = writeln!(text, "### 4.3 Transient solver\n");
-    let _ = writeln!(text, "The transient solver is not built yet (signoff/pending, `part:transient_solver`), so no solver figures stand here.\n");
+    text += &solver(sheet, sources, cell, &mut rows)?;
 
     // Kit
     let _ = writeln!(text, "### 4.4 Tables against the kit's\n");
@@ -488,6 +646,64 @@ pub fn section(sheet: &mut Sheet, sources: &Sources, library: &CellModel) -> Res
 
     let intro = sheet.table("gives the figures of every histogram of this section: the count, the median and the 90th percentile of the magnitudes, the mean with its sign, and the worst entry with its item");
     let _ = writeln!(text, "{}\n{}", intro, markdown(&["Histogram", "Unit", "Count", "Median", "Mean", "90th percentile", "Worst"], &rows));
+    Ok(text)
+}
+
+/// Section 4.3: the cell's solver cases against ngspice, with the NLDM lookup beside them
+fn solver(sheet: &mut Sheet, sources: &Sources, cell: &str, rows: &mut Vec<Vec<String>>) -> Result<String> {
+    let mut text = String::new();
+    let cases = sources.solver_cases.display();
+    let mine: Vec<&SolverRow> = sources.solver.iter().filter(|r| r.cell == cell).collect();
+    if mine.is_empty() {
+        let _ = writeln!(text, "The solver's case file {cases} holds no case of {cell}, so there are no solver figures of it.\n");
+        return Ok(text);
+    }
+    let _ = writeln!(text, "`egwave solve --check {cases}` plays the sidecar's waveforms through the project's transient solver into RC nets and at input slews that no table holds, and compares the delay and slew at every receiver with those of the extracted cell in ngspice driving the same net, giving beside them the NLDM lookup at the net's total capacitance plus the wire's Elmore delay.\n");
+
+    // Histogram of the cases that ran
+    let ran: Vec<&SolverRow> = mine.iter().copied().filter(|r| !r.failed()).collect();
+    let mut samples = Vec::new();
+    for r in &ran {
+        samples.push(Sample { value: percent(r.solver_delay_ps, r.spice_delay_ps)?, item: format!("{} {} delay", r.case, r.receiver) });
+        samples.push(Sample { value: percent(r.solver_slew_ps, r.spice_slew_ps)?, item: format!("{} {} slew", r.case, r.receiver) });
+    }
+    if samples.is_empty() {
+        let _ = writeln!(text, "No solver case of the cell could run, so there is no histogram.\n");
+    } else {
+        draw(sheet, &mut text, rows, "hist_solver", "solver, delay and slew", "the transient solver's delay and slew against ngspice at the receivers of the cell's cases", "%", &samples)?;
+    }
+
+    // One row a receiver, and a failed case with its reason
+    let amount = |v: f64| format!("{v:.2}");
+    let mut table = Vec::new();
+    for r in &mine {
+        if r.failed() {
+            let dash = || "-".to_string();
+            table.push(vec![r.case.clone(), dash(), r.arc.clone(), r.edge.clone(), dash(), dash(), dash(), dash(), dash(), dash(), dash(), r.verdict.replace('|', "\\|")]);
+            continue;
+        }
+        table.push(vec![
+            r.case.clone(),
+            r.receiver.clone(),
+            r.arc.clone(),
+            r.edge.clone(),
+            amount(r.slew_ps),
+            amount(r.load_ff),
+            amount(r.spice_delay_ps),
+            amount(percent(r.solver_delay_ps, r.spice_delay_ps)?),
+            amount(percent(r.nldm_delay_ps, r.spice_delay_ps)?),
+            amount(percent(r.solver_slew_ps, r.spice_slew_ps)?),
+            amount(percent(r.nldm_slew_ps, r.spice_slew_ps)?),
+            r.verdict.clone(),
+        ]);
+    }
+    let intro = sheet.table(&format!(
+        "gives every receiver of the cell's cases in {cases}, with the errors of the solver and of the NLDM lookup against ngspice in percent as this section takes them. A receiver passes when the solver's delay and slew both lie within 5% of ngspice or 2 ps, the larger, which is 5% in these terms. A case that could not run is listed with its reason"
+    ));
+    let header = [
+        "Case", "Receiver", "Arc", "Edge", "Slew (ps)", "Load (fF)", "ngspice delay (ps)", "Solver delay error (%)", "NLDM delay error (%)", "Solver slew error (%)", "NLDM slew error (%)", "Verdict",
+    ];
+    let _ = writeln!(text, "{}\n{}", intro, markdown(&header, &table));
     Ok(text)
 }
 
@@ -577,10 +793,139 @@ mod tests {
         assert!(parse_playback(&word, "playback.csv", &run()).unwrap_err().to_string().contains("not a number"));
     }
 
+    // Three lines of a solver check: a pass, a miss and a case that could not run
+    const SOLVER_HEADER: &str = "case,cell,arc,edge,slew_ps,net,receiver,load_fF,spice_delay_ps,solver_delay_ps,delay_error_ps,delay_error_pct,delay_bound_ps,spice_slew_ps,solver_slew_ps,slew_error_ps,slew_error_pct,slew_bound_ps,nldm_delay_ps,nldm_delay_error_pct,nldm_slew_ps,nldm_slew_error_pct,verdict\n";
+    const SOLVER_BODY: &str = "\
+clkinv_8_A_rise_tree_240r_140f,sky130_fd_sc_hd__clkinv_8,A-Y-negative_unate,rise,119.050,tree_240r_140f,far,143.300,162.284,162.515,0.231,0.14,8.114,142.125,142.446,0.321,0.23,7.106,171.364,5.59,134.571,-5.31,pass
+ebufn_4_TE_B_enable_fall_pi_800r_60f,sky130_fd_sc_hd__ebufn_4,TE_B-Z-negative_unate-three_state_enable,fall,88.271,pi_800r_60f,far,69.500,248.823,234.364,-14.459,-5.81,12.441,155.620,141.305,-14.315,-9.20,7.781,263.144,5.76,143.048,-8.08,miss
+ebufn_4_A_rise_pi_50r_2f,,,,,,,,,,,,,,,,,,,,,,failed: the solver failed: net pi_50r_2f: node drv holds -1.8e-15 F in all; a negative capacitance
+";
+
+    fn solver_text() -> String {
+        format!("{}{SOLVER_HEADER}{SOLVER_BODY}", run().report_line())
+    }
+
+    fn solver_cases() -> Vec<SolverCase> {
+        let case = |name: &str, cell: &str, arc: &str, edge: &str| SolverCase { name: name.into(), cell: format!("sky130_fd_sc_hd__{cell}"), arc: arc.into(), edge: edge.into() };
+        vec![
+            case("clkinv_8_A_rise_tree_240r_140f", "clkinv_8", "A-Y-negative_unate", "rise"),
+            case("ebufn_4_TE_B_enable_fall_pi_800r_60f", "ebufn_4", "TE_B-Z-negative_unate-three_state_enable", "fall"),
+            case("ebufn_4_A_rise_pi_50r_2f", "ebufn_4", "A-Z-positive_unate", "rise"),
+        ]
+    }
+
+    fn solver_rows() -> Vec<SolverRow> {
+        let mut rows = parse_solver(&solver_text(), "solver.csv", &run()).unwrap();
+        attribute(&mut rows, &solver_cases(), "solver.csv", "unseen.toml").unwrap();
+        rows
+    }
+
+    #[test]
+    fn solver_rows_read_their_figures_and_a_failed_case_its_reason() {
+        let rows = parse_solver(&solver_text(), "solver.csv", &run()).unwrap();
+        assert_eq!(rows.len(), 3);
+        let pass = &rows[0];
+        assert_eq!((pass.cell.as_str(), pass.arc.as_str(), pass.edge.as_str(), pass.receiver.as_str()), ("sky130_fd_sc_hd__clkinv_8", "A-Y-negative_unate", "rise", "far"));
+        assert_eq!((pass.slew_ps, pass.load_ff, pass.spice_delay_ps, pass.solver_delay_ps), (119.05, 143.3, 162.284, 162.515));
+        assert_eq!((pass.spice_slew_ps, pass.solver_slew_ps, pass.nldm_delay_ps, pass.nldm_slew_ps), (142.125, 142.446, 171.364, 134.571));
+        assert_eq!(rows[1].verdict, "miss");
+        let failed = &rows[2];
+        assert!(failed.failed());
+        assert_eq!(failed.case, "ebufn_4_A_rise_pi_50r_2f");
+        assert_eq!(failed.verdict, "failed: the solver failed: net pi_50r_2f: node drv holds -1.8e-15 F in all; a negative capacitance");
+        assert!(failed.cell.is_empty() && failed.solver_delay_ps.is_nan());
+    }
+
+    #[test]
+    fn a_solver_report_of_another_run_or_garbled_fails() {
+        let mut other = run();
+        other.run = "tt-2".into();
+        assert!(parse_solver(&solver_text(), "solver.csv", &other).unwrap_err().to_string().contains("not of run tt-2"));
+        assert!(parse_solver(&format!("{SOLVER_HEADER}{SOLVER_BODY}"), "solver.csv", &run()).unwrap_err().to_string().contains("names no run"));
+        let word = solver_text().replace("162.515", "16x.515");
+        assert!(parse_solver(&word, "solver.csv", &run()).unwrap_err().to_string().contains("solver_delay_ps \"16x.515\" is not a number"));
+        let short = solver_text().replace(",pass\n", "\n");
+        assert!(parse_solver(&short, "solver.csv", &run()).unwrap_err().to_string().contains("has 22 fields, not 23"));
+        let renamed = solver_text().replace(",nldm_slew_ps,", ",nldm_transition_ps,");
+        assert!(parse_solver(&renamed, "solver.csv", &run()).unwrap_err().to_string().contains("no column nldm_slew_ps"));
+        let verdict = solver_text().replace(",miss\n", ",late\n");
+        assert!(parse_solver(&verdict, "solver.csv", &run()).unwrap_err().to_string().contains("neither pass, miss nor failed"));
+        let empty = format!("{}{SOLVER_HEADER}", run().report_line());
+        assert!(parse_solver(&empty, "solver.csv", &run()).unwrap_err().to_string().contains("holds no case"));
+    }
+
+    #[test]
+    fn the_case_file_is_read_from_the_solver_summary_of_this_run() {
+        let summary = format!("{}# solver at tt_025C_1v80 on tests/cases/solver/unseen.toml against the extracted cells in ngspice\n40 cases\n", run().report_line());
+        assert_eq!(parse_case_file(&summary, "solver.txt", &run()).unwrap(), PathBuf::from("tests/cases/solver/unseen.toml"));
+        let mut other = run();
+        other.run = "tt-2".into();
+        assert!(parse_case_file(&summary, "solver.txt", &other).unwrap_err().to_string().contains("not of run tt-2"));
+        let corner = summary.replace("solver at tt_025C_1v80", "solver at ss_100C_1v60");
+        assert!(parse_case_file(&corner, "solver.txt", &run()).unwrap_err().to_string().contains("names no case file"));
+        let cut = summary.replace(" against the extracted cells in ngspice", "");
+        assert!(parse_case_file(&cut, "solver.txt", &run()).unwrap_err().to_string().contains("does not end"));
+    }
+
+    #[test]
+    fn a_failed_case_takes_its_arc_from_the_case_file_and_a_mismatch_fails() {
+        let rows = solver_rows();
+        assert_eq!((rows[2].cell.as_str(), rows[2].arc.as_str(), rows[2].edge.as_str()), ("sky130_fd_sc_hd__ebufn_4", "A-Z-positive_unate", "rise"));
+        assert!(rows[2].verdict.starts_with("failed: the solver failed"));
+
+        let parsed = parse_solver(&solver_text(), "solver.csv", &run()).unwrap();
+        let mut cases = solver_cases();
+        cases.pop();
+        assert!(attribute(&mut parsed.clone(), &cases, "solver.csv", "unseen.toml").unwrap_err().to_string().contains("holds case ebufn_4_A_rise_pi_50r_2f, which unseen.toml does not"));
+        let mut cases = solver_cases();
+        cases.push(SolverCase { name: "buf_1_A_rise_pi_50r_2f".into(), cell: "sky130_fd_sc_hd__buf_1".into(), arc: "A-X-positive_unate".into(), edge: "rise".into() });
+        assert!(attribute(&mut parsed.clone(), &cases, "solver.csv", "unseen.toml").unwrap_err().to_string().contains("no row of case buf_1_A_rise_pi_50r_2f"));
+        let mut cases = solver_cases();
+        cases[0].edge = "fall".into();
+        assert!(attribute(&mut parsed.clone(), &cases, "solver.csv", "unseen.toml").unwrap_err().to_string().contains("but of sky130_fd_sc_hd__clkinv_8 A-Y-negative_unate fall in unseen.toml"));
+    }
+
+    #[test]
+    fn the_arcs_of_missed_and_failed_solver_cases_are_named() {
+        let sources = Sources { signoff: None, reference: None, playback: Vec::new(), solver: solver_rows(), solver_cases: PathBuf::new(), tool_rows: Vec::new(), root: PathBuf::new(), run: run() };
+        assert_eq!(sources.solver_failed("sky130_fd_sc_hd__ebufn_4"), ["A-Z-positive_unate", "TE_B-Z-negative_unate-three_state_enable"]);
+        assert!(sources.solver_failed("sky130_fd_sc_hd__clkinv_8").is_empty());
+    }
+
+    #[test]
+    fn the_solver_section_holds_the_cells_table_or_says_it_has_no_case() {
+        let corner = crate::config::Corner { name: "tt_025C_1v80".into(), process: "tt".into(), vdd: 1.8, temp: 25.0 };
+        let sources = Sources { signoff: None, reference: None, playback: Vec::new(), solver: solver_rows(), solver_cases: PathBuf::from("tests/cases/solver/unseen.toml"), tool_rows: Vec::new(), root: PathBuf::new(), run: run() };
+
+        // clkinv_8: 0.231 ps over 162.284 ps is 0.14%, and 134.571 ps against 142.125 ps is -5.315%, where
+        // the report, from unrounded figures, gives -5.31
+        let mut sheet = Sheet::new("sky130_fd_sc_hd__clkinv_8", corner.clone(), run());
+        let mut rows = Vec::new();
+        let text = solver(&mut sheet, &sources, "sky130_fd_sc_hd__clkinv_8", &mut rows).unwrap();
+        assert!(text.starts_with("`egwave solve --check tests/cases/solver/unseen.toml` plays the sidecar's waveforms"));
+        assert!(text.contains("Figure 1. Histogram of the transient solver's delay and slew"));
+        assert!(text.contains("Table 1 gives every receiver of the cell's cases in tests/cases/solver/unseen.toml"));
+        assert!(text.contains("| clkinv_8_A_rise_tree_240r_140f | far | A-Y-negative_unate | rise | 119.05 | 143.30 | 162.28 | 0.14 | 5.60 | 0.23 | -5.32 | pass |"), "{text}");
+        assert_eq!(rows[0][2], "2");
+
+        // ebufn_4: the failed case stands with its reason
+        let mut sheet = Sheet::new("sky130_fd_sc_hd__ebufn_4", corner.clone(), run());
+        let text = solver(&mut sheet, &sources, "sky130_fd_sc_hd__ebufn_4", &mut Vec::new()).unwrap();
+        assert!(text.contains("| ebufn_4_A_rise_pi_50r_2f | - | A-Z-positive_unate | rise | - | - | - | - | - | - | - | failed: the solver failed: net pi_50r_2f"), "{text}");
+        assert!(text.contains("| miss |"));
+
+        // fa_2 has no case
+        let mut sheet = Sheet::new("sky130_fd_sc_hd__fa_2", corner, run());
+        let mut rows = Vec::new();
+        let text = solver(&mut sheet, &sources, "sky130_fd_sc_hd__fa_2", &mut rows).unwrap();
+        assert_eq!(text, "The solver's case file tests/cases/solver/unseen.toml holds no case of sky130_fd_sc_hd__fa_2, so there are no solver figures of it.\n\n");
+        assert!(rows.is_empty() && sheet.figures.is_empty());
+    }
+
     #[test]
     fn an_item_under_a_tool_row_is_found_by_its_key_and_others_are_not() {
         let rows = report::parse_pending("egwave:arcs:sky130_fd_sc_hd__ebufn_4/tt/*    tool: the index holds Z's own capacitance\nmiss:x    a miss\n").unwrap();
-        let sources = Sources { signoff: None, reference: None, playback: Vec::new(), tool_rows: rows.into_iter().filter(|r| r.reason.starts_with("tool:")).collect(), root: PathBuf::new(), run: run() };
+        let sources = Sources { signoff: None, reference: None, playback: Vec::new(), solver: Vec::new(), solver_cases: PathBuf::new(), tool_rows: rows.into_iter().filter(|r| r.reason.starts_with("tool:")).collect(), root: PathBuf::new(), run: run() };
         let mut item = parse_signoff(REPORT, Path::new("report.json")).unwrap().items.remove(0);
         assert!(sources.tool_row(&item).is_none());
         item.name = "sky130_fd_sc_hd__ebufn_4/tt/delay/A-Z/fall".into();

@@ -183,6 +183,7 @@ pub fn build(inputs: &RunInputs, cell: &Cell) -> Result<Datasheet> {
         .map(|m| sidecar::table_edge(&m.table).map(|(arc, edge)| (arc.to_string(), edge)))
         .collect::<Result<_>>()?;
     let played_out = inputs.accuracy.playback_failed(&name);
+    let solved_out = inputs.accuracy.solver_failed(&name);
 
     let mut sheet = Sheet::new(&name, inputs.corner.clone(), inputs.run.clone());
     let mut text = String::new();
@@ -201,13 +202,13 @@ pub fn build(inputs: &RunInputs, cell: &Cell) -> Result<Datasheet> {
     text += &tables::function_and_pins(&mut sheet, cell, &library).context("section 1")?;
 
     let _ = writeln!(text, "## 2. Timing\n");
-    text += &tables::timing(&mut sheet, &library, &left, &played_out).context("section 2")?;
+    text += &tables::timing(&mut sheet, &library, &left, &played_out, &solved_out).context("section 2")?;
 
     let _ = writeln!(text, "\n## 3. Plots\n");
     let arcs: Vec<_> = inputs.sidecar.arcs.iter().filter(|a| a.cell == name).cloned().collect();
     let pins: Vec<_> = inputs.sidecar.pins.iter().filter(|p| p.cell == name).cloned().collect();
     let mut waves_out = left_waves.clone();
-    for arc in &played_out {
+    for arc in played_out.iter().chain(&solved_out) {
         waves_out.extend([(arc.clone(), Edge::Rise), (arc.clone(), Edge::Fall)]);
     }
     text += &figures::plots(&mut sheet, &results, &library, &arcs, &pins, &waves_out).context("section 3")?;

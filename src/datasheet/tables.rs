@@ -146,7 +146,7 @@ pub fn table_figures(cell: &CellModel, arc: &ArcModel, group: TableGroup) -> Res
 /// cell_rise and cell_fall too
 const EDGES: [&str; 2] = ["rise", "fall"];
 
-pub fn timing(sheet: &mut Sheet, library: &CellModel, left_out: &[TableMiss], playback_failed: &[String]) -> Result<String> {
+pub fn timing(sheet: &mut Sheet, library: &CellModel, left_out: &[TableMiss], playback_failed: &[String], solver_failed: &[String]) -> Result<String> {
     let mut text = String::new();
     let mut rows = Vec::new();
     let mut ranges = Vec::new();
@@ -222,6 +222,9 @@ pub fn timing(sheet: &mut Sheet, library: &CellModel, left_out: &[TableMiss], pl
     }
     for arc in playback_failed {
         let _ = writeln!(text, "\nThe sidecar leaves out the waveforms of {}, because they failed the playback against ngspice (section 4).", arc);
+    }
+    for arc in solver_failed {
+        let _ = writeln!(text, "\nThe sidecar leaves out the waveforms of {}, because a transient solver case of it missed its bound against ngspice or could not run (section 4.3).", arc);
     }
     Ok(text)
 }
