@@ -650,19 +650,13 @@ fn solve(root: &Path, config: &Config, corner: &str, cases_path: &Path, check: b
         }
     }
     std::fs::create_dir_all(&reports)?;
-    std::fs::write(reports.join("solver.csv"), run_line.clone() + &checking::csv(&rows, &failed))?;
+    std::fs::write(reports.join("solver.csv"), run_line.clone() + &checking::csv(&rows, &failed, &cases))?;
     let summary = checking::summary(&rows, &failed, &timings);
     std::fs::write(reports.join("solver.txt"), format!("{}# solver at {} on {} against the extracted cells in ngspice\n{}", run_line, corner, cases_path.display(), summary))?;
     print!("{}", summary);
 
     // Every arc with a case that misses or fails leaves the sidecar, and signoff/pending must list it
-    let mut missed: Vec<(String, String)> = rows.iter().filter(|r| !r.passes()).map(|r| (r.cell.clone(), r.arc.clone())).collect();
-    for (name, _) in &failed {
-        let case = cases.iter().find(|c| &c.name == name).unwrap();
-        missed.push((case.cell.clone(), case.arc.clone()));
-    }
-    missed.sort();
-    missed.dedup();
+    let missed = checking::missed_arcs(&rows, &failed, &cases)?;
     let pending = report::parse_pending(&std::fs::read_to_string(root.join("signoff/pending")).context("cannot read signoff/pending")?)?;
     let keys: Vec<String> = missed.iter().map(|(cell, arc)| solver::pending_key(cell, corner, arc)).collect();
     let unlisted = report::unlisted_by_name(&pending, &keys);
@@ -671,8 +665,8 @@ fn solve(root: &Path, config: &Config, corner: &str, cases_path: &Path, check: b
     }
     let present: Vec<(String, String, Option<String>)> = missed
         .iter()
-        .filter(|(cell, arc)| read.arcs.iter().any(|a| &a.cell == cell && &a.key() == arc && matches!(&a.sets, Ok(s) if !s.is_empty())))
-        .map(|(cell, arc)| (cell.clone(), arc.clone(), None))
+        .filter_map(|(cell, arc)| read.arcs.iter().find(|a| &a.cell == cell && &a.key() == arc && matches!(&a.sets, Ok(s) if !s.is_empty())))
+        .map(|a| (a.cell.clone(), a.key(), a.when.clone()))
         .collect();
     if !present.is_empty() {
         write_sidecar_without(root, config, corner, &header, &read.cells, &present)?;

@@ -318,15 +318,16 @@ pub fn parse_solver(text: &str, what: &str, run: &RunRecord) -> Result<Vec<Solve
         let verdict = row["verdict"].clone();
         ensure!(!row["case"].is_empty(), "{line} names no case");
 
-        // The cell, arc and edge of a failed case come from the case file
+        ensure!(matches!(row["edge"].as_str(), "rise" | "fall"), "{line}: the edge {:?} is neither rise nor fall", row["edge"]);
+        ensure!(!row["cell"].is_empty() && !row["arc"].is_empty(), "{line} lacks its cell or arc");
         if verdict.starts_with("failed:") {
             rows.push(SolverRow {
                 case: row["case"].clone(),
-                cell: String::new(),
-                arc: String::new(),
-                edge: String::new(),
+                cell: row["cell"].clone(),
+                arc: row["arc"].clone(),
+                edge: row["edge"].clone(),
                 receiver: String::new(),
-                slew_ps: f64::NAN,
+                slew_ps: number(&row, "slew_ps", &line)?,
                 load_ff: f64::NAN,
                 spice_delay_ps: f64::NAN,
                 solver_delay_ps: f64::NAN,
@@ -339,8 +340,7 @@ pub fn parse_solver(text: &str, what: &str, run: &RunRecord) -> Result<Vec<Solve
             continue;
         }
         ensure!(verdict == "pass" || verdict == "miss", "{line}: the verdict {verdict:?} is neither pass, miss nor failed");
-        ensure!(matches!(row["edge"].as_str(), "rise" | "fall"), "{line}: the edge {:?} is neither rise nor fall", row["edge"]);
-        ensure!(!row["cell"].is_empty() && !row["arc"].is_empty() && !row["receiver"].is_empty(), "{line} lacks its cell, arc or receiver");
+        ensure!(!row["receiver"].is_empty(), "{line} lacks its receiver");
         rows.push(SolverRow {
             slew_ps: number(&row, "slew_ps", &line)?,
             load_ff: number(&row, "load_fF", &line)?,
@@ -372,46 +372,6 @@ pub fn parse_case_file(text: &str, what: &str, run: &RunRecord) -> Result<PathBu
     Ok(PathBuf::from(path))
 }
 
-/// A case of the solver's case file, by the names that the report's rows must match
-#[derive(Clone, Debug, PartialEq)]
-pub struct SolverCase {
-    pub name: String,
-    pub cell: String,
-    pub arc: String,
-    pub edge: String,
-}
-
-/// Gives each failed row the cell, arc and edge of its case. A row whose case the file lacks or names
-/// with another cell, arc or edge fails, as does a case of the file without a row, because then the
-/// report was not made from this case file as it stands.
-pub fn attribute(rows: &mut [SolverRow], cases: &[SolverCase], what: &str, case_file: &str) -> Result<()> {
-    let again = format!("run `egwave solve --check {case_file}` again");
-    for row in rows.iter_mut() {
-        let case = cases.iter().find(|c| c.name == row.case).ok_or_else(|| anyhow!("{what} holds case {}, which {case_file} does not; {again}", row.case))?;
-        if row.failed() {
-            row.cell = case.cell.clone();
-            row.arc = case.arc.clone();
-            row.edge = case.edge.clone();
-            continue;
-        }
-        ensure!(
-            (&row.cell, &row.arc, &row.edge) == (&case.cell, &case.arc, &case.edge),
-            "{what}: case {} is of {} {} {} there, but of {} {} {} in {case_file}; {again}",
-            row.case,
-            row.cell,
-            row.arc,
-            row.edge,
-            case.cell,
-            case.arc,
-            case.edge
-        );
-    }
-    for case in cases {
-        ensure!(rows.iter().any(|r| r.case == case.name), "{what} holds no row of case {}, which {case_file} holds; {again}", case.name);
-    }
-    Ok(())
-}
-
 // ---------------------------------------------------------------------------
 // Sources of one run
 // ---------------------------------------------------------------------------
@@ -438,21 +398,15 @@ impl Sources {
         let text = std::fs::read_to_string(&playback_path).with_context(|| format!("no playback report at {}; run `egwave playback` first", playback_path.display()))?;
         let playback = parse_playback(&text, &playback_path.display().to_string(), run)?;
 
-        // Solver check, with the case file that it names for the cells and arcs of failed cases
+        // Solver check, and the case file that it ran on, which its summary names
         let solver_path = root.join("build/reports/solver.csv");
         let command = "egwave solve --check tests/cases/solver/unseen.toml";
         let text = std::fs::read_to_string(&solver_path).with_context(|| format!("no solver report at {}; run `{command}` first", solver_path.display()))?;
-        let mut solver = parse_solver(&text, &solver_path.display().to_string(), run)?;
+        let solver = parse_solver(&text, &solver_path.display().to_string(), run)?;
         let summary_path = root.join("build/reports/solver.txt");
         let text = std::fs::read_to_string(&summary_path).with_context(|| format!("no solver summary at {}; run `{command}` first", summary_path.display()))?;
         let case_file = root.join(parse_case_file(&text, &summary_path.display().to_string(), run)?);
-        let cases: Vec<SolverCase> = crate::solver::cases::read(&case_file)
-            .with_context(|| format!("the case file that {} names", summary_path.display()))?
-            .into_iter()
-            .map(|c| SolverCase { name: c.name, cell: c.cell, arc: c.arc, edge: c.edge.name().to_string() })
-            .collect();
         let solver_cases = case_file.strip_prefix(root).unwrap_or(&case_file).to_path_buf();
-        attribute(&mut solver, &cases, &solver_path.display().to_string(), &solver_cases.display().to_string())?;
 
         let pending = report::parse_pending(&std::fs::read_to_string(root.join("signoff/pending")).context("cannot read signoff/pending")?)?;
         let tool_rows = pending.into_iter().filter(|r| r.reason.starts_with("tool:") && r.key.split(':').nth(1) == Some("arcs")).collect();
@@ -798,26 +752,15 @@ mod tests {
     const SOLVER_BODY: &str = "\
 clkinv_8_A_rise_tree_240r_140f,sky130_fd_sc_hd__clkinv_8,A-Y-negative_unate,rise,119.050,tree_240r_140f,far,143.300,162.284,162.515,0.231,0.14,8.114,142.125,142.446,0.321,0.23,7.106,171.364,5.59,134.571,-5.31,pass
 ebufn_4_TE_B_enable_fall_pi_800r_60f,sky130_fd_sc_hd__ebufn_4,TE_B-Z-negative_unate-three_state_enable,fall,88.271,pi_800r_60f,far,69.500,248.823,234.364,-14.459,-5.81,12.441,155.620,141.305,-14.315,-9.20,7.781,263.144,5.76,143.048,-8.08,miss
-ebufn_4_A_rise_pi_50r_2f,,,,,,,,,,,,,,,,,,,,,,failed: the solver failed: net pi_50r_2f: node drv holds -1.8e-15 F in all; a negative capacitance
+ebufn_4_A_rise_pi_50r_2f,sky130_fd_sc_hd__ebufn_4,A-Z-positive_unate,rise,13.483,pi_50r_2f,,,,,,,,,,,,,,,,,failed: the solver failed: net pi_50r_2f: node drv holds -1.8e-15 F in all; a negative capacitance
 ";
 
     fn solver_text() -> String {
         format!("{}{SOLVER_HEADER}{SOLVER_BODY}", run().report_line())
     }
 
-    fn solver_cases() -> Vec<SolverCase> {
-        let case = |name: &str, cell: &str, arc: &str, edge: &str| SolverCase { name: name.into(), cell: format!("sky130_fd_sc_hd__{cell}"), arc: arc.into(), edge: edge.into() };
-        vec![
-            case("clkinv_8_A_rise_tree_240r_140f", "clkinv_8", "A-Y-negative_unate", "rise"),
-            case("ebufn_4_TE_B_enable_fall_pi_800r_60f", "ebufn_4", "TE_B-Z-negative_unate-three_state_enable", "fall"),
-            case("ebufn_4_A_rise_pi_50r_2f", "ebufn_4", "A-Z-positive_unate", "rise"),
-        ]
-    }
-
     fn solver_rows() -> Vec<SolverRow> {
-        let mut rows = parse_solver(&solver_text(), "solver.csv", &run()).unwrap();
-        attribute(&mut rows, &solver_cases(), "solver.csv", "unseen.toml").unwrap();
-        rows
+        parse_solver(&solver_text(), "solver.csv", &run()).unwrap()
     }
 
     #[test]
@@ -833,7 +776,10 @@ ebufn_4_A_rise_pi_50r_2f,,,,,,,,,,,,,,,,,,,,,,failed: the solver failed: net pi_
         assert!(failed.failed());
         assert_eq!(failed.case, "ebufn_4_A_rise_pi_50r_2f");
         assert_eq!(failed.verdict, "failed: the solver failed: net pi_50r_2f: node drv holds -1.8e-15 F in all; a negative capacitance");
-        assert!(failed.cell.is_empty() && failed.solver_delay_ps.is_nan());
+        assert_eq!((failed.cell.as_str(), failed.arc.as_str(), failed.edge.as_str(), failed.slew_ps), ("sky130_fd_sc_hd__ebufn_4", "A-Z-positive_unate", "rise", 13.483));
+        assert!(failed.solver_delay_ps.is_nan());
+        let nameless = solver_text().replace("ebufn_4_A_rise_pi_50r_2f,sky130_fd_sc_hd__ebufn_4,A-Z-positive_unate,", "ebufn_4_A_rise_pi_50r_2f,,,");
+        assert!(parse_solver(&nameless, "solver.csv", &run()).is_err());
     }
 
     #[test]
@@ -865,24 +811,6 @@ ebufn_4_A_rise_pi_50r_2f,,,,,,,,,,,,,,,,,,,,,,failed: the solver failed: net pi_
         assert!(parse_case_file(&corner, "solver.txt", &run()).unwrap_err().to_string().contains("names no case file"));
         let cut = summary.replace(" against the extracted cells in ngspice", "");
         assert!(parse_case_file(&cut, "solver.txt", &run()).unwrap_err().to_string().contains("does not end"));
-    }
-
-    #[test]
-    fn a_failed_case_takes_its_arc_from_the_case_file_and_a_mismatch_fails() {
-        let rows = solver_rows();
-        assert_eq!((rows[2].cell.as_str(), rows[2].arc.as_str(), rows[2].edge.as_str()), ("sky130_fd_sc_hd__ebufn_4", "A-Z-positive_unate", "rise"));
-        assert!(rows[2].verdict.starts_with("failed: the solver failed"));
-
-        let parsed = parse_solver(&solver_text(), "solver.csv", &run()).unwrap();
-        let mut cases = solver_cases();
-        cases.pop();
-        assert!(attribute(&mut parsed.clone(), &cases, "solver.csv", "unseen.toml").unwrap_err().to_string().contains("holds case ebufn_4_A_rise_pi_50r_2f, which unseen.toml does not"));
-        let mut cases = solver_cases();
-        cases.push(SolverCase { name: "buf_1_A_rise_pi_50r_2f".into(), cell: "sky130_fd_sc_hd__buf_1".into(), arc: "A-X-positive_unate".into(), edge: "rise".into() });
-        assert!(attribute(&mut parsed.clone(), &cases, "solver.csv", "unseen.toml").unwrap_err().to_string().contains("no row of case buf_1_A_rise_pi_50r_2f"));
-        let mut cases = solver_cases();
-        cases[0].edge = "fall".into();
-        assert!(attribute(&mut parsed.clone(), &cases, "solver.csv", "unseen.toml").unwrap_err().to_string().contains("but of sky130_fd_sc_hd__clkinv_8 A-Y-negative_unate fall in unseen.toml"));
     }
 
     #[test]

@@ -219,8 +219,9 @@ fn percent(value: f64, reference: f64) -> f64 {
 }
 
 /// solver.csv: every receiver of every case with both sides, the errors, the bound and the verdict, and
-/// the NLDM lookup's answer beside them; a case that could not run stands with its reason
-pub fn csv(rows: &[Row], failed: &[(String, String)]) -> String {
+/// the NLDM lookup's answer beside them; a case that could not run stands with its cell, arc, edge,
+/// slew and net and its reason
+pub fn csv(rows: &[Row], failed: &[(String, String)], cases: &[Case]) -> String {
     let mut out = String::from("case,cell,arc,edge,slew_ps,net,receiver,load_fF,spice_delay_ps,solver_delay_ps,delay_error_ps,delay_error_pct,delay_bound_ps,spice_slew_ps,solver_slew_ps,slew_error_ps,slew_error_pct,slew_bound_ps,nldm_delay_ps,nldm_delay_error_pct,nldm_slew_ps,nldm_slew_error_pct,verdict\n");
     for r in rows {
         let ps = |s: f64| format!("{:.3}", s * 1e12);
@@ -252,10 +253,30 @@ pub fn csv(rows: &[Row], failed: &[(String, String)]) -> String {
             if r.passes() { "pass" } else { "miss" }
         );
     }
-    for (case, reason) in failed {
-        let _ = writeln!(out, "{case},,,,,,,,,,,,,,,,,,,,,,failed: {}", reason.replace([',', '\n'], ";"));
+    for (name, reason) in failed {
+        let reason = reason.replace([',', '\n'], ";");
+        match cases.iter().find(|c| &c.name == name) {
+            Some(c) => {
+                let _ = writeln!(out, "{name},{},{},{},{:.3},{},,,,,,,,,,,,,,,,,failed: {reason}", c.cell, c.arc, c.edge.name(), c.slew * 1e12, c.net.name);
+            }
+            None => {
+                let _ = writeln!(out, "{name},,,,,,,,,,,,,,,,,,,,,,failed: {reason}");
+            }
+        }
     }
     out
+}
+
+/// The arcs (cell, arc) with a receiver that misses or a case that could not run, each once, in order
+pub fn missed_arcs(rows: &[Row], failed: &[(String, String)], cases: &[Case]) -> Result<Vec<(String, String)>> {
+    let mut missed: Vec<(String, String)> = rows.iter().filter(|r| !r.passes()).map(|r| (r.cell.clone(), r.arc.clone())).collect();
+    for (name, _) in failed {
+        let case = cases.iter().find(|c| &c.name == name).with_context(|| format!("a failed case {name} that the case file does not hold"))?;
+        missed.push((case.cell.clone(), case.arc.clone()));
+    }
+    missed.sort();
+    missed.dedup();
+    Ok(missed)
 }
 
 /// The row whose figure misses by the largest share of its bound, the first of equals, with that share
@@ -381,6 +402,21 @@ mod tests {
     }
 
     #[test]
+    fn missed_arcs_come_once_from_misses_and_failed_cases() {
+        let mut other = row("other", (100.0, 50.0), (100.0, 50.0));
+        other.arc = "B-Y-negative_unate".into();
+        let rows = [row("bad", (110.0, 50.0), (100.0, 50.0)), row("worse", (120.0, 50.0), (100.0, 50.0)), other];
+        let net = crate::rcnet::parse("net pi\npin drv\npin far\nres drv far 100\nend\n").unwrap().remove(0);
+        let case = |name: &str, arc: &str| Case { name: name.into(), cell: "nokit__inv".into(), arc: arc.into(), edge: Edge::Rise, slew: 30.0 * PS, net_file: "nets.rc".into(), net: net.clone(), receivers: BTreeMap::new() };
+        let cases = [case("lost", "C-Y-negative_unate")];
+        let failed = vec![("lost".to_string(), "no crossing".to_string())];
+        let missed = missed_arcs(&rows, &failed, &cases).unwrap();
+        assert_eq!(missed, vec![("nokit__inv".to_string(), "A-Y-negative_unate".to_string()), ("nokit__inv".to_string(), "C-Y-negative_unate".to_string())]);
+        assert!(missed_arcs(&rows, &[("unknown".to_string(), String::new())], &cases).is_err());
+        assert!(missed_arcs(&rows[2..], &[], &cases).unwrap().is_empty());
+    }
+
+    #[test]
     fn the_median_of_magnitudes() {
         assert_eq!(median_magnitude(&[-3.0, 1.0, 2.0]), Some(2.0));
         assert_eq!(median_magnitude(&[4.0, -1.0, 2.0, -3.0]), Some(2.5));
@@ -391,10 +427,13 @@ mod tests {
     fn the_report_names_misses_and_failed_cases() {
         let rows = [row("good", (100.0, 50.0), (100.0, 50.0)), row("bad", (110.0, 50.0), (100.0, 50.0))];
         let failed = vec![("lost".to_string(), "ngspice failed: no, really".to_string())];
-        let text = csv(&rows, &failed);
+        let net = crate::rcnet::parse("net pi\npin drv\npin far\nres drv far 100\nend\n").unwrap().remove(0);
+        let lost = Case { name: "lost".into(), cell: "nokit__inv".into(), arc: "A-Y-negative_unate".into(), edge: Edge::Rise, slew: 30.0 * PS, net_file: "nets.rc".into(), net, receivers: BTreeMap::new() };
+        let text = csv(&rows, &failed, std::slice::from_ref(&lost));
         assert!(text.lines().nth(1).unwrap().ends_with(",pass"), "{text}");
         assert!(text.contains("bad,nokit__inv,A-Y-negative_unate,fall,30.000,pi,far,10.000,100.000,110.000,10.000,10.00,5.000,"), "{text}");
-        assert!(text.contains("lost,,,,,,,,,,,,,,,,,,,,,,failed: ngspice failed: no; really"), "{text}");
+        assert!(text.contains("lost,nokit__inv,A-Y-negative_unate,rise,30.000,pi,,,,,,,,,,,,,,,,,failed: ngspice failed: no; really"), "{text}");
+        assert_eq!(text.lines().last().unwrap().split(',').count(), 23);
         let summary = summary(&rows, &failed, &[Timing { solver: 0.002, spice: Some(2.0) }, Timing { solver: 0.004, spice: None }]);
         assert!(summary.starts_with("2 cases, 2 receivers; 1 receivers miss"), "{summary}");
         assert!(summary.contains("miss bad nokit__inv A-Y-negative_unate far: delay +10.00 ps (+10.00%)"), "{summary}");
