@@ -104,7 +104,7 @@ Table 2 gives the runs.
 | MB | 7acb61f | each of the five planted changes of section 16.4 applied to its own copy of the crate, then `cargo test --release --lib` |
 | MV | 31350f9 | the same five planted changes applied by `sed`, one at a time, to one copy of the tracked files of 31350f9, then `cargo test --release --lib --jobs 3` after each, beside run CI33 |
 | CI33 | 31350f9 | `.ci/run` in a fresh clone on all 8 cores with an empty HOME, CI's sample, beside run MV |
-| SV1 | 67a96e3 | `tests/run_all` in a fresh clone with `EGWAVE_JOBS=8`, CI's sample, run record `tt_025C_1v80-20261222T001100Z`, while a helper's crate builds shared the machine; its `egwave solve --check tests/cases/solver/unseen.toml` made the solver figures |
+| SV1 | 67a96e3 | `tests/run_all` in a fresh clone with `EGWAVE_JOBS=8`, CI's sample, run record `tt_025C_1v80-20261222T001100Z`, while a helper's crate builds shared the machine; its `egwave solve --check tests/cases/solver/unseen.toml` made the solver figures; then, in the same clone at 22bdced, `egwave solve --check` again (its ngspice jobs from the cache, the same figures), `cargo test --release --test datasheet --test solver` and `egwave datasheet` |
 | SF1 | e04f230 | the planted fault `solver_without_pin_capacitance` applied to the working tree, then `egwave solve --check` of the 40 unseen cases on run PC1's products, before run SV1 |
 
 ## 1. Extraction

@@ -1,19 +1,19 @@
 # sky130_fd_sc_hd__clkinv_8
 
-This datasheet is a generated file, written by `egwave datasheet` from run tt_025C_1v80-20261221T224030Z at tt_025C_1v80 (commit 2fd1f17, started 2026-12-21T22:40:30Z). Section 4 uses the sign-off report build/signoff/egwave/report.json (signoff 1.6c, verdict OPEN), which judged this run's Liberty by its sha256.
+This datasheet is a generated file, written by `egwave datasheet` from run tt_025C_1v80-20261222T001100Z at tt_025C_1v80 (commit 67a96e3, started 2026-12-22T00:11:00Z). Section 4 uses the sign-off report build/signoff/egwave/report.json (signoff 1.6c, verdict OPEN), which judged this run's Liberty by its sha256.
 
 ## 1. Function and pins
 
 In Liberty syntax the cell's function is Y = !A. It is characterised at tt_025C_1v80 (1.80 V, 25 C), and its area is 16.2656 um2.
 
-Table 1 gives the truth table from the function in config/cells.toml; Z marks a driver that is off (tt_025C_1v80, commit 2fd1f17, run tt_025C_1v80-20261221T224030Z).
+Table 1 gives the truth table from the function in config/cells.toml; Z marks a driver that is off (tt_025C_1v80, commit 67a96e3, run tt_025C_1v80-20261222T001100Z).
 
 | A | Y |
 |---|---|
 | 0 | 1 |
 | 1 | 0 |
 
-Table 2 lists the pins. Input capacitance is the charge drawn over the input ramp over the voltage moved. A three-state output's capacitance is taken with its driver off, rising and falling, and its load index holds it (tt_025C_1v80, commit 2fd1f17, run tt_025C_1v80-20261221T224030Z).
+Table 2 lists the pins. Input capacitance is the charge drawn over the input ramp over the voltage moved. A three-state output's capacitance is taken with its driver off, rising and falling, and its load index holds it (tt_025C_1v80, commit 67a96e3, run tt_025C_1v80-20261222T001100Z).
 
 | Pin | Direction | rise_capacitance (fF) | fall_capacitance (fF) | Driver off, rise / fall (fF) | max_capacitance (fF) |
 |---|---|---|---|---|---|
@@ -22,14 +22,14 @@ Table 2 lists the pins. Input capacitance is the charge drawn over the input ram
 
 ## 2. Timing
 
-Table 3 gives the delay and slew of every arc of the Liberty, in ps, at the Verilog specify point and at the four corners of its table. The specify point lies at the middle of the slew index and at an external load of 4 times the cell's largest input capacitance, to which a three-state output's own capacitance is added. A three_state_disable arc has a delay table by slew alone and no slew table, so its two corners stand in the lightest-load columns (tt_025C_1v80, commit 2fd1f17, run tt_025C_1v80-20261221T224030Z).
+Table 3 gives the delay and slew of every arc of the Liberty, in ps, at the Verilog specify point and at the four corners of its table. The specify point lies at the middle of the slew index and at an external load of 4 times the cell's largest input capacitance, to which a three-state output's own capacitance is added. A three_state_disable arc has a delay table by slew alone and no slew table, so its two corners stand in the lightest-load columns (tt_025C_1v80, commit 67a96e3, run tt_025C_1v80-20261222T001100Z).
 
 | Arc | Output edge | Specify point | Fastest slew, lightest load | Fastest slew, heaviest load | Slowest slew, lightest load | Slowest slew, heaviest load |
 |---|---|---|---|---|---|---|
 | A to Y, negative_unate, combinational | rise | 116.18 / 88.40 | 15.37 / 9.12 | 1049.86 / 1480.71 | 193.21 / 137.44 | 1747.81 / 1494.54 |
 | A to Y, negative_unate, combinational | fall | 111.21 / 86.10 | 16.80 / 8.34 | 1099.10 / 1432.34 | 15.70 / 128.52 | 1666.65 / 1463.58 |
 
-Table 4 gives the index of each arc's tables: input slew in ps and total output net capacitance in fF (tt_025C_1v80, commit 2fd1f17, run tt_025C_1v80-20261221T224030Z).
+Table 4 gives the index of each arc's tables: input slew in ps and total output net capacitance in fF (tt_025C_1v80, commit 67a96e3, run tt_025C_1v80-20261222T001100Z).
 
 | Arc | Input slew (ps) | Load (fF) |
 |---|---|---|
@@ -43,19 +43,19 @@ No arc of this cell is left out of the Liberty.
 
 ![Figure 1](sky130_fd_sc_hd__clkinv_8_A-Y-negative_unate_cell_rise.svg)
 
-Figure 1. cell_rise of A to Y, negative_unate, combinational against load at five input slews (tt_025C_1v80, commit 2fd1f17, run tt_025C_1v80-20261221T224030Z).
+Figure 1. cell_rise of A to Y, negative_unate, combinational against load at five input slews (tt_025C_1v80, commit 67a96e3, run tt_025C_1v80-20261222T001100Z).
 
 ![Figure 2](sky130_fd_sc_hd__clkinv_8_A-Y-negative_unate_rise_transition.svg)
 
-Figure 2. rise_transition of A to Y, negative_unate, combinational against load at five input slews (tt_025C_1v80, commit 2fd1f17, run tt_025C_1v80-20261221T224030Z).
+Figure 2. rise_transition of A to Y, negative_unate, combinational against load at five input slews (tt_025C_1v80, commit 67a96e3, run tt_025C_1v80-20261222T001100Z).
 
 ![Figure 3](sky130_fd_sc_hd__clkinv_8_A-Y-negative_unate_cell_fall.svg)
 
-Figure 3. cell_fall of A to Y, negative_unate, combinational against load at five input slews (tt_025C_1v80, commit 2fd1f17, run tt_025C_1v80-20261221T224030Z).
+Figure 3. cell_fall of A to Y, negative_unate, combinational against load at five input slews (tt_025C_1v80, commit 67a96e3, run tt_025C_1v80-20261222T001100Z).
 
 ![Figure 4](sky130_fd_sc_hd__clkinv_8_A-Y-negative_unate_fall_transition.svg)
 
-Figure 4. fall_transition of A to Y, negative_unate, combinational against load at five input slews (tt_025C_1v80, commit 2fd1f17, run tt_025C_1v80-20261221T224030Z).
+Figure 4. fall_transition of A to Y, negative_unate, combinational against load at five input slews (tt_025C_1v80, commit 67a96e3, run tt_025C_1v80-20261222T001100Z).
 
 ### 3.2 Output waveforms
 
@@ -63,9 +63,9 @@ The waveforms are those of the sidecar, in absolute volts, at table points of th
 
 ![Figure 5](sky130_fd_sc_hd__clkinv_8_A-Y-negative_unate_rise_wave_0.svg)
 
-Figure 5. rise output of A to Y, negative_unate, combinational at 10.0 ps input slew, in absolute volts, at the first load of the index and those a quarter and half of the way along it (tt_025C_1v80, commit 2fd1f17, run tt_025C_1v80-20261221T224030Z).
+Figure 5. rise output of A to Y, negative_unate, combinational at 10.0 ps input slew, in absolute volts, at the first load of the index and those a quarter and half of the way along it (tt_025C_1v80, commit 67a96e3, run tt_025C_1v80-20261222T001100Z).
 
-Table 5 gives the voltages of the rise output of A to Y, negative_unate, combinational at 10.0 ps input slew, in V, with their times in ps from the input's threshold crossing (tt_025C_1v80, commit 2fd1f17, run tt_025C_1v80-20261221T224030Z).
+Table 5 gives the voltages of the rise output of A to Y, negative_unate, combinational at 10.0 ps input slew, in V, with their times in ps from the input's threshold crossing (tt_025C_1v80, commit 67a96e3, run tt_025C_1v80-20261222T001100Z).
 
 | Load (fF) | Start | Lowest | Highest | Swing | Final, settled |
 |---|---|---|---|---|---|
@@ -75,9 +75,9 @@ Table 5 gives the voltages of the rise output of A to Y, negative_unate, combina
 
 ![Figure 6](sky130_fd_sc_hd__clkinv_8_A-Y-negative_unate_rise_wave_15.svg)
 
-Figure 6. rise output of A to Y, negative_unate, combinational at 1500.0 ps input slew, in absolute volts, at the first load of the index and those a quarter and half of the way along it (tt_025C_1v80, commit 2fd1f17, run tt_025C_1v80-20261221T224030Z).
+Figure 6. rise output of A to Y, negative_unate, combinational at 1500.0 ps input slew, in absolute volts, at the first load of the index and those a quarter and half of the way along it (tt_025C_1v80, commit 67a96e3, run tt_025C_1v80-20261222T001100Z).
 
-Table 6 gives the voltages of the rise output of A to Y, negative_unate, combinational at 1500.0 ps input slew, in V, with their times in ps from the input's threshold crossing (tt_025C_1v80, commit 2fd1f17, run tt_025C_1v80-20261221T224030Z).
+Table 6 gives the voltages of the rise output of A to Y, negative_unate, combinational at 1500.0 ps input slew, in V, with their times in ps from the input's threshold crossing (tt_025C_1v80, commit 67a96e3, run tt_025C_1v80-20261222T001100Z).
 
 | Load (fF) | Start | Lowest | Highest | Swing | Final, settled |
 |---|---|---|---|---|---|
@@ -87,9 +87,9 @@ Table 6 gives the voltages of the rise output of A to Y, negative_unate, combina
 
 ![Figure 7](sky130_fd_sc_hd__clkinv_8_A-Y-negative_unate_fall_wave_0.svg)
 
-Figure 7. fall output of A to Y, negative_unate, combinational at 10.0 ps input slew, in absolute volts, at the first load of the index and those a quarter and half of the way along it (tt_025C_1v80, commit 2fd1f17, run tt_025C_1v80-20261221T224030Z).
+Figure 7. fall output of A to Y, negative_unate, combinational at 10.0 ps input slew, in absolute volts, at the first load of the index and those a quarter and half of the way along it (tt_025C_1v80, commit 67a96e3, run tt_025C_1v80-20261222T001100Z).
 
-Table 7 gives the voltages of the fall output of A to Y, negative_unate, combinational at 10.0 ps input slew, in V, with their times in ps from the input's threshold crossing (tt_025C_1v80, commit 2fd1f17, run tt_025C_1v80-20261221T224030Z).
+Table 7 gives the voltages of the fall output of A to Y, negative_unate, combinational at 10.0 ps input slew, in V, with their times in ps from the input's threshold crossing (tt_025C_1v80, commit 67a96e3, run tt_025C_1v80-20261222T001100Z).
 
 | Load (fF) | Start | Lowest | Highest | Swing | Final, settled |
 |---|---|---|---|---|---|
@@ -99,9 +99,9 @@ Table 7 gives the voltages of the fall output of A to Y, negative_unate, combina
 
 ![Figure 8](sky130_fd_sc_hd__clkinv_8_A-Y-negative_unate_fall_wave_15.svg)
 
-Figure 8. fall output of A to Y, negative_unate, combinational at 1500.0 ps input slew, in absolute volts, at the first load of the index and those a quarter and half of the way along it (tt_025C_1v80, commit 2fd1f17, run tt_025C_1v80-20261221T224030Z).
+Figure 8. fall output of A to Y, negative_unate, combinational at 1500.0 ps input slew, in absolute volts, at the first load of the index and those a quarter and half of the way along it (tt_025C_1v80, commit 67a96e3, run tt_025C_1v80-20261222T001100Z).
 
-Table 8 gives the voltages of the fall output of A to Y, negative_unate, combinational at 1500.0 ps input slew, in V, with their times in ps from the input's threshold crossing (tt_025C_1v80, commit 2fd1f17, run tt_025C_1v80-20261221T224030Z).
+Table 8 gives the voltages of the fall output of A to Y, negative_unate, combinational at 1500.0 ps input slew, in V, with their times in ps from the input's threshold crossing (tt_025C_1v80, commit 67a96e3, run tt_025C_1v80-20261222T001100Z).
 
 | Load (fF) | Start | Lowest | Highest | Swing | Final, settled |
 |---|---|---|---|---|---|
@@ -115,9 +115,9 @@ Receiver capacitance is the charge drawn from the source that drives the pin ove
 
 ![Figure 9](sky130_fd_sc_hd__clkinv_8_A_receiver.svg)
 
-Figure 9. Receiver capacitance of pin A against input slew, both pieces of both input edges (tt_025C_1v80, commit 2fd1f17, run tt_025C_1v80-20261221T224030Z).
+Figure 9. Receiver capacitance of pin A against input slew, both pieces of both input edges (tt_025C_1v80, commit 67a96e3, run tt_025C_1v80-20261222T001100Z).
 
-Table 9 gives the least and greatest receiver capacitance of each pin, edge and piece over the input slews, in fF, and the count of negative entries (tt_025C_1v80, commit 2fd1f17, run tt_025C_1v80-20261221T224030Z).
+Table 9 gives the least and greatest receiver capacitance of each pin, edge and piece over the input slews, in fF, and the count of negative entries (tt_025C_1v80, commit 67a96e3, run tt_025C_1v80-20261222T001100Z).
 
 | Pin | Input edge | Piece | Load (fF) | Least | Greatest | Negative entries |
 |---|---|---|---|---|---|---|
@@ -140,9 +140,9 @@ signoff's arcs check simulates the extracted netlist at grid points and between 
 
 ![Figure 10](sky130_fd_sc_hd__clkinv_8_hist_signoff.svg)
 
-Figure 10. Histogram of the Liberty's delay and slew against signoff's ngspice runs. Each bar's height is its count per 0.5 %, so the wider bins beyond 10 % stand lower than their counts (tt_025C_1v80, commit 2fd1f17, run tt_025C_1v80-20261221T224030Z).
+Figure 10. Histogram of the Liberty's delay and slew against signoff's ngspice runs. Each bar's height is its count per 0.5 %, so the wider bins beyond 10 % stand lower than their counts (tt_025C_1v80, commit 67a96e3, run tt_025C_1v80-20261222T001100Z).
 
-Table 10 gives signoff's other items of the cell, which it compares within a factor of 1.35 (tt_025C_1v80, commit 2fd1f17, run tt_025C_1v80-20261221T224030Z).
+Table 10 gives signoff's other items of the cell, which it compares within a factor of 1.35 (tt_025C_1v80, commit 67a96e3, run tt_025C_1v80-20261222T001100Z).
 
 | Item | Status | signoff's text |
 |---|---|---|
@@ -154,30 +154,46 @@ Table 10 gives signoff's other items of the cell, which it compares within a fac
 
 ![Figure 11](sky130_fd_sc_hd__clkinv_8_hist_playback.svg)
 
-Figure 11. Histogram of the sidecar's delay and slew against ngspice in playback. Each bar's height is its count per 0.5 %, so the wider bins beyond 10 % stand lower than their counts (tt_025C_1v80, commit 2fd1f17, run tt_025C_1v80-20261221T224030Z).
+Figure 11. Histogram of the sidecar's delay and slew against ngspice in playback. Each bar's height is its count per 0.5 %, so the wider bins beyond 10 % stand lower than their counts (tt_025C_1v80, commit 67a96e3, run tt_025C_1v80-20261222T001100Z).
 
 ![Figure 12](sky130_fd_sc_hd__clkinv_8_hist_playback_voltage.svg)
 
-Figure 12. Histogram of the sidecar's start, lowest and highest voltage against ngspice in playback. Each bar's height is its count per 0.5 mV, so the wider bins beyond 10 mV stand lower than their counts (tt_025C_1v80, commit 2fd1f17, run tt_025C_1v80-20261221T224030Z).
+Figure 12. Histogram of the sidecar's start, lowest and highest voltage against ngspice in playback. Each bar's height is its count per 0.5 mV, so the wider bins beyond 10 mV stand lower than their counts (tt_025C_1v80, commit 67a96e3, run tt_025C_1v80-20261222T001100Z).
 
 ### 4.3 Transient solver
 
-The transient solver is not built yet (signoff/pending, `part:transient_solver`), so no solver figures stand here.
+`egwave solve --check tests/cases/solver/unseen.toml` plays the sidecar's waveforms through the project's transient solver into RC nets and at input slews that no table holds, and compares the delay and slew at every receiver with those of the extracted cell in ngspice driving the same net, giving beside them the NLDM lookup at the net's total capacitance plus the wire's Elmore delay.
+
+![Figure 13](sky130_fd_sc_hd__clkinv_8_hist_solver.svg)
+
+Figure 13. Histogram of the transient solver's delay and slew against ngspice at the receivers of the cell's cases. Each bar's height is its count per 0.5 %, so the wider bins beyond 10 % stand lower than their counts (tt_025C_1v80, commit 67a96e3, run tt_025C_1v80-20261222T001100Z).
+
+Table 11 gives every receiver of the cell's cases in tests/cases/solver/unseen.toml, with the errors of the solver and of the NLDM lookup against ngspice in percent as this section takes them. A receiver passes when the solver's delay and slew both lie within 5% of ngspice or 2 ps, the larger, which is 5% in these terms. A case that could not run is listed with its reason (tt_025C_1v80, commit 67a96e3, run tt_025C_1v80-20261222T001100Z).
+
+| Case | Receiver | Arc | Edge | Slew (ps) | Load (fF) | ngspice delay (ps) | Solver delay error (%) | NLDM delay error (%) | Solver slew error (%) | NLDM slew error (%) | Verdict |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| clkinv_8_A_rise_ladder_1000r_150f | far | A-Y-negative_unate | rise | 11.74 | 159.50 | 161.80 | 0.72 | 28.21 | 0.92 | -28.38 | pass |
+| clkinv_8_A_fall_tree_240r_140f | near | A-Y-negative_unate | fall | 1395.30 | 156.30 | 427.86 | -0.01 | 2.11 | 0.09 | -0.80 | pass |
+| clkinv_8_A_fall_tree_240r_140f | far | A-Y-negative_unate | fall | 1395.30 | 156.30 | 436.53 | -0.01 | 2.09 | 0.06 | -0.87 | pass |
+| clkinv_8_A_rise_tree_240r_140f | near | A-Y-negative_unate | rise | 119.05 | 143.30 | 154.20 | 0.13 | 5.96 | 0.13 | -4.82 | pass |
+| clkinv_8_A_rise_tree_240r_140f | far | A-Y-negative_unate | rise | 119.05 | 143.30 | 162.28 | 0.14 | 5.60 | 0.23 | -5.32 | pass |
+| clkinv_8_A_fall_spef_ladder_60r_80f | far2:A | A-Y-negative_unate | fall | 465.94 | 86.80 | 205.57 | 0.03 | -0.07 | 0.29 | -0.92 | pass |
 
 ### 4.4 Tables against the kit's
 
 signoff's reference check reads the kit's shipped tables at every point of ours (models/reference.tt_025C_1v80.csv). The kit's netlists have no layout parasitics of this extraction, so this compares two characterisations rather than measuring an error.
 
-![Figure 13](sky130_fd_sc_hd__clkinv_8_hist_kit.svg)
+![Figure 14](sky130_fd_sc_hd__clkinv_8_hist_kit.svg)
 
-Figure 13. Histogram of the Liberty's delay and slew against the kit's tables. Each bar's height is its count per 0.5 %, so the wider bins beyond 10 % stand lower than their counts (tt_025C_1v80, commit 2fd1f17, run tt_025C_1v80-20261221T224030Z).
+Figure 14. Histogram of the Liberty's delay and slew against the kit's tables. Each bar's height is its count per 0.5 %, so the wider bins beyond 10 % stand lower than their counts (tt_025C_1v80, commit 67a96e3, run tt_025C_1v80-20261222T001100Z).
 
-Table 11 gives the figures of every histogram of this section: the count, the median and the 90th percentile of the magnitudes, the mean with its sign, and the worst entry with its item (tt_025C_1v80, commit 2fd1f17, run tt_025C_1v80-20261221T224030Z).
+Table 12 gives the figures of every histogram of this section: the count, the median and the 90th percentile of the magnitudes, the mean with its sign, and the worst entry with its item (tt_025C_1v80, commit 67a96e3, run tt_025C_1v80-20261222T001100Z).
 
 | Histogram | Unit | Count | Median | Mean | 90th percentile | Worst |
 |---|---|---|---|---|---|---|
 | sign-off against ngspice | % | 8 | 0.28 | -0.34 | 1.17 | -1.17 (delay/A-Y/fall/between) |
 | playback, delay and slew | % | 12 | 0.18 | 0.10 | 0.84 | 0.92 (A-Y-negative_unate rise inner slew) |
 | playback, voltages | mV | 18 | 0.00 | -0.01 | 4.29 | -4.57 (A-Y-negative_unate rise first lowest) |
+| solver, delay and slew | % | 12 | 0.13 | 0.23 | 0.72 | 0.92 (clkinv_8_A_rise_ladder_1000r_150f far slew) |
 | kit tables | % | 1024 | 5.68 | -7.29 | 16.96 | -19.49 (A-Y combinational rise_transition [12 14]) |
 
