@@ -281,7 +281,7 @@ The entry of the third writes the sidecar again from `build/` with no new charac
 
 ## 11. Datasheets
 
-`egwave datasheet [CELL ...]` writes `build/datasheets/CELL.md` and its plots `CELL_*.svg` for the named cells, by default every cell of the characterise list that has results at the corner. It reads the results, the committed index, the written Liberty and sidecar, `build/reports/playback.csv` and the sign-off report `build/signoff/egwave/report.json` with `models/reference.CORNER.csv` beside it (`--signoff PATH` names another). That report must list the Liberty among its inputs with the file's own sha256, so a report of another library fails. `tests/run_all` runs the command after `signoff run`. `egwave run` writes the datasheets with `--no-signoff` semantics, before any sign-off, and each of them says so in its head and in its own section 4.
+`egwave datasheet [CELL ...]` writes `build/datasheets/CELL.md` and its plots `CELL_*.svg` for the named cells, by default every cell of the characterise list that has results at the corner. It reads the results, the committed index, the written Liberty and sidecar, `build/reports/playback.csv`, `build/reports/solver.csv` with the case file that `solver.txt` names, and the sign-off report `build/signoff/egwave/report.json` with `models/reference.CORNER.csv` beside it (`--signoff PATH` names another). That report must list the Liberty among its inputs with the file's own sha256, so a report of another library fails. `tests/run_all` runs the command after `signoff run`. `egwave run` writes the datasheets with `--no-signoff` semantics, before any sign-off, and each of them says so in its head and in its own section 4.
 
 Every datasheet has four numbered sections, and every table and plot names the corner, the commit and the run of `build/reports/run.toml`. Table 17 gives the sections.
 
@@ -290,7 +290,7 @@ Every datasheet has four numbered sections, and every table and plot names the c
 | 1. Function and pins | the function, a truth table, and a table of pins with rise and fall capacitance, a three-state output's capacitance with its driver off, and max_capacitance; the area and the corner |
 | 2. Timing | delay and slew of every Liberty arc at the Verilog specify point and at the four corners of its tables, the index of each arc, and the arcs and waveforms left out with their measured miss |
 | 3. Plots | delay and slew against load at five slews; the sidecar's waveforms in absolute volts at the first and last slew and three light loads, with start, lowest and highest voltage marked and a table of them with the swing; receiver capacitance against slew, both pieces of both edges of every input pin, negative values below zero; the delay of every side state at the ten screening positions for each multi-state arc |
-| 4. Accuracy | histograms of signoff's arcs items, of the playback and of the kit comparison, each with its count, median, mean, 90th percentile and worst item |
+| 4. Accuracy | histograms of signoff's arcs items, of the playback, of the solver check and of the kit comparison, each with its count, median, mean, 90th percentile and worst item, and a table of every receiver of the cell's solver cases; a cell with no solver case says so |
 
 A three_state_disable arc has no load axis and no waveform, so it gets a plot of delay against slew only.
 
