@@ -939,7 +939,7 @@ results, section 16.
 The solver was first tried on a linear driver of known answer, a ramp
 source behind 2 kohm with 3 fF of its own, whose waveforms the unit tests
 write into a sidecar set and whose delay and slew into a lumped load are
-solved by hand. Three cases came from those trials and one from the planted
+solved in closed form. Three cases came from those trials and one from the planted
 fault. Table 13 gives them; the figures of the real cells are those of run
 SV1 in egwave-datasheet measured results, section 17.
 
@@ -975,11 +975,11 @@ SV1 in egwave-datasheet measured results, section 17.
        ``a_three_state_output_needs_its_pin_capacitance_on_the_driven_node``
    * - N3
      - On a trial grid of slews three times apart and loads four times
-       apart, the quadratic in the logarithm of slew missed the hand
-       calculation by -2.7% in delay at 150 ps and 40 fF.
+       apart, the quadratic in the logarithm of slew missed the closed-form
+       answer by -2.7% in delay at 150 ps and 40 fF.
      - low
      - None needed. The committed index steps by at most 1.87 in slew and
-       2.21 in load. On a grid of those steps the hand calculation is met
+       2.21 in load. On a grid of those steps the closed-form answer is met
        within -0.21% in delay and +1.36% in slew at 200 ps and 40 fF (the
        last interval of both) and within +0.04% and -2.12% (0.36 ps) at
        13 ps and 1.6 fF (the first), inside the specification's bound.

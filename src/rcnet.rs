@@ -76,6 +76,24 @@ impl RcNet {
             .collect())
     }
 
+    /// The rules of a whole net: two pins or more, each listed once and none named like an internal
+    /// node, and a resistor tree from the first pin that reaches every node without a loop
+    pub fn check(&self) -> Result<()> {
+        if self.pins.len() < 2 {
+            bail!("net {} has fewer than two pins", self.name);
+        }
+        for (k, pin) in self.pins.iter().enumerate() {
+            if self.pins[..k].contains(pin) {
+                bail!("pin {} listed twice in net {}", pin, self.name);
+            }
+            if internal(&self.name, pin) {
+                bail!("pin {} is named like an internal node of net {}", pin, self.name);
+            }
+        }
+        self.walk(&self.pins[0]).map_err(|e| anyhow!("net {}: {}", self.name, e))?;
+        Ok(())
+    }
+
     /// Every node, the root first, in breadth-first order of the resistor tree; fails on a loop or on a
     /// node that the resistors do not connect to the root
     pub fn tree_nodes(&self, root: &str) -> Result<Vec<String>> {
@@ -185,10 +203,7 @@ fn statement(fields: &[&str], line: usize, nets: &mut Vec<RcNet>, open: &mut Opt
         bail!("{} outside a net", keyword);
     };
     if keyword == "end" {
-        if net.pins.len() < 2 {
-            bail!("net {} has fewer than two pins", net.name);
-        }
-        net.walk(&net.pins[0]).map_err(|e| anyhow!("net {}: {}", net.name, e))?;
+        net.check()?;
         nets.push(open.take().unwrap().0);
         return Ok(());
     }

@@ -597,26 +597,8 @@ fn finish(net: OpenNet) -> Result<RcNet> {
         resistors: net.resistors.iter().map(|(a, b, value)| (name(a), name(b), value * net.ohms)).collect(),
         capacitors: net.capacitors.iter().map(|(node, value)| (name(node), value * net.farads)).collect(),
     };
-    check(&rc)?;
+    rc.check()?;
     Ok(rc)
-}
-
-// The .rc reader's rules, which rcnet.rs keeps private, with its resistor walk done by elmore
-fn check(net: &RcNet) -> Result<()> {
-    if net.pins.len() < 2 {
-        bail!("net {} has fewer than two pins", net.name);
-    }
-    for (k, pin) in net.pins.iter().enumerate() {
-        if net.pins[..k].contains(pin) {
-            bail!("pin {} listed twice in net {}", pin, net.name);
-        }
-        let suffix = pin.strip_prefix(net.name.as_str()).and_then(|rest| rest.strip_prefix(':'));
-        if suffix.is_some_and(|k| !k.is_empty() && !k.starts_with('0') && k.bytes().all(|b| b.is_ascii_digit())) {
-            bail!("pin {} is named like an internal node of net {}", pin, net.name);
-        }
-    }
-    net.elmore(&net.pins[0], &BTreeMap::new())?;
-    Ok(())
 }
 
 // *C_UNIT 1 PF and the like, as the size of one unit in SI units

@@ -449,18 +449,18 @@ mod tests {
         TableModel { variable_1: Variable::InputNetTransition, variable_2: Some(Variable::TotalOutputNetCapacitance), unit: Quantity::Time, table }
     }
 
-    // The NLDM answer by hand: at 35 ps and 11 fF of net with 2 fF more of own pin capacitance in the
+    // The NLDM answer written out: at 35 ps and 11 fF of net with 2 fF more of own pin capacitance in the
     // index, 13 fF, a quarter of the way in slew and 0.3 of the way in load; cell_fall 10, 30, 110, 160 ps at the
     // corners gives 10 + 0.3 * 20 = 16 ps at the first slew, 110 + 0.3 * 50 = 125 ps at the last, and
     // 16 + 0.25 * 109 = 43.25 ps; the wire adds 300 ohm * (6 fF + 3 fF) = 2.7 ps at the far end
     #[test]
-    fn the_nldm_answer_by_hand() {
+    fn the_nldm_answer_written_out() {
         let mut arc = ArcModel::plain("A", vec![(TableGroup::CellFall, table(10.0)), (TableGroup::FallTransition, table(20.0)), (TableGroup::CellRise, table(500.0)), (TableGroup::RiseTransition, table(600.0))]);
         arc.sense = crate::arcs::Sense::NegativeUnate;
         let model = CellModel { name: "nokit__inv".into(), area: 1.0, inputs: Vec::new(), outputs: Vec::new(), arcs: vec![arc], points: Vec::new() };
         let net = rcnet::parse("net pi\npin drv\npin far\ncap drv 2\nres drv far 300\ncap far 6\nend\n").unwrap().remove(0);
         let case = Case {
-            name: "hand".into(),
+            name: "written".into(),
             cell: "nokit__inv".into(),
             arc: "A-Y-negative_unate".into(),
             edge: Edge::Fall,

@@ -94,7 +94,7 @@ fn the_fit_finds_the_own_capacitance() {
     assert!(close(own, OWN, 0.01), "fitted {:.3} fF against {:.3} fF", own / FF, OWN / FF);
 }
 
-// On a table slew and load the solver gives the hand calculation, the analytic RC answer
+// On a table slew and load the solver gives the analytic RC answer
 #[test]
 fn a_table_point_gives_the_analytic_answer() {
     let header = header();
@@ -109,7 +109,7 @@ fn a_table_point_gives_the_analytic_answer() {
 }
 
 // Off the grid in slew and load, in the last interval of each, in the middle and in the first, within
-// the specification's bound of the hand calculation; the grid steps by 1.87 in slew and 2.2 in load, as
+// the specification's bound of the analytic answer; the grid steps by 1.87 in slew and 2.2 in load, as
 // the coarsest of the committed index does
 #[test]
 fn off_the_grid_in_both_axes_and_in_the_last_intervals() {

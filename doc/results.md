@@ -883,11 +883,11 @@ The solver's slew runs high by 0.77% on the mean. Its seven slew errors past 2% 
 
 ### 17.3 Numerics and one-point comparisons
 
-Table 41 gives the checks of the solver's numerics. The first four compare with a hand calculation on a linear driver, a ramp source behind 2 kohm with 3 fF of its own, whose waveforms the test writes into a sidecar set on a grid of 1.87 in slew and 2.2 in load, the coarsest steps of the committed index. The others compare with ngspice or the written tables. All are unit or integration tests of the test command, and their figures come from run SV1's build of 67a96e3 (the linear driver's off-grid figures from the same tests run with their errors printed).
+Table 41 gives the checks of the solver's numerics. Rows two to five compare with the closed-form answer of a linear driver, a ramp source behind 2 kohm with 3 fF of its own, whose waveforms the test writes into a sidecar set on a grid of 1.87 in slew and 2.2 in load, the coarsest steps of the committed index, and row six with the same driver integrated directly. Rows four and five give the errors that the test printed in a run of its own at c24ba39; the other rows give the bound that each test asserts. Every test passed in run SV1 and in the final CI run (section 17.5).
 
 | Check | Reference | Result |
 |---|---|---|
-| RC step, 1 kohm and 100 fF | RC ln 2 by hand | within 1% (`an_rc_step_matches_its_exponential`) |
+| RC step, 1 kohm and 100 fF | RC ln 2, in closed form | within 1% (`an_rc_step_matches_its_exponential`) |
 | Own capacitance fit | the driver's 3 fF; a three-state pin of 6 fF gives -3 fF | within 1%; within 3% |
 | A table slew and load | the analytic delay and slew | within 1% |
 | Off the grid, last interval of both axes (200 ps, 40 fF) | the analytic delay and slew | -0.21%, +1.36% |
@@ -896,7 +896,7 @@ Table 41 gives the checks of the solver's numerics. The first four compare with 
 | Ideal 50 ps ramp into a ladder of ten 200 ohm, 15 fF sections and 5 fF | ngspice on the same ramp and ladder | within 1% in delay and slew |
 | clkinv_8 at 10 ps into 0.5 fF | the table's delay and slew | within 0.5% |
 | clkinv_8 at 10 ps into 1.38 pF | the bilinear table | within 5% or 2 ps |
-| NLDM answer at 35 ps and 11 fF of a pi net | bilinear table and Elmore delay by hand | exact to 1e-6 ps |
+| NLDM answer at 35 ps and 11 fF of a pi net | the bilinear table and the Elmore delay written out in the test | exact to 1e-6 ps |
 
 The planted fault that leaves a three-state output's pin capacitance off the driven node made ebufn_4's TE_B enable case on a 150 ohm, 6 fF ladder miss by -15.19% in delay and -49.01% in slew, and three of ebufn_4's cases failed with a negative driven node (run SF1). signoff's fault check of run SV1 caught it with the other three faults.
 
