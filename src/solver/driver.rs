@@ -217,7 +217,8 @@ impl Driver {
         }
         kept.sort_by(|a, b| a.0.total_cmp(&b.0));
         let (progress, current): (Vec<f64>, Vec<f64>) = kept.into_iter().unzip();
-        let curve = if progress.len() >= 2 { Monotone::new(progress.clone(), current.clone()).ok() } else { None };
+        // The kept samples are finite and at least SAME_PROGRESS apart, so their curve always builds
+        let curve = (progress.len() >= 2).then(|| Monotone::new(progress.clone(), current.clone()).expect("samples in strictly increasing progress"));
         Slice { driver: self, progress, current, curve }
     }
 }

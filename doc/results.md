@@ -883,7 +883,7 @@ The solver's slew runs high by 0.77% on the mean. Its seven slew errors past 2% 
 
 ### 17.3 Numerics and one-point comparisons
 
-Table 41 gives the checks of the solver's numerics. Rows two to five compare with the closed-form answer of a linear driver, a ramp source behind 2 kohm with 3 fF of its own, whose waveforms the test writes into a sidecar set on a grid of 1.87 in slew and 2.2 in load, the coarsest steps of the committed index, and row six with the same driver integrated directly. Rows four and five give the errors that the test printed in a run of its own at c24ba39; the other rows give the bound that each test asserts. Every test passed in run SV1 and in the final CI run (section 17.5).
+Table 41 gives the checks of the solver's numerics. Rows two to five compare with the closed-form answer of a linear driver, a ramp source behind 2 kohm with 3 fF of its own, whose waveforms the test writes into a sidecar set on a grid of 1.87 in slew and 2.2 in load, the coarsest steps of the committed index, and row six with the same driver integrated directly. Rows four and five give the errors that the test printed in a run of its own at c24ba39; the other rows give the bound that each test asserts. Each test passed in run SV1 at 67a96e3, where the off-grid test of rows four and five still stood on a grid of 1.5 in slew and 2 in load; on the coarser grid it passed at c24ba39.
 
 | Check | Reference | Result |
 |---|---|---|
