@@ -213,6 +213,34 @@ fn pin_info(design: &Design, cells: &[CellModel], node: &str) -> Result<spef::Pi
     }
 }
 
+/// `DESIGN.spef` of a design's RC nets in `dir`, or None for a design without RC nets
+pub fn write_spef(design: &Design, cells: &[CellModel], wires: &[RcNet], header: &KitHeader, dir: &Path) -> Result<Option<PathBuf>> {
+    if wires.is_empty() {
+        return Ok(None);
+    }
+    let units = spef::Units::from_liberty(&header.time_unit, (header.capacitive_load_unit.0, &header.capacitive_load_unit.1), &header.pulling_resistance_unit)?;
+    let text = spef::write(&design.name, wires, &|node| pin_info(design, cells, node), &units)?;
+    std::fs::create_dir_all(dir)?;
+    let path = dir.join(format!("{}.spef", design.name));
+    std::fs::write(&path, text)?;
+    Ok(Some(path))
+}
+
+/// `DESIGN_CORNER.sdf` of a design's timing in `dir`
+pub fn write_sdf(design: &Design, timing: &sdf::DesignTiming, header: &KitHeader, corner: &str, dir: &Path) -> Result<PathBuf> {
+    std::fs::create_dir_all(dir)?;
+    let path = dir.join(format!("{}_{}.sdf", design.name, corner));
+    std::fs::write(&path, sdf::write(timing, header, corner)?)?;
+    Ok(path)
+}
+
+/// The SPEF, if the design has RC nets, and the SDF of a design, both in `dir`
+pub fn write_views(design: &Design, cells: &[CellModel], wires: &[RcNet], header: &KitHeader, corner: &str, dir: &Path) -> Result<(Option<PathBuf>, PathBuf)> {
+    let spef = write_spef(design, cells, wires, header, dir)?;
+    let timing = sdf::timing(design, cells, wires, INPUT_TRANSITION)?;
+    Ok((spef, write_sdf(design, &timing, header, corner, dir)?))
+}
+
 /// One design through the written views
 pub fn run(root: &Path, case: &Case, corner: &str, liberty: &Path, cells: &[CellModel], left_out: &[(String, String)], header: &KitHeader) -> Result<Outcome> {
     let build = root.join("build");
@@ -232,29 +260,14 @@ pub fn run(root: &Path, case: &Case, corner: &str, liberty: &Path, cells: &[Cell
         bail!("{} holds module {}, not {}", netlist_path.display(), design.name, case.name);
     }
 
-    // SPEF
+    // SPEF and SDF
     let wires: Vec<RcNet> = match &case.rc {
         Some(path) => rcnet::read(path)?,
         None => Vec::new(),
     };
-    let spef_path = if wires.is_empty() {
-        None
-    } else {
-        let units = spef::Units::from_liberty(&header.time_unit, (header.capacitive_load_unit.0, &header.capacitive_load_unit.1), &header.pulling_resistance_unit)?;
-        let text = spef::write(&design.name, &wires, &|node| pin_info(&design, cells, node), &units)?;
-        let dir = build.join("spef");
-        std::fs::create_dir_all(&dir)?;
-        let path = dir.join(format!("{}.spef", design.name));
-        std::fs::write(&path, text)?;
-        Some(path)
-    };
-
-    // SDF
+    let spef_path = write_spef(&design, cells, &wires, header, &build.join("spef"))?;
     let timing = sdf::timing(&design, cells, &wires, INPUT_TRANSITION)?;
-    let dir = build.join("sdf");
-    std::fs::create_dir_all(&dir)?;
-    let sdf_path = dir.join(format!("{}_{}.sdf", design.name, corner));
-    std::fs::write(&sdf_path, sdf::write(&timing, header, corner)?)?;
+    let sdf_path = write_sdf(&design, &timing, header, corner, &build.join("sdf"))?;
 
     let untimed_pins = untimed_pins(&design, cells, left_out)?;
     let drivers: Vec<String> = wires.iter().filter_map(|w| timing.net(&w.name)).flat_map(|n| n.drivers.clone()).collect();

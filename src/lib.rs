@@ -20,6 +20,7 @@ pub mod measure;
 pub mod model;
 pub mod netlist;
 pub mod playback;
+pub mod paths;
 pub mod pincap;
 pub mod plot;
 pub mod rcnet;

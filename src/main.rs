@@ -130,6 +130,20 @@ enum Command {
         #[arg(long)]
         jobs: Option<usize>,
     },
+    /// Time every case of a case file in OpenSTA on the written Liberty and in ngspice on the extracted
+    /// cells and nets, write build/reports/paths.csv and paths.txt, and fail when a valid whole path misses
+    /// 10% or a case that is not valid is not listed in signoff/pending
+    Paths {
+        /// the case file (TOML)
+        cases: PathBuf,
+        #[arg(long, default_value = "tt_025C_1v80")]
+        corner: String,
+        #[arg(long)]
+        jobs: Option<usize>,
+        /// fail when fewer cases than this are valid
+        #[arg(long, default_value_t = 0)]
+        least: usize,
+    },
     /// Run the table corners of every arc of each two-output cell again with the output that a point does
     /// not measure at the first grid load, at its last grid load and at the measured output's load, and
     /// write build/reports/other_load.txt; fails where a table is faster than another load gives by more
@@ -569,6 +583,44 @@ fn playback(root: &Path, config: &Config, corner: &str, cells: &[String], worker
     Ok(())
 }
 
+/// Whole timed paths of a case file, OpenSTA against ngspice
+fn timed_paths(root: &Path, config: &Config, corner: &str, cases_path: &Path, workers: usize, least: usize) -> Result<()> {
+    use egwave::paths;
+    let header = flow::kit_header(&pdk_root()?, corner)?;
+    let reports = root.join("build/reports");
+    let run_line = RunRecord::read(&reports)?.report_line();
+    for old in ["paths.csv", "paths.txt"] {
+        let _ = std::fs::remove_file(reports.join(old));
+    }
+    let liberty = root.join("build/lib").join(corner).join(format!("egwave_{}.lib", corner));
+    ensure!(liberty.exists(), "no Liberty at {}; characterise or write first", liberty.display());
+    let cells = characterised(root, config, corner)?;
+    let (models, _) = library_models(root, corner, Extraction::C, &cells)?;
+    let settings = Settings { root: root.to_path_buf(), pdk_root: pdk_root()?, corner: corner.to_string(), cells: cells.clone(), workers, extraction: Extraction::C };
+    let (setups, failures) = flow::cell_setups(&settings, config)?;
+    if let Some((setup, reason)) = setups.iter().zip(&failures).find_map(|(s, f)| f.as_ref().map(|r| (s, r))) {
+        bail!("{}: its arcs cannot be enumerated: {}", setup.cell.name, reason);
+    }
+    let cases = paths::cases::read(cases_path)?;
+    let outcomes = paths::run(&settings, config, &header, &setups, &models, &liberty, &cases, workers)?;
+
+    std::fs::write(reports.join("paths.csv"), run_line.clone() + &paths::csv(&outcomes))?;
+    let text = paths::text(&outcomes);
+    std::fs::write(reports.join("paths.txt"), format!("{}# whole timed paths at {} on {}: OpenSTA on the written Liberty against ngspice on the extracted cells and nets\n{}", run_line, corner, cases_path.display(), text))?;
+    print!("{}", text);
+
+    // A case that is not valid must stand in signoff/pending; a valid path that misses fails
+    let pending = report::parse_pending(&std::fs::read_to_string(root.join("signoff/pending")).context("cannot read signoff/pending")?)?;
+    let invalid: Vec<String> = outcomes.iter().filter(|o| o.rows.is_err()).map(|o| paths::pending_key(&o.case.name)).collect();
+    let unlisted = report::unlisted_by_name(&pending, &invalid);
+    ensure!(unlisted.is_empty(), "timed-path cases that are not valid and that signoff/pending does not list: {}", unlisted.join(", "));
+    let missed: Vec<String> = outcomes.iter().filter(|o| o.rows.is_ok() && !o.passes()).map(|o| o.case.name.clone()).collect();
+    ensure!(missed.is_empty(), "whole timed paths that miss {:.0}% of ngspice: {}", paths::BOUND * 100.0, missed.join(", "));
+    let valid = outcomes.len() - invalid.len();
+    ensure!(valid >= least, "{valid} cases of {} are valid, fewer than {least}", cases_path.display());
+    Ok(())
+}
+
 /// The solver's unseen cases, which `egwave run` checks after the playback
 const UNSEEN_CASES: &str = "tests/cases/solver/unseen.toml";
 
@@ -947,6 +999,7 @@ fn main() -> Result<()> {
             let cells = full_names(&config, &cells, &[])?;
             playback(&root, &config, &corner, &cells, workers(jobs))
         }
+        Command::Paths { cases, corner, jobs, least } => timed_paths(&root, &config, &corner, &cases, workers(jobs), least),
         Command::Solve { cases, check, corner, jobs } => solve(&root, &config, &corner, &cases, check, workers(jobs)),
         Command::OtherLoad { corner, jobs, points, cells } => {
             let named_cells = !cells.is_empty();
