@@ -76,6 +76,7 @@ fn a_stage_against_its_table_and_a_wire_against_its_elmore_delay() {
     let v = &table.values;
     let written = (1.0 - t) * ((1.0 - u) * v[i][j] + u * v[i][j + 1]) + t * ((1.0 - u) * v[i + 1][j] + u * v[i + 1][j + 1]);
     let stage = at_output - at_input;
+    eprintln!("u7 delay {:.4} ps, its table {:.4} ps at {:.3} ps and {:.4} fF", stage / PS, written / PS, slew / PS, load / FF);
     assert!((stage - written).abs() <= 0.005 * written, "u7 delay {:.3} ps against {:.3} ps from its table at {:.2} ps and {:.3} fF", stage / PS, written / PS, slew / PS, load / FF);
 
     // the wire from u5/Z to u7/A falls: 80 ohm to n5:1, which carries the whole net, then 400 ohm to u7/A
@@ -84,5 +85,6 @@ fn a_stage_against_its_table_and_a_wire_against_its_elmore_delay() {
     let elmore = 80.0 * (6.0 * FF + 4.0 * FF + 1.0 * FF + u6 + 5.0 * FF + u7) + 400.0 * (5.0 * FF + u7);
     let (driven, _, _) = row(&text, "u5/Z");
     let wire = at_input - driven;
+    eprintln!("wire u5/Z to u7/A {:.4} ps, Elmore {:.4} ps", wire / PS, elmore / PS);
     assert!((wire - elmore).abs() <= 0.01 * elmore, "wire {:.4} ps against the Elmore delay {:.4} ps", wire / PS, elmore / PS);
 }
