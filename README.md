@@ -8,7 +8,7 @@ The main job extracts all eight cells, characterises the cells listed in `config
 
     cargo build --release && ./target/release/egwave run --corner tt_025C_1v80
 
-The test command builds, characterises afresh, plays the sidecar back, checks the solver on its unseen cases, runs the unit and integration tests and the sign-off, and then writes the datasheets from that sign-off's report:
+The test command builds, characterises afresh, plays the sidecar back, checks the solver on its unseen cases, times whole paths, runs the unit and integration tests and the sign-off, and then writes the datasheets from that sign-off's report:
 
     tests/run_all          # CI's fixed sample of seven cells, judged by signoff/egwave_ci.toml
     tests/run_all --all    # all eight cells, judged by signoff/egwave.toml
@@ -25,6 +25,7 @@ The other subcommands are listed in the following table. Each runs from the proj
 | `egwave write [--sample] [--sample-cells[=CELL,...]] [CELL ...]` | writes the Liberty, the sidecar and the Verilog models again from `build/` with no simulation, and with `--sample-cells` the samples of `doc/samples/` (section 5) |
 | `egwave designs NAME ...` | maps, annotates and reads the test designs of `tests/cases/designs/` with the written views |
 | `egwave playback [CELL ...]` | plays the sidecar's waveforms back in ngspice beside the extracted cells |
+| `egwave paths [--least N] CASES.toml` | times whole paths of the test designs in OpenSTA and in ngspice and fails when a valid path misses 10% (egwave-datasheet method, section 13) |
 | `egwave solve [--check] CASES.toml` | plays the sidecar's waveforms into the RC nets of a case file and gives the far-end delay and slew at every receiver; `--check` also runs each case in ngspice (below) |
 | `egwave datasheet [--signoff PATH \| --no-signoff] [CELL ...]` | writes a datasheet of each cell with its plots |
 | `egwave other-load [--point ARC,SLEW_PS,LOAD_FF] [CELL ...]` | runs a two-output cell's table corners again with its other output at three loads (section 3) |
@@ -103,6 +104,8 @@ The following table lists what a run writes. Everything lands in `build/`, which
 | `build/reports/playback.csv`, `playback.txt` | every figure of the sidecar's playback on both sides, and a summary line a cell |
 | `build/runs/CORNER/CELL/playback_ARC/` | the playback deck of one arc, its netlist copy and its ngspice log |
 | `build/reports/solver.csv`, `solver.txt` | `egwave solve --check`: every receiver of every case with ngspice's, the solver's and the NLDM lookup's delay and slew, and the summary with the time a case |
+| `build/reports/paths.csv`, `paths.txt` | `egwave paths`: every listed pin of every case with OpenSTA's arrival by the default calculator, by arnoldi and with the SDF, and ngspice's, and each case's path with each stage's error |
+| `build/paths/DESIGN/` | the SPEF and SDF that `egwave paths` writes for a design, OpenSTA's logs of each case, and the design's ngspice job |
 | `build/runs/CORNER/CELL/solver_CASE/` | the ngspice deck of one solver case, its netlist copy, log and waveforms |
 | `build/reports/left_out.txt` | cells left out of the Liberty, with the reason |
 | `build/reports/left_out_tables.txt` | tables that the committed index leaves out after a midpoint miss, each with its worst miss |

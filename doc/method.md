@@ -368,3 +368,25 @@ The time of an ngspice case is its job's wall time, model load included, and a j
 
 `tests/cases/solver/unseen.toml` holds 40 cases on 14 nets of `tests/cases/solver/nets.rc` (five pi nets, five ladders of ten sections and four trees with two branches of unequal length), four of them as SPEF in `nets.spef`. The nets run from 50 ohm to 2 kohm and from 2 fF to 150 fF of wire. The cases cover every arc type of CI's cells on both edges: combinational arcs of both senses, both halves of mux2i_1's non-unate S arc, and ebufn_4's A to Z and TE_B enable arcs, with a light-net ebufn_4 case for its pin capacitance. Every slew lies between table slews, away from the grid, the refinement midpoints and playback's 30% and 70% points, and nine cases stand in their cell's first slew interval and ten in its last. The generator `make_unseen.py` beside them writes the three files from the committed index.
 
+## 13. Timed paths
+
+`egwave paths CASES.toml` (`src/paths/`, `decks/paths.sp`) times whole paths of the test designs in OpenSTA on the written Liberty and in ngspice on the extracted cells and nets. Table 20 gives the keys of a case.
+
+| Key | Meaning |
+|---|---|
+| `name` | the case's name, unique in the file |
+| `design` | a netlist of `tests/cases/designs/` by its file stem, with its RC nets in `STEM.rc` if it has any |
+| `start`, `edge` | the startpoint port and its edge |
+| `slew` | the startpoint's slew in ns |
+| `levels` | the level, 0 or 1, of every other primary input |
+| `stages` | every stage's output pin in order with its edge, as `"u3/Y rise"` |
+| `end`, `load` | the endpoint port and its load in fF |
+
+A case file is refused when a port, instance or pin is unknown, an input has no level, no arc of the library gives a stage's edge from the edge before it, or a stage is reached through a three_state_disable arc, whose output has no edge to time. The addsel4 cases time `addsel4_mapped.v`, a mapping of addsel4 committed as a generated file, so that a new mapping cannot move their paths; the fresh mapping of every run stays the mapping check of `egwave designs`.
+
+OpenSTA reads the written Liberty, the netlist and the SPEF that the command writes from the design's RC nets (section 6.3), sets the startpoint's input transition and the endpoint's load, holds every other input with `set_case_analysis`, and reports the path with `report_checks -unconstrained` from the startpoint's edge through every stage pin's edge (`-rise_through`, `-fall_through`) to the endpoint. The arrival at each listed pin is read from its default delay calculator, and again with `set_delay_calculator arnoldi` and, in a run of its own, with the design's SDF read in place of the SPEF. Only the default calculator is gated. A report without a path, without a data arrival time, or that passes a listed pin with another edge or not at all fails the check.
+
+ngspice runs each design's cases in one job, one transient a case with a marker before it, so that an error between two markers fails that case alone. Every instance is its extracted subcircuit and every RC net its resistors and capacitors. The startpoint is driven by the library's ramp from the operating point, the other inputs are held at their levels and the endpoint is loaded as in OpenSTA. A three-state net starts at its driven level or, when its driver is off at the start, at the rail opposite the level that it is driven to at the end, as its enable arc is characterised; both levels come from the cells' functions. A transient runs for the ramp, three times OpenSTA's arrival at the endpoint and 1 ns more, at a step of a fiftieth of the ramp or 1 ps, the shorter. Arrivals are taken at the header's thresholds from the startpoint's threshold crossing.
+
+A case is valid when every listed pin crosses its threshold exactly once in its named direction and never in the other, ends within 1% of the swing of its rail, and the transient reaches its stop time. A case that is not valid stays in its file and must stand in `signoff/pending` as `miss:paths/NAME`; it does not count toward the least number of valid cases that `--least` asks for. Every valid case's whole-path delay must lie within 10% of ngspice. The check writes `build/reports/paths.csv`, a row a listed pin of each case with both arrivals and the arnoldi and SDF arrivals, and `build/reports/paths.txt`, each case's path with each stage's error. `tests/run_all` runs `tests/cases/paths/ci.toml` with `--least 12`, and `--all` runs `all.toml`, which adds path_all's cases through fa_2. `tests/cases/paths/race.toml` holds a case built to race, which the integration test `a_case_built_to_race_is_not_valid` expects to be found not valid (design review, case P1).
+
