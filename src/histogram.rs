@@ -2,6 +2,7 @@
 // histogram.rs  error histograms on fixed signed edges
 // ---------------------------------------------------------------------------
 
+use crate::plot::Bars;
 use anyhow::{bail, ensure, Result};
 
 // ---- Relative error ---------------------------------------------------------
@@ -22,6 +23,14 @@ pub fn relative_error(value: f64, reference: f64, floor: f64) -> Result<f64> {
         "relative error of {value:e} against {reference:e}: floor {floor:e} must be finite and positive"
     );
     Ok((value - reference) / reference.abs().max(floor))
+}
+
+/// The rule above as every report states it
+pub const FLOOR_RULE: &str = "A relative error is taken against the larger of the reference's magnitude and 40 ps, where the specification's 2 ps floor equals its 5%";
+
+/// Relative error in percent of two times in ps, on the 40 ps floor
+pub fn percent(value_ps: f64, reference_ps: f64) -> Result<f64> {
+    Ok(100.0 * relative_error(value_ps * 1e-12, reference_ps * 1e-12, RELATIVE_FLOOR)?)
 }
 
 // ---- Edges ------------------------------------------------------------------
@@ -163,6 +172,35 @@ pub fn bin(edges: &[f64], samples: &[Sample]) -> Result<Histogram> {
         mean,
         p90,
     })
+}
+
+// ---- Drawing ----------------------------------------------------------------
+
+/// Width of the finest bins, to which every bar's height is scaled
+pub const FINE: f64 = 0.5;
+
+/// Bins with the empty ones at either end dropped, so the plot spans the values
+pub fn trimmed(histogram: &Histogram) -> (Vec<f64>, Vec<usize>) {
+    let counts = &histogram.counts;
+    let first = counts.iter().position(|c| *c > 0).unwrap_or(0);
+    let last = counts.iter().rposition(|c| *c > 0).unwrap_or(counts.len() - 1);
+    (histogram.edges[first..=last + 1].to_vec(), counts[first..=last].to_vec())
+}
+
+/// The bars of a histogram, trimmed, with heights per FINE of the unit and a short summary
+pub fn bars(histogram: &Histogram, title: &str, run: &str, unit: &str) -> Bars {
+    let (edges, counts) = trimmed(histogram);
+    Bars {
+        title: title.to_string(),
+        run: run.to_string(),
+        x_label: format!("error ({unit})"),
+        y_label: format!("count per {FINE} {unit}"),
+        edges,
+        counts,
+        per: FINE,
+        summary: format!("count {}, median {:.2} {unit}, worst {:.2} {unit}", histogram.count, histogram.median, histogram.worst.value),
+        notes: Vec::new(),
+    }
 }
 
 // A percent sign sits against the number, other units after a space.
@@ -390,5 +428,16 @@ mod tests {
             histogram.line("ps"),
             "count 3, median 2.50 ps, mean -0.17 ps, p90 4.00 ps, worst -4.00 ps (entry 1)"
         );
+    }
+
+    #[test]
+    fn trimming_keeps_the_filled_span() {
+        let samples: Vec<Sample> = [0.2, 0.3, 3.1].iter().map(|v| Sample { value: *v, item: String::new() }).collect();
+        let h = bin(&edges(), &samples).unwrap();
+        let (edges, counts) = trimmed(&h);
+        assert_eq!(edges.first(), Some(&0.0));
+        assert_eq!(edges.last(), Some(&3.5));
+        assert_eq!(counts.iter().sum::<usize>(), 3);
+        assert_eq!(counts.len() + 1, edges.len());
     }
 }

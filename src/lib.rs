@@ -12,6 +12,7 @@ pub mod extract;
 pub mod flow;
 pub mod grid;
 pub mod histogram;
+pub mod histograms;
 pub mod index;
 pub mod kit;
 pub mod liberty;

@@ -13,7 +13,7 @@ use egwave::kit::KitHeader;
 use egwave::model::CellModel;
 use egwave::run::RunRecord;
 use egwave::datasheet::{self, Signoff};
-use egwave::{compare, designs, liberty, playback, report, sidecar, verilog};
+use egwave::{compare, designs, histograms, liberty, playback, report, sidecar, verilog};
 use rayon::prelude::*;
 use std::path::{Path, PathBuf};
 use std::time::Instant;
@@ -158,6 +158,15 @@ enum Command {
         no_signoff: bool,
         /// cells by full or short name; default every cell of the characterise list that has results
         cells: Vec<String>,
+    },
+    /// Bin the library's errors against ngspice and the kit into build/reports/histograms/, a CSV and
+    /// an SVG for each source and grouping, with summary.txt
+    Histograms {
+        #[arg(long, default_value = "tt_025C_1v80")]
+        corner: String,
+        /// signoff's report of this run's Liberty; models/reference.CORNER.csv must lie beside it
+        #[arg(long, default_value = "build/signoff/egwave/report.json")]
+        signoff: PathBuf,
     },
     /// Fail when an accuracy gate stands on signoff/pending
     Pending,
@@ -958,6 +967,14 @@ fn main() -> Result<()> {
             let signoff = if no_signoff { Signoff::NotRun } else { Signoff::Report(root.join(signoff)) };
             let cells = if cells.is_empty() { characterised(&root, &config, &corner)? } else { full_names(&config, &cells, &[])? };
             datasheet::write_all(&root, &config, &corner, &cells, &signoff).map(|_| ())
+        }
+        Command::Histograms { corner, signoff } => {
+            let summary = histograms::write(&root, &corner, &signoff)?;
+            for line in &summary.lines {
+                println!("{line}");
+            }
+            eprintln!("wrote {} files to {}", summary.files, summary.folder.display());
+            Ok(())
         }
         Command::Pending => {
             let text = std::fs::read_to_string(root.join("signoff/pending")).context("cannot read signoff/pending")?;

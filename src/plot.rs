@@ -106,6 +106,8 @@ pub struct Bars {
     /// each bar's height is its count per this width of the x axis, so wide bins do not stand tall
     pub per: f64,
     pub summary: String,
+    /// lines drawn under the summary, such as the rule that the errors follow
+    pub notes: Vec<String>,
 }
 
 // ---- Axis ranges -----------------------------------------------------------
@@ -455,7 +457,7 @@ fn draw_bars(bars: &Bars) -> Result<String, DrawingAreaErrorKind<std::io::Error>
     let x = (first - pad, last + pad);
     let height = |k: usize| bars.counts[k] as f64 * bars.per / (bars.edges[k + 1] - bars.edges[k]);
     let tallest = (0..bars.counts.len()).map(height).fold(0.0, f64::max);
-    let top = 1.25 * tallest;
+    let top = (1.25 + 0.1 * bars.notes.len() as f64) * tallest;
     let fill = rgb(0);
 
     let mut svg = String::new();
@@ -506,11 +508,31 @@ fn draw_bars(bars: &Bars) -> Result<String, DrawingAreaErrorKind<std::io::Error>
             .plotting_area()
             .strip_coord_spec()
             .draw_text(&bars.summary, &style, (10, 8))?;
+        let small = TextStyle::from((FONT, 13).into_font())
+            .color(&BLACK)
+            .pos(Pos::new(HPos::Left, VPos::Top));
+        for (k, note) in bars.notes.iter().enumerate() {
+            context
+                .plotting_area()
+                .strip_coord_spec()
+                .draw_text(note, &small, (10, 28 + 16 * k as i32))?;
+        }
 
         draw_run(&lower, &bars.run)?;
         root.present()?;
     }
     Ok(svg)
+}
+
+// ---- Generator note --------------------------------------------------------
+
+/// The SVG with a comment after its opening tag
+pub fn with_comment(svg: &str, comment: &str) -> String {
+    let note = format!("\n<!-- {comment} -->");
+    match svg.find('>') {
+        Some(end) if svg.starts_with("<svg") => format!("{}{}{}", &svg[..=end], note, &svg[end + 1..]),
+        _ => svg.to_string(),
+    }
 }
 
 // ---- Mark counting ---------------------------------------------------------
@@ -667,6 +689,7 @@ mod tests {
             counts,
             per: 2.5,
             summary: "count 6, median 1.25 %, worst -4.00 %".to_string(),
+            notes: Vec::new(),
         }
     }
 

@@ -5,9 +5,8 @@
 use super::tables::markdown;
 use super::{Sheet, Signoff};
 use crate::arcs::TimingType;
-use crate::histogram::{self, Histogram, Sample};
+use crate::histogram::{self, percent, Sample};
 use crate::model::CellModel;
-use crate::plot::Bars;
 use crate::report::{self, PendingRow};
 use crate::run::RunRecord;
 use anyhow::{anyhow, bail, ensure, Context, Result};
@@ -16,8 +15,6 @@ use sha2::{Digest, Sha256};
 use std::collections::BTreeMap;
 use std::fmt::Write;
 use std::path::{Path, PathBuf};
-
-const PS: f64 = 1e-12;
 
 // ---------------------------------------------------------------------------
 // signoff's report.json
@@ -152,7 +149,7 @@ pub fn read_signoff(root: &Path, path: &Path, liberty: &Path) -> Result<SignoffR
 // ---------------------------------------------------------------------------
 
 /// Rows of a CSV by its header's names; every row must have the header's count of fields
-fn csv_rows(text: &str, what: &str, columns: &[&str]) -> Result<Vec<BTreeMap<String, String>>> {
+pub(crate) fn csv_rows(text: &str, what: &str, columns: &[&str]) -> Result<Vec<BTreeMap<String, String>>> {
     let mut lines = text.lines().filter(|l| !l.starts_with('#') && !l.trim().is_empty());
     let header: Vec<&str> = lines.next().ok_or_else(|| anyhow!("{what} is empty"))?.split(',').collect();
     for column in columns {
@@ -167,7 +164,7 @@ fn csv_rows(text: &str, what: &str, columns: &[&str]) -> Result<Vec<BTreeMap<Str
     Ok(rows)
 }
 
-fn number(row: &BTreeMap<String, String>, column: &str, what: &str) -> Result<f64> {
+pub(crate) fn number(row: &BTreeMap<String, String>, column: &str, what: &str) -> Result<f64> {
     let text = &row[column];
     let value: f64 = text.parse().map_err(|_| anyhow!("{what}: {column} {text:?} is not a number"))?;
     ensure!(value.is_finite(), "{what}: {column} is not finite");
@@ -220,7 +217,7 @@ pub struct PlaybackRow {
 }
 
 /// The first line of a report must name `run`, as `RunRecord::report_line` writes it
-fn check_run(text: &str, what: &str, run: &RunRecord) -> Result<()> {
+pub(crate) fn check_run(text: &str, what: &str, run: &RunRecord) -> Result<()> {
     match RunRecord::named_in(text) {
         Some(name) if name == run.run => Ok(()),
         Some(name) => bail!("{what} is of run {name}, not of run {}", run.run),
@@ -394,30 +391,20 @@ pub struct Sources {
 
 impl Sources {
     pub fn read(root: &Path, corner: &str, run: &RunRecord, liberty: &Path, signoff: &Signoff) -> Result<Self> {
-        let playback_path = root.join("build/reports/playback.csv");
-        let text = std::fs::read_to_string(&playback_path).with_context(|| format!("no playback report at {}; run `egwave playback` first", playback_path.display()))?;
-        let playback = parse_playback(&text, &playback_path.display().to_string(), run)?;
+        let playback = read_playback(root, run)?;
 
         // Solver check, and the case file that it ran on, which its summary names
-        let solver_path = root.join("build/reports/solver.csv");
-        let command = "egwave solve --check tests/cases/solver/unseen.toml";
-        let text = std::fs::read_to_string(&solver_path).with_context(|| format!("no solver report at {}; run `{command}` first", solver_path.display()))?;
-        let solver = parse_solver(&text, &solver_path.display().to_string(), run)?;
+        let solver = read_solver(root, run)?;
         let summary_path = root.join("build/reports/solver.txt");
-        let text = std::fs::read_to_string(&summary_path).with_context(|| format!("no solver summary at {}; run `{command}` first", summary_path.display()))?;
+        let text = std::fs::read_to_string(&summary_path).with_context(|| format!("no solver summary at {}; run `{SOLVER_COMMAND}` first", summary_path.display()))?;
         let case_file = root.join(parse_case_file(&text, &summary_path.display().to_string(), run)?);
         let solver_cases = case_file.strip_prefix(root).unwrap_or(&case_file).to_path_buf();
 
-        let pending = report::parse_pending(&std::fs::read_to_string(root.join("signoff/pending")).context("cannot read signoff/pending")?)?;
-        let tool_rows = pending.into_iter().filter(|r| r.reason.starts_with("tool:") && r.key.split(':').nth(1) == Some("arcs")).collect();
+        let tool_rows = read_tool_rows(root)?;
         let (signoff, reference) = match signoff {
             Signoff::NotRun => (None, None),
             Signoff::Report(path) => {
-                let report = read_signoff(root, path, liberty)?;
-                let folder = path.parent().context("the report has no folder")?;
-                let reference_path = folder.join("models").join(format!("reference.{corner}.csv"));
-                let text = std::fs::read_to_string(&reference_path).with_context(|| format!("no kit comparison at {} beside the sign-off report", reference_path.display()))?;
-                let rows = parse_reference(&text, &reference_path.display().to_string())?;
+                let (report, reference_path, rows) = read_signoff_and_reference(root, path, liberty, corner)?;
                 (Some(report), Some((reference_path, rows)))
             }
         };
@@ -454,43 +441,72 @@ impl Sources {
         }
     }
 
-    /// The tool row whose item pattern covers a signoff item, by key
     fn tool_row(&self, item: &SignoffItem) -> Option<&PendingRow> {
-        self.tool_rows.iter().find(|row| {
-            let pattern = row.key.splitn(3, ':').nth(2).unwrap_or("");
-            report::key_matches(pattern, &item.name)
-        })
+        tool_row(&self.tool_rows, item)
     }
+}
+
+// ---------------------------------------------------------------------------
+// Readers shared with the histograms report
+// ---------------------------------------------------------------------------
+
+const SOLVER_COMMAND: &str = "egwave solve --check tests/cases/solver/unseen.toml";
+
+/// build/reports/playback.csv of this run
+pub fn read_playback(root: &Path, run: &RunRecord) -> Result<Vec<PlaybackRow>> {
+    let path = root.join("build/reports/playback.csv");
+    let text = std::fs::read_to_string(&path).with_context(|| format!("no playback report at {}; run `egwave playback` first", path.display()))?;
+    parse_playback(&text, &path.display().to_string(), run)
+}
+
+/// build/reports/solver.csv of this run
+pub fn read_solver(root: &Path, run: &RunRecord) -> Result<Vec<SolverRow>> {
+    let path = root.join("build/reports/solver.csv");
+    let text = std::fs::read_to_string(&path).with_context(|| format!("no solver report at {}; run `{SOLVER_COMMAND}` first", path.display()))?;
+    parse_solver(&text, &path.display().to_string(), run)
+}
+
+/// The stand-in check's figures of this run, read for the items under the tool row `key`
+pub fn read_stand_in(root: &Path, run: &RunRecord, key: &str) -> Result<Vec<StandInRow>> {
+    let path = root.join(STAND_IN);
+    let text = std::fs::read_to_string(&path).with_context(|| format!("no stand-in figures at {} for the items under {key}; run `cargo test --release --test three_state`", path.display()))?;
+    parse_stand_in(&text, &path.display().to_string(), run)
+}
+
+/// Rows of signoff/pending whose reason starts with "tool:", on the arcs check
+pub fn read_tool_rows(root: &Path) -> Result<Vec<PendingRow>> {
+    let pending = report::parse_pending(&std::fs::read_to_string(root.join("signoff/pending")).context("cannot read signoff/pending")?)?;
+    Ok(pending.into_iter().filter(|r| r.reason.starts_with("tool:") && r.key.split(':').nth(1) == Some("arcs")).collect())
+}
+
+/// The tool row whose item pattern covers a signoff item, by key
+pub fn tool_row<'a>(rows: &'a [PendingRow], item: &SignoffItem) -> Option<&'a PendingRow> {
+    rows.iter().find(|row| {
+        let pattern = row.key.splitn(3, ':').nth(2).unwrap_or("");
+        report::key_matches(pattern, &item.name)
+    })
+}
+
+/// signoff's report of this run's Liberty and the kit comparison models/reference.CORNER.csv beside it
+pub fn read_signoff_and_reference(root: &Path, path: &Path, liberty: &Path, corner: &str) -> Result<(SignoffReport, PathBuf, Vec<ReferenceRow>)> {
+    let report = read_signoff(root, path, liberty)?;
+    let folder = path.parent().context("the report has no folder")?;
+    let reference_path = folder.join("models").join(format!("reference.{corner}.csv"));
+    let text = std::fs::read_to_string(&reference_path).with_context(|| format!("no kit comparison at {} beside the sign-off report", reference_path.display()))?;
+    let rows = parse_reference(&text, &reference_path.display().to_string())?;
+    Ok((report, reference_path, rows))
 }
 
 // ---------------------------------------------------------------------------
 // Histograms
 // ---------------------------------------------------------------------------
 
-/// Relative error in percent against the larger of the reference's magnitude and 40 ps
-pub fn percent(value_ps: f64, reference_ps: f64) -> Result<f64> {
-    Ok(100.0 * histogram::relative_error(value_ps * PS, reference_ps * PS, histogram::RELATIVE_FLOOR)?)
-}
-
-/// Bins with the empty ones at either end dropped, so the plot spans the values
-pub fn trimmed(h: &Histogram) -> (Vec<f64>, Vec<usize>) {
-    let first = h.counts.iter().position(|c| *c > 0).unwrap_or(0);
-    let last = h.counts.iter().rposition(|c| *c > 0).unwrap_or(h.counts.len() - 1);
-    (h.edges[first..=last + 1].to_vec(), h.counts[first..=last].to_vec())
-}
-
-/// Width of the finest bins, to which every bar's height is scaled
-const FINE: f64 = 0.5;
-
 /// A histogram as the next figure with a row of figures for the summary table, under its short name
 #[allow(clippy::too_many_arguments)]
 fn draw(sheet: &mut Sheet, text: &mut String, rows: &mut Vec<Vec<String>>, name: &str, short: &str, what: &str, unit: &str, samples: &[Sample]) -> Result<()> {
     let h = histogram::bin(&histogram::edges(), samples).with_context(|| format!("the histogram of {what}"))?;
-    let (edges, counts) = trimmed(&h);
-    let label = if unit == "%" { "error (%)".to_string() } else { format!("error ({unit})") };
-    let summary = format!("count {}, median {:.2} {unit}, worst {:.2} {unit}", h.count, h.median, h.worst.value);
-    let bars = Bars { title: short.to_string(), run: sheet.run.label(), x_label: label, y_label: format!("count per {FINE} {unit}"), edges, counts, per: FINE, summary };
-    let mut caption = format!("Histogram of {what}. Each bar's height is its count per {FINE} {unit}, so the wider bins beyond 10 {unit} stand lower than their counts");
+    let bars = histogram::bars(&h, short, &sheet.run.label(), unit);
+    let mut caption = format!("Histogram of {what}. Each bar's height is its count per {} {unit}, so the wider bins beyond 10 {unit} stand lower than their counts", histogram::FINE);
     if h.below + h.beyond > 0 {
         let _ = write!(caption, ". The first and last bars also hold {} values past the outer edges of -100 and 100 {unit}", h.below + h.beyond);
     }
@@ -508,7 +524,7 @@ pub fn section(sheet: &mut Sheet, sources: &Sources, library: &CellModel) -> Res
     let cell = library.name.as_str();
     let mut text = String::new();
     let mut rows = Vec::new();
-    let _ = writeln!(text, "A relative error is taken against the larger of the reference's magnitude and 40 ps, where the specification's 2 ps floor equals its 5%, because some delays lie near or below zero. Each histogram bins on fixed edges, 0.5 wide from -10 to 10 and wider beyond.\n");
+    let _ = writeln!(text, "{}, because some delays lie near or below zero. Each histogram bins on fixed edges, 0.5 wide from -10 to 10 and wider beyond.\n", histogram::FLOOR_RULE);
     let disable: Vec<String> = library.arcs.iter().filter(|a| a.timing_type == TimingType::ThreeStateDisable).map(|a| a.key()).collect();
 
     // Sign-off against ngspice
@@ -543,10 +559,8 @@ pub fn section(sheet: &mut Sheet, sources: &Sources, library: &CellModel) -> Res
                     under.len()
                 );
                 draw(sheet, &mut text, &mut rows, "hist_signoff_tool", "sign-off items under the tool row", &format!("signoff's items under {key}, a fault of the command"), "%", &samples(&under)?)?;
-                let path = sources.root.join(STAND_IN);
-                let stand_text = std::fs::read_to_string(&path).with_context(|| format!("no stand-in figures at {} for the items under {key}; run `cargo test --release --test three_state`", path.display()))?;
-                let stand_in: Vec<StandInRow> = parse_stand_in(&stand_text, &path.display().to_string(), &sources.run)?.into_iter().filter(|r| r.cell == cell).collect();
-                ensure!(!stand_in.is_empty(), "{} holds no figure of {cell}", path.display());
+                let stand_in: Vec<StandInRow> = read_stand_in(&sources.root, &sources.run, &key)?.into_iter().filter(|r| r.cell == cell).collect();
+                ensure!(!stand_in.is_empty(), "{STAND_IN} holds no figure of {cell}");
                 let samples: Vec<Sample> = stand_in
                     .iter()
                     .map(|r| Ok(Sample { value: percent(r.table_ps, r.ngspice_ps)?, item: format!("{}/{}/{}", r.figure, r.arc, r.edge) }))
@@ -914,16 +928,5 @@ ebufn_4_A_rise_pi_50r_2f,sky130_fd_sc_hd__ebufn_4,A-Z-positive_unate,rise,13.483
         let reversed: Vec<Sample> = samples.iter().rev().cloned().collect();
         draw(&mut sheet, &mut text, &mut rows, "hist_2", "short", "five values", "%", &reversed).unwrap();
         assert_eq!(rows[1], rows[0]);
-    }
-
-    #[test]
-    fn trimming_keeps_the_filled_span() {
-        let samples: Vec<Sample> = [0.2, 0.3, 3.1].iter().map(|v| Sample { value: *v, item: String::new() }).collect();
-        let h = histogram::bin(&histogram::edges(), &samples).unwrap();
-        let (edges, counts) = trimmed(&h);
-        assert_eq!(edges.first(), Some(&0.0));
-        assert_eq!(edges.last(), Some(&3.5));
-        assert_eq!(counts.iter().sum::<usize>(), 3);
-        assert_eq!(counts.len() + 1, edges.len());
     }
 }
