@@ -428,7 +428,6 @@ pub fn kit_sources(rows: &[ReferenceRow], ours: &[TimingTable], theirs: &[Timing
 pub fn playback_sources(rows: &[PlaybackRow], arcs: &Arcs) -> Result<Vec<Source>> {
     let mut timing = Source::new("playback", "the sidecar's delay and slew against ngspice in playback", "%", "cell");
     let mut volts = Source::new("playback_voltage", "the sidecar's start, lowest and highest voltage less ngspice's in playback", "mV", "cell");
-    volts.notes.push("Voltages are differences in mV, outside the relative figures".into());
     for row in rows {
         if row.verdict.starts_with("fail:") {
             timing.listed.push(("failed".into(), format!("{} {}: {}", row.cell, row.arc, row.verdict)));
@@ -587,12 +586,12 @@ fn field(text: &str) -> String {
     }
 }
 
-/// The lines of a report's head that say how its values were taken
+/// The rule of the relative figures, and for a histogram in ps or mV that its values stand outside them
 fn rule(unit: &str) -> String {
     if unit == "%" {
         format!("{FLOOR_RULE}.")
     } else {
-        format!("Values are differences in {unit}, outside the relative figures.")
+        format!("{FLOOR_RULE}. The values here are differences in {unit}, outside the relative figures.")
     }
 }
 
@@ -683,7 +682,7 @@ pub fn write_sources(folder: &Path, run: &RunRecord, sources: &[Source]) -> Resu
     }
 
     let mut text = run.report_line();
-    let _ = writeln!(text, "# {FLOOR_RULE}. Bins are 0.5 wide from -10 to 10 and wider beyond, the same edges everywhere.");
+    let _ = writeln!(text, "# {FLOOR_RULE}. Histograms in ps or mV hold differences, outside the relative figures. Bins are 0.5 wide from -10 to 10 and wider beyond, the same edges everywhere.");
     for note in &notes {
         let _ = writeln!(text, "# {note}");
     }
