@@ -536,7 +536,8 @@ pub fn section(sheet: &mut Sheet, sources: &Sources, library: &CellModel) -> Res
         Some(report) => {
             let mine: Vec<&SignoffItem> = report.items.iter().filter(|i| i.cell == cell).collect();
             ensure!(!mine.is_empty(), "{} holds no delay or slew item of {cell}", report.path.display());
-            let (tool, plain): (Vec<&SignoffItem>, Vec<&SignoffItem>) = mine.into_iter().partition(|i| sources.tool_row(i).is_some() || i.pending.as_deref().is_some_and(|p| p.starts_with("tool:")));
+            // only the items that fail under a tool row are set apart; those that pass under it stay
+            let (tool, plain): (Vec<&SignoffItem>, Vec<&SignoffItem>) = mine.into_iter().partition(|i| i.status != "pass" && (sources.tool_row(i).is_some() || i.pending.as_deref().is_some_and(|p| p.starts_with("tool:"))));
             let samples = |items: &[&SignoffItem]| -> Result<Vec<Sample>> {
                 items.iter().map(|i| Ok(Sample { value: percent(i.table_ps, i.reference_ps())?, item: i.short() })).collect()
             };
@@ -552,10 +553,9 @@ pub fn section(sheet: &mut Sheet, sources: &Sources, library: &CellModel) -> Res
             }
             for key in keys {
                 let under: Vec<&SignoffItem> = tool.iter().copied().filter(|i| sources.tool_row(i).is_some_and(|r| r.key == key)).collect();
-                let failed = under.iter().filter(|i| i.status != "pass").count();
                 let _ = writeln!(
                     text,
-                    "The {} items of {cell} under the pending row `{key}` are a known fault of the sign-off command, not of the model ({failed} of them fail there). They are binned apart, and the figures of the project's own check that stands in for them are given in their place.\n",
+                    "The {} items of {cell} that fail under the pending row `{key}` fail through a known fault of the sign-off command, not of the model. They are binned apart, and the figures of the project's own check that stands in for them are given in their place.\n",
                     under.len()
                 );
                 draw(sheet, &mut text, &mut rows, "hist_signoff_tool", "sign-off items under the tool row", &format!("signoff's items under {key}, a fault of the command"), "%", &samples(&under)?)?;
