@@ -8,7 +8,7 @@ The main job extracts all eight cells, characterises the cells listed in `config
 
     cargo build --release && ./target/release/egwave run --corner tt_025C_1v80
 
-The test command builds, characterises afresh, plays the sidecar back, checks the solver on its unseen cases, times whole paths, runs the unit and integration tests and the sign-off, and then writes the datasheets from that sign-off's report:
+The test command builds, characterises afresh, plays the sidecar back, checks the solver on its unseen cases, times whole paths, runs the unit and integration tests and the sign-off, and then writes the error histograms and the datasheets from that sign-off's report:
 
     tests/run_all          # CI's fixed sample of seven cells, judged by signoff/egwave_ci.toml
     tests/run_all --all    # all eight cells, judged by signoff/egwave.toml
@@ -27,6 +27,7 @@ The other subcommands are listed in the following table. Each runs from the proj
 | `egwave playback [CELL ...]` | plays the sidecar's waveforms back in ngspice beside the extracted cells |
 | `egwave paths [--least N] CASES.toml` | times whole paths of the test designs in OpenSTA and in ngspice and fails when a valid path misses 10% (egwave-datasheet method, section 13) |
 | `egwave solve [--check] CASES.toml` | plays the sidecar's waveforms into the RC nets of a case file and gives the far-end delay and slew at every receiver; `--check` also runs each case in ngspice (below) |
+| `egwave histograms [--signoff PATH]` | bins every error of the run, signoff's, the kit's, the playback's, the solver's and the timed paths', into `build/reports/histograms/` (egwave-datasheet method, section 14) |
 | `egwave datasheet [--signoff PATH \| --no-signoff] [CELL ...]` | writes a datasheet of each cell with its plots |
 | `egwave other-load [--point ARC,SLEW_PS,LOAD_FF] [CELL ...]` | runs a two-output cell's table corners again with its other output at three loads (section 3) |
 | `egwave compare-tables DIR [CELL ...]` | compares every table of the results with those of another run |
@@ -115,6 +116,7 @@ The following table lists what a run writes. Everything lands in `build/`, which
 | `build/reports/cargo_test.txt` | the output of the unit and integration tests, written by `tests/run_all` |
 | `build/reports/run.toml` | the run's name, corner, commit and start time, written when `egwave characterise` starts; every text report of the run starts with a line that names it |
 | `build/reports/three_state.csv` | ebufn_4's tables against ngspice at the index less Z's own capacitance, written by the integration test that stands in for signoff's arcs items under the `tool:` row |
+| `build/reports/histograms/SOURCE_GROUP.csv`, `.svg`, `summary.txt` | `egwave histograms`: the errors of each source binned whole, per cell, per timing type and per table kind, each with its count, median, mean, 90th percentile and worst item |
 | `build/datasheets/CELL.md`, `CELL_*.svg` | the datasheet of each cell and its plots (egwave-datasheet method, section 11) |
 | `build/reports_rc/` | `left_out.txt` and `run_time.txt` of the resistive run |
 

@@ -390,3 +390,18 @@ ngspice runs each design's cases in one job, one transient a case with a marker 
 
 A case is valid when every listed pin crosses its threshold exactly once in its named direction and never in the other, ends within 1% of the swing of its rail, and the transient reaches its stop time. A case that is not valid stays in its file and must stand in `signoff/pending` as `miss:paths/NAME`; it does not count toward the least number of valid cases that `--least` asks for. Every valid case's whole-path delay must lie within 10% of ngspice. The check writes `build/reports/paths.csv`, a row a listed pin of each case with both arrivals and the arnoldi and SDF arrivals, and `build/reports/paths.txt`, each case's path with each stage's error. `tests/run_all` runs `tests/cases/paths/ci.toml` with `--least 12`, and `--all` runs `all.toml`, which adds path_all's cases through fa_2. `tests/cases/paths/race.toml` holds a case built to race, which the integration test `a_case_built_to_race_is_not_valid` expects to be found not valid (design review, case P1).
 
+## 14. Error histograms
+
+`egwave histograms [--signoff PATH]` (`src/histograms.rs`) bins the errors of every source of one run into `build/reports/histograms/`, an SVG and a CSV for each source and grouping, and `summary.txt` with a line each. Table 21 gives the sources.
+
+| Source | Figures | Reference |
+|---|---|---|
+| `signoff` | the table value of each of signoff's delay and slew items of the arcs check (`build/signoff/NAME/report.json`) | the nearer of signoff's two ngspice values |
+| `kit` | our table at each point of the kit's (signoff's `models/reference.CORNER.csv`) | the kit's table |
+| `kit_disable` | our three_state_disable tables at each point of the kit's, read from both Liberty files, in ps | the kit's table |
+| `playback` | delay and slew of the sidecar's playback (`build/reports/playback.csv`), and its voltages apart in mV | ngspice, extracted cell |
+| `solver` | far-end delay and slew of the solver check (`build/reports/solver.csv`) | ngspice, extracted cell into the same net |
+| `paths` | the whole path of each valid case, and apart each stage's own delay from the listed pin before it (`build/reports/paths.csv`) | ngspice, extracted cells and nets |
+
+Each source is binned whole, per cell, per timing type (combinational, three_state_enable, three_state_disable, the two halves of a non-unate arc, and the arcs of fa_2, the one cell of two outputs) and per table kind (delay and slew); the paths are binned whole and per design. The bins are those of the datasheets (section 11.1), 0.5% wide to 10% and wider past it, with the same edges everywhere, and a relative error is taken against the larger of the reference's magnitude and 40 ps, as every file says. Each CSV holds the bin edges and counts, then the count, median, mean, 90th percentile, least, greatest and worst with its item. signoff's items that fail under a `tool:` row of `signoff/pending` are binned apart under that row's name, and the figures of the own check that stands in for them (`build/reports/three_state.csv`) are binned in their place; the items that pass under the row stay. three_state_disable tables stand only in `kit_disable`, in ps, because their delays lie near or below zero, and signoff does not simulate them. A kit table with no counterpart here is listed as not compared. A NaN or infinite value, a missing source, a report of another run or a paths report without a valid case fails the command and writes nothing. `tests/run_all` runs it after the sign-off.
+
