@@ -14,7 +14,8 @@ section 7 the cases T1 to T6 of the review of the landed library,
 sections 8 and 9 the cases of the second refinement and of the mutation
 audit, section 10 those of the receiver capacitance, section 11 those of
 the datasheets, section 12 those of the library review at 5d0b015, and
-section 13 those found while the transient solver was built.
+section 13 those found while the transient solver was built, and section
+14 the cases of the timed paths, the histograms and the kit report.
 
 1. Findings of the design review
 ================================
@@ -993,4 +994,94 @@ SV1 in egwave-datasheet measured results, section 17.
      - The check fails and names both ebufn_4 arcs, since
        ``signoff/pending`` does not list them.
      - ``[[fault]]`` entry ``solver_without_pin_capacitance``
+
+14. Findings of the timed paths, the histograms and the kit report
+==================================================================
+
+The plan's review of this part found five faults, P1 to P5, and building it
+raised three more, P6 to P8. Table 14 gives them; the figures are those of
+run ALL5 in egwave-datasheet measured results, section 18.
+
+.. list-table:: Table 14. Cases of the timed paths, the histograms and the kit report
+   :header-rows: 1
+   :widths: 5 27 8 35 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - P1
+     - OpenSTA times a path other than the one that switches: path_sample's
+       in_b reaches ebufn_4 both as data (u2, u3, u4 to A) and as enable
+       (u10 to TE_B). Falling, it turns the driver off while the data path
+       moves A, so Z never switches, yet OpenSTA times A to Z.
+     - high
+     - Each case lists every stage pin with its edge, OpenSTA reports the
+       path with ``-rise_through`` or ``-fall_through`` at each, and a case is
+       valid only when every listed pin crosses its threshold exactly once
+       in its named direction. The racing case is found not valid, as
+       ``u5/Z does not switch``.
+     - ``tests/cases/paths/race.toml`` and the integration test
+       ``a_case_built_to_race_is_not_valid``
+   * - P2
+     - ebufn_4's 13 items that fail under the ``tool:`` row would stand in
+       the histograms as model errors of up to -53%.
+     - medium
+     - They are binned apart under the row's name, and the 16 figures of
+       the own check that stands in for them (``three_state.csv``) are
+       binned in their place; the items that pass under the row stay. The
+       datasheets now follow the same rule.
+     - Unit tests of ``src/histograms.rs``; ``signoff_tool_*`` in
+       ``build/reports/histograms/``
+   * - P3
+     - A path through the enable from a floating Z starts wherever the
+       operating point leaves the node.
+     - high
+     - A three-state net starts at its driven level or, with its driver off,
+       at the rail opposite the level that the cells' functions give it at
+       the end, as the enable arc is characterised. A case through a
+       three_state_disable arc is refused when the file is read.
+     - The enable cases of ``ci.toml`` (in_te rising with Z falling and
+       rising), unit tests ``levels_follow_the_functions_and_an_off_driver_floats``
+       and ``a_path_through_a_disable_arc_or_an_unknown_port_is_refused``
+   * - P4
+     - The kit holds entries near or below zero (a221oi_2 C1 to Y
+       ``cell_fall`` at 1.5 ns: -13.3 ps), where a plain percentage
+       means nothing.
+     - medium
+     - A relative error is taken against the larger of the reference's
+       magnitude and 40 ps in the histograms and the kit report, and every
+       file says so. The entry's -8.43 ps against -13.34 ps gives 12.28%
+       rather than 36.8%.
+     - Unit tests of ``src/histograms.rs`` and ``src/kitreport/``
+   * - P5
+     - In a shared ngspice process an error after one case's endpoint has
+       crossed would be blamed on no case, or on the next.
+     - high
+     - Each case writes ``egwave point N`` before its transient, and an
+       error line between two markers fails that case alone; a log without
+       the closing marker fails the job.
+     - Unit test ``an_error_between_two_case_markers_fails_that_case_alone``
+   * - P6
+     - The levels of the gates behind ebufn_4 could not be found when its
+       driver was off at the start, so no deck was written.
+     - medium
+     - A net whose driver is off has no level, and neither have the outputs
+       of the gates that it drives.
+     - Unit test ``levels_follow_the_functions_and_an_off_driver_floats``
+   * - P7
+     - Six of the sixteen cases of ``ci.toml`` were found not valid because
+       the last sample of ``wrdata``, printed to nine digits, stood a
+       rounding short of the stop time.
+     - medium
+     - The last sample must reach the stop time less half a step.
+     - Unit test ``arrivals_of_a_clean_case_and_the_reasons_of_faulty_ones``
+   * - P8
+     - In addsel4, whose nets have no RC, the last stage's pin and the
+       endpoint port are one node, and ngspice was asked to write the
+       vector twice.
+     - low
+     - Each vector is written once and read for every listed pin on it.
+     - The addsel4 cases of ``ci.toml``
 
