@@ -254,6 +254,64 @@ pub fn kit_ports(pdk_root: &Path, cell: &str) -> Result<Vec<String>> {
     Ok(kit_cell(&text, cell)?.ports)
 }
 
+/// The kit's own subcircuit of CELL, from its .subckt line to its .ends, as the kit writes it
+pub fn kit_subcircuit(pdk_root: &Path, cell: &str) -> Result<String> {
+    let text = read_kit_netlist(pdk_root)?;
+    kit_cell(&text, cell)?;
+    let lines: Vec<&str> = text.lines().collect();
+    let statements = statements(&text);
+    let head = statements.iter().position(|line| subckt_name(&line.text) == Some(cell)).with_context(|| format!("{cell} is not in the kit netlist"))?;
+    let end = statements[head..].iter().find(|line| is_directive(&line.text, ".ends")).with_context(|| format!("{cell} has no .ends in the kit netlist"))?;
+    Ok(lines[statements[head].first..=end.last].join("\n") + "\n")
+}
+
+/// A subcircuit's ports in order and its transistors, with what its layout parasitics leave behind
+#[derive(Clone, Debug, PartialEq)]
+pub struct Devices {
+    pub ports: Vec<String>,
+    /// model, W and L as the netlist gives them in the models' length unit, sorted
+    pub transistors: Vec<(String, f64, f64)>,
+    /// transistors that give their source and drain areas (ad, as)
+    pub with_areas: usize,
+    pub capacitors: usize,
+    pub capacitance_ff: f64,
+}
+
+/// Ports and transistors of the one subcircuit of a netlist; a second subcircuit, a transistor without
+/// W or L, or a size that does not read fails
+pub fn devices(netlist: &str) -> Result<Devices> {
+    let lines = statements(netlist);
+    let heads: Vec<&Statement> = lines.iter().filter(|line| is_directive(&line.text, ".subckt")).collect();
+    let [head] = heads.as_slice() else {
+        bail!("{} .subckt lines, expected one", heads.len());
+    };
+    let summary = summarize(netlist)?;
+    let mut transistors = Vec::new();
+    let mut with_areas = 0;
+    for line in &lines {
+        let Some(model) = device_model(&line.text) else { continue };
+        if !model.contains("fet") {
+            continue;
+        }
+        let size = |key: &str| -> Result<f64> {
+            let words: Vec<&str> = line.text.split_whitespace().filter_map(|word| word.strip_prefix(key)).collect();
+            match words.as_slice() {
+                [value] => spice_number(value).with_context(|| format!("line {}: {key}{value} does not read", line.first + 1)),
+                _ => bail!("line {}: {} values of {key} in {}", line.first + 1, words.len(), line.text),
+            }
+        };
+        transistors.push((model, size("w=")?, size("l=")?));
+        if line.text.split_whitespace().any(|word| word.starts_with("ad=")) && line.text.split_whitespace().any(|word| word.starts_with("as=")) {
+            with_areas += 1;
+        }
+    }
+    if transistors.is_empty() {
+        bail!("no transistor");
+    }
+    transistors.sort_by(|a, b| a.0.cmp(&b.0).then(a.1.total_cmp(&b.1)).then(a.2.total_cmp(&b.2)));
+    Ok(Devices { ports: nodes_of_subckt(&head.text), transistors, with_areas, capacitors: summary.capacitors, capacitance_ff: summary.capacitance_ff })
+}
+
 fn kit_cell(text: &str, cell: &str) -> Result<KitCell> {
     let lines = statements(text);
     let heads: Vec<usize> = lines

@@ -14,6 +14,7 @@ pub mod grid;
 pub mod histogram;
 pub mod index;
 pub mod kit;
+pub mod kitreport;
 pub mod liberty;
 pub mod mapping;
 pub mod measure;

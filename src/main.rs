@@ -159,6 +159,16 @@ enum Command {
         /// cells by full or short name; default every cell of the characterise list that has results
         cells: Vec<String>,
     },
+    /// Compare the written Liberty with the kit's shipped Liberty, run the kit's netlist of each cell that
+    /// misses it most through the same decks, and write build/reports/kit.md and kit.csv
+    Kit {
+        #[arg(long, default_value = "tt_025C_1v80")]
+        corner: String,
+        #[arg(long)]
+        jobs: Option<usize>,
+        /// cells by full or short name; default every cell of the characterise list that has results
+        cells: Vec<String>,
+    },
     /// Fail when an accuracy gate stands on signoff/pending
     Pending,
     /// Extract every cell, then characterise the listed ones, write the Liberty and its views, and play
@@ -958,6 +968,12 @@ fn main() -> Result<()> {
             let signoff = if no_signoff { Signoff::NotRun } else { Signoff::Report(root.join(signoff)) };
             let cells = if cells.is_empty() { characterised(&root, &config, &corner)? } else { full_names(&config, &cells, &[])? };
             datasheet::write_all(&root, &config, &corner, &cells, &signoff).map(|_| ())
+        }
+        Command::Kit { corner, jobs, cells } => {
+            let cells = if cells.is_empty() { characterised(&root, &config, &corner)? } else { full_names(&config, &cells, &[])? };
+            let (md, csv) = egwave::kitreport::run(&root, &pdk_root()?, &config, &corner, &cells, workers(jobs))?;
+            eprintln!("wrote {} and {}", md.display(), csv.display());
+            Ok(())
         }
         Command::Pending => {
             let text = std::fs::read_to_string(root.join("signoff/pending")).context("cannot read signoff/pending")?;
