@@ -1007,6 +1007,33 @@ mod tests {
     }
 
     #[test]
+    fn kit_subcircuit_of_buf_1_with_its_devices() {
+        let text = kit_subcircuit(&pdk_root(), "sky130_fd_sc_hd__buf_1").unwrap();
+        assert!(text.starts_with(".subckt sky130_fd_sc_hd__buf_1 A VGND VNB VPB VPWR X\n"), "{text}");
+        assert!(text.trim_end().ends_with(".ends"), "{text}");
+        let found = devices(&text).unwrap();
+        assert_eq!(found.ports, words("A VGND VNB VPB VPWR X"));
+        // the kit writes W and L in micrometres with a u suffix, 520000u = 0.52
+        let sizes: Vec<(String, f64, f64)> = found.transistors.iter().map(|(m, w, l)| (m.clone(), (w * 1e6).round() / 1e6, (l * 1e6).round() / 1e6)).collect();
+        assert_eq!(sizes[0], ("sky130_fd_pr__nfet_01v8".to_string(), 0.52, 0.15));
+        assert_eq!(sizes[3], ("sky130_fd_pr__pfet_01v8_hvt".to_string(), 0.79, 0.15));
+        assert_eq!((found.capacitors, found.with_areas), (0, 0));
+        assert!(kit_subcircuit(&pdk_root(), "sky130_fd_sc_hd__nothing_1").is_err());
+    }
+
+    #[test]
+    fn devices_need_one_subcircuit_and_sizes_that_read() {
+        let one = inverter(&format!(".subckt {CELL} A VGND VNB VPB VPWR Y"));
+        let found = devices(&one).unwrap();
+        assert_eq!((found.transistors.len(), found.capacitors, found.with_areas), (2, 1, 0));
+        assert!((found.capacitance_ff - 0.5).abs() < 1e-12);
+        assert!(devices(&format!("{one}{one}")).is_err());
+        assert!(devices(&one.replace("w=0.42 ", "")).is_err());
+        assert!(devices(&one.replace("w=0.42", "w=0.4.2")).is_err());
+        assert!(devices(&one.replace("w=0.42", "w=0.42 w=0.5")).is_err());
+    }
+
+    #[test]
     fn kit_ports_of_unknown_cell_fails() {
         assert!(kit_ports(&pdk_root(), "sky130_fd_sc_hd__nothing_1").is_err());
     }

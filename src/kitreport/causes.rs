@@ -377,3 +377,146 @@ pub fn by_load(rows: &[CauseRow]) -> Result<Vec<Breakdown>> {
 pub fn settings(root: &Path, pdk_root: &Path, corner: &str, workers: usize) -> Settings {
     Settings { root: root.to_path_buf(), pdk_root: pdk_root.to_path_buf(), corner: corner.to_string(), cells: Vec::new(), workers, extraction: Extraction::C }
 }
+
+// ---------------------------------------------------------------------------
+// Tests
+// ---------------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::model::ArcModel;
+
+    const KIT_BUF: &str = ".subckt sky130_fd_sc_hd__buf_1 A VGND VNB VPB VPWR X\n\
+        X0 VGND a_27_47# X VNB sky130_fd_pr__nfet_01v8 w=520000u l=150000u\n\
+        X1 a_27_47# A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=790000u l=150000u\n\
+        X2 a_27_47# A VGND VNB sky130_fd_pr__nfet_01v8 w=520000u l=150000u\n\
+        X3 VPWR a_27_47# X VPB sky130_fd_pr__pfet_01v8_hvt w=790000u l=150000u\n\
+        .ends\n";
+
+    const EXTRACTED_BUF: &str = ".subckt sky130_fd_sc_hd__buf_1 A VGND VNB VPB VPWR X\n\
+        X0 VPWR A a_27_47# VPB sky130_fd_pr__pfet_01v8_hvt ad=0.11455 pd=1.08 as=0.2054 ps=2.1 w=0.79 l=0.15\n\
+        X1 X a_27_47# VGND VNB sky130_fd_pr__nfet_01v8 ad=0.1352 pd=1.56 as=0.0754 ps=0.81 w=0.52 l=0.15\n\
+        X2 X a_27_47# VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.2054 pd=2.1 as=0.11455 ps=1.08 w=0.79 l=0.15\n\
+        X3 VGND A a_27_47# VNB sky130_fd_pr__nfet_01v8 ad=0.0754 pd=0.81 as=0.1352 ps=1.56 w=0.52 l=0.15\n\
+        C0 A VNB 0.13089f\n\
+        C1 X a_27_47# 0.10914f\n\
+        .ends\n";
+
+    #[test]
+    fn the_kits_netlist_is_checked_against_the_extracted_one() {
+        let check = check_netlists(KIT_BUF, EXTRACTED_BUF).unwrap();
+        assert!(check.usable(), "{}", check.finding());
+        assert_eq!((check.kit.capacitors, check.kit.with_areas, check.extracted.capacitors, check.extracted.with_areas), (0, 0, 2, 4));
+        let finding = check.finding();
+        assert!(finding.contains("same 4 transistors (2 sky130_fd_pr__nfet_01v8, 2 sky130_fd_pr__pfet_01v8_hvt)") && finding.contains("holds no capacitor"), "{finding}");
+
+        // ports in another order, another size or another model
+        let swapped = check_netlists(&KIT_BUF.replace("VPWR X\n", "X VPWR\n"), EXTRACTED_BUF).unwrap();
+        assert!(!swapped.ports_agree() && !swapped.usable());
+        let wider = check_netlists(&KIT_BUF.replacen("w=520000u", "w=530000u", 1), EXTRACTED_BUF).unwrap();
+        assert!(wider.models_agree() && !wider.sizes_agree() && !wider.usable());
+        let lvt = check_netlists(&KIT_BUF.replacen("pfet_01v8_hvt", "pfet_01v8", 1), EXTRACTED_BUF).unwrap();
+        assert!(!lvt.models_agree() && !lvt.usable());
+
+        // a size that does not read fails
+        assert!(check_netlists(&KIT_BUF.replacen("w=520000u", "w=5x", 1), EXTRACTED_BUF).is_err());
+    }
+
+    #[test]
+    fn corners_centre_and_nearest_entries() {
+        assert_eq!(corners_and_centre(7, 7), vec![(0, 0), (0, 6), (6, 0), (6, 6), (3, 3)]);
+        assert_eq!(corners_and_centre(2, 2), vec![(0, 0), (0, 1), (1, 0), (1, 1)]);
+        let index = [1.0, 2.0, 8.0];
+        assert_eq!(nearest(&index, 3.9), 1);
+        assert_eq!(nearest(&index, 4.1), 2);
+        assert_eq!(nearest(&index, 0.1), 0);
+        assert_eq!(nearest(&index, 50.0), 2);
+    }
+
+    fn place(j: usize) -> Place {
+        Place { entry: (0, j), slew: 1e-11, external: 1e-15 * (1 + j) as f64, index: 1e-15 * (1 + j) as f64, rise_state: 0, fall_state: 0 }
+    }
+
+    fn row(j: usize, extracted: f64, kit_netlist: f64, kit_table: f64) -> CauseRow {
+        CauseRow {
+            cell: "nokit__inv".into(),
+            arc: "A-Y-negative_unate".into(),
+            table: "cell_rise".into(),
+            place: place(j),
+            state: "none".into(),
+            extracted: Ok(extracted * 1e-12),
+            kit_netlist: Ok(kit_netlist * 1e-12),
+            kit_table: kit_table * 1e-12,
+            our_table: extracted * 1e-12,
+        }
+    }
+
+    #[test]
+    fn the_parasitics_share_of_the_gap() {
+        // 6 ps of a 10 ps gap
+        assert!((row(0, 110.0, 104.0, 100.0).share().unwrap() - 0.6).abs() < 1e-12);
+        // a kit netlist faster than the kit's table: the parasitics pass the whole gap
+        assert!((row(0, 110.0, 90.0, 100.0).share().unwrap() - 2.0).abs() < 1e-12);
+        // a gap under 1 ps, or a failed run, gives none
+        assert_eq!(row(0, 100.5, 99.0, 100.0).share(), None);
+        let mut failed = row(0, 110.0, 104.0, 100.0);
+        failed.kit_netlist = Err("ngspice: timestep too small".into());
+        assert_eq!(failed.share(), None);
+
+        // summed over rows: (6 + 10) / (10 + 40)
+        let rows = [row(0, 110.0, 104.0, 100.0), row(2, 440.0, 430.0, 400.0)];
+        assert!((summed_share(&rows).unwrap() - 16.0 / 50.0).abs() < 1e-12);
+        assert!(summed_share(&[rows[0].clone(), failed]).is_err());
+        assert!(summed_share(&[row(0, 100.2, 99.0, 100.0)]).is_err());
+        assert!(summed_share(&[]).is_err());
+    }
+
+    #[test]
+    fn rows_are_grouped_by_the_kits_load() {
+        let rows = [row(0, 110.0, 104.0, 100.0), row(3, 220.0, 210.0, 200.0), row(6, 440.0, 430.0, 400.0), row(0, 120.0, 100.0, 100.0)];
+        let groups = by_load(&rows).unwrap();
+        let labels: Vec<(&str, usize)> = groups.iter().map(|g| (g.label.as_str(), g.delays)).collect();
+        assert_eq!(labels, vec![("first load", 2), ("centre", 1), ("last load", 1), ("all", 4)]);
+
+        // first load: extracted against the kit's table +10% and +20%, against the kit's netlist 6/104 and 20/100
+        assert!((groups[0].total - 15.0).abs() < 1e-9);
+        assert!((groups[0].parasitic - 50.0 * (6.0 / 104.0 + 0.2)).abs() < 1e-9);
+        assert!((groups[0].share.clone().unwrap() - 26.0 / 30.0).abs() < 1e-12);
+        assert!((groups[3].share.clone().unwrap() - 46.0 / 90.0).abs() < 1e-12);
+    }
+
+    fn arc(pin: &str) -> ArcModel {
+        ArcModel::plain(pin, Vec::new())
+    }
+
+    fn entry(pin: &str, table: &str, error: f64) -> Entry {
+        Entry {
+            cell: "nokit__nand".into(),
+            arc: format!("{pin}-Y-negative_unate"),
+            timing_type: "combinational".into(),
+            table: table.into(),
+            basis: Basis::Index,
+            entry: (0, 0),
+            slew: 1e-11,
+            load: 1e-15,
+            external: None,
+            ours: 1e-10,
+            kit: 1e-10,
+            error,
+            extrapolated: false,
+        }
+    }
+
+    #[test]
+    fn the_worst_arc_in_both_orders() {
+        let model = |pins: [&str; 2]| CellModel { name: "nokit__nand".into(), area: 1.0, inputs: Vec::new(), outputs: Vec::new(), arcs: pins.iter().map(|p| arc(p)).collect(), points: Vec::new() };
+        // B's delay tables miss by 8% and 9%, A's by 3% and 4%; A's slew table misses by 50% and is not a delay
+        let entries = [entry("A", "cell_rise", 0.03), entry("A", "cell_fall", -0.04), entry("A", "rise_transition", 0.5), entry("B", "cell_rise", -0.08), entry("B", "cell_fall", 0.09)];
+        assert_eq!(worst_arc(&model(["A", "B"]), &entries).unwrap(), 1);
+        assert_eq!(worst_arc(&model(["B", "A"]), &entries).unwrap(), 0);
+        let reversed: Vec<Entry> = entries.iter().rev().cloned().collect();
+        assert_eq!(worst_arc(&model(["A", "B"]), &reversed).unwrap(), 1);
+        assert!(worst_arc(&model(["C", "D"]), &entries).is_err());
+    }
+}

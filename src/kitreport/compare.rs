@@ -230,8 +230,9 @@ pub fn compare_cell(ours: &Cell, kit: &Cell) -> Result<CellComparison> {
                 _ => skip(item, "a table in one library and a scalar in the other"),
             }
         }
-        for table in mine.tables.iter().filter(|t| timing.table(&t.group).is_none()) {
-            skip(format!("{} {}", key, table.group), "the kit's Liberty has no such table");
+        // A kit arc that lacks a table of ours is taken as damaged, not as a difference
+        if let Some(table) = mine.tables.iter().find(|t| timing.table(&t.group).is_none()) {
+            bail!("{cell}: the kit's arc {key} has no {} table, which the written Liberty holds", table.group);
         }
     }
     for timing in our_timing.iter().filter(|t| !kit_timing.iter().any(|k| k.key() == t.key())) {
@@ -426,4 +427,247 @@ pub fn check_reference(cell: &str, rows: &[ReferenceRow], entries: &[GridEntry])
     let signoff_median = median(own.iter().map(|r| plain(r.own_ps, r.kit_ps)).collect::<Result<_>>()?)?;
     let our_median = grid_median(entries)?;
     Ok(ReferenceAgreement { rows: own.len(), entries: entries.len(), matched, signoff_median, our_median })
+}
+
+// ---------------------------------------------------------------------------
+// Tests
+// ---------------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::super::fixtures::{inverter, library, table};
+    use super::super::reader::Library;
+    use super::super::report::csv_line;
+    use super::*;
+
+    fn close(actual: f64, expected: f64, tolerance: f64) {
+        assert!((actual - expected).abs() <= tolerance, "got {actual}, expected {expected}");
+    }
+
+    // Corners 1, 7, 6, 30 differ and no cell is a plane
+    fn sample() -> Table2 {
+        Table2::new(vec![1.0, 2.0, 4.0], vec![10.0, 20.0, 40.0, 80.0], vec![vec![1.0, 2.0, 4.0, 7.0], vec![3.0, 5.0, 9.0, 15.0], vec![6.0, 11.0, 18.0, 30.0]]).unwrap()
+    }
+
+    #[test]
+    fn equal_external_load_adds_the_own_capacitance() {
+        let table = sample();
+
+        // last interval of both axes: x1 = 3.5 at t = 0.75 in [2, 4], 45 + 5 = 50 at u = 0.25 in [40, 80]
+        // 0.1875*9 + 0.0625*15 + 0.5625*18 + 0.1875*30
+        close(at_external(&table, 5.0, 3.5, 45.0), 18.375, 1e-12);
+
+        // the own capacitance left off (45 at u = 0.125) or taken off (40, on the grid) gives another value
+        close(at_external(&table, 0.0, 3.5, 45.0), 17.0625, 1e-12);
+        close(at_external(&table, -5.0, 3.5, 45.0), 15.75, 1e-12);
+
+        // first interval of both axes: 1.25 at t = 0.25, 7.5 + 5 = 12.5 at u = 0.25
+        // 0.5625*1 + 0.1875*2 + 0.1875*3 + 0.0625*5
+        close(at_external(&table, 5.0, 1.25, 7.5), 1.8125, 1e-12);
+    }
+
+    // Ours on 3 slews and 3 loads; the kit's on 2 by 2, its second point inside our last intervals
+    const OURS_RISE: [&str; 3] = ["0.010, 0.020, 0.050", "0.030, 0.045, 0.090", "0.060, 0.080, 0.140"];
+    const OURS_FALL: [&str; 3] = ["0.008, 0.015, 0.040", "0.025, 0.035, 0.070", "0.050, 0.065, 0.120"];
+    const KIT_RISE: [&str; 2] = ["0.012, 0.030", "0.040, 0.055"];
+    const KIT_FALL: [&str; 2] = ["0.009, 0.022", "0.031, 0.050"];
+
+    fn ours(tables: &[(&str, &[&str])]) -> Cell {
+        let text: String = tables.iter().map(|(group, rows)| table(group, "grid", "0.1, 0.5, 1.0", Some("0.001, 0.003, 0.009"), rows)).collect();
+        Library::read(library("ours", &inverter(&text)), "ours").unwrap().cell("nokit__inv").unwrap()
+    }
+
+    fn kit(tables: &[(&str, &[&str])]) -> Cell {
+        let text: String = tables.iter().map(|(group, rows)| table(group, "grid", "0.05, 0.6", Some("0.0005, 0.004"), rows)).collect();
+        Library::read(library("nokit", &inverter(&text)), "kit").unwrap().cell("nokit__inv").unwrap()
+    }
+
+    fn field<'a>(line: &'a str, name: &str) -> &'a str {
+        let header = "cell,arc,timing_type,table,basis,i,j,slew_ns,load_pf,external_pf,ours_ps,kit_ps,error,error_unit,extrapolated";
+        let k = header.split(',').position(|h| h == name).unwrap();
+        line.trim_end().split(',').nth(k).unwrap()
+    }
+
+    #[test]
+    fn a_csv_entry_is_both_libraries_read_by_hand() {
+        let comparison = compare_cell(&ours(&[("cell_rise", &OURS_RISE), ("cell_fall", &OURS_FALL)]), &kit(&[("cell_rise", &KIT_RISE), ("cell_fall", &KIT_FALL)])).unwrap();
+        assert_eq!(comparison.entries.len(), 8);
+        let line = |table: &str, entry: (usize, usize)| csv_line(comparison.entries.iter().find(|e| e.table == table && e.entry == entry).unwrap());
+
+        // kit entry (1, 1) at 0.6 ns, 4 fF: t = 0.2 in [0.5, 1.0] and u = 1/6 in [3, 9] fF, both last intervals
+        // cell_rise: (5/6*45 + 1/6*90) = 52.5 at 0.5 ns, (5/6*80 + 1/6*140) = 90 at 1 ns, 0.8*52.5 + 0.2*90 = 60 ps
+        let rise = line("cell_rise", (1, 1));
+        assert_eq!((field(&rise, "slew_ns"), field(&rise, "load_pf"), field(&rise, "extrapolated")), ("0.6000000", "0.0040000", "false"));
+        close(field(&rise, "ours_ps").parse().unwrap(), 60.0, 1e-3);
+        close(field(&rise, "kit_ps").parse().unwrap(), 55.0, 1e-3);
+        close(field(&rise, "error").parse().unwrap(), 100.0 * 5.0 / 55.0, 1e-3);
+        assert_eq!((field(&rise, "error_unit"), field(&rise, "basis"), field(&rise, "external_pf")), ("percent", "index", ""));
+
+        // cell_fall: (5/6*35 + 1/6*70) = 40.833 at 0.5 ns, (5/6*65 + 1/6*120) = 74.167 at 1 ns, 47.5 ps against 50
+        let fall = line("cell_fall", (1, 1));
+        close(field(&fall, "ours_ps").parse().unwrap(), 47.5, 1e-3);
+        close(field(&fall, "kit_ps").parse().unwrap(), 50.0, 1e-3);
+        close(field(&fall, "error").parse().unwrap(), -5.0, 1e-3);
+
+        // kit entry (1, 0) at 0.6 ns, 0.5 fF lies below our loads: u = -0.25 in [1, 3] fF
+        // (1.25*30 - 0.25*45) = 26.25 at 0.5 ns, (1.25*60 - 0.25*80) = 55 at 1 ns, 0.8*26.25 + 0.2*55 = 32 ps
+        let below = line("cell_rise", (1, 0));
+        close(field(&below, "ours_ps").parse().unwrap(), 32.0, 1e-3);
+        close(field(&below, "kit_ps").parse().unwrap(), 40.0, 1e-3);
+        assert_eq!(field(&below, "extrapolated"), "true");
+
+        // kit entry (0, 0) lies below both of our indices
+        assert_eq!(field(&line("cell_rise", (0, 0)), "extrapolated"), "true");
+    }
+
+    fn entry(table: &str, value: f64, item: (usize, usize)) -> Entry {
+        Entry {
+            cell: "nokit__inv".into(),
+            arc: "A-Y-negative_unate".into(),
+            timing_type: "combinational".into(),
+            table: table.into(),
+            basis: Basis::Index,
+            entry: item,
+            slew: 1e-10 * (1 + item.0) as f64,
+            load: 1e-15 * (1 + item.1) as f64,
+            external: None,
+            ours: 100e-12 * (1.0 + value),
+            kit: 100e-12,
+            error: value,
+            extrapolated: false,
+        }
+    }
+
+    #[test]
+    fn the_worst_entry_in_both_orders() {
+        let forward = vec![entry("cell_rise", 0.03, (0, 0)), entry("cell_rise", -0.075, (1, 1))];
+        let backward: Vec<Entry> = forward.iter().rev().cloned().collect();
+        for entries in [forward, backward] {
+            let figures = table_figures(&entries).unwrap();
+            assert_eq!(figures.len(), 1);
+            let worst = &figures[0].figures.worst;
+            close(worst.value, -7.5, 1e-9);
+            assert_eq!(worst.item, "0.2000 ns, 2.00 fF");
+            let refs: Vec<&Entry> = entries.iter().collect();
+            assert_eq!(summary(&refs, Entry::item).unwrap().worst.item, "A-Y-negative_unate cell_rise at 0.2000 ns, 2.00 fF");
+        }
+    }
+
+    #[test]
+    fn an_entry_near_zero_is_taken_against_the_floor() {
+        // the kit's a221oi_2 C1 to Y cell_fall at 1.5 ns, 0.5 fF is -13.3392 ps; ours -10 ps
+        close(error("combinational", -10e-12, -13.3392e-12).unwrap(), 3.3392 / 40.0, 1e-12);
+        let mut near = entry("cell_fall", 3.3392 / 40.0, (6, 0));
+        (near.ours, near.kit) = (-10e-12, -13.3392e-12);
+        close(near.shown(), 8.348, 1e-9);
+        close(near.plain().unwrap(), 3.3392 / 13.3392, 1e-12);
+
+        // through a table: one slew, two loads
+        let kit_table = Table2::new(vec![1.5e-9], vec![0.5e-15, 1e-15], vec![vec![-13.3392e-12, 20e-12]]).unwrap();
+        let our_table = Table2::new(vec![1.5e-9], vec![0.5e-15, 1e-15], vec![vec![-10e-12, 21e-12]]).unwrap();
+        let timing = kit(&[("cell_fall", &KIT_FALL)]).pins[1].timing[0].clone();
+        let entries = table_entries("nokit__inv", &timing, "cell_fall", &our_table, false, &kit_table, Basis::Index, None).unwrap();
+        close(entries[0].error, 3.3392 / 40.0, 1e-12);
+        close(entries[1].error, 1.0 / 40.0, 1e-12);
+
+        // a kit value of exactly 0 has no plain error, and a value that is not finite no error at all
+        near.kit = 0.0;
+        assert!(near.plain().is_err());
+        assert!(error("combinational", f64::NAN, 1e-11).is_err());
+        assert!(error("three_state_disable", 1e-11, f64::INFINITY).is_err());
+        close(error("three_state_disable", 45e-12, 41e-12).unwrap(), 4e-12, 1e-24);
+    }
+
+    #[test]
+    fn a_kit_arc_that_lacks_our_table_fails() {
+        let both = [("cell_rise", &OURS_RISE[..]), ("cell_fall", &OURS_FALL[..])];
+        let error = format!("{:#}", compare_cell(&ours(&both), &kit(&[("cell_rise", &KIT_RISE)])).unwrap_err());
+        assert!(error.contains("has no cell_fall table"), "{error}");
+
+        // a kit table that ours lacks is listed as not compared
+        let comparison = compare_cell(&ours(&[("cell_rise", &OURS_RISE)]), &kit(&[("cell_rise", &KIT_RISE), ("cell_fall", &KIT_FALL)])).unwrap();
+        assert_eq!(comparison.not_compared.len(), 1);
+        assert_eq!((comparison.not_compared[0].item.as_str(), comparison.not_compared[0].reason.as_str()), ("A-Y-negative_unate cell_fall", "the written Liberty has no such table"));
+
+        // an arc of one library alone is listed too
+        let mut other = ours(&both);
+        other.pins[1].timing[0].sense = "positive_unate".into();
+        let comparison = compare_cell(&other, &kit(&[("cell_rise", &KIT_RISE)]));
+        assert!(comparison.is_err(), "no table compared must fail");
+        let mut extra = ours(&both);
+        let mut split = extra.pins[1].timing[0].clone();
+        split.when = Some("B".into());
+        extra.pins[1].timing.push(split);
+        let comparison = compare_cell(&extra, &kit(&[("cell_rise", &KIT_RISE), ("cell_fall", &KIT_FALL)])).unwrap();
+        assert_eq!(comparison.not_compared[0].item, "A-Y-negative_unate when B");
+    }
+
+    #[test]
+    fn a_three_state_output_is_read_on_both_bases() {
+        let mut mine = ours(&[("cell_rise", &OURS_RISE)]);
+        let mut theirs = kit(&[("cell_rise", &KIT_RISE)]);
+        for (cell, capacitance) in [(&mut mine, 2e-15), (&mut theirs, 0.5e-15)] {
+            cell.pins[1].three_state = Some("TE_B".into());
+            cell.pins[1].capacitance = Some(capacitance);
+        }
+        let comparison = compare_cell(&mine, &theirs).unwrap();
+        assert_eq!(comparison.entries.len(), 8);
+
+        // kit entry (1, 1): external 4 - 0.5 = 3.5 fF, ours read at 5.5 fF (u = 2.5/6), the kit's at its own 4 fF
+        let external = comparison.entries.iter().find(|e| e.basis == Basis::External && e.entry == (1, 1)).unwrap();
+        close(external.external.unwrap(), 3.5e-15, 1e-24);
+        let low = (3.5 / 6.0) * 45.0 + (2.5 / 6.0) * 90.0;
+        let high = (3.5 / 6.0) * 80.0 + (2.5 / 6.0) * 140.0;
+        close(external.ours, (0.8 * low + 0.2 * high) * 1e-12, 1e-18);
+        close(external.kit, 55e-12, 1e-18);
+
+        // an own capacitance missing from either library fails
+        theirs.pins[1].capacitance = None;
+        assert!(format!("{:#}", compare_cell(&mine, &theirs).unwrap_err()).contains("the kit's three-state pin Y has no capacitance"));
+    }
+
+    fn figures(median: f64, plain: f64, mean: f64) -> CellFigures {
+        let mut h = crate::histogram::bin(&crate::histogram::edges(), &[Sample { value: 1.0, item: String::new() }]).unwrap();
+        (h.median, h.mean) = (median, mean);
+        CellFigures { cell: "nokit__inv".into(), basis: Basis::Index, figures: h, plain_median: plain }
+    }
+
+    #[test]
+    fn a_cause_is_measured_just_past_each_limit() {
+        assert!(!needs_cause(&figures(10.0, 10.0, 5.0)));
+        assert!(!needs_cause(&figures(10.0, 10.0, -5.0)));
+        assert!(needs_cause(&figures(10.01, 9.0, 0.0)));
+        assert!(needs_cause(&figures(9.0, 10.01, 0.0)));
+        assert!(needs_cause(&figures(9.0, 9.0, 5.01)));
+        assert!(needs_cause(&figures(9.0, 9.0, -5.01)));
+    }
+
+    fn grid_entry(table: &str, entry: (usize, usize), sense_ps: f64, kit_ps: f64) -> GridEntry {
+        GridEntry { related: "S".into(), output: "Y".into(), timing_type: "combinational".into(), table: table.into(), entry, ours: sense_ps * 1e-12, kit: kit_ps * 1e-12 }
+    }
+
+    fn row(arc: &str, index: &str, own_ps: f64, kit_ps: f64) -> ReferenceRow {
+        ReferenceRow { cell: "nokit__mux".into(), arc: arc.into(), timing_type: "combinational".into(), table: "cell_rise".into(), index: index.into(), own_ps, kit_ps }
+    }
+
+    #[test]
+    fn signoffs_rows_are_matched_by_their_own_value() {
+        // two senses of S to Y at the same entry, told apart by our value
+        let entries = vec![grid_entry("cell_rise", (0, 1), 90.1602, 83.4943), grid_entry("cell_rise", (0, 1), 120.5, 110.0)];
+        let rows = vec![row("S-Y", "0 1", 120.5, 110.0), row("S-Y", "0 1", 90.1602, 83.4943)];
+        let found = check_reference("nokit__mux", &rows, &entries).unwrap();
+        assert!(found.agrees(), "{found:?}");
+
+        // a kit value off by more than the file's rounding, or a row without its entry, differs
+        let off = vec![row("S-Y", "0 1", 120.5, 110.01), row("S-Y", "0 1", 90.1602, 83.4943)];
+        let found = check_reference("nokit__mux", &off, &entries).unwrap();
+        assert_eq!((found.matched, found.agrees()), (1, false));
+        let elsewhere = vec![row("S-Y", "1 1", 120.5, 110.0), row("S-Y", "0 1", 90.1602, 83.4943)];
+        assert!(!check_reference("nokit__mux", &elsewhere, &entries).unwrap().agrees());
+        assert!(!check_reference("nokit__mux", &rows[..1], &entries).unwrap().agrees());
+
+        // no row of the cell, or an index that does not read, fails
+        assert!(check_reference("nokit__inv", &rows, &entries).is_err());
+        assert!(check_reference("nokit__mux", &[row("S-Y", "0", 1.0, 1.0)], &entries).is_err());
+    }
 }

@@ -203,3 +203,110 @@ pub fn run(root: &Path, pdk_root: &Path, config: &Config, corner_name: &str, cel
     ensure!(failed.is_empty(), "the kit's netlist could not be run for {}; see {}", failed.join(", "), md.display());
     Ok((md, csv))
 }
+
+// ---------------------------------------------------------------------------
+// Test fixtures
+// ---------------------------------------------------------------------------
+
+#[cfg(test)]
+pub(crate) mod fixtures {
+    /// A table group of `template` with its own index and rows of values in ns
+    pub fn table(group: &str, template: &str, index_1: &str, index_2: Option<&str>, rows: &[&str]) -> String {
+        let mut text = format!("                {group} (\"{template}\") {{\n                    index_1 (\"{index_1}\");\n");
+        if let Some(index_2) = index_2 {
+            text += &format!("                    index_2 (\"{index_2}\");\n");
+        }
+        let rows: Vec<String> = rows.iter().map(|r| format!("\"{r}\"")).collect();
+        text += &format!("                    values ({});\n                }}\n", rows.join(", \\\n                        "));
+        text
+    }
+
+    /// A Liberty text in ns and pF, with the two-variable template `grid` and the slew template `slews`
+    pub fn library(name: &str, cells: &str) -> String {
+        format!(
+            "/* {name}: a test library */\nlibrary (\"{name}\") {{\n    time_unit : \"1ns\";\n    capacitive_load_unit (1.0, \"pf\");\n    \
+             lu_table_template (\"grid\") {{\n        variable_1 : \"input_net_transition\";\n        variable_2 : \"total_output_net_capacitance\";\n        index_1 (\"1, 2\");\n        index_2 (\"1, 2\");\n    }}\n    \
+             lu_table_template (\"slews\") {{\n        variable_1 : \"input_net_transition\";\n        index_1 (\"1, 2\");\n    }}\n{cells}}}\n"
+        )
+    }
+
+    /// Cell nokit__inv with input A and output Y, whose A to Y arc holds `tables`
+    pub fn inverter(tables: &str) -> String {
+        format!(
+            "    cell (\"nokit__inv\") {{\n        area : 3.75;\n        pin (\"A\") {{\n            direction : \"input\";\n            capacitance : 0.0023;\n            \
+             rise_capacitance : 0.0024;\n            fall_capacitance : 0.0022;\n        }}\n        pin (\"Y\") {{\n            direction : \"output\";\n            function : \"!A\";\n            \
+             timing () {{\n                related_pin : \"A\";\n                timing_sense : \"negative_unate\";\n                timing_type : \"combinational\";\n{tables}            }}\n        }}\n    }}\n"
+        )
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::fixtures::{inverter, library, table};
+    use super::*;
+    use crate::model::InputModel;
+
+    fn model(rise: f64, fall: f64) -> CellModel {
+        let input = InputModel { name: "A".into(), rise_capacitance: rise, fall_capacitance: fall, receiver: Vec::new() };
+        CellModel { name: "nokit__inv".into(), area: 3.75, inputs: vec![input], outputs: Vec::new(), arcs: Vec::new(), points: Vec::new() }
+    }
+
+    fn rows(rows: &[&str]) -> String {
+        table("cell_rise", "grid", "0.1, 1.0", Some("0.001, 0.009"), rows)
+    }
+
+    fn cell(tables: &str) -> reader::Cell {
+        Library::read(library("nokit", &inverter(tables)), "test").unwrap().cell("nokit__inv").unwrap()
+    }
+
+    #[test]
+    fn the_written_pins_must_be_the_results_pins() {
+        let ours = cell(&rows(&["0.01, 0.02", "0.03, 0.05"]));
+        check_pins(&ours, &model(2.4e-15, 2.2e-15)).unwrap();
+        assert!(check_pins(&ours, &model(2.4e-15, 2.2e-15 + 2e-21)).is_err());
+        assert!(check_pins(&ours, &model(2.4e-15 - 2e-21, 2.2e-15)).is_err());
+    }
+
+    fn report(cause_rows: std::result::Result<Vec<causes::CauseRow>, String>) -> KitReport {
+        let ours = cell(&rows(&["0.110, 0.220", "0.330, 0.500"]));
+        let kit = cell(&rows(&["0.100, 0.200", "0.300, 0.500"]));
+        let comparison = compare::compare_cell(&ours, &kit).unwrap();
+        let index = compare::cell_figures(&comparison, Basis::Index).unwrap().unwrap();
+        let check = causes::check_netlists(".subckt x A Y\nX0 Y A 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n.ends\n", ".subckt x A Y\nX0 Y A 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n.ends\n").unwrap();
+        let grid = compare::at_our_grid(&ours, &kit);
+        KitReport {
+            corner: "tt_025C_1v80".into(),
+            run: RunRecord { run: "T1".into(), corner: "tt_025C_1v80".into(), commit: "0000000".into(), started: "2026-01-01T00:00:00Z".into() },
+            ours_path: PathBuf::from("ours.lib"),
+            kit_path: PathBuf::from("nokit.lib"),
+            reference_path: PathBuf::from("reference.csv"),
+            reference_found: false,
+            cells: vec![CellReport { comparison, index, external: None, grid, reference: None, cause: Some(Cause { netlists: Ok(check), rows: cause_rows }) }],
+            pins: vec![PinEdge { cell: "nokit__inv".into(), pin: "A".into(), edge: "rise", ramp: 2.4e-15, window: 2.5e-15, kit: 2.0e-15 }, PinEdge { cell: "nokit__inv".into(), pin: "A".into(), edge: "fall", ramp: 2.2e-15, window: 2.3e-15, kit: 2.0e-15 }],
+        }
+    }
+
+    fn cause_row(kit_netlist: std::result::Result<f64, String>) -> causes::CauseRow {
+        let place = causes::Place { entry: (0, 0), slew: 1e-10, external: 1e-15, index: 1e-15, rise_state: 0, fall_state: 0 };
+        causes::CauseRow { cell: "nokit__inv".into(), arc: "A-Y-negative_unate".into(), table: "cell_rise".into(), place, state: "none".into(), extracted: Ok(11e-12), kit_netlist, kit_table: 10e-12, our_table: 11e-12 }
+    }
+
+    #[test]
+    fn the_report_gives_each_figure_and_a_failed_run_fails() {
+        // every entry of ours is 10%, 10%, 10% and 0% above the kit's: median 10%, mean 7.5%
+        let good = report(Ok(vec![cause_row(Ok(10.4e-12))]));
+        let text = report::markdown(&good).unwrap();
+        assert!(text.contains("| inv | 4 | 10.00% | +7.50% | +10.00% |"), "{text}");
+        assert!(text.contains("| inv | A | rise | 2.4000 | 2.0000 | +20.00% |"), "{text}");
+        assert!(text.contains("Summed over the delays, the parasitics make 60% of the gap"), "{text}");
+        assert!(text.contains("not compared, no file"), "{text}");
+        assert!(report::failed_runs(&good).is_empty());
+        let csv = report::csv(&good);
+        assert_eq!(csv.lines().count(), 5);
+
+        let failed = report(Ok(vec![cause_row(Err("ngspice: timestep too small".into()))]));
+        assert_eq!(report::failed_runs(&failed), vec!["inv".to_string()]);
+        assert!(report::markdown(&failed).unwrap().contains("was not measured, because 1 runs failed"));
+        assert_eq!(report::failed_runs(&report(Err("no arc".into()))), vec!["inv".to_string()]);
+    }
+}

@@ -572,3 +572,157 @@ impl Cell {
         self.pins.iter().flat_map(|p| p.timing.iter()).collect()
     }
 }
+
+// ---------------------------------------------------------------------------
+// Tests
+// ---------------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::super::fixtures::{inverter, library, table};
+    use super::*;
+    use liberty_db::{DefaultCtx, Library as Db};
+    use std::path::{Path, PathBuf};
+
+    const SLEWS: &str = "0.1, 0.5, 1.0";
+    const LOADS: &str = "0.001, 0.003, 0.009";
+
+    fn cell_rise(rows: &[&str]) -> String {
+        table("cell_rise", "grid", SLEWS, Some(LOADS), rows)
+    }
+
+    fn text(tables: &str) -> String {
+        library("nokit", &inverter(tables))
+    }
+
+    fn read(text: &str) -> Result<Cell> {
+        Library::read(text.to_string(), "test")?.cell("nokit__inv")
+    }
+
+    fn fails(text: &str, expected: &str) {
+        let message = format!("{:#}", read(text).expect_err("must be refused"));
+        assert!(message.contains(expected), "`{message}` does not name `{expected}`");
+    }
+
+    fn close(a: f64, b: f64) -> bool {
+        (a - b).abs() <= 1e-12 * a.abs().max(b.abs())
+    }
+
+    const ROWS: [&str; 3] = ["0.010, 0.020, 0.050", "0.030, 0.045, 0.090", "0.060, 0.080, 0.140"];
+
+    #[test]
+    fn a_table_reads_in_seconds_and_farads() {
+        let cell = read(&text(&cell_rise(&ROWS))).unwrap();
+        let timing = &cell.pin("Y").unwrap().timing[0];
+        assert_eq!((timing.key().as_str(), timing.timing_type.as_str()), ("A-Y-negative_unate", "combinational"));
+        let Shape::Grid { table, one_variable: false } = &timing.table("cell_rise").unwrap().shape else { panic!("not a grid") };
+        assert!(table.index_1.iter().zip([0.1e-9, 0.5e-9, 1.0e-9]).all(|(a, b)| close(*a, b)), "{:?}", table.index_1);
+        assert!(close(table.index_2[2], 9e-15));
+        assert!((table.values[2][0] - 60e-12).abs() < 1e-24 && (table.values[0][2] - 50e-12).abs() < 1e-24);
+        let a = cell.pin("A").unwrap();
+        assert!((a.rise_capacitance.unwrap() - 2.4e-15).abs() < 1e-27 && (a.fall_capacitance.unwrap() - 2.2e-15).abs() < 1e-27);
+    }
+
+    #[test]
+    fn units_scale_the_tables() {
+        let text = text(&cell_rise(&ROWS)).replace("\"1ns\"", "\"1ps\"").replace("(1.0, \"pf\")", "(1.0, \"ff\")");
+        let library = Library::read(text, "test").unwrap();
+        assert_eq!((library.time_unit, library.capacitance_unit), (1e-12, 1e-15));
+        let cell = library.cell("nokit__inv").unwrap();
+        let Shape::Grid { table, .. } = &cell.pin("Y").unwrap().timing[0].tables[0].shape else { panic!() };
+        assert!((table.values[2][0] - 60e-15).abs() < 1e-27 && (table.index_2[0] - 1e-18).abs() < 1e-30);
+    }
+
+    #[test]
+    fn one_variable_and_scalar_tables() {
+        let disable = table("cell_rise", "slews", SLEWS, None, &["0.040, 0.050, 0.070"]) + "                rise_transition (\"scalar\") {\n                    values (\"0.0\");\n                }\n";
+        let cell = read(&text(&disable)).unwrap();
+        let timing = &cell.pin("Y").unwrap().timing[0];
+        let Shape::Grid { table, one_variable: true } = &timing.table("cell_rise").unwrap().shape else { panic!() };
+        assert!((table.lookup(0.3e-9, 5e-12) - 45e-12).abs() < 1e-24);
+        assert_eq!(timing.table("rise_transition").unwrap().shape, Shape::Scalar(0.0));
+    }
+
+    #[test]
+    fn a_missing_or_garbled_table_fails() {
+        let good = text(&cell_rise(&ROWS));
+        read(&good).unwrap();
+        fails(&good.replace("\"0.030, 0.045, 0.090\"", "\"0.030, 0.O45, 0.090\""), "not a number");
+        fails(&good.replace("\"0.030, 0.045, 0.090\"", "\"0.030, 0.045\""), "row 1 holds 2 values for 3 loads");
+        fails(&good.replace(", \\\n                        \"0.060, 0.080, 0.140\"", ""), "2 rows of values for 3 slews");
+        fails(&good.replace("                    values (", "                    valeus ("), "valeus is not read");
+        let no_values = good.lines().filter(|l| !l.contains("values (") && !l.trim_start().starts_with('"')).collect::<Vec<_>>().join("\n");
+        fails(&no_values, "has no values");
+        fails(&good.replace("                    index_1 (\"0.1, 0.5, 1.0\");\n", "                    index_1 (\"0.1, 0.5, 1.0\");\n                    index_1 (\"0.1, 0.5, 1.0\");\n"), "index_1 is given 2 times");
+        fails(&good.replace("\"0.1, 0.5, 1.0\"", "\"0.1, 0.05, 1.0\""), "not strictly increasing");
+        fails(&good.replace("cell_rise (\"grid\")", "cell_rise (\"nogrid\")"), "no lu_table_template nogrid");
+        fails(&good.replace("timing_sense : \"negative_unate\";", "timing_sense : \"negative_unate\""), "not ended by `;`");
+        fails(&good.replace("                related_pin : \"A\";\n", ""), "has no related_pin");
+        fails(&good[..good.len() - 12], "never closes");
+        fails(&good.replace("nokit__inv", "nokit__nand"), "has no cell nokit__inv");
+        fails(&good.replace("    time_unit : \"1ns\";\n", ""), "has no time_unit");
+        fails(&good.replace("\"1ns\"", "\"1s\""), "not ps, ns or us");
+        let twice = good.replacen("    cell (", &format!("{}    cell (", inverter(&cell_rise(&ROWS))), 1);
+        fails(&twice, "2 times");
+    }
+
+    // the kit's own file
+    fn kit_file() -> PathBuf {
+        let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must point at the kit");
+        crate::kit::kit_liberty_path(Path::new(&root), crate::kit::KIT_NAME, "tt_025C_1v80").unwrap()
+    }
+
+    #[test]
+    fn the_kits_tables_read_as_liberty_db_reads_them() {
+        let text = std::fs::read_to_string(kit_file()).unwrap();
+        let library = Library::read(text.clone(), "kit").unwrap();
+        assert_eq!((library.time_unit, library.capacitance_unit), (1e-9, 1e-12));
+        let name = "sky130_fd_sc_hd__ebufn_4";
+        let cell = library.cell(name).unwrap();
+
+        // the header and this one cell, read by liberty-db
+        let header_end = text.find("    cell (\"").unwrap();
+        let start = text.find(&format!("cell (\"{name}\")")).unwrap();
+        let end = start + text[start..].find("\n    cell (\"").unwrap();
+        let cut = format!("{}{}\n}}\n", &text[..header_end], &text[start..end]);
+        let db = Db::<DefaultCtx>::parse_lib(&cut, None).unwrap();
+        let db_cell = db.cell.iter().next().unwrap();
+        let db_z = db_cell.pin.iter().find(|p| p.name == "Z").unwrap();
+        let z = cell.pin("Z").unwrap();
+        assert_eq!(z.capacitance, db_z.capacitance.map(|c| c * 1e-12));
+        assert_eq!(z.three_state.as_deref(), Some("(TE_B)"));
+
+        let mut compared = 0;
+        for timing in &z.timing {
+            let db_timing = db_z
+                .timing
+                .iter()
+                .find(|t| t.related_pin.to_string() == timing.related_pin && t.timing_type.map(|k| k.to_string()).as_deref() == Some(timing.timing_type.as_str()))
+                .unwrap();
+            for (group, db_table) in [("cell_rise", &db_timing.cell_rise), ("cell_fall", &db_timing.cell_fall), ("rise_transition", &db_timing.rise_transition), ("fall_transition", &db_timing.fall_transition)] {
+                let db_table = db_table.as_ref().unwrap();
+                match &timing.table(group).unwrap().shape {
+                    Shape::Grid { table, one_variable: false } => {
+                        assert_eq!(table.index_1, db_table.index_1.iter().map(|v| v * 1e-9).collect::<Vec<_>>());
+                        assert_eq!(table.index_2, db_table.index_2.iter().map(|v| v * 1e-12).collect::<Vec<_>>());
+                        assert_eq!(table.values.concat(), db_table.values.iter().map(|v| v * 1e-9).collect::<Vec<_>>());
+                        compared += 1;
+                    }
+                    Shape::Scalar(value) => assert_eq!(*value, db_table.values[0] * 1e-9),
+                    other => panic!("{other:?}"),
+                }
+            }
+        }
+        assert_eq!(compared, 10, "A to Z and the enable arc four tables each, the disable arc two");
+    }
+
+    #[test]
+    fn the_kit_holds_an_entry_below_zero() {
+        let library = Library::read(std::fs::read_to_string(kit_file()).unwrap(), "kit").unwrap();
+        let cell = library.cell("sky130_fd_sc_hd__a221oi_2").unwrap();
+        let timing = cell.timing().into_iter().find(|t| t.related_pin == "C1").unwrap();
+        let Shape::Grid { table, .. } = &timing.table("cell_fall").unwrap().shape else { panic!() };
+        assert!(close(table.index_1[6], 1.5e-9) && close(table.index_2[0], 0.5e-15));
+        assert!((table.values[6][0] - -13.3392e-12).abs() < 1e-18, "{}", table.values[6][0]);
+    }
+}
