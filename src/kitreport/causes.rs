@@ -167,7 +167,7 @@ pub fn worst_arc(model: &CellModel, entries: &[Entry]) -> Result<usize> {
             continue;
         }
         let median = super::compare::summary(&own, Entry::place)?.median;
-        if best.map_or(true, |(_, m)| median > m) {
+        if best.is_none_or(|(_, m)| median > m) {
             best = Some((a, median));
         }
     }
@@ -255,6 +255,7 @@ impl CauseRow {
 }
 
 /// The measured delay of one output edge at a point, from the job's folder
+#[allow(clippy::too_many_arguments)]
 fn delay(dir: &Path, header: &KitHeader, vdd: f64, setup: &CellSetup, point: &PointSpec, config: &Config, rising: bool, ran: &std::result::Result<(), String>) -> std::result::Result<f64, String> {
     ran.clone()?;
     let arc = &setup.arcs[point.arc];

@@ -91,7 +91,10 @@ impl Entry {
 
     /// The entry's place in its table
     pub fn place(&self) -> String {
-        format!("{:.4} ns, {:.2} fF", self.slew * 1e9, self.load * 1e15)
+        match self.external {
+            Some(external) => format!("{:.4} ns, {:.2} fF external", self.slew * 1e9, external * 1e15),
+            None => format!("{:.4} ns, {:.2} fF", self.slew * 1e9, self.load * 1e15),
+        }
     }
 
     /// The entry's place in its cell

@@ -271,18 +271,24 @@ fn cause_text(out: &mut String, numbering: &mut Numbering, name: &str, rows: &[C
         let groups = causes::by_load(rows)?;
         let all = groups.last().expect("by_load ends with all rows");
         let share = |b: &causes::Breakdown| b.share.as_ref().map(|s| format!("{:.0}%", 100.0 * s)).unwrap_or_else(|e| format!("no share ({})", e));
+        let reading = match &all.share {
+            Ok(s) if *s < 0.0 => " The parasitics move these delays toward the kit's table, so the gap lies between the kit's netlist in our decks and the kit's table.",
+            Ok(s) if *s > 1.0 => " The parasitics make more than the whole gap, because the kit's netlist in our decks lies on the other side of the kit's table.",
+            _ => "",
+        };
         let _ = writeln!(
             out,
             "Arc {} was run at {} delays. On average the extracted netlist in our decks lies {} from the kit's table, and our table lies {} from those runs. \
              The extracted netlist lies {} from the kit's own netlist in the same decks, which is the part that the layout parasitics make, and the kit's netlist in our decks lies {} from the kit's table. \
-             Summed over the delays, the parasitics make {} of the gap to the kit's table. What makes the rest, between the kit's netlist in our decks and the kit's table, was not measured by these runs.\n",
+             Summed over the delays, the parasitics make {} of the gap to the kit's table.{} What makes the part between the kit's netlist in our decks and the kit's table was not measured by these runs.\n",
             first.arc,
             all.delays,
             signed(all.total, "%"),
             signed(all.table, "%"),
             signed(all.parasitic, "%"),
             signed(all.rest, "%"),
-            share(all)
+            share(all),
+            reading
         );
         *out += &numbering.next(&format!("sums up the runs of {} by the kit's load: the mean errors of the extracted netlist against the kit's table, against the kit's netlist in our decks, and of the kit's netlist against the kit's table, with the parasitics' summed share of the gap.", name));
         *out += "| Loads | Delays | Extracted against kit table | Extracted against kit netlist | Kit netlist against kit table | Parasitics' share |\n|---|---:|---:|---:|---:|---:|\n";

@@ -29,6 +29,7 @@ The other subcommands are listed in the following table. Each runs from the proj
 | `egwave datasheet [--signoff PATH \| --no-signoff] [CELL ...]` | writes a datasheet of each cell with its plots |
 | `egwave other-load [--point ARC,SLEW_PS,LOAD_FF] [CELL ...]` | runs a two-output cell's table corners again with its other output at three loads (section 3) |
 | `egwave compare-tables DIR [CELL ...]` | compares every table of the results with those of another run |
+| `egwave kit [--jobs N] [CELL ...]` | compares the written Liberty with the kit's at the kit's index points and runs the kit's netlist of each cell that misses it most through the flow's decks |
 | `egwave pending` | fails when an accuracy gate stands on `signoff/pending` |
 
 The method, with the measured figures behind its rules, is set out in egwave-datasheet method.
@@ -98,6 +99,8 @@ The following table lists what a run writes. Everything lands in `build/`, which
 | `build/reports/designs.txt` | per test design: the cells used, the IOPATH and INTERCONNECT counts and OpenSTA's annotation counts |
 | `build/reports/sidecar.txt` | the sidecar's size against the Liberty's, and per cell and edge the largest excursion above VDD and below ground with its arc, slew and load |
 | `build/reports/pin_capacitance.txt` | every input pin's rise and fall capacitance against the kit's, by the charge over the input ramp (the Liberty's) and by the charge to the end of the window, with the median and worst error of each edge |
+| `build/reports/kit.md`, `kit.csv` | `egwave kit`: every kit table against the written Liberty at the kit's index points, a three-state output's tables at equal external load, every input pin's capacitance, and the measured share of the layout parasitics in the gap of each cell whose median passes 10% or whose mean passes 5% |
+| `build/runs/CORNER/kit/CELL/` | the jobs of `egwave kit`: the same points on the extracted netlist and on the kit's own netlist |
 | `build/reports/other_load.txt` | `egwave other-load`: each table corner of a two-output cell's arcs with the other output at the first grid load, at its last grid load and at the measured output's load |
 | `build/reports/receiver.txt` | per cell, input pin, input edge and piece of the receiver capacitance: the least and the greatest value of any arc's table with its arc, slew and load, the count of negative entries, and the pin's own table at its first and last slew |
 | `build/reports/playback.csv`, `playback.txt` | every figure of the sidecar's playback on both sides, and a summary line a cell |

@@ -368,3 +368,11 @@ The time of an ngspice case is its job's wall time, model load included, and a j
 
 `tests/cases/solver/unseen.toml` holds 40 cases on 14 nets of `tests/cases/solver/nets.rc` (five pi nets, five ladders of ten sections and four trees with two branches of unequal length), four of them as SPEF in `nets.spef`. The nets run from 50 ohm to 2 kohm and from 2 fF to 150 fF of wire. The cases cover every arc type of CI's cells on both edges: combinational arcs of both senses, both halves of mux2i_1's non-unate S arc, and ebufn_4's A to Z and TE_B enable arcs, with a light-net ebufn_4 case for its pin capacitance. Every slew lies between table slews, away from the grid, the refinement midpoints and playback's 30% and 70% points, and nine cases stand in their cell's first slew interval and ten in its last. The generator `make_unseen.py` beside them writes the three files from the committed index.
 
+
+## 13. Comparison with the kit's Liberty
+
+`egwave kit [CELL ...]` compares the written Liberty, `build/lib/CORNER/egwave_CORNER.lib`, with the kit's shipped Liberty of the corner, the file whose header the flow copies, and writes `build/reports/kit.md` and `kit.csv`. By default it takes every cell of the characterise list that has results. Each cell group of both files is read by the project's own Liberty reader, which fails on a missing, repeated or garbled attribute, a statement that is not ended, a table whose rows do not fit its index and a group that never closes. Every table of every kit arc is compared at the kit's own index points, with our table read there by `Table2::lookup`. The error is taken against the larger of the kit value's magnitude and 40 ps (section 11.1), and the plain-percent median that signoff's reference check quotes is given beside it. The same plain median is also taken at our own grid points within the kit's load index, and it is matched row by row with signoff's `models/reference.CORNER.csv` when that file exists. Disable tables are compared in ps. A kit table or arc with no counterpart in the written Liberty is listed as not compared, and a kit arc that lacks a table of ours fails.
+
+A three-state output's index holds its own capacitance with the driver off, and the two libraries hold different values of it. Its tables are therefore also read at the kit's external loads, each library at that load plus its own output capacitance.
+
+For a cell whose median at the kit's index points passes 10%, in either definition, or whose mean passes 5% either way, the command checks the kit's SPICE netlist of the cell against the extracted one (port order, transistor models, W and L) and runs both through the flow's own decks. The points are the four corners and the centre of the kit's delay tables of the combinational arc whose delay tables miss most, each output edge in the slowest side state of our tables at the nearest grid entry, at the kit's external load. The share (extracted - kit netlist) / (extracted - kit table) is the part of the gap that the layout parasitics make. The jobs stand in `build/runs/CORNER/kit/CELL/` and are taken from the cache when nothing changed. A run that fails is named in the report, and the command then fails.
