@@ -461,6 +461,8 @@ mod tests {
         assert!((row(0, 110.0, 90.0, 100.0).share().unwrap() - 2.0).abs() < 1e-12);
         // a gap under 1 ps, or a failed run, gives none
         assert_eq!(row(0, 100.5, 99.0, 100.0).share(), None);
+        assert_eq!(row(0, 100.99, 99.0, 100.0).share(), None);
+        assert!(row(0, 101.01, 99.0, 100.0).share().is_some());
         let mut failed = row(0, 110.0, 104.0, 100.0);
         failed.kit_netlist = Err("ngspice: timestep too small".into());
         assert_eq!(failed.share(), None);

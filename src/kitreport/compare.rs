@@ -669,6 +669,13 @@ mod tests {
         assert!(!check_reference("nokit__mux", &elsewhere, &entries).unwrap().agrees());
         assert!(!check_reference("nokit__mux", &rows[..1], &entries).unwrap().agrees());
 
+        // the file's rounding: 1e-5 of the value, or 5e-4 ps for a small one, and a row just past it
+        let matched = |ours_kit: f64, row_kit: f64| check_reference("nokit__mux", &[row("S-Y", "0 1", 120.5, row_kit)], &[grid_entry("cell_rise", (0, 1), 120.5, ours_kit)]).unwrap().matched;
+        assert_eq!(matched(110.0, 110.0 + 0.00105), 1);
+        assert_eq!(matched(110.0, 110.0 + 0.00115), 0);
+        assert_eq!(matched(20.0, 20.00049), 1);
+        assert_eq!(matched(20.0, 20.00052), 0);
+
         // no row of the cell, or an index that does not read, fails
         assert!(check_reference("nokit__inv", &rows, &entries).is_err());
         assert!(check_reference("nokit__mux", &[row("S-Y", "0", 1.0, 1.0)], &entries).is_err());

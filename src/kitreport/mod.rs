@@ -263,6 +263,8 @@ mod tests {
     fn the_written_pins_must_be_the_results_pins() {
         let ours = cell(&rows(&["0.01, 0.02", "0.03, 0.05"]));
         check_pins(&ours, &model(2.4e-15, 2.2e-15)).unwrap();
+        check_pins(&ours, &model(2.4e-15, 2.2e-15 + 0.9e-21)).unwrap();
+        assert!(check_pins(&ours, &model(2.4e-15, 2.2e-15 + 1.1e-21)).is_err());
         assert!(check_pins(&ours, &model(2.4e-15, 2.2e-15 + 2e-21)).is_err());
         assert!(check_pins(&ours, &model(2.4e-15 - 2e-21, 2.2e-15)).is_err());
     }

@@ -61,13 +61,13 @@ pub fn markdown(report: &KitReport) -> Result<String> {
         out,
         "The written Liberty `{}` is compared with the kit's shipped Liberty `{}`, the file whose header the flow copies. \
          Every table of every kit arc is compared at the kit's own index points, where our table is read by bilinear interpolation and carried on linearly past its own index, as Liberty readers do. \
-         The error of an entry is (ours - kit) / max(|kit|, 40 ps), the rule of the datasheets' histograms, because the kit holds entries near or below zero \
-         (a221oi_2 C1 to Y cell_fall at 1.5 ns and 0.5 fF is -13.3 ps). \
+         The error of an entry is (ours - kit) / max(|kit|, 40 ps), the rule of the datasheets' histograms, because the kit holds entries near or below zero{}. \
          The plain-percent median |ours - kit| / |kit| is given beside it, because signoff's reference check quotes that figure. \
-         The specification's bound for extracted netlists is {:.0}%. Disable tables hold a delay near the edge's own and are compared in ps only. \
+         The specification's bound for extracted netlists is {:.0}%. Disable tables are compared in ps only. \
          `kit.csv` beside this file holds every compared entry.\n",
         report.ours_path.display(),
         report.kit_path.display(),
+        lowest_kit_entry(report),
         bound
     );
 
@@ -179,6 +179,23 @@ pub fn markdown(report: &KitReport) -> Result<String> {
     let needed: Vec<&CellReport> = report.cells.iter().filter(|c| c.cause.is_some()).collect();
     if needed.is_empty() {
         let _ = writeln!(out, "No cell passes either limit.\n");
+    } else {
+        out += &numbering.next("sums up the measured causes over each cell's delays, as the sections below give them by load.");
+        out += "| Cell | Arc | Delays | Extracted against kit table | Extracted against kit netlist | Kit netlist against kit table | Parasitics' share |\n|---|---|---:|---:|---:|---:|---:|\n";
+        for cell in &needed {
+            let name = short(&cell.comparison.cell);
+            let cause = cell.cause.as_ref().expect("filtered on causes");
+            match cause.rows.as_ref().map_err(String::clone).and_then(|rows| causes::breakdown("all", rows).map(|b| (rows[0].arc.clone(), b)).map_err(|e| format!("{:#}", e))) {
+                Ok((arc, b)) => {
+                    let share = b.share.as_ref().map(|s| format!("{:.0}%", 100.0 * s)).unwrap_or_else(|e| e.clone());
+                    let _ = writeln!(out, "| {} | {} | {} | {} | {} | {} | {} |", name, arc, b.delays, signed(b.total, "%"), signed(b.parasitic, "%"), signed(b.rest, "%"), share);
+                }
+                Err(reason) => {
+                    let _ = writeln!(out, "| {} | not measured | 0 | | | | {} |", name, reason);
+                }
+            }
+        }
+        out.push('\n');
     }
     for (k, cell) in needed.iter().enumerate() {
         let cause = cell.cause.as_ref().expect("filtered on causes");
@@ -238,6 +255,23 @@ pub fn markdown(report: &KitReport) -> Result<String> {
         }
     }
     Ok(out)
+}
+
+// The kit's lowest delay or slew entry among the compared ones, in words
+fn lowest_kit_entry(report: &KitReport) -> String {
+    let lowest = report.cells.iter().flat_map(|c| c.comparison.entries.iter()).filter(|e| e.basis == Basis::Index && !e.in_time()).min_by(|a, b| a.kit.total_cmp(&b.kit));
+    match lowest {
+        Some(e) if e.kit.abs() < histogram::RELATIVE_FLOOR => format!(
+            " (the lowest of these cells is {} {} {} at {:.4} ns and {:.2} fF, {:.1} ps)",
+            short(&e.cell),
+            e.arc,
+            e.table,
+            e.slew * 1e9,
+            e.load * 1e15,
+            e.kit * 1e12
+        ),
+        _ => ", though none of these cells has a kit entry below 40 ps".to_string(),
+    }
 }
 
 fn table_rows(out: &mut String, report: &KitReport, basis: Basis) -> Result<()> {
