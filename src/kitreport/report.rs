@@ -306,7 +306,7 @@ fn cause_text(out: &mut String, numbering: &mut Numbering, name: &str, rows: &[C
         let all = groups.last().expect("by_load ends with all rows");
         let share = |b: &causes::Breakdown| b.share.as_ref().map(|s| format!("{:.0}%", 100.0 * s)).unwrap_or_else(|e| format!("no share ({})", e));
         let reading = match &all.share {
-            Ok(s) if *s < 0.0 => " The parasitics move these delays toward the kit's table, so the gap lies between the kit's netlist in our decks and the kit's table.",
+            Ok(s) if *s < 0.0 => " The parasitics move these delays toward the kit's table, so the whole gap lies in the other part.",
             Ok(s) if *s > 1.0 => " The parasitics make more than the whole gap, because the kit's netlist in our decks lies on the other side of the kit's table.",
             _ => "",
         };
