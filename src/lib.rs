@@ -15,6 +15,7 @@ pub mod histogram;
 pub mod histograms;
 pub mod index;
 pub mod kit;
+pub mod kitreport;
 pub mod liberty;
 pub mod mapping;
 pub mod measure;

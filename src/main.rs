@@ -182,6 +182,16 @@ enum Command {
         #[arg(long, default_value = "build/signoff/egwave/report.json")]
         signoff: PathBuf,
     },
+    /// Compare the written Liberty with the kit's shipped Liberty, run the kit's netlist of each cell that
+    /// misses it most through the same decks, and write build/reports/kit.md and kit.csv
+    Kit {
+        #[arg(long, default_value = "tt_025C_1v80")]
+        corner: String,
+        #[arg(long)]
+        jobs: Option<usize>,
+        /// cells by full or short name; default every cell of the characterise list that has results
+        cells: Vec<String>,
+    },
     /// Fail when an accuracy gate stands on signoff/pending
     Pending,
     /// Extract every cell, then characterise the listed ones, write the Liberty and its views, and play
@@ -1027,6 +1037,12 @@ fn main() -> Result<()> {
                 println!("{line}");
             }
             eprintln!("wrote {} files to {}", summary.files, summary.folder.display());
+            Ok(())
+        }
+        Command::Kit { corner, jobs, cells } => {
+            let cells = if cells.is_empty() { characterised(&root, &config, &corner)? } else { full_names(&config, &cells, &[])? };
+            let (md, csv) = egwave::kitreport::run(&root, &pdk_root()?, &config, &corner, &cells, workers(jobs))?;
+            eprintln!("wrote {} and {}", md.display(), csv.display());
             Ok(())
         }
         Command::Pending => {

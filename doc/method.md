@@ -405,3 +405,10 @@ A case is valid when every listed pin crosses its threshold exactly once in its 
 
 Each source is binned whole, per cell, per timing type (combinational, three_state_enable, three_state_disable, the two halves of a non-unate arc, and the arcs of fa_2, the one cell of two outputs) and per table kind (delay and slew); the paths are binned whole and per design. The bins are those of the datasheets (section 11.1), 0.5% wide to 10% and wider past it, with the same edges everywhere, and a relative error is taken against the larger of the reference's magnitude and 40 ps, as every file says. Each CSV holds the bin edges and counts, then the count, median, mean, 90th percentile, least, greatest and worst with its item. signoff's items that fail under a `tool:` row of `signoff/pending` are binned apart under that row's name, and the figures of the own check that stands in for them (`build/reports/three_state.csv`) are binned in their place; the items that pass under the row stay. three_state_disable tables stand only in `kit_disable`, in ps, because their delays lie near or below zero, and signoff does not simulate them. A kit table with no counterpart here is listed as not compared. A NaN or infinite value, a missing source, a report of another run or a paths report without a valid case fails the command and writes nothing. `tests/run_all` runs it after the sign-off.
 
+## 15. Comparison with the kit's Liberty
+
+`egwave kit [CELL ...]` compares the written Liberty, `build/lib/CORNER/egwave_CORNER.lib`, with the kit's shipped Liberty of the corner, the file whose header the flow copies, and writes `build/reports/kit.md` and `kit.csv`. By default it takes every cell of the characterise list that has results. Each cell group of both files is read by the project's own Liberty reader, which fails on a missing, repeated or garbled attribute, a statement that is not ended, a table whose rows do not fit its index and a group that never closes. Every table of every kit arc is compared at the kit's own index points, with our table read there by `Table2::lookup`. The error is taken against the larger of the kit value's magnitude and 40 ps (section 11.1), and the plain-percent median that signoff's reference check quotes is given beside it. The same plain median is also taken at our own grid points within the kit's load index, and it is matched row by row with signoff's `models/reference.CORNER.csv` when that file exists. Disable tables are compared in ps. A kit table or arc with no counterpart in the written Liberty is listed as not compared, and a kit arc that lacks a table of ours fails.
+
+A three-state output's index holds its own capacitance with the driver off, and the two libraries hold different values of it. Its tables are therefore also read at the kit's external loads, each library at that load plus its own output capacitance.
+
+For a cell whose median at the kit's index points passes 10%, in either definition, or whose mean passes 5% either way, the command checks the kit's SPICE netlist of the cell against the extracted one (port order, transistor models, W and L) and runs both through the flow's own decks. The points are the four corners and the centre of the kit's delay tables of the combinational arc whose delay tables miss most, each output edge in the slowest side state of our tables at the nearest grid entry, at the kit's external load. The share (extracted - kit netlist) / (extracted - kit table) is the part of the gap that the layout parasitics make. The jobs stand in `build/runs/CORNER/kit/CELL/` and are taken from the cache when nothing changed. A run that fails is named in the report, and the command then fails.
