@@ -1,20 +1,20 @@
 # egwave-datasheet measured results
 
-Table 1 gives the library's current figures at tt_025C_1v80, each with the run that made it. Run PC1 characterised all eight cells afresh with the pin capacitance taken over the input ramp (section 16). A relative error is taken against the larger of the reference's magnitude and 40 ps, the rule of the datasheets (egwave-datasheet method, section 11.1), except where the column says otherwise. The grid and between-point columns give signoff's arcs items, each against the nearer of its two ngspice values; ebufn_4's items stand under the `tool:` row of `signoff/pending`, so its grid column gives the own check that stands in for them (`build/reports/three_state.csv`), and it has no between-point figure.
+Table 1 gives the library's current figures at tt_025C_1v80, each with the run that made it. Run ALL5 characterised all eight cells afresh and gave the same tables, playback and pin capacitance as run PC1 (section 16), and timed the paths, wrote the histograms and the kit report (section 18). A relative error is taken against the larger of the reference's magnitude and 40 ps, the rule of the datasheets (egwave-datasheet method, section 11.1), except where the column says otherwise. The grid and between-point columns give signoff's arcs items, each against the nearer of its two ngspice values; ebufn_4's items stand under the `tool:` row of `signoff/pending`, so its grid column gives the own check that stands in for them (`build/reports/three_state.csv`), and it has no between-point figure.
 
-| Cell | Kit median, run PC1 (%) | Worst grid item, run PC1 (%) | Worst between-point item, run PC1 (%) | Playback worst delay and slew, run PC1 (%) | Solver worst far-end delay and slew on unseen cases, run SV1 (%) | Pin capacitance against the kit, worst rise and fall, run PC1 (%) | ngspice time a point, run PC1 (s) |
+| Cell | Kit median, run ALL5 (%) | Worst grid item, run ALL5 (%) | Worst between-point item, run ALL5 (%) | Playback worst delay and slew, run ALL5 (%) | Solver worst far-end delay and slew on unseen cases, run ALL5 (%) | Pin capacitance against the kit, worst rise and fall, run ALL5 (%) | ngspice time a point, run ALL5 (s) |
 |---|---|---|---|---|---|---|---|
-| clkinv_8 | 5.68 | -0.30 (A to Y slew rise) | -1.17 (A to Y delay fall) | 0.82, 0.92 | +0.72, +0.92 | +2.45 (A), +16.45 (A) | 0.281 |
-| nand3_1 | 9.62 | -0.44 (A to Y slew fall) | -0.76 (B to Y delay fall) | 0.15, 1.22 | +0.48, +2.62 | -2.16 (C), +2.50 (A) | 0.105 |
-| nand2_1 | 8.50 | -0.51 (A to Y slew fall) | -1.34 (A to Y delay rise) | 1.54, 1.50 | -0.91, +2.79 | +3.94 (A), +5.84 (A) | 0.094 |
-| buf_1 | 9.80 | -0.56 (A to X slew rise) | -0.65 (A to X delay fall) | 0.58, 0.55 | +0.26, +1.24 | +1.34 (A), -0.67 (A) | 0.220 |
-| a221oi_2 | 5.55 | +0.67 (C1 to Y delay fall) | -1.08 (C1 to Y slew rise) | 0.69, 0.33 | +1.41, +0.60 | -2.89 (A1), -6.16 (C1) | 0.322 |
-| mux2i_1 | 6.46 | -0.21 (A1 to Y delay fall) | -1.92 (S to Y negative-unate delay fall) | 1.45, 1.09 | +0.31, +1.37 | +9.70 (A1), -2.82 (A0) | 0.144 |
-| fa_2 | 2.71 | +2.90 (CIN to SUM negative-unate delay rise, section 16.2) | +2.35 (A to SUM negative-unate delay rise) | 0.68, 0.62 | no case | +1.50 (CIN), +2.84 (B) | 0.543 |
-| ebufn_4 | 17.66 | +0.68 (own check, TE_B to Z enable slew rise) | none | 0.66, 0.77 | -0.50, +2.42 | -6.09 (TE_B), +6.58 (TE_B) | 0.245 |
-| Library | 5.93 (signoff's reference figure, plain percent, 16,188 entries; at most 10) | every item passes but ebufn_4's under the `tool:` row | every item passes | no arc fails | no receiver misses; median 0.16% in delay and 0.45% in slew over 51 receivers, against 0.99% and 0.86% for the NLDM table plus Elmore delay (worst +28.21%); 1247 times faster than ngspice a case | median 2.15% rising and 2.48% falling, against 2.45% and 11.21% by the charge to the end of the window | wall 493.8 s on 8 workers, wall/floor 1.58, with other work on the machine (run PC1); 300 s in run ALL4 with nothing else running |
+| clkinv_8 | 5.68 | -0.30 (A to Y slew rise) | -1.17 (A to Y delay fall) | 0.82, 0.92 | +0.72, +0.92 | +2.45 (A), +16.45 (A) | 0.141 |
+| nand3_1 | 9.62 | -0.44 (A to Y slew fall) | -0.76 (B to Y delay fall) | 0.15, 1.22 | +0.48, +2.62 | -2.16 (C), +2.50 (A) | 0.064 |
+| nand2_1 | 8.50 | -0.51 (A to Y slew fall) | -1.34 (A to Y delay rise) | 1.54, 1.50 | -0.91, +2.79 | +3.94 (A), +5.84 (A) | 0.044 |
+| buf_1 | 9.80 | -0.56 (A to X slew rise) | -0.65 (A to X delay fall) | 0.58, 0.55 | +0.26, +1.24 | +1.34 (A), -0.67 (A) | 0.090 |
+| a221oi_2 | 5.55 | +0.67 (C1 to Y delay fall) | -1.08 (C1 to Y slew rise) | 0.69, 0.33 | +1.41, +0.60 | -2.89 (A1), -6.16 (C1) | 0.206 |
+| mux2i_1 | 6.46 | -0.21 (A1 to Y delay fall) | -1.92 (S to Y negative-unate delay fall) | 1.45, 1.09 | +0.31, +1.37 | +9.70 (A1), -2.82 (A0) | 0.118 |
+| fa_2 | 2.71 | +2.90 (CIN to SUM negative-unate delay rise, section 16.2) | +2.35 (A to SUM negative-unate delay rise) | 0.68, 0.62 | no case | +1.50 (CIN), +2.84 (B) | 0.382 |
+| ebufn_4 | 17.66 | +0.68 (own check, TE_B to Z enable slew rise) | none | 0.66, 0.77 | -0.50, +2.42 | -6.09 (TE_B), +6.58 (TE_B) | 0.133 |
+| Library | 5.93 (signoff's reference figure, plain percent, 16,188 entries; at most 10) | every item passes but ebufn_4's under the `tool:` row | every item passes | no arc fails | no receiver misses; median 0.16% in delay and 0.45% in slew over 51 receivers, against 0.99% and 0.86% for the NLDM table plus Elmore delay (worst +28.21%); 1084 times faster than ngspice a case | median 2.15% rising and 2.48% falling, against 2.45% and 11.21% by the charge to the end of the window | wall 351.1 s on 8 workers, wall/floor 1.71 (run ALL5); 300 s in run ALL4 with nothing else running |
 
-Run SV1 checked the transient solver on CI's seven cells with the same tables as run PC1 (section 17); fa_2 has no solver case yet.
+The solver figures of run ALL5 equal those of run SV1 (section 17); fa_2 has no solver case yet. In run ALL5 every one of the 22 timed paths lies within 3.46% of ngspice, the histograms' medians are 0.16% for signoff's items, 5.78% for the kit, 0.07% for the playback, 0.27% for the solver and 1.48% for the whole paths, and the kit report measures the share of the layout parasitics in the gap of the five cells whose kit median or mean passes its limit (section 18).
 
 Two random draws of off-grid points have been simulated with the project's own decks from a DC start. The review of main at 5d0b015 drew 48 points with seed 20261222: every point passed, worst delay -1.46% (buf_1 A to X rise at 923 ps and 1.17 fF) and worst slew +1.09%. The tables' method has not changed since; only the pin capacitance has (section 16). Draw RD-20261221 found the one miss that led to each edge's own DC start (section 11.1).
 
@@ -105,6 +105,7 @@ Table 2 gives the runs.
 | MV | 31350f9 | the same five planted changes applied by `sed`, one at a time, to one copy of the tracked files of 31350f9, then `cargo test --release --lib --jobs 3` after each, beside run CI33 |
 | CI33 | 31350f9 | `.ci/run` in a fresh clone on all 8 cores with an empty HOME, CI's sample, beside run MV |
 | SV1 | 67a96e3 | `tests/run_all` in a fresh clone with `EGWAVE_JOBS=8`, CI's sample, run record `tt_025C_1v80-20261222T001100Z`, while a helper's crate builds shared the machine; its `egwave solve --check tests/cases/solver/unseen.toml` made the solver figures; then, in the same clone at 22bdced, `egwave solve --check` again (its ngspice jobs from the cache, the same figures), `cargo test --release --test datasheet --test solver` and `egwave datasheet` |
+| ALL5 | 19527cc | `tests/run_all --all` in a fresh clone with `EGWAVE_JOBS=8`, run record `tt_025C_1v80-20261222T011744Z`, with nothing else running; then `cargo test --release --test paths -- --nocapture` on its products |
 | SF1 | e04f230 | the planted fault `solver_without_pin_capacitance` applied to the working tree, then `egwave solve --check` of the 40 unseen cases on run PC1's products, before run SV1 |
 
 ## 1. Extraction
@@ -907,4 +908,86 @@ The solver took 4.08 ms a case for its three plays, and ngspice 5.09 s a case, m
 ### 17.5 CI
 
 Run SV1 ran the test command on CI's sample at 67a96e3, from the start of characterisation at 00:11:00 to the datasheets at 00:21:27, green with 494 tests passed, and signoff ended OPEN only on 13 of ebufn_4's 161 arcs items under the `tool:` row, with its four faults caught.
+
+## 18. Timed paths, histograms and the kit report
+
+### 18.1 Timed paths
+
+`egwave paths tests/cases/paths/all.toml` timed 22 whole paths of path_sample, the committed mapping of addsel4 and path_all in OpenSTA on the written Liberty and in ngspice on the extracted cells and nets (run ALL5, `build/reports/paths.csv`). Every case was valid and every whole path lies within 3.46% of ngspice, against the bound of 10%. The first sixteen are the cases of `ci.toml`. Table 42 gives each case: the whole path by OpenSTA's default delay calculator, with arnoldi and with the SDF in place of the SPEF beside it (not gated), and the listed pin whose arrival misses most.
+
+| Case | Start | Slew (ps) | Endpoint | Stages | OpenSTA (ps) | ngspice (ps) | Error (%) | arnoldi (%) | SDF (%) | Worst stage arrival (%) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| path_sample_in_a_rise_out_y_fast | in_a rise | 43.7 | out_y | 6 | 753.34 | 755.23 | -0.25 | +5.79 | +2.23 | -2.74 (u3/Y) |
+| path_sample_in_a_rise_out_y_slow | in_a rise | 312.7 | out_y | 6 | 801.09 | 803.97 | -0.36 | +5.32 | -3.97 | -2.66 (u3/Y) |
+| path_sample_in_a_fall_out_y_fast | in_a fall | 43.7 | out_y | 6 | 672.66 | 687.20 | -2.11 | -0.64 | +1.83 | +3.50 (u3/Y) |
+| path_sample_in_a_fall_out_y_slow | in_a fall | 312.7 | out_y | 6 | 779.05 | 794.77 | -1.98 | -0.69 | -11.96 | +2.12 (u3/Y) |
+| path_sample_in_a_rise_out_m_slow | in_a rise | 312.7 | out_m | 6 | 862.98 | 878.35 | -1.75 | +7.42 | -6.37 | -2.66 (u3/Y) |
+| path_sample_in_a_fall_out_m_fast | in_a fall | 43.7 | out_m | 6 | 741.36 | 760.07 | -2.46 | -0.81 | -1.35 | +3.50 (u3/Y) |
+| path_sample_in_a_rise_out_m_fast | in_a rise | 43.7 | out_m | 6 | 815.24 | 829.61 | -1.73 | +7.97 | -0.87 | -2.74 (u3/Y) |
+| path_sample_in_a_fall_out_m_slow | in_a fall | 312.7 | out_m | 6 | 847.75 | 867.65 | -2.29 | -0.83 | -13.59 | -2.29 (u6/X) |
+| path_sample_in_te_rise_z_fall_fast | in_te rise | 43.7 | out_y | 3 | 346.42 | 344.53 | +0.55 | +12.98 | +5.67 | +14.59 (u10/Y) |
+| path_sample_in_te_rise_z_rise_slow | in_te rise | 312.7 | out_y | 3 | 485.37 | 485.49 | -0.03 | +1.35 | -15.67 | +9.44 (u10/Y) |
+| path_sample_in_s_rise_out_y_fast | in_s rise | 43.7 | out_y | 4 | 495.46 | 507.82 | -2.44 | -0.62 | +0.86 | -2.71 (u4/Y) |
+| path_sample_in_s_fall_out_y_slow | in_s fall | 312.7 | out_y | 4 | 687.69 | 679.22 | +1.25 | +7.77 | -10.81 | +1.25 (u7/Y) |
+| addsel4_carry_a0_rise_y4_fast | a[0] rise | 43.7 | y[4] | 4 | 381.82 | 395.50 | -3.46 | -3.46 | -6.40 | +4.85 (_49_/Y) |
+| addsel4_carry_a0_fall_y4_slow | a[0] fall | 312.7 | y[4] | 4 | 475.86 | 475.98 | -0.03 | -0.03 | -24.47 | +3.56 (_51_/Y) |
+| addsel4_carry_a0_fall_y3_fast | a[0] fall | 43.7 | y[3] | 5 | 434.82 | 440.96 | -1.39 | -1.39 | -2.65 | +6.22 (_51_/Y) |
+| addsel4_carry_a0_rise_y3_slow | a[0] rise | 312.7 | y[3] | 5 | 489.28 | 487.85 | +0.29 | +0.29 | -18.43 | +2.17 (_49_/Y) |
+| path_all_in_a_rise_out_y_fast | in_a rise | 43.7 | out_y | 6 | 972.42 | 994.87 | -2.26 | +2.25 | -0.00 | -4.81 (u3/Y) |
+| path_all_in_a_fall_out_y_slow | in_a fall | 312.7 | out_y | 6 | 912.61 | 927.06 | -1.56 | -0.26 | -10.01 | +2.35 (u3/Y) |
+| path_all_in_s_rise_sum_fast | in_s rise | 43.7 | out_s | 2 | 911.93 | 915.27 | -0.37 | +0.06 | -0.61 | +0.86 (u3/Y) |
+| path_all_in_s_rise_cout_fast | in_s rise | 43.7 | out_c | 2 | 706.32 | 706.88 | -0.08 | +0.44 | -0.86 | +0.86 (u3/Y) |
+| path_all_in_s_fall_sum_slow | in_s fall | 312.7 | out_s | 2 | 899.92 | 906.30 | -0.70 | -0.33 | -12.46 | -0.70 (u9/SUM) |
+| path_all_in_s_fall_cout_slow | in_s fall | 312.7 | out_c | 2 | 698.55 | 680.01 | +2.73 | +3.25 | -13.89 | +2.73 (u9/COUT) |
+
+The paths run 346 ps to 995 ps through two to six stages, at 43.7 ps and 312.7 ps, which no table holds. OpenSTA's default calculator runs early on 18 of the 22 paths, by up to 3.46% on addsel4's carry into y[4]. A stage's arrival can miss by more than its path: u10's output reaches TE_B 11.94 ps (14.59%) late at 93.77 ps, yet Z falls within 0.05 ps of ngspice and the enable path ends within 0.55%. The SDF's delays stand at a 100 ps transition at every input port (egwave-datasheet method, section 6.3), and every case at 312.7 ps has its SDF path early, by 3.97% to 24.47%. The racing case of `race.toml` is found not valid, as `u5/Z does not switch` (design review, case P1).
+
+Two figures that signoff does not simulate were compared with a written-out calculation on run ALL5's products (test `a_stage_against_its_table_and_a_wire_against_its_elmore_delay`, printed with `--nocapture`). u7, clkinv_8, drives out_y with no RC net; OpenSTA's stage delay of 51.5613 ps equals the bilinear value of its `cell_rise` table at its slew of 103.628 ps and 5 fF, 51.5614 ps. The falling wire from u5/Z to u7/A takes 13.9705 ps in OpenSTA and 13.9705 ps by the Elmore delay written out term by term from `path_sample.rc` and the Liberty's fall capacitances.
+
+### 18.2 Error histograms
+
+`egwave histograms` binned every source of run ALL5 into `build/reports/histograms/`, 171 files. Table 43 gives the line of each source over the whole library, from `summary.txt`. A relative error is taken against the larger of the reference's magnitude and 40 ps.
+
+| Source | Count | Median | Mean | 90th percentile | Worst |
+|---|---|---|---|---|---|
+| signoff's arcs items | 219 | 0.16% | -0.18% | 0.79% | -4.66% (ebufn_4 TE_B to Z fall delay, between grid points) |
+| signoff's items under the `tool:` row, apart | 13 | 18.07% | -22.52% | 36.36% | -53.07% (ebufn_4 TE_B to Z rise slew, between grid points) |
+| kit comparison | 16,188 | 5.78% | +4.14% | 16.80% | +74.13% (a221oi_2 B1 to Y `cell_fall` [12 0]) |
+| kit, three_state_disable tables, in ps | 100 | 7.65 ps | -10.44 ps | 28.22 ps | -32.29 ps (ebufn_4 TE_B to Z `cell_fall` [6 6]) |
+| playback, delay and slew | 324 | 0.07% | -0.01% | 0.68% | -1.54% (nand2_1 A to Y fall delay, inner point) |
+| playback, voltages | 486 | 0.00 mV | -0.02 mV | 0.36 mV | -7.12 mV (nand2_1 A to Y rise lowest, first point) |
+| solver, delay and slew | 102 | 0.27% | +0.43% | 1.58% | +2.79% (nand2_1 B falling into a SPEF pi net, slew) |
+| timed paths, whole | 22 | 1.48% | -0.93% | 2.46% | -3.46% (addsel4 carry into y[4]) |
+| timed paths, each stage's own delay | 122 | 2.38% | -0.77% | 9.44% | -14.95% (u4/Y rise in path_sample in_a falling) |
+
+The kit comparison's relative median of 5.78% differs from signoff's plain-percent figure of 5.93% because of the 40 ps floor. signoff's 13 failing items under the `tool:` row are binned apart, and the 16 figures of the own check that stands in for them are binned among signoff's items (design review, case P2).
+
+### 18.3 Against the kit's tables
+
+`egwave kit` compared every kit table with the written Liberty at the kit's index points (run ALL5, `build/reports/kit.md` and `kit.csv`, 5,880 entries). Table 44 gives each cell against the specification's bound for extracted netlists, 10%. The relative error is taken against the larger of the kit's magnitude and 40 ps; the plain median at our grid points is signoff's reference figure, which it matches row by row.
+
+| Cell | Median (%) | Mean (%) | Plain median, kit's points (%) | Plain median, our points, signoff's figure (%) | Worst (%) |
+|---|---|---|---|---|---|
+| clkinv_8 | 7.93 | -8.65 | 9.03 | 7.47 | -18.06 (rise_transition at 282 ps, 1381.5 fF) |
+| nand3_1 | 9.48 | +9.61 | 9.48 | 9.64 | +27.98 (B to Y cell_fall at 1.5 ns, 0.5 fF) |
+| nand2_1 | 8.09 | +10.32 | 8.96 | 9.20 | -36.27 (A to Y cell_fall at 1.5 ns, 0.5 fF) |
+| buf_1 | 9.31 | +8.83 | 9.69 | 10.26 | +17.82 (rise_transition at 53 ps, 3.19 fF) |
+| a221oi_2 | 5.18 | +3.71 | 5.22 | 5.64 | +74.13 (B1 to Y cell_fall at 1.5 ns, 0.5 fF) |
+| mux2i_1 | 6.28 | +4.53 | 6.34 | 6.55 | +54.51 (A1 to Y rise_transition at 122 ps, 0.5 fF) |
+| fa_2 | 2.57 | +2.62 | 2.58 | 2.75 | +13.84 (B to COUT cell_rise at 651 ps, 0.5 fF) |
+| ebufn_4 | 17.70 | -17.80 | 18.33 | 17.72 | -59.40 (TE_B to Z enable rise_transition at 23 ps, 5.70 fF) |
+
+ebufn_4's index holds Z's own capacitance with the driver off, 8.521 fF in ours and 5.204 fF in the kit's. Read at the kit's external loads, each library at that load plus its own capacitance, its median falls from 17.70% to 10.49% and its mean from -17.80% to -7.77%. Every input pin's capacitance is given against the kit's in the report, as in Table 35.
+
+The five cells whose median passes 10% in one definition or whose mean passes 5% either way had their cause measured. The kit's own SPICE netlist of each, which holds the same ports in the same order and the same transistors with the same W and L but no capacitor and no source and drain areas, was run through the flow's decks beside the extracted netlist at the four corners and the centre of the kit's delay tables of the arc that misses most, ten delays a cell. Table 45 gives the means over those delays and the share of the gap to the kit's table that the layout parasitics make, summed over the delays.
+
+| Cell, arc | Extracted against the kit's table (%) | Extracted against the kit's netlist (%) | Kit's netlist against the kit's table (%) | Parasitics' share of the gap |
+|---|---|---|---|---|
+| clkinv_8, A to Y | -7.40 | +16.50 | -23.12 | -19% |
+| nand3_1, A to Y | +9.83 | +30.95 | -11.55 | 46% |
+| nand2_1, B to Y | +7.40 | +18.56 | -8.78 | 25% |
+| buf_1, A to X | +10.60 | +29.23 | -10.38 | 78% |
+| ebufn_4, A to Z, at equal external load | -3.51 | +17.64 | -17.39 | -116% |
+
+At the lightest load the parasitics make more than the whole gap of nand3_1, nand2_1 and buf_1, and at the heaviest only 11%, 6% and 44%, where the kit's netlist in our decks already lies 5% to 10% above the kit's table. clkinv_8's and ebufn_4's parasitics move their delays toward the kit's table, so their gaps lie wholly between the kit's netlist in our decks and the kit's table. What makes that part was not measured: the kit's netlist carries no parasitics, so it is not the layout, and these runs do not separate the device models, the kit's characterisation conditions and its own tables. Our tables lie within 0.1% of the extracted runs at these points, so the interpolation is no part of the gap.
 
