@@ -484,6 +484,9 @@ pub fn write(name: &str, header: &KitHeader, models: &[CellModel], waves: &[Cell
          min_voltage_time and max_voltage_time; one that is the final voltage at the end of the window stands\n   \
          at settle_time); the final voltage at settle_time, from which the output stays within the settle band. A point at the time and voltage of another is\n   \
          written once. A three_state_disable arc holds its output at mid-supply and has no waveform.\n   \
+         Each ecsm_waveform_set holds own_capacitance, the output capacitance that puts the currents of all its\n   \
+         loads on one curve after the input ramp; a three-state output's is that capacitance less the pin's own,\n   \
+         which its index holds.\n   \
          Each timing group also holds an ecsm_capacitance for each input edge of its arc and each threshold_pct\n   \
          (the input threshold, or 100 for the full swing): the signed receiver capacitance by charge on the grid of its\n   \
          delay table (a three_state_disable group on its slews and the three_state_enable group's loads). Each input pin\n   \
