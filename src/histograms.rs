@@ -5,13 +5,12 @@
 use crate::datasheet::accuracy::{self, check_run, csv_rows, number, PlaybackRow, ReferenceRow, SignoffItem, SolverRow, StandInRow, STAND_IN};
 use crate::histogram::{self, percent, Histogram, Sample, FLOOR_RULE};
 use crate::kit;
-use crate::liberty;
+use crate::kitreport::reader::{Library, Shape};
 use crate::plot;
 use crate::report::PendingRow;
 use crate::run::RunRecord;
 use crate::table::{Table1, Table2};
 use anyhow::{anyhow, bail, ensure, Context, Result};
-use liberty_db::{DefaultCtx, Library};
 use std::collections::{BTreeMap, BTreeSet};
 use std::fmt::Write;
 use std::path::{Path, PathBuf};
@@ -95,54 +94,36 @@ pub fn cell_names(text: &str) -> Vec<String> {
     text.lines().filter_map(|l| l.strip_prefix("    cell (\"")).filter_map(|rest| rest.split('"').next()).map(String::from).collect()
 }
 
-/// Every delay and slew table of the named cells in a Liberty's text
+/// Every delay and slew table of the named cells in a Liberty's text, read by the kit report's reader
 pub fn timing_tables(text: &str, cells: &[String], what: &str) -> Result<Vec<TimingTable>> {
-    let cut = liberty::cut_cells(text, cells).with_context(|| format!("cannot cut the cells out of {what}"))?;
-    let library = Library::<DefaultCtx>::parse_lib(&cut, None).map_err(|e| anyhow!("cannot parse the cells of {what}: {e:?}"))?;
-    let second = library.time_unit.value();
-    let farad = match library.capacitive_load_unit {
-        Some(liberty_db::units::CapacitiveLoadUnit::PF(scale)) => scale * 1e-12,
-        Some(liberty_db::units::CapacitiveLoadUnit::FF(scale)) => scale * 1e-15,
-        None => bail!("{what} has no capacitive_load_unit"),
-    };
-
+    let library = Library::read(text.to_string(), what)?;
+    let ps = |v: f64| v / 1e-12;
     let mut tables = Vec::new();
-    for cell in library.cell.iter() {
-        for pin in cell.pin.iter() {
-            for timing in pin.timing.iter() {
-                let groups = [("cell_rise", &timing.cell_rise), ("cell_fall", &timing.cell_fall), ("rise_transition", &timing.rise_transition), ("fall_transition", &timing.fall_transition)];
-                for (name, group) in groups {
-                    let Some(group) = group else { continue };
-                    let place = format!("{what}: {} {} from {} {name}", cell.name, pin.name, timing.related_pin);
-                    let ps: Vec<f64> = group.values.iter().map(|v| v * second / 1e-12).collect();
-                    let slews: Vec<f64> = group.index_1.iter().map(|s| s * second).collect();
-                    let loads: Vec<f64> = group.index_2.iter().map(|c| c * farad).collect();
-                    let values = match (slews.len(), loads.len()) {
-                        (0, 0) => {
-                            ensure!(ps.len() == 1, "{place}: a table without an index holds {} values", ps.len());
-                            Values::Scalar(ps[0])
-                        }
-                        (_, 0) => Values::Slew(Table1::new(slews, ps).with_context(|| place.clone())?),
-                        (rows, _) => {
-                            ensure!(ps.len() == rows * loads.len(), "{place}: {} values for {rows} by {} points", ps.len(), loads.len());
-                            let grid = ps.chunks(loads.len()).map(|row| row.to_vec()).collect();
-                            Values::SlewLoad(Table2::new(slews, loads, grid).with_context(|| place.clone())?)
-                        }
-                    };
-                    tables.push(TimingTable {
-                        cell: cell.name.to_string(),
-                        related_pin: timing.related_pin.to_string(),
-                        output: pin.name.to_string(),
-                        sense: timing.timing_sense.map(|s| s.to_string()).unwrap_or_default(),
-                        timing_type: timing.timing_type.map(|t| t.to_string()).unwrap_or_else(|| "combinational".to_string()),
-                        table: name.to_string(),
-                        values,
-                    });
-                }
+    for name in cells {
+        let cell = library.cell(name)?;
+        for timing in cell.timing() {
+            for table in &timing.tables {
+                let place = format!("{what}: {} {} from {} {}", cell.name, timing.output, timing.related_pin, table.group);
+                let values = match &table.shape {
+                    Shape::Scalar(value) => Values::Scalar(ps(*value)),
+                    Shape::Grid { table: grid, one_variable: true } => Values::Slew(Table1::new(grid.index_1.clone(), grid.values.iter().map(|row| ps(row[0])).collect()).with_context(|| place.clone())?),
+                    Shape::Grid { table: grid, one_variable: false } => {
+                        let values = grid.values.iter().map(|row| row.iter().map(|v| ps(*v)).collect()).collect();
+                        Values::SlewLoad(Table2::new(grid.index_1.clone(), grid.index_2.clone(), values).with_context(|| place.clone())?)
+                    }
+                };
+                tables.push(TimingTable {
+                    cell: cell.name.clone(),
+                    related_pin: timing.related_pin.clone(),
+                    output: timing.output.clone(),
+                    sense: timing.sense.clone(),
+                    timing_type: timing.timing_type.clone(),
+                    table: table.group.clone(),
+                    values,
+                });
             }
         }
     }
-    ensure!(!tables.is_empty(), "{what} holds no delay or slew table of {}", cells.join(", "));
     Ok(tables)
 }
 
