@@ -74,7 +74,7 @@ The following table gives the definitions behind the written figures that a libr
 | Figure | Convention |
 |---|---|
 | `rise_capacitance`, `fall_capacitance` of an input | the charge drawn from the pin's source from the start to the end of the input ramp over the voltage moved, at the pin-capacitance conditions (the fifth slew of the seed index, 122.5 ps, and the first grid load, 0.5 fF), the mean over every arc of the pin and every side state that runs the full grid; `capacitance` is the mean of the two |
-| A three-state output's capacitance with its driver off | the charge of a source that moves the pin through 1 mOhm, to the end of the window, over the swing |
+| A three-state output's capacitance with its driver off | the charge of a source that moves the pin through 1 mOhm, with TE_B at its off level and A low, to the end of the window, over the swing |
 | `own_capacitance` of an `ecsm_waveform_set` | the output capacitance that the solver places on the driven node, fitted for each arc and edge from the waveforms alone; a three-state output's is its output capacitance less its pin capacitance, which its index holds (egwave-datasheet method, section 12.1) |
 | The output that a point does not measure | loaded with the first grid load, 0.5 fF; at fa_2, the only cell of two outputs, a heavier load there makes no table faster (egwave-datasheet measured results, section 16.2) |
 

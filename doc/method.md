@@ -221,7 +221,7 @@ An input's `rise_capacitance` and `fall_capacitance` are the full swing of its r
 
 The charge to the end of the input ramp is taken because the charge that flows after it flows while the driving output already sits at its rail, so it does not load the transition that an NLDM delay times. The charge to the end of the measurement window, which the Liberty took before, is the difference between two settled operating points and so cannot depend on the edge. It gave each pin the same rise and fall capacitance to four digits, while the kit's fall capacitance lies 4% to 17% below its rise capacitance on every input of CI's seven cells. `build/reports/pin_capacitance.txt` gives both definitions against the kit for every pin edge, and egwave-datasheet measured results, section 16.1, the figures.
 
-A three-state output's capacitance with its driver off keeps its own definition: the charge of a source that moves the pin through 1 mOhm with the related pin at the off level, to the end of the window, over the swing. Its share after the source's ramp is given in the measured results, section 16.1.
+A three-state output's capacitance with its driver off keeps its own definition: the charge of a source that moves the pin through 1 mOhm with TE_B at its off level and A low, to the end of the window, over the swing. Its share after the source's ramp is given in the measured results, section 16.1.
 
 ### 8.2 The output that a point does not measure
 
