@@ -3,8 +3,9 @@
 # ---------------------------------------------------------------------------
 # Each case times one path in OpenSTA on the written Liberty and in ngspice on the extracted cells and
 # nets; its whole-path delay must lie within 10% of ngspice. Slews in ns (0.0437 and 0.3127, which no
-# table holds), loads in fF. addsel4_mapped is the committed mapping of addsel4, whose carry runs from
-# a[0] through _49_, _51_ and _77_ to y[4], and through _55_, _60_ and _61_ to y[3].
+# table holds, and buf_fanout's 0.030 and 0.100), loads in fF. addsel4_mapped is the committed mapping
+# of addsel4, whose carry runs from a[0] through _49_, _51_ and _77_ to y[4], and through _55_, _60_ and
+# _61_ to y[3].
 
 [[case]]
 name   = "path_sample_in_a_rise_out_y_fast"
@@ -248,3 +249,38 @@ stages = ["u3/Y fall", "u9/COUT fall"]
 end    = "out_c"
 load   = 4.0
 
+# buf_1 into two clkinv_8 on short wires: the driver's load is mostly the two A pins, so their
+# capacitance sets the first stage
+
+[[case]]
+name   = "buf_fanout_in_a_fall_out_y0_30ps"
+design = "buf_fanout"
+start  = "in_a"
+edge   = "fall"
+slew   = 0.03
+levels = {}
+stages = ["u1/X fall", "u2/Y rise"]
+end    = "out_y0"
+load   = 2.0
+
+[[case]]
+name   = "buf_fanout_in_a_fall_out_y0_100ps"
+design = "buf_fanout"
+start  = "in_a"
+edge   = "fall"
+slew   = 0.1
+levels = {}
+stages = ["u1/X fall", "u2/Y rise"]
+end    = "out_y0"
+load   = 2.0
+
+[[case]]
+name   = "buf_fanout_in_a_rise_out_y0_30ps"
+design = "buf_fanout"
+start  = "in_a"
+edge   = "rise"
+slew   = 0.03
+levels = {}
+stages = ["u1/X rise", "u2/Y fall"]
+end    = "out_y0"
+load   = 2.0
