@@ -998,9 +998,10 @@ SV1 in egwave-datasheet measured results, section 17.
 14. Findings of the timed paths, the histograms and the kit report
 ==================================================================
 
-The plan's review of this part found five faults, P1 to P5, and building it
-raised three more, P6 to P8. Table 14 gives them; the figures are those of
-run ALL5 in egwave-datasheet measured results, section 18.
+The plan's review of this part found five faults, P1 to P5, building it
+raised three more, P6 to P8, and a path of a small driver raised P9.
+Table 14 gives them; the figures are those of runs ALL5 and PF1 in
+egwave-datasheet measured results, section 18.
 
 .. list-table:: Table 14. Cases of the timed paths, the histograms and the kit report
    :header-rows: 1
@@ -1084,4 +1085,11 @@ run ALL5 in egwave-datasheet measured results, section 18.
      - low
      - Each vector is written once and read for every listed pin on it.
      - The addsel4 cases of ``ci.toml``
+   * - P9
+     - buf_1 into two clkinv_8 ran 12.99% slow falling: clkinv_8 A's
+       ``fall_capacitance`` counted charge after A's 50% crossing.
+     - high
+     - Pin capacitance is the charge to the input's threshold crossing.
+     - buf_fanout cases of ``ci.toml``; test
+       ``a_buf_1_sees_clkinv_8_a_as_its_written_capacitance``
 

@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// pincap.rs  input pin capacitance against the kit's, under both charge windows
+// pincap.rs  input pin capacitance against the kit's, under three charge windows
 // ---------------------------------------------------------------------------
 
 use crate::config::Grid;
@@ -107,7 +107,9 @@ pub struct PinEdge {
     pub cell: String,
     pub pin: String,
     pub edge: &'static str,
-    /// the Liberty's value: the charge over the input ramp
+    /// the Liberty's value: the charge to the input's threshold crossing
+    pub threshold: f64,
+    /// the charge over the whole input ramp
     pub ramp: f64,
     /// the charge to the end of the measurement window
     pub window: f64,
@@ -125,9 +127,9 @@ fn percent(value: f64, reference: f64) -> f64 {
     100.0 * (value - reference) / reference
 }
 
-/// Every input pin edge of the models against the kit's Liberty text (capacitance unit `unit`), both
+/// Every input pin edge of the models against the kit's Liberty text (capacitance unit `unit`), the three
 /// definitions taken from each model's records at the pin-capacitance conditions of `grid`. The Liberty's
-/// own value must be the charge over the ramp, or the records are not those it came from.
+/// own value must be the charge to the threshold crossing, or the records are not those it came from.
 pub fn compare(models: &[CellModel], kit_text: &str, unit: f64, grid: &Grid, vdd: f64) -> Result<Vec<PinEdge>> {
     let mut out = Vec::new();
     for model in models {
@@ -138,22 +140,23 @@ pub fn compare(models: &[CellModel], kit_text: &str, unit: f64, grid: &Grid, vdd
         let kit = kit_pins(kit_text, &model.name, unit)?;
         for input in &model.inputs {
             let theirs = kit.iter().find(|p| p.name == input.name).with_context(|| format!("the kit's {} has no input pin {}", model.name, input.name))?;
+            let threshold = flow::pin_capacitance(&arcs, &model.points, &input.name, entry, ChargeTo::Threshold, vdd).with_context(|| format!("{} {}", model.name, input.name))?;
             let ramp = flow::pin_capacitance(&arcs, &model.points, &input.name, entry, ChargeTo::RampEnd, vdd).with_context(|| format!("{} {}", model.name, input.name))?;
             let window = flow::pin_capacitance(&arcs, &model.points, &input.name, entry, ChargeTo::WindowEnd, vdd).with_context(|| format!("{} {}", model.name, input.name))?;
-            for (edge, written, ours, to_end, kit) in [
-                ("rise", input.rise_capacitance, ramp.0, window.0, theirs.rise),
-                ("fall", input.fall_capacitance, ramp.1, window.1, theirs.fall),
+            for (edge, written, ours, over_ramp, to_end, kit) in [
+                ("rise", input.rise_capacitance, threshold.0, ramp.0, window.0, theirs.rise),
+                ("fall", input.fall_capacitance, threshold.1, ramp.1, window.1, theirs.fall),
             ] {
                 ensure!(
                     (written - ours).abs() <= 1e-9 * ours.abs(),
-                    "{} {} {}: the results hold {:.6e} F, the records' charge over the ramp {:.6e} F",
+                    "{} {} {}: the results hold {:.6e} F, the records' charge to the threshold crossing {:.6e} F",
                     model.name,
                     input.name,
                     edge,
                     written,
                     ours
                 );
-                out.push(PinEdge { cell: model.name.clone(), pin: input.name.clone(), edge, ramp: ours, window: to_end, kit });
+                out.push(PinEdge { cell: model.name.clone(), pin: input.name.clone(), edge, threshold: ours, ramp: over_ramp, window: to_end, kit });
             }
         }
     }
@@ -165,25 +168,28 @@ pub fn compare(models: &[CellModel], kit_text: &str, unit: f64, grid: &Grid, vdd
 /// the magnitudes, the mean and the worst with its item
 pub fn report(corner: &str, rows: &[PinEdge]) -> Result<String> {
     let mut out = format!(
-        "# input pin capacitance at {} against the kit's, at the pin-capacitance conditions; \"ramp\" is the Liberty's: the charge from the pin's source over the input ramp over the voltage moved, and \"window\" the charge to the end of the measurement window, the definition that it replaced\n",
+        "# input pin capacitance at {} against the kit's, at the pin-capacitance conditions; \"threshold\" is the Liberty's: the charge from the pin's source from the start of the input ramp to the input's threshold crossing over the voltage moved; \"ramp\" the charge to the end of the input ramp over the voltage moved, and \"window\" the charge to the end of the measurement window over the supply, the two definitions that it replaced\n",
         corner
     );
-    out += "# cell pin edge  ramp_fF window_fF kit_fF  ramp_error_pct window_error_pct\n";
+    out += "# cell pin edge  threshold_fF ramp_fF window_fF kit_fF  threshold_error_pct ramp_error_pct window_error_pct\n";
     for row in rows {
         let _ = writeln!(
             out,
-            "{} {} {}  {:.4} {:.4} {:.4}  {:+.2} {:+.2}",
+            "{} {} {}  {:.4} {:.4} {:.4} {:.4}  {:+.2} {:+.2} {:+.2}",
             row.cell,
             row.pin,
             row.edge,
+            row.threshold * 1e15,
             row.ramp * 1e15,
             row.window * 1e15,
             row.kit * 1e15,
+            percent(row.threshold, row.kit),
             percent(row.ramp, row.kit),
             percent(row.window, row.kit)
         );
     }
-    for (name, pick) in [("ramp", (|r: &PinEdge| r.ramp) as fn(&PinEdge) -> f64), ("window", |r: &PinEdge| r.window)] {
+    let picks: [(&str, fn(&PinEdge) -> f64); 3] = [("threshold", |r| r.threshold), ("ramp", |r| r.ramp), ("window", |r| r.window)];
+    for (name, pick) in picks {
         for edge in ["rise", "fall"] {
             let samples: Vec<Sample> = rows.iter().filter(|r| r.edge == edge).map(|r| Sample { value: percent(pick(r), r.kit), item: r.item() }).collect();
             let found = histogram::bin(&histogram::edges(), &samples).with_context(|| format!("{} {} pin capacitance errors", name, edge))?;
@@ -257,17 +263,20 @@ mod tests {
         assert!(kit_pins(cut, "nokit__b", 1e-12).is_err());
     }
 
-    fn edge(pin: &str, edge: &'static str, ramp: f64, window: f64, kit: f64) -> PinEdge {
-        PinEdge { cell: "nokit__a".into(), pin: pin.into(), edge, ramp: ramp * 1e-15, window: window * 1e-15, kit: kit * 1e-15 }
+    fn edge(pin: &str, edge: &'static str, threshold: f64, ramp: f64, window: f64, kit: f64) -> PinEdge {
+        PinEdge { cell: "nokit__a".into(), pin: pin.into(), edge, threshold: threshold * 1e-15, ramp: ramp * 1e-15, window: window * 1e-15, kit: kit * 1e-15 }
     }
 
     #[test]
     fn the_report_gives_each_definitions_errors_against_a_hand_count() {
-        // rise: ramp +10% and -5%, window +20% and +30%; fall: ramp -2%, window +50%
-        let rows = vec![edge("A", "rise", 2.2, 2.4, 2.0), edge("B", "rise", 3.8, 5.2, 4.0), edge("A", "fall", 1.96, 3.0, 2.0)];
+        // rise: threshold -15% and -10%, ramp +10% and -5%, window +20% and +30%; fall: threshold -20%,
+        // ramp -2%, window +50%
+        let rows = vec![edge("A", "rise", 1.7, 2.2, 2.4, 2.0), edge("B", "rise", 3.6, 3.8, 5.2, 4.0), edge("A", "fall", 1.6, 1.96, 3.0, 2.0)];
         let text = report("tt", &rows).unwrap();
-        assert!(text.contains("nokit__a A rise  2.2000 2.4000 2.0000  +10.00 +20.00"), "{text}");
+        assert!(text.contains("nokit__a A rise  1.7000 2.2000 2.4000 2.0000  -15.00 +10.00 +20.00"), "{text}");
         let line = |key: &str| text.lines().find(|l| l.starts_with(key)).unwrap_or_else(|| panic!("no {key} in {text}")).to_string();
+        let threshold_rise = line("summary threshold rise");
+        assert!(threshold_rise.contains("count 2") && threshold_rise.contains("median 12.50%") && threshold_rise.contains("worst -15.00% (nokit__a A rise)"), "{threshold_rise}");
         let ramp_rise = line("summary ramp rise");
         assert!(ramp_rise.contains("count 2") && ramp_rise.contains("median 7.50%") && ramp_rise.contains("worst 10.00% (nokit__a A rise)"), "{ramp_rise}");
         let window_rise = line("summary window rise");
@@ -275,10 +284,11 @@ mod tests {
         // the worst of each order
         let swapped = vec![rows[1].clone(), rows[0].clone(), rows[2].clone()];
         assert!(line_of(&report("tt", &swapped).unwrap(), "summary ramp rise").contains("worst 10.00% (nokit__a A rise)"));
+        assert!(line_of(&report("tt", &swapped).unwrap(), "summary threshold rise").contains("worst -15.00% (nokit__a A rise)"));
         let fall = line("summary window fall");
         assert!(fall.contains("count 1") && fall.contains("worst 50.00%"), "{fall}");
         // a value that is not finite fails
-        let bad = vec![edge("A", "rise", f64::NAN, 2.4, 2.0), edge("A", "fall", 1.9, 2.0, 2.0)];
+        let bad = vec![edge("A", "rise", f64::NAN, 2.2, 2.4, 2.0), edge("A", "fall", 1.6, 1.9, 2.0, 2.0)];
         assert!(report("tt", &bad).is_err());
     }
 

@@ -138,10 +138,14 @@ fn opensta_reads_the_spef_as_written() {
     );
     let report = egwave::sta::run_script(dir.path(), &script).unwrap_or_else(|e| panic!("{:#}", e));
 
-    // n5's wire capacitance, 6 + 4 + 1 + 5 fF in path_sample.rc
+    // n5's wire capacitance, 6 + 4 + 1 + 5 fF in path_sample.rc; OpenSTA prints one value or a range,
+    // `least-greatest`
     let wire = report.lines().find_map(|l| l.trim().strip_prefix("Wire capacitance:")).expect("no wire capacitance");
-    let wire: f64 = wire.trim().parse().unwrap();
-    assert!((wire - 0.016).abs() < 1e-9, "OpenSTA reads {wire} pF of wire on n5");
+    let ends: Vec<f64> = wire.trim().split('-').map(|v| v.parse().unwrap_or_else(|_| panic!("unparsed wire capacitance `{wire}`"))).collect();
+    assert!(matches!(ends.len(), 1 | 2), "unparsed wire capacitance `{wire}`");
+    for end in ends {
+        assert!((end - 0.016).abs() < 1e-9, "OpenSTA reads {wire} pF of wire on n5");
+    }
 
     // OpenSTA's own wire delays from the SPEF against the SDF's Elmore delays of the same edge, each
     // with the load pins at that edge's capacitance

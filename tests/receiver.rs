@@ -264,14 +264,15 @@ fn ebufn_4_te_b_enable_matches_meas_integ() {
 }
 
 // ---------------------------------------------------------------------------
-// The pin capacitance is the full swing at the pin-capacitance conditions
+// The pin capacitance is the first piece at the pin-capacitance conditions
 // ---------------------------------------------------------------------------
 
-/// One pin edge at the pin-capacitance conditions: the mean full swing and the mean charge to the end of
-/// the window over the records that the pin capacitance is taken from, and the recorded pin capacitance
+/// One pin edge at the pin-capacitance conditions: the mean first piece, full swing and charge to the end
+/// of the window over the records that the pin capacitance is taken from, and the recorded pin capacitance
 struct PinEdge {
     pin: String,
     edge: &'static str,
+    first: f64,
     full_swing: f64,
     window: f64,
     recorded: f64,
@@ -284,7 +285,8 @@ fn pin_edges(model: &CellModel, slew_entry: usize, load_entry: usize, vdd: f64) 
     let entry = Some((slew_entry, load_entry));
     let mut out = Vec::new();
     for input in &model.inputs {
-        // [rise, fall] of the full swing and of the window's charge
+        // [rise, fall] of the first piece, the full swing and the window's charge
+        let mut first: [Vec<f64>; 2] = [Vec::new(), Vec::new()];
         let mut swing: [Vec<f64>; 2] = [Vec::new(), Vec::new()];
         let mut charge: [Vec<f64>; 2] = [Vec::new(), Vec::new()];
         for record in &model.points {
@@ -299,12 +301,15 @@ fn pin_edges(model: &CellModel, slew_entry: usize, load_entry: usize, vdd: f64) 
                 Measure::Edges(m) => {
                     charge[0].push(m.input_rise.input_charge / vdd);
                     charge[1].push(m.input_fall.input_charge / -vdd);
+                    first[0].push(m.input_rise.receiver.first);
+                    first[1].push(m.input_fall.receiver.first);
                     swing[0].push(m.input_rise.receiver.full_swing);
                     swing[1].push(m.input_fall.receiver.full_swing);
                 }
                 Measure::Enable(m) => {
                     let k = if off_high() { 1 } else { 0 };
                     charge[k].push(m.input_charge / if k == 0 { vdd } else { -vdd });
+                    first[k].push(m.receiver.first);
                     swing[k].push(m.receiver.full_swing);
                 }
                 Measure::Disable(d) => {
@@ -320,6 +325,7 @@ fn pin_edges(model: &CellModel, slew_entry: usize, load_entry: usize, vdd: f64) 
                         })
                         .collect();
                     assert_eq!(release.len(), 1, "{} {} state {}: {} release points at the disable point's entry", model.name, arc.key(), record.spec.state, release.len());
+                    first[k].push(release[0].first);
                     swing[k].push(release[0].full_swing);
                 }
                 Measure::Capacitance { .. } | Measure::Release(_) => {}
@@ -328,7 +334,7 @@ fn pin_edges(model: &CellModel, slew_entry: usize, load_entry: usize, vdd: f64) 
         let mean = |v: &Vec<f64>| v.iter().sum::<f64>() / v.len() as f64;
         for (k, (edge, recorded)) in [("rise", input.rise_capacitance), ("fall", input.fall_capacitance)].into_iter().enumerate() {
             assert!(!swing[k].is_empty(), "{} {}: no record at entry ({}, {}) moves the pin by its {} edge", model.name, input.name, slew_entry, load_entry, edge);
-            out.push(PinEdge { pin: input.name.clone(), edge, full_swing: mean(&swing[k]), window: mean(&charge[k]), recorded });
+            out.push(PinEdge { pin: input.name.clone(), edge, first: mean(&first[k]), full_swing: mean(&swing[k]), window: mean(&charge[k]), recorded });
         }
     }
     out
@@ -359,8 +365,8 @@ fn result_files() -> Vec<PathBuf> {
 }
 
 #[test]
-fn the_liberty_pin_capacitance_is_the_full_swing_at_its_conditions() {
-    // Two code paths: the records' full swing walked here, against the results' pin capacitance from
+fn the_liberty_pin_capacitance_is_the_first_piece_at_its_conditions() {
+    // Two code paths: the records' first piece walked here, against the results' pin capacitance from
     // flow::pin_capacitance and the written Liberty's as liberty-db reads it
     let config = Config::load(&root()).unwrap();
     let vdd = config.corner(CORNER).unwrap().vdd;
@@ -382,19 +388,20 @@ fn the_liberty_pin_capacitance_is_the_full_swing_at_its_conditions() {
             let written = if found.edge == "rise" { pin.rise_capacitance } else { pin.fall_capacitance };
             let written = written.unwrap_or_else(|| panic!("the Liberty's {} {} has no {}_capacitance", model.name, found.pin, found.edge)) * unit;
             println!(
-                "{:<10} {:<5} {}  full swing {:8.4} fF  results {:8.4} fF  Liberty {:8.4} fF  charge to the window's end {:8.4} fF",
+                "{:<10} {:<5} {}  first piece {:8.4} fF  results {:8.4} fF  Liberty {:8.4} fF  full swing {:8.4} fF  charge to the window's end {:8.4} fF",
                 model.short_name(),
                 found.pin,
                 found.edge,
-                found.full_swing / FF,
+                found.first / FF,
                 found.recorded / FF,
                 written / FF,
+                found.full_swing / FF,
                 found.window / FF
             );
             let label = format!("{} {} {}", model.name, found.pin, found.edge);
-            assert!((found.full_swing - found.recorded).abs() <= 1e-9 * found.recorded.abs(), "{label}: full swing {:e} F, results {:e} F", found.full_swing, found.recorded);
+            assert!((found.first - found.recorded).abs() <= 1e-9 * found.recorded.abs(), "{label}: first piece {:e} F, results {:e} F", found.first, found.recorded);
             // the Liberty writes ten decimals of a picofarad
-            assert!((found.full_swing - written).abs() <= 1e-22 + 1e-9 * written.abs(), "{label}: full swing {:e} F, Liberty {:e} F", found.full_swing, written);
+            assert!((found.first - written).abs() <= 1e-22 + 1e-9 * written.abs(), "{label}: first piece {:e} F, Liberty {:e} F", found.first, written);
             checked += 1;
         }
     }
@@ -404,8 +411,8 @@ fn the_liberty_pin_capacitance_is_the_full_swing_at_its_conditions() {
 #[test]
 fn a221oi_2_c1_pin_capacitance_matches_meas_integ_on_both_edges() {
     // A second simulation of every full-grid state of C1's arc at the pin-capacitance conditions, each
-    // edge by meas integ over the input ramp, against the results' rise and fall capacitance; C1's rise
-    // and fall differ by more than 1%, so a swapped edge misses
+    // edge by meas integ from the start of the input ramp to its threshold crossing, against the results'
+    // rise and fall capacitance; C1's rise and fall differ by more than 1%, so a swapped edge misses
     let cell = "sky130_fd_sc_hd__a221oi_2";
     let model = model(cell);
     let config = Config::load(&root()).unwrap();
@@ -431,8 +438,8 @@ fn a221oi_2_c1_pin_capacitance_matches_meas_integ_on_both_edges() {
                 ("b2", level("B2")),
             ];
             let found = integ_pieces("a221oi_2_c1.sp", cell, &second, &fills);
-            println!("a221oi_2 C1 {} state {}: full swing by meas integ {:.4} fF", edge_name(edge), state.label(), found.full_swing / FF);
-            means[k].push(found.full_swing);
+            println!("a221oi_2 C1 {} state {}: first piece by meas integ {:.4} fF", edge_name(edge), state.label(), found.first / FF);
+            means[k].push(found.first);
         }
     }
     assert!(!means[0].is_empty(), "no full-grid point of C1 at the pin-capacitance entry");
@@ -447,6 +454,121 @@ fn a221oi_2_c1_pin_capacitance_matches_meas_integ_on_both_edges() {
         assert!(!within(written, other), "C1's rise and fall lie within 1%, so a swapped edge would pass");
         assert!(!within(2.0 * written, other) && !within(0.5 * written, other));
     }
+    assert!(misses.is_empty(), "{}", misses.join("\n"));
+}
+
+/// A second simulation of what a pin's capacitance stands for: the delay of a buf_1 into the pin, with the
+/// cell's other inputs at `sides` and its output at the first grid load, against its delay into a linear
+/// capacitor of the written capacitance of the edge. The other edge's value and the charge over the whole
+/// ramp are run beside it. `start` gives the output's start level where the driver is off at the start.
+/// The buf_1's input ramps at the capacitance slew. Returns the misses: the written value more than 5%
+/// (the arcs check's bound) from the pin, or the other edge's value within it, so that a swapped edge
+/// would pass.
+fn buf_1_into_pin(cell: &str, pin: &str, output: &str, sides: &[(&str, bool)], start: impl Fn(Edge) -> Option<bool>) -> Vec<String> {
+    let buffer = "sky130_fd_sc_hd__buf_1";
+    let config = Config::load(&root()).unwrap();
+    let vdd = config.corner(CORNER).unwrap().vdd;
+    let header = header();
+    let liberty = root().join("build/lib").join(CORNER).join(format!("egwave_{}.lib", CORNER));
+    let text = read(&liberty);
+    let library = Library::<DefaultCtx>::parse_lib(&text, None).unwrap_or_else(|e| panic!("liberty-db cannot read {}: {:?}", liberty.display(), e));
+    let found = library.cell.iter().find(|c| c.name == cell).unwrap_or_else(|| panic!("the Liberty has no {cell}"));
+    let written_pin = found.pin.iter().find(|p| p.name == pin).unwrap_or_else(|| panic!("the Liberty's {cell} has no pin {pin}"));
+    let written = |edge: Edge| {
+        let value = if edge == Edge::Rise { written_pin.rise_capacitance } else { written_pin.fall_capacitance };
+        value.unwrap_or_else(|| panic!("{cell} {pin} lacks a capacitance")) * 1e-12
+    };
+    let model = model(cell);
+    let swings = pin_edges(&model, capacitance_slew_entry(&model), config.grid.capacitance_load_point, vdd);
+    let swing = |edge: Edge| swings.iter().find(|p| p.pin == pin && p.edge == edge_name(edge)).unwrap_or_else(|| panic!("no pin edge of {cell} {pin}")).full_swing;
+
+    let netlist = |cell: &str| {
+        let path = root().join("build/extracted").join(format!("{}.spice", cell));
+        assert!(path.exists(), "no extracted netlist {}; run `egwave extract` first", path.display());
+        path.to_string_lossy().to_string()
+    };
+    // each instance's ports in the netlist's order, its signal pins on nodes of their own
+    let ports = |cell: &str, nodes: &[(&str, &str)]| {
+        let names = extract::kit_ports(&pdk_root(), cell).unwrap();
+        names.iter().map(|p| nodes.iter().find(|(name, _)| name == p).map(|(_, node)| node.to_string()).unwrap_or_else(|| p.clone())).collect::<Vec<_>>().join(" ")
+    };
+    let mut cell_nodes = vec![(pin, "x_pin".to_string()), (output, "cell_out".to_string())];
+    cell_nodes.extend(sides.iter().map(|(side, _)| (*side, format!("side_{}", side.to_lowercase()))));
+    let cell_nodes: Vec<(&str, &str)> = cell_nodes.iter().map(|(p, n)| (*p, n.as_str())).collect();
+    let side_lines: Vec<String> = sides.iter().map(|(side, high)| format!("vside_{0} side_{0} 0 {1}", side.to_lowercase(), deck::number(if *high { vdd } else { 0.0 }))).collect();
+    let slew = config.grid.capacitance_slew().unwrap();
+    let (t0, full) = flow::ramp(&header, slew);
+    let short = cell.trim_start_matches("sky130_fd_sc_hd__");
+    let mut misses = Vec::new();
+    for edge in [Edge::Rise, Edge::Fall] {
+        let other = if edge == Edge::Rise { Edge::Fall } else { Edge::Rise };
+        let (lo, hi) = if edge == Edge::Rise { (0.0, vdd) } else { (vdd, 0.0) };
+        let (input, output_pct) = match edge {
+            Edge::Rise => (header.input_threshold_pct_rise, header.output_threshold_pct_rise),
+            Edge::Fall => (header.input_threshold_pct_fall, header.output_threshold_pct_fall),
+        };
+        let start_line = start(edge).map(|high| format!(".ic v(cell_out)={}", deck::number(if high { vdd } else { 0.0 }))).unwrap_or_default();
+        let fills = [
+            ("pdk_root", pdk_root().to_string_lossy().to_string()),
+            ("buf", buffer.to_string()),
+            ("cell", cell.to_string()),
+            ("pin", pin.to_string()),
+            ("buf_netlist", netlist(buffer)),
+            ("cell_netlist", netlist(cell)),
+            ("t0", deck::number(t0)),
+            ("full", deck::number(full)),
+            ("lo", deck::number(lo)),
+            ("hi", deck::number(hi)),
+            ("buf_pin", ports(buffer, &[("A", "IN"), ("X", "x_pin")])),
+            ("cell_ports", ports(cell, &cell_nodes)),
+            ("sides", side_lines.join("\n")),
+            ("start", start_line),
+            ("load", deck::number(config.grid.load_first_pf * 1e-12)),
+            ("buf_written", ports(buffer, &[("A", "IN"), ("X", "x_written")])),
+            ("written", deck::number(written(edge))),
+            ("buf_other", ports(buffer, &[("A", "IN"), ("X", "x_other")])),
+            ("other", deck::number(written(other))),
+            ("buf_swing", ports(buffer, &[("A", "IN"), ("X", "x_swing")])),
+            ("swing", deck::number(swing(edge))),
+            ("step", deck::number(0.2e-12)),
+            ("stop", deck::number(t0 + full + 3e-9)),
+            ("edge", edge_name(edge).to_string()),
+            ("in_level", deck::number(input / 100.0 * vdd)),
+            ("out_level", deck::number(output_pct / 100.0 * vdd)),
+        ];
+        let mut deck = read(&case("buf_1_into_pin.sp"));
+        for (name, value) in &fills {
+            deck = deck.replace(&format!("{{{{ {} }}}}", name), value);
+        }
+        assert!(!deck.contains("{{"), "buf_1_into_pin.sp holds a placeholder the test does not fill");
+        let dir = common::fresh_folder("receiver", &format!("buf_1_into_{}_{}_{}", short, pin.to_lowercase(), edge_name(edge)));
+        let log = common::run_ngspice(&dir, "buf_1_into_pin.sp", &deck);
+        let reference = meas_value(&log, "delay_pin");
+        for (label, name, value) in [("written", "delay_written", written(edge)), ("other edge's", "delay_other", written(other)), ("whole ramp's", "delay_swing", swing(edge))] {
+            let delay = meas_value(&log, name);
+            let error = percent(delay, reference);
+            println!("buf_1 into {short} {pin} {}: into the pin {:.3} ps; into the {label} {:.4} fF {:.3} ps, {:+.2}%", edge_name(edge), reference * 1e12, value / FF, delay * 1e12, error);
+            match name {
+                "delay_written" if error.abs() > 5.0 => misses.push(format!("{short} {pin} {}: the written {:.4e} F gives {:+.2}% against the pin", edge_name(edge), value, error)),
+                "delay_other" if error.abs() <= 5.0 => misses.push(format!("{short} {pin} {}: the other edge's {:.4e} F gives {:+.2}%, so a swapped edge would pass", edge_name(edge), value, error)),
+                _ => {}
+            }
+        }
+    }
+    misses
+}
+
+#[test]
+fn a_buf_1_sees_clkinv_8_a_as_its_written_capacitance() {
+    let misses = buf_1_into_pin("sky130_fd_sc_hd__clkinv_8", "A", "Y", &[], |_| None);
+    assert!(misses.is_empty(), "{}", misses.join("\n"));
+}
+
+#[test]
+fn a_buf_1_sees_ebufn_4_te_b_as_its_written_capacitance() {
+    // A low: TE_B rising turns the driver off with Z driven low at the start, and TE_B falling turns it on
+    // with Z held high at the start, as the enable points start it
+    let misses = buf_1_into_pin("sky130_fd_sc_hd__ebufn_4", "TE_B", "Z", &[("A", false)], |edge| (edge == Edge::Fall).then_some(true));
     assert!(misses.is_empty(), "{}", misses.join("\n"));
 }
 

@@ -97,7 +97,7 @@ pub fn function_and_pins(sheet: &mut Sheet, cell: &Cell, model: &CellModel) -> R
         let direction = if output.three_state.is_some() { "output, three-state" } else { "output" };
         pins.push(vec![output.name.clone(), direction.into(), "-".into(), "-".into(), off, format!("{:.2}", output.max_capacitance / FF)]);
     }
-    let table = sheet.table("lists the pins. Input capacitance is the charge drawn over the input ramp over the voltage moved. A three-state output's capacitance is taken with its driver off, rising and falling, and its load index holds it");
+    let table = sheet.table("lists the pins. Input capacitance is the charge drawn from the start of the input ramp to the input's threshold crossing over the voltage moved. A three-state output's capacitance is taken with its driver off, rising and falling, and its load index holds it");
     let _ = writeln!(text, "{}\n{}", table, markdown(&["Pin", "Direction", "rise_capacitance (fF)", "fall_capacitance (fF)", "Driver off, rise / fall (fF)", "max_capacitance (fF)"], &pins));
     Ok(text)
 }

@@ -155,8 +155,8 @@ pub(super) fn build_model(setup: &CellSetup, pdk_root: &Path, vdd: f64, header: 
         });
     }
 
-    // Pin capacitance by charge over the input ramp, at one grid entry of every arc and full-grid state; the
-    // entry's slew is a point of the seed index, which a refined index keeps
+    // Pin capacitance by charge to the input's threshold crossing, at one grid entry of every arc and
+    // full-grid state; the entry's slew is a point of the seed index, which a refined index keeps
     let entry = capacitance_entry(grid, slews).with_context(|| format!("{}", setup.cell.name))?;
     let pin_arcs: Vec<PinArc> = setup
         .arcs
@@ -166,7 +166,7 @@ pub(super) fn build_model(setup: &CellSetup, pdk_root: &Path, vdd: f64, header: 
         .collect();
     let mut inputs = Vec::new();
     for pin in &setup.cell.inputs {
-        let (cr, cf) = pin_capacitance(&pin_arcs, &records, pin, entry, ChargeTo::RampEnd, vdd)?;
+        let (cr, cf) = pin_capacitance(&pin_arcs, &records, pin, entry, ChargeTo::Threshold, vdd)?;
         inputs.push(InputModel { name: pin.clone(), rise_capacitance: cr, fall_capacitance: cf, receiver: Vec::new() });
     }
     let mut outputs = Vec::new();
@@ -215,10 +215,12 @@ pub fn capacitance_entry(grid: &Grid, slews: &[f64]) -> Result<(usize, usize)> {
     Ok((slew_entry, grid.capacitance_load_point))
 }
 
-/// What a pin's capacitance counts: the charge drawn from the pin's source over the input ramp (the
-/// receiver's full swing, the Liberty's definition), or to the end of the measurement window
+/// What a pin's capacitance counts: the charge drawn from the pin's source from the start of the input
+/// ramp to the input's threshold crossing (the receiver's first piece, the Liberty's definition), to the
+/// end of the ramp (its full swing), or to the end of the measurement window
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum ChargeTo {
+    Threshold,
     RampEnd,
     WindowEnd,
 }
@@ -240,12 +242,15 @@ impl PinArc {
 }
 
 /// An input pin's rise and fall capacitance, the mean over every arc of the pin and every full-grid state
-/// at one grid `entry`. With `ChargeTo::RampEnd`, the Liberty's definition, each value is the full swing of
-/// the pin's receiver capacitance: the charge drawn from the pin's source from the start to the end of the
-/// input ramp over the voltage moved. An enable point moves its pin one way only. A disable point holds
-/// its output at mid-supply, so the release point of the same arc, state and entry, in which the output
-/// starts driven at its rail, gives that edge. `ChargeTo::WindowEnd` takes each point's charge to the end
-/// of its window over the supply `vdd`, the disable point's own included.
+/// at one grid `entry`. With `ChargeTo::Threshold`, the Liberty's definition, each value is the first
+/// piece of the pin's receiver capacitance: the charge drawn from the pin's source from the start of the
+/// input ramp to the input's threshold crossing, over the voltage moved. That is the charge that the pin
+/// draws from a driver before the driver's output crosses the same threshold, so the load that its delay
+/// sees. `ChargeTo::RampEnd` takes the full swing, the charge to the end of the ramp. An enable point
+/// moves its pin one way only. A disable point holds its output at mid-supply, so the release point of
+/// the same arc, state and entry, in which the output starts driven at its rail, gives that edge.
+/// `ChargeTo::WindowEnd` takes each point's charge to the end of its window over the supply `vdd`, the
+/// disable point's own included.
 pub fn pin_capacitance(arcs: &[PinArc], records: &[PointRecord], pin: &str, entry: (usize, usize), to: ChargeTo, vdd: f64) -> Result<(f64, f64)> {
     let mut rise = Vec::new();
     let mut fall = Vec::new();
@@ -256,17 +261,18 @@ pub fn pin_capacitance(arcs: &[PinArc], records: &[PointRecord], pin: &str, entr
         }
         let off_high = || disables_high(arc.timing_type, arc.sense);
         let window = to == ChargeTo::WindowEnd;
+        let piece = |r: &Receiver| if to == ChargeTo::Threshold { r.first } else { r.full_swing };
         match &record.measure {
             Measure::Edges(m) if window => {
                 rise.push(m.input_rise.input_charge / vdd);
                 fall.push(m.input_fall.input_charge / -vdd);
             }
             Measure::Edges(m) => {
-                rise.push(m.input_rise.receiver.full_swing);
-                fall.push(m.input_fall.receiver.full_swing);
+                rise.push(piece(&m.input_rise.receiver));
+                fall.push(piece(&m.input_fall.receiver));
             }
-            Measure::Enable(edge) if off_high()? => fall.push(if window { edge.input_charge / -vdd } else { edge.receiver.full_swing }),
-            Measure::Enable(edge) => rise.push(if window { edge.input_charge / vdd } else { edge.receiver.full_swing }),
+            Measure::Enable(edge) if off_high()? => fall.push(if window { edge.input_charge / -vdd } else { piece(&edge.receiver) }),
+            Measure::Enable(edge) => rise.push(if window { edge.input_charge / vdd } else { piece(&edge.receiver) }),
             Measure::Disable(d) if window => {
                 if off_high()? {
                     rise.push(d.input_charge / vdd);
@@ -294,9 +300,9 @@ pub fn pin_capacitance(arcs: &[PinArc], records: &[PointRecord], pin: &str, entr
                     pin
                 );
                 if off_high()? {
-                    rise.push(release[0].full_swing);
+                    rise.push(piece(release[0]));
                 } else {
-                    fall.push(release[0].full_swing);
+                    fall.push(piece(release[0]));
                 }
             }
             Measure::Capacitance { .. } | Measure::Release(_) => {}
@@ -670,10 +676,10 @@ mod tests {
     }
 
     #[test]
-    fn pin_capacitance_is_the_mean_full_swing_of_each_edge_at_its_entry() {
-        // nand2_1 A to Y, two kept states at entry (1, 0): rise 2 and 4 fF, fall 3 and 6 fF, each with a
-        // first piece and an input charge that must not be taken; state 2 is not kept, and another entry
-        // and the other pin are passed over
+    fn pin_capacitance_is_the_mean_first_piece_of_each_edge_at_its_entry() {
+        // nand2_1 A to Y, two kept states at entry (1, 0): full swing rise 2 and 4 fF, fall 3 and 6 fF,
+        // each with a first piece of half that and an input charge of 9 fF; state 2 is not kept, and
+        // another entry and the other pin are passed over
         let arcs = cell_arcs("nand2_1");
         let a = arcs.iter().position(|x| x.related_pin == "A" && x.timing_type == TimingType::Combinational).unwrap();
         let b = arcs.iter().position(|x| x.related_pin == "B" && x.timing_type == TimingType::Combinational).unwrap();
@@ -696,6 +702,9 @@ mod tests {
         full[a] = vec![0, 1];
         full[b] = vec![0];
         let arcs = pin_arcs(&arcs, &full);
+        let (rise, fall) = pin_capacitance(&arcs, &records, "A", (1, 0), ChargeTo::Threshold, 1.8).unwrap();
+        assert!((rise / FF - 1.5).abs() < 1e-12 && (fall / FF - 2.25).abs() < 1e-12, "rise {rise:e}, fall {fall:e}");
+        // over the whole ramp the full swings give 3 and 4.5 fF
         let (rise, fall) = pin_capacitance(&arcs, &records, "A", (1, 0), ChargeTo::RampEnd, 1.8).unwrap();
         assert!((rise / FF - 3.0).abs() < 1e-12 && (fall / FF - 4.5).abs() < 1e-12, "rise {rise:e}, fall {fall:e}");
         // to the window's end every point's charge gives 9 fF
@@ -703,9 +712,9 @@ mod tests {
         assert!((rise / FF - 9.0).abs() < 1e-9 && (fall / FF - 9.0).abs() < 1e-9, "rise {rise:e}, fall {fall:e}");
 
         // no point at the entry, or a value that is not positive, fails
-        assert!(pin_capacitance(&arcs, &records, "A", (2, 0), ChargeTo::RampEnd, 1.8).is_err());
+        assert!(pin_capacitance(&arcs, &records, "A", (2, 0), ChargeTo::Threshold, 1.8).is_err());
         let negative = vec![point(a, 0, (1, 0), -2.0, 3.0)];
-        assert!(pin_capacitance(&arcs, &negative, "A", (1, 0), ChargeTo::RampEnd, 1.8).is_err());
+        assert!(pin_capacitance(&arcs, &negative, "A", (1, 0), ChargeTo::Threshold, 1.8).is_err());
     }
 
     #[test]
@@ -716,19 +725,21 @@ mod tests {
         let disable = arcs.iter().position(|x| x.timing_type == TimingType::ThreeStateDisable).unwrap();
         let entry = (1, 0);
         let mut edge = crate::model::EdgeMeasure::timing("rise", 1e-11, 1e-11);
-        edge.receiver = receiver(1.0, 5.0);
+        edge.receiver = receiver(2.0, 5.0);
         edge.input_charge = -8.0 * FF * 1.8;
         let held = Measure::Disable(crate::model::DisableRecord { delay: 1e-11, enabled_current: 1e-4, input_charge: 9.0 * FF * 1.8 });
         let mut records = vec![
             record(PointKind::Enable, enable, 0, entry, Measure::Enable(edge)),
             record(PointKind::Disable, disable, 0, entry, held),
-            record(PointKind::Release, disable, 0, entry, Measure::Release(receiver(1.0, 7.0))),
+            record(PointKind::Release, disable, 0, entry, Measure::Release(receiver(3.0, 7.0))),
             record(PointKind::Release, disable, 0, (0, 0), Measure::Release(receiver(1.0, 70.0))),
         ];
         let mut full = vec![Vec::new(); arcs.len()];
         full[enable] = vec![0];
         full[disable] = vec![0];
         let arcs = pin_arcs(&arcs, &full);
+        let (rise, fall) = pin_capacitance(&arcs, &records, "TE_B", entry, ChargeTo::Threshold, 1.8).unwrap();
+        assert!((rise / FF - 3.0).abs() < 1e-12 && (fall / FF - 2.0).abs() < 1e-12, "rise {rise:e}, fall {fall:e}");
         let (rise, fall) = pin_capacitance(&arcs, &records, "TE_B", entry, ChargeTo::RampEnd, 1.8).unwrap();
         assert!((rise / FF - 7.0).abs() < 1e-12 && (fall / FF - 5.0).abs() < 1e-12, "rise {rise:e}, fall {fall:e}");
         // to the window's end the disable point's own charge gives the rise
@@ -737,7 +748,7 @@ mod tests {
 
         // a disable point without its release point fails
         records.remove(2);
-        let error = format!("{:#}", pin_capacitance(&arcs, &records, "TE_B", entry, ChargeTo::RampEnd, 1.8).unwrap_err());
+        let error = format!("{:#}", pin_capacitance(&arcs, &records, "TE_B", entry, ChargeTo::Threshold, 1.8).unwrap_err());
         assert!(error.contains("0 release points"), "{error}");
     }
 

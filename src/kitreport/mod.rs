@@ -284,7 +284,7 @@ mod tests {
             reference_path: PathBuf::from("reference.csv"),
             reference_found: false,
             cells: vec![CellReport { comparison, index, external: None, grid, reference: None, cause: Some(Cause { netlists: Ok(check), rows: cause_rows }) }],
-            pins: vec![PinEdge { cell: "nokit__inv".into(), pin: "A".into(), edge: "rise", ramp: 2.4e-15, window: 2.5e-15, kit: 2.0e-15 }, PinEdge { cell: "nokit__inv".into(), pin: "A".into(), edge: "fall", ramp: 2.2e-15, window: 2.3e-15, kit: 2.0e-15 }],
+            pins: vec![PinEdge { cell: "nokit__inv".into(), pin: "A".into(), edge: "rise", threshold: 2.4e-15, ramp: 2.45e-15, window: 2.5e-15, kit: 2.0e-15 }, PinEdge { cell: "nokit__inv".into(), pin: "A".into(), edge: "fall", threshold: 2.2e-15, ramp: 2.25e-15, window: 2.3e-15, kit: 2.0e-15 }],
         }
     }
 

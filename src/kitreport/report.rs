@@ -147,12 +147,12 @@ pub fn markdown(report: &KitReport) -> Result<String> {
 
     // Input pins
     let _ = writeln!(out, "## 5 Input pin capacitance\n");
-    out += &numbering.next("gives every input pin's rise and fall capacitance against the kit's. Ours is the written Liberty's, the charge from the pin's source over the input ramp over the voltage moved, at the pin-capacitance conditions of `config/grid.toml`.");
+    out += &numbering.next("gives every input pin's rise and fall capacitance against the kit's. Ours is the written Liberty's, the charge from the pin's source from the start of the input ramp to the input's threshold crossing over the voltage moved, at the pin-capacitance conditions of `config/grid.toml`.");
     out += "| Cell | Pin | Edge | Ours (fF) | Kit's (fF) | Error |\n|---|---|---|---:|---:|---:|\n";
-    let pin_error = |row: &crate::pincap::PinEdge| 100.0 * (row.ramp - row.kit) / row.kit;
+    let pin_error = |row: &crate::pincap::PinEdge| 100.0 * (row.threshold - row.kit) / row.kit;
     let pin_item = |row: &crate::pincap::PinEdge| format!("{} {} {}", short(&row.cell), row.pin, row.edge);
     for row in &report.pins {
-        let _ = writeln!(out, "| {} | {} | {} | {:.4} | {:.4} | {} |", short(&row.cell), row.pin, row.edge, row.ramp * 1e15, row.kit * 1e15, percent(pin_error(row)));
+        let _ = writeln!(out, "| {} | {} | {} | {:.4} | {:.4} | {} |", short(&row.cell), row.pin, row.edge, row.threshold * 1e15, row.kit * 1e15, percent(pin_error(row)));
     }
     out.push('\n');
     out += &numbering.next("sums up the pin errors of each edge.");

@@ -73,7 +73,7 @@ The following table gives the definitions behind the written figures that a libr
 
 | Figure | Convention |
 |---|---|
-| `rise_capacitance`, `fall_capacitance` of an input | the charge drawn from the pin's source from the start to the end of the input ramp over the voltage moved, at the pin-capacitance conditions (the fifth slew of the seed index, 122.5 ps, and the first grid load, 0.5 fF), the mean over every arc of the pin and every side state that runs the full grid; `capacitance` is the mean of the two |
+| `rise_capacitance`, `fall_capacitance` of an input | the charge drawn from the pin's source from the start of the input ramp to the input's threshold crossing (50%) over the voltage moved, the load that a driver's delay to the same threshold sees, at the pin-capacitance conditions (the fifth slew of the seed index, 122.5 ps, and the first grid load, 0.5 fF), the mean over every arc of the pin and every side state that runs the full grid; `capacitance` is the mean of the two |
 | A three-state output's capacitance with its driver off | the charge of a source that moves the pin through 1 mOhm, with TE_B at its off level and A low, to the end of the window, over the swing |
 | `own_capacitance` of an `ecsm_waveform_set` | the output capacitance that the solver places on the driven node, fitted for each arc and edge from the waveforms alone; a three-state output's is its output capacitance less its pin capacitance, which its index holds (egwave-datasheet method, section 12.1) |
 | The output that a point does not measure | loaded with the first grid load, 0.5 fF; at fa_2, the only cell of two outputs, a heavier load there makes no table faster (egwave-datasheet measured results, section 16.2) |
@@ -100,7 +100,7 @@ The following table lists what a run writes. Everything lands in `build/`, which
 | `build/sdf/DESIGN_CORNER.sdf` | SDF of a test design |
 | `build/reports/designs.txt` | per test design: the cells used, the IOPATH and INTERCONNECT counts and OpenSTA's annotation counts |
 | `build/reports/sidecar.txt` | the sidecar's size against the Liberty's, and per cell and edge the largest excursion above VDD and below ground with its arc, slew and load |
-| `build/reports/pin_capacitance.txt` | every input pin's rise and fall capacitance against the kit's, by the charge over the input ramp (the Liberty's) and by the charge to the end of the window, with the median and worst error of each edge |
+| `build/reports/pin_capacitance.txt` | every input pin's rise and fall capacitance against the kit's, by the charge to the input's threshold crossing (the Liberty's), by the charge over the whole input ramp and by the charge to the end of the window, with the median and worst error of each edge |
 | `build/reports/kit.md`, `kit.csv` | `egwave kit`: every kit table against the written Liberty at the kit's index points, a three-state output's tables at equal external load, every input pin's capacitance, and the measured share of the layout parasitics in the gap of each cell whose median passes 10% or whose mean passes 5% |
 | `build/runs/CORNER/kit/CELL/` | the jobs of `egwave kit`: the same points on the extracted netlist and on the kit's own netlist |
 | `build/reports/other_load.txt` | `egwave other-load`: each table corner of a two-output cell's arcs with the other output at the first grid load, at its last grid load and at the measured output's load |

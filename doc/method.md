@@ -211,7 +211,7 @@ Every input pin also gets a table by input slew at the load of the Verilog speci
 
 ### 8.1 Pin capacitance
 
-An input's `rise_capacitance` and `fall_capacitance` are the full swing of its receiver capacitance at the pin-capacitance conditions: the charge drawn from the pin's source from the start to the end of the input ramp, over the voltage moved. The conditions are the fifth slew of the seed index (122.5 ps, `capacitance_slew_point` of `config/grid.toml`) and the first grid load (0.5 fF, `capacitance_load_point`), on the output of the arc that moves the pin. Each value is the mean over every arc of the pin and every side state that runs the full grid (`flow::pin_capacitance`), and `capacitance` is the mean of the two edges. Table 13 gives the points that each edge comes from.
+An input's `rise_capacitance` and `fall_capacitance` are the first piece of its receiver capacitance at the pin-capacitance conditions: the charge drawn from the pin's source from the start of the input ramp to the input's threshold crossing (the header's `input_threshold_pct_rise` or `_fall`, 50%), over the voltage moved. The conditions are the fifth slew of the seed index (122.5 ps, `capacitance_slew_point` of `config/grid.toml`) and the first grid load (0.5 fF, `capacitance_load_point`), on the output of the arc that moves the pin. Each value is the mean over every arc of the pin and every side state that runs the full grid (`flow::pin_capacitance`), and `capacitance` is the mean of the two edges. Table 13 gives the points that each edge comes from.
 
 | Arc | Rising pin | Falling pin |
 |---|---|---|
@@ -219,7 +219,7 @@ An input's `rise_capacitance` and `fall_capacitance` are the full swing of its r
 | Enable (ebufn_4 TE_B) | none | the enable point |
 | Disable (ebufn_4 TE_B) | the release point of the same state and entry, in which Z starts driven at its rail and is then held by its load alone | none |
 
-The charge to the end of the input ramp is taken because the charge that flows after it flows while the driving output already sits at its rail, so it does not load the transition that an NLDM delay times. The charge to the end of the measurement window, which the Liberty took before, is the difference between two settled operating points and so cannot depend on the edge. It gave each pin the same rise and fall capacitance to four digits, while the kit's fall capacitance lies 4% to 17% below its rise capacitance on every input of CI's seven cells. `build/reports/pin_capacitance.txt` gives both definitions against the kit for every pin edge, and egwave-datasheet measured results, section 16.1, the figures.
+The charge to the threshold crossing is taken because it is the charge that the pin draws from a driver before the driver's output crosses the same threshold, so it is the load that the driver's delay sees. The charge that flows after the crossing, much of it through the gate-drain capacitance as the cell's output moves, does not delay that crossing. The first piece depends on the edge's slew, as a slower edge lets the output move further before the threshold, and it is taken at the one capacitance slew. The test `a_buf_1_sees_clkinv_8_a_as_its_written_capacitance` runs a buf_1 into clkinv_8 A beside a buf_1 into a linear capacitor of the written value of each edge and bounds the difference of their delays at 5%. `build/reports/pin_capacitance.txt` gives the charge to the threshold crossing, to the end of the ramp and to the end of the measurement window against the kit for every pin edge, and egwave-datasheet measured results, section 16.1, the figures.
 
 A three-state output's capacitance with its driver off keeps its own definition: the charge of a source that moves the pin through 1 mOhm with TE_B at its off level and A low, to the end of the window, over the swing. Its share after the source's ramp is given in the measured results, section 16.1.
 
