@@ -54,6 +54,8 @@ pub struct OtherItem {
     pub name: String,
     pub status: String,
     pub text: String,
+    /// the pending row's reason that signoff printed for a failed item
+    pub pending: Option<String>,
 }
 
 #[derive(Clone, Debug)]
@@ -99,7 +101,8 @@ pub fn parse_signoff(text: &str, path: &Path) -> Result<SignoffReport> {
         let parts: Vec<&str> = name.split('/').collect();
         let figure = parts.get(2).copied().unwrap_or("");
         if figure != "delay" && figure != "slew" {
-            others.push(OtherItem { name: name.clone(), status, text: text_field(item, "text", &where_)?.to_string() });
+            let pending = item.get("pending").and_then(Value::as_str).map(String::from);
+            others.push(OtherItem { name: name.clone(), status, text: text_field(item, "text", &where_)?.to_string(), pending });
             continue;
         }
         ensure!(matches!(parts.len(), 5 | 6) && (parts.len() == 5 || parts[5] == "between"), "{where_}: the name {name:?} is not CELL/CORNER/FIGURE/ARC/EDGE[/between]");
@@ -571,7 +574,12 @@ pub fn section(sheet: &mut Sheet, sources: &Sources, library: &CellModel) -> Res
                 let note = report.notes.iter().find(|n| n.contains("three_state_disable")).cloned().unwrap_or_else(|| "no note".into());
                 let _ = writeln!(text, "signoff does not simulate the three_state_disable arcs ({}), and says so in its notes: \"{note}\".\n", disable.join(", "));
             }
-            let others: Vec<Vec<String>> = report.others.iter().filter(|o| o.name.starts_with(&format!("{cell}/"))).map(|o| vec![o.name.splitn(3, '/').nth(2).unwrap_or(&o.name).to_string(), o.status.clone(), o.text.clone()]).collect();
+            // a failed item open in signoff/pending carries the row's reason beside its status
+            let status = |o: &OtherItem| match &o.pending {
+                Some(reason) => format!("{}, open in signoff/pending: {}", o.status, reason),
+                None => o.status.clone(),
+            };
+            let others: Vec<Vec<String>> = report.others.iter().filter(|o| o.name.starts_with(&format!("{cell}/"))).map(|o| vec![o.name.splitn(3, '/').nth(2).unwrap_or(&o.name).to_string(), status(o), o.text.clone()]).collect();
             if !others.is_empty() {
                 let intro = sheet.table("gives signoff's other items of the cell, which it compares within a factor of 1.35");
                 let _ = writeln!(text, "{}\n{}", intro, markdown(&["Item", "Status", "signoff's text"], &others));
@@ -686,6 +694,7 @@ mod tests {
     const REPORT: &str = r#"{"version": "1.6c", "verdict": "OPEN", "inputs": {"build/lib/tt/egwave_tt.lib": "00"},
       "checks": {"arcs": {"status": "open", "notes": ["entry types that are not simulated: three_state_disable"], "items": [
         {"name": "sky130_fd_sc_hd__nand2_1/tt/capacitance/A", "status": "pass", "text": "capacitance is 2.5 fF"},
+        {"name": "sky130_fd_sc_hd__nand2_1/tt/capacitance/B", "status": "fail", "text": "fall_capacitance is 1.5 fF", "pending": "tool: y"},
         {"name": "sky130_fd_sc_hd__nand2_1/tt/delay/A-Y/fall", "status": "pass", "text": "t", "gate": true, "table_ps": 100.0, "ngspice_ps": [101.0, 99.5]},
         {"name": "sky130_fd_sc_hd__nand2_1/tt/slew/A-Y/rise/between", "status": "fail", "text": "t", "gate": true, "table_ps": 50.0, "ngspice_ps": [60.0, 58.0], "pending": "tool: x"}
       ]}}}"#;
@@ -695,7 +704,9 @@ mod tests {
         let report = parse_signoff(REPORT, Path::new("report.json")).unwrap();
         assert_eq!(report.verdict, "OPEN");
         assert_eq!(report.items.len(), 2);
-        assert_eq!(report.others.len(), 1);
+        assert_eq!(report.others.len(), 2);
+        assert_eq!(report.others[0].pending, None);
+        assert_eq!(report.others[1].pending.as_deref(), Some("tool: y"));
         let fall = &report.items[0];
         assert_eq!((fall.figure.as_str(), fall.arc.as_str(), fall.edge.as_str(), fall.between), ("delay", "A-Y", "fall", false));
         assert_eq!(fall.reference_ps(), 99.5);
