@@ -1000,7 +1000,7 @@ SV1 in egwave-datasheet measured results, section 17.
 
 The plan's review of this part found five faults, P1 to P5, building it
 raised three more, P6 to P8, and a path of a small driver raised P9.
-Table 14 gives them; the figures are those of runs ALL5 and PF1 in
+Table 14 gives them; the figures are those of runs ALL5, PF1 and ALL6 in
 egwave-datasheet measured results, section 18.
 
 .. list-table:: Table 14. Cases of the timed paths, the histograms and the kit report

@@ -129,11 +129,11 @@ A cell whose point fails (an ngspice error, a missing crossing, an output that h
 
 ## 5. Samples
 
-`doc/samples/` holds a sample of the written Liberty and of the sidecar, each with the written file's whole header and the cell groups of sky130_fd_sc_hd__nand3_1 and sky130_fd_sc_hd__ebufn_4, cut unchanged. They are generated files, written by `egwave write --sample-cells` from the results and waveforms of run ALL5 (egwave-datasheet measured results, section 18), and their first lines name the command, the run and the commit. `doc/datasheet_sample/` holds one generated datasheet with one of its plots.
+`doc/samples/` holds a sample of the written Liberty and of the sidecar, each with the written file's whole header and the cell groups of sky130_fd_sc_hd__nand3_1 and sky130_fd_sc_hd__ebufn_4, cut unchanged. They are generated files, written by `egwave write --sample-cells` from the results and waveforms of run ALL6 (egwave-datasheet measured results, Run history), and their first lines name the command, the run and the commit. `doc/datasheet_sample/` holds one generated datasheet with one of its plots.
 
 ## 6. Sign-off
 
-The library is not signed off. The latest run of all eight cells, ALL5 (`tests/run_all --all` at commit 19527cc), ended SIGNOFF OPEN, and its only failed items were 13 of ebufn_4's arcs items, which the `tool:` row of `signoff/pending` holds (egwave-datasheet measured results, Table 1 and section 18). `signoff/pending` also holds the parts of the specification not built yet, the CCS current tables and the lpflow level shifters, so no release is cut.
+The library is not signed off. The latest run of all eight cells, ALL6 (`tests/run_all --all` at commit 0e63cdb, signed off again at 508d74d), ended SIGNOFF OPEN, and its only failed items were 13 of ebufn_4's delay and slew items and the capacitance items of ebufn_4 TE_B and clkinv_8 A, which `tool:` rows of `signoff/pending` hold (egwave-datasheet measured results, Table 1 and section 16.1). `signoff/pending` also holds the parts of the specification not built yet, the CCS current tables and the lpflow level shifters, so no release is cut.
 
 ## 7. Repository
 

@@ -1,20 +1,20 @@
 # egwave-datasheet measured results
 
-Table 1 gives the library's current figures at tt_025C_1v80, each with the run that made it. Run ALL5 characterised all eight cells afresh and gave the same tables, playback and pin capacitance as run PC1 (section 16), and timed the paths, wrote the histograms and the kit report (section 18). A relative error is taken against the larger of the reference's magnitude and 40 ps, the rule of the datasheets (egwave-datasheet method, section 11.1), except where the column says otherwise. The grid and between-point columns give signoff's arcs items, each against the nearer of its two ngspice values; ebufn_4's items stand under the `tool:` row of `signoff/pending`, so its grid column gives the own check that stands in for them (`build/reports/three_state.csv`), and it has no between-point figure.
+Table 1 gives the library's current figures at tt_025C_1v80, each with the run that made it. Run ALL6 characterised all eight cells afresh at 0e63cdb, where an input's pin capacitance became the charge to the input's threshold crossing (section 16.1). Its tables, playback, solver figures and signoff's delay and slew items equal those of run ALL5 to the last printed digit; it timed the 25 paths, wrote the histograms and the kit report (section 18). A relative error is taken against the larger of the reference's magnitude and 40 ps, the rule of the datasheets (egwave-datasheet method, section 11.1), except where the column says otherwise. The grid and between-point columns give signoff's arcs items, each against the nearer of its two ngspice values; ebufn_4's delay and slew items stand under the `tool:` row of `signoff/pending`, so its grid column gives the own check that stands in for them (`build/reports/three_state.csv`), and it has no between-point figure.
 
-| Cell | Kit median, run ALL5 (%) | Worst grid item, run ALL5 (%) | Worst between-point item, run ALL5 (%) | Playback worst delay and slew, run ALL5 (%) | Solver worst far-end delay and slew on unseen cases, run ALL5 (%) | Pin capacitance against the kit, worst rise and fall, run ALL5 (%) | ngspice time a point, run ALL5 (s) |
+| Cell | Kit median, run ALL6 (%) | Worst grid item, run ALL6 (%) | Worst between-point item, run ALL6 (%) | Playback worst delay and slew, run ALL6 (%) | Solver worst far-end delay and slew on unseen cases, run ALL6 (%) | Pin capacitance against the kit, worst rise and fall, run ALL6 (%) | ngspice time a point, run ALL6 (s) |
 |---|---|---|---|---|---|---|---|
-| clkinv_8 | 5.68 | -0.30 (A to Y slew rise) | -1.17 (A to Y delay fall) | 0.82, 0.92 | +0.72, +0.92 | +2.45 (A), +16.45 (A) | 0.141 |
-| nand3_1 | 9.62 | -0.44 (A to Y slew fall) | -0.76 (B to Y delay fall) | 0.15, 1.22 | +0.48, +2.62 | -2.16 (C), +2.50 (A) | 0.064 |
-| nand2_1 | 8.50 | -0.51 (A to Y slew fall) | -1.34 (A to Y delay rise) | 1.54, 1.50 | -0.91, +2.79 | +3.94 (A), +5.84 (A) | 0.044 |
-| buf_1 | 9.80 | -0.56 (A to X slew rise) | -0.65 (A to X delay fall) | 0.58, 0.55 | +0.26, +1.24 | +1.34 (A), -0.67 (A) | 0.090 |
-| a221oi_2 | 5.55 | +0.67 (C1 to Y delay fall) | -1.08 (C1 to Y slew rise) | 0.69, 0.33 | +1.41, +0.60 | -2.89 (A1), -6.16 (C1) | 0.206 |
-| mux2i_1 | 6.46 | -0.21 (A1 to Y delay fall) | -1.92 (S to Y negative-unate delay fall) | 1.45, 1.09 | +0.31, +1.37 | +9.70 (A1), -2.82 (A0) | 0.118 |
-| fa_2 | 2.71 | +2.90 (CIN to SUM negative-unate delay rise, section 16.2) | +2.35 (A to SUM negative-unate delay rise) | 0.68, 0.62 | no case | +1.50 (CIN), +2.84 (B) | 0.382 |
-| ebufn_4 | 17.66 | +0.68 (own check, TE_B to Z enable slew rise) | none | 0.66, 0.77 | -0.50, +2.42 | -6.09 (TE_B), +6.58 (TE_B) | 0.133 |
-| Library | 5.93 (signoff's reference figure, plain percent, 16,188 entries; at most 10) | every item passes but ebufn_4's under the `tool:` row | every item passes | no arc fails | no receiver misses; median 0.16% in delay and 0.45% in slew over 51 receivers, against 0.99% and 0.86% for the NLDM table plus Elmore delay (worst +28.21%); 1084 times faster than ngspice a case | median 2.15% rising and 2.48% falling, against 2.45% and 11.21% by the charge to the end of the window | wall 351.1 s on 8 workers, wall/floor 1.71 (run ALL5); 300 s in run ALL4 with nothing else running |
+| clkinv_8 | 5.68 | -0.30 (A to Y slew rise) | -1.17 (A to Y delay fall) | 0.82, 0.92 | +0.72, +0.92 | -0.68 (A), -15.73 (A) | 0.168 |
+| nand3_1 | 9.62 | -0.44 (A to Y slew fall) | -0.76 (B to Y delay fall) | 0.15, 1.22 | +0.48, +2.62 | -8.14 (B), -13.49 (A) | 0.089 |
+| nand2_1 | 8.50 | -0.51 (A to Y slew fall) | -1.34 (A to Y delay rise) | 1.54, 1.50 | -0.91, +2.79 | -6.63 (B), -13.16 (A) | 0.062 |
+| buf_1 | 9.80 | -0.56 (A to X slew rise) | -0.65 (A to X delay fall) | 0.58, 0.55 | +0.26, +1.24 | -12.23 (A), -15.22 (A) | 0.093 |
+| a221oi_2 | 5.55 | +0.67 (C1 to Y delay fall) | -1.08 (C1 to Y slew rise) | 0.69, 0.33 | +1.41, +0.60 | -8.74 (C1), -9.42 (A1) | 0.217 |
+| mux2i_1 | 6.46 | -0.21 (A1 to Y delay fall) | -1.92 (S to Y negative-unate delay fall) | 1.45, 1.09 | +0.31, +1.37 | -6.24 (S), -11.38 (S) | 0.118 |
+| fa_2 | 2.71 | +2.90 (CIN to SUM negative-unate delay rise, section 16.2) | +2.35 (A to SUM negative-unate delay rise) | 0.68, 0.62 | no case | -1.67 (A), -3.12 (A) | 0.430 |
+| ebufn_4 | 17.66 | +0.68 (own check, TE_B to Z enable slew rise) | none | 0.66, 0.77 | -0.50, +2.42 | -8.71 (A), -18.26 (TE_B) | 0.151 |
+| Library | 5.93 (signoff's reference figure, plain percent, 16,188 entries; at most 10) | every delay and slew item passes but ebufn_4's under the `tool:` row | every item passes | no arc fails | no receiver misses; median 0.16% in delay and 0.45% in slew over 51 receivers, against 0.99% and 0.86% for the NLDM table plus Elmore delay (worst +28.21%); 903 times faster than ngspice a case | median 5.59% rising and 9.94% falling, below the kit's, against 2.15% and 2.48% by the charge over the whole ramp | wall 385.6 s on 8 workers, wall/floor 1.70 (run ALL6); 300 s in run ALL4 |
 
-The solver figures of run ALL5 equal those of run SV1 (section 17); fa_2 has no solver case yet. In run ALL5 every one of the 22 timed paths lies within 3.46% of ngspice, the histograms' medians are 0.16% for signoff's items, 5.78% for the kit, 0.07% for the playback, 0.27% for the solver and 1.48% for the whole paths, and the kit report measures the share of the layout parasitics in the gap of the five cells whose kit median or mean passes its limit (section 18).
+The solver figures of run ALL6 equal those of run SV1 (section 17); fa_2 has no solver case yet. In run ALL6 every one of the 25 timed paths lies within 8.99% of ngspice, all but one of them early, the histograms' medians are 0.16% for signoff's items, 5.78% for the kit, 0.07% for the playback, 0.27% for the solver and 4.05% for the whole paths, and the kit report measures the share of the layout parasitics in the gap of the five cells whose kit median or mean passes its limit (section 18). signoff's capacitance items of clkinv_8 A and ebufn_4 TE_B stand under `tool:` rows (section 16.1).
 
 Two random draws of off-grid points have been simulated with the project's own decks from a DC start. The review of main at 5d0b015 drew 48 points with seed 20261222: every point passed, worst delay -1.46% (buf_1 A to X rise at 923 ps and 1.17 fF) and worst slew +1.09%. The tables' method has not changed since; only the pin capacitance has (section 16). Draw RD-20261221 found the one miss that led to each edge's own DC start (section 11.1).
 
@@ -107,6 +107,8 @@ Table 2 gives the runs.
 | SV1 | 67a96e3 | `tests/run_all` in a fresh clone with `EGWAVE_JOBS=8`, CI's sample, run record `tt_025C_1v80-20261222T001100Z`, while a helper's crate builds shared the machine; its `egwave solve --check tests/cases/solver/unseen.toml` made the solver figures; then, in the same clone at 22bdced, `egwave solve --check` again (its ngspice jobs from the cache, the same figures), `cargo test --release --test datasheet --test solver` and `egwave datasheet` |
 | ALL5 | 19527cc | `tests/run_all --all` in a fresh clone with `EGWAVE_JOBS=8`, run record `tt_025C_1v80-20261222T011744Z`, with nothing else running; then `cargo test --release --test paths -- --nocapture` on its products |
 | SF1 | e04f230 | the planted fault `solver_without_pin_capacitance` applied to the working tree, then `egwave solve --check` of the 40 unseen cases on run PC1's products, before run SV1 |
+| PF1 | 40c3396, efb720b | `tests/run_all --all` in a fresh clone at 40c3396 with `EGWAVE_JOBS=8`, run record `tt_025C_1v80-20261222T185257Z`; then, on its products, the cases of `all.toml` with buf_fanout's (efb720b) by `egwave paths --least 12`, which failed on buf_fanout's two falling cases, and `cargo test --release --test receiver -- a_buf_1_sees` |
+| ALL6 | 0e63cdb, 508d74d, 4199fde | `tests/run_all --all` in a fresh clone at 0e63cdb with `EGWAVE_JOBS=8`, run record `tt_025C_1v80-20261222T202351Z`, with nothing else running; then `egwave write --sample-cells` and `cargo test --release --test receiver --test paths -- --nocapture` on its products, and, after the pull of 508d74d, which changed `signoff/pending` alone, `signoff run signoff/egwave.toml`, `egwave histograms` and `egwave datasheet` again in the same clone, and `egwave datasheet` once more after the pull of 4199fde |
 
 ## 1. Extraction
 
@@ -755,73 +757,87 @@ ebufn_4's 16 sign-off items stand under the `tool:` row, and its datasheet bins 
 
 The datasheets of clkinv_8 and ebufn_4 were read as a library user would read them, and six cases were fixed on the way (design review, section 11). Among them, a negative delay of a221oi_2 C1 at 1.5 ns failed a log axis, the side-state plot took shares of a negative slowest delay, and bars drawn by count made the wide outer bins of the histograms look the most common. The waveform plots now take light loads: clkinv_8's falling output at 10 ps and 0.5 fF overshoots the supply by 0.42 V before it falls, which the first, middle and last loads of the index hid behind a 3.8 ns edge.
 
-## 16. Pin capacitance over the input ramp, and fa_2's other output
+## 16. Pin capacitance, and fa_2's other output
 
 ### 16.1 Pin capacitance
 
-An input's `rise_capacitance` and `fall_capacitance` are now the charge drawn from the pin's source from the start to the end of the input ramp over the voltage moved, the full swing of its receiver capacitance, at the same pin-capacitance conditions as before (egwave-datasheet method, section 8.1). Until this change they were the charge to the end of the window over the swing, which is the difference between two settled operating points and so cannot depend on the edge. Table 35 gives every input pin edge of run PC1 under both definitions against the kit's value, from `build/reports/pin_capacitance.txt`. Both columns come from the same points of the same run.
+An input's `rise_capacitance` and `fall_capacitance` are the charge drawn from the pin's source from the start of the input ramp to the input's 50% crossing over the voltage moved, the first piece of its receiver capacitance, at the pin-capacitance conditions (egwave-datasheet method, section 8.1). Table 35 gives every input pin edge of run ALL6 against the kit's value, from `build/reports/pin_capacitance.txt`, with the charge over the whole ramp and to the end of the window beside it. The three columns come from the same points of the same run.
 
-| Cell | Pin | Edge | Kit (fF) | Window (fF) | Error (%) | Ramp, written (fF) | Error (%) |
-|---|---|---|---|---|---|---|---|
-| clkinv_8 | A | rise | 21.5810 | 22.1469 | +2.62 | 22.1108 | +2.45 |
-| clkinv_8 | A | fall | 18.8400 | 22.1476 | +17.56 | 21.9383 | +16.45 |
-| nand3_1 | A | rise | 2.3500 | 2.4953 | +6.18 | 2.3808 | +1.31 |
-| nand3_1 | A | fall | 2.2530 | 2.4955 | +10.76 | 2.3093 | +2.50 |
-| nand3_1 | B | rise | 2.4800 | 2.5810 | +4.07 | 2.4588 | -0.86 |
-| nand3_1 | B | fall | 2.3110 | 2.5548 | +10.55 | 2.3137 | +0.12 |
-| nand3_1 | C | rise | 2.4630 | 2.4614 | -0.07 | 2.4099 | -2.16 |
-| nand3_1 | C | fall | 2.2470 | 2.4339 | +8.32 | 2.1975 | -2.20 |
-| nand2_1 | A | rise | 2.3750 | 2.4836 | +4.57 | 2.4687 | +3.94 |
-| nand2_1 | A | fall | 2.2540 | 2.4838 | +10.19 | 2.3856 | +5.84 |
-| nand2_1 | B | rise | 2.4280 | 2.4261 | -0.08 | 2.4207 | -0.30 |
-| nand2_1 | B | fall | 2.2200 | 2.4003 | +8.12 | 2.2440 | +1.08 |
-| buf_1 | A | rise | 2.1910 | 2.2347 | +1.99 | 2.2203 | +1.34 |
-| buf_1 | A | fall | 2.0150 | 2.2347 | +10.90 | 2.0015 | -0.67 |
-| a221oi_2 | A1 | rise | 4.4790 | 4.6103 | +2.93 | 4.3498 | -2.89 |
-| a221oi_2 | A1 | fall | 4.1320 | 4.6512 | +12.57 | 4.0328 | -2.40 |
-| a221oi_2 | A2 | rise | 5.0000 | 5.0418 | +0.84 | 4.8659 | -2.68 |
-| a221oi_2 | A2 | fall | 4.5320 | 5.0610 | +11.67 | 4.5160 | -0.35 |
-| a221oi_2 | B1 | rise | 4.5270 | 4.6328 | +2.34 | 4.4361 | -2.01 |
-| a221oi_2 | B1 | fall | 4.0250 | 4.6645 | +15.89 | 3.8385 | -4.63 |
-| a221oi_2 | B2 | rise | 5.0710 | 5.0813 | +0.20 | 4.9556 | -2.28 |
-| a221oi_2 | B2 | fall | 4.4450 | 5.0873 | +14.45 | 4.2690 | -3.96 |
-| a221oi_2 | C1 | rise | 4.6470 | 4.7658 | +2.56 | 4.7466 | +2.14 |
-| a221oi_2 | C1 | fall | 3.9380 | 4.7647 | +20.99 | 3.6952 | -6.16 |
-| mux2i_1 | A0 | rise | 2.3150 | 2.4424 | +5.50 | 2.3944 | +3.43 |
-| mux2i_1 | A0 | fall | 2.0990 | 2.4423 | +16.36 | 2.0397 | -2.82 |
-| mux2i_1 | A1 | rise | 2.3640 | 2.6600 | +12.52 | 2.5932 | +9.70 |
-| mux2i_1 | A1 | fall | 2.1550 | 2.6672 | +23.77 | 2.1840 | +1.34 |
-| mux2i_1 | S | rise | 4.8290 | 4.8587 | +0.61 | 4.8384 | +0.20 |
-| mux2i_1 | S | fall | 4.4760 | 4.8542 | +8.45 | 4.4966 | +0.46 |
-| fa_2 | A | rise | 7.9620 | 8.2646 | +3.80 | 7.8952 | -0.84 |
-| fa_2 | A | fall | 7.4450 | 8.2497 | +10.81 | 7.6283 | +2.46 |
-| fa_2 | B | rise | 7.1760 | 7.2275 | +0.72 | 7.0880 | -1.23 |
-| fa_2 | B | fall | 6.7320 | 7.2329 | +7.44 | 6.9231 | +2.84 |
-| fa_2 | CIN | rise | 5.1590 | 5.2791 | +2.33 | 5.2362 | +1.50 |
-| fa_2 | CIN | fall | 5.0200 | 5.3050 | +5.68 | 5.1236 | +2.06 |
-| ebufn_4 | A | rise | 2.6010 | 2.6461 | +1.73 | 2.5106 | -3.48 |
-| ebufn_4 | A | fall | 2.3730 | 2.6461 | +11.51 | 2.2663 | -4.49 |
-| ebufn_4 | TE_B | rise | 7.4760 | 6.9521 | -7.01 | 7.0207 | -6.09 |
-| ebufn_4 | TE_B | fall | 6.2590 | 7.1862 | +14.81 | 6.6710 | +6.58 |
+| Cell | Pin | Edge | Kit (fF) | To the 50% crossing, written (fF) | Error (%) | Over the ramp (fF) | Error (%) | To the window's end (fF) | Error (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| clkinv_8 | A | rise | 21.5810 | 21.4347 | -0.68 | 22.1108 | +2.45 | 22.1469 | +2.62 |
+| clkinv_8 | A | fall | 18.8400 | 15.8767 | -15.73 | 21.9383 | +16.45 | 22.1476 | +17.56 |
+| nand3_1 | A | rise | 2.3500 | 2.2224 | -5.43 | 2.3808 | +1.31 | 2.4953 | +6.18 |
+| nand3_1 | A | fall | 2.2530 | 1.9492 | -13.49 | 2.3093 | +2.50 | 2.4955 | +10.76 |
+| nand3_1 | B | rise | 2.4800 | 2.2782 | -8.14 | 2.4588 | -0.86 | 2.5810 | +4.07 |
+| nand3_1 | B | fall | 2.3110 | 2.0191 | -12.63 | 2.3137 | +0.12 | 2.5548 | +10.55 |
+| nand3_1 | C | rise | 2.4630 | 2.2818 | -7.35 | 2.4099 | -2.16 | 2.4614 | -0.07 |
+| nand3_1 | C | fall | 2.2470 | 2.0014 | -10.93 | 2.1975 | -2.20 | 2.4339 | +8.32 |
+| nand2_1 | A | rise | 2.3750 | 2.2384 | -5.75 | 2.4687 | +3.94 | 2.4836 | +4.57 |
+| nand2_1 | A | fall | 2.2540 | 1.9573 | -13.16 | 2.3856 | +5.84 | 2.4838 | +10.19 |
+| nand2_1 | B | rise | 2.4280 | 2.2670 | -6.63 | 2.4207 | -0.30 | 2.4261 | -0.08 |
+| nand2_1 | B | fall | 2.2200 | 1.9876 | -10.47 | 2.2440 | +1.08 | 2.4003 | +8.12 |
+| buf_1 | A | rise | 2.1910 | 1.9231 | -12.23 | 2.2203 | +1.34 | 2.2347 | +1.99 |
+| buf_1 | A | fall | 2.0150 | 1.7083 | -15.22 | 2.0015 | -0.67 | 2.2347 | +10.90 |
+| a221oi_2 | A1 | rise | 4.4790 | 4.2864 | -4.30 | 4.3498 | -2.89 | 4.6103 | +2.93 |
+| a221oi_2 | A1 | fall | 4.1320 | 3.7429 | -9.42 | 4.0328 | -2.40 | 4.6512 | +12.57 |
+| a221oi_2 | A2 | rise | 5.0000 | 4.7464 | -5.07 | 4.8659 | -2.68 | 5.0418 | +0.84 |
+| a221oi_2 | A2 | fall | 4.5320 | 4.1395 | -8.66 | 4.5160 | -0.35 | 5.0610 | +11.67 |
+| a221oi_2 | B1 | rise | 4.5270 | 4.2056 | -7.10 | 4.4361 | -2.01 | 4.6328 | +2.34 |
+| a221oi_2 | B1 | fall | 4.0250 | 3.7182 | -7.62 | 3.8385 | -4.63 | 4.6645 | +15.89 |
+| a221oi_2 | B2 | rise | 5.0710 | 4.6398 | -8.50 | 4.9556 | -2.28 | 5.0813 | +0.20 |
+| a221oi_2 | B2 | fall | 4.4450 | 4.0957 | -7.86 | 4.2690 | -3.96 | 5.0873 | +14.45 |
+| a221oi_2 | C1 | rise | 4.6470 | 4.2409 | -8.74 | 4.7466 | +2.14 | 4.7658 | +2.56 |
+| a221oi_2 | C1 | fall | 3.9380 | 3.7659 | -4.37 | 3.6952 | -6.16 | 4.7647 | +20.99 |
+| mux2i_1 | A0 | rise | 2.3150 | 2.2012 | -4.92 | 2.3944 | +3.43 | 2.4424 | +5.50 |
+| mux2i_1 | A0 | fall | 2.0990 | 1.9514 | -7.03 | 2.0397 | -2.82 | 2.4423 | +16.36 |
+| mux2i_1 | A1 | rise | 2.3640 | 2.3148 | -2.08 | 2.5932 | +9.70 | 2.6600 | +12.52 |
+| mux2i_1 | A1 | fall | 2.1550 | 2.0682 | -4.03 | 2.1840 | +1.34 | 2.6672 | +23.77 |
+| mux2i_1 | S | rise | 4.8290 | 4.5276 | -6.24 | 4.8384 | +0.20 | 4.8587 | +0.61 |
+| mux2i_1 | S | fall | 4.4760 | 3.9668 | -11.38 | 4.4966 | +0.46 | 4.8542 | +8.45 |
+| fa_2 | A | rise | 7.9620 | 7.8292 | -1.67 | 7.8952 | -0.84 | 8.2646 | +3.80 |
+| fa_2 | A | fall | 7.4450 | 7.2124 | -3.12 | 7.6283 | +2.46 | 8.2497 | +10.81 |
+| fa_2 | B | rise | 7.1760 | 7.1416 | -0.48 | 7.0880 | -1.23 | 7.2275 | +0.72 |
+| fa_2 | B | fall | 6.7320 | 6.6403 | -1.36 | 6.9231 | +2.84 | 7.2329 | +7.44 |
+| fa_2 | CIN | rise | 5.1590 | 5.1985 | +0.76 | 5.2362 | +1.50 | 5.2791 | +2.33 |
+| fa_2 | CIN | fall | 5.0200 | 4.9055 | -2.28 | 5.1236 | +2.06 | 5.3050 | +5.68 |
+| ebufn_4 | A | rise | 2.6010 | 2.3745 | -8.71 | 2.5106 | -3.48 | 2.6461 | +1.73 |
+| ebufn_4 | A | fall | 2.3730 | 2.0955 | -11.69 | 2.2663 | -4.49 | 2.6461 | +11.51 |
+| ebufn_4 | TE_B | rise | 7.4760 | 7.6150 | +1.86 | 7.0207 | -6.09 | 6.9521 | -7.01 |
+| ebufn_4 | TE_B | fall | 6.2590 | 5.1159 | -18.26 | 6.6710 | +6.58 | 7.1862 | +14.81 |
 
-Table 36 gives the summary of the 20 pin edges of each direction, medians and worst by magnitude.
+Table 36 gives the summary of the 20 pin edges of each direction, medians by magnitude and worst with its sign.
 
 | Definition | Rise, median (%) | Fall, median (%) | Worst rise (%) | Worst fall (%) |
 |---|---|---|---|---|
-| Charge to the end of the window (before) | 2.45 | 11.21 | +12.52 (mux2i_1 A1) | +23.77 (mux2i_1 A1) |
-| Charge over the input ramp (written now) | 2.15 | 2.48 | +9.70 (mux2i_1 A1) | +16.45 (clkinv_8 A) |
+| To the 50% crossing (written) | 5.59 | 9.94 | -12.23 (buf_1 A) | -18.26 (ebufn_4 TE_B) |
+| Over the whole ramp | 2.15 | 2.48 | +9.70 (mux2i_1 A1) | +16.45 (clkinv_8 A) |
+| To the end of the window | 2.45 | 11.21 | +12.52 (mux2i_1 A1) | +23.77 (mux2i_1 A1) |
 
-The two worst pins are not explained by the definition. clkinv_8's A has a rise and fall capacitance of 22.11 fF and 21.94 fF, 0.8% apart, where the kit's lie 14.6% apart. mux2i_1's A1 lies 9.7% above the kit on its rise while A0, its twin, lies 3.4% above. Neither was measured further here.
+The written values lie below the kit's on 38 of the 40 pin edges, with a mean of -5.07% rising and -9.44% falling; the kit's lie nearer the charge over the whole ramp. The charge between the 50% crossing and the end of the ramp is largest on clkinv_8 A falling, 6.06 fF of 21.94 fF, and on ebufn_4 TE_B falling, 1.56 fF of 6.67 fF. ebufn_4 TE_B rising draws 7.6150 fF by the crossing and 7.0207 fF over the ramp, so charge flows back into its source after the crossing.
 
-ebufn_4's TE_B rise now takes the release points, the circuit of its receiver capacitance, 7.0207 fF against the clamped disable points' 6.9521 fF (design review, case V2). Z's own capacitance with the driver off keeps its definition, the charge to the end of the window. Of it, 0.2361 fF of 8.2142 fF (2.87%) flows after the holding source's ramp on the rising edge and 0.5598 fF of 8.8287 fF (6.34%) on the falling edge (test `z_charge_after_the_holding_ramp`, run PC1).
+Table 37 gives the second simulation behind the definition (test `a_buf_1_sees_clkinv_8_a_as_its_written_capacitance` and its ebufn_4 twin, run ALL6): a buf_1 on a ramp at the capacitance slew drives the pin, with the cell's output at 0.5 fF, and beside it three buf_1 on the same ramp drive linear capacitors. The error is that of the buf_1's delay to its 50% crossing against its delay into the pin, which the test bounds at 5%.
 
-Three checks stand behind the written values, all in run PC1. Test `the_liberty_pin_capacitance_is_the_full_swing_at_its_conditions` walks each cell's records apart from `flow::pin_capacitance` and finds the results' and liberty-db's read of the written Liberty equal to the mean full swing on all 40 pin edges. Test `a221oi_2_c1_pin_capacitance_matches_meas_integ_on_both_edges` runs a deck of its own with `.meas ... integ` over the ramp at C1's full-grid state (A1=1, A2=0, B1=1, B2=0). It gives 4.7468 fF rising and 3.6951 fF falling against the written 4.7466 fF and 3.6952 fF (-0.004% and +0.005%), while the two edges lie 28% apart, so a swapped edge misses 1%. signoff's 20 capacitance items, which compare within a factor of 1.35 against its own charge over the swing, all pass.
+| Pin, edge | Into the pin (ps) | Written value | Other edge's value | Charge over the ramp |
+|---|---|---|---|---|
+| clkinv_8 A, rise | 297.844 | 21.4347 fF, -4.16% | 15.8767 fF, -21.54% | 22.1108 fF, -2.05% |
+| clkinv_8 A, fall | 190.624 | 15.8767 fF, -0.06% | 21.4347 fF, +12.14% | 21.9383 fF, +13.24% |
+| ebufn_4 TE_B, rise | 155.811 | 7.6150 fF, +0.32% | 5.1159 fF, -14.86% | 7.0207 fF, -3.28% |
+| ebufn_4 TE_B, fall | 143.505 | 5.1159 fF, +0.01% | 7.6150 fF, +8.02% | 6.6710 fF, +5.05% |
 
-The Verilog specify loads, the SDF and the datasheets take the new values from the same models. OpenSTA takes a load pin's capacitance by edge, so the SDF's INTERCONNECT delays are now a rising delay with every load pin at its `rise_capacitance` and a falling one at its `fall_capacitance`. With the mean of the two, as before, the SDF missed OpenSTA's wire delay from the SPEF by 1.46% at u3/Y to u4/B of path_sample (3.158 ps against 3.204 ps, run PC1 before the change); the integration test `opensta_reads_the_spef_as_written` bounds the difference at 1%.
+The other edge's value misses 5% in all four rows, so a swapped edge fails the test. clkinv_8 A rising lies 4.16% short. Its cause was not measured; the buf_1's edge at the pin is not the 122.5 ps ramp of the pin-capacitance conditions, and the first piece depends on the edge's slew (egwave-datasheet method, section 8.1). The charge over the ramp, the definition before this one, gave +13.24% on clkinv_8 A falling, and that excess made buf_fanout's falling paths miss 10% (section 18.1, run PF1).
+
+signoff's arcs check bounds each edge of a pin's capacitance by the pin's charge over the whole swing within a factor of 1.35. 18 of its 20 capacitance items pass. clkinv_8 A falling, 15.88 fF against 22.14 fF to 22.15 fF, and ebufn_4 TE_B falling, 5.116 fF against 7.018 fF to 7.158 fF, lie past the factor by the charge after the crossing. Both stand under `tool:` rows of `signoff/pending`, clkinv_8's in a row of its own and ebufn_4's in the row of its index, each with the test above as its own check.
+
+Two more checks stand behind the written values in run ALL6. Test `the_liberty_pin_capacitance_is_the_first_piece_at_its_conditions` walks each cell's records apart from `flow::pin_capacitance` and finds the results' and liberty-db's read of the written Liberty equal to the mean first piece on all 40 pin edges. Test `a221oi_2_c1_pin_capacitance_matches_meas_integ_on_both_edges` runs a deck of its own with `.meas ... integ` from the start of the ramp to the crossing at C1's full-grid state (A1=1, A2=0, B1=1, B2=0). It gives 4.2411 fF rising and 3.7658 fF falling against the written 4.2409 fF and 3.7659 fF (-0.004% and +0.001%), while the two edges lie 12.6% apart, so a swapped edge misses 1%.
+
+ebufn_4's TE_B rise takes the release points, the circuit of its receiver capacitance (design review, case V2). Z's own capacitance with the driver off keeps its definition, the charge to the end of the window. Of it, 0.2361 fF of 8.2142 fF (2.87%) flows after the holding source's ramp on the rising edge and 0.5598 fF of 8.8287 fF (6.34%) on the falling edge (test `z_charge_after_the_holding_ramp`, run PC1).
+
+The Verilog specify loads, the SDF and the datasheets take the written values from the same models. OpenSTA takes a load pin's capacitance by edge, so the SDF's INTERCONNECT delays are a rising delay with every load pin at its `rise_capacitance` and a falling one at its `fall_capacitance`; the integration test `opensta_reads_the_spef_as_written` bounds their difference from OpenSTA's wire delays on the SPEF at 1%.
 
 ### 16.2 fa_2's other output
 
-The flow's decks load the output that a point does not measure with the first grid load, 0.5 fF; signoff's decks load both outputs with the table's load. `egwave other-load` ran the four corners of each of fa_2's nine arcs again through the flow's own deck with the other output at 0.5 fF, at its own last grid load (COUT 282.303 fF, SUM 281.777 fF) and at the measured output's load, and at CIN to SUM negative-unate (10 ps, 127.655 fF), where signoff's figure differed most (run PC1, `build/reports/other_load.txt`). Every rerun at 0.5 fF gave the table's delay to 0.01 ps. Table 37 gives the worst change of each arc, by magnitude, against its table.
+The flow's decks load the output that a point does not measure with the first grid load, 0.5 fF; signoff's decks load both outputs with the table's load. `egwave other-load` ran the four corners of each of fa_2's nine arcs again through the flow's own deck with the other output at 0.5 fF, at its own last grid load (COUT 282.303 fF, SUM 281.777 fF) and at the measured output's load, and at CIN to SUM negative-unate (10 ps, 127.655 fF), where signoff's figure differed most (run PC1, `build/reports/other_load.txt`). Every rerun at 0.5 fF gave the table's delay to 0.01 ps. Table 38 gives the worst change of each arc, by magnitude, against its table.
 
 | Arc | Other output at its last grid load (%) | At the measured output's load (%) | Entries too fast |
 |---|---|---|---|
@@ -839,7 +855,7 @@ At CIN to SUM negative-unate rise (10 ps, 127.655 fF, state A=1, B=0) the flow's
 
 ### 16.3 Tests of five planted changes
 
-A mutation audit at 5d0b015 found five planted changes that the unit tests did not catch. Each now has a unit test, and each test failed on its planted change applied to a copy of the crate, with every other unit test passing (runs MB and MV; in run MV 397 of 398 unit tests passed each time, and the one that failed was the change's own test). Table 38 gives them; the design review, section 12, names the cases.
+A mutation audit at 5d0b015 found five planted changes that the unit tests did not catch. Each now has a unit test, and each test failed on its planted change applied to a copy of the crate, with every other unit test passing (runs MB and MV; in run MV 397 of 398 unit tests passed each time, and the one that failed was the change's own test). Table 39 gives them; the design review, section 12, names the cases.
 
 | Planted change | Test | Failure on the copy |
 |---|---|---|
@@ -857,7 +873,7 @@ Run CI33 characterised CI's seven cells, ran the test command and signed off on 
 
 ### 17.1 Unseen cases
 
-`egwave solve --check tests/cases/solver/unseen.toml` played the sidecar's waveforms into the RC nets of 40 cases with the project's solver and ran each case in ngspice with the extracted cell driving the same net (egwave-datasheet method, section 12). No receiver missed the bound of 5% or 2 ps, and no arc left the sidecar (run SV1, `build/reports/solver.csv`). Table 39 gives the worst error of each arc type, by magnitude, beside the NLDM answer: the table at the net's total capacitance plus the wire's Elmore delay.
+`egwave solve --check tests/cases/solver/unseen.toml` played the sidecar's waveforms into the RC nets of 40 cases with the project's solver and ran each case in ngspice with the extracted cell driving the same net (egwave-datasheet method, section 12). No receiver missed the bound of 5% or 2 ps, and no arc left the sidecar (run SV1, `build/reports/solver.csv`). Table 40 gives the worst error of each arc type, by magnitude, beside the NLDM answer: the table at the net's total capacitance plus the wire's Elmore delay.
 
 | Arc type | Cases | Receivers | Solver delay (%) | Solver slew (%) | NLDM and Elmore delay (%) | NLDM slew (%) |
 |---|---|---|---|---|---|---|
@@ -871,7 +887,7 @@ The worst delay error, +1.41% (+11.09 ps), is a221oi_2 C1 rising into a ten-sect
 
 ### 17.2 Error distributions
 
-Table 40 gives the distribution of the 51 receivers' errors against ngspice, in plain percent of ngspice's value.
+Table 41 gives the distribution of the 51 receivers' errors against ngspice, in plain percent of ngspice's value.
 
 | Figure | Median of magnitudes (%) | 90th percentile of magnitudes (%) | Mean (%) | Worst (%) | Within 1% | 1% to 2% | 2% to 5% | 5% to 10% | Past 10% |
 |---|---|---|---|---|---|---|---|---|---|
@@ -884,7 +900,7 @@ The solver's slew runs high by 0.77% on the mean. Its seven slew errors past 2% 
 
 ### 17.3 Numerics and one-point comparisons
 
-Table 41 gives the checks of the solver's numerics. Rows two to five compare with the closed-form answer of a linear driver, a ramp source behind 2 kohm with 3 fF of its own, whose waveforms the test writes into a sidecar set on a grid of 1.87 in slew and 2.2 in load, the coarsest steps of the committed index, and row six with the same driver integrated directly. Rows four and five give the errors that the test printed in a run of its own at c24ba39; the other rows give the bound that each test asserts. Each test passed in run SV1 at 67a96e3, where the off-grid test of rows four and five still stood on a grid of 1.5 in slew and 2 in load; on the coarser grid it passed at c24ba39.
+Table 42 gives the checks of the solver's numerics. Rows two to five compare with the closed-form answer of a linear driver, a ramp source behind 2 kohm with 3 fF of its own, whose waveforms the test writes into a sidecar set on a grid of 1.87 in slew and 2.2 in load, the coarsest steps of the committed index, and row six with the same driver integrated directly. Rows four and five give the errors that the test printed in a run of its own at c24ba39; the other rows give the bound that each test asserts. Each test passed in run SV1 at 67a96e3, where the off-grid test of rows four and five still stood on a grid of 1.5 in slew and 2 in load; on the coarser grid it passed at c24ba39.
 
 | Check | Reference | Result |
 |---|---|---|
@@ -913,40 +929,45 @@ Run SV1 ran the test command on CI's sample at 67a96e3, from the start of charac
 
 ### 18.1 Timed paths
 
-`egwave paths tests/cases/paths/all.toml` timed 22 whole paths of path_sample, the committed mapping of addsel4 and path_all in OpenSTA on the written Liberty and in ngspice on the extracted cells and nets (run ALL5, `build/reports/paths.csv`). Every case was valid and every whole path lies within 3.46% of ngspice, against the bound of 10%. The first sixteen are the cases of `ci.toml`. Table 42 gives each case: the whole path by OpenSTA's default delay calculator, with arnoldi and with the SDF in place of the SPEF beside it (not gated), and the listed pin whose arrival misses most.
+`egwave paths tests/cases/paths/all.toml` timed 25 whole paths of path_sample, the committed mapping of addsel4, path_all and buf_fanout in OpenSTA on the written Liberty and in ngspice on the extracted cells and nets (run ALL6, `build/reports/paths.csv`). Every case was valid and every whole path lies within 8.99% of ngspice, against the bound of 10%. The first sixteen and the last three are the cases of `ci.toml`. Table 43 gives each case: the whole path by OpenSTA's default delay calculator, with arnoldi and with the SDF in place of the SPEF beside it (not gated), and the listed pin whose arrival misses most.
 
 | Case | Start | Slew (ps) | Endpoint | Stages | OpenSTA (ps) | ngspice (ps) | Error (%) | arnoldi (%) | SDF (%) | Worst stage arrival (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| path_sample_in_a_rise_out_y_fast | in_a rise | 43.7 | out_y | 6 | 753.34 | 755.23 | -0.25 | +5.79 | +2.23 | -2.74 (u3/Y) |
-| path_sample_in_a_rise_out_y_slow | in_a rise | 312.7 | out_y | 6 | 801.09 | 803.97 | -0.36 | +5.32 | -3.97 | -2.66 (u3/Y) |
-| path_sample_in_a_fall_out_y_fast | in_a fall | 43.7 | out_y | 6 | 672.66 | 687.20 | -2.11 | -0.64 | +1.83 | +3.50 (u3/Y) |
-| path_sample_in_a_fall_out_y_slow | in_a fall | 312.7 | out_y | 6 | 779.05 | 794.77 | -1.98 | -0.69 | -11.96 | +2.12 (u3/Y) |
-| path_sample_in_a_rise_out_m_slow | in_a rise | 312.7 | out_m | 6 | 862.98 | 878.35 | -1.75 | +7.42 | -6.37 | -2.66 (u3/Y) |
-| path_sample_in_a_fall_out_m_fast | in_a fall | 43.7 | out_m | 6 | 741.36 | 760.07 | -2.46 | -0.81 | -1.35 | +3.50 (u3/Y) |
-| path_sample_in_a_rise_out_m_fast | in_a rise | 43.7 | out_m | 6 | 815.24 | 829.61 | -1.73 | +7.97 | -0.87 | -2.74 (u3/Y) |
-| path_sample_in_a_fall_out_m_slow | in_a fall | 312.7 | out_m | 6 | 847.75 | 867.65 | -2.29 | -0.83 | -13.59 | -2.29 (u6/X) |
-| path_sample_in_te_rise_z_fall_fast | in_te rise | 43.7 | out_y | 3 | 346.42 | 344.53 | +0.55 | +12.98 | +5.67 | +14.59 (u10/Y) |
-| path_sample_in_te_rise_z_rise_slow | in_te rise | 312.7 | out_y | 3 | 485.37 | 485.49 | -0.03 | +1.35 | -15.67 | +9.44 (u10/Y) |
-| path_sample_in_s_rise_out_y_fast | in_s rise | 43.7 | out_y | 4 | 495.46 | 507.82 | -2.44 | -0.62 | +0.86 | -2.71 (u4/Y) |
-| path_sample_in_s_fall_out_y_slow | in_s fall | 312.7 | out_y | 4 | 687.69 | 679.22 | +1.25 | +7.77 | -10.81 | +1.25 (u7/Y) |
-| addsel4_carry_a0_rise_y4_fast | a[0] rise | 43.7 | y[4] | 4 | 381.82 | 395.50 | -3.46 | -3.46 | -6.40 | +4.85 (_49_/Y) |
-| addsel4_carry_a0_fall_y4_slow | a[0] fall | 312.7 | y[4] | 4 | 475.86 | 475.98 | -0.03 | -0.03 | -24.47 | +3.56 (_51_/Y) |
-| addsel4_carry_a0_fall_y3_fast | a[0] fall | 43.7 | y[3] | 5 | 434.82 | 440.96 | -1.39 | -1.39 | -2.65 | +6.22 (_51_/Y) |
-| addsel4_carry_a0_rise_y3_slow | a[0] rise | 312.7 | y[3] | 5 | 489.28 | 487.85 | +0.29 | +0.29 | -18.43 | +2.17 (_49_/Y) |
-| path_all_in_a_rise_out_y_fast | in_a rise | 43.7 | out_y | 6 | 972.42 | 994.87 | -2.26 | +2.25 | -0.00 | -4.81 (u3/Y) |
-| path_all_in_a_fall_out_y_slow | in_a fall | 312.7 | out_y | 6 | 912.61 | 927.06 | -1.56 | -0.26 | -10.01 | +2.35 (u3/Y) |
-| path_all_in_s_rise_sum_fast | in_s rise | 43.7 | out_s | 2 | 911.93 | 915.27 | -0.37 | +0.06 | -0.61 | +0.86 (u3/Y) |
-| path_all_in_s_rise_cout_fast | in_s rise | 43.7 | out_c | 2 | 706.32 | 706.88 | -0.08 | +0.44 | -0.86 | +0.86 (u3/Y) |
-| path_all_in_s_fall_sum_slow | in_s fall | 312.7 | out_s | 2 | 899.92 | 906.30 | -0.70 | -0.33 | -12.46 | -0.70 (u9/SUM) |
-| path_all_in_s_fall_cout_slow | in_s fall | 312.7 | out_c | 2 | 698.55 | 680.01 | +2.73 | +3.25 | -13.89 | +2.73 (u9/COUT) |
+| path_sample_in_a_rise_out_y_fast | in_a rise | 43.7 | out_y | 6 | 731.24 | 755.23 | -3.18 | +3.11 | -0.88 | -4.15 (u3/Y) |
+| path_sample_in_a_rise_out_y_slow | in_a rise | 312.7 | out_y | 6 | 778.99 | 803.97 | -3.11 | +2.81 | -6.89 | -3.92 (u3/Y) |
+| path_sample_in_a_fall_out_y_fast | in_a fall | 43.7 | out_y | 6 | 659.69 | 687.20 | -4.00 | -2.53 | -0.06 | -4.12 (u4/Y) |
+| path_sample_in_a_fall_out_y_slow | in_a fall | 312.7 | out_y | 6 | 765.99 | 794.77 | -3.62 | -2.33 | -13.59 | -3.62 (u7/Y) |
+| path_sample_in_a_rise_out_m_slow | in_a rise | 312.7 | out_m | 6 | 841.13 | 878.35 | -4.24 | +5.42 | -9.04 | -4.24 (u6/X) |
+| path_sample_in_a_fall_out_m_fast | in_a fall | 43.7 | out_m | 6 | 728.27 | 760.07 | -4.18 | -2.50 | -3.09 | -4.18 (u6/X) |
+| path_sample_in_a_rise_out_m_fast | in_a rise | 43.7 | out_m | 6 | 793.38 | 829.61 | -4.37 | +5.85 | -3.69 | -4.37 (u6/X) |
+| path_sample_in_a_fall_out_m_slow | in_a fall | 312.7 | out_m | 6 | 834.56 | 867.65 | -3.81 | -2.32 | -15.11 | -3.81 (u6/X) |
+| path_sample_in_te_rise_z_fall_fast | in_te rise | 43.7 | out_y | 3 | 313.55 | 344.53 | -8.99 | +4.03 | -4.07 | -9.45 (u5/Z) |
+| path_sample_in_te_rise_z_rise_slow | in_te rise | 312.7 | out_y | 3 | 458.62 | 485.49 | -5.54 | -4.15 | -20.23 | -5.54 (u7/Y) |
+| path_sample_in_s_rise_out_y_fast | in_s rise | 43.7 | out_y | 4 | 487.24 | 507.82 | -4.05 | -2.25 | -0.75 | -4.70 (u4/Y) |
+| path_sample_in_s_fall_out_y_slow | in_s fall | 312.7 | out_y | 4 | 668.90 | 679.22 | -1.52 | +5.29 | -13.78 | -1.52 (u7/Y) |
+| addsel4_carry_a0_rise_y4_fast | a[0] rise | 43.7 | y[4] | 4 | 366.63 | 395.50 | -7.30 | -7.30 | -10.20 | -7.74 (_51_/Y) |
+| addsel4_carry_a0_fall_y4_slow | a[0] fall | 312.7 | y[4] | 4 | 456.54 | 475.98 | -4.08 | -4.09 | -28.36 | -4.08 (_78_/Y) |
+| addsel4_carry_a0_fall_y3_fast | a[0] fall | 43.7 | y[3] | 5 | 412.78 | 440.96 | -6.39 | -6.39 | -7.65 | -6.39 (_61_/Y) |
+| addsel4_carry_a0_rise_y3_slow | a[0] rise | 312.7 | y[3] | 5 | 470.43 | 487.85 | -3.57 | -3.57 | -21.87 | -3.86 (_51_/Y) |
+| path_all_in_a_rise_out_y_fast | in_a rise | 43.7 | out_y | 6 | 947.28 | 994.87 | -4.78 | -0.08 | -2.66 | -6.16 (u3/Y) |
+| path_all_in_a_fall_out_y_slow | in_a fall | 312.7 | out_y | 6 | 896.57 | 927.06 | -3.29 | -1.99 | -11.77 | -3.29 (u7/Y) |
+| path_all_in_s_rise_sum_fast | in_s rise | 43.7 | out_s | 2 | 909.92 | 915.27 | -0.58 | -0.16 | -0.83 | -0.58 (u9/SUM) |
+| path_all_in_s_rise_cout_fast | in_s rise | 43.7 | out_c | 2 | 704.34 | 706.88 | -0.36 | +0.16 | -1.14 | +0.45 (u3/Y) |
+| path_all_in_s_fall_sum_slow | in_s fall | 312.7 | out_s | 2 | 895.50 | 906.30 | -1.19 | -0.82 | -12.96 | -1.19 (u9/SUM) |
+| path_all_in_s_fall_cout_slow | in_s fall | 312.7 | out_c | 2 | 694.07 | 680.01 | +2.07 | +2.59 | -14.58 | +2.07 (u9/COUT) |
+| buf_fanout_in_a_fall_out_y0_30ps | in_a fall | 30.0 | out_y0 | 2 | 297.51 | 318.01 | -6.45 | -6.39 | +2.24 | -6.45 (u2/Y) |
+| buf_fanout_in_a_fall_out_y0_100ps | in_a fall | 100.0 | out_y0 | 2 | 329.34 | 349.72 | -5.83 | -5.78 | -7.03 | -5.83 (u2/Y) |
+| buf_fanout_in_a_rise_out_y0_30ps | in_a rise | 30.0 | out_y0 | 2 | 542.50 | 583.37 | -7.01 | -7.03 | -4.64 | -7.56 (u1/X) |
 
-The paths run 346 ps to 995 ps through two to six stages, at 43.7 ps and 312.7 ps, which no table holds. OpenSTA's default calculator runs early on 18 of the 22 paths, by up to 3.46% on addsel4's carry into y[4]. A stage's arrival can miss by more than its path: u10's output reaches TE_B 11.94 ps (14.59%) late at 93.77 ps, yet Z falls within 0.05 ps of ngspice and the enable path ends within 0.55%. The SDF's delays stand at a 100 ps transition at every input port (egwave-datasheet method, section 6.3), and every case at 312.7 ps has its SDF path early, by 3.97% to 24.47%. The racing case of `race.toml` is found not valid, as `u5/Z does not switch` (design review, case P1).
+The paths run 298 ps to 995 ps through two to six stages. OpenSTA's default calculator runs early on 24 of the 25 paths, by 0.36% to 8.99%; the one late path is path_all's CIN to COUT falling at 312.7 ps, +2.07%. The written pin capacitance is the load that a driver's 50% delay sees (section 16.1), and a driver's stage now lies close to ngspice, but the slew that OpenSTA gives the next stage is short. In buf_fanout falling at 30 ps, buf_1's stage is 0.72% early, while OpenSTA gives u1/X a 20% to 80% slew of 200.3 ps against ngspice's 299.4 ps, and clkinv_8's own delay after it takes 70.9 ps against 89.8 ps. The same shows on the enable path in_te rising with Z falling: u10's output reaches TE_B within 0.06% of ngspice, and the path ends 8.99% early after ebufn_4's stage. An NLDM pin has one capacitance for both delay and slew; the two-piece receivers of the CCS part, still on the list as `part:ccs_current_tables`, take the charge after the crossing apart.
 
-Two figures that signoff does not simulate were compared with a written-out calculation on run ALL5's products (test `a_stage_against_its_table_and_a_wire_against_its_elmore_delay`, printed with `--nocapture`). u7, clkinv_8, drives out_y with no RC net; OpenSTA's stage delay of 51.5613 ps equals the bilinear value of its `cell_rise` table at its slew of 103.628 ps and 5 fF, 51.5614 ps. The falling wire from u5/Z to u7/A takes 13.9705 ps in OpenSTA and 13.9705 ps by the Elmore delay written out term by term from `path_sample.rc` and the Liberty's fall capacitances.
+buf_fanout, a buf_1 into the A pins of two clkinv_8 on short wires, is the path whose load is mostly input pins. Run PF1 timed it on run ALL5's method, the charge over the whole ramp: its falling paths missed, +12.99% at 30 ps (OpenSTA 359.32 ps, ngspice 318.01 ps) and +11.86% at 100 ps, with buf_1's stage 21.21% late into 21.94 fF a pin, and the rising path was -4.89%. The SDF's delays stand at a 100 ps transition at every input port (egwave-datasheet method, section 6.3), so the SDF path runs early at 312.7 ps, by up to 28.36%. The racing case of `race.toml` is found not valid, as `u5/Z does not switch` (design review, case P1).
+
+Two figures that signoff does not simulate were compared with a written-out calculation on run ALL6's products (test `a_stage_against_its_table_and_a_wire_against_its_elmore_delay`, printed with `--nocapture`). u7, clkinv_8, drives out_y with no RC net; OpenSTA's stage delay of 48.1103 ps equals the bilinear value of its `cell_rise` table at its slew of 90.585 ps and 5 fF, 48.1104 ps. The falling wire from u5/Z to u7/A takes 11.0375 ps in OpenSTA and 11.0375 ps by the Elmore delay written out term by term from `path_sample.rc` and the Liberty's fall capacitances.
 
 ### 18.2 Error histograms
 
-`egwave histograms` binned every source of run ALL5 into `build/reports/histograms/`, 171 files. Table 43 gives the line of each source over the whole library, from `summary.txt`. A relative error is taken against the larger of the reference's magnitude and 40 ps.
+`egwave histograms` binned every source of run ALL6 into `build/reports/histograms/`, 175 files. Table 44 gives the line of each source over the whole library, from `summary.txt`. A relative error is taken against the larger of the reference's magnitude and 40 ps.
 
 | Source | Count | Median | Mean | 90th percentile | Worst |
 |---|---|---|---|---|---|
@@ -957,14 +978,14 @@ Two figures that signoff does not simulate were compared with a written-out calc
 | playback, delay and slew | 324 | 0.07% | -0.01% | 0.68% | -1.54% (nand2_1 A to Y fall delay, inner point) |
 | playback, voltages | 486 | 0.00 mV | -0.02 mV | 0.36 mV | -7.12 mV (nand2_1 A to Y rise lowest, first point) |
 | solver, delay and slew | 102 | 0.27% | +0.43% | 1.58% | +2.79% (nand2_1 B falling into a SPEF pi net, slew) |
-| timed paths, whole | 22 | 1.48% | -0.93% | 2.46% | -3.46% (addsel4 carry into y[4]) |
-| timed paths, each stage's own delay | 122 | 2.38% | -0.77% | 9.44% | -14.95% (u4/Y rise in path_sample in_a falling) |
+| timed paths, whole | 25 | 4.05% | -3.97% | 7.01% | -8.99% (path_sample in_te rising, Z falling) |
+| timed paths, each stage's own delay | 131 | 2.60% | -3.41% | 11.66% | -21.00% (u2/Y rise in buf_fanout in_a falling at 30 ps) |
 
 The kit comparison's relative median of 5.78% differs from signoff's plain-percent figure of 5.93% because of the 40 ps floor. signoff's 13 failing items under the `tool:` row are binned apart, and the 16 figures of the own check that stands in for them are binned among signoff's items (design review, case P2).
 
 ### 18.3 Against the kit's tables
 
-`egwave kit` compared every kit table with the written Liberty at the kit's index points (run ALL5, `build/reports/kit.md` and `kit.csv`, 5,880 entries). Table 44 gives each cell against the specification's bound for extracted netlists, 10%. The relative error is taken against the larger of the kit's magnitude and 40 ps; the plain median at our grid points is signoff's reference figure, which it matches row by row.
+`egwave kit` compared every kit table with the written Liberty at the kit's index points (run ALL6, `build/reports/kit.md` and `kit.csv`, 5,880 entries). Table 45 gives each cell against the specification's bound for extracted netlists, 10%. The relative error is taken against the larger of the kit's magnitude and 40 ps; the plain median at our grid points is signoff's reference figure, which it matches row by row.
 
 | Cell | Median (%) | Mean (%) | Plain median, kit's points (%) | Plain median, our points, signoff's figure (%) | Worst (%) |
 |---|---|---|---|---|---|
@@ -979,7 +1000,7 @@ The kit comparison's relative median of 5.78% differs from signoff's plain-perce
 
 ebufn_4's index holds Z's own capacitance with the driver off, 8.521 fF in ours and 5.204 fF in the kit's. Read at the kit's external loads, each library at that load plus its own capacitance, its median falls from 17.70% to 10.49% and its mean from -17.80% to -7.77%. Every input pin's capacitance is given against the kit's in the report, as in Table 35.
 
-The five cells whose median passes 10% in one definition or whose mean passes 5% either way had their cause measured. The kit's own SPICE netlist of each, which holds the same ports in the same order and the same transistors with the same W and L but no capacitor and no source and drain areas, was run through the flow's decks beside the extracted netlist at the four corners and the centre of the kit's delay tables of the arc that misses most, ten delays a cell. Table 45 gives the means over those delays and the share of the gap to the kit's table that the layout parasitics make, summed over the delays.
+The five cells whose median passes 10% in one definition or whose mean passes 5% either way had their cause measured. The kit's own SPICE netlist of each, which holds the same ports in the same order and the same transistors with the same W and L but no capacitor and no source and drain areas, was run through the flow's decks beside the extracted netlist at the four corners and the centre of the kit's delay tables of the arc that misses most, ten delays a cell. Table 46 gives the means over those delays and the share of the gap to the kit's table that the layout parasitics make, summed over the delays.
 
 | Cell, arc | Extracted against the kit's table (%) | Extracted against the kit's netlist (%) | Kit's netlist against the kit's table (%) | Parasitics' share of the gap |
 |---|---|---|---|---|

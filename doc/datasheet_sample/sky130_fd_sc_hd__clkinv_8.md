@@ -1,39 +1,39 @@
 # sky130_fd_sc_hd__clkinv_8
 
-This datasheet is a generated file, written by `egwave datasheet` from run tt_025C_1v80-20261222T001100Z at tt_025C_1v80 (commit 67a96e3, started 2026-12-22T00:11:00Z). Section 4 uses the sign-off report build/signoff/egwave/report.json (signoff 1.6c, verdict OPEN), which judged this run's Liberty by its sha256.
+This datasheet is a generated file, written by `egwave datasheet` from run tt_025C_1v80-20261222T202351Z at tt_025C_1v80 (commit 0e63cdb, started 2026-12-22T20:23:51Z). Section 4 uses the sign-off report build/signoff/egwave/report.json (signoff 1.6c, verdict OPEN), which judged this run's Liberty by its sha256.
 
 ## 1. Function and pins
 
 In Liberty syntax the cell's function is Y = !A. It is characterised at tt_025C_1v80 (1.80 V, 25 C), and its area is 16.2656 um2.
 
-Table 1 gives the truth table from the function in config/cells.toml; Z marks a driver that is off (tt_025C_1v80, commit 67a96e3, run tt_025C_1v80-20261222T001100Z).
+Table 1 gives the truth table from the function in config/cells.toml; Z marks a driver that is off (tt_025C_1v80, commit 0e63cdb, run tt_025C_1v80-20261222T202351Z).
 
 | A | Y |
 |---|---|
 | 0 | 1 |
 | 1 | 0 |
 
-Table 2 lists the pins. Input capacitance is the charge drawn over the input ramp over the voltage moved. A three-state output's capacitance is taken with its driver off, rising and falling, and its load index holds it (tt_025C_1v80, commit 67a96e3, run tt_025C_1v80-20261222T001100Z).
+Table 2 lists the pins. Input capacitance is the charge drawn from the start of the input ramp to the input's threshold crossing over the voltage moved. A three-state output's capacitance is taken with its driver off, rising and falling, and its load index holds it (tt_025C_1v80, commit 0e63cdb, run tt_025C_1v80-20261222T202351Z).
 
 | Pin | Direction | rise_capacitance (fF) | fall_capacitance (fF) | Driver off, rise / fall (fF) | max_capacitance (fF) |
 |---|---|---|---|---|---|
-| A | input | 22.1108 | 21.9383 | - | - |
+| A | input | 21.4347 | 15.8767 | - | - |
 | Y | output | - | - | - | 1684.06 |
 
 ## 2. Timing
 
-Table 3 gives the delay and slew of every arc of the Liberty, in ps, at the Verilog specify point and at the four corners of its table. The specify point lies at the middle of the slew index and at an external load of 4 times the cell's largest input capacitance, to which a three-state output's own capacitance is added. A three_state_disable arc has a delay table by slew alone and no slew table, so its two corners stand in the lightest-load columns (tt_025C_1v80, commit 67a96e3, run tt_025C_1v80-20261222T001100Z).
+Table 3 gives the delay and slew of every arc of the Liberty, in ps, at the Verilog specify point and at the four corners of its table. The specify point lies at the middle of the slew index and at an external load of 4 times the cell's largest input capacitance, to which a three-state output's own capacitance is added. A three_state_disable arc has a delay table by slew alone and no slew table, so its two corners stand in the lightest-load columns (tt_025C_1v80, commit 0e63cdb, run tt_025C_1v80-20261222T202351Z).
 
 | Arc | Output edge | Specify point | Fastest slew, lightest load | Fastest slew, heaviest load | Slowest slew, lightest load | Slowest slew, heaviest load |
 |---|---|---|---|---|---|---|
-| A to Y, negative_unate, combinational | rise | 116.18 / 88.40 | 15.37 / 9.12 | 1049.86 / 1480.71 | 193.21 / 137.44 | 1747.81 / 1494.54 |
-| A to Y, negative_unate, combinational | fall | 111.21 / 86.10 | 16.80 / 8.34 | 1099.10 / 1432.34 | 15.70 / 128.52 | 1666.65 / 1463.58 |
+| A to Y, negative_unate, combinational | rise | 114.51 / 86.13 | 15.37 / 9.12 | 1049.86 / 1480.71 | 193.21 / 137.44 | 1747.81 / 1494.54 |
+| A to Y, negative_unate, combinational | fall | 109.45 / 83.94 | 16.80 / 8.34 | 1099.10 / 1432.34 | 15.70 / 128.52 | 1666.65 / 1463.58 |
 
-Table 4 gives the index of each arc's tables: input slew in ps and total output net capacitance in fF (tt_025C_1v80, commit 67a96e3, run tt_025C_1v80-20261222T001100Z).
+Table 4 gives the index of each arc's tables: input slew in ps and total output net capacitance in fF (tt_025C_1v80, commit 0e63cdb, run tt_025C_1v80-20261222T202351Z).
 
 | Arc | Input slew (ps) | Load (fF) |
 |---|---|---|
-| A to Y, negative_unate, combinational | 10.0 to 1500.0 (16 points); specify point 108.22 | 0.50 to 1684.06 (17 points); specify point 88.443 rising, 88.443 falling |
+| A to Y, negative_unate, combinational | 10.0 to 1500.0 (16 points); specify point 108.22 | 0.50 to 1684.06 (17 points); specify point 85.739 rising, 85.739 falling |
 
 No arc of this cell is left out of the Liberty.
 
@@ -43,19 +43,19 @@ No arc of this cell is left out of the Liberty.
 
 ![Figure 1](sky130_fd_sc_hd__clkinv_8_A-Y-negative_unate_cell_rise.svg)
 
-Figure 1. cell_rise of A to Y, negative_unate, combinational against load at five input slews (tt_025C_1v80, commit 67a96e3, run tt_025C_1v80-20261222T001100Z).
+Figure 1. cell_rise of A to Y, negative_unate, combinational against load at five input slews (tt_025C_1v80, commit 0e63cdb, run tt_025C_1v80-20261222T202351Z).
 
 ![Figure 2](sky130_fd_sc_hd__clkinv_8_A-Y-negative_unate_rise_transition.svg)
 
-Figure 2. rise_transition of A to Y, negative_unate, combinational against load at five input slews (tt_025C_1v80, commit 67a96e3, run tt_025C_1v80-20261222T001100Z).
+Figure 2. rise_transition of A to Y, negative_unate, combinational against load at five input slews (tt_025C_1v80, commit 0e63cdb, run tt_025C_1v80-20261222T202351Z).
 
 ![Figure 3](sky130_fd_sc_hd__clkinv_8_A-Y-negative_unate_cell_fall.svg)
 
-Figure 3. cell_fall of A to Y, negative_unate, combinational against load at five input slews (tt_025C_1v80, commit 67a96e3, run tt_025C_1v80-20261222T001100Z).
+Figure 3. cell_fall of A to Y, negative_unate, combinational against load at five input slews (tt_025C_1v80, commit 0e63cdb, run tt_025C_1v80-20261222T202351Z).
 
 ![Figure 4](sky130_fd_sc_hd__clkinv_8_A-Y-negative_unate_fall_transition.svg)
 
-Figure 4. fall_transition of A to Y, negative_unate, combinational against load at five input slews (tt_025C_1v80, commit 67a96e3, run tt_025C_1v80-20261222T001100Z).
+Figure 4. fall_transition of A to Y, negative_unate, combinational against load at five input slews (tt_025C_1v80, commit 0e63cdb, run tt_025C_1v80-20261222T202351Z).
 
 ### 3.2 Output waveforms
 
@@ -63,9 +63,9 @@ The waveforms are those of the sidecar, in absolute volts, at table points of th
 
 ![Figure 5](sky130_fd_sc_hd__clkinv_8_A-Y-negative_unate_rise_wave_0.svg)
 
-Figure 5. rise output of A to Y, negative_unate, combinational at 10.0 ps input slew, in absolute volts, at the first load of the index and those a quarter and half of the way along it (tt_025C_1v80, commit 67a96e3, run tt_025C_1v80-20261222T001100Z).
+Figure 5. rise output of A to Y, negative_unate, combinational at 10.0 ps input slew, in absolute volts, at the first load of the index and those a quarter and half of the way along it (tt_025C_1v80, commit 0e63cdb, run tt_025C_1v80-20261222T202351Z).
 
-Table 5 gives the voltages of the rise output of A to Y, negative_unate, combinational at 10.0 ps input slew, in V, with their times in ps from the input's threshold crossing (tt_025C_1v80, commit 67a96e3, run tt_025C_1v80-20261222T001100Z).
+Table 5 gives the voltages of the rise output of A to Y, negative_unate, combinational at 10.0 ps input slew, in V, with their times in ps from the input's threshold crossing (tt_025C_1v80, commit 0e63cdb, run tt_025C_1v80-20261222T202351Z).
 
 | Load (fF) | Start | Lowest | Highest | Swing | Final, settled |
 |---|---|---|---|---|---|
@@ -75,9 +75,9 @@ Table 5 gives the voltages of the rise output of A to Y, negative_unate, combina
 
 ![Figure 6](sky130_fd_sc_hd__clkinv_8_A-Y-negative_unate_rise_wave_15.svg)
 
-Figure 6. rise output of A to Y, negative_unate, combinational at 1500.0 ps input slew, in absolute volts, at the first load of the index and those a quarter and half of the way along it (tt_025C_1v80, commit 67a96e3, run tt_025C_1v80-20261222T001100Z).
+Figure 6. rise output of A to Y, negative_unate, combinational at 1500.0 ps input slew, in absolute volts, at the first load of the index and those a quarter and half of the way along it (tt_025C_1v80, commit 0e63cdb, run tt_025C_1v80-20261222T202351Z).
 
-Table 6 gives the voltages of the rise output of A to Y, negative_unate, combinational at 1500.0 ps input slew, in V, with their times in ps from the input's threshold crossing (tt_025C_1v80, commit 67a96e3, run tt_025C_1v80-20261222T001100Z).
+Table 6 gives the voltages of the rise output of A to Y, negative_unate, combinational at 1500.0 ps input slew, in V, with their times in ps from the input's threshold crossing (tt_025C_1v80, commit 0e63cdb, run tt_025C_1v80-20261222T202351Z).
 
 | Load (fF) | Start | Lowest | Highest | Swing | Final, settled |
 |---|---|---|---|---|---|
@@ -87,9 +87,9 @@ Table 6 gives the voltages of the rise output of A to Y, negative_unate, combina
 
 ![Figure 7](sky130_fd_sc_hd__clkinv_8_A-Y-negative_unate_fall_wave_0.svg)
 
-Figure 7. fall output of A to Y, negative_unate, combinational at 10.0 ps input slew, in absolute volts, at the first load of the index and those a quarter and half of the way along it (tt_025C_1v80, commit 67a96e3, run tt_025C_1v80-20261222T001100Z).
+Figure 7. fall output of A to Y, negative_unate, combinational at 10.0 ps input slew, in absolute volts, at the first load of the index and those a quarter and half of the way along it (tt_025C_1v80, commit 0e63cdb, run tt_025C_1v80-20261222T202351Z).
 
-Table 7 gives the voltages of the fall output of A to Y, negative_unate, combinational at 10.0 ps input slew, in V, with their times in ps from the input's threshold crossing (tt_025C_1v80, commit 67a96e3, run tt_025C_1v80-20261222T001100Z).
+Table 7 gives the voltages of the fall output of A to Y, negative_unate, combinational at 10.0 ps input slew, in V, with their times in ps from the input's threshold crossing (tt_025C_1v80, commit 0e63cdb, run tt_025C_1v80-20261222T202351Z).
 
 | Load (fF) | Start | Lowest | Highest | Swing | Final, settled |
 |---|---|---|---|---|---|
@@ -99,9 +99,9 @@ Table 7 gives the voltages of the fall output of A to Y, negative_unate, combina
 
 ![Figure 8](sky130_fd_sc_hd__clkinv_8_A-Y-negative_unate_fall_wave_15.svg)
 
-Figure 8. fall output of A to Y, negative_unate, combinational at 1500.0 ps input slew, in absolute volts, at the first load of the index and those a quarter and half of the way along it (tt_025C_1v80, commit 67a96e3, run tt_025C_1v80-20261222T001100Z).
+Figure 8. fall output of A to Y, negative_unate, combinational at 1500.0 ps input slew, in absolute volts, at the first load of the index and those a quarter and half of the way along it (tt_025C_1v80, commit 0e63cdb, run tt_025C_1v80-20261222T202351Z).
 
-Table 8 gives the voltages of the fall output of A to Y, negative_unate, combinational at 1500.0 ps input slew, in V, with their times in ps from the input's threshold crossing (tt_025C_1v80, commit 67a96e3, run tt_025C_1v80-20261222T001100Z).
+Table 8 gives the voltages of the fall output of A to Y, negative_unate, combinational at 1500.0 ps input slew, in V, with their times in ps from the input's threshold crossing (tt_025C_1v80, commit 0e63cdb, run tt_025C_1v80-20261222T202351Z).
 
 | Load (fF) | Start | Lowest | Highest | Swing | Final, settled |
 |---|---|---|---|---|---|
@@ -115,16 +115,16 @@ Receiver capacitance is the charge drawn from the source that drives the pin ove
 
 ![Figure 9](sky130_fd_sc_hd__clkinv_8_A_receiver.svg)
 
-Figure 9. Receiver capacitance of pin A against input slew, both pieces of both input edges (tt_025C_1v80, commit 67a96e3, run tt_025C_1v80-20261222T001100Z).
+Figure 9. Receiver capacitance of pin A against input slew, both pieces of both input edges (tt_025C_1v80, commit 0e63cdb, run tt_025C_1v80-20261222T202351Z).
 
-Table 9 gives the least and greatest receiver capacitance of each pin, edge and piece over the input slews, in fF, and the count of negative entries (tt_025C_1v80, commit 67a96e3, run tt_025C_1v80-20261222T001100Z).
+Table 9 gives the least and greatest receiver capacitance of each pin, edge and piece over the input slews, in fF, and the count of negative entries (tt_025C_1v80, commit 0e63cdb, run tt_025C_1v80-20261222T202351Z).
 
 | Pin | Input edge | Piece | Load (fF) | Least | Greatest | Negative entries |
 |---|---|---|---|---|---|---|
-| A | rise | first piece to 50% | 88.443 | 20.2632 | 22.5847 | 0 |
-| A | rise | full swing | 88.443 | 18.3987 | 22.1422 | 0 |
-| A | fall | first piece to 50% | 88.443 | 15.2819 | 16.1403 | 0 |
-| A | fall | full swing | 88.443 | 17.3629 | 22.1300 | 0 |
+| A | rise | first piece to 50% | 85.739 | 20.2729 | 22.5943 | 0 |
+| A | rise | full swing | 85.739 | 18.4033 | 22.1422 | 0 |
+| A | fall | first piece to 50% | 85.739 | 15.2911 | 16.1416 | 0 |
+| A | fall | full swing | 85.739 | 17.3666 | 22.1301 | 0 |
 
 ### 3.4 Side states
 
@@ -140,13 +140,13 @@ signoff's arcs check simulates the extracted netlist at grid points and between 
 
 ![Figure 10](sky130_fd_sc_hd__clkinv_8_hist_signoff.svg)
 
-Figure 10. Histogram of the Liberty's delay and slew against signoff's ngspice runs. Each bar's height is its count per 0.5 %, so the wider bins beyond 10 % stand lower than their counts (tt_025C_1v80, commit 67a96e3, run tt_025C_1v80-20261222T001100Z).
+Figure 10. Histogram of the Liberty's delay and slew against signoff's ngspice runs. Each bar's height is its count per 0.5 %, so the wider bins beyond 10 % stand lower than their counts (tt_025C_1v80, commit 0e63cdb, run tt_025C_1v80-20261222T202351Z).
 
-Table 10 gives signoff's other items of the cell, which it compares within a factor of 1.35 (tt_025C_1v80, commit 67a96e3, run tt_025C_1v80-20261222T001100Z).
+Table 10 gives signoff's other items of the cell, which it compares within a factor of 1.35 (tt_025C_1v80, commit 0e63cdb, run tt_025C_1v80-20261222T202351Z).
 
 | Item | Status | signoff's text |
 |---|---|---|
-| capacitance/A | pass | capacitance is 22.02 fF; charge over swing in ngspice is 22.14 to 22.15 fF |
+| capacitance/A | fail, open in signoff/pending: tool: the arcs check bounds a pin's rise and fall capacitance by the pin's charge over the whole swing, within a factor of 1.35, but the written value is the charge to the input's 50% crossing, the load that a driver's delay sees; falling, clkinv_8 A draws 22.14 fF over the swing in signoff's run and 15.88 fF by the crossing, so the bound cannot hold (run ALL6); the own check a_buf_1_sees_clkinv_8_a_as_its_written_capacitance drives the pin and a capacitor of the written value from one buf_1 each and bounds their delays at 5% | fall_capacitance is 15.88 fF; charge over swing in ngspice is 22.14 to 22.15 fF |
 
 ### 4.2 Sidecar waveforms played back
 
@@ -154,11 +154,11 @@ Table 10 gives signoff's other items of the cell, which it compares within a fac
 
 ![Figure 11](sky130_fd_sc_hd__clkinv_8_hist_playback.svg)
 
-Figure 11. Histogram of the sidecar's delay and slew against ngspice in playback. Each bar's height is its count per 0.5 %, so the wider bins beyond 10 % stand lower than their counts (tt_025C_1v80, commit 67a96e3, run tt_025C_1v80-20261222T001100Z).
+Figure 11. Histogram of the sidecar's delay and slew against ngspice in playback. Each bar's height is its count per 0.5 %, so the wider bins beyond 10 % stand lower than their counts (tt_025C_1v80, commit 0e63cdb, run tt_025C_1v80-20261222T202351Z).
 
 ![Figure 12](sky130_fd_sc_hd__clkinv_8_hist_playback_voltage.svg)
 
-Figure 12. Histogram of the sidecar's start, lowest and highest voltage against ngspice in playback. Each bar's height is its count per 0.5 mV, so the wider bins beyond 10 mV stand lower than their counts (tt_025C_1v80, commit 67a96e3, run tt_025C_1v80-20261222T001100Z).
+Figure 12. Histogram of the sidecar's start, lowest and highest voltage against ngspice in playback. Each bar's height is its count per 0.5 mV, so the wider bins beyond 10 mV stand lower than their counts (tt_025C_1v80, commit 0e63cdb, run tt_025C_1v80-20261222T202351Z).
 
 ### 4.3 Transient solver
 
@@ -166,9 +166,9 @@ Figure 12. Histogram of the sidecar's start, lowest and highest voltage against 
 
 ![Figure 13](sky130_fd_sc_hd__clkinv_8_hist_solver.svg)
 
-Figure 13. Histogram of the transient solver's delay and slew against ngspice at the receivers of the cell's cases. Each bar's height is its count per 0.5 %, so the wider bins beyond 10 % stand lower than their counts (tt_025C_1v80, commit 67a96e3, run tt_025C_1v80-20261222T001100Z).
+Figure 13. Histogram of the transient solver's delay and slew against ngspice at the receivers of the cell's cases. Each bar's height is its count per 0.5 %, so the wider bins beyond 10 % stand lower than their counts (tt_025C_1v80, commit 0e63cdb, run tt_025C_1v80-20261222T202351Z).
 
-Table 11 gives every receiver of the cell's cases in tests/cases/solver/unseen.toml, with the errors of the solver and of the NLDM lookup against ngspice in percent as this section takes them. A receiver passes when the solver's delay and slew both lie within 5% of ngspice or 2 ps, the larger, which is 5% in these terms. A case that could not run is listed with its reason (tt_025C_1v80, commit 67a96e3, run tt_025C_1v80-20261222T001100Z).
+Table 11 gives every receiver of the cell's cases in tests/cases/solver/unseen.toml, with the errors of the solver and of the NLDM lookup against ngspice in percent as this section takes them. A receiver passes when the solver's delay and slew both lie within 5% of ngspice or 2 ps, the larger, which is 5% in these terms. A case that could not run is listed with its reason (tt_025C_1v80, commit 0e63cdb, run tt_025C_1v80-20261222T202351Z).
 
 | Case | Receiver | Arc | Edge | Slew (ps) | Load (fF) | ngspice delay (ps) | Solver delay error (%) | NLDM delay error (%) | Solver slew error (%) | NLDM slew error (%) | Verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -185,9 +185,9 @@ signoff's reference check reads the kit's shipped tables at every point of ours 
 
 ![Figure 14](sky130_fd_sc_hd__clkinv_8_hist_kit.svg)
 
-Figure 14. Histogram of the Liberty's delay and slew against the kit's tables. Each bar's height is its count per 0.5 %, so the wider bins beyond 10 % stand lower than their counts (tt_025C_1v80, commit 67a96e3, run tt_025C_1v80-20261222T001100Z).
+Figure 14. Histogram of the Liberty's delay and slew against the kit's tables. Each bar's height is its count per 0.5 %, so the wider bins beyond 10 % stand lower than their counts (tt_025C_1v80, commit 0e63cdb, run tt_025C_1v80-20261222T202351Z).
 
-Table 12 gives the figures of every histogram of this section: the count, the median and the 90th percentile of the magnitudes, the mean with its sign, and the worst entry with its item (tt_025C_1v80, commit 67a96e3, run tt_025C_1v80-20261222T001100Z).
+Table 12 gives the figures of every histogram of this section: the count, the median and the 90th percentile of the magnitudes, the mean with its sign, and the worst entry with its item (tt_025C_1v80, commit 0e63cdb, run tt_025C_1v80-20261222T202351Z).
 
 | Histogram | Unit | Count | Median | Mean | 90th percentile | Worst |
 |---|---|---|---|---|---|---|

@@ -1,8 +1,8 @@
 # Liberty and sidecar samples
 
-This folder holds generated files. `egwave_tt_025C_1v80_sample.lib` and `egwave_tt_025C_1v80_sample.ecsm.lib` were written by `egwave write --sample-cells` at commit 970d873, from the results and waveforms of run ALL5 of egwave-datasheet measured results (Run history). That run is `tests/run_all --all` with its characterisation at commit 19527cc and the run record tt_025C_1v80-20261222T011744Z. The files are not to be edited.
+This folder holds generated files. `egwave_tt_025C_1v80_sample.lib` and `egwave_tt_025C_1v80_sample.ecsm.lib` were written by `egwave write --sample-cells` at commit 0e63cdb, from the results and waveforms of run ALL6 of egwave-datasheet measured results (Run history). That run is `tests/run_all --all` at the same commit, with the run record tt_025C_1v80-20261222T202351Z. The files are not to be edited.
 
-Each sample holds the written file's whole header, every `lu_table_template` and `define` included, and the cell groups of sky130_fd_sc_hd__nand3_1 and sky130_fd_sc_hd__ebufn_4, cut from the written text unchanged. A comment of three lines ahead of the written file's own names the command, the commit of the writer and the run. Past those three lines, each sample is the same text as the header and the two cell groups of the file that run ALL5 wrote. The command reads each sample back before it writes it, and OpenSTA's `read_liberty` and Yosys's `read_liberty -lib` read both with no warning.
+Each sample holds the written file's whole header, every `lu_table_template` and `define` included, and the cell groups of sky130_fd_sc_hd__nand3_1 and sky130_fd_sc_hd__ebufn_4, cut from the written text unchanged. A comment of three lines ahead of the written file's own names the command, the commit of the writer and the run. Past those three lines, each sample is the same text as the header and the two cell groups of the file that run ALL6 wrote. The command reads each sample back before it writes it, and OpenSTA's `read_liberty` and Yosys's `read_liberty -lib` read both with no warning.
 
 The following table gives the size of each sample and of its parts. The whole adds the three-line comment and the closing brace of the library group.
 
