@@ -168,7 +168,7 @@ pub fn compare(models: &[CellModel], kit_text: &str, unit: f64, grid: &Grid, vdd
 /// the magnitudes, the mean and the worst with its item
 pub fn report(corner: &str, rows: &[PinEdge]) -> Result<String> {
     let mut out = format!(
-        "# input pin capacitance at {} against the kit's, at the pin-capacitance conditions; \"threshold\" is the Liberty's: the charge from the pin's source from the start of the input ramp to the input's threshold crossing over the voltage moved; \"ramp\" the charge to the end of the input ramp over the voltage moved, and \"window\" the charge to the end of the measurement window over the supply, the two definitions that it replaced\n",
+        "# input pin capacitance at {} against the kit's, at the pin-capacitance conditions; \"threshold\" is the Liberty's: the charge from the pin's source from the start of the input ramp to the input's threshold crossing over the voltage moved; \"ramp\" the charge to the end of the input ramp over the voltage moved, and \"window\" the charge to the end of the measurement window over the supply, two other definitions\n",
         corner
     );
     out += "# cell pin edge  threshold_fF ramp_fF window_fF kit_fF  threshold_error_pct ramp_error_pct window_error_pct\n";

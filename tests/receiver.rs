@@ -34,6 +34,30 @@ fn model(cell: &str) -> CellModel {
     CellModel::read(&path).unwrap_or_else(|e| panic!("{:#}; run `egwave characterise` first", e))
 }
 
+/// The extracted netlist of a cell, which `egwave extract` writes
+fn extracted(cell: &str) -> PathBuf {
+    let path = root().join("build/extracted").join(format!("{}.spice", cell));
+    assert!(path.exists(), "no extracted netlist {}; run `egwave extract` first", path.display());
+    path
+}
+
+/// A deck of tests/cases/receiver/ with every `{{ name }}` filled; one left unfilled fails
+fn render(deck_name: &str, fills: &[(&str, String)]) -> String {
+    let mut deck = read(&case(deck_name));
+    for (name, value) in fills {
+        deck = deck.replace(&format!("{{{{ {} }}}}", name), value);
+    }
+    assert!(!deck.contains("{{"), "{} holds a placeholder the test does not fill", deck_name);
+    deck
+}
+
+/// The written Liberty as liberty-db reads it
+fn written_liberty() -> Library<DefaultCtx> {
+    let liberty = root().join("build/lib").join(CORNER).join(format!("egwave_{}.lib", CORNER));
+    let text = read(&liberty);
+    Library::<DefaultCtx>::parse_lib(&text, None).unwrap_or_else(|e| panic!("liberty-db cannot read {}: {:?}", liberty.display(), e))
+}
+
 fn percent(ours: f64, reference: f64) -> f64 {
     100.0 * (ours - reference) / reference
 }
@@ -143,24 +167,20 @@ fn integ_pieces(deck_name: &str, cell: &str, second: &Second, fills: &[(&str, St
     } / 100.0;
     let (lo, hi) = second.levels;
     let level = lo + threshold * (hi - lo);
-    let netlist = root().join("build/extracted").join(format!("{}.spice", cell));
-    assert!(netlist.exists(), "no extracted netlist {}; run `egwave extract` first", netlist.display());
-
-    let mut deck = read(&case(deck_name))
-        .replace("{{ pdk_root }}", &pdk_root().to_string_lossy())
-        .replace("{{ netlist }}", &netlist.to_string_lossy())
-        .replace("{{ ports }}", &extract::kit_ports(&pdk_root(), cell).unwrap().join(" "))
-        .replace("{{ t0 }}", &deck::number(t0))
-        .replace("{{ full }}", &deck::number(full))
-        .replace("{{ ramp_end }}", &deck::number(t0 + full))
-        .replace("{{ step }}", &deck::number(spec.step))
-        .replace("{{ stop }}", &deck::number(stop))
-        .replace("{{ level }}", &deck::number(level))
-        .replace("{{ load }}", &deck::number(spec.load));
-    for (name, value) in fills {
-        deck = deck.replace(&format!("{{{{ {} }}}}", name), value);
-    }
-    assert!(!deck.contains("{{"), "{} holds a placeholder the test does not fill", deck_name);
+    let mut all = vec![
+        ("pdk_root", pdk_root().to_string_lossy().to_string()),
+        ("netlist", extracted(cell).to_string_lossy().to_string()),
+        ("ports", extract::kit_ports(&pdk_root(), cell).unwrap().join(" ")),
+        ("t0", deck::number(t0)),
+        ("full", deck::number(full)),
+        ("ramp_end", deck::number(t0 + full)),
+        ("step", deck::number(spec.step)),
+        ("stop", deck::number(stop)),
+        ("level", deck::number(level)),
+        ("load", deck::number(spec.load)),
+    ];
+    all.extend(fills.iter().cloned());
+    let deck = render(deck_name, &all);
     let dir = common::fresh_folder("receiver", &format!("{}_{}", deck_name.trim_end_matches(".sp"), spec.id));
     let log = common::run_ngspice(&dir, deck_name, &deck);
 
@@ -370,9 +390,7 @@ fn the_liberty_pin_capacitance_is_the_first_piece_at_its_conditions() {
     // flow::pin_capacitance and the written Liberty's as liberty-db reads it
     let config = Config::load(&root()).unwrap();
     let vdd = config.corner(CORNER).unwrap().vdd;
-    let liberty = root().join("build/lib").join(CORNER).join(format!("egwave_{}.lib", CORNER));
-    let text = read(&liberty);
-    let library = Library::<DefaultCtx>::parse_lib(&text, None).unwrap_or_else(|e| panic!("liberty-db cannot read {}: {:?}", liberty.display(), e));
+    let library = written_liberty();
     let unit = 1e-12;
     let mut checked = 0;
     for path in result_files() {
@@ -469,9 +487,7 @@ fn buf_1_into_pin(cell: &str, pin: &str, output: &str, sides: &[(&str, bool)], s
     let config = Config::load(&root()).unwrap();
     let vdd = config.corner(CORNER).unwrap().vdd;
     let header = header();
-    let liberty = root().join("build/lib").join(CORNER).join(format!("egwave_{}.lib", CORNER));
-    let text = read(&liberty);
-    let library = Library::<DefaultCtx>::parse_lib(&text, None).unwrap_or_else(|e| panic!("liberty-db cannot read {}: {:?}", liberty.display(), e));
+    let library = written_liberty();
     let found = library.cell.iter().find(|c| c.name == cell).unwrap_or_else(|| panic!("the Liberty has no {cell}"));
     let written_pin = found.pin.iter().find(|p| p.name == pin).unwrap_or_else(|| panic!("the Liberty's {cell} has no pin {pin}"));
     let written = |edge: Edge| {
@@ -482,11 +498,7 @@ fn buf_1_into_pin(cell: &str, pin: &str, output: &str, sides: &[(&str, bool)], s
     let swings = pin_edges(&model, capacitance_slew_entry(&model), config.grid.capacitance_load_point, vdd);
     let swing = |edge: Edge| swings.iter().find(|p| p.pin == pin && p.edge == edge_name(edge)).unwrap_or_else(|| panic!("no pin edge of {cell} {pin}")).full_swing;
 
-    let netlist = |cell: &str| {
-        let path = root().join("build/extracted").join(format!("{}.spice", cell));
-        assert!(path.exists(), "no extracted netlist {}; run `egwave extract` first", path.display());
-        path.to_string_lossy().to_string()
-    };
+    let netlist = |cell: &str| extracted(cell).to_string_lossy().to_string();
     // each instance's ports in the netlist's order, its signal pins on nodes of their own
     let ports = |cell: &str, nodes: &[(&str, &str)]| {
         let names = extract::kit_ports(&pdk_root(), cell).unwrap();
@@ -536,11 +548,7 @@ fn buf_1_into_pin(cell: &str, pin: &str, output: &str, sides: &[(&str, bool)], s
             ("in_level", deck::number(input / 100.0 * vdd)),
             ("out_level", deck::number(output_pct / 100.0 * vdd)),
         ];
-        let mut deck = read(&case("buf_1_into_pin.sp"));
-        for (name, value) in &fills {
-            deck = deck.replace(&format!("{{{{ {} }}}}", name), value);
-        }
-        assert!(!deck.contains("{{"), "buf_1_into_pin.sp holds a placeholder the test does not fill");
+        let deck = render("buf_1_into_pin.sp", &fills);
         let dir = common::fresh_folder("receiver", &format!("buf_1_into_{}_{}_{}", short, pin.to_lowercase(), edge_name(edge)));
         let log = common::run_ngspice(&dir, "buf_1_into_pin.sp", &deck);
         let reference = meas_value(&log, "delay_pin");
